@@ -1,0 +1,67 @@
+# Shared set-up for the command benches (range, loop): run folder, ngspice, codes
+set -euo pipefail
+
+root=$PWD
+: "${SIGNOFF_DIR:?run from signoff: SIGNOFF_DIR is not set}"
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+meas=$root/build/bin/amelok-meas
+[ -x "$meas" ] || { echo "missing $meas: run make first" >&2; exit 1; }
+cd "$SIGNOFF_DIR"
+
+# One thread a run; the kit's OSDI models and search path
+{
+  echo "set num_threads=1"
+  echo "set ng_nomodcheck"
+  for model in psp103 psp103_nqs r3_cmc mosvar; do
+    echo "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/$model.osdi'"
+  done
+  echo "setcs sourcepath = ( \$sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models $PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/spice $root )"
+} > .spiceinit
+
+# Every deck starts with the corner, the cells and the levels above them
+deck_head() {
+  echo "* $1"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $root/analog/mmd.spice"
+  echo ".include $root/analog/amelok.spice"
+  echo ".options method=trap"
+}
+
+# ngspice in batch mode; any error, abort or missing output fails the bench
+spice() {
+  local name=$1
+  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+    echo "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2
+    tail -5 "$name.log" >&2
+    exit 1
+  fi
+  if grep -Eq "^Error|simulation aborted|Timestep too small|doAnalyses: .*failed|Transient solution failed" "$name.log"; then
+    echo "ngspice reported an error on $name (see $SIGNOFF_DIR/$name.log)" >&2
+    grep -E "^Error|aborted|too small|failed" "$name.log" | head -5 >&2
+    exit 1
+  fi
+}
+
+# A value that a deck printed as 'name = number'
+value() {
+  local name=$1 log=$2 found
+  found=$(awk -v n="$name" '$1 == n && $2 == "=" { v = $3 } END { if (v != "") print v }' "$log")
+  [ -n "$found" ] || { echo "no value $name in $log" >&2; exit 1; }
+  echo "$found"
+}
+
+# Kit tie cells for a static code: tie NAME WIDTH CODE
+tie() {
+  local name=$1 width=$2 code=$3 bit
+  for ((bit = 0; bit < width; bit++)); do
+    if (( (code >> bit) & 1 )); then
+      echo "xtie_$name$bit $name$bit vddl 0 sg13g2_tiehi"
+    else
+      echo "xtie_$name$bit $name$bit vddl 0 sg13g2_tielo"
+    fi
+  done
+}

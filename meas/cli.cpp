@@ -1,0 +1,382 @@
+#include "cli.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <stdexcept>
+#include <utility>
+
+#include "measure.hpp"
+#include "signal.hpp"
+#include "wrdata.hpp"
+
+namespace amelok {
+
+namespace {
+
+const char* help_text = R"(usage: amelok-meas SUBCOMMAND FILE [OPTIONS]
+
+FILE is ngspice wrdata output written with 'set wr_singlescale' and
+'set wr_vecnames'. Columns are named as in its header, e.g. v(ref). Times are
+in seconds. Results are printed as 'name = number' lines. Any missing,
+empty or garbled input, unknown column, too few edges or NaN is an error
+(message on stderr, exit status 2). 'range' exits with 1 when no band
+holds the target.
+
+  edges FILE --col C --level L [--falling] [--from T0] [--to T1] [--list]
+      Threshold crossings, linear between samples. Prints edges_count,
+      edges_first_s, edges_last_s and, with --list, edge_K_s for each.
+
+  lock FILE --ref C --div C --level L [--last 48] [--mean 12] [--out F]
+      Rising edges of both. Every reference edge is paired with the nearest
+      divider edge, e_k = t_div - t_ref (positive when the divider lags).
+      Prints lock_error_ps (largest |mean of --mean consecutive errors| inside
+      the last --last reference cycles), lock_worst_ps (the same mean, signed),
+      lock_mean_ps (mean of the last --last errors) and lock_cycles (reference
+      edges seen). --out writes 'time_s error_ps mean_ps' a reference edge,
+      the mean taken over fewer errors for the first edges.
+
+  freq FILE --col C [--col2 C2] --from T0 --to T1 [--level L]
+      Frequency from the rising crossings of C (or of C - C2) inside
+      [T0, T1]: (count - 1) / (last - first). The level defaults to 0 with
+      --col2, otherwise to the middle of C's range inside the window.
+      Prints freq_hz.
+
+  power FILE --v V --i I [--i I ...] [--v V --i I ...] --from T0 --to T1
+      Time average of -sum(v * i) by the trapezoidal rule. Every --v starts
+      a supply and the --i columns after it are summed into its current.
+      V can be a number instead of a column. Prints power_mw.
+
+  mean FILE --col C --from T0 --to T1
+      Time average of C by the trapezoidal rule. Prints mean.
+
+  range FILE [--target 1.6e9]
+      FILE has one row a band, 'band f_low_hz f_high_hz' ('#' starts a
+      comment). Bands are ordered by centre frequency. Prints
+      band_B_fine_pct for every band and band_B_step_pct (step to the next
+      slower centre, relative to this centre) for every band but the
+      slowest. Of the unbroken run of overlapping neighbours that holds the
+      target it prints fmin_ghz, fmax_ghz and overlap_pct (smallest
+      overlap of neighbours as a share of their centre step, 0 for a
+      single band).
+)";
+
+struct Options {
+    std::string command;
+    std::string file;
+    std::vector<std::pair<std::string, std::string>> values;
+    std::set<std::string> flags;
+
+    std::vector<std::string> all(const std::string& name) const
+    {
+        std::vector<std::string> result;
+        for (const auto& [key, value] : values)
+            if (key == name)
+                result.push_back(value);
+        return result;
+    }
+
+    bool has(const std::string& name) const { return !all(name).empty(); }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = all(name);
+        if (found.empty())
+            throw std::runtime_error(command + ": --" + name + " is required");
+        if (found.size() > 1)
+            throw std::runtime_error(command + ": --" + name + " given twice");
+        return found.front();
+    }
+
+    std::string text(const std::string& name, const std::string& fallback) const
+    {
+        return has(name) ? text(name) : fallback;
+    }
+
+    double number(const std::string& name) const
+    {
+        std::string value = text(name);
+        double result;
+        if (!parse_number(value, result))
+            throw std::runtime_error(command + ": --" + name + " '" + value + "' is not a number");
+        return result;
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    size_t count(const std::string& name, size_t fallback) const
+    {
+        double value = number(name, double(fallback));
+        if (value < 1 || value != std::floor(value))
+            throw std::runtime_error(command + ": --" + name + " must be a positive integer");
+        return size_t(value);
+    }
+};
+
+struct Syntax {
+    std::set<std::string> values;
+    std::set<std::string> flags;
+};
+
+const std::vector<std::pair<std::string, Syntax>> commands = {
+    {"edges", {{"col", "level", "from", "to"}, {"falling", "list"}}},
+    {"lock", {{"ref", "div", "level", "last", "mean", "out"}, {}}},
+    {"freq", {{"col", "col2", "from", "to", "level"}, {}}},
+    {"power", {{"v", "i", "from", "to"}, {}}},
+    {"mean", {{"col", "from", "to"}, {}}},
+    {"range", {{"target"}, {}}},
+};
+
+Options parse(const std::vector<std::string>& args)
+{
+    Options options;
+    options.command = args.front();
+    const Syntax* syntax = nullptr;
+    for (const auto& [name, entry] : commands)
+        if (name == options.command)
+            syntax = &entry;
+    if (!syntax)
+        throw std::runtime_error("unknown subcommand '" + options.command + "' (see --help)");
+
+    for (size_t i = 1; i < args.size(); ++i) {
+        const std::string& arg = args[i];
+        if (arg.size() > 2 && arg.compare(0, 2, "--") == 0) {
+            std::string name = arg.substr(2);
+            if (syntax->flags.count(name)) {
+                options.flags.insert(name);
+            } else if (syntax->values.count(name)) {
+                if (i + 1 >= args.size())
+                    throw std::runtime_error(options.command + ": " + arg + " needs a value");
+                options.values.emplace_back(name, args[++i]);
+            } else {
+                throw std::runtime_error(options.command + ": unknown option " + arg);
+            }
+        } else if (options.file.empty()) {
+            options.file = arg;
+        } else {
+            throw std::runtime_error(options.command + ": unexpected argument '" + arg + "'");
+        }
+    }
+    if (options.file.empty())
+        throw std::runtime_error(options.command + ": no input file");
+    return options;
+}
+
+void print(std::ostream& out, const std::string& name, double value)
+{
+    if (!std::isfinite(value))
+        throw std::runtime_error(name + " is not a finite number");
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    out << name << " = " << text << "\n";
+}
+
+std::vector<double> edges_in(const std::vector<double>& edges, double from, double to)
+{
+    std::vector<double> result;
+    for (double t : edges)
+        if (t >= from && t <= to)
+            result.push_back(t);
+    return result;
+}
+
+int edges_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    const auto& time = wave.scale();
+    double from = options.number("from", time.front());
+    double to = options.number("to", time.back());
+    check_window(time, from, to);
+    Edge edge = options.flags.count("falling") ? Edge::falling : Edge::rising;
+
+    auto edges = edges_in(crossings(time, wave.column(options.text("col")), options.number("level"), edge),
+                          from, to);
+    if (edges.empty())
+        throw std::runtime_error("edges: no crossings of " + options.text("col"));
+
+    print(out, "edges_count", double(edges.size()));
+    print(out, "edges_first_s", edges.front());
+    print(out, "edges_last_s", edges.back());
+    if (options.flags.count("list"))
+        for (size_t k = 0; k < edges.size(); ++k)
+            print(out, "edge_" + std::to_string(k) + "_s", edges[k]);
+    return 0;
+}
+
+int lock_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    const auto& time = wave.scale();
+    double level = options.number("level");
+    auto ref = crossings(time, wave.column(options.text("ref")), level, Edge::rising);
+    auto div = crossings(time, wave.column(options.text("div")), level, Edge::rising);
+    LockResult lock = lock_error(ref, div, options.count("last", 48), options.count("mean", 12));
+
+    if (options.has("out")) {
+        std::ofstream file(options.text("out"));
+        file << "# time_s error_ps mean_ps\n";
+        char row[128];
+        for (size_t k = 0; k < lock.errors.size(); ++k) {
+            std::snprintf(row, sizeof row, "%.12e %.6f %.6f\n", lock.ref_edges[k],
+                          lock.errors[k] * 1e12, lock.running_mean[k] * 1e12);
+            file << row;
+        }
+        if (!file)
+            throw std::runtime_error("lock: cannot write " + options.text("out"));
+    }
+
+    print(out, "lock_error_ps", std::fabs(lock.worst_mean) * 1e12);
+    print(out, "lock_worst_ps", lock.worst_mean * 1e12);
+    print(out, "lock_mean_ps", lock.last_mean * 1e12);
+    print(out, "lock_cycles", double(ref.size()));
+    return 0;
+}
+
+int freq_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    const auto& time = wave.scale();
+    double from = options.number("from"), to = options.number("to");
+    check_window(time, from, to);
+
+    std::vector<double> signal = wave.column(options.text("col"));
+    double level;
+    if (options.has("col2")) {
+        const auto& other = wave.column(options.text("col2"));
+        for (size_t i = 0; i < signal.size(); ++i)
+            signal[i] -= other[i];
+        level = options.number("level", 0.0);
+    } else if (options.has("level")) {
+        level = options.number("level");
+    } else {
+        double low = value_at(time, signal, from), high = low;
+        for (size_t i = 0; i < time.size(); ++i)
+            if (time[i] >= from && time[i] <= to) {
+                low = std::min(low, signal[i]);
+                high = std::max(high, signal[i]);
+            }
+        level = 0.5 * (low + high);
+    }
+
+    print(out, "freq_hz", edge_frequency(crossings(time, signal, level, Edge::rising), from, to));
+    return 0;
+}
+
+int power_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    const auto& time = wave.scale();
+    double from = options.number("from"), to = options.number("to");
+
+    std::vector<double> power(time.size(), 0.0);
+    std::vector<double> voltage;
+    bool have_supply = false, have_current = false;
+
+    auto close_supply = [&]() {
+        if (have_supply && !have_current)
+            throw std::runtime_error("power: a --v without --i");
+    };
+
+    for (const auto& [key, value] : options.values) {
+        if (key == "v") {
+            close_supply();
+            double constant;
+            if (wave.has(value))
+                voltage = wave.column(value);
+            else if (parse_number(value, constant))
+                voltage.assign(time.size(), constant);
+            else
+                wave.column(value);
+            have_supply = true;
+            have_current = false;
+        } else if (key == "i") {
+            if (!have_supply)
+                throw std::runtime_error("power: --i before any --v");
+            const auto& current = wave.column(value);
+            for (size_t k = 0; k < time.size(); ++k)
+                power[k] -= voltage[k] * current[k];
+            have_current = true;
+        }
+    }
+    if (!have_supply)
+        throw std::runtime_error("power: --v and --i are required");
+    close_supply();
+
+    print(out, "power_mw", window_average(time, power, from, to) * 1e3);
+    return 0;
+}
+
+int mean_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    print(out, "mean",
+          window_average(wave.scale(), wave.column(options.text("col")), options.number("from"),
+                         options.number("to")));
+    return 0;
+}
+
+int range_command(const Options& options, std::ostream& out, std::ostream& err)
+{
+    double target = options.number("target", 1.6e9);
+    RangeResult range = band_range(read_bands(options.file), target);
+
+    const auto& bands = range.bands;
+    for (size_t j = 0; j < bands.size(); ++j) {
+        std::string name = "band_" + std::to_string(bands[j].code);
+        print(out, name + "_fine_pct", 100 * (bands[j].high - bands[j].low) / bands[j].centre());
+        if (j + 1 < bands.size())
+            print(out, name + "_step_pct",
+                  100 * (bands[j].centre() - bands[j + 1].centre()) / bands[j].centre());
+    }
+
+    if (!range.found) {
+        double low = bands.front().low, high = bands.front().high;
+        for (const auto& band : bands) {
+            low = std::min(low, band.low);
+            high = std::max(high, band.high);
+        }
+        err << "amelok-meas: range: no band holds " << target << " Hz (the bands span " << low << " to "
+            << high << " Hz)\n";
+        for (const auto& band : bands)
+            err << "  band " << band.code << ": " << band.low << " to " << band.high << " Hz\n";
+        return 1;
+    }
+    print(out, "fmin_ghz", range.fmin * 1e-9);
+    print(out, "fmax_ghz", range.fmax * 1e-9);
+    print(out, "overlap_pct", range.overlap_pct);
+    return 0;
+}
+
+}
+
+int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.empty() || args.front() == "--help" || args.front() == "-h" || args.front() == "help") {
+        (args.empty() ? err : out) << help_text;
+        return args.empty() ? 2 : 0;
+    }
+    try {
+        Options options = parse(args);
+        if (options.command == "edges")
+            return edges_command(options, out);
+        if (options.command == "lock")
+            return lock_command(options, out);
+        if (options.command == "freq")
+            return freq_command(options, out);
+        if (options.command == "power")
+            return power_command(options, out);
+        if (options.command == "mean")
+            return mean_command(options, out);
+        return range_command(options, out, err);
+    } catch (const std::exception& error) {
+        err << "amelok-meas: " << error.what() << "\n";
+        return 2;
+    }
+}
+
+}

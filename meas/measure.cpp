@@ -1,0 +1,168 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "wrdata.hpp"
+
+namespace amelok {
+
+LockResult lock_error(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                      size_t last, size_t mean_length)
+{
+    if (mean_length < 1 || last < mean_length)
+        throw std::runtime_error("the mean length must be at least 1 and at most the window");
+    if (ref_edges.size() < last)
+        throw std::runtime_error("too few reference edges: " + std::to_string(ref_edges.size())
+                                 + ", need " + std::to_string(last));
+    if (div_edges.size() < 2)
+        throw std::runtime_error("too few divider edges: " + std::to_string(div_edges.size()));
+
+    LockResult result;
+    result.ref_edges = ref_edges;
+
+    // nearest divider edge
+    for (double t_ref : ref_edges) {
+        auto after = std::lower_bound(div_edges.begin(), div_edges.end(), t_ref);
+        double best;
+        if (after == div_edges.end())
+            best = div_edges.back();
+        else if (after == div_edges.begin())
+            best = *after;
+        else
+            best = (*after - t_ref < t_ref - *(after - 1)) ? *after : *(after - 1);
+        result.errors.push_back(best - t_ref);
+    }
+
+    // running means
+    double sum = 0;
+    for (size_t k = 0; k < result.errors.size(); ++k) {
+        sum += result.errors[k];
+        if (k >= mean_length)
+            sum -= result.errors[k - mean_length];
+        result.running_mean.push_back(sum / double(std::min(k + 1, mean_length)));
+    }
+
+    // worst full mean inside the last cycles
+    size_t count = result.errors.size();
+    bool first = true;
+    for (size_t k = count - last + mean_length - 1; k < count; ++k) {
+        double mean = result.running_mean[k];
+        if (first || std::fabs(mean) > std::fabs(result.worst_mean))
+            result.worst_mean = mean;
+        first = false;
+    }
+
+    sum = 0;
+    for (size_t k = count - last; k < count; ++k)
+        sum += result.errors[k];
+    result.last_mean = sum / double(last);
+    return result;
+}
+
+double edge_frequency(const std::vector<double>& edges, double from, double to)
+{
+    std::vector<double> inside;
+    for (double t : edges)
+        if (t >= from && t <= to)
+            inside.push_back(t);
+    if (inside.size() < 2)
+        throw std::runtime_error("too few edges in the window: " + std::to_string(inside.size()));
+    return double(inside.size() - 1) / (inside.back() - inside.front());
+}
+
+std::vector<Band> read_bands(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+
+    std::vector<Band> bands;
+    std::string line;
+    size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty() || fields.front()[0] == '#')
+            continue;
+
+        std::string where = path + ":" + std::to_string(line_number) + ": ";
+        if (fields.size() != 3)
+            throw std::runtime_error(where + "expected 'band f_low_hz f_high_hz'");
+        double code, low, high;
+        if (!parse_number(fields[0], code) || code != std::floor(code) || code < 0
+            || !parse_number(fields[1], low) || !parse_number(fields[2], high) || low <= 0
+            || high <= 0)
+            throw std::runtime_error(where + "bad row '" + line + "'");
+        for (const auto& band : bands)
+            if (band.code == int(code))
+                throw std::runtime_error(where + "band " + fields[0] + " appears twice");
+        bands.push_back({int(code), std::min(low, high), std::max(low, high)});
+    }
+    if (bands.empty())
+        throw std::runtime_error(path + ": no bands");
+    return bands;
+}
+
+static bool overlaps(const Band& a, const Band& b)
+{
+    return a.low <= b.high && b.low <= a.high;
+}
+
+RangeResult band_range(std::vector<Band> bands, double target)
+{
+    std::stable_sort(bands.begin(), bands.end(),
+                     [](const Band& a, const Band& b) { return a.centre() > b.centre(); });
+    for (size_t i = 1; i < bands.size(); ++i)
+        if (bands[i].centre() == bands[i - 1].centre())
+            throw std::runtime_error("bands " + std::to_string(bands[i - 1].code) + " and "
+                                     + std::to_string(bands[i].code) + " have the same centre");
+
+    RangeResult result;
+    result.bands = bands;
+
+    // Runs of overlapping neighbours. If two runs hold the target (a band
+    // far wider than its neighbours), the one with the wider span is kept.
+    size_t start = 0;
+    for (size_t i = 0; i < bands.size(); ++i) {
+        if (i + 1 < bands.size() && overlaps(bands[i], bands[i + 1]))
+            continue;
+        double low = bands[start].low, high = bands[start].high;
+        bool holds = false;
+        for (size_t j = start; j <= i; ++j) {
+            low = std::min(low, bands[j].low);
+            high = std::max(high, bands[j].high);
+            holds = holds || (bands[j].low <= target && target <= bands[j].high);
+        }
+        if (holds && (!result.found || high - low > result.fmax - result.fmin)) {
+            result.found = true;
+            result.run_first = start;
+            result.run_last = i;
+            result.fmin = low;
+            result.fmax = high;
+        }
+        start = i + 1;
+    }
+
+    if (result.found) {
+        bool first = true;
+        for (size_t j = result.run_first; j < result.run_last; ++j) {
+            const Band &a = bands[j], &b = bands[j + 1];
+            double overlap = std::min(a.high, b.high) - std::max(a.low, b.low);
+            double pct = 100 * overlap / (a.centre() - b.centre());
+            if (first || pct < result.overlap_pct)
+                result.overlap_pct = pct;
+            first = false;
+        }
+    }
+    return result;
+}
+
+}

@@ -1,0 +1,40 @@
+// Loop, frequency and band measurements on edge lists and tables
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace amelok {
+
+struct LockResult {
+    std::vector<double> ref_edges;
+    std::vector<double> errors;       // t_div - t_ref, one a reference edge
+    std::vector<double> running_mean; // mean of up to mean_length errors ending here
+    double worst_mean = 0;            // signed, largest magnitude within the last cycles
+    double last_mean = 0;
+};
+
+LockResult lock_error(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                      size_t last, size_t mean_length);
+
+// (count - 1) / (last - first) over the edges inside [from, to]
+double edge_frequency(const std::vector<double>& edges, double from, double to);
+
+struct Band {
+    int code = 0;
+    double low = 0, high = 0;
+    double centre() const { return 0.5 * (low + high); }
+};
+
+struct RangeResult {
+    std::vector<Band> bands;  // fastest first
+    bool found = false;
+    size_t run_first = 0, run_last = 0;  // indices into bands
+    double fmin = 0, fmax = 0;
+    double overlap_pct = 0;
+};
+
+std::vector<Band> read_bands(const std::string& path);
+RangeResult band_range(std::vector<Band> bands, double target);
+
+}

@@ -1,0 +1,113 @@
+#include "wrdata.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace amelok {
+
+bool parse_number(const std::string& text, double& value)
+{
+    if (text.empty())
+        return false;
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    value = std::strtod(begin, &end);
+    return end == begin + text.size() && std::isfinite(value);
+}
+
+bool Waveform::has(const std::string& name) const
+{
+    for (const auto& n : names)
+        if (n == name)
+            return true;
+    return false;
+}
+
+const std::vector<double>& Waveform::column(const std::string& name) const
+{
+    for (size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name)
+            return columns[i];
+    std::string known;
+    for (const auto& n : names)
+        known += " " + n;
+    throw std::runtime_error(path + ": no column '" + name + "' (columns:" + known + ")");
+}
+
+static std::vector<std::string> split(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> fields;
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+Waveform read_wrdata(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+
+    Waveform wave;
+    wave.path = path;
+    std::string line;
+    size_t line_number = 0;
+
+    // header
+    while (std::getline(file, line)) {
+        ++line_number;
+        auto fields = split(line);
+        if (fields.empty())
+            continue;
+        double dummy;
+        if (parse_number(fields.front(), dummy))
+            throw std::runtime_error(path + ": no header line (write it with 'set wr_vecnames')");
+        wave.names = fields;
+        break;
+    }
+    if (wave.names.empty())
+        throw std::runtime_error(path + ": empty file");
+
+    // Without wr_singlescale every vector comes with its own copy of the scale.
+    for (size_t i = 1; i < wave.names.size(); ++i) {
+        if (wave.names[i] == wave.names[0])
+            throw std::runtime_error(path + ": scale '" + wave.names[0]
+                                     + "' repeated in the header (write it with 'set wr_singlescale')");
+        for (size_t j = 0; j < i; ++j)
+            if (wave.names[i] == wave.names[j])
+                throw std::runtime_error(path + ": column '" + wave.names[i] + "' appears twice");
+    }
+    wave.columns.assign(wave.names.size(), {});
+
+    // rows
+    while (std::getline(file, line)) {
+        ++line_number;
+        auto fields = split(line);
+        if (fields.empty())
+            continue;
+        std::string where = path + ":" + std::to_string(line_number) + ": ";
+        if (fields.size() != wave.names.size())
+            throw std::runtime_error(where + std::to_string(fields.size()) + " fields, header has "
+                                     + std::to_string(wave.names.size()));
+        for (size_t i = 0; i < fields.size(); ++i) {
+            double value;
+            if (!parse_number(fields[i], value))
+                throw std::runtime_error(where + "bad number '" + fields[i] + "' in column '"
+                                         + wave.names[i] + "'");
+            wave.columns[i].push_back(value);
+        }
+        const auto& scale = wave.columns.front();
+        if (scale.size() > 1 && !(scale.back() > scale[scale.size() - 2]))
+            throw std::runtime_error(where + wave.names[0] + " does not increase");
+    }
+    if (wave.rows() < 2)
+        throw std::runtime_error(path + ": fewer than two data rows");
+    return wave;
+}
+
+}
