@@ -7,22 +7,33 @@ export PDK := ihp-sg13g2
 CONFIG := signoff/amelok.toml
 CORNER ?= tt
 
-.PHONY: all test tables loop range behav signoff pending plots setup clean
+.PHONY: all test tables loop loop-full range behav signoff pending setup clean
 
-all: build/bin/amelok-meas build/rtl/mash_cosim.vvp
+all: build/bin/amelok-meas build/rtl/mash_cosim.vvp build/rtl/divider_model.vvp
 
 include meas/meas.mk
 include rtl/rtl.mk
 
 test: meas-test rtl-test
 
-# Closed loop at one corner (the main job), with the lock-transient plot
-loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(MAKE) plots
+SIMDIR := build/signoff/amelok.sim
 
-range: all
+# Closed loop at one corner (the main job), with the lock-transient plot
+loop: all setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop/spec/loop/$(CORNER) \
+	  "loop bench, settling run at $(CORNER) (behavioural oscillator and divider, transistor PFD, pump and filter)"
+
+# The whole transistor loop for 1.5 us: over an hour of CPU at tt, so never in CI
+loop-full: all setup
+	signoff sim $(CONFIG) loop_full --corner $(CORNER)
+	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop_full/spec/loop_full/$(CORNER) \
+	  "loop_full bench at $(CORNER) (every block as transistors, schematic)"
+
+range: all setup
 	signoff sim $(CONFIG) range --corner $(CORNER)
+	build/venv/bin/python doc/plots.py tuning $(SIMDIR).range/spec/range/$(CORNER) \
+	  "range bench at $(CORNER), every band at the window's ends (schematic)"
 
 # Behavioural loop around the transistor pump and filter; never a sign-off bench
 behav: all
@@ -34,15 +45,12 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# Plots need matplotlib, installed into build/venv by make setup
+# The plots need matplotlib, installed into build/venv
 setup: build/venv/bin/python
 
 build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet matplotlib
-
-plots: setup
-	build/venv/bin/python doc/plots.py
 
 clean:
 	rm -rf build spec

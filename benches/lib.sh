@@ -1,5 +1,6 @@
 # Shared set-up for the command benches (range, loop): run folder, ngspice, codes
 set -euo pipefail
+shopt -s inherit_errexit
 
 root=$PWD
 : "${SIGNOFF_DIR:?run from signoff: SIGNOFF_DIR is not set}"
@@ -26,25 +27,13 @@ deck_head() {
   echo "* $1"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
+  echo ".include sg13g2_stdcell.spice"
   echo ".include $root/analog/mmd.spice"
   echo ".include $root/analog/amelok.spice"
   echo ".options method=trap"
 }
 
-# ngspice in batch mode; any error, abort or missing output fails the bench
-spice() {
-  local name=$1
-  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-    echo "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2
-    tail -5 "$name.log" >&2
-    exit 1
-  fi
-  if grep -Eq "^Error|simulation aborted|Timestep too small|doAnalyses: .*failed|Transient solution failed" "$name.log"; then
-    echo "ngspice reported an error on $name (see $SIGNOFF_DIR/$name.log)" >&2
-    grep -E "^Error|aborted|too small|failed" "$name.log" | head -5 >&2
-    exit 1
-  fi
-}
+source "$root/benches/ngspice.sh"
 
 # A value that a deck printed as 'name = number'
 value() {

@@ -3,32 +3,19 @@
 
 ring_target_hz=533.333e6
 
-# Ring, its V-to-I, buffers and bias at a fixed vctrl; prints the ring frequency
+# Ring frequency at one vctrl and band, the ring loaded by the combiner's switch gates
 ring_run() {
   local name=$1 vctrl=$2 band=$3
   {
     deck_head "ring run at vctrl $vctrl, band $band"
-    echo "vdd vdd 0 {vdd}"
-    echo "vddl vddl 0 {vdd}"
-    echo "vctrl vctrl 0 $vctrl"
-    tie band 5 "$band"
-    echo "xen en vddl 0 sg13g2_tiehi"
-    echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
-    echo "xvtoi vctrl ib_vtoi vring iring_copy vdd 0 vtoi"
-    echo "xring vring band0 band1 band2 band3 band4 a b c an bn cn 0 ring"
-    echo "xringbuf a b c an bn cn ph0 ph1 ph2 ph3 ph4 ph5 ckring vdd 0 ringbuf"
-    # loads: switch gates of the combiner, the divider's input, the pump's mirror
+    ring_fixture "$vctrl" "$band"
+    echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
     for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
-    echo "cck ckring 0 20f"
-    echo "xmcopy iring_copy iring_copy 0 0 sg13g2_lv_nmos w=4u l=1u"
-    echo "xmtail ib_tail ib_tail 0 0 sg13g2_lv_nmos w=2u l=1u"
-    echo "xmpk ib_pk ib_pk 0 0 sg13g2_lv_nmos w=2u l=1u"
-    echo "xmvc ib_vc ib_vc 0 0 sg13g2_lv_nmos w=2u l=1u"
-    echo ".ic v(a)=0 v(an)={vdd}"
-    echo ".tran 20p 40n"
-    echo ".meas tran t_first when v(ckring)={vdd/2} rise=10"
-    echo ".meas tran t_last when v(ckring)={vdd/2} rise=30"
-    echo ".meas tran fring param='20/(t_last-t_first)'"
+    echo ".tran 20p 30n"
+    echo ".meas tran t_first when v(ckring)={vdd/2} rise=4"
+    echo ".meas tran t_last when v(ckring)={vdd/2} rise=10"
+    echo ".meas tran fring param='6/(t_last-t_first)'"
+    echo ".meas tran icopy avg i(vcopy) from=10n to=30n"
     echo ".end"
   } > "$name.sp"
   spice "$name"
@@ -60,4 +47,78 @@ find_vctrl() {
   f3=$(ring_run "vc_c" "$v3" "$band")
   awk -v v2=$v2 -v v3="$v3" -v f2="$f2" -v f3="$f3" -v t="$ring_target_hz" \
     'BEGIN { printf "%.4f", v3 + (t - f3) * (v2 - v3) / (f2 - f3) }'
+}
+
+# Ring, buffers, V-to-I and bias, with band and vctrl as parameters
+ring_fixture() {
+  echo ".param vc=${1:-0.575} code=${2:-16}"
+  echo ".param b0={code%2} b1={floor(code/2)%2} b2={floor(code/4)%2} b3={floor(code/8)%2} b4={floor(code/16)%2}"
+  echo "vdd vdd 0 {vdd}"
+  echo "vddl vddl 0 {vdd}"
+  echo "vctrl vctrl 0 {vc}"
+  for bit in 0 1 2 3 4; do
+    echo "vband$bit bandsrc$bit 0 {vdd*b$bit}"
+    echo "rband$bit bandsrc$bit band$bit 1k"
+  done
+  echo "xen en vddl 0 sg13g2_tiehi"
+  echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
+  echo "xvtoi vctrl ib_vtoi vring iring_copy vdd 0 vtoi"
+  echo "xring vring band0 band1 band2 band3 band4 a b c an bn cn 0 ring"
+  echo "xringbuf a b c an bn cn ph0 ph1 ph2 ph3 ph4 ph5 ckring vdd 0 ringbuf"
+  echo "vcopy iring_copy copy_diode 0"
+  echo "xmcopy copy_diode copy_diode 0 0 sg13_lv_nmos w=4u l=1u"
+  echo "xmpk ib_pk ib_pk 0 0 sg13_lv_nmos w=2u l=1u"
+  echo "xmvc ib_vc ib_vc 0 0 sg13_lv_nmos w=2u l=1u"
+  echo "cck ckring 0 20f"
+  echo ".ic v(a)=0 v(an)={vdd}"
+}
+
+# Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code
+tank_run() {
+  local name=$1 band=$2 vc=$3 code=$4
+  {
+    deck_head "tank at band $band, vctrl $vc, tank code $code"
+    ring_fixture "$vc" "$band"
+    tie tank 4 "$code"
+    tie thr 4 8
+    echo "xoen oen vddl 0 sg13g2_tiehi"
+    echo "xrefbuf ref refin vddl 0 sg13g2_buf_1"
+    echo "vref refin 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)"
+    echo "xcombiner ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib_tail n1 n2 vdd 0 combiner"
+    echo "xcoil n1 n2 0 coil"
+    echo "xpeakdet n1 n2 thr0 thr1 thr2 thr3 ref ib_pk amp_ok vdd 0 peakdet"
+    echo "xoutbuf n1 n2 oen clkout vdd 0 outbuf"
+    echo "cload clkout 0 300f"
+    echo ".tran 10p 35n"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "wrdata $name.txt v(ckring) v(n1) v(n2)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+  local ring tank
+  ring=$("$meas" freq "$name.txt" --col 'v(ckring)' --from 22e-9 --to 35e-9 --level 0.6 | awk '{ print $3 }')
+  tank=$("$meas" freq "$name.txt" --col 'v(n1)' --col2 'v(n2)' --from 22e-9 --to 35e-9 | awk '{ print $3 }')
+  echo "$ring $tank"
+}
+
+
+# Tank code at which the tank follows three times the ring (within 0.1 %),
+# stepping from a start code towards the ring: a fast tank needs more capacitance.
+# Prints the code and the tank frequency, or the last code and "none".
+find_tank() {
+  local name=$1 band=$2 vc=$3 code=$4 try verdict next f_ring f_tank result
+  for try in 1 2 3 4 5 6; do
+    result=$(tank_run "${name}_$try" "$band" "$vc" "$code")
+    read -r f_ring f_tank <<< "$result"
+    verdict=$(awk -v r="$f_ring" -v t="$f_tank" 'BEGIN { e = t / (3 * r) - 1; print (e > 1e-3) ? "fast" : (e < -1e-3) ? "slow" : "locked" }')
+    if [ "$verdict" = locked ]; then echo "$code $f_tank"; return; fi
+    if [ "$verdict" = fast ]; then next=$((code + 1)); else next=$((code - 1)); fi
+    (( next >= 0 && next <= 15 )) || break
+    code=$next
+  done
+  echo "$code none"
 }

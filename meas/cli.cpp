@@ -52,6 +52,15 @@ holds the target.
   mean FILE --col C --from T0 --to T1
       Time average of C by the trapezoidal rule. Prints mean.
 
+  count FILE --clk C --div D --level L --word B3,B2,B1,B0 [--settle 2e-9]
+      Rising edges of both. For every divider period it counts the clock
+      edges from one divider edge up to the next. The word (bits given MSB
+      first, each high above --level) is read --settle after each divider
+      edge and must equal the count of the period after next (the divider
+      takes a new word one output cycle late). Prints count_periods (periods
+      compared), count_mismatches and count_mean (clock edges a divider
+      period, over all periods).
+
   range FILE [--target 1.6e9]
       FILE has one row a band, 'band f_low_hz f_high_hz' ('#' starts a
       comment). Bands are ordered by centre frequency. Prints
@@ -129,6 +138,7 @@ const std::vector<std::pair<std::string, Syntax>> commands = {
     {"freq", {{"col", "col2", "from", "to", "level"}, {}}},
     {"power", {{"v", "i", "from", "to"}, {}}},
     {"mean", {{"col", "from", "to"}, {}}},
+    {"count", {{"clk", "div", "level", "word", "settle"}, {}}},
     {"range", {{"target"}, {}}},
 };
 
@@ -320,6 +330,51 @@ int mean_command(const Options& options, std::ostream& out)
     return 0;
 }
 
+int count_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    const auto& time = wave.scale();
+    double level = options.number("level");
+    double settle = options.number("settle", 2e-9);
+    auto clock = crossings(time, wave.column(options.text("clk")), level, Edge::rising);
+    auto div = crossings(time, wave.column(options.text("div")), level, Edge::rising);
+    std::vector<int> counts = divider_counts(clock, div);
+
+    std::vector<std::vector<double>> bits;
+    std::string list = options.text("word");
+    for (size_t start = 0; start <= list.size();) {
+        size_t comma = list.find(',', start);
+        if (comma == std::string::npos)
+            comma = list.size();
+        bits.push_back(wave.column(list.substr(start, comma - start)));
+        start = comma + 1;
+    }
+
+    // word after edge k against the period from edge k+1 to k+2
+    size_t compared = 0, mismatches = 0;
+    for (size_t k = 0; k + 2 < div.size(); ++k) {
+        double at = div[k] + settle;
+        if (at > time.back())
+            break;
+        int word = 0;
+        for (const auto& bit : bits)
+            word = 2 * word + (value_at(time, bit, at) > level ? 1 : 0);
+        ++compared;
+        if (counts[k + 1] != word)
+            ++mismatches;
+    }
+    if (compared == 0)
+        throw std::runtime_error("count: no divider period to compare");
+
+    double total = 0;
+    for (int count : counts)
+        total += count;
+    print(out, "count_periods", double(compared));
+    print(out, "count_mismatches", double(mismatches));
+    print(out, "count_mean", total / double(counts.size()));
+    return 0;
+}
+
 int range_command(const Options& options, std::ostream& out, std::ostream& err)
 {
     double target = options.number("target", 1.6e9);
@@ -372,6 +427,8 @@ int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostre
             return power_command(options, out);
         if (options.command == "mean")
             return mean_command(options, out);
+        if (options.command == "count")
+            return count_command(options, out);
         return range_command(options, out, err);
     } catch (const std::exception& error) {
         err << "amelok-meas: " << error.what() << "\n";

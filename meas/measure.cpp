@@ -63,6 +63,21 @@ LockResult lock_error(const std::vector<double>& ref_edges, const std::vector<do
     return result;
 }
 
+std::vector<int> divider_counts(const std::vector<double>& clock_edges, const std::vector<double>& div_edges)
+{
+    if (div_edges.size() < 2)
+        throw std::runtime_error("too few divider edges: " + std::to_string(div_edges.size()));
+    if (clock_edges.empty() || clock_edges.front() > div_edges.front() || clock_edges.back() < div_edges.back())
+        throw std::runtime_error("the clock edges do not span the divider edges");
+    std::vector<int> counts;
+    for (size_t k = 0; k + 1 < div_edges.size(); ++k) {
+        auto first = std::lower_bound(clock_edges.begin(), clock_edges.end(), div_edges[k]);
+        auto last = std::lower_bound(clock_edges.begin(), clock_edges.end(), div_edges[k + 1]);
+        counts.push_back(int(last - first));
+    }
+    return counts;
+}
+
 double edge_frequency(const std::vector<double>& edges, double from, double to)
 {
     std::vector<double> inside;

@@ -17,6 +17,10 @@ struct LockResult {
 LockResult lock_error(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                       size_t last, size_t mean_length);
 
+// Clock edges in each divider period [div_k, div_k+1): the divider's modulus
+// when its output rises within one clock period of the clock edge that makes it
+std::vector<int> divider_counts(const std::vector<double>& clock_edges, const std::vector<double>& div_edges);
+
 // (count - 1) / (last - first) over the edges inside [from, to]
 double edge_frequency(const std::vector<double>& edges, double from, double to);
 

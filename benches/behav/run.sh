@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Behavioural loop: d_osc oscillator and a counter divider with the product MASH,
+# around the transistor PFD, pump and filter, at tt. Sets the loop values; never a sign-off bench.
+set -euo pipefail
+root=$PWD
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+dir=$root/build/behav
+mkdir -p "$dir"
+
+# corner and cells, as signoff lays them out for tt
+cat > "$dir/header.spice" <<HEADER
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+HEADER
+cat "$root"/analog/{bias,pfd,cp,lpf}.spice > "$dir/cells.spice"
+{
+  echo "set num_threads=1"
+  echo "set ng_nomodcheck"
+  for model in psp103 psp103_nqs r3_cmc mosvar; do
+    echo "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/$model.osdi'"
+  done
+  echo "setcs sourcepath = ( \$sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models $PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/spice $root )"
+} > "$dir/.spiceinit"
+sed "s#@ROOT@#$root#g" "$root/benches/behav/loop.sp" > "$dir/loop.sp"
+
+source "$root/benches/ngspice.sh"
+cd "$dir"
+spice loop
+"$root/build/bin/amelok-meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt

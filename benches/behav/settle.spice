@@ -1,0 +1,44 @@
+* Behavioural oscillator and divider around the transistor PFD, pump and filter.
+* Parameters: fring and kv (oscillator at vlock), icopy (the V-to-I's copy at vlock),
+* vctrl0 (start), delay (first reference edge). Included by the settling decks.
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* reference through a source impedance and a kit buffer
+vrefsrc refsrc 0 pulse(0 {vdd} {delay} 50p 50p 4.95n 10n)
+rrefsrc refsrc refin 50
+xrefbuf ref refin vddl 0 sg13g2_buf_4
+
+* oscillator, linear in vctrl through vlock
+vrstn rstn 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})
+aosc vctrl ckring_d osc
+.model osc d_osc cntl_array=[{vlock - 1} {vlock + 1}] freq_array=[{fring - kv} {fring + kv}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+
+* counter divider with the product MASH, buffered like the transistor divider's output
+aadc [rstn] [rstn_d] adc
+adiv [ckring_d rstn_d] [ckdiv_d] divider
+adac [ckdiv_d] [ckdiv_a] dac
+xdivbuf ckdiv ckdiv_a vddl 0 sg13g2_buf_4
+.model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
+* V-to-I copy for the pump, proportional to the oscillator's frequency
+bcopy vdd iring_copy i={icopy * (1 + kv * (v(vctrl) - vlock) / fring)}
+
+* transistor PFD, pump and filter with their bias
+xen en vddl 0 sg13g2_tiehi
+xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias
+xtpre pre vddl 0 sg13g2_tielo
+xticp0 icp0 vddl 0 sg13g2_tielo
+xticp1 icp1 vddl 0 sg13g2_tielo
+xticp2 icp2 vddl 0 sg13g2_tiehi
+xpfd ref ckdiv up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb iring_copy icp0 icp1 icp2 pre vpre vctrl vdd 0 cp
+xlpf vctrl 0 lpf
+xload_tail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u
+xload_pk ib_pk ib_pk 0 0 sg13_lv_nmos w=2u l=1u
+xload_vc ib_vc ib_vc 0 0 sg13_lv_nmos w=2u l=1u
+xload_vtoi ib_vtoi ib_vtoi 0 0 sg13_lv_nmos w=2u l=1u
+.ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0}

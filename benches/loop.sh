@@ -1,0 +1,149 @@
+#!/usr/bin/env bash
+# Closed loop from preset codes and vctrl with a reference phase step.
+# "full": the whole transistor loop for 1.5 us (about 80 CPU minutes at tt).
+# Otherwise the specification's two runs: the settling run with the behavioural
+# oscillator and divider fitted at this corner around the transistor PFD, pump
+# and filter, and ten reference cycles of the whole transistor loop started in lock.
+mode=${1:-split}
+source benches/lib.sh
+source "$root/benches/presets.sh"
+
+icp_code=4
+stop_ns=${AMELOK_STOP_NS:-1500}
+step_ps=1500
+
+# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK
+loop_deck() {
+  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6
+  {
+    deck_head "Amelok closed loop"
+    echo "vdd vdd 0 {vdd}"
+    echo "vddl vddl 0 {vdd}"
+
+    echo "* reference, 100 MHz, through a source impedance and a kit buffer"
+    echo "vrefsrc refsrc 0 pulse(0 {vdd} ${delay}n 50p 50p 4.95n 10n)"
+    echo "rrefsrc refsrc refin 50"
+    echo "xrefbuf ref refin vddl 0 sg13g2_buf_4"
+
+    echo "* MASH on ckdiv, its modulus to the divider through kit buffers"
+    echo "vrstn rstn 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})"
+    echo "aadc [ckdiv rstn] [ckdiv_d rstn_d] adc"
+    echo "amash [ckdiv_d rstn_d] [d3 d2 d1 d0] mash"
+    echo "adac [d3 d2 d1 d0] [q3 q2 q1 q0] dac"
+    echo ".model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
+    echo ".model mash d_cosim simulation=\"ivlng\" sim_args=[\"$root/build/rtl/mash_cosim.vvp\"] delay=10p"
+    echo ".model dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p"
+    for bit in 0 1 2 3; do echo "xpbuf$bit p$bit q$bit vddl 0 sg13g2_buf_1"; done
+
+    echo "* static codes from kit tie cells"
+    tie band 5 "$band"
+    tie tank 4 "$tank"
+    tie icp 3 "$icp_code"
+    tie thr 4 8
+    echo "xtie_pre pre vddl 0 sg13g2_tielo"
+    echo "xtie_en en vddl 0 sg13g2_tiehi"
+    echo "xtie_oen oen vddl 0 sg13g2_tiehi"
+
+    echo "xdut ref ckdiv p0 p1 p2 p3 band0 band1 band2 band3 band4 tank0 tank1 tank2 tank3"
+    echo "+ icp0 icp1 icp2 thr0 thr1 thr2 thr3 pre en oen amp_ok vc_hi vc_lo clkout vctrl vdd 0 amelok"
+    echo "cload clkout 0 300f"
+
+    # Sparse from an operating point: KLU finds no operating point with these
+    # initial conditions, and a start without one (uic) loses the charge on the filter
+    echo ".ic v(vctrl)=$vctrl v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+    echo ".tran 5p ${stop}n 0 10p"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "rusage all"
+    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+}
+
+band=$(find_band)
+vctrl=$(find_vctrl "$band")
+result=$(find_tank tank "$band" "$vctrl" "${AMELOK_TANK:-7}")
+read -r tank_code f_tank <<< "$result"
+echo "preset_band = $band"
+echo "preset_vctrl = $vctrl"
+echo "preset_tank = $tank_code"
+
+# Divider edges of a short run with the reference held off: the first edge after
+# 15 ns less LEAD_NS, folded into the first reference period, is the reference's delay
+reference_delay() {
+  local file=$1 lead=$2 delay
+  "$meas" edges "$file" --col 'v(ckdiv)' --level 0.6 --list > "${file%.txt}_edges.txt"
+  delay=$(awk -v lead="$lead" '$1 ~ /^edge_[0-9]+_s$/ && $3 > 15e-9 { printf "%.4f", $3 * 1e9 - lead; exit }' "${file%.txt}_edges.txt")
+  [ -n "$delay" ] || { echo "the divider gave no edge after 15 ns in $file" >&2; exit 1; }
+  awk -v d="$delay" 'BEGIN { while (d > 10) d -= 10; printf "%.4f", d }'
+}
+
+# Run cost of one deck
+run_cost() {
+  awk -v tag="$2" '/Total analysis time/ { printf "%scpu_minutes = %.2f\n", tag, $NF / 60 }
+       /Transient timepoints/ { print tag "time_steps = " $NF }' "$1"
+}
+
+if [ "$mode" = full ]; then
+  loop_deck first 30 1000 "$vctrl" "$band" "$tank_code"
+  delay=$(reference_delay first.txt 1.2)
+  echo "ref_delay_ns = $delay"
+  loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code"
+  "$meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
+  "$meas" power loop.txt --v 'v(vdd)' --i 'i(vdd)' --from 1e-6 --to ${stop_ns}e-9
+  "$meas" freq loop.txt --col 'v(clkout)' --from 1e-6 --to ${stop_ns}e-9 --level 0.6 | sed 's/^freq_hz/clkout_hz/'
+  run_cost loop.log ""
+  exit 0
+fi
+
+# Settling run: the oscillator fitted from the preset runs at this corner
+kv=$(awk -v f1="$(value fring vc_a.log)" -v f2="$(value fring vc_b.log)" 'BEGIN { printf "%.6e", (f2 - f1) / 0.25 }')
+icopy=$(value icopy vc_c.log)
+echo "settle_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
+echo "settle_icopy_ua = $(awk -v i="$icopy" 'BEGIN { print i * 1e6 }')"
+settle_deck() {
+  local name=$1 stop=$2 delay=$3
+  {
+    echo "* Amelok settling run, behavioural oscillator and divider"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include sg13g2_stdcell.spice"
+    echo ".options method=trap"
+    echo ".param fring=$ring_target_hz kv=$kv vlock=$vctrl icopy=$icopy vctrl0=$vctrl delay=${delay}n"
+    echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"$root/build/rtl/divider_model.vvp\"] delay=10p"
+    echo ".include $root/benches/behav/settle.spice"
+    echo ".tran 10p ${stop}n 0 20p"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "rusage all"
+    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+}
+settle_deck settle_first 30 1000
+delay=$(reference_delay settle_first.txt 1.2)
+echo "settle_ref_delay_ns = $delay"
+settle_deck settle $stop_ns "$delay"
+"$meas" lock settle.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
+run_cost settle.log settle_
+
+# Ten reference cycles of the whole transistor loop, started in lock with the
+# reference 0.2 ns ahead, so the pump must raise vctrl
+loop_deck first 30 1000 "$vctrl" "$band" "$tank_code"
+delay=$(reference_delay first.txt 0.2)
+loop_deck cycles 130 "$delay" "$vctrl" "$band" "$tank_code"
+"$meas" count cycles.txt --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' | sed 's/^/cycles_/'
+start=$(awk -v d="$delay" 'BEGIN { while (d < 30) d += 10; printf "%.4e", d * 1e-9 }')
+v_start=$("$meas" mean cycles.txt --col 'v(vctrl)' --from "$start" --to "$(awk -v s="$start" 'BEGIN { print s + 1e-9 }')" | awk '{ print $3 }')
+v_end=$("$meas" mean cycles.txt --col 'v(vctrl)' --from 129e-9 --to 130e-9 | awk '{ print $3 }')
+echo "cycles_correction_mv = $(awk -v a="$v_start" -v b="$v_end" 'BEGIN { print (b - a) * 1e3 }')"
+"$meas" power cycles.txt --v 'v(vdd)' --i 'i(vdd)' --from "$start" --to 130e-9
+run_cost cycles.log cycles_

@@ -1,0 +1,32 @@
+# ngspice runs for the benches: errors fail, the co-simulation lag is bounded
+
+# ngspice in batch mode; any error, abort or missing output fails the bench
+spice() {
+  local name=$1
+  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+    echo "ngspice failed on $name (see $PWD/$name.log)" >&2
+    tail -5 "$name.log" >&2
+    exit 1
+  fi
+  if grep -v "in Icarus Shim VPI" "$name.log" | grep -Eq "^Error|simulation aborted|Timestep too small|doAnalyses: .*failed|Transient solution failed"; then
+    echo "ngspice reported an error on $name (see $PWD/$name.log)" >&2
+    grep -E "^Error|aborted|too small|failed" "$name.log" | head -5 >&2
+    exit 1
+  fi
+  cosim_lag "$name.log"
+}
+
+# Icarus cannot step back when ngspice rejects a step, so its clock can run a
+# few ps ahead of the circuit's; its shim reports each case. We allow 20 ps,
+# a fraction of the 5 ns that the divider gives the modulus word to settle.
+cosim_lag() {
+  awk '{
+         while (match($0, /time reversal \([-+.e0-9]+->[-+.e0-9]+\) in Icarus Shim VPI/)) {
+           span = substr($0, RSTART + 15, RLENGTH - 15)
+           sub(/\).*/, "", span); split(span, t, "->")
+           lag = (t[1] - t[2]) * 1e12; if (lag > worst) worst = lag
+           $0 = substr($0, RSTART + RLENGTH)
+         } }
+       END { if (worst > 20) { printf "Icarus ran %.1f ps ahead of the circuit\n", worst > "/dev/stderr"; exit 1 } }' "$1"
+}
+

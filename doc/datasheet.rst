@@ -1,0 +1,62 @@
+Amelok datasheet
+================
+
+Amelok multiplies a 100 MHz reference to 1.6 GHz and spreads it 0.5 % downwards at 31.5 kHz, for the clock tree of a system-on-chip on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C). The loop locks a coupled differential three-stage ring to 533.3 MHz, and an edge combiner injection-locks an LC tank at three times the ring. Only the combiner's switches, the tank and the output buffer run at 1.6 GHz.
+
+Every figure below names the run that made it. All come from schematics (no block is drawn yet), and figures from the behavioural settling run say so.
+
+Operation
+---------
+
+The ring's six phases drive six arms of two series NMOS switches. The arms (ph0, ph2), (ph2, ph4) and (ph4, ph0) steer the tail current into n1 for 60 degrees each, and their complements steer it into n2, so the tank is driven at three times the ring (Low Power LO Generation Based on Frequency Multiplication Technique, section 3.3.1). A wide cross-coupled PMOS pair commutates the same current, so the tank oscillates on its own and is injection-locked by the switched current. A 4-bit bank keeps the free-running tank near three times the ring at every corner.
+
+The loop is a tri-state PFD of kit flip-flops, a current-steering pump whose current is a fixed fraction of the ring's supply current, and a passive second-order filter. The V-to-I converter feeds the ring's rail from vctrl through an rppd-degenerated transconductor, and gives the pump a copy of the ring's current. The divider is a Vaucher chain of three TSPC 2/3 cells with range extension (moduli 4 to 15). The MASH 1-1 sets the modulus once per output cycle, and the divider takes a new word one output cycle later.
+
+Blocks
+------
+
+============ ============================================================ =====================
+Block        Function                                                     Power at tt
+============ ============================================================ =====================
+bias         beta multiplier with rppd, start-up leg, 20 uA outputs, vpre  0.17 mW
+vtoi         rppd-degenerated transconductor, PMOS mirror into the ring    with the ring
+ring         coupled differential three-stage ring, 5-bit band bank        1.94 mW with vtoi
+ringbuf      level-restoring buffers, six phases and ckring                0.64 mW
+combiner     tail (1.2 mA), six arms, PMOS pair, 4-bit tank bank           1.44 mW
+coil         6 nH differential pi model, Q 10 at 1.6 GHz and 27 C          (passive)
+outbuf       AC-coupled self-biased pair, retimed enable, 300 fF taper      1.39 mW
+peakdet      averaging rectifier against a replica, clocked comparator     0.04 mW
+vcmon        clocked window comparator at 0.40 and 0.75 V                  0.04 mW
+div23, mmd   TSPC 2/3 cells in a Vaucher chain                             0.04 mW
+pfd, cp, lpf PFD, self-biased pump, R 17.7 kohm, C1 50 pF, C2 1.27 pF      see the loop bench
+============ ============================================================ =====================
+
+The powers in this table come from each block's own bench at tt. The loop bench measures the whole (see Results).
+
+Loop values
+-----------
+
+================================ ==========================================================
+Quantity                         Value (tt)
+================================ ==========================================================
+Oscillator gain at the ring      about 320 MHz/V (ring bench 324, loop bench fit FIT_KV)
+Pump current                     0.42 of the ring's copy current, about 9 uA at icp = 4
+Filter                           R 17.7 kohm, C1 50 pF, C2 1.27 pF (zero 180 kHz, pole 7.3 MHz)
+Division ratio                   16/3, moduli 4 to 7
+================================ ==========================================================
+
+The first plan assumed 190 MHz/V. The ring as built has 324 MHz/V at tt, so the pump's output mirror was cut from 13/9 to 7/9 of its reference to keep Icp R Kv / N at the plan's crossover.
+
+Results
+-------
+
+RESULTS
+
+Changes from the 0.13 um original
+---------------------------------
+
+The original multiplies a ring to 2.4 GHz in 0.13 um RF-CMOS. Its 2.4 GHz and 550 uW figures are context only.
+
+- The output moves from 2.4 to 1.6 GHz, so the ring runs at 533 MHz instead of 800 MHz and keeps its speed at the slow corner of this kit.
+- The tank has a 4-bit bank, because the corners move its resonance beyond its injection-lock range.
+- The divider is fractional-N, with a MASH, to carry the spread.

@@ -1,0 +1,75 @@
+"""Plots for the README: the lock transient and the tuning curves, from bench runs."""
+
+import argparse
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def read_wrdata(path):
+    lines = pathlib.Path(path).read_text().split("\n")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            continue
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    if not columns[names[0]]:
+        raise SystemExit(f"{path}: no data")
+    return columns
+
+
+def lock_transient(run, label, out):
+    run = pathlib.Path(run)
+    waves = read_wrdata(next(p for p in (run / "loop.txt", run / "settle.txt") if p.exists()))
+    errors = [line.split() for line in (run / "lock_error.txt").read_text().splitlines() if not line.startswith("#")]
+    time_us = [float(e[0]) * 1e6 for e in errors]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot([t * 1e6 for t in waves["time"]], waves["v(vctrl)"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.set_title(label, fontsize=9)
+    bottom.plot(time_us, [float(e[1]) for e in errors], ".", markersize=2, label="each cycle")
+    bottom.plot(time_us, [float(e[2]) for e in errors], linewidth=1.2, label="12-cycle mean")
+    bottom.axhline(200, color="grey", linewidth=0.5)
+    bottom.axhline(-200, color="grey", linewidth=0.5)
+    bottom.set_ylabel("PFD phase error (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def tuning_curves(run, label, out):
+    rows = [line.split() for line in (pathlib.Path(run) / "ring_table.txt").read_text().splitlines() if line.strip()]
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for band, low, high in rows:
+        axes.plot([0.35, 0.80], [float(low) / 1e9, float(high) / 1e9], linewidth=0.8)
+        axes.annotate(band, (0.80, float(high) / 1e9), fontsize=5)
+    axes.axhspan(1.56, 1.64, color="grey", alpha=0.3)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("3 x ring frequency (GHz)")
+    axes.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plot", choices=["lock", "tuning"])
+    parser.add_argument("run", help="the run folder of a loop or range bench")
+    parser.add_argument("label", help="the run's name, printed as the title")
+    args = parser.parse_args()
+    if args.plot == "lock":
+        lock_transient(args.run, args.label, "doc/lock_transient.png")
+    else:
+        tuning_curves(args.run, args.label, "doc/tuning_curves.png")
+
+
+if __name__ == "__main__":
+    main()
