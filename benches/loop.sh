@@ -12,9 +12,11 @@ icp_code=4
 stop_ns=${AMELOK_STOP_NS:-1500}
 step_ps=1500
 
-# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK
+# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK [hold]
+# "hold" pins vctrl with a bench source, so the pump cannot pull the ring while
+# the reference is off and the divider's edges are those of the loop at its start
 loop_deck() {
-  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6
+  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 hold=${7:-}
   {
     deck_head "Amelok closed loop"
     echo "vdd vdd 0 {vdd}"
@@ -50,7 +52,12 @@ loop_deck() {
 
     # Sparse from an operating point: KLU finds no operating point with these
     # initial conditions, and a start without one (uic) loses the charge on the filter
-    echo ".ic v(vctrl)=$vctrl v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+    if [ -n "$hold" ]; then
+      echo "vhold vctrl 0 $vctrl"
+      echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+    else
+      echo ".ic v(vctrl)=$vctrl v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+    fi
     echo ".tran 5p ${stop}n 0 10p"
     echo ".control"
     echo "set wr_singlescale"
@@ -83,18 +90,25 @@ reference_delay() {
 }
 
 # Run cost of one deck
+# Phase error at the first reference edge after 15 ns, from the lock measurement's table
+start_error() {
+  awk -v tag="$2" '!/^#/ && $1 > 15e-9 { print tag "start_error_ps = " $2; found = 1; exit }
+       END { if (!found) { print "no reference edge after 15 ns in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
+}
+
 run_cost() {
   awk -v tag="$2" '/Total analysis time/ { printf "%scpu_minutes = %.2f\n", tag, $NF / 60 }
        /Transient timepoints/ { print tag "time_steps = " $NF }' "$1"
 }
 
 if [ "$mode" = full ]; then
-  loop_deck first 30 1000 "$vctrl" "$band" "$tank_code"
+  loop_deck first 30 1000 "$vctrl" "$band" "$tank_code" hold
   delay=$(reference_delay first.txt 1.2)
   echo "ref_delay_ns = $delay"
   loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code"
   "$meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
-  "$meas" power loop.txt --v 'v(vdd)' --i 'i(vdd)' --from 1e-6 --to ${stop_ns}e-9
+  start_error lock_error.txt ""
+  "$meas" power loop.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 1e-6 --to ${stop_ns}e-9
   "$meas" freq loop.txt --col 'v(clkout)' --from 1e-6 --to ${stop_ns}e-9 --level 0.6 | sed 's/^freq_hz/clkout_hz/'
   run_cost loop.log ""
   exit 0
@@ -106,7 +120,7 @@ icopy=$(value icopy vc_c.log)
 echo "settle_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
 echo "settle_icopy_ua = $(awk -v i="$icopy" 'BEGIN { print i * 1e6 }')"
 settle_deck() {
-  local name=$1 stop=$2 delay=$3
+  local name=$1 stop=$2 delay=$3 hold=${4:-}
   {
     echo "* Amelok settling run, behavioural oscillator and divider"
     echo ".include $SIGNOFF_HEADER"
@@ -116,6 +130,7 @@ settle_deck() {
     echo ".param fring=$ring_target_hz kv=$kv vlock=$vctrl icopy=$icopy vctrl0=$vctrl delay=${delay}n"
     echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"$root/build/rtl/divider_model.vvp\"] delay=10p"
     echo ".include $root/benches/behav/settle.spice"
+    [ -z "$hold" ] || echo "vhold vctrl 0 $vctrl"
     echo ".tran 10p ${stop}n 0 20p"
     echo ".control"
     echo "set wr_singlescale"
@@ -128,16 +143,17 @@ settle_deck() {
   } > "$name.sp"
   spice "$name"
 }
-settle_deck settle_first 30 1000
+settle_deck settle_first 30 1000 hold
 delay=$(reference_delay settle_first.txt 1.2)
 echo "settle_ref_delay_ns = $delay"
 settle_deck settle $stop_ns "$delay"
 "$meas" lock settle.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
+start_error lock_error.txt settle_
 run_cost settle.log settle_
 
 # Ten reference cycles of the whole transistor loop, started in lock with the
 # reference 0.2 ns ahead, so the pump must raise vctrl
-loop_deck first 30 1000 "$vctrl" "$band" "$tank_code"
+loop_deck first 30 1000 "$vctrl" "$band" "$tank_code" hold
 delay=$(reference_delay first.txt 0.2)
 loop_deck cycles 130 "$delay" "$vctrl" "$band" "$tank_code"
 "$meas" count cycles.txt --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' | sed 's/^/cycles_/'
@@ -145,5 +161,5 @@ start=$(awk -v d="$delay" 'BEGIN { while (d < 30) d += 10; printf "%.4e", d * 1e
 v_start=$("$meas" mean cycles.txt --col 'v(vctrl)' --from "$start" --to "$(awk -v s="$start" 'BEGIN { print s + 1e-9 }')" | awk '{ print $3 }')
 v_end=$("$meas" mean cycles.txt --col 'v(vctrl)' --from 129e-9 --to 130e-9 | awk '{ print $3 }')
 echo "cycles_correction_mv = $(awk -v a="$v_start" -v b="$v_end" 'BEGIN { print (b - a) * 1e3 }')"
-"$meas" power cycles.txt --v 'v(vdd)' --i 'i(vdd)' --from "$start" --to 130e-9
+"$meas" power cycles.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' --from "$start" --to 130e-9
 run_cost cycles.log cycles_

@@ -8,7 +8,8 @@ spice() {
     tail -5 "$name.log" >&2
     exit 1
   fi
-  if grep -v "in Icarus Shim VPI" "$name.log" | grep -Eq "^Error|simulation aborted|Timestep too small|doAnalyses: .*failed|Transient solution failed"; then
+  # no -q: an early exit would break the pipe, which pipefail reads as no match
+  if grep -v "in Icarus Shim VPI" "$name.log" | grep -E "^Error|simulation aborted|Timestep too small|doAnalyses: .*failed|Transient solution failed" > /dev/null; then
     echo "ngspice reported an error on $name (see $PWD/$name.log)" >&2
     grep -E "^Error|aborted|too small|failed" "$name.log" | head -5 >&2
     exit 1

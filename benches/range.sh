@@ -18,9 +18,9 @@ ends=(0.35 0.80)
       echo "alterparam code=$band"
       echo "alterparam vc=$vc"
       echo "reset"
-      echo "tran 20p 30n"
-      echo "meas tran t1_$tag when v(ckring)=0.6 rise=4"
-      echo "meas tran t2_$tag when v(ckring)=0.6 rise=10"
+      echo "tran 20p 36n"
+      echo "meas tran t1_$tag when v(ckring)=0.6 rise=3"
+      echo "meas tran t2_$tag when v(ckring)=0.6 rise=9"
       echo "let f_$tag = 6 / (t2_$tag - t1_$tag)"
       echo "echo \"fring_$tag = \$&f_$tag\""
     done

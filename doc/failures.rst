@@ -21,6 +21,36 @@ Fast-end band step over 5 %
 Phase lag wrapped with integer modulo
   The ring buffer bench wrapped measured phase lags with ngspice's ``%``, which is an integer modulo, and truncated them. The lag is now wrapped with an ``if``.
 
+1.6 GHz side
+------------
+
+Tail current short
+  A 1:60 tail mirror gave 0.96 mA instead of 1.2 mA, because the tail's drain sits at about 0.17 V. The mirror is now 1:75.
+
+Tank too fast at first
+  Code 0 first ran at 1.95 GHz, because the devices' parasitic capacitance was smaller than estimated. The fixed tank capacitor was resized.
+
+Peak detector input too weak
+  A 100 kohm rppd bias resistor's own capacitance left only 0.4 of the swing at the follower gates. A 20 kohm resistor and a 15 fF coupling capacitor pass 0.8.
+
+Lock flags in the combiner bench
+  In ngspice, ``vector(16)`` holds 0 to 15, not zeros, so the first lock flags were wrong. The bench uses ``0*vector(16)``.
+
+Peak detector ramp too short
+  The test ramp's top amplitude was below the code 15 threshold plus the detector's lag, so no trip was found. The ramp now goes to 0.95 V.
+
+Loop blocks
+-----------
+
+Pump mirrors 42 % high
+  With L = 1 um diodes near 0.37 V, each pump mirror output ran 16 % high, because its drain sat 0.4 V above its diode. The diodes were resized to 0.5 to 0.65 V with L = 2 um, so each output sits near its diode's voltage.
+
+Pump current for the measured oscillator gain
+  The pump was designed for the plan's 190 MHz/V, but the ring has 324 MHz/V at tt. At 15.5 uA the loop's crossover would have been 1.7 times the plan's. The output mirror was cut from 13/9 to 7/9 of its reference.
+
+Control code in the benches
+  A bare ``>`` inside ``let`` is taken as output redirection and writes a file, so the benches use ``gt``. Values made by ``let`` do not carry from one analysis to the next, so they are recomputed after each run.
+
 Logic in the loop decks
 -----------------------
 
@@ -32,3 +62,12 @@ d_cosim vector order
 
 Icarus running ahead of the circuit
   When ngspice rejects a time step after Icarus has advanced, Icarus cannot step back, and its shim prints "time reversal" as an error. The lags seen were 2 to 6 ps, against the 5 ns that the divider gives the modulus word to settle. The benches now accept these lines and fail on any lag over 20 ps, instead of failing on the word "Error".
+
+Whole-loop simulation
+---------------------
+
+Whole transistor loop too slow for CI
+  Timed on the first nanoseconds at tt, the whole transistor deck (about 700 MOSFETs, most in kit flip-flops and the divider) takes about 5 CPU seconds a nanosecond, so 1.5 us takes about two hours. Device evaluation takes 90 % of the time, so a faster matrix solver gains little. The loop bench therefore runs the specification's two runs at every corner, and the whole run is the make target ``loop-full``.
+
+KLU and initial conditions
+  KLU found no operating point for the loop deck with the filter's initial conditions (NaN on every node), and a start from initial conditions without an operating point (``uic``) left vctrl near 0 V, so the ring never started. The loop decks use the default solver from an operating point.

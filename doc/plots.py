@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import textwrap
 
 import matplotlib
 
@@ -33,7 +34,7 @@ def lock_transient(run, label, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot([t * 1e6 for t in waves["time"]], waves["v(vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title(label, fontsize=9)
+    top.set_title(textwrap.fill(label, 80), fontsize=8)
     bottom.plot(time_us, [float(e[1]) for e in errors], ".", markersize=2, label="each cycle")
     bottom.plot(time_us, [float(e[2]) for e in errors], linewidth=1.2, label="12-cycle mean")
     bottom.axhline(200, color="grey", linewidth=0.5)
@@ -54,7 +55,7 @@ def tuning_curves(run, label, out):
     axes.axhspan(1.56, 1.64, color="grey", alpha=0.3)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("3 x ring frequency (GHz)")
-    axes.set_title(label, fontsize=9)
+    axes.set_title(textwrap.fill(label, 80), fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
