@@ -108,8 +108,9 @@ if [ "$mode" = full ]; then
   loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code"
   "$meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
   start_error lock_error.txt ""
-  "$meas" power loop.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 1e-6 --to ${stop_ns}e-9
-  "$meas" freq loop.txt --col 'v(clkout)' --from 1e-6 --to ${stop_ns}e-9 --level 0.6 | sed 's/^freq_hz/clkout_hz/'
+  window="--from $(( stop_ns - 500 ))e-9 --to ${stop_ns}e-9"
+  "$meas" power loop.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' $window
+  "$meas" freq loop.txt --col 'v(clkout)' $window --level 0.6 | sed 's/^freq_hz/clkout_hz/'
   run_cost loop.log ""
   exit 0
 fi

@@ -75,7 +75,7 @@ First review
      - major
      - Run 1.5 us, time 100 ns first, fall back to the specification's two runs where a corner exceeds 30 minutes.
      - loop bench prints cpu_minutes and time_steps; CI time in the README.
-     - Loop bench built; its rate is in the README.
+     - The whole transistor deck runs at about 6 CPU seconds a nanosecond at tt (two to three hours for 1.5 us), so the loop bench runs the specification's two runs at every corner, and the whole run is the make target loop-full. Rates and CI time are in the README.
 
 Second review
 -------------

@@ -71,3 +71,15 @@ Whole transistor loop too slow for CI
 
 KLU and initial conditions
   KLU found no operating point for the loop deck with the filter's initial conditions (NaN on every node), and a start from initial conditions without an operating point (``uic``) left vctrl near 0 V, so the ring never started. The loop decks use the default solver from an operating point.
+
+Reference delay from a run with the pump free
+  The loop bench finds the divider's own edges in a short run with the reference held off, and places the reference 1.2 ns ahead of them. With the reference off, the PFD holds dn, the pump pulled vctrl down by about 100 mV in 20 ns, and the edges moved, so the real start error was 0.89 ns instead of at least 1 ns. The short run now pins vctrl with a bench source, and the bench prints the start error it got (1.04 to 1.05 ns at the three corners).
+
+Errors passed by the bench's own check
+  The benches look for ngspice's error lines with ``grep -q`` in a pipe under ``pipefail``. grep's early exit broke the pipe, which pipefail reported as no match, so failed measurements passed this check and were caught only when their value was missing. The check no longer uses ``-q``.
+
+Measurement window too short at the slow corner
+  The range bench counted the ring from its 4th to its 10th edge in 30 ns. The slowest bands at 0.35 V run near 300 MHz at the slow corner and never reached the 10th edge. The ring runs now last 36 ns and count from the 3rd to the 9th edge.
+
+Repeated time in the waveform files
+  ngspice writes times to nine digits, so two time points less than 1e-17 s apart print the same, and the measurement tool rejected the settling run's file at tt as not increasing in time. A repeated time now keeps the later sample, and a time that goes backwards still fails.

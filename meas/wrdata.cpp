@@ -94,16 +94,24 @@ Waveform read_wrdata(const std::string& path)
         if (fields.size() != wave.names.size())
             throw std::runtime_error(where + std::to_string(fields.size()) + " fields, header has "
                                      + std::to_string(wave.names.size()));
-        for (size_t i = 0; i < fields.size(); ++i) {
-            double value;
-            if (!parse_number(fields[i], value))
+        std::vector<double> row(fields.size());
+        for (size_t i = 0; i < fields.size(); ++i)
+            if (!parse_number(fields[i], row[i]))
                 throw std::runtime_error(where + "bad number '" + fields[i] + "' in column '"
                                          + wave.names[i] + "'");
-            wave.columns[i].push_back(value);
-        }
+
+        // ngspice prints times to nine digits, so two close time points can print
+        // the same: the later sample replaces the earlier one
         const auto& scale = wave.columns.front();
-        if (scale.size() > 1 && !(scale.back() > scale[scale.size() - 2]))
+        if (!scale.empty() && row[0] < scale.back())
             throw std::runtime_error(where + wave.names[0] + " does not increase");
+        bool repeated = !scale.empty() && row[0] == scale.back();
+        for (size_t i = 0; i < row.size(); ++i) {
+            if (repeated)
+                wave.columns[i].back() = row[i];
+            else
+                wave.columns[i].push_back(row[i]);
+        }
     }
     if (wave.rows() < 2)
         throw std::runtime_error(path + ": fewer than two data rows");

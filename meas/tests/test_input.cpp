@@ -3,6 +3,7 @@
 #include "wrdata.hpp"
 
 using check::expect;
+using check::expect_near;
 
 namespace {
 
@@ -63,7 +64,11 @@ CASE(input_short_row)
 
 CASE(input_repeated_time)
 {
-    lock_fails(cases("repeated_time.txt"), "does not increase");
+    // a repeated time keeps the later sample
+    amelok::Waveform wave = amelok::read_wrdata(cases("repeated_time.txt"));
+    expect(wave.rows() == 3, "rows " + std::to_string(wave.rows()));
+    expect_near(wave.column("v(ref)")[1], 0.0, 0, "later sample kept");
+    expect_near(wave.scale()[2], 3e-10, 0, "last time");
 }
 
 CASE(input_backwards_time)
