@@ -28,7 +28,7 @@ loop: all setup
 loop-full: all setup
 	signoff sim $(CONFIG) loop_full --corner $(CORNER)
 	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop_full/spec/loop_full/$(CORNER) \
-	  "loop_full bench at $(CORNER) (every block as transistors, schematic)"
+	  "loop_full bench at $(CORNER) (every block as transistors, schematic)" --out doc/lock_transient_transistors.png
 
 range: all setup
 	signoff sim $(CONFIG) range --corner $(CORNER)

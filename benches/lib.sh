@@ -12,15 +12,8 @@ meas=$root/build/bin/amelok-meas
 [ -x "$meas" ] || { echo "missing $meas: run make first" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
 
-# One thread a run; the kit's OSDI models and search path
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  for model in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/$model.osdi'"
-  done
-  echo "setcs sourcepath = ( \$sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models $PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/spice $root )"
-} > .spiceinit
+source "$root/benches/ngspice.sh"
+write_spiceinit "$root"
 
 # Every deck starts with the corner, the cells and the levels above them
 deck_head() {
@@ -32,8 +25,6 @@ deck_head() {
   echo ".include $root/analog/amelok.spice"
   echo ".options method=trap"
 }
-
-source "$root/benches/ngspice.sh"
 
 # A value that a deck printed as 'name = number'
 value() {

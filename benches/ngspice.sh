@@ -1,5 +1,18 @@
 # ngspice runs for the benches: errors fail, the co-simulation lag is bounded
 
+# One thread a run, the kit's OSDI models and search path, in the current folder
+write_spiceinit() {
+  local root=$1
+  {
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    for model in psp103 psp103_nqs r3_cmc mosvar; do
+      echo "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/$model.osdi'"
+    done
+    echo "setcs sourcepath = ( \$sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models $PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/spice $root )"
+  } > .spiceinit
+}
+
 # ngspice in batch mode; any error, abort or missing output fails the bench
 spice() {
   local name=$1

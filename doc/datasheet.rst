@@ -39,7 +39,7 @@ Loop values
 ================================ ==========================================================
 Quantity                         Value (tt)
 ================================ ==========================================================
-Oscillator gain at the ring      about 320 MHz/V (ring bench 324, loop bench fit FIT_KV)
+Oscillator gain at the ring      about 320 MHz/V (ring bench 324, the loop bench's preset runs 316)
 Pump current                     0.42 of the ring's copy current, about 9 uA at icp = 4
 Filter                           R 17.7 kohm, C1 50 pF, C2 1.27 pF (zero 180 kHz, pole 7.3 MHz)
 Division ratio                   16/3, moduli 4 to 7
@@ -50,7 +50,9 @@ The first plan assumed 190 MHz/V. The ring as built has 324 MHz/V at tt, so the 
 Results
 -------
 
-RESULTS
+The results at the three corners, each with the run that made it, are in the table at the top of the README, and CI's run of ``signoff run signoff/amelok.toml`` prints them again. The rows that are not met or not built yet are in ``signoff/pending``.
+
+Each move of the tank code steps the output phase, which the loop never corrects. By the estimate atan(2 Q x 1.24 %) with the bank's measured step, that is about 13 degrees (23 ps) a code at Q 10. This has not been simulated, and the background trim that will move the code is not built yet.
 
 Changes from the 0.13 um original
 ---------------------------------

@@ -21,7 +21,7 @@ First review
      - serious
      - 5-bit bank with steps of at most 5 %, nearest-band search at 0.575 V, drift at most 3 % at fixed vctrl, fine range at least 14 % over 0.35 to 0.80 V.
      - range bench prints every band's fine range and step; model ramp cases.
-     - Ring and range bench built (see the datasheet for the figures). Model ramp cases not built (pending).
+     - Ring and range bench built. The largest step is 4.7 % at tt and 4.1 % at fast, but 5.2 and 5.1 % at slow between bands 0, 1 and 2, at the fast end of the bank, which the slow corner does not use (it locks in band 11). The lock band's fine range is 26.7, 18.5 and 29.9 % at tt, slow and fast (range bench). Model ramp cases not built (pending).
    * - R2
      - Loop gain leaves its window over corners (a beta multiplier's Icp R goes as 1/(mu R) or T).
      - serious
@@ -119,4 +119,4 @@ Second review
      - major
      - We keep five bits with a first step under 5 % (span about 2.5:1) and make the fine range wide instead. The 4:1 span was only needed for an extracted ring, and the ring stays schematic (only the combiner is drawn).
      - range bench prints every band's fine range and step; model ramp cases.
-     - Ring built: first step 4.8 % and fine range 20.8 % between 0.40 and 0.75 V at tt (ring bench); the range bench reports the corners. Model ramp cases pending.
+     - Ring built: first step 4.7 % at tt and 5.2 % at slow (range bench), fine range 20.8 % between 0.40 and 0.75 V at tt (ring bench) and 18.5 % over 0.35 to 0.80 V at slow (range bench), so half a step plus 3 % of drift fits at every corner. Model ramp cases pending.

@@ -83,3 +83,6 @@ Measurement window too short at the slow corner
 
 Repeated time in the waveform files
   ngspice writes times to nine digits, so two time points less than 1e-17 s apart print the same, and the measurement tool rejected the settling run's file at tt as not increasing in time. A repeated time now keeps the later sample, and a time that goes backwards still fails.
+
+Preset vctrl off in the whole deck (open)
+  The loop bench finds the preset vctrl on short runs of the ring with capacitors in place of the combiner's switch gates, the divider and the pump. In the whole transistor deck at tt the ring runs about 1.2 % slower at that vctrl, so the loop must pull vctrl up by about 20 mV. A 600 ns run of the whole loop still had 655 ps of 12-cycle mean error at its end, falling with the filter zero's time constant. The settling run cannot see this, because its oscillator is fitted to the same short runs. The fix is to correct the preset from the ring count of the whole deck's own short run (the one with vctrl pinned), and it is on the pending list.

@@ -65,11 +65,12 @@ def main():
     parser.add_argument("plot", choices=["lock", "tuning"])
     parser.add_argument("run", help="the run folder of a loop or range bench")
     parser.add_argument("label", help="the run's name, printed as the title")
+    parser.add_argument("--out", help="the PNG to write (default: doc/lock_transient.png or doc/tuning_curves.png)")
     args = parser.parse_args()
     if args.plot == "lock":
-        lock_transient(args.run, args.label, "doc/lock_transient.png")
+        lock_transient(args.run, args.label, args.out or "doc/lock_transient.png")
     else:
-        tuning_curves(args.run, args.label, "doc/tuning_curves.png")
+        tuning_curves(args.run, args.label, args.out or "doc/tuning_curves.png")
 
 
 if __name__ == "__main__":

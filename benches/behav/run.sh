@@ -17,17 +17,10 @@ cat > "$dir/header.spice" <<HEADER
 .param vdd=1.2
 HEADER
 cat "$root"/analog/{bias,pfd,cp,lpf}.spice > "$dir/cells.spice"
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  for model in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/$model.osdi'"
-  done
-  echo "setcs sourcepath = ( \$sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models $PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/spice $root )"
-} > "$dir/.spiceinit"
 sed "s#@ROOT@#$root#g" "$root/benches/behav/loop.sp" > "$dir/loop.sp"
 
 source "$root/benches/ngspice.sh"
 cd "$dir"
+write_spiceinit "$root"
 spice loop
 "$root/build/bin/amelok-meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
