@@ -59,9 +59,9 @@ code_for() {
 : > output_table.txt
 while read -r band; do
   row="$band"
+  ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
+  ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
   for end in 0 1; do
-    ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
-    ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
     f_out=none
     for step in 0 1 2 3; do
       vc=$(awk -v e="$end" -v s="$step" 'BEGIN { printf "%.3f", e ? 0.80 - 0.075 * s : 0.35 + 0.075 * s }')
@@ -77,6 +77,6 @@ while read -r band; do
   echo "$row" >> output_table.txt
 done < near_bands.txt
 
-# A band that the tank follows at neither end stands out of the output's range
+# A band that the tank cannot follow at either end, even moved in, stands out of the output's range
 awk '$2 != "none" && $3 != "none"' output_table.txt > followed_table.txt
 "$meas" range followed_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
