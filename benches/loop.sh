@@ -1,16 +1,30 @@
 #!/usr/bin/env bash
 # Closed loop from preset codes and vctrl with a reference phase step.
-# "full": the whole transistor loop for 1.5 us (about 80 CPU minutes at tt).
+# "full": the whole transistor loop for 1.5 us (two to three CPU hours at tt).
+# "lag": the whole transistor step run alone, with the reference 1 ns late.
 # Otherwise the specification's two runs: the settling run with the behavioural
 # oscillator and divider fitted at this corner around the transistor PFD, pump
-# and filter, and ten reference cycles of the whole transistor loop started in lock.
+# and filter, and the whole transistor loop started in lock with a 1 ns step.
 mode=${1:-split}
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
 icp_code=4
 stop_ns=${AMELOK_STOP_NS:-1500}
-step_ps=1500
+pinned_ns=50
+step_cycles_ns=240
+
+# Both PFD flip-flops start reset (Q low, slave latch low, master holding D high),
+# since an operating point can leave dn on: loop_ic PREFIX (xdut.xpfd or xpfd)
+pfd_ic() {
+  local prefix=$1 flop line=".ic"
+  for flop in xfup xfdn; do
+    line="$line v($prefix.$flop.net5)=0 v($prefix.$flop.net1)={vdd} v($prefix.$flop.net2)={vdd}"
+    line="$line v($prefix.$flop.net6)=0 v($prefix.$flop.net4)={vdd}"
+  done
+  echo "$line"
+  echo ".ic v($prefix.qup)=0 v($prefix.qupb)={vdd} v($prefix.qdn)=0 v($prefix.qdnb)={vdd}"
+}
 
 # Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK [hold]
 # "hold" pins vctrl with a bench source, so the pump cannot pull the ring while
@@ -58,17 +72,51 @@ loop_deck() {
     else
       echo ".ic v(vctrl)=$vctrl v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
     fi
+    pfd_ic xdut.xpfd
     echo ".tran 5p ${stop}n 0 10p"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "run"
     echo "rusage all"
-    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
+    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) v(xdut.xlpf.zero) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
   spice "$name"
+}
+
+# Divider edges of a pinned run with the reference held off: the first edge after
+# 15 ns less LEAD_NS, folded into the first reference period, is the reference's
+# delay. A negative lead puts the reference behind the divider.
+reference_delay() {
+  local file=$1 lead=$2 delay
+  "$meas" edges "$file" --col 'v(ckdiv)' --level 0.6 --list > "${file%.txt}_edges.txt"
+  delay=$(awk -v lead="$lead" '$1 ~ /^edge_[0-9]+_s$/ && $3 > 15e-9 { printf "%.4f", $3 * 1e9 - lead; exit }' "${file%.txt}_edges.txt")
+  [ -n "$delay" ] || { echo "the divider gave no edge after 15 ns in $file" >&2; exit 1; }
+  awk -v d="$delay" 'BEGIN { while (d > 10) d -= 10; while (d <= 0) d += 10; printf "%.4f", d }'
+}
+
+# Phase error at the first reference edge after 15 ns, from the lock measurement's table,
+# and the worst 12-cycle mean of the first 200 ns
+start_error() {
+  awk -v tag="$2" '!/^#/ && $1 > 15e-9 && !found { print tag "start_error_ps = " $2; found = 1 }
+       !/^#/ && $1 > 15e-9 && $1 <= 215e-9 { m = $3 < 0 ? -$3 : $3; if (m > worst) worst = m }
+       END { if (!found) { print "no reference edge after 15 ns in " FILENAME > "/dev/stderr"; exit 1 }
+             print tag "early_worst_mean_ps = " worst }' "$1"
+}
+
+# Run cost of one deck
+run_cost() {
+  awk -v tag="$2" '/Total analysis time/ { printf "%scpu_minutes = %.2f\n", tag, $NF / 60 }
+       /Transient timepoints/ { print tag "time_steps = " $NF }' "$1"
+}
+
+# Ring frequency of the whole deck with vctrl pinned, counted after 20 ns
+pinned_count() {
+  local name=$1 vc=$2
+  loop_deck "$name" $pinned_ns 1000 "$vc" "$band" "$tank_code" hold
+  "$meas" freq "$name.txt" --col 'v(xdut.ckring)' --from 20e-9 --to ${pinned_ns}e-9 --level 0.6 | awk '{ print $3 }'
 }
 
 band=$(find_band)
@@ -76,34 +124,33 @@ vctrl=$(find_vctrl "$band")
 result=$(find_tank tank "$band" "$vctrl" "${AMELOK_TANK:-7}")
 read -r tank_code f_tank <<< "$result"
 echo "preset_band = $band"
-echo "preset_vctrl = $vctrl"
 echo "preset_tank = $tank_code"
+echo "ring_preset_vctrl = $vctrl"
 
-# Divider edges of a short run with the reference held off: the first edge after
-# 15 ns less LEAD_NS, folded into the first reference period, is the reference's delay
-reference_delay() {
-  local file=$1 lead=$2 delay
-  "$meas" edges "$file" --col 'v(ckdiv)' --level 0.6 --list > "${file%.txt}_edges.txt"
-  delay=$(awk -v lead="$lead" '$1 ~ /^edge_[0-9]+_s$/ && $3 > 15e-9 { printf "%.4f", $3 * 1e9 - lead; exit }' "${file%.txt}_edges.txt")
-  [ -n "$delay" ] || { echo "the divider gave no edge after 15 ns in $file" >&2; exit 1; }
-  awk -v d="$delay" 'BEGIN { while (d > 10) d -= 10; printf "%.4f", d }'
-}
-
-# Run cost of one deck
-# Phase error at the first reference edge after 15 ns, from the lock measurement's table
-start_error() {
-  awk -v tag="$2" '!/^#/ && $1 > 15e-9 { print tag "start_error_ps = " $2; found = 1; exit }
-       END { if (!found) { print "no reference edge after 15 ns in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
-}
-
-run_cost() {
-  awk -v tag="$2" '/Total analysis time/ { printf "%scpu_minutes = %.2f\n", tag, $NF / 60 }
-       /Transient timepoints/ { print tag "time_steps = " $NF }' "$1"
-}
+# Preset from the whole deck's own pinned count. The ring runs' slope gives the
+# first correction; later ones are secant steps. Three counts at most.
+kv=$(awk -v f1="$(value fring vc_a.log)" -v f2="$(value fring vc_b.log)" 'BEGIN { printf "%.6e", (f2 - f1) / 0.25 }')
+echo "ring_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
+v_last=$vctrl
+f_last=$(pinned_count pinned_1 "$v_last")
+pinned=pinned_1
+for count in 2 3; do
+  awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN { e = f / t - 1; exit !(e > 1e-3 || e < -1e-3) }' || break
+  v_next=$(awk -v v="$v_last" -v f="$f_last" -v k="$kv" -v t="$ring_target_hz" 'BEGIN { printf "%.5f", v + (t - f) / k }')
+  f_next=$(pinned_count "pinned_$count" "$v_next")
+  kv=$(awk -v v1="$v_last" -v v2="$v_next" -v f1="$f_last" -v f2="$f_next" -v k="$kv" \
+    'BEGIN { d = v2 - v1; s = (d != 0) ? (f2 - f1) / d : k; printf "%.6e", (s > 0) ? s : k }')
+  v_last=$v_next; f_last=$f_next; pinned=pinned_$count
+done
+vctrl=$v_last
+echo "preset_vctrl = $vctrl"
+echo "preset_counts = ${pinned#pinned_}"
+echo "preset_fring_hz = $f_last"
+echo "preset_residual_pct = $(awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f / t - 1) * 100 }')"
+run_cost "$pinned.log" pinned_
 
 if [ "$mode" = full ]; then
-  loop_deck first 30 1000 "$vctrl" "$band" "$tank_code" hold
-  delay=$(reference_delay first.txt 1.2)
+  delay=$(reference_delay "$pinned.txt" 1.2)
   echo "ref_delay_ns = $delay"
   loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code"
   "$meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
@@ -115,8 +162,31 @@ if [ "$mode" = full ]; then
   exit 0
 fi
 
-# Settling run: the oscillator fitted from the preset runs at this corner
-kv=$(awk -v f1="$(value fring vc_a.log)" -v f2="$(value fring vc_b.log)" 'BEGIN { printf "%.6e", (f2 - f1) / 0.25 }')
+# Whole transistor run started in lock with a reference step of LEAD_NS (negative: a lag),
+# at least 20 reference cycles after it: the divider's counts against the MASH's word,
+# the correction on the filter's zero node, and the supply power
+step_run() {
+  local name=$1 lead=$2 tag=$3 delay start v_start v_end
+  delay=$(reference_delay "$pinned.txt" "$lead")
+  echo "${tag}ref_delay_ns = $delay"
+  loop_deck "$name" $step_cycles_ns "$delay" "$vctrl" "$band" "$tank_code"
+  "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' | sed "s/^/${tag}/"
+  "$meas" lock "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 20 --mean 12 --out "${name}_lock.txt" > /dev/null
+  start_error "${name}_lock.txt" "$tag"
+  start=$(awk -v d="$delay" 'BEGIN { while (d < 15) d += 10; printf "%.4e", d * 1e-9 }')
+  v_start=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from "$start" --to "$(awk -v s="$start" 'BEGIN { print s + 1e-9 }')" | awk '{ print $3 }')
+  v_end=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from $(( step_cycles_ns - 1 ))e-9 --to ${step_cycles_ns}e-9 | awk '{ print $3 }')
+  echo "${tag}correction_mv = $(awk -v a="$v_start" -v b="$v_end" 'BEGIN { print (b - a) * 1e3 }')"
+  "$meas" power "$name.txt" --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 100e-9 --to ${step_cycles_ns}e-9 | sed "s/^/${tag}/"
+  run_cost "$name.log" "$tag"
+}
+
+if [ "$mode" = lag ]; then
+  step_run lag -1.0 lag_
+  exit 0
+fi
+
+# Settling run: the oscillator fitted at this corner, running at the whole deck's pinned count
 icopy=$(value icopy vc_c.log)
 echo "settle_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
 echo "settle_icopy_ua = $(awk -v i="$icopy" 'BEGIN { print i * 1e6 }')"
@@ -128,9 +198,10 @@ settle_deck() {
     echo ".include $SIGNOFF_NETLIST"
     echo ".include sg13g2_stdcell.spice"
     echo ".options method=trap"
-    echo ".param fring=$ring_target_hz kv=$kv vlock=$vctrl icopy=$icopy vctrl0=$vctrl delay=${delay}n"
+    echo ".param fring=$f_last kv=$kv vlock=$vctrl icopy=$icopy vctrl0=$vctrl delay=${delay}n"
     echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"$root/build/rtl/divider_model.vvp\"] delay=10p"
     echo ".include $root/benches/behav/settle.spice"
+    pfd_ic xpfd
     [ -z "$hold" ] || echo "vhold vctrl 0 $vctrl"
     echo ".tran 10p ${stop}n 0 20p"
     echo ".control"
@@ -152,15 +223,4 @@ settle_deck settle $stop_ns "$delay"
 start_error lock_error.txt settle_
 run_cost settle.log settle_
 
-# Ten reference cycles of the whole transistor loop, started in lock with the
-# reference 0.2 ns ahead, so the pump must raise vctrl
-loop_deck first 30 1000 "$vctrl" "$band" "$tank_code" hold
-delay=$(reference_delay first.txt 0.2)
-loop_deck cycles 130 "$delay" "$vctrl" "$band" "$tank_code"
-"$meas" count cycles.txt --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' | sed 's/^/cycles_/'
-start=$(awk -v d="$delay" 'BEGIN { while (d < 30) d += 10; printf "%.4e", d * 1e-9 }')
-v_start=$("$meas" mean cycles.txt --col 'v(vctrl)' --from "$start" --to "$(awk -v s="$start" 'BEGIN { print s + 1e-9 }')" | awk '{ print $3 }')
-v_end=$("$meas" mean cycles.txt --col 'v(vctrl)' --from 129e-9 --to 130e-9 | awk '{ print $3 }')
-echo "cycles_correction_mv = $(awk -v a="$v_start" -v b="$v_end" 'BEGIN { print (b - a) * 1e3 }')"
-"$meas" power cycles.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' --from "$start" --to 130e-9
-run_cost cycles.log cycles_
+step_run step 1.0 step_

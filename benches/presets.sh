@@ -11,11 +11,12 @@ ring_run() {
     ring_fixture "$vctrl" "$band"
     echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
     for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
-    echo ".tran 20p 36n"
-    echo ".meas tran t_first when v(ckring)={vdd/2} rise=3"
-    echo ".meas tran t_last when v(ckring)={vdd/2} rise=9"
-    echo ".meas tran fring param='6/(t_last-t_first)'"
-    echo ".meas tran icopy avg i(vcopy) from=10n to=36n"
+    # counted once the ring and its bias have settled, over 30 periods
+    echo ".tran 20p 80n"
+    echo ".meas tran t_first when v(ckring)={vdd/2} td=20n rise=1"
+    echo ".meas tran t_last when v(ckring)={vdd/2} td=20n rise=31"
+    echo ".meas tran fring param='30/(t_last-t_first)'"
+    echo ".meas tran icopy avg i(vcopy) from=20n to=80n"
     echo ".end"
   } > "$name.sp"
   spice "$name"
@@ -70,6 +71,9 @@ ring_fixture() {
   echo "xmpk ib_pk ib_pk 0 0 sg13_lv_nmos w=2u l=1u"
   echo "xmvc ib_vc ib_vc 0 0 sg13_lv_nmos w=2u l=1u"
   echo "cck ckring 0 20f"
+  # the top level's wire loads on the ring nodes and rail
+  for node in a b c an bn cn; do echo "cw_$node $node 0 3f"; done
+  echo "cw_vring vring 0 10f"
   echo ".ic v(a)=0 v(an)={vdd}"
 }
 

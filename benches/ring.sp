@@ -7,7 +7,6 @@
 .include ../analog/ring.spice
 .include ../analog/ringbuf.spice
 
-.param vdd=1.2
 .param vc=0.575 code=16
 
 * supplies, split to read each block's current
@@ -52,6 +51,14 @@ cph4 ph4 0 60f
 cph5 ph5 0 60f
 cckring ckring 0 15f
 
+* ring-node wire loads of the top level
+cwa a 0 3f
+cwb b 0 3f
+cwc c 0 3f
+cwan an 0 3f
+cwbn bn 0 3f
+cwcn cn 0 3f
+
 * kick the ring out of its metastable point
 .ic v(a)=0 v(an)=0.8
 
@@ -68,10 +75,10 @@ foreach nm 0350 0400 0550 0600 0750 0800 0575
   alterparam vc=$&vv
   alterparam code=$&cd
   reset
-  tran 20p 36n 0 20p
-  meas tran tstart when v(ph0)=0.6 rise=1 td=12n
-  meas tran tstop when v(ph0)=0.6 rise=7 td=12n
-  let f = 6/(tstop-tstart)/1e6
+  tran 20p 80n 0 20p
+  meas tran tstart when v(ph0)=0.6 rise=1 td=20n
+  meas tran tstop when v(ph0)=0.6 rise=31 td=20n
+  let f = 30/(tstop-tstart)/1e6
   echo f_b{$&cd}_v{$nm}_mhz = $&f
   let fsave[index] = f
   let index = index + 1
@@ -107,10 +114,10 @@ foreach cd 0 1 15 17 31
   alterparam vc=$&vv
   alterparam code=$&cd
   reset
-  tran 20p 36n 0 20p
-  meas tran tstart when v(ph0)=0.6 rise=1 td=12n
-  meas tran tstop when v(ph0)=0.6 rise=7 td=12n
-  let f = 6/(tstop-tstart)/1e6
+  tran 20p 80n 0 20p
+  meas tran tstart when v(ph0)=0.6 rise=1 td=20n
+  meas tran tstop when v(ph0)=0.6 rise=31 td=20n
+  let f = 30/(tstop-tstart)/1e6
   echo f_b{$&cd}_v{$nm}_mhz = $&f
   let fsave[index] = f
   let index = index + 1
@@ -123,10 +130,10 @@ let vv = 0.35
 alterparam vc=$&vv
 alterparam code=$&cd
 reset
-tran 20p 36n 0 20p
-meas tran tstart when v(ph0)=0.6 rise=1 td=12n
-meas tran tstop when v(ph0)=0.6 rise=7 td=12n
-let f = 6/(tstop-tstart)/1e6
+tran 20p 80n 0 20p
+meas tran tstart when v(ph0)=0.6 rise=1 td=20n
+meas tran tstop when v(ph0)=0.6 rise=31 td=20n
+let f = 30/(tstop-tstart)/1e6
 echo f_b{$&cd}_v{$nm}_mhz = $&f
 let fsave[index] = f
 let index = index + 1
@@ -136,10 +143,10 @@ let vv = 0.80
 alterparam vc=$&vv
 alterparam code=$&cd
 reset
-tran 20p 36n 0 20p
-meas tran tstart when v(ph0)=0.6 rise=1 td=12n
-meas tran tstop when v(ph0)=0.6 rise=7 td=12n
-let f = 6/(tstop-tstart)/1e6
+tran 20p 80n 0 20p
+meas tran tstart when v(ph0)=0.6 rise=1 td=20n
+meas tran tstop when v(ph0)=0.6 rise=31 td=20n
+let f = 30/(tstop-tstart)/1e6
 echo f_b{$&cd}_v{$nm}_mhz = $&f
 let fsave[index] = f
 let index = index + 1
