@@ -129,7 +129,7 @@ echo "ring_preset_vctrl = $vctrl"
 
 # Preset from the whole deck's own pinned count. The ring runs' slope gives the
 # first correction; later ones are secant steps. Three counts at most.
-kv=$(awk -v f1="$(value fring vc_a.log)" -v f2="$(value fring vc_b.log)" 'BEGIN { printf "%.6e", (f2 - f1) / 0.25 }')
+kv=$(awk -v f1="$(cat vc_a.fring)" -v f2="$(cat vc_b.fring)" 'BEGIN { printf "%.6e", (f2 - f1) / 0.25 }')
 echo "ring_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
 v_last=$vctrl
 f_last=$(pinned_count pinned_1 "$v_last")

@@ -11,16 +11,19 @@ ring_run() {
     ring_fixture "$vctrl" "$band"
     echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
     for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
-    # counted once the ring and its bias have settled, over 30 periods
     echo ".tran 20p 80n"
-    echo ".meas tran t_first when v(ckring)={vdd/2} td=20n rise=1"
-    echo ".meas tran t_last when v(ckring)={vdd/2} td=20n rise=31"
-    echo ".meas tran fring param='30/(t_last-t_first)'"
     echo ".meas tran icopy avg i(vcopy) from=20n to=80n"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "wrdata $name.txt v(ckring)"
+    echo ".endc"
     echo ".end"
   } > "$name.sp"
   spice "$name"
-  value fring "$name.log"
+  # counted once the ring and its bias have settled: 31 periods at the target
+  "$meas" freq "$name.txt" --col 'v(ckring)' --from 20e-9 --to 80e-9 --level 0.6 | awk '{ print $3 }' | tee "$name.fring"
 }
 
 # Nearest band at the window centre by binary search, as the calibration does
