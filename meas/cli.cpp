@@ -52,14 +52,23 @@ holds the target.
   mean FILE --col C --from T0 --to T1
       Time average of C by the trapezoidal rule. Prints mean.
 
-  count FILE --clk C --div D --level L --word B3,B2,B1,B0 [--settle 2e-9]
+  count FILE --clk C --div D --level L --word B3,B2,B1,B0 [--settle 2e-9] [--moduli F]
       Rising edges of both. For every divider period it counts the clock
       edges from one divider edge up to the next. The word (bits given MSB
       first, each high above --level) is read --settle after each divider
       edge and must equal the count of the period after next (the divider
       takes a new word one output cycle late). Prints count_periods (periods
       compared), count_mismatches and count_mean (clock edges a divider
-      period, over all periods).
+      period, over all periods). --moduli writes each period's count, one
+      a line, in the order of the periods.
+
+  compare FILE --with F2 --step-ps S [--from T0] [--from-with T1] [--mean 12]
+      FILE and F2 are tables as 'lock --out' writes them. Rows after T0 in
+      FILE and after T1 in F2 are paired in order; the running mean of up
+      to --mean errors is taken in each from its first paired row. Prints
+      compare_cycles (pairs), compare_error_pct (largest difference of the
+      two means as a share of |S|) and compare_worst_cycle (its pair,
+      counted from 0).
 
   range FILE [--target 1.6e9]
       FILE has one row a band, 'band f_low_hz f_high_hz' ('#' starts a
@@ -138,7 +147,8 @@ const std::vector<std::pair<std::string, Syntax>> commands = {
     {"freq", {{"col", "col2", "from", "to", "level"}, {}}},
     {"power", {{"v", "i", "from", "to"}, {}}},
     {"mean", {{"col", "from", "to"}, {}}},
-    {"count", {{"clk", "div", "level", "word", "settle"}, {}}},
+    {"count", {{"clk", "div", "level", "word", "settle", "moduli"}, {}}},
+    {"compare", {{"with", "step-ps", "from", "from-with", "mean"}, {}}},
     {"range", {{"target"}, {}}},
 };
 
@@ -366,12 +376,35 @@ int count_command(const Options& options, std::ostream& out)
     if (compared == 0)
         throw std::runtime_error("count: no divider period to compare");
 
+    if (options.has("moduli")) {
+        std::ofstream file(options.text("moduli"));
+        for (int count : counts)
+            file << count << "\n";
+        if (!file)
+            throw std::runtime_error("count: cannot write " + options.text("moduli"));
+    }
+
     double total = 0;
     for (int count : counts)
         total += count;
     print(out, "count_periods", double(compared));
     print(out, "count_mismatches", double(mismatches));
     print(out, "count_mean", total / double(counts.size()));
+    return 0;
+}
+
+int compare_command(const Options& options, std::ostream& out)
+{
+    double step = options.number("step-ps");
+    if (step == 0 || !std::isfinite(step))
+        throw std::runtime_error("compare: --step-ps must be a non-zero number");
+    ErrorTable first = read_error_table(options.file);
+    ErrorTable second = read_error_table(options.text("with"));
+    CompareResult result = compare_means(first, options.number("from", -1.0), second,
+                                         options.number("from-with", -1.0), options.count("mean", 12));
+    print(out, "compare_cycles", double(result.cycles));
+    print(out, "compare_error_pct", 100 * result.worst_difference / std::fabs(step));
+    print(out, "compare_worst_cycle", double(result.worst_cycle));
     return 0;
 }
 
@@ -429,6 +462,8 @@ int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostre
             return mean_command(options, out);
         if (options.command == "count")
             return count_command(options, out);
+        if (options.command == "compare")
+            return compare_command(options, out);
         return range_command(options, out, err);
     } catch (const std::exception& error) {
         err << "amelok-meas: " << error.what() << "\n";

@@ -63,6 +63,66 @@ LockResult lock_error(const std::vector<double>& ref_edges, const std::vector<do
     return result;
 }
 
+ErrorTable read_error_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    ErrorTable table;
+    std::string line;
+    size_t number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        double time, error, mean;
+        std::string rest;
+        if (!(fields >> time >> error >> mean) || (fields >> rest) || !std::isfinite(time) || !std::isfinite(error))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps'");
+        if (!table.time.empty() && time <= table.time.back())
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": time does not increase");
+        table.time.push_back(time);
+        table.error.push_back(error);
+    }
+    if (table.time.empty())
+        throw std::runtime_error(path + ": no rows");
+    return table;
+}
+
+CompareResult compare_means(const ErrorTable& a, double from_a, const ErrorTable& b, double from_b,
+                            size_t mean_length)
+{
+    if (mean_length < 1)
+        throw std::runtime_error("the mean length must be at least 1");
+    auto first_after = [](const ErrorTable& table, double from) {
+        return size_t(std::upper_bound(table.time.begin(), table.time.end(), from) - table.time.begin());
+    };
+    size_t start_a = first_after(a, from_a), start_b = first_after(b, from_b);
+    CompareResult result;
+    result.cycles = std::min(a.time.size() - start_a, b.time.size() - start_b);
+    if (result.cycles < mean_length)
+        throw std::runtime_error("the runs share " + std::to_string(result.cycles) + " cycles, fewer than one mean of "
+                                 + std::to_string(mean_length));
+
+    double sum_a = 0, sum_b = 0;
+    for (size_t k = 0; k < result.cycles; ++k) {
+        sum_a += a.error[start_a + k];
+        sum_b += b.error[start_b + k];
+        if (k >= mean_length) {
+            sum_a -= a.error[start_a + k - mean_length];
+            sum_b -= b.error[start_b + k - mean_length];
+        }
+        double count = double(std::min(k + 1, mean_length));
+        double difference = std::fabs(sum_a - sum_b) / count;
+        if (k == 0 || difference > result.worst_difference) {
+            result.worst_difference = difference;
+            result.worst_cycle = k;
+        }
+    }
+    return result;
+}
+
 std::vector<int> divider_counts(const std::vector<double>& clock_edges, const std::vector<double>& div_edges)
 {
     if (div_edges.size() < 2)

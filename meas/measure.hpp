@@ -21,6 +21,23 @@ LockResult lock_error(const std::vector<double>& ref_edges, const std::vector<do
 // when its output rises within one clock period of the clock edge that makes it
 std::vector<int> divider_counts(const std::vector<double>& clock_edges, const std::vector<double>& div_edges);
 
+// Two runs' per-cycle PFD errors after the same step, paired cycle by cycle from each
+// run's first row after its start time: the running means of up to mean_length errors,
+// and their largest difference
+struct ErrorTable {
+    std::vector<double> time, error;  // one row a reference edge, error in ps
+};
+
+struct CompareResult {
+    size_t cycles = 0;          // rows both runs have
+    double worst_difference = 0; // largest |mean_a - mean_b|, ps
+    size_t worst_cycle = 0;      // its row, counted from the first pair
+};
+
+ErrorTable read_error_table(const std::string& path);
+CompareResult compare_means(const ErrorTable& a, double from_a, const ErrorTable& b, double from_b,
+                            size_t mean_length);
+
 // (count - 1) / (last - first) over the edges inside [from, to]
 double edge_frequency(const std::vector<double>& edges, double from, double to);
 

@@ -1,3 +1,4 @@
+#include <fstream>
 #include "check.hpp"
 #include "measure.hpp"
 #include "waves.hpp"
@@ -108,4 +109,20 @@ CASE(count_missing_input)
     check::expect_failure({"count", "no_such_file.txt", "--clk", "v(ckring)", "--div", "v(ckdiv)", "--level", "0.6",
                            "--word", "v(p0)"},
                           "no_such_file");
+}
+
+CASE(count_writes_moduli)
+{
+    Divided d = divide(moduli, words);
+    auto args = count_args(count_file("count_moduli.txt", d));
+    std::string path = check::work_dir + "/moduli_out.txt";
+    args.push_back("--moduli");
+    args.push_back(path);
+    auto run = check::meas(args);
+    expect(run.status == 0, run.err);
+    std::ifstream file(path);
+    std::vector<int> written;
+    for (int m; file >> m;)
+        written.push_back(m);
+    expect(written == moduli, "the periods' counts in order");
 }
