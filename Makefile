@@ -9,12 +9,18 @@ CORNER ?= tt
 
 .PHONY: all test tables loop loop-full range behav signoff pending setup clean
 
-all: build/bin/amelok-meas build/rtl/mash_cosim.vvp build/rtl/divider_model.vvp
+all: build/bin/amelok-meas build/bin/amelok-model build/rtl/mash_cosim.vvp build/rtl/divider_model.vvp build/rtl/icp_for_band.vvp
 
 include meas/meas.mk
 include rtl/rtl.mk
+include model/model.mk
 
-test: meas-test rtl-test
+test: meas-test rtl-test model-test
+
+# The loop benches take the pump code for a band from the logic's own table
+build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ benches/icp_for_band.sv rtl/icp_table.sv
 
 SIMDIR := build/signoff/amelok.sim
 
@@ -54,3 +60,9 @@ build/venv/bin/python:
 
 clean:
 	rm -rf build spec
+
+# Every block's own bench at the crossings of the specification's ranges, about an hour of CPU; never in CI
+.PHONY: crossings
+crossings:
+	bash benches/crossings.sh --self-test
+	bash benches/crossings.sh

@@ -9,7 +9,6 @@ mode=${1:-split}
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
-icp_code=4
 stop_ns=${AMELOK_STOP_NS:-1500}
 pinned_ns=50
 step_cycles_ns=240
@@ -98,10 +97,11 @@ reference_delay() {
 }
 
 # Phase error at the first reference edge after 15 ns, from the lock measurement's table,
-# and the worst 12-cycle mean of the first 200 ns
+# and the worst whole 12-cycle mean of the first 200 ns (the table's first 11 means are shorter)
 start_error() {
-  awk -v tag="$2" '!/^#/ && $1 > 15e-9 && !found { print tag "start_error_ps = " $2; found = 1 }
-       !/^#/ && $1 > 15e-9 && $1 <= 215e-9 { m = $3 < 0 ? -$3 : $3; if (m > worst) worst = m }
+  awk -v tag="$2" '!/^#/ { row++ }
+       !/^#/ && $1 > 15e-9 && !found { print tag "start_error_ps = " $2; found = 1 }
+       !/^#/ && row >= 12 && $1 <= 215e-9 { m = $3 < 0 ? -$3 : $3; if (m > worst) worst = m }
        END { if (!found) { print "no reference edge after 15 ns in " FILENAME > "/dev/stderr"; exit 1 }
              print tag "early_worst_mean_ps = " worst }' "$1"
 }
@@ -120,10 +120,12 @@ pinned_count() {
 }
 
 band=$(find_band)
+icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(find_vctrl "$band")
 result=$(find_tank tank "$band" "$vctrl" "${AMELOK_TANK:-7}")
 read -r tank_code f_tank <<< "$result"
 echo "preset_band = $band"
+echo "preset_icp = $icp_code"
 echo "preset_tank = $tank_code"
 echo "ring_preset_vctrl = $vctrl"
 
@@ -177,7 +179,9 @@ step_run() {
   v_start=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from "$start" --to "$(awk -v s="$start" 'BEGIN { print s + 1e-9 }')" | awk '{ print $3 }')
   v_end=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from $(( step_cycles_ns - 1 ))e-9 --to ${step_cycles_ns}e-9 | awk '{ print $3 }')
   echo "${tag}correction_mv = $(awk -v a="$v_start" -v b="$v_end" 'BEGIN { print (b - a) * 1e3 }')"
-  "$meas" power "$name.txt" --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 100e-9 --to ${step_cycles_ns}e-9 | sed "s/^/${tag}/"
+  # the step run's power is the power row's figure
+  "$meas" power "$name.txt" --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 100e-9 --to ${step_cycles_ns}e-9 |
+    sed "s/^/${tag#step_}/"
   run_cost "$name.log" "$tag"
 }
 
@@ -201,6 +205,7 @@ settle_deck() {
     echo ".param fring=$f_last kv=$kv vlock=$vctrl icopy=$icopy vctrl0=$vctrl delay=${delay}n"
     echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"$root/build/rtl/divider_model.vvp\"] delay=10p"
     echo ".include $root/benches/behav/settle.spice"
+    tie icp 3 "$icp_code"
     pfd_ic xpfd
     [ -z "$hold" ] || echo "vhold vctrl 0 $vctrl"
     echo ".tran 10p ${stop}n 0 20p"

@@ -1,12 +1,134 @@
 Calibration and control logic
 =============================
 
-The logic runs on two clocks. The reference (REF, 100 MHz) clocks the sequencer, the band search, the tank trim, lock detection and the register block. The divider output (ckdiv) clocks the MASH and its spread profile, which set the modulus ``p[3:0]``. Only the MASH is built so far (``rtl/mash.sv``). The rest of this page is the design that the remaining logic must follow, including the rules that came out of the second review of the plan (see the design review).
+The logic runs on three clocks. The reference (REF, 100 MHz) clocks the registers, the sequencer, the band search, the tank trim and the counting windows that check lock. The divider output (ckdiv) clocks the MASH and its spread profile, which set the modulus ``p[3:0]``, and keeps a running sum of the moduli. The tank clock divided by 16 (cktank) only clocks a counter. The top is ``rtl/amelok_logic.sv`` with one module a file beside it, and every output on REF comes from a flop that reset sets.
+
+================== =================================================================== ================================
+Clock              Contents                                                            Constraint for the flow
+================== =================================================================== ================================
+REF, 100 MHz       registers, sequencer, band search, tank trim, counting windows      10 ns
+ckdiv              MASH 1-1, spread profile, modulus hold, sum of moduli, answer to    four periods of the fastest ring
+                   the windows' sample requests                                        that BAND can select, less jitter
+                                                                                       and the divider's setup on p[3:0]
+cktank             Gray-coded edge counter                                             its own period less jitter
+================== =================================================================== ================================
+
+Ports
+-----
+
+============ ===== ====== ======================================================================
+Port         Dir   Width  Function
+============ ===== ====== ======================================================================
+ref_clk      in    1      100 MHz reference
+rst_n        in    1      asynchronous reset, active low, released on each domain's own clock
+ckdiv        in    1      divider output
+cktank       in    1      tank clock divided by 16 (100 MHz at lock), may stop
+amp_ok       in    1      peak detector comparator, synchronised into REF
+vc_hi        in    1      vctrl above 0.75 V, synchronised into REF
+vc_lo        in    1      vctrl below 0.40 V, synchronised into REF
+reg_addr     in    5      register address
+reg_wdata    in    16     write data
+reg_we       in    1      write enable, taken at the REF edge
+reg_rdata    out   16     read data, combinational from reg_addr and the registers
+p            out   4      divider modulus, changes just after the rising edge of ckdiv
+band         out   5      ring band
+tank         out   4      tank code
+icp          out   3      pump current code
+thr          out   4      peak detector threshold code
+pre          out   1      1 presets vctrl to 0.575 V with the loop open
+bias_en      out   1      bias and ring enable, low only in reset
+out_en       out   1      output clock enable
+locked       out   1      state LOCKED
+error        out   1      state ERROR
+============ ===== ====== ======================================================================
+
+Sequencer
+---------
+
+Reset leaves the logic in BIAS with ``pre`` high, the output off and ``p`` held at 4. The sequencer then walks through the states below. The times in the last column are from the behavioural test (``tests/rtl/logic_tb.sv``), whose ideal loop locks as soon as ``pre`` falls, so LOCKWAIT's figure there is the logic's own minimum and the real loop adds its settling time.
+
+========= ==== ============================================================= ============================================ ==========
+State     Code Action                                                        Exit                                         Time
+========= ==== ============================================================= ============================================ ==========
+BIAS      0    bias and ring start, vctrl preset                             after 100 REF cycles                         1.0 us
+BAND      1    vctrl preset, p = 4, band search                              CLOSE, or ERROR when the ring does not run   6.5 us
+CLOSE     2    vctrl released, MASH at the ratio, spread off                 LOCKWAIT after 16 cycles                     0.16 us
+LOCKWAIT  3    64-cycle windows                                              TANK (first lock) or LOCKED (relock),        2.1 us
+                                                                             BAND, or ERROR on the third failure
+TANK      4    one 39-cycle window a code, threshold search on each          LOCKED, or ERROR when no code passes         6.4 us
+LOCKED    5    output on, spread on, 256-cycle windows, tank tracking        CLOSE on a failed window, BAND on a rail
+ERROR     6    output off, vctrl preset, p = 4, cause in STATUS              restart bit or manual mode
+MANUAL    7    overrides drive band, tank and icp, loop closed, MASH on      manual bit cleared (then BIAS)
+========= ==== ============================================================= ============================================ ==========
+
+A cold start therefore takes about 16.2 us plus the loop's settling in LOCKWAIT, against the specification's 30 us. The logic bench around the model locks at 16.2 us at all three corners.
+
+The outputs follow the state. ``pre`` is high in BIAS, BAND and ERROR, and ``p`` is held at 4 in the same states. ``locked`` is high in LOCKED only. ``out_en`` is high in LOCKED, in MANUAL when the manual enable bit is set, and in CLOSE and LOCKWAIT after a loss of lock when gating is off. The spread runs in LOCKED and MANUAL when its control bit is set.
+
+Band search
+-----------
+
+With vctrl preset to 0.575 V and ``p`` held at 4, the search counts ckdiv edges in 64-cycle windows of REF. It first waits 50 cycles for the preset, then runs a binary search over ``band[4:0]`` from the top bit down. A trial band whose ring runs at or above N times REF keeps its bit, because a higher code adds capacitance and slows the ring. The result is the highest band that is still fast enough. That band and the next one up are counted again and the nearer of the two to the target is kept (the lower one on a tie). A ring that gives no ckdiv edges at the band kept ends in ERROR with cause 1.
+
+Counts and target are compared in 1/256 of a ring cycle. A window of 64 cycles holds 64 N ring cycles, so at 16/3 the target is 85.3 ckdiv edges. Each count is good to one edge (1.2 %), well inside the band step of at most 5 %. The search makes seven counts of about 86 cycles each.
+
+The pump current code follows the band through a table in ``rtl/icp_table.sv``, since the loop gain is calibrated by band (see the architecture's Loop section). The table holds the first loop's three points and steps between them, and is to be refined from the pump's measurements.
+
+========= ====
+Band      icp
+========= ====
+0 to 12   6
+13 to 15  5
+16 to 20  4
+21 to 31  3
+========= ====
+
+Lock detection
+--------------
+
+Lock is checked over counting windows on REF. At each window boundary the logic samples the cktank and ckdiv Gray counters and asks the ckdiv domain for its sum of moduli. The three differences from the previous boundary are reported 12 cycles later.
+
+================ ============ ==========================================================
+State            Window       Pass
+================ ============ ==========================================================
+BAND             64 cycles    (counts only, for the search)
+LOCKWAIT         64 cycles    ckdiv count without a slip, vctrl inside the window, and the tank count when a code is already held; three passing windows in a row declare lock
+TANK             39 cycles    ckdiv count and tank count, for the code under test
+LOCKED           256 cycles   ckdiv count and tank count, and one failure is a loss of lock
+================ ============ ==========================================================
+
+The ckdiv count passes when it is within one edge of the window's length. In LOCKWAIT the ckdiv count summed over the run of passing windows must also stay within one edge of REF's, because a locked loop never slips a cycle. A ring 2 % off gives 65 edges in 64 cycles and would pass window by window, but it slips four edges in three windows. The tank count passes when ``|16 T - 3 R| <= 16 tol``, where T is the cktank count, R the sum of the moduli over the window and tol the TOLERANCE register (2 after reset). R is the ring's cycle count. The divider loads a word one output cycle after it is presented, so the period that ends at an edge used the word before the one on ``p``, and the sum adds that word. We need at least two counts of tolerance because the ring count and the REF window differ by the divider's edge wander (up to two ring cycles) and the modulus latency (up to three). With a tolerance of one count, 2 to 3 % of locked windows fail once the spread is on (the design review, P3). A tank just outside its lock range beats as slowly as 1 %, so the windows in LOCKED are 256 cycles long.
+
+The output frequency check rests on the tank count alone. A tank that is off by 8 % still oscillates at about half its locked swing, so the peak detector cannot tell that the output is not three times the ring.
+
+Tank trim
+---------
+
+TANK runs with the loop closed at 1.6 GHz and the spread off. Each of the 16 codes gets one 39-cycle window. During the window the threshold search sets ``thr[3:0]`` bit by bit and keeps a bit when ``amp_ok`` is high, so the level is the highest threshold the swing reaches. The first step waits 13 cycles for the new code to settle through the detector's 50 ns average, and the other three wait 8 cycles each. The codes that pass the tank count are ranked by level, and the centre of the codes at the highest level is kept. When the centre itself is not one of them (a split set), the lowest of them is kept. For example, with codes 3 to 9 passing and levels 9, 10, 11, 11, 11, 10, 9, the kept code is 6. No passing code ends in ERROR with cause 3.
+
+In LOCKED the trim measures the current code again every 10,000 cycles (100 us). If the level has dropped below the reference (the level kept at the last search), the code moves one step at a time in one direction. The trim keeps going while the level improves, at most three codes out. When a step does not improve the level, the code returns at once and the search ends, so a search never visits codes on both sides of its start. When the very first step fails, the next search starts on the other side, and only a second failure makes the lower level the new reference. A search that improved goes the same way next time, since drift tends to continue. Every move is counted in MOVE_COUNT. Each move steps the output phase, so moves are made only after a drop.
+
+Leaving LOCKWAIT and LOCKED
+---------------------------
+
+LOCKWAIT returns to BAND when ``vc_hi`` or ``vc_lo`` has been high for 1,000 cycles in a row (10 us), or when 1,000 cycles pass without lock. The third such failure ends in ERROR with cause 2. Reaching LOCKED clears the count of attempts.
+
+In LOCKED a failed window is a loss of lock and returns to CLOSE, keeping band and tank code. The relock in LOCKWAIT then needs the tank count too and goes straight back to LOCKED. A vctrl held at a rail for 10 us in LOCKED means that the ring has run out of pump range, which a relock cannot mend, so it returns to BAND and TANK runs again. Both exits count as losses of lock. Whether a loss of lock turns the output off is the gate bit in CONTROL. The output is always off in BAND, TANK and ERROR.
+
+Manual mode
+-----------
+
+The manual bit skips calibration. ``band``, ``tank`` and ``icp`` come from OVERRIDE, ``pre`` is low, the MASH runs at the ratio (with the spread when its bit is set), and ``out_en`` follows the manual enable bit. Clearing the manual bit restarts from BIAS.
+
+Spread profile
+--------------
+
+The spread subtracts a triangular offset from N on ckdiv. The offset rises by SPREAD_STEP (in units of 2^-24) every ckdiv cycle for SPREAD_HALF cycles, then falls back to zero, so the depth is SPREAD_STEP times SPREAD_HALF and the rate is the ckdiv rate over twice SPREAD_HALF. After reset, 282 times 1587 gives 447,534 / 2^24 = 0.02668 off N = 16/3 (0.500 %) at 100 MHz / 3174 = 31.5 kHz, so the mean ratio runs from 5.307 to 5.333. The offset saturates at both ends, so a step written during a sweep cannot wrap it.
 
 MASH
 ----
 
-The MASH 1-1 has two 24-bit accumulators. The second adds the first one's new residue, so the modulus is ``p = int + c1 + c2 - c2(n-1)``, which stays within ``int - 1`` to ``int + 2``. At 16/3 the moduli run from 4 to 7. An optional dither adds the LSB of a 16-bit LFSR to the first accumulator to break the period-three pattern at 16/3. The output is a register that changes only just after the rising edge of ckdiv. The divider takes a new word one output cycle later.
+The MASH 1-1 (``rtl/mash.sv``) has two 24-bit accumulators. The second adds the first one's new residue, so the modulus is ``p = int + c1 + c2 - c2(n-1)``, which stays within ``int - 1`` to ``int + 2``. At 16/3 the moduli run from 4 to 7. An optional dither adds the LSB of a 16-bit LFSR to the first accumulator to break the period-three pattern at 16/3. The MASH's output is a register that changes only just after the rising edge of ckdiv. In the logic its ratio is registered after the spread's subtraction, and a multiplexer after it holds ``p`` at 4 during calibration.
 
 =========== ========= ===================================================
 Port        Width     Function
@@ -19,36 +141,61 @@ dither      1         adds a pseudo-random LSB to the first accumulator
 p           4         modulus for the divider
 =========== ========= ===================================================
 
-The self-checking test (``tests/rtl/mash_tb.sv``) runs 3 x 2^16 cycles at 16/3 and at the spread's low end (N = 5.307), and with dither. The sum of the moduli must stay within 2 of the ratio times the cycle count, and every modulus within 4 to 7.
+Clock crossings
+---------------
 
-Sequencer
+================================= ============= =====================================================================
+Signal                            Direction     Crossing
+================================= ============= =====================================================================
+rst_n                             into each     asserted at once, released through two flops on the domain's clock
+amp_ok, vc_hi, vc_lo              into REF      two-flop synchronisers
+hold, spread on, dither           REF to ckdiv  REF flops, then two-flop synchronisers
+ratio and spread settings         REF to ckdiv  held 60-bit word with a toggle request and a toggle acknowledge
+cktank edge count                 to REF        12-bit Gray counter, two flops, decoded on REF
+ckdiv edge count                  to REF        12-bit Gray counter, two flops, decoded on REF
+sum of moduli                     ckdiv to REF  toggle request from REF, held 16-bit word and toggle acknowledge
+================================= ============= =====================================================================
+
+The held word for the ratio changes only while no request is open, so ckdiv never captures it in motion, and a ckdiv that has stopped just leaves the request pending. The sum's request leaves REF on the falling edge, half a period ahead of the ckdiv edge that takes it. In lock that is the ckdiv edge beside the next REF rising edge, the same edge at which the Gray counters are sampled, so the ring count and the tank count cover the same window. The ckdiv domain answers with the sum as it stood at that edge. If the answer has not arrived when the window is reported (a stopped or very slow ckdiv), the window has no ring count and fails.
+
+Registers
 ---------
 
-========= ================================================================ =======
-State     Action                                                           Budget
-========= ================================================================ =======
-BIAS      bias and ring start                                              1 us
-BAND      vctrl preset to 0.575 V, binary search over band[4:0] by         8 us
-          counting ckdiv at modulus 4 against REF, then the nearer of
-          the last two bands
-CLOSE     release vctrl, MASH at 16/3 with spread off
-LOCKWAIT  wait for lock                                                    3 us
-TANK      closed loop at 1.6 GHz, threshold search for each code, keep     6.5 us
-          the centre of the codes at the highest level
-LOCKED    output enabled, spread on, lock flag set
-ERROR     output disabled, loop held open, cause in the status register
-========= ================================================================ =======
+The bus is synchronous on REF. A write takes effect at the REF edge with ``reg_we`` high, and ``reg_rdata`` is combinational from ``reg_addr``. Writing any value to a counter clears it. The counters saturate at 65,535. Unused addresses read 0.
 
-The following rules must hold in the design of the remaining logic.
+======= ================ ==== ======================================================================= ==========
+Address Register         Type Fields                                                                  Reset
+======= ================ ==== ======================================================================= ==========
+0x00    CONTROL          rw   [0] manual, [1] spread on, [2] dither, [3] gate the output on loss of    0x000a
+                              lock, [4] output enable in manual mode, [5] restart (write 1, reads 0)
+0x01    RATIO_INT        rw   [3:0] integer part of N                                                 5
+0x02    RATIO_FRAC_LOW   rw   [15:0] fractional part of N, low bits                                   0x5555
+0x03    RATIO_FRAC_HIGH  rw   [7:0] fractional part of N, high bits                                   0x55
+0x04    SPREAD_STEP      rw   [15:0] offset step a ckdiv cycle, 2^-24                                 282
+0x05    SPREAD_HALF      rw   [15:0] ckdiv cycles in half a sweep                                     1587
+0x06    OVERRIDE         rw   [4:0] band, [8:5] tank, [11:9] icp, for manual mode                     0x0910
+0x07    TOLERANCE        rw   [3:0] tank-count tolerance in cktank counts                             2
+0x08    STATUS           ro   [2:0] state, [3] locked, [4] error, [7:5] cause, [9:8] attempts
+0x09    RESULT           ro   [4:0] band, [8:5] tank, [11:9] icp, [15:12] tank level
+0x0a    LOSS_COUNT       rc   losses of lock
+0x0b    MOVE_COUNT       rc   tank code moves in LOCKED
+0x0c    BAND_COUNT       rc   band searches that changed the band
+0x0d    TANK_WINDOW      ro   [11:0] cktank count of the last window
+0x0e    RING_WINDOW      ro   [15:0] sum of moduli of the last window
+0x0f    DIV_WINDOW       ro   [11:0] ckdiv count of the last window
+======= ================ ==== ======================================================================= ==========
 
-Output frequency check
-  The tank clock is divided and its count compared with three times the ring's count over the same REF window. TANK succeeds only for a code at which the counts agree, and the lock flag requires agreement too. In LOCKED, any disagreement is counted as a loss of lock. A tank that is off by 8 % still oscillates at about half its locked swing (its own PMOS pair keeps it going), so the peak detector alone cannot tell that the output is not three times the ring. With no code in agreement, calibration ends in ERROR.
+Error causes in STATUS are 0 for none, 1 for a ring that does not run in BAND, 2 for three failed attempts to lock and 3 for no tank code that passes. The ratio and spread settings reach ckdiv a few ckdiv cycles after a write. The fraction takes two writes, and the MASH runs at the value in between until the second one has crossed.
 
-Background tracking
-  In LOCKED the trim re-measures the current code every 100 us. When the level has dropped one threshold step, it moves one code at a time, returns at once if the level falls, and continues only in the improving direction. It never visits codes on both sides of the current one. Each move is counted. The logic bench counts output cycles against three times the ring's during a search, and any slip fails the case.
+Tests
+-----
 
-Leaving LOCKWAIT
-  LOCKWAIT returns to BAND when vc_hi or vc_lo is held for 10 us, or when its timeout (10 us) expires, and enters ERROR after three attempts. Both exits are tested from LOCKED as well, including a ring that runs out of pump range, where loss of lock by counts alone would otherwise cycle between CLOSE and LOCKWAIT.
+The tests run under ``make rtl-test``, which ``make test`` runs, together with the lint (``verilator --lint-only -Wall``) of the MASH, its wrapper and the whole logic, and the synthesis of ``mash`` and ``amelok_logic`` in Yosys with ``check -assert``.
 
-ckdiv timing
-  ckdiv is constrained at four periods of the fastest ring that BAND can select (band 0 at the window's centre at the fast corner), less the ring's jitter, and the divider's setup time on p[3:0] is taken off that period. A 10 ns constraint, the reference period, would let a 9 ns path through the accumulators pass in the flow and fail in silicon.
+``tests/rtl/mash_tb.sv`` runs the MASH for 3 x 2^16 cycles at 16/3, at the spread's low end (N = 5.307) and with dither. The sum of the moduli must stay within 2 of the ratio times the cycle count, and every modulus within 4 to 7.
+
+``tests/rtl/count_check_tb.sv`` checks the window tests on both sides of their limits. A tank count 2 counts off either way passes and 3 fails, and so does a ring count just inside and just outside the tolerance. A window without a ring count fails, and the ckdiv count passes at one edge off and fails at two.
+
+``tests/rtl/logic_tb.sv`` runs the whole logic in a behavioural environment. Its ideal loop holds ckdiv on REF as soon as ``pre`` falls, its ring's period follows the band, and its tank follows three times the ring only within a lock range of codes, with a flat-topped level. It checks the cold start (band, icp, tank and outputs), the spread's depth and rate and no loss of lock with it on, tracking in both directions, a railed vctrl, the relock, manual mode, a tank out of reach, a loop that never locks, the band choice in both orders, the output gating on a loss of lock and a restart during the band search. This environment has no loop dynamics. The closed-loop logic bench around the model is the test of the logic with the loop.
+
+The reset test (``tests/rtl/reset_tb.sv``, ``make logic-reset``) runs REF, ckdiv and cktank at unrelated periods with random inputs, applies reset and counts the output bits that are x or z at every REF cycle for 8,000 cycles. In the second half the register bus writes random data at random addresses. It prints one line, ``reset_unknowns = N``, and exits non-zero only when it could not run. ``make rtl-test`` requires N = 0.

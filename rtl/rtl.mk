@@ -1,4 +1,10 @@
-# Logic: the MASH for the loop decks, its test, lint and synthesis
+# Logic: the MASH for the loop decks, the calibration logic, their tests, lint and synthesis
+
+# calibration logic, leaves first
+LOGIC_SRC := rtl/sync2.sv rtl/reset_sync.sv rtl/gray_count.sv rtl/word_cross.sv \
+  rtl/spread.sv rtl/mash.sv rtl/modulus.sv rtl/window.sv rtl/count_check.sv \
+  rtl/level_search.sv rtl/band_search.sv rtl/icp_table.sv rtl/tank_trim.sv \
+  rtl/sequencer.sv rtl/registers.sv rtl/amelok_logic.sv
 
 # The wrapper comes first so that mash takes its timescale
 build/rtl/mash_cosim.vvp: rtl/mash_cosim.sv rtl/mash.sv
@@ -9,12 +15,41 @@ build/rtl/mash_tb.vvp: tests/rtl/mash_tb.sv rtl/mash.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ tests/rtl/mash_tb.sv rtl/mash.sv
 
-.PHONY: rtl-test cosim
-rtl-test: build/rtl/mash_tb.vvp
+# Icarus says "sorry" about constant selects in always_comb; the log keeps that out of the way
+build/rtl/logic_tb.vvp: tests/rtl/logic_tb.sv $(LOGIC_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ tests/rtl/logic_tb.sv $(LOGIC_SRC) 2> build/rtl/logic_tb.log || { cat build/rtl/logic_tb.log >&2; exit 1; }
+
+build/rtl/count_check_tb.vvp: tests/rtl/count_check_tb.sv rtl/count_check.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ tests/rtl/count_check_tb.sv rtl/count_check.sv
+
+build/rtl/reset_tb.vvp: tests/rtl/reset_tb.sv $(LOGIC_SRC)
+	@mkdir -p build/rtl
+	@iverilog -g2012 -o $@ tests/rtl/reset_tb.sv $(LOGIC_SRC) 2> build/rtl/reset_tb.log || { cat build/rtl/reset_tb.log >&2; exit 1; }
+
+.PHONY: rtl-test cosim logic-reset logic-lint logic-synth
+
+rtl-test: build/rtl/mash_tb.vvp build/rtl/count_check_tb.vvp build/rtl/logic_tb.vvp logic-lint logic-synth
 	vvp -n build/rtl/mash_tb.vvp
+	vvp -n build/rtl/count_check_tb.vvp
+	vvp -n build/rtl/logic_tb.vvp
 	verilator --lint-only -Wall rtl/mash.sv
 	verilator --lint-only -Wall rtl/mash_cosim.sv rtl/mash.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/mash.sv; synth -top mash"
+	@$(MAKE) --no-print-directory logic-reset | tee build/rtl/reset_result.txt
+	@grep -qx 'reset_unknowns = 0' build/rtl/reset_result.txt || { echo "reset test: outputs unknown after reset" >&2; exit 1; }
+
+# Prints exactly one line, reset_unknowns = N, and fails only when the test could not run
+logic-reset: build/rtl/reset_tb.vvp
+	@vvp -n build/rtl/reset_tb.vvp > build/rtl/reset_tb.out 2>&1 || { cat build/rtl/reset_tb.out >&2; exit 1; }
+	@grep -x 'reset_unknowns = [0-9][0-9]*' build/rtl/reset_tb.out || { cat build/rtl/reset_tb.out >&2; exit 1; }
+
+logic-lint:
+	verilator --lint-only -Wall --top-module amelok_logic $(LOGIC_SRC)
+
+logic-synth:
+	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_SRC); synth -top amelok_logic; check -assert"
 
 cosim: build/rtl/mash_cosim.vvp
 	signoff sim $(CONFIG) cosim --corner $(CORNER)

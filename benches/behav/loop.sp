@@ -9,6 +9,11 @@
 .model divider d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/divider_model.vvp"] delay=10p
 .include @ROOT@/benches/behav/settle.spice
 
+* pump code 4, the typical corner's
+xticp0 icp0 vddl 0 sg13g2_tielo
+xticp1 icp1 vddl 0 sg13g2_tielo
+xticp2 icp2 vddl 0 sg13g2_tiehi
+
 .tran 10p 2u 0 20p
 .control
 set wr_singlescale

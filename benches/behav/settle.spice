@@ -1,5 +1,6 @@
 * Behavioural oscillator and divider around the transistor PFD, pump and filter.
 * Parameters: fring and kv (oscillator at vlock), icopy (the V-to-I's copy at vlock),
+* icp0 to icp2 tied by the deck,
 * vctrl0 (start), delay (first reference edge). Included by the settling decks.
 
 vdd vdd 0 {vdd}
@@ -31,9 +32,6 @@ bcopy vdd iring_copy i={icopy * (1 + kv * (v(vctrl) - vlock) / fring)}
 xen en vddl 0 sg13g2_tiehi
 xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias
 xtpre pre vddl 0 sg13g2_tielo
-xticp0 icp0 vddl 0 sg13g2_tielo
-xticp1 icp1 vddl 0 sg13g2_tielo
-xticp2 icp2 vddl 0 sg13g2_tiehi
 xpfd ref ckdiv up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb iring_copy icp0 icp1 icp2 pre vpre vctrl vdd 0 cp
 xlpf vctrl 0 lpf

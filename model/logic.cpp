@@ -1,0 +1,57 @@
+#include "logic.hpp"
+
+#include <stdexcept>
+
+namespace amelok {
+
+Mash::Mash(int integer, std::uint32_t fraction, bool dither)
+    : integer_(integer), fraction_(fraction & 0xffffffu), dither_(dither)
+{
+}
+
+void Mash::step()
+{
+    const std::uint32_t mask = 0xffffffu;
+    std::uint32_t lsb = (dither_ && (lfsr_ & 1u)) ? 1u : 0u;
+    std::uint32_t sum1 = acc1_ + fraction_ + lsb;
+    std::uint32_t sum2 = acc2_ + (sum1 & mask);
+    bool carry1 = sum1 >> 24, carry2 = sum2 >> 24;
+
+    p_ = integer_ + int(carry1) + int(carry2) - int(carry2_last_);
+    acc1_ = sum1 & mask;
+    acc2_ = sum2 & mask;
+    carry2_last_ = carry2;
+    std::uint16_t feedback = ((lfsr_ >> 15) ^ (lfsr_ >> 13) ^ (lfsr_ >> 12) ^ (lfsr_ >> 10)) & 1u;
+    lfsr_ = std::uint16_t((lfsr_ << 1) | feedback);
+}
+
+FixedLogic::FixedLogic(const Control& control, int integer, std::uint32_t fraction, bool dither)
+    : control_(control), mash_(integer, fraction, dither)
+{
+}
+
+void FixedLogic::clock(Clock clock, bool level, const Sense&)
+{
+    if (clock == Clock::div && level)
+        mash_.step();
+}
+
+ListLogic::ListLogic(const Control& control, std::vector<int> moduli) : control_(control), moduli_(std::move(moduli))
+{
+}
+
+void ListLogic::clock(Clock clock, bool level, const Sense&)
+{
+    if (clock == Clock::div && level)
+        ++next_;
+}
+
+int ListLogic::modulus() const
+{
+    if (next_ >= moduli_.size())
+        throw std::runtime_error("the divider ran past the end of the moduli list ("
+                                 + std::to_string(moduli_.size()) + " entries)");
+    return moduli_[next_];
+}
+
+}

@@ -1,0 +1,33 @@
+// Model parameter file: 'key = v1 v2 ...' a line, '#' comments
+#pragma once
+
+#include <cstddef>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace amelok {
+
+class Params {
+public:
+    static Params load(const std::string& path);
+    static Params parse(const std::string& text, const std::string& origin);
+
+    bool has(const std::string& key) const;
+    double scalar(const std::string& key) const;
+    const std::vector<double>& list(const std::string& key) const;
+    const std::vector<double>& list(const std::string& key, std::size_t size) const;
+    std::string at_temp(const std::string& key, double temp_c) const;
+
+    std::vector<std::string> keys() const;
+
+    // Tests and the logic bench build variants of a loaded set
+    void set(const std::string& key, std::vector<double> values);
+    const std::string& origin() const { return origin_; }
+
+private:
+    std::map<std::string, std::vector<double>> entries_;
+    std::string origin_;
+};
+
+}

@@ -1,0 +1,480 @@
+// Known-answer tests of the model: amelok-model-test CASE_DIR WORK_DIR
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "../analysis.hpp"
+#include "../blocks.hpp"
+#include "../logic.hpp"
+#include "../loop.hpp"
+#include "../params.hpp"
+
+using namespace amelok;
+
+namespace {
+
+std::string case_dir, work_dir;
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void expect(bool condition, const std::string& what)
+{
+    if (!condition)
+        throw Failure(what);
+}
+
+void expect_near(double actual, double wanted, double tolerance, const std::string& what)
+{
+    if (!(std::fabs(actual - wanted) <= tolerance)) {
+        std::ostringstream message;
+        message.precision(8);
+        message << what << ": got " << actual << ", wanted " << wanted << " +- " << tolerance;
+        throw Failure(message.str());
+    }
+}
+
+void expect_throw(const std::function<void()>& body, const std::string& message_part, const std::string& what)
+{
+    try {
+        body();
+    } catch (const std::runtime_error& error) {
+        if (std::string(error.what()).find(message_part) == std::string::npos)
+            throw Failure(what + ": wrong message '" + error.what() + "'");
+        return;
+    }
+    throw Failure(what + ": no error");
+}
+
+std::string write_text(const std::string& name, const std::string& text)
+{
+    std::string path = work_dir + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+Params nominal()
+{
+    return Params::load(case_dir + "/nominal.txt");
+}
+
+Setup integer_setup()
+{
+    Setup setup;
+    setup.control.band = 16;
+    setup.control.icp = 4;
+    setup.integer = 5;
+    setup.fraction = 0;
+    return setup;
+}
+
+const double pi = 3.14159265358979323846;
+
+// Parameter file
+
+void params_read()
+{
+    auto path = write_text("good.txt", "# comment\n\nalpha = 1 2.5e-3 -4 # trailing\nbeta@27=7\n");
+    Params params = Params::load(path);
+    expect(params.has("alpha") && !params.has("gamma"), "has");
+    expect_near(params.list("alpha", 3)[1], 2.5e-3, 0, "second value");
+    expect_near(params.scalar("beta@27"), 7, 0, "scalar");
+    expect_throw([&] { params.scalar("alpha"); }, "expected 1", "scalar of a list");
+    expect_throw([&] { params.list("alpha", 4); }, "expected 4", "wrong count");
+    expect_throw([&] { params.list("gamma"); }, "missing key", "missing key");
+}
+
+void params_garbled()
+{
+    expect_throw([] { Params::load(work_dir + "/no_such_file.txt"); }, "cannot open", "missing file");
+    auto load_text = [](const std::string& text) { Params::parse(text, "case"); };
+    expect_throw([&] { load_text("alpha 1 2\n"); }, "no '='", "no equals sign");
+    expect_throw([&] { load_text("alpha = 1\nalpha = 2\n"); }, "duplicate", "duplicate key");
+    expect_throw([&] { load_text("alpha = 1 x2\n"); }, "not a number", "non-number");
+    expect_throw([&] { load_text("alpha = 1e999\n"); }, "not a number", "overflow");
+    expect_throw([&] { load_text("alpha =\n"); }, "no value", "empty value");
+    expect_throw([&] { load_text(" = 3\n"); }, "empty key", "empty key");
+    expect_throw([&] { load_text("al pha = 3\n"); }, "bad character", "space in key");
+}
+
+void params_tables()
+{
+    Params params = nominal();
+    expect(params.at_temp("vpre_v", 27) == "vpre_v@27", "key at 27 C");
+    expect_throw([&] { params.at_temp("vpre_v", 26); }, "not one of temps_c", "temperature not characterised");
+
+    Params short_band = params;
+    short_band.set("ring_band_f_hz@125", std::vector<double>(31, 5e8));
+    expect_throw([&] { Blocks(short_band, 27); }, "expected 32", "31 bands");
+
+    Params no_filter = Params::parse("vdd_v = 1.2\n", "case");
+    expect_throw([&] { Blocks(no_filter, 27); }, "missing key", "missing keys");
+}
+
+// Quadratic through the three temperatures, monotone cubic in vctrl
+void tables_interpolate()
+{
+    Params params = nominal();
+    params.set("vpre_v@-40", {0.5});
+    params.set("vpre_v@27", {0.6});
+    params.set("vpre_v@125", {0.5});
+    // Parabola through (-40, 0.5), (27, 0.6), (125, 0.5), its value at 80 C
+    double expected = 0.5 + 0.1 * (80 + 40) * (80 - 125) / ((27 + 40) * (27 - 125));
+    expect_near(Blocks(params, 80).vpre_v, expected, 1e-12, "quadratic in temperature");
+
+    Blocks blocks(params, 27);
+    expect_near(blocks.ring_hz(0.62, 16), 16e8 / 3 + 317e6 * (0.62 - 0.575), 1, "linear ring between points");
+    expect_near(blocks.kv(0.43, 16), 317e6, 1e-3, "Kv of a linear ring");
+    expect_near(blocks.ring_hz(0.575, 17) / blocks.ring_hz(0.575, 16), 1 / 1.046, 1e-8, "band ratio");
+    expect_near(blocks.ring_hz(0.90, 16), 16e8 / 3 + 317e6 * (0.90 - 0.575), 1, "straight beyond the grid");
+
+    Curve bump({0, 1, 2, 3}, {0, 1, 1, 2});
+    for (double x = 1; x <= 2; x += 0.05)
+        expect(bump.at(x) >= 1 - 1e-12 && bump.at(x) <= 1 + 1e-12, "monotone cubic stays flat on a flat segment");
+}
+
+// The filter against fine fourth-order steps of its own equations
+void filter_exact()
+{
+    Filter filter{17.7e3, 50e-12, 1.27e-12, 0.5, 0.6};
+    double current = 9e-6, duration = 200e-9;
+    double v_ctrl, v_zero, integral;
+    filter.look_ahead(current, duration, v_ctrl, v_zero, integral);
+
+    double v1 = 0.5, v2 = 0.6, area = 0;
+    int steps = 200000;
+    double h = duration / steps;
+    auto derivative = [&](double a, double b, double& da, double& db) {
+        double through_r = (b - a) / filter.r;
+        da = through_r / filter.c1;
+        db = (current - through_r) / filter.c2;
+    };
+    for (int i = 0; i < steps; ++i) {
+        double k1a, k1b, k2a, k2b, k3a, k3b, k4a, k4b;
+        derivative(v1, v2, k1a, k1b);
+        derivative(v1 + 0.5 * h * k1a, v2 + 0.5 * h * k1b, k2a, k2b);
+        derivative(v1 + 0.5 * h * k2a, v2 + 0.5 * h * k2b, k3a, k3b);
+        derivative(v1 + h * k3a, v2 + h * k3b, k4a, k4b);
+        double next2 = v2 + h / 6 * (k1b + 2 * k2b + 2 * k3b + k4b);
+        area += 0.5 * h * (v2 + next2);
+        v1 += h / 6 * (k1a + 2 * k2a + 2 * k3a + k4a);
+        v2 = next2;
+    }
+    expect_near(v_ctrl, v2, 1e-9, "vctrl");
+    expect_near(v_zero, v1, 1e-9, "zero node");
+    expect_near(integral, area, 1e-16, "vctrl integral");
+}
+
+void mash_pattern()
+{
+    Mash mash(5, 0x555555, false);
+    long sum = 0;
+    long cycles = 3 * 65536;
+    std::vector<int> first;
+    for (long k = 0; k < cycles; ++k) {
+        mash.step();
+        int p = mash.p();
+        expect(p >= 4 && p <= 7, "modulus within 4 to 7");
+        sum += p;
+        if (k >= 10 && k < 16)
+            first.push_back(p);
+    }
+    expect_near(double(sum), cycles * (5 + 0x555555 / 16777216.0), 2, "sum of moduli");
+    expect(first[0] == first[3] && first[1] == first[4] && first[2] == first[5], "period three at 16/3");
+
+    // The dither adds one LSB of 2^-24, so it breaks the pattern only now and then
+    Mash dithered(5, 0x555555, true);
+    long breaks = 0;
+    int history[4] = {0, 0, 0, 0};
+    for (long k = 0; k < cycles; ++k) {
+        dithered.step();
+        for (int i = 3; i > 0; --i)
+            history[i] = history[i - 1];
+        history[0] = dithered.p();
+        if (k > 10 && history[0] != history[3])
+            ++breaks;
+    }
+    bool broken = breaks > 0;
+    expect(broken, "dither breaks the period");
+}
+
+// Closed-loop transfer against the closed form, and a factor of 2 in Icp must show
+void transfer_closed_form()
+{
+    Params params = nominal();
+    Setup setup = integer_setup();
+    LoopValues values = loop_values(params, setup);
+    expect_near(values.icp_a, 9e-6, 1e-12, "Icp at code 4");
+    expect_near(values.kv_hz_per_v, 317e6, 1, "Kv");
+
+    Sweep closed = sweep([&](double f) { return std::abs(closed_loop(values, f)); });
+    Sweep measured = sweep([&](double f) { return std::abs(measured_transfer(params, setup, f, 100e-12)); });
+    std::printf("  closed form %.4f MHz %.3f dB, model %.4f MHz %.3f dB (%d runs)\n", closed.bandwidth_hz / 1e6,
+                closed.peaking_db, measured.bandwidth_hz / 1e6, measured.peaking_db, measured.runs);
+    expect_near(measured.bandwidth_hz / closed.bandwidth_hz, 1, 0.03, "bandwidth against the closed form");
+    expect_near(measured.peaking_db, closed.peaking_db, 0.15, "peaking against the closed form");
+    expect_near(measured.low_gain, 1, 0.01, "unity gain at 10 kHz");
+
+    LoopValues doubled = values;
+    doubled.icp_a *= 2;
+    Sweep wide = sweep([&](double f) { return std::abs(closed_loop(doubled, f)); });
+    expect(wide.bandwidth_hz / closed.bandwidth_hz > 1.3, "the tolerance catches twice the pump current");
+
+    // Phase as well, below, near and above the bandwidth
+    for (double f : {300e3, 2e6, 5e6}) {
+        double model_phase = std::arg(measured_transfer(params, setup, f, 100e-12));
+        double closed_phase = std::arg(closed_loop(values, f));
+        expect_near(model_phase * 180 / pi, closed_phase * 180 / pi, 3, "phase at " + std::to_string(f) + " Hz");
+    }
+}
+
+StepRecord nominal_step(const Params& params, double delay_s, int cycles)
+{
+    Setup setup = integer_setup();
+    double f_ring = 5 * ref_hz;
+    Blocks blocks(params, setup.temp_c);
+    double v = blocks.vctrl_for(f_ring, setup.control.band);
+    return step_run(params, setup, v, f_ring, delay_s, std::vector<int>(cycles + 8, 5), cycles);
+}
+
+// A 1 ns reference step against the continuous closed form at each reference edge
+void step_closed_form()
+{
+    Params params = nominal();
+    double step = 1e-9;
+    int cycles = 150;
+    StepRecord record = nominal_step(params, step, cycles);
+    LoopValues values = loop_values(params, integer_setup());
+
+    expect_near(record.errors[0], -step, 1e-15, "first error is the step");
+    double worst = 0;
+    for (int k = 1; k < cycles; ++k) {
+        double closed = closed_step_error(values, step, record.ref_edges[k] - step);
+        worst = std::max(worst, std::fabs(record.errors[k] - closed));
+    }
+    std::printf("  largest difference from the closed form %.1f ps of a 1 ns step\n", worst * 1e12);
+    expect(worst < 0.05 * step, "step response within 5 % of the step");
+
+    // A lagging divider must draw the same response with the opposite sign
+    StepRecord lag = nominal_step(params, -step, cycles);
+    expect_near(lag.errors[0], step, 5e-12, "leading reference");
+    for (int k = 1; k < cycles; k += 7)
+        expect_near(lag.errors[k], -record.errors[k], 0.03 * step, "mirror of the step");
+}
+
+// Type II tracks a reference frequency ramp f0 (1 + alpha t) with the error alpha N Ct / (Icp Kv (1 + alpha t))
+void frequency_ramp()
+{
+    Params params = nominal();
+    Setup setup = integer_setup();
+    LoopValues values = loop_values(params, setup);
+    double alpha = 1000;
+    double scale = alpha * values.n * (values.c1_f + values.c2_f) / (values.icp_a * values.kv_hz_per_v);
+
+    FixedLogic logic(setup.control, 5, 0, false);
+    Loop loop(params, logic, setup.temp_c);
+    loop.set_vctrl(Blocks(params, 27).vctrl_for(5 * ref_hz, 16));
+    loop.start_ring_now();
+    loop.record_edges = true;
+    loop.ref_offset = [=](long k) {
+        double t = double(k) * ref_period_s;
+        return (std::sqrt(1 + 2 * alpha * t) - 1) / alpha - t;
+    };
+    loop.run_until(30e-6);
+
+    std::size_t count = loop.ref_edges.size();
+    double worst = 0;
+    for (std::size_t k = count - 400; k < count; ++k) {
+        double t_ref = loop.ref_edges[k], nearest = 1;
+        for (double t : loop.div_edges)
+            if (std::fabs(t - t_ref) < std::fabs(nearest))
+                nearest = t - t_ref;
+        double expected = scale / (1 + alpha * t_ref);
+        worst = std::max(worst, std::fabs(nearest / expected - 1));
+    }
+    std::printf("  ramp error within %.4f %% of %.1f ps\n", 100 * worst, 1e12 * scale / (1 + alpha * 28e-6));
+    expect(worst < 0.02, "steady ramp error within 2 %");
+    expect(scale > 50e-12, "the ramp is steep enough to see");
+}
+
+bool settles(const StepRecord& record)
+{
+    double worst = 0;
+    std::size_t count = record.means.size();
+    for (std::size_t k = count - 48 + 11; k < count; ++k)
+        worst = std::max(worst, std::fabs(record.means[k]));
+    return worst < 200e-12;
+}
+
+// A swapped pump sign must be seen as a loop that does not lock
+void pump_sign_swapped()
+{
+    Params params = nominal();
+    expect(settles(nominal_step(params, 1e-9, 200)), "the nominal loop locks");
+
+    Setup setup = integer_setup();
+    setup.pump_sign = -1;
+    Blocks blocks(params, setup.temp_c);
+    double v = blocks.vctrl_for(5 * ref_hz, 16);
+    StepRecord swapped = step_run(params, setup, v, 5 * ref_hz, 1e-9, std::vector<int>(400, 5), 200);
+    expect(!settles(swapped), "a swapped pump is detected");
+}
+
+// Review case P1: twice and half the loop gain must both score above 20 % against the nominal model
+void gain_on_step()
+{
+    Params params = nominal();
+    int cycles = 24;
+    StepRecord base = nominal_step(params, 1e-9, cycles);
+    expect_near(step_score(base, nominal_step(params, 1e-9, cycles), 1e-9), 0, 1e-9, "the model against itself");
+
+    for (double factor : {2.0, 0.5}) {
+        Params scaled = params;
+        for (const char* t : {"-40", "27", "125"}) {
+            std::string key = std::string("icp_ratio@") + t;
+            auto ratio = params.list(key, 8);
+            for (double& r : ratio)
+                r *= factor;
+            scaled.set(key, ratio);
+        }
+        double score = step_score(base, nominal_step(scaled, 1e-9, cycles), 1e-9);
+        std::printf("  loop gain x%.1f scores %.1f %%\n", factor, score);
+        expect(score > 20, "a wrong loop gain scores above 20 %");
+    }
+}
+
+// Spectra and spread of known phase records
+
+std::vector<double> tone(std::size_t count, double dt, double amplitude, double f)
+{
+    std::vector<double> x(count);
+    for (std::size_t j = 0; j < count; ++j)
+        x[j] = amplitude * std::sin(2 * pi * f * double(j) * dt);
+    return x;
+}
+
+void sideband_known()
+{
+    double dt = 2.5e-9;
+    std::size_t n = std::size_t(1) << 15;
+    double expected = 20 * std::log10(0.116 / 2);
+    expect_near(sideband_dbc(tone(n, dt, 0.116, ref_hz / 3), dt, ref_hz / 3, 500e3), expected, 0.1, "33.3 MHz tone");
+    expect_near(sideband_dbc(tone(n, dt, 0.232, ref_hz / 3), dt, ref_hz / 3, 500e3), expected + 6.02, 0.15,
+                "twice the tone");
+    expect(sideband_dbc(tone(n, dt, 0.116, 20e6), dt, ref_hz / 3, 500e3) < -100, "a 20 MHz tone is not at 33.3 MHz");
+    expect_throw([&] { sideband_dbc(tone(n - 1, dt, 0.1, 1e6), dt, ref_hz / 3, 500e3); }, "power of two",
+                 "odd record length");
+}
+
+void jitter_known()
+{
+    double dt = 2.5e-9, f_out = 1.6e9;
+    std::size_t n = std::size_t(1) << 15;
+    double beta = 0.05;
+    double expected = beta / std::sqrt(2.0) / (2 * pi * f_out);
+    expect_near(integrated_jitter(tone(n, dt, beta, 1e6), dt, f_out, 10e3, 40e6), expected, 0.01 * expected,
+                "1 MHz tone");
+    expect_near(integrated_jitter(tone(n, dt, beta, 1e6), dt, f_out / 2, 10e3, 40e6), 2 * expected, 0.02 * expected,
+                "the same phase at half the output frequency");
+    expect(integrated_jitter(tone(n, dt, beta, 60e6), dt, f_out, 10e3, 40e6) < 0.01 * expected,
+           "a 60 MHz tone is outside the band");
+}
+
+void band_power_known()
+{
+    double dt = 2.5e-9;
+    std::size_t n = std::size_t(1) << 15;
+    std::vector<double> carrier(n, 0.3);
+    expect(peak_band_power(carrier, dt, 100e3, -12e6, 4e6) > 0.99, "a clean carrier sits in one band");
+
+    // A linear sweep over 8 MHz spreads the power evenly away from its ends, which ripple
+    std::vector<double> chirp(n);
+    double length = double(n) * dt, span = 8e6;
+    for (std::size_t j = 0; j < n; ++j) {
+        double t = double(j) * dt;
+        chirp[j] = 2 * pi * (-span * t + 0.5 * span / length * t * t);
+    }
+    double middle = peak_band_power(chirp, dt, 100e3, -6e6, -2e6);
+    expect_near(middle, 100e3 / span, 0.1 * 100e3 / span, "middle of an 8 MHz sweep");
+    double whole = peak_band_power(chirp, dt, 100e3, -12e6, 4e6);
+    expect(whole >= middle && whole < 2 * middle, "ends of the sweep");
+}
+
+void spread_known()
+{
+    double dt = 2.5e-9, f_ring = 16e8 / 3, period = 1 / 31.5e3, depth = 0.005;
+    std::size_t n = std::size_t(std::lround(3.3 * period / dt));
+    for (double sign : {-1.0, 1.0}) {
+        std::vector<double> phase(n);
+        double cycles = 0;
+        for (std::size_t j = 0; j < n; ++j) {
+            double position = std::fmod(double(j) * dt / period + 0.1, 1.0);
+            double triangle = position < 0.5 ? 2 * position : 2 - 2 * position;
+            // A period-three ripple of 1 % of a ring cycle stands in for the MASH
+            double ripple = 0.01 * ((j / 4) % 3 == 0 ? 1 : -0.5);
+            phase[j] = cycles + ripple;
+            cycles += f_ring * (1 + sign * depth * triangle) * dt;
+        }
+        expect_near(spread_depth_pct(phase, dt, f_ring), 100 * depth, 0.002, "triangular spread of 0.5 %");
+        double window_loss = 100 * depth * 0.75 * spread_window_s / period;
+        expect_near(frequency_swing_pct(phase, dt, f_ring), 100 * depth - window_loss, 0.002, "swing of the same");
+    }
+    std::vector<double> flat(40000);
+    for (std::size_t j = 0; j < flat.size(); ++j)
+        flat[j] = f_ring * double(j) * dt;
+    expect_throw([&] { spread_depth_pct(flat, dt, f_ring); }, "spread", "no spread");
+}
+
+struct Test {
+    const char* name;
+    void (*body)();
+};
+
+const Test tests[] = {
+    {"params_read", params_read},
+    {"params_garbled", params_garbled},
+    {"params_tables", params_tables},
+    {"tables_interpolate", tables_interpolate},
+    {"filter_exact", filter_exact},
+    {"mash_pattern", mash_pattern},
+    {"transfer_closed_form", transfer_closed_form},
+    {"step_closed_form", step_closed_form},
+    {"frequency_ramp", frequency_ramp},
+    {"pump_sign_swapped", pump_sign_swapped},
+    {"gain_on_step", gain_on_step},
+    {"sideband_known", sideband_known},
+    {"jitter_known", jitter_known},
+    {"band_power_known", band_power_known},
+    {"spread_known", spread_known},
+};
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: amelok-model-test CASE_DIR WORK_DIR\n";
+        return 2;
+    }
+    case_dir = argv[1];
+    work_dir = argv[2];
+    int failures = 0;
+    for (const auto& test : tests) {
+        try {
+            test.body();
+            std::printf("pass %s\n", test.name);
+        } catch (const std::exception& error) {
+            std::printf("FAIL %s: %s\n", test.name, error.what());
+            ++failures;
+        }
+    }
+    std::printf("%d of %zu model tests failed\n", failures, sizeof tests / sizeof tests[0]);
+    return failures ? 1 : 0;
+}

@@ -1,0 +1,134 @@
+// Band search with vctrl preset and p held at 4. A binary search over band[4:0]
+// finds the highest band whose ring still runs at or above N times REF (a higher
+// code is more capacitance, so a slower ring). That band and the next one are
+// then counted again and the nearer of the two is kept.
+
+module band_search #(
+    parameter int WINDOW = 64,
+    parameter int PRESET_WAIT = 50,
+    parameter int SETTLE = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [27:0] ratio,          // N in units of 2^-24
+    input  logic        window_done,
+    input  logic [11:0] div_delta,
+    output logic        window_restart,
+    output logic [4:0]  band,
+    output logic        done,
+    output logic        fail
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        PRESET,
+        SETTLING,
+        COUNTING,
+        DECIDE
+    } step_t;
+
+    localparam int SHIFT = 16 - $clog2(WINDOW);
+
+    step_t       step;
+    logic [6:0]  wait_count;
+    logic [2:0]  trial;             // 4..0 binary search bits, 5 lower band, 6 upper band
+    logic [4:0]  code;
+    logic [11:0] lower_count;
+    logic [23:0] target;
+    logic [23:0] measured;
+    logic [23:0] lower_measured;
+    logic [23:0] lower_distance;
+    logic [23:0] upper_distance;
+
+    // Ring cycles in a window, both in units of 2^-8 of a cycle (4 a ckdiv edge)
+    assign target         = 24'(ratio >> SHIFT);
+    assign measured       = {2'd0, div_delta, 10'd0};
+    assign lower_measured = {2'd0, lower_count, 10'd0};
+    assign lower_distance = lower_measured >= target ? lower_measured - target : target - lower_measured;
+    assign upper_distance = measured >= target ? measured - target : target - measured;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step           <= IDLE;
+            wait_count     <= '0;
+            trial          <= '0;
+            code           <= '0;
+            lower_count    <= '0;
+            band           <= 5'd16;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+            window_restart <= 1'b0;
+        end else begin
+            done           <= 1'b0;
+            window_restart <= 1'b0;
+
+            // a start during a search (restart, manual mode left) begins afresh
+            if (start) begin
+                step       <= PRESET;
+                code       <= '0;
+                trial      <= 3'd4;
+                band       <= 5'b10000;
+                fail       <= 1'b0;
+                wait_count <= 7'(PRESET_WAIT);
+            end else begin
+                case (step)
+                    IDLE: ;
+
+                    // vctrl settles to the preset, then each new band settles briefly
+                    PRESET, SETTLING: begin
+                        if (wait_count != 0) begin
+                            wait_count <= wait_count - 7'd1;
+                        end else begin
+                            window_restart <= 1'b1;
+                            step           <= COUNTING;
+                        end
+                    end
+
+                    COUNTING: begin
+                        if (window_done) step <= DECIDE;
+                    end
+
+                    DECIDE: begin
+                        step       <= SETTLING;
+                        wait_count <= 7'(SETTLE);
+                        if (trial <= 3'd4) begin
+                            // ring at or above target: this bit stays and the ring gets slower
+                            if (measured >= target) code <= band;
+                            if (trial == 3'd0) begin
+                                trial <= 3'd5;
+                                band  <= (measured >= target) ? band : code;
+                            end else begin
+                                trial <= trial - 3'd1;
+                                band  <= ((measured >= target) ? band : code) | (5'd1 << (trial - 3'd1));
+                            end
+                        end else if (trial == 3'd5) begin
+                            lower_count <= div_delta;
+                            if (code == 5'd31) begin
+                                step <= IDLE;
+                                done <= 1'b1;
+                                fail <= div_delta == 12'd0;
+                            end else begin
+                                trial <= 3'd6;
+                                band  <= code + 5'd1;
+                            end
+                        end else begin
+                            // nearer of the two, and a ring that does not run is a failure
+                            step <= IDLE;
+                            done <= 1'b1;
+                            if (upper_distance < lower_distance) begin
+                                fail <= div_delta == 12'd0;
+                            end else begin
+                                band <= code;
+                                fail <= lower_count == 12'd0;
+                            end
+                        end
+                    end
+
+                    default: step <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,61 @@
+// Threshold search on the peak detector: four steps of a binary search give
+// the highest thr[3:0] at which amp_ok is high. The first step waits longer,
+// because a new tank code has to settle through the detector's 50 ns average.
+
+module level_search #(
+    parameter int FIRST_WAIT = 13,
+    parameter int STEP_WAIT = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       amp_ok,
+    output logic [3:0] thr,
+    output logic       done,
+    output logic [3:0] level
+);
+
+    logic       busy;
+    logic [3:0] trial_bit;
+    logic [3:0] result;
+    logic [4:0] wait_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            thr        <= '0;
+            busy       <= 1'b0;
+            done       <= 1'b0;
+            level      <= '0;
+            trial_bit  <= '0;
+            result     <= '0;
+            wait_count <= '0;
+        end else begin
+            done <= 1'b0;
+            if (start) begin
+                busy       <= 1'b1;
+                trial_bit  <= 4'b1000;
+                result     <= '0;
+                thr        <= 4'b1000;
+                wait_count <= 5'(FIRST_WAIT - 1);
+            end else if (busy) begin
+                if (wait_count != 0) begin
+                    wait_count <= wait_count - 5'd1;
+                end else begin
+                    // amp_ok high: the swing is above this threshold, keep the bit
+                    if (trial_bit == 4'b0001) begin
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                        level <= amp_ok ? thr : result;
+                        thr   <= amp_ok ? thr : result;
+                    end else begin
+                        result     <= amp_ok ? thr : result;
+                        thr        <= (amp_ok ? thr : result) | (trial_bit >> 1);
+                        trial_bit  <= trial_bit >> 1;
+                        wait_count <= 5'(STEP_WAIT - 1);
+                    end
+                end
+            end
+        end
+    end
+
+endmodule

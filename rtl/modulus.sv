@@ -1,0 +1,107 @@
+// ckdiv domain: the spread, the MASH and the modulus p[3:0], plus the running
+// sum of the moduli that REF reads through a toggle handshake. During
+// calibration p is held at the integer modulus (4 in BAND).
+
+module modulus #(
+    parameter logic [3:0] HOLD_MODULUS = 4'd4
+) (
+    input  logic        ckdiv,
+    input  logic        rst_n,
+    input  logic [3:0]  ratio_int,
+    input  logic [23:0] ratio_frac,
+    input  logic [15:0] spread_step,
+    input  logic [15:0] spread_half,
+    input  logic        hold,
+    input  logic        spread_on,
+    input  logic        dither,
+    input  logic        sample_request,
+    output logic        sample_acknowledge,
+    output logic [15:0] sample_sum,
+    output logic [3:0]  p
+);
+
+    logic        hold_sync;
+    logic        spread_sync;
+    logic        dither_sync;
+    logic        request_sync;
+    logic        request_seen;
+    logic [23:0] offset;
+    logic [27:0] ratio;
+    logic [3:0]  mash_p;
+    logic [3:0]  p_previous;
+    logic [15:0] sum;
+    logic [15:0] sum_previous;
+
+    // single bits from REF
+    sync2 #(.RESET_VALUE(1'b1)) hold_synchroniser (
+        .clk(ckdiv), .rst_n(rst_n), .d(hold), .q(hold_sync)
+    );
+    sync2 spread_synchroniser (
+        .clk(ckdiv), .rst_n(rst_n), .d(spread_on), .q(spread_sync)
+    );
+    sync2 dither_synchroniser (
+        .clk(ckdiv), .rst_n(rst_n), .d(dither), .q(dither_sync)
+    );
+    sync2 request_synchroniser (
+        .clk(ckdiv), .rst_n(rst_n), .d(sample_request), .q(request_sync)
+    );
+
+    // spread and modulator
+    spread profile (
+        .ckdiv(ckdiv),
+        .rst_n(rst_n),
+        .enable(spread_sync & ~hold_sync),
+        .step(spread_step),
+        .half(spread_half),
+        .offset(offset)
+    );
+
+    always_ff @(posedge ckdiv or negedge rst_n) begin
+        if (!rst_n) ratio <= {4'd5, 24'h555555};
+        else        ratio <= {ratio_int, ratio_frac} - {4'd0, offset};
+    end
+
+    mash modulator (
+        .ckdiv(ckdiv),
+        .rst_n(rst_n),
+        .ratio_int(ratio[27:24]),
+        .ratio_frac(ratio[23:0]),
+        .dither(dither_sync),
+        .p(mash_p)
+    );
+
+    assign p = hold_sync ? HOLD_MODULUS : mash_p;
+
+    // Moduli as the divider loaded them: a word is loaded one output cycle
+    // after it is presented, so the period ending at this edge used the word
+    // before the one now on p.
+    always_ff @(posedge ckdiv or negedge rst_n) begin
+        if (!rst_n) begin
+            p_previous   <= HOLD_MODULUS;
+            sum          <= '0;
+            sum_previous <= '0;
+        end else begin
+            p_previous   <= p;
+            sum          <= sum + {12'd0, p_previous};
+            sum_previous <= sum;
+        end
+    end
+
+    // Answer a sample request with the sum as it stood at the edge that first
+    // saw the request, two edges back. REF launches the request on its falling
+    // edge, so in lock that is the ckdiv edge beside the next REF rising edge.
+    always_ff @(posedge ckdiv or negedge rst_n) begin
+        if (!rst_n) begin
+            request_seen       <= 1'b0;
+            sample_acknowledge <= 1'b0;
+            sample_sum         <= '0;
+        end else begin
+            request_seen <= request_sync;
+            if (request_sync != request_seen) begin
+                sample_sum         <= sum_previous;
+                sample_acknowledge <= request_sync;
+            end
+        end
+    end
+
+endmodule

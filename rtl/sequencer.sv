@@ -1,0 +1,281 @@
+// Calibration sequencer on REF. After reset it starts the bias, searches the
+// band with vctrl preset, closes the loop, waits for lock, trims the tank with
+// the loop closed and then holds LOCKED, where the tank is tracked and every
+// window is checked. Failures end in ERROR with the output off and the loop open.
+
+module sequencer #(
+    parameter int BIAS_CYCLES = 100,        // 1 us
+    parameter int CLOSE_CYCLES = 16,
+    parameter int LOCKWAIT_CYCLES = 1000,   // 10 us
+    parameter int RAIL_CYCLES = 1000,       // 10 us
+    parameter int ATTEMPTS = 3,
+    parameter int LOCK_WINDOWS = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // control register
+    input  logic       manual,
+    input  logic       restart,
+    input  logic       gate,
+    input  logic       manual_out_en,
+
+    // band search and tank trim
+    input  logic       band_done,
+    input  logic       band_fail,
+    input  logic [4:0] band_found,
+    input  logic       sweep_done,
+    input  logic       sweep_fail,
+
+    // window checks and vctrl window
+    input  logic       window_done,
+    input  logic       div_ok,
+    input  logic signed [3:0] div_error,
+    input  logic       tank_ok,
+    input  logic       vc_hi,
+    input  logic       vc_lo,
+
+    output logic [2:0] state,
+    output logic [2:0] cause,
+    output logic [1:0] attempts,
+    output logic       band_start,
+    output logic       sweep_start,
+    output logic       track_enable,
+    output logic       window_restart,
+    output logic [8:0] window_length,
+    output logic       pre,
+    output logic       hold,
+    output logic       spread_allowed,
+    output logic       out_en,
+    output logic       locked,
+    output logic       error,
+    output logic       lock_lost,
+    output logic       band_changed
+);
+
+    localparam logic [2:0] BIAS     = 3'd0;
+    localparam logic [2:0] BAND     = 3'd1;
+    localparam logic [2:0] CLOSE    = 3'd2;
+    localparam logic [2:0] LOCKWAIT = 3'd3;
+    localparam logic [2:0] TANK     = 3'd4;
+    localparam logic [2:0] LOCKED   = 3'd5;
+    localparam logic [2:0] ERROR    = 3'd6;
+    localparam logic [2:0] MANUAL   = 3'd7;
+
+    localparam logic [2:0] CAUSE_NONE = 3'd0;
+    localparam logic [2:0] CAUSE_RING = 3'd1;
+    localparam logic [2:0] CAUSE_LOCK = 3'd2;
+    localparam logic [2:0] CAUSE_TANK = 3'd3;
+
+    logic [9:0] timer;
+    logic [9:0] rail_timer;
+    logic       rail;
+    logic       rail_seen;
+    logic       rail_held;
+    logic [1:0] good_windows;
+    logic signed [3:0] slip;
+    logic signed [3:0] slip_next;
+    logic       window_good;
+    logic       tank_valid;
+    logic       was_locked;
+    logic       band_known;
+    logic [4:0] band_last;
+    logic       lockwait_failed;
+
+    assign rail      = vc_hi | vc_lo;
+    assign rail_held = rail_timer == 10'(RAIL_CYCLES - 1);
+
+    assign lockwait_failed = rail_held || timer == '0;
+
+    // A locked loop never slips a cycle, so the ckdiv count over the whole run of
+    // windows must stay within one edge of REF's. Per window, a ring 2 % off would pass.
+    assign slip_next   = slip + div_error;
+    assign window_good = div_ok && slip_next >= -4'sd1 && slip_next <= 4'sd1
+                      && !rail_seen && !rail && (tank_ok || !tank_valid);
+
+    always_comb begin
+        case (state)
+            TANK:    window_length = 9'd39;
+            LOCKED:  window_length = 9'd256;
+            default: window_length = 9'd64;
+        endcase
+    end
+
+    assign pre            = state == BIAS || state == BAND || state == ERROR;
+    assign hold           = pre;
+    assign spread_allowed = state == LOCKED || state == MANUAL;
+    assign track_enable   = state == LOCKED;
+    assign locked         = state == LOCKED;
+    assign error          = state == ERROR;
+    assign out_en         = state == LOCKED
+                         || (state == MANUAL && manual_out_en)
+                         || ((state == CLOSE || state == LOCKWAIT) && was_locked && !gate);
+
+    // vctrl at a rail, held
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rail_timer <= '0;
+        end else if (rail && (state == LOCKWAIT || state == LOCKED) && !rail_held) begin
+            rail_timer <= rail_timer + 10'd1;
+        end else if (!rail || !(state == LOCKWAIT || state == LOCKED)) begin
+            rail_timer <= '0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= BIAS;
+            cause          <= CAUSE_NONE;
+            attempts       <= '0;
+            timer          <= 10'(BIAS_CYCLES - 1);
+            band_start     <= 1'b0;
+            sweep_start    <= 1'b0;
+            window_restart <= 1'b0;
+            lock_lost      <= 1'b0;
+            band_changed   <= 1'b0;
+            rail_seen      <= 1'b0;
+            good_windows   <= '0;
+            slip           <= '0;
+            tank_valid     <= 1'b0;
+            was_locked     <= 1'b0;
+            band_known     <= 1'b0;
+            band_last      <= '0;
+        end else begin
+            band_start     <= 1'b0;
+            sweep_start    <= 1'b0;
+            window_restart <= 1'b0;
+            lock_lost      <= 1'b0;
+            band_changed   <= 1'b0;
+
+            if (manual) begin
+                state      <= MANUAL;
+                was_locked <= 1'b0;
+            end else if (restart || state == MANUAL) begin
+                state      <= BIAS;
+                timer      <= 10'(BIAS_CYCLES - 1);
+                cause      <= CAUSE_NONE;
+                attempts   <= '0;
+                tank_valid <= 1'b0;
+                was_locked <= 1'b0;
+            end else begin
+                case (state)
+                    BIAS: begin
+                        if (timer == '0) begin
+                            state      <= BAND;
+                            band_start <= 1'b1;
+                        end else begin
+                            timer <= timer - 10'd1;
+                        end
+                    end
+
+                    BAND: begin
+                        if (band_done) begin
+                            if (band_fail) begin
+                                state <= ERROR;
+                                cause <= CAUSE_RING;
+                            end else begin
+                                state        <= CLOSE;
+                                timer        <= 10'(CLOSE_CYCLES - 1);
+                                band_changed <= band_known && band_found != band_last;
+                                band_known   <= 1'b1;
+                                band_last    <= band_found;
+                            end
+                        end
+                    end
+
+                    // the MASH takes over p before the lock windows start
+                    CLOSE: begin
+                        if (timer == '0) begin
+                            state          <= LOCKWAIT;
+                            timer          <= 10'(LOCKWAIT_CYCLES - 1);
+                            window_restart <= 1'b1;
+                            good_windows   <= '0;
+                            slip           <= '0;
+                            rail_seen      <= rail;
+                        end else begin
+                            timer <= timer - 10'd1;
+                        end
+                    end
+
+                    // Windows in a row with counts and vctrl in order declare lock. A
+                    // relock keeps the tank code, so it needs the tank count as well.
+                    LOCKWAIT: begin
+                        if (lockwait_failed) begin
+                            was_locked <= 1'b0;
+                            tank_valid <= 1'b0;
+                            if (32'(attempts) + 1 >= ATTEMPTS) begin
+                                state <= ERROR;
+                                cause <= CAUSE_LOCK;
+                            end else begin
+                                state      <= BAND;
+                                attempts   <= attempts + 2'd1;
+                                band_start <= 1'b1;
+                            end
+                        end else begin
+                            timer <= timer - 10'd1;
+                            if (window_done) begin
+                                rail_seen <= rail;
+                                if (window_good) begin
+                                    slip         <= slip_next;
+                                    good_windows <= good_windows + 2'd1;
+                                    if (32'(good_windows) + 1 >= LOCK_WINDOWS) begin
+                                        window_restart <= 1'b1;
+                                        if (tank_valid) begin
+                                            state      <= LOCKED;
+                                            attempts   <= '0;
+                                            was_locked <= 1'b1;
+                                        end else begin
+                                            state       <= TANK;
+                                            sweep_start <= 1'b1;
+                                        end
+                                    end
+                                end else begin
+                                    good_windows <= '0;
+                                    slip         <= '0;
+                                end
+                            end else if (rail) begin
+                                rail_seen <= 1'b1;
+                            end
+                        end
+                    end
+
+                    TANK: begin
+                        if (sweep_done) begin
+                            if (sweep_fail) begin
+                                state <= ERROR;
+                                cause <= CAUSE_TANK;
+                            end else begin
+                                state          <= LOCKED;
+                                tank_valid     <= 1'b1;
+                                attempts       <= '0;
+                                was_locked     <= 1'b1;
+                                window_restart <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // a ring out of pump range goes back to the band search
+                    LOCKED: begin
+                        if (rail_held) begin
+                            state      <= BAND;
+                            band_start <= 1'b1;
+                            lock_lost  <= 1'b1;
+                            was_locked <= 1'b0;
+                            tank_valid <= 1'b0;
+                        end else if (window_done && !(div_ok && tank_ok)) begin
+                            state     <= CLOSE;
+                            timer     <= 10'(CLOSE_CYCLES - 1);
+                            lock_lost <= 1'b1;
+                        end
+                    end
+
+                    ERROR: begin
+                    end
+
+                    default: state <= BIAS;
+                endcase
+            end
+        end
+    end
+
+endmodule

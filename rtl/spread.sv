@@ -1,0 +1,46 @@
+// Triangular spread profile on ckdiv: the offset of N rises by step for half
+// cycles, falls back to zero for as many, and subtracts from the ratio.
+
+module spread (
+    input  logic        ckdiv,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic [15:0] step,
+    input  logic [15:0] half,
+    output logic [23:0] offset
+);
+
+    logic [15:0] count;
+    logic        falling;
+    logic [24:0] raised;
+
+    assign raised = {1'b0, offset} + {9'd0, step};
+
+    always_ff @(posedge ckdiv or negedge rst_n) begin
+        if (!rst_n) begin
+            count   <= '0;
+            falling <= 1'b0;
+            offset  <= '0;
+        end else if (!enable) begin
+            count   <= '0;
+            falling <= 1'b0;
+            offset  <= '0;
+        end else begin
+            // turn at the end of each half period
+            if (count + 16'd1 >= half) begin
+                count   <= '0;
+                falling <= ~falling;
+            end else begin
+                count <= count + 16'd1;
+            end
+
+            // saturate at both ends so that a step changed mid-sweep cannot wrap
+            if (falling) begin
+                offset <= (offset > {8'd0, step}) ? offset - {8'd0, step} : '0;
+            end else begin
+                offset <= raised[24] ? '1 : raised[23:0];
+            end
+        end
+    end
+
+endmodule

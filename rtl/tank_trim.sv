@@ -1,0 +1,240 @@
+// Tank trim. In TANK every code gets one counting window, during which the
+// threshold search reads its level. The centre of the codes at the highest
+// level that also pass the tank count is kept. In LOCKED the current code is
+// measured again every TRACK_PERIOD cycles, and after a drop of one threshold
+// step the code moves one step at a time in one direction only, back at once
+// when the level does not improve, and at most MAX_MOVES away.
+
+module tank_trim #(
+    parameter int TRACK_PERIOD = 10000,
+    parameter int MAX_MOVES = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       sweep_start,
+    input  logic       track_enable,
+    input  logic       mark,
+    input  logic       window_done,
+    input  logic       window_pass,
+    input  logic       amp_ok,
+    output logic [3:0] tank,
+    output logic [3:0] thr,
+    output logic [3:0] level,
+    output logic       sweep_done,
+    output logic       sweep_fail,
+    output logic       move
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SWEEP,
+        CHOOSE,
+        TRACK_MEASURE,
+        TRACK_STEP
+    } trim_t;
+
+    trim_t       trim;
+    logic [4:0]  mark_count;
+    logic [4:0]  done_count;
+    logic [3:0]  levels [16];
+    logic [15:0] passed;
+    logic [13:0] timer;
+    logic [3:0]  reference;
+    logic [3:0]  current;
+    logic        retried;
+    logic [1:0]  moves_out;
+    logic        upward;
+    logic        search_start;
+    logic        search_done;
+    logic [3:0]  search_level;
+
+    logic        any_pass;
+    logic [3:0]  best;
+    logic [3:0]  first;
+    logic [3:0]  last;
+    logic [3:0]  centre;
+    logic [3:0]  chosen;
+    logic [3:0]  next_code;
+    logic        next_in_range;
+
+    level_search threshold (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(search_start),
+        .amp_ok(amp_ok),
+        .thr(thr),
+        .done(search_done),
+        .level(search_level)
+    );
+
+    // Choice over the sweep: highest level among passing codes, then the centre
+    // of the codes at that level. The centre is checked, so a split set falls
+    // back to its lowest code.
+    always_comb begin
+        any_pass = 1'b0;
+        best     = '0;
+        first    = '0;
+        last     = '0;
+        for (int code = 0; code < 16; code++) begin
+            if (passed[code] && (!any_pass || levels[code] > best)) begin
+                best = levels[code];
+            end
+            any_pass = any_pass | passed[code];
+        end
+        for (int code = 15; code >= 0; code--) begin
+            if (passed[code] && levels[code] == best) first = 4'(code);
+        end
+        for (int code = 0; code < 16; code++) begin
+            if (passed[code] && levels[code] == best) last = 4'(code);
+        end
+        centre = 4'(({1'b0, first} + {1'b0, last}) >> 1);
+        chosen = (passed[centre] && levels[centre] == best) ? centre : first;
+    end
+
+    assign next_code     = upward ? tank + 4'd1 : tank - 4'd1;
+    assign next_in_range = upward ? tank != 4'd15 : tank != 4'd0;
+
+    // a search on every new code, and on the current one when the timer runs out
+    assign search_start = (trim == SWEEP && mark && mark_count < 5'd16)
+                        || (trim == IDLE && track_enable && timer == '0)
+                        || (trim == TRACK_STEP && move);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim       <= IDLE;
+            mark_count <= '0;
+            done_count <= '0;
+            passed     <= '0;
+            timer      <= '0;
+            reference  <= '0;
+            current    <= '0;
+            retried    <= 1'b0;
+            moves_out  <= '0;
+            upward     <= 1'b1;
+            tank       <= 4'd8;
+            level      <= '0;
+            sweep_done <= 1'b0;
+            sweep_fail <= 1'b0;
+            move       <= 1'b0;
+            for (int code = 0; code < 16; code++) levels[code] <= '0;
+        end else begin
+            sweep_done <= 1'b0;
+            move       <= 1'b0;
+
+            if (sweep_start) begin
+                trim       <= SWEEP;
+                mark_count <= '0;
+                done_count <= '0;
+                passed     <= '0;
+                sweep_fail <= 1'b0;
+            end else begin
+                case (trim)
+                    // one code a window, whose level is complete at the next mark
+                    SWEEP: begin
+                        if (mark) begin
+                            if (mark_count != 0) levels[4'(mark_count - 5'd1)] <= search_level;
+                            if (mark_count < 5'd16) begin
+                                tank       <= 4'(mark_count);
+                                mark_count <= mark_count + 5'd1;
+                            end
+                        end
+                        if (window_done && done_count < 5'd16) begin
+                            passed[4'(done_count)] <= window_pass;
+                            done_count             <= done_count + 5'd1;
+                            if (done_count == 5'd15) trim <= CHOOSE;
+                        end
+                    end
+
+                    CHOOSE: begin
+                        trim       <= IDLE;
+                        sweep_done <= 1'b1;
+                        sweep_fail <= ~any_pass;
+                        tank       <= chosen;
+                        level      <= levels[chosen];
+                        reference  <= levels[chosen];
+                        retried    <= 1'b0;
+                        timer      <= 14'(TRACK_PERIOD - 1);
+                    end
+
+                    IDLE: begin
+                        if (!track_enable) begin
+                            timer <= 14'(TRACK_PERIOD - 1);
+                        end else if (timer != '0) begin
+                            timer <= timer - 14'd1;
+                        end else begin
+                            trim <= TRACK_MEASURE;
+                        end
+                    end
+
+                    // the current code again, and a level one step down starts a search
+                    TRACK_MEASURE: begin
+                        if (!track_enable) begin
+                            trim <= IDLE;
+                        end else if (search_done) begin
+                            level     <= search_level;
+                            current   <= search_level;
+                            moves_out <= '0;
+                            if (search_level >= reference) begin
+                                reference <= search_level;
+                                retried   <= 1'b0;
+                                trim      <= IDLE;
+                                timer     <= 14'(TRACK_PERIOD - 1);
+                            end else if (!next_in_range) begin
+                                // nowhere to go this way: as a failed first step
+                                upward    <= ~upward;
+                                retried   <= ~retried;
+                                if (retried) reference <= search_level;
+                                trim      <= IDLE;
+                                timer     <= 14'(TRACK_PERIOD - 1);
+                            end else begin
+                                tank <= next_code;
+                                move <= 1'b1;
+                                trim <= TRACK_STEP;
+                            end
+                        end
+                    end
+
+                    // Keep going only while the level improves. Going back ends the
+                    // search. After a failed first step the next search takes the
+                    // other side, and only a second failure accepts the lower level.
+                    TRACK_STEP: begin
+                        if (!track_enable) begin
+                            trim <= IDLE;
+                        end else if (search_done) begin
+                            if (search_level > current) begin
+                                current   <= search_level;
+                                level     <= search_level;
+                                moves_out <= moves_out + 2'd1;
+                                if (32'(moves_out) + 1 < MAX_MOVES && next_in_range) begin
+                                    tank <= next_code;
+                                    move <= 1'b1;
+                                end else begin
+                                    reference <= search_level;
+                                    retried   <= 1'b0;
+                                    trim      <= IDLE;
+                                    timer     <= 14'(TRACK_PERIOD - 1);
+                                end
+                            end else begin
+                                tank  <= upward ? tank - 4'd1 : tank + 4'd1;
+                                move  <= 1'b1;
+                                trim  <= IDLE;
+                                timer <= 14'(TRACK_PERIOD - 1);
+                                if (moves_out == '0) begin
+                                    upward  <= ~upward;
+                                    retried <= ~retried;
+                                    if (retried) reference <= current;
+                                end else begin
+                                    reference <= current;
+                                    retried   <= 1'b0;
+                                end
+                            end
+                        end
+                    end
+
+                    default: trim <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule
