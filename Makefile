@@ -14,13 +14,19 @@ all: build/bin/amelok-meas build/bin/amelok-model build/rtl/mash_cosim.vvp build
 include meas/meas.mk
 include rtl/rtl.mk
 include model/model.mk
+include model/jitter.mk
 
-test: meas-test rtl-test model-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ benches/icp_for_band.sv rtl/icp_table.sv
+
+# The preset scripts' tank drift measurement against known phase lists
+.PHONY: tank-drift-test
+tank-drift-test: build/bin/amelok-meas
+	bash -c 'set -euo pipefail; source benches/presets.sh; test_tank_drift'
 
 SIMDIR := build/signoff/amelok.sim
 

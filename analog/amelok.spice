@@ -1,7 +1,7 @@
 * Amelok top level: every analog block, with estimated wire loads on the leaves' ports
 * The divider chain is a level of its own (mmd.spice); decks include both files.
 .subckt amelok ref ckdiv p0 p1 p2 p3 band0 band1 band2 band3 band4 tank0 tank1 tank2 tank3
-+ icp0 icp1 icp2 thr0 thr1 thr2 thr3 pre en oen amp_ok vc_hi vc_lo clkout vctrl vdd vss
++ icp0 icp1 icp2 thr0 thr1 thr2 thr3 pre en oen amp_ok vc_hi vc_lo clkout cktank vctrl vdd vss
 
 * bias and control voltage
 xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd vss bias
@@ -20,7 +20,8 @@ xmmd ckring p0 p1 p2 p3 ckdiv vdd vss mmd
 xcombiner ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib_tail n1 n2 vdd vss combiner
 xcoil n1 n2 vss coil
 xpeakdet n1 n2 thr0 thr1 thr2 thr3 ref ib_pk amp_ok vdd vss peakdet
-xoutbuf n1 n2 oen clkout vdd vss outbuf
+xoutbuf n1 n2 oen clkout ckfree vdd vss outbuf
+xtankdiv ckfree cktank vdd vss tankdiv
 
 * Estimated wire loads, about 0.2 fF/um of routing on the upper metals.
 * They model wiring, not devices, so they are plain capacitors.
@@ -42,6 +43,8 @@ cw_vring vring vss 10f
 cw_copy iring_copy vss 5f
 cw_n1 n1 vss 15f
 cw_n2 n2 vss 15f
+cw_ckfree ckfree vss 10f
+cw_cktank cktank vss 20f
 cw_a a vss 3f
 cw_b b vss 3f
 cw_c c vss 3f

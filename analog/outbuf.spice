@@ -1,5 +1,5 @@
 * CML-to-CMOS clock buffer with a glitch-free enable
-.subckt outbuf n1 n2 en clkout vdd vss
+.subckt outbuf n1 n2 en clkout ckfree vdd vss
 
 * ac coupling, 30 fF each side
 * about 6 fF and 19 kohm on each tank node (ac at tt)
@@ -37,6 +37,11 @@ Xgate gck ck en2 vdd vss sg13g2_lgcp_1
 Xt1 t1 gck vdd vss sg13g2_inv_2
 Xt2 t2 t1 vdd vss sg13g2_inv_8
 Xt3 clkout t2 vdd vss sg13g2_buf_16
+
+* ungated clock for the tank divider
+* a buffer of its own keeps the divider's load off ck, and a twin on ckb keeps the pair symmetric
+Xfree ckfree ck vdd vss sg13g2_buf_2
+Xdum2 dum2 ckb vdd vss sg13g2_buf_2
 
 * dummy load on ckb to match ck
 Xdum1 dum1 ckb vss vdd vdd vss sg13g2_dfrbpq_1

@@ -4,7 +4,6 @@
 .lib cornerCAP.lib cap_typ
 .include ../analog/bias.spice
 
-.param vdd=1.2
 .param vsup={vdd} enlevel=1
 
 vsupply vddbias 0 {vsup}

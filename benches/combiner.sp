@@ -5,7 +5,6 @@
 .include ../analog/coil.spice
 .include ../analog/outbuf.spice
 .include ../analog/peakdet.spice
-.param vdd=1.2
 .param tper=1.875n code=8 drive=1 enable=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 .options method=trap
@@ -58,8 +57,11 @@ xcoil n1 n2 0 coil
 * the buffer is enabled only in the final run, because its input load is the same either way and the sweeps run faster
 ven enin 0 {vdd*enable}
 xen en enin vddin 0 sg13g2_buf_1
-xob n1 n2 en clkout vddob 0 outbuf
+xob n1 n2 en clkout ckfree vddob 0 outbuf
 cload clkout 0 300f
+* the route and the tank divider's clock input, as a capacitor because the divider's TSPC stages
+* leave ngspice without an operating point at ss and -40 C
+cw_ckfree ckfree 0 15f
 vclk clkin 0 pulse(0 {vdd} 3n 50p 50p 4.95n 10n)
 xclk clk clkin vddin 0 sg13g2_buf_1
 xthr0 thr0 vddin vddin 0 sg13g2_buf_1

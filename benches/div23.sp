@@ -20,7 +20,8 @@ xprev ck 0 mo oprev moprev vdd 0 div23
 set wr_singlescale
 foreach pv 0 1.2
   alter vp dc = $pv
-  tran 25p 40n
+* from rest: the TSPC loops have no single operating point, and at ss and -40 C ngspice finds none
+  tran 25p 40n uic
   meas tran per trig v(o) val=0.6 rise=10 targ v(o) val=0.6 rise=11
   meas tran mo_width trig v(mo) val=0.6 rise=5 targ v(mo) val=0.6 fall=5
   meas tran iavg avg i(vddc) from=20n to=35n

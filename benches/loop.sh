@@ -32,6 +32,9 @@ loop_deck() {
   local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 hold=${7:-}
   {
     deck_head "Amelok closed loop"
+    # reltol 5e-3 moved the 12-cycle means by 2.7 ps at most, the counts and the correction
+    # not at all, and cut the time points by 22 % (step run at tt against the default 1e-3)
+    echo ".options reltol=5e-3"
     echo "vdd vdd 0 {vdd}"
     echo "vddl vddl 0 {vdd}"
 
@@ -60,8 +63,10 @@ loop_deck() {
     echo "xtie_oen oen vddl 0 sg13g2_tiehi"
 
     echo "xdut ref ckdiv p0 p1 p2 p3 band0 band1 band2 band3 band4 tank0 tank1 tank2 tank3"
-    echo "+ icp0 icp1 icp2 thr0 thr1 thr2 thr3 pre en oen amp_ok vc_hi vc_lo clkout vctrl vdd 0 amelok"
+    echo "+ icp0 icp1 icp2 thr0 thr1 thr2 thr3 pre en oen amp_ok vc_hi vc_lo clkout cktank vctrl vdd 0 amelok"
     echo "cload clkout 0 300f"
+    echo "* the logic's tank counter input"
+    echo "xtankff qtank cktank vddl vddl vddl 0 sg13g2_dfrbpq_1"
 
     # Sparse from an operating point: KLU finds no operating point with these
     # initial conditions, and a start without one (uic) loses the charge on the filter
@@ -122,11 +127,14 @@ pinned_count() {
 band=$(find_band)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(find_vctrl "$band")
-result=$(find_tank tank "$band" "$vctrl" "${AMELOK_TANK:-7}")
-read -r tank_code f_tank <<< "$result"
+result=$(choose_tank tank "$band" "$vctrl")
+read -r tank_code tank_swing tank_left tank_right <<< "$result"
 echo "preset_band = $band"
 echo "preset_icp = $icp_code"
 echo "preset_tank = $tank_code"
+echo "tank_swing_mv = $tank_swing"
+echo "tank_codes_below = $tank_left"
+echo "tank_codes_above = $tank_right"
 echo "ring_preset_vctrl = $vctrl"
 
 # Preset from the whole deck's own pinned count. The ring runs' slope gives the
@@ -172,7 +180,8 @@ step_run() {
   delay=$(reference_delay "$pinned.txt" "$lead")
   echo "${tag}ref_delay_ns = $delay"
   loop_deck "$name" $step_cycles_ns "$delay" "$vctrl" "$band" "$tank_code"
-  "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' | sed "s/^/${tag}/"
+  "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' \
+    --moduli "${name}_moduli.txt" | sed "s/^/${tag}/"
   "$meas" lock "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 20 --mean 12 --out "${name}_lock.txt" > /dev/null
   start_error "${name}_lock.txt" "$tag"
   start=$(awk -v d="$delay" 'BEGIN { while (d < 15) d += 10; printf "%.4e", d * 1e-9 }')
@@ -189,6 +198,13 @@ if [ "$mode" = lag ]; then
   step_run lag -1.0 lag_
   exit 0
 fi
+
+# The model's parameters at this corner, characterised in a folder of their own while
+# the settling and step runs go on
+(cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/characterise" AMELOK_PARAMS_ONLY=1 bash benches/model.sh) \
+  > characterise.log 2>&1 &
+characterise_pid=$!
+mkdir -p characterise
 
 # Settling run: the oscillator fitted at this corner, running at the whole deck's pinned count
 icopy=$(value icopy vc_c.log)
@@ -229,3 +245,14 @@ start_error lock_error.txt settle_
 run_cost settle.log settle_
 
 step_run step 1.0 step_
+
+# The model from the same start: the step run's moduli from its first divider edge, the
+# reference's delay after that edge, and the ring at the whole deck's pinned count.
+# model_error_pct is the largest difference of the two 12-cycle means as a share of the 1 ns step.
+wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
+first_edge() { "$meas" edges step.txt --col "$1" --level 0.6 | awk '$1 == "edges_first_s" { print $3 }'; }
+model_delay=$(awk -v r="$(first_edge 'v(ref)')" -v d="$(first_edge 'v(ckdiv)')" 'BEGIN { printf "%.6e", r - d }')
+cycles=$(grep -vc '^#' step_lock.txt)
+"$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$vctrl" \
+  --fring "$f_last" --delay-s "$model_delay" --moduli step_moduli.txt --cycles "$cycles" --out model_lock.txt > model_step.log
+"$meas" compare step_lock.txt --with model_lock.txt --step-ps 1000 | sed 's/^compare_error_pct/model_error_pct/; s/^compare_/model_compare_/'

@@ -3,6 +3,9 @@
 .include analog/mmd.spice
 .param tring=1.875n
 
+* 10 Gohm from every node to ground, without which ngspice finds no operating point for the TSPC cells at ss and -40 C
+.options rshunt=1e10
+
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 

@@ -2,12 +2,13 @@
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../analog/outbuf.spice
-.param vdd=1.2
+.include ../analog/tankdiv.spice
 .param famp=0.6 fout=1.6g
 .options method=trap
 
 vdd vdd 0 {vdd}
 vddin vddin 0 {vdd}
+vddd vddd 0 {vdd}
 
 * tank stand-in, 0.6 V differential peak around 0.7 V through 100 ohm
 vs1 s1 0 sin(0.7 {famp/2} {fout} 0 0 0)
@@ -19,8 +20,13 @@ rs2 s2 n2 100
 ven enin 0 pulse(0 {vdd} 15.13n 50p 50p 25.11n 100n)
 xenbuf en enin vddin 0 sg13g2_buf_1
 
-xdut n1 n2 en clkout vdd 0 outbuf
+xdut n1 n2 en clkout ckfree vdd 0 outbuf
 cload clkout 0 300f
+
+* the tank divider on the ungated clock, at the end of a 50 um route
+cw_ckfree ckfree 0 10f
+xdiv ckfree cktank vddd 0 tankdiv
+cw_cktank cktank 0 20f
 
 .tran 12.5p 60n 0 12.5p
 .control
@@ -78,5 +84,11 @@ end
 print npulses min_high_ps max_high_ps
 meas tran vmax_before_en max v(clkout) from=0 to=15n
 meas tran vmax_after_en max v(clkout) from=42n to=60n
+
+* the ungated clock keeps running while en is low
+meas tran tfree1 when v(ckfree)={vdd/2} rise=1 td=42n
+meas tran tfree2 when v(ckfree)={vdd/2} rise=25 td=42n
+let ckfree_ghz_en_low = 24/(tfree2 - tfree1)/1e9
+print ckfree_ghz_en_low
 .endc
 .end

@@ -2,7 +2,6 @@
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../analog/peakdet.spice
-.param vdd=1.2
 .param code=7
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 .options method=trap

@@ -80,52 +80,351 @@ ring_fixture() {
   echo ".ic v(a)=0 v(an)={vdd}"
 }
 
-# Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code
+# Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code, for STOP_NS.
+# The output stays disabled as during the calibration. A capacitor stands for the tank
+# divider's clock input and route on ckfree, since the buffer in between keeps it off the tank.
 tank_run() {
-  local name=$1 band=$2 vc=$3 code=$4
+  local name=$1 band=$2 vc=$3 code=$4 stop=$5
   {
     deck_head "tank at band $band, vctrl $vc, tank code $code"
     ring_fixture "$vc" "$band"
     tie tank 4 "$code"
     tie thr 4 8
-    echo "xoen oen vddl 0 sg13g2_tiehi"
+    echo "xoen oen vddl 0 sg13g2_tielo"
     echo "xrefbuf ref refin vddl 0 sg13g2_buf_1"
     echo "vref refin 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)"
     echo "xcombiner ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib_tail n1 n2 vdd 0 combiner"
     echo "xcoil n1 n2 0 coil"
     echo "xpeakdet n1 n2 thr0 thr1 thr2 thr3 ref ib_pk amp_ok vdd 0 peakdet"
-    echo "xoutbuf n1 n2 oen clkout vdd 0 outbuf"
+    echo "xoutbuf n1 n2 oen clkout ckfree vdd 0 outbuf"
     echo "cload clkout 0 300f"
-    echo ".tran 10p 35n"
+    echo "cw_ckfree ckfree 0 15f"
+    echo ".tran 12.5p ${stop}n"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "run"
-    echo "wrdata $name.txt v(ckring) v(n1) v(n2)"
+    echo "let vd = v(n1) - v(n2)"
+    echo "wrdata $name.txt v(ckring) vd"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
   spice "$name"
-  local ring tank
-  ring=$("$meas" freq "$name.txt" --col 'v(ckring)' --from 22e-9 --to 35e-9 --level 0.6 | awk '{ print $3 }')
-  tank=$("$meas" freq "$name.txt" --col 'v(n1)' --col2 'v(n2)' --from 22e-9 --to 35e-9 | awk '{ print $3 }')
-  echo "$ring $tank"
 }
 
+# Tank phase against three times the ring, from two edge lists as 'amelok-meas edges --list'
+# prints them. At every ring edge inside the tank's edges the tank's phase is read in cycles,
+# interpolated between its edges. Prints the drift at the last ring edge (positive when the
+# tank ran ahead), the largest drift and the ring periods spanned.
+tank_drift() {
+  awk 'function abs(x) { return x < 0 ? -x : x }
+       FNR == 1 { file++ }
+       $1 ~ /^edge_[0-9]+_s$/ && $2 == "=" && $3 ~ /^[-+.0-9eE]+$/ {
+         if (file == 1) ring[nr++] = $3 + 0; else tank[nt++] = $3 + 0
+         next }
+       $1 ~ /^edges_(count|first_s|last_s)$/ && $2 == "=" { next }
+       { printf "tank_drift: garbled line %d of %s: %s\n", FNR, FILENAME, $0 > "/dev/stderr"; bad = 1; exit 2 }
+       END {
+         if (bad) exit 2
+         if (file != 2 || nt < 2) { print "tank_drift: needs a ring and a tank edge list" > "/dev/stderr"; exit 2 }
+         j = 0; n = 0
+         for (i = 0; i < nr; i++) {
+           if (ring[i] < tank[0] || ring[i] >= tank[nt - 1]) continue
+           while (tank[j + 1] <= ring[i]) j++
+           phase = j + (ring[i] - tank[j]) / (tank[j + 1] - tank[j])
+           if (n == 0) { first = phase; start = i }
+           drift = phase - first - 3 * (i - start)
+           if (abs(drift) > worst) worst = abs(drift)
+           n++
+         }
+         if (n < 31) { printf "tank_drift: %d ring edges inside the tank edges, 31 needed\n", n > "/dev/stderr"; exit 2 }
+         printf "%.4f %.4f %d\n", drift, worst, n - 1
+       }' "$1" "$2"
+}
 
-# Tank code at which the tank follows three times the ring (within 0.1 %),
-# stepping from a start code towards the ring: a fast tank needs more capacitance.
-# Prints the code and the tank frequency, or the last code and "none".
+# A tank follows when its phase stays within a tenth of a cycle of three times the ring over
+# the window. A code just outside the lock range drifts slowly, so the window is 100 ns long.
+tank_window_from=25
+tank_window_to=125
+tank_follow_cycles=0.1
+
+# One code at one band and vctrl: prints the verdict (follows, fast or slow), the ring
+# frequency, the drift, the swing (mV, differential peak over the last 10 ns) and the code.
+# Just outside the lock range the phase can wobble by a few tenths of a cycle without
+# slipping, so the drift's sign cannot tell the side: a code that does not follow is fast
+# when its free-running tank lies above three times the ring.
+tank_verdict() {
+  local name=$1 band=$2 vc=$3 code=$4 half drift f_ring swing f_free
+  tank_free
+  tank_run "$name" "$band" "$vc" "$code" $tank_window_to
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+  "$meas" edges "$name.txt" --col 'v(ckring)' --level "$half" --list \
+    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > "${name}_ring.txt"
+  "$meas" edges "$name.txt" --col vd --level 0 --list \
+    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > "${name}_tank.txt"
+  drift=$(tank_drift "${name}_ring.txt" "${name}_tank.txt")
+  f_ring=$("$meas" freq "$name.txt" --col 'v(ckring)' --level "$half" \
+    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 | awk '{ print $3 }')
+  swing=$(tank_swing "$name.txt" $((tank_window_to - 10)) $tank_window_to)
+  f_free=$(awk -v c="$code" '$1 == c { print $2 }' tank_free.txt)
+  awk -v d="$drift" -v f="$f_ring" -v s="$swing" -v c="$code" -v free="$f_free" -v limit=$tank_follow_cycles \
+    'BEGIN { split(d, x, " "); v = (x[2] < limit) ? "follows" : (free > 3 * f) ? "fast" : "slow"
+             printf "%s %s %s %s %s\n", v, f, x[1], s, c }'
+}
+
+# Differential peak of vd between FROM_NS and TO_NS, in mV
+tank_swing() {
+  awk -v from="$2e-9" -v to="$3e-9" '
+    NR == 1 { for (k = 1; k <= NF; k++) if ($k == "vd") col = k; next }
+    col && $1 >= from && $1 <= to { if (n == 0 || $col > high) high = $col; if (n == 0 || $col < low) low = $col; n++ }
+    END { if (!col || n < 10) { print "tank_swing: no vd samples in " FILENAME > "/dev/stderr"; exit 2 }
+          printf "%.1f\n", (high - low) / 2 * 1000 }' "$1"
+}
+
+# Free-running tank frequency for every code, written once a run folder to tank_free.txt
+# ('code frequency'). Every phase is held high, so all arms conduct, the tail splits evenly
+# between the sides and the tank runs on its own PMOS pair. Only codes 0 and 15 are run and
+# the others are interpolated, because 1/f^2 is linear in the code to 0.06 % at tt.
+tank_free() {
+  [ -s tank_free.txt ] && return 0
+  {
+    deck_head "free-running tank, every code"
+    echo ".param code=0"
+    echo ".param t0={code%2} t1={floor(code/2)%2} t2={floor(code/4)%2} t3={floor(code/8)%2}"
+    echo "vdd vdd 0 {vdd}"
+    echo "vddl vddl 0 {vdd}"
+    echo "xen en vddl 0 sg13g2_tiehi"
+    echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
+    for node in ib_vtoi ib_pk ib_vc; do echo "xm_$node $node $node 0 0 sg13_lv_nmos w=2u l=1u"; done
+    for k in 0 1 2 3 4 5; do echo "xph$k ph$k vddl 0 sg13g2_tiehi"; done
+    for bit in 0 1 2 3; do
+      echo "vtank$bit tanksrc$bit 0 {vdd*t$bit}"
+      echo "xtank$bit tank$bit tanksrc$bit vddl 0 sg13g2_buf_1"
+    done
+    tie thr 4 8
+    echo "xoen oen vddl 0 sg13g2_tielo"
+    echo "xrefbuf ref refin vddl 0 sg13g2_buf_1"
+    echo "vref refin 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)"
+    echo "xcombiner ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib_tail n1 n2 vdd 0 combiner"
+    echo "xcoil n1 n2 0 coil"
+    echo "xpeakdet n1 n2 thr0 thr1 thr2 thr3 ref ib_pk amp_ok vdd 0 peakdet"
+    echo "xoutbuf n1 n2 oen clkout ckfree vdd 0 outbuf"
+    echo "cload clkout 0 300f"
+    echo "cw_ckfree ckfree 0 15f"
+    # unbalanced start, so the tank need not grow out of noise
+    echo ".ic v(n1)={vdd} v(n2)={vdd/2}"
+    echo ".control"
+    echo "foreach code 0 15"
+    echo "  alterparam code = \$code"
+    echo "  reset"
+    echo "  tran 12.5p 18n"
+    echo "  let vd = v(n1) - v(n2)"
+    echo "  let ta = 0"
+    echo "  let tb = 0"
+    echo "  meas tran ta when vd=0 rise=1 td=8n"
+    echo "  meas tran tb when vd=0 rise=13 td=8n"
+    echo "  let f = 0"
+    echo "  if tb > ta"
+    echo "    let f = 12 / (tb - ta)"
+    echo "  end"
+    echo "  echo \"free_hz_\$code = \$&f\""
+    echo "end"
+    echo ".endc"
+    echo ".end"
+  } > tank_free.sp
+  spice tank_free
+  local f0 f15
+  f0=$(value free_hz_0 tank_free.log)
+  f15=$(value free_hz_15 tank_free.log)
+  awk -v a="$f0" -v b="$f15" 'BEGIN {
+    if (!(a > 1e9 && b > 1e9 && a > b)) { print "tank_free: no oscillation, or the bank does not tune" > "/dev/stderr"; exit 1 }
+    for (code = 0; code < 16; code++) printf "%d %.6e\n", code, 1 / sqrt(1 / a^2 + (1 / b^2 - 1 / a^2) * code / 15) }' > tank_free.txt.new
+  mv tank_free.txt.new tank_free.txt
+}
+
+# Half-width of the lock range that the prediction assumes, as a share of the output
+# frequency. Only the number of runs depends on it, and 8 % is about what tt showed.
+tank_lock_guess=0.08
+
+# Code whose free-running tank lies nearest F_OUT, and the lowest and highest codes within
+# the assumed lock range: prints 'nearest lowest highest'
+tank_predict() {
+  tank_free
+  awk -v f="$1" -v range=$tank_lock_guess 'function abs(x) { return x < 0 ? -x : x }
+    { e = $2 / f - 1; if (best == "" || abs(e) < best) { best = abs(e); code = $1 }
+      if (abs(e) <= range) { if (low == "") low = $1; high = $1 } }
+    END { if (low == "") { low = code; high = code }
+          print code, low, high }' tank_free.txt
+}
+
+# The codes that follow at one band and vctrl, the kept code at their centre, its swing and
+# the codes of lock range left below and above it. Codes below the following run are fast
+# and codes above it are slow, so each edge is the first code of a test that turns true
+# going up the bank: not fast for the lowest, slow for the one past the highest. Each search
+# starts at the free-running prediction, steps out by 1, 2, 4 codes and then bisects.
+# Prints 'code swing_mv left right', or 'none' when no code follows.
+# START_CODE (optional) moves the prediction's centre, F_OUT (optional) replaces 1.60 GHz.
 find_tank() {
-  local name=$1 band=$2 vc=$3 code=$4 try verdict next f_ring f_tank result
-  for try in 1 2 3 4 5 6; do
-    result=$(tank_run "${name}_$try" "$band" "$vc" "$code")
-    read -r f_ring f_tank <<< "$result"
-    verdict=$(awk -v r="$f_ring" -v t="$f_tank" 'BEGIN { e = t / (3 * r) - 1; print (e > 1e-3) ? "fast" : (e < -1e-3) ? "slow" : "locked" }')
-    if [ "$verdict" = locked ]; then echo "$code $f_tank"; return; fi
-    if [ "$verdict" = fast ]; then next=$((code + 1)); else next=$((code - 1)); fi
-    (( next >= 0 && next <= 15 )) || break
-    code=$next
+  local name=$1 band=$2 vc=$3 start=${4:-} f_out=${5:-}
+  local -A verdicts=()
+  local nearest low high lowest highest centre swing verdict found held prediction
+  [ -n "$f_out" ] || f_out=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.6e", 3 * r }')
+  prediction=$(tank_predict "$f_out")
+  read -r nearest low high <<< "$prediction"
+  if [ -n "$start" ]; then
+    low=$(( low + start - nearest )); high=$(( high + start - nearest ))
+    (( low < 0 )) && low=0
+    (( high > 15 )) && high=15
+  fi
+
+  # verdict of one code into $verdict, each code run once
+  run_code() {
+    local code=$1
+    if [ -z "${verdicts[$code]:-}" ]; then
+      verdicts[$code]=$(tank_verdict "${name}_code$code" "$band" "$vc" "$code")
+      echo "${name}_code$code ${verdicts[$code]}" >> "${name}_codes.txt"
+    fi
+    verdict=${verdicts[$code]%% *}
+    case $verdict in
+      follows | fast | slow) ;;
+      *) echo "find_tank: no verdict for code $code" >&2; exit 1 ;;
+    esac
+  }
+
+  # TEST on CODE into $held (1 or 0); the virtual code 16 past the bank is slow.
+  # Called as a plain command, never as a condition, so that a failed run still stops the bench.
+  holds() {
+    local test=$1 code=$2
+    held=1
+    (( code > 15 )) && return
+    run_code "$code"
+    if [ "$test" = slow ]; then
+      [ "$verdict" = slow ] || held=0
+    else
+      [ "$verdict" != fast ] || held=0
+    fi
+  }
+
+  # first code from 0 to 16 for which TEST holds, starting at GUESS, into $found
+  first_code() {
+    local test=$1 guess=$2 below=-1 above=16 step=1 code middle
+    holds "$test" "$guess"
+    if (( held )); then
+      above=$guess
+      while code=$((above - step)); (( code > below )); do
+        holds "$test" "$code"
+        if (( held )); then above=$code; step=$((step * 2)); else below=$code; break; fi
+      done
+    else
+      below=$guess
+      while code=$((below + step)); (( code < above )); do
+        holds "$test" "$code"
+        if (( held )); then above=$code; break; else below=$code; step=$((step * 2)); fi
+      done
+    fi
+    while (( above - below > 1 )); do
+      middle=$(( (above + below) / 2 ))
+      holds "$test" "$middle"
+      if (( held )); then above=$middle; else below=$middle; fi
+    done
+    found=$above
+  }
+
+  first_code notfast "$low"
+  lowest=$found
+  if (( lowest > 15 )); then echo "none"; return; fi
+  run_code "$lowest"
+  if [ "$verdict" != follows ]; then echo "none"; return; fi
+  first_code slow $((high + 1))
+  highest=$((found - 1))
+
+  # centre, the nearer free-running code when the run has two middles
+  centre=$(( (lowest + highest) / 2 ))
+  if (( (lowest + highest) % 2 )); then
+    centre=$(awk -v a=$centre -v b=$((centre + 1)) -v f="$f_out" 'function abs(x) { return x < 0 ? -x : x }
+      $1 == a { ea = abs($2 - f) } $1 == b { eb = abs($2 - f) } END { print (eb < ea) ? b : a }' tank_free.txt)
+  fi
+  if [ -z "${verdicts[$centre]:-}" ]; then
+    tank_run "${name}_centre" "$band" "$vc" "$centre" 50
+    swing=$(tank_swing "${name}_centre.txt" 40 50)
+  else
+    swing=$(echo "${verdicts[$centre]}" | awk '{ print $4 }')
+  fi
+  echo "$centre $swing $((centre - lowest)) $((highest - centre))"
+}
+
+# The loop bench's choice at its preset: prints 'code swing_mv left right'
+choose_tank() {
+  local result
+  result=$(find_tank "$1" "$2" "$3")
+  [ "$result" != none ] || { echo "choose_tank: no tank code follows at band $2, vctrl $3" >&2; exit 1; }
+  echo "$result"
+}
+
+# One end of the range counted at the tank. The code nearest F_OUT by the free-running tank
+# is tried, then at most one neighbour on the side its verdict gives. Prints 'code tank_hz'
+# with the tank at three times the ring's count, or 'code none' when neither follows.
+tank_end() {
+  local name=$1 band=$2 vc=$3 f_out=$4 code nearest low high result verdict f_ring try prediction
+  prediction=$(tank_predict "$f_out")
+  read -r nearest low high <<< "$prediction"
+  code=$nearest
+  for try in 1 2; do
+    result=$(tank_verdict "${name}_code$code" "$band" "$vc" "$code")
+    read -r verdict f_ring _ <<< "$result"
+    if [ "$verdict" = follows ]; then
+      echo "$code $(awk -v f="$f_ring" 'BEGIN { printf "%.6e", 3 * f }')"
+      return
+    fi
+    (( try < 2 )) || break
+    if [ "$verdict" = fast ]; then (( code < 15 )) || break; code=$((code + 1))
+    else (( code > 0 )) || break; code=$((code - 1)); fi
   done
   echo "$code none"
+}
+
+# Test of tank_drift on edge lists with known answers; exits non-zero on a failure
+test_tank_drift() {
+  local dir got
+  dir=$(mktemp -d)
+  # ring at 500 MHz from 0 ns, tank edges from 0.1 ns
+  drift_edges() {
+    awk -v period="$1" -v offset="$2" -v count="$3" 'BEGIN {
+      print "edges_count = " count
+      for (k = 0; k < count; k++) printf "edge_%d_s = %.12e\n", k, offset + k * period }'
+  }
+  drift_check() {
+    local label=$1 expect_low=$2 expect_high=$3 got
+    got=$(tank_drift "$dir/ring.txt" "$dir/tank.txt" | awk '{ print $1 }')
+    awk -v g="$got" -v a="$expect_low" -v b="$expect_high" 'BEGIN { exit !(g >= a && g <= b) }' ||
+      { echo "test_tank_drift: $label gave $got, expected $expect_low to $expect_high" >&2; rm -rf "$dir"; exit 1; }
+  }
+  drift_edges 2e-9 0 60 > "$dir/ring.txt"
+  drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 }')" 0.1e-9 200 > "$dir/tank.txt"
+  drift_check "a locked tank" -1e-6 1e-6
+  # 0.5 % fast over 58 ring periods: 3 * 58 * 0.005 = 0.87 cycles ahead
+  drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 / 1.005 }')" 0.1e-9 200 > "$dir/tank.txt"
+  drift_check "a fast tank" 0.85 0.89
+  drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 / 0.995 }')" 0.1e-9 200 > "$dir/tank.txt"
+  drift_check "a slow tank" -0.89 -0.85
+  # a tank at 1.5 times the ring loses 1.5 cycles a ring period, 58 periods
+  drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 1.5 }')" 0.1e-9 100 > "$dir/tank.txt"
+  drift_check "a tank at half the rate" -87.01 -86.99
+  # the lists swapped read as far from following
+  drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 }')" 0.1e-9 200 > "$dir/tank.txt"
+  got=$(tank_drift "$dir/tank.txt" "$dir/ring.txt" | awk '{ print ($1 < 0 ? -$1 : $1) }')
+  awk -v g="$got" 'BEGIN { exit !(g > 100) }' ||
+    { echo "test_tank_drift: swapped lists gave a drift of $got cycles" >&2; rm -rf "$dir"; exit 1; }
+  # a garbled list and a short one must fail
+  echo "edge_3_s = nan" >> "$dir/tank.txt"
+  if tank_drift "$dir/ring.txt" "$dir/tank.txt" > /dev/null 2>&1; then
+    echo "test_tank_drift: a garbled list passed" >&2; rm -rf "$dir"; exit 1
+  fi
+  drift_edges 2e-9 0 20 > "$dir/ring.txt"
+  drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 }')" 0.1e-9 200 > "$dir/tank.txt"
+  if tank_drift "$dir/ring.txt" "$dir/tank.txt" > /dev/null 2>&1; then
+    echo "test_tank_drift: 20 ring edges passed" >&2; rm -rf "$dir"; exit 1
+  fi
+  rm -rf "$dir"
+  echo "test_tank_drift: pass"
 }

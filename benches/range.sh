@@ -1,34 +1,57 @@
 #!/usr/bin/env bash
-# Tuning range: every band at the window's ends on the ring, then the bands near 1.6 GHz counted at the tank
+# Tuning range: every band at the window's ends on the ring, the bands near 1.6 GHz counted at the tank, and the lock band's tank code
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
 ends=(0.35 0.80)
 
-# Every band at both ends, the ring loaded by the combiner's switch gates
+# CPU minutes of this bench so far, its ngspice runs included: report_cpu NAME.
+# It must run in the bench's own shell, since a subshell has times of its own.
+report_cpu() {
+  times > cpu_times.txt
+  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
+                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
+}
+
+# Every band at both ends, the ring loaded by the combiner's switch gates. Each run counts
+# 30 periods after 20 ns, once the ring and its bias have settled. A band is at most about
+# 5 % slower than the one before it, so each run's time step and length (35 of the last
+# band's periods after 20 ns) come from that band.
 {
   deck_head "ring bands at the window's ends"
   ring_fixture
   echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
   for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
   echo ".control"
+  # band 0 starts from a short time step and a long run
+  for vc in "${ends[@]}"; do echo "let fspan_${vc/./} = 0.5e9"; echo "let fstep_${vc/./} = 1.2e9"; done
   for band in $(seq 0 31); do
     for vc in "${ends[@]}"; do
       tag="b${band}_v${vc/./}"
       echo "alterparam code=$band"
       echo "alterparam vc=$vc"
+      echo "let tstop = 21e-9 + 35 / fspan_${vc/./}"
+      echo "let tstep = 1 / (50 * fstep_${vc/./})"
       echo "reset"
-      echo "tran 20p 36n"
-      echo "meas tran t1_$tag when v(ckring)=0.6 rise=3"
-      echo "meas tran t2_$tag when v(ckring)=0.6 rise=9"
-      echo "let f_$tag = 6 / (t2_$tag - t1_$tag)"
-      echo "echo \"fring_$tag = \$&f_$tag\""
+      echo "tran \$&tstep \$&tstop"
+      echo "let half = v(vdd)[0] / 2"
+      echo "let t1 = 0"
+      echo "let t2 = 0"
+      echo "meas tran t1 when v(ckring)=\$&half td=20n rise=1"
+      echo "meas tran t2 when v(ckring)=\$&half td=20n rise=31"
+      echo "if t2 > t1"
+      echo "  let f_$tag = 30 / (t2 - t1)"
+      echo "  let fspan_${vc/./} = f_$tag"
+      echo "  let fstep_${vc/./} = f_$tag"
+      echo "  echo \"fring_$tag = \$&f_$tag\""
+      echo "end"
     done
   done
   echo ".endc"
   echo ".end"
 } > bands.sp
 spice bands
+report_cpu bands_cpu_minutes
 
 # Output frequency is three times the ring's; the table rows are band, f at 0.35 V, f at 0.80 V
 for band in $(seq 0 31); do
@@ -48,14 +71,9 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
      END { print band - 1; print band; print band + 1 }' ring_table.txt |
   awk '$1 >= 0 && $1 <= 31' > near_bands.txt
 
-# Tank code for an output frequency, from the free-running bank at tt (1.78 GHz at
-# code 0, 1.24 % of 1.6 GHz a step); find_tank steps on from there
-code_for() {
-  awk -v f="$1" 'BEGIN { c = int((1.779e9 - f) / (0.0124 * 1.6e9) + 0.5); print (c < 0) ? 0 : (c > 15) ? 15 : c }'
-}
-
 # Each end of each band, moved in by 0.075 V at a time (three times at most) where the tank
-# cannot follow, since the output covers only what the tank follows
+# cannot follow, since the output covers only what the tank follows. A code follows when
+# the tank holds its phase against three times the ring over 100 ns (tank_end).
 : > output_table.txt
 while read -r band; do
   row="$band"
@@ -66,7 +84,7 @@ while read -r band; do
     for step in 0 1 2 3; do
       vc=$(awk -v e="$end" -v s="$step" 'BEGIN { printf "%.3f", e ? 0.80 - 0.075 * s : 0.35 + 0.075 * s }')
       f_guess=$(awk -v v="$vc" -v l="$ring_low" -v h="$ring_high" 'BEGIN { printf "%.6e", 3 * (l + (h - l) * (v - 0.35) / 0.45) }')
-      result=$(find_tank "tank_b${band}_v${vc/./}" "$band" "$vc" "$(code_for "$f_guess")")
+      result=$(tank_end "tank_b${band}_v${vc/./}" "$band" "$vc" "$f_guess")
       read -r code f_tank <<< "$result"
       if [ "$f_tank" != none ]; then f_out=$f_tank; break; fi
     done
@@ -80,3 +98,24 @@ done < near_bands.txt
 # A band that the tank cannot follow at either end, even moved in, stands out of the output's range
 awk '$2 != "none" && $3 != "none"' output_table.txt > followed_table.txt
 "$meas" range followed_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
+
+# The lock band's tank code at 1.60 GHz by the trim's rule. vctrl comes from the band's two
+# ends and one ring run corrected along the same slope.
+lock_band=$(sed -n 2p near_bands.txt)
+[ -n "$lock_band" ] || lock_band=$(sed -n 1p near_bands.txt)
+lock_ends=$(awk -v b="$lock_band" '$1 == b { print $2 / 3, $3 / 3 }' ring_table.txt)
+read -r lock_low lock_high <<< "$lock_ends"
+slope=$(awk -v l="$lock_low" -v h="$lock_high" 'BEGIN { printf "%.6e", (h - l) / 0.45 }')
+vc_guess=$(awk -v l="$lock_low" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", 0.35 + (t - l) / k }')
+f_check=$(ring_run lock_ring "$vc_guess" "$lock_band")
+lock_vctrl=$(awk -v v="$vc_guess" -v f="$f_check" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", v + (t - f) / k }')
+lock_result=$(choose_tank tank_lock "$lock_band" "$lock_vctrl")
+read -r lock_code lock_swing lock_left lock_right <<< "$lock_result"
+echo "tank_lock_band = $lock_band"
+echo "tank_lock_vctrl = $lock_vctrl"
+echo "tank_lock_fout_hz = $(awk '$2 == "follows" { f = $3 } END { printf "%.6e", 3 * f }' tank_lock_codes.txt)"
+echo "tank_lock_code = $lock_code"
+echo "tank_lock_swing_mv = $lock_swing"
+echo "tank_lock_codes_below = $lock_left"
+echo "tank_lock_codes_above = $lock_right"
+report_cpu range_cpu_minutes

@@ -68,6 +68,8 @@ set num_threads=1
 let fsave = vector(14)
 let index = 0
 
+* every run counts the whole periods from 20 to 80 ns, so the slowest band still counts at ss and -40 C
+
 * fine tuning on band 16
 let cd = 16
 foreach nm 0350 0400 0550 0600 0750 0800 0575
@@ -77,8 +79,9 @@ foreach nm 0350 0400 0550 0600 0750 0800 0575
   reset
   tran 20p 80n 0 20p
   meas tran tstart when v(ph0)=0.6 rise=1 td=20n
-  meas tran tstop when v(ph0)=0.6 rise=31 td=20n
-  let f = 30/(tstop-tstart)/1e6
+  meas tran tnext when v(ph0)=0.6 rise=2 td=20n
+  meas tran tstop when v(ph0)=0.6 rise=last td=20n
+  let f = floor((tstop-tstart)/(tnext-tstart) + 0.5)/(tstop-tstart)/1e6
   echo f_b{$&cd}_v{$nm}_mhz = $&f
   let fsave[index] = f
   let index = index + 1
@@ -116,8 +119,9 @@ foreach cd 0 1 15 17 31
   reset
   tran 20p 80n 0 20p
   meas tran tstart when v(ph0)=0.6 rise=1 td=20n
-  meas tran tstop when v(ph0)=0.6 rise=31 td=20n
-  let f = 30/(tstop-tstart)/1e6
+  meas tran tnext when v(ph0)=0.6 rise=2 td=20n
+  meas tran tstop when v(ph0)=0.6 rise=last td=20n
+  let f = floor((tstop-tstart)/(tnext-tstart) + 0.5)/(tstop-tstart)/1e6
   echo f_b{$&cd}_v{$nm}_mhz = $&f
   let fsave[index] = f
   let index = index + 1
@@ -132,8 +136,9 @@ alterparam code=$&cd
 reset
 tran 20p 80n 0 20p
 meas tran tstart when v(ph0)=0.6 rise=1 td=20n
-meas tran tstop when v(ph0)=0.6 rise=31 td=20n
-let f = 30/(tstop-tstart)/1e6
+meas tran tnext when v(ph0)=0.6 rise=2 td=20n
+meas tran tstop when v(ph0)=0.6 rise=last td=20n
+let f = floor((tstop-tstart)/(tnext-tstart) + 0.5)/(tstop-tstart)/1e6
 echo f_b{$&cd}_v{$nm}_mhz = $&f
 let fsave[index] = f
 let index = index + 1
@@ -145,8 +150,9 @@ alterparam code=$&cd
 reset
 tran 20p 80n 0 20p
 meas tran tstart when v(ph0)=0.6 rise=1 td=20n
-meas tran tstop when v(ph0)=0.6 rise=31 td=20n
-let f = 30/(tstop-tstart)/1e6
+meas tran tnext when v(ph0)=0.6 rise=2 td=20n
+meas tran tstop when v(ph0)=0.6 rise=last td=20n
+let f = floor((tstop-tstart)/(tnext-tstart) + 0.5)/(tstop-tstart)/1e6
 echo f_b{$&cd}_v{$nm}_mhz = $&f
 let fsave[index] = f
 let index = index + 1

@@ -7,7 +7,6 @@
 .include ../analog/ring.spice
 .include ../analog/ringbuf.spice
 
-.param vdd=1.2
 .param vc=0.575 code=16
 
 * supplies, split to read each block's current
@@ -58,7 +57,8 @@ cckring ckring 0 15f
 .options method=trap
 .control
 set num_threads=1
-tran 10p 34n 0 10p
+* 44 ns holds the ten periods after 14 ns down to about 370 MHz, for band 16 at ss and -40 C
+tran 10p 44n 0 10p
 
 * period from ph0
 meas tran tstart when v(ph0)=0.6 rise=1 td=14n

@@ -6,7 +6,6 @@
 .include ../analog/vtoi.spice
 .include ../analog/ring.spice
 
-.param vdd=1.2
 .param vc=0.575
 
 vsupring vddring 0 {vdd}
@@ -53,7 +52,7 @@ foreach nm 0350 0550 0600 0800 0575
   let vv = $nm/1000
   alterparam vc=$&vv
   reset
-  tran 20p 26n 0 20p
+  tran 20p 40n 0 20p
   meas tran tstart when v(a)=0.45 rise=1 td=12n
   meas tran tstop when v(a)=0.45 rise=6 td=12n
   meas tran iringavg avg i(vringmeter) from=tstart to=tstop

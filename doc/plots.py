@@ -1,6 +1,7 @@
 """Plots for the README: the lock transient and the tuning curves, from bench runs."""
 
 import argparse
+import math
 import pathlib
 import textwrap
 
@@ -60,14 +61,39 @@ def tuning_curves(run, label, out):
     figure.savefig(out, dpi=90)
 
 
+def phase_noise(spectra, label, out):
+    rows = [line.split() for line in pathlib.Path(spectra).read_text().splitlines() if line.strip()]
+    names = rows[0][1:]
+    data = [[float(field) for field in row] for row in rows[1:]]
+    if not data or rows[0][0] != "f_hz" or any(len(row) != len(names) + 1 for row in data):
+        raise SystemExit(f"{spectra}: expected f_hz and one column a source")
+    offsets = [row[0] for row in data]
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for index, name in enumerate(names, start=1):
+        axes.semilogx(offsets, [row[index] for row in data], linewidth=0.9, label=name)
+    total = [10 * math.log10(sum(10 ** (value / 10) for value in row[1:])) for row in data]
+    axes.semilogx(offsets, total, color="black", linewidth=1.4, label="total")
+    axes.axvspan(10e3, 40e6, color="grey", alpha=0.12)
+    axes.set_ylim(max(min(total) - 50, -200), max(total) + 10)
+    axes.set_xlabel("offset from 1.6 GHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(textwrap.fill(label, 80), fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plot", choices=["lock", "tuning"])
+    parser.add_argument("plot", choices=["lock", "tuning", "noise"])
     parser.add_argument("run", help="the run folder of a loop or range bench")
     parser.add_argument("label", help="the run's name, printed as the title")
     parser.add_argument("--out", help="the PNG to write (default: doc/lock_transient.png or doc/tuning_curves.png)")
     args = parser.parse_args()
-    if args.plot == "lock":
+    if args.plot == "noise":
+        phase_noise(args.run, args.label, args.out or "doc/phase_noise.png")
+    elif args.plot == "lock":
         lock_transient(args.run, args.label, args.out or "doc/lock_transient.png")
     else:
         tuning_curves(args.run, args.label, args.out or "doc/tuning_curves.png")

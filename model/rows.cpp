@@ -109,24 +109,26 @@ Ramp ramp(const Params& params, double ring_scale, const std::string& what)
     result.icp = calibration.icp;
     Blocks cold(params, -40);
     cold.ring_scale = ring_scale;
-    result.offset_pct = 100 * (cold.ring_hz(band_search_v, calibration.band) / (ratio_16_3 * ref_hz) - 1);
+    result.offset_pct = 100 * (cold.ring_hz(cold.vpre_v, calibration.band) / (ratio_16_3 * ref_hz) - 1);
     return result;
 }
 
-// Ring scale that puts the nearest band at -40 C a share of a step above (fast) or below the target
+// Ring scale that puts the nearest band at -40 C a share of a step above (fast) or below the target,
+// at the preset voltage that the band search sees (vpre follows the supply)
 double half_step_scale(const Params& params, double share, bool fast)
 {
     Blocks cold(params, -40);
     double target = ratio_16_3 * ref_hz;
+    auto at_preset = [&](int band) { return cold.ring_hz(cold.vpre_v, band); };
     int nearest = 0;
     for (int b = 1; b < 32; ++b)
-        if (std::fabs(std::log(cold.band_hz[b] / target)) < std::fabs(std::log(cold.band_hz[nearest] / target)))
+        if (std::fabs(std::log(at_preset(b) / target)) < std::fabs(std::log(at_preset(nearest) / target)))
             nearest = b;
     int neighbour = fast ? nearest + 1 : nearest - 1;
     if (neighbour < 0 || neighbour > 31)
         throw std::runtime_error("half-step ramp cases: the band found is at the end of the bank");
-    double step = std::fabs(std::log(cold.band_hz[nearest] / cold.band_hz[neighbour]));
-    return target * std::exp((fast ? share : -share) * step) / cold.band_hz[nearest];
+    double step = std::fabs(std::log(at_preset(nearest) / at_preset(neighbour)));
+    return target * std::exp((fast ? share : -share) * step) / at_preset(nearest);
 }
 
 // The band search decides between two neighbours near a tie, so the share is reduced until it keeps the band
@@ -140,7 +142,7 @@ double side_scale(const Params& params, bool fast)
         Calibration found = cold_start(chip, "half-step cold start");
         Blocks cold(params, -40);
         cold.ring_scale = scale;
-        double offset = cold.ring_hz(band_search_v, found.band) / (ratio_16_3 * ref_hz) - 1;
+        double offset = cold.ring_hz(cold.vpre_v, found.band) / (ratio_16_3 * ref_hz) - 1;
         if ((offset > 0) == fast)
             return scale;
     }

@@ -8,9 +8,9 @@
 
 namespace amelok {
 
-// Icp R Kv / N of the typical corner at 27 C on the first loop's figures: Icp 8.3 uA (code 4),
-// R 17.7 kohm, Kv 317 MHz/V at the ring, N 16/3
-constexpr double nominal_loop_gain = 8.3e-6 * 17.7e3 * 317e6 / (16.0 / 3.0);
+// Icp R Kv / N of the typical corner at 27 C, band 16 and code 4, from the pump and ring runs
+// of doc/pump.rst: Icp 8.80 uA, R 17.72 kohm, Kv 323 MHz/V at the ring, N 16/3
+constexpr double nominal_loop_gain = 8.80e-6 * 17.72e3 * 323e6 / (16.0 / 3.0);
 
 struct RowsOptions {
     double temp_c = 27;

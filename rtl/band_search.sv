@@ -1,11 +1,14 @@
 // Band search with vctrl preset and p held at 4. A binary search over band[4:0]
 // finds the highest band whose ring still runs at or above N times REF (a higher
 // code is more capacitance, so a slower ring). That band and the next one are
-// then counted again and the nearer of the two is kept.
+// then counted again, each over two windows so that the nearer of the two is kept to
+// half a count, and the nearer is kept.
 
 module band_search #(
     parameter int WINDOW = 64,
-    parameter int PRESET_WAIT = 50,
+    // The pump presets vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench),
+    // so the first count waits 8 us whenever the search starts
+    parameter int PRESET_WAIT = 800,
     parameter int SETTLE = 4
 ) (
     input  logic        clk,
@@ -31,10 +34,13 @@ module band_search #(
     localparam int SHIFT = 16 - $clog2(WINDOW);
 
     step_t       step;
-    logic [6:0]  wait_count;
+    logic [9:0]  wait_count;
     logic [2:0]  trial;             // 4..0 binary search bits, 5 lower band, 6 upper band
     logic [4:0]  code;
-    logic [11:0] lower_count;
+    logic [12:0] lower_count;
+    logic [12:0] first_count;
+    logic [12:0] count_sum;
+    logic        second_window;
     logic [23:0] target;
     logic [23:0] measured;
     logic [23:0] lower_measured;
@@ -42,9 +48,11 @@ module band_search #(
     logic [23:0] upper_distance;
 
     // Ring cycles in a window, both in units of 2^-8 of a cycle (4 a ckdiv edge)
-    assign target         = 24'(ratio >> SHIFT);
-    assign measured       = {2'd0, div_delta, 10'd0};
-    assign lower_measured = {2'd0, lower_count, 10'd0};
+    // the last two bands are counted over two windows, so their target doubles
+    assign count_sum      = {1'b0, div_delta} + first_count;
+    assign target         = trial >= 3'd5 ? 24'(ratio >> (SHIFT - 1)) : 24'(ratio >> SHIFT);
+    assign measured       = trial >= 3'd5 ? {1'd0, count_sum, 10'd0} : {2'd0, div_delta, 10'd0};
+    assign lower_measured = {1'd0, lower_count, 10'd0};
     assign lower_distance = lower_measured >= target ? lower_measured - target : target - lower_measured;
     assign upper_distance = measured >= target ? measured - target : target - measured;
 
@@ -55,6 +63,8 @@ module band_search #(
             trial          <= '0;
             code           <= '0;
             lower_count    <= '0;
+            first_count    <= '0;
+            second_window  <= 1'b0;
             band           <= 5'd16;
             done           <= 1'b0;
             fail           <= 1'b0;
@@ -69,8 +79,10 @@ module band_search #(
                 code       <= '0;
                 trial      <= 3'd4;
                 band       <= 5'b10000;
+                second_window <= 1'b0;
+                first_count   <= '0;
                 fail       <= 1'b0;
-                wait_count <= 7'(PRESET_WAIT);
+                wait_count <= 10'(PRESET_WAIT);
             end else begin
                 case (step)
                     IDLE: ;
@@ -78,7 +90,7 @@ module band_search #(
                     // vctrl settles to the preset, then each new band settles briefly
                     PRESET, SETTLING: begin
                         if (wait_count != 0) begin
-                            wait_count <= wait_count - 7'd1;
+                            wait_count <= wait_count - 10'd1;
                         end else begin
                             window_restart <= 1'b1;
                             step           <= COUNTING;
@@ -91,7 +103,7 @@ module band_search #(
 
                     DECIDE: begin
                         step       <= SETTLING;
-                        wait_count <= 7'(SETTLE);
+                        wait_count <= 10'(SETTLE);
                         if (trial <= 3'd4) begin
                             // ring at or above target: this bit stays and the ring gets slower
                             if (measured >= target) code <= band;
@@ -102,25 +114,34 @@ module band_search #(
                                 trial <= trial - 3'd1;
                                 band  <= ((measured >= target) ? band : code) | (5'd1 << (trial - 3'd1));
                             end
+                        end else if (!second_window) begin
+                            // same band, one more window straight away
+                            second_window <= 1'b1;
+                            first_count   <= {1'b0, div_delta};
+                            wait_count    <= '0;
                         end else if (trial == 3'd5) begin
-                            lower_count <= div_delta;
+                            second_window <= 1'b0;
+                            first_count   <= '0;
+                            lower_count   <= count_sum;
                             if (code == 5'd31) begin
                                 step <= IDLE;
                                 done <= 1'b1;
-                                fail <= div_delta == 12'd0;
+                                fail <= count_sum == 13'd0;
                             end else begin
                                 trial <= 3'd6;
                                 band  <= code + 5'd1;
                             end
                         end else begin
+                            second_window <= 1'b0;
+                            first_count   <= '0;
                             // nearer of the two, and a ring that does not run is a failure
                             step <= IDLE;
                             done <= 1'b1;
                             if (upper_distance < lower_distance) begin
-                                fail <= div_delta == 12'd0;
+                                fail <= count_sum == 13'd0;
                             end else begin
                                 band <= code;
-                                fail <= lower_count == 12'd0;
+                                fail <= lower_count == 13'd0;
                             end
                         end
                     end

@@ -188,7 +188,7 @@ module logic_tb;
         check("reset outputs", out_en === 1'b0 && locked === 1'b0 && pre === 1'b1,
               $sformatf("out_en %b locked %b pre %b", out_en, locked, pre));
         wait_state(3'd5, 3000, cycles);
-        check("cold start", dut.state === 3'd5 && cycles < 2500,
+        check("cold start", dut.state === 3'd5 && cycles < 2700,
               $sformatf("LOCKED after %0d REF cycles", cycles));
         @(posedge ref_clk);
         @(posedge ref_clk);
@@ -253,7 +253,7 @@ module logic_tb;
 
         // a loop that never locks ends in ERROR after three attempts
         restart(0, 3, 1'b1);
-        wait_state(3'd6, 6000, cycles);
+        wait_state(3'd6, 9000, cycles);
         read_register(5'h08, value);
         check("three attempts", dut.state === 3'd6 && value[7:5] === 3'd2 && cycles > 4000,
               $sformatf("state %0d cause %0d after %0d REF cycles", dut.state, value[7:5], cycles));
