@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 CONFIG := signoff/amelok.toml
 CORNER ?= tt
 
-.PHONY: all test tables loop loop-full range behav signoff pending setup clean
+.PHONY: all test tables loop loop-full loop-lag model range behav signoff pending setup clean
 
 all: build/bin/amelok-meas build/bin/amelok-model build/rtl/mash_cosim.vvp build/rtl/divider_model.vvp build/rtl/icp_for_band.vvp
 
@@ -16,12 +16,17 @@ include rtl/rtl.mk
 include model/model.mk
 include model/jitter.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ benches/icp_for_band.sv rtl/icp_table.sv
+
+# The characterisation's own measurement steps on known inputs
+.PHONY: characterise-test
+characterise-test: build/bin/amelok-meas
+	bash benches/model/test.sh
 
 # The preset scripts' tank drift measurement against known phase lists
 .PHONY: tank-drift-test
@@ -41,6 +46,17 @@ loop-full: all setup
 	signoff sim $(CONFIG) loop_full --corner $(CORNER)
 	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop_full/spec/loop_full/$(CORNER) \
 	  "loop_full bench at $(CORNER) (every block as transistors, schematic)" --out doc/lock_transient_transistors.png
+
+# The whole transistor step run alone, with the reference 1 ns behind the divider
+loop-lag: all
+	signoff sim $(CONFIG) loop_lag --corner $(CORNER)
+
+# The model bench: characterisation at three temperatures, then the model's rows; at tt
+# it also writes the phase noise by source
+model: all setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	if [ "$(CORNER)" = tt ]; then build/venv/bin/python doc/plots.py noise $(SIMDIR).model/spec/model/tt/phase_noise.txt \
+	  "model bench at tt, random sources only (schematic)"; fi
 
 range: all setup
 	signoff sim $(CONFIG) range --corner $(CORNER)
@@ -67,7 +83,7 @@ build/venv/bin/python:
 clean:
 	rm -rf build spec
 
-# Every block's own bench at the crossings of the specification's ranges, about an hour of CPU; never in CI
+# Every block's own bench at the crossings of the specification's ranges, about four CPU hours; never in CI
 .PHONY: crossings
 crossings:
 	bash benches/crossings.sh --self-test

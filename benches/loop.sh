@@ -13,13 +13,15 @@ stop_ns=${AMELOK_STOP_NS:-1500}
 pinned_ns=50
 step_cycles_ns=240
 
-# Both PFD flip-flops start reset (Q low, slave latch low, master holding D high),
-# since an operating point can leave dn on: loop_ic PREFIX (xdut.xpfd or xpfd)
+# Both PFD flip-flops start reset, since an operating point can leave dn on: Q and the
+# slave latch low, and the master holding 0. A master holding D (high) would pass to Q at
+# once where the divider's output starts high, as it does in the whole deck, and the PFD
+# would then pair each divider edge with the next reference edge. pfd_ic PREFIX
 pfd_ic() {
   local prefix=$1 flop line=".ic"
   for flop in xfup xfdn; do
     line="$line v($prefix.$flop.net5)=0 v($prefix.$flop.net1)={vdd} v($prefix.$flop.net2)={vdd}"
-    line="$line v($prefix.$flop.net6)=0 v($prefix.$flop.net4)={vdd}"
+    line="$line v($prefix.$flop.net6)={vdd} v($prefix.$flop.net4)=0"
   done
   echo "$line"
   echo ".ic v($prefix.qup)=0 v($prefix.qupb)={vdd} v($prefix.qdn)=0 v($prefix.qdnb)={vdd}"
@@ -201,10 +203,10 @@ fi
 
 # The model's parameters at this corner, characterised in a folder of their own while
 # the settling and step runs go on
+mkdir -p characterise
 (cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/characterise" AMELOK_PARAMS_ONLY=1 bash benches/model.sh) \
   > characterise.log 2>&1 &
 characterise_pid=$!
-mkdir -p characterise
 
 # Settling run: the oscillator fitted at this corner, running at the whole deck's pinned count
 icopy=$(value icopy vc_c.log)
@@ -239,12 +241,15 @@ settle_deck() {
 settle_deck settle_first 30 1000 hold
 delay=$(reference_delay settle_first.txt 1.2)
 echo "settle_ref_delay_ns = $delay"
-settle_deck settle $stop_ns "$delay"
+settle_deck settle $stop_ns "$delay" > settle_run.log 2>&1 &
+settle_pid=$!
+
+step_run step 1.0 step_
+
+wait "$settle_pid" || { echo "the settling run failed (see $SIGNOFF_DIR/settle_run.log)" >&2; tail -5 settle_run.log >&2; exit 1; }
 "$meas" lock settle.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
 start_error lock_error.txt settle_
 run_cost settle.log settle_
-
-step_run step 1.0 step_
 
 # The model from the same start: the step run's moduli from its first divider edge, the
 # reference's delay after that edge, and the ring at the whole deck's pinned count.
@@ -252,7 +257,17 @@ step_run step 1.0 step_
 wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
 first_edge() { "$meas" edges step.txt --col "$1" --level 0.6 | awk '$1 == "edges_first_s" { print $3 }'; }
 model_delay=$(awk -v r="$(first_edge 'v(ref)')" -v d="$(first_edge 'v(ckdiv)')" 'BEGIN { printf "%.6e", r - d }')
-cycles=$(grep -vc '^#' step_lock.txt)
-"$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$vctrl" \
-  --fring "$f_last" --delay-s "$model_delay" --moduli step_moduli.txt --cycles "$cycles" --out model_lock.txt > model_step.log
-"$meas" compare step_lock.txt --with model_lock.txt --step-ps 1000 | sed 's/^compare_error_pct/model_error_pct/; s/^compare_/model_compare_/'
+# the model's divider runs ahead of its last reference edges, so it needs two periods more
+# than it compares
+cycles=$(( $(grep -vc '^#' step_lock.txt) - 2 ))
+# A model that cannot run leaves model_error_pct unprinted, so that row fails as not
+# measured while the transistor figures above still stand
+if "$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$vctrl" \
+     --fring "$f_last" --delay-s "$model_delay" --moduli step_moduli.txt --cycles "$cycles" \
+     --out model_lock.txt > model_step.log 2>&1; then
+  "$meas" compare step_lock.txt --with model_lock.txt --step-ps 1000 |
+    sed 's/^compare_error_pct/model_error_pct/; s/^compare_/model_compare_/'
+else
+  echo "the model's step run failed (see $SIGNOFF_DIR/model_step.log): model_error_pct is not measured" >&2
+  tail -3 model_step.log >&2
+fi

@@ -84,5 +84,23 @@ Measurement window too short at the slow corner
 Repeated time in the waveform files
   ngspice writes times to nine digits, so two time points less than 1e-17 s apart print the same, and the measurement tool rejected the settling run's file at tt as not increasing in time. A repeated time now keeps the later sample, and a time that goes backwards still fails.
 
-Preset vctrl off in the whole deck (open)
-  The loop bench finds the preset vctrl on short runs of the ring with capacitors in place of the combiner's switch gates, the divider and the pump. In the whole transistor deck at tt the ring runs about 1.2 % slower at that vctrl, so the loop must pull vctrl up by about 20 mV. A 600 ns run of the whole loop still had 655 ps of 12-cycle mean error at its end, falling with the filter zero's time constant. The settling run cannot see this, because its oscillator is fitted to the same short runs. The fix is to correct the preset from the ring count of the whole deck's own short run (the one with vctrl pinned), and it is on the pending list.
+Preset vctrl off in the whole deck
+  The first loop's preset came from short ring runs that read the ring about 1.1 % fast, and a 600 ns run of the whole loop still had 655 ps of 12-cycle mean error at its end. We first put this down to the capacitors that stand in for the combiner, divider and pump in those runs. The cause was the fixture itself. It lacked the top level's six 3 fF ring-node wire loads (0.70 %), and it counted edges 3 to 9 while the ring was still settling (0.37 %). The fixture now carries the loads and counts every rising edge between 20 and 80 ns. The loop bench also counts the ring in a 50 ns run of the whole deck with vctrl pinned and corrects the preset from that count, and at tt the first count was already within 0.014 % of 533.33 MHz.
+
+PFD started with dn on in the whole deck
+  Setting both PFD flip-flops' Q low at t = 0 was not enough. The divider's output sits high at the operating point of the whole deck, so the down flip-flop's slave latch is open, and the master, set to hold D (high), passed straight to Q. The PFD then paired each divider edge with the next reference edge, the pump pulled vctrl down by 110 mV in the first 35 ns, and the 1.5 us run at tt ended at 385 ps instead of settling. Found by metering the current into vctrl in a pinned run. The master is now set to hold 0, which is right whether the clock starts low or high.
+
+Band search before the preset had settled
+  The pump's preset takes vctrl from 0 V to vpre in 4.8 to 7.9 us at the corners (pump bench), and 6.2 us at tt once the down source got its replica amplifier. The band search waited 0.5 us before its first count, so in silicon it would have counted the ring with vctrl far below 0.575 V. The search now waits 8 us whenever it starts, which moves the cold start from 16.2 to 25.3 us in the model.
+
+Band search could not tell the nearer band
+  One ckdiv count over 64 reference cycles is 1.2 % of the ring frequency, and the two bands left at the end of the search differ by 2 to 4 % in their distance from the target. Near a tie the search kept the farther band, and the model's half-step ramp cases at the slow corner could not be set up at all. The last two bands are now counted over two windows each (0.6 %). The model's half-step cases also placed the band at 0.575 V, while the search runs at vpre, which follows the supply (0.55 V at 1.14 V).
+
+Lock declared with the ring 2 % off
+  A ckdiv count that agrees with REF to one edge in 64 reference cycles passes a ring 2 % off target, and the logic bench's railed-vctrl case locked at vctrl 0.15 V. LOCKWAIT now needs three windows in a row, with the count summed over them within one edge.
+
+Pump up/down mismatch at the window ends
+  The down source dropped out at 0.35 V at the slow corner (4.1 %) and lost current to channel-length modulation at the fast corner (4.5 %), and the old bench divided by an ideal copy current and could not see it. The down source now copies a replica of the output path whose drain an amplifier holds at vctrl, and the bench takes the copy current from the V-to-I. The worst mismatch is 0.43 % at every corner and code.
+
+Reset under Verilator
+  Verilator starts every flip-flop at 0, so the logic's reset synchronisers never saw a falling edge and the flip-flops behind them missed their reset. The model's wrapper clocks each domain once before it asserts reset.

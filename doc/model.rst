@@ -28,7 +28,8 @@ Entries                             Block and measurement (model bench)
 =================================== ==========================================================
 ring_f_hz, ring_band_f_hz, band_ref ring with its buffers and wire loads, counted after 20 ns
 copy_i_a                            V-to-I copy current over the vctrl grid
-icp_ratio, pump_mismatch            pump with the real V-to-I and bias
+icp_ratio, pump_mismatch            pump with the real V-to-I and bias; the sign of icp_ratio is that
+                                    of the charge the PFD and pump give a 2 ns reference lead
 pfd_overlap_s                       PFD driven through the kit's reference buffer
 lpf_r_ohm, lpf_c1_f, lpf_c2_f       loop filter at the corner
 vpre_v, vcmon_hi_v, vcmon_lo_v      bias and window comparator

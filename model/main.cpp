@@ -26,8 +26,8 @@ lock and does not, or any other failure is an error (exit status 2).
   rows PARAMS [--temp T] [--nominal-gain G] [--spectra FILE] [--no-ramp]
       Every model case at the corner of PARAMS. The corner's temperature is
       --temp, else $SIGNOFF_TEMP, else the middle of temps_c. G is the
-      nominal Icp R Kv / N in 1/s (default: the typical corner's on the
-      first loop's figures). --spectra is passed to the jitter estimate.
+      nominal Icp R Kv / N in 1/s (default: the typical corner's at 27 C,
+      band 16, code 4). --spectra is passed to the jitter estimate.
       --no-ramp leaves out the three 10 ms ramps and the figures from them.
 
   step PARAMS --band B --icp C --vctrl V --fring HZ --delay-s D

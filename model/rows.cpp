@@ -39,10 +39,13 @@ struct Calibration {
     double lock_s = 0;
 };
 
+// Every cold start runs this long at most
+constexpr double cold_start_limit_s = 200e-6;
+
 Calibration cold_start(Chip& chip, const std::string& what)
 {
     chip.power_up();
-    if (!chip.run_to_lock(200e-6)) {
+    if (!chip.run_to_lock(cold_start_limit_s)) {
         char text[160];
         std::snprintf(text, sizeof text, "%s: no lock within 200 us (state %d, error %d)", what.c_str(),
                       chip.logic.state(), int(chip.loop.control().error));
@@ -161,10 +164,23 @@ void rows(const Params& params, const RowsOptions& options, std::ostream& out, s
         progress << stamp << text << std::endl;
     };
 
-    // Cold start at the corner's temperature
+    // Cold start at the corner's temperature. A chip that never locks gets the run's length as
+    // its lock time, a lower bound that fails the row, and no other row: they all need lock.
     Chip chip(params, temp);
-    Calibration found = cold_start(chip, "cold start");
+    chip.power_up();
+    if (!chip.run_to_lock(cold_start_limit_s)) {
+        note("cold start: no lock within the run");
+        out << "cold_lock_us = " << cold_start_limit_s * 1e6 << "\n";
+        out << "cold_start_locked = 0\n";
+        return;
+    }
+    Calibration found;
+    found.band = chip.loop.control().band;
+    found.tank = chip.loop.control().tank;
+    found.icp = chip.loop.control().icp;
+    found.lock_s = chip.first_lock_s - chip.release_s;
     figures.add("cold_lock_us", found.lock_s * 1e6);
+    figures.add("cold_start_locked", 1);
     figures.add("lock_band", found.band);
     figures.add("lock_tank", found.tank);
     figures.add("lock_icp", found.icp);

@@ -1,0 +1,105 @@
+Block characterisation for the model
+====================================
+
+The model bench (``benches/model.sh``, bench ``model``) measures every block that the model needs at the run's corner and writes the model's parameter file, ``params.txt``, in its run folder. Each block is simulated through the corner's header and netlist at -40 C, at the corner's own temperature and at 125 C, in the same run. Every deck sets its own ``.temp`` after the header, and the logs' "Doing analysis at TEMP" lines show which temperature held. At a corner whose own temperature is one of the ends (slow at 125 C, fast at -40 C) the middle temperature is 27 C. The decks are written by the functions in ``benches/model/``, and their instances take their port lists from the netlist's own subcircuit lines, so a block that gains a port still fits. Every deck shunts each node with 1e12 ohm (``.options rshunt``), because the PFD deck found no operating point at the slow corner and -40 C without it.
+
+At tt the bench then runs the jitter part (``benches/noise.sh``), which appends the ``noise_*`` entries, and at every corner it runs ``amelok-model rows`` on the file and passes its figures through.
+
+Measurements
+------------
+
+================================== ====================================================================================
+Entries                            How they are measured
+================================== ====================================================================================
+ring_f_hz, copy_i_a                One transient a temperature of the ring with its buffers, the V-to-I, the bias and the
+                                   pump's input on the copy. The ring nodes carry the top level's 3 fF wire loads and the
+                                   phases 70 fF, as in the range bench. vctrl and the band step through the grid (0.35,
+                                   0.4625, 0.575, 0.6875 and 0.80 V at band 16), then bands 0 and 31 at 0.575 V. Each
+                                   step is counted over at least 31 ckring edges, 4 ns after a vctrl step or 10 ns
+                                   after a band change, and the first after 24 ns. The copy current is the mean over
+                                   the same window.
+bias_start_s                       bias_en steps up through a kit buffer at the corner's temperature, and the start ends
+                                   when the V-to-I's copy into the pump stays within 1 % of its final value. The copy
+                                   mirrors the ring's rail current, and the ring itself is left out of this 600 ns run
+                                   to save its cost.
+ring_band_f_hz                     The ring's period is linear in the band code to within 0.1 %, because the bank is
+                                   binary and each bit adds its own delay. The table comes from bands 0 and 31, and
+                                   band 16 of the grid checks it.
+icp_ratio, pump_mismatch           DC sweeps of the pump on the real V-to-I and bias, held up and then down, for every
+                                   code. The ratio is the up current over the copy current at 0.575 V. Its sign is
+                                   that of the charge the PFD deck's four cycles with a 2 ns reference lead add to
+                                   vctrl (against four at zero error), so a PFD wired to the wrong switches gives the
+                                   model a pump that pulls the wrong way.
+pfd_overlap_s                      The PFD behind the kit's reference buffer (50 ohm, buf_4) with both inputs rising
+                                   together, loaded by the pump. The overlap of up and dn on the third cycle. Four
+                                   more cycles follow with the divider 2 ns late (pfd_lead_charge_fc). The pump
+                                   takes its input current from a bias output here, since only its switches load the
+                                   PFD.
+lpf_r_ohm, lpf_c1_f, lpf_c2_f      AC impedance of the filter. C1 + C2 at 10 Hz, then R and C2 at 10 MHz. The fit is
+                                   checked at 100 kHz, 1 MHz and 31.6 MHz.
+vpre_v, vcmon_hi_v, vcmon_lo_v     vctrl ramps through each threshold at 4 mV a reference cycle into the window
+                                   comparator, clocked by the reference. A threshold is vctrl when the output rises, so
+                                   it reads up to 4 mV beyond the comparator's own trip point.
+tank_free_hz                       AC resonance of the tank (combiner, coil, peak detector, output buffer, wires) with
+                                   every phase held high, scaled to a short ring-down transient of the code nearest
+                                   1.6 GHz and checked by a ring-down of the code at the far end of the bank.
+tank_lock_frac, tank_swing_mv      A chirp of the injection from 0.85 to 1.15 times the centre code's natural frequency
+                                   in 100 ns. The phases come from kit inverters, so the injection frequency is exact.
+                                   The tank follows while its phase against three times the ring moves by less than
+                                   0.4 cycles in 32 cycles. The swing of a code at 1.6 GHz is the chirp's swing at the
+                                   same detuning from that code's resonance (the mean over nine cycles where the tank
+                                   follows, the peak over 33 where it beats). One neighbour code driven at exactly
+                                   1.6 GHz checks it.
+peakdet_thr_mv                     Detectors at codes 0, 8 and 15, each at four fixed swings of a 1.6 GHz tone through
+                                   100 ohm. Their decision (filtered rectifier less replica) is extrapolated to its final
+                                   value from three equally spaced windows, since the filter is first order. The
+                                   threshold is the swing at which that final value crosses zero, on a parabola through
+                                   the two trials around it and the next one. Codes 0 and 15 set a straight line, and
+                                   code 8 checks it.
+peakdet_beat_factor                A detector at code 8 on two equal tones 200 MHz apart, read against the code-8 trials.
+================================== ====================================================================================
+
+The tank with its phases held high does not oscillate on its own. After a kick it rings down at its small-signal resonance, which the AC analysis gives to about 0.1 %, so ``tank_free_hz`` is that natural frequency. Driven by the switched current, the tank follows over about +-10 % at tt and beats outside that range. Its phase against the injection walks by nearly half a cycle across the range, which is why the following test allows 0.4 cycles in a 32-cycle window. If the tank follows over the whole chirp, ``tank_lock_frac`` is the chirp's half-span and only a lower bound, and the bench prints ``tank_follows_whole_chirp_<T> = 1`` (with T as 27c, 125c or m40c for -40 C).
+
+The output buffer is replaced in the tank's transients by a series R and C on each tank node, taken from its input admittance at 1.6 GHz at that temperature. The buffer is AC coupled, so the series form draws no DC current, and the full buffer at every 1.6 GHz step took more than half of each tank run. Its load is about 11 fF on a tank of 1.65 pF differential, so its nonlinearity does not reach the frequency at the 0.1 % level.
+
+Checks
+------
+
+The bench prints these figures next to the parameter file, each as the worst case over the three temperatures.
+
+============================ ========================================================================
+Figure                       Meaning
+============================ ========================================================================
+ring_settle_drift_pct        frequency in the second half of a count window against the first half
+ring_band_fit_error_pct      band table at band 16 against its count
+lpf_fit_error_pct            fitted impedance against the AC run at the check frequencies
+tank_free_fit_error_pct      scaled resonance against the far code's ring-down
+tank_swing_fit_error_pct     swing from the chirp against the code driven at 1.6 GHz
+peakdet_fit_error_mv         threshold line at code 8 against its own detectors
+characterise_cpu_s           CPU seconds of the characterisation, before the jitter part and the model
+============================ ========================================================================
+
+A measure that fails, a count window with fewer than 31 edges, a sweep that is missing or a value that is not a number stops the bench with a message. ``bash benches/model/test.sh`` checks the bench's own arithmetic (filter fit, tank cycles, chirp, thresholds, instances) on inputs with known answers and needs no simulator.
+
+Figures at the corners
+----------------------
+
+These come from the model bench on the schematic (``signoff sim signoff/amelok.toml model --corner C``), at each corner's own temperature (tt 27 C, slow 125 C, fast -40 C) unless a temperature is given.
+
+================================================ ================================ ================================ ================================
+Figure                                           tt                               slow                             fast
+================================================ ================================ ================================ ================================
+Lock band and vctrl (the band table, 533.33 MHz) band 16 at 0.564 V               band 10 at 0.538 V               band 24 at 0.561 V
+Oscillator gain at the ring at lock              327 MHz/V                        248 MHz/V                        362 MHz/V
+Copy current at 0.575 V                          21.53 uA                         20.22 uA                         23.77 uA
+Pump ratio at code 4                             0.413                            0.388                            0.443
+R, C1, C2                                        17.72 kohm, 50.02 pF, 1.271 pF   19.88 kohm, 55.04 pF, 1.398 pF   15.81 kohm, 45.02 pF, 1.145 pF
+PFD overlap at zero phase error                  454 ps                           632 ps                           330 ps
+Window comparator thresholds                     0.745 V and 0.384 V              0.709 V and 0.363 V              0.781 V and 0.403 V
+Tank lock half-width (-40, 27, 125 C)            7.2 %, 9.9 %, at least 12.6 %    8.9 %, 10.6 %, at least 12.6 %   6.5 %, 8.9 %, at least 12.6 %
+Peak detector thresholds, codes 0 and 15         241 mV and 744 mV                278 mV and 886 mV                233 mV and 696 mV
+Bias start                                       132 ns                           166 ns                           106 ns
+================================================ ================================ ================================ ================================
+
+The tt column comes from a run before the last changes to the bench (three trial swings a detector code with straight-line interpolation, narrower window-comparator ramps). Recomputed from that run's own detector logs with the parabola, its thresholds are 244 mV and 745 mV.
