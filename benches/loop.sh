@@ -13,15 +13,16 @@ stop_ns=${AMELOK_STOP_NS:-1500}
 pinned_ns=50
 step_cycles_ns=240
 
-# Both PFD flip-flops start reset, since an operating point can leave dn on: Q and the
-# slave latch low, and the master holding 0. A master holding D (high) would pass to Q at
-# once where the divider's output starts high, as it does in the whole deck, and the PFD
-# would then pair each divider edge with the next reference edge. pfd_ic PREFIX
+# Both PFD flip-flops start with Q and the slave latch low, since an operating point can
+# leave dn on. Where the divider's output starts high, as in the whole deck at tt, the down
+# flip-flop's open slave passes its master (holding D) at once, and forcing the master too
+# leaves the whole deck with no operating point; there the reference clears the PFD with
+# one short pulse before its regular edges (see clear_pfd). pfd_ic PREFIX
 pfd_ic() {
   local prefix=$1 flop line=".ic"
   for flop in xfup xfdn; do
     line="$line v($prefix.$flop.net5)=0 v($prefix.$flop.net1)={vdd} v($prefix.$flop.net2)={vdd}"
-    line="$line v($prefix.$flop.net6)={vdd} v($prefix.$flop.net4)=0"
+    line="$line v($prefix.$flop.net6)=0 v($prefix.$flop.net4)={vdd}"
   done
   echo "$line"
   echo ".ic v($prefix.qup)=0 v($prefix.qupb)={vdd} v($prefix.qdn)=0 v($prefix.qdnb)={vdd}"
@@ -41,7 +42,13 @@ loop_deck() {
     echo "vddl vddl 0 {vdd}"
 
     echo "* reference, 100 MHz, through a source impedance and a kit buffer"
-    echo "vrefsrc refsrc 0 pulse(0 {vdd} ${delay}n 50p 50p 4.95n 10n)"
+    if [ "${clear_pfd:-0}" = 1 ]; then
+      echo "* one pulse at 0.3 ns clears the PFD's down flip-flop, set at the operating point"
+      echo "vrefsrc refsrc refclr pulse(0 {vdd} ${delay}n 50p 50p 4.95n 10n)"
+      echo "vrefclr refclr 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0)"
+    else
+      echo "vrefsrc refsrc 0 pulse(0 {vdd} ${delay}n 50p 50p 4.95n 10n)"
+    fi
     echo "rrefsrc refsrc refin 50"
     echo "xrefbuf ref refin vddl 0 sg13g2_buf_4"
 
@@ -100,7 +107,7 @@ reference_delay() {
   "$meas" edges "$file" --col 'v(ckdiv)' --level 0.6 --list > "${file%.txt}_edges.txt"
   delay=$(awk -v lead="$lead" '$1 ~ /^edge_[0-9]+_s$/ && $3 > 15e-9 { printf "%.4f", $3 * 1e9 - lead; exit }' "${file%.txt}_edges.txt")
   [ -n "$delay" ] || { echo "the divider gave no edge after 15 ns in $file" >&2; exit 1; }
-  awk -v d="$delay" 'BEGIN { while (d > 10) d -= 10; while (d <= 0) d += 10; printf "%.4f", d }'
+  awk -v d="$delay" 'BEGIN { while (d > 12) d -= 10; while (d < 2) d += 10; printf "%.4f", d }'
 }
 
 # Phase error at the first reference edge after 15 ns, from the lock measurement's table,
@@ -155,6 +162,9 @@ for count in 2 3; do
   v_last=$v_next; f_last=$f_next; pinned=pinned_$count
 done
 vctrl=$v_last
+# the pinned run starts from the same operating point as the closed-loop decks
+clear_pfd=$("$meas" mean "$pinned.txt" --col 'v(ckdiv)' --from 0 --to 2e-12 | awk -v v="$SIGNOFF_VDD" '{ print ($3 > v / 2) ? 1 : 0 }')
+echo "pfd_cleared = $clear_pfd"
 echo "preset_vctrl = $vctrl"
 echo "preset_counts = ${pinned#pinned_}"
 echo "preset_fring_hz = $f_last"
@@ -255,17 +265,18 @@ run_cost settle.log settle_
 # reference's delay after that edge, and the ring at the whole deck's pinned count.
 # model_error_pct is the largest difference of the two 12-cycle means as a share of the 1 ns step.
 wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
-first_edge() { "$meas" edges step.txt --col "$1" --level 0.6 | awk '$1 == "edges_first_s" { print $3 }'; }
+# Edges after 1.5 ns leave out the pulse that clears the PFD.
+first_edge() { "$meas" edges step.txt --col "$1" --level 0.6 --from 1.5e-9 | awk '$1 == "edges_first_s" { print $3 }'; }
 model_delay=$(awk -v r="$(first_edge 'v(ref)')" -v d="$(first_edge 'v(ckdiv)')" 'BEGIN { printf "%.6e", r - d }')
 # the model's divider runs ahead of its last reference edges, so it needs two periods more
 # than it compares
-cycles=$(( $(grep -vc '^#' step_lock.txt) - 2 ))
+cycles=$(( $(awk '!/^#/ && $1 > 1.5e-9' step_lock.txt | wc -l) - 2 ))
 # A model that cannot run leaves model_error_pct unprinted, so that row fails as not
 # measured while the transistor figures above still stand
 if "$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$vctrl" \
      --fring "$f_last" --delay-s "$model_delay" --moduli step_moduli.txt --cycles "$cycles" \
      --out model_lock.txt > model_step.log 2>&1; then
-  "$meas" compare step_lock.txt --with model_lock.txt --step-ps 1000 |
+  "$meas" compare step_lock.txt --from 1.5e-9 --with model_lock.txt --step-ps 1000 |
     sed 's/^compare_error_pct/model_error_pct/; s/^compare_/model_compare_/'
 else
   echo "the model's step run failed (see $SIGNOFF_DIR/model_step.log): model_error_pct is not measured" >&2

@@ -3,12 +3,12 @@ Amelok datasheet
 
 Amelok multiplies a 100 MHz reference to 1.6 GHz and spreads it 0.5 % downwards at 31.5 kHz, for the clock tree of a system-on-chip on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C). The loop locks a coupled differential three-stage ring to 533.3 MHz, and an edge combiner injection-locks an LC tank at three times the ring. Only the combiner's switches, the tank and the output buffer run at 1.6 GHz.
 
-Every figure below names the run that made it. All come from schematics (no block is drawn yet), and figures from the behavioural settling run say so.
+Every figure below names the run that made it. All come from schematics (no block is drawn yet) or from the model fitted to them at each corner, and figures from the behavioural settling run say so.
 
 Operation
 ---------
 
-The ring's six phases drive six arms of two series NMOS switches. The arms (ph0, ph2), (ph2, ph4) and (ph4, ph0) steer the tail current into n1 for 60 degrees each, and their complements steer it into n2, so the tank is driven at three times the ring (Low Power LO Generation Based on Frequency Multiplication Technique, section 3.3.1). A wide cross-coupled PMOS pair commutates the same current, so the tank oscillates on its own and is injection-locked by the switched current. A 4-bit bank keeps the free-running tank near three times the ring at every corner.
+The ring's six phases drive six arms of two series NMOS switches. The arms (ph0, ph2), (ph2, ph4) and (ph4, ph0) steer the tail current into n1 for 60 degrees each, and their complements steer it into n2, so the tank is driven at three times the ring (Low Power LO Generation Based on Frequency Multiplication Technique, section 3.3.1). A wide cross-coupled PMOS pair commutates the same current. With the phases held the tank rings down rather than oscillating on its own, and driven it follows three times the ring over about 7 to 13 % either side of its natural frequency (model bench's tank runs), far more than the plan's 5 %. A 4-bit bank keeps the tank's natural frequency near three times the ring at every corner, and the trim keeps the centre of the codes that follow.
 
 The loop is a tri-state PFD of kit flip-flops, a current-steering pump whose current is a fixed fraction of the ring's supply current, and a passive second-order filter. The V-to-I converter feeds the ring's rail from vctrl through an rppd-degenerated transconductor, and gives the pump a copy of the ring's current. The divider is a Vaucher chain of three TSPC 2/3 cells with range extension (moduli 4 to 15). The MASH 1-1 sets the modulus once per output cycle, and the divider takes a new word one output cycle later.
 
@@ -37,22 +37,34 @@ Loop values
 -----------
 
 ================================ ==========================================================
-Quantity                         Value (tt)
+Quantity                         Value (tt, 27 C, model bench characterisation)
 ================================ ==========================================================
-Oscillator gain at the ring      about 320 MHz/V (ring bench 324, the loop bench's preset runs 316)
-Pump current                     0.42 of the ring's copy current, about 9 uA at icp = 4
-Filter                           R 17.7 kohm, C1 50 pF, C2 1.27 pF (zero 180 kHz, pole 7.3 MHz)
+Oscillator gain at the ring      327 MHz/V at the lock point (band 16, 0.564 V)
+Pump current                     0.41 of the ring's copy current at code 4, 8.8 uA
+Pump code                        from the band found: bands 0 to 13 take code 5, the rest code 4
+Filter                           R 17.72 kohm, C1 50.0 pF, C2 1.27 pF (zero 180 kHz, pole 7.3 MHz)
 Division ratio                   16/3, moduli 4 to 7
+Bandwidth, peaking               2.01 MHz, 0.79 dB (model)
 ================================ ==========================================================
 
-The first plan assumed 190 MHz/V. The ring as built has 324 MHz/V at tt, so the pump's output mirror was cut from 13/9 to 7/9 of its reference to keep Icp R Kv / N at the plan's crossover.
+The first plan assumed 190 MHz/V. The ring as built has about 320 MHz/V at tt, so the pump's output mirror was cut from 13/9 to 7/9 of its reference to keep Icp R Kv / N at the plan's crossover. The down source copies a replica of the output path whose drain an amplifier holds at vctrl, so up and down match within 0.43 % over 0.35 to 0.80 V at every corner and code (pump bench, doc/pump.rst).
+
+Calibration
+-----------
+
+After reset the logic presets vctrl, waits 8 us for the preset, searches the ring band by counting ckdiv at modulus 4 against REF, takes the pump code from the band, closes the loop with the spread off, waits for lock, trims the tank with the loop closed and then enables the output and the spread. The model locks 25.3 us after reset at tt with the Verilated logic (model bench). doc/logic.rst gives the states, the register map and the crossings, and doc/model.rst the model.
+
+Jitter
+------
+
+The random jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's impulse sensitivity comes from 24 charge kicks in one transient, and every block's noise from .noise at its bias points, flicker included. The model shapes each source through the loop and integrates from 10 kHz to 40 MHz: 11.0 ps rms at tt, most of it from the V-to-I (9.6 ps) and the ring's devices (4.9 ps). The MASH's quantisation adds 9.1 ps (14.3 ps in all), and it is never counted as random. doc/jitter.rst gives the method and what it leaves out, and doc/phase_noise.png the phase noise by source.
 
 Results
 -------
 
 The results at the three corners, each with the run that made it, are in the table at the top of the README, and CI's run of ``signoff run signoff/amelok.toml`` prints them again. The rows that are not met or not built yet are in ``signoff/pending``.
 
-Each move of the tank code steps the output phase, which the loop never corrects. By the estimate atan(2 Q x 1.24 %) with the bank's measured step, that is about 13 degrees (23 ps) a code at Q 10. This has not been simulated, and the background trim that will move the code is not built yet.
+Each move of the tank code steps the output phase, which the loop never corrects. By the estimate atan(2 Q x 1.24 %) with the bank's measured step, that is about 13 degrees (23 ps) a code at Q 10. This has not been simulated. The background trim moves 20 to 37 times over the model's 10 ms ramp from -40 to 125 C (model bench), since the swing falls with temperature at every code.
 
 Changes from the 0.13 um original
 ---------------------------------

@@ -88,7 +88,7 @@ Preset vctrl off in the whole deck
   The first loop's preset came from short ring runs that read the ring about 1.1 % fast, and a 600 ns run of the whole loop still had 655 ps of 12-cycle mean error at its end. We first put this down to the capacitors that stand in for the combiner, divider and pump in those runs. The cause was the fixture itself. It lacked the top level's six 3 fF ring-node wire loads (0.70 %), and it counted edges 3 to 9 while the ring was still settling (0.37 %). The fixture now carries the loads and counts every rising edge between 20 and 80 ns. The loop bench also counts the ring in a 50 ns run of the whole deck with vctrl pinned and corrects the preset from that count, and at tt the first count was already within 0.014 % of 533.33 MHz.
 
 PFD started with dn on in the whole deck
-  Setting both PFD flip-flops' Q low at t = 0 was not enough. The divider's output sits high at the operating point of the whole deck, so the down flip-flop's slave latch is open, and the master, set to hold D (high), passed straight to Q. The PFD then paired each divider edge with the next reference edge, the pump pulled vctrl down by 110 mV in the first 35 ns, and the 1.5 us run at tt ended at 385 ps instead of settling. Found by metering the current into vctrl in a pinned run. The master is now set to hold 0, which is right whether the clock starts low or high.
+  Setting both PFD flip-flops' Q low at t = 0 was not enough. The divider's output sits high at the operating point of the whole deck, so the down flip-flop's slave latch is open and passes its master, which holds D (high). The PFD then paired each divider edge with the next reference edge, the pump pulled vctrl down by 110 mV in the first 35 ns, and the 1.5 us run at tt ended at 385 ps. Found by metering the current into vctrl in a pinned run. Forcing the master to hold 0 as well left the step run with no operating point (at tt, with either reltol), so the master keeps its natural state, and where the pinned run shows the divider's output high at t = 0 the bench's reference gives one pulse at 0.3 ns that clears the PFD before its regular edges.
 
 Band search before the preset had settled
   The pump's preset takes vctrl from 0 V to vpre in 4.8 to 7.9 us at the corners (pump bench), and 6.2 us at tt once the down source got its replica amplifier. The band search waited 0.5 us before its first count, so in silicon it would have counted the ring with vctrl far below 0.575 V. The search now waits 8 us whenever it starts, which moves the cold start from 16.2 to 25.3 us in the model.

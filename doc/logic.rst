@@ -51,7 +51,7 @@ Reset leaves the logic in BIAS with ``pre`` high, the output off and ``p`` held 
 State     Code Action                                                        Exit                                         Time
 ========= ==== ============================================================= ============================================ ==========
 BIAS      0    bias and ring start, vctrl preset                             after 100 REF cycles                         1.0 us
-BAND      1    vctrl preset, p = 4, band search                              CLOSE, or ERROR when the ring does not run   6.5 us
+BAND      1    vctrl preset, p = 4, band search                              CLOSE, or ERROR when the ring does not run   15.7 us
 CLOSE     2    vctrl released, MASH at the ratio, spread off                 LOCKWAIT after 16 cycles                     0.16 us
 LOCKWAIT  3    64-cycle windows                                              TANK (first lock) or LOCKED (relock),        2.1 us
                                                                              BAND, or ERROR on the third failure
@@ -61,26 +61,24 @@ ERROR     6    output off, vctrl preset, p = 4, cause in STATUS              res
 MANUAL    7    overrides drive band, tank and icp, loop closed, MASH on      manual bit cleared (then BIAS)
 ========= ==== ============================================================= ============================================ ==========
 
-A cold start therefore takes about 16.2 us plus the loop's settling in LOCKWAIT, against the specification's 30 us. The logic bench around the model locks at 16.2 us at all three corners.
+A cold start therefore takes about 25.3 us plus the loop's settling in LOCKWAIT, against the specification's 30 us. The logic bench around the model locks at 25.3 us at all three corners, and so does the model bench at tt.
 
 The outputs follow the state. ``pre`` is high in BIAS, BAND and ERROR, and ``p`` is held at 4 in the same states. ``locked`` is high in LOCKED only. ``out_en`` is high in LOCKED, in MANUAL when the manual enable bit is set, and in CLOSE and LOCKWAIT after a loss of lock when gating is off. The spread runs in LOCKED and MANUAL when its control bit is set.
 
 Band search
 -----------
 
-With vctrl preset to 0.575 V and ``p`` held at 4, the search counts ckdiv edges in 64-cycle windows of REF. It first waits 50 cycles for the preset, then runs a binary search over ``band[4:0]`` from the top bit down. A trial band whose ring runs at or above N times REF keeps its bit, because a higher code adds capacitance and slows the ring. The result is the highest band that is still fast enough. That band and the next one up are counted again and the nearer of the two to the target is kept (the lower one on a tie). A ring that gives no ckdiv edges at the band kept ends in ERROR with cause 1.
+With vctrl preset to 0.575 V and ``p`` held at 4, the search counts ckdiv edges in 64-cycle windows of REF. It first waits 800 cycles (8 us) whenever it starts, because the pump takes vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench), then runs a binary search over ``band[4:0]`` from the top bit down. A trial band whose ring runs at or above N times REF keeps its bit, because a higher code adds capacitance and slows the ring. The result is the highest band that is still fast enough. That band and the next one up are counted again, each over two windows, and the nearer of the two to the target is kept (the lower one on a tie). One ckdiv count in a window is 1.2 % of the ring frequency, and two windows halve that, so the choice holds where the two bands lie 2 to 4 % from the target on either side. A ring that gives no ckdiv edges at the band kept ends in ERROR with cause 1.
 
 Counts and target are compared in 1/256 of a ring cycle. A window of 64 cycles holds 64 N ring cycles, so at 16/3 the target is 85.3 ckdiv edges. Each count is good to one edge (1.2 %), well inside the band step of at most 5 %. The search makes seven counts of about 86 cycles each.
 
-The pump current code follows the band through a table in ``rtl/icp_table.sv``, since the loop gain is calibrated by band (see the architecture's Loop section). The table holds the first loop's three points and steps between them, and is to be refined from the pump's measurements.
+The pump current code follows the band through a table in ``rtl/icp_table.sv``, since the loop gain is calibrated by band (see the architecture's Loop section). Bands 0 to 13 take code 5 and the rest code 4. From ring and pump runs at every corner and at -40, 27 and 125 C, this holds Icp R Kv / N within 0.79 to 1.18 of typical with the band fixed at power-up (doc/pump.rst).
 
 ========= ====
 Band      icp
 ========= ====
-0 to 12   6
-13 to 15  5
-16 to 20  4
-21 to 31  3
+0 to 13   5
+14 to 31  4
 ========= ====
 
 Lock detection
