@@ -273,8 +273,14 @@ model_delay=$(awk -v r="$(first_edge 'v(ref)')" -v d="$(first_edge 'v(ckdiv)')" 
 cycles=$(( $(awk '!/^#/ && $1 > 1.5e-9' step_lock.txt | wc -l) - 2 ))
 # A model that cannot run leaves model_error_pct unprinted, so that row fails as not
 # measured while the transistor figures above still stand
-if "$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$vctrl" \
-     --fring "$f_last" --delay-s "$model_delay" --moduli step_moduli.txt --cycles "$cycles" \
+# The model starts at that divider edge from the filter's zero-node voltage there (the
+# pulse that clears the PFD has moved it), its ring moved from the pinned count by Kv.
+first_div=$(first_edge 'v(ckdiv)')
+model_vctrl=$("$meas" mean step.txt --col 'v(xdut.xlpf.zero)' --from "$first_div" --to "$(awk -v t="$first_div" 'BEGIN { print t + 1e-11 }')" | awk '{ printf "%.6f", $3 }')
+model_fring=$(awk -v f="$f_last" -v k="$kv" -v v="$model_vctrl" -v v0="$vctrl" 'BEGIN { printf "%.6e", f + k * (v - v0) }')
+echo "model_start_vctrl = $model_vctrl"
+if "$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$model_vctrl" \
+     --fring "$model_fring" --delay-s "$model_delay" --moduli step_moduli.txt --cycles "$cycles" \
      --out model_lock.txt > model_step.log 2>&1; then
   "$meas" compare step_lock.txt --from 1.5e-9 --with model_lock.txt --step-ps 1000 |
     sed 's/^compare_error_pct/model_error_pct/; s/^compare_/model_compare_/'
