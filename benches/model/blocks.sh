@@ -155,7 +155,9 @@ pfd_deck() {
     echo "cw_ckdiv ckdiv 0 5f"
 
     echo ".control"
-    echo "tran 20p 85n"
+    # 84 ns: a stop at 85 or 90 ns ended in a time step too small at the last point
+    # (slow corner, -40 C), while 84 ns ran at every corner and temperature
+    echo "tran 20p 84n"
     echo "meas tran up_rise when v(up)=0.6 rise=1 td=21n"
     echo "meas tran dn_rise when v(dn)=0.6 rise=1 td=21n"
     echo "meas tran up_fall when v(up)=0.6 fall=1 td=21n"
