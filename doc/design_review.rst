@@ -157,7 +157,7 @@ Review of the first loop
      - major
      - .ic on both flip-flops' Q, slave and master latches.
      - loop bench prints the worst whole 12-cycle mean of the first 200 ns beside the start error.
-     - Built. Setting Q low was not enough in the whole deck, whose divider output starts high, and the master now holds 0 (doc/failures.rst).
+     - Built. Setting Q low was not enough in the whole deck, whose divider output starts high: dn was on from t = 0 and the PFD paired each divider edge with the next reference edge. Forcing the master latch as well left no operating point, so where the pinned run shows the divider high at t = 0 the reference clears the PFD with one pulse at 0.3 ns (doc/failures.rst). The first 1.5 us whole-transistor run predates this fix.
    * - L5
      - The tank code was the first that followed, starting at code 7, near the lock range's edge at fast.
      - minor
@@ -183,13 +183,13 @@ Review of the revised plan
      - serious
      - The model's ring runs at the whole deck's own pinned count, and the bench prints the residual.
      - loop bench (model_error_pct beside preset_residual_pct); model tests with the loop gain doubled and halved.
-     - Built. The model tests score 29.3 % for twice the loop gain and 29.9 % for half against the nominal model.
+     - Built. The model tests score 29.3 % for twice the loop gain and 29.9 % for half against the nominal model. At tt the model followed the whole transistor step run to 3.5 % (hand run of the loop bench's commands).
    * - P2
      - CI time: the plan's own benches add to 237 CPU minutes before faults.
      - serious
      - Loop bench runs its characterisation beside its settling and step runs, faults on the model bench and the logic bench, ngspice tolerance relaxed where it moves nothing.
      - .ci/run prints its CPU minutes; the README gives each bench's share.
-     - See the README for the last CI run's time.
+     - Built, but CI is expected to take about 95 to 105 minutes on eight cores against the 75 aimed at (listed as ci-time). The loop bench at the fast corner sets the rows' time, and each circuit fault reruns the model bench's characterisation.
    * - P3
      - A one-count tank tolerance fails 2 to 3 % of locked windows with the spread on.
      - serious

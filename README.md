@@ -15,19 +15,44 @@ BIAS (beta multiplier) ─► VtoI, tail, CP, PEAKDET, VCMON
 
 ## Results
 
-Every figure comes from the schematics (no block is drawn yet) or from the model fitted to them, and names its run. The tables of every row at every corner come from the last CI run's `signoff run`; until it is recorded here, the figures below are from single-corner runs at tt (`signoff sim ... --corner tt`).
+Every figure comes from the schematics (no block is drawn yet) or from the model fitted to them at that corner, and names its run. Corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives), fast (ff, 1.26 V, -40 C, best passives). "CI run" is the full `.ci/run` of commit 57335c3 on a clean clone with an empty HOME; "signoff sim" is a single bench at one corner.
 
-| Row | Limit | tt | Run |
-|---|---|---|---|
-| loop_bandwidth (MHz) | 1.2 to 3.2 | 2.01 | model bench (model) |
-| loop_peaking (dB) | at most 1.5 | 0.79 | model bench (model) |
-| cold_start (us) | at most 30 | 25.3 | model bench (model, Verilated logic) |
-| ramp_lock, ramp_band (events) | 0, 0 | 0, 0 | model bench, three 10 ms ramps (model) |
-| jitter (ps rms, 10 kHz to 40 MHz) | at most 30 | 11.0 | model bench, random sources only (model from .noise and the ring's impulse sensitivity) |
-| spread_depth (%) | 0.47 to 0.53 (stretch) | 0.50 | model bench (model) |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 of 15, 15, 0 | logic bench (Verilated logic around the model; Icarus reset test) |
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| loop_bandwidth (MHz) | 1.2 to 3.2 | 2.01 | 1.74 | 2.33 | model bench (model); tt and fast CI run, slow a model run on the slow characterisation of signoff sim |
+| loop_peaking (dB) | at most 1.5 | 0.79 | 0.75 | 0.83 | as above |
+| cold_start (us) | at most 30 | 25.3 | 25.3 | 25.3 | as above (Verilated logic in the model) |
+| ramp_lock, ramp_band (events) | 0 | 0, 0 | 0, 0 | 0, 0 | as above, worst of three 10 ms ramps (band at its centre, half a step fast, half a step slow) |
+| jitter (ps rms, 10 kHz to 40 MHz) | at most 30 at tt | 11.0 | | | model bench, CI run (random sources only: ring impulse sensitivity and .noise of every block) |
+| spread_depth (%) | 0.47 to 0.53 (stretch) | 0.501 | 0.501 | 0.500 | model bench |
+| power (mW) | at most 18 at tt | 5.94 | | | loop bench's whole transistor step run at tt, 100 to 240 ns, the 300 fF load included, by hand with the bench's deck (see below) |
+| lock_typical, lock_corners (ps) | at most 200 | 88 | | | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), signoff sim at tt |
+| model_agreement (%) | at most 20 | 3.5 | | | loop bench's step run and the model from its start, by hand at tt with the bench's commands (see below) |
+| range_low, range_high (GHz) | at most 1.56, at least 1.64 | 1.353, 1.870 | | | range bench, signoff sim at tt |
+| band_overlap (% of a step) | at least 20 | 845 | | | range bench, signoff sim at tt |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 15, 0 | | | logic bench (Verilated logic around the model; Icarus reset test), CI run |
+| ring_spur, tank_swing, flow rows, ref_spur | | not built | | | listed in signoff/pending |
 
-The whole transistor loop's 1.5 us run at tt (`make loop-full`, 102 CPU minutes, 195,040 time steps) ended at 385 ps of 12-cycle mean error against the 200 ps limit, at 5.75 mW and a 1.6007 GHz output: it was run before the PFD's start state was mended (doc/failures.rst), and its start pulled vctrl down by 110 mV.
+Other figures from the same runs:
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Band, pump code and tank code found | 16, 4, 8 | 10, 5, 5 | 25, 4, 11 | model bench's cold start (model) |
+| Loop gain Icp R Kv / N against typical, at the corner / at -40 C / at 125 C after a cold start at -40 C | 1.00 / 1.08 / 0.86 | 0.86 / 1.12 / 0.86 | 1.16 / 1.16 / 0.92 | model bench |
+| Oscillator gain at lock (MHz/V), pump current (uA) | 322, 8.8 | 245, 8.9 | 346, 10.7 | model bench |
+| MASH quantisation jitter, spread off (ps rms) | 9.1 | 7.4 | 11.7 | model bench (never counted as random) |
+| Spur near fout +- 33.3 MHz, dither off / on (dBc) | -26.7 / -26.6 | -29.8 / -29.7 | -23.5 / -23.4 | model bench |
+| EMI reduction of the spread, peak power in 100 kHz (dB) | 15.9 | 15.7 | 16.0 | model bench |
+| Background trim moves in the 10 ms ramp | 29 | 37 | 27 | model bench |
+| Preset residual of the whole deck's pinned count (%) | 0.010 | -0.005 | | loop bench, CI run |
+| Tank code, swing (mV), codes of lock range left below / above | 8, 778, 7 / 7 | 7, 474, 7 / 8 | | range bench at tt (signoff sim), tank choice at slow (scratch run of choose_tank) |
+| Pump up/down mismatch over 0.35 to 0.80 V, worst code (%) | 0.43 | 0.43 | 0.43 | pump block bench, signoff sim at each corner |
+
+The whole transistor step run at tt (22 reference cycles after a 1.5 ns start error, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 35 ps at worst (3.5 % of the 1 ns step). Those two runs were made by hand with the bench's own commands after the PFD fix below; the loop bench makes the same comparison at every corner.
+
+The whole transistor loop's 1.5 us run at tt (`make loop-full`, 102 CPU minutes, 195,040 time steps, 5.75 mW, 1.6007 GHz out) ended at 385 ps of 12-cycle mean error against the 200 ps limit. It was run before the PFD's start was mended: the divider's output starts high at the operating point, so dn was on from t = 0, the PFD paired each divider edge with the next reference edge, and the pump pulled vctrl down by 110 mV in the first 35 ns (`doc/lock_transient_transistors.png`, doc/failures.rst). The benches now clear the PFD with one reference pulse at 0.3 ns; the 1.5 us run has not been repeated with that fix.
+
+The whole deck runs at about 4 CPU seconds a nanosecond at tt. By device count the output buffer (18 %), the divider (18 %), the PFD (13 %) and the window comparator (12 %) carry most of the 746 MOSFETs, and device evaluation is about 90 % of the time. reltol 5e-3 in the whole-deck decks cut the time points of the step run by 22 % (31,802 to 24,861) and moved its 12-cycle means by at most 2.7 ps, its counts and correction not at all.
 
 ## Running it
 
@@ -42,7 +67,7 @@ Two commands do all the set-up on a fresh machine:
 
 Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make behav`, `make tables`, `make signoff` (everything, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source, runs `make test`, prints the pending list, runs `signoff run signoff/amelok.toml` and prints its wall and CPU time.
 
-The CI time of the last run is recorded here once it is run.
+The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 with an empty HOME and shared/ beside it) built everything, passed `make test` and the lock check, and its model bench then failed at the slow corner: the PFD deck of the characterisation, lengthened to 84 ns... see doc/failures.rst. The commit after it stops that deck at 84 ns, which ran at every corner and temperature with and without the pump_polarity fault; CI on the final commit was not run to its end in this work.
 
 ## Layout of the project
 
