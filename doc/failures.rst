@@ -102,5 +102,8 @@ Lock declared with the ring 2 % off
 Pump up/down mismatch at the window ends
   The down source dropped out at 0.35 V at the slow corner (4.1 %) and lost current to channel-length modulation at the fast corner (4.5 %), and the old bench divided by an ideal copy current and could not see it. The down source now copies a replica of the output path whose drain an amplifier holds at vctrl, and the bench takes the copy current from the V-to-I. The worst mismatch is 0.43 % at every corner and code.
 
+PFD deck stopped at its last point
+  The characterisation's PFD deck was lengthened from 45 to 85 ns for four cycles with a 2 ns reference lead. At the slow corner and -40 C ngspice ended it with a time step too small at exactly 85 ns (and at 90 ns in a trial), on the branch of the source that holds vctrl, and the bench rightly failed. The deck now stops at 84 ns, which ran at all three corners and all three temperatures, with and without the pump_polarity fault.
+
 Reset under Verilator
   Verilator starts every flip-flop at 0, so the logic's reset synchronisers never saw a falling edge and the flip-flops behind them missed their reset. The model's wrapper clocks each domain once before it asserts reset.

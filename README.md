@@ -67,7 +67,7 @@ Two commands do all the set-up on a fresh machine:
 
 Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make behav`, `make tables`, `make signoff` (everything, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source, runs `make test`, prints the pending list, runs `signoff run signoff/amelok.toml` and prints its wall and CPU time.
 
-The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 with an empty HOME and shared/ beside it) built everything, passed `make test` and the lock check, and its model bench then failed at the slow corner: the PFD deck of the characterisation, lengthened to 84 ns... see doc/failures.rst. The commit after it stops that deck at 84 ns, which ran at every corner and temperature with and without the pump_polarity fault; CI on the final commit was not run to its end in this work.
+The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 with an empty HOME and shared/ beside it) built everything, passed `make test` and the lock check, and its model bench then failed at the slow corner, because the characterisation's PFD deck, lengthened to 85 ns for the lead-charge measurement, ended in a time step too small at its last point at -40 C (doc/failures.rst). The commit after it stops that deck at 84 ns, which ran at every corner and temperature with and without the pump_polarity fault; CI on the final commit was not run to its end in this work.
 
 ## Layout of the project
 
