@@ -79,8 +79,15 @@ loop_deck() {
 
     # Sparse from an operating point: KLU finds no operating point with these
     # initial conditions, and a start without one (uic) loses the charge on the filter
-    if [ -n "$hold" ]; then
+    if [ "$hold" = hold ]; then
       echo "vhold vctrl 0 $vctrl"
+      echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+    elif [ "$hold" = release ]; then
+      echo "* vctrl held by a bench source through the operating point, released 2 ps into the run"
+      echo "vholdsrc holdsrc 0 $vctrl"
+      echo "shold holdsrc vctrl release 0 holdsw"
+      echo "vrelease release 0 pwl(0 1 1p 1 2p 0)"
+      echo ".model holdsw sw vt=0.5 vh=0.1 ron=1 roff=1e15"
       echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
     else
       echo ".ic v(vctrl)=$vctrl v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
@@ -97,6 +104,24 @@ loop_deck() {
     echo ".end"
   } > "$name.sp"
   spice "$name"
+}
+
+# A closed-loop deck starts with vctrl set by .ic. Where ngspice finds no operating point
+# that way (the step deck at the fast corner), vctrl is held through the operating point
+# as in the pinned runs, which find one at every corner, and released 2 ps into the run;
+# and the other way round (the tt step deck has no operating point with the hold).
+# closed_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK
+closed_deck() {
+  local name=$1 start
+  for start in ic release; do
+    if (loop_deck "$@" "$start"); then
+      echo "${name}_start_$start = 1"
+      return 0
+    fi
+    grep -q "operating point could not be simulated" "$name.log" || exit 1
+    echo "no operating point for $name with the $start start" >&2
+  done
+  exit 1
 }
 
 # Divider edges of a pinned run with the reference held off: the first edge after
@@ -174,7 +199,7 @@ run_cost "$pinned.log" pinned_
 if [ "$mode" = full ]; then
   delay=$(reference_delay "$pinned.txt" 1.2)
   echo "ref_delay_ns = $delay"
-  loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code"
+  closed_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code"
   "$meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
   start_error lock_error.txt ""
   window="--from $(( stop_ns - 500 ))e-9 --to ${stop_ns}e-9"
@@ -191,7 +216,7 @@ step_run() {
   local name=$1 lead=$2 tag=$3 delay start v_start v_end
   delay=$(reference_delay "$pinned.txt" "$lead")
   echo "${tag}ref_delay_ns = $delay"
-  loop_deck "$name" $step_cycles_ns "$delay" "$vctrl" "$band" "$tank_code"
+  closed_deck "$name" $step_cycles_ns "$delay" "$vctrl" "$band" "$tank_code"
   "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' \
     --moduli "${name}_moduli.txt" | sed "s/^/${tag}/"
   "$meas" lock "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 20 --mean 12 --out "${name}_lock.txt" > /dev/null

@@ -105,5 +105,8 @@ Pump up/down mismatch at the window ends
 PFD deck stopped at its last point
   The characterisation's PFD deck was lengthened from 45 to 85 ns for four cycles with a 2 ns reference lead. At the slow corner and -40 C ngspice ended it with a time step too small at exactly 85 ns (and at 90 ns in a trial), on the branch of the source that holds vctrl, and the bench rightly failed. The deck now stops at 84 ns, which ran at all three corners and all three temperatures, with and without the pump_polarity fault.
 
+No operating point for the step run at the fast corner
+  With the new pump, tank divider and tank code, the whole deck's closed-loop start (vctrl set by .ic) found no operating point at the fast corner, with or without the relaxed reltol and with a 1e12 ohm shunt on every node, while the pinned runs (vctrl held by a bench source) found one at every corner. Holding vctrl through the operating point and releasing it 2 ps into the run found one at fast but not at tt. The closed-loop decks now start with .ic and fall back to the held start only when ngspice reports no operating point, and the bench prints which start each run took.
+
 Reset under Verilator
   Verilator starts every flip-flop at 0, so the logic's reset synchronisers never saw a falling edge and the flip-flops behind them missed their reset. The model's wrapper clocks each domain once before it asserts reset.
