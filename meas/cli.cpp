@@ -54,7 +54,8 @@ holds the target.
 
   count FILE --clk C --div D --level L --word B3,B2,B1,B0 [--settle 2e-9] [--moduli F]
       Rising edges of both. For every divider period it counts the clock
-      edges from one divider edge up to the next. The word (bits given MSB
+      edges from one divider edge up to the next (divider edges outside the
+      clock's first and last edge are left out). The word (bits given MSB
       first, each high above --level) is read --settle after each divider
       edge and must equal the count of the period after next (the divider
       takes a new word one output cycle late). Prints count_periods (periods
@@ -348,6 +349,12 @@ int count_command(const Options& options, std::ostream& out)
     double settle = options.number("settle", 2e-9);
     auto clock = crossings(time, wave.column(options.text("clk")), level, Edge::rising);
     auto div = crossings(time, wave.column(options.text("div")), level, Edge::rising);
+    // A divider edge comes a little after the clock edge that makes it, so the record can
+    // end between the two; only divider edges inside the clock's record bound a period.
+    if (!clock.empty())
+        div = edges_in(div, clock.front(), clock.back());
+    if (div.size() < 2)
+        throw std::runtime_error("count: fewer than two divider edges inside the clock's record");
     std::vector<int> counts = divider_counts(clock, div);
 
     std::vector<std::vector<double>> bits;

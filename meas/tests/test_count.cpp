@@ -126,3 +126,19 @@ CASE(count_writes_moduli)
         written.push_back(m);
     expect(written == moduli, "the periods' counts in order");
 }
+
+CASE(count_record_ends_after_divider_edge)
+{
+    // the record stops after the last divider edge but before its next clock edge: that
+    // divider edge bounds no whole period and is left out, not an error
+    Divided d = divide(moduli, words);
+    std::vector<double> clock(d.clock.begin(), d.clock.end() - 3);
+    std::vector<double> div = d.div;
+    div.push_back(clock.back() + 0.1e-9);
+    std::string path = waves::write("count_tail.txt", {"v(ckring)", "v(ckdiv)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"},
+                                    {waves::pulses(clock, 0.9e-9), waves::pulses(div, 1.9e-9), d.bits[0], d.bits[1],
+                                     d.bits[2], d.bits[3]});
+    auto run = check::meas(count_args(path));
+    expect(run.status == 0, run.err);
+    expect_near(run.value("count_mismatches"), 0, 0, "mismatches");
+}
