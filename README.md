@@ -15,7 +15,7 @@ BIAS (beta multiplier) ─► VtoI, tail, CP, PEAKDET, VCMON
 
 ## Results
 
-Every figure comes from the schematics (no block is drawn yet) or from the model fitted to them at that corner, and names its run. Corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives), fast (ff, 1.26 V, -40 C, best passives). "CI run" is the full `.ci/run` of commit 57335c3 on a clean clone with an empty HOME; "signoff sim" is a single bench at one corner.
+Every figure comes from the schematics (no block is drawn yet) or from the model fitted to them at that corner, and names its run. Corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives), fast (ff, 1.26 V, -40 C, best passives). "CI run" is the last full `.ci/run` in this work, on a clean clone of commit 57335c3 with an empty HOME (see below for how it ended); "signoff sim" is a single bench at one corner.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -25,11 +25,11 @@ Every figure comes from the schematics (no block is drawn yet) or from the model
 | ramp_lock, ramp_band (events) | 0 | 0, 0 | 0, 0 | 0, 0 | as above, worst of three 10 ms ramps (band at its centre, half a step fast, half a step slow) |
 | jitter (ps rms, 10 kHz to 40 MHz) | at most 30 at tt | 11.0 | | | model bench, CI run (random sources only: ring impulse sensitivity and .noise of every block) |
 | spread_depth (%) | 0.47 to 0.53 (stretch) | 0.501 | 0.501 | 0.500 | model bench |
-| power (mW) | at most 18 at tt | 5.94 | | | loop bench's whole transistor step run at tt, 100 to 240 ns, the 300 fF load included, by hand with the bench's deck (see below) |
-| lock_typical, lock_corners (ps) | at most 200 | 88 | | | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), signoff sim at tt |
-| model_agreement (%) | at most 20 | 3.5 | | | loop bench's step run and the model from its start, by hand at tt with the bench's commands (see below) |
-| range_low, range_high (GHz) | at most 1.56, at least 1.64 | 1.353, 1.870 | | | range bench, signoff sim at tt |
-| band_overlap (% of a step) | at least 20 | 845 | | | range bench, signoff sim at tt |
+| power (mW) | at most 18 at tt | 5.94 | 5.23 | | loop bench, whole transistor step run, 100 to 240 ns, the 300 fF load included, CI run |
+| lock_typical, lock_corners (ps) | at most 200 | 88 | 71 | | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), CI run; fast not measured there (below) |
+| model_agreement (%) | at most 20 | 3.5 | 5.3 | | loop bench, whole transistor step run against the model from the same start: tt CI run; slow from the CI run's step run and the slow characterisation of signoff sim, compared by hand with the bench's commands; fast not measured (below) |
+| range_low, range_high (GHz) | at most 1.56, at least 1.64 | 1.353, 1.870 | 1.410, 1.826 | 1.481, 1.887 | range bench, CI run |
+| band_overlap (% of a step) | at least 20 | 845 | 412 | 1069 | range bench, CI run |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 15, 0 | | | logic bench (Verilated logic around the model; Icarus reset test), CI run |
 | ring_spur, tank_swing, flow rows, ref_spur | | not built | | | listed in signoff/pending |
 
@@ -44,11 +44,12 @@ Other figures from the same runs:
 | Spur near fout +- 33.3 MHz, dither off / on (dBc) | -26.7 / -26.6 | -29.8 / -29.7 | -23.5 / -23.4 | model bench |
 | EMI reduction of the spread, peak power in 100 kHz (dB) | 15.9 | 15.7 | 16.0 | model bench |
 | Background trim moves in the 10 ms ramp | 29 | 37 | 27 | model bench |
-| Preset residual of the whole deck's pinned count (%) | 0.010 | -0.005 | | loop bench, CI run |
+| Preset residual of the whole deck's pinned count (%) | 0.010 | -0.005 | 0.009 | loop bench, CI run |
+| Whole transistor step run: divider periods off the MASH's word, of 22; zero-node correction for a 1 ns reference lead (mV) | 0, +1.31 | 0, +1.45 | | loop bench, CI run |
 | Tank code, swing (mV), codes of lock range left below / above | 8, 778, 7 / 7 | 7, 474, 7 / 8 | | range bench at tt (signoff sim), tank choice at slow (scratch run of choose_tank) |
 | Pump up/down mismatch over 0.35 to 0.80 V, worst code (%) | 0.43 | 0.43 | 0.43 | pump block bench, signoff sim at each corner |
 
-The whole transistor step run at tt (22 reference cycles after a 1.5 ns start error, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 35 ps at worst (3.5 % of the 1 ns step). Those two runs were made by hand with the bench's own commands after the PFD fix below; the loop bench makes the same comparison at every corner.
+The whole transistor step run at tt (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 35 ps at worst (3.5 % of the 1 ns step, CI run). With the reference 1 ns late instead (`make loop-lag`, tt) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction has the right sign for both signs of phase error; that run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for.
 
 The whole transistor loop's 1.5 us run at tt (`make loop-full`, 102 CPU minutes, 195,040 time steps, 5.75 mW, 1.6007 GHz out) ended at 385 ps of 12-cycle mean error against the 200 ps limit. It was run before the PFD's start was mended: the divider's output starts high at the operating point, so dn was on from t = 0, the PFD paired each divider edge with the next reference edge, and the pump pulled vctrl down by 110 mV in the first 35 ns (`doc/lock_transient_transistors.png`, doc/failures.rst). The benches now clear the PFD with one reference pulse at 0.3 ns; the 1.5 us run has not been repeated with that fix.
 
@@ -67,7 +68,7 @@ Two commands do all the set-up on a fresh machine:
 
 Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make behav`, `make tables`, `make signoff` (everything, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source, runs `make test`, prints the pending list, runs `signoff run signoff/amelok.toml` and prints its wall and CPU time.
 
-The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 with an empty HOME and shared/ beside it) built everything, passed `make test` and the lock check, and its model bench then failed at the slow corner, because the characterisation's PFD deck, lengthened to 85 ns for the lead-charge measurement, ended in a time step too small at its last point at -40 C (doc/failures.rst). The commit after it stops that deck at 84 ns, which ran at every corner and temperature with and without the pump_polarity fault; CI on the final commit was not run to its end in this work.
+The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 with an empty HOME and shared/ beside it) built everything, passed `make test` and the lock check, and measured the rows quoted above. Three faults of the benches themselves showed up in it, each mended in a later commit and checked only on the decks concerned, not by a second whole CI run: the characterisation's PFD deck ended in a time step too small at 85 ns at the slow corner and -40 C (now 84 ns, run at every corner and temperature with and without the pump_polarity fault); the whole deck's closed-loop start found no operating point at the fast corner (now the bench falls back to holding vctrl through the operating point, run at fast); and the divider count could stop on a record ending between a clock edge and its divider edge (now allowed for, with a test). Its CPU minutes per corner, from the runs' own logs: loop bench 41 to 48 (step run 17, settling run 7, pinned count 4, characterisation beside them 13), range bench 43, model bench 8 to 13 for the characterisation plus under a minute for the model, logic bench under a minute. The loop bench at the fast corner sets the rows' wall time, and each circuit fault reruns the model bench at every corner, so CI takes about 95 to 105 minutes on eight cores, over the 75 aimed at (listed in the pending file).
 
 ## Layout of the project
 
