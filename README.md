@@ -19,7 +19,7 @@ Every figure comes from the schematics (no block is drawn yet) or from the model
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| loop_bandwidth (MHz) | 1.2 to 3.2 | 2.01 | 1.74 | 2.33 | model bench (model); tt and fast CI run, slow a model run on the slow characterisation of signoff sim |
+| loop_bandwidth (MHz) | 1.2 to 3.2 | 2.01 | 1.74 | 2.33 | model bench (model); tt and fast CI run, slow signoff sim of the final commit |
 | loop_peaking (dB) | at most 1.5 | 0.79 | 0.75 | 0.83 | as above |
 | cold_start (us) | at most 30 | 25.3 | 25.3 | 25.3 | as above (Verilated logic in the model) |
 | ramp_lock, ramp_band (events) | 0 | 0, 0 | 0, 0 | 0, 0 | as above, worst of three 10 ms ramps (band at its centre, half a step fast, half a step slow) |
