@@ -42,6 +42,17 @@ struct Calibration {
 // Every cold start runs this long at most
 constexpr double cold_start_limit_s = 200e-6;
 
+// The codes and lock time of a chip that has just locked
+Calibration calibration_of(Chip& chip)
+{
+    Calibration result;
+    result.band = chip.loop.control().band;
+    result.tank = chip.loop.control().tank;
+    result.icp = chip.loop.control().icp;
+    result.lock_s = chip.first_lock_s - chip.release_s;
+    return result;
+}
+
 Calibration cold_start(Chip& chip, const std::string& what)
 {
     chip.power_up();
@@ -51,12 +62,7 @@ Calibration cold_start(Chip& chip, const std::string& what)
                       chip.logic.state(), int(chip.loop.control().error));
         throw std::runtime_error(text);
     }
-    Calibration result;
-    result.band = chip.loop.control().band;
-    result.tank = chip.loop.control().tank;
-    result.icp = chip.loop.control().icp;
-    result.lock_s = chip.first_lock_s - chip.release_s;
-    return result;
+    return calibration_of(chip);
 }
 
 Setup fixed_setup(const Calibration& calibration, double temp_c)
@@ -174,11 +180,7 @@ void rows(const Params& params, const RowsOptions& options, std::ostream& out, s
         out << "cold_start_locked = 0\n";
         return;
     }
-    Calibration found;
-    found.band = chip.loop.control().band;
-    found.tank = chip.loop.control().tank;
-    found.icp = chip.loop.control().icp;
-    found.lock_s = chip.first_lock_s - chip.release_s;
+    Calibration found = calibration_of(chip);
     figures.add("cold_lock_us", found.lock_s * 1e6);
     figures.add("cold_start_locked", 1);
     figures.add("lock_band", found.band);
