@@ -80,6 +80,21 @@ ring_fixture() {
   echo ".ic v(a)=0 v(an)={vdd}"
 }
 
+# The 1.6 GHz side of the tank decks: combiner, coil, peak detector with its clock, and the
+# output buffer disabled, as during calibration, with a capacitor for the tank divider
+tank_side() {
+  tie thr 4 8
+  echo "xoen oen vddl 0 sg13g2_tielo"
+  echo "xrefbuf ref refin vddl 0 sg13g2_buf_1"
+  echo "vref refin 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)"
+  echo "xcombiner ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib_tail n1 n2 vdd 0 combiner"
+  echo "xcoil n1 n2 0 coil"
+  echo "xpeakdet n1 n2 thr0 thr1 thr2 thr3 ref ib_pk amp_ok vdd 0 peakdet"
+  echo "xoutbuf n1 n2 oen clkout ckfree vdd 0 outbuf"
+  echo "cload clkout 0 300f"
+  echo "cw_ckfree ckfree 0 15f"
+}
+
 # Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code, for STOP_NS.
 # The output stays disabled as during the calibration. A capacitor stands for the tank
 # divider's clock input and route on ckfree, since the buffer in between keeps it off the tank.
@@ -89,16 +104,7 @@ tank_run() {
     deck_head "tank at band $band, vctrl $vc, tank code $code"
     ring_fixture "$vc" "$band"
     tie tank 4 "$code"
-    tie thr 4 8
-    echo "xoen oen vddl 0 sg13g2_tielo"
-    echo "xrefbuf ref refin vddl 0 sg13g2_buf_1"
-    echo "vref refin 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)"
-    echo "xcombiner ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib_tail n1 n2 vdd 0 combiner"
-    echo "xcoil n1 n2 0 coil"
-    echo "xpeakdet n1 n2 thr0 thr1 thr2 thr3 ref ib_pk amp_ok vdd 0 peakdet"
-    echo "xoutbuf n1 n2 oen clkout ckfree vdd 0 outbuf"
-    echo "cload clkout 0 300f"
-    echo "cw_ckfree ckfree 0 15f"
+    tank_side
     echo ".tran 12.5p ${stop}n"
     echo ".control"
     echo "set wr_singlescale"
@@ -201,16 +207,7 @@ tank_free() {
       echo "vtank$bit tanksrc$bit 0 {vdd*t$bit}"
       echo "xtank$bit tank$bit tanksrc$bit vddl 0 sg13g2_buf_1"
     done
-    tie thr 4 8
-    echo "xoen oen vddl 0 sg13g2_tielo"
-    echo "xrefbuf ref refin vddl 0 sg13g2_buf_1"
-    echo "vref refin 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)"
-    echo "xcombiner ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib_tail n1 n2 vdd 0 combiner"
-    echo "xcoil n1 n2 0 coil"
-    echo "xpeakdet n1 n2 thr0 thr1 thr2 thr3 ref ib_pk amp_ok vdd 0 peakdet"
-    echo "xoutbuf n1 n2 oen clkout ckfree vdd 0 outbuf"
-    echo "cload clkout 0 300f"
-    echo "cw_ckfree ckfree 0 15f"
+    tank_side
     # unbalanced start, so the tank need not grow out of noise
     echo ".ic v(n1)={vdd} v(n2)={vdd/2}"
     echo ".control"
