@@ -66,31 +66,29 @@ ring_counts() {
   done < "$name.windows"
 }
 
-declare -A entry
-worst_drift=0
-worst_band_fit=0
-worst_tank_fit=0
-worst_swing_fit=0
-worst_thr_fit=0
-worst_lpf_fit=0
-
-for temp in "${order[@]}"; do
-  # ring over the grid and at the band ends
+# Ring over the grid and at the band ends, then the band table: the period is linear in the
+# code (binary bank), from bands 0 and 31, checked at band 16
+characterise_ring() {
+  local temp=$1 t0 t31 f16 fit
   ring_floors "$temp" | ring_schedule > "ring_$temp.segments"
   ring_deck "ring_$temp" "$temp" "ring_$temp.segments"
   ring_counts "ring_$temp" > "ring_$temp.counts"
   awk '{ print $1, $2, $3 }' "ring_$temp.counts" > "ring_$temp.freq"
-  worst_drift=$(awk -v w="$worst_drift" '{ d = $5 < 0 ? -$5 : $5; if (d > w) w = d } END { print w }' "ring_$temp.counts")
   entry[ring_f_hz@$temp]=$(awk -v b="$band_ref" '$1 == b { printf " %s", $3 }' "ring_$temp.counts")
   entry[copy_i_a@$temp]=$(awk -v b="$band_ref" '$1 == b { printf " %s", $6 }' "ring_$temp.counts")
 
-  # band table: the period is linear in the code (binary bank), from bands 0 and 31, checked at band 16
   read -r t0 t31 f16 < <(awk '$2 == 0.575 && $1 == 0 { a = 1 / $3 } $2 == 0.575 && $1 == 31 { b = 1 / $3 }
                                $2 == 0.575 && $1 == 16 { c = $3 } END { print a, b, c }' "ring_$temp.counts")
   entry[ring_band_f_hz@$temp]=$(awk -v a="$t0" -v b="$t31" 'BEGIN { for (k = 0; k < 32; k++) printf " %.6e", 1 / (a + (b - a) * k / 31) }')
   fit=$(calc "(1 / ($t0 + ($t31 - $t0) * 16 / 31) / $f16 - 1) * 100")
   echo "ring_band16_fit_error_pct_$(tag "$temp") = $fit"
-  worst_band_fit=$(awk -v w="$worst_band_fit" -v e="$fit" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  fit_error[band@$temp]=$fit
+}
+
+# Every other block at one temperature, and the bias start at the corner's own
+characterise_blocks() {
+  local temp=$1 code state lead_charge r c1 c2 lpf_error thr0 thr8 thr15 fit centre far run
+  local f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing
   if [ "$temp" = "$corner_temp" ]; then
     start_deck "start_$temp" "$temp"
     no_failed_measures "start_$temp.log"
@@ -114,7 +112,7 @@ for temp in "${order[@]}"; do
   entry[lpf_r_ohm@$temp]=" $r"
   entry[lpf_c1_f@$temp]=" $c1"
   entry[lpf_c2_f@$temp]=" $c2"
-  worst_lpf_fit=$(awk -v w="$worst_lpf_fit" -v e="$lpf_error" 'BEGIN { print (e > w ? e : w) }')
+  fit_error[lpf@$temp]=$lpf_error
 
   # PFD, window comparator, preset voltage
   pfd_deck "pfd_$temp" "$temp"
@@ -140,7 +138,7 @@ for temp in "${order[@]}"; do
   entry[peakdet_thr_mv@$temp]=$(awk -v a="$thr0" -v b="$thr15" 'BEGIN { for (k = 0; k < 16; k++) printf " %.5g", a + (b - a) * k / 15 }')
   fit=$(calc "$thr0 + ($thr15 - $thr0) * 8 / 15 - $thr8")
   echo "peakdet_code8_fit_error_mv_$(tag "$temp") = $fit"
-  worst_thr_fit=$(awk -v w="$worst_thr_fit" -v e="$fit" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  fit_error[thr@$temp]=$fit
   entry[peakdet_beat_factor@$temp]=" $(peakdet_beat "peakdet_$temp")"
 
   # tank: resonance shape by AC, scaled to a free-running transient near 1.6 GHz
@@ -159,7 +157,7 @@ for temp in "${order[@]}"; do
   entry[tank_free_hz@$temp]=$(awk -v s="$scale" '{ printf " %.6e", $2 * s }' "tank_ac_$temp.txt")
   fit=$(awk -v c="$far" -v s="$scale" -v f="$f_far" '$1 == c { printf "%.4f", ($2 * s / f - 1) * 100 }' "tank_ac_$temp.txt")
   echo "tank_free_fit_error_pct_$(tag "$temp") = $fit"
-  worst_tank_fit=$(awk -v w="$worst_tank_fit" -v e="$fit" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  fit_error[tank@$temp]=$fit
 
   # chirp of the injection through +-15 % of the centre code's natural frequency in
   # 100 ns, then the next code driven at exactly 1.6 GHz
@@ -197,7 +195,78 @@ for temp in "${order[@]}"; do
   model_swing=$(echo "${entry[tank_swing_mv@$temp]}" | awk -v c="$check" '{ print $(c + 1) }')
   fit=$(calc "($model_swing / (1000 * $a_locked) - 1) * 100")
   echo "tank_swing_fit_error_pct_$(tag "$temp") = $fit"
-  worst_swing_fit=$(awk -v w="$worst_swing_fit" -v e="$fit" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  fit_error[swing@$temp]=$fit
+}
+
+# A part at a temperature as a background job. Its figures, messages and entries go to
+# job_PART_TEMP.out, .err and .entries, which are read back once every job has ended.
+launch() {
+  local part=$1 temp=$2 name=job_$1_$2 key
+  (
+    entry=()
+    fit_error=()
+    "characterise_$part" "$temp"
+    {
+      for key in "${!entry[@]}"; do printf 'entry[%q]=%q\n' "$key" "${entry[$key]}"; done
+      for key in "${!fit_error[@]}"; do printf 'fit_error[%q]=%q\n' "$key" "${fit_error[$key]}"; done
+    } > "$name.entries"
+  ) > "$name.out" 2> "$name.err" &
+  job_names+=("$name")
+  job_pids+=($!)
+}
+
+# Wait for the whole round. A failed job fails the bench, with its messages named.
+finish_round() {
+  local k failed=0
+  for k in "${!job_pids[@]}"; do
+    if ! wait "${job_pids[k]}"; then
+      echo "characterisation job ${job_names[k]} failed (see $PWD/${job_names[k]}.err)" >&2
+      tail -5 "${job_names[k]}.err" >&2
+      failed=1
+    fi
+  done
+  (( failed == 0 )) || exit 1
+  for k in "${!job_names[@]}"; do
+    [ -f "${job_names[k]}.entries" ] || { echo "job ${job_names[k]} left no entries" >&2; exit 1; }
+    source "${job_names[k]}.entries"
+  done
+  job_names=()
+  job_pids=()
+}
+
+declare -A entry fit_error
+job_names=()
+job_pids=()
+
+# Three temperatures on three cores in two rounds. The first temperature's ring counts set
+# the other rings' windows, so their rings wait for the second round.
+launch ring "${order[0]}"
+launch blocks "${order[1]}"
+launch blocks "${order[2]}"
+finish_round
+launch blocks "${order[0]}"
+launch ring "${order[1]}"
+launch ring "${order[2]}"
+finish_round
+
+# figures and worst fits in the order of a serial run
+worst_drift=0
+worst_band_fit=0
+worst_tank_fit=0
+worst_swing_fit=0
+worst_thr_fit=0
+worst_lpf_fit=0
+for temp in "${order[@]}"; do
+  for part in ring blocks; do
+    cat "job_${part}_$temp.out"
+    cat "job_${part}_$temp.err" >&2
+  done
+  worst_drift=$(awk -v w="$worst_drift" '{ d = $5 < 0 ? -$5 : $5; if (d > w) w = d } END { print w }' "ring_$temp.counts")
+  worst_band_fit=$(awk -v w="$worst_band_fit" -v e="${fit_error[band@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  worst_lpf_fit=$(awk -v w="$worst_lpf_fit" -v e="${fit_error[lpf@$temp]}" 'BEGIN { print (e > w ? e : w) }')
+  worst_thr_fit=$(awk -v w="$worst_thr_fit" -v e="${fit_error[thr@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  worst_tank_fit=$(awk -v w="$worst_tank_fit" -v e="${fit_error[tank@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  worst_swing_fit=$(awk -v w="$worst_swing_fit" -v e="${fit_error[swing@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
 done
 
 # parameter file
@@ -249,7 +318,9 @@ echo "lpf_fit_error_pct = $worst_lpf_fit"
 echo "tank_free_fit_error_pct = $worst_tank_fit"
 echo "tank_swing_fit_error_pct = $worst_swing_fit"
 echo "peakdet_fit_error_mv = $worst_thr_fit"
-# times must run in this shell: in a pipe it would count only its own subshell
+# times must run in this shell: in a pipe it would count only its own subshell. Its second
+# line is the CPU of every child that the shell has waited for, so the characterisation
+# jobs and their ngspice runs are in it.
 times > cpu_times.txt
 echo "characterise_cpu_s = $(awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); sum += part[1] * 60 + part[2] } }
                                    END { if (!(sum > 0)) exit 1; printf "%.0f", sum }' cpu_times.txt)"
