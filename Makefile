@@ -15,8 +15,9 @@ include meas/meas.mk
 include rtl/rtl.mk
 include model/model.mk
 include model/jitter.mk
+include layout/layout.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv

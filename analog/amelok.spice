@@ -1,4 +1,4 @@
-* Amelok top level: every analog block, with estimated wire loads on the leaves' ports
+* Amelok top level: every analog block, with estimated wire loads on the routing between them
 * The divider chain is a level of its own (mmd.spice); decks include both files.
 .subckt amelok ref ckdiv p0 p1 p2 p3 band0 band1 band2 band3 band4 tank0 tank1 tank2 tank3
 + icp0 icp1 icp2 thr0 thr1 thr2 thr3 pre en oen amp_ok vc_hi vc_lo clkout cktank vctrl vdd vss
@@ -25,12 +25,15 @@ xtankdiv ckfree cktank vdd vss tankdiv
 
 * Estimated wire loads, about 0.2 fF/um of routing on the upper metals.
 * They model wiring, not devices, so they are plain capacitors.
-cw_ph0 ph0 vss 10f
-cw_ph1 ph1 vss 10f
-cw_ph2 ph2 vss 10f
-cw_ph3 ph3 vss 10f
-cw_ph4 ph4 vss 10f
-cw_ph5 ph5 vss 10f
+* The combiner's extraction holds its own wiring (each phase's trunk and gate stubs, the tank
+* nodes up to the cell's top edge), so ph0-ph5 keep only the run from the ring buffers to the
+* cell's edge and n1, n2 only the run on to the coil, peak detector and output buffer.
+cw_ph0 ph0 vss 5f
+cw_ph1 ph1 vss 5f
+cw_ph2 ph2 vss 5f
+cw_ph3 ph3 vss 5f
+cw_ph4 ph4 vss 5f
+cw_ph5 ph5 vss 5f
 cw_ckring ckring vss 8f
 cw_ckdiv ckdiv vss 5f
 cw_ref ref vss 10f
@@ -41,8 +44,8 @@ cw_dnb dnb vss 3f
 cw_vctrl vctrl vss 15f
 cw_vring vring vss 10f
 cw_copy iring_copy vss 5f
-cw_n1 n1 vss 15f
-cw_n2 n2 vss 15f
+cw_n1 n1 vss 8f
+cw_n2 n2 vss 8f
 cw_ckfree ckfree vss 10f
 cw_cktank cktank vss 20f
 cw_a a vss 3f

@@ -110,7 +110,9 @@ while code < 16
   let fmhz = f/1e6
   let swmv = sw*1000
   let lk = locked[code]
-  echo freq_mhz_code$&code = $&fmhz
+  if tb > ta
+    echo freq_mhz_code$&code = $&fmhz
+  end
   echo swing_mv_code$&code = $&swmv
   echo locked_code$&code = $&lk
   let code = code + 1
@@ -128,9 +130,14 @@ while code < 16
   let tb = 0
   meas tran ta when vd=0 rise=1 td=30n
   meas tran tb when vd=0 rise=15 td=30n
-  let fmhz = 14/(tb - ta)/1e6
-  let free[code] = fmhz
-  echo free_mhz_code$&code = $&fmhz
+  * a failed count prints no figure: the tank may not start within the window
+  if tb > ta
+    let fmhz = 14/(tb - ta)/1e6
+    let free[code] = fmhz
+    echo free_mhz_code$&code = $&fmhz
+  else
+    echo no free-running count at code $&code
+  end
   let code = code + 4
   if code = 16
     let code = 15
