@@ -110,3 +110,6 @@ No operating point for the step run at the fast corner
 
 Reset under Verilator
   Verilator starts every flip-flop at 0, so the logic's reset synchronisers never saw a falling edge and the flip-flops behind them missed their reset. The model's wrapper clocks each domain once before it asserts reset.
+
+Combiner bench printed a frequency for a tank that made no count
+  With the drawn core the free-running tank at code 15 made fewer than 15 cycles in the combiner bench's 10 ns window. The bench zeroes each measure before it runs, so the failed measure left 0 in place and the bench printed -458.8 MHz. It now prints a frequency only when both crossings were found, and says which code gave no count.

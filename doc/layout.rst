@@ -101,7 +101,7 @@ combiner power (mW)                          1.44                      1.40
 phase drive (uW)                             236                       319
 ============================================ ========================= =========================
 
-The wiring lowers the free-running tank by 1.3 to 2.4 %, which the bank takes up with about 1.3 codes near its middle, and the phases drive the switches' gates through 18.6 fF of wire each. With the code that the bench chooses, the locked tank's swing is the same. At code 15 the free-running tank of the drawn core made fewer than 15 cycles in the bench's 10 ns window, so its measure failed and the bench printed -458.8 MHz for it.
+The wiring lowers the free-running tank by 1.3 to 2.4 %, which the bank takes up with about 1.3 codes near its middle, and the phases drive the switches' gates through 18.6 fF of wire each. With the code that the bench chooses, the locked tank's swing is the same. At code 15 the free-running tank of the drawn core made fewer than 15 cycles in the bench's 10 ns window, so its measure failed. The bench printed -458.8 MHz for it in that run, and it now prints no figure for a code without a count.
 
 Layout fault
 ------------
