@@ -191,6 +191,9 @@ tank_swing() {
 # ('code frequency'). Every phase is held high, so all arms conduct, the tail splits evenly
 # between the sides and the tank runs on its own PMOS pair. Only codes 0 and 15 are run and
 # the others are interpolated, because 1/f^2 is linear in the code to 0.06 % at tt.
+# The drawn core at the slow corner and 125 C does not start at code 0, so the same deck also
+# takes each code's small-signal resonance, and a code that does not start is given its
+# resonance, scaled by the other code's ratio of free-running to resonance where it started.
 tank_free() {
   [ -s tank_free.txt ] && return 0
   {
@@ -210,10 +213,25 @@ tank_free() {
     tank_side
     # unbalanced start, so the tank need not grow out of noise
     echo ".ic v(n1)={vdd} v(n2)={vdd/2}"
+    # the impedance probe carries no current in the transient
+    echo "iprobe n2 n1 dc 0 ac 1"
     echo ".control"
     echo "foreach code 0 15"
     echo "  alterparam code = \$code"
     echo "  reset"
+    echo "  ac lin 561 1.0e9 2.4e9"
+    echo "  let z = vm(n1, n2)"
+    echo "  let zmax = vecmax(z)"
+    echo "  let k = 0"
+    echo "  let kpeak = 0"
+    echo "  while k < length(z)"
+    echo "    if z[k] >= zmax"
+    echo "      let kpeak = k"
+    echo "    end"
+    echo "    let k = k + 1"
+    echo "  end"
+    echo "  let fres = real(frequency[kpeak])"
+    echo "  echo \"resonance_hz_\$code = \$&fres\""
     echo "  tran 12.5p 18n"
     echo "  let vd = v(n1) - v(n2)"
     echo "  let ta = 0"
@@ -230,11 +248,16 @@ tank_free() {
     echo ".end"
   } > tank_free.sp
   spice tank_free
-  local f0 f15
+  local f0 f15 r0 r15
   f0=$(value free_hz_0 tank_free.log)
   f15=$(value free_hz_15 tank_free.log)
-  awk -v a="$f0" -v b="$f15" 'BEGIN {
-    if (!(a > 1e9 && b > 1e9 && a > b)) { print "tank_free: no oscillation, or the bank does not tune" > "/dev/stderr"; exit 1 }
+  r0=$(value resonance_hz_0 tank_free.log)
+  r15=$(value resonance_hz_15 tank_free.log)
+  awk -v a="$f0" -v b="$f15" -v ra="$r0" -v rb="$r15" 'BEGIN {
+    if (!(ra > 1e9 && rb > 1e9 && ra > rb)) { print "tank_free: no resonance in the sweep, or the bank does not tune" > "/dev/stderr"; exit 1 }
+    if (!(a > 1e9)) { a = (b > 1e9) ? ra * b / rb : ra; print "tank_free: code 0 does not start, its resonance stands in" > "/dev/stderr" }
+    if (!(b > 1e9)) { b = (a > 1e9) ? rb * a / ra : rb; print "tank_free: code 15 does not start, its resonance stands in" > "/dev/stderr" }
+    if (!(a > b)) { print "tank_free: the bank does not tune" > "/dev/stderr"; exit 1 }
     for (code = 0; code < 16; code++) printf "%d %.6e\n", code, 1 / sqrt(1 / a^2 + (1 / b^2 - 1 / a^2) * code / 15) }' > tank_free.txt.new
   mv tank_free.txt.new tank_free.txt
 }

@@ -10,6 +10,7 @@
 
 #include "measure.hpp"
 #include "signal.hpp"
+#include "spectrum.hpp"
 #include "wrdata.hpp"
 
 namespace amelok {
@@ -80,6 +81,15 @@ holds the target.
       target it prints fmin_ghz, fmax_ghz and overlap_pct (smallest
       overlap of neighbours as a share of their centre step, 0 for a
       single band).
+
+  sideband FILE --col C --carrier F --offset FM --from T0 [--to T1]
+      Tones at F, F - FM and F + FM. The window starts at T0 and holds the
+      largest whole number of FM periods up to T1 (default: the record's
+      end), at least 64 of them. C is resampled linearly at about
+      the record's own step and Hann-windowed, and each tone is the DFT's
+      largest peak amplitude within half a bin of its frequency. Prints
+      carrier_dbv (dB re 1 V peak), sideband_low_dbc, sideband_high_dbc,
+      sideband_dbc (the larger of the two) and sideband_periods.
 )";
 
 struct Options {
@@ -151,6 +161,7 @@ const std::vector<std::pair<std::string, Syntax>> commands = {
     {"count", {{"clk", "div", "level", "word", "settle", "moduli"}, {}}},
     {"compare", {{"with", "step-ps", "from", "from-with", "mean"}, {}}},
     {"range", {{"target"}, {}}},
+    {"sideband", {{"col", "carrier", "offset", "from", "to"}, {}}},
 };
 
 Options parse(const std::vector<std::string>& args)
@@ -447,6 +458,23 @@ int range_command(const Options& options, std::ostream& out, std::ostream& err)
     return 0;
 }
 
+int sideband_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    const auto& time = wave.scale();
+    SidebandResult result = sidebands(time, wave.column(options.text("col")), options.number("carrier"),
+                                      options.number("offset"), options.number("from"),
+                                      options.number("to", time.back()), 64);
+    double low = 20 * std::log10(result.low / result.carrier);
+    double high = 20 * std::log10(result.high / result.carrier);
+    print(out, "carrier_dbv", 20 * std::log10(result.carrier));
+    print(out, "sideband_low_dbc", low);
+    print(out, "sideband_high_dbc", high);
+    print(out, "sideband_dbc", std::max(low, high));
+    print(out, "sideband_periods", double(result.periods));
+    return 0;
+}
+
 }
 
 int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -471,6 +499,8 @@ int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostre
             return count_command(options, out);
         if (options.command == "compare")
             return compare_command(options, out);
+        if (options.command == "sideband")
+            return sideband_command(options, out);
         return range_command(options, out, err);
     } catch (const std::exception& error) {
         err << "amelok-meas: " << error.what() << "\n";

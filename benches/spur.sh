@@ -1,0 +1,161 @@
+#!/usr/bin/env bash
+# Ring spur at the tank: fout - fring and fout + fring against the carrier, one mismatch sample a run
+source benches/lib.sh
+source "$root/benches/presets.sh"
+
+# CPU minutes of this bench so far, its ngspice runs included (as in the range bench)
+report_cpu() {
+  times > cpu_times.txt
+  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
+                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
+}
+
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+# Short ring run for the searches: 40 ns, counted from 12 ns. The preset's own runs count
+# from 20 to 80 ns; these read 0.05 % fast at slow, which moves neither the band nor the
+# spur, and they cost half as much.
+spur_ring() {
+  local name=$1 vctrl=$2 band=$3
+  {
+    deck_head "ring search run at vctrl $vctrl, band $band"
+    ring_fixture "$vctrl" "$band"
+    echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
+    for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
+    echo ".tran 20p 40n"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "wrdata $name.txt v(ckring)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+  "$meas" freq "$name.txt" --col 'v(ckring)' --from 12e-9 --to 40e-9 --level "$half" | awk '{ print $3 }'
+}
+
+# Band at 0.575 V by the preset's binary search. Each band is run once, so the last two
+# bands come from the search itself.
+declare -A band_hz=()
+band_freq() {
+  local band=$1
+  [ -n "${band_hz[$band]:-}" ] || band_hz[$band]=$(spur_ring "band_$band" 0.575 "$band")
+  echo "band $band ${band_hz[$band]}" >> search.txt
+}
+
+: > search.txt
+low=0 high=31
+while (( high - low > 1 )); do
+  mid=$(( (low + high) / 2 ))
+  band_freq "$mid"
+  if awk -v f="${band_hz[$mid]}" -v t="$ring_target_hz" 'BEGIN { exit !(f > t) }'; then low=$mid; else high=$mid; fi
+done
+band_freq "$low"
+band_freq "$high"
+band=$(awk -v a="${band_hz[$low]}" -v b="${band_hz[$high]}" -v t="$ring_target_hz" -v la="$low" -v lb="$high" \
+  'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }')
+
+# vctrl by two secant steps from the band's run at 0.575 V, as the preset's find_vctrl
+v1=0.575 f1=${band_hz[$band]}
+v2=$(awk -v f="$f1" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f > t) ? 0.475 : 0.675 }')
+f2=$(spur_ring vc_a "$v2" "$band")
+v3=$(awk -v v1=$v1 -v v2="$v2" -v f1="$f1" -v f2="$f2" -v t="$ring_target_hz" \
+  'BEGIN { if (f2 == f1) exit 1; printf "%.4f", v1 + (t - f1) * (v2 - v1) / (f2 - f1) }') ||
+  { echo "spur: the ring did not move between vctrl $v1 and $v2" >&2; exit 1; }
+f3=$(spur_ring vc_b "$v3" "$band")
+vctrl=$(awk -v v2="$v2" -v v3="$v3" -v f2="$f2" -v f3="$f3" -v t="$ring_target_hz" \
+  'BEGIN { if (f3 == f2) exit 1; printf "%.4f", v3 + (t - f3) * (v2 - v3) / (f2 - f3) }') ||
+  { echo "spur: the ring did not move between vctrl $v2 and $v3" >&2; exit 1; }
+echo "vctrl $v2 $f2" >> search.txt
+echo "vctrl $v3 $f3" >> search.txt
+awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
+  { echo "spur: vctrl search ended at $vctrl V" >&2; exit 1; }
+
+# Tank code: the code whose small-signal tank resonance lies nearest three times the target.
+# The preset's choose_tank reads the free-running tank, which does not start at the slow
+# corner, so the tank is set from an AC run over the bank with every phase held high.
+{
+  deck_head "tank resonance, every code"
+  echo ".param code=0"
+  echo ".param t0={code%2} t1={floor(code/2)%2} t2={floor(code/4)%2} t3={floor(code/8)%2}"
+  echo "vdd vdd 0 {vdd}"
+  echo "vddl vddl 0 {vdd}"
+  echo "xen en vddl 0 sg13g2_tiehi"
+  echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
+  for node in ib_vtoi ib_pk ib_vc; do echo "xm_$node $node $node 0 0 sg13_lv_nmos w=2u l=1u"; done
+  for k in 0 1 2 3 4 5; do echo "xph$k ph$k vddl 0 sg13g2_tiehi"; done
+  for bit in 0 1 2 3; do
+    echo "vtank$bit tanksrc$bit 0 {vdd*t$bit}"
+    echo "xtank$bit tank$bit tanksrc$bit vddl 0 sg13g2_buf_1"
+  done
+  tank_side
+  echo "iprobe n2 n1 dc 0 ac 1"
+  echo ".control"
+  echo "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
+  echo "  alterparam code = \$code"
+  echo "  reset"
+  echo "  ac lin 561 1.0e9 2.4e9"
+  echo "  let z = vm(n1, n2)"
+  echo "  let zmax = vecmax(z)"
+  echo "  let k = 0"
+  echo "  let kpeak = 0"
+  echo "  while k < length(z)"
+  echo "    if z[k] >= zmax"
+  echo "      let kpeak = k"
+  echo "    end"
+  echo "    let k = k + 1"
+  echo "  end"
+  echo "  let fres = real(frequency[kpeak])"
+  echo "  echo \"resonance_hz_\$code = \$&fres\""
+  echo "end"
+  echo ".endc"
+  echo ".end"
+} > tank_ac.sp
+spice tank_ac
+for code in $(seq 0 15); do echo "$code $(value "resonance_hz_$code" tank_ac.log)"; done > tank_resonance.txt
+tank_code=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" \
+  'function abs(x) { return x < 0 ? -x : x }
+   $2 > 1.05e9 && $2 < 2.35e9 { e = abs($2 - f); if (best == "" || e < best) { best = e; code = $1 } }
+   END { if (code == "") exit 1; print code }' tank_resonance.txt) ||
+  { echo "spur: no tank resonance inside the AC sweep (tank_resonance.txt)" >&2; exit 1; }
+
+# The spur run. The window starts at 30 ns, once the ring's bias and the tank have settled,
+# and holds at least 64 ring periods. 50 steps a tank cycle with trap, and the record is
+# put on the same fixed 12.5 ps grid for the FFT. The six phases stay in the record, so that
+# their edge timing can be read beside the spur.
+window_from=30e-9
+stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 30 + 68 / r * 1e9 }')
+{
+  deck_head "ring spur at band $band, vctrl $vctrl, tank code $tank_code"
+  ring_fixture "$vctrl" "$band"
+  tie tank 4 "$tank_code"
+  tank_side
+  echo ".tran 12.5p ${stop_ns}n 0 12.5p"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "run"
+  echo "linearize v(ckring) v(n1) v(n2) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)"
+  echo "let vd = v(n1) - v(n2)"
+  echo "wrdata spur.txt v(ckring) vd v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5)"
+  echo ".endc"
+  echo ".end"
+} > spur.sp
+spice spur
+
+fring=$("$meas" freq spur.txt --col 'v(ckring)' --from $window_from --to "${stop_ns}e-9" --level "$half" | awk '{ print $3 }')
+ftank=$("$meas" freq spur.txt --col vd --from $window_from --to "${stop_ns}e-9" --level 0 | awk '{ print $3 }')
+awk -v r="$fring" -v t="$ftank" 'BEGIN { e = t / (3 * r) - 1; exit !(e < 1e-4 && e > -1e-4) }' ||
+  { echo "spur: the tank runs at $ftank Hz, not three times the ring's $fring Hz" >&2; exit 1; }
+carrier=$(awk -v r="$fring" 'BEGIN { printf "%.9e", 3 * r }')
+"$meas" sideband spur.txt --col vd --carrier "$carrier" --offset "$fring" --from $window_from > sideband.txt
+
+grep -E "^sideband_(low_|high_)?dbc " sideband.txt
+echo "carrier_dbv = $(value carrier_dbv sideband.txt)"
+echo "fring_hz = $fring"
+echo "fout_hz = $ftank"
+echo "band = $band"
+echo "vctrl_v = $vctrl"
+echo "tank_code = $tank_code"
+report_cpu spur_cpu_minutes

@@ -1,0 +1,59 @@
+Ring spur
+=========
+
+The tank is driven by three current pulses a ring period. When the ring, its buffers and the combiner's switches are matched, the pulses are equal and evenly spaced, and the tank's voltage holds only harmonics of three times the ring. Mismatch makes one pulse early, late or weak against the others, and the tank then carries tones at fout - fring and fout + fring (twice and four times the ring). The row ``ring_spur`` holds the larger of the two at -35 dBc or below at the slow corner, in each of signoff's ten fixed-seed mismatch samples, with nothing trimmed.
+
+The bench
+---------
+
+``benches/spur.sh`` is a command bench. signoff runs it once a sample with ``SIGNOFF_SEED`` set, and the header that it writes for a sample loads the kit's mismatch sections (``mos_ss_mismatch``, ``res_wcs_mismatch``, ``cap_wcs_mismatch``) with ``.option seed`` set to the sample's number. Every deck of a sample draws from that seed, and the ring fixture comes first in the search decks and in the spur run alike. The spur run prints its own ring frequency, which shows that the searches put that ring on 533.33 MHz.
+
+Each sample runs these steps on its own devices:
+
+1. The band at 0.575 V, by the preset's binary search over ``band[4:0]`` and the nearer of the last two bands. The ring runs are 40 ns long and counted from 12 ns (about 15 periods), half the length of the preset's own runs. They read about 0.05 % fast, which moves neither the band nor the spur.
+2. vctrl for 533.33 MHz, by two secant steps from the band's run at 0.575 V.
+3. The tank code, as the code whose small-signal tank resonance lies nearest 1.60 GHz. One AC run sweeps all 16 codes with every phase held high, so that the tail splits evenly over the arms as in the free-running tank. This stands in for the preset's ``choose_tank``, which needs the free-running tank: at the slow corner that tank does not start (its differential voltage decays to microvolts within 8 ns, with and without mismatch), so ``choose_tank`` stops there. The calibration logic keeps the code of largest swing among those that follow, which lies near resonance. At slow the model's cold start keeps code 5, and this rule gives 4 on the schematic combiner and 3 on the extracted one. At tt it gives 7 on the schematic, where ``choose_tank`` gives 8 (range bench).
+4. The spur run, 157.5 ns of the ring, V-to-I, bias and ring buffers with the combiner, coil, peak detector and disabled output buffer (``tank_side``), untrimmed. The run uses trap with its step held to 12.5 ps (50 steps a tank cycle), and the record is put on a fixed 12.5 ps grid (``linearize``) before it is written. The six phases are kept in the record beside the tank voltage.
+
+The tank must follow three times the ring over the window to within 1e-4, or the bench fails, because a tank that slips spreads its carrier over the sidebands. The combiner comes from ``$SIGNOFF_NETLIST``, so it is the drawn cell extracted with capacitance once its layout is in the configuration, and the schematic before that.
+
+The spectrum
+------------
+
+``amelok-meas sideband`` reads the record from 30 ns on, when the bias and the tank have settled. It takes the largest whole number of ring periods that fit (68 here) and refuses fewer than 64. With carrier and sidebands on whole multiples of the ring, all three fall on DFT bins, 68 bins apart. The record is resampled linearly at its own step and a Hann window is applied. Its sidelobes fall at 18 dB an octave, so the carrier leaks below -100 dBc into a bin 68 bins away, while its main lobe is only two bins wide. Each tone is the DFT's peak amplitude within half a bin of its frequency, which tolerates a ring count that is slightly off.
+
+On the tt record without mismatch the spectrum within 30 bins of the sidebands lies at -90 to -94 dBc, so the measurement's floor is more than 50 dB below the limit. A separate Hann FFT (numpy) of the first slow sample's record gave the same sidebands to 0.01 dB. Sample 5 run again outside signoff with the time step halved to 6.25 ps, from the same header, gave -47.25 dBc against -47.22 dBc, so 50 steps a tank cycle are enough.
+
+Results
+-------
+
+Slow corner (ss, 1.14 V, 125 C, worst passives), extracted combiner, ``signoff sim signoff/amelok.toml spur --corner slow -j 2 --out build/signoff/spur-10``:
+
+====== ========== ========== ========== ====== ===== ====== ==== =========== =========
+Sample Larger     Low side   High side  fring  Band  vctrl  Code Pulse       CPU
+       (dBc)      (dBc)      (dBc)      (MHz)        (V)         skew (ps)   (minutes)
+====== ========== ========== ========== ====== ===== ====== ==== =========== =========
+1      -54.7      -57.6      -54.7      533.42 10    0.5477 3    2.08        6.12
+2      -59.5      -59.5      -65.6      533.41 10    0.5371 3    2.52        5.87
+3      -50.8      -50.8      -52.1      533.42 10    0.5459 3    4.36        4.80
+4      -59.1      -59.1      -67.0      533.43 11    0.6044 3    3.05        4.69
+5      -47.2      -47.2      -48.0      533.41 10    0.5446 3    6.86        4.89
+6      -52.3      -59.6      -52.3      533.42 11    0.6150 3    5.38        5.01
+7      -48.6      -56.3      -48.6      533.42 11    0.6041 3    7.16        4.33
+8      -57.8      -58.1      -57.8      533.39 11    0.5965 3    3.33        4.44
+9      -48.3      -49.8      -48.3      533.41 11    0.6009 3    7.84        5.51
+10     -53.5      -56.4      -53.5      533.40 11    0.6067 3    2.72        5.66
+====== ========== ========== ========== ====== ===== ====== ==== =========== =========
+
+Every sample holds the row, the worst (sample 5) by 12.2 dB. The combiner was the drawn cell, extracted with capacitance, and the other blocks were schematics. The search found band 10 in four samples and band 11 in six. At 0.575 V band 10 ran at 540.0 to 547.1 MHz and band 11 at 521.7 to 528.6 MHz, so 533.33 MHz lies near the middle between them and the mismatch decides. Every sample kept code 3. The spur run's own ring stayed within 0.02 % of the target. The pulse skew column is read afterwards from each record, outside the bench: for each of the six arms (both phases of a switch stack above half the supply) the mean pulse centre is taken, and the column gives the largest distance of a centre from an even sixth-of-a-period grid. It leaves out the switches' own threshold mismatch, which the spur includes. The bench took 4.3 to 6.1 CPU minutes a sample, about 50 for the row.
+
+An earlier run of the same seeds on the schematic combiner gave -47.1 to -63.2 dBc on eight samples (the other two did not complete), with tank code 4.
+
+Without mismatch at tt (``signoff sim signoff/amelok.toml spur --corner tt --samples 0 --out build/signoff/spur-tt``, extracted combiner) the bench found band 16, vctrl 0.5628 V and code 6, with sidebands of -73.8 dBc (low) and -73.5 dBc (high) in 5.2 CPU minutes. The same run on the schematic combiner gave -85.3 and -82.1 dBc with code 7, so the drawn cell's own asymmetry adds a fixed part near -74 dBc, 39 dB below the limit.
+
+Against the budget
+------------------
+
+The architecture's section on the tank and combiner budgets 6 ps (3 sigma at slow) of pulse timing error for the ring, buffers and switches together, on the rule that -35 dBc corresponds to about 10 ps on one of the three pulses. Since a sideband grows with the timing error, 20 dB a decade, 6 ps corresponds to about -39 dBc on that rule. The worst sample (-47.2 dBc) would then stand for about 2.5 ps, well inside the budget.
+
+Read at the switch gates, the pulses are less even than that. Over the ten samples the 60 pulse centres scatter by 2.7 ps rms about their even grids (3 sigma about 8 ps), and samples 5, 7 and 9 have one pulse 6.9 to 7.8 ps off. Those three samples give -47 to -49 dBc, where the rule expects about -37 dBc. The difference is about what the tank's selectivity takes off at twice and four times the ring (12 to 15 dB at a Q of 7), so the rule overstates this tank's spur by about 10 dB. The row holds with 12 dB of margin, while the 6 ps budget read as timing at the gates is exceeded by the ring and buffers alone.
