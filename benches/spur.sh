@@ -72,9 +72,9 @@ echo "vctrl $v3 $f3" >> search.txt
 awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
   { echo "spur: vctrl search ended at $vctrl V" >&2; exit 1; }
 
-# Tank code: the code whose small-signal tank resonance lies nearest three times the target.
-# The preset's choose_tank reads the free-running tank, which does not start at the slow
-# corner, so the tank is set from an AC run over the bank with every phase held high.
+# Tank code: the code whose small-signal tank resonance lies nearest three times the target,
+# from one AC run over the bank with every phase held high. The preset's choose_tank would
+# add several 100 ns tank runs to each sample.
 {
   deck_head "tank resonance, every code"
   echo ".param code=0"

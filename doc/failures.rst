@@ -113,3 +113,6 @@ Reset under Verilator
 
 Combiner bench printed a frequency for a tank that made no count
   With the drawn core the free-running tank at code 15 made fewer than 15 cycles in the combiner bench's 10 ns window. The bench zeroes each measure before it runs, so the failed measure left 0 in place and the bench printed -458.8 MHz. It now prints a frequency only when both crossings were found, and says which code gave no count.
+
+Preset's tank prediction with a tank that does not start
+  The preset predicts each code's free-running tank from runs at codes 0 and 15. With the drawn core at the slow corner and 125 C the tank at code 0 no longer starts on its own PMOS pair (its differential voltage decays within 8 ns), so the prediction failed and every bench that chooses a tank code would have stopped at slow. The same deck now also takes each code's small-signal resonance, and a code that does not start is given its resonance, scaled by the other code's ratio of free-running frequency to resonance. The prediction only sets where the search for the codes that follow begins.
