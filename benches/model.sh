@@ -88,7 +88,7 @@ characterise_ring() {
 # Every other block at one temperature, and the bias start at the corner's own
 characterise_blocks() {
   local temp=$1 code state lead_charge r c1 c2 lpf_error thr0 thr8 thr15 fit centre far run
-  local f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing
+  local f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing low_share chirp_stop
   if [ "$temp" = "$corner_temp" ]; then
     start_deck "start_$temp" "$temp"
     no_failed_measures "start_$temp.log"
@@ -159,12 +159,18 @@ characterise_blocks() {
   echo "tank_free_fit_error_pct_$(tag "$temp") = $fit"
   fit_error[tank@$temp]=$fit
 
-  # chirp of the injection through +-15 % of the centre code's natural frequency in
-  # 100 ns, then the next code driven at exactly 1.6 GHz
+  # chirp of the injection at 30 % of the centre code's natural frequency per 100 ns, then
+  # the next code driven at exactly 1.6 GHz. The chirp spans +-15 %, or wider where a code's
+  # own resonance puts 1.6 GHz further out (the drawn core at the slow corner), with 3 % to
+  # spare, and runs longer at the same rate.
   check=$(( centre < 15 ? centre + 1 : centre - 1 ))
-  f1=$(calc "0.85 * $f_centre / 3")
+  read -r low_share chirp_stop < <(awk -v list="${entry[tank_free_hz@$temp]}" 'BEGIN {
+    n = split(list, f, " "); h = 0.15
+    for (k = 1; k <= n; k++) { d = 1.6e9 / f[k] - 1; if (d < 0) d = -d; if (d + 0.03 > h) h = d + 0.03 }
+    printf "%.4f %.0f\n", 1 - h, 10 + 2 * h / 0.3 * 100 }')
+  f1=$(calc "$low_share * $f_centre / 3")
   alpha=$(calc "0.3 * $f_centre / 3 / 100e-9")
-  printf 'chirp %d 0 %s %s 10e-9 110\nlocked %d 0 533.3333333e6 0 1 16\n' "$centre" "$f1" "$alpha" "$check" > "tank_chirp_$temp.runs"
+  printf 'chirp %d 0 %s %s 10e-9 %s\nlocked %d 0 533.3333333e6 0 1 16\n' "$centre" "$f1" "$alpha" "$chirp_stop" "$check" > "tank_chirp_$temp.runs"
   tank_tran_deck "tank_chirp_$temp" "$temp" "$(cat "tank_load_$temp.txt")" "tank_chirp_$temp.runs"
   for run in chirp locked; do tank_cycles "tank_chirp_${temp}_$run.txt" > "tank_chirp_${temp}_$run.cycles"; done
   read -r f_low f_high whole < <(chirp_lock "tank_chirp_${temp}_chirp.cycles" "$f1" "$alpha" 10e-9 "tank_swing_$temp.txt")
