@@ -118,4 +118,4 @@ Preset's tank prediction with a tank that does not start
   The preset predicts each code's free-running tank from runs at codes 0 and 15. With the drawn core at the slow corner and 125 C the tank at code 0 no longer starts on its own PMOS pair (its differential voltage decays within 8 ns), so the prediction failed and every bench that chooses a tank code would have stopped at slow. The same deck now also takes each code's small-signal resonance, and a code that does not start is given its resonance, scaled by the other code's ratio of free-running frequency to resonance. The prediction only sets where the search for the codes that follow begins.
 
 Tank chirp too narrow for the drawn core at the slow corner
-  The model's characterisation chirps the injection through +-15 % of the centre code's frequency and reads each code's swing at 1.6 GHz from the chirp. With the drawn core the bank's last code puts 1.6 GHz 15.8 % above the centre code's own resonance at the slow corner, outside the chirp, and the model bench stopped there. The chirp now widens to the bank's farthest code with 3 % to spare and runs longer at the same rate, so the other corners run exactly the chirp they ran before.
+  The model's characterisation chirps the injection through +-15 % of the centre code's frequency and reads each code's swing at 1.6 GHz from the chirp. With the drawn core the bank's last code puts 1.6 GHz 15.0 % above the centre code's own frequency at the slow corner and 125 C, at the chirp's very end, where its last cycles are not measured, and the model bench stopped there. The chirp now widens to the bank's farthest code with 3 % to spare and runs longer at the same rate, so the other corners run exactly the chirp they ran before.
