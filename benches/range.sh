@@ -5,7 +5,8 @@ source "$root/benches/presets.sh"
 
 ends=(0.35 0.80)
 
-# CPU minutes of this bench so far, its ngspice runs included: report_cpu NAME.
+# CPU minutes of this bench so far: report_cpu NAME. These are the shell's own times and those
+# of every child it has waited for, the tank jobs and their ngspice runs included once waited for.
 # It must run in the bench's own shell, since a subshell has times of its own.
 report_cpu() {
   times > cpu_times.txt
@@ -74,20 +75,90 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
 # Each end of each band, moved in by 0.075 V at a time (three times at most) where the tank
 # cannot follow, since the output covers only what the tank follows. A code follows when
 # the tank holds its phase against three times the ring over 100 ns (tank_end).
-: > output_table.txt
+# Prints 'vctrl code tank_hz' for BAND END RING_LOW RING_HIGH, tank_hz 'none' when no step follows.
+tank_end_job() {
+  local band=$1 end=$2 ring_low=$3 ring_high=$4 f_out=none step vc f_guess result code f_tank
+  for step in 0 1 2 3; do
+    vc=$(awk -v e="$end" -v s="$step" 'BEGIN { printf "%.3f", e ? 0.80 - 0.075 * s : 0.35 + 0.075 * s }')
+    f_guess=$(awk -v v="$vc" -v l="$ring_low" -v h="$ring_high" 'BEGIN { printf "%.6e", 3 * (l + (h - l) * (v - 0.35) / 0.45) }')
+    result=$(tank_end "tank_b${band}_v${vc/./}" "$band" "$vc" "$f_guess")
+    read -r code f_tank <<< "$result"
+    if [ "$f_tank" != none ]; then f_out=$f_tank; break; fi
+  done
+  echo "$vc $code $f_out"
+}
+
+# The lock band's tank code at 1.60 GHz by the trim's rule. vctrl comes from the band's two
+# ends and one ring run corrected along the same slope. Prints 'vctrl code swing_mv left right'.
+lock_job() {
+  local band=$1 vc_guess=$2 slope=$3 f_check lock_vctrl lock_result
+  f_check=$(ring_run lock_ring "$vc_guess" "$band")
+  lock_vctrl=$(awk -v v="$vc_guess" -v f="$f_check" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", v + (t - f) / k }')
+  lock_result=$(choose_tank tank_lock "$band" "$lock_vctrl")
+  echo "$lock_vctrl $lock_result"
+}
+
+# The tank runs are independent, so they run side by side, three at a time. Each job has a
+# folder of its own because both ends of a band reach vctrl 0.575 on their last step and
+# would write the same decks. The free-running tank is run here first, once, for all of them.
+tank_free
+jobs_max=3
+jobs_running=0
+job_dirs=()
+job_pids=()
+start_job() {
+  local dir=$1
+  shift
+  mkdir -p "$dir"
+  cp .spiceinit tank_free.txt "$dir"/
+  if (( jobs_running >= jobs_max )); then
+    wait -n || true
+    jobs_running=$((jobs_running - 1))
+  fi
+  ( cd "$dir"; "$@" ) > "$dir/result.txt" 2> "$dir/job.log" &
+  job_pids+=("$!")
+  job_dirs+=("$dir")
+  jobs_running=$((jobs_running + 1))
+}
+
+# lock band first, as its search is the longest job
+lock_band=$(sed -n 2p near_bands.txt)
+[ -n "$lock_band" ] || lock_band=$(sed -n 1p near_bands.txt)
+lock_ends=$(awk -v b="$lock_band" '$1 == b { print $2 / 3, $3 / 3 }' ring_table.txt)
+read -r lock_low lock_high <<< "$lock_ends"
+slope=$(awk -v l="$lock_low" -v h="$lock_high" 'BEGIN { printf "%.6e", (h - l) / 0.45 }')
+vc_guess=$(awk -v l="$lock_low" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", 0.35 + (t - l) / k }')
+start_job tank_lock lock_job "$lock_band" "$vc_guess" "$slope"
+
 while read -r band; do
-  row="$band"
   ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
   ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
   for end in 0 1; do
-    f_out=none
-    for step in 0 1 2 3; do
-      vc=$(awk -v e="$end" -v s="$step" 'BEGIN { printf "%.3f", e ? 0.80 - 0.075 * s : 0.35 + 0.075 * s }')
-      f_guess=$(awk -v v="$vc" -v l="$ring_low" -v h="$ring_high" 'BEGIN { printf "%.6e", 3 * (l + (h - l) * (v - 0.35) / 0.45) }')
-      result=$(tank_end "tank_b${band}_v${vc/./}" "$band" "$vc" "$f_guess")
-      read -r code f_tank <<< "$result"
-      if [ "$f_tank" != none ]; then f_out=$f_tank; break; fi
-    done
+    start_job "tank_b${band}_end$end" tank_end_job "$band" "$end" "$ring_low" "$ring_high"
+  done
+done < near_bands.txt
+
+# every job is waited for, so the CPU times below hold all of their ngspice runs
+failed=0
+for index in "${!job_pids[@]}"; do
+  status=0
+  wait "${job_pids[$index]}" || status=$?
+  if (( status != 0 )); then
+    echo "tank job ${job_dirs[$index]} failed with status $status (see $PWD/${job_dirs[$index]}/job.log)" >&2
+    tail -5 "${job_dirs[$index]}/job.log" >&2
+    failed=1
+  fi
+done
+(( failed == 0 )) || exit 1
+
+# results in the order of the bands and their ends
+: > output_table.txt
+while read -r band; do
+  row="$band"
+  for end in 0 1; do
+    vc="" code="" f_out=""
+    read -r vc code f_out < "tank_b${band}_end$end/result.txt" || true
+    [ -n "$f_out" ] || { echo "no result in $PWD/tank_b${band}_end$end/result.txt" >&2; exit 1; }
     echo "tank_b${band}_end${end}_vctrl = $vc"
     echo "tank_b${band}_end${end}_code = $code"
     row="$row $f_out"
@@ -99,21 +170,12 @@ done < near_bands.txt
 awk '$2 != "none" && $3 != "none"' output_table.txt > followed_table.txt
 "$meas" range followed_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
 
-# The lock band's tank code at 1.60 GHz by the trim's rule. vctrl comes from the band's two
-# ends and one ring run corrected along the same slope.
-lock_band=$(sed -n 2p near_bands.txt)
-[ -n "$lock_band" ] || lock_band=$(sed -n 1p near_bands.txt)
-lock_ends=$(awk -v b="$lock_band" '$1 == b { print $2 / 3, $3 / 3 }' ring_table.txt)
-read -r lock_low lock_high <<< "$lock_ends"
-slope=$(awk -v l="$lock_low" -v h="$lock_high" 'BEGIN { printf "%.6e", (h - l) / 0.45 }')
-vc_guess=$(awk -v l="$lock_low" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", 0.35 + (t - l) / k }')
-f_check=$(ring_run lock_ring "$vc_guess" "$lock_band")
-lock_vctrl=$(awk -v v="$vc_guess" -v f="$f_check" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", v + (t - f) / k }')
-lock_result=$(choose_tank tank_lock "$lock_band" "$lock_vctrl")
-read -r lock_code lock_swing lock_left lock_right <<< "$lock_result"
+lock_vctrl="" lock_code="" lock_swing="" lock_left="" lock_right=""
+read -r lock_vctrl lock_code lock_swing lock_left lock_right < tank_lock/result.txt || true
+[ -n "$lock_right" ] || { echo "no result in $PWD/tank_lock/result.txt" >&2; exit 1; }
 echo "tank_lock_band = $lock_band"
 echo "tank_lock_vctrl = $lock_vctrl"
-echo "tank_lock_fout_hz = $(awk '$2 == "follows" { f = $3 } END { printf "%.6e", 3 * f }' tank_lock_codes.txt)"
+echo "tank_lock_fout_hz = $(awk '$2 == "follows" { f = $3 } END { printf "%.6e", 3 * f }' tank_lock/tank_lock_codes.txt)"
 echo "tank_lock_code = $lock_code"
 echo "tank_lock_swing_mv = $lock_swing"
 echo "tank_lock_codes_below = $lock_left"
