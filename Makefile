@@ -17,7 +17,7 @@ include model/model.mk
 include model/jitter.mk
 include layout/layout.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
@@ -33,6 +33,11 @@ characterise-test: build/bin/amelok-meas
 .PHONY: tank-drift-test
 tank-drift-test: build/bin/amelok-meas
 	bash -c 'set -euo pipefail; source benches/presets.sh; test_tank_drift'
+
+# The swing bench's swing and headroom measurement against a known signal and broken inputs
+.PHONY: swing-test
+swing-test:
+	bash benches/swing.sh test
 
 SIMDIR := build/signoff/amelok.sim
 

@@ -1,0 +1,248 @@
+#!/usr/bin/env bash
+# Tank swing and headroom at 1.60 GHz with the trim's tank code, on the transistor ring, buffers and combiner
+set -euo pipefail
+shopt -s inherit_errexit
+
+# Swing and common mode over the whole tank cycles inside [FROM_S, TO_S] of a wrdata file
+# with columns vd, v(n1), v(n2) and TAIL_COLUMN. A cycle runs from one rising zero crossing
+# of vd to the next. Prints the mean and the smallest differential peak of a cycle, the
+# mean tank common mode, the lowest single-ended tank voltage, the mean tail voltage and
+# the headroom (lowest tank voltage less the mean tail voltage), all in mV.
+swing_stats() {
+  local file=$1 from=$2 to=$3 tail_column=$4
+  awk -v from="$from" -v to="$to" -v tcol="$tail_column" '
+    function fail(message) { printf "swing_stats: %s in %s\n", message, FILENAME > "/dev/stderr"; bad = 1; exit 2 }
+    NR == 1 {
+      for (k = 1; k <= NF; k++) col[$k] = k
+      if (!("time" in col) || !("vd" in col) || !("v(n1)" in col) || !("v(n2)" in col) || !(tcol in col))
+        fail("missing column (needs time, vd, v(n1), v(n2), " tcol ")")
+      next
+    }
+    {
+      if (NF != length(col)) fail("line " NR " has " NF " fields")
+      for (k = 1; k <= NF; k++) if ($k !~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/) fail("garbled line " NR)
+      t = $col["time"] + 0
+      if (rows && t < last_t) fail("time runs backwards at line " NR)
+      last_t = t; rows++
+      if (t < from || t > to) next
+      vd = $col["vd"] + 0; n1 = $col["v(n1)"] + 0; n2 = $col["v(n2)"] + 0; vt = $col[tcol] + 0
+      low = (n1 < n2) ? n1 : n2
+      cm = (n1 + n2) / 2
+
+      # running integrals, read at each crossing
+      if (seen) { cm_area += (t - prev_t) * (cm + prev_cm) / 2; tail_area += (t - prev_t) * (vt + prev_vt) / 2 }
+
+      if (seen && prev_vd < 0 && vd >= 0) {
+        if (started) {
+          peak = (high - deep) / 2
+          peak_sum += peak; cycles++
+          if (cycles == 1 || peak < peak_low) peak_low = peak
+          if (lowest == "" || cycle_low < lowest) lowest = cycle_low
+          cm_done = cm_area; tail_done = tail_area; t_done = t
+        } else {
+          cm_start = cm_area; tail_start = tail_area; t_start = t
+        }
+        started = 1; high = vd; deep = vd; cycle_low = low
+      } else if (started) {
+        if (vd > high) high = vd
+        if (vd < deep) deep = vd
+        if (low < cycle_low) cycle_low = low
+      }
+      seen = 1; prev_t = t; prev_vd = vd; prev_cm = cm; prev_vt = vt
+    }
+    END {
+      if (bad) exit 2
+      if (cycles < 20) { printf "swing_stats: %d whole tank cycles in %s, 20 needed\n", cycles, FILENAME > "/dev/stderr"; exit 2 }
+      span = t_done - t_start
+      cm_mean = (cm_done - cm_start) / span
+      tail_mean = (tail_done - tail_start) / span
+      printf "tank_cycles = %d\n", cycles
+      printf "vdiff_peak_mv = %.1f\n", peak_sum / cycles * 1000
+      printf "vdiff_peak_low_mv = %.1f\n", peak_low * 1000
+      printf "tank_cm_mv = %.1f\n", cm_mean * 1000
+      printf "tank_low_mv = %.1f\n", lowest * 1000
+      printf "tail_mv = %.1f\n", tail_mean * 1000
+      printf "headroom_mv = %.1f\n", (lowest - tail_mean) * 1000
+    }' "$file"
+}
+
+# Tests of swing_stats on signals with known answers; exits non-zero on a failure
+test_swing_stats() {
+  local dir
+  dir=$(mktemp -d)
+  trap 'rm -rf "$dir"' RETURN
+
+  # 1.6 GHz for 50 ns, 5 ps a sample, differential peak 400 mV and 300 mV on alternate
+  # cycles, common mode 675 mV with one side OFFSET lower, tail at 200 mV
+  signal() {
+    awk -v offset="$1" -v tail="${2:-v(xcombiner.tail)}" 'BEGIN {
+      pi = atan2(0, -1); f = 1.6e9
+      printf "time vd v(n1) v(n2) %s\n", tail
+      for (k = 0; k <= 10000; k++) {
+        t = k * 5e-12
+        a = (int(t * f) % 2 == 0) ? 0.4 : 0.3
+        s = a * sin(2 * pi * f * t)
+        n1 = 0.675 + offset / 2 + s / 2; n2 = 0.675 - offset / 2 - s / 2
+        printf "%.6e %.6e %.6e %.6e %.6e\n", t, n1 - n2, n1, n2, 0.2
+      } }'
+  }
+  check() {
+    local label=$1 name=$2 low=$3 high=$4 got
+    got=$(awk -v n="$name" '$1 == n { print $3 }' "$dir/out.txt")
+    awk -v g="$got" -v a="$low" -v b="$high" 'BEGIN { exit !(g != "" && g >= a && g <= b) }' ||
+      { echo "test_swing_stats: $label: $name = '$got', expected $low to $high" >&2; exit 1; }
+  }
+  must_fail() {
+    local label=$1
+    if swing_stats "$dir/in.txt" 5e-9 45e-9 'v(xcombiner.tail)' > /dev/null 2>&1; then
+      echo "test_swing_stats: $label passed" >&2; exit 1
+    fi
+  }
+
+  # n2 the lower side, then n1: the lowest single-ended voltage is 675 - 25 - 200 mV either way
+  for offset in 0.05 -0.05; do
+    signal "$offset" > "$dir/in.txt"
+    swing_stats "$dir/in.txt" 5e-9 45e-9 'v(xcombiner.tail)' > "$dir/out.txt"
+    check "offset $offset" vdiff_peak_mv 349 351
+    check "offset $offset" vdiff_peak_low_mv 299 301
+    check "offset $offset" tank_cm_mv 674 676
+    check "offset $offset" tank_low_mv 449 451
+    check "offset $offset" tail_mv 199 201
+    check "offset $offset" headroom_mv 249 251
+    check "offset $offset" tank_cycles 63 64
+  done
+
+  # a missing tail column, a garbled value, a NaN, a short line, too few cycles and an empty file must fail
+  signal 0 'v(tail)' > "$dir/in.txt"
+  must_fail "a file without the tail column"
+  signal 0 | awk 'NR == 500 { $3 = "0.6x" } { print }' > "$dir/in.txt"
+  must_fail "a garbled value"
+  signal 0 | awk 'NR == 500 { $2 = "nan" } { print }' > "$dir/in.txt"
+  must_fail "a NaN"
+  signal 0 | awk 'NR == 500 { NF = 4 } { print }' > "$dir/in.txt"
+  must_fail "a short line"
+  signal 0 | awk 'NR <= 1200' > "$dir/in.txt"
+  must_fail "a file of 7 cycles"
+  : > "$dir/in.txt"
+  must_fail "an empty file"
+  echo "test_swing_stats: pass"
+}
+
+# CPU minutes of this bench so far, its ngspice runs included: report_cpu NAME.
+# It must run in the bench's own shell, since a subshell has times of its own.
+report_cpu() {
+  times > cpu_times.txt
+  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
+                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
+}
+
+# The whole run is one function, so that bash has read all of it before the first simulation
+main() {
+  netlist=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
+  source benches/lib.sh
+  source "$root/benches/presets.sh"
+
+  # Blocks from the netlist and the schematics.
+  # The amelok configuration's netlist holds every leaf block that the decks instantiate, the
+  # combiner configuration's only the drawn core. A block that the netlist (or a file it
+  # includes) does not define comes from its schematic, except the combiner, which must never
+  # get a second copy. The levels above that deck_head includes are never instantiated here.
+  netlist_files=("$netlist")
+  while read -r file; do
+    [ -n "$file" ] || continue
+    case $file in /*) ;; *) file=$(dirname "$netlist")/$file ;; esac
+    [ -f "$file" ] || { echo "swing: $netlist includes $file, which does not exist" >&2; exit 1; }
+    netlist_files+=("$file")
+  done < <(awk 'tolower($1) ~ /^\.inc(lude)?$/ { f = $2; gsub(/["'\'']/, "", f); print f }' "$netlist")
+
+  defines() {
+    awk -v name="$1" 'tolower($1) == ".subckt" && tolower($2) == name { found = 1 } END { exit !found }' "${netlist_files[@]}"
+  }
+
+  blocks=(bias vtoi ring ringbuf combiner coil peakdet outbuf)
+  block_files=()
+  from_netlist=()
+  for block in "${blocks[@]}"; do
+    if defines "$block"; then
+      from_netlist+=("$block")
+    elif [ "$block" = combiner ]; then
+      echo "swing: the netlist $netlist does not define the combiner" >&2; exit 1
+    elif [ -f "$root/analog/$block.spice" ]; then
+      block_files+=("$root/analog/$block.spice")
+    else
+      echo "swing: block $block is neither in $netlist nor in analog/" >&2; exit 1
+    fi
+  done
+  echo "swing: from the netlist: ${from_netlist[*]}" >&2
+  echo "swing: from the schematics: ${block_files[*]:-none}" >&2
+
+  # The tail net is probed for the headroom, so a drawn core must keep it as a labelled net
+  awk 'tolower($1) == ".subckt" && tolower($2) == "combiner" { inside = 1; next }
+       inside && tolower($1) == ".ends" { exit }
+       inside { for (k = 2; k <= NF; k++) if (tolower($k) == "tail") found = 1 }
+       END { exit !found }' "${netlist_files[@]}" ||
+    { echo "swing: the combiner in $netlist has no net named tail to probe" >&2; exit 1; }
+
+  # every deck takes the schematics that the netlist lacks
+  eval "lib_$(declare -f deck_head)"
+  deck_head() {
+    lib_deck_head "$@"
+    local file
+    for file in "${block_files[@]}"; do echo ".include $file"; done
+  }
+
+  # Band and vctrl for the ring at 533.33 MHz, then the trim's tank code at three times that
+  band=$(find_band)
+  vctrl=$(find_vctrl "$band")
+
+  result=$(choose_tank tank "$band" "$vctrl")
+  read -r code trim_swing codes_below codes_above <<< "$result"
+  echo "band = $band"
+  echo "vctrl = $vctrl"
+  echo "tank_code = $code"
+  echo "codes_below = $codes_below"
+  echo "codes_above = $codes_above"
+  echo "trim_swing_mv = $trim_swing"
+
+  # The chosen code again for the follow window, with both tank nodes and the tail probed
+  {
+    deck_head "swing at band $band, vctrl $vctrl, tank code $code"
+    ring_fixture "$vctrl" "$band"
+    tie tank 4 "$code"
+    tank_side
+    echo ".tran 12.5p ${tank_window_to}n"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "let vd = v(n1) - v(n2)"
+    echo "wrdata swing.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail)"
+    echo ".endc"
+    echo ".end"
+  } > swing.sp
+  spice swing
+
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+  "$meas" edges swing.txt --col 'v(ckring)' --level "$half" --list \
+    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > swing_ring.txt
+  "$meas" edges swing.txt --col vd --level 0 --list \
+    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > swing_tank.txt
+  drift=$(tank_drift swing_ring.txt swing_tank.txt)
+  read -r _ drift_worst _ <<< "$drift"
+  f_ring=$("$meas" freq swing.txt --col 'v(ckring)' --level "$half" \
+    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 | awk '$1 == "freq_hz" { print $3 }')
+  [ -n "$f_ring" ] || { echo "swing: no ring frequency in swing.txt" >&2; exit 1; }
+  echo "fout_hz = $(awk -v f="$f_ring" 'BEGIN { printf "%.6e", 3 * f }')"
+  echo "drift_cycles = $drift_worst"
+  echo "follows = $(awk -v d="$drift_worst" -v limit=$tank_follow_cycles 'BEGIN { print (d < limit) ? 1 : 0 }')"
+
+  # swing and headroom over the last 50 ns, well after the tank has pulled in
+  swing_stats swing.txt 75e-9 ${tank_window_to}e-9 'v(xcombiner.tail)' | tee swing_stats.txt
+  report_cpu swing_cpu_minutes
+}
+
+if [ "${1:-}" = test ]; then
+  test_swing_stats
+  exit 0
+fi
+main "$@"; exit

@@ -1,0 +1,75 @@
+Tank swing bench
+================
+
+The swing bench (``benches/swing.sh``) measures the tank's differential swing at 1.60 GHz with the tank code that the trim keeps, together with the lock range left around that code and the tank's common-mode headroom. It drives the combiner core from the transistor ring through the ring buffers, as in the top level, so the switches see the buffers' real edges and the ring sees the switches' gates. The bias block, the V-to-I, the coil's pi model, the peak detector with its clock and the output buffer are all there as well. The output buffer is disabled as during calibration, and a capacitor stands for the tank divider's input on ckfree.
+
+The bench serves two configurations. In ``signoff/amelok.toml`` (row tank_swing, slow corner at -40 and 125 C) the netlist that signoff passes holds every block. In ``signoff/combiner.toml`` (row core_swing, every corner at -40 and 125 C) it holds only the combiner core, extracted once the layout exists. The bench looks for each block's ``.subckt`` in the netlist and in the files that the netlist includes, and takes any block that is missing from its schematic under ``analog/``. The combiner must come from the netlist, so the bench stops when the netlist does not define it, and it also stops when any other block can be found in neither place.
+
+Operation
+---------
+
+The run follows the calibration:
+
+1. The band is found by a binary search at vctrl 0.575 V, and vctrl by two ring runs and a secant step, so that the ring runs at 533.33 MHz. These are the preset scripts' ``find_band`` and ``find_vctrl``, on 80 ns ring runs counted after 20 ns.
+2. The tank codes are run at that band and vctrl by ``choose_tank``, the same search that the range and loop benches use. A code follows when the tank's phase stays within 0.1 cycle of three times the ring from 25 to 125 ns. The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
+
+   The search starts from the free-running tank's frequency for each code (``tank_free``, with every phase held high). At the slow corner and 125 C that tank does not run on its own, even on the schematic, and tank_free counts a ring that is dying out. On the extracted core the ring has died out before the count starts at 8 ns, so there the preset takes that code's small-signal resonance, scaled by the other code's ratio of free-running frequency to resonance. Only the search's start and the choice between two middles depend on it, never the verdicts.
+3. The kept code is run again for 125 ns with both tank nodes and the tail node written out. Its follow verdict comes from this run, and the swing and common mode come from its whole tank cycles between 75 and 125 ns.
+
+The bench prints these figures:
+
+====================== ==============================================================================
+Figure                 Meaning
+====================== ==============================================================================
+vdiff_peak_mv          differential peak swing, (max - min) / 2 of v(n1) - v(n2) in each cycle, mean over the cycles
+vdiff_peak_low_mv      the smallest cycle's peak, which shows a beating tank
+tank_code              the kept code
+codes_below            codes from the lowest following code up to the kept one
+codes_above            codes from the kept one up to the highest following code
+follows                1 when the kept code's tank follows three times the ring, else 0
+tank_cm_mv             time average of (v(n1) + v(n2)) / 2
+tank_low_mv            lowest single-ended tank voltage
+tail_mv                time average of the tail node (the tail transistor's drain)
+headroom_mv            tank_low_mv less tail_mv
+swing_cpu_minutes      CPU minutes of the whole run, ngspice included
+====================== ==============================================================================
+
+It also prints the band, vctrl, the output frequency (three times the ring's count), the largest phase drift in cycles and ``trim_swing_mv``, the swing that the search itself read over a shorter window.
+
+The lock range can reach past the bank. When code 0 or code 15 still follows, codes_below or codes_above counts only to the bank's end.
+
+Headroom
+--------
+
+The tank's lowest point is shared between the two switches of the conducting arm and the tail transistor. We print both parts: headroom_mv is what the two switches get at the trough, and tail_mv is what is left for the tail's drain. Both are node voltages of nets that the drawn core keeps (n1, n2 and tail), so they read the same on the schematic and on the extracted core. A margin against the tail's saturation voltage would need the device's operating point, and extraction renames and splits the devices. The drawn core must keep a net labelled ``tail``, and the bench stops when it has none. The tail mirror is sized for a drain near 0.18 V (1:75 instead of 1:60), so a tail_mv of 0.1 to 0.2 V is expected and means that the tail current already depends on the tank's common mode. A falling common mode should show up mostly in tail_mv, because the switches' drop only follows the arm current.
+
+Running it
+----------
+
+``signoff sim signoff/amelok.toml swing --corner slow --at temp=125`` runs one temperature, and ``signoff sim signoff/combiner.toml swing --corner tt --at temp=125`` runs the core's own configuration. ``bash benches/swing.sh test`` checks the swing and common-mode measurement on a signal with a known answer and on broken inputs.
+
+Results
+-------
+
+Each column is one ``signoff sim`` run of the bench, named by its output folder under ``build/signoff``. The amelok runs used the schematics of every block. The combiner runs used the combiner core as signoff extracted it from its layout (capacitance only) and the schematics of every other block.
+
+====================== ============ ============ ============== ==============
+Figure                 slow, 125 C  slow, -40 C  tt, 125 C      slow, 125 C
+====================== ============ ============ ============== ==============
+Core                   schematic    schematic    extracted      extracted
+Run                    swing-a      swing-a40    swing-c        swing-c-slow2
+band, vctrl (V)        11, 0.6117   10, 0.5732   17, 0.5924     11, 0.6117
+tank_code              7            6            7              7
+codes_below, above     7, 8         6, 6         7, 8           7, 8
+follows                1            1            1              1
+vdiff_peak_mv          473.0        602.1        738.0          390.4
+tank_cm_mv             588.6        611.3        697.3          576.0
+tank_low_mv            363.6        344.9        341.5          377.9
+tail_mv                109.8        191.2        131.0          105.3
+headroom_mv            253.8        153.8        210.6          272.5
+swing_cpu_minutes      22.2         22.3         16.7           28.9
+====================== ============ ============ ============== ==============
+
+At the slow corner and 125 C every code of the bank follows, so the kept code sits in the bank's middle and codes_below and codes_above end at the bank. At -40 C codes 0 to 12 follow. The swing is highest at -40 C and lowest at 125 C, where the coil's Q falls, and the limit of 300 mV holds with 173 mV to spare on the schematic. The extracted core at the same corner gives 390.4 mV with the same band, vctrl and code, 83 mV below the schematic. Its ring-down puts code 0 at 1.647 GHz, where the schematic's tank_free read 1.671 GHz, so the layout lowers the tank's resonance by about 1.5 %. The cause of the lower swing has not been traced further. The extracted run at tt and 125 C has no schematic run beside it.
+
+The CPU minutes were taken with about six other simulations on the eight cores. The slow run at 125 C spent about 6 minutes on the ten ring runs of the band and vctrl search, 12 minutes on five 125 ns tank runs, half a minute on the search's 50 ns run of the centre and 2 minutes on the kept code's rerun. That is about three times the plan's 8 minutes a corner, and the extracted run at the slow corner took 28.9 minutes against the configuration's limit of 30.
