@@ -39,13 +39,13 @@ First review
      - serious
      - Wide PMOS pair that commutates the tail, common mode at least 0.55 V at slow, swing (4/pi) I R.
      - swing bench; tank_swing row.
-     - Combiner built: 0.61 V common mode and 549 mV at slow and 125 C in a block run (not the swing bench). Swing bench not built (pending).
+     - Built. The swing bench prints the swing, the tank's common mode, the headroom left to the switches and the tail, and the codes of lock range on either side of the kept code. With the drawn core at slow and 125 C it gave 390 mV, a common mode of 0.576 V and codes 7 below and 8 above (signoff sim of the combiner configuration, doc/swing.rst). The row tank_swing and the core's own row core_swing run in CI at every temperature end.
    * - R5
      - 4-bit threshold steps are coarser than the swing difference between codes near the peak.
      - major
      - Keep the centre of the codes at the highest level; averaging detector (about 50 ns).
      - swing bench with the trim's rule; logic bench case with a flat-topped table.
-     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench is not built (tank_swing pending).
+     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench keeps the centre of the codes that follow by 100 ns of phase drift (the preset's rule), which agreed with the level ranking in every run so far but can differ where the swing peaks away from the middle (doc/swing.rst).
    * - R6
      - MASH quantisation jitter 21 to 32 ps rms, and a period-three spur at 16/3.
      - major
@@ -189,7 +189,7 @@ Review of the revised plan
      - serious
      - Loop bench runs its characterisation beside its settling and step runs, faults on the model bench and the logic bench, ngspice tolerance relaxed where it moves nothing.
      - .ci/run prints its CPU minutes; the README gives each bench's share.
-     - Built, but CI is expected to take about 95 to 105 minutes on eight cores against the 75 aimed at (listed as ci-time). The loop bench at the fast corner sets the rows' time, and each circuit fault reruns the model bench's characterisation.
+     - Built, but CI is expected to take about 95 to 110 minutes on eight cores against the 75 aimed at (listed as ci-time). The model bench now characterises its three temperatures side by side, and the range bench runs its tank work three at a time, which shortened a fault's rerun of the model bench from about 15 to about 6 minutes and the range bench at tt from 35 to 24 minutes of wall time. The drawn core's swing and spur benches added about 230 CPU minutes, and the combiner's configuration runs beside the chip's.
    * - P3
      - A one-count tank tolerance fails 2 to 3 % of locked windows with the spread on.
      - serious
@@ -207,4 +207,4 @@ Review of the revised plan
      - minor
      - Added with the plan.
      - lock check.
-     - The project holds an equal copy; its configuration comes with the drawn core.
+     - Built. ``signoff/combiner.toml`` includes it, with the drawn core's layout, DRC, LVS, extraction, the swing bench and a layout fault (doc/layout.rst).
