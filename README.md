@@ -1,6 +1,6 @@
 # Amelok
 
-Amelok is a 1.6 GHz spread-spectrum clock generator for a system-on-chip, designed at transistor level on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C). A fractional-N loop locks a coupled differential three-stage ring to 533.3 MHz from a 100 MHz reference. An edge combiner turns the ring's six phases into a current at three times the ring, which injection-locks an LC tank at 1.6 GHz, and a CML-to-CMOS buffer drives the clock tree. A MASH 1-1 sets the fractional division ratio and carries a 0.5 % triangular down-spread at 31.5 kHz below N = 16/3. Calibration logic picks the ring band, the pump code and the tank code, and keeps the loop locked while the spread runs. Every analog block is transistors; the logic is SystemVerilog, and a C++17 event-driven model around the Verilated logic gives the rows that the specification assigns to the model.
+Amelok is a 1.6 GHz spread-spectrum clock generator for a system-on-chip, designed at transistor level on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C). A fractional-N loop locks a coupled differential three-stage ring to 533.3 MHz from a 100 MHz reference. An edge combiner turns the ring's six phases into a current at three times the ring, which injection-locks an LC tank at 1.6 GHz, and a CML-to-CMOS buffer drives the clock tree. A MASH 1-1 sets the fractional division ratio and carries a 0.5 % triangular down-spread at 31.5 kHz below N = 16/3. Calibration logic picks the ring band, the pump code and the tank code, and keeps the loop locked while the spread runs. Every analog block is transistors, and the combiner core is drawn and extracted into every bench that holds it; the logic is SystemVerilog, and a C++17 event-driven model around the Verilated logic gives the rows that the specification assigns to the model.
 
 ```
 REF ─► PFD ─up/dn─► CP ─► LPF ─vctrl─┬─► VtoI ─iring─► RING (band[4:0]) ─6 phases─► RINGBUF ─ph0..5─► COMBINER (tank[3:0]) ─n1,n2─► OUTBUF (en) ─► CLKOUT, 300 fF
@@ -51,9 +51,15 @@ Other figures from the same runs:
 
 The whole transistor step run at tt (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 35 ps at worst (3.5 % of the 1 ns step, CI run). With the reference 1 ns late instead (`make loop-lag`, tt) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction has the right sign for both signs of phase error; that run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for.
 
-The whole transistor loop's 1.5 us run at tt (`make loop-full`, 102 CPU minutes, 195,040 time steps, 5.75 mW, 1.6007 GHz out) ended at 385 ps of 12-cycle mean error against the 200 ps limit. It was run before the PFD's start was mended: the divider's output starts high at the operating point, so dn was on from t = 0, the PFD paired each divider edge with the next reference edge, and the pump pulled vctrl down by 110 mV in the first 35 ns (`doc/lock_transient_transistors.png`, doc/failures.rst). The benches now clear the PFD with one reference pulse at 0.3 ns; the 1.5 us run has not been repeated with that fix.
+The whole transistor loop's 1.5 us run at tt (`make loop-full` on commit e8babc5, before the combiner was drawn, so with its schematic) locked. It started 1067 ps from lock after the preset, and its 12-cycle mean error ended at 54.7 ps against the 200 ps limit, with 5.92 mW and 1.5998 GHz out, in 87.8 CPU minutes and 155,590 time steps (doc/lock_transient_transistors.png). Each cycle's error sits up to 1.25 ns (two thirds of a ring period) either side of that mean, as the MASH's moduli 6, 4, 6 about 16/3 make it. The run before it, without the PFD's clearing pulse, had ended at 385 ps (doc/failures.rst).
 
 The whole deck runs at about 4 CPU seconds a nanosecond at tt. By device count the output buffer (18 %), the divider (18 %), the PFD (13 %) and the window comparator (12 %) carry most of the 746 MOSFETs, and device evaluation is about 90 % of the time. reltol 5e-3 in the whole-deck decks cut the time points of the step run by 22 % (31,802 to 24,861) and moved its 12-cycle means by at most 2.7 ps, its counts and correction not at all.
+
+## Layout
+
+The combiner core is the one drawn block (`layout/combiner.py`, doc/layout.rst). A short script draws each device with the kit's own PCells in one `klayout -zz` step and places and wires them with gdstk, common-centroid about the tank's axis: the twelve arms of n1 and n2 alternate in one row, each phase enters on its own Metal2 trunk and drives four gates, the PMOS pair is interleaved ABBA, the tail sits on the axis, and the bank's caps and switches sit in a row above, with n1 and n2 leaving on TopMetal2 toward the coil. The cell is 173.6 by 70.4 um (12,227 um2) with 349 fF of wiring in all: 79 fF on each tank node (27 fF of it between them) and 18.6 fF on each phase. `signoff run signoff/combiner.toml` checks it with the kit's KLayout DRC deck and signoff's LVS, extracts its capacitance, and runs the core's own swing row at every corner. The kit's KLayout LVS deck also matches it (`make layout-lvs`, given a copy of the schematic with M and C elements). The configuration's fault draws bank bit 2's caps at bit 1's size, which LVS catches. `signoff/amelok.toml` takes the extracted core in every bench that holds the combiner, and the top level keeps only the wire loads outside the cell (5 fF on each phase, 8 fF on each tank node).
+
+![combiner layout](doc/combiner_layout.png)
 
 ## Running it
 
@@ -66,7 +72,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | builds the tools, the logic and the model, runs the loop bench at tt (the closed loop) and writes `doc/lock_transient.png` | about 45 minutes on one core for the bench, its characterisation on a second |
 | `make test` | builds everything from source and runs the measurement, model, jitter and characterisation tests, the logic's tests, its reset test, lint and synthesis | about 2 minutes |
 
-Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make behav`, `make tables`, `make signoff` (everything, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source, runs `make test`, prints the pending list, runs `signoff run signoff/amelok.toml` and prints its wall and CPU time.
+Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make layout` (the combiner core's GDS under build/gds and `doc/combiner_layout.png`), `make layout-lvs` (the kit's KLayout LVS deck on it), `make behav`, `make tables`, `make signoff` (the chip's configuration, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source and draws the combiner, runs `make test`, prints the pending list, runs `signoff run signoff/combiner.toml` beside `signoff run signoff/amelok.toml`, and prints its wall and CPU time.
 
 The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 with an empty HOME and shared/ beside it) built everything, passed `make test` and the lock check, and measured the rows quoted above. Three faults of the benches themselves showed up in it, each mended in a later commit and checked only on the decks concerned, not by a second whole CI run: the characterisation's PFD deck ended in a time step too small at 85 ns at the slow corner and -40 C (now 84 ns, run at every corner and temperature with and without the pump_polarity fault); the whole deck's closed-loop start found no operating point at the fast corner (now the bench falls back to holding vctrl through the operating point, run at fast); and the divider count could stop on a record ending between a clock edge and its divider edge (now allowed for, with a test). Its CPU minutes per corner, from the runs' own logs: loop bench 41 to 48 (step run 17, settling run 7, pinned count 4, characterisation beside them 13), range bench 43, model bench 8 to 13 for the characterisation plus under a minute for the model, logic bench under a minute. The loop bench at the fast corner sets the rows' wall time, and each circuit fault reruns the model bench at every corner, so CI takes about 95 to 105 minutes on eight cores, over the 75 aimed at (listed in the pending file).
 
@@ -75,6 +81,7 @@ The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block; `amelok.spice` (top level with wire loads) and `mmd.spice` (divider chain) are the levels above |
+| `layout/` | the combiner core's layout script (kit PCells by klayout, placement and wiring by gdstk) and the kit LVS deck's wrapper |
 | `rtl/` | SystemVerilog: the calibration logic (`amelok_logic`), the MASH and its d_cosim wrapper |
 | `model/` | C++17 event-driven model (`amelok-model`), its tests, the logic bench around the Verilated logic, the jitter estimate |
 | `benches/` | ngspice block benches; the command benches `range`, `loop`, `model` (characterisation), `logic`, the noise part and the crossings |
