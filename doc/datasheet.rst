@@ -3,7 +3,7 @@ Amelok datasheet
 
 Amelok multiplies a 100 MHz reference to 1.6 GHz and spreads it 0.5 % downwards at 31.5 kHz, for the clock tree of a system-on-chip on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C). The loop locks a coupled differential three-stage ring to 533.3 MHz, and an edge combiner injection-locks an LC tank at three times the ring. Only the combiner's switches, the tank and the output buffer run at 1.6 GHz.
 
-Every figure below names the run that made it. All come from schematics (no block is drawn yet) or from the model fitted to them at each corner, and figures from the behavioural settling run say so.
+Every figure below names the run that made it. The combiner core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are schematics. Figures from the model fitted at each corner, and from the behavioural settling run, say so.
 
 Operation
 ---------
@@ -22,7 +22,7 @@ bias         beta multiplier with rppd, start-up leg, 20 uA outputs, vpre  0.17 
 vtoi         rppd-degenerated transconductor, PMOS mirror into the ring    with the ring
 ring         coupled differential three-stage ring, 5-bit band bank        1.94 mW with vtoi
 ringbuf      level-restoring buffers, six phases and ckring                0.64 mW
-combiner     tail (1.2 mA), six arms, PMOS pair, 4-bit tank bank           1.44 mW
+combiner     tail (1.2 mA), six arms, PMOS pair, 4-bit tank bank, drawn    1.40 mW
 coil         6 nH differential pi model, Q 10 at 1.6 GHz and 27 C          (passive)
 outbuf       AC-coupled self-biased pair, retimed enable, 300 fF taper      1.39 mW
 peakdet      averaging rectifier against a replica, clocked comparator     0.04 mW
@@ -31,7 +31,7 @@ div23, mmd   TSPC 2/3 cells in a Vaucher chain                             0.04 
 pfd, cp, lpf PFD, self-biased pump, R 17.7 kohm, C1 50 pF, C2 1.27 pF      see the loop bench
 ============ ============================================================ =====================
 
-The powers in this table come from each block's own bench at tt. The loop bench measures the whole (see Results).
+The powers in this table come from each block's own bench at tt, the combiner's from its drawn and extracted core. The loop bench measures the whole (see Results).
 
 Loop values
 -----------
@@ -65,6 +65,13 @@ Results
 The results at the three corners, each with the run that made it, are in the table at the top of the README, and CI's run of ``signoff run signoff/amelok.toml`` prints them again. The rows that are not met or not built yet are in ``signoff/pending``.
 
 Each move of the tank code steps the output phase, which the loop never corrects. By the estimate atan(2 Q x 1.24 %) with the bank's measured step, that is about 13 degrees (23 ps) a code at Q 10. This has not been simulated. The background trim moves 20 to 37 times over the model's 10 ms ramp from -40 to 125 C (model bench), since the swing falls with temperature at every code.
+
+Layout
+------
+
+The combiner core is drawn (doc/layout.rst): 173.6 by 70.4 um, 12,227 um2, with 349 fF of wiring, of which 79 fF sits on each tank node and 18.6 fF on each phase. Its extraction lowers the free-running tank by 1.3 to 2.4 %, which the bank takes up with one to two codes, and the locked swing at tt is unchanged (combiner bench, 829 and 828 mV). At the slow corner and 125 C the drawn core's tank no longer starts on its own at code 0 and its swing at the kept code is 390 mV against 473 mV on the schematic (swing bench, doc/swing.rst). The coil and the routing between blocks stay outside the cell, as the coil's pi model and the top level's wire loads.
+
+.. image:: combiner_layout.png
 
 Changes from the 0.13 um original
 ---------------------------------
