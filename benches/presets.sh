@@ -26,6 +26,11 @@ ring_run() {
   "$meas" freq "$name.txt" --col 'v(ckring)' --from 20e-9 --to 80e-9 --level 0.6 | awk '{ print $3 }' | tee "$name.fring"
 }
 
+# A band's count at 0.575 V from an earlier ring_run in this folder, or a new run
+ring_again() {
+  if [ -s "$1.fring" ]; then cat "$1.fring"; else ring_run "$1" 0.575 "$2"; fi
+}
+
 # Nearest band at the window centre by binary search, as the calibration does
 find_band() {
   local low=0 high=31 mid f
@@ -34,9 +39,10 @@ find_band() {
     f=$(ring_run "band_$mid" 0.575 "$mid")
     if awk -v f="$f" -v t="$ring_target_hz" 'BEGIN { exit !(f > t) }'; then low=$mid; else high=$mid; fi
   done
+  # the search has run at least one of the last two bands already
   local f_low f_high
-  f_low=$(ring_run "band_$low" 0.575 "$low")
-  f_high=$(ring_run "band_$high" 0.575 "$high")
+  f_low=$(ring_again "band_$low" "$low")
+  f_high=$(ring_again "band_$high" "$high")
   awk -v a="$f_low" -v b="$f_high" -v t="$ring_target_hz" -v la="$low" -v lb="$high" \
     'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }'
 }
