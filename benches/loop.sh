@@ -89,6 +89,10 @@ loop_deck() {
       echo "vrelease release 0 pwl(0 1 1p 1 2p 0)"
       echo ".model holdsw sw vt=0.5 vh=0.1 ron=1 roff=1e15"
       echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+    elif [ "$hold" = conductance ]; then
+      echo "* vctrl held by a 1 S behavioural conductance through the operating point, open after 1 ps"
+      echo "bhold vctrl 0 i = time < 1e-12 ? v(vctrl) - $vctrl : 0"
+      echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
     else
       echo ".ic v(vctrl)=$vctrl v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
     fi
@@ -109,11 +113,14 @@ loop_deck() {
 # A closed-loop deck starts with vctrl set by .ic. Where ngspice finds no operating point
 # that way (the step deck at the fast corner), vctrl is held through the operating point
 # as in the pinned runs, which find one at every corner, and released 2 ps into the run;
-# and the other way round (the tt step deck has no operating point with the hold).
+# and the other way round (the tt step deck has no operating point with the hold). With the
+# drawn combiner the tt step deck found none either way, and a behavioural conductance
+# that holds vctrl only at the operating point found one. Which start succeeds follows no
+# rule that we found: a source of 0 V added in series with the reference flips it.
 # closed_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK
 closed_deck() {
   local name=$1 start
-  for start in ic release; do
+  for start in ic release conductance; do
     if (loop_deck "$@" "$start"); then
       echo "${name}_start_$start = 1"
       return 0

@@ -119,3 +119,6 @@ Preset's tank prediction with a tank that does not start
 
 Tank chirp too narrow for the drawn core at the slow corner
   The model's characterisation chirps the injection through +-15 % of the centre code's frequency and reads each code's swing at 1.6 GHz from the chirp. With the drawn core the bank's last code puts 1.6 GHz 15.0 % above the centre code's own frequency at the slow corner and 125 C, at the chirp's very end, where its last cycles are not measured, and the model bench stopped there. The chirp now widens to the bank's farthest code with 3 % to spare and runs longer at the same rate, so the other corners run exactly the chirp they ran before.
+
+No operating point for the step run at tt with the drawn combiner
+  With the extracted combiner in the whole deck, the tt step run found no operating point with vctrl set by .ic, nor with vctrl held through a switch released at 2 ps (source stepping failed, then the transient operating point). The pinned run of the same deck, with vctrl on a plain source, found one. Trials on the failing deck showed no single cause: the switch's hold on a plain source, or the reference without its clearing source in series, each found an operating point alone. The closed-loop decks now try a third start, a behavioural 1 S conductance that holds vctrl only while time is below 1 ps, which found one at tt.
