@@ -73,3 +73,21 @@ swing_cpu_minutes      22.2         22.3         16.7           28.9
 At the slow corner and 125 C every code of the bank follows, so the kept code sits in the bank's middle and codes_below and codes_above end at the bank. At -40 C codes 0 to 12 follow. The swing is highest at -40 C and lowest at 125 C, where the coil's Q falls, and the limit of 300 mV holds with 173 mV to spare on the schematic. The extracted core at the same corner gives 390.4 mV with the same band, vctrl and code, 83 mV below the schematic. Its ring-down puts code 0 at 1.647 GHz, where the schematic's tank_free read 1.671 GHz, so the layout lowers the tank's resonance by about 1.5 %. The cause of the lower swing has not been traced further. The extracted run at tt and 125 C has no schematic run beside it.
 
 The CPU minutes were taken with about six other simulations on the eight cores. The slow run at 125 C spent about 6 minutes on the ten ring runs of the band and vctrl search, 12 minutes on five 125 ns tank runs, half a minute on the search's 50 ns run of the centre and 2 minutes on the kept code's rerun. That is about three times the plan's 8 minutes a corner, and the extracted run at the slow corner took 28.9 minutes against the configuration's limit of 30.
+
+The last CI run of this work (a clean clone of commit 6a2243f, before the time-outs were raised) ran the bench on the drawn and extracted core at every corner and temperature end of the combiner's configuration, and at the slow corner's two ends of the chip's configuration, which gave the same figures:
+
+=========================== ========= ========= ========= ========= ========= =========
+Figure                      tt -40 C  tt 125 C  slow -40  slow 125  fast -40  fast 125
+=========================== ========= ========= ========= ========= ========= =========
+band, vctrl (V)             16, 0.577 17, 0.592 10, 0.573 11, 0.612 24, 0.562 25, 0.570
+tank_code                   7         7         6         7         10        8
+codes_below, above          5, 6      7, 8      6, 6      7, 8      4, 5      8, 7
+follows                     1         1         1         1         1         1
+vdiff_peak_mv               859.2     738.0     438.1     390.4     963.2     855.4
+tank_cm_mv                  710.6     697.3     569.5     576.0     764.5     758.3
+tail_mv                     216.2     131.0     188.4     105.3     251.0     156.9
+headroom_mv                 79.6      210.6     178.1     272.5     23.4      171.1
+swing_cpu_minutes           27.3      17.7      24.3      25.0      24.0      20.5
+=========================== ========= ========= ========= ========= ========= =========
+
+Every run holds the 300 mV limit, the least by 90 mV at the slow corner and 125 C. At -40 C the slow corner's swing on the drawn core is 438 mV against 602 mV on the schematic (swing-a40), so the layout costs more at the cold end than at the hot end. At the fast corner and -40 C the trough of the tank comes within 23 mV of the tail node, so there the two conducting switches are deep in triode and the swing is near its limit. The CPU minutes were taken with fifteen to twenty simulations on the eight cores.
