@@ -81,7 +81,7 @@ Two commands do all the set-up on a fresh machine:
 
 Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make layout` (the combiner core's GDS under build/gds and `doc/combiner_layout.png`), `make layout-lvs` (the kit's KLayout LVS deck on it), `make behav`, `make tables`, `make signoff` (the chip's configuration, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source and draws the combiner, runs `make test`, prints the pending list, runs `signoff run signoff/combiner.toml` beside `signoff run signoff/amelok.toml`, and prints its wall and CPU time.
 
-The last full CI run in this work (`.ci/run` on a clean clone of commit 57335c3 with an empty HOME and shared/ beside it) built everything, passed `make test` and the lock check, and measured the rows quoted above. Three faults of the benches themselves showed up in it, each mended in a later commit and checked only on the decks concerned, not by a second whole CI run: the characterisation's PFD deck ended in a time step too small at 85 ns at the slow corner and -40 C (now 84 ns, run at every corner and temperature with and without the pump_polarity fault); the whole deck's closed-loop start found no operating point at the fast corner (now the bench falls back to holding vctrl through the operating point, run at fast); and the divider count could stop on a record ending between a clock edge and its divider edge (now allowed for, with a test). Its CPU minutes per corner, from the runs' own logs: loop bench 41 to 48 (step run 17, settling run 7, pinned count 4, characterisation beside them 13), range bench 43, model bench 8 to 13 for the characterisation plus under a minute for the model, logic bench under a minute. The loop bench at the fast corner sets the rows' wall time, and each circuit fault reruns the model bench at every corner, so CI takes about 95 to 105 minutes on eight cores, over the 75 aimed at (listed in the pending file).
+The last full CI run in this work (`.ci/run` on a clean clone of commit 6a2243f with an empty HOME and shared/ beside it) built everything, drew the combiner, passed `make test` and the lock check, and took 112 minutes of wall time. The combiner's configuration ended SIGNOFF PASS. The chip's ended SIGNOFF FAIL on one bench run: at tt the loop bench's whole transistor step run found no operating point on the drawn core with either of its two starts, so power, lock_typical, lock_corners and model_agreement had no tt value; every other row was met and the three faults were caught (in 18 minutes). The bench now tries a third start, and its tt run on the mended commit gave the tt figures above; that commit has not been through a whole CI run. In that run signoff started the chip's benches eight at a time in the order of the rows, so the loop bench, the longest, waited 40 minutes behind the spur's ten samples and the swing runs. `.ci/run` now starts all of the chip's runs at once and the combiner's three at a time beside them, and the benches' time-outs allow for that load. Its CPU minutes per run, from the runs' own logs: loop bench about 45 (step run 17, settling run 7, pinned count 4, characterisation beside them 15), range bench 41 to 63, swing bench 18 to 27, spur bench 4 to 6 a sample, model bench about 15 for the characterisation plus under a minute for the model. With about 650 CPU minutes in the rows and faults, CI is expected to take 95 to 110 minutes on eight cores, over the 75 aimed at (listed in the pending file). The run printed 0 CPU minutes, because it read the shell's times in a pipe's subshell; that is mended.
 
 ## Layout of the project
 
