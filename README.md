@@ -25,9 +25,9 @@ The combiner core is drawn, and every figure below that holds it comes from its 
 | ramp_lock, ramp_band (events) | 0 | 0, 0 | 0, 0 | 0, 0 | as above, worst of three 10 ms ramps (band at its centre, half a step fast, half a step slow) |
 | jitter (ps rms, 10 kHz to 40 MHz) | at most 30 at tt | 11.0 | | | model bench, CI run (random sources only: ring impulse sensitivity and .noise of every block) |
 | spread_depth (%) | 0.47 to 0.53 (stretch) | 0.501 | 0.501 | 0.500 | model bench, CI run |
-| power (mW) | at most 18 at tt | TT_POWER | 5.25 | 6.83 | loop bench, whole transistor step run, 100 to 240 ns, the 300 fF load included: tt signoff sim of commit TT_COMMIT, slow and fast CI run |
-| lock_typical, lock_corners (ps) | at most 200 | TT_LOCK | 71 | 82 | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), as above |
-| model_agreement (%) | at most 20 | TT_MODEL | 5.3 | 3.0 | loop bench, whole transistor step run against the model from the same start, as above |
+| power (mW) | at most 18 at tt | 5.97 | 5.25 | 6.83 | loop bench, whole transistor step run, 100 to 240 ns, the 300 fF load included: tt signoff sim of commit 98573d8, slow and fast CI run |
+| lock_typical, lock_corners (ps) | at most 200 | 88 | 71 | 82 | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), as above |
+| model_agreement (%) | at most 20 | 3.6 | 5.3 | 3.0 | loop bench, whole transistor step run against the model from the same start, as above |
 | range_low, range_high (GHz) | at most 1.56, at least 1.64 | 1.353, 1.870 | 1.410, 1.826 | 1.481, 1.887 | range bench, CI run |
 | band_overlap (% of a step) | at least 20 | 845 | 412 | 1069 | range bench, CI run |
 | ring_spur (dBc) | at most -35 at slow, ten mismatch samples | | -47.2 (worst of ten) | | spur bench, CI run (doc/spur.rst) |
@@ -36,7 +36,7 @@ The combiner core is drawn, and every figure below that holds it comes from its 
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 15, 0 | | | logic bench (Verilated logic around the model; Icarus reset test), CI run |
 | flow rows, ref_spur | | not built | | | listed in signoff/pending |
 
-The tt loop bench of the CI run found no operating point for its whole transistor step run on the drawn core (doc/failures.rst). The bench now tries a third start, and the tt figures above come from `signoff sim signoff/amelok.toml loop --corner tt` on commit TT_COMMIT, which took that start. The CI run's configuration of the combiner core ended SIGNOFF PASS (DRC, LVS, extraction, core_swing at every corner and end, the layout fault caught).
+The tt loop bench of the CI run found no operating point for its whole transistor step run on the drawn core (doc/failures.rst). The bench now tries a third start, and the tt figures above come from `signoff sim signoff/amelok.toml loop --corner tt` on commit 98573d8, which took that start. The CI run's configuration of the combiner core ended SIGNOFF PASS (DRC, LVS, extraction, core_swing at every corner and end, the layout fault caught).
 
 Other figures from the same runs:
 
@@ -49,14 +49,14 @@ Other figures from the same runs:
 | Spur near fout +- 33.3 MHz, dither off / on (dBc) | -26.7 / -26.6 | -29.8 / -29.7 | -23.5 / -23.4 | model bench |
 | EMI reduction of the spread, peak power in 100 kHz (dB) | 15.9 | 15.7 | 16.0 | model bench |
 | Background trim moves in the 10 ms ramp | 31 | 34 | 30 | model bench |
-| Preset residual of the whole deck's pinned count (%) | TT_RESID | -0.004 | 0.009 | loop bench |
-| Whole transistor step run: divider periods off the MASH's word, of 22; zero-node correction for a 1 ns reference lead (mV) | TT_COUNTS | 0, +1.45 | 0, +1.51 | loop bench |
+| Preset residual of the whole deck's pinned count (%) | 0.011 | -0.004 | 0.009 | loop bench |
+| Whole transistor step run: divider periods off the MASH's word, of 22; zero-node correction for a 1 ns reference lead (mV) | 0, +1.31 | 0, +1.45 | 0, +1.51 | loop bench |
 | Tank code, swing (mV), codes of lock range left below / above, at the preset | 7, 820, 7 / 8 | 7, 394, 7 / 8 | 10, 964, 4 / 5 | range bench, CI run |
 | Pump up/down mismatch over 0.35 to 0.80 V, worst code (%) | 0.43 | 0.43 | 0.43 | pump block bench, signoff sim at each corner |
 
 The drawn core moved these figures against the schematic CI run: the tank codes found by the model's cold start fell by one to two codes (8, 5, 11 to 7, 3, 9) and the preset's by one (8 to 7 at tt, 11 to 10 at fast), since the layout's 79 fF on each tank node lowers the free-running tank by 1.3 to 2.4 %. The swing at the preset fell from 474 to 394 mV at slow and rose from 778 to 820 mV at tt. The ring's range, the band overlap and the model's loop rows did not move beyond the fourth digit, and the loop's lock error, power and model agreement at slow moved by under 1 % (71 ps, 5.23 to 5.25 mW, 5.3 %). The oscillator gain at lock moved by 1 to 5 % (322 to 326 MHz/V at tt, 245 to 248 at slow, 346 to 362 at fast), while the loop-gain factors stayed at 1.00, 0.86 and 1.16 of typical, so the loop filter and the pump table stay as designed.
 
-The whole transistor step run at tt (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 35 ps at worst (3.5 % of the 1 ns step, CI run). With the reference 1 ns late instead (`make loop-lag`, tt) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction has the right sign for both signs of phase error; that run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for.
+The whole transistor step run at tt (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 36 ps at worst (3.6 % of the 1 ns step, signoff sim on commit 98573d8 with the drawn core; 3.5 % on the schematic in the schematic CI run). With the reference 1 ns late instead (`make loop-lag`, tt, on the schematic) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction has the right sign for both signs of phase error; that run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for.
 
 The whole transistor loop's 1.5 us run at tt (`make loop-full` on commit e8babc5, before the combiner was drawn, so with its schematic) locked. It started 1067 ps from lock after the preset, and its 12-cycle mean error ended at 54.7 ps against the 200 ps limit, with 5.92 mW and 1.5998 GHz out, in 87.8 CPU minutes and 155,590 time steps (doc/lock_transient_transistors.png). Each cycle's error sits up to 1.25 ns (two thirds of a ring period) either side of that mean, as the MASH's moduli 6, 4, 6 about 16/3 make it. The run before it, without the PFD's clearing pulse, had ended at 385 ps (doc/failures.rst).
 
