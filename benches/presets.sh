@@ -193,6 +193,42 @@ tank_swing() {
           printf "%.1f\n", (high - low) / 2 * 1000 }' "$1"
 }
 
+# The tank with every phase held high, so that all arms conduct and the tail splits evenly
+# between the sides, and its code as the parameter code
+tank_held() {
+  echo ".param code=0"
+  echo ".param t0={code%2} t1={floor(code/2)%2} t2={floor(code/4)%2} t3={floor(code/8)%2}"
+  echo "vdd vdd 0 {vdd}"
+  echo "vddl vddl 0 {vdd}"
+  echo "xen en vddl 0 sg13g2_tiehi"
+  echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
+  for node in ib_vtoi ib_pk ib_vc; do echo "xm_$node $node $node 0 0 sg13_lv_nmos w=2u l=1u"; done
+  for k in 0 1 2 3 4 5; do echo "xph$k ph$k vddl 0 sg13g2_tiehi"; done
+  for bit in 0 1 2 3; do
+    echo "vtank$bit tanksrc$bit 0 {vdd*t$bit}"
+    echo "xtank$bit tank$bit tanksrc$bit vddl 0 sg13g2_buf_1"
+  done
+  tank_side
+}
+
+# Inside a loop over $code: the code's small-signal resonance, the peak of the tank's
+# impedance from 1.0 to 2.4 GHz, printed as resonance_hz_CODE
+tank_resonance() {
+  echo "  ac lin 561 1.0e9 2.4e9"
+  echo "  let z = vm(n1, n2)"
+  echo "  let zmax = vecmax(z)"
+  echo "  let k = 0"
+  echo "  let kpeak = 0"
+  echo "  while k < length(z)"
+  echo "    if z[k] >= zmax"
+  echo "      let kpeak = k"
+  echo "    end"
+  echo "    let k = k + 1"
+  echo "  end"
+  echo "  let fres = real(frequency[kpeak])"
+  echo "  echo \"resonance_hz_\$code = \$&fres\""
+}
+
 # Free-running tank frequency for every code, written once a run folder to tank_free.txt
 # ('code frequency'). Every phase is held high, so all arms conduct, the tail splits evenly
 # between the sides and the tank runs on its own PMOS pair. Only codes 0 and 15 are run and
@@ -204,19 +240,7 @@ tank_free() {
   [ -s tank_free.txt ] && return 0
   {
     deck_head "free-running tank, every code"
-    echo ".param code=0"
-    echo ".param t0={code%2} t1={floor(code/2)%2} t2={floor(code/4)%2} t3={floor(code/8)%2}"
-    echo "vdd vdd 0 {vdd}"
-    echo "vddl vddl 0 {vdd}"
-    echo "xen en vddl 0 sg13g2_tiehi"
-    echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
-    for node in ib_vtoi ib_pk ib_vc; do echo "xm_$node $node $node 0 0 sg13_lv_nmos w=2u l=1u"; done
-    for k in 0 1 2 3 4 5; do echo "xph$k ph$k vddl 0 sg13g2_tiehi"; done
-    for bit in 0 1 2 3; do
-      echo "vtank$bit tanksrc$bit 0 {vdd*t$bit}"
-      echo "xtank$bit tank$bit tanksrc$bit vddl 0 sg13g2_buf_1"
-    done
-    tank_side
+    tank_held
     # unbalanced start, so the tank need not grow out of noise
     echo ".ic v(n1)={vdd} v(n2)={vdd/2}"
     # the impedance probe carries no current in the transient
@@ -252,19 +276,7 @@ tank_free() {
     echo "  end"
     echo "  echo \"free_hz_\$code = \$&f\""
     echo "  reset"
-    echo "  ac lin 561 1.0e9 2.4e9"
-    echo "  let z = vm(n1, n2)"
-    echo "  let zmax = vecmax(z)"
-    echo "  let k = 0"
-    echo "  let kpeak = 0"
-    echo "  while k < length(z)"
-    echo "    if z[k] >= zmax"
-    echo "      let kpeak = k"
-    echo "    end"
-    echo "    let k = k + 1"
-    echo "  end"
-    echo "  let fres = real(frequency[kpeak])"
-    echo "  echo \"resonance_hz_\$code = \$&fres\""
+    tank_resonance
     echo "end"
     echo ".endc"
     echo ".end"

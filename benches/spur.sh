@@ -77,37 +77,13 @@ awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
 # add several 100 ns tank runs to each sample.
 {
   deck_head "tank resonance, every code"
-  echo ".param code=0"
-  echo ".param t0={code%2} t1={floor(code/2)%2} t2={floor(code/4)%2} t3={floor(code/8)%2}"
-  echo "vdd vdd 0 {vdd}"
-  echo "vddl vddl 0 {vdd}"
-  echo "xen en vddl 0 sg13g2_tiehi"
-  echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
-  for node in ib_vtoi ib_pk ib_vc; do echo "xm_$node $node $node 0 0 sg13_lv_nmos w=2u l=1u"; done
-  for k in 0 1 2 3 4 5; do echo "xph$k ph$k vddl 0 sg13g2_tiehi"; done
-  for bit in 0 1 2 3; do
-    echo "vtank$bit tanksrc$bit 0 {vdd*t$bit}"
-    echo "xtank$bit tank$bit tanksrc$bit vddl 0 sg13g2_buf_1"
-  done
-  tank_side
+  tank_held
   echo "iprobe n2 n1 dc 0 ac 1"
   echo ".control"
   echo "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
   echo "  alterparam code = \$code"
   echo "  reset"
-  echo "  ac lin 561 1.0e9 2.4e9"
-  echo "  let z = vm(n1, n2)"
-  echo "  let zmax = vecmax(z)"
-  echo "  let k = 0"
-  echo "  let kpeak = 0"
-  echo "  while k < length(z)"
-  echo "    if z[k] >= zmax"
-  echo "      let kpeak = k"
-  echo "    end"
-  echo "    let k = k + 1"
-  echo "  end"
-  echo "  let fres = real(frequency[kpeak])"
-  echo "  echo \"resonance_hz_\$code = \$&fres\""
+  tank_resonance
   echo "end"
   echo ".endc"
   echo ".end"
