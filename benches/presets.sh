@@ -101,7 +101,8 @@ tank_side() {
   echo "cw_ckfree ckfree 0 15f"
 }
 
-# Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code, for STOP_NS.
+# Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code, for STOP_NS,
+# written out with both tank nodes and the combiner's tail node for the swing bench.
 # The output stays disabled as during the calibration. A capacitor stands for the tank
 # divider's clock input and route on ckfree, since the buffer in between keeps it off the tank.
 tank_run() {
@@ -117,7 +118,7 @@ tank_run() {
     echo "set wr_vecnames"
     echo "run"
     echo "let vd = v(n1) - v(n2)"
-    echo "wrdata $name.txt v(ckring) vd"
+    echo "wrdata $name.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail)"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
@@ -155,29 +156,37 @@ tank_drift() {
 }
 
 # A tank follows when its phase stays within a tenth of a cycle of three times the ring over
-# the window. A code just outside the lock range drifts slowly, so the window is 100 ns long.
+# the window. The window opens at 25 ns, once the ring's bias has settled and a code near the
+# lock range's edge has pulled in (opened at 20 ns, code 12 at slow and -40 C still moved by
+# 0.1 cycle), and holds 34 ring periods at 533 MHz, a few more than the 31 edges that
+# tank_drift needs; tank_end lengthens it for a slower ring. Past the lock range's edge the tank
+# slips a whole cycle once a beat, and the beat is sqrt(2 * half-range * excess): with a
+# half-range near 130 MHz, only a code whose free-running tank lies within about 0.9 MHz of the
+# edge beats slower than once in 65 ns and can read as following (0.4 MHz for a 100 ns window),
+# against about 20 MHz between codes.
 tank_window_from=25
-tank_window_to=125
+tank_window_to=90
 tank_follow_cycles=0.1
 
-# One code at one band and vctrl: prints the verdict (follows, fast or slow), the ring
-# frequency, the drift, the swing (mV, differential peak over the last 10 ns) and the code.
+# One code at one band and vctrl, its run ending at TO ns (default tank_window_to): prints the
+# verdict (follows, fast or slow), the ring frequency, the drift, the swing (mV, differential
+# peak over the last 10 ns) and the code.
 # Just outside the lock range the phase can wobble by a few tenths of a cycle without
 # slipping, so the drift's sign cannot tell the side: a code that does not follow is fast
 # when its free-running tank lies above three times the ring.
 tank_verdict() {
-  local name=$1 band=$2 vc=$3 code=$4 half drift f_ring swing f_free
+  local name=$1 band=$2 vc=$3 code=$4 to=${5:-$tank_window_to} half drift f_ring swing f_free
   tank_free
-  tank_run "$name" "$band" "$vc" "$code" $tank_window_to
+  tank_run "$name" "$band" "$vc" "$code" "$to"
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
   "$meas" edges "$name.txt" --col 'v(ckring)' --level "$half" --list \
-    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > "${name}_ring.txt"
+    --from ${tank_window_from}e-9 --to "${to}e-9" > "${name}_ring.txt"
   "$meas" edges "$name.txt" --col vd --level 0 --list \
-    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > "${name}_tank.txt"
+    --from ${tank_window_from}e-9 --to "${to}e-9" > "${name}_tank.txt"
   drift=$(tank_drift "${name}_ring.txt" "${name}_tank.txt")
   f_ring=$("$meas" freq "$name.txt" --col 'v(ckring)' --level "$half" \
-    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 | awk '{ print $3 }')
-  swing=$(tank_swing "$name.txt" $((tank_window_to - 10)) $tank_window_to)
+    --from ${tank_window_from}e-9 --to "${to}e-9" | awk '{ print $3 }')
+  swing=$(tank_swing "$name.txt" $((to - 10)) "$to")
   f_free=$(awk -v c="$code" '$1 == c { print $2 }' tank_free.txt)
   awk -v d="$drift" -v f="$f_ring" -v s="$swing" -v c="$code" -v free="$f_free" -v limit=$tank_follow_cycles \
     'BEGIN { split(d, x, " "); v = (x[2] < limit) ? "follows" : (free > 3 * f) ? "fast" : "slow"
@@ -359,19 +368,20 @@ find_tank() {
     fi
   }
 
-  # first code from 0 to 16 for which TEST holds, starting at GUESS, into $found
+  # first code from 0 to 16 for which TEST holds, starting at GUESS, into $found. A step that
+  # would pass the bank's end tries the end code instead.
   first_code() {
     local test=$1 guess=$2 below=-1 above=16 step=1 code middle
     holds "$test" "$guess"
     if (( held )); then
       above=$guess
-      while code=$((above - step)); (( code > below )); do
+      while code=$((above - step)); (( code > below || (code = below + 1) < above )); do
         holds "$test" "$code"
         if (( held )); then above=$code; step=$((step * 2)); else below=$code; break; fi
       done
     else
       below=$guess
-      while code=$((below + step)); (( code < above )); do
+      while code=$((below + step)); (( code < above || (code = above - 1) > below )); do
         holds "$test" "$code"
         if (( held )); then above=$code; break; else below=$code; step=$((step * 2)); fi
       done
@@ -398,12 +408,10 @@ find_tank() {
     centre=$(awk -v a=$centre -v b=$((centre + 1)) -v f="$f_out" 'function abs(x) { return x < 0 ? -x : x }
       $1 == a { ea = abs($2 - f) } $1 == b { eb = abs($2 - f) } END { print (eb < ea) ? b : a }' tank_free.txt)
   fi
-  if [ -z "${verdicts[$centre]:-}" ]; then
-    tank_run "${name}_centre" "$band" "$vc" "$centre" 50
-    swing=$(tank_swing "${name}_centre.txt" 40 50)
-  else
-    swing=$(echo "${verdicts[$centre]}" | awk '{ print $4 }')
-  fi
+  # the centre gets a verdict run of its own where the search skipped it, so that its record
+  # (${name}_code$centre.txt) is always there for the swing bench
+  run_code "$centre"
+  swing=$(echo "${verdicts[$centre]}" | awk '{ print $4 }')
   echo "$centre $swing $((centre - lowest)) $((highest - centre))"
 }
 
@@ -419,12 +427,15 @@ choose_tank() {
 # is tried, then at most one neighbour on the side its verdict gives. Prints 'code tank_hz'
 # with the tank at three times the ring's count, or 'code none' when neither follows.
 tank_end() {
-  local name=$1 band=$2 vc=$3 f_out=$4 code nearest low high result verdict f_ring try prediction
+  local name=$1 band=$2 vc=$3 f_out=$4 code nearest low high result verdict f_ring try prediction to
   prediction=$(tank_predict "$f_out")
   read -r nearest low high <<< "$prediction"
   code=$nearest
+  # a slower ring needs a longer run for the same 34 periods in the window
+  to=$(awk -v f="$f_out" -v from=$tank_window_from -v least=$tank_window_to \
+    'BEGIN { t = from + 34 * 3 / f * 1e9; if (t < least) t = least; printf "%d", t + 0.999 }')
   for try in 1 2; do
-    result=$(tank_verdict "${name}_code$code" "$band" "$vc" "$code")
+    result=$(tank_verdict "${name}_code$code" "$band" "$vc" "$code" "$to")
     read -r verdict f_ring _ <<< "$result"
     if [ "$verdict" = follows ]; then
       echo "$code $(awk -v f="$f_ring" 'BEGIN { printf "%.6e", 3 * f }')"

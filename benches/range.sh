@@ -17,47 +17,55 @@ report_cpu() {
 # Every band at both ends, the ring loaded by the combiner's switch gates. Each run counts
 # 30 periods after 20 ns, once the ring and its bias have settled. A band is at most about
 # 5 % slower than the one before it, so each run's time step and length (35 of the last
-# band's periods after 20 ns) come from that band.
-{
-  deck_head "ring bands at the window's ends"
+# band's periods after 20 ns) come from that band. The two ends are two decks, run side by side.
+bands_deck() {
+  local vc=$1 band tag
+  deck_head "ring bands at vctrl $vc"
   ring_fixture
   echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
   for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
   echo ".control"
   # band 0 starts from a short time step and a long run
-  for vc in "${ends[@]}"; do echo "let fspan_${vc/./} = 0.5e9"; echo "let fstep_${vc/./} = 1.2e9"; done
+  echo "let fspan = 0.5e9"
+  echo "let fstep = 1.2e9"
   for band in $(seq 0 31); do
-    for vc in "${ends[@]}"; do
-      tag="b${band}_v${vc/./}"
-      echo "alterparam code=$band"
-      echo "alterparam vc=$vc"
-      echo "let tstop = 21e-9 + 35 / fspan_${vc/./}"
-      echo "let tstep = 1 / (50 * fstep_${vc/./})"
-      echo "reset"
-      echo "tran \$&tstep \$&tstop"
-      echo "let half = v(vdd)[0] / 2"
-      echo "let t1 = 0"
-      echo "let t2 = 0"
-      echo "meas tran t1 when v(ckring)=\$&half td=20n rise=1"
-      echo "meas tran t2 when v(ckring)=\$&half td=20n rise=31"
-      echo "if t2 > t1"
-      echo "  let f_$tag = 30 / (t2 - t1)"
-      echo "  let fspan_${vc/./} = f_$tag"
-      echo "  let fstep_${vc/./} = f_$tag"
-      echo "  echo \"fring_$tag = \$&f_$tag\""
-      echo "end"
-    done
+    tag="b${band}_v${vc/./}"
+    echo "alterparam code=$band"
+    echo "alterparam vc=$vc"
+    echo "let tstop = 21e-9 + 35 / fspan"
+    echo "let tstep = 1 / (50 * fstep)"
+    echo "reset"
+    echo "tran \$&tstep \$&tstop"
+    echo "let half = v(vdd)[0] / 2"
+    echo "let t1 = 0"
+    echo "let t2 = 0"
+    echo "meas tran t1 when v(ckring)=\$&half td=20n rise=1"
+    echo "meas tran t2 when v(ckring)=\$&half td=20n rise=31"
+    echo "if t2 > t1"
+    echo "  let f_$tag = 30 / (t2 - t1)"
+    echo "  let fspan = f_$tag"
+    echo "  let fstep = f_$tag"
+    echo "  echo \"fring_$tag = \$&f_$tag\""
+    echo "end"
   done
   echo ".endc"
   echo ".end"
-} > bands.sp
-spice bands
+}
+band_pids=()
+for vc in "${ends[@]}"; do
+  bands_deck "$vc" > "bands_v${vc/./}.sp"
+  ( spice "bands_v${vc/./}" ) &
+  band_pids+=("$!")
+done
+for pid in "${band_pids[@]}"; do
+  wait "$pid" || { echo "a ring band deck failed (see $PWD/bands_v*.log)" >&2; exit 1; }
+done
 report_cpu bands_cpu_minutes
 
 # Output frequency is three times the ring's; the table rows are band, f at 0.35 V, f at 0.80 V
 for band in $(seq 0 31); do
-  low=$(value "fring_b${band}_v035" bands.log)
-  high=$(value "fring_b${band}_v080" bands.log)
+  low=$(value "fring_b${band}_v035" bands_v035.log)
+  high=$(value "fring_b${band}_v080" bands_v080.log)
   awk -v b="$band" -v l="$low" -v h="$high" 'BEGIN { printf "%d %.6e %.6e\n", b, 3 * l, 3 * h }'
 done > ring_table.txt
 # exit 1 only says that no band holds the target on the ring alone
@@ -74,7 +82,7 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
 
 # Each end of each band, moved in by 0.075 V at a time (three times at most) where the tank
 # cannot follow, since the output covers only what the tank follows. A code follows when
-# the tank holds its phase against three times the ring over 100 ns (tank_end).
+# the tank holds its phase against three times the ring over the follow window (tank_end).
 # Prints 'vctrl code tank_hz' for BAND END RING_LOW RING_HIGH, tank_hz 'none' when no step follows.
 tank_end_job() {
   local band=$1 end=$2 ring_low=$3 ring_high=$4 f_out=none step vc f_guess result code f_tank

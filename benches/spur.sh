@@ -97,11 +97,11 @@ tank_code=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" \
   { echo "spur: no tank resonance inside the AC sweep (tank_resonance.txt)" >&2; exit 1; }
 
 # The spur run. The window starts at 30 ns, once the ring's bias and the tank have settled,
-# and holds at least 64 ring periods. 50 steps a tank cycle with trap, and the record is
-# put on the same fixed 12.5 ps grid for the FFT. The six phases stay in the record, so that
+# and holds 36 ring periods, 4 more than the measure needs. 50 steps a tank cycle with trap,
+# and the record is put on the same fixed 12.5 ps grid for the FFT. The six phases stay in the record, so that
 # their edge timing can be read beside the spur.
 window_from=30e-9
-stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 30 + 68 / r * 1e9 }')
+stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 30 + 36.5 / r * 1e9 }')
 {
   deck_head "ring spur at band $band, vctrl $vctrl, tank code $tank_code"
   ring_fixture "$vctrl" "$band"

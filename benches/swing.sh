@@ -204,40 +204,24 @@ main() {
   echo "codes_above = $codes_above"
   echo "trim_swing_mv = $trim_swing"
 
-  # The chosen code again for the follow window, with both tank nodes and the tail probed
-  {
-    deck_head "swing at band $band, vctrl $vctrl, tank code $code"
-    ring_fixture "$vctrl" "$band"
-    tie tank 4 "$code"
-    tank_side
-    echo ".tran 12.5p ${tank_window_to}n"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "run"
-    echo "let vd = v(n1) - v(n2)"
-    echo "wrdata swing.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail)"
-    echo ".endc"
-    echo ".end"
-  } > swing.sp
-  spice swing
-
+  # The kept code's own verdict run holds both tank nodes and the tail (tank_run), and its
+  # edge lists over the follow window (tank_verdict), so it is read here, not run again
+  record=tank_code$code
+  for file in "$record.txt" "${record}_ring.txt" "${record}_tank.txt"; do
+    [ -s "$file" ] || { echo "swing: the kept code's record $PWD/$file is missing" >&2; exit 1; }
+  done
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  "$meas" edges swing.txt --col 'v(ckring)' --level "$half" --list \
-    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > swing_ring.txt
-  "$meas" edges swing.txt --col vd --level 0 --list \
-    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 > swing_tank.txt
-  drift=$(tank_drift swing_ring.txt swing_tank.txt)
+  drift=$(tank_drift "${record}_ring.txt" "${record}_tank.txt")
   read -r _ drift_worst _ <<< "$drift"
-  f_ring=$("$meas" freq swing.txt --col 'v(ckring)' --level "$half" \
+  f_ring=$("$meas" freq "$record.txt" --col 'v(ckring)' --level "$half" \
     --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 | awk '$1 == "freq_hz" { print $3 }')
-  [ -n "$f_ring" ] || { echo "swing: no ring frequency in swing.txt" >&2; exit 1; }
+  [ -n "$f_ring" ] || { echo "swing: no ring frequency in $record.txt" >&2; exit 1; }
   echo "fout_hz = $(awk -v f="$f_ring" 'BEGIN { printf "%.6e", 3 * f }')"
   echo "drift_cycles = $drift_worst"
   echo "follows = $(awk -v d="$drift_worst" -v limit=$tank_follow_cycles 'BEGIN { print (d < limit) ? 1 : 0 }')"
 
-  # swing and headroom over the last 50 ns, well after the tank has pulled in
-  swing_stats swing.txt 75e-9 ${tank_window_to}e-9 'v(xcombiner.tail)' | tee swing_stats.txt
+  # swing and headroom over the last 40 ns, well after the tank has pulled in
+  swing_stats "$record.txt" $((tank_window_to - 40))e-9 ${tank_window_to}e-9 'v(xcombiner.tail)' | tee swing_stats.txt
   report_cpu swing_cpu_minutes
 }
 

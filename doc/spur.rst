@@ -13,14 +13,14 @@ Each sample runs these steps on its own devices:
 1. The band at 0.575 V, by the preset's binary search over ``band[4:0]`` and the nearer of the last two bands. The ring runs are 40 ns long and counted from 12 ns (about 15 periods), half the length of the preset's own runs. They read about 0.05 % fast, which moves neither the band nor the spur.
 2. vctrl for 533.33 MHz, by two secant steps from the band's run at 0.575 V.
 3. The tank code, as the code whose small-signal tank resonance lies nearest 1.60 GHz. One AC run sweeps all 16 codes with every phase held high, so that the tail splits evenly over the arms as in the free-running tank. This stands in for the preset's ``choose_tank``, which would add several 100 ns tank runs to each sample. At the slow corner and 125 C the drawn core's free-running tank does not start at code 0 (its differential voltage decays to microvolts within 8 ns, with and without mismatch), which first stopped ``choose_tank`` there. The preset now takes that code's small-signal resonance in its place. The calibration logic keeps the code of largest swing among those that follow, which lies near resonance. At slow the model's cold start keeps code 5, and this rule gives 4 on the schematic combiner and 3 on the extracted one. At tt it gives 7 on the schematic, where ``choose_tank`` gives 8 (range bench).
-4. The spur run, 157.5 ns of the ring, V-to-I, bias and ring buffers with the combiner, coil, peak detector and disabled output buffer (``tank_side``), untrimmed. The run uses trap with its step held to 12.5 ps (50 steps a tank cycle), and the record is put on a fixed 12.5 ps grid (``linearize``) before it is written. The six phases are kept in the record beside the tank voltage.
+4. The spur run, 98.4 ns of the ring (157.5 ns until the CI time was cut), V-to-I, bias and ring buffers with the combiner, coil, peak detector and disabled output buffer (``tank_side``), untrimmed. The run uses trap with its step held to 12.5 ps (50 steps a tank cycle), and the record is put on a fixed 12.5 ps grid (``linearize``) before it is written. The six phases are kept in the record beside the tank voltage.
 
 The tank must follow three times the ring over the window to within 1e-4, or the bench fails, because a tank that slips spreads its carrier over the sidebands. The combiner comes from ``$SIGNOFF_NETLIST``, so it is the drawn cell extracted with capacitance once its layout is in the configuration, and the schematic before that.
 
 The spectrum
 ------------
 
-``amelok-meas sideband`` reads the record from 30 ns on, when the bias and the tank have settled. It takes the largest whole number of ring periods that fit (68 here) and refuses fewer than 64. With carrier and sidebands on whole multiples of the ring, all three fall on DFT bins, 68 bins apart. The record is resampled linearly at its own step and a Hann window is applied. Its sidelobes fall at 18 dB an octave, so the carrier leaks below -100 dBc into a bin 68 bins away, while its main lobe is only two bins wide. Each tone is the DFT's peak amplitude within half a bin of its frequency, which tolerates a ring count that is slightly off.
+``amelok-meas sideband`` reads the record from 30 ns on, when the bias and the tank have settled. It takes the largest whole number of ring periods that fit (36 here) and refuses fewer than 32. With carrier and sidebands on whole multiples of the ring, all three fall on DFT bins, 36 bins apart. The record is resampled linearly at its own step and a Hann window is applied. Its sidelobes fall at 18 dB an octave, so the carrier leaks below -100 dBc into a bin 36 bins away (half a bin off its own bin, the leakage is about 1 / (pi 36^3), -103 dB), while its main lobe is only two bins wide. Until the CI time was cut the record held 68 periods and the measure refused fewer than 64. Each tone is the DFT's peak amplitude within half a bin of its frequency, which tolerates a ring count that is slightly off.
 
 On the tt record without mismatch the spectrum within 30 bins of the sidebands lies at -90 to -94 dBc, so the measurement's floor is more than 50 dB below the limit. A separate Hann FFT (numpy) of the first slow sample's record gave the same sidebands to 0.01 dB. Sample 5 run again outside signoff with the time step halved to 6.25 ps, from the same header, gave -47.25 dBc against -47.22 dBc, so 50 steps a tank cycle are enough.
 

@@ -464,7 +464,7 @@ int sideband_command(const Options& options, std::ostream& out)
     const auto& time = wave.scale();
     SidebandResult result = sidebands(time, wave.column(options.text("col")), options.number("carrier"),
                                       options.number("offset"), options.number("from"),
-                                      options.number("to", time.back()), 64);
+                                      options.number("to", time.back()), 32);
     double low = 20 * std::log10(result.low / result.carrier);
     double high = 20 * std::log10(result.high / result.carrier);
     print(out, "carrier_dbv", 20 * std::log10(result.carrier));

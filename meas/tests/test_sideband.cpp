@@ -127,12 +127,12 @@ CASE(sideband_late_pulse)
 
 CASE(sideband_too_few_periods)
 {
-    // 63 ring periods after 20 ns
-    std::string path = record("short.txt", 20e-9 + 63.5 / ring_hz, 5e-12,
+    // 31 ring periods after 20 ns
+    std::string path = record("short.txt", 20e-9 + 31.5 / ring_hz, 5e-12,
                               [](double t) { return std::cos(2 * pi * tank_hz * t); });
     check::expect_failure({"sideband", path, "--col", "vd", "--carrier", text(tank_hz), "--offset",
                            text(ring_hz), "--from", "20e-9"},
-                          "holds 63 periods of the offset, 64 needed");
+                          "holds 31 periods of the offset, 32 needed");
 }
 
 CASE(sideband_coarse_record)
