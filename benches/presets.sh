@@ -3,6 +3,11 @@
 
 ring_target_hz=533.333e6
 
+# Ring runs last ring_run_to ns and count from ring_run_from ns, once the ring and its bias
+# have settled (31 periods at the target). A bench may shorten them before its first search.
+ring_run_from=20
+ring_run_to=80
+
 # Ring frequency at one vctrl and band, the ring loaded by the combiner's switch gates
 ring_run() {
   local name=$1 vctrl=$2 band=$3
@@ -11,8 +16,8 @@ ring_run() {
     ring_fixture "$vctrl" "$band"
     echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
     for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
-    echo ".tran 20p 80n"
-    echo ".meas tran icopy avg i(vcopy) from=20n to=80n"
+    echo ".tran 20p ${ring_run_to}n"
+    echo ".meas tran icopy avg i(vcopy) from=${ring_run_from}n to=${ring_run_to}n"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -22,8 +27,8 @@ ring_run() {
     echo ".end"
   } > "$name.sp"
   spice "$name"
-  # counted once the ring and its bias have settled: 31 periods at the target
-  "$meas" freq "$name.txt" --col 'v(ckring)' --from 20e-9 --to 80e-9 --level 0.6 | awk '{ print $3 }' | tee "$name.fring"
+  "$meas" freq "$name.txt" --col 'v(ckring)' --from ${ring_run_from}e-9 --to ${ring_run_to}e-9 --level 0.6 |
+    awk '{ print $3 }' | tee "$name.fring"
 }
 
 # A band's count at 0.575 V from an earlier ring_run in this folder, or a new run
@@ -305,17 +310,22 @@ tank_free() {
   mv tank_free.txt.new tank_free.txt
 }
 
-# Half-width of the lock range that the prediction assumes, as a share of the output
-# frequency. Only the number of runs depends on it, and 8 % is about what tt showed.
-tank_lock_guess=0.08
+# The lock range that the prediction assumes, as the free-running tank's offset from the output
+# frequency on the fast and the slow side. Only the number of runs depends on it. On the drawn
+# core (CI run of commit 6a2243f, eleven searches at three corners and both temperature ends)
+# the last code that followed on the fast side lay 4.3 to 4.6 % fast and the first that did
+# not 5.5 to 5.9 %; on the slow side the last that followed lay 7.1 to 10.0 % slow and the
+# first that did not 8.0 to 10.9 %, where the bank's end did not come first.
+tank_lock_fast=0.05
+tank_lock_slow=0.095
 
 # Code whose free-running tank lies nearest F_OUT, and the lowest and highest codes within
 # the assumed lock range: prints 'nearest lowest highest'
 tank_predict() {
   tank_free
-  awk -v f="$1" -v range=$tank_lock_guess 'function abs(x) { return x < 0 ? -x : x }
+  awk -v f="$1" -v up=$tank_lock_fast -v down=$tank_lock_slow 'function abs(x) { return x < 0 ? -x : x }
     { e = $2 / f - 1; if (best == "" || abs(e) < best) { best = abs(e); code = $1 }
-      if (abs(e) <= range) { if (low == "") low = $1; high = $1 } }
+      if (e <= up && e >= -down) { if (low == "") low = $1; high = $1 } }
     END { if (low == "") { low = code; high = code }
           print code, low, high }' tank_free.txt
 }

@@ -15,24 +15,25 @@ report_cpu() {
 }
 
 # Every band at both ends, the ring loaded by the combiner's switch gates. Each run counts
-# 30 periods after 20 ns, once the ring and its bias have settled. A band is at most about
-# 5 % slower than the one before it, so each run's time step and length (35 of the last
-# band's periods after 20 ns) come from that band. The two ends are two decks, run side by side.
+# 15 periods after 20 ns, once the ring and its bias have settled (a count over 28 to 33 ns
+# reads to well under 1e-4, against band steps of about 5 %). A band is at most about 5 %
+# slower than the one before it, so each run's time step and length (20 of the last band's
+# periods after 21 ns) come from that band; a deck's first band starts from a short step and a
+# long run. Four decks, each end's bands 0 to 15 and 16 to 31, run side by side.
 bands_deck() {
-  local vc=$1 band tag
-  deck_head "ring bands at vctrl $vc"
+  local vc=$1 first=$2 last=$3 band tag
+  deck_head "ring bands $first to $last at vctrl $vc"
   ring_fixture
   echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
   for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
   echo ".control"
-  # band 0 starts from a short time step and a long run
-  echo "let fspan = 0.5e9"
+  echo "let fspan = 0.4e9"
   echo "let fstep = 1.2e9"
-  for band in $(seq 0 31); do
+  for band in $(seq "$first" "$last"); do
     tag="b${band}_v${vc/./}"
     echo "alterparam code=$band"
     echo "alterparam vc=$vc"
-    echo "let tstop = 21e-9 + 35 / fspan"
+    echo "let tstop = 21e-9 + 20 / fspan"
     echo "let tstep = 1 / (50 * fstep)"
     echo "reset"
     echo "tran \$&tstep \$&tstop"
@@ -40,9 +41,9 @@ bands_deck() {
     echo "let t1 = 0"
     echo "let t2 = 0"
     echo "meas tran t1 when v(ckring)=\$&half td=20n rise=1"
-    echo "meas tran t2 when v(ckring)=\$&half td=20n rise=31"
+    echo "meas tran t2 when v(ckring)=\$&half td=20n rise=16"
     echo "if t2 > t1"
-    echo "  let f_$tag = 30 / (t2 - t1)"
+    echo "  let f_$tag = 15 / (t2 - t1)"
     echo "  let fspan = f_$tag"
     echo "  let fstep = f_$tag"
     echo "  echo \"fring_$tag = \$&f_$tag\""
@@ -52,20 +53,26 @@ bands_deck() {
   echo ".end"
 }
 band_pids=()
+band_decks=()
 for vc in "${ends[@]}"; do
-  bands_deck "$vc" > "bands_v${vc/./}.sp"
-  ( spice "bands_v${vc/./}" ) &
-  band_pids+=("$!")
+  for half in 0 1; do
+    deck="bands_v${vc/./}_$half"
+    bands_deck "$vc" $((16 * half)) $((16 * half + 15)) > "$deck.sp"
+    ( spice "$deck" ) &
+    band_pids+=("$!")
+    band_decks+=("$deck")
+  done
 done
-for pid in "${band_pids[@]}"; do
-  wait "$pid" || { echo "a ring band deck failed (see $PWD/bands_v*.log)" >&2; exit 1; }
+for index in "${!band_pids[@]}"; do
+  wait "${band_pids[$index]}" || { echo "the ring band deck ${band_decks[$index]} failed (see $PWD/${band_decks[$index]}.log)" >&2; exit 1; }
 done
+cat bands_v*_[01].log > bands.log
 report_cpu bands_cpu_minutes
 
 # Output frequency is three times the ring's; the table rows are band, f at 0.35 V, f at 0.80 V
 for band in $(seq 0 31); do
-  low=$(value "fring_b${band}_v035" bands_v035.log)
-  high=$(value "fring_b${band}_v080" bands_v080.log)
+  low=$(value "fring_b${band}_v035" bands.log)
+  high=$(value "fring_b${band}_v080" bands.log)
   awk -v b="$band" -v l="$low" -v h="$high" 'BEGIN { printf "%d %.6e %.6e\n", b, 3 * l, 3 * h }'
 done > ring_table.txt
 # exit 1 only says that no band holds the target on the ring alone

@@ -45,7 +45,7 @@ First review
      - major
      - Keep the centre of the codes at the highest level; averaging detector (about 50 ns).
      - swing bench with the trim's rule; logic bench case with a flat-topped table.
-     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench keeps the centre of the codes that follow by 100 ns of phase drift (the preset's rule), which agreed with the level ranking in every run so far but can differ where the swing peaks away from the middle (doc/swing.rst).
+     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench keeps the centre of the codes that follow by their phase drift from 25 to 90 ns (the preset's rule; 25 to 125 ns before the CI time was cut), which agreed with the level ranking in every run so far but can differ where the swing peaks away from the middle (doc/swing.rst).
    * - R6
      - MASH quantisation jitter 21 to 32 ps rms, and a period-three spur at 16/3.
      - major
@@ -161,7 +161,7 @@ Review of the first loop
    * - L5
      - The tank code was the first that followed, starting at code 7, near the lock range's edge at fast.
      - minor
-     - Keep the centre of the codes that follow, judged by the phase drift against three times the ring over 100 ns.
+     - Keep the centre of the codes that follow, judged by the phase drift against three times the ring over 65 ns (100 ns before the CI time was cut).
      - range and loop benches print the code, its swing and the codes of lock range left on either side.
      - Built. At tt the lock band keeps code 8 (778 mV, 7 codes left below and 7 above, range bench); at slow code 7 (474 mV, 7 and 8). The lock range is wider than the plan's 5 %, so the centre rule is bounded by the bank's ends.
 
