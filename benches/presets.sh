@@ -52,11 +52,15 @@ find_band() {
     'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }'
 }
 
-# vctrl that puts the chosen band on target, by two runs and a secant step
+# vctrl that puts the chosen band on target, by two runs side by side and a secant step
 find_vctrl() {
-  local band=$1 v1=0.45 v2=0.70 f1 f2 v3 f3
-  f1=$(ring_run "vc_a" $v1 "$band")
+  local band=$1 v1=0.45 v2=0.70 f1 f2 v3 f3 first
+  ( ring_run "vc_a" $v1 "$band" > /dev/null ) &
+  first=$!
   f2=$(ring_run "vc_b" $v2 "$band")
+  wait "$first" || { echo "find_vctrl: the ring run at $v1 V failed (see $PWD/vc_a.log)" >&2; exit 1; }
+  f1=$(cat vc_a.fring)
+  [ -n "$f1" ] || { echo "find_vctrl: no count in $PWD/vc_a.fring" >&2; exit 1; }
   v3=$(awk -v v1=$v1 -v v2=$v2 -v f1="$f1" -v f2="$f2" -v t="$ring_target_hz" \
     'BEGIN { printf "%.4f", v1 + (t - f1) * (v2 - v1) / (f2 - f1) }')
   f3=$(ring_run "vc_c" "$v3" "$band")
