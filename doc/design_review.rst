@@ -189,7 +189,7 @@ Review of the revised plan
      - serious
      - Loop bench runs its characterisation beside its settling and step runs, faults on the model bench and the logic bench, ngspice tolerance relaxed where it moves nothing.
      - .ci/run prints its CPU minutes; the README gives each bench's share.
-     - Built, but CI is expected to take about 95 to 110 minutes on eight cores against the 75 aimed at (listed as ci-time). The model bench now characterises its three temperatures side by side, and the range bench runs its tank work three at a time, which shortened a fault's rerun of the model bench from about 15 to about 6 minutes and the range bench at tt from 35 to 24 minutes of wall time. The drawn core's swing and spur benches added about 230 CPU minutes, and the combiner's configuration runs beside the chip's.
+     - Built. The last CI run (commit 7234187) took 74 minutes of wall time and 518 CPU minutes against the 75 aimed at, one minute to spare; the one before it, with every run of the chip started at once, was stopped at 120 minutes (doc/failures.rst, which lists what was cut). Before that cut, the model bench was made to characterise its three temperatures side by side, and the range bench to run its tank work three at a time, which shortened a fault's rerun of the model bench from about 15 to about 6 minutes and the range bench at tt from 35 to 24 minutes of wall time. The drawn core's swing and spur benches added about 230 CPU minutes, and the combiner's configuration runs beside the chip's.
    * - P3
      - A one-count tank tolerance fails 2 to 3 % of locked windows with the spread on.
      - serious

@@ -124,4 +124,4 @@ No operating point for the step run at tt with the drawn combiner
   With the extracted combiner in the whole deck, the tt step run found no operating point with vctrl set by .ic, nor with vctrl held through a switch released at 2 ps (source stepping failed, then the transient operating point). The pinned run of the same deck, with vctrl on a plain source, found one. Trials on the failing deck showed no single cause: the switch's hold on a plain source, or the reference without its clearing source in series, each found an operating point alone. The closed-loop decks now try a third start, a behavioural 1 S conductance that holds vctrl only while time is below 1 ps, which found one at tt.
 
 CI ran past its 120 minutes
-  With the drawn core in every bench, CI's sign-off held about 650 CPU minutes, most of them in 125 ns tank runs: each swing run spent five of them on the search for the codes that follow and one more on the kept code, and each range run a dozen. Starting all 24 of the chip's runs at once, to let the loop bench start early, made the rows slower, not faster (113 minutes for the rows, against 93 in the run before, which started them eight at a time), and CI was stopped at 120 minutes. The tank verdicts now run to 90 ns (34 ring periods after 25 ns, longer in the range bench for a slower ring), the swing bench reads the kept code's own verdict run instead of a second run, the search tries the bank's end code before it steps past it, the range bench's two band decks run side by side, the spur record holds 36 ring periods instead of 68, and the chip's runs start 13 at a time, the combiner's two at a time beside them.
+  With the drawn core in every bench, CI's sign-off held about 650 CPU minutes, most of them in 125 ns tank runs: each swing run spent five of them on the search for the codes that follow and one more on the kept code, and each range run a dozen. Starting all 24 of the chip's runs at once, to let the loop bench start early, made the rows slower, not faster (113 minutes for the rows, against 93 in the run before, which started them eight at a time), and CI was stopped at 120 minutes. The tank verdicts now run to 90 ns (34 ring periods after 25 ns, longer in the range bench for a slower ring), the swing bench reads the kept code's own verdict run instead of a second run, the code search starts from a lock range guessed from those runs (5 % on the fast side, 9.5 % on the slow) and tries the bank's end code before it steps past it, the swing bench's band and vctrl search uses the spur bench's 40 ns ring runs, the preset's two vctrl runs go side by side, the range bench counts 15 ring periods a band in four decks side by side, the spur record holds 36 ring periods instead of 68, and the chip's runs start 13 at a time, the combiner's two at a time beside them. The figures of every row moved by less than 1 mV of swing and 0.1 dB of spur, and no kept code moved (CI run of commit fddc18d, doc/swing.rst, doc/spur.rst).

@@ -47,6 +47,8 @@ Sample Larger     Low side   High side  fring  Band  vctrl  Code Pulse       CPU
 
 Every sample holds the row, the worst (sample 5) by 12.2 dB. The combiner was the drawn cell, extracted with capacitance, and the other blocks were schematics. The search found band 10 in four samples and band 11 in six. At 0.575 V band 10 ran at 540.0 to 547.1 MHz and band 11 at 521.7 to 528.6 MHz, so 533.33 MHz lies near the middle between them and the mismatch decides. Every sample kept code 3. The spur run's own ring stayed within 0.02 % of the target. The pulse skew column is read afterwards from each record, outside the bench: for each of the six arms (both phases of a switch stack above half the supply) the mean pulse centre is taken, and the column gives the largest distance of a centre from an even sixth-of-a-period grid. It leaves out the switches' own threshold mismatch, which the spur includes. The bench took 4.3 to 6.1 CPU minutes a sample, about 50 for the row.
 
+The table's runs recorded 68 ring periods (157.5 ns). The CI run on a clean clone of commit fddc18d ran the same seeds with the record cut to 36 periods (98.4 ns): every sample kept the same band and code, and every sideband came out within 0.1 dB of the table's (the worst again sample 5, -47.2 dBc), in 3.0 to 3.2 CPU minutes a sample, about 31 for the row.
+
 An earlier run of the same seeds on the schematic combiner gave -47.1 to -63.2 dBc on eight samples (the other two did not complete), with tank code 4.
 
 Without mismatch at tt (``signoff sim signoff/amelok.toml spur --corner tt --samples 0 --out build/signoff/spur-tt``, extracted combiner) the bench found band 16, vctrl 0.5628 V and code 6, with sidebands of -73.8 dBc (low) and -73.5 dBc (high) in 5.2 CPU minutes. The same run on the schematic combiner gave -85.3 and -82.1 dBc with code 7, so the drawn cell's own asymmetry adds a fixed part near -74 dBc, 39 dB below the limit.

@@ -51,7 +51,7 @@ Running it
 Results
 -------
 
-Each column is one ``signoff sim`` run of the bench, named by its output folder under ``build/signoff``. The amelok runs used the schematics of every block. The combiner runs used the combiner core as signoff extracted it from its layout (capacitance only) and the schematics of every other block.
+Each column is one ``signoff sim`` run of the bench, named by its output folder under ``build/signoff``, made with the 125 ns verdict runs and the kept code's second run that the bench used before the CI time was cut. The amelok runs used the schematics of every block. The combiner runs used the combiner core as signoff extracted it from its layout (capacitance only) and the schematics of every other block.
 
 ====================== ============ ============ ============== ==============
 Figure                 slow, 125 C  slow, -40 C  tt, 125 C      slow, 125 C
@@ -72,22 +72,25 @@ swing_cpu_minutes      22.2         22.3         16.7           28.9
 
 At the slow corner and 125 C every code of the bank follows, so the kept code sits in the bank's middle and codes_below and codes_above end at the bank. At -40 C codes 0 to 12 follow. The swing is highest at -40 C and lowest at 125 C, where the coil's Q falls, and the limit of 300 mV holds with 173 mV to spare on the schematic. The extracted core at the same corner gives 390.4 mV with the same band, vctrl and code, 83 mV below the schematic. Its ring-down puts code 0 at 1.647 GHz, where the schematic's tank_free read 1.671 GHz, so the layout lowers the tank's resonance by about 1.5 %. The cause of the lower swing has not been traced further. The extracted run at tt and 125 C has no schematic run beside it.
 
-The CPU minutes were taken with about six other simulations on the eight cores. The slow run at 125 C spent about 6 minutes on the ten ring runs of the band and vctrl search, 12 minutes on five 125 ns tank runs, half a minute on the search's 50 ns run of the centre and 2 minutes on the kept code's rerun. That is about three times the plan's 8 minutes a corner, and the extracted run at the slow corner took 28.9 minutes against the configuration's limit of 30.
+The CPU minutes were taken with about six other simulations on the eight cores. The slow run at 125 C spent about 6 minutes on the ten ring runs of the band and vctrl search, 12 minutes on five 125 ns tank runs, half a minute on the search's 50 ns run of the centre and 2 minutes on the kept code's rerun. That is about three times the plan's 8 minutes a corner, and the extracted run at the slow corner took 28.9 minutes against the configuration's limit of 30 at the time. The bench as it is now takes 10 to 14 CPU minutes a run (the CI table below), still above the plan's 8.
 
-The last CI run of this work (a clean clone of commit 6a2243f, before the time-outs were raised) ran the bench on the drawn and extracted core at every corner and temperature end of the combiner's configuration, and at the slow corner's two ends of the chip's configuration, which gave the same figures:
+The last CI run of this work (``.ci/run`` on a clean clone of commit fddc18d, with the shorter verdict runs and the kept code read from its own run) ran the bench on the drawn and extracted core at every corner and temperature end of the combiner's configuration, and at the slow corner's two ends of the chip's configuration, which gave the same figures:
 
 =========================== ========= ========= ========= ========= ========= =========
 Figure                      tt -40 C  tt 125 C  slow -40  slow 125  fast -40  fast 125
 =========================== ========= ========= ========= ========= ========= =========
-band, vctrl (V)             16, 0.577 17, 0.592 10, 0.573 11, 0.612 24, 0.562 25, 0.570
+band, vctrl (V)             16, 0.577 17, 0.592 10, 0.573 11, 0.611 24, 0.562 25, 0.570
 tank_code                   7         7         6         7         10        8
 codes_below, above          5, 6      7, 8      6, 6      7, 8      4, 5      8, 7
 follows                     1         1         1         1         1         1
-vdiff_peak_mv               859.2     738.0     438.1     390.4     963.2     855.4
-tank_cm_mv                  710.6     697.3     569.5     576.0     764.5     758.3
-tail_mv                     216.2     131.0     188.4     105.3     251.0     156.9
-headroom_mv                 79.6      210.6     178.1     272.5     23.4      171.1
-swing_cpu_minutes           27.3      17.7      24.3      25.0      24.0      20.5
+vdiff_peak_mv               859.9     738.3     437.6     390.9     963.8     855.2
+tank_cm_mv                  710.6     697.3     569.4     576.2     764.5     758.3
+tail_mv                     216.2     130.9     188.4     105.3     251.0     157.0
+headroom_mv                 79.6      211.1     178.1     272.5     23.7      171.2
+tank codes run              6         5         4         5         4         6
+swing_cpu_minutes           14.0      12.1      10.9      12.0      9.6       13.5
 =========================== ========= ========= ========= ========= ========= =========
 
-Every run holds the 300 mV limit, the least by 90 mV at the slow corner and 125 C. At -40 C the slow corner's swing on the drawn core is 438 mV against 602 mV on the schematic (swing-a40), so the layout costs more at the cold end than at the hot end. At the fast corner and -40 C the trough of the tank comes within 23 mV of the tail node, so there the two conducting switches are deep in triode and the swing is near its limit. The CPU minutes were taken with fifteen to twenty simulations on the eight cores.
+Every run holds the 300 mV limit, the least by 91 mV at the slow corner and 125 C. At -40 C the slow corner's swing on the drawn core is 438 mV against 602 mV on the schematic (swing-a40), so the layout costs more at the cold end than at the hot end. At the fast corner and -40 C the trough of the tank comes within 24 mV of the tail node, so there the two conducting switches are deep in triode and the swing is near its limit.
+
+The CI run before it (commit 6a2243f) ran 125 ns verdicts from 25 ns, a 50 ns run of a skipped centre and a second 125 ns run of the kept code, with the lock-range guess at 8 % on either side. It kept the same code at every corner and end, and its figures differ from the table above by at most 0.7 mV of swing and 0.5 mV of headroom; its runs took 17.7 to 27.3 CPU minutes with fifteen to twenty simulations on the eight cores, against 9.6 to 14.0 here with twelve to twenty.

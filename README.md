@@ -15,7 +15,7 @@ BIAS (beta multiplier) ─► VtoI, tail, CP, PEAKDET, VCMON
 
 ## Results
 
-The combiner core is drawn, and every figure below that holds it comes from its extracted netlist (capacitance only); the other blocks are schematics, and the model is fitted to them at each corner. Corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives), fast (ff, 1.26 V, -40 C, best passives). "CI run" is the last full `.ci/run` of this work, on a clean clone of commit 6a2243f with an empty HOME, which simulated the extracted core (see below for how it ended); "signoff sim" is a single bench at one corner; "schematic CI run" is the one before the layout, on commit 57335c3.
+The combiner core is drawn, and every figure below that holds it comes from its extracted netlist (capacitance only); the other blocks are schematics, and the model is fitted to them at each corner. Corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives), fast (ff, 1.26 V, -40 C, best passives). "CI run" is the last full `.ci/run` of this work whose figures are quoted, on a clean clone of commit fddc18d with an empty HOME, which simulated the extracted core and ended SIGNOFF OPEN (only the pending flow rows open) for the chip and SIGNOFF PASS for the combiner core (see below); "signoff sim" is a single bench at one corner; "schematic CI run" is the one before the layout, on commit 57335c3.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ The combiner core is drawn, and every figure below that holds it comes from its 
 | ramp_lock, ramp_band (events) | 0 | 0, 0 | 0, 0 | 0, 0 | as above, worst of three 10 ms ramps (band at its centre, half a step fast, half a step slow) |
 | jitter (ps rms, 10 kHz to 40 MHz) | at most 30 at tt | 11.0 | | | model bench, CI run (random sources only: ring impulse sensitivity and .noise of every block) |
 | spread_depth (%) | 0.47 to 0.53 (stretch) | 0.501 | 0.501 | 0.500 | model bench, CI run |
-| power (mW) | at most 18 at tt | 5.97 | 5.25 | 6.83 | loop bench, whole transistor step run, 100 to 240 ns, the 300 fF load included: tt signoff sim of commit 98573d8, slow and fast CI run |
+| power (mW) | at most 18 at tt | 5.97 | 5.25 | 6.83 | loop bench, whole transistor step run, 100 to 240 ns, the 300 fF load included, CI run |
 | lock_typical, lock_corners (ps) | at most 200 | 88 | 71 | 82 | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), as above |
 | model_agreement (%) | at most 20 | 3.6 | 5.3 | 3.0 | loop bench, whole transistor step run against the model from the same start, as above |
 | range_low, range_high (GHz) | at most 1.56, at least 1.64 | 1.353, 1.870 | 1.410, 1.826 | 1.481, 1.887 | range bench, CI run |
@@ -36,7 +36,7 @@ The combiner core is drawn, and every figure below that holds it comes from its 
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 15, 0 | | | logic bench (Verilated logic around the model; Icarus reset test), CI run |
 | flow rows, ref_spur | | not built | | | listed in signoff/pending |
 
-The tt loop bench of the CI run found no operating point for its whole transistor step run on the drawn core (doc/failures.rst). The bench now tries a third start, and the tt figures above come from `signoff sim signoff/amelok.toml loop --corner tt` on commit 98573d8, which took that start. The CI run's configuration of the combiner core ended SIGNOFF PASS (DRC, LVS, extraction, core_swing at every corner and end, the layout fault caught).
+In the CI run before (commit 6a2243f) the tt loop bench found no operating point for its whole transistor step run on the drawn core (doc/failures.rst). The bench now tries a third start, a conductance that holds vctrl only at the operating point, and in the CI run the tt step run took that start (slow and fast took the first, .ic). The CI run's configuration of the combiner core ended SIGNOFF PASS (DRC, LVS, extraction, core_swing at every corner and end, the layout fault caught).
 
 Other figures from the same runs:
 
@@ -56,7 +56,7 @@ Other figures from the same runs:
 
 The drawn core moved these figures against the schematic CI run: the tank codes found by the model's cold start fell by one to two codes (8, 5, 11 to 7, 3, 9) and the preset's by one (8 to 7 at tt, 11 to 10 at fast), since the layout's 79 fF on each tank node lowers the free-running tank by 1.3 to 2.4 %. The swing at the preset fell from 474 to 394 mV at slow and rose from 778 to 820 mV at tt. The ring's range, the band overlap and the model's loop rows did not move beyond the fourth digit, and the loop's lock error, power and model agreement at slow moved by under 1 % (71 ps, 5.23 to 5.25 mW, 5.3 %). The oscillator gain at lock moved by 1 to 5 % (322 to 326 MHz/V at tt, 245 to 248 at slow, 346 to 362 at fast), while the loop-gain factors stayed at 1.00, 0.86 and 1.16 of typical, so the loop filter and the pump table stay as designed.
 
-The whole transistor step run at tt (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 36 ps at worst (3.6 % of the 1 ns step, signoff sim on commit 98573d8 with the drawn core; 3.5 % on the schematic in the schematic CI run). With the reference 1 ns late instead (`make loop-lag`, tt, on the schematic) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction has the right sign for both signs of phase error; that run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for.
+The whole transistor step run at tt (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 36 ps at worst (3.6 % of the 1 ns step, CI run with the drawn core; 3.5 % on the schematic in the schematic CI run). With the reference 1 ns late instead (`make loop-lag`, tt, on the schematic) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction has the right sign for both signs of phase error; that run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for.
 
 The whole transistor loop's 1.5 us run at tt (`make loop-full` on commit e8babc5, before the combiner was drawn, so with its schematic) locked. It started 1067 ps from lock after the preset, and its 12-cycle mean error ended at 54.7 ps against the 200 ps limit, with 5.92 mW and 1.5998 GHz out, in 87.8 CPU minutes and 155,590 time steps (doc/lock_transient_transistors.png). Each cycle's error sits up to 1.25 ns (two thirds of a ring period) either side of that mean, as the MASH's moduli 6, 4, 6 about 16/3 make it. The run before it, without the PFD's clearing pulse, had ended at 385 ps (doc/failures.rst).
 
@@ -81,7 +81,7 @@ Two commands do all the set-up on a fresh machine:
 
 Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make layout` (the combiner core's GDS under build/gds and `doc/combiner_layout.png`), `make layout-lvs` (the kit's KLayout LVS deck on it), `make behav`, `make tables`, `make signoff` (the chip's configuration, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source and draws the combiner, runs `make test`, prints the pending list, runs `signoff run signoff/combiner.toml` beside `signoff run signoff/amelok.toml`, and prints its wall and CPU time.
 
-The last full CI run in this work (`.ci/run` on a clean clone of commit 6a2243f with an empty HOME and shared/ beside it) built everything, drew the combiner, passed `make test` and the lock check, and took 112 minutes of wall time. The combiner's configuration ended SIGNOFF PASS. The chip's ended SIGNOFF FAIL on one bench run: at tt the loop bench's whole transistor step run found no operating point on the drawn core with either of its two starts, so power, lock_typical, lock_corners and model_agreement had no tt value; every other row was met and the three faults were caught (in 18 minutes). The bench now tries a third start, and its tt run on the mended commit gave the tt figures above; that commit has not been through a whole CI run. In that run signoff started the chip's benches eight at a time in the order of the rows, so the loop bench, the longest, waited 40 minutes behind the spur's ten samples and the swing runs. `.ci/run` now starts all of the chip's runs at once and the combiner's three at a time beside them, and the benches' time-outs allow for that load. Its CPU minutes per run, from the runs' own logs: loop bench about 45 (step run 17, settling run 7, pinned count 4, characterisation beside them 15), range bench 41 to 63, swing bench 18 to 27, spur bench 4 to 6 a sample, model bench about 15 for the characterisation plus under a minute for the model. With about 650 CPU minutes in the rows and faults, CI is expected to take 95 to 110 minutes on eight cores, over the 75 aimed at (listed in the pending file). The run printed 0 CPU minutes, because it read the shell's times in a pipe's subshell; that is mended.
+The last full CI run in this work (`.ci/run` on a clean clone of commit 7234187 with an empty HOME and shared/ beside it; the commits after it change documents and the pending list only) built everything, drew the combiner, passed `make test` and the lock check, and took 74 minutes of wall time and 518 CPU minutes on the eight cores, against the 75 minutes aimed at: one minute to spare, so a slower machine can miss it. The chip's configuration ended SIGNOFF OPEN, with only the three flow rows open (listed in the pending file), and its three faults were caught in 12 minutes; the combiner's ended SIGNOFF PASS. Every figure came out as in the CI run of commit fddc18d that the tables above quote (its signoff table compared column by column), which took 78 minutes. CPU minutes per run, from the runs' own logs in the 74-minute run: loop bench 24 to 31 besides its characterisation (step run 13 to 18, settling run 8 to 9, pinned count 3 to 4), range bench 32 to 43 (ring band decks 9 to 11), swing bench 9 to 15, spur bench about 4 a sample, model bench about 15 for the characterisation. The chip's rows took 60 minutes and the faults 12, one after the other; the loop bench, last in the rows' order, started 11 minutes in and ended the rows. The run before the two CI runs above (commit 6a2243f) took 112 minutes and failed on the tt loop bench's operating point, and the CI run after it was stopped at 120 minutes with every run of the chip started at once (doc/failures.rst).
 
 ## Layout of the project
 
