@@ -98,8 +98,8 @@ tank_code=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" \
 
 # The spur run. The window starts at 30 ns, once the ring's bias and the tank have settled,
 # and holds 36 ring periods, 4 more than the measure needs. 50 steps a tank cycle with trap,
-# and the record is put on the same fixed 12.5 ps grid for the FFT. The six phases stay in the record, so that
-# their edge timing can be read beside the spur.
+# and the record is put on the same fixed 12.5 ps grid for the FFT. The six phases stay in the
+# record, so that their edge timing can be read beside the spur.
 window_from=30e-9
 stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 30 + 36.5 / r * 1e9 }')
 {

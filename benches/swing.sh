@@ -192,9 +192,10 @@ main() {
   }
 
   # Band and vctrl for the ring at 533.33 MHz, then the trim's tank code at three times that.
-  # The ring runs are the spur bench's short ones (40 ns, counted from 12 ns), which read about
-  # 0.05 % fast at slow: 0.8 MHz at the tank, against lock ranges of +-5 to 10 % and codes 1.3 %
-  # apart, at half the CPU of the loop preset's 80 ns runs.
+  # The ring runs are the preset's, cut to the spur bench's length (40 ns, counted from 12 ns);
+  # the spur bench's own runs of that length read about 0.05 % fast at slow: 0.8 MHz at the
+  # tank, against lock ranges of +-5 to 10 % and codes 1.3 % apart, at half the CPU of the
+  # loop preset's 80 ns runs.
   ring_run_from=12
   ring_run_to=40
   band=$(find_band)
