@@ -13,6 +13,9 @@ corner_temp=$SIGNOFF_TEMP
 middle=$corner_temp
 (( corner_temp == -40 || corner_temp == 125 )) && middle=27
 temps=(-40 "$middle" 125)
+# The loop bench's comparison runs at the corner's temperature alone, so its own
+# characterisation takes that temperature only
+[ -n "${AMELOK_PARAMS_ONLY:-}" ] && temps=("$corner_temp")
 order=("$corner_temp")
 for temp in "${temps[@]}"; do [ "$temp" = "$corner_temp" ] || order+=("$temp"); done
 params=$SIGNOFF_DIR/params.txt
@@ -246,14 +249,20 @@ job_pids=()
 
 # Three temperatures on three cores in two rounds. The first temperature's ring counts set
 # the other rings' windows, so their rings wait for the second round.
-launch ring "${order[0]}"
-launch blocks "${order[1]}"
-launch blocks "${order[2]}"
-finish_round
-launch blocks "${order[0]}"
-launch ring "${order[1]}"
-launch ring "${order[2]}"
-finish_round
+if (( ${#order[@]} == 1 )); then
+  launch ring "${order[0]}"
+  launch blocks "${order[0]}"
+  finish_round
+else
+  launch ring "${order[0]}"
+  launch blocks "${order[1]}"
+  launch blocks "${order[2]}"
+  finish_round
+  launch blocks "${order[0]}"
+  launch ring "${order[1]}"
+  launch ring "${order[2]}"
+  finish_round
+fi
 
 # figures and worst fits in the order of a serial run
 worst_drift=0

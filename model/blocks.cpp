@@ -68,9 +68,12 @@ double Curve::slope(double x) const
 
 std::vector<double> at_temperature(const Params& params, const std::string& key, double temp_c, std::size_t size)
 {
-    const auto& temps = params.list("temps_c", 3);
-    if (!(temps[0] < temps[1] && temps[1] < temps[2]))
-        throw std::runtime_error(params.origin() + ": temps_c must be three distinct ascending temperatures");
+    // one temperature: that temperature only
+    const auto& temps = params.list("temps_c");
+    if (temps.size() == 1)
+        return params.list(params.at_temp(key, temp_c), size);
+    if (temps.size() != 3 || !(temps[0] < temps[1] && temps[1] < temps[2]))
+        throw std::runtime_error(params.origin() + ": temps_c must be one temperature or three distinct ascending ones");
 
     // Lagrange weights
     double weight[3];

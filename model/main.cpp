@@ -113,7 +113,8 @@ double corner_temperature(const Options& options, const Params& params)
         env.values["SIGNOFF_TEMP"] = signoff;
         return env.number("SIGNOFF_TEMP");
     }
-    return params.list("temps_c", 3)[1];
+    const auto& temps = params.list("temps_c");
+    return temps[temps.size() / 2];
 }
 
 std::vector<int> read_moduli(const std::string& path)

@@ -123,7 +123,7 @@ double Params::scalar(const std::string& key) const
 
 std::string Params::at_temp(const std::string& key, double temp_c) const
 {
-    for (double t : list("temps_c", 3))
+    for (double t : list("temps_c"))
         if (t == temp_c && t == std::floor(t))
             return key + "@" + std::to_string(static_cast<long>(t));
     std::ostringstream text;

@@ -116,6 +116,20 @@ void params_tables()
 
     Params no_filter = Params::parse("vdd_v = 1.2\n", "case");
     expect_throw([&] { Blocks(no_filter, 27); }, "missing key", "missing keys");
+
+    Params two_temps = params;
+    two_temps.set("temps_c", {-40, 27});
+    expect_throw([&] { Blocks(two_temps, 27); }, "one temperature or three", "two temperatures");
+}
+
+// A file characterised at one temperature serves that temperature alone
+void tables_one_temperature()
+{
+    Params params = nominal();
+    params.set("temps_c", {125});
+    params.set("vpre_v@125", {0.55});
+    expect_near(Blocks(params, 125).vpre_v, 0.55, 0, "the one temperature's value");
+    expect_throw([&] { Blocks(params, 27); }, "not one of temps_c", "another temperature");
 }
 
 // Quadratic through the three temperatures, monotone cubic in vctrl
@@ -441,6 +455,7 @@ const Test tests[] = {
     {"params_read", params_read},
     {"params_garbled", params_garbled},
     {"params_tables", params_tables},
+    {"tables_one_temperature", tables_one_temperature},
     {"tables_interpolate", tables_interpolate},
     {"filter_exact", filter_exact},
     {"mash_pattern", mash_pattern},
