@@ -165,7 +165,11 @@ pinned_count() {
   "$meas" freq "$name.txt" --col 'v(xdut.ckring)' --from 20e-9 --to ${pinned_ns}e-9 --level 0.6 | awk '{ print $3 }'
 }
 
-band=$(find_band)
+# The band search needs only the side of the target, so its runs are the short ones that the
+# swing bench uses (15 periods from 12 ns, within 0.05 % of the long runs there). In the CI run
+# of the long runs every band tried lay 0.7 % or more from the target, and the two nearest
+# bands' distances differed by 0.3 % or more.
+band=$(ring_run_from=12; ring_run_to=40; find_band)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(find_vctrl "$band")
 result=$(choose_tank tank "$band" "$vctrl")
