@@ -42,38 +42,38 @@ swing-test:
 SIMDIR := build/signoff/amelok.sim
 
 # Closed loop at one corner (the main job), with the lock-transient plot
-loop: all setup
+loop: all setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop/spec/loop/$(CORNER) \
 	  "loop bench, settling run at $(CORNER) (behavioural oscillator and divider, transistor PFD, pump and filter)"
 
 # The whole transistor loop for 1.5 us: over an hour of CPU at tt, so never in CI
-loop-full: all setup
+loop-full: all setup layout
 	signoff sim $(CONFIG) loop_full --corner $(CORNER)
 	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop_full/spec/loop_full/$(CORNER) \
-	  "loop_full bench at $(CORNER) (every block as transistors, schematic)" --out doc/lock_transient_transistors.png
+	  "loop_full bench at $(CORNER) (every block as transistors, the combiner core extracted)" --out doc/lock_transient_transistors.png
 
 # The whole transistor step run alone, with the reference 1 ns behind the divider
-loop-lag: all
+loop-lag: all layout
 	signoff sim $(CONFIG) loop_lag --corner $(CORNER)
 
 # The model bench: characterisation at three temperatures, then the model's rows; at tt
 # it also writes the phase noise by source
-model: all setup
+model: all setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	if [ "$(CORNER)" = tt ]; then build/venv/bin/python doc/plots.py noise $(SIMDIR).model/spec/model/tt/phase_noise.txt \
-	  "model bench at tt, random sources only (schematic)"; fi
+	  "model bench at tt, random sources only (the combiner core extracted)"; fi
 
-range: all setup
+range: all setup layout
 	signoff sim $(CONFIG) range --corner $(CORNER)
 	build/venv/bin/python doc/plots.py tuning $(SIMDIR).range/spec/range/$(CORNER) \
-	  "range bench at $(CORNER), every band at the window's ends (schematic)"
+	  "range bench at $(CORNER), every band at the window's ends (the combiner core extracted)"
 
 # Behavioural loop around the transistor pump and filter; never a sign-off bench
 behav: all
 	bash benches/behav/run.sh
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
 pending:

@@ -21,7 +21,7 @@ First review
      - serious
      - 5-bit bank with steps of at most 5 %, nearest-band search at 0.575 V, drift at most 3 % at fixed vctrl, fine range at least 14 % over 0.35 to 0.80 V.
      - range bench prints every band's fine range and step; model ramp cases.
-     - Ring and range bench built. The largest step is 4.7 % at tt and 4.1 % at fast, but 5.2 and 5.1 % at slow between bands 0, 1 and 2, at the fast end of the bank, which the slow corner does not use (it locks in band 11). The lock band's fine range is 26.7, 18.5 and 29.9 % at tt, slow and fast (range bench). Model ramp cases not built (pending).
+     - Ring and range bench built. In the CI run of commit 7234187 the largest step is 4.58 % at tt and 4.00 % at fast, but 5.09 % at slow between bands 0 and 1, at the fast end of the bank, which the slow corner does not use (it locks in band 10 or 11). The lock band's fine range was 26.7, 18.5 and 29.9 % at tt, slow and fast on the first loop (range bench). The model's ramp cases run at every corner with no band change (model bench, ramp_band and the centre, fast and slow ramp cases).
    * - R2
      - Loop gain leaves its window over corners (a beta multiplier's Icp R goes as 1/(mu R) or T).
      - serious
@@ -69,7 +69,7 @@ First review
      - minor
      - Re-measure only the current code; search only after a drop of one step; count moves.
      - model ramp prints trim moves.
-     - In LOCKED the trim re-measures the current code every 100 us and searches one code at a time. The model's ramp prints the moves (ramp_trim_moves): 20 to 37 over the 10 ms ramp, because the swing falls with temperature at every code and each drop of a threshold step starts a search that returns at once. Each move steps the output phase (about 15 ps at Q 7.5).
+     - In LOCKED the trim re-measures the current code every 100 us and searches one code at a time. The model's ramp prints the moves (ramp_trim_moves): 31, 34 and 30 at tt, slow and fast over the 10 ms ramp in the CI run of commit 7234187, because the swing falls with temperature at every code and each drop of a threshold step starts a search that returns at once. Each move steps the output phase (about 15 ps at Q 7.5).
    * - R10
      - The whole transistor loop is slower than planned (33 to 56 CPU minutes for 2.5 us).
      - major
