@@ -125,3 +125,9 @@ No operating point for the step run at tt with the drawn combiner
 
 CI ran past its 120 minutes
   With the drawn core in every bench, CI's sign-off held about 650 CPU minutes, most of them in 125 ns tank runs: each swing run spent five of them on the search for the codes that follow and one more on the kept code, and each range run a dozen. Starting all 24 of the chip's runs at once, to let the loop bench start early, made the rows slower, not faster (113 minutes for the rows, against 93 in the run before, which started them eight at a time), and CI was stopped at 120 minutes. The tank verdicts now run to 90 ns (34 ring periods after 25 ns, longer in the range bench for a slower ring), the swing bench reads the kept code's own verdict run instead of a second run, the code search starts from a lock range guessed from those runs (5 % on the fast side, 9.5 % on the slow) and tries the bank's end code before it steps past it, the swing bench's band and vctrl search uses the spur bench's 40 ns ring runs, the preset's two vctrl runs go side by side, the range bench counts 15 ring periods a band in four decks side by side, the spur record holds 36 ring periods instead of 68, and the chip's runs start 13 at a time, the combiner's two at a time beside them. The figures of every row moved by less than 1 mV of swing and 0.1 dB of spur, and no kept code moved (CI run of commit fddc18d, doc/swing.rst, doc/spur.rst).
+
+The whole transistor run stopped on a missing layout
+  ``make loop-full`` on a fresh clone stopped before its first deck, because the chip's benches read the drawn combiner's GDS and the target did not draw it (CI draws it with ``make layout`` before the sign-off, so CI never saw this). The chip's bench targets (loop, loop-full, loop-lag, model, range, signoff) now depend on ``layout``.
+
+CI on the landing machine took 85 minutes
+  The 74-minute rehearsal of the cut benches took 85 minutes on the machine that runs CI on a landing. The loop bench's own characterisation now takes only the corner's temperature (its comparison with the model runs there alone), which saves about 10 CPU minutes a corner, the loop's band search uses the short ring runs, and ``make test`` runs beside the sign-off instead of ahead of it.
