@@ -143,3 +143,76 @@ Every case holds 0.8 to 1.2 except slow at 125 C, which powers up in band 11 and
 The remaining spread is Kv's temperature slope, which neither the band nor a count at power-up can correct once the temperature moves. Holding it needs a pump current that rises by roughly another 0.1 to 0.15 %/K, for example a share of the bias block's current added to the pump's reference.
 
 These factors are from the schematics and from ring runs outside signoff. They have not been checked in a closed loop or in the model.
+
+Reference spur bench
+--------------------
+
+The reference spur comes from the ripple that the PFD and pump leave on vctrl once the loop is locked. The bench (``benches/pump.sh``, bench ``pump``) measures that ripple on the transistor PFD, pump and filter and turns it into an output spur through the ring's measured gain, at every corner.
+
+The first part finds the operating point on short ring runs of the same fixture as the loop bench's presets (bias, V-to-I, ring and ring buffers with the top level's ring-node loads). One stepped run counts four anchor bands (0, 10, 21 and 31) at 0.575 V, and since the ring's period is nearly linear in the bank's code, interpolating it gives a guess. Single 24 ns runs of the guess and its two neighbours then give the band the calibration would pick, the one nearer 533.33 MHz of the two that bracket it, and the logic's own table gives its pump code. A band counted after another in a stepped run read 0.08 % slow at tt, so only the single runs take part in that choice. Two more single runs, 40 mV apart about the lock vctrl that a typical 320 MHz/V predicts, give the ring's gain (their secant) and the lock vctrl (its crossing of 533.33 MHz). The output follows three times the ring, so its gain is three times the ring's.
+
+The pump deck holds the PFD, pump, filter, window comparator, bias block and V-to-I as in the top level, with the top level's wire loads. The V-to-I takes its input from vctrl, so the pump runs on the corner's own copy current, and a 600 ohm kit resistor stands in for the ring on its output, as in the block bench. The reference comes from a source through 50 ohm and a kit buffer (``sg13g2_buf_4``), and the divider edge through 50 ohm and the buffer that drives ckdiv in the divider (``sg13g2_buf_2``). Both filter nodes start at the lock vctrl, and both PFD flip-flops start low. A 0 V source between the pump and vctrl meters the pump's current.
+
+In lock the pump's net charge over a reference period is zero. The divider phase that gives zero is the static phase offset, which cancels the pump's up/down mismatch and switch charge. A search run keeps the divider edge on the reference edge for five periods and 40 ps late for five more, and the charge a period in the last two periods of each half gives a secant whose zero is the locked phase. The final run lasts 16 periods at that phase. Its net charge is divided by the secant's slope and must stay within 5 ps (``residual_offset_ps``), and its last two periods give the ripple. At the locked phase the fundamental over any two periods from period 6 on agreed within 0.2 % at tt and fast and within 2.3 % at slow.
+
+``amelok-meas ripple`` removes the drift (the least-squares slope of the period means) and prints the peak-to-peak and the fundamental at 100 MHz, from a DFT that is exact for the record taken as linear between its samples. For narrowband FM by a sinusoid of amplitude A at fref, each sideband at fout +- 100 MHz is
+
+.. code-block:: text
+
+   ref_spur_dbc = 20 log10( Kv_out A / (2 fref) )
+
+At tt, for example, 13.1 uV through 970 MHz/V gives 20 log10(970e6 x 13.1e-6 / 2e8) = -83.9 dBc.
+
+The pump decks use reltol 1e-4 with a 50 ps step limit. At the default reltol, trap rang through the switching and read a third of the fundamental and a quarter of the net charge. On a 16-period run at tt with aligned edges, reltol 1e-4 gave 36.1 uV and -0.172 fC a period, against 35.3 uV and -0.169 fC with a 5 ps step limit, at half the cost of a 10 ps limit.
+
+============================ =========================================================================
+Figure                       Meaning
+============================ =========================================================================
+ref_spur_dbc                 spur at fout +- 100 MHz, the row's figure
+ripple_fundamental_mv        peak amplitude of vctrl at 100 MHz, drift removed
+ripple_pp_mv                 peak-to-peak of vctrl over the two periods, drift removed
+ripple_drift_uv              drift of vctrl a period in the final run
+kv_ring_mhz_per_v            ring gain at the lock band and vctrl
+kv_out_mhz_per_v             output gain, three times the ring's
+band, icp_code, lock_vctrl   operating point from the ring runs
+copy_ua                      V-to-I copy current into the pump in the final run
+ring_copy_ua                 copy current of the ring runs at the lock vctrl, into a diode
+lock_delay_ps                divider edge after the reference edge at the sources, in lock
+aligned_charge_fc            net charge a period with both edges aligned
+pump_gain_ua                 slope of the charge a period against the phase, from the search run
+residual_offset_ps           final run's net charge a period over that slope
+static_offset_ps             divider edge after the reference edge at the PFD's inputs, in lock
+pump_cpu_minutes             CPU time of the whole bench, ngspice included
+============================ =========================================================================
+
+Spur results
+------------
+
+All figures come from ``signoff sim signoff/amelok.toml pump --corner C`` on the schematics, at each corner's own supply and temperature. The tt run is in ``build/signoff/pump-pump``, slow and fast in ``build/signoff/pump-pump-slow`` and ``build/signoff/pump-pump-fast``.
+
+====================================== ======== ======== ========
+Figure                                 tt       slow     fast
+====================================== ======== ======== ========
+Band, pump code                        16, 4    11, 5    24, 4
+Lock vctrl (V)                         0.563    0.612    0.562
+Ring gain (MHz/V)                      323.3    215.1    361.9
+Output gain (MHz/V)                    969.9    645.4    1085.6
+Copy current into the pump (uA)        21.30    20.87    23.48
+Charge a period, edges aligned (fC)    -0.174   -0.668   0.028
+Pump gain from the search (uA)         8.67     9.81     10.79
+Divider delay at the sources (ps)      20.1     68.1     -2.6
+Static offset at the PFD (ps)          4.3      46.2     -14.7
+Residual of the final run (ps)         -2.5     -1.2     0.7
+Ripple peak-to-peak (mV)               0.956    0.986    0.962
+Ripple fundamental (uV)                13.1     33.3     6.0
+Reference spur (dBc)                   -83.9    -79.4    -89.7
+CPU minutes                            1.72     1.67     1.52
+====================================== ======== ======== ========
+
+The limit is -45 dBc, and every corner is more than 30 dB below it. The ripple is a spike of about 1 mV that lasts about 0.6 ns from the reference edge, and the rest of the period stays within 12 uV (tt). Most of the spike's area cancels, so its fundamental is 30 to 160 times smaller than its peak-to-peak. Even a sinusoid of the same peak-to-peak would give -52.7, -56.0 and -51.7 dBc.
+
+Slow has both the largest fundamental and the largest locked phase. There the pump's net charge with aligned edges is -0.67 fC, so the loop holds the divider 46 ps behind the reference at the PFD, and the up source runs alone for that long in every period. The block bench's static offsets, taken as the phase that cancels them (-7.5, 20.0 and -23.1 ps at 0.575 V), differ from these by 8 to 26 ps. That bench holds vctrl with a source at 0.575 V, runs code 4 at every corner, and drives both clocks through equal kit buffers. Here the delay at the sources and the offset at the PFD differ by the skew between the reference's buffer (``sg13g2_buf_4``, which also clocks the window comparator) and the divider's (``sg13g2_buf_2``), which is 16, 22 and 12 ps at tt, slow and fast.
+
+With vctrl held by a source at the lock vctrl instead of the filter (tt, outside signoff), the charge with aligned edges was -0.170 fC against -0.174 fC on the filter, so the ripple itself hardly moves the static offset.
+
+The ring runs at slow found band 11 and 215 MHz/V at 0.612 V, and at fast band 24 and 362 MHz/V at 0.562 V, as in the loop-gain table above (213 and 361 MHz/V). The bench took 1.52 to 1.72 CPU minutes a corner, beside the other work on the machine.

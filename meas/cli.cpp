@@ -9,6 +9,7 @@
 #include <utility>
 
 #include "measure.hpp"
+#include "ripple.hpp"
 #include "signal.hpp"
 #include "spectrum.hpp"
 #include "wrdata.hpp"
@@ -85,11 +86,17 @@ holds the target.
   sideband FILE --col C --carrier F --offset FM --from T0 [--to T1]
       Tones at F, F - FM and F + FM. The window starts at T0 and holds the
       largest whole number of FM periods up to T1 (default: the record's
-      end), at least 64 of them. C is resampled linearly at about
+      end), at least 32 of them. C is resampled linearly at about
       the record's own step and Hann-windowed, and each tone is the DFT's
       largest peak amplitude within half a bin of its frequency. Prints
       carrier_dbv (dB re 1 V peak), sideband_low_dbc, sideband_high_dbc,
       sideband_dbc (the larger of the two) and sideband_periods.
+
+  ripple FILE --col C --period P --from T0 --periods N [--kv K]
+      Ripple of C over N whole periods after its drift is removed: its
+      peak-to-peak and its fundamental at 1 / P, and with --kv the FM
+      sideband that the fundamental makes ('amelok-meas ripple' alone
+      prints the whole usage).
 )";
 
 struct Options {
@@ -483,6 +490,8 @@ int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostre
         (args.empty() ? err : out) << help_text;
         return args.empty() ? 2 : 0;
     }
+    if (args.front() == "ripple")
+        return ripple_command(args, out, err);
     try {
         Options options = parse(args);
         if (options.command == "edges")

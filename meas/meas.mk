@@ -2,7 +2,7 @@
 
 MEAS_CXX ?= g++
 MEAS_CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
-MEAS_LIB := meas/wrdata.cpp meas/signal.cpp meas/measure.cpp meas/spectrum.cpp meas/cli.cpp
+MEAS_LIB := meas/wrdata.cpp meas/signal.cpp meas/measure.cpp meas/spectrum.cpp meas/cli.cpp meas/ripple.cpp
 MEAS_HEADERS := $(wildcard meas/*.hpp)
 MEAS_TESTS := $(wildcard meas/tests/*.cpp)
 
