@@ -2,6 +2,9 @@
 .include sg13g2_stdcell.spice
 .param vc=0.575
 
+* 10 Gohm from every node to ground (0.1 nA), without which ngspice finds no operating point at ss and -40 C
+.options rshunt=1e10
+
 vdd vdd 0 {vdd}
 xhi hi vdd 0 sg13g2_tiehi
 xlo lo vdd 0 sg13g2_tielo

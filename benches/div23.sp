@@ -23,10 +23,11 @@ foreach pv 0 1.2
 * from rest: the TSPC loops have no single operating point, and at ss and -40 C ngspice finds none
   tran 25p 40n uic
   meas tran per trig v(o) val=0.6 rise=10 targ v(o) val=0.6 rise=11
-  meas tran mo_width trig v(mo) val=0.6 rise=5 targ v(mo) val=0.6 fall=5
+  meas tran mo_rise when v(mo)=0.6 rise=5
+  meas tran mo_fall when v(mo)=0.6 fall=1 from=$&mo_rise
   meas tran iavg avg i(vddc) from=20n to=35n
   let ratio = per/1.25e-9
-  let width = mo_width/1.25e-9
+  let width = (mo_fall - mo_rise)/1.25e-9
   let power_uw = -iavg*1.2e6
   if $pv = 0
     echo "ratio_p0 = $&ratio"

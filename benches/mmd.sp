@@ -3,8 +3,9 @@
 .include analog/mmd.spice
 .param tring=1.875n
 
-* 10 Gohm from every node to ground, without which ngspice finds no operating point for the TSPC cells at ss and -40 C
-.options rshunt=1e10
+* 1 Gohm from every node to ground (1 nA at most), without which ngspice finds no operating point for the
+* TSPC cells at ss and -40 C, nor at slow for some moduli. 10 Gohm was not enough at slow.
+.options rshunt=1e9
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
@@ -65,6 +66,14 @@ foreach nv 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran tb when v(ckdiv)=0.6 rise=3
   let ratio = (tb - ta)/1.875e-9
   echo "ratio_p$nv = $&ratio"
+
+* ckring rising edge to ckdiv rising edge, which the loop sees as a fixed phase lag
+  if $nv = 6
+    let tfrom = tb - 1.875e-9
+    meas tran tr when v(ckring)=0.6 rise=1 from=$&tfrom
+    let ckdiv_delay_ps = (tb - tr)*1e12
+    echo "ckdiv_delay_ps = $&ckdiv_delay_ps"
+  end
 end
 
 * modulus 4 at 800 MHz

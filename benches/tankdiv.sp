@@ -4,6 +4,8 @@
 .include ../analog/tankdiv.spice
 .param famp=0.6 fin=1.6g
 .options method=trap
+* 10 Gohm from every node to ground (0.1 nA), without which ngspice finds no operating point at ss and -40 C
+.options rshunt=1e10
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}

@@ -269,7 +269,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Ratio with p = 1 at 800 MHz
      - 3
      - 3.001, pass
-     - 3.001, pass
+     - 2.999, pass
      - 3.001, pass
      - 3.001, pass
      - div23 bench
@@ -277,7 +277,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Ratio error, fixed moduli 4 to 15
      - 0
      - 1e-05, pass
-     - error
+     - 0, pass
      - error
      - 0, pass
      - mmd bench
@@ -285,7 +285,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Ratio with modulus 4 at 800 MHz
      - 4
      - 4, pass
-     - error
+     - 4, pass
      - error
      - 4, pass
      - mmd bench
@@ -293,7 +293,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Period error in the modulus sequences
      - 0
      - 0.0001333, pass
-     - error
+     - 0.0001067, pass
      - error
      - 0.0001813, pass
      - mmd bench
@@ -372,7 +372,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - outbuf
      - Output duty cycle (%)
      - 50 +- 5
-     - error
+     - 47.56, pass
      - 47.92, pass
      - 47.02, pass
      - 48.46, pass
@@ -380,7 +380,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - outbuf
      - Output while disabled (V)
      - at most 0.5
-     - error
+     - 9.947e-09, pass
      - 1.791e-05, pass
      - 6.393e-07, pass
      - 8.381e-08, pass
@@ -388,7 +388,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - outbuf
      - Shortest high pulse (ps)
      - at least 281
-     - error
+     - 300, pass
      - 300, pass
      - 300, pass
      - 297.6, pass
@@ -396,7 +396,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - tankdiv
      - Ratio at 1.6 GHz
      - 16
-     - error
+     - 16, pass
      - 16, pass
      - 16, pass
      - 16, pass
@@ -404,7 +404,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - tankdiv
      - Worst ratio error, 1.4 to 1.9 GHz
      - 0
-     - error
+     - 5.2e-05, pass
      - 4e-05, pass
      - 1.767e-05, pass
      - 3.933e-05, pass
@@ -475,17 +475,45 @@ Ring fine range at ss_bcs_hot (12.8 %)
 Ring band step at ss_wcs_cold (5.57 %) and ff_wcs_cold (5.18 %)
   Both misses are the step from band 0 to band 1. At the fast end the step goes as the LSB (12 fF of cap_cmim) over the node's own capacitance, and wcs raises the LSB by 10 % while the devices' capacitance stays. The locked slow corner already shows 5.2 % in the range bench. The step in mid-band stays at 2.9 to 3.0 %, and the lock band at these crossings lies far from band 0 (band 16 runs at 437 and 517 MHz at 0.575 V), so the fine range of the band that locks is not affected. An LSB about 12 % smaller (10.5 fF) would hold the step at 5 % at wcs, at the cost of some span at the slow end, which has plenty to spare (band 31 at 301 to 460 MHz).
 
-Divider moduli 8 to 15 at ff_bcs_hot_low
-  With p3 high the divider gives no output edge at all, while moduli 4 to 7, modulus 4 at 800 MHz and both modulus sequences are correct. The three cells' clocks toggle at full swing, but the third cell's modulus output (mo2) never rises, so the range extension never hands the cycle back. The third cell is clocked at a quarter of the ring (133 MHz), and we take the cause to be leakage from its dynamic nodes at ff and 125 C, which is the only crossing where it fails. This was not traced further. The loop uses moduli 4 to 7, so lock is not affected, but the specification's range of 4 to 8 is. A keeper on the third cell's dynamic nodes, or a static flip-flop there (its clock is slow enough for a kit cell), would mend it. At ss_bcs_hot ngspice found no operating point for moduli 8 and 15 even with the shunt, so those two are not known there. Moduli 9 to 14 divide correctly at that crossing.
+Divider at ss_bcs_hot
+  At ss_bcs_hot ngspice found no operating point for moduli 8 and 15 even with the 10 Gohm shunt, so those two are not known there, and signoff refused the run. Moduli 9 to 14 divide correctly at that crossing. This run was made with the divider cell as it stood before the change described under Divider at ff_bcs_hot_low.
 
 Combiner bench refused at ss_wcs_cold
   The tank itself does well here. Codes 0 to 10 follow three times the ring, the best code (5) gives 890 mV with 5 codes of lock range on either side, and the common mode is 0.61 V. But codes 13 and 15 beat so strongly that the differential tank voltage has fewer than 15 zero crossings in the 10 ns window, the count's measure fails, and signoff voids the whole run. The table therefore shows an error. The figures above come from the run's log, which the script does not accept. Listing ``tb`` in the combiner bench's ``may_fail`` (or counting over a longer window) would let the run stand, since a code that does not lock is expected to give no count. The tail's drain sits at 94 mV at this crossing, so the tail transistor is in triode there.
 
-No operating point at ss_wcs_cold for the pump, output buffer and tank divider benches
-  The pump bench (with its PFD, bias and V-to-I) and both benches that carry the tank divider's TSPC stages stop at ss and -40 C, because ngspice finds no operating point. This is the same failure that the divider benches had, and the same shunt (``rshunt``) or a start from rest in those benches is the likely remedy. The loop decks hold the same cells and were not run at this crossing, so they may meet the same failure there.
+Pump preset at ss_wcs_cold
+  With the shunt the pump bench runs at this crossing. Its worst up/down mismatch over the window and every code is 0.35 %, well inside 3 %, but the preset does not settle in the bench's 8 us. After 8 us the filter sits at 0.5316 V against the bias block's vpre of 0.5465 V, so the preset error is -14.9 mV against its budget of 0 +- 10 mV, a miss. The settling measure then finds no crossing, signoff refuses the run, and the table shows an error. The copy current here is 17.7 uA against 21.5 uA at tt. The preset is slow here, not wrong. A copy of the bench's preset run carried on to 16 us (outside the bench) gives 0.4677 V at 4 us, 0.5427 V at 12 us and 0.5447 V at 16 us, so the filter comes within 10 mV of vpre between 8 and 12 us and ends 1.8 mV short. Whether this matters depends on how long the logic holds the preset, which should be compared with about 12 us at this crossing.
 
 Window comparator's high trip at ff_bcs_hot_low and ss_bcs_hot
   The high trip falls to 0.695 V at ff_bcs_hot_low (release 0.690 V), and the release to 0.700 V at ss_bcs_hot. The ladder follows vdd by design, so at 1.14 V its high tap sits at 0.7125 V, and the comparator adds about -17 mV of offset at ff and 125 C. The logic then sees vc_hi 55 mV before 0.75 V. Between the trips (0.36 to 0.69 V) band 16 still tunes over 14.6 % at ff_bcs_hot_low, interpolated from the ring figures, but only 10.3 % at ss_bcs_hot (0.36 to 0.71 V), where the fine range is short already. Either the taps come from a reference that does not follow the supply, or the plan states the thresholds as 0.333 and 0.625 of vdd, which would leave only the comparator's offset to budget.
+
+Divider at ff_bcs_hot_low
+-------------------------
+
+In the first round the divider gave no output edge at this crossing whenever p3 was high, while moduli 4 to 7 were correct. The third cell's modulus output (mo2) never rose, so the range extension never handed the cycle back. We took this to be leakage, but a run of modulus 8 that records the third cell's internal nodes shows a different cause.
+
+When flop A's output rises on a clock edge, ab falls and turns on XMA2. In the old cell that connected xa1, the node between the clocked PMOS and the input pair, which had been charged to vdd while the clock was low, to xa, which is held low while the clock is high. The shared charge lifted xa to 0.30 V. At ff and 125 C that turns XMA7 partly on, and ya bled away through XMA7 and XMA8 for the rest of the high phase. About 2 ns after the edge ya had fallen to 0.55 V, the output stage flipped ab back, and A fell in mid-cycle. A was therefore low at every rising edge, the cell divided by 1 (ck3 ran at the period of ck2), and flop M, which samples A, never went high. xa stayed flat at 0.30 V once the charge was shared, so leakage plays no real part. The third cell's clock is a quarter of the ring (133 MHz), and its high phase lasts 3.75 ns. The first two cells see the same lift, but their high phases (0.94 and 1.9 ns) end before ya has fallen far. Note that the middle cell's margin at this crossing is small.
+
+The fix puts the clocked PMOS of flops A and M next to the latch node, with the input PMOS pair at vdd, as the tank divider's stages already have it. While the clock is high the clocked PMOS is off and keeps xa1 away from xa. No device was added or resized. The change is in the 2/3 cell and so in all three cells of the chain. We tried three versions, and the last is kept:
+
+1. The clocked PMOS moved in flops A, B and M. Modulus 8 at the crossing divided correctly in a single-modulus run, but at the slow corner ngspice found no operating point for modulus 6 with the 10 Gohm shunt. This version was not retried with the 1 Gohm shunt that the third needed.
+2. Flop A alone. Modulus 8 at the crossing divided correctly, but flop M then showed the same lift (xm at 0.23 V, ym down to 0.79 V by the end of the high phase), so mo2 only just held. At the slow corner modulus 7 found no operating point with the 10 Gohm shunt.
+3. Flops A and M (kept). In the mmd bench at the crossing, moduli 4 to 15 divide exactly, modulus 4 at 800 MHz gives 4, and the modulus sequences are off by at most 0.00011 of a ring period. At tt, slow and fast the same holds (sequences off by at most 0.00016), and div23 divides by 2 and 3 at all four. At tt the divider draws 35.8 uA at 533 MHz and loads the ring clock with 9.6 fF, against 36.5 uA and 10.2 fF with the old cell (a copy of the bench's supply run with the 10 Gohm shunt, for both cells). The bench itself gives 35.9 uA and 9.6 fF.
+
+With the new cell the operating point is harder to find. At the slow corner the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one, so the mmd bench now takes 1 Gohm (1 nA at most from a node). With it, in a copy of the bench that runs the operating point alone, every modulus finds one at tt, slow, fast, ss_wcs_cold and ff_bcs_hot_low, and so do moduli 7, 8, 10 and 15 at ss_bcs_hot. The loop decks, which hold the divider and use no shunt, were not run with the new cell.
+
+The loop sees the divider's delay from a ckring rising edge to the ckdiv rising edge as a fixed phase lag, so the mmd bench now prints it (``ckdiv_delay_ps``, at modulus 6 and 533 MHz). The figures before the change come from a copy of the bench's modulus 6 run with the old cell and the same corner header, since the bench did not print the delay then. That copy gives 158.47 ps at tt with the new cell, as the bench did with the 10 Gohm shunt (158.44 ps with 1 Gohm).
+
+============== =================== ================== ===================================
+Corner         Delay before (ps)   Delay after (ps)   Run after the change
+============== =================== ================== ===================================
+tt             158.09              158.44             mmd bench, signoff sim
+slow           222.57              222.55             mmd bench, signoff sim
+fast           121.50              122.69             mmd bench, signoff sim
+ff_bcs_hot_low 151.49              151.87             mmd bench, crossings run
+============== =================== ================== ===================================
+
+ckdiv comes from the first cell's flop M output stage and the buffer, which the change does not touch, so the delay moves by 1 % at most. Flop B keeps its old order. It is high only in a divide-by-3 cycle, and no modulus failed at this crossing with it as it is. The other crossings' mmd and div23 figures above were run with the old cell.
 
 Bench changes for the crossings
 -------------------------------
@@ -495,24 +523,44 @@ Some benches could not run at a crossing for reasons of their own, and were chan
 - bias, vtoi, ring, ringbuf, combiner and peakdet set ``.param vdd=1.2`` after the header, and ngspice keeps the last definition. All but bias, which sweeps its own supply, therefore ran at 1.2 V at the locked slow and fast corners as well. The line is removed, so they now take the corner's supply.
 - vtoi ran for 26 ns and ringbuf for 34 ns, too short for six or ten periods of band 16 at the cold crossings (372 MHz at 0.35 V). They now run for 40 and 44 ns.
 - ring counted 30 periods from 20 ns in an 80 ns run, which only a ring above 517 MHz gives, so band 31 could not be counted at any corner. Each run now counts the whole periods from 20 to 80 ns.
-- At ss and -40 C ngspice finds no operating point for the TSPC cells of div23 and mmd. The div23 transients now start from rest (``uic``). In mmd a start from rest delays the first divider edges past the end of the short fixed-ratio runs, so that bench instead puts 10 Gohm from every node to ground (``rshunt``), which is enough for the operating point and leaks 0.1 nA.
+- At ss and -40 C ngspice finds no operating point for the TSPC cells of div23 and mmd. The div23 transients now start from rest (``uic``). In mmd a start from rest delays the first divider edges past the end of the short fixed-ratio runs, so that bench instead puts a shunt from every node to ground (``rshunt``). It was 10 Gohm (0.1 nA) for the first round and is 1 Gohm (1 nA) since the divider cell changed.
 - The output buffer gained its ``ckfree`` port, which the combiner bench now loads with 15 fF for the route and the tank divider's clock input. The divider itself is left out because its TSPC stages leave ngspice without an operating point at ss and -40 C.
+- The pump, output buffer and tank divider benches found no operating point at ss_wcs_cold either. They now take a 10 Gohm shunt from every node (``rshunt``), as mmd did in the first round, and with it the output buffer and tank divider benches find their operating point there without source stepping. The pump bench finds each of its operating points at that crossing only after source stepping, with the bias block in its running state (copy current 17.7 uA). We did not start these benches from rest, because the output buffer bench judges its output from t = 0 while it is disabled. The shunt draws at most 0.1 nA from a node, against pump currents of 4 uA and more. At tt the pump bench's mismatch rises by 0.002 to 0.008 points of a percent with the shunt, and the other figures move in the fourth digit or not at all (table below).
+- mmd prints the delay from a ckring rising edge to the ckdiv rising edge at modulus 6 (``ckdiv_delay_ps``).
+- div23 measures the width of mo from its fifth rising edge to the next falling edge. It used to pair the fifth rise with the fifth fall, which gives a negative width when the start from rest leaves an extra falling edge first, as the new cell does at tt and fast. The width is printed but not judged.
+
+The pump, output buffer and tank divider benches at tt, run with signoff sim before and after the shunt was added:
+
+========================================= ============== =============
+Figure at tt                              Without shunt  With shunt
+========================================= ============== =============
+Pump, worst up/down mismatch (%)          0.4262         0.4327
+Pump, preset error (mV)                   -3.556         -3.559
+Pump, preset settling (us)                6.240          6.239
+Output buffer, duty cycle (%)             48.33          48.33
+Output buffer, output while disabled (V)  8.714e-08      8.713e-08
+Output buffer, shortest high pulse (ps)   300            300
+Output buffer, power (mW)                 1.491          1.491
+Tank divider, ratio at 1.6 GHz            16             16
+Tank divider, worst ratio error           1.4e-05        4.0e-05
+Tank divider, power at 1.6 GHz (uW)       55.96          55.95
+========================================= ============== =============
 
 Not run
 -------
 
-The pump, the output buffer and the tank divider were being redesigned while these runs were made, so they ran last, on the files in this table. Their figures hold for these versions only.
+The pump, the output buffer and the tank divider were being redesigned while these runs were made, so they ran last, on the files in this table. Their figures hold for these versions only. Their ss_wcs_cold runs came later, with the shunt added to the three benches, and the blocks themselves were unchanged.
 
-===================== ============================================
-File                  git hash-object
-===================== ============================================
-analog/cp.spice       c4e8bf5ac0839d66398727f77463e52d7ee8e1e0
-analog/outbuf.spice   252b07378d4ebc5e5a3a8a49a71c48086eece410
-analog/tankdiv.spice  42f2fe084118d030c7a0151c9b89fa684a8dfed4
-benches/cp.sp         cfaa54875371720833628f6398efb8cc99518a39
-benches/outbuf.sp     a3873d82e3118d80927971d3685f5582ab36e14b
-benches/tankdiv.sp    8a4179d4816877222b1cff60740f9cdf5b9c206e
-===================== ============================================
+===================== ======================================== ========================================
+File                  git hash-object, first round             git hash-object, ss_wcs_cold
+===================== ======================================== ========================================
+analog/cp.spice       c4e8bf5ac0839d66398727f77463e52d7ee8e1e0 c4e8bf5ac0839d66398727f77463e52d7ee8e1e0
+analog/outbuf.spice   252b07378d4ebc5e5a3a8a49a71c48086eece410 252b07378d4ebc5e5a3a8a49a71c48086eece410
+analog/tankdiv.spice  42f2fe084118d030c7a0151c9b89fa684a8dfed4 42f2fe084118d030c7a0151c9b89fa684a8dfed4
+benches/cp.sp         cfaa54875371720833628f6398efb8cc99518a39 3bf531483d4cf98c6b32685e684824ad2824da50
+benches/outbuf.sp     a3873d82e3118d80927971d3685f5582ab36e14b 76e31554889357f1f47348e9bb58ab916d926812
+benches/tankdiv.sp    8a4179d4816877222b1cff60740f9cdf5b9c206e 88e95f9f65f7d6a506fc732e5f7b2f473125e56b
+===================== ======================================== ========================================
 
 The whole set takes about four CPU hours, and some of it did not fit in this round. The combiner bench takes about 14 CPU minutes a crossing (22 transients of the tank), so it ran at ss_wcs_cold only, and ``combiner_bias`` and ``peakdet_bias`` did not run at all. The peak detector ran at every crossing but ff_wcs_cold, and the pump bench (9 to 11 minutes a crossing) at every crossing but ff_wcs_cold. These are the rows marked not run above, and ``make crossings`` runs them all.
 
