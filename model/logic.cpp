@@ -11,16 +11,22 @@ Mash::Mash(int integer, std::uint32_t fraction, bool dither)
 
 void Mash::step()
 {
+    // as rtl/mash.sv: stage two adds stage one's register, p follows the carries
+    // by two cycles
     const std::uint32_t mask = 0xffffffu;
     std::uint32_t lsb = (dither_ && (lfsr_ & 1u)) ? 1u : 0u;
     std::uint32_t sum1 = acc1_ + fraction_ + lsb;
-    std::uint32_t sum2 = acc2_ + (sum1 & mask);
-    bool carry1 = sum1 >> 24, carry2 = sum2 >> 24;
+    std::uint32_t sum2 = acc2_ + acc1_;
 
-    p_ = integer_ + int(carry1) + int(carry2) - int(carry2_last_);
+    p_ = integer_delayed_[1] + int(carry1_last_) + int(carry2_) - int(carry2_last_);
+    integer_delayed_[1] = integer_delayed_[0];
+    integer_delayed_[0] = integer_;
+    carry1_last_ = carry1_;
+    carry2_last_ = carry2_;
+    carry1_ = sum1 >> 24;
+    carry2_ = sum2 >> 24;
     acc1_ = sum1 & mask;
     acc2_ = sum2 & mask;
-    carry2_last_ = carry2;
     std::uint16_t feedback = ((lfsr_ >> 15) ^ (lfsr_ >> 13) ^ (lfsr_ >> 12) ^ (lfsr_ >> 10)) & 1u;
     lfsr_ = std::uint16_t((lfsr_ << 1) | feedback);
 }

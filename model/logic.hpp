@@ -47,7 +47,8 @@ private:
     std::uint32_t fraction_;
     bool dither_;
     std::uint32_t acc1_ = 0, acc2_ = 0;
-    bool carry2_last_ = false;
+    bool carry1_ = false, carry1_last_ = false, carry2_ = false, carry2_last_ = false;
+    int integer_delayed_[2] = {5, 5};
     std::uint16_t lfsr_ = 0xace1;
     int p_ = 5;
 };

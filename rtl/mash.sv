@@ -1,6 +1,6 @@
 // MASH 1-1 modulator for the fractional-N divider, clocked by ckdiv.
 // Two 24-bit accumulators run in cascade: the first adds the fraction and the
-// second adds the first one's new residue. The modulus is
+// second adds the first one's residue. The modulus is
 // p = ratio_int + c1 + c2 - c2(n-1), which averages ratio_int + ratio_frac / 2^24
 // and stays within ratio_int - 1 to ratio_int + 2, so ratio_int must be 1 to 13.
 // With dither on, a 16-bit LFSR adds a random LSB to the first accumulator to
@@ -21,31 +21,50 @@ module mash #(
 
     logic [23:0] acc1;
     logic [23:0] acc2;
-    logic [24:0] sum1;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [25:0] sum1;  // bit 0 only passes the dither on as a carry
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [24:0] sum2;
+    logic        carry1;
+    logic        carry1_last;
+    logic        carry2;
     logic        carry2_last;
+    logic [3:0]  int_delayed [2];
     logic [15:0] lfsr;
     logic        lsb;
 
-    // Stage two takes stage one's new residue, not its register, so the
-    // carries line up without an extra delay on c1.
+    // Every adder has two operands and one register stage, so that each maps to
+    // a prefix adder that fits the fastest ckdiv. The dither enters as the carry
+    // in: bits 25:1 of {acc1, 1} + {frac, lsb} are acc1 + frac + lsb. Stage two
+    // adds stage one's register, one cycle late, so c1 is delayed once to line up
+    // with c2, and p follows the carries by two cycles, as does the integer part.
     assign lsb  = dither & lfsr[0];
-    assign sum1 = {1'b0, acc1} + {1'b0, ratio_frac} + {24'd0, lsb};
-    assign sum2 = {1'b0, acc2} + {1'b0, sum1[23:0]};
+    assign sum1 = {1'b0, acc1, 1'b1} + {1'b0, ratio_frac, lsb};
+    assign sum2 = {1'b0, acc2} + {1'b0, acc1};
 
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
-            acc1        <= '0;
-            acc2        <= '0;
-            carry2_last <= 1'b0;
-            lfsr        <= LFSR_SEED;
-            p           <= RESET_MODULUS;
+            acc1           <= '0;
+            acc2           <= '0;
+            carry1         <= 1'b0;
+            carry1_last    <= 1'b0;
+            carry2         <= 1'b0;
+            carry2_last    <= 1'b0;
+            int_delayed[0] <= RESET_MODULUS;
+            int_delayed[1] <= RESET_MODULUS;
+            lfsr           <= LFSR_SEED;
+            p              <= RESET_MODULUS;
         end else begin
-            acc1        <= sum1[23:0];
-            acc2        <= sum2[23:0];
-            carry2_last <= sum2[24];
-            lfsr        <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-            p           <= ratio_int + {3'd0, sum1[24]} + {3'd0, sum2[24]} - {3'd0, carry2_last};
+            acc1           <= sum1[24:1];
+            carry1         <= sum1[25];
+            acc2           <= sum2[23:0];
+            carry2         <= sum2[24];
+            carry1_last    <= carry1;
+            carry2_last    <= carry2;
+            int_delayed[0] <= ratio_int;
+            int_delayed[1] <= int_delayed[0];
+            lfsr           <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+            p              <= int_delayed[1] + {3'd0, carry1_last} + {3'd0, carry2} - {3'd0, carry2_last};
         end
     end
 

@@ -13,8 +13,11 @@ module spread (
     logic [15:0] count;
     logic        falling;
     logic [24:0] raised;
+    logic [24:0] lowered;
 
-    assign raised = {1'b0, offset} + {9'd0, step};
+    // the subtraction's borrow is the comparison, so each way is one adder
+    assign raised  = {1'b0, offset} + {9'd0, step};
+    assign lowered = {1'b0, offset} - {9'd0, step};
 
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
@@ -36,7 +39,7 @@ module spread (
 
             // saturate at both ends so that a step changed mid-sweep cannot wrap
             if (falling) begin
-                offset <= (offset > {8'd0, step}) ? offset - {8'd0, step} : '0;
+                offset <= lowered[24] ? '0 : lowered[23:0];
             end else begin
                 offset <= raised[24] ? '1 : raised[23:0];
             end

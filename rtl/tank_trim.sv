@@ -28,6 +28,8 @@ module tank_trim #(
     typedef enum logic [2:0] {
         IDLE,
         SWEEP,
+        SCAN_BEST,
+        SCAN_ENDS,
         CHOOSE,
         TRACK_MEASURE,
         TRACK_STEP
@@ -49,6 +51,8 @@ module tank_trim #(
     logic [3:0]  search_level;
 
     logic        any_pass;
+    logic        found;
+    logic [3:0]  scan;
     logic [3:0]  best;
     logic [3:0]  first;
     logic [3:0]  last;
@@ -69,27 +73,11 @@ module tank_trim #(
 
     // Choice over the sweep: highest level among passing codes, then the centre
     // of the codes at that level. The centre is checked, so a split set falls
-    // back to its lowest code.
-    always_comb begin
-        any_pass = 1'b0;
-        best     = '0;
-        first    = '0;
-        last     = '0;
-        for (int code = 0; code < 16; code++) begin
-            if (passed[code] && (!any_pass || levels[code] > best)) begin
-                best = levels[code];
-            end
-            any_pass = any_pass | passed[code];
-        end
-        for (int code = 15; code >= 0; code--) begin
-            if (passed[code] && levels[code] == best) first = 4'(code);
-        end
-        for (int code = 0; code < 16; code++) begin
-            if (passed[code] && levels[code] == best) last = 4'(code);
-        end
-        centre = 4'(({1'b0, first} + {1'b0, last}) >> 1);
-        chosen = (passed[centre] && levels[centre] == best) ? centre : first;
-    end
+    // back to its lowest code. Two scans of one code a cycle find the level and
+    // the ends, since a 16-way comparison in one REF cycle is too slow at the
+    // slow corner.
+    assign centre = 4'(({1'b0, first} + {1'b0, last}) >> 1);
+    assign chosen = (passed[centre] && levels[centre] == best) ? centre : first;
 
     assign next_code     = upward ? tank + 4'd1 : tank - 4'd1;
     assign next_in_range = upward ? tank != 4'd15 : tank != 4'd0;
@@ -116,6 +104,12 @@ module tank_trim #(
             sweep_done <= 1'b0;
             sweep_fail <= 1'b0;
             move       <= 1'b0;
+            any_pass   <= 1'b0;
+            found      <= 1'b0;
+            scan       <= '0;
+            best       <= '0;
+            first      <= '0;
+            last       <= '0;
             for (int code = 0; code < 16; code++) levels[code] <= '0;
         end else begin
             sweep_done <= 1'b0;
@@ -141,8 +135,35 @@ module tank_trim #(
                         if (window_done && done_count < 5'd16) begin
                             passed[4'(done_count)] <= window_pass;
                             done_count             <= done_count + 5'd1;
-                            if (done_count == 5'd15) trim <= CHOOSE;
+                            if (done_count == 5'd15) begin
+                                trim     <= SCAN_BEST;
+                                scan     <= '0;
+                                any_pass <= 1'b0;
+                                best     <= '0;
+                            end
                         end
+                    end
+
+                    SCAN_BEST: begin
+                        if (passed[scan] && (!any_pass || levels[scan] > best)) best <= levels[scan];
+                        if (passed[scan]) any_pass <= 1'b1;
+                        scan <= scan + 4'd1;
+                        if (scan == 4'd15) begin
+                            trim  <= SCAN_ENDS;
+                            found <= 1'b0;
+                            first <= '0;
+                            last  <= '0;
+                        end
+                    end
+
+                    SCAN_ENDS: begin
+                        if (passed[scan] && levels[scan] == best) begin
+                            if (!found) first <= scan;
+                            found <= 1'b1;
+                            last  <= scan;
+                        end
+                        scan <= scan + 4'd1;
+                        if (scan == 4'd15) trim <= CHOOSE;
                     end
 
                     CHOOSE: begin
