@@ -102,7 +102,7 @@ The output frequency check rests on the tank count alone. A tank that is off by 
 Tank trim
 ---------
 
-TANK runs with the loop closed at 1.6 GHz and the spread off. Each of the 16 codes gets one 39-cycle window. During the window the threshold search sets ``thr[3:0]`` bit by bit and keeps a bit when ``amp_ok`` is high, so the level is the highest threshold the swing reaches. The first step waits 13 cycles for the new code to settle through the detector's 50 ns average, and the other three wait 8 cycles each. The codes that pass the tank count are ranked by level, and the centre of the codes at the highest level is kept. When the centre itself is not one of them (a split set), the lowest of them is kept. For example, with codes 3 to 9 passing and levels 9, 10, 11, 11, 11, 10, 9, the kept code is 6. No passing code ends in ERROR with cause 3.
+TANK runs with the loop closed at 1.6 GHz and the spread off. Each of the 16 codes gets one 39-cycle window. During the window the threshold search sets ``thr[3:0]`` bit by bit and keeps a bit when ``amp_ok`` is high, so the level is the highest threshold the swing reaches. The first step waits 13 cycles for the new code to settle through the detector's 50 ns average, and the other three wait 8 cycles each. The codes that pass the tank count are ranked by level, and the centre of the codes at the highest level is kept. When the centre itself is not one of them (a split set), the lowest of them is kept. The choice takes two scans of one code a REF cycle after the last window (32 cycles), one for the highest level and one for the codes at it, because the comparison over all 16 codes at once does not fit one REF cycle at the slow corner. For example, with codes 3 to 9 passing and levels 9, 10, 11, 11, 11, 10, 9, the kept code is 6. No passing code ends in ERROR with cause 3.
 
 In LOCKED the trim measures the current code again every 10,000 cycles (100 us). If the level has dropped below the reference (the level kept at the last search), the code moves one step at a time in one direction. The trim keeps going while the level improves, at most three codes out. When a step does not improve the level, the code returns at once and the search ends, so a search never visits codes on both sides of its start. When the very first step fails, the next search starts on the other side, and only a second failure makes the lower level the new reference. A search that improved goes the same way next time, since drift tends to continue. Every move is counted in MOVE_COUNT. Each move steps the output phase, so moves are made only after a drop.
 
@@ -126,7 +126,7 @@ The spread subtracts a triangular offset from N on ckdiv. The offset rises by SP
 MASH
 ----
 
-The MASH 1-1 (``rtl/mash.sv``) has two 24-bit accumulators. The second adds the first one's new residue, so the modulus is ``p = int + c1 + c2 - c2(n-1)``, which stays within ``int - 1`` to ``int + 2``. At 16/3 the moduli run from 4 to 7. An optional dither adds the LSB of a 16-bit LFSR to the first accumulator to break the period-three pattern at 16/3. The MASH's output is a register that changes only just after the rising edge of ckdiv. In the logic its ratio is registered after the spread's subtraction, and a multiplexer after it holds ``p`` at 4 during calibration.
+The MASH 1-1 (``rtl/mash.sv``) has two 24-bit accumulators. The second adds the first one's registered residue, a cycle late, so c1 is delayed once to line up with c2, and the modulus ``p = int + c1 + c2 - c2(n-1)`` is registered from the carries two cycles after them. It stays within ``int - 1`` to ``int + 2``. Every adder in it has two operands (the dither enters as a carry in), so that each one maps to a fast adder within one period of the fastest ckdiv. At 16/3 the moduli run from 4 to 7. An optional dither adds the LSB of a 16-bit LFSR to the first accumulator to break the period-three pattern at 16/3. The MASH's output is a register that changes only just after the rising edge of ckdiv. In the logic its ratio is registered after the spread's subtraction, and a multiplexer after it holds ``p`` at 4 during calibration.
 
 =========== ========= ===================================================
 Port        Width     Function
