@@ -10,7 +10,8 @@ module spread (
     output logic [23:0] offset
 );
 
-    logic [15:0] count;
+    logic [15:0] remaining;
+    logic [15:0] reload;
     logic        falling;
     logic [24:0] raised;
     logic [24:0] lowered;
@@ -19,22 +20,30 @@ module spread (
     assign raised  = {1'b0, offset} + {9'd0, step};
     assign lowered = {1'b0, offset} - {9'd0, step};
 
+    // Half periods are counted down to zero, since a zero test and a decrement in
+    // parallel fit the fastest ckdiv where an increment and a comparison do not.
+    // A new half takes effect at the next turn.
+    always_ff @(posedge ckdiv or negedge rst_n) begin
+        if (!rst_n) reload <= '0;
+        else        reload <= (half == '0) ? '0 : half - 16'd1;
+    end
+
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
-            count   <= '0;
-            falling <= 1'b0;
-            offset  <= '0;
+            remaining <= '0;
+            falling   <= 1'b0;
+            offset    <= '0;
         end else if (!enable) begin
-            count   <= '0;
-            falling <= 1'b0;
-            offset  <= '0;
+            remaining <= reload;
+            falling   <= 1'b0;
+            offset    <= '0;
         end else begin
             // turn at the end of each half period
-            if (count + 16'd1 >= half) begin
-                count   <= '0;
-                falling <= ~falling;
+            if (remaining == '0) begin
+                remaining <= reload;
+                falling   <= ~falling;
             end else begin
-                count <= count + 16'd1;
+                remaining <= remaining - 16'd1;
             end
 
             // saturate at both ends so that a step changed mid-sweep cannot wrap
