@@ -16,8 +16,9 @@ include rtl/rtl.mk
 include model/model.mk
 include model/jitter.mk
 include layout/layout.mk
+include flow/flow.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test flow-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv

@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# Calibration logic through the kit's stock OpenROAD flow, then its routed figures
+set -euo pipefail
+
+# `make lvs` of the stock flow fails as installed, so LVS is left out here.
+
+root=$(pwd)
+if [[ ! -f $root/rtl/rtl.mk || ! -f $root/flow/config.mk ]]; then
+  echo "flow: run from the project's root" >&2
+  exit 1
+fi
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+work=$root/build/flow
+results=$work/results/ihp-sg13g2/amelok_logic/base
+reports=$work/reports/ihp-sg13g2/amelok_logic/base
+figures=$work/figures
+export TMPDIR=/tmp
+
+# fresh run
+rm -rf "$work"
+mkdir -p "$work" "$figures"
+
+# RTL to routed block
+if ! (cd "$work" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
+      DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish) > "$work/flow.log" 2>&1; then
+  tail -n 40 "$work/flow.log" >&2
+  echo "flow: the ORFS run failed (build/flow/flow.log)" >&2
+  exit 1
+fi
+
+# One openroad session a corner, as sign-off reads the layout
+for corner in slow fast typ; do
+  if ! AMELOK_CORNER=$corner AMELOK_RESULTS=$results AMELOK_OUT=$figures \
+       AMELOK_SDC=$root/flow/constraints.sdc PLATFORM_DIR=$flow_home/platforms/ihp-sg13g2 \
+       openroad -no_init -no_splash -threads 1 -exit "$root/flow/report.tcl" \
+       > "$figures/$corner.rpt" 2>&1; then
+    tail -n 40 "$figures/$corner.rpt" >&2
+    echo "flow: the $corner report failed" >&2
+    exit 1
+  fi
+done
+
+python3 "$root/flow/figures.py" \
+  --drc "$reports/5_route_drc.rpt" \
+  --slow "$figures/slow.rpt" \
+  --fast "$figures/fast.rpt" \
+  --typical "$figures/typ.rpt"
+
+# keep the reports beside the bench's record
+if [[ -n ${SIGNOFF_DIR:-} ]]; then
+  cp "$reports/5_route_drc.rpt" "$figures"/slow.rpt "$figures"/fast.rpt "$figures"/typ.rpt "$SIGNOFF_DIR"/
+fi
