@@ -1,83 +1,658 @@
 Amelok datasheet
 ================
 
-Amelok multiplies a 100 MHz reference to 1.6 GHz and spreads it 0.5 % downwards at 31.5 kHz, for the clock tree of a system-on-chip on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C). The loop locks a coupled differential three-stage ring to 533.3 MHz, and an edge combiner injection-locks an LC tank at three times the ring. Only the combiner's switches, the tank and the output buffer run at 1.6 GHz.
+Amelok multiplies a 100 MHz reference to 1.6 GHz and spreads it 0.5 % downwards at 31.5 kHz, for the clock tree of a system-on-chip on IHP SG13G2 (1.2 V +-5 %, -40 to 125 C). A fractional-N loop locks a coupled differential three-stage ring to 533.3 MHz. The ring's six phases drive an edge combiner that injection-locks an LC tank at three times the ring, and a CML-to-CMOS buffer drives the clock tree from the tank. Calibration logic picks the ring band, the pump code and the tank code after reset, keeps the loop locked while the spread runs, and is programmed over a small register bus. Only the combiner's switches, the tank and the output buffer run at 1.6 GHz.
 
-Every figure below names the run that made it. The combiner core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are schematics. Figures from the model fitted at each corner, and from the behavioural settling run, say so.
+::
+
+   REF ─► PFD ─up/dn─► CP ─► LPF ─vctrl─┬─► VtoI ─iring─► RING (band[4:0]) ─6 phases─► RINGBUF ─ph0..5─► COMBINER (tank[3:0]) ─n1,n2─► OUTBUF (en) ─► CLKOUT, 300 fF
+           ▲            ▲ icp = k·iring │                                                  │ ckring             │                 │ ckfree
+           │            └───────────────┼── (mirror from VtoI) ◄───────────────────────────┼────────────────────│── COIL (pi, Q 10)├─► TANKDIV ÷16 ─cktank─┐
+           │                            └─► VCMON ─ vc_hi, vc_lo ─┐                        │                    │                                        │
+           └──── ckdiv ◄── MMD 4..15 ◄── p[3:0] ◄── LOGIC ◄───────┴── amp_ok ◄── PEAKDET ◄──┼────────────────────┘                                        │
+                                                    ▲ (MASH, spread, sequencer, band search, icp table, tank trim, lock detect, registers)              │
+                                                    └────────────────────────────────────────────────────────────────────────────────────────────────────┘
+   BIAS (beta multiplier) ─► VtoI, tail, CP, PEAKDET, VCMON
+
+The combiner core is the one drawn block, and every bench that holds it simulates its extracted netlist (capacitance only). Every other block is a schematic with estimated wire loads, and the model is fitted to the blocks at each corner. Each figure below names its run and says whether it comes from the model, the schematics or the extracted core.
 
 Operation
 ---------
 
-The ring's six phases drive six arms of two series NMOS switches. The arms (ph0, ph2), (ph2, ph4) and (ph4, ph0) steer the tail current into n1 for 60 degrees each, and their complements steer it into n2, so the tank is driven at three times the ring (Low Power LO Generation Based on Frequency Multiplication Technique, section 3.3.1). A wide cross-coupled PMOS pair commutates the same current. With the phases held the tank rings down rather than oscillating on its own, and driven it follows three times the ring over about 7 to 13 % either side of its natural frequency (model bench's tank runs), far more than the plan's 5 %. A 4-bit bank keeps the tank's natural frequency near three times the ring at every corner, and the trim keeps the centre of the codes that follow.
+The ring's six phases drive six arms of two series NMOS switches. The arms (ph0, ph2), (ph2, ph4) and (ph4, ph0) steer the tail current into n1 for 60 degrees each, and their complements steer it into n2, so the tank sees a current at three times the ring. A wide cross-coupled PMOS pair commutates the same current. The tank follows three times the ring over 7 to 15 % either side of its natural frequency (CI run of commit 7234187, model bench characterisation, extracted core), and a 4-bit bank keeps that natural frequency near 1.6 GHz at every corner.
 
-The loop is a tri-state PFD of kit flip-flops, a current-steering pump whose current is a fixed fraction of the ring's supply current, and a passive second-order filter. The V-to-I converter feeds the ring's rail from vctrl through an rppd-degenerated transconductor, and gives the pump a copy of the ring's current. The divider is a Vaucher chain of three TSPC 2/3 cells with range extension (moduli 4 to 15). The MASH 1-1 sets the modulus once per output cycle, and the divider takes a new word one output cycle later.
+The loop is a tri-state PFD of kit flip-flops, a current-steering pump whose current is a fixed fraction of the ring's supply current, and a passive second-order filter of rppd and cap_cmim with its zero at 180 kHz and its C2 pole at 7.3 MHz at tt. The V-to-I converter feeds the ring's rail from vctrl and gives the pump a copy of the ring's current. The divider is a chain of three TSPC 2/3 cells with range extension (moduli 4 to 15). A MASH 1-1 on ckdiv sets the modulus once per divider cycle, and the spread subtracts a triangle from the ratio ahead of it. With the spread off at N = 16/3 the moduli run 6, 4, 6, and with the spread on they stay within 4 to 7.
 
-Blocks
-------
+The tank is divided by 16 (cktank) so that the logic can count it against three times the ring. The peak detector tells the logic whether the swing reaches a 4-bit threshold, and a clocked window comparator tells it when vctrl leaves 0.40 to 0.75 V.
 
-============ ============================================================ =====================
-Block        Function                                                     Power at tt
-============ ============================================================ =====================
-bias         beta multiplier with rppd, start-up leg, 20 uA outputs, vpre  0.17 mW
-vtoi         rppd-degenerated transconductor, PMOS mirror into the ring    with the ring
-ring         coupled differential three-stage ring, 5-bit band bank        1.94 mW with vtoi
-ringbuf      level-restoring buffers, six phases and ckring                0.64 mW
-combiner     tail (1.2 mA), six arms, PMOS pair, 4-bit tank bank, drawn    1.40 mW
-coil         6 nH differential pi model, Q 10 at 1.6 GHz and 27 C          (passive)
-outbuf       AC-coupled self-biased pair, retimed enable, 300 fF taper      1.39 mW
-peakdet      averaging rectifier against a replica, clocked comparator     0.04 mW
-vcmon        clocked window comparator at 0.40 and 0.75 V                  0.04 mW
-div23, mmd   TSPC 2/3 cells in a Vaucher chain                             0.04 mW
-pfd, cp, lpf PFD, self-biased pump, R 17.7 kohm, C1 50 pF, C2 1.27 pF      see the loop bench
-============ ============================================================ =====================
+============ ================================================================
+Block        Function
+============ ================================================================
+bias         beta multiplier with rppd and a start-up leg, vpre at 0.479 vdd
+vtoi         rppd-degenerated transconductor, PMOS mirror into the ring's rail
+ring         coupled differential three-stage ring, 5-bit band bank
+ringbuf      level-restoring buffers, six phases and ckring
+combiner     1.2 mA tail, six arms, PMOS pair, 4-bit tank bank (drawn)
+coil         6 nH differential pi model, Q 10 at 1.6 GHz and 27 C
+outbuf       AC-coupled self-biased pair, enable retimed on the clock
+tankdiv      TSPC divide-by-16 of the ungated clock
+peakdet      averaging rectifier against a replica, clocked comparator
+vcmon        clocked window comparator at 0.40 and 0.75 V
+mmd, div23   three TSPC 2/3 cells with range extension
+pfd, cp, lpf PFD with a delayed reset, self-biased pump, second-order filter
+============ ================================================================
 
-The powers in this table come from each block's own bench at tt, the combiner's from its drawn and extracted core. The loop bench measures the whole (see Results).
+The logic document gives the states, counting windows and clock crossings, the model document the model, and the pump document the pump and its loop-gain table.
 
-Loop values
------------
+Pins
+----
 
-================================ ==========================================================
-Quantity                         Value (tt, 27 C, model bench characterisation)
-================================ ==========================================================
-Oscillator gain at the ring      327 MHz/V at the lock point (band 16, 0.564 V)
-Pump current                     0.41 of the ring's copy current at code 4, 8.8 uA
-Pump code                        from the band found: bands 0 to 13 take code 5, the rest code 4
-Filter                           R 17.72 kohm, C1 50.0 pF, C2 1.27 pF (zero 180 kHz, pole 7.3 MHz)
-Division ratio                   16/3, moduli 4 to 7
-Bandwidth, peaking               2.01 MHz, 0.79 dB (model)
-================================ ==========================================================
+The IP is the analog top level (``amelok`` in ``analog/amelok.spice``) and the calibration logic (``amelok_logic`` in ``rtl/``). The SoC sees these pins.
 
-The first plan assumed 190 MHz/V. The ring as built has about 320 MHz/V at tt, so the pump's output mirror was cut from 13/9 to 7/9 of its reference to keep Icp R Kv / N at the plan's crossover. The down source copies a replica of the output path whose drain an amplifier holds at vctrl, so up and down match within 0.43 % over 0.35 to 0.80 V at every corner and code (pump bench, doc/pump.rst).
+================ ===== ========== ============== ====================================================================
+Pin              Dir   Block      Domain         Function
+================ ===== ========== ============== ====================================================================
+vdd              pwr   analog     supply         1.2 V +-5 % for every analog block
+vss              pwr   analog     ground         ground
+ref, ref_clk     in    both       REF            100 MHz CMOS reference, one net to the analog ``ref`` and the logic's ``ref_clk``
+rst_n            in    logic      asynchronous   reset, active low, released on each clock domain's own edge
+reg_addr[4:0]    in    logic      REF            register address
+reg_wdata[15:0]  in    logic      REF            write data
+reg_we           in    logic      REF            write enable, taken at the REF rising edge
+reg_rdata[15:0]  out   logic      REF            read data, combinational from reg_addr
+clkout           out   analog     1.6 GHz        output clock, rated for 300 fF, low while disabled
+locked           out   logic      REF            high in the LOCKED state
+error            out   logic      REF            high in the ERROR state, cause in STATUS
+vctrl            io    analog     analog         loop filter node, brought out for test only
+================ ===== ========== ============== ====================================================================
 
-Calibration
------------
+The benches drive ``ref`` from a 50 ohm source with 50 ps edges through a kit buffer (``sg13g2_buf_4``), and the SoC should give it a buffer of the same strength. Any load on ``vctrl`` becomes part of the loop filter, so it must be left open in use.
 
-After reset the logic presets vctrl, waits 8 us for the preset, searches the ring band by counting ckdiv at modulus 4 against REF, takes the pump code from the band, closes the loop with the spread off, waits for lock, trims the tank with the loop closed and then enables the output and the spread. The model locks 25.3 us after reset at tt with the Verilated logic (model bench). doc/logic.rst gives the states, the register map and the crossings, and doc/model.rst the model.
+The logic and the analog top are joined inside the IP by these nets. The logic's outputs reach the circuits through kit buffers.
 
-Jitter
-------
+================ ================= ===== ============= ==========================================================
+Logic port       Analog port       Dir   Domain        Function
+================ ================= ===== ============= ==========================================================
+p[3:0]           p0 to p3          out   ckdiv         divider modulus, changes just after the rising edge of ckdiv
+band[4:0]        band0 to band4    out   REF           ring band
+tank[3:0]        tank0 to tank3    out   REF           tank code
+icp[2:0]         icp0 to icp2      out   REF           pump current code
+thr[3:0]         thr0 to thr3      out   REF           peak detector threshold
+pre              pre               out   REF           1 presets vctrl to vpre with the loop open
+bias_en          en                out   REF           bias and ring enable, low only in reset
+out_en           oen               out   REF           output enable, retimed on the output clock in outbuf
+ckdiv            ckdiv             in    ckdiv         divider output
+cktank           cktank            in    cktank        tank divided by 16, 100 MHz at lock
+amp_ok           amp_ok            in    to REF        swing above the threshold, synchronised into REF
+vc_hi, vc_lo     vc_hi, vc_lo      in    to REF        vctrl above 0.75 V or below 0.40 V, synchronised into REF
+================ ================= ===== ============= ==========================================================
 
-The random jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's impulse sensitivity comes from 24 charge kicks in one transient, and every block's noise from .noise at its bias points, flicker included. The model shapes each source through the loop and integrates from 10 kHz to 40 MHz: 11.0 ps rms at tt, most of it from the V-to-I (9.6 ps) and the ring's devices (4.9 ps). The MASH's quantisation adds 9.1 ps (14.3 ps in all), and it is never counted as random. doc/jitter.rst gives the method and what it leaves out, and doc/phase_noise.png the phase noise by source.
+The logic is RTL for the kit's standard cells. It has not been through place and route yet (see Logic flow below), so its supply pins and placement are not fixed.
+
+Registers
+---------
+
+The bus is synchronous on REF. A write takes effect at the REF edge with ``reg_we`` high, and ``reg_rdata`` follows ``reg_addr`` without a clock. Writing any value to a counter clears it, and the counters saturate at 65,535. Unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 6 54 14
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CONTROL
+     - rw
+     - [0] manual mode, [1] spread on, [2] MASH dither, [3] turn the output off on a loss of lock, [4] output enable in manual mode, [5] restart (write 1, reads 0)
+     - 0x000a
+   * - 0x01
+     - RATIO_INT
+     - rw
+     - [3:0] integer part of N
+     - 5
+   * - 0x02
+     - RATIO_FRAC_LOW
+     - rw
+     - [15:0] fractional part of N, low bits, in units of 2^-24
+     - 0x5555
+   * - 0x03
+     - RATIO_FRAC_HIGH
+     - rw
+     - [7:0] fractional part of N, high bits
+     - 0x55
+   * - 0x04
+     - SPREAD_STEP
+     - rw
+     - [15:0] spread offset added every ckdiv cycle, in units of 2^-24
+     - 282
+   * - 0x05
+     - SPREAD_HALF
+     - rw
+     - [15:0] ckdiv cycles in half a spread period
+     - 1587
+   * - 0x06
+     - OVERRIDE
+     - rw
+     - [4:0] band, [8:5] tank code, [11:9] pump code, used in manual mode
+     - 0x0910
+   * - 0x07
+     - TOLERANCE
+     - rw
+     - [3:0] tank-count tolerance in cktank counts
+     - 2
+   * - 0x08
+     - STATUS
+     - ro
+     - [2:0] state, [3] locked, [4] error, [7:5] cause, [9:8] lock attempts
+     - live
+   * - 0x09
+     - RESULT
+     - ro
+     - [4:0] band, [8:5] tank code, [11:9] pump code, [15:12] tank level
+     - live
+   * - 0x0a
+     - LOSS_COUNT
+     - rc
+     - losses of lock
+     - 0
+   * - 0x0b
+     - MOVE_COUNT
+     - rc
+     - tank code moves of the background trim
+     - 0
+   * - 0x0c
+     - BAND_COUNT
+     - rc
+     - band searches that changed the band
+     - 0
+   * - 0x0d
+     - TANK_WINDOW
+     - ro
+     - [11:0] cktank count of the last window
+     - live
+   * - 0x0e
+     - RING_WINDOW
+     - ro
+     - [15:0] sum of the moduli over the last window
+     - live
+   * - 0x0f
+     - DIV_WINDOW
+     - ro
+     - [11:0] ckdiv count of the last window
+     - live
+
+The states in STATUS are 0 BIAS, 1 BAND, 2 CLOSE, 3 LOCKWAIT, 4 TANK, 5 LOCKED, 6 ERROR and 7 MANUAL. The causes are 0 for none, 1 for a ring that does not run in BAND, 2 for three failed attempts to lock and 3 for no tank code that passes.
+
+After reset the registers hold N = 16/3 with a 0.5 % spread at 31.5 kHz, and the output is turned off on a loss of lock, so nothing needs to be written for normal use. The ratio and spread settings reach the ckdiv domain a few ckdiv cycles after a write. The fraction takes two writes, and the MASH runs at the value in between until the second write has crossed, so we write RATIO_FRAC_LOW first and RATIO_FRAC_HIGH second.
+
+Start-up
+--------
+
+Releasing ``rst_n`` starts the sequence below without any register access. The times are the logic's own, from its behavioural testbench, whose ideal loop locks as soon as the loop is closed.
+
+===== ========= =================================================================================== ========
+Step  State     Action                                                                              Time
+===== ========= =================================================================================== ========
+1     reset     bias_en low, pre high, out_en low, p held at 4
+2     BIAS      bias and ring start, vctrl preset to vpre, for 100 REF cycles                       1.0 us
+3     BAND      8 us wait for the preset, binary search over band[4:0] counting ckdiv at modulus 4  15.7 us
+                against REF, the nearer of the last two bands, pump code from the band
+4     CLOSE     pre low, MASH at the ratio with the spread off                                      0.16 us
+5     LOCKWAIT  three passing 64-cycle windows in a row                                             2.1 us
+6     TANK      one 39-cycle window a tank code with the loop closed, the centre of the codes at    6.4 us
+                the highest level that also pass the tank count is kept
+7     LOCKED    out_en high, spread on, locked high, background tank trim every 100 us
+===== ========= =================================================================================== ========
+
+The 8 us wait in BAND covers the pump's preset of vctrl from 0 V, which takes 6.2 us at tt, 7.9 us at slow and 4.8 us at fast (pump bench, signoff sim at each corner, schematic). At slow the preset is still 9 mV short after 8 us.
+
+The model, with the Verilated logic, locks 25.33 us after reset at tt, slow and fast (CI run of commit 7234187, model bench, model). The figure equals the sum of the steps above at every corner, so the loop settles within LOCKWAIT's three windows. The bias starts in 132 ns at tt, 166 ns at slow and 106 ns at fast (same run, model bench characterisation, schematic), well inside BIAS.
+
+A loss of lock in LOCKED returns to CLOSE with the band and tank code kept, and a vctrl held at a rail for 10 us returns to BAND. LOCKWAIT returns to BAND after 10 us without lock or with vctrl at a rail, and the third such attempt ends in ERROR with the output off and the loop open. Writing the restart bit leaves ERROR. In manual mode the band, tank and pump codes come from OVERRIDE and the output follows CONTROL[4].
+
+Spread spectrum
+---------------
+
+The spread is a triangular down-spread. Every ckdiv cycle the offset rises by SPREAD_STEP for SPREAD_HALF cycles and then falls back to zero, and it is subtracted from N. The depth is SPREAD_STEP x SPREAD_HALF / 2^24 of N = 16/3, and the rate is the ckdiv rate (100 MHz at lock) over 2 SPREAD_HALF. The reset values give 282 x 1587 / 2^24 = 0.02668 (0.500 % of N) at 100 MHz / 3174 = 31.5 kHz, so the mean ratio runs from 5.307 to 5.333 and the output from 1.592 to 1.600 GHz. For example, a 0.25 % spread at the same rate needs SPREAD_STEP = 141. The offset saturates at both ends, so a step written during a sweep cannot wrap it. The spread runs in LOCKED while CONTROL[1] is set. Its depth as the model measures it is the spread_depth row under Results.
+
+================================================= ======== ======== ======== ===========================================
+Figure                                            tt       slow     fast     Run and source
+================================================= ======== ======== ======== ===========================================
+EMI reduction, peak power in 100 kHz (dB)         15.9     15.7     16.0     CI run of commit 7234187, model bench, model
+Spur at fout +- 33.3 MHz, spread off (dBc)        -26.7    -29.8    -23.5    same run, model bench, model
+Same spur with the dither on (dBc)                -26.6    -29.7    -23.4    same run, model bench, model
+================================================= ======== ======== ======== ===========================================
+
+With the spread off at 16/3 the MASH repeats with a period of three divider cycles (moduli 6, 4, 6), which puts a cluster of lines near fout +- 33.3 MHz. The figures include the loop's filtering, and the spur stands at -23.5 dBc at fast. The dither in CONTROL[2] lowers it by only 0.1 dB, so as built it does not break the pattern. The specification has no row for this spur, and it has only been taken with the spread off.
 
 Results
 -------
 
-The results at the three corners, each with the run that made it, are in the table at the top of the README, and CI's run of ``signoff run signoff/amelok.toml`` prints them again. The rows that are not met or not built yet are in ``signoff/pending``.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). Every figure in the table comes from the last whole CI run, ``.ci/run`` on a clean clone of commit 7234187, whose sign-off table equals that of the CI run of commit fddc18d. The chip's configuration ended SIGNOFF OPEN with only the three flow rows open, and the combiner core's configuration ended SIGNOFF PASS. "Extracted core" means the drawn combiner extracted with capacitance and every other block as a schematic.
 
-Each move of the tank code steps the output phase, which the loop never corrects. By the estimate atan(2 Q x 1.24 %) with the bank's measured step, that is about 13 degrees (23 ps) a code at Q 10. This has not been simulated. The background trim moves 20 to 37 times over the model's 10 ms ramp from -40 to 125 C (model bench), since the swing falls with temperature at every code.
+.. list-table::
+   :header-rows: 1
+   :widths: 17 14 9 13 9 20 18
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+     - Source
+   * - range_low (GHz)
+     - at most 1.56
+     - 1.353
+     - 1.410
+     - 1.481
+     - range
+     - extracted core
+   * - range_high (GHz)
+     - at least 1.64
+     - 1.869
+     - 1.826
+     - 1.887
+     - range
+     - extracted core
+   * - band_overlap (% of a step)
+     - at least 20
+     - 845
+     - 412
+     - 1069
+     - range
+     - extracted core
+   * - ring_spur (dBc)
+     - at most -35 at slow, ten mismatch samples
+     -
+     - -47.2 (worst, sample 5), best -59.5
+     -
+     - spur
+     - extracted core under mismatch
+   * - tank_swing (mV)
+     - at least 300 at slow, -40 and 125 C
+     -
+     - 437.6 at -40 C, 390.9 at 125 C
+     -
+     - swing
+     - extracted core
+   * - loop_bandwidth (MHz)
+     - 1.2 to 3.2
+     - 2.01
+     - 1.74
+     - 2.33
+     - model
+     - model
+   * - loop_peaking (dB)
+     - at most 1.5
+     - 0.79
+     - 0.75
+     - 0.83
+     - model
+     - model
+   * - cold_start (us)
+     - at most 30
+     - 25.33
+     - 25.33
+     - 25.33
+     - model
+     - model with the Verilated logic
+   * - ramp_lock (events)
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, worst of three 10 ms ramps
+     - model with the Verilated logic
+   * - ramp_band (events)
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, as above
+     - model with the Verilated logic
+   * - jitter (ps rms, 10 kHz to 40 MHz)
+     - at most 30 at tt
+     - 11.0
+     -
+     -
+     - model, with the noise part
+     - model, estimate from the schematics' noise
+   * - power (mW)
+     - at most 18 at tt
+     - 5.97
+     - 5.25
+     - 6.83
+     - loop, whole transistor step run
+     - extracted core
+   * - spread_depth (%, stretch)
+     - 0.47 to 0.53
+     - 0.501
+     - 0.501
+     - 0.500
+     - model
+     - model with the Verilated logic
+   * - lock_typical (ps)
+     - at most 200 at tt
+     - 88.3
+     -
+     -
+     - loop, settling run
+     - schematic PFD, pump and filter, behavioural oscillator and divider fitted at the corner
+   * - lock_corners (ps)
+     - at most 200
+     - 88.3
+     - 70.8
+     - 82.2
+     - loop, settling run
+     - as above
+   * - model_agreement (%)
+     - at most 20
+     - 3.55
+     - 5.27
+     - 3.05
+     - loop, step run against the model
+     - extracted core and model
+   * - logic_bench (cases)
+     - 0 failed
+     - 0
+     -
+     -
+     - logic
+     - Verilated RTL around the model
+   * - logic_cases (cases)
+     - at least 6
+     - 15
+     -
+     -
+     - logic
+     - Verilated RTL around the model
+   * - logic_reset (bits)
+     - 0
+     - 0
+     -
+     -
+     - Icarus reset test
+     - RTL
+   * - core_swing (mV), combiner configuration
+     - at least 300, -40 and 125 C
+     - 859.9, 738.3
+     - 437.6, 390.9
+     - 963.8, 855.2
+     - swing
+     - extracted core alone
+
+The power row holds at tt only, and slow and fast are printed for reference. The lock rows are the largest 12-cycle mean PFD error over the last 48 reference cycles of a 1.5 us settling run started about 1.05 ns from lock. The ramp rows take the worst of three ramps from -40 to 125 C with the spread on, with the band found at its centre and moved half a step fast and slow. The CI run's four planted faults (a pump of the wrong sign, half the filter resistor, a tank tolerance in the wrong units and a bank capacitor drawn at the wrong size) were each caught by their rows.
+
+These figures come from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Bench and source
+   * - Band, pump code and tank code of the cold start
+     - 16, 4, 7
+     - 10, 5, 3
+     - 25, 4, 9
+     - model bench, model
+   * - Loop gain Icp R Kv / N against typical, at the corner, at -40 C and at 125 C after a cold start at -40 C
+     - 1.00, 1.08, 0.86
+     - 0.86, 1.12, 0.86
+     - 1.16, 1.16, 0.92
+     - model bench, model
+   * - Oscillator gain at lock (MHz/V), pump current (uA)
+     - 326, 8.8
+     - 248, 8.9
+     - 362, 10.7
+     - model bench, characterisation of the schematics
+   * - Filter R (kohm), C1 (pF), C2 (pF)
+     - 17.72, 50.02, 1.271
+     - 19.88, 55.04, 1.398
+     - 15.81, 45.02, 1.145
+     - model bench, characterisation of the schematic
+   * - Background trim moves in the 10 ms ramp
+     - 31
+     - 34
+     - 30
+     - model bench, model
+   * - Band, pump code and tank code of the loop bench's preset
+     - 16, 4, 7
+     - 11, 5, 7
+     - 24, 4, 10
+     - loop bench, extracted core
+   * - Swing at the preset's tank code (mV), codes of lock range below and above
+     - 819, 7 and 8
+     - 391, 7 and 8
+     - 964, 4 and 5
+     - loop bench, extracted core
+   * - Preset residual of the whole deck's pinned count (%)
+     - 0.011
+     - -0.004
+     - 0.009
+     - loop bench, extracted core
+   * - Step run: divider periods off the MASH's word
+     - 0 of 22
+     - 0 of 22
+     - 0 of 22
+     - loop bench, extracted core
+   * - Step run: start error (ps), correction on the filter's zero node (mV)
+     - 872, +1.31
+     - 851, +1.45
+     - 878, +1.51
+     - loop bench, extracted core
+   * - Lock band's fine range over 0.35 to 0.80 V (%)
+     - 26.7 (band 16)
+     - 18.7 (band 10)
+     - 29.9 (band 24)
+     - range bench, schematic ring
+   * - Largest band step (%)
+     - 4.58
+     - 5.09
+     - 4.00
+     - range bench, schematic ring
+
+The output buffer's duty cycle at 1.6 GHz is 48.3 % at tt, 47.0 % at slow and 48.5 % at fast against the plan's 50 +- 5 % (output buffer bench, signoff sim at each corner, schematic). The pump's up/down mismatch is at most 0.43 % over 0.35 to 0.80 V at every corner and code (pump block bench, signoff sim at each corner, schematic, see the pump document).
+
+Logic flow
+~~~~~~~~~~
+
+The flow bench takes the logic through the kit's stock OpenROAD flow by one script and reports the violations after detailed routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate.
+
+========== ================= =====================
+Row        Limit             Figure
+========== ================= =====================
+flow_drc   0 violations      see the flow bench
+flow_setup at least 0 ns     see the flow bench
+flow_hold  at least 0 ns     see the flow bench
+========== ================= =====================
+
+Reference spur
+~~~~~~~~~~~~~~
+
+The pump bench runs the PFD, pump and filter with a locked divider edge and turns the control ripple over a reference period into the output spur at fout +- 100 MHz through the ring's measured gain.
+
+========================== ================= =====================
+Row                        Limit             Figure
+========================== ================= =====================
+ref_spur (stretch)         at most -45 dBc   see the pump bench
+========================== ================= =====================
+
+Power
+-----
+
+The power row under Results is the whole analog part at every corner, with the 300 fF load on clkout. It is the mean supply power of the loop bench's whole transistor step run from 100 ns to its end, and it covers the top level's vdd alone. The kit's reference buffer and the logic are outside it, and the logic's power will come from the flow.
+
+By block at tt:
+
+============================== ========== ============================================================
+Block                          mW         Run and source
+============================== ========== ============================================================
+ring and V-to-I                1.94       ring bench at tt, schematic
+combiner                       1.40       combiner bench at tt with the drawn core, extracted
+output buffer with 300 fF      1.49       same run, schematic
+ring buffers                   0.64       ring buffer bench at tt, schematic
+bias                           0.17       bias bench at tt, schematic
+tank divider                   0.06       tank divider bench at tt, schematic
+peak detector                  0.04       combiner bench at tt, schematic
+window comparator              0.04       vcmon bench at tt, schematic
+divider                        0.04       divider bench (mmd) at tt, schematic
+PFD, pump and filter           about 0.15 the loop bench's total less the blocks above
+============================== ========== ============================================================
+
+The block figures are ``signoff sim`` runs of each block's own bench, made while designing and not repeated in CI. The ring, V-to-I, ring buffer, bias, window comparator and divider figures date from the first version of those blocks, which has not changed since. The combiner bench's run is ``build/signoff/layout-combiner``, described in the layout document.
+
+Jitter and phase noise
+----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an estimate. The ring's impulse sensitivity comes from 24 small charge kicks in one transient, and every block's noise from .noise at its bias points, flicker included. The model shapes each source through the loop at the lock point and integrates it from 10 kHz to 40 MHz. The MASH's quantisation jitter is deterministic, so it is printed beside the random figure and never counted in it. The jitter document gives the method and what it leaves out.
+
+========================================= ============= =================================================
+Source                                    ps rms        Run and source
+========================================= ============= =================================================
+V-to-I (rail current)                     9.66          CI run of commit 7234187, model bench at tt
+ring devices                              4.91          same
+filter resistor                           1.69          same
+pump                                      1.07          same
+divider edge                              0.01          same
+reference edge                            0.01          same
+random total                              11.02         same, the jitter row
+MASH quantisation, spread off             9.10          same, 7.92 with the dither
+total with the MASH                       14.29         same
+========================================= ============= =================================================
+
+The noise bench runs at tt only, as the row is at typical. The MASH's quantisation jitter is 7.4 ps at slow and 11.7 ps at fast (same run, model bench, model). At the output the random phase noise is -92.4 dBc/Hz at 10 kHz, -83.5 dBc/Hz at 100 kHz, -86.8 dBc/Hz at 1 MHz and -108.3 dBc/Hz at 10 MHz, read from the model's spectra in the same run. The V-to-I and the ring dominate, and both peak near the filter zero.
+
+.. figure:: phase_noise.png
+
+   Output phase noise by source. Model bench at tt on the schematics (``make model`` run under signoff before the combiner was drawn, with ``amelok-model rows`` run on its parameter file). The CI run of commit 7234187 gives the same random total to 0.01 ps.
+
+Plots
+-----
+
+.. figure:: tuning_curves.png
+
+   Three times the ring frequency against vctrl for every band at the window's ends. Range bench at tt on the schematics, from the first CI run of the first closed loop (committed with e0aa66e). The ring has not changed since, and the CI run of commit 7234187 gives 1.353 to 1.869 GHz for the run of bands that holds 1.6 GHz, against 1.400 to 1.883 GHz in this plot's run.
+
+.. figure:: lock_transient.png
+
+   vctrl and the PFD phase error of the loop bench's settling run at tt (behavioural oscillator and divider around the transistor PFD, pump and filter), from the same first CI run, before the pump got its replica amplifier and before the preset was taken from the whole deck's own count. That run ended at 90 ps. The settling run of the CI run of commit 7234187 ended at 88.3 ps, and its plot has not been redrawn.
+
+.. figure:: lock_transient_transistors.png
+
+   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit e8babc5, every block as transistors with the combiner's schematic). It started 1067 ps from lock and its 12-cycle mean error ended at 54.7 ps, at 5.92 mW, in 87.8 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
+
+.. figure:: combiner_layout.png
+
+   The combiner core as ``make layout`` draws it (``layout/combiner.py``, unchanged since commit 2f2fab7), the cell that the CI run of commit 7234187 checked and extracted.
 
 Layout
 ------
 
-The combiner core is drawn (doc/layout.rst): 173.6 by 70.4 um, 12,227 um2, with 349 fF of wiring, of which 79 fF sits on each tank node and 18.6 fF on each phase. Its extraction lowers the free-running tank by 1.3 to 2.4 %, which the bank takes up with one to two codes, and the locked swing at tt is unchanged (combiner bench, 829 and 828 mV). At the slow corner and 125 C the drawn core's tank no longer starts on its own at code 0 and its swing at the kept code is 390 mV against 473 mV on the schematic (swing bench, doc/swing.rst). The coil and the routing between blocks stay outside the cell, as the coil's pi model and the top level's wire loads.
+The combiner core is 173.6 by 70.4 um (12,227 um2) and is drawn common-centroid about the tank's axis with the kit's own device cells. In the CI run of commit 7234187 the kit's KLayout DRC deck found no violation, LVS matched 58 devices and 15 ports, and the extraction gave 349.2 fF of wiring (79 fF on each tank node, 18.6 fF on each phase). A bank capacitor drawn at the wrong size was caught by LVS. The wiring lowers the free-running tank by 1.3 to 2.4 %, which the bank takes up with one to two codes. The layout document gives the floor plan, the ports and the checks.
 
-.. image:: combiner_layout.png
+The coil is a pi model of a 6 nH differential coil with Q 10 at 1.6 GHz and 27 C, because the kit has no inductor model. It connects at the top edge of the cell on TopMetal2, and it is not drawn.
 
 Changes from the 0.13 um original
 ---------------------------------
 
-The original multiplies a ring to 2.4 GHz in 0.13 um RF-CMOS. Its 2.4 GHz and 550 uW figures are context only.
+The edge combiner follows "Low Power LO Generation Based on Frequency Multiplication Technique", section 3.3.1, a differential multiplier by three in 0.13 um RF-CMOS for the 2.4 GHz band. Its 2.4 GHz and 550 uW are context only. They cover the multiplier alone, while our power row includes the loop, the divider, the bias and an output buffer into 300 fF.
 
-- The output moves from 2.4 to 1.6 GHz, so the ring runs at 533 MHz instead of 800 MHz and keeps its speed at the slow corner of this kit.
-- The tank has a 4-bit bank, because the corners move its resonance beyond its injection-lock range.
-- The divider is fractional-N, with a MASH, to carry the spread.
+- The output moves from 2.4 to 1.6 GHz, so the ring runs at 533 MHz instead of 800 MHz. This keeps the ring, its buffers and the TSPC divider within this kit's speed at the slow corner, with room left for the band bank's capacitance.
+- The tank gets a 4-bit bank. The original tunes a fixed tank whose injection-lock range covers its band (section 3.3.1), while here the corners move a fixed code's resonance from 1.53 GHz at slow to 1.67 GHz at fast (code 7, model bench characterisation in the CI run of commit 7234187). That is as much as the lock range of about +-5 % that the plan expected. The lock range as built is wider (see Operation), and in that CI run's swing bench code 7 would have followed at every corner and temperature end, with one code to spare at fast and -40 C. The bank therefore keeps the tank near the middle of its lock range, where the swing is largest and drift has room.
+- The divider becomes fractional-N with a MASH 1-1, to carry the spread. The original runs its loop at fout/M with a chain of divide-by-two stages (section 3.1).
+
+Skipped, waived and unmet checks
+--------------------------------
+
+Every check that did not run in full, or that misses a limit or a budget, is listed here with its reason. The items marked pending stand in ``signoff/pending``, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Check
+     - Status
+     - Reason
+   * - flow_drc, flow_setup, flow_hold
+     - pending
+     - The logic's OpenROAD flow script is not built yet, so CI ends SIGNOFF OPEN on these three rows.
+   * - ckdiv timing constraint (review S4)
+     - pending
+     - The constraint at four periods of the fastest selectable ring waits for the flow script.
+   * - ref_spur (stretch)
+     - pending
+     - The pump bench for this row is not built yet.
+   * - Loop gain at slow, powered up at 125 C (review L1)
+     - pending, unmet
+     - The gain is 0.788 of typical with the band fixed, against the plan's 0.8 to 1.2. No fixed band-to-code table does better, because Kv falls 29 to 38 % from -40 to 125 C while the copy current rises 10 to 12 %. This comes from ring and pump runs outside signoff. The model's bandwidth and peaking rows hold at every corner.
+   * - Divider at fast, 1.14 V and 125 C (crossing)
+     - pending, unmet
+     - Moduli 8 to 15 give no output, so the specification's range of 4 to 8 misses at 8. Moduli 4 to 7, which the loop uses, divide correctly. The third cell's dynamic node needs a keeper or a static cell.
+   * - Ring fine range at ss, best passives, 1.14 V, 125 C (crossing)
+     - pending, unmet
+     - 12.8 % against the plan's 14 %, because the V-to-I's ring mirror runs in triode.
+   * - Band step at worst passives and -40 C (crossing)
+     - pending, unmet
+     - 5.57 % (ss) and 5.18 % (ff) from band 0 to band 1 against the plan's 5 %, at the fast end of the bank, which those corners do not lock in.
+   * - Band step at the slow corner
+     - unmet
+     - The largest step in the CI run's range bench (Results) exceeds the plan's 5 %, from band 0 to band 1 at the same end of the bank. The slow corner locks in band 10 or 11.
+   * - Window comparator at low supply (crossing)
+     - pending, unmet
+     - Its thresholds follow the supply, so the high trip is 0.695 V at ff, 1.14 V and 125 C against 0.75 V.
+   * - Operating points at ss, worst passives, 1.14 V, -40 C (crossing)
+     - pending, not run
+     - The pump, output buffer and tank divider benches find no operating point there, so those blocks are not judged at that crossing.
+   * - The other crossings
+     - partly run
+     - The crossings run outside CI, on the schematics and without mismatch. The combiner bench ran at one crossing only and signoff refused that run, the bias-fed tank and detector variants did not run, the peak detector and pump did not run at ff with worst passives, and the whole loop ran at no crossing (the corner crossings document).
+   * - Whole transistor loop
+     - partly run
+     - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider, and a whole transistor run of 22 reference cycles after a step, with its counts and correction. ``make loop-full`` is a recorded target, run once at tt on the combiner's schematic (see Plots). It has not run at slow or fast, nor with the drawn core.
+   * - Logic in the transistor loop
+     - not run
+     - The loop decks hold the codes on kit tie cells at the preset's values, and only the MASH acts, through d_cosim. Calibration runs in the model with the Verilated logic.
+   * - Reference lag on transistors
+     - run once by hand
+     - ``make loop-lag`` (reference 1 ns late) ran at tt on the schematic, and its figures were read by hand (start error -1085 ps, zero node -1.80 mV).
+   * - Logic bench parameters
+     - not characterised
+     - The logic bench runs on plausible parameter sets written from the first loop and the plan, not on the model bench's characterised files.
+   * - Jitter
+     - estimate
+     - No periodic noise analysis exists in ngspice. The figure is taken at tt only and leaves out the tank, the output buffer, the peak detector, supply noise, the reference source, the ring's noise into its rail, the ring buffers and most of the divider and PFD. The ring's flicker term is an upper estimate.
+   * - Mismatch
+     - spur bench only
+     - Only the spur bench runs mismatch samples (ten, at slow). Every other figure is nominal, and the combiner's configuration prints that mismatch was not simulated.
+   * - Wire resistance
+     - not extracted
+     - The core is extracted with capacitance only, and the routing outside it is estimated capacitors.
+   * - Antenna and density rules
+     - not run
+     - signoff runs no antenna rules, and density rules only on cells marked for them, which the core is not.
+   * - Ring, buffers and other blocks
+     - not drawn
+     - Only the combiner core is drawn. A drawn ring will run slower than its schematic, which the band search must take up, and no figure has been taken on an extracted ring.
+   * - Coil
+     - model only
+     - The coil is a pi model, and the kit has no inductor model to check it against.
+   * - Tank phase step per code
+     - not simulated
+     - Each move of the tank code steps the output phase, which the loop never corrects. From atan(2 Q x 1.07 %), with the bank's mean step in the CI run's characterisation at tt, that is about 12 degrees (21 ps) a code at Q 10. The background trim moves the code in the model's ramp (Results).
+   * - Spread on transistors
+     - not run
+     - The spread runs only in the model. The 33.3 MHz spur is taken with the spread off, and the dither does not lower it.
+   * - Block powers
+     - not in CI
+     - The power by block comes from design runs of the block benches, and the logic's power from the flow, which is not built.
+   * - Pump preset at slow
+     - known
+     - At slow the preset has not quite settled when the band search starts (Start-up). A clamp on the replica amplifier's output while pre is high has not been tried.
