@@ -3,9 +3,8 @@
 .include analog/mmd.spice
 .param tring=1.875n
 
-* 1 Gohm from every node to ground (1 nA at most), without which ngspice finds no operating point for the
-* TSPC cells at ss and -40 C, nor at slow for some moduli. 10 Gohm was not enough at slow.
-.options rshunt=1e9
+* 10 Gohm from every node to ground, without which ngspice finds no operating point for the TSPC cells at ss and -40 C
+.options rshunt=1e10
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}

@@ -269,7 +269,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Ratio with p = 1 at 800 MHz
      - 3
      - 3.001, pass
-     - 2.999, pass
+     - 3.001, pass
      - 3.001, pass
      - 3.001, pass
      - div23 bench
@@ -277,7 +277,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Ratio error, fixed moduli 4 to 15
      - 0
      - 1e-05, pass
-     - 0, pass
+     - error
      - error
      - 0, pass
      - mmd bench
@@ -285,7 +285,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Ratio with modulus 4 at 800 MHz
      - 4
      - 4, pass
-     - 4, pass
+     - error
      - error
      - 4, pass
      - mmd bench
@@ -293,7 +293,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - Period error in the modulus sequences
      - 0
      - 0.0001333, pass
-     - 0.0001067, pass
+     - error
      - error
      - 0.0001813, pass
      - mmd bench
@@ -475,6 +475,9 @@ Ring fine range at ss_bcs_hot (12.8 %)
 Ring band step at ss_wcs_cold (5.57 %) and ff_wcs_cold (5.18 %)
   Both misses are the step from band 0 to band 1. At the fast end the step goes as the LSB (12 fF of cap_cmim) over the node's own capacitance, and wcs raises the LSB by 10 % while the devices' capacitance stays. The locked slow corner already shows 5.2 % in the range bench. The step in mid-band stays at 2.9 to 3.0 %, and the lock band at these crossings lies far from band 0 (band 16 runs at 437 and 517 MHz at 0.575 V), so the fine range of the band that locks is not affected. An LSB about 12 % smaller (10.5 fF) would hold the step at 5 % at wcs, at the cost of some span at the slow end, which has plenty to spare (band 31 at 301 to 460 MHz).
 
+Divider moduli 8 to 15 at ff_bcs_hot_low
+  With p3 high the divider gives no output edge at all, while moduli 4 to 7, modulus 4 at 800 MHz and both modulus sequences are correct, so the specification's range of 4 to 8 misses at 8. The loop uses moduli 4 to 7. The cause and a fix that was tried are under Divider at ff_bcs_hot_low.
+
 Divider at ss_bcs_hot
   At ss_bcs_hot ngspice found no operating point for moduli 8 and 15 even with the 10 Gohm shunt, so those two are not known there, and signoff refused the run. Moduli 9 to 14 divide correctly at that crossing. This run was made with the divider cell as it stood before the change described under Divider at ff_bcs_hot_low.
 
@@ -494,13 +497,13 @@ In the first round the divider gave no output edge at this crossing whenever p3 
 
 When flop A's output rises on a clock edge, ab falls and turns on XMA2. In the old cell that connected xa1, the node between the clocked PMOS and the input pair, which had been charged to vdd while the clock was low, to xa, which is held low while the clock is high. The shared charge lifted xa to 0.30 V. At ff and 125 C that turns XMA7 partly on, and ya bled away through XMA7 and XMA8 for the rest of the high phase. About 2 ns after the edge ya had fallen to 0.55 V, the output stage flipped ab back, and A fell in mid-cycle. A was therefore low at every rising edge, the cell divided by 1 (ck3 ran at the period of ck2), and flop M, which samples A, never went high. xa stayed flat at 0.30 V once the charge was shared, so leakage plays no real part. The third cell's clock is a quarter of the ring (133 MHz), and its high phase lasts 3.75 ns. The first two cells see the same lift, but their high phases (0.94 and 1.9 ns) end before ya has fallen far. Note that the middle cell's margin at this crossing is small.
 
-The fix puts the clocked PMOS of flops A and M next to the latch node, with the input PMOS pair at vdd, as the tank divider's stages already have it. While the clock is high the clocked PMOS is off and keeps xa1 away from xa. No device was added or resized. The change is in the 2/3 cell and so in all three cells of the chain. We tried three versions, and the last is kept:
+The fix puts the clocked PMOS of flops A and M next to the latch node, with the input PMOS pair at vdd, as the tank divider's stages already have it. While the clock is high the clocked PMOS is off and keeps xa1 away from xa. No device was added or resized. The change is in the 2/3 cell and so in all three cells of the chain. We tried three versions. The third divides at the crossing and at the three sign-off corners, but it is not in the design: in a CI rehearsal with it (commit 228f156 onwards), the loop bench's pinned run of the whole deck at tt found no operating point (gmin and source stepping failed, then the transient operating point), where the same deck with the old cell finds one. The divider is therefore back to its old cell, and the miss at this crossing stands until the whole deck's start is made robust to the new one (for example with the divider's dynamic nodes set by .ic). The three versions:
 
 1. The clocked PMOS moved in flops A, B and M. Modulus 8 at the crossing divided correctly in a single-modulus run, but at the slow corner ngspice found no operating point for modulus 6 with the 10 Gohm shunt. This version was not retried with the 1 Gohm shunt that the third needed.
 2. Flop A alone. Modulus 8 at the crossing divided correctly, but flop M then showed the same lift (xm at 0.23 V, ym down to 0.79 V by the end of the high phase), so mo2 only just held. At the slow corner modulus 7 found no operating point with the 10 Gohm shunt.
-3. Flops A and M (kept). In the mmd bench at the crossing, moduli 4 to 15 divide exactly, modulus 4 at 800 MHz gives 4, and the modulus sequences are off by at most 0.00011 of a ring period. At tt, slow and fast the same holds (sequences off by at most 0.00016), and div23 divides by 2 and 3 at all four. At tt the divider draws 35.8 uA at 533 MHz and loads the ring clock with 9.6 fF, against 36.5 uA and 10.2 fF with the old cell (a copy of the bench's supply run with the 10 Gohm shunt, for both cells). The bench itself gives 35.9 uA and 9.6 fF.
+3. Flops A and M. In the mmd bench at the crossing, moduli 4 to 15 divide exactly, modulus 4 at 800 MHz gives 4, and the modulus sequences are off by at most 0.00011 of a ring period. At tt, slow and fast the same holds (sequences off by at most 0.00016), and div23 divides by 2 and 3 at all four. At tt the divider draws 35.8 uA at 533 MHz and loads the ring clock with 9.6 fF, against 36.5 uA and 10.2 fF with the old cell (a copy of the bench's supply run with the 10 Gohm shunt, for both cells). The bench itself gives 35.9 uA and 9.6 fF.
 
-With the new cell the operating point is harder to find. At the slow corner the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one, so the mmd bench now takes 1 Gohm (1 nA at most from a node). With it, in a copy of the bench that runs the operating point alone, every modulus finds one at tt, slow, fast, ss_wcs_cold and ff_bcs_hot_low, and so do moduli 7, 8, 10 and 15 at ss_bcs_hot. The loop decks, which hold the divider and use no shunt, were not run with the new cell.
+With the new cell the operating point is harder to find. At the slow corner the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one, so the mmd bench took 1 Gohm (1 nA at most from a node) for these runs. With it, in a copy of the bench that runs the operating point alone, every modulus finds one at tt, slow, fast, ss_wcs_cold and ff_bcs_hot_low, and so do moduli 7, 8, 10 and 15 at ss_bcs_hot. The loop decks hold the divider and use no shunt. Their step decks from the CI run of commit 7234187, with the new cell put in, found an operating point at all three corners and ran for 3 ns, but the loop bench's own pinned run at tt did not (above).
 
 The loop sees the divider's delay from a ckring rising edge to the ckdiv rising edge as a fixed phase lag, so the mmd bench now prints it (``ckdiv_delay_ps``, at modulus 6 and 533 MHz). The figures before the change come from a copy of the bench's modulus 6 run with the old cell and the same corner header, since the bench did not print the delay then. That copy gives 158.47 ps at tt with the new cell, as the bench did with the 10 Gohm shunt (158.44 ps with 1 Gohm).
 
@@ -523,7 +526,7 @@ Some benches could not run at a crossing for reasons of their own, and were chan
 - bias, vtoi, ring, ringbuf, combiner and peakdet set ``.param vdd=1.2`` after the header, and ngspice keeps the last definition. All but bias, which sweeps its own supply, therefore ran at 1.2 V at the locked slow and fast corners as well. The line is removed, so they now take the corner's supply.
 - vtoi ran for 26 ns and ringbuf for 34 ns, too short for six or ten periods of band 16 at the cold crossings (372 MHz at 0.35 V). They now run for 40 and 44 ns.
 - ring counted 30 periods from 20 ns in an 80 ns run, which only a ring above 517 MHz gives, so band 31 could not be counted at any corner. Each run now counts the whole periods from 20 to 80 ns.
-- At ss and -40 C ngspice finds no operating point for the TSPC cells of div23 and mmd. The div23 transients now start from rest (``uic``). In mmd a start from rest delays the first divider edges past the end of the short fixed-ratio runs, so that bench instead puts a shunt from every node to ground (``rshunt``). It was 10 Gohm (0.1 nA) for the first round and is 1 Gohm (1 nA) since the divider cell changed.
+- At ss and -40 C ngspice finds no operating point for the TSPC cells of div23 and mmd. The div23 transients now start from rest (``uic``). In mmd a start from rest delays the first divider edges past the end of the short fixed-ratio runs, so that bench instead puts a shunt from every node to ground (``rshunt``). It is 10 Gohm (0.1 nA). The runs of the new cell above took 1 Gohm (1 nA).
 - The output buffer gained its ``ckfree`` port, which the combiner bench now loads with 15 fF for the route and the tank divider's clock input. The divider itself is left out because its TSPC stages leave ngspice without an operating point at ss and -40 C.
 - The pump, output buffer and tank divider benches found no operating point at ss_wcs_cold either. They now take a 10 Gohm shunt from every node (``rshunt``), as mmd did in the first round, and with it the output buffer and tank divider benches find their operating point there without source stepping. The pump bench finds each of its operating points at that crossing only after source stepping, with the bias block in its running state (copy current 17.7 uA). We did not start these benches from rest, because the output buffer bench judges its output from t = 0 while it is disabled. The shunt draws at most 0.1 nA from a node, against pump currents of 4 uA and more. At tt the pump bench's mismatch rises by 0.002 to 0.008 points of a percent with the shunt, and the other figures move in the fourth digit or not at all (table below).
 - mmd prints the delay from a ckring rising edge to the ckdiv rising edge at modulus 6 (``ckdiv_delay_ps``).

@@ -13,12 +13,19 @@ module spread (
     logic [15:0] remaining;
     logic [15:0] reload;
     logic        falling;
-    logic [24:0] raised;
-    logic [24:0] lowered;
+    logic        falling_next;
+    logic [24:0] delta;
+    logic [24:0] moved;
 
-    // the subtraction's borrow is the comparison, so each way is one adder
-    assign raised  = {1'b0, offset} + {9'd0, step};
-    assign lowered = {1'b0, offset} - {9'd0, step};
+    // The step's sign is registered a cycle ahead, so each update is one adder.
+    // Bit 24 of the sum flags both a rise past the top and a fall below zero.
+    assign falling_next = enable & ((remaining == '0) ? ~falling : falling);
+    assign moved        = {1'b0, offset} + delta;
+
+    always_ff @(posedge ckdiv or negedge rst_n) begin
+        if (!rst_n) delta <= '0;
+        else        delta <= falling_next ? -{9'd0, step} : {9'd0, step};
+    end
 
     // Half periods are counted down to zero, since a zero test and a decrement in
     // parallel fit the fastest ckdiv where an increment and a comparison do not.
@@ -47,11 +54,7 @@ module spread (
             end
 
             // saturate at both ends so that a step changed mid-sweep cannot wrap
-            if (falling) begin
-                offset <= lowered[24] ? '0 : lowered[23:0];
-            end else begin
-                offset <= raised[24] ? '1 : raised[23:0];
-            end
+            offset <= moved[24] ? {24{~falling}} : moved[23:0];
         end
     end
 
