@@ -87,7 +87,7 @@ amp_ok           amp_ok            in    to REF        swing above the threshold
 vc_hi, vc_lo     vc_hi, vc_lo      in    to REF        vctrl above 0.75 V or below 0.40 V, synchronised into REF
 ================ ================= ===== ============= ==========================================================
 
-The logic is RTL for the kit's standard cells. It has not been through place and route yet (see Logic flow below), so its supply pins and placement are not fixed.
+The logic is RTL for the kit's standard cells. It goes through the kit's stock OpenROAD flow as a block of its own (see Logic flow below), whose floorplan is the flow's default and not yet placed against the analog top.
 
 Registers
 ---------
@@ -209,7 +209,7 @@ Step  State     Action                                                          
 
 The 8 us wait in BAND covers the pump's preset of vctrl from 0 V, which takes 6.2 us at tt, 7.9 us at slow and 4.8 us at fast (pump bench, signoff sim at each corner, schematic). At slow the preset is still 9 mV short after 8 us.
 
-The model, with the Verilated logic, locks 25.33 us after reset at tt, slow and fast (CI run of commit 7234187, model bench, model). The figure equals the sum of the steps above at every corner, so the loop settles within LOCKWAIT's three windows. The bias starts in 132 ns at tt, 166 ns at slow and 106 ns at fast (same run, model bench characterisation, schematic), well inside BIAS.
+The model, with the Verilated logic, locks 25.65 us after reset at tt, slow and fast (CI rehearsal of commit 5c6a122, model bench, model; 0.32 us more than before the tank trim's choice took two scans of 16 REF cycles). The figure equals the sum of the steps above at every corner, so the loop settles within LOCKWAIT's three windows. The bias starts in 132 ns at tt, 166 ns at slow and 106 ns at fast (same run, model bench characterisation, schematic), well inside BIAS.
 
 A loss of lock in LOCKED returns to CLOSE with the band and tank code kept, and a vctrl held at a rail for 10 us returns to BAND. LOCKWAIT returns to BAND after 10 us without lock or with vctrl at a rail, and the third such attempt ends in ERROR with the output off and the loop open. Writing the restart bit leaves ERROR. In manual mode the band, tank and pump codes come from OVERRIDE and the output follows CONTROL[4].
 
@@ -231,7 +231,7 @@ With the spread off at 16/3 the MASH repeats with a period of three divider cycl
 Results
 -------
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). Every figure in the table comes from the last whole CI run, ``.ci/run`` on a clean clone of commit 7234187, whose sign-off table equals that of the CI run of commit fddc18d. The chip's configuration ended SIGNOFF OPEN with only the three flow rows open, and the combiner core's configuration ended SIGNOFF PASS. "Extracted core" means the drawn combiner extracted with capacitance and every other block as a schematic.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). The figures come from the CI rehearsal of commit 5c6a122 (``.ci/run`` on a clean clone with an empty HOME), whose range, spur, swing and core_swing figures equal those of the CI runs of commits fddc18d and 7234187. The loop rows come from ``signoff sim`` of the loop bench at each corner on commit ab57c0c, which put the divider's old cell back after the rehearsal's tt loop run found no operating point with the new one, and the logic rows from ``signoff sim`` of the logic bench on the same commit. The whole of CI has not run on commit ab57c0c. The combiner core's configuration ended SIGNOFF PASS in the rehearsal. "Extracted core" means the drawn combiner extracted with capacitance and every other block as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -282,22 +282,22 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and f
    * - loop_bandwidth (MHz)
      - 1.2 to 3.2
      - 2.01
-     - 1.74
+     - 1.73
      - 2.33
      - model
      - model
    * - loop_peaking (dB)
      - at most 1.5
-     - 0.79
-     - 0.75
-     - 0.83
+     - 0.80
+     - 0.76
+     - 0.84
      - model
      - model
    * - cold_start (us)
      - at most 30
-     - 25.33
-     - 25.33
-     - 25.33
+     - 25.65
+     - 25.65
+     - 25.65
      - model
      - model with the Verilated logic
    * - ramp_lock (events)
@@ -323,9 +323,9 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and f
      - model, estimate from the schematics' noise
    * - power (mW)
      - at most 18 at tt
-     - 5.97
-     - 5.25
-     - 6.83
+     - 5.94
+     - 5.22
+     - 6.80
      - loop, whole transistor step run
      - extracted core
    * - spread_depth (%, stretch)
@@ -337,23 +337,23 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and f
      - model with the Verilated logic
    * - lock_typical (ps)
      - at most 200 at tt
-     - 88.3
+     - 27.8
      -
      -
      - loop, settling run
      - schematic PFD, pump and filter, behavioural oscillator and divider fitted at the corner
    * - lock_corners (ps)
      - at most 200
-     - 88.3
-     - 70.8
-     - 82.2
+     - 27.8
+     - 10.4
+     - 36.5
      - loop, settling run
      - as above
    * - model_agreement (%)
      - at most 20
-     - 3.55
-     - 5.27
-     - 3.05
+     - 1.89
+     - 1.23
+     - 2.64
      - loop, step run against the model
      - extracted core and model
    * - logic_bench (cases)
@@ -385,7 +385,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and f
      - swing
      - extracted core alone
 
-The power row holds at tt only, and slow and fast are printed for reference. The lock rows are the largest 12-cycle mean PFD error over the last 48 reference cycles of a 1.5 us settling run started about 1.05 ns from lock. The ramp rows take the worst of three ramps from -40 to 125 C with the spread on, with the band found at its centre and moved half a step fast and slow. The CI run's four planted faults (a pump of the wrong sign, half the filter resistor, a tank tolerance in the wrong units and a bank capacitor drawn at the wrong size) were each caught by their rows.
+The power row holds at tt only, and slow and fast are printed for reference. The lock rows are the largest 12-cycle mean PFD error over the last 48 reference cycles of a 1.5 us settling run started about 1.05 ns from lock. The ramp rows take the worst of three ramps from -40 to 125 C with the spread on, with the band found at its centre and moved half a step fast and slow. The four planted faults (a pump of the wrong sign, half the filter resistor, a tank tolerance in the wrong units and a bank capacitor drawn at the wrong size) were each caught by their rows in the CI rehearsal of commit 5c6a122.
 
 These figures come from the same CI run.
 
@@ -444,10 +444,10 @@ These figures come from the same CI run.
      - 0 of 22
      - loop bench, extracted core
    * - Step run: start error (ps), correction on the filter's zero node (mV)
-     - 872, +1.31
-     - 851, +1.45
-     - 878, +1.51
-     - loop bench, extracted core
+     - 872, -0.67
+     - 851, -0.84
+     - 878, -0.71
+     - loop bench, extracted core, signoff sim on commit ab57c0c (+1.31, +1.45 and +1.51 mV in the CI run of commit 7234187, before the MASH was pipelined; the sign is not shown for this design, see below)
    * - Lock band's fine range over 0.35 to 0.80 V (%)
      - 26.7 (band 16)
      - 18.7 (band 10)
@@ -466,29 +466,40 @@ Logic flow
 
 The flow bench takes the logic through the kit's stock OpenROAD flow by one script and reports the violations after detailed routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate.
 
-========== ================= =====================
-Row        Limit             Figure
-========== ================= =====================
-flow_drc   0 violations      see the flow bench
-flow_setup at least 0 ns     see the flow bench
-flow_hold  at least 0 ns     see the flow bench
-========== ================= =====================
+=========================== ================= ==================================
+Figure                      Limit             Value
+=========================== ================= ==================================
+flow_drc (violations)       0                 0
+flow_setup (ns)             at least 0        -0.22 at slow, +1.47 at fast (unmet)
+flow_hold (ns)              at least 0        +0.15 at slow, +0.095 at fast
+Cells (fillers left out)                      8,844
+Core area (um2)                               297,591 (135,717 in cells)
+Power (mW)                                    21.1
+=========================== ================= ==================================
+
+The figures come from ``make flow`` on commit ab57c0c. REF is constrained at 10 ns, ckdiv at 2.596 ns (four periods of band 0 at the window's centre at fast and -40 C, 1.0904 GHz, less 66 ps of jitter and the divider's 1.006 ns setup time on ``p[3:0]``, design review S4) and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules. The remaining setup miss is the spread's offset update, a 24-bit add or subtract with saturation in one period of the fastest ckdiv at the slow corner (signoff/pending lists the four attempts). The power assumes the typical Liberty, every clock at 100 MHz and inputs toggling at 10 % of REF, and about a quarter of it is the clock power of the 977 flip-flops, which run whether or not calibration is active. Clock gating of the idle parts has not been done. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
 
 Reference spur
 ~~~~~~~~~~~~~~
 
 The pump bench runs the PFD, pump and filter with a locked divider edge and turns the control ripple over a reference period into the output spur at fout +- 100 MHz through the ring's measured gain.
 
-========================== ================= =====================
-Row                        Limit             Figure
-========================== ================= =====================
-ref_spur (stretch)         at most -45 dBc   see the pump bench
-========================== ================= =====================
+========================== ================= ========== ========== ==========
+Figure                     Limit             tt         slow       fast
+========================== ================= ========== ========== ==========
+ref_spur (stretch, dBc)    at most -45       -83.9      -79.4      -89.7
+Ripple fundamental (uV)                      13.1       33.3       6.0
+Ripple peak to peak (mV)                     0.96       0.99       0.96
+Output gain (MHz/V)                          970        645        1086
+Band, pump code                              16, 4      11, 5      24, 4
+========================== ================= ========== ========== ==========
+
+The figures come from the CI rehearsal of commit 5c6a122 (pump bench, schematics; the pump deck holds no block that changed after it). The ripple is a spike of about 1 mV that lasts about 0.6 ns after each reference edge, so its fundamental is 30 to 160 times smaller than its peak to peak. The pump document describes the bench: the locked divider phase is found from the pump's net charge a period, and the output gain is three times the ring's, measured at the lock band and vctrl.
 
 Power
 -----
 
-The power row under Results is the whole analog part at every corner, with the 300 fF load on clkout. It is the mean supply power of the loop bench's whole transistor step run from 100 ns to its end, and it covers the top level's vdd alone. The kit's reference buffer and the logic are outside it, and the logic's power will come from the flow.
+The power row under Results is the whole analog part at every corner, with the 300 fF load on clkout. It is the mean supply power of the loop bench's whole transistor step run from 100 ns to its end, and it covers the top level's vdd alone. The kit's reference buffer and the logic are outside it. The logic's power from the flow is 21.1 mW at typical with every clock at 100 MHz (Logic flow above), more than the analog part, because its 977 flip-flops are clocked all the time.
 
 By block at tt:
 
@@ -547,7 +558,7 @@ Plots
 
 .. figure:: lock_transient_transistors.png
 
-   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit e8babc5, every block as transistors with the combiner's schematic). It started 1067 ps from lock and its 12-cycle mean error ended at 54.7 ps, at 5.92 mW, in 87.8 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
+   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit eb53b77, every block as transistors with the combiner core extracted, before this round's changes to the MASH, the spread and the tank trim). It started 1067 ps from lock and its 12-cycle mean error ended at 54.6 ps, at 5.95 mW and 1.5998 GHz, in 81.6 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
 
 .. figure:: combiner_layout.png
 
@@ -581,21 +592,24 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Check
      - Status
      - Reason
-   * - flow_drc, flow_setup, flow_hold
-     - pending
-     - The logic's OpenROAD flow script is not built yet, so CI ends SIGNOFF OPEN on these three rows.
+   * - flow_setup
+     - pending, unmet
+     - The routed logic misses setup at the slow corner by 0.22 ns, in the spread's offset update (Logic flow). Four attempts are listed in ``signoff/pending``. flow_drc and flow_hold are met.
    * - ckdiv timing constraint (review S4)
      - pending
-     - The constraint at four periods of the fastest selectable ring waits for the flow script.
-   * - ref_spur (stretch)
+     - The constraint is built into the flow, and its slack is flow_setup's.
+   * - Correction sign of the whole transistor step run
      - pending
-     - The pump bench for this row is not built yet.
+     - With the pipelined MASH the step run's zero-node correction comes out negative (-0.67 to -0.84 mV) for a reference placed 1 ns ahead of the first divider edge, because the MASH's one extra start-up cycle at the integer modulus leaves the run's mean phase lead at about 0.1 ns. The bench must place its step against the divider's mean phase before the sign is shown again.
+   * - CI time
+     - pending, unmet
+     - The CI rehearsal of commit 5c6a122 took 89 minutes against the 75 aimed at (``signoff/pending``).
    * - Loop gain at slow, powered up at 125 C (review L1)
      - pending, unmet
      - The gain is 0.788 of typical with the band fixed, against the plan's 0.8 to 1.2. No fixed band-to-code table does better, because Kv falls 29 to 38 % from -40 to 125 C while the copy current rises 10 to 12 %. This comes from ring and pump runs outside signoff. The model's bandwidth and peaking rows hold at every corner.
    * - Divider at fast, 1.14 V and 125 C (crossing)
      - pending, unmet
-     - Moduli 8 to 15 give no output, so the specification's range of 4 to 8 misses at 8. Moduli 4 to 7, which the loop uses, divide correctly. The third cell's dynamic node needs a keeper or a static cell.
+     - Moduli 8 to 15 give no output, so the specification's range of 4 to 8 misses at 8. Moduli 4 to 7, which the loop uses, divide correctly. The cause is charge sharing in the third cell's TSPC flops. A reordered cell divides there and at the three corners, but with it the loop bench's whole deck at tt found no operating point, so it is not in the design (crossings document).
    * - Ring fine range at ss, best passives, 1.14 V, 125 C (crossing)
      - pending, unmet
      - 12.8 % against the plan's 14 %, because the V-to-I's ring mirror runs in triode.
@@ -608,15 +622,15 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Window comparator at low supply (crossing)
      - pending, unmet
      - Its thresholds follow the supply, so the high trip is 0.695 V at ff, 1.14 V and 125 C against 0.75 V.
-   * - Operating points at ss, worst passives, 1.14 V, -40 C (crossing)
-     - pending, not run
-     - The pump, output buffer and tank divider benches find no operating point there, so those blocks are not judged at that crossing.
+   * - Pump preset at ss, worst passives, 1.14 V, -40 C (crossing)
+     - pending, unmet
+     - With a 10 Gohm shunt in their benches the output buffer and tank divider pass there. The pump's preset leaves the filter 14.9 mV short of vpre after the bench's 8 us (budget 10 mV) and comes within 10 mV between 8 and 12 us, so that run is refused. The whole loop was not run at any crossing.
    * - The other crossings
      - partly run
      - The crossings run outside CI, on the schematics and without mismatch. The combiner bench ran at one crossing only and signoff refused that run, the bias-fed tank and detector variants did not run, the peak detector and pump did not run at ff with worst passives, and the whole loop ran at no crossing (the corner crossings document).
    * - Whole transistor loop
      - partly run
-     - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider, and a whole transistor run of 22 reference cycles after a step, with its counts and correction. ``make loop-full`` is a recorded target, run once at tt on the combiner's schematic (see Plots). It has not run at slow or fast, nor with the drawn core.
+     - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider, and a whole transistor run of 22 reference cycles after a step, with its counts and correction. ``make loop-full`` is a recorded target, run at tt on the combiner's schematic and on the drawn core (commit eb53b77, see Plots). It has not run at slow or fast, nor on the pipelined MASH.
    * - Logic in the transistor loop
      - not run
      - The loop decks hold the codes on kit tie cells at the preset's values, and only the MASH acts, through d_cosim. Calibration runs in the model with the Verilated logic.
@@ -652,7 +666,7 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - The spread runs only in the model. The 33.3 MHz spur is taken with the spread off, and the dither does not lower it.
    * - Block powers
      - not in CI
-     - The power by block comes from design runs of the block benches, and the logic's power from the flow, which is not built.
+     - The power by block comes from design runs of the block benches, and the logic's power from the flow at typical with an assumed activity (every clock at 100 MHz, inputs at 10 % of REF).
    * - Pump preset at slow
      - known
      - At slow the preset has not quite settled when the band search starts (Start-up). A clamp on the replica amplifier's output while pre is high has not been tried.

@@ -131,3 +131,18 @@ The whole transistor run stopped on a missing layout
 
 CI on the landing machine took 85 minutes
   The 74-minute rehearsal of the cut benches took 85 minutes on the machine that runs CI on a landing. The loop bench's own characterisation now takes only the corner's temperature (its comparison with the model runs there alone), which saves about 10 CPU minutes a corner, the loop's band search uses the short ring runs, and ``make test`` runs beside the sign-off instead of ahead of it.
+
+Logic flow
+----------
+
+The adders came out ripple-like
+  The first routed logic missed setup by 7.4 ns at the slow corner. The MASH's two accumulators were chained three-operand sums, and ABC's speed script turned every adder, Kogge-Stone after Yosys, into about 20 levels of ripple carry, because it met its delay target at the typical Liberty it maps with, while the slow corner runs about 1.7 times slower. The MASH now has two-operand adders on registered stages, the flow keeps the adders as wrapped Kogge-Stone modules, the spread counts its half periods down and registers its step's sign, and the tank trim chooses its code in two scans. The miss is down to 0.22 ns, in the spread's offset update (signoff/pending).
+
+Loop and divider
+----------------
+
+A divider cell that the whole deck could not start
+  The divider cell reordered for the crossing at ff, 1.14 V and 125 C divided at every corner in its own bench, but in the CI rehearsal of commit 5c6a122 the loop bench's pinned run of the whole deck at tt found no operating point with it. The old cell is back, and the crossing's miss stands (doc/crossings.rst).
+
+The step run's correction changed sign
+  With the pipelined MASH, the whole transistor step run's zero-node correction came out negative at every corner for the same 1 ns reference lead. The MASH's start-up holds one more cycle at the integer modulus, so the run's mean phase lead is about 0.1 ns instead of 0.75 ns, and the step placed against the first divider edge is no longer the step intended. Open in signoff/pending until the bench places the step against the divider's mean phase.

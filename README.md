@@ -15,30 +15,34 @@ BIAS (beta multiplier) ─► VtoI, tail, CP, PEAKDET, VCMON
 
 ## Results
 
-The combiner core is drawn, and every figure below that holds it comes from its extracted netlist (capacitance only); the other blocks are schematics, and the model is fitted to them at each corner. Corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives), fast (ff, 1.26 V, -40 C, best passives). "CI run" is the last full `.ci/run` of this work whose figures are quoted, on a clean clone of commit fddc18d with an empty HOME, which simulated the extracted core and ended SIGNOFF OPEN (only the pending flow rows open) for the chip and SIGNOFF PASS for the combiner core (see below); "signoff sim" is a single bench at one corner; "schematic CI run" is the one before the layout, on commit 57335c3.
+The combiner core is drawn, and every figure below that holds it comes from its extracted netlist (capacitance only); the other blocks are schematics, and the model is fitted to them at each corner. Corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives), fast (ff, 1.26 V, -40 C, best passives). "CI rehearsal" is `.ci/run` on a clean clone of commit 5c6a122 with an empty HOME; its rows that do not hold the divider or the logic's spread are those of the design as it stands. The divider and the spread changed after it (commit ab57c0c), so the loop bench's rows come from `signoff sim` of the loop bench at each corner on commit ab57c0c, and the flow's from `make flow` on the same commit. "signoff sim" is a single bench at one corner.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| loop_bandwidth (MHz) | 1.2 to 3.2 | 2.01 | 1.74 | 2.33 | model bench (model), CI run |
-| loop_peaking (dB) | at most 1.5 | 0.79 | 0.75 | 0.83 | as above |
-| cold_start (us) | at most 30 | 25.3 | 25.3 | 25.3 | as above (Verilated logic in the model) |
+| loop_bandwidth (MHz) | 1.2 to 3.2 | 2.01 | 1.73 | 2.33 | model bench (model), CI rehearsal |
+| loop_peaking (dB) | at most 1.5 | 0.80 | 0.76 | 0.84 | as above |
+| cold_start (us) | at most 30 | 25.7 | 25.7 | 25.7 | as above (Verilated logic in the model) |
 | ramp_lock, ramp_band (events) | 0 | 0, 0 | 0, 0 | 0, 0 | as above, worst of three 10 ms ramps (band at its centre, half a step fast, half a step slow) |
-| jitter (ps rms, 10 kHz to 40 MHz) | at most 30 at tt | 11.0 | | | model bench, CI run (random sources only: ring impulse sensitivity and .noise of every block) |
-| spread_depth (%) | 0.47 to 0.53 (stretch) | 0.501 | 0.501 | 0.500 | model bench, CI run |
-| power (mW) | at most 18 at tt | 5.97 | 5.25 | 6.83 | loop bench, whole transistor step run, 100 to 240 ns, the 300 fF load included, CI run |
-| lock_typical, lock_corners (ps) | at most 200 | 88 | 71 | 82 | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), as above |
-| model_agreement (%) | at most 20 | 3.6 | 5.3 | 3.0 | loop bench, whole transistor step run against the model from the same start, as above |
-| range_low, range_high (GHz) | at most 1.56, at least 1.64 | 1.353, 1.870 | 1.410, 1.826 | 1.481, 1.887 | range bench, CI run |
-| band_overlap (% of a step) | at least 20 | 845 | 412 | 1069 | range bench, CI run |
-| ring_spur (dBc) | at most -35 at slow, ten mismatch samples | | -47.2 (worst of ten) | | spur bench, CI run (doc/spur.rst) |
-| tank_swing (mV) | at least 300 at slow, -40 and 125 C | | 438 (-40 C), 390 (125 C) | | swing bench, CI run (doc/swing.rst) |
-| core_swing (mV), combiner configuration | at least 300, -40 and 125 C | 859, 738 | 438, 390 | 963, 855 | swing bench on the core's own configuration, CI run |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 15, 0 | | | logic bench (Verilated logic around the model; Icarus reset test), CI run |
-| flow rows, ref_spur | | not built | | | listed in signoff/pending |
+| jitter (ps rms, 10 kHz to 40 MHz) | at most 30 at tt | 11.0 | | | model bench, CI rehearsal (random sources only: ring impulse sensitivity and .noise of every block) |
+| spread_depth (%) | 0.47 to 0.53 (stretch) | 0.501 | 0.501 | 0.500 | model bench, CI rehearsal |
+| power (mW) | at most 18 at tt | 5.94 | 5.22 | 6.80 | loop bench, whole transistor step run, 100 to 240 ns, the 300 fF load included, signoff sim on ab57c0c |
+| lock_typical, lock_corners (ps) | at most 200 | 28 | 10 | 36 | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter), as above |
+| model_agreement (%) | at most 20 | 1.9 | 1.2 | 2.6 | loop bench, whole transistor step run against the model from the same start, as above |
+| range_low, range_high (GHz) | at most 1.56, at least 1.64 | 1.353, 1.869 | 1.410, 1.826 | 1.481, 1.887 | range bench, CI rehearsal |
+| band_overlap (% of a step) | at least 20 | 845 | 412 | 1069 | range bench, CI rehearsal |
+| ring_spur (dBc) | at most -35 at slow, ten mismatch samples | | -47.2 (worst of ten) | | spur bench, CI rehearsal (doc/spur.rst) |
+| tank_swing (mV) | at least 300 at slow, -40 and 125 C | | 438 (-40 C), 391 (125 C) | | swing bench, CI rehearsal (doc/swing.rst) |
+| core_swing (mV), combiner configuration | at least 300, -40 and 125 C | 860, 738 | 438, 391 | 964, 855 | swing bench on the core's own configuration, CI rehearsal |
+| ref_spur (dBc) | at most -45 (stretch) | -83.9 | -79.4 | -89.7 | pump bench (transistor PFD, pump and filter at the locked phase, the ring's measured gain), CI rehearsal (doc/pump.rst) |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 15, 0 | | | logic bench (Verilated logic around the model; Icarus reset test), signoff sim on ab57c0c |
+| flow_drc (violations) | 0 | 0 | | | flow bench, both corners from one run, `make flow` on ab57c0c |
+| flow_setup, flow_hold (ns) | at least 0 | -0.22, +0.095 | | | as above, worst of slow and fast with a 5 % derate; setup is not met (signoff/pending) |
 
-In the CI run before (commit 6a2243f) the tt loop bench found no operating point for its whole transistor step run on the drawn core (doc/failures.rst). The bench now tries a third start, a conductance that holds vctrl only at the operating point, and in the CI run the tt step run took that start (slow and fast took the first, .ic). The CI run's configuration of the combiner core ended SIGNOFF PASS (DRC, LVS, extraction, core_swing at every corner and end, the layout fault caught).
+The logic through the kit's stock OpenROAD flow (`make flow` on ab57c0c) is 8,844 cells on a 297,591 um2 core (135,717 um2 of cells) and draws 21.1 mW at typical with every clock at 100 MHz and inputs at 10 % of REF, beside the analog part's 5.94 mW at tt (loop bench). About a quarter of the logic's power is the clock of its 977 flip-flops, which run whether or not calibration is active; no clock gating has been done. The flow's own `make lvs` fails as installed and is left out.
 
-Other figures from the same runs:
+At tt the loop bench's step run takes its third start, a conductance that holds vctrl only at the operating point (slow and fast take the first, .ic), as in the CI runs before. Every step run counts 0 of its divider periods off the MASH's word. Its correction on the filter's zero node came out negative in this round (-0.67, -0.84 and -0.71 mV at tt, slow and fast, signoff sim on ab57c0c), where the CI run of commit 7234187 gave +1.31, +1.45 and +1.51 mV for the same 1 ns reference lead. The pipelined MASH starts with one more cycle at the integer modulus, so its quantisation phase over the run's first cycles sits about a third of a ring period behind, and the mean phase error over the run falls from 748 to 106 ps at slow: the step that the bench places against the first divider edge is no longer a 1 ns lead on average. The correction's sign is therefore not shown for this design, and the item is open in signoff/pending until the bench places its step against the divider's mean phase.
+
+Other figures, from the CI run of commit 7234187 (before this round's changes to the MASH, the spread and the tank trim; the model bench's figures of the CI rehearsal differ from these by at most 0.01 in the loop-gain factors and 0.1 ps in the MASH jitter):
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -58,7 +62,7 @@ The drawn core moved these figures against the schematic CI run: the tank codes 
 
 The whole transistor step run at tt (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 36 ps at worst (3.6 % of the 1 ns step, CI run with the drawn core; 3.5 % on the schematic in the schematic CI run). With the reference 1 ns late instead (`make loop-lag`, tt, on the schematic) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction has the right sign for both signs of phase error; that run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for.
 
-The whole transistor loop's 1.5 us run at tt (`make loop-full` on commit e8babc5, before the combiner was drawn, so with its schematic) locked. It started 1067 ps from lock after the preset, and its 12-cycle mean error ended at 54.7 ps against the 200 ps limit, with 5.92 mW and 1.5998 GHz out, in 87.8 CPU minutes and 155,590 time steps (doc/lock_transient_transistors.png). Each cycle's error sits up to 1.25 ns (two thirds of a ring period) either side of that mean, as the MASH's moduli 6, 4, 6 about 16/3 make it. The run before it, without the PFD's clearing pulse, had ended at 385 ps (doc/failures.rst).
+The whole transistor loop's 1.5 us run at tt (`make loop-full` on commit eb53b77, with the drawn combiner core extracted, before this round's changes to the divider bench, the MASH, the spread and the tank trim) locked. It started 1067 ps from lock after the preset, and its 12-cycle mean error ended at 54.6 ps against the 200 ps limit, with 5.95 mW and 1.5998 GHz out, in 81.6 CPU minutes and 155,548 time steps (doc/lock_transient_transistors.png). Each cycle's error sits up to 1.25 ns (two thirds of a ring period) either side of that mean, as the MASH's moduli 6, 4, 6 about 16/3 make it. The same run on the schematic core (commit e8babc5) had ended at 54.7 ps, and the run before that, without the PFD's clearing pulse, at 385 ps (doc/failures.rst).
 
 The whole deck runs at about 4 CPU seconds a nanosecond at tt. By device count the output buffer (18 %), the divider (18 %), the PFD (13 %) and the window comparator (12 %) carry most of the 746 MOSFETs, and device evaluation is about 90 % of the time. reltol 5e-3 in the whole-deck decks cut the time points of the step run by 22 % (31,802 to 24,861) and moved its 12-cycle means by at most 2.7 ps, its counts and correction not at all.
 
@@ -77,11 +81,11 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does | Time |
 |---|---|---|
 | `make loop` | builds the tools, the logic and the model, runs the loop bench at tt (the closed loop) and writes `doc/lock_transient.png` | about 45 minutes on one core for the bench, its characterisation on a second |
-| `make test` | builds everything from source and runs the measurement, model, jitter and characterisation tests, the logic's tests, its reset test, lint and synthesis | about 2 minutes |
+| `make test` | builds everything from source and runs the measurement, model, jitter and characterisation tests, the logic's tests, its reset test, lint and synthesis, and the flow's report tests | about 2 minutes |
 
-Other targets: `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make layout` (the combiner core's GDS under build/gds and `doc/combiner_layout.png`), `make layout-lvs` (the kit's KLayout LVS deck on it), `make behav`, `make tables`, `make signoff` (the chip's configuration, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source and draws the combiner, runs `make test`, prints the pending list, runs `signoff run signoff/combiner.toml` beside `signoff run signoff/amelok.toml`, and prints its wall and CPU time.
+Other targets: `make flow` (the logic through the kit's stock OpenROAD flow under build/flow, about 20 minutes on two cores; the flow's own `make lvs` fails as installed and is left out), `make range` (tuning range at tt, writes `doc/tuning_curves.png`), `make loop-full` (the whole transistor loop for 1.5 us at tt, about 100 CPU minutes), `make loop-lag` (the whole transistor step run with the reference 1 ns late), `make model` (the model bench at tt), `make crossings` (every block's bench at the specification's crossing corners, about an hour), `make layout` (the combiner core's GDS under build/gds and `doc/combiner_layout.png`), `make layout-lvs` (the kit's KLayout LVS deck on it), `make behav`, `make tables`, `make signoff` (the chip's configuration, as CI runs it). `CORNER=slow` or `CORNER=fast` runs a bench at another corner. CI (`.ci/run`) builds from source and draws the combiner, prints the pending list, runs `make test` beside `signoff run signoff/combiner.toml` and `signoff run signoff/amelok.toml`, and prints its wall and CPU time.
 
-The last full CI run in this work (`.ci/run` on a clean clone of commit 7234187 with an empty HOME and shared/ beside it; the commits after it change documents and the pending list only) built everything, drew the combiner, passed `make test` and the lock check, and took 74 minutes of wall time and 518 CPU minutes on the eight cores, against the 75 minutes aimed at: one minute to spare, so a slower machine can miss it. The chip's configuration ended SIGNOFF OPEN, with only the three flow rows open (listed in the pending file), and its three faults were caught in 12 minutes; the combiner's ended SIGNOFF PASS. Every figure came out as in the CI run of commit fddc18d that the tables above quote (its signoff table compared column by column), which took 78 minutes. CPU minutes per run, from the runs' own logs in the 74-minute run: loop bench 24 to 31 besides its characterisation (step run 13 to 18, settling run 8 to 9, pinned count 3 to 4), range bench 32 to 43 (ring band decks 9 to 11), swing bench 9 to 15, spur bench about 4 a sample, model bench about 15 for the characterisation. The chip's rows took 60 minutes and the faults 12, one after the other; the loop bench, last in the rows' order, started 11 minutes in and ended the rows. The run before the two CI runs above (commit 6a2243f) took 112 minutes and failed on the tt loop bench's operating point, and the CI run after it was stopped at 120 minutes with every run of the chip started at once (doc/failures.rst).
+The last full CI run in this work is a rehearsal: `.ci/run` on a clean clone of commit 5c6a122 with an empty HOME and shared/ beside it, started with `env -i` keeping PATH, PDK_ROOT, HOME and CI. It built everything, drew the combiner, passed `make test` and the lock check, and took 89 minutes of wall time and 572 CPU minutes on the eight cores, against the 75 minutes aimed at (listed in signoff/pending). The chip's rows took 63 minutes and its faults 25; from its 53rd minute three loop bench runs and a flow run of a later commit shared the cores with it, which about doubled the faults' 12 minutes of the run before. The chip's configuration ended SIGNOFF FAIL: with the reordered divider cell of that commit, the loop bench's pinned run of the whole deck at tt found no operating point, so power, lock_typical, lock_corners and model_agreement had no tt figure. Every other row passed or was open as listed (flow_setup at -0.33 ns), the loop bench passed at slow and fast with that cell, its three faults were caught, and the combiner's configuration ended SIGNOFF PASS. Commit ab57c0c puts the old divider cell back (doc/crossings.rst) and changes the spread's offset update; with it the loop bench passed at tt, slow and fast and the logic bench passed (`signoff sim`, figures in the table above), and `make flow` gave the flow's figures. The whole of CI has not run on that commit. CPU minutes per run in the rehearsal, from the runs' own logs: range bench 32 to 43, spur bench about 4.4 a sample, swing bench 9 to 15, model bench about 14 for the characterisation, pump bench about 1.8, flow bench about 40 (two threads), and the loop bench's own characterisation, now at the corner's temperature alone, about 6 minutes of ngspice time at slow against the model bench's 14 CPU minutes for three temperatures. The run of commit 7234187 before it took 74 minutes here and 85 on the machine that runs CI on a landing (doc/failures.rst).
 
 ## Layout of the project
 
@@ -91,7 +95,8 @@ The last full CI run in this work (`.ci/run` on a clean clone of commit 7234187 
 | `layout/` | the combiner core's layout script (kit PCells by klayout, placement and wiring by gdstk) and the kit LVS deck's wrapper |
 | `rtl/` | SystemVerilog: the calibration logic (`amelok_logic`), the MASH and its d_cosim wrapper |
 | `model/` | C++17 event-driven model (`amelok-model`), its tests, the logic bench around the Verilated logic, the jitter estimate |
-| `benches/` | ngspice block benches; the command benches `range`, `loop`, `model` (characterisation), `logic`, the noise part and the crossings |
+| `benches/` | ngspice block benches; the command benches `range`, `spur`, `swing`, `pump`, `loop`, `model` (characterisation), `logic`, the noise part and the crossings |
+| `flow/` | the logic's OpenROAD flow script, its configuration and constraints, and the reading of its reports with their tests |
 | `meas/` | C++17 measurement tool `amelok-meas` and its tests |
 | `tools/` | C++17 sizing-table builder `amelok-tables` |
 | `signoff/` | the configuration, the locked limits (equal copies) and the pending list |
