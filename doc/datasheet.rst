@@ -550,11 +550,11 @@ Plots
 
 .. figure:: tuning_curves.png
 
-   Three times the ring frequency against vctrl for every band at the window's ends. Range bench at tt on the schematics, from the first CI run of the first closed loop (committed with e0aa66e). The ring has not changed since, and the CI run of commit 7234187 gives 1.353 to 1.869 GHz for the run of bands that holds 1.6 GHz, against 1.400 to 1.883 GHz in this plot's run.
+   Three times the ring frequency against vctrl for every band at the window's ends. Range bench at tt in the CI rehearsal of commit 5c6a122 (the ring a schematic, the combiner core extracted as its load), drawn by ``doc/plots.py`` from that run's ring table. The run of bands that holds 1.6 GHz spans 1.353 to 1.869 GHz.
 
 .. figure:: lock_transient.png
 
-   vctrl and the PFD phase error of the loop bench's settling run at tt (behavioural oscillator and divider around the transistor PFD, pump and filter), from the same first CI run, before the pump got its replica amplifier and before the preset was taken from the whole deck's own count. That run ended at 90 ps. The settling run of the CI run of commit 7234187 ended at 88.3 ps, and its plot has not been redrawn.
+   vctrl and the PFD phase error of the loop bench's settling run at tt (behavioural oscillator and divider around the transistor PFD, pump and filter), from ``signoff sim`` of the loop bench on commit ab57c0c, drawn by ``doc/plots.py``. It started 1.05 ns from lock and its 12-cycle mean error ended at 27.8 ps.
 
 .. figure:: lock_transient_transistors.png
 
