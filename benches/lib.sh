@@ -45,3 +45,27 @@ tie() {
     fi
   done
 }
+
+# CPU minutes of this bench so far: report_cpu NAME. These are the shell's own times and those
+# of every child it has waited for, background jobs and their ngspice runs included once waited for.
+# It must run in the bench's own shell, since a subshell has times of its own.
+report_cpu() {
+  times > cpu_times.txt
+  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
+                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
+}
+
+# Both PFD flip-flops start with Q and the slave latch low, since an operating point can
+# leave dn on. Where the divider's output starts high, as in the whole deck at tt, the down
+# flip-flop's open slave passes its master (holding D) at once, and forcing the master too
+# leaves the whole deck with no operating point; there the reference clears the PFD with
+# one short pulse before its regular edges (clear_pfd in the loop bench). pfd_ic PREFIX
+pfd_ic() {
+  local prefix=$1 flop line=".ic"
+  for flop in xfup xfdn; do
+    line="$line v($prefix.$flop.net5)=0 v($prefix.$flop.net1)={vdd} v($prefix.$flop.net2)={vdd}"
+    line="$line v($prefix.$flop.net6)=0 v($prefix.$flop.net4)={vdd}"
+  done
+  echo "$line"
+  echo ".ic v($prefix.qup)=0 v($prefix.qupb)={vdd} v($prefix.qdn)=0 v($prefix.qdnb)={vdd}"
+}

@@ -13,21 +13,6 @@ stop_ns=${AMELOK_STOP_NS:-1500}
 pinned_ns=50
 step_cycles_ns=240
 
-# Both PFD flip-flops start with Q and the slave latch low, since an operating point can
-# leave dn on. Where the divider's output starts high, as in the whole deck at tt, the down
-# flip-flop's open slave passes its master (holding D) at once, and forcing the master too
-# leaves the whole deck with no operating point; there the reference clears the PFD with
-# one short pulse before its regular edges (see clear_pfd). pfd_ic PREFIX
-pfd_ic() {
-  local prefix=$1 flop line=".ic"
-  for flop in xfup xfdn; do
-    line="$line v($prefix.$flop.net5)=0 v($prefix.$flop.net1)={vdd} v($prefix.$flop.net2)={vdd}"
-    line="$line v($prefix.$flop.net6)=0 v($prefix.$flop.net4)={vdd}"
-  done
-  echo "$line"
-  echo ".ic v($prefix.qup)=0 v($prefix.qupb)={vdd} v($prefix.qdn)=0 v($prefix.qdnb)={vdd}"
-}
-
 # Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK [hold]
 # "hold" pins vctrl with a bench source, so the pump cannot pull the ring while
 # the reference is off and the divider's edges are those of the loop at its start

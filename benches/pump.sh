@@ -5,13 +5,6 @@ source "$root/benches/presets.sh"
 
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# CPU minutes of this bench so far, its ngspice runs included
-report_cpu() {
-  times > cpu_times.txt
-  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
-                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
-}
-
 # Stepped ring runs
 # One deck holds several settings of band and vctrl in a row, so that only the first pays
 # for the start-up. The first lasts 24 ns and is counted from 14 ns, which read 0.02 % above
@@ -238,17 +231,6 @@ pump_deck() {
     echo ".end"
   } > "$name.sp"
   spice "$name"
-}
-
-# Both PFD flip-flops start with Q and the slave latch low, since an operating point can leave dn on
-pfd_ic() {
-  local prefix=$1 flop line=".ic"
-  for flop in xfup xfdn; do
-    line="$line v($prefix.$flop.net5)=0 v($prefix.$flop.net1)={vdd} v($prefix.$flop.net2)={vdd}"
-    line="$line v($prefix.$flop.net6)=0 v($prefix.$flop.net4)={vdd}"
-  done
-  echo "$line"
-  echo ".ic v($prefix.qup)=0 v($prefix.qupb)={vdd} v($prefix.qdn)=0 v($prefix.qdnb)={vdd}"
 }
 
 # Locked phase

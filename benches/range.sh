@@ -5,15 +5,6 @@ source "$root/benches/presets.sh"
 
 ends=(0.35 0.80)
 
-# CPU minutes of this bench so far: report_cpu NAME. These are the shell's own times and those
-# of every child it has waited for, the tank jobs and their ngspice runs included once waited for.
-# It must run in the bench's own shell, since a subshell has times of its own.
-report_cpu() {
-  times > cpu_times.txt
-  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
-                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
-}
-
 # Every band at both ends, the ring loaded by the combiner's switch gates. Each run counts
 # 15 periods after 20 ns, once the ring and its bias have settled (a count over 28 to 33 ns
 # reads to well under 1e-4, against band steps of about 5 %). A band is at most about 5 %

@@ -3,13 +3,6 @@
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
-# CPU minutes of this bench so far, its ngspice runs included (as in the range bench)
-report_cpu() {
-  times > cpu_times.txt
-  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
-                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
-}
-
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # Short ring run for the searches: 40 ns, counted from 12 ns. The preset's own runs count

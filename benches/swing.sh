@@ -128,14 +128,6 @@ test_swing_stats() {
   echo "test_swing_stats: pass"
 }
 
-# CPU minutes of this bench so far, its ngspice runs included: report_cpu NAME.
-# It must run in the bench's own shell, since a subshell has times of its own.
-report_cpu() {
-  times > cpu_times.txt
-  awk -v name="$1" 'function minutes(t) { split(t, p, "m"); sub(/s$/, "", p[2]); return p[1] + p[2] / 60 }
-                    { total += minutes($1) + minutes($2) } END { printf "%s = %.2f\n", name, total }' cpu_times.txt
-}
-
 # The whole run is one function, so that bash has read all of it before the first simulation
 main() {
   netlist=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")

@@ -206,6 +206,8 @@ Options parse(const std::vector<std::string>& args)
     return options;
 }
 
+}
+
 void print(std::ostream& out, const std::string& name, double value)
 {
     if (!std::isfinite(value))
@@ -214,6 +216,8 @@ void print(std::ostream& out, const std::string& name, double value)
     std::snprintf(text, sizeof text, "%.9g", value);
     out << name << " = " << text << "\n";
 }
+
+namespace {
 
 std::vector<double> edges_in(const std::vector<double>& edges, double from, double to)
 {

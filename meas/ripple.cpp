@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <stdexcept>
 
+#include "cli.hpp"
 #include "signal.hpp"
 #include "wrdata.hpp"
 
@@ -22,15 +23,6 @@ const char* usage = R"(usage: amelok-meas ripple FILE --col C --period P --from 
   --kv (Hz per unit of C), also spur_dbc = 20 log10(K A P / 2), the sideband of
   narrowband FM by the fundamental A.
 )";
-
-void print(std::ostream& out, const std::string& name, double value)
-{
-    if (!std::isfinite(value))
-        throw std::runtime_error(name + " is not a finite number");
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    out << name << " = " << text << "\n";
-}
 
 }
 
