@@ -113,7 +113,7 @@ Second review
      - major
      - Constrain ckdiv at four periods of the fastest selectable ring, less jitter and the divider's setup time on p[3:0].
      - flow_setup row.
-     - The rule is in the logic's design. The flow is not built (flow rows pending).
+     - Constraint built (flow/constraints.sdc): ckdiv at 2.596 ns, four periods of band 0 at fast and -40 C (1.0904 GHz, model bench) less 66 ps of jitter and the divider's 1.006 ns setup on p[3:0], measured at fast. The routed logic misses it by 0.22 ns at slow, in the spread's offset update (make flow on commit ab57c0c; flow_setup pending).
    * - S5
      - A 5-bit linear bank cannot give both 5 % steps and a 4:1 span, and a 4:1 ring has a first step of 9.7 %.
      - major
