@@ -11,7 +11,13 @@
 namespace check {
 
 std::string case_dir;
+std::string wave_dir;
 std::string work_dir;
+
+std::string wave(const std::string& name)
+{
+    return wave_dir + "/" + name;
+}
 
 std::vector<Case>& cases()
 {
@@ -103,12 +109,13 @@ std::string write_wave(const std::string& name, const std::vector<std::string>& 
 
 int main(int argc, char** argv)
 {
-    if (argc != 3) {
-        std::cerr << "usage: amelok-meas-test CASE_DIR WORK_DIR\n";
+    if (argc != 4) {
+        std::cerr << "usage: amelok-meas-test CASE_DIR WAVE_DIR WORK_DIR\n";
         return 2;
     }
     check::case_dir = argv[1];
-    check::work_dir = argv[2];
+    check::wave_dir = argv[2];
+    check::work_dir = argv[3];
 
     int passed = 0, failed = 0;
     for (const auto& test : check::cases()) {

@@ -26,7 +26,11 @@ struct Failure : std::runtime_error {
 
 // Folders given on the command line
 extern std::string case_dir;
+extern std::string wave_dir;
 extern std::string work_dir;
+
+// ngspice output that the build makes from a deck in case_dir
+std::string wave(const std::string& name);
 
 void expect(bool condition, const std::string& what);
 void expect_near(double actual, double wanted, double tolerance, const std::string& what);

@@ -63,7 +63,7 @@ CASE(edges_none)
 
 CASE(freq_ngspice_sine)
 {
-    auto run = check::meas({"freq", check::case_dir + "/sine.txt", "--col", "v(a)", "--from", "0.5e-9",
+    auto run = check::meas({"freq", check::wave("sine.txt"), "--col", "v(a)", "--from", "0.5e-9",
                             "--to", "4.5e-9", "--level", "0.6"});
     expect(run.status == 0, run.err);
     expect_near(run.value("freq_hz"), 1e9, 1e5, "freq_hz");
@@ -71,7 +71,7 @@ CASE(freq_ngspice_sine)
 
 CASE(freq_ngspice_differential)
 {
-    auto run = check::meas({"freq", check::case_dir + "/sine.txt", "--col", "v(a)", "--col2", "v(b)",
+    auto run = check::meas({"freq", check::wave("sine.txt"), "--col", "v(a)", "--col2", "v(b)",
                             "--from", "0.5e-9", "--to", "4.5e-9"});
     expect(run.status == 0, run.err);
     expect_near(run.value("freq_hz"), 1e9, 1e5, "freq_hz");
@@ -96,14 +96,14 @@ CASE(freq_tank_differential)
 
 CASE(freq_one_edge)
 {
-    check::expect_failure({"freq", check::case_dir + "/sine.txt", "--col", "v(a)", "--from", "0.5e-9",
+    check::expect_failure({"freq", check::wave("sine.txt"), "--col", "v(a)", "--from", "0.5e-9",
                            "--to", "1.2e-9", "--level", "0.6"},
                           "too few edges");
 }
 
 CASE(freq_window_outside)
 {
-    check::expect_failure({"freq", check::case_dir + "/sine.txt", "--col", "v(a)", "--from", "1e-9",
+    check::expect_failure({"freq", check::wave("sine.txt"), "--col", "v(a)", "--from", "1e-9",
                            "--to", "9e-9", "--level", "0.6"},
                           "outside the data");
 }

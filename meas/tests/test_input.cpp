@@ -21,7 +21,7 @@ void lock_fails(const std::string& file, const std::string& message)
 
 CASE(input_ngspice_layout)
 {
-    auto wave = amelok::read_wrdata(cases("sine.txt"));
+    auto wave = amelok::read_wrdata(check::wave("sine.txt"));
     expect(wave.names == std::vector<std::string>({"time", "v(a)", "v(b)", "i(vdd)"}), "header");
     expect(wave.rows() == 258, "rows " + std::to_string(wave.rows()));
     expect(wave.column("i(vdd)")[7] == -1e-3, "i(vdd)");
@@ -83,34 +83,34 @@ CASE(input_without_singlescale)
 
 CASE(input_unknown_column)
 {
-    check::expect_failure({"freq", cases("sine.txt"), "--col", "v(c)", "--from", "1e-9", "--to", "4e-9"},
+    check::expect_failure({"freq", check::wave("sine.txt"), "--col", "v(c)", "--from", "1e-9", "--to", "4e-9"},
                           "no column 'v(c)'");
 }
 
 CASE(input_unknown_subcommand)
 {
-    check::expect_failure({"jitter", cases("sine.txt")}, "unknown subcommand");
+    check::expect_failure({"jitter", check::wave("sine.txt")}, "unknown subcommand");
 }
 
 CASE(input_unknown_option)
 {
-    check::expect_failure({"mean", cases("sine.txt"), "--col", "v(a)", "--from", "0", "--to", "1e-9", "--avg"},
+    check::expect_failure({"mean", check::wave("sine.txt"), "--col", "v(a)", "--from", "0", "--to", "1e-9", "--avg"},
                           "unknown option --avg");
 }
 
 CASE(input_option_without_value)
 {
-    check::expect_failure({"mean", cases("sine.txt"), "--col", "v(a)", "--from", "0", "--to"}, "needs a value");
+    check::expect_failure({"mean", check::wave("sine.txt"), "--col", "v(a)", "--from", "0", "--to"}, "needs a value");
 }
 
 CASE(input_missing_option)
 {
-    check::expect_failure({"mean", cases("sine.txt"), "--col", "v(a)", "--from", "0"}, "--to is required");
+    check::expect_failure({"mean", check::wave("sine.txt"), "--col", "v(a)", "--from", "0"}, "--to is required");
 }
 
 CASE(input_bad_option_number)
 {
-    check::expect_failure({"mean", cases("sine.txt"), "--col", "v(a)", "--from", "0", "--to", "1ns"},
+    check::expect_failure({"mean", check::wave("sine.txt"), "--col", "v(a)", "--from", "0", "--to", "1ns"},
                           "not a number");
 }
 

@@ -171,14 +171,14 @@ CASE(lock_too_few_divider_edges)
 
 CASE(lock_ngspice_clocks)
 {
-    auto run = check::meas({"lock", check::case_dir + "/clocks.txt", "--ref", "v(ref)", "--div", "v(ckdiv)",
+    auto run = check::meas({"lock", check::wave("clocks.txt"), "--ref", "v(ref)", "--div", "v(ckdiv)",
                             "--level", "0.6"});
     expect(run.status == 0, run.err);
     expect_near(run.value("lock_error_ps"), 25, 0.01, "lock_error_ps");
     expect_near(run.value("lock_mean_ps"), 25, 0.01, "lock_mean_ps");
     expect_near(run.value("lock_cycles"), 50, 0, "lock_cycles");
 
-    auto reference = check::meas({"freq", check::case_dir + "/clocks.txt", "--col", "v(ref)", "--from", "0",
+    auto reference = check::meas({"freq", check::wave("clocks.txt"), "--col", "v(ref)", "--from", "0",
                                   "--to", "500e-9"});
     expect_near(reference.value("freq_hz"), 100e6, 1, "reference freq_hz");
 }

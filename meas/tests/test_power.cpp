@@ -26,7 +26,7 @@ std::string supplies(const std::string& name, double i1_start, double i1_end, do
 
 CASE(power_ngspice_resistor)
 {
-    auto run = check::meas({"power", check::case_dir + "/sine.txt", "--v", "1.2", "--i", "i(vdd)",
+    auto run = check::meas({"power", check::wave("sine.txt"), "--v", "1.2", "--i", "i(vdd)",
                             "--from", "1e-9", "--to", "4e-9"});
     expect(run.status == 0, run.err);
     expect_near(run.value("power_mw"), 1.2, 1e-6, "power_mw");
