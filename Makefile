@@ -17,8 +17,9 @@ include model/model.mk
 include model/jitter.mk
 include layout/layout.mk
 include flow/flow.mk
+include doc/doc.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test flow-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test flow-test results-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
