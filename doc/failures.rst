@@ -145,4 +145,4 @@ A divider cell that the whole deck could not start
   The divider cell reordered for the crossing at ff, 1.14 V and 125 C divided at every corner in its own bench, but in the CI rehearsal of commit 5c6a122 the loop bench's pinned run of the whole deck at tt found no operating point with it. The old cell is back, and the crossing's miss stands (doc/crossings.rst).
 
 The step run's correction changed sign
-  With the pipelined MASH, the whole transistor step run's zero-node correction came out negative at every corner for the same 1 ns reference lead. The MASH's start-up holds one more cycle at the integer modulus, so the run's mean phase lead is about 0.1 ns instead of 0.75 ns, and the step placed against the first divider edge is no longer the step intended. Open in signoff/pending until the bench places the step against the divider's mean phase.
+  With the pipelined MASH, the whole transistor step run's zero-node correction came out negative at every corner for the same 1 ns reference lead (-0.67, -0.84 and -0.71 mV at tt, slow and fast, ``signoff sim`` of the loop bench on commit ab57c0c, against +1.31, +1.45 and +1.51 mV in the CI run of commit 7234187). The MASH's start-up holds one more cycle at the integer modulus, so the run's mean phase lead is about 0.1 ns instead of 0.75 ns, and the step placed against the first divider edge is no longer the step intended. Open in signoff/pending until the bench places the step against the divider's mean phase.

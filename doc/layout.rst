@@ -107,3 +107,8 @@ Layout fault
 ------------
 
 ``tests/faults/bank_cap_size.patch`` draws both MIM caps of bank bit 2 at bit 1's side (10.3 um for 14.6 um). The layout stays DRC-clean, but signoff's lvs reports ``XC2p is cap_cmim area=213.16 in the schematic and area=106.09 in the layout`` and the same for XC2n, so the fault entry in ``signoff/combiner.toml`` (``fails = "lvs"``) is caught. The kit's deck, run on the patched layout by hand, also reported a mismatch.
+
+Effect on the chip's figures
+----------------------------
+
+In the CI run of commit 7234187, which held the drawn core, the chip's figures moved against the schematic CI run as follows. The tank codes found by the model's cold start fell by one to two codes (8, 5 and 11 to 7, 3 and 9 at tt, slow and fast) and the preset's by one (8 to 7 at tt, 11 to 10 at fast), since the layout's 79 fF on each tank node lowers the free-running tank by 1.3 to 2.4 %. The swing at the preset fell from 474 to 394 mV at slow and rose from 778 to 820 mV at tt. The ring's range, the band overlap and the model's loop rows did not move beyond the fourth digit, and the loop's lock error, power and model agreement at slow moved by under 1 % (71 ps, 5.23 to 5.25 mW, 5.3 %). The oscillator gain at lock moved by 1 to 5 % (322 to 326 MHz/V at tt, 245 to 248 at slow, 346 to 362 at fast), while the loop-gain factors stayed at 1.00, 0.86 and 1.16 of typical, so the loop filter and the pump table were kept as designed.
