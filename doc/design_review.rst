@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification, its limits and the plan. Each finding below was checked against the plan's numbers and the plan was fixed. A second review of the plan followed (cases S1 to S5), then a review of the first loop (L1 to L5) and one of the revised plan (P1 to P5). This table keeps each failing case, the fix, the test or run that covers it, and where it stands. Status says what the current build covers and what it leaves open.
+The plan was reviewed before any design work by reviewers who had only the specification, its limits and the plan. Each finding below was checked against the plan's numbers and the plan was fixed. A second review of the plan followed (cases S1 to S5), then a review of the first loop (L1 to L5), one of the revised plan (P1 to P5), one of the landed design after the logic, the model and the drawn combiner (T1 to T13), and one of the revision that answered it (V1 to V5). This table keeps each failing case, the fix, the test or run that covers it, and where it stands. Status says what the current build covers and what it leaves open.
 
 First review
 ------------
@@ -208,3 +208,143 @@ Review of the revised plan
      - Added with the plan.
      - lock check.
      - Built. ``signoff/combiner.toml`` includes it, with the drawn core's layout, DRC, LVS, extraction, the swing bench and a layout fault (doc/layout.rst).
+
+Review after the logic, the model and the drawn combiner
+--------------------------------------------------------
+
+The design as landed at commit 21a484a was reviewed four times side by side, once for each concern: the analog blocks and the closed loop, the logic and its flow, the model against independent calculations, and the documents, tests and CI against the project's rules. The model's bandwidth, peaking, phase step, random and MASH jitter, spread depth and EMI reduction agreed with the independent calculations within 1.5 % at tt and slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - T1
+     - The IP's power leaves out the logic. The flow gives the logic 21.1 mW at tt (8,844 cells, 977 flip-flops, every one clocked at 100 MHz, no clock gate), and a gate-level run of LOCKED with the spread on gives 6.3 mW before the clock tree, 96 % of it flip-flop clock pins. With the analog 5.94 mW the IP is 12 to 27 mW against 18. Words are held several times over, the trim stores all sixteen levels, and counters are wider than their windows.
+     - serious (power)
+     - Lean logic with one copy of each word per domain, an online choice in the trim and counters sized to their windows. The kit's clock gate (sg13g2_lgcp) on every group that only calibration or the bus uses. At most 3 mW in LOCKED with the spread on, from simulated activity after clock-tree synthesis.
+     - flow bench prints the logic's power from a gate-level activity file of LOCKED with the spread on; row logic_power.
+     - Open. The lean logic, its clock gates and the flow bench's activity-based power are later work. Until then logic_power stands in the pending list, and the datasheet gives the IP's power as the analog total plus the flow's vectorless 21.1 mW (make flow on commit ab57c0c).
+   * - T2
+     - A tank that beats 1 to 2 % off three times the ring after lock makes the logic re-enter LOCKED 92 to 98 times in 500 us without running TANK or reaching ERROR, and holds ``locked`` and the output enable high about half the time while the output is off frequency. Relock checks the tank over 64-cycle windows, LOCKED over 256, the attempts clear on every entry to LOCKED, and the trim's timer restarts on every loss of lock.
+     - serious (lock flag, reliability)
+     - With a tank code held, relock checks the tank over LOCKED's own window. A loss of lock within a few windows of relock clears the tank's validity so that TANK runs. The attempts clear only after a full tracking period in LOCKED.
+     - logic bench cases with the tank beating 1, 2 and 3 %: ``locked`` falls and stays low until TANK has run, ERROR after the attempts.
+     - Open. The relock rules and the three logic bench cases are later work.
+   * - T3
+     - The ckdiv period is taken as four ring periods less jitter less the divider's 1.006 ns setup on p, so every register path on ckdiv is timed 1.006 ns too tight. The failing offset path at -0.22 ns has about +0.79 ns against the right constraint.
+     - serious (flow_setup)
+     - ckdiv at four ring periods less jitter, the divider's setup as an output delay on p, and the pipeline registers that served only the tight period dropped where the flow still meets.
+     - flow bench: flow_setup, flow_hold, flow_drc.
+     - Open. The constraint as an output delay on p is later work, and flow_setup stands in the pending list.
+   * - T4
+     - The logic's tests miss a factor and a sign. Every band given icp code 4 passes the Icarus test and the model's cold start. An up-spread is caught by one count of a window that depends on where the sweep falls, and the model's depth test is blind to the sign. The cause of ``tank_out_of_reach`` is computed and never checked.
+     - major
+     - icp checked against the table at every band and corner, every ring count in LOCKED at or below N times the window, the depth signed, and the cause checked.
+     - the two mutations (every icp 4, up-spread) applied to a copy fail the tests.
+     - Open. The checks and the two mutations are later work.
+   * - T5
+     - The step run's correction cannot show the loop's sign. The step is placed against one divider edge while the MASH's phase spans +-1.25 ns, and the zero node is read once near the peak of the error's running integral, so the -0.67 to -0.84 mV read for a nominal lead follows from a start effect of about -1.2 mV.
+     - serious (the specification's ten-cycle run)
+     - A +1 ns and a -1 ns step from the same start and MASH sequence, with correction(lead) - correction(lag) > 0. The pump's net charge each cycle, metered through a 0 V source, against that cycle's phase error, and the model's predicted zero-node change printed beside.
+     - loop bench at every corner: correction_mv and charge_sign_misses.
+     - The loop bench makes the lead and the lag run from the same start and MASH sequence at tt, slow and fast. correction_mv is correction(lead) - correction(lag) and must be positive, and charge_sign_misses counts the cycles whose net pump charge has the other sign than their phase error. The model's predicted zero-node change is printed beside.
+   * - T6
+     - The model agreement cannot see C1. The 22-cycle window ends before the error's zero crossing, so halving C1 scores 4.2 % and loop-gain factors from 0.64 to 1.6 stay under 20 %.
+     - major (model_agreement)
+     - Score the zero node's trajectory beside the 12-cycle mean error over the same run, whichever is worse.
+     - loop bench: model_error_pct at every corner; the model test with C1 halved.
+     - model_error_pct (row model_agreement) is the larger of two scores over the lead and lag runs: the largest difference of the 12-cycle mean PFD errors as a share of the step, and the largest difference of the zero-node trajectories as a share of the transistor run's own change. A model test with C1 halved (``make test``) shows that the score sees it (review V3).
+   * - T7
+     - The preset is the longest step of the cold start and the model does not simulate it. The pump takes 6.2 us at tt, 7.9 at slow and 8 to 12 at ss, 1.14 V, -40 C against a fixed 8 us wait, 31 % of the cold start with 14 % margin.
+     - major (cold_start margin, crossings-op)
+     - A preset drive of about 50 uA, the wait counted from reset and the model's preset slew-limited as the pump bench measures it.
+     - cp bench preset time at every corner and crossing; cold_start.
+     - Open. The stronger preset drive, the wait from reset and the model's slew-limited preset are later work, and the crossing at ss, 1.14 V, -40 C stands in the pending list (crossings-op).
+   * - T8
+     - The whole-deck start rests on bench helpers (.ic, then an ideal switch, then a 1 S behavioural conductance on vctrl, and an extra reference pulse). The repaired divider cell is held out because the start fails with it, and the kept cell fails at ff, 1.14 V, 125 C for moduli 5 and 6 once the ring period passes 3 ns.
+     - major (lock on transistors, crossings-mmd)
+     - Start the closed-loop decks from the pinned run's own end state (every node by .ic, uic), adopt the repaired divider cell, and add a slow-clock case at that crossing to the mmd bench.
+     - loop bench at every corner with one start; mmd bench.
+     - Every closed-loop deck of the loop bench starts from the pinned run's own end state, every node by .ic with uic, with no behavioural hold on vctrl and no extra reference pulse, at tt, slow and fast (review V1 gives the PFD's state). The repaired divider cell and the slow-clock case at ff, 1.14 V and 125 C are judged by the mmd bench.
+   * - T9
+     - The V-to-I's ring mirror is in triode at ss, 1.14 V, 125 C: fine range 12.8 % against 14 %, Kv 213 MHz/V, loop gain 0.788. The V-to-I is also the largest noise source (a figure of merit of -144.7 dBc/Hz against -151.7 for the ring's devices alone).
+     - major (crossings-ring-fine, review L1, jitter)
+     - A mirror with a lower saturation voltage and a quieter transconductor (longer devices, more degeneration).
+     - ring and vtoi benches at the crossings; jitter_ps.
+     - Open. The new mirror and transconductor are later work, and crossings-ring-fine and review-L1 stand in the pending list.
+   * - T10
+     - The combiner's tail is not a current source at the edges. Its node sits at 94 mV at ss, worst passives, -40 C (triode), and the tank's trough comes within 24 mV of it at fast and -40 C, so the injection follows the common mode.
+     - major (swing and spur margins)
+     - A tail with a saturation voltage of at most 0.1 V, and the tail's saturation margin printed by the swing bench.
+     - swing bench at every corner and temperature end; crossings.
+     - Open. The new tail and the swing bench's margin are later work.
+   * - T11
+     - With the spread off the spur at fout +- 33.3 MHz is -23.8 dBc at tt and -20.7 dBc at fast while the MASH sits in its 6, 4, 6 cycle, against the record's average of -26.7 dBc. The dither changes nothing.
+     - major (no row, spread-off mode)
+     - Quote the worst 5 us window, give the dither a real amplitude or remove the claim, and a divider that steps in sixths of a ring period as a later mode.
+     - model bench prints the worst window.
+     - Open. The worst window, the dither and the sixth-step divider are later work.
+   * - T12
+     - Documents quote figures from runs that could not have made them, model rows from before the spread's change, and a fast column whose Kv (362) does not give its own bandwidth (2.33 MHz needs 346). The pending list lacks the slow band step (5.09 %) and the crossings not run, and two ngspice waveform files are committed as test inputs without their generator.
+     - major (traceability)
+     - Every figure from one CI run of the final commit, named, waveform test inputs generated from their decks at test time, and the pending list complete.
+     - read at review; the results generator's tests and the generated waveforms in ``make test``.
+     - The results table of the README and the datasheet is written by ``doc/results.py`` from the sign-off reports of one CI run and names its commit. A row without a figure shows it and fails the generator, and its tests run on recorded reports in ``make test``. The measurement tests' waveforms are written by ngspice from their decks at test time, and a missing ngspice fails them. Figures of earlier runs stand in the history document, each with its run. The pending list carries the slow corner's band step and every crossing not run.
+   * - T13
+     - CI on commit 21a484a took 842 CPU minutes and 120 minutes on eight cores, at CI's limit, and would take several hours on two. The faults rerun the model bench twice at every corner, the swing bench runs the slow corner in both configurations, and the loop bench characterises the blocks again.
+     - serious (every landing)
+     - CI at most 200 CPU minutes, so that two cores finish inside the limit, and about 30 minutes on eight: each row's bench only as long as its figure needs, faults aimed at short benches, no block characterised twice.
+     - ``.ci/run`` prints its CPU minutes.
+     - ``.ci/run`` prints its wall time and CPU minutes, and every command bench prints its own CPU minutes (bench_cpu_minutes) from its own shell.
+
+Review of the revision
+----------------------
+
+The revision was reviewed against the specification, the revised plan and T1 to T13, with figures checked in the landed files and cases worked by hand. The centre spread's upper 0.25 %, the ckdiv constraint at band 0 and the preset's drive were found sound. The logic's 3 mW holds only if about 250 flip-flops or fewer are clocked in LOCKED (about 380 at the time of the review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - V1
+     - The pinned run holds the reference off while the divider runs, so its end state has dn set. Loaded with no extra pulse, the lead run's reference edge is spent clearing the stale dn, and both runs pump down, the lead run more, so correction(lead) - correction(lag) comes out negative.
+     - serious (the ten-cycle runs, lock rows)
+     - After loading the end state, the PFD flip-flops' Q and latch nodes are set to the cleared state by .ic, and the reference is placed against the divider's first edge after the instant the state was written.
+     - loop bench: correction_mv and charge_sign_misses at every corner.
+     - The loop bench sets the PFD's Q and latch nodes to the cleared state by .ic over the loaded end state and places the reference against the divider's first edge after the instant the state was written, at tt, slow and fast. correction_mv and charge_sign_misses show the result (T5).
+   * - V2
+     - The loop bench cannot fit 25 CPU minutes a corner: a 50 ns pinned run and two ten-cycle step runs are 280 ns, 56 CPU minutes at 12 s/ns, and ten cycles give no 12-cycle mean after the step.
+     - serious (CI)
+     - A 20 ns pinned count, step runs of at least 12 cycles after the step (about 135 ns), 30 CPU minutes a corner at the loop bench's measured 5 s/ns, the other benches' shares cut to match.
+     - ``.ci/run`` prints each bench's CPU minutes.
+     - The loop bench runs a 20 ns pinned count and two step runs of at least 12 reference cycles after the step, and prints its own CPU minutes at each corner.
+   * - V3
+     - The faults' 12 CPU minutes are short: two circuit faults on three-corner model rows cost 24 at the plan's rate and 88 at today's, and a second entry for model_agreement would rerun the loop bench at three corners.
+     - major (CI)
+     - Circuit faults on rows of one corner or on a short model bench, C1's effect on the agreement shown by a model test, faults budgeted at 25 CPU minutes.
+     - ``.ci/run``
+     - The circuit faults stand on rows of one corner or on a short model bench, C1's effect on the agreement is a model test in ``make test`` (T6), and ``.ci/run`` prints the CPU minutes that the faults take.
+   * - V4
+     - A change of spread mode at a turn steps the ratio by half the depth (4 MHz at the output in one ckdiv cycle), and a count check of N W at most fails correct centre-mode windows.
+     - major (mode change)
+     - Switch where the profiles meet (down to centre at 16/3 less half the depth on the way down, centre to down at 16/3 on the way up), with count bounds by mode.
+     - logic bench mode-change cases; the ring-count check in both modes.
+     - Open. The centre mode, its switch points and the count bounds by mode are later work, with their logic bench cases.
+   * - V5
+     - The second output runs from the ungated tank clock with only a register enable, so it carries BAND's runt pulses, TANK's off-frequency clock and ERROR's open loop.
+     - major (second output)
+     - Enable only in LOCKED (or MANUAL with its bit), under the main output's gating choice, retimed in the divider, low after reset.
+     - Icarus reset test; outdiv bench with a BAND-like input.
+     - Open. The second output, its gated enable and the outdiv bench are later work.
