@@ -209,7 +209,7 @@ Step  State     Action                                                          
 
 The 8 us wait in BAND covers the pump's preset of vctrl from 0 V, which takes 6.2 us at tt, 7.9 us at slow and 4.8 us at fast (pump bench, signoff sim at each corner, schematic). At slow the preset is still 9 mV short after 8 us.
 
-The model, with the Verilated logic, locks 25.65 us after reset at tt, slow and fast (CI rehearsal of commit 5c6a122, model bench, model; 0.32 us more than before the tank trim's choice took two scans of 16 REF cycles). The figure equals the sum of the steps above at every corner, so the loop settles within LOCKWAIT's three windows. The bias starts in 132 ns at tt, 166 ns at slow and 106 ns at fast (same run, model bench characterisation, schematic), well inside BIAS.
+The model, with the Verilated logic, gives the time from reset to the lock flag as the cold_start row under Results. In the CI rehearsal of commit 5c6a122 it was 25.65 us at tt, slow and fast, the sum of the steps above, so the loop settled within LOCKWAIT's three windows. The bias starts in 132 ns at tt, 166 ns at slow and 106 ns at fast (same run, model bench characterisation, schematic), well inside BIAS.
 
 A loss of lock in LOCKED returns to CLOSE with the band and tank code kept, and a vctrl held at a rail for 10 us returns to BAND. LOCKWAIT returns to BAND after 10 us without lock or with vctrl at a rail, and the third such attempt ends in ERROR with the output off and the loop open. Writing the restart bit leaves ERROR. In manual mode the band, tank and pump codes come from OVERRIDE and the output follows CONTROL[4].
 
@@ -218,288 +218,51 @@ Spread spectrum
 
 The spread is a triangular down-spread. Every ckdiv cycle the offset rises by SPREAD_STEP for SPREAD_HALF cycles and then falls back to zero, and it is subtracted from N. The depth is SPREAD_STEP x SPREAD_HALF / 2^24 of N = 16/3, and the rate is the ckdiv rate (100 MHz at lock) over 2 SPREAD_HALF. The reset values give 282 x 1587 / 2^24 = 0.02668 (0.500 % of N) at 100 MHz / 3174 = 31.5 kHz, so the mean ratio runs from 5.307 to 5.333 and the output from 1.592 to 1.600 GHz. For example, a 0.25 % spread at the same rate needs SPREAD_STEP = 141. The offset saturates at both ends, so a step written during a sweep cannot wrap it. The spread runs in LOCKED while CONTROL[1] is set. Its depth as the model measures it is the spread_depth row under Results.
 
-================================================= ======== ======== ======== ===========================================
-Figure                                            tt       slow     fast     Run and source
-================================================= ======== ======== ======== ===========================================
-EMI reduction, peak power in 100 kHz (dB)         15.9     15.7     16.0     CI run of commit 7234187, model bench, model
-Spur at fout +- 33.3 MHz, spread off (dBc)        -26.7    -29.8    -23.5    same run, model bench, model
-Same spur with the dither on (dBc)                -26.6    -29.7    -23.4    same run, model bench, model
-================================================= ======== ======== ======== ===========================================
+The model bench also prints the spread's EMI reduction, the peak power in 100 kHz against the unspread carrier (emi_reduction_db).
 
-With the spread off at 16/3 the MASH repeats with a period of three divider cycles (moduli 6, 4, 6), which puts a cluster of lines near fout +- 33.3 MHz. The figures include the loop's filtering, and the spur stands at -23.5 dBc at fast. The dither in CONTROL[2] lowers it by only 0.1 dB, so as built it does not break the pattern. The specification has no row for this spur, and it has only been taken with the spread off.
+With the spread off at 16/3 the MASH repeats with a period of three divider cycles (moduli 6, 4, 6), which puts a cluster of lines near fout +- 33.3 MHz. The model bench prints this spur with the dither in CONTROL[2] off and on (spur_33mhz_dbc, spur_33mhz_dither_dbc), averaged over its record and with the loop's filtering. In the CI run of commit 7234187 it stood at -23.5 dBc at fast, and the dither lowered it by only 0.1 dB, so as built the dither does not break the pattern. While the MASH sits in its 6, 4, 6 cycle the spur is about 3 dB above the record's average (design review T11), and quoting the worst 5 us window is open. The specification has no row for this spur, and it has only been taken with the spread off.
 
 Results
 -------
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). The figures come from the CI rehearsal of commit 5c6a122 (``.ci/run`` on a clean clone with an empty HOME), whose range, spur, swing and core_swing figures equal those of the CI runs of commits fddc18d and 7234187. The loop rows come from ``signoff sim`` of the loop bench at each corner on commit ab57c0c, which put the divider's old cell back after the rehearsal's tt loop run found no operating point with the new one, and the logic rows from ``signoff sim`` of the logic bench on the same commit. The whole of CI has not run on commit ab57c0c. The combiner core's configuration ended SIGNOFF PASS in the rehearsal. "Extracted core" means the drawn combiner extracted with capacitance and every other block as a schematic.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). The table between the marker lines below is written by ``make results COMMIT=<hash>`` (``doc/results.py``) from the sign-off reports of one CI run, and names the commit that the run built. In its Source column, "schematic" and "extracted" name the netlist that the bench simulated, where extracted means the drawn combiner core with its wiring capacitance beside every other block's schematic, and "model" a figure of the event-driven model fitted to the blocks at that corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 17 14 9 13 9 20 18
+.. results: begin
 
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-     - Bench
-     - Source
-   * - range_low (GHz)
-     - at most 1.56
-     - 1.353
-     - 1.410
-     - 1.481
-     - range
-     - extracted core
-   * - range_high (GHz)
-     - at least 1.64
-     - 1.869
-     - 1.826
-     - 1.887
-     - range
-     - extracted core
-   * - band_overlap (% of a step)
-     - at least 20
-     - 845
-     - 412
-     - 1069
-     - range
-     - extracted core
-   * - ring_spur (dBc)
-     - at most -35 at slow, ten mismatch samples
-     -
-     - -47.2 (worst, sample 5), best -59.5
-     -
-     - spur
-     - extracted core under mismatch
-   * - tank_swing (mV)
-     - at least 300 at slow, -40 and 125 C
-     -
-     - 437.6 at -40 C, 390.9 at 125 C
-     -
-     - swing
-     - extracted core
-   * - loop_bandwidth (MHz)
-     - 1.2 to 3.2
-     - 2.01
-     - 1.73
-     - 2.33
-     - model
-     - model
-   * - loop_peaking (dB)
-     - at most 1.5
-     - 0.80
-     - 0.76
-     - 0.84
-     - model
-     - model
-   * - cold_start (us)
-     - at most 30
-     - 25.65
-     - 25.65
-     - 25.65
-     - model
-     - model with the Verilated logic
-   * - ramp_lock (events)
-     - 0
-     - 0
-     - 0
-     - 0
-     - model, worst of three 10 ms ramps
-     - model with the Verilated logic
-   * - ramp_band (events)
-     - 0
-     - 0
-     - 0
-     - 0
-     - model, as above
-     - model with the Verilated logic
-   * - jitter (ps rms, 10 kHz to 40 MHz)
-     - at most 30 at tt
-     - 11.0
-     -
-     -
-     - model, with the noise part
-     - model, estimate from the schematics' noise
-   * - power (mW)
-     - at most 18 at tt
-     - 5.94
-     - 5.22
-     - 6.80
-     - loop, whole transistor step run
-     - extracted core
-   * - spread_depth (%, stretch)
-     - 0.47 to 0.53
-     - 0.501
-     - 0.501
-     - 0.500
-     - model
-     - model with the Verilated logic
-   * - lock_typical (ps)
-     - at most 200 at tt
-     - 27.8
-     -
-     -
-     - loop, settling run
-     - schematic PFD, pump and filter, behavioural oscillator and divider fitted at the corner
-   * - lock_corners (ps)
-     - at most 200
-     - 27.8
-     - 10.4
-     - 36.5
-     - loop, settling run
-     - as above
-   * - model_agreement (%)
-     - at most 20
-     - 1.89
-     - 1.23
-     - 2.64
-     - loop, step run against the model
-     - extracted core and model
-   * - logic_bench (cases)
-     - 0 failed
-     - 0
-     -
-     -
-     - logic
-     - Verilated RTL around the model
-   * - logic_cases (cases)
-     - at least 6
-     - 15
-     -
-     -
-     - logic
-     - Verilated RTL around the model
-   * - logic_reset (bits)
-     - 0
-     - 0
-     -
-     -
-     - Icarus reset test
-     - RTL
-   * - core_swing (mV), combiner configuration
-     - at least 300, -40 and 125 C
-     - 859.9, 738.3
-     - 437.6, 390.9
-     - 963.8, 855.2
-     - swing
-     - extracted core alone
+.. results: end
 
-The power row holds at tt only, and slow and fast are printed for reference. The lock rows are the largest 12-cycle mean PFD error over the last 48 reference cycles of a 1.5 us settling run started about 1.05 ns from lock. The ramp rows take the worst of three ramps from -40 to 125 C with the spread on, with the band found at its centre and moved half a step fast and slow. The four planted faults (a pump of the wrong sign, half the filter resistor, a tank tolerance in the wrong units and a bank capacitor drawn at the wrong size) were each caught by their rows in the CI rehearsal of commit 5c6a122.
+The power row holds at tt only, and slow and fast are printed for reference. The lock rows are the largest 12-cycle mean PFD error over the last 48 reference cycles of a 1.5 us settling run started about 1.05 ns from lock. The ramp rows take the worst of three ramps from -40 to 125 C with the spread on, with the band found at its centre and moved half a step fast and slow. model_agreement is the larger of two scores over the loop bench's lead and lag step runs: the largest difference of the 12-cycle mean PFD errors as a share of the step, and the largest difference of the zero-node trajectories as a share of the transistor run's own change.
 
-These figures come from the same CI run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 14 14 24
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - Bench and source
-   * - Band, pump code and tank code of the cold start
-     - 16, 4, 7
-     - 10, 5, 3
-     - 25, 4, 9
-     - model bench, model
-   * - Loop gain Icp R Kv / N against typical, at the corner, at -40 C and at 125 C after a cold start at -40 C
-     - 1.00, 1.08, 0.86
-     - 0.86, 1.12, 0.86
-     - 1.16, 1.16, 0.92
-     - model bench, model
-   * - Oscillator gain at lock (MHz/V), pump current (uA)
-     - 326, 8.8
-     - 248, 8.9
-     - 362, 10.7
-     - model bench, characterisation of the schematics
-   * - Filter R (kohm), C1 (pF), C2 (pF)
-     - 17.72, 50.02, 1.271
-     - 19.88, 55.04, 1.398
-     - 15.81, 45.02, 1.145
-     - model bench, characterisation of the schematic
-   * - Background trim moves in the 10 ms ramp
-     - 31
-     - 34
-     - 30
-     - model bench, model
-   * - Band, pump code and tank code of the loop bench's preset
-     - 16, 4, 7
-     - 11, 5, 7
-     - 24, 4, 10
-     - loop bench, extracted core
-   * - Swing at the preset's tank code (mV), codes of lock range below and above
-     - 819, 7 and 8
-     - 391, 7 and 8
-     - 964, 4 and 5
-     - loop bench, extracted core
-   * - Preset residual of the whole deck's pinned count (%)
-     - 0.011
-     - -0.004
-     - 0.009
-     - loop bench, extracted core
-   * - Step run: divider periods off the MASH's word
-     - 0 of 22
-     - 0 of 22
-     - 0 of 22
-     - loop bench, extracted core
-   * - Step run: start error (ps), correction on the filter's zero node (mV)
-     - 872, -0.67
-     - 851, -0.84
-     - 878, -0.71
-     - loop bench, extracted core, signoff sim on commit ab57c0c (+1.31, +1.45 and +1.51 mV in the CI run of commit 7234187, before the MASH was pipelined; the sign is not shown for this design, see below)
-   * - Lock band's fine range over 0.35 to 0.80 V (%)
-     - 26.7 (band 16)
-     - 18.7 (band 10)
-     - 29.9 (band 24)
-     - range bench, schematic ring
-   * - Largest band step (%)
-     - 4.58
-     - 5.09
-     - 4.00
-     - range bench, schematic ring
+Beside the rows, the model bench prints the band, pump code and tank code that the cold start finds, the loop-gain factor at the corner and at both temperature ends, the oscillator gain and pump current at lock, the filter's fitted R, C1 and C2, and the background trim's moves in the ramp (ramp_trim_moves). The range bench prints each band's fine range and step, and the loop bench the preset's codes and residual, the step runs' counts, correction_mv and charge_sign_misses. The history document gives these figures from earlier runs.
 
 The output buffer's duty cycle at 1.6 GHz is 48.3 % at tt, 47.0 % at slow and 48.5 % at fast against the plan's 50 +- 5 % (output buffer bench, signoff sim at each corner, schematic). The pump's up/down mismatch is at most 0.43 % over 0.35 to 0.80 V at every corner and code (pump block bench, signoff sim at each corner, schematic, see the pump document).
 
 Logic flow
 ~~~~~~~~~~
 
-The flow bench takes the logic through the kit's stock OpenROAD flow by one script and reports the violations after detailed routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate.
+The flow bench takes the logic through the kit's stock OpenROAD flow by one script and reports the violations after detailed routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate. These are the flow_drc, flow_setup and flow_hold rows under Results. The bench also prints the cell count, the core area and the power, which ``make flow`` on commit ab57c0c gave as follows.
 
-=========================== ================= ==================================
-Figure                      Limit             Value
-=========================== ================= ==================================
-flow_drc (violations)       0                 0
-flow_setup (ns)             at least 0        -0.22 at slow, +1.47 at fast (unmet)
-flow_hold (ns)              at least 0        +0.15 at slow, +0.095 at fast
-Cells (fillers left out)                      8,844
-Core area (um2)                               297,591 (135,717 in cells)
-Power (mW)                                    21.1
-=========================== ================= ==================================
+=========================== ==================================
+Figure                      Value
+=========================== ==================================
+Cells (fillers left out)    8,844
+Core area (um2)             297,591 (135,717 in cells)
+Power (mW)                  21.1
+=========================== ==================================
 
-The figures come from ``make flow`` on commit ab57c0c. REF is constrained at 10 ns, ckdiv at 2.596 ns (four periods of band 0 at the window's centre at fast and -40 C, 1.0904 GHz, less 66 ps of jitter and the divider's 1.006 ns setup time on ``p[3:0]``, design review S4) and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules. The remaining setup miss is the spread's offset update, a 24-bit add or subtract with saturation in one period of the fastest ckdiv at the slow corner (signoff/pending lists the four attempts). The power assumes the typical Liberty, every clock at 100 MHz and inputs toggling at 10 % of REF, and about a quarter of it is the clock power of the 977 flip-flops, which run whether or not calibration is active. Clock gating of the idle parts has not been done. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
+REF is constrained at 10 ns, ckdiv at 2.596 ns (four periods of band 0 at the window's centre at fast and -40 C, 1.0904 GHz, less 66 ps of jitter and the divider's 1.006 ns setup time on ``p[3:0]``, design review S4) and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). Design review T3 moves the divider's setup time to an output delay on ``p[3:0]``. Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules. In the run of commit ab57c0c setup was missed by 0.22 ns at slow (+1.47 ns at fast) in the spread's offset update, a 24-bit add or subtract with saturation in one period of the fastest ckdiv at the slow corner, and hold was met by 0.095 ns. The power assumes the typical Liberty, every clock at 100 MHz and inputs toggling at 10 % of REF, and about a quarter of it is the clock power of the 977 flip-flops, which run whether or not calibration is active. Clock gating of the idle parts has not been done. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
 
 Reference spur
 ~~~~~~~~~~~~~~
 
-The pump bench runs the PFD, pump and filter with a locked divider edge and turns the control ripple over a reference period into the output spur at fout +- 100 MHz through the ring's measured gain.
-
-========================== ================= ========== ========== ==========
-Figure                     Limit             tt         slow       fast
-========================== ================= ========== ========== ==========
-ref_spur (stretch, dBc)    at most -45       -83.9      -79.4      -89.7
-Ripple fundamental (uV)                      13.1       33.3       6.0
-Ripple peak to peak (mV)                     0.96       0.99       0.96
-Output gain (MHz/V)                          970        645        1086
-Band, pump code                              16, 4      11, 5      24, 4
-========================== ================= ========== ========== ==========
-
-The figures come from the CI rehearsal of commit 5c6a122 (pump bench, schematics; the pump deck holds no block that changed after it). The ripple is a spike of about 1 mV that lasts about 0.6 ns after each reference edge, so its fundamental is 30 to 160 times smaller than its peak to peak. The pump document describes the bench: the locked divider phase is found from the pump's net charge a period, and the output gain is three times the ring's, measured at the lock band and vctrl.
+The pump bench runs the PFD, pump and filter with a locked divider edge and turns the control ripple over a reference period into the output spur at fout +- 100 MHz through the ring's measured gain. Its figure is the ref_spur row (stretch) under Results, and the bench also prints the ripple's fundamental and peak to peak and the output gain (ripple_fundamental_mv, ripple_pp_mv, kv_out_mhz_per_v). The ripple is a spike of about 1 mV that lasts about 0.6 ns after each reference edge, so its fundamental is 30 to 160 times smaller than its peak to peak (CI rehearsal of commit 5c6a122, the history document). The pump document describes the bench: the locked divider phase is found from the pump's net charge a period, and the output gain is three times the ring's, measured at the lock band and vctrl.
 
 Power
 -----
 
-The power row under Results is the whole analog part at every corner, with the 300 fF load on clkout. It is the mean supply power of the loop bench's whole transistor step run from 100 ns to its end, and it covers the top level's vdd alone. The kit's reference buffer and the logic are outside it. The logic's power from the flow is 21.1 mW at typical with every clock at 100 MHz (Logic flow above), more than the analog part, because its 977 flip-flops are clocked all the time.
+The IP's power is the analog part's plus the logic's. The analog part's is the power row under Results, which holds at tt and is printed at every corner. It is the mean supply power of the whole transistor deck in the loop bench's step run, with the 300 fF load on clkout, and it covers the top level's vdd alone. The kit's reference buffer is outside it.
+
+The logic's power is the logic_power row, at most 3 mW at typical in LOCKED with the spread on and every clock at its locked rate, from a gate-level activity file of that state after clock-tree synthesis. That row is open and stands in the pending list, because the lean logic with its clock gates and the flow bench's activity-based power are not built yet (design review T1). What exists now is the flow's vectorless estimate of 21.1 mW at typical (``make flow`` on commit ab57c0c, every clock at 100 MHz and inputs toggling at 10 % of REF, see Logic flow above). It is more than the analog part, because the 977 flip-flops of that logic are clocked all the time. Until the row is met, the IP's power at typical is the power row plus 21.1 mW.
 
 By block at tt:
 
@@ -525,21 +288,7 @@ Jitter and phase noise
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an estimate. The ring's impulse sensitivity comes from 24 small charge kicks in one transient, and every block's noise from .noise at its bias points, flicker included. The model shapes each source through the loop at the lock point and integrates it from 10 kHz to 40 MHz. The MASH's quantisation jitter is deterministic, so it is printed beside the random figure and never counted in it. The jitter document gives the method and what it leaves out.
 
-========================================= ============= =================================================
-Source                                    ps rms        Run and source
-========================================= ============= =================================================
-V-to-I (rail current)                     9.66          CI run of commit 7234187, model bench at tt
-ring devices                              4.91          same
-filter resistor                           1.69          same
-pump                                      1.07          same
-divider edge                              0.01          same
-reference edge                            0.01          same
-random total                              11.02         same, the jitter row
-MASH quantisation, spread off             9.10          same, 7.92 with the dither
-total with the MASH                       14.29         same
-========================================= ============= =================================================
-
-The noise bench runs at tt only, as the row is at typical. The MASH's quantisation jitter is 7.4 ps at slow and 11.7 ps at fast (same run, model bench, model). At the output the random phase noise is -92.4 dBc/Hz at 10 kHz, -83.5 dBc/Hz at 100 kHz, -86.8 dBc/Hz at 1 MHz and -108.3 dBc/Hz at 10 MHz, read from the model's spectra in the same run. The V-to-I and the ring dominate, and both peak near the filter zero.
+The model bench prints the random total (jitter_ps, the jitter row under Results) and each source's part, the MASH's quantisation jitter with the spread off, without and with the dither (jitter_mash_ps, jitter_mash_dither_ps), and the total with the MASH (jitter_total_ps). The noise part runs at tt only, as the row is at typical. In the CI run of commit 7234187 the V-to-I's rail current and the ring's devices gave most of the random total, and both peak near the filter zero (the history document gives each source and the output's phase noise).
 
 .. figure:: phase_noise.png
 
@@ -558,7 +307,7 @@ Plots
 
 .. figure:: lock_transient_transistors.png
 
-   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit eb53b77, every block as transistors with the combiner core extracted, before this round's changes to the MASH, the spread and the tank trim). It started 1067 ps from lock and its 12-cycle mean error ended at 54.6 ps, at 5.95 mW and 1.5998 GHz, in 81.6 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
+   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit eb53b77, every block as transistors with the combiner core extracted, before the changes to the MASH, the spread and the tank trim). It started 1067 ps from lock and its 12-cycle mean error ended at 54.6 ps, at 5.95 mW and 1.5998 GHz, in 81.6 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
 
 .. figure:: combiner_layout.png
 
@@ -594,16 +343,16 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - Reason
    * - flow_setup
      - pending, unmet
-     - The routed logic misses setup at the slow corner by 0.22 ns, in the spread's offset update (Logic flow). Four attempts are listed in ``signoff/pending``. flow_drc and flow_hold are met.
+     - The routed logic missed setup at the slow corner by 0.22 ns in the spread's offset update (``make flow`` on commit ab57c0c, Logic flow). Four attempts are listed in ``signoff/pending``, and design review T3 gives the constraint's fix.
+   * - logic_power
+     - pending, unmet
+     - The specification's 3 mW at typical in LOCKED with the spread on needs the lean logic with clock gates and a gate-level activity file after clock-tree synthesis, neither of which is built (design review T1). The flow's vectorless estimate is 21.1 mW (``make flow`` on commit ab57c0c).
    * - ckdiv timing constraint (review S4)
      - pending
      - The constraint is built into the flow, and its slack is flow_setup's.
-   * - Correction sign of the whole transistor step run
-     - pending
-     - With the pipelined MASH the step run's zero-node correction comes out negative (-0.67 to -0.84 mV) for a reference placed 1 ns ahead of the first divider edge, because the MASH's one extra start-up cycle at the integer modulus leaves the run's mean phase lead at about 0.1 ns. The bench must place its step against the divider's mean phase before the sign is shown again.
    * - CI time
      - pending, unmet
-     - The CI rehearsal of commit 5c6a122 took 89 minutes against the 75 aimed at (``signoff/pending``).
+     - CI must take at most 200 CPU minutes, so that a two-core machine finishes within CI's 120 minutes (design review T13). The CI run of commit 21a484a took 842. ``.ci/run`` prints its own CPU minutes.
    * - Loop gain at slow, powered up at 125 C (review L1)
      - pending, unmet
      - The gain is 0.788 of typical with the band fixed, against the plan's 0.8 to 1.2. No fixed band-to-code table does better, because Kv falls 29 to 38 % from -40 to 125 C while the copy current rises 10 to 12 %. This comes from ring and pump runs outside signoff. The model's bandwidth and peaking rows hold at every corner.
@@ -612,31 +361,28 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - Moduli 8 to 15 give no output, so the specification's range of 4 to 8 misses at 8. Moduli 4 to 7, which the loop uses, divide correctly. The cause is charge sharing in the third cell's TSPC flops. A reordered cell divides there and at the three corners, but with it the loop bench's whole deck at tt found no operating point, so it is not in the design (crossings document).
    * - Ring fine range at ss, best passives, 1.14 V, 125 C (crossing)
      - pending, unmet
-     - 12.8 % against the plan's 14 %, because the V-to-I's ring mirror runs in triode.
+     - 12.8 % against the plan's 14 %, because the V-to-I's ring mirror runs in triode (design review T9).
    * - Band step at worst passives and -40 C (crossing)
      - pending, unmet
      - 5.57 % (ss) and 5.18 % (ff) from band 0 to band 1 against the plan's 5 %, at the fast end of the bank, which those corners do not lock in.
    * - Band step at the slow corner
-     - unmet
-     - The largest step in the CI run's range bench (Results) exceeds the plan's 5 %, from band 0 to band 1 at the same end of the bank. The slow corner locks in band 10 or 11.
+     - pending, unmet
+     - 5.09 % from band 0 to band 1 against the plan's 5 %, at the same end of the bank (range bench in the CI run of commit 7234187, whose range figures the CI rehearsal of commit 5c6a122 repeated). The slow corner locks in band 10 or 11.
    * - Window comparator at low supply (crossing)
      - pending, unmet
      - Its thresholds follow the supply, so the high trip is 0.695 V at ff, 1.14 V and 125 C against 0.75 V.
    * - Pump preset at ss, worst passives, 1.14 V, -40 C (crossing)
      - pending, unmet
-     - With a 10 Gohm shunt in their benches the output buffer and tank divider pass there. The pump's preset leaves the filter 14.9 mV short of vpre after the bench's 8 us (budget 10 mV) and comes within 10 mV between 8 and 12 us, so that run is refused. The whole loop was not run at any crossing.
+     - With a 10 Gohm shunt in their benches the output buffer and tank divider pass there. The pump's preset leaves the filter 14.9 mV short of vpre after the bench's 8 us (budget 10 mV) and comes within 10 mV between 8 and 12 us, so that run is refused (design review T7).
    * - The other crossings
-     - partly run
-     - The crossings run outside CI, on the schematics and without mismatch. The combiner bench ran at one crossing only and signoff refused that run, the bias-fed tank and detector variants did not run, the peak detector and pump did not run at ff with worst passives, and the whole loop ran at no crossing (the corner crossings document).
+     - pending, partly run
+     - The crossings run outside CI, on the schematics and without mismatch. The combiner bench ran at one crossing only and signoff refused that run, the bias-fed tank and detector variants did not run, the peak detector and pump did not run at ff with worst passives, the divider's run at ss with best passives was refused (no operating point for moduli 8 and 15), and the range bench, the model and the whole loop ran at no crossing (the corner crossings document, Not run).
    * - Whole transistor loop
      - partly run
-     - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider, and a whole transistor run of 22 reference cycles after a step, with its counts and correction. ``make loop-full`` is a recorded target, run at tt on the combiner's schematic and on the drawn core (commit eb53b77, see Plots). It has not run at slow or fast, nor on the pipelined MASH.
+     - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider fitted at the corner, and whole transistor step runs with the reference 1 ns early and 1 ns late, each at least 12 reference cycles after the step, with their counts, correction and pump charge signs. ``make loop-full`` is a recorded target, run at tt on the combiner's schematic and on the drawn core (commit eb53b77, see Plots). It has not run at slow or fast, nor on the pipelined MASH.
    * - Logic in the transistor loop
      - not run
      - The loop decks hold the codes on kit tie cells at the preset's values, and only the MASH acts, through d_cosim. Calibration runs in the model with the Verilated logic.
-   * - Reference lag on transistors
-     - run once by hand
-     - ``make loop-lag`` (reference 1 ns late) ran at tt on the schematic, and its figures were read by hand (start error -1085 ps, zero node -1.80 mV).
    * - Logic bench parameters
      - not characterised
      - The logic bench runs on plausible parameter sets written from the first loop and the plan, not on the model bench's characterised files.
@@ -660,13 +406,13 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - The coil is a pi model, and the kit has no inductor model to check it against.
    * - Tank phase step per code
      - not simulated
-     - Each move of the tank code steps the output phase, which the loop never corrects. From atan(2 Q x 1.07 %), with the bank's mean step in the CI run's characterisation at tt, that is about 12 degrees (21 ps) a code at Q 10. The background trim moves the code in the model's ramp (Results).
+     - Each move of the tank code steps the output phase, which the loop never corrects. From atan(2 Q x 1.07 %), with the bank's mean step in the characterisation of the CI run of commit 7234187 at tt, that is about 12 degrees (21 ps) a code at Q 10. The background trim moves the code in the model's ramp (ramp_trim_moves, model bench).
    * - Spread on transistors
      - not run
      - The spread runs only in the model. The 33.3 MHz spur is taken with the spread off, and the dither does not lower it.
    * - Block powers
      - not in CI
-     - The power by block comes from design runs of the block benches, and the logic's power from the flow at typical with an assumed activity (every clock at 100 MHz, inputs at 10 % of REF).
+     - The power by block comes from design runs of the block benches, and the logic's power from the flow at typical with an assumed activity (every clock at 100 MHz, inputs at 10 % of REF), until logic_power is built.
    * - Pump preset at slow
      - known
-     - At slow the preset has not quite settled when the band search starts (Start-up). A clamp on the replica amplifier's output while pre is high has not been tried.
+     - At slow the preset has not quite settled when the band search starts (Start-up). Design review T7 (open) gives the preset a drive of about 50 uA, a wait counted from reset and a slew-limited preset in the model.

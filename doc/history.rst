@@ -48,6 +48,18 @@ logic_reset (bits)                  0                           0               
 flow_drc, flow_setup, flow_hold     0, at least 0, at least 0   0, -0.22, 0.095                                 ``make flow`` on ab57c0c (ns for the slacks)
 =================================== =========================== =============== =============== =============== ====================================================
 
+The pump bench's reference spur in the rehearsal (schematics):
+
+========================== ========== ========== ==========
+Figure                     tt         slow       fast
+========================== ========== ========== ==========
+ref_spur (dBc)             -83.9      -79.4      -89.7
+Ripple fundamental (uV)    13.1       33.3       6.0
+Ripple peak to peak (mV)   0.96       0.99       0.96
+Output gain (MHz/V)        970        645        1086
+Band, pump code            16, 4      11, 5      24, 4
+========================== ========== ========== ==========
+
 In the rehearsal the four planted faults (a pump of the wrong sign, half the filter resistor, a tank tolerance in the wrong units and a bank capacitor drawn at the wrong size) were each caught by their rows. In the loop bench's runs on commit ab57c0c the step run at tt took the third start (the behavioural conductance that holds vctrl only at the operating point), slow and fast took the first, and every step run counted 0 of its 22 divider periods off the MASH's word. The step run's start errors were 872, 851 and 878 ps at tt, slow and fast, and its zero-node correction came out negative (the design failures document, The step run's correction changed sign).
 
 Figures of the CI run of commit 7234187
