@@ -27,7 +27,7 @@ First review
      - serious
      - Icp a fixed fraction of the ring's current (self-biased pump), icp[2:0] in steps of 1.2, zero 8x below and C2 pole 5x above crossover.
      - model prints the loop-gain factor at every corner; loop_bandwidth and loop_peaking rows.
-     - Self-biased pump built, and icp[2:0] follows the band found (bands 0 to 13 take code 5, the rest code 4, doc/pump.rst). The model prints the loop-gain factor at every corner and both temperature ends, and the bandwidth and peaking rows (model bench).
+     - Self-biased pump built, and icp[2:0] follows the band found (bands 0 to 13 take code 5, the rest code 4, the charge pump document). The model prints the loop-gain factor at every corner and both temperature ends, and the bandwidth and peaking rows (model bench).
    * - R3
      - Tank trimmed open loop with the ring off target, so the kept code is 5 to 10 codes off.
      - serious
@@ -39,13 +39,13 @@ First review
      - serious
      - Wide PMOS pair that commutates the tail, common mode at least 0.55 V at slow, swing (4/pi) I R.
      - swing bench; tank_swing row.
-     - Built. The swing bench prints the swing, the tank's common mode, the headroom left to the switches and the tail, and the codes of lock range on either side of the kept code. With the drawn core at slow and 125 C it gave 390 mV, a common mode of 0.576 V and codes 7 below and 8 above (signoff sim of the combiner configuration, doc/swing.rst). The row tank_swing and the core's own row core_swing run in CI at every temperature end.
+     - Built. The swing bench prints the swing, the tank's common mode, the headroom left to the switches and the tail, and the codes of lock range on either side of the kept code. With the drawn core at slow and 125 C it gave 390 mV, a common mode of 0.576 V and codes 7 below and 8 above (signoff sim of the combiner configuration, the tank swing bench document). The row tank_swing and the core's own row core_swing run in CI at every temperature end.
    * - R5
      - 4-bit threshold steps are coarser than the swing difference between codes near the peak.
      - major
      - Keep the centre of the codes at the highest level; averaging detector (about 50 ns).
      - swing bench with the trim's rule; logic bench case with a flat-topped table.
-     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench keeps the centre of the codes that follow by their phase drift from 25 to 90 ns (the preset's rule; 25 to 125 ns before the CI time was cut), which agreed with the level ranking in every run so far but can differ where the swing peaks away from the middle (doc/swing.rst).
+     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench keeps the centre of the codes that follow by their phase drift from 25 to 90 ns (the preset's rule; 25 to 125 ns before the CI time was cut), which agreed with the level ranking in every run so far but can differ where the swing peaks away from the middle (the tank swing bench document).
    * - R6
      - MASH quantisation jitter 21 to 32 ps rms, and a period-three spur at 16/3.
      - major
@@ -157,7 +157,7 @@ Review of the first loop
      - major
      - .ic on both flip-flops' Q, slave and master latches.
      - loop bench prints the worst whole 12-cycle mean of the first 200 ns beside the start error.
-     - Built. Setting Q low was not enough in the whole deck, whose divider output starts high: dn was on from t = 0 and the PFD paired each divider edge with the next reference edge. Forcing the master latch as well left no operating point, so where the pinned run shows the divider high at t = 0 the reference clears the PFD with one pulse at 0.3 ns (doc/failures.rst). The first 1.5 us whole-transistor run predates this fix.
+     - Built. Setting Q low was not enough in the whole deck, whose divider output starts high: dn was on from t = 0 and the PFD paired each divider edge with the next reference edge. Forcing the master latch as well left no operating point, so where the pinned run shows the divider high at t = 0 the reference clears the PFD with one pulse at 0.3 ns (the design failures document). The first 1.5 us whole-transistor run predates this fix.
    * - L5
      - The tank code was the first that followed, starting at code 7, near the lock range's edge at fast.
      - minor
@@ -189,7 +189,7 @@ Review of the revised plan
      - serious
      - Loop bench runs its characterisation beside its settling and step runs, faults on the model bench and the logic bench, ngspice tolerance relaxed where it moves nothing.
      - .ci/run prints its CPU minutes; the README gives each bench's share.
-     - Built. The last CI run (commit 7234187) took 74 minutes of wall time and 518 CPU minutes against the 75 aimed at, one minute to spare; the one before it, with every run of the chip started at once, was stopped at 120 minutes (doc/failures.rst, which lists what was cut). Before that cut, the model bench was made to characterise its three temperatures side by side, and the range bench to run its tank work three at a time, which shortened a fault's rerun of the model bench from about 15 to about 6 minutes and the range bench at tt from 35 to 24 minutes of wall time. The drawn core's swing and spur benches added about 230 CPU minutes, and the combiner's configuration runs beside the chip's.
+     - Built. The CI run of commit 7234187 took 74 minutes of wall time and 518 CPU minutes against the 75 aimed at, one minute to spare; the one before it, with every run of the chip started at once, was stopped at 120 minutes (the design failures document, which lists what was cut). Before that cut, the model bench was made to characterise its three temperatures side by side, and the range bench to run its tank work three at a time, which shortened a fault's rerun of the model bench from about 15 to about 6 minutes and the range bench at tt from 35 to 24 minutes of wall time. The drawn core's swing and spur benches added about 230 CPU minutes, and the combiner's configuration runs beside the chip's.
    * - P3
      - A one-count tank tolerance fails 2 to 3 % of locked windows with the spread on.
      - serious
@@ -207,7 +207,7 @@ Review of the revised plan
      - minor
      - Added with the plan.
      - lock check.
-     - Built. ``signoff/combiner.toml`` includes it, with the drawn core's layout, DRC, LVS, extraction, the swing bench and a layout fault (doc/layout.rst).
+     - Built. ``signoff/combiner.toml`` includes it, with the drawn core's layout, DRC, LVS, extraction, the swing bench and a layout fault (the combiner layout document).
 
 Review after the logic, the model and the drawn combiner
 --------------------------------------------------------

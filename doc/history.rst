@@ -9,7 +9,7 @@ CI runs
 =========================== ========== ============ ================================================================
 Run                         Wall time  CPU minutes  Outcome
 =========================== ========== ============ ================================================================
-CI run of commit 7234187    74 min     518          The same commit took 85 minutes on the machine that runs CI on a landing.
+CI run of commit 7234187    74 min     518          On the CI machine the same commit took 85 minutes.
 CI rehearsal of 5c6a122     89 min     572          The chip's configuration ended SIGNOFF FAIL, the combiner's SIGNOFF PASS (below).
 CI run of commit 21a484a    120 min    842          At CI's 120-minute limit on eight cores, with other work on them for its first half hour.
 =========================== ========== ============ ================================================================

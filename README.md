@@ -15,7 +15,7 @@ REF ─► PFD ─up/dn─► CP ─► LPF ─vctrl─┬─► VtoI ─iring�
 BIAS (beta multiplier) ─► VtoI, tail, CP, PEAKDET, VCMON
 ```
 
-The datasheet (doc/datasheet.rst) gives the pins, the registers, the start-up sequence, the spread and the power.
+The datasheet gives the pins, the registers, the start-up sequence, the spread and the power.
 
 ## Results
 
