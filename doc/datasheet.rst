@@ -225,7 +225,7 @@ With the spread off at 16/3 the MASH repeats with a period of three divider cycl
 Results
 -------
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). The table between the marker lines below is written by ``make results COMMIT=<hash>`` (``doc/results.py``) from the sign-off reports of one CI run, and names the commit that the run built. In its Source column, "schematic" and "extracted" name the netlist that the bench simulated, where extracted means the drawn combiner core with its wiring capacitance beside every other block's schematic, and "model" a figure of the event-driven model fitted to the blocks at that corner.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). The table between the marker lines below is written by ``make results COMMIT=<hash>`` (``doc/results.py``) from the sign-off reports of one CI run, and names the commit that the run built. In its Source column, "schematic" and "extracted" name the netlist that the bench simulated, where extracted means the drawn combiner core with its wiring capacitance beside every other block's schematic, "model" a figure of the event-driven model fitted to the blocks at that corner, and "RTL" or "routed logic" a row of the logic.
 
 .. results: begin
 

@@ -51,17 +51,46 @@ class Row:
         self.values = []
 
 
-def read_limits(path, configuration):
+class Configuration:
+    def __init__(self, name, rows, layout_cells, bench_cells):
+        self.name = name
+        self.rows = rows
+        self.layout_cells = layout_cells
+        self.bench_cells = bench_cells
+
+
+def load_toml(path):
     try:
         with open(path, "rb") as file:
-            limits = tomllib.load(file)
+            return tomllib.load(file)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ReportError(f"cannot read {path}: {error}") from None
-    corners = [corner["name"] for corner in limits.get("corner", [])]
-    rows = [Row(spec, corners, configuration) for spec in limits.get("spec", [])]
+
+
+def as_list(entry):
+    return [entry] if isinstance(entry, str) else list(entry)
+
+
+def read_configuration(path, root, name):
+    """The rows of a configuration and its included limits, and which bench holds a drawn cell."""
+    parts = [load_toml(path)]
+    for include in as_list(parts[0].get("include", [])):
+        parts.append(load_toml(os.path.join(root, include)))
+    corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
+    rows = [Row(spec, corners, name) for part in parts for spec in part.get("spec", [])]
     if not rows:
-        raise ReportError(f"{path} holds no [[spec]] row")
-    return rows
+        raise ReportError(f"{path} and its includes hold no [[spec]] row")
+
+    layout_cells, bench_cells = set(), {}
+    for part in parts:
+        library = part.get("library", {})
+        if "layout" in library:
+            layout_cells.update(library.get("cells", []))
+        layout_cells.update(cell["name"] for cell in part.get("cell", []) if "layout" in cell)
+        for bench in part.get("bench", []):
+            if "cell" in bench:
+                bench_cells[bench["name"]] = set(as_list(bench["cell"]))
+    return Configuration(name, rows, layout_cells, bench_cells)
 
 
 def parse_where(text):
@@ -213,13 +242,22 @@ def limit(row):
     return text
 
 
-def source(row):
+def source(row, configuration):
     if row.bench in NETLIST_FREE:
         return NETLIST_FREE[row.bench]
     netlists = sorted({value[4] for value in row.values})
     if not netlists:
         return "not run"
-    netlist = " and ".join(netlists)
+
+    # signoff names a run's netlist "configured" whenever the configuration draws any cell,
+    # so whether this bench holds a drawn cell is read from the configuration
+    cells = configuration.bench_cells.get(row.bench)
+    if netlists == ["schematic"]:
+        netlist = "schematic"
+    elif cells is not None:
+        netlist = "extracted" if cells & configuration.layout_cells else "schematic"
+    else:
+        netlist = " and ".join(netlists)
     if row.about.startswith("model against"):
         return f"model against {netlist}"
     if row.about.startswith("model"):
@@ -227,14 +265,14 @@ def source(row):
     return netlist
 
 
-def table_rows(rows, missing):
+def table_rows(configurations, missing):
     table = []
-    for row in rows:
+    for configuration, row in [(each, row) for each in configurations for row in each.rows]:
         label = f"{row.name} ({row.unit}{', stretch' if row.stretch else ''})"
         if row.configuration != CONFIGURATIONS[0][0]:
             label += f", {row.configuration} configuration"
         table.append([label, limit(row)] + [cell(row, corner, missing) for corner in COLUMNS]
-                     + [row.bench, source(row)])
+                     + [row.bench, source(row, configuration)])
     return table
 
 
@@ -290,7 +328,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--commit", required=True, help="the commit that the CI run built")
     parser.add_argument("--reports", default="build/signoff", help="folder holding amelok/ and combiner/")
-    parser.add_argument("--limits", default="signoff", help="folder holding NAME.limits.toml")
+    parser.add_argument("--configs", default="signoff", help="folder holding the configurations NAME.toml")
+    parser.add_argument("--root", default=".", help="the project's root, which their includes are relative to")
     parser.add_argument("--into", action="append", default=[], help="file to carry the table between its markers")
     parser.add_argument("--format", choices=sorted(MARKERS), default="md", help="format printed without --into")
     options = parser.parse_args(argv)
@@ -300,13 +339,13 @@ def main(argv=None):
         return 2
 
     try:
-        rows, verdicts = [], {}
+        configurations, verdicts = [], {}
         for name, _ in CONFIGURATIONS:
-            configuration_rows = read_limits(os.path.join(options.limits, f"{name}.limits.toml"), name)
-            verdicts[name] = read_run(os.path.join(options.reports, name), name, configuration_rows)
-            rows += configuration_rows
+            configuration = read_configuration(os.path.join(options.configs, f"{name}.toml"), options.root, name)
+            verdicts[name] = read_run(os.path.join(options.reports, name), name, configuration.rows)
+            configurations.append(configuration)
         missing = []
-        table = table_rows(rows, missing)
+        table = table_rows(configurations, missing)
         text = preamble(options.commit, verdicts)
         fragments = {"md": markdown(text, table), "rst": restructured(text, table)}
         styles = [style_of(path) for path in options.into]

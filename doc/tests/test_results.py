@@ -21,10 +21,11 @@ ROOT = os.path.join(HERE, "..", "..")
 CASES = os.path.join(ROOT, "tests", "cases", "results")
 
 
-def run(reports, *extra, limits=CASES, commit="0123abc"):
+def run(reports, *extra, commit="0123abc"):
     output, errors = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-        status = results.main(["--commit", commit, "--reports", reports, "--limits", limits] + list(extra))
+        status = results.main(["--commit", commit, "--reports", reports, "--configs", CASES, "--root", ROOT]
+                              + list(extra))
     return status, output.getvalue(), errors.getvalue()
 
 
@@ -209,6 +210,14 @@ class BrokenInput(Copy):
         self.edit_report("combiner", lambda report: report.update({"name": "amelok"}))
         self.refused("is not the report of configuration combiner")
 
+    def test_missing_configuration(self):
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+            status = results.main(["--commit", "0123abc", "--reports", self.folder, "--configs", self.folder,
+                                   "--root", ROOT])
+        self.assertEqual(status, 2)
+        self.assertIn("cannot read", errors.getvalue())
+
     def test_commit_is_required(self):
         status, _, errors = run(self.folder, commit="HEAD")
         self.assertEqual(status, 2)
@@ -250,16 +259,37 @@ class Carried(Copy):
         self.assertEqual(self.read(path), text)
 
 
-class ProjectLimits(unittest.TestCase):
+class ProjectConfigurations(unittest.TestCase):
+    def configuration(self, name):
+        return results.read_configuration(os.path.join(ROOT, "signoff", f"{name}.toml"), ROOT, name)
+
     def test_reads_the_specification(self):
-        chip = results.read_limits(os.path.join(ROOT, "signoff", "amelok.limits.toml"), "amelok")
-        core = results.read_limits(os.path.join(ROOT, "signoff", "combiner.limits.toml"), "combiner")
-        names = [row.name for row in chip]
+        chip, core = self.configuration("amelok"), self.configuration("combiner")
+        names = [row.name for row in chip.rows]
         self.assertIn("loop_bandwidth", names)
         self.assertIn("logic_power", names)
-        self.assertEqual([row.name for row in core], ["core_swing"])
-        ring_spur = chip[names.index("ring_spur")]
+        self.assertEqual([row.name for row in core.rows], ["core_swing"])
+        ring_spur = chip.rows[names.index("ring_spur")]
         self.assertEqual(results.limit(ring_spur), "at most -35, 10 mismatch samples")
+
+    def test_drawn_core_by_bench(self):
+        chip, core = self.configuration("amelok"), self.configuration("combiner")
+        rows = {row.name: row for row in chip.rows}
+        for name in ("range_low", "ref_spur", "model_agreement", "loop_bandwidth"):
+            rows[name].values = [("tt", (), None, 1.0, "configured")]
+        self.assertEqual(results.source(rows["range_low"], chip), "extracted")
+        self.assertEqual(results.source(rows["ref_spur"], chip), "schematic")
+        self.assertEqual(results.source(rows["model_agreement"], chip), "model against extracted")
+        self.assertEqual(results.source(rows["loop_bandwidth"], chip), "model")
+        self.assertEqual(results.source(rows["logic_bench"], chip), "RTL")
+        core.rows[0].values = [("tt", ("temp=-40",), None, 1.0, "configured")]
+        self.assertEqual(results.source(core.rows[0], core), "extracted")
+
+    def test_schematic_as_signoff_names_it(self):
+        chip = self.configuration("amelok")
+        row = next(row for row in chip.rows if row.name == "range_low")
+        row.values = [("tt", (), None, 1.0, "schematic")]
+        self.assertEqual(results.source(row, chip), "schematic")
 
 
 if __name__ == "__main__":

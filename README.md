@@ -19,7 +19,7 @@ The datasheet gives the pins, the registers, the start-up sequence, the spread a
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). The rows and their limits are the specification's, as `signoff/amelok.limits.toml` and `signoff/combiner.limits.toml` hold them. In the Source column, "schematic" and "extracted" name the netlist that the bench simulated (extracted means the drawn combiner core with its wiring capacitance, beside every other block's schematic), and "model" a figure of the event-driven model fitted to the blocks at that corner.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, worst passives) and fast (ff, 1.26 V, -40 C, best passives). The rows and their limits are the specification's, as `signoff/amelok.limits.toml` and `signoff/combiner.limits.toml` hold them. In the Source column, "schematic" and "extracted" name the netlist that the bench simulated (extracted means the drawn combiner core with its wiring capacitance, beside every other block's schematic), "model" a figure of the event-driven model fitted to the blocks at that corner, and "RTL" or "routed logic" a row of the logic.
 
 The table between the two marker lines below is written by `make results COMMIT=<hash>` (`doc/results.py`) from the sign-off reports of one CI run, and it names the commit that the run built. A row that the run does not meet stands in `signoff/pending` with its reason, and CI prints that list.
 
