@@ -33,7 +33,7 @@ First review
      - serious
      - TANK runs closed loop at 1.6 GHz with the spread off.
      - logic bench cold start; cold_start row.
-     - TANK runs closed loop at 1.6 GHz with the spread off. The logic bench's cold-start cases check the kept code against the best code, and cold_start is a model row (25.3 us at every corner, model bench).
+     - TANK runs closed loop at 1.6 GHz with the spread off. The logic bench's cold-start cases check the kept code against the best code, and cold_start is a model row (25.65 us at every corner in the CI rehearsal of commit 5c6a122, model bench).
    * - R4
      - Weak PMOS pair: tank common mode 0.37 V at slow, swing only (2/pi) I R.
      - serious
@@ -75,7 +75,7 @@ First review
      - major
      - Run 1.5 us, time 100 ns first, fall back to the specification's two runs where a corner exceeds 30 minutes.
      - loop bench prints cpu_minutes and time_steps; CI time in the README.
-     - The whole deck runs at about 4 CPU seconds a nanosecond at tt (loop_full, 102 CPU minutes for 1.5 us), so the loop bench runs the specification's two runs at every corner and the whole run stays a make target. The loop bench prints cpu_minutes and time_steps for each run.
+     - The whole transistor run of 1.5 us at tt took 81.6 CPU minutes on commit eb53b77 (the history document), so the loop bench runs the specification's two runs at every corner and the whole run stays a make target. The loop bench prints cpu_minutes and time_steps for each run.
 
 Second review
 -------------
@@ -163,7 +163,7 @@ Review of the first loop
      - minor
      - Keep the centre of the codes that follow, judged by the phase drift against three times the ring over 65 ns (100 ns before the CI time was cut).
      - range and loop benches print the code, its swing and the codes of lock range left on either side.
-     - Built. At tt the lock band keeps code 8 (778 mV, 7 codes left below and 7 above, range bench); at slow code 7 (474 mV, 7 and 8). The lock range is wider than the plan's 5 %, so the centre rule is bounded by the bank's ends.
+     - Built. On the schematic core the lock band kept code 8 at tt (778 mV, 7 codes left below and 7 above, range bench) and code 7 at slow (474 mV, 7 and 8). With the drawn core the preset keeps code 7 at tt and slow and code 10 at fast (the combiner layout document, Effect on the chip's figures). The lock range is wider than the plan's 5 %, so the centre rule is bounded by the bank's ends.
 
 Review of the revised plan
 --------------------------
