@@ -48,6 +48,8 @@ div23|Ratio with p = 1 at 800 MHz|value|ratio_p1|2.99|3.01|3
 mmd|Ratio error, fixed moduli 4 to 15|maxabs|ratio_error_p4,ratio_error_p5,ratio_error_p6,ratio_error_p7,ratio_error_p8,ratio_error_p9,ratio_error_p10,ratio_error_p11,ratio_error_p12,ratio_error_p13,ratio_error_p14,ratio_error_p15|-|0.01|0
 mmd|Ratio with modulus 4 at 800 MHz|value|ratio_p4_800mhz|3.99|4.01|4
 mmd|Period error in the modulus sequences|max|seq_worst_error_1,seq_worst_error_2|-|0.01|0
+mmd|Period error, moduli 4 to 8 at ring periods of 1.875 to 4 ns|value|slow_worst_error|-|0.01|0
+mmd|Slow-clock cases with a missing output edge|value|slow_cases_missing|-|0|0
 pfd|up - dn, reference 100 ps ahead (ps)|value|up_minus_dn_ps_lead100|90|110|100 +- 10
 pfd|up - dn, reference 100 ps behind (ps)|value|up_minus_dn_ps_lag100|-110|-90|-100 +- 10
 pfd|up - dn, edges aligned (ps)|value|up_minus_dn_ps_zero|-10|10|0 +- 10
@@ -188,12 +190,16 @@ EOF
   echo "one mmd ratio_p4_800mhz 4" >> "$dir/figures"
   echo "one mmd seq_worst_error_1 0" >> "$dir/figures"
   echo "one mmd seq_worst_error_2 0" >> "$dir/figures"
+  echo "one mmd slow_worst_error 1" >> "$dir/figures"
+  echo "one mmd slow_cases_missing 2" >> "$dir/figures"
   rows=$(judge "$dir/figures" one "ring combiner mmd") && { echo "self-test: misses not reported" >&2; return 1; }
   grep -q "Largest band step (%) | at most 5 | 5.2 MISS |" <<< "$rows" \
     || { echo "self-test: worst step, larger first" >&2; return 1; }
   grep -q "nearer side | at least 1 | 0 MISS |" <<< "$rows" || { echo "self-test: nearer side" >&2; return 1; }
   grep -q "fixed moduli 4 to 15 | 0 | 1 MISS |" <<< "$rows" || { echo "self-test: negative ratio error" >&2; return 1; }
   grep -q "Tank swing.*| 549 pass |" <<< "$rows" || { echo "self-test: swing" >&2; return 1; }
+  grep -q "ring periods of 1.875 to 4 ns | 0 | 1 MISS |" <<< "$rows" || { echo "self-test: slow-clock period" >&2; return 1; }
+  grep -q "missing output edge | 0 | 2 MISS |" <<< "$rows" || { echo "self-test: slow-clock missing edges" >&2; return 1; }
 
   # the supply picks the figure's name
   printf 'one bias __vdd 1.26\none bias p_bias_v1260_mw 0.18\none bias ib_vtoi_v1260_ua 20.3\none bias p_bias_v1140_mw 0.5\n' > "$dir/figures"

@@ -1,10 +1,11 @@
-* mmd: ratios 4 to 15, modulus sequences, supply current
+* mmd: ratios 4 to 15, slow ring clocks, modulus sequences, supply current
 .include sg13g2_stdcell.spice
 .include analog/mmd.spice
 .param tring=1.875n
 
-* 10 Gohm from every node to ground, without which ngspice finds no operating point for the TSPC cells at ss and -40 C
-.options rshunt=1e10
+* 1 Gohm from every node to ground (1 nA at most), without which ngspice finds no operating point for the
+* TSPC cells at ss and -40 C, nor at slow for some moduli. 10 Gohm is not enough at slow.
+.options rshunt=1e9
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
@@ -86,6 +87,76 @@ meas tran ta when v(ckdiv)=0.6 rise=2
 meas tran tb when v(ckdiv)=0.6 rise=4
 let ratio = (tb - ta)/2/1.25e-9
 echo "ratio_p4_800mhz = $&ratio"
+
+* moduli 4 to 8 at slow ring clocks, three output periods each, every period against the modulus.
+* The later cells' high phases grow with the ring period, and a TSPC node that took a share of
+* charge can bleed away before the phase ends, which a 533 MHz run never shows. Each edge time is
+* preset to -1 before its meas, because a failed meas keeps the value of the one before.
+set slow_worst = 0
+set slow_missing = 0
+foreach tps 1875 3000 4000
+  let ring_period = $tps*1e-12
+  let high = ring_period/2 - 40e-12
+  alter @vclk[pulse] = [ 0 1.2 1n 40p 40p $&high $&ring_period ]
+  foreach nv 4 5 6 7 8
+    let n = $nv
+    let v0 = 1.2*(n - 2*floor(n/2))
+    let v1 = 1.2*(floor(n/2) - 2*floor(n/4))
+    let v2 = 1.2*(floor(n/4) - 2*floor(n/8))
+    let v3 = 1.2*floor(n/8)
+    alter vp0 dc = $&v0
+    alter vp1 dc = $&v1
+    alter vp2 dc = $&v2
+    alter vp3 dc = $&v3
+    let tstep = ring_period/50
+    let tstop = (5*n + 3)*ring_period
+    tran $&tstep $&tstop
+
+    let ring_period = $tps*1e-12
+    let worst = 0
+    let missing = 0
+    let sum = 0
+    let slow_edge = -1
+    meas tran slow_edge when v(ckdiv)=0.6 rise=2
+    let last = slow_edge
+    if last lt 0
+      let missing = 1
+    end
+    let k = 3
+    while k le 5
+      let slow_edge = -1
+      meas tran slow_edge when v(ckdiv)=0.6 rise=$&k
+      if slow_edge lt 0
+        let missing = 1
+      else
+        let cycles = (slow_edge - last)/ring_period
+        let sum = sum + cycles
+        let err = abs(cycles - $nv)
+        if err gt worst
+          let worst = err
+        end
+      end
+      let last = slow_edge
+      let k = k + 1
+    end
+
+* The index in $nv[0] ends the variable's name before the underscore
+    if missing
+      echo "slow_missing_p$nv[0]_t$tps = 1"
+      let total = $slow_missing + 1
+      set slow_missing = $&total
+    else
+      let ratio = sum/3
+      echo "slow_ratio_p$nv[0]_t$tps = $&ratio"
+      echo "slow_error_p$nv[0]_t$tps = $&worst"
+      if worst gt $slow_worst
+        set slow_worst = $&worst
+      end
+    end
+  end
+end
+echo "slow_worst_error = $slow_worst"
+echo "slow_cases_missing = $slow_missing"
 alter @vclk[pulse] = [ 0 1.2 1n 40p 40p 897.5p 1.875n ]
 
 * sequences 4,6,6 (run 1) and 4,7 (run 2): each period against the word present at its start edge.
