@@ -268,34 +268,50 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - div23
      - Ratio with p = 1 at 800 MHz
      - 3
-     - 3.001, pass
-     - 3.001, pass
-     - 3.001, pass
+     - 2.998, pass
+     - 2.999, pass
+     - 2.998, pass
      - 3.001, pass
      - div23 bench
    * - mmd
      - Ratio error, fixed moduli 4 to 15
      - 0
-     - 1e-05, pass
-     - error
-     - error
+     - not run
      - 0, pass
+     - not run
+     - not run
      - mmd bench
    * - mmd
      - Ratio with modulus 4 at 800 MHz
      - 4
+     - not run
      - 4, pass
-     - error
-     - error
-     - 4, pass
+     - not run
+     - not run
      - mmd bench
    * - mmd
      - Period error in the modulus sequences
      - 0
-     - 0.0001333, pass
-     - error
-     - error
-     - 0.0001813, pass
+     - not run
+     - 0.0001067, pass
+     - not run
+     - not run
+     - mmd bench
+   * - mmd
+     - Period error, moduli 4 to 8 at ring periods of 1.875 to 4 ns
+     - 0
+     - not run
+     - 2.25e-05, pass
+     - not run
+     - not run
+     - mmd bench
+   * - mmd
+     - Slow-clock cases with a missing output edge
+     - 0
+     - not run
+     - 0, pass
+     - not run
+     - not run
      - mmd bench
    * - pfd
      - up - dn, reference 100 ps ahead (ps)
@@ -475,11 +491,8 @@ Ring fine range at ss_bcs_hot (12.8 %)
 Ring band step at ss_wcs_cold (5.57 %) and ff_wcs_cold (5.18 %)
   Both misses are the step from band 0 to band 1. At the fast end the step goes as the LSB (12 fF of cap_cmim) over the node's own capacitance, and wcs raises the LSB by 10 % while the devices' capacitance stays. The locked slow corner already shows 5.2 % in the range bench. The step in mid-band stays at 2.9 to 3.0 %, and the lock band at these crossings lies far from band 0 (band 16 runs at 437 and 517 MHz at 0.575 V), so the fine range of the band that locks is not affected. An LSB about 12 % smaller (10.5 fF) would hold the step at 5 % at wcs, at the cost of some span at the slow end, which has plenty to spare (band 31 at 301 to 460 MHz).
 
-Divider moduli 8 to 15 at ff_bcs_hot_low
-  With p3 high the divider gives no output edge at all, while moduli 4 to 7, modulus 4 at 800 MHz and both modulus sequences are correct, so the specification's range of 4 to 8 misses at 8. The loop uses moduli 4 to 7. The cause and a fix that was tried are under Divider at ff_bcs_hot_low.
-
 Divider at ss_bcs_hot
-  At ss_bcs_hot ngspice found no operating point for moduli 8 and 15 even with the 10 Gohm shunt, so those two are not known there, and signoff refused the run. Moduli 9 to 14 divide correctly at that crossing. This run was made with the divider cell as it stood before the change described under Divider at ff_bcs_hot_low.
+  With the earlier divider cell and the 10 Gohm shunt, ngspice found no operating point at ss_bcs_hot for moduli 8 and 15, so those two were not known there, and signoff refused the run. Moduli 9 to 14 divided correctly. The mmd bench has not been run at this crossing with the cell now in the design (see Divider at ff_bcs_hot_low).
 
 Combiner bench refused at ss_wcs_cold
   The tank itself does well here. Codes 0 to 10 follow three times the ring, the best code (5) gives 890 mV with 5 codes of lock range on either side, and the common mode is 0.61 V. But codes 13 and 15 beat so strongly that the differential tank voltage has fewer than 15 zero crossings in the 10 ns window, the count's measure fails, and signoff voids the whole run. The table therefore shows an error. The figures above come from the run's log, which the script does not accept. Listing ``tb`` in the combiner bench's ``may_fail`` (or counting over a longer window) would let the run stand, since a code that does not lock is expected to give no count. The tail's drain sits at 94 mV at this crossing, so the tail transistor is in triode there.
@@ -493,30 +506,56 @@ Window comparator's high trip at ff_bcs_hot_low and ss_bcs_hot
 Divider at ff_bcs_hot_low
 -------------------------
 
-In the first round the divider gave no output edge at this crossing whenever p3 was high, while moduli 4 to 7 were correct. The third cell's modulus output (mo2) never rose, so the range extension never handed the cycle back. We took this to be leakage, but a run of modulus 8 that records the third cell's internal nodes shows a different cause.
+The divider is a chain of three TSPC 2/3 cells. With the cell that the design first used, it gave no output edge at this crossing whenever p3 was high, while moduli 4 to 7 were correct. The third cell's modulus output (mo2) never rose, so the range extension never handed the cycle back. We took this to be leakage, but a run of modulus 8 that records the third cell's internal nodes shows a different cause.
 
-When flop A's output rises on a clock edge, ab falls and turns on XMA2. In the old cell that connected xa1, the node between the clocked PMOS and the input pair, which had been charged to vdd while the clock was low, to xa, which is held low while the clock is high. The shared charge lifted xa to 0.30 V. At ff and 125 C that turns XMA7 partly on, and ya bled away through XMA7 and XMA8 for the rest of the high phase. About 2 ns after the edge ya had fallen to 0.55 V, the output stage flipped ab back, and A fell in mid-cycle. A was therefore low at every rising edge, the cell divided by 1 (ck3 ran at the period of ck2), and flop M, which samples A, never went high. xa stayed flat at 0.30 V once the charge was shared, so leakage plays no real part. The third cell's clock is a quarter of the ring (133 MHz), and its high phase lasts 3.75 ns. The first two cells see the same lift, but their high phases (0.94 and 1.9 ns) end before ya has fallen far. Note that the middle cell's margin at this crossing is small.
+When flop A's output rises on a clock edge, ab falls and turns on XMA2. In the old cell that connected xa1, the node between the clocked PMOS and the input pair, which had been charged to vdd while the clock was low, to xa, which is held low while the clock is high. The shared charge lifted xa to 0.30 V. At ff and 125 C that turns XMA7 partly on, and ya bled away through XMA7 and XMA8 for the rest of the high phase. About 2 ns after the edge ya had fallen to 0.55 V, the output stage flipped ab back, and A fell in mid-cycle. A was therefore low at every rising edge, the cell divided by 1 (ck3 ran at the period of ck2), and flop M, which samples A, never went high. xa stayed flat at 0.30 V once the charge was shared, so leakage plays no real part. The third cell's clock is a quarter of the ring (133 MHz), and its high phase lasts 3.75 ns. The first two cells see the same lift, but their high phases (0.94 and 1.9 ns) end before ya has fallen far.
 
-The fix puts the clocked PMOS of flops A and M next to the latch node, with the input PMOS pair at vdd, as the tank divider's stages already have it. While the clock is high the clocked PMOS is off and keeps xa1 away from xa. No device was added or resized. The change is in the 2/3 cell and so in all three cells of the chain. We tried three versions. The third divides at the crossing and at the three sign-off corners, but it is not in the design: in a CI rehearsal with it (commit 228f156 onwards), the loop bench's pinned run of the whole deck at tt found no operating point (gmin and source stepping failed, then the transient operating point), where the same deck with the old cell finds one. The divider is therefore back to its old cell, and the miss at this crossing stands until the whole deck's start is made robust to the new one (for example with the divider's dynamic nodes set by .ic). The three versions:
+The cell now in the design puts the clocked PMOS of flops A and M next to the latch node, with the input PMOS pair at vdd, as the tank divider's stages already have it. While the clock is high the clocked PMOS is off and keeps xa1 away from xa. No device was added or resized, and the change is in all three cells of the chain. Flop B keeps its old order. It is high only in a divide-by-3 cycle, and no case below fails with it as it is. This is the third of three versions that were tried:
 
 1. The clocked PMOS moved in flops A, B and M. Modulus 8 at the crossing divided correctly in a single-modulus run, but at the slow corner ngspice found no operating point for modulus 6 with the 10 Gohm shunt. This version was not retried with the 1 Gohm shunt that the third needed.
 2. Flop A alone. Modulus 8 at the crossing divided correctly, but flop M then showed the same lift (xm at 0.23 V, ym down to 0.79 V by the end of the high phase), so mo2 only just held. At the slow corner modulus 7 found no operating point with the 10 Gohm shunt.
-3. Flops A and M. In the mmd bench at the crossing, moduli 4 to 15 divide exactly, modulus 4 at 800 MHz gives 4, and the modulus sequences are off by at most 0.00011 of a ring period. At tt, slow and fast the same holds (sequences off by at most 0.00016), and div23 divides by 2 and 3 at all four. At tt the divider draws 35.8 uA at 533 MHz and loads the ring clock with 9.6 fF, against 36.5 uA and 10.2 fF with the old cell (a copy of the bench's supply run with the 10 Gohm shunt, for both cells). The bench itself gives 35.9 uA and 9.6 fF.
+3. Flops A and M, the cell in the design. It was held out for a while because the loop bench's pinned run of the whole deck at tt found no operating point with it (CI rehearsal of commit 228f156 onwards). That start belongs to the loop bench and is not shown here.
 
-With the new cell the operating point is harder to find. At the slow corner the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one, so the mmd bench took 1 Gohm (1 nA at most from a node) for these runs. With it, in a copy of the bench that runs the operating point alone, every modulus finds one at tt, slow, fast, ss_wcs_cold and ff_bcs_hot_low, and so do moduli 7, 8, 10 and 15 at ss_bcs_hot. The loop decks hold the divider and use no shunt. Their step decks from the CI run of commit 7234187, with the new cell put in, found an operating point at all three corners and ran for 3 ns, but the loop bench's own pinned run at tt did not (above).
+Slow ring clocks
+~~~~~~~~~~~~~~~~
 
-The loop sees the divider's delay from a ckring rising edge to the ckdiv rising edge as a fixed phase lag, so the mmd bench now prints it (``ckdiv_delay_ps``, at modulus 6 and 533 MHz). The figures before the change come from a copy of the bench's modulus 6 run with the old cell and the same corner header, since the bench did not print the delay then. That copy gives 158.47 ps at tt with the new cell, as the bench did with the 10 Gohm shunt (158.44 ps with 1 Gohm).
+The lift matters once a cell's high phase is long enough for ya to bleed away, and every cell's high phase grows with the ring period. The band search counts at modulus 4 on bands as slow as band 31 (301 to 460 MHz at 0.575 V over the crossings), so a run at 533 MHz alone misses the failure in the first two cells. The mmd bench therefore runs moduli 4 to 8 at ring periods of 1.875, 3 and 4 ns. Each case measures ckdiv's rising edges 2 to 5 and compares each of the three periods between them with the modulus. A case with fewer edges is counted in ``slow_cases_missing``, and the largest period error of the other cases is ``slow_worst_error``. The largest error of a correct case, 0.003 of a ring period at tt (9 ps), is within the bench's time step of a fiftieth of a ring period.
 
-============== =================== ================== ===================================
-Corner         Delay before (ps)   Delay after (ps)   Run after the change
-============== =================== ================== ===================================
-tt             158.09              158.44             mmd bench, signoff sim
-slow           222.57              222.55             mmd bench, signoff sim
-fast           121.50              122.69             mmd bench, signoff sim
-ff_bcs_hot_low 151.49              151.87             mmd bench, crossings run
-============== =================== ================== ===================================
+With the old cell put back in, the bench at this crossing shows the failure. Moduli 4 to 7 divide exactly at 1.875 ns, but modulus 8 at 1.875 ns and every modulus at 3 and 4 ns give at most one output edge, so 11 of the 15 cases miss. The same run gives no output for the fixed moduli 8 to 15, so signoff refused it, and its log holds the slow-clock figures. The cell in the design divides exactly in every case at tt, slow, fast and this crossing:
 
-ckdiv comes from the first cell's flop M output stage and the buffer, which the change does not touch, so the delay moves by 1 % at most. Flop B keeps its old order. It is high only in a divide-by-3 cycle, and no modulus failed at this crossing with it as it is. The other crossings' mmd and div23 figures above were run with the old cell.
+============== ============ ============ =============== =============== ============= ===============================
+Corner         Moduli 4     Modulus 4    Sequences,      Slow clocks,    Slow-clock    Run
+               to 15        at 800 MHz   worst error     worst error     cases missing
+============== ============ ============ =============== =============== ============= ===============================
+tt             exact        4            0.000101        0.0030          0             mmd bench, signoff sim
+slow           exact        4            0.000160        0.00079         0             mmd bench, signoff sim
+fast           exact        4            0.000155        0.00071         0             mmd bench, signoff sim
+ff_bcs_hot_low exact        4            0.000107        0.0000225       0             mmd bench, crossings run
+ff_bcs_hot_low 4 to 7 only  4            0.000101        0, 4 cases      11 of 15      the same with the old cell
+============== ============ ============ =============== =============== ============= ===============================
+
+Errors are in ring periods. Every run in this section is of commit f2f8243, the old cell's with its earlier analog/div23.spice put back. The div23 bench divides by 2 and 3 at 800 MHz with the cell in the design at tt, slow and fast (signoff sim) and at the four crossings (table above).
+
+The slow-clock case is more than half of the mmd bench's time. At tt the bench took 6.7 CPU minutes, of which the slow-clock case took about 3.7 (the times at which each part's first figure appeared in the run's log). The bench runs only under signoff sim and in the crossings, never in a row.
+
+Operating point, delay, current and load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the cell in the design the operating point is harder to find. In the runs made when it was first tried (commit 228f156), the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one at the slow corner, so the mmd bench takes 1 Gohm (1 nA at most from a node). A copy of the bench's modulus 6 run at tt gave 158.47 ps of delay with 10 Gohm, against the bench's 158.44 ps with 1 Gohm. The loop decks hold the divider and use no shunt.
+
+The loop sees the divider's delay from a ckring rising edge to the ckdiv rising edge as a fixed phase lag, so the mmd bench prints it (``ckdiv_delay_ps``, at modulus 6 and 533 MHz). It also prints the divider's supply current over a 4, 6, 6 pattern at 533 MHz and the charge that the divider draws from the ring clock on one rising edge, as a capacitance. The old cell's delays at tt, slow and fast come from a copy of the bench's modulus 6 run with the same corner header, before the bench printed the delay.
+
+============== ============== ============== ================= ================= =================================
+Corner         Delay, old     Delay (ps)     Supply current    Ring clock load   Run
+               cell (ps)                     (uA)              (fF)
+============== ============== ============== ================= ================= =================================
+tt             158.09         158.44         35.91             9.62              mmd bench, signoff sim
+slow           222.57         222.55         34.24             9.37              mmd bench, signoff sim
+fast           121.50         122.69         39.07             11.22             mmd bench, signoff sim
+ff_bcs_hot_low 151.47         151.87         37.14             11.28             mmd bench, crossings run
+============== ============== ============== ================= ================= =================================
+
+ckdiv comes from the first cell's flop M output stage and the buffer, which the change does not touch, so the delay moves by 1 % at most. The old cell draws more at ff_bcs_hot_low (46.3 uA, and 10.9 fF on the ring clock), probably because its third cell divides by 1 there and so toggles twice as often.
 
 Bench changes for the crossings
 -------------------------------
@@ -526,11 +565,12 @@ Some benches could not run at a crossing for reasons of their own, and were chan
 - bias, vtoi, ring, ringbuf, combiner and peakdet set ``.param vdd=1.2`` after the header, and ngspice keeps the last definition. All but bias, which sweeps its own supply, therefore ran at 1.2 V at the locked slow and fast corners as well. The line is removed, so they now take the corner's supply.
 - vtoi ran for 26 ns and ringbuf for 34 ns, too short for six or ten periods of band 16 at the cold crossings (372 MHz at 0.35 V). They now run for 40 and 44 ns.
 - ring counted 30 periods from 20 ns in an 80 ns run, which only a ring above 517 MHz gives, so band 31 could not be counted at any corner. Each run now counts the whole periods from 20 to 80 ns.
-- At ss and -40 C ngspice finds no operating point for the TSPC cells of div23 and mmd. The div23 transients now start from rest (``uic``). In mmd a start from rest delays the first divider edges past the end of the short fixed-ratio runs, so that bench instead puts a shunt from every node to ground (``rshunt``). It is 10 Gohm (0.1 nA). The runs of the new cell above took 1 Gohm (1 nA).
+- At ss and -40 C ngspice finds no operating point for the TSPC cells of div23 and mmd. The div23 transients now start from rest (``uic``). In mmd a start from rest delays the first divider edges past the end of the short fixed-ratio runs, so that bench instead puts a shunt from every node to ground (``rshunt``). It is 1 Gohm (1 nA at most from a node), because with the cell now in the design 10 Gohm leaves moduli 7, 10, 13 and 15 without an operating point at slow.
 - The output buffer gained its ``ckfree`` port, which the combiner bench now loads with 15 fF for the route and the tank divider's clock input. The divider itself is left out because its TSPC stages leave ngspice without an operating point at ss and -40 C.
 - The pump, output buffer and tank divider benches found no operating point at ss_wcs_cold either. They now take a 10 Gohm shunt from every node (``rshunt``), as mmd did in the first round, and with it the output buffer and tank divider benches find their operating point there without source stepping. The pump bench finds each of its operating points at that crossing only after source stepping, with the bias block in its running state (copy current 17.7 uA). We did not start these benches from rest, because the output buffer bench judges its output from t = 0 while it is disabled. The shunt draws at most 0.1 nA from a node, against pump currents of 4 uA and more. At tt the pump bench's mismatch rises by 0.002 to 0.008 points of a percent with the shunt, and the other figures move in the fourth digit or not at all (table below).
 - mmd prints the delay from a ckring rising edge to the ckdiv rising edge at modulus 6 (``ckdiv_delay_ps``).
-- div23 measures the width of mo from its fifth rising edge to the next falling edge. It used to pair the fifth rise with the fifth fall, which gives a negative width when the start from rest leaves an extra falling edge first, as the new cell does at tt and fast. The width is printed but not judged.
+- mmd runs the slow-clock case described under Divider at ff_bcs_hot_low and prints its worst period error (``slow_worst_error``) and its cases with a missing edge (``slow_cases_missing``), which the crossings judge. Its edge measure is listed in the bench's ``may_fail``, so a missing edge is counted rather than voiding the run.
+- div23 measures the width of mo from its fifth rising edge to the next falling edge. It used to pair the fifth rise with the fifth fall, which gives a negative width when the start from rest leaves an extra falling edge first, as the cell now in the design does at tt and fast. The width is printed but not judged.
 
 The pump, output buffer and tank divider benches at tt, run with signoff sim before and after the shunt was added:
 
@@ -576,3 +616,4 @@ Other limits of these runs:
 - The divider benches run at 800 MHz, while band 0 runs at 840 to 1037 MHz at 0.575 V at the crossings. The band search would reach band 0 only if band 1 were too slow, which none of these crossings needs (band 16 is within 20 % of 533 MHz at all of them), but dividing at band 0's frequency has not been shown.
 - The fine range and the band step are those of band 16 and of bands 0 and 1. The range bench covers the band that locks at each corner, and it was not run at the crossings.
 - No tt column was run for this table. ``CROSSINGS=tt`` adds one.
+- The mmd bench ran with the divider cell now in the design at ff_bcs_hot_low only. With the earlier cell it divided exactly at ss_wcs_cold and ff_wcs_cold (fixed moduli off by at most 1e-05 of a ring period, the sequences by at most 0.00018) and was refused at ss_bcs_hot. Those runs had no slow-clock case.
