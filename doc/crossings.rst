@@ -278,7 +278,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0
      - not run
      - 0, pass
-     - not run
+     - 0, pass
      - not run
      - mmd bench
    * - mmd
@@ -286,7 +286,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 4
      - not run
      - 4, pass
-     - not run
+     - 4, pass
      - not run
      - mmd bench
    * - mmd
@@ -294,7 +294,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0
      - not run
      - 0.0001067, pass
-     - not run
+     - 0.00016, pass
      - not run
      - mmd bench
    * - mmd
@@ -302,7 +302,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0
      - not run
      - 2.25e-05, pass
-     - not run
+     - 0.001077, pass
      - not run
      - mmd bench
    * - mmd
@@ -310,7 +310,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0
      - not run
      - 0, pass
-     - not run
+     - 0, pass
      - not run
      - mmd bench
    * - pfd
@@ -491,9 +491,6 @@ Ring fine range at ss_bcs_hot (12.8 %)
 Ring band step at ss_wcs_cold (5.57 %) and ff_wcs_cold (5.18 %)
   Both misses are the step from band 0 to band 1. At the fast end the step goes as the LSB (12 fF of cap_cmim) over the node's own capacitance, and wcs raises the LSB by 10 % while the devices' capacitance stays. The locked slow corner already shows 5.2 % in the range bench. The step in mid-band stays at 2.9 to 3.0 %, and the lock band at these crossings lies far from band 0 (band 16 runs at 437 and 517 MHz at 0.575 V), so the fine range of the band that locks is not affected. An LSB about 12 % smaller (10.5 fF) would hold the step at 5 % at wcs, at the cost of some span at the slow end, which has plenty to spare (band 31 at 301 to 460 MHz).
 
-Divider at ss_bcs_hot
-  With the earlier divider cell and the 10 Gohm shunt, ngspice found no operating point at ss_bcs_hot for moduli 8 and 15, so those two were not known there, and signoff refused the run. Moduli 9 to 14 divided correctly. The mmd bench has not been run at this crossing with the cell now in the design (see Divider at ff_bcs_hot_low).
-
 Combiner bench refused at ss_wcs_cold
   The tank itself does well here. Codes 0 to 10 follow three times the ring, the best code (5) gives 890 mV with 5 codes of lock range on either side, and the common mode is 0.61 V. But codes 13 and 15 beat so strongly that the differential tank voltage has fewer than 15 zero crossings in the 10 ns window, the count's measure fails, and signoff voids the whole run. The table therefore shows an error. The figures above come from the run's log, which the script does not accept. Listing ``tb`` in the combiner bench's ``may_fail`` (or counting over a longer window) would let the run stand, since a code that does not lock is expected to give no count. The tail's drain sits at 94 mV at this crossing, so the tail transistor is in triode there.
 
@@ -521,7 +518,7 @@ Slow ring clocks
 
 The lift matters once a cell's high phase is long enough for ya to bleed away, and every cell's high phase grows with the ring period. The band search counts at modulus 4 on bands as slow as band 31 (301 to 460 MHz at 0.575 V over the crossings), so a run at 533 MHz alone misses the failure in the first two cells. The mmd bench therefore runs moduli 4 to 8 at ring periods of 1.875, 3 and 4 ns. Each case measures ckdiv's rising edges 2 to 5 and compares each of the three periods between them with the modulus. A case with fewer edges is counted in ``slow_cases_missing``, and the largest period error of the other cases is ``slow_worst_error``. The largest error of a correct case, 0.003 of a ring period at tt (9 ps), is within the bench's time step of a fiftieth of a ring period.
 
-With the old cell put back in, the bench at this crossing shows the failure. Moduli 4 to 7 divide exactly at 1.875 ns, but modulus 8 at 1.875 ns and every modulus at 3 and 4 ns give at most one output edge, so 11 of the 15 cases miss. The same run gives no output for the fixed moduli 8 to 15, so signoff refused it, and its log holds the slow-clock figures. The cell in the design divides exactly in every case at tt, slow, fast and this crossing:
+With the old cell put back in, the bench at this crossing shows the failure. Moduli 4 to 7 divide exactly at 1.875 ns, but modulus 8 at 1.875 ns and every modulus at 3 and 4 ns give at most one output edge, so 11 of the 15 cases miss. The same run gives no output for the fixed moduli 8 to 15, so signoff refused it, and its log holds the slow-clock figures. The cell in the design divides exactly in every case at tt, slow, fast, this crossing and ss_bcs_hot:
 
 ============== ============ ============ =============== =============== ============= ===============================
 Corner         Moduli 4     Modulus 4    Sequences,      Slow clocks,    Slow-clock    Run
@@ -531,6 +528,7 @@ tt             exact        4            0.000101        0.0030          0      
 slow           exact        4            0.000160        0.00079         0             mmd bench, signoff sim
 fast           exact        4            0.000155        0.00071         0             mmd bench, signoff sim
 ff_bcs_hot_low exact        4            0.000107        0.0000225       0             mmd bench, crossings run
+ss_bcs_hot     exact        4            0.000160        0.0011          0             mmd bench, crossings run
 ff_bcs_hot_low 4 to 7 only  4            0.000101        0, 4 cases      11 of 15      the same with the old cell
 ============== ============ ============ =============== =============== ============= ===============================
 
@@ -541,7 +539,7 @@ The slow-clock case is more than half of the mmd bench's time. At tt the bench t
 Operating point, delay, current and load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the cell in the design the operating point is harder to find. In the runs made when it was first tried (commit 228f156), the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one at the slow corner, so the mmd bench takes 1 Gohm (1 nA at most from a node). A copy of the bench's modulus 6 run at tt gave 158.47 ps of delay with 10 Gohm, against the bench's 158.44 ps with 1 Gohm. The loop decks hold the divider and use no shunt.
+With the cell in the design the operating point is harder to find. In the runs made when it was first tried (commit 228f156), the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one at the slow corner, so the mmd bench takes 1 Gohm (1 nA at most from a node). With it every run of the bench found its operating points, also at ss_bcs_hot, where the earlier cell with 10 Gohm found none for moduli 8 and 15. A copy of the bench's modulus 6 run at tt gave 158.47 ps of delay with 10 Gohm, against the bench's 158.44 ps with 1 Gohm. The loop decks hold the divider and use no shunt.
 
 The loop sees the divider's delay from a ckring rising edge to the ckdiv rising edge as a fixed phase lag, so the mmd bench prints it (``ckdiv_delay_ps``, at modulus 6 and 533 MHz). It also prints the divider's supply current over a 4, 6, 6 pattern at 533 MHz and the charge that the divider draws from the ring clock on one rising edge, as a capacitance. The old cell's delays at tt, slow and fast come from a copy of the bench's modulus 6 run with the same corner header, before the bench printed the delay.
 
@@ -553,6 +551,7 @@ tt             158.09         158.44         35.91             9.62             
 slow           222.57         222.55         34.24             9.37              mmd bench, signoff sim
 fast           121.50         122.69         39.07             11.22             mmd bench, signoff sim
 ff_bcs_hot_low 151.47         151.87         37.14             11.28             mmd bench, crossings run
+ss_bcs_hot                    219.23         33.95             9.37              mmd bench, crossings run
 ============== ============== ============== ================= ================= =================================
 
 ckdiv comes from the first cell's flop M output stage and the buffer, which the change does not touch, so the delay moves by 1 % at most. The old cell draws more at ff_bcs_hot_low (46.3 uA, and 10.9 fF on the ring clock), probably because its third cell divides by 1 there and so toggles twice as often.
@@ -616,4 +615,4 @@ Other limits of these runs:
 - The divider benches run at 800 MHz, while band 0 runs at 840 to 1037 MHz at 0.575 V at the crossings. The band search would reach band 0 only if band 1 were too slow, which none of these crossings needs (band 16 is within 20 % of 533 MHz at all of them), but dividing at band 0's frequency has not been shown.
 - The fine range and the band step are those of band 16 and of bands 0 and 1. The range bench covers the band that locks at each corner, and it was not run at the crossings.
 - No tt column was run for this table. ``CROSSINGS=tt`` adds one.
-- The mmd bench ran with the divider cell now in the design at ff_bcs_hot_low only. With the earlier cell it divided exactly at ss_wcs_cold and ff_wcs_cold (fixed moduli off by at most 1e-05 of a ring period, the sequences by at most 0.00018) and was refused at ss_bcs_hot. Those runs had no slow-clock case.
+- The mmd bench has not run at ss_wcs_cold and ff_wcs_cold with the divider cell now in the design. With the earlier cell it divided exactly there (fixed moduli off by at most 1e-05 of a ring period, the sequences by at most 0.00018), in runs that had no slow-clock case.
