@@ -276,7 +276,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - mmd
      - Ratio error, fixed moduli 4 to 15
      - 0
-     - not run
+     - 0, pass
      - 0, pass
      - 0, pass
      - not run
@@ -284,7 +284,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - mmd
      - Ratio with modulus 4 at 800 MHz
      - 4
-     - not run
+     - 4, pass
      - 4, pass
      - 4, pass
      - not run
@@ -292,7 +292,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - mmd
      - Period error in the modulus sequences
      - 0
-     - not run
+     - 0.00016, pass
      - 0.0001067, pass
      - 0.00016, pass
      - not run
@@ -300,7 +300,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - mmd
      - Period error, moduli 4 to 8 at ring periods of 1.875 to 4 ns
      - 0
-     - not run
+     - 0.001187, pass
      - 2.25e-05, pass
      - 0.001077, pass
      - not run
@@ -308,7 +308,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
    * - mmd
      - Slow-clock cases with a missing output edge
      - 0
-     - not run
+     - 0, pass
      - 0, pass
      - 0, pass
      - not run
@@ -518,7 +518,7 @@ Slow ring clocks
 
 The lift matters once a cell's high phase is long enough for ya to bleed away, and every cell's high phase grows with the ring period. The band search counts at modulus 4 on bands as slow as band 31 (301 to 460 MHz at 0.575 V over the crossings), so a run at 533 MHz alone misses the failure in the first two cells. The mmd bench therefore runs moduli 4 to 8 at ring periods of 1.875, 3 and 4 ns. Each case measures ckdiv's rising edges 2 to 5 and compares each of the three periods between them with the modulus. A case with fewer edges is counted in ``slow_cases_missing``, and the largest period error of the other cases is ``slow_worst_error``. The largest error of a correct case, 0.003 of a ring period at tt (9 ps), is within the bench's time step of a fiftieth of a ring period.
 
-With the old cell put back in, the bench at this crossing shows the failure. Moduli 4 to 7 divide exactly at 1.875 ns, but modulus 8 at 1.875 ns and every modulus at 3 and 4 ns give at most one output edge, so 11 of the 15 cases miss. The same run gives no output for the fixed moduli 8 to 15, so signoff refused it, and its log holds the slow-clock figures. The cell in the design divides exactly in every case at tt, slow, fast, this crossing and ss_bcs_hot:
+With the old cell put back in, the bench at this crossing shows the failure. Moduli 4 to 7 divide exactly at 1.875 ns, but modulus 8 at 1.875 ns and every modulus at 3 and 4 ns give at most one output edge, so 11 of the 15 cases miss. The same run gives no output for the fixed moduli 8 to 15, so signoff refused it, and its log holds the slow-clock figures. The cell in the design divides exactly in every case at tt, slow, fast, this crossing, ss_bcs_hot and ss_wcs_cold:
 
 ============== ============ ============ =============== =============== ============= ===============================
 Corner         Moduli 4     Modulus 4    Sequences,      Slow clocks,    Slow-clock    Run
@@ -529,6 +529,7 @@ slow           exact        4            0.000160        0.00079         0      
 fast           exact        4            0.000155        0.00071         0             mmd bench, signoff sim
 ff_bcs_hot_low exact        4            0.000107        0.0000225       0             mmd bench, crossings run
 ss_bcs_hot     exact        4            0.000160        0.0011          0             mmd bench, crossings run
+ss_wcs_cold    exact        4            0.000160        0.0012          0             mmd bench, crossings run
 ff_bcs_hot_low 4 to 7 only  4            0.000101        0, 4 cases      11 of 15      the same with the old cell
 ============== ============ ============ =============== =============== ============= ===============================
 
@@ -539,7 +540,7 @@ The slow-clock case is more than half of the mmd bench's time. At tt the bench t
 Operating point, delay, current and load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the cell in the design the operating point is harder to find. In the runs made when it was first tried (commit 228f156), the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one at the slow corner, so the mmd bench takes 1 Gohm (1 nA at most from a node). With it every run of the bench found its operating points, also at ss_bcs_hot, where the earlier cell with 10 Gohm found none for moduli 8 and 15. A copy of the bench's modulus 6 run at tt gave 158.47 ps of delay with 10 Gohm, against the bench's 158.44 ps with 1 Gohm. The loop decks hold the divider and use no shunt.
+With the cell in the design the operating point is harder to find. In the runs made when it was first tried (commit 228f156), the 10 Gohm shunt left moduli 7, 10, 13 and 15 without one at the slow corner, so the mmd bench takes 1 Gohm (1 nA at most from a node). With it every run of the bench found its operating points, also at ss_bcs_hot, where the earlier cell with 10 Gohm found none for moduli 8 and 15, and at ss_wcs_cold. A copy of the bench's modulus 6 run at tt gave 158.47 ps of delay with 10 Gohm, against the bench's 158.44 ps with 1 Gohm. The loop decks hold the divider and use no shunt.
 
 The loop sees the divider's delay from a ckring rising edge to the ckdiv rising edge as a fixed phase lag, so the mmd bench prints it (``ckdiv_delay_ps``, at modulus 6 and 533 MHz). It also prints the divider's supply current over a 4, 6, 6 pattern at 533 MHz and the charge that the divider draws from the ring clock on one rising edge, as a capacitance. The old cell's delays at tt, slow and fast come from a copy of the bench's modulus 6 run with the same corner header, before the bench printed the delay.
 
@@ -552,6 +553,7 @@ slow           222.57         222.55         34.24             9.37             
 fast           121.50         122.69         39.07             11.22             mmd bench, signoff sim
 ff_bcs_hot_low 151.47         151.87         37.14             11.28             mmd bench, crossings run
 ss_bcs_hot                    219.23         33.95             9.37              mmd bench, crossings run
+ss_wcs_cold                   215.92         33.29             9.20              mmd bench, crossings run
 ============== ============== ============== ================= ================= =================================
 
 ckdiv comes from the first cell's flop M output stage and the buffer, which the change does not touch, so the delay moves by 1 % at most. The old cell draws more at ff_bcs_hot_low (46.3 uA, and 10.9 fF on the ring clock), probably because its third cell divides by 1 there and so toggles twice as often.
@@ -615,4 +617,4 @@ Other limits of these runs:
 - The divider benches run at 800 MHz, while band 0 runs at 840 to 1037 MHz at 0.575 V at the crossings. The band search would reach band 0 only if band 1 were too slow, which none of these crossings needs (band 16 is within 20 % of 533 MHz at all of them), but dividing at band 0's frequency has not been shown.
 - The fine range and the band step are those of band 16 and of bands 0 and 1. The range bench covers the band that locks at each corner, and it was not run at the crossings.
 - No tt column was run for this table. ``CROSSINGS=tt`` adds one.
-- The mmd bench has not run at ss_wcs_cold and ff_wcs_cold with the divider cell now in the design. With the earlier cell it divided exactly there (fixed moduli off by at most 1e-05 of a ring period, the sequences by at most 0.00018), in runs that had no slow-clock case.
+- The mmd bench has not run at ff_wcs_cold with the divider cell now in the design. With the earlier cell it divided exactly there (fixed moduli exact, the sequences off by at most 0.00018 of a ring period), in a run that had no slow-clock case.
