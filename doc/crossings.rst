@@ -279,7 +279,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0, pass
      - 0, pass
      - 0, pass
-     - not run
+     - 0, pass
      - mmd bench
    * - mmd
      - Ratio with modulus 4 at 800 MHz
@@ -287,7 +287,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 4, pass
      - 4, pass
      - 4, pass
-     - not run
+     - 4, pass
      - mmd bench
    * - mmd
      - Period error in the modulus sequences
@@ -295,7 +295,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0.00016, pass
      - 0.0001067, pass
      - 0.00016, pass
-     - not run
+     - 0.00016, pass
      - mmd bench
    * - mmd
      - Period error, moduli 4 to 8 at ring periods of 1.875 to 4 ns
@@ -303,7 +303,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0.001187, pass
      - 2.25e-05, pass
      - 0.001077, pass
-     - not run
+     - 0.00097, pass
      - mmd bench
    * - mmd
      - Slow-clock cases with a missing output edge
@@ -311,7 +311,7 @@ Each cell gives the figure and its verdict. An error is a run that signoff refus
      - 0, pass
      - 0, pass
      - 0, pass
-     - not run
+     - 0, pass
      - mmd bench
    * - pfd
      - up - dn, reference 100 ps ahead (ps)
@@ -518,7 +518,7 @@ Slow ring clocks
 
 The lift matters once a cell's high phase is long enough for ya to bleed away, and every cell's high phase grows with the ring period. The band search counts at modulus 4 on bands as slow as band 31 (301 to 460 MHz at 0.575 V over the crossings), so a run at 533 MHz alone misses the failure in the first two cells. The mmd bench therefore runs moduli 4 to 8 at ring periods of 1.875, 3 and 4 ns. Each case measures ckdiv's rising edges 2 to 5 and compares each of the three periods between them with the modulus. A case with fewer edges is counted in ``slow_cases_missing``, and the largest period error of the other cases is ``slow_worst_error``. The largest error of a correct case, 0.003 of a ring period at tt (9 ps), is within the bench's time step of a fiftieth of a ring period.
 
-With the old cell put back in, the bench at this crossing shows the failure. Moduli 4 to 7 divide exactly at 1.875 ns, but modulus 8 at 1.875 ns and every modulus at 3 and 4 ns give at most one output edge, so 11 of the 15 cases miss. The same run gives no output for the fixed moduli 8 to 15, so signoff refused it, and its log holds the slow-clock figures. The cell in the design divides exactly in every case at tt, slow, fast, this crossing, ss_bcs_hot and ss_wcs_cold:
+With the old cell put back in, the bench at this crossing shows the failure. Moduli 4 to 7 divide exactly at 1.875 ns, but modulus 8 at 1.875 ns and every modulus at 3 and 4 ns give at most one output edge, so 11 of the 15 cases miss. The same run gives no output for the fixed moduli 8 to 15, so signoff refused it, and its log holds the slow-clock figures. The cell in the design divides exactly in every case at tt, slow, fast and the four crossings:
 
 ============== ============ ============ =============== =============== ============= ===============================
 Corner         Moduli 4     Modulus 4    Sequences,      Slow clocks,    Slow-clock    Run
@@ -530,6 +530,7 @@ fast           exact        4            0.000155        0.00071         0      
 ff_bcs_hot_low exact        4            0.000107        0.0000225       0             mmd bench, crossings run
 ss_bcs_hot     exact        4            0.000160        0.0011          0             mmd bench, crossings run
 ss_wcs_cold    exact        4            0.000160        0.0012          0             mmd bench, crossings run
+ff_wcs_cold    exact        4            0.000160        0.00097         0             mmd bench, crossings run
 ff_bcs_hot_low 4 to 7 only  4            0.000101        0, 4 cases      11 of 15      the same with the old cell
 ============== ============ ============ =============== =============== ============= ===============================
 
@@ -554,6 +555,7 @@ fast           121.50         122.69         39.07             11.22            
 ff_bcs_hot_low 151.47         151.87         37.14             11.28             mmd bench, crossings run
 ss_bcs_hot                    219.23         33.95             9.37              mmd bench, crossings run
 ss_wcs_cold                   215.92         33.29             9.20              mmd bench, crossings run
+ff_wcs_cold                   123.48         39.37             11.22             mmd bench, crossings run
 ============== ============== ============== ================= ================= =================================
 
 ckdiv comes from the first cell's flop M output stage and the buffer, which the change does not touch, so the delay moves by 1 % at most. The old cell draws more at ff_bcs_hot_low (46.3 uA, and 10.9 fF on the ring clock), probably because its third cell divides by 1 there and so toggles twice as often.
@@ -617,4 +619,3 @@ Other limits of these runs:
 - The divider benches run at 800 MHz, while band 0 runs at 840 to 1037 MHz at 0.575 V at the crossings. The band search would reach band 0 only if band 1 were too slow, which none of these crossings needs (band 16 is within 20 % of 533 MHz at all of them), but dividing at band 0's frequency has not been shown.
 - The fine range and the band step are those of band 16 and of bands 0 and 1. The range bench covers the band that locks at each corner, and it was not run at the crossings.
 - No tt column was run for this table. ``CROSSINGS=tt`` adds one.
-- The mmd bench has not run at ff_wcs_cold with the divider cell now in the design. With the earlier cell it divided exactly there (fixed moduli exact, the sequences off by at most 0.00018 of a ring period), in a run that had no slow-clock case.
