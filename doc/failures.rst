@@ -146,3 +146,6 @@ A divider cell that the whole deck could not start
 
 The step run's correction changed sign
   With the pipelined MASH, the whole transistor step run's zero-node correction came out negative at every corner for the same 1 ns reference lead (-0.67, -0.84 and -0.71 mV at tt, slow and fast, ``signoff sim`` of the loop bench on commit ab57c0c, against +1.31, +1.45 and +1.51 mV in the CI run of commit 7234187). The MASH's start-up holds one more cycle at the integer modulus, so the run's mean phase lead is about 0.1 ns instead of 0.75 ns, and the step placed against the first divider edge is no longer the step intended. Open in signoff/pending until the bench places the step against the divider's mean phase.
+
+Divider stopped at slow ring clocks
+  With the old cell at ff, 1.14 V, 125 C and best passives, the mmd bench's slow-clock case gave at most one output edge in 11 of its 15 cases (every modulus from 4 to 8 at ring periods of 3 and 4 ns, and modulus 8 at 1.875 ns). In flops A and M the clocked PMOS sat on the far side of the input pair, so charge sharing lifted the held-low node at each clock edge, and over a long high phase the next node bled away until the flop fell back and the cell divided by 1. The clocked PMOS of flops A and M now sits next to the latch node (the cell in the design), and the mmd bench keeps the slow-clock case at every corner and crossing (doc/crossings.rst).
