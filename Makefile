@@ -18,7 +18,7 @@ include model/jitter.mk
 include layout/layout.mk
 include flow/flow.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test flow-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test range-test flow-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
@@ -39,6 +39,11 @@ tank-drift-test: build/bin/amelok-meas
 .PHONY: swing-test
 swing-test:
 	bash benches/swing.sh test
+
+# The range bench's band counts against known edge lists and broken inputs
+.PHONY: range-test
+range-test:
+	bash benches/range.sh test
 
 SIMDIR := build/signoff/amelok.sim
 

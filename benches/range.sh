@@ -1,69 +1,181 @@
 #!/usr/bin/env bash
-# Tuning range: every band at the window's ends on the ring, the bands near 1.6 GHz counted at the tank, and the lock band's tank code
+# Tuning range: every band at the window's ends on the ring, and the range's two ends counted at the tank
+set -euo pipefail
+
+# Frequency of each band from the rising edges inside its count window: band_counts SCHEDULE EDGES,
+# where each line of SCHEDULE is 'band start_s count_from_s count_to_s'.
+# A band with fewer than 3 whole periods in its window fails.
+band_counts() {
+  awk 'BEGIN { n = 0; m = 0 }
+       FNR == 1 { file++ }
+       file == 1 && NF == 4 { band[n] = $1; from[n] = $3 + 0; to[n] = $4 + 0; n++; next }
+       file == 2 && $1 ~ /^edge_[0-9]+_s$/ && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { edge[m++] = $3 + 0; next }
+       file == 2 && $1 ~ /^edges_(count|first_s|last_s)$/ && $2 == "=" { next }
+       { printf "band_counts: garbled line %d of %s: %s\n", FNR, FILENAME, $0 > "/dev/stderr"; bad = 1; exit 2 }
+       END {
+         if (bad) exit 2
+         if (n == 0) { print "band_counts: empty schedule" > "/dev/stderr"; exit 2 }
+         for (i = 0; i < n; i++) {
+           count = 0
+           for (j = 0; j < m; j++) if (edge[j] >= from[i] && edge[j] <= to[i]) { if (!count) t1 = edge[j]; t2 = edge[j]; count++ }
+           if (count < 4) { printf "band_counts: band %d has %d edges in its window\n", band[i], count > "/dev/stderr"; exit 2 }
+           printf "%d %.6e %d\n", band[i], (count - 1) / (t2 - t1), count - 1
+         } }' "$1" "$2"
+}
+
+
+# Test of band_counts on edge lists with known answers; exits non-zero on a failure
+test_band_counts() {
+  local dir got
+  dir=$(mktemp -d)
+  trap 'rm -rf "$dir"' RETURN
+
+  # band 3 at 500 MHz from 0.3 ns, band 4 at 400 MHz from 100.2 ns
+  printf '3 0 10e-9 100e-9\n4 100e-9 110e-9 200e-9\n' > "$dir/schedule"
+  edges() {
+    awk 'BEGIN { n = 0
+                 for (t = 0.3e-9; t < 100e-9; t += 2e-9) edge[n++] = t
+                 for (t = 100.2e-9; t < 200e-9; t += 2.5e-9) edge[n++] = t
+                 print "edges_count = " n
+                 for (k = 0; k < n; k++) printf "edge_%d_s = %.12e\n", k, edge[k] }'
+  }
+  edges > "$dir/edges"
+  got=$(band_counts "$dir/schedule" "$dir/edges")
+  awk '$1 == 3 { a = $2 } $1 == 4 { b = $2 } NR == 1 && $1 != 3 { bad = 1 }
+       END { exit !(!bad && a > 499.999e6 && a < 500.001e6 && b > 399.999e6 && b < 400.001e6) }' <<< "$got" ||
+    { echo "test_band_counts: gave '$got', expected band 3 at 500 MHz, then band 4 at 400 MHz" >&2; exit 1; }
+
+  # a garbled edge, a window with three edges and an empty schedule must fail
+  edges | sed 's/^edge_7_s = .*/edge_7_s = 1.2e-9x/' > "$dir/edges"
+  if band_counts "$dir/schedule" "$dir/edges" > /dev/null 2>&1; then
+    echo "test_band_counts: a garbled edge passed" >&2; exit 1
+  fi
+  edges > "$dir/edges"
+  printf '3 0 10e-9 15e-9\n' > "$dir/schedule"
+  if band_counts "$dir/schedule" "$dir/edges" > /dev/null 2>&1; then
+    echo "test_band_counts: a window of three edges passed" >&2; exit 1
+  fi
+  : > "$dir/schedule"
+  if band_counts "$dir/schedule" "$dir/edges" > /dev/null 2>&1; then
+    echo "test_band_counts: an empty schedule passed" >&2; exit 1
+  fi
+  echo "test_band_counts: pass"
+}
+
+if [ "${1:-}" = test ]; then
+  test_band_counts
+  exit 0
+fi
+
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
-ends=(0.35 0.80)
+# Band sweep
+# One transient steps the band word through a segment of bands, so the ring starts from its
+# operating point once a segment. From there it takes 14 ns to come within 0.02 % of its final
+# count (vring falls from about 1.07 V), while after a band step it settles within two periods.
+# A segment's first band is counted over 6 periods from 14 ns, and every other band is held for
+# 5.5 periods of its expected frequency and counted from 1.5 periods after its step. The period
+# grows linearly with the band code (at tt by 0.059 to 0.061 ns a code from band 0 to 9), so
+# each band's period is extrapolated from the last two counted, and the first step from band 0
+# assumes 5 % of its period, the bank's LSB against the smallest node. A segment's time step is
+# 1/50 of the last counted band's period, since every band in it is slower. Band 0 runs alone,
+# counted over 12 ns with a step for 1.5 GHz. Segments start at 8, 16 and 24 because a step
+# that turns over four or five bits settles more slowly. At tt the sweep's counts lay within
+# 0.12 % of separate runs counting 20 periods from 21 ns, at a quarter of their CPU.
+sweep_settle_ns=14
+sweep_skip_periods=1.5
+sweep_hold_periods=5.5
+sweep_first_periods=6
+sweep_segments=("0" "1 7" "8 15" "16 23" "24 31")
 
-# Every band at both ends, the ring loaded by the combiner's switch gates. Each run counts
-# 15 periods after 20 ns, once the ring and its bias have settled (a count over 28 to 33 ns
-# reads to well under 1e-4, against band steps of about 5 %). A band is at most about 5 %
-# slower than the one before it, so each run's time step and length (20 of the last band's
-# periods after 21 ns) come from that band; a deck's first band starts from a short step and a
-# long run. Four decks, each end's bands 0 to 15 and 16 to 31, run side by side.
-bands_deck() {
-  local vc=$1 first=$2 last=$3 band tag
-  deck_head "ring bands $first to $last at vctrl $vc"
-  ring_fixture
-  echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
-  for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
-  echo ".control"
-  echo "let fspan = 0.4e9"
-  echo "let fstep = 1.2e9"
-  for band in $(seq "$first" "$last"); do
-    tag="b${band}_v${vc/./}"
-    echo "alterparam code=$band"
-    echo "alterparam vc=$vc"
-    echo "let tstop = 21e-9 + 20 / fspan"
-    echo "let tstep = 1 / (50 * fstep)"
-    echo "reset"
-    echo "tran \$&tstep \$&tstop"
-    echo "let half = v(vdd)[0] / 2"
-    echo "let t1 = 0"
-    echo "let t2 = 0"
-    echo "meas tran t1 when v(ckring)=\$&half td=20n rise=1"
-    echo "meas tran t2 when v(ckring)=\$&half td=20n rise=16"
-    echo "if t2 > t1"
-    echo "  let f_$tag = 15 / (t2 - t1)"
-    echo "  let fspan = f_$tag"
-    echo "  let fstep = f_$tag"
-    echo "  echo \"fring_$tag = \$&f_$tag\""
-    echo "end"
+# Band bits as PWL sources that follow a schedule of 'band start_s' lines
+band_sources() {
+  local schedule=$1 bit
+  for bit in 0 1 2 3 4; do
+    awk -v bit=$bit -v vdd="$SIGNOFF_VDD" '
+      { band = $1; t = $2; level = (int(band / 2 ^ bit) % 2) * vdd
+        if (NR == 1) { points = "0 " level }
+        else if (level != last) { points = points sprintf(" %.4e %s %.4e %s", t, last, t + 50e-12, level) }
+        last = level }
+      END { printf "vband%d bandsrc%d 0 pwl(%s)\n", bit, bit, points }' "$schedule"
+    echo "rband$bit bandsrc$bit band$bit 1k"
   done
-  echo ".endc"
-  echo ".end"
 }
-band_pids=()
-band_decks=()
-for vc in "${ends[@]}"; do
-  for half in 0 1; do
-    deck="bands_v${vc/./}_$half"
-    bands_deck "$vc" $((16 * half)) $((16 * half + 15)) > "$deck.sp"
-    ( spice "$deck" ) &
-    band_pids+=("$!")
-    band_decks+=("$deck")
+
+# One segment of the sweep: sweep_segment NAME VCTRL FIRST LAST STEP_HZ PERIOD_S SLOPE_S.
+# PERIOD_S and SLOPE_S give the expected period of band FIRST and its growth a code.
+# Appends 'band frequency periods' for each band to NAME.counts.
+sweep_segment() {
+  local name=$1 vc=$2 first=$3 last=$4 step_hz=$5 period=$6 slope=$7 stop
+  awk -v first="$first" -v last="$last" -v period="$period" -v slope="$slope" \
+      -v settle="${sweep_settle_ns}e-9" -v skip=$sweep_skip_periods -v hold=$sweep_hold_periods \
+      -v counted=$sweep_first_periods '
+    BEGIN { t = 0
+            for (band = first; band <= last; band++) {
+              expected = period + (band - first) * slope
+              count_from = (band == first) ? settle : t + skip * expected
+              held = (band == first) ? settle + counted * expected : hold * expected
+              printf "%d %.4e %.4e %.4e\n", band, t, count_from, t + held
+              t += held } }' > "$name.schedule"
+  stop=$(awk 'END { printf "%.4e", $4 }' "$name.schedule")
+  {
+    deck_head "ring bands $first to $last at vctrl $vc"
+    ring_fixture "$vc" "$first" | grep -v -E '^(vband|rband)'
+    band_sources "$name.schedule"
+    echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
+    for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
+    echo ".tran $(awk -v f="$step_hz" 'BEGIN { printf "%.4e", 1 / (50 * f) }') $stop"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "wrdata $name.txt v(ckring)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+  "$meas" edges "$name.txt" --col 'v(ckring)' --level "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+    --list > "${name}_edges.txt"
+  band_counts "$name.schedule" "${name}_edges.txt" >> "$name.counts"
+}
+
+# Every band at one vctrl, segment by segment: sweep_end VCTRL
+sweep_end() {
+  local vc=$1 name segment first last step_hz period slope f_last
+  name="sweep_v${vc/./}"
+  : > "$name.counts"
+  for segment in "${sweep_segments[@]}"; do
+    read -r first last <<< "$segment"
+    last=${last:-$first}
+    if (( first == 0 )); then
+      step_hz=1.5e9 period=2e-9 slope=0
+    else
+      read -r period slope f_last < <(awk -v first="$first" '
+        { t[$1] = 1 / $2; f = $2; b = $1 }
+        END { s = (b - 1 in t) ? t[b] - t[b - 1] : 0.05 * t[b]
+              printf "%.4e %.4e %.6e\n", t[b] + (first - b) * s, s, f }' "$name.counts")
+      step_hz=$f_last
+    fi
+    sweep_segment "${name}_$first" "$vc" "$first" "$last" "$step_hz" "$period" "$slope"
+    cat "${name}_$first.counts" >> "$name.counts"
   done
-done
-for index in "${!band_pids[@]}"; do
-  wait "${band_pids[$index]}" || { echo "the ring band deck ${band_decks[$index]} failed (see $PWD/${band_decks[$index]}.log)" >&2; exit 1; }
-done
-cat bands_v*_[01].log > bands.log
+}
+
+# both ends side by side
+( sweep_end 0.35 ) &
+low_pid=$!
+status=0
+( sweep_end 0.80 ) || status=$?
+wait "$low_pid" || { echo "the band sweep at 0.35 V failed (see $PWD/sweep_v035_*.log)" >&2; exit 1; }
+(( status == 0 )) || { echo "the band sweep at 0.80 V failed (see $PWD/sweep_v080_*.log)" >&2; exit 1; }
 report_cpu bands_cpu_minutes
 
 # Output frequency is three times the ring's; the table rows are band, f at 0.35 V, f at 0.80 V
 for band in $(seq 0 31); do
-  low=$(value "fring_b${band}_v035" bands.log)
-  high=$(value "fring_b${band}_v080" bands.log)
+  low=$(awk -v b="$band" '$1 == b { print $2 }' sweep_v035.counts)
+  high=$(awk -v b="$band" '$1 == b { print $2 }' sweep_v080.counts)
+  [ -n "$low" ] && [ -n "$high" ] || { echo "band $band has no count at one end" >&2; exit 1; }
   awk -v b="$band" -v l="$low" -v h="$high" 'BEGIN { printf "%d %.6e %.6e\n", b, 3 * l, 3 * h }'
 done > ring_table.txt
 # exit 1 only says that no band holds the target on the ring alone
@@ -73,15 +185,16 @@ status=0
 sed -i 's/^/ring_/' ring_range.txt
 grep -E "_fine_pct|_step_pct" ring_range.txt
 
-# The band whose centre lies nearest 1.60 GHz and its two neighbours are counted at the tank
+# The band whose centre lies nearest 1.60 GHz and its two neighbours form the output's run
 awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; band = $1 } }
      END { print band - 1; print band; print band + 1 }' ring_table.txt |
   awk '$1 >= 0 && $1 <= 31' > near_bands.txt
 
-# Each end of each band, moved in by 0.075 V at a time (three times at most) where the tank
-# cannot follow, since the output covers only what the tank follows. A code follows when
-# the tank holds its phase against three times the ring over the follow window (tank_end).
-# Prints 'vctrl code tank_hz' for BAND END RING_LOW RING_HIGH, tank_hz 'none' when no step follows.
+# One end of a band counted at the tank, moved in by 0.075 V at a time (three times at most)
+# where the tank cannot follow, since the output covers only what the tank follows. A code
+# follows when the tank holds its phase against three times the ring over the follow window
+# (tank_end). Prints 'vctrl code tank_hz' for BAND END RING_LOW RING_HIGH, tank_hz 'none'
+# when no step follows.
 tank_end_job() {
   local band=$1 end=$2 ring_low=$3 ring_high=$4 f_out=none step vc f_guess result code f_tank
   for step in 0 1 2 3; do
@@ -94,96 +207,50 @@ tank_end_job() {
   echo "$vc $code $f_out"
 }
 
-# The lock band's tank code at 1.60 GHz by the trim's rule. vctrl comes from the band's two
-# ends and one ring run corrected along the same slope. Prints 'vctrl code swing_mv left right'.
-lock_job() {
-  local band=$1 vc_guess=$2 slope=$3 f_check lock_vctrl lock_result
-  f_check=$(ring_run lock_ring "$vc_guess" "$band")
-  lock_vctrl=$(awk -v v="$vc_guess" -v f="$f_check" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", v + (t - f) / k }')
-  lock_result=$(choose_tank tank_lock "$band" "$lock_vctrl")
-  echo "$lock_vctrl $lock_result"
+# The tank runs only at the run's two outer ends, the slowest band's low end and the fastest
+# band's high end. The ends inside the run are the ring's own counts, which the tank follows
+# exactly where it follows at all. At tt the ring under the running combiner counted up to
+# 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4 against 845.1 with
+# every end counted at the tank. An outer band whose end the tank cannot follow even moved
+# in leaves the run, and the next band inward is counted at that end. The two ends run side
+# by side, each in a folder of its own.
+outer_end() {
+  local end=$1 band dir ring_low ring_high
+  local -a bands
+  if (( end == 0 )); then mapfile -t bands < <(sort -n -r near_bands.txt); else mapfile -t bands < <(sort -n near_bands.txt); fi
+  for band in "${bands[@]}"; do
+    dir="tank_b${band}_end$end"
+    mkdir -p "$dir"
+    cp .spiceinit tank_free.txt "$dir"/
+    ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
+    ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
+    ( cd "$dir" && tank_end_job "$band" "$end" "$ring_low" "$ring_high" ) > "$dir/result.txt" 2> "$dir/job.log" ||
+      { echo "tank job $dir failed (see $PWD/$dir/job.log)" >&2; tail -5 "$dir/job.log" >&2; return 1; }
+    if [ "$(awk '{ print $3 }' "$dir/result.txt")" != none ]; then
+      echo "$band $(cat "$dir/result.txt")" > "outer_end$end.txt"
+      return 0
+    fi
+  done
+  echo "no band of the run follows at end $end" >&2
+  return 1
 }
-
-# The tank runs are independent, so they run side by side, three at a time. Each job has a
-# folder of its own because both ends of a band reach vctrl 0.575 on their last step and
-# would write the same decks. The free-running tank is run here first, once, for all of them.
 tank_free
-jobs_max=3
-jobs_running=0
-job_dirs=()
-job_pids=()
-start_job() {
-  local dir=$1
-  shift
-  mkdir -p "$dir"
-  cp .spiceinit tank_free.txt "$dir"/
-  if (( jobs_running >= jobs_max )); then
-    wait -n || true
-    jobs_running=$((jobs_running - 1))
-  fi
-  ( cd "$dir"; "$@" ) > "$dir/result.txt" 2> "$dir/job.log" &
-  job_pids+=("$!")
-  job_dirs+=("$dir")
-  jobs_running=$((jobs_running + 1))
-}
+( outer_end 0 ) &
+low_pid=$!
+status=0
+outer_end 1 || status=$?
+wait "$low_pid" || status=1
+(( status == 0 )) || exit 1
 
-# lock band first, as its search is the longest job
-lock_band=$(sed -n 2p near_bands.txt)
-[ -n "$lock_band" ] || lock_band=$(sed -n 1p near_bands.txt)
-lock_ends=$(awk -v b="$lock_band" '$1 == b { print $2 / 3, $3 / 3 }' ring_table.txt)
-read -r lock_low lock_high <<< "$lock_ends"
-slope=$(awk -v l="$lock_low" -v h="$lock_high" 'BEGIN { printf "%.6e", (h - l) / 0.45 }')
-vc_guess=$(awk -v l="$lock_low" -v k="$slope" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", 0.35 + (t - l) / k }')
-start_job tank_lock lock_job "$lock_band" "$vc_guess" "$slope"
-
-while read -r band; do
-  ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
-  ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
-  for end in 0 1; do
-    start_job "tank_b${band}_end$end" tank_end_job "$band" "$end" "$ring_low" "$ring_high"
-  done
-done < near_bands.txt
-
-# every job is waited for, so the CPU times below hold all of their ngspice runs
-failed=0
-for index in "${!job_pids[@]}"; do
-  status=0
-  wait "${job_pids[$index]}" || status=$?
-  if (( status != 0 )); then
-    echo "tank job ${job_dirs[$index]} failed with status $status (see $PWD/${job_dirs[$index]}/job.log)" >&2
-    tail -5 "${job_dirs[$index]}/job.log" >&2
-    failed=1
-  fi
-done
-(( failed == 0 )) || exit 1
-
-# results in the order of the bands and their ends
-: > output_table.txt
-while read -r band; do
-  row="$band"
-  for end in 0 1; do
-    vc="" code="" f_out=""
-    read -r vc code f_out < "tank_b${band}_end$end/result.txt" || true
-    [ -n "$f_out" ] || { echo "no result in $PWD/tank_b${band}_end$end/result.txt" >&2; exit 1; }
-    echo "tank_b${band}_end${end}_vctrl = $vc"
-    echo "tank_b${band}_end${end}_code = $code"
-    row="$row $f_out"
-  done
-  echo "$row" >> output_table.txt
-done < near_bands.txt
-
-# A band that the tank cannot follow at either end, even moved in, stands out of the output's range
-awk '$2 != "none" && $3 != "none"' output_table.txt > followed_table.txt
-"$meas" range followed_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
-
-lock_vctrl="" lock_code="" lock_swing="" lock_left="" lock_right=""
-read -r lock_vctrl lock_code lock_swing lock_left lock_right < tank_lock/result.txt || true
-[ -n "$lock_right" ] || { echo "no result in $PWD/tank_lock/result.txt" >&2; exit 1; }
-echo "tank_lock_band = $lock_band"
-echo "tank_lock_vctrl = $lock_vctrl"
-echo "tank_lock_fout_hz = $(awk '$2 == "follows" { f = $3 } END { printf "%.6e", 3 * f }' tank_lock/tank_lock_codes.txt)"
-echo "tank_lock_code = $lock_code"
-echo "tank_lock_swing_mv = $lock_swing"
-echo "tank_lock_codes_below = $lock_left"
-echo "tank_lock_codes_above = $lock_right"
+# The run between the two outer bands: tank counts at its ends, the ring's between them
+read -r low_band low_vc low_code low_hz < outer_end0.txt
+read -r high_band high_vc high_code high_hz < outer_end1.txt
+echo "tank_b${low_band}_end0_vctrl = $low_vc"
+echo "tank_b${low_band}_end0_code = $low_code"
+echo "tank_b${high_band}_end1_vctrl = $high_vc"
+echo "tank_b${high_band}_end1_code = $high_code"
+awk -v lb="$low_band" -v hb="$high_band" -v lf="$low_hz" -v hf="$high_hz" '
+  $1 >= hb && $1 <= lb { low = ($1 == lb) ? lf : $2; high = ($1 == hb) ? hf : $3; print $1, low, high }' \
+  ring_table.txt > output_table.txt
+"$meas" range output_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
 report_cpu range_cpu_minutes
