@@ -5,9 +5,9 @@ source "$root/benches/presets.sh"
 
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# Short ring run for the searches: 40 ns, counted from 12 ns. The preset's own runs count
-# from 20 to 80 ns; these read 0.05 % fast at slow, which moves neither the band nor the
-# spur, and they cost half as much.
+# Short ring run for the searches, counted from 14 ns to 26 ns (about 6 periods). From its
+# operating point the ring comes within 0.02 % of its final count by 14 ns (range bench), so
+# these read the band and vctrl as the preset's runs of 80 ns do, at a third of the CPU.
 spur_ring() {
   local name=$1 vctrl=$2 band=$3
   {
@@ -15,7 +15,7 @@ spur_ring() {
     ring_fixture "$vctrl" "$band"
     echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
     for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
-    echo ".tran 20p 40n"
+    echo ".tran 25p 26n"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -25,7 +25,7 @@ spur_ring() {
     echo ".end"
   } > "$name.sp"
   spice "$name"
-  "$meas" freq "$name.txt" --col 'v(ckring)' --from 12e-9 --to 40e-9 --level "$half" | awk '{ print $3 }'
+  "$meas" freq "$name.txt" --col 'v(ckring)' --from 14e-9 --to 26e-9 --level "$half" | awk '{ print $3 }'
 }
 
 # Band at 0.575 V by the preset's binary search. Each band is run once, so the last two
@@ -66,35 +66,56 @@ awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
   { echo "spur: vctrl search ended at $vctrl V" >&2; exit 1; }
 
 # Tank code: the code whose small-signal tank resonance lies nearest three times the target,
-# from one AC run over the bank with every phase held high. The preset's choose_tank would
-# add several 100 ns tank runs to each sample.
-{
-  deck_head "tank resonance, every code"
-  tank_held
-  echo "iprobe n2 n1 dc 0 ac 1"
-  echo ".control"
-  echo "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
-  echo "  alterparam code = \$code"
-  echo "  reset"
-  tank_resonance
-  echo "end"
-  echo ".endc"
-  echo ".end"
-} > tank_ac.sp
-spice tank_ac
-for code in $(seq 0 15); do echo "$code $(value "resonance_hz_$code" tank_ac.log)"; done > tank_resonance.txt
+# with every phase held high. 1/f^2 of the resonance is linear in the code (to 0.06 % at tt,
+# against 1.3 % between codes), so codes 0 and 15 predict the nearest code, and only it and
+# its two neighbours are swept besides. Every sweep is the same deck, so it draws the same
+# mismatch. The preset's choose_tank would add several 100 ns tank runs to each sample.
+tank_ac() {
+  local name=$1
+  shift
+  {
+    deck_head "tank resonance, codes $*"
+    tank_held
+    echo "iprobe n2 n1 dc 0 ac 1"
+    echo ".control"
+    echo "foreach code $*"
+    echo "  alterparam code = \$code"
+    echo "  reset"
+    tank_resonance
+    echo "end"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+  for code in "$@"; do echo "$code $(value "resonance_hz_$code" "$name.log")"; done >> tank_resonance.txt
+}
+: > tank_resonance.txt
+tank_ac tank_ac_ends 0 15
+predicted=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" '
+  $1 == 0 { a = $2 } $1 == 15 { b = $2 }
+  END { if (!(a > b && b > 0)) exit 1
+        k = int(15 * (1 / f^2 - 1 / a^2) / (1 / b^2 - 1 / a^2) + 0.5)
+        print (k < 0) ? 0 : (k > 15) ? 15 : k }' tank_resonance.txt) ||
+  { echo "spur: the bank does not tune (tank_resonance.txt)" >&2; exit 1; }
+near=()
+for code in $((predicted - 1)) "$predicted" $((predicted + 1)); do
+  if (( code > 0 && code < 15 )); then near+=("$code"); fi
+done
+if (( ${#near[@]} > 0 )); then tank_ac tank_ac_near "${near[@]}"; fi
 tank_code=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" \
   'function abs(x) { return x < 0 ? -x : x }
    $2 > 1.05e9 && $2 < 2.35e9 { e = abs($2 - f); if (best == "" || e < best) { best = e; code = $1 } }
    END { if (code == "") exit 1; print code }' tank_resonance.txt) ||
   { echo "spur: no tank resonance inside the AC sweep (tank_resonance.txt)" >&2; exit 1; }
 
-# The spur run. The window starts at 30 ns, once the ring's bias and the tank have settled,
-# and holds 36 ring periods, 4 more than the measure needs. 50 steps a tank cycle with trap,
-# and the record is put on the same fixed 12.5 ps grid for the FFT. The six phases stay in the
-# record, so that their edge timing can be read beside the spur.
-window_from=30e-9
-stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 30 + 36.5 / r * 1e9 }')
+# The spur run. The window starts at 15 ns, once the ring's bias and the tank have settled,
+# and holds 16 ring periods, the fewest that the measure takes. On 160 ns records of samples 5
+# and 9 at slow, this window read both sidebands within 0.02 dB of 68 periods from 30 ns.
+# 50 steps a tank cycle with trap, and the record is put on the same fixed 12.5 ps grid for
+# the FFT. The six phases stay in the record, so that their edge timing can be read beside
+# the spur.
+window_from=15e-9
+stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 15 + 16.5 / r * 1e9 }')
 {
   deck_head "ring spur at band $band, vctrl $vctrl, tank code $tank_code"
   ring_fixture "$vctrl" "$band"
@@ -115,7 +136,10 @@ spice spur
 
 fring=$("$meas" freq spur.txt --col 'v(ckring)' --from $window_from --to "${stop_ns}e-9" --level "$half" | awk '{ print $3 }')
 ftank=$("$meas" freq spur.txt --col vd --from $window_from --to "${stop_ns}e-9" --level 0 | awk '{ print $3 }')
-awk -v r="$fring" -v t="$ftank" 'BEGIN { e = t / (3 * r) - 1; exit !(e < 1e-4 && e > -1e-4) }' ||
+# A tank that slips loses a whole cycle in the window's 48, 2 % of its frequency. The check
+# allows 5e-4 (0.024 cycle), because from 15 ns the tank's phase still settles by about 0.006
+# cycle over the window (1.3e-4 in samples 1 and 2), where 1e-4 served the window from 30 ns.
+awk -v r="$fring" -v t="$ftank" 'BEGIN { e = t / (3 * r) - 1; exit !(e < 5e-4 && e > -5e-4) }' ||
   { echo "spur: the tank runs at $ftank Hz, not three times the ring's $fring Hz" >&2; exit 1; }
 carrier=$(awk -v r="$fring" 'BEGIN { printf "%.9e", 3 * r }')
 "$meas" sideband spur.txt --col vd --carrier "$carrier" --offset "$fring" --from $window_from > sideband.txt

@@ -10,24 +10,44 @@ The bench
 
 Each sample runs these steps on its own devices:
 
-1. The band at 0.575 V, by the preset's binary search over ``band[4:0]`` and the nearer of the last two bands. The ring runs are 40 ns long and counted from 12 ns (about 15 periods), half the length of the preset's own runs. They read about 0.05 % fast, which moves neither the band nor the spur.
+1. The band at 0.575 V, by the preset's binary search over ``band[4:0]`` and the nearer of the last two bands. The ring runs are 26 ns long with a 25 ps step and counted from 14 ns (about six periods), a third of the preset's own runs. From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which moves neither the band nor the spur.
 2. vctrl for 533.33 MHz, by two secant steps from the band's run at 0.575 V.
-3. The tank code, as the code whose small-signal tank resonance lies nearest 1.60 GHz. One AC run sweeps all 16 codes with every phase held high, so that the tail splits evenly over the arms as in the free-running tank. This stands in for the preset's ``choose_tank``, which would add several 100 ns tank runs to each sample. At the slow corner and 125 C the drawn core's free-running tank does not start at code 0 (its differential voltage decays to microvolts within 8 ns, with and without mismatch), which first stopped ``choose_tank`` there. The preset now takes that code's small-signal resonance in its place. The calibration logic keeps the code of largest swing among those that follow, which lies near resonance. At slow the model's cold start keeps code 5, and this rule gives 4 on the schematic combiner and 3 on the extracted one. At tt it gives 7 on the schematic, where ``choose_tank`` gives 8 (range bench).
-4. The spur run, 98.4 ns of the ring (157.5 ns until the CI time was cut), V-to-I, bias and ring buffers with the combiner, coil, peak detector and disabled output buffer (``tank_side``), untrimmed. The run uses trap with its step held to 12.5 ps (50 steps a tank cycle), and the record is put on a fixed 12.5 ps grid (``linearize``) before it is written. The six phases are kept in the record beside the tank voltage.
+3. The tank code, as the code whose small-signal tank resonance lies nearest 1.60 GHz. AC runs sweep the tank with every phase held high, so that the tail splits evenly over the arms as in the free-running tank. Since 1/f^2 of the resonance is linear in the code (to 0.06 % at tt, against 1.3 % between codes), codes 0 and 15 predict the nearest code, and only that code and its two neighbours are swept besides. Both AC decks are the same netlist, so they draw the same mismatch. Sweeping all 16 codes took about a third of a sample's CPU. This stands in for the preset's ``choose_tank``, which would add several 100 ns tank runs to each sample. At the slow corner and 125 C the drawn core's free-running tank does not start at code 0 (its differential voltage decays to microvolts within 8 ns, with and without mismatch), which first stopped ``choose_tank`` there. The preset now takes that code's small-signal resonance in its place. The calibration logic keeps the code of largest swing among those that follow, which lies near resonance. At slow the model's cold start keeps code 5, and this rule gives 4 on the schematic combiner and 3 on the extracted one. At tt it gives 7 on the schematic, where ``choose_tank`` gives 8 (range bench).
+4. The spur run, 45.9 ns of the ring (98.4 ns and before that 157.5 ns until the CI time was cut), V-to-I, bias and ring buffers with the combiner, coil, peak detector and disabled output buffer (``tank_side``), untrimmed. The run uses trap with its step held to 12.5 ps (50 steps a tank cycle), and the record is put on a fixed 12.5 ps grid (``linearize``) before it is written. The six phases are kept in the record beside the tank voltage.
 
-The tank must follow three times the ring over the window to within 1e-4, or the bench fails, because a tank that slips spreads its carrier over the sidebands. The combiner comes from ``$SIGNOFF_NETLIST``, so it is the drawn cell extracted with capacitance once its layout is in the configuration, and the schematic before that.
+The tank must follow three times the ring over the window to within 5e-4, or the bench fails, because a tank that slips spreads its carrier over the sidebands. A slip costs a whole cycle of the window's 48, 2 % of the frequency. From 15 ns the tank's phase still settles by about 0.006 cycle over the window (1.3e-4 in the first two samples), so the 1e-4 that served the window from 30 ns would fail a tank that follows. The combiner comes from ``$SIGNOFF_NETLIST``, so it is the drawn cell extracted with capacitance once its layout is in the configuration, and the schematic before that.
 
 The spectrum
 ------------
 
-``amelok-meas sideband`` reads the record from 30 ns on, when the bias and the tank have settled. It takes the largest whole number of ring periods that fit (36 here) and refuses fewer than 32. With carrier and sidebands on whole multiples of the ring, all three fall on DFT bins, 36 bins apart. The record is resampled linearly at its own step and a Hann window is applied. Its sidelobes fall at 18 dB an octave, so the carrier leaks below -100 dBc into a bin 36 bins away (half a bin off its own bin, the leakage is about 1 / (pi 36^3), -103 dB), while its main lobe is only two bins wide. Until the CI time was cut the record held 68 periods and the measure refused fewer than 64. Each tone is the DFT's peak amplitude within half a bin of its frequency, which tolerates a ring count that is slightly off.
+``amelok-meas sideband`` reads the record from 15 ns on, when the bias and the tank have settled. It takes the largest whole number of ring periods that fit (16 here) and refuses fewer than 16. With carrier and sidebands on whole multiples of the ring, all three fall on DFT bins, 16 bins apart. The record is resampled linearly at its own step and a Hann window is applied. Its sidelobes fall at 18 dB an octave, so the carrier leaks about -82 dB into a bin 16 bins away even half a bin off its own bin (1 / (pi 16^3)), and nothing on a whole bin, while its main lobe is only two bins wide. On 160 ns records of samples 5 and 9 at slow, 16 periods from 15 ns gave both sidebands within 0.02 dB of 68 periods from 30 ns (-47.21 against -47.22 dBc, and -48.29 against -48.31 dBc), and 16 periods from 12 ns within 0.04 dB. Until the CI time was cut the record held 36 periods from 30 ns and the measure refused fewer than 32, and before that 68 and 64. Each tone is the DFT's peak amplitude within half a bin of its frequency, which tolerates a ring count that is slightly off.
 
-On the tt record without mismatch the spectrum within 30 bins of the sidebands lies at -90 to -94 dBc, so the measurement's floor is more than 50 dB below the limit. A separate Hann FFT (numpy) of the first slow sample's record gave the same sidebands to 0.01 dB. Sample 5 run again outside signoff with the time step halved to 6.25 ps, from the same header, gave -47.25 dBc against -47.22 dBc, so 50 steps a tank cycle are enough.
+On the 68-period tt record without mismatch the spectrum within 30 bins of the sidebands lay at -90 to -94 dBc, so the measurement's floor was more than 50 dB below the limit. A separate Hann FFT (numpy) of the first slow sample's record gave the same sidebands to 0.01 dB. Sample 5 run again outside signoff with the time step halved to 6.25 ps, from the same header, gave -47.25 dBc against -47.22 dBc, so 50 steps a tank cycle are enough.
 
 Results
 -------
 
-Slow corner (ss, 1.14 V, 125 C, worst passives), extracted combiner, ``signoff sim signoff/amelok.toml spur --corner slow -j 2 --out build/signoff/spur-10``:
+Slow corner (ss, 1.14 V, 125 C, worst passives), extracted combiner, with the short searches, the three-code AC sweep and the 45.9 ns spur run, ``signoff sim -j 2 signoff/amelok.toml spur --corner slow --out build/signoff/spur-new``:
+
+====== ========== ========== ========== ====== ===== ====== ==== =========
+Sample Larger     Low side   High side  fring  Band  vctrl  Code CPU
+       (dBc)      (dBc)      (dBc)      (MHz)        (V)         (minutes)
+====== ========== ========== ========== ====== ===== ====== ==== =========
+1      -54.6      -57.5      -54.6      533.44 10    0.5480 3    1.17
+2      -59.4      -59.4      -65.5      533.43 10    0.5374 3    1.16
+3      -50.8      -50.8      -52.1      533.44 10    0.5462 3    1.16
+4      -59.0      -59.0      -66.7      533.46 11    0.6048 3    1.17
+5      -47.2      -47.2      -48.0      533.44 10    0.5449 3    1.19
+6      -52.2      -59.5      -52.2      533.45 11    0.6154 3    1.17
+7      -48.6      -56.3      -48.6      533.45 11    0.6045 3    1.17
+8      -57.8      -58.0      -57.8      533.43 11    0.5969 3    1.15
+9      -48.3      -49.7      -48.3      533.47 11    0.6014 3    1.16
+10     -53.5      -56.3      -53.5      533.44 11    0.6071 3    1.15
+====== ========== ========== ========== ====== ===== ====== ==== =========
+
+Every sample holds the row, the worst (sample 5) by 12.2 dB, and the bench took 1.15 to 1.19 CPU minutes a sample (11.7 for the row) with two samples side by side. Every sample kept the band and code of the earlier run below, vctrl moved by 0.3 to 0.4 mV, and every sideband is within 0.1 dB of that run's. In sample 5, 23 s went to the seven ring runs of the band and vctrl searches, 11 s to the two AC decks and 37 s to the spur run (wall time of each step, two samples side by side).
+
+The earlier run of the same seeds recorded 68 ring periods (157.5 ns) with 40 ns search runs and the AC sweep over all 16 codes, ``signoff sim signoff/amelok.toml spur --corner slow -j 2 --out build/signoff/spur-10``:
 
 ====== ========== ========== ========== ====== ===== ====== ==== =========== =========
 Sample Larger     Low side   High side  fring  Band  vctrl  Code Pulse       CPU
@@ -45,9 +65,9 @@ Sample Larger     Low side   High side  fring  Band  vctrl  Code Pulse       CPU
 10     -53.5      -56.4      -53.5      533.40 11    0.6067 3    2.72        5.66
 ====== ========== ========== ========== ====== ===== ====== ==== =========== =========
 
-Every sample holds the row, the worst (sample 5) by 12.2 dB. The combiner was the drawn cell, extracted with capacitance, and the other blocks were schematics. The search found band 10 in four samples and band 11 in six. At 0.575 V band 10 ran at 540.0 to 547.1 MHz and band 11 at 521.7 to 528.6 MHz, so 533.33 MHz lies near the middle between them and the mismatch decides. Every sample kept code 3. The spur run's own ring stayed within 0.02 % of the target. The pulse skew column is read afterwards from each record, outside the bench: for each of the six arms (both phases of a switch stack above half the supply) the mean pulse centre is taken, and the column gives the largest distance of a centre from an even sixth-of-a-period grid. It leaves out the switches' own threshold mismatch, which the spur includes. The bench took 4.3 to 6.1 CPU minutes a sample, about 50 for the row.
+The combiner was the drawn cell, extracted with capacitance, and the other blocks were schematics. The search found band 10 in four samples and band 11 in six. At 0.575 V band 10 ran at 540.0 to 547.1 MHz and band 11 at 521.7 to 528.6 MHz, so 533.33 MHz lies near the middle between them and the mismatch decides. Every sample kept code 3. The spur run's own ring stayed within 0.02 % of the target. The pulse skew column is read afterwards from each record, outside the bench: for each of the six arms (both phases of a switch stack above half the supply) the mean pulse centre is taken, and the column gives the largest distance of a centre from an even sixth-of-a-period grid. It leaves out the switches' own threshold mismatch, which the spur includes. The bench took 4.3 to 6.1 CPU minutes a sample, about 50 for the row.
 
-The table's runs recorded 68 ring periods (157.5 ns). The CI run on a clean clone of commit fddc18d ran the same seeds with the record cut to 36 periods (98.4 ns): every sample kept the same band and code, and every sideband came out within 0.1 dB of the table's (the worst again sample 5, -47.2 dBc), in 3.0 to 3.2 CPU minutes a sample, about 31 for the row.
+The CI run on a clean clone of commit fddc18d ran the same seeds with the record cut to 36 periods (98.4 ns): every sample kept the same band and code, and every sideband came out within 0.1 dB of the table's (the worst again sample 5, -47.2 dBc), in 3.0 to 3.2 CPU minutes a sample, about 31 for the row.
 
 An earlier run of the same seeds on the schematic combiner gave -47.1 to -63.2 dBc on eight samples (the other two did not complete), with tank code 4.
 

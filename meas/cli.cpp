@@ -86,7 +86,7 @@ holds the target.
   sideband FILE --col C --carrier F --offset FM --from T0 [--to T1]
       Tones at F, F - FM and F + FM. The window starts at T0 and holds the
       largest whole number of FM periods up to T1 (default: the record's
-      end), at least 32 of them. C is resampled linearly at about
+      end), at least 16 of them. C is resampled linearly at about
       the record's own step and Hann-windowed, and each tone is the DFT's
       largest peak amplitude within half a bin of its frequency. Prints
       carrier_dbv (dB re 1 V peak), sideband_low_dbc, sideband_high_dbc,
@@ -475,7 +475,7 @@ int sideband_command(const Options& options, std::ostream& out)
     const auto& time = wave.scale();
     SidebandResult result = sidebands(time, wave.column(options.text("col")), options.number("carrier"),
                                       options.number("offset"), options.number("from"),
-                                      options.number("to", time.back()), 32);
+                                      options.number("to", time.back()), 16);
     double low = 20 * std::log10(result.low / result.carrier);
     double high = 20 * std::log10(result.high / result.carrier);
     print(out, "carrier_dbv", 20 * std::log10(result.carrier));

@@ -125,14 +125,35 @@ CASE(sideband_late_pulse)
     expect_near(run.value("sideband_dbc"), high, 0.2, "sideband_dbc");
 }
 
+CASE(sideband_sixteen_periods)
+{
+    // the shortest window, with unequal sidebands in both orders
+    auto tones_short = [](const std::string& name, double low, double high) {
+        return record(name, 20e-9 + 16.5 / ring_hz, 5e-12, [=](double t) {
+            return 0.5 * std::cos(2 * pi * tank_hz * t) + low * std::cos(2 * pi * (tank_hz - ring_hz) * t + 1)
+                   + high * std::sin(2 * pi * (tank_hz + ring_hz) * t);
+        });
+    };
+    auto first = sideband(tones_short("short_low_small.txt", 0.0005, 0.005), tank_hz, ring_hz, 20e-9);
+    expect_near(first.value("sideband_periods"), 16, 0, "sideband_periods");
+    expect_near(first.value("sideband_low_dbc"), -60, 0.2, "low, small first");
+    expect_near(first.value("sideband_high_dbc"), -40, 0.1, "high, large first");
+    expect_near(first.value("sideband_dbc"), -40, 0.1, "larger, high side");
+
+    auto second = sideband(tones_short("short_high_small.txt", 0.005, 0.0005), tank_hz, ring_hz, 20e-9);
+    expect_near(second.value("sideband_low_dbc"), -40, 0.1, "low, large second");
+    expect_near(second.value("sideband_high_dbc"), -60, 0.2, "high, small second");
+    expect_near(second.value("sideband_dbc"), -40, 0.1, "larger, low side");
+}
+
 CASE(sideband_too_few_periods)
 {
-    // 31 ring periods after 20 ns
-    std::string path = record("short.txt", 20e-9 + 31.5 / ring_hz, 5e-12,
+    // 15 ring periods after 20 ns
+    std::string path = record("short.txt", 20e-9 + 15.5 / ring_hz, 5e-12,
                               [](double t) { return std::cos(2 * pi * tank_hz * t); });
     check::expect_failure({"sideband", path, "--col", "vd", "--carrier", text(tank_hz), "--offset",
                            text(ring_hz), "--from", "20e-9"},
-                          "holds 31 periods of the offset, 32 needed");
+                          "holds 15 periods of the offset, 16 needed");
 }
 
 CASE(sideband_coarse_record)
