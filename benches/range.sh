@@ -75,7 +75,7 @@ source "$root/benches/presets.sh"
 # operating point once a segment. From there it takes 14 ns to come within 0.02 % of its final
 # count (vring falls from about 1.07 V), while after a band step it settles within two periods.
 # A segment's first band is counted over 6 periods from 14 ns, and every other band is held for
-# 5.5 periods of its expected frequency and counted from 1.5 periods after its step. The period
+# 6 periods of its expected frequency and counted from 1.5 periods after its step. The period
 # grows linearly with the band code (at tt by 0.059 to 0.061 ns a code from band 0 to 9), so
 # each band's period is extrapolated from the last two counted, and the first step from band 0
 # assumes 5 % of its period, the bank's LSB against the smallest node. A segment's time step is
@@ -85,7 +85,7 @@ source "$root/benches/presets.sh"
 # 0.12 % of separate runs counting 20 periods from 21 ns, at a quarter of their CPU.
 sweep_settle_ns=14
 sweep_skip_periods=1.5
-sweep_hold_periods=5.5
+sweep_hold_periods=6
 sweep_first_periods=6
 sweep_segments=("0" "1 7" "8 15" "16 23" "24 31")
 
@@ -162,13 +162,14 @@ sweep_end() {
   done
 }
 
-# both ends side by side
+# Both ends side by side. Each runs as a background job and is waited for, since a function
+# called on the left of || runs with errexit off and would go on past a failed step.
 ( sweep_end 0.35 ) &
 low_pid=$!
-status=0
-( sweep_end 0.80 ) || status=$?
+( sweep_end 0.80 ) &
+high_pid=$!
 wait "$low_pid" || { echo "the band sweep at 0.35 V failed (see $PWD/sweep_v035_*.log)" >&2; exit 1; }
-(( status == 0 )) || { echo "the band sweep at 0.80 V failed (see $PWD/sweep_v080_*.log)" >&2; exit 1; }
+wait "$high_pid" || { echo "the band sweep at 0.80 V failed (see $PWD/sweep_v080_*.log)" >&2; exit 1; }
 report_cpu bands_cpu_minutes
 
 # Output frequency is three times the ring's; the table rows are band, f at 0.35 V, f at 0.80 V
@@ -224,23 +225,23 @@ outer_end() {
     cp .spiceinit tank_free.txt "$dir"/
     ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
     ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
-    ( cd "$dir" && tank_end_job "$band" "$end" "$ring_low" "$ring_high" ) > "$dir/result.txt" 2> "$dir/job.log" ||
-      { echo "tank job $dir failed (see $PWD/$dir/job.log)" >&2; tail -5 "$dir/job.log" >&2; return 1; }
+    ( cd "$dir"; tank_end_job "$band" "$end" "$ring_low" "$ring_high" ) > "$dir/result.txt" 2> "$dir/job.log" &
+    wait "$!" || { echo "tank job $dir failed (see $PWD/$dir/job.log)" >&2; tail -5 "$dir/job.log" >&2; exit 1; }
     if [ "$(awk '{ print $3 }' "$dir/result.txt")" != none ]; then
       echo "$band $(cat "$dir/result.txt")" > "outer_end$end.txt"
       return 0
     fi
   done
   echo "no band of the run follows at end $end" >&2
-  return 1
+  exit 1
 }
 tank_free
 ( outer_end 0 ) &
 low_pid=$!
-status=0
-outer_end 1 || status=$?
-wait "$low_pid" || status=1
-(( status == 0 )) || exit 1
+( outer_end 1 ) &
+high_pid=$!
+wait "$low_pid" || exit 1
+wait "$high_pid" || exit 1
 
 # The run between the two outer bands: tank counts at its ends, the ring's between them
 read -r low_band low_vc low_code low_hz < outer_end0.txt
