@@ -111,7 +111,7 @@ tank_side() {
 }
 
 # Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code, for STOP_NS,
-# written out with both tank nodes and the combiner's tail node for the swing bench.
+# written out with both tank nodes and the combiner's tail node and tail gate for the swing bench.
 # The output stays disabled as during the calibration. A capacitor stands for the tank
 # divider's clock input and route on ckfree, since the buffer in between keeps it off the tank.
 tank_run() {
@@ -127,7 +127,7 @@ tank_run() {
     echo "set wr_vecnames"
     echo "run"
     echo "let vd = v(n1) - v(n2)"
-    echo "wrdata $name.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail)"
+    echo "wrdata $name.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail) v(ib_tail)"
     echo ".endc"
     echo ".end"
   } > "$name.sp"

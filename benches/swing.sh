@@ -4,18 +4,19 @@ set -euo pipefail
 shopt -s inherit_errexit
 
 # Swing and common mode over the whole tank cycles inside [FROM_S, TO_S] of a wrdata file
-# with columns vd, v(n1), v(n2) and TAIL_COLUMN. A cycle runs from one rising zero crossing
-# of vd to the next. Prints the mean and the smallest differential peak of a cycle, the
-# mean tank common mode, the lowest single-ended tank voltage, the mean tail voltage and
-# the headroom (lowest tank voltage less the mean tail voltage), all in mV.
+# with columns vd, v(n1), v(n2), TAIL_COLUMN and GATE_COLUMN (the tail transistor's gate). A
+# cycle runs from one rising zero crossing of vd to the next. Prints the mean and the smallest
+# differential peak of a cycle, the mean tank common mode, the lowest single-ended tank
+# voltage, the mean tail voltage, the headroom (lowest tank voltage less the mean tail
+# voltage) and the mean tail gate voltage, all in mV.
 swing_stats() {
-  local file=$1 from=$2 to=$3 tail_column=$4
-  awk -v from="$from" -v to="$to" -v tcol="$tail_column" '
+  local file=$1 from=$2 to=$3 tail_column=$4 gate_column=$5
+  awk -v from="$from" -v to="$to" -v tcol="$tail_column" -v gcol="$gate_column" '
     function fail(message) { printf "swing_stats: %s in %s\n", message, FILENAME > "/dev/stderr"; bad = 1; exit 2 }
     NR == 1 {
       for (k = 1; k <= NF; k++) col[$k] = k
-      if (!("time" in col) || !("vd" in col) || !("v(n1)" in col) || !("v(n2)" in col) || !(tcol in col))
-        fail("missing column (needs time, vd, v(n1), v(n2), " tcol ")")
+      if (!("time" in col) || !("vd" in col) || !("v(n1)" in col) || !("v(n2)" in col) || !(tcol in col) || !(gcol in col))
+        fail("missing column (needs time, vd, v(n1), v(n2), " tcol ", " gcol ")")
       next
     }
     {
@@ -25,12 +26,16 @@ swing_stats() {
       if (rows && t < last_t) fail("time runs backwards at line " NR)
       last_t = t; rows++
       if (t < from || t > to) next
-      vd = $col["vd"] + 0; n1 = $col["v(n1)"] + 0; n2 = $col["v(n2)"] + 0; vt = $col[tcol] + 0
+      vd = $col["vd"] + 0; n1 = $col["v(n1)"] + 0; n2 = $col["v(n2)"] + 0; vt = $col[tcol] + 0; vg = $col[gcol] + 0
       low = (n1 < n2) ? n1 : n2
       cm = (n1 + n2) / 2
 
       # running integrals, read at each crossing
-      if (seen) { cm_area += (t - prev_t) * (cm + prev_cm) / 2; tail_area += (t - prev_t) * (vt + prev_vt) / 2 }
+      if (seen) {
+        cm_area += (t - prev_t) * (cm + prev_cm) / 2
+        tail_area += (t - prev_t) * (vt + prev_vt) / 2
+        gate_area += (t - prev_t) * (vg + prev_vg) / 2
+      }
 
       if (seen && prev_vd < 0 && vd >= 0) {
         if (started) {
@@ -38,9 +43,9 @@ swing_stats() {
           peak_sum += peak; cycles++
           if (cycles == 1 || peak < peak_low) peak_low = peak
           if (lowest == "" || cycle_low < lowest) lowest = cycle_low
-          cm_done = cm_area; tail_done = tail_area; t_done = t
+          cm_done = cm_area; tail_done = tail_area; gate_done = gate_area; t_done = t
         } else {
-          cm_start = cm_area; tail_start = tail_area; t_start = t
+          cm_start = cm_area; tail_start = tail_area; gate_start = gate_area; t_start = t
         }
         started = 1; high = vd; deep = vd; cycle_low = low
       } else if (started) {
@@ -48,7 +53,7 @@ swing_stats() {
         if (vd < deep) deep = vd
         if (low < cycle_low) cycle_low = low
       }
-      seen = 1; prev_t = t; prev_vd = vd; prev_cm = cm; prev_vt = vt
+      seen = 1; prev_t = t; prev_vd = vd; prev_cm = cm; prev_vt = vt; prev_vg = vg
     }
     END {
       if (bad) exit 2
@@ -56,6 +61,7 @@ swing_stats() {
       span = t_done - t_start
       cm_mean = (cm_done - cm_start) / span
       tail_mean = (tail_done - tail_start) / span
+      gate_mean = (gate_done - gate_start) / span
       printf "tank_cycles = %d\n", cycles
       printf "vdiff_peak_mv = %.1f\n", peak_sum / cycles * 1000
       printf "vdiff_peak_low_mv = %.1f\n", peak_low * 1000
@@ -63,6 +69,7 @@ swing_stats() {
       printf "tank_low_mv = %.1f\n", lowest * 1000
       printf "tail_mv = %.1f\n", tail_mean * 1000
       printf "headroom_mv = %.1f\n", (lowest - tail_mean) * 1000
+      printf "tail_gate_mv = %.1f\n", gate_mean * 1000
     }' "$file"
 }
 
@@ -73,17 +80,18 @@ test_swing_stats() {
   trap 'rm -rf "$dir"' RETURN
 
   # 1.6 GHz for 50 ns, 5 ps a sample, differential peak 400 mV and 300 mV on alternate
-  # cycles, common mode 675 mV with one side OFFSET lower, tail at 200 mV
+  # cycles, common mode 675 mV with one side OFFSET lower, tail at 200 mV, tail gate at
+  # 450 mV with a 20 mV ripple at twice the tank frequency
   signal() {
-    awk -v offset="$1" -v tail="${2:-v(xcombiner.tail)}" 'BEGIN {
+    awk -v offset="$1" -v tail="${2:-v(xcombiner.tail)}" -v gate="${3:-v(ib_tail)}" 'BEGIN {
       pi = atan2(0, -1); f = 1.6e9
-      printf "time vd v(n1) v(n2) %s\n", tail
+      printf "time vd v(n1) v(n2) %s %s\n", tail, gate
       for (k = 0; k <= 10000; k++) {
         t = k * 5e-12
         a = (int(t * f) % 2 == 0) ? 0.4 : 0.3
         s = a * sin(2 * pi * f * t)
         n1 = 0.675 + offset / 2 + s / 2; n2 = 0.675 - offset / 2 - s / 2
-        printf "%.6e %.6e %.6e %.6e %.6e\n", t, n1 - n2, n1, n2, 0.2
+        printf "%.6e %.6e %.6e %.6e %.6e %.6e\n", t, n1 - n2, n1, n2, 0.2, 0.45 + 0.02 * sin(4 * pi * f * t)
       } }'
   }
   check() {
@@ -94,7 +102,7 @@ test_swing_stats() {
   }
   must_fail() {
     local label=$1
-    if swing_stats "$dir/in.txt" 5e-9 45e-9 'v(xcombiner.tail)' > /dev/null 2>&1; then
+    if swing_stats "$dir/in.txt" 5e-9 45e-9 'v(xcombiner.tail)' 'v(ib_tail)' > /dev/null 2>&1; then
       echo "test_swing_stats: $label passed" >&2; exit 1
     fi
   }
@@ -102,19 +110,23 @@ test_swing_stats() {
   # n2 the lower side, then n1: the lowest single-ended voltage is 675 - 25 - 200 mV either way
   for offset in 0.05 -0.05; do
     signal "$offset" > "$dir/in.txt"
-    swing_stats "$dir/in.txt" 5e-9 45e-9 'v(xcombiner.tail)' > "$dir/out.txt"
+    swing_stats "$dir/in.txt" 5e-9 45e-9 'v(xcombiner.tail)' 'v(ib_tail)' > "$dir/out.txt"
     check "offset $offset" vdiff_peak_mv 349 351
     check "offset $offset" vdiff_peak_low_mv 299 301
     check "offset $offset" tank_cm_mv 674 676
     check "offset $offset" tank_low_mv 449 451
     check "offset $offset" tail_mv 199 201
     check "offset $offset" headroom_mv 249 251
+    check "offset $offset" tail_gate_mv 449.5 450.5
     check "offset $offset" tank_cycles 63 64
   done
 
-  # a missing tail column, a garbled value, a NaN, a short line, too few cycles and an empty file must fail
+  # a missing tail or gate column, a garbled value, a NaN, a short line, too few cycles and an
+  # empty file must fail
   signal 0 'v(tail)' > "$dir/in.txt"
   must_fail "a file without the tail column"
+  signal 0 'v(xcombiner.tail)' 'v(ib)' > "$dir/in.txt"
+  must_fail "a file without the gate column"
   signal 0 | awk 'NR == 500 { $3 = "0.6x" } { print }' > "$dir/in.txt"
   must_fail "a garbled value"
   signal 0 | awk 'NR == 500 { $2 = "nan" } { print }' > "$dir/in.txt"
@@ -184,12 +196,12 @@ main() {
   }
 
   # Band and vctrl for the ring at 533.33 MHz, then the trim's tank code at three times that.
-  # The ring runs are the preset's, cut to the spur bench's length (40 ns, counted from 12 ns);
-  # the spur bench's own runs of that length read about 0.05 % fast at slow: 0.8 MHz at the
-  # tank, against lock ranges of +-5 to 10 % and codes 1.3 % apart, at half the CPU of the
-  # loop preset's 80 ns runs.
-  ring_run_from=12
-  ring_run_to=40
+  # The ring runs are the preset's, cut to 26 ns and counted from 14 ns (about 6 periods), by
+  # when the ring has come within about 0.02 % of its final count. That is 0.3 MHz at the
+  # tank, against lock ranges of +-5 to 10 % and codes 1.3 % apart, at a third of the CPU of
+  # the loop preset's 80 ns runs.
+  ring_run_from=14
+  ring_run_to=26
   band=$(find_band)
   vctrl=$(find_vctrl "$band")
 
@@ -219,7 +231,44 @@ main() {
   echo "follows = $(awk -v d="$drift_worst" -v limit=$tank_follow_cycles 'BEGIN { print (d < limit) ? 1 : 0 }')"
 
   # swing and headroom over the last 40 ns, well after the tank has pulled in
-  swing_stats "$record.txt" $((tank_window_to - 40))e-9 ${tank_window_to}e-9 'v(xcombiner.tail)' | tee swing_stats.txt
+  swing_stats "$record.txt" $((tank_window_to - 40))e-9 ${tank_window_to}e-9 'v(xcombiner.tail)' 'v(ib_tail)' |
+    tee swing_stats.txt
+
+  # Tail saturation margin
+  # Extraction renames and splits the core's devices, so a replica of the tail transistor,
+  # with the geometry that the netlist gives it, takes the run's mean gate and drain voltages
+  # in an operating point of its own, and its saturation voltage is read there.
+  geometry=$(awk 'tolower($1) == ".subckt" && tolower($2) == "combiner" { inside = 1; next }
+                  inside && tolower($1) == ".ends" { exit }
+                  inside && tolower($3) == "ib" && (tolower($2) == "tail" || tolower($4) == "tail") {
+                    w = ""; l = ""; ng = 1
+                    for (k = 5; k <= NF; k++) {
+                      if ($k ~ /^w=/) w = substr($k, 3)
+                      if ($k ~ /^l=/) l = substr($k, 3)
+                      if ($k ~ /^ng=/) ng = substr($k, 4)
+                    }
+                    if (w != "" && l != "") { print w, l, ng; exit } }' "${netlist_files[@]}")
+  read -r tail_width tail_length tail_fingers <<< "$geometry"
+  [ -n "${tail_fingers:-}" ] || { echo "swing: no tail transistor (tail, gate ib) in the combiner of $netlist" >&2; exit 1; }
+  gate=$(awk '$1 == "tail_gate_mv" { printf "%.5f", $3 / 1000 }' swing_stats.txt)
+  drain=$(awk '$1 == "tail_mv" { printf "%.5f", $3 / 1000 }' swing_stats.txt)
+  {
+    echo "* tail replica at the swing run's mean bias"
+    echo ".include $SIGNOFF_HEADER"
+    echo "xreplica drain gate 0 0 sg13_lv_nmos w=$tail_width l=$tail_length ng=$tail_fingers"
+    echo "vgate gate 0 $gate"
+    echo "vdrain drain 0 $drain"
+    echo ".control"
+    echo "op"
+    echo "let vdsat = @n.xreplica.nsg13_lv_nmos[vdss]"
+    echo "echo \"tail_vdsat = \$&vdsat\""
+    echo ".endc"
+    echo ".end"
+  } > tail_replica.sp
+  spice tail_replica
+  vdsat=$(value tail_vdsat tail_replica.log)
+  echo "tail_vdsat_mv = $(awk -v d="$vdsat" 'BEGIN { printf "%.1f", d * 1000 }')"
+  echo "tail_margin_mv = $(awk -v t="$drain" -v d="$vdsat" 'BEGIN { printf "%.1f", (t - d) * 1000 }')"
   report_cpu swing_cpu_minutes
 }
 
