@@ -194,13 +194,24 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
 # One end of a band counted at the tank, moved in by 0.075 V at a time (three times at most)
 # where the tank cannot follow, since the output covers only what the tank follows. A code
 # follows when the tank holds its phase against three times the ring over the follow window
-# (tank_end). Prints 'vctrl code tank_hz' for BAND END RING_LOW RING_HIGH, tank_hz 'none'
-# when no step follows.
+# (tank_end). A step is not run when no code's free-running tank lies within the widest lock
+# range seen on the drawn core, 6 % fast to 11 % slow of the step's output (every code past
+# those bounds failed in the CI run of commit 6a2243f). Skipping can only raise range_low or
+# lower range_high. Prints 'vctrl code tank_hz' for BAND END RING_LOW RING_HIGH, tank_hz
+# 'none' when no step follows.
+tank_lock_widest_fast=0.06
+tank_lock_widest_slow=0.11
 tank_end_job() {
-  local band=$1 end=$2 ring_low=$3 ring_high=$4 f_out=none step vc f_guess result code f_tank
+  local band=$1 end=$2 ring_low=$3 ring_high=$4 f_out=none code=none step vc f_guess result f_tank
+  tank_free
   for step in 0 1 2 3; do
     vc=$(awk -v e="$end" -v s="$step" 'BEGIN { printf "%.3f", e ? 0.80 - 0.075 * s : 0.35 + 0.075 * s }')
     f_guess=$(awk -v v="$vc" -v l="$ring_low" -v h="$ring_high" 'BEGIN { printf "%.6e", 3 * (l + (h - l) * (v - 0.35) / 0.45) }')
+    if ! awk -v f="$f_guess" -v up=$tank_lock_widest_fast -v down=$tank_lock_widest_slow \
+         '{ e = $2 / f - 1; if (e <= up && e >= -down) found = 1 } END { exit !found }' tank_free.txt; then
+      echo "band $band, vctrl $vc: no code within reach of $f_guess Hz, not run" >&2
+      continue
+    fi
     result=$(tank_end "tank_b${band}_v${vc/./}" "$band" "$vc" "$f_guess")
     read -r code f_tank <<< "$result"
     if [ "$f_tank" != none ]; then f_out=$f_tank; break; fi
@@ -208,32 +219,43 @@ tank_end_job() {
   echo "$vc $code $f_out"
 }
 
-# The tank runs only at the run's two outer ends, the slowest band's low end and the fastest
-# band's high end. The ends inside the run are the ring's own counts, which the tank follows
-# exactly where it follows at all. At tt the ring under the running combiner counted up to
-# 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4 against 845.1 with
-# every end counted at the tank. An outer band whose end the tank cannot follow even moved
-# in leaves the run, and the next band inward is counted at that end. The two ends run side
-# by side, each in a folder of its own.
+# The tank runs only at the run's outer ends. The slowest band's low end and the fastest band's
+# high end are counted at the tank first. Where the tank follows there only once moved in, the
+# range's end is set by the tank's bank rather than by the ring, so the next band inward is
+# counted at that end too, as long as its ring end lies beyond the end found so far. Every
+# other end of the run is the ring's own count, which the tank follows exactly where it
+# follows at all. At tt the ring under the running combiner counted up to 0.09 % faster at
+# 0.80 V than in the sweep, and overlap_pct read 833.4 against 845.1 with every end counted at
+# the tank. A band whose end the tank follows at no step leaves the run. The two ends run side
+# by side, each band's end in a folder of its own. Prints 'band vctrl code tank_hz' for
+# each end counted to outer_endEND.txt.
 outer_end() {
-  local end=$1 band dir ring_low ring_high
+  local end=$1 band dir ring_low ring_high ring_end best=none vc code f_tank
   local -a bands
   if (( end == 0 )); then mapfile -t bands < <(sort -n -r near_bands.txt); else mapfile -t bands < <(sort -n near_bands.txt); fi
+  : > "outer_end$end.txt"
   for band in "${bands[@]}"; do
+    ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
+    ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
+    ring_end=$(awk -v l="$ring_low" -v h="$ring_high" -v e="$end" 'BEGIN { printf "%.6e", 3 * (e ? h : l) }')
+    if [ "$best" != none ] && awk -v r="$ring_end" -v b="$best" -v e="$end" 'BEGIN { exit !(e ? r <= b : r >= b) }'; then
+      break
+    fi
     dir="tank_b${band}_end$end"
     mkdir -p "$dir"
     cp .spiceinit tank_free.txt "$dir"/
-    ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
-    ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
     ( cd "$dir"; tank_end_job "$band" "$end" "$ring_low" "$ring_high" ) > "$dir/result.txt" 2> "$dir/job.log" &
     wait "$!" || { echo "tank job $dir failed (see $PWD/$dir/job.log)" >&2; tail -5 "$dir/job.log" >&2; exit 1; }
-    if [ "$(awk '{ print $3 }' "$dir/result.txt")" != none ]; then
-      echo "$band $(cat "$dir/result.txt")" > "outer_end$end.txt"
-      return 0
+    read -r vc code f_tank < "$dir/result.txt"
+    echo "$band $vc $code $f_tank" >> "outer_end$end.txt"
+    [ "$f_tank" != none ] || continue
+    if [ "$best" = none ] || awk -v f="$f_tank" -v b="$best" -v e="$end" 'BEGIN { exit !(e ? f > b : f < b) }'; then
+      best=$f_tank
     fi
+    # followed at the window's own end: the ring sets the range here
+    if [ "$vc" = "$(awk -v e="$end" 'BEGIN { printf "%.3f", e ? 0.80 : 0.35 }')" ]; then break; fi
   done
-  echo "no band of the run follows at end $end" >&2
-  exit 1
+  [ "$best" != none ] || { echo "no band of the run follows at end $end" >&2; exit 1; }
 }
 tank_free
 ( outer_end 0 ) &
@@ -243,15 +265,20 @@ high_pid=$!
 wait "$low_pid" || exit 1
 wait "$high_pid" || exit 1
 
-# The run between the two outer bands: tank counts at its ends, the ring's between them
-read -r low_band low_vc low_code low_hz < outer_end0.txt
-read -r high_band high_vc high_code high_hz < outer_end1.txt
-echo "tank_b${low_band}_end0_vctrl = $low_vc"
-echo "tank_b${low_band}_end0_code = $low_code"
-echo "tank_b${high_band}_end1_vctrl = $high_vc"
-echo "tank_b${high_band}_end1_code = $high_code"
-awk -v lb="$low_band" -v hb="$high_band" -v lf="$low_hz" -v hf="$high_hz" '
-  $1 >= hb && $1 <= lb { low = ($1 == lb) ? lf : $2; high = ($1 == hb) ? hf : $3; print $1, low, high }' \
-  ring_table.txt > output_table.txt
+# The run's table: tank counts where the tank was run, the ring's elsewhere; a band that the
+# tank follows at no step at one end leaves the run
+for end in 0 1; do
+  while read -r band vc code f_tank; do
+    [ "$f_tank" != none ] || continue
+    echo "tank_b${band}_end${end}_vctrl = $vc"
+    echo "tank_b${band}_end${end}_code = $code"
+  done < "outer_end$end.txt"
+done
+awk 'FILENAME == "outer_end0.txt" { low[$1] = $4; next }
+     FILENAME == "outer_end1.txt" { high[$1] = $4; next }
+     FILENAME == "near_bands.txt" { near[$1] = 1; next }
+     $1 in near {
+       l = ($1 in low) ? low[$1] : $2; h = ($1 in high) ? high[$1] : $3
+       if (l != "none" && h != "none") print $1, l, h }' outer_end0.txt outer_end1.txt near_bands.txt ring_table.txt > output_table.txt
 "$meas" range output_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
 report_cpu range_cpu_minutes
