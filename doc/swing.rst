@@ -10,11 +10,11 @@ Operation
 
 The run follows the calibration:
 
-1. The band is found by a binary search at vctrl 0.575 V, and vctrl by two ring runs and a secant step, so that the ring runs at 533.33 MHz. These are the preset scripts' ``find_band`` and ``find_vctrl``, on ring runs cut to the spur bench's length (40 ns, counted after 12 ns; the spur bench's runs of that length read about 0.05 % fast at slow, 0.8 MHz at the tank); the loop bench's preset counts 80 ns runs after 20 ns.
-2. The tank codes are run at that band and vctrl by ``choose_tank``, the same search that the range and loop benches use. Each code is one 90 ns run, and it follows when the tank's phase stays within 0.1 cycle of three times the ring from 25 to 90 ns (34 ring periods). A window from 20 ns judged code 12 at slow and -40 C as slow, because near the lock range's edge the tank is still pulling in at 20 ns. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess, so only a code whose free-running tank lies within about 0.9 MHz of the edge (codes lie about 20 MHz apart) beats too slowly to slip inside this window. The window was 25 to 125 ns until the CI time was cut, where that margin was 0.4 MHz. The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
+1. The band is found by a binary search at vctrl 0.575 V, and vctrl by two ring runs and a secant step, so that the ring runs at 533.33 MHz. These are the preset scripts' ``find_band`` and ``find_vctrl``, on ring runs cut to 26 ns and counted after 14 ns (about six periods). From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank. The loop bench's preset counts 80 ns runs after 20 ns, and until this cut the swing bench counted 40 ns runs after 12 ns.
+2. The tank codes are run at that band and vctrl by ``choose_tank``, the same search that the loop bench uses. Each code is one 90 ns run, and it follows when the tank's phase stays within 0.1 cycle of three times the ring from 25 to 90 ns (34 ring periods). A window from 20 ns judged code 12 at slow and -40 C as slow, because near the lock range's edge the tank is still pulling in at 20 ns. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess, so only a code whose free-running tank lies within about 0.9 MHz of the edge (codes lie about 20 MHz apart) beats too slowly to slip inside this window. The window was 25 to 125 ns until the CI time was cut, where that margin was 0.4 MHz. The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
 
    The search starts from the free-running tank's frequency for each code (``tank_free``, with every phase held high). At the slow corner and 125 C that tank does not run on its own, even on the schematic, and tank_free counts a ring that is dying out. On the extracted core the ring has died out before the count starts at 8 ns, so there the preset takes that code's small-signal resonance, scaled by the other code's ratio of free-running frequency to resonance. Only the search's start and the choice between two middles depend on it, never the verdicts.
-3. Every code's run writes both tank nodes and the tail node, and the search always runs the kept code itself (where it skipped the centre, it runs it at the end). The bench reads the kept code's own run: its follow verdict over the window, and the swing and common mode from its whole tank cycles between 50 and 90 ns. Until the CI time was cut, the kept code was run a second time for 125 ns and read between 75 and 125 ns.
+3. Every code's run writes both tank nodes, the tail node and the tail transistor's gate, and the search always runs the kept code itself (where it skipped the centre, it runs it at the end). The bench reads the kept code's own run: its follow verdict over the window, and the swing and common mode from its whole tank cycles between 50 and 90 ns. Until the CI time was cut, the kept code was run a second time for 125 ns and read between 75 and 125 ns.
 
 The bench prints these figures:
 
@@ -31,6 +31,9 @@ tank_cm_mv             time average of (v(n1) + v(n2)) / 2
 tank_low_mv            lowest single-ended tank voltage
 tail_mv                time average of the tail node (the tail transistor's drain)
 headroom_mv            tank_low_mv less tail_mv
+tail_gate_mv           time average of the tail transistor's gate (ib_tail)
+tail_vdsat_mv          saturation voltage of a replica of the tail transistor at those mean voltages
+tail_margin_mv         tail_mv less tail_vdsat_mv
 swing_cpu_minutes      CPU minutes of the whole run, ngspice included
 ====================== ==============================================================================
 
@@ -41,7 +44,9 @@ The lock range can reach past the bank. When code 0 or code 15 still follows, co
 Headroom
 --------
 
-The tank's lowest point is shared between the two switches of the conducting arm and the tail transistor. We print both parts: headroom_mv is what the two switches get at the trough, and tail_mv is what is left for the tail's drain. Both are node voltages of nets that the drawn core keeps (n1, n2 and tail), so they read the same on the schematic and on the extracted core. A margin against the tail's saturation voltage would need the device's operating point, and extraction renames and splits the devices. The drawn core must keep a net labelled ``tail``, and the bench stops when it has none. The tail mirror is sized for a drain near 0.18 V (1:75 instead of 1:60), so a tail_mv of 0.1 to 0.2 V is expected and means that the tail current already depends on the tank's common mode. A falling common mode should show up mostly in tail_mv, because the switches' drop only follows the arm current.
+The tank's lowest point is shared between the two switches of the conducting arm and the tail transistor. We print both parts: headroom_mv is what the two switches get at the trough, and tail_mv is what is left for the tail's drain. Both are node voltages of nets that the drawn core keeps (n1, n2 and tail), so they read the same on the schematic and on the extracted core. The drawn core must keep a net labelled ``tail``, and the bench stops when it has none.
+
+The tail's saturation margin needs the tail transistor's saturation voltage, and extraction renames and splits the core's devices, so the bench takes it from a replica. It finds the tail transistor in the netlist's combiner (drain or source on ``tail``, gate on ``ib``), copies its width, length and fingers, and solves one operating point of that device alone with its gate at the run's mean ``ib_tail`` and its drain at tail_mv. The model's ``vdss`` there is tail_vdsat_mv, and tail_margin_mv is what the mean tail voltage has above it. The tail node ripples at twice the tank frequency, so the margin is a mean, and the trough of each cycle sits lower. The tail mirror is sized for a drain near 0.18 V (1:75 instead of 1:60), so a tail_mv of 0.1 to 0.2 V is expected and means that the tail current already depends on the tank's common mode. A falling common mode should show up mostly in tail_mv, because the switches' drop only follows the arm current.
 
 Running it
 ----------
@@ -51,7 +56,34 @@ Running it
 Results
 -------
 
-Each column is one ``signoff sim`` run of the bench, named by its output folder under ``build/signoff``, made with the 125 ns verdict runs and the kept code's second run that the bench used before the CI time was cut. The amelok runs used the schematics of every block. The combiner runs used the combiner core as signoff extracted it from its layout (capacitance only) and the schematics of every other block.
+The runs in this first table were made with the 26 ns ring runs and the tail's margin, by ``signoff sim -j 2 signoff/amelok.toml swing --corner slow`` (the drawn core extracted, every other block a schematic) and ``signoff sim -j 2 signoff/combiner.toml swing --corner tt`` (the core's own configuration). Two runs shared the cores with the other work on the machine.
+
+====================== =========== =========== =========== ===========
+Figure                 slow -40 C  slow 125 C  tt -40 C    tt 125 C
+====================== =========== =========== =========== ===========
+Configuration          amelok      amelok      combiner    combiner
+band, vctrl (V)        10, 0.5733  11, 0.6113  16, 0.5766  17, 0.5921
+tank_code              6           7           7           7
+codes_below, above     6, 6        7, 8        5, 6        7, 8
+follows                1           1           1           1
+vdiff_peak_mv          437.6       391.2       859.9       738.0
+tank_cm_mv             569.4       576.2       710.6       697.2
+tail_mv                188.4       105.3       216.2       130.9
+headroom_mv            178.1       272.4       79.6        210.6
+tail_gate_mv           512.4       485.9       473.3       451.2
+tail_vdsat_mv          121.3       206.8       130.9       219.9
+tail_margin_mv         67.1        -101.5      85.3        -89.0
+tank codes run         4           5           6           5
+swing_cpu_minutes      7.62        8.32        10.40       9.16
+====================== =========== =========== =========== ===========
+
+The band, vctrl, kept code and codes of lock range agree with the CI run of commit fddc18d below, vctrl within 0.4 mV and the swing within 0.4 mV. The tank runs take most of a run. In the slow run at -40 C each 90 ns run of a code took 1.3 to 1.6 minutes of wall time, the free-running tank half a minute and the eight ring runs of the band and vctrl searches one minute together. The bench cannot keep to the plan's 2 CPU minutes a run: the trim's rule needs the codes at both edges of the lock range and the kept code, three to six 90 ns tank runs.
+
+The tail sits below its saturation voltage at 125 C, by 101.5 mV at the slow corner and 89.0 mV at tt, so there the tail current depends on the tank's common mode. At -40 C it keeps 67.1 mV at slow and 85.3 mV at tt.
+
+The runs below come from earlier versions of the bench.
+
+Each column of the next table is one ``signoff sim`` run of the bench, named by its output folder under ``build/signoff``, made with the 125 ns verdict runs and the kept code's second run that the bench used before the CI time was cut. The amelok runs used the schematics of every block. The combiner runs used the combiner core as signoff extracted it from its layout (capacitance only) and the schematics of every other block.
 
 ====================== ============ ============ ============== ==============
 Figure                 slow, 125 C  slow, -40 C  tt, 125 C      slow, 125 C
