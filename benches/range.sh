@@ -23,7 +23,6 @@ band_counts() {
          } }' "$1" "$2"
 }
 
-
 # Test of band_counts on edge lists with known answers; exits non-zero on a failure
 test_band_counts() {
   local dir got
@@ -194,24 +193,15 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
 # One end of a band counted at the tank, moved in by 0.075 V at a time (three times at most)
 # where the tank cannot follow, since the output covers only what the tank follows. A code
 # follows when the tank holds its phase against three times the ring over the follow window
-# (tank_end). A step is not run when no code's free-running tank lies within the widest lock
-# range seen on the drawn core, 6 % fast to 11 % slow of the step's output (every code past
-# those bounds failed in the CI run of commit 6a2243f). Skipping can only raise range_low or
-# lower range_high. Prints 'vctrl code tank_hz' for BAND END RING_LOW RING_HIGH, tank_hz
-# 'none' when no step follows.
-tank_lock_widest_fast=0.06
-tank_lock_widest_slow=0.11
+# (tank_end). Every step is run: the lock range varies too much to skip one from the
+# free-running prediction (at tt code 15 followed 7.6 % fast at 1.353 GHz, while at fast it
+# did not follow 5.5 % fast at 1.447 GHz). Prints 'vctrl code tank_hz' for BAND END
+# RING_LOW RING_HIGH, tank_hz 'none' when no step follows.
 tank_end_job() {
   local band=$1 end=$2 ring_low=$3 ring_high=$4 f_out=none code=none step vc f_guess result f_tank
-  tank_free
   for step in 0 1 2 3; do
     vc=$(awk -v e="$end" -v s="$step" 'BEGIN { printf "%.3f", e ? 0.80 - 0.075 * s : 0.35 + 0.075 * s }')
     f_guess=$(awk -v v="$vc" -v l="$ring_low" -v h="$ring_high" 'BEGIN { printf "%.6e", 3 * (l + (h - l) * (v - 0.35) / 0.45) }')
-    if ! awk -v f="$f_guess" -v up=$tank_lock_widest_fast -v down=$tank_lock_widest_slow \
-         '{ e = $2 / f - 1; if (e <= up && e >= -down) found = 1 } END { exit !found }' tank_free.txt; then
-      echo "band $band, vctrl $vc: no code within reach of $f_guess Hz, not run" >&2
-      continue
-    fi
     result=$(tank_end "tank_b${band}_v${vc/./}" "$band" "$vc" "$f_guess")
     read -r code f_tank <<< "$result"
     if [ "$f_tank" != none ]; then f_out=$f_tank; break; fi
