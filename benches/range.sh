@@ -212,13 +212,13 @@ tank_end_job() {
 # The tank runs only at the run's outer ends. The slowest band's low end and the fastest band's
 # high end are counted at the tank first. Where the tank follows there only once moved in, the
 # range's end is set by the tank's bank rather than by the ring, so the next band inward is
-# counted at that end too, as long as its ring end lies beyond the end found so far. Every
-# other end of the run is the ring's own count, which the tank follows exactly where it
-# follows at all. At tt the ring under the running combiner counted up to 0.09 % faster at
-# 0.80 V than in the sweep, and overlap_pct read 833.4 against 845.1 with every end counted at
-# the tank. A band whose end the tank follows at no step leaves the run. The two ends run side
-# by side, each band's end in a folder of its own. Prints 'band vctrl code tank_hz' for
-# each end counted to outer_endEND.txt.
+# counted at that end too, as long as its ring end lies beyond the end found so far (at fast,
+# bands 25, 24 and 23 at the low end). Every other end of the run is the ring's own count,
+# which the tank follows exactly where it follows at all. At tt the ring under the running
+# combiner counted up to 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4
+# against 845.1 with every end counted at the tank. A band whose end the tank follows at no
+# step leaves the run. The two ends run side by side, each band's end in a folder of its own.
+# Prints 'band vctrl code tank_hz' for each end counted to outer_endEND.txt.
 outer_end() {
   local end=$1 band dir ring_low ring_high ring_end best=none vc code f_tank
   local -a bands
