@@ -31,14 +31,15 @@ holds the target.
       Threshold crossings, linear between samples. Prints edges_count,
       edges_first_s, edges_last_s and, with --list, edge_K_s for each.
 
-  lock FILE --ref C --div C --level L [--last 48] [--mean 12] [--out F]
+  lock FILE --ref C --div C --level L [--last 48] [--mean 12] [--out F] [--zero Z]
       Rising edges of both. Every reference edge is paired with the nearest
       divider edge, e_k = t_div - t_ref (positive when the divider lags).
       Prints lock_error_ps (largest |mean of --mean consecutive errors| inside
       the last --last reference cycles), lock_worst_ps (the same mean, signed),
       lock_mean_ps (mean of the last --last errors) and lock_cycles (reference
       edges seen). --out writes 'time_s error_ps mean_ps' a reference edge,
-      the mean taken over fewer errors for the first edges.
+      the mean taken over fewer errors for the first edges, and with --zero
+      a fourth column, Z at that edge (zero_v).
 
   freq FILE --col C [--col2 C2] --from T0 --to T1 [--level L]
       Frequency from the rising crossings of C (or of C - C2) inside
@@ -65,13 +66,28 @@ holds the target.
       period, over all periods). --moduli writes each period's count, one
       a line, in the order of the periods.
 
-  compare FILE --with F2 --step-ps S [--from T0] [--from-with T1] [--mean 12]
+  compare FILE --with F2 --step-ps S [--from T0] [--from-with T1] [--mean 12] [--zero]
       FILE and F2 are tables as 'lock --out' writes them. Rows after T0 in
       FILE and after T1 in F2 are paired in order; the running mean of up
       to --mean errors is taken in each from its first paired row. Prints
       compare_cycles (pairs), compare_error_pct (largest difference of the
       two means as a share of |S|) and compare_worst_cycle (its pair,
-      counted from 0).
+      counted from 0). With --zero both tables need the zero_v column, and
+      each run's zero node is taken from its first paired row: the largest
+      difference of the two is a share of FILE's own change over the pairs.
+      It prints compare_mean_pct and compare_zero_pct, compare_error_pct
+      becomes the larger of the two, and compare_zero_change_mv and
+      compare_zero_change_with_mv give each run's change over the pairs.
+
+  charge FILE --ref C --div C --level L --i I [--min-error-ps 100] [--out F]
+      Net charge of the current I in each reference cycle, from half-way
+      after the previous reference edge to half-way before the next (the
+      first from the record's start, the last left out), beside the cycle's
+      error as lock pairs it. A cycle with an error larger than
+      --min-error-ps in size must carry charge of the error's sign (a
+      divider that lags needs positive charge). Prints charge_cycles,
+      charge_checked and charge_sign_misses. --out writes 'time_s error_ps
+      charge_fc' a cycle. No checked cycle is an error.
 
   range FILE [--target 1.6e9]
       FILE has one row a band, 'band f_low_hz f_high_hz' ('#' starts a
@@ -161,12 +177,13 @@ struct Syntax {
 
 const std::vector<std::pair<std::string, Syntax>> commands = {
     {"edges", {{"col", "level", "from", "to"}, {"falling", "list"}}},
-    {"lock", {{"ref", "div", "level", "last", "mean", "out"}, {}}},
+    {"lock", {{"ref", "div", "level", "last", "mean", "out", "zero"}, {}}},
     {"freq", {{"col", "col2", "from", "to", "level"}, {}}},
     {"power", {{"v", "i", "from", "to"}, {}}},
     {"mean", {{"col", "from", "to"}, {}}},
     {"count", {{"clk", "div", "level", "word", "settle", "moduli"}, {}}},
-    {"compare", {{"with", "step-ps", "from", "from-with", "mean"}, {}}},
+    {"compare", {{"with", "step-ps", "from", "from-with", "mean"}, {"zero"}}},
+    {"charge", {{"ref", "div", "level", "i", "min-error-ps", "out"}, {}}},
     {"range", {{"target"}, {}}},
     {"sideband", {{"col", "carrier", "offset", "from", "to"}, {}}},
 };
@@ -260,14 +277,26 @@ int lock_command(const Options& options, std::ostream& out)
     auto div = crossings(time, wave.column(options.text("div")), level, Edge::rising);
     LockResult lock = lock_error(ref, div, options.count("last", 48), options.count("mean", 12));
 
+    std::vector<double> zero;
+    if (options.has("zero")) {
+        const auto& node = wave.column(options.text("zero"));
+        for (double t : ref)
+            zero.push_back(value_at(time, node, t));
+    }
+
     if (options.has("out")) {
         std::ofstream file(options.text("out"));
-        file << "# time_s error_ps mean_ps\n";
-        char row[128];
+        file << (zero.empty() ? "# time_s error_ps mean_ps\n" : "# time_s error_ps mean_ps zero_v\n");
+        char row[160];
         for (size_t k = 0; k < lock.errors.size(); ++k) {
-            std::snprintf(row, sizeof row, "%.12e %.6f %.6f\n", lock.ref_edges[k],
+            std::snprintf(row, sizeof row, "%.12e %.6f %.6f", lock.ref_edges[k],
                           lock.errors[k] * 1e12, lock.running_mean[k] * 1e12);
             file << row;
+            if (!zero.empty()) {
+                std::snprintf(row, sizeof row, " %.9f", zero[k]);
+                file << row;
+            }
+            file << "\n";
         }
         if (!file)
             throw std::runtime_error("lock: cannot write " + options.text("out"));
@@ -429,11 +458,56 @@ int compare_command(const Options& options, std::ostream& out)
         throw std::runtime_error("compare: --step-ps must be a non-zero number");
     ErrorTable first = read_error_table(options.file);
     ErrorTable second = read_error_table(options.text("with"));
-    CompareResult result = compare_means(first, options.number("from", -1.0), second,
-                                         options.number("from-with", -1.0), options.count("mean", 12));
+    double from = options.number("from", -1.0), from_with = options.number("from-with", -1.0);
+    CompareResult result = compare_means(first, from, second, from_with, options.count("mean", 12));
+    double mean_pct = 100 * result.worst_difference / std::fabs(step);
     print(out, "compare_cycles", double(result.cycles));
-    print(out, "compare_error_pct", 100 * result.worst_difference / std::fabs(step));
     print(out, "compare_worst_cycle", double(result.worst_cycle));
+    if (!options.flags.count("zero")) {
+        print(out, "compare_error_pct", mean_pct);
+        return 0;
+    }
+
+    TrajectoryResult zero = compare_trajectories(first, from, second, from_with);
+    double zero_pct = 100 * zero.worst_difference / std::fabs(zero.own_change);
+    print(out, "compare_mean_pct", mean_pct);
+    print(out, "compare_zero_pct", zero_pct);
+    print(out, "compare_zero_worst_cycle", double(zero.worst_cycle));
+    print(out, "compare_zero_change_mv", zero.own_change * 1e3);
+    print(out, "compare_zero_change_with_mv", zero.other_change * 1e3);
+    print(out, "compare_error_pct", std::max(mean_pct, zero_pct));
+    return 0;
+}
+
+int charge_command(const Options& options, std::ostream& out)
+{
+    Waveform wave = read_wrdata(options.file);
+    const auto& time = wave.scale();
+    double level = options.number("level");
+    double min_error = options.number("min-error-ps", 100) * 1e-12;
+    if (!(min_error >= 0))
+        throw std::runtime_error("charge: --min-error-ps must not be negative");
+    auto ref = crossings(time, wave.column(options.text("ref")), level, Edge::rising);
+    auto div = crossings(time, wave.column(options.text("div")), level, Edge::rising);
+    ChargeResult result = cycle_charges(time, wave.column(options.text("i")), ref, div, min_error);
+    if (result.checked == 0)
+        throw std::runtime_error("charge: no cycle has an error above the threshold, so no sign was checked");
+
+    if (options.has("out")) {
+        std::ofstream file(options.text("out"));
+        file << "# time_s error_ps charge_fc\n";
+        char row[128];
+        for (const auto& cycle : result.cycles) {
+            std::snprintf(row, sizeof row, "%.12e %.6f %.6f\n", cycle.time, cycle.error * 1e12, cycle.charge * 1e15);
+            file << row;
+        }
+        if (!file)
+            throw std::runtime_error("charge: cannot write " + options.text("out"));
+    }
+
+    print(out, "charge_cycles", double(result.cycles.size()));
+    print(out, "charge_checked", double(result.checked));
+    print(out, "charge_sign_misses", double(result.misses));
     return 0;
 }
 
@@ -512,6 +586,8 @@ int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostre
             return count_command(options, out);
         if (options.command == "compare")
             return compare_command(options, out);
+        if (options.command == "charge")
+            return charge_command(options, out);
         if (options.command == "sideband")
             return sideband_command(options, out);
         return range_command(options, out, err);

@@ -6,6 +6,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "signal.hpp"
 #include "wrdata.hpp"
 
 namespace amelok {
@@ -76,14 +77,23 @@ ErrorTable read_error_table(const std::string& path)
         if (line.empty() || line[0] == '#')
             continue;
         std::istringstream fields(line);
-        double time, error, mean;
+        double time, error, mean, zero;
         std::string rest;
-        if (!(fields >> time >> error >> mean) || (fields >> rest) || !std::isfinite(time) || !std::isfinite(error))
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps'");
+        if (!(fields >> time >> error >> mean) || !std::isfinite(time) || !std::isfinite(error))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps [zero_v]'");
+        bool has_zero = bool(fields >> zero);
+        if (!has_zero && !fields.eof())
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps [zero_v]'");
+        if (has_zero && ((fields >> rest) || !std::isfinite(zero)))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps [zero_v]'");
+        if (!table.time.empty() && has_zero != (table.zero.size() == table.time.size()))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": the zero-node column comes and goes");
         if (!table.time.empty() && time <= table.time.back())
             throw std::runtime_error(path + ":" + std::to_string(number) + ": time does not increase");
         table.time.push_back(time);
         table.error.push_back(error);
+        if (has_zero)
+            table.zero.push_back(zero);
     }
     if (table.time.empty())
         throw std::runtime_error(path + ": no rows");
@@ -120,6 +130,63 @@ CompareResult compare_means(const ErrorTable& a, double from_a, const ErrorTable
             result.worst_cycle = k;
         }
     }
+    return result;
+}
+
+TrajectoryResult compare_trajectories(const ErrorTable& a, double from_a, const ErrorTable& b, double from_b)
+{
+    if (a.zero.size() != a.time.size() || b.zero.size() != b.time.size())
+        throw std::runtime_error("a table has no zero-node column");
+    auto first_after = [](const ErrorTable& table, double from) {
+        return size_t(std::upper_bound(table.time.begin(), table.time.end(), from) - table.time.begin());
+    };
+    size_t start_a = first_after(a, from_a), start_b = first_after(b, from_b);
+    TrajectoryResult result;
+    result.cycles = std::min(a.time.size() - start_a, b.time.size() - start_b);
+    if (result.cycles < 2)
+        throw std::runtime_error("the runs share " + std::to_string(result.cycles) + " rows, too few for a trajectory");
+    for (size_t k = 0; k < result.cycles; ++k) {
+        double difference = std::fabs((a.zero[start_a + k] - a.zero[start_a]) - (b.zero[start_b + k] - b.zero[start_b]));
+        if (k == 0 || difference > result.worst_difference) {
+            result.worst_difference = difference;
+            result.worst_cycle = k;
+        }
+    }
+    size_t last = result.cycles - 1;
+    result.own_change = a.zero[start_a + last] - a.zero[start_a];
+    result.other_change = b.zero[start_b + last] - b.zero[start_b];
+    if (result.own_change == 0)
+        throw std::runtime_error("the first run's zero node does not move, so no share of its change exists");
+    return result;
+}
+
+ChargeResult cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
+                           const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                           double min_error)
+{
+    if (ref_edges.size() < 2)
+        throw std::runtime_error("too few reference edges: " + std::to_string(ref_edges.size()));
+    LockResult lock = lock_error(ref_edges, div_edges, ref_edges.size(), 1);
+    ChargeResult result;
+    for (size_t k = 0; k < ref_edges.size(); ++k) {
+        double from = k == 0 ? time.front() : 0.5 * (ref_edges[k - 1] + ref_edges[k]);
+        double to = k + 1 < ref_edges.size() ? 0.5 * (ref_edges[k] + ref_edges[k + 1])
+                                             : ref_edges[k] + 0.5 * (ref_edges[k] - ref_edges[k - 1]);
+        if (to > time.back())
+            break;
+        CycleCharge cycle;
+        cycle.time = ref_edges[k];
+        cycle.error = lock.errors[k];
+        cycle.charge = window_average(time, current, from, to) * (to - from);
+        if (std::fabs(cycle.error) > min_error) {
+            ++result.checked;
+            if (cycle.charge * cycle.error <= 0)
+                ++result.misses;
+        }
+        result.cycles.push_back(cycle);
+    }
+    if (result.cycles.empty())
+        throw std::runtime_error("the record holds no whole reference cycle");
     return result;
 }
 

@@ -26,6 +26,7 @@ std::vector<int> divider_counts(const std::vector<double>& clock_edges, const st
 // and their largest difference
 struct ErrorTable {
     std::vector<double> time, error;  // one row a reference edge, error in ps
+    std::vector<double> zero;         // filter zero node at each row (V), empty when not written
 };
 
 struct CompareResult {
@@ -37,6 +38,36 @@ struct CompareResult {
 ErrorTable read_error_table(const std::string& path);
 CompareResult compare_means(const ErrorTable& a, double from_a, const ErrorTable& b, double from_b,
                             size_t mean_length);
+
+// The same pairing on the zero node, each run taken from its own first paired row. The
+// difference is a share of the first run's change from its first to its last paired row.
+struct TrajectoryResult {
+    size_t cycles = 0;
+    double worst_difference = 0; // V
+    double own_change = 0;       // first run, V
+    double other_change = 0;     // second run over the same rows, V
+    size_t worst_cycle = 0;
+};
+
+TrajectoryResult compare_trajectories(const ErrorTable& a, double from_a, const ErrorTable& b, double from_b);
+
+// Net charge of a current in each reference cycle, from half-way after the previous
+// reference edge to half-way before the next (the first cycle from the record's start),
+// beside that cycle's error (t_div - t_ref). A cycle whose error exceeds min_error in size
+// is checked: its charge must have the error's sign. The last cycle, whose window the
+// record does not hold, is left out.
+struct CycleCharge {
+    double time = 0, error = 0, charge = 0;
+};
+
+struct ChargeResult {
+    std::vector<CycleCharge> cycles;
+    size_t checked = 0, misses = 0;
+};
+
+ChargeResult cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
+                           const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                           double min_error);
 
 // (count - 1) / (last - first) over the edges inside [from, to]
 double edge_frequency(const std::vector<double>& edges, double from, double to);

@@ -105,3 +105,80 @@ CASE(compare_bad_inputs_fail)
     check::expect_failure(compare_args(zero, short_table, "1000"), "fewer than one mean");
     check::expect_failure(compare_args(zero, zero, "0"), "non-zero");
 }
+
+namespace {
+
+// A lock table with a zero-node column rising by slope_v a row from start_v
+std::string zero_table(const std::string& name, double start_v, double slope_v, size_t rows)
+{
+    std::string text = "# time_s error_ps mean_ps zero_v\n";
+    char row[128];
+    for (size_t k = 0; k < rows; ++k) {
+        std::snprintf(row, sizeof row, "%.12e 0 0 %.9f\n", 10e-9 * double(k + 1), start_v + slope_v * double(k));
+        text += row;
+    }
+    return check::write_text(name, text);
+}
+
+std::vector<std::string> zero_args(const std::string& a, const std::string& b)
+{
+    return {"compare", a, "--with", b, "--step-ps", "1000", "--zero"};
+}
+
+}
+
+CASE(compare_zero_against_itself)
+{
+    // a different starting voltage alone does not count
+    std::string a = zero_table("zero_a.txt", 0.56, 1e-4, 14);
+    std::string b = zero_table("zero_b.txt", 0.58, 1e-4, 14);
+    auto run = check::meas(zero_args(a, b));
+    expect(run.status == 0, run.err);
+    expect_near(run.value("compare_zero_pct"), 0, 1e-6, "same trajectory");
+    expect_near(run.value("compare_zero_change_mv"), 1.3, 1e-6, "own change");
+    expect_near(run.value("compare_error_pct"), 0, 1e-6, "worst of both");
+}
+
+CASE(compare_zero_twice_the_slope_in_both_orders)
+{
+    // against twice its slope a run differs by its whole change; the steeper run against
+    // the shallower differs by half of its own
+    std::string shallow = zero_table("zero_shallow.txt", 0.56, 1e-4, 14);
+    std::string steep = zero_table("zero_steep.txt", 0.56, 2e-4, 14);
+    auto forward = check::meas(zero_args(shallow, steep));
+    auto backward = check::meas(zero_args(steep, shallow));
+    expect(forward.status == 0 && backward.status == 0, forward.err + backward.err);
+    expect_near(forward.value("compare_zero_pct"), 100, 1e-4, "shallow first");
+    expect_near(backward.value("compare_zero_pct"), 50, 1e-4, "steep first");
+    expect_near(forward.value("compare_zero_change_with_mv"), 2.6, 1e-6, "the other run's change");
+    expect_near(forward.value("compare_mean_pct"), 0, 1e-6, "equal errors");
+    expect_near(forward.value("compare_error_pct"), 100, 1e-4, "worst of both");
+    expect_near(forward.value("compare_zero_worst_cycle"), 13, 0, "worst at the end");
+}
+
+CASE(compare_zero_falling_run)
+{
+    // a falling run against one that falls by 1.5 times as much: a share of 50 %
+    std::string fall = zero_table("zero_fall.txt", 0.56, -1e-4, 14);
+    std::string faster = zero_table("zero_faster.txt", 0.56, -1.5e-4, 14);
+    auto run = check::meas(zero_args(fall, faster));
+    expect(run.status == 0, run.err);
+    expect_near(run.value("compare_zero_pct"), 50, 1e-4, "falling");
+    expect_near(run.value("compare_zero_change_mv"), -1.3, 1e-6, "own change");
+}
+
+CASE(compare_zero_bad_inputs_fail)
+{
+    std::string with = zero_table("zero_with.txt", 0.56, 1e-4, 14);
+    std::string without = table("zero_without.txt", 10e-9, std::vector<double>(14, 0.0));
+    check::expect_failure(zero_args(with, without), "no zero-node column");
+    check::expect_failure(zero_args(without, with), "no zero-node column");
+    std::string flat = zero_table("zero_flat.txt", 0.56, 0, 14);
+    check::expect_failure(zero_args(flat, with), "does not move");
+    std::string mixed = check::write_text("zero_mixed.txt", "1e-8 0 0 0.56\n2e-8 0 0\n");
+    check::expect_failure(zero_args(mixed, with), "comes and goes");
+    std::string garbled = check::write_text("zero_garbled.txt", "1e-8 0 0 0.56\n2e-8 0 0 nan\n");
+    check::expect_failure(zero_args(garbled, with), "expected");
+    std::string extra = check::write_text("zero_extra.txt", "1e-8 0 0 0.56 7\n");
+    check::expect_failure(zero_args(extra, with), "expected");
+}

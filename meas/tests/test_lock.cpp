@@ -182,3 +182,27 @@ CASE(lock_ngspice_clocks)
                                   "--to", "500e-9"});
     expect_near(reference.value("freq_hz"), 100e6, 1, "reference freq_hz");
 }
+
+// The zero node at each reference edge, from a ramp of 0.1 V a microsecond
+CASE(lock_writes_zero_node)
+{
+    auto ref = waves::times(period, period, 60);
+    std::string path = waves::write("zero_ramp.txt", {"v(ref)", "v(ckdiv)", "v(zero)"},
+                                    {waves::pulses(ref, 5e-9), waves::pulses(ref, 5e-9),
+                                     {{0.0, 0.5}, {1e-6, 0.6}}});
+    std::string out = check::work_dir + "/lock_zero.txt";
+    auto run = check::meas({"lock", path, "--ref", "v(ref)", "--div", "v(ckdiv)", "--level", "0.6",
+                            "--out", out, "--zero", "v(zero)"});
+    expect(run.status == 0, run.err);
+    std::ifstream file(out);
+    std::string header, line;
+    std::getline(file, header);
+    expect(header == "# time_s error_ps mean_ps zero_v", header);
+    for (size_t k = 0; std::getline(file, line); ++k) {
+        double time, error, mean, zero;
+        std::istringstream(line) >> time >> error >> mean >> zero;
+        expect_near(zero, 0.5 + 0.1 * time / 1e-6, 1e-9, "zero node at row " + std::to_string(k));
+    }
+    check::expect_failure({"lock", path, "--ref", "v(ref)", "--div", "v(ckdiv)", "--level", "0.6",
+                           "--out", out, "--zero", "v(nozero)"}, "v(nozero)");
+}
