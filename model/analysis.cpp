@@ -313,17 +313,18 @@ StepRecord step_run(const Params& params, const Setup& setup, double vctrl, doub
     record.ref_edges = refs;
     record.errors = lock.errors;
     record.means = lock.running_mean;
+    record.zero_v.assign(loop.ref_zero_v.begin(), loop.ref_zero_v.begin() + cycles);
     return record;
 }
 
 void write_step_table(const StepRecord& record, const std::string& path)
 {
     std::ofstream file(path);
-    file << "# time_s error_ps mean_ps\n";
-    char row[128];
+    file << "# time_s error_ps mean_ps zero_v\n";
+    char row[160];
     for (std::size_t k = 0; k < record.errors.size(); ++k) {
-        std::snprintf(row, sizeof row, "%.12e %.6f %.6f\n", record.ref_edges[k], record.errors[k] * 1e12,
-                      record.means[k] * 1e12);
+        std::snprintf(row, sizeof row, "%.12e %.6f %.6f %.9f\n", record.ref_edges[k], record.errors[k] * 1e12,
+                      record.means[k] * 1e12, record.zero_v[k]);
         file << row;
     }
     if (!file)
@@ -339,6 +340,19 @@ double step_score(const StepRecord& a, const StepRecord& b, double step_s)
     for (std::size_t k = 0; k < count; ++k)
         worst = std::max(worst, std::fabs(a.means[k] - b.means[k]));
     return 100 * worst / std::fabs(step_s);
+}
+
+double zero_score(const StepRecord& a, const StepRecord& b)
+{
+    ErrorTable first, second;
+    first.time = a.ref_edges;
+    first.error = a.errors;
+    first.zero = a.zero_v;
+    second.time = b.ref_edges;
+    second.error = b.errors;
+    second.zero = b.zero_v;
+    TrajectoryResult result = compare_trajectories(first, -1, second, -1);
+    return 100 * result.worst_difference / std::fabs(result.own_change);
 }
 
 std::vector<double> output_phase(const Params& params, const Setup& setup, double settle_s, std::size_t count,

@@ -51,15 +51,19 @@ std::complex<double> measured_transfer(const Params& params, const Setup& setup,
 // The loop's values at lock for the closed form
 LoopValues loop_values(const Params& params, const Setup& setup);
 
-// Errors a reference edge, divider minus reference, and their running means over 12 edges
+// Errors a reference edge, divider minus reference, their running means over 12 edges and
+// the filter's zero node at each edge
 struct StepRecord {
-    std::vector<double> ref_edges, errors, means;
+    std::vector<double> ref_edges, errors, means, zero_v;
 };
 StepRecord step_run(const Params& params, const Setup& setup, double vctrl, double f_ring_hz, double delay_s,
                     const std::vector<int>& moduli, int cycles);
 void write_step_table(const StepRecord& record, const std::string& path);
 // Largest difference of the running means over the edges both have, as a share of the step
 double step_score(const StepRecord& a, const StepRecord& b, double step_s);
+// Largest difference of the zero-node trajectories, each from its first edge, as a share
+// of the first record's own change over the edges both have
+double zero_score(const StepRecord& a, const StepRecord& b);
 
 // Output phase samples at 4 x the reference from a locked, settled loop: radians of the 1.6 GHz output
 // against its ideal carrier

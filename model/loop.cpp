@@ -221,8 +221,10 @@ void Loop::ref_toggle()
 {
     ref_level_ = !ref_level_;
     if (ref_level_) {
-        if (record_edges)
+        if (record_edges) {
             ref_edges.push_back(time_);
+            ref_zero_v.push_back(filter_.v_zero);
+        }
         if (pfd_reset_ == never) {
             up_ = true;
             if (dn_)

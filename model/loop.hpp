@@ -64,6 +64,7 @@ public:
 
     // Records
     std::vector<double> ref_edges, div_edges;
+    std::vector<double> ref_zero_v;               // filter zero node at each recorded reference edge
     std::vector<double> samples;
 
     // Called after the logic has seen each rising reference edge

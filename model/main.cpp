@@ -36,9 +36,9 @@ lock and does not, or any other failure is an error (exit status 2).
       run at HZ at V in band B, the divider taking the moduli in FILE (one
       integer a line, in load order) from its first edge at time zero, the
       reference's first rising edge at D (positive: the reference lags), for
-      K reference cycles. Writes 'time_s error_ps mean_ps' a reference edge
-      as amelok-meas lock --out does, and prints step_cycles, step_first_ps
-      and step_last_mean_ps.
+      K reference cycles. Writes 'time_s error_ps mean_ps zero_v' a reference
+      edge as amelok-meas lock --out --zero does, and prints step_cycles,
+      step_first_ps and step_last_mean_ps.
 )";
 
 struct Options {

@@ -35,7 +35,7 @@ rows=$(grep -vc '^#' "$work/step.txt")
 header=$(head -1 "$work/step.txt")
 first=$(awk '!/^#/ { print $2; exit }' "$work/step.txt")
 last_mean=$(awk '!/^#/ { value = $3 } END { print value }' "$work/step.txt")
-if [[ $rows != 40 || $header != "# time_s error_ps mean_ps" ]]; then
+if [[ $rows != 40 || $header != "# time_s error_ps mean_ps zero_v" ]]; then
     fail "step table: $rows rows, header '$header'"
 elif ! awk -v e="$first" 'BEGIN { exit !(e > -1000.5 && e < -999.5) }'; then
     fail "step table: first error $first ps, wanted -1000"
@@ -50,7 +50,7 @@ fi
 # A leading reference gives the mirror image
 "$model" "${step[@]}" --delay-s -1e-9 --cycles 40 --out "$work/lead.txt" > /dev/null
 if ! paste <(grep -v '^#' "$work/step.txt") <(grep -v '^#' "$work/lead.txt") \
-    | awk 'NR > 1 { d = $2 + $5; if (d < 0) d = -d; if (d > 30) bad = 1 } END { exit bad }'; then
+    | awk 'NR > 1 { d = $2 + $6; if (d < 0) d = -d; if (d > 30) bad = 1 } END { exit bad }'; then
     fail "step_lead: not the mirror of the lagging step"
 else
     echo "pass step_lead"

@@ -364,6 +364,36 @@ void gain_on_step()
     }
 }
 
+// Review case T6: half of C1 moves the zero node twice as fast after a step, which the
+// trajectory score must see over the loop bench's 13 reference edges
+void c1_on_zero_node()
+{
+    Params params = nominal();
+    int cycles = 13;
+    StepRecord base = nominal_step(params, 1e-9, cycles);
+    expect_near(zero_score(base, nominal_step(params, 1e-9, cycles)), 0, 1e-6, "the model against itself");
+
+    Params halved = params;
+    for (const char* t : {"-40", "27", "125"}) {
+        std::string key = std::string("lpf_c1_f@") + t;
+        auto c1 = params.list(key, 1);
+        for (double& c : c1)
+            c *= 0.5;
+        halved.set(key, c1);
+    }
+    StepRecord small = nominal_step(halved, 1e-9, cycles);
+    double score = zero_score(base, small);
+    std::printf("  C1 halved scores %.1f %% on the zero node, %.1f %% on the 12-cycle means\n", score,
+                step_score(base, small, 1e-9));
+    expect(score > 40, "half of C1 scores well over 20 % on the zero node");
+
+    // a lagging step the other way round
+    StepRecord lag = nominal_step(params, -1e-9, cycles);
+    double lag_score = zero_score(lag, nominal_step(halved, -1e-9, cycles));
+    std::printf("  lagging step: %.1f %%\n", lag_score);
+    expect(lag_score > 40, "half of C1 seen on a lagging step too");
+}
+
 // Spectra and spread of known phase records
 
 std::vector<double> tone(std::size_t count, double dt, double amplitude, double f)
@@ -464,6 +494,7 @@ const Test tests[] = {
     {"frequency_ramp", frequency_ramp},
     {"pump_sign_swapped", pump_sign_swapped},
     {"gain_on_step", gain_on_step},
+    {"c1_on_zero_node", c1_on_zero_node},
     {"sideband_known", sideband_known},
     {"jitter_known", jitter_known},
     {"band_power_known", band_power_known},
