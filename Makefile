@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 CONFIG := signoff/amelok.toml
 CORNER ?= tt
 
-.PHONY: all test tables loop loop-full loop-lag model range behav signoff pending setup clean
+.PHONY: all test tables loop loop-full model range behav signoff pending setup clean
 
 all: build/bin/amelok-meas build/bin/amelok-model build/rtl/mash_cosim.vvp build/rtl/divider_model.vvp build/rtl/icp_for_band.vvp
 
@@ -53,10 +53,6 @@ loop-full: all setup layout
 	signoff sim $(CONFIG) loop_full --corner $(CORNER)
 	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop_full/spec/loop_full/$(CORNER) \
 	  "loop_full bench at $(CORNER) (every block as transistors, the combiner core extracted)" --out doc/lock_transient_transistors.png
-
-# The whole transistor step run alone, with the reference 1 ns behind the divider
-loop-lag: all layout
-	signoff sim $(CONFIG) loop_lag --corner $(CORNER)
 
 # The model bench: characterisation at three temperatures, then the model's rows; at tt
 # it also writes the phase noise by source

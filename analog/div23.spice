@@ -9,9 +9,12 @@
 * and presents 9.7 fF to the ring clock.
 
 * flop A: Ab+ = nand(Ab, Bb)
-XMA1 xa1 ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMA2 xa ab xa1 vdd sg13_lv_pmos w=0.8u l=0.13u
-XMA3 xa bb xa1 vdd sg13_lv_pmos w=0.8u l=0.13u
+* The clocked PMOS sits next to xa, not at vdd. With it at vdd, ab falling on the clock's
+* rising edge shared xa1's charge onto the held-low xa (0.3 V at ff and 125 C), and ya bled
+* away through XMA7 within 2 ns, so the third cell (3.75 ns high) divided by 1.
+XMA1 xa ck xa1 vdd sg13_lv_pmos w=0.8u l=0.13u
+XMA2 xa1 ab vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMA3 xa1 bb vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMA4 xa ab xa2 vss sg13_lv_nmos w=0.6u l=0.13u
 XMA5 xa2 bb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMA6 ya ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -40,10 +43,10 @@ XMB11 bb yb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMB12 bb ck bb1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMB13 bb1 yb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* flop M: Mb+ = nand(A, mi)
-XMM1 xm1 ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMM2 xm o xm1 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMM3 xm mi xm1 vdd sg13_lv_pmos w=0.5u l=0.13u
+* flop M: Mb+ = nand(A, mi), clocked PMOS next to xm as in flop A
+XMM1 xm ck xm1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMM2 xm1 o vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMM3 xm1 mi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMM4 xm o xm2 vss sg13_lv_nmos w=0.5u l=0.13u
 XMM5 xm2 mi vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMM6 ym ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -56,10 +56,8 @@ report_cpu() {
 }
 
 # Both PFD flip-flops start with Q and the slave latch low, since an operating point can
-# leave dn on. Where the divider's output starts high, as in the whole deck at tt, the down
-# flip-flop's open slave passes its master (holding D) at once, and forcing the master too
-# leaves the whole deck with no operating point; there the reference clears the PFD with
-# one short pulse before its regular edges (clear_pfd in the loop bench). pfd_ic PREFIX
+# leave dn on. The loop bench also sets them so on the pinned run's end state, in which the
+# divider's edges have set dn while the reference was held off. pfd_ic PREFIX
 pfd_ic() {
   local prefix=$1 flop line=".ic"
   for flop in xfup xfdn; do

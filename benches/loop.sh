@@ -1,23 +1,26 @@
 #!/usr/bin/env bash
-# Closed loop from preset codes and vctrl with a reference phase step.
+# Closed loop from preset codes, started from the whole deck's pinned end state.
 # "full": the whole transistor loop for 1.5 us (two to three CPU hours at tt).
-# "lag": the whole transistor step run alone, with the reference 1 ns late.
-# Otherwise the specification's two runs: the settling run with the behavioural
-# oscillator and divider fitted at this corner around the transistor PFD, pump
-# and filter, and the whole transistor loop started in lock with a 1 ns step.
+# Otherwise the specification's runs: the settling run with the behavioural oscillator and
+# divider fitted at this corner around the transistor PFD, pump and filter, and two whole
+# transistor runs with the reference 1 ns early and 1 ns late, compared with the model.
 mode=${1:-split}
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
 stop_ns=${AMELOK_STOP_NS:-1500}
-pinned_ns=50
-step_cycles_ns=240
+pinned_ns=20
+pinned_count_from_ns=8
+step_ps=1000
+# reference cycles after the step, so that a whole 12-cycle mean exists
+step_cycles=12
 
-# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK [hold]
-# "hold" pins vctrl with a bench source, so the pump cannot pull the ring while
-# the reference is off and the divider's edges are those of the loop at its start
+# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START
+# START "pinned" holds vctrl with a bench source from an operating point, and writes every
+# node voltage at the end to NAME_state.ic. Any other START is such a file, which the deck
+# loads on its nodes by .ic, the PFD and its drivers cleared (state_ic).
 loop_deck() {
-  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 hold=${7:-}
+  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7
   {
     deck_head "Amelok closed loop"
     # reltol 5e-3 moved the 12-cycle means by 2.7 ps at most, the counts and the correction
@@ -27,13 +30,7 @@ loop_deck() {
     echo "vddl vddl 0 {vdd}"
 
     echo "* reference, 100 MHz, through a source impedance and a kit buffer"
-    if [ "${clear_pfd:-0}" = 1 ]; then
-      echo "* one pulse at 0.3 ns clears the PFD's down flip-flop, set at the operating point"
-      echo "vrefsrc refsrc refclr pulse(0 {vdd} ${delay}n 50p 50p 4.95n 10n)"
-      echo "vrefclr refclr 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0)"
-    else
-      echo "vrefsrc refsrc 0 pulse(0 {vdd} ${delay}n 50p 50p 4.95n 10n)"
-    fi
+    echo "vrefsrc refsrc 0 pulse(0 {vdd} ${delay}n 50p 50p 4.95n 10n)"
     echo "rrefsrc refsrc refin 50"
     echo "xrefbuf ref refin vddl 0 sg13g2_buf_4"
 
@@ -62,92 +59,105 @@ loop_deck() {
     echo "* the logic's tank counter input"
     echo "xtankff qtank cktank vddl vddl vddl 0 sg13g2_dfrbpq_1"
 
-    # Sparse from an operating point: KLU finds no operating point with these
-    # initial conditions, and a start without one (uic) loses the charge on the filter
-    if [ "$hold" = hold ]; then
+    if [ "$start" = pinned ]; then
       echo "vhold vctrl 0 $vctrl"
       echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
-    elif [ "$hold" = release ]; then
-      echo "* vctrl held by a bench source through the operating point, released 2 ps into the run"
-      echo "vholdsrc holdsrc 0 $vctrl"
-      echo "shold holdsrc vctrl release 0 holdsw"
-      echo "vrelease release 0 pwl(0 1 1p 1 2p 0)"
-      echo ".model holdsw sw vt=0.5 vh=0.1 ron=1 roff=1e15"
-      echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
-    elif [ "$hold" = conductance ]; then
-      echo "* vctrl held by a 1 S behavioural conductance through the operating point, open after 1 ps"
-      echo "bhold vctrl 0 i = time < 1e-12 ? v(vctrl) - $vctrl : 0"
-      echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+      divider_ic
+      pfd_ic xdut.xpfd
     else
-      echo ".ic v(vctrl)=$vctrl v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
+      state_ic "$start"
     fi
-    pfd_ic xdut.xpfd
     echo ".tran 5p ${stop}n 0 10p"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "run"
     echo "rusage all"
-    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) v(xdut.xlpf.zero) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
+    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) v(xdut.xlpf.zero) i(v.xdut.vpump) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
+    [ "$start" != pinned ] || echo "wrnodev ${name}_state.ic"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
   spice "$name"
+  [ "$start" != pinned ] || [ -s "${name}_state.ic" ] || { echo "$name wrote no end state" >&2; exit 1; }
 }
 
-# A closed-loop deck starts with vctrl set by .ic. Where ngspice finds no operating point
-# that way (the step deck at the fast corner), vctrl is held through the operating point
-# as in the pinned runs, which find one at every corner, and released 2 ps into the run;
-# and the other way round (the tt step deck has no operating point with the hold). With the
-# drawn combiner the tt step deck found none either way, and a behavioural conductance
-# that holds vctrl only at the operating point found one. Which start succeeds follows no
-# rule that we found: a source of 0 V added in series with the reference flips it.
-# closed_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK
-closed_deck() {
-  local name=$1 start
-  for start in ic release conductance; do
-    if (loop_deck "$@" "$start"); then
-      echo "${name}_start_$start = 1"
-      return 0
-    fi
-    grep -q "operating point could not be simulated" "$name.log" || exit 1
-    echo "no operating point for $name with the $start start" >&2
+# Every divider cell's flops in one consistent state (A, B and M low, the second stages
+# precharged), so that the pinned run's operating point does not have to find one. Without
+# it the whole deck finds no operating point at tt with the divider cell whose clocked PMOS
+# sits next to the latch node, nor at fast with either cell.
+divider_ic() {
+  local cell prefix line=".ic"
+  for cell in xcell0 xcell1 xcell2; do
+    prefix=xdut.xmmd.$cell
+    line="$line v($prefix.ya)={vdd} v($prefix.yb)={vdd} v($prefix.ym)={vdd} v($prefix.ab)={vdd} v($prefix.bb)={vdd}"
+    line="$line v($prefix.mb)={vdd} v($prefix.xa)=0 v($prefix.xa1)=0 v($prefix.xb)={vdd} v($prefix.xm)={vdd} v($prefix.xm1)={vdd}"
   done
-  exit 1
+  echo "$line"
 }
 
-# Divider edges of a pinned run with the reference held off: the first edge after
-# 15 ns less LEAD_NS, folded into the first reference period, is the reference's
-# delay. A negative lead puts the reference behind the divider.
-reference_delay() {
-  local file=$1 lead=$2 delay
-  "$meas" edges "$file" --col 'v(ckdiv)' --level 0.6 --list > "${file%.txt}_edges.txt"
-  delay=$(awk -v lead="$lead" '$1 ~ /^edge_[0-9]+_s$/ && $3 > 15e-9 { printf "%.4f", $3 * 1e9 - lead; exit }' "${file%.txt}_edges.txt")
-  [ -n "$delay" ] || { echo "the divider gave no edge after 15 ns in $file" >&2; exit 1; }
-  awk -v d="$delay" 'BEGIN { while (d > 12) d -= 10; while (d < 2) d += 10; printf "%.4f", d }'
+# The pinned run's end state on every node but the coil's and the MASH's bridge outputs, with
+# the PFD and its drivers cleared. The state is loaded without uic: the operating point holds
+# every listed node at its value and solves only the devices' internal nodes, which wrnodev
+# does not write. With uic the kit's OSDI transistors start from internal nodes at zero, and
+# the first 10 fs moved vctrl by 57 mV and drew 1.6 A from the supply (whole deck at tt).
+# The coil is left free because an operating point with both ends of an inductor held apart
+# has no solution; the tank therefore starts from rest and regrows within a few nanoseconds.
+# The bridge outputs follow the MASH, which restarts from its reset in every deck.
+state_ic() {
+  cleared_ic > cleared.ic
+  echo "* the pinned run's end state, the PFD and its drivers cleared"
+  awk 'NR == FNR { if ($1 == ".ic") { sub(/=.*/, "", $2); cleared[$2] = 1 }; next }
+       $1 == ".ic" && !($2 in cleared) && $2 !~ /^v\(xdut\.(n1\)|n2\)|xcoil\.)/ && $2 !~ /^v\(q[0-3]\)$/' cleared.ic "$1"
+  cat cleared.ic
 }
 
-# Phase error at the first reference edge after 15 ns, from the lock measurement's table,
+# One .ic line a node: the PFD's flip-flops cleared as pfd_ic sets them, and the pump's
+# drivers at rest to match
+cleared_ic() {
+  pfd_ic xdut.xpfd | tr -s ' ' '\n' | grep '^v(' | sed 's/^/.ic /'
+  echo ".ic v(xdut.up)=0"
+  echo ".ic v(xdut.dn)=0"
+  echo ".ic v(xdut.upb)={vdd}"
+  echo ".ic v(xdut.dnb)={vdd}"
+  echo ".ic v(xdut.xpfd.xbup.net1)={vdd}"
+  echo ".ic v(xdut.xpfd.xbdn.net1)={vdd}"
+  echo ".ic v(xdut.xpfd.xbupb.net1)=0"
+  echo ".ic v(xdut.xpfd.xbdnb.net1)=0"
+}
+
+# Phase error at the first reference edge after FROM_S, from the lock measurement's table,
 # and the worst whole 12-cycle mean of the first 200 ns (the table's first 11 means are shorter)
 start_error() {
-  awk -v tag="$2" '!/^#/ { row++ }
-       !/^#/ && $1 > 15e-9 && !found { print tag "start_error_ps = " $2; found = 1 }
+  awk -v tag="$2" -v from="$3" '!/^#/ { row++ }
+       !/^#/ && $1 > from && !found { print tag "start_error_ps = " $2; found = 1 }
        !/^#/ && row >= 12 && $1 <= 215e-9 { m = $3 < 0 ? -$3 : $3; if (m > worst) worst = m }
-       END { if (!found) { print "no reference edge after 15 ns in " FILENAME > "/dev/stderr"; exit 1 }
+       END { if (!found) { print "no reference edge after " from " s in " FILENAME > "/dev/stderr"; exit 1 }
              print tag "early_worst_mean_ps = " worst }' "$1"
 }
 
 # Run cost of one deck
 run_cost() {
-  awk -v tag="$2" '/Total analysis time/ { printf "%scpu_minutes = %.2f\n", tag, $NF / 60 }
-       /Transient timepoints/ { print tag "time_steps = " $NF }' "$1"
+  awk -v tag="$2" '/Total analysis time/ { printf "%scpu_minutes = %.2f\n", tag, $NF / 60; found = 1 }
+       /Transient timepoints/ { print tag "time_steps = " $NF }
+       END { if (!found) { print "no analysis time in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
 }
 
-# Ring frequency of the whole deck with vctrl pinned, counted after 20 ns
+# Ring frequency of the whole deck with vctrl pinned, counted once the ring has started
 pinned_count() {
   local name=$1 vc=$2
-  loop_deck "$name" $pinned_ns 1000 "$vc" "$band" "$tank_code" hold
-  "$meas" freq "$name.txt" --col 'v(xdut.ckring)' --from 20e-9 --to ${pinned_ns}e-9 --level 0.6 | awk '{ print $3 }'
+  loop_deck "$name" $pinned_ns 1000 "$vc" "$band" "$tank_code" pinned
+  "$meas" freq "$name.txt" --col 'v(xdut.ckring)' --from ${pinned_count_from_ns}e-9 --to ${pinned_ns}e-9 --level 0.6 |
+    awk '{ print $3 }'
+}
+
+# The divider's first rising edge after the pinned run's end, from a closed deck loaded with
+# that state and the reference held off for one divider period of the slowest modulus
+first_divider_edge() {
+  local state=$1 bound
+  bound=$(awk -v f="$f_last" 'BEGIN { printf "%.2f", 7.5 / f * 1e9 + 0.5 }')
+  loop_deck probe "$bound" 1000 "$vctrl" "$band" "$tank_code" "$state"
+  "$meas" edges probe.txt --col 'v(ckdiv)' --level 0.6 | awk '$1 == "edges_first_s" { printf "%.5f", $3 * 1e9 }'
 }
 
 # The band search needs only the side of the target, so its runs are the short ones that the
@@ -157,6 +167,17 @@ pinned_count() {
 band=$(ring_run_from=12; ring_run_to=40; find_band)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(find_vctrl "$band")
+
+# The model's parameters at this corner, characterised in a folder of their own while the
+# tank search and the pinned counts run
+characterise_pid=
+if [ "$mode" != full ]; then
+  mkdir -p characterise
+  (cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/characterise" AMELOK_PARAMS_ONLY=1 bash benches/model.sh) \
+    > characterise.log 2>&1 &
+  characterise_pid=$!
+fi
+
 result=$(choose_tank tank "$band" "$vctrl")
 read -r tank_code tank_swing tank_left tank_right <<< "$result"
 echo "preset_band = $band"
@@ -166,6 +187,8 @@ echo "tank_swing_mv = $tank_swing"
 echo "tank_codes_below = $tank_left"
 echo "tank_codes_above = $tank_right"
 echo "ring_preset_vctrl = $vctrl"
+# the ring and tank runs of the preset search, the characterisation not yet waited for
+report_cpu preset_cpu_minutes
 
 # Preset from the whole deck's own pinned count. The ring runs' slope gives the
 # first correction; later ones are secant steps. Three counts at most.
@@ -174,70 +197,77 @@ echo "ring_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
 v_last=$vctrl
 f_last=$(pinned_count pinned_1 "$v_last")
 pinned=pinned_1
+run_cost pinned_1.log pinned_1_
 for count in 2 3; do
   awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN { e = f / t - 1; exit !(e > 1e-3 || e < -1e-3) }' || break
   v_next=$(awk -v v="$v_last" -v f="$f_last" -v k="$kv" -v t="$ring_target_hz" 'BEGIN { printf "%.5f", v + (t - f) / k }')
   f_next=$(pinned_count "pinned_$count" "$v_next")
+  run_cost "pinned_$count.log" "pinned_${count}_"
   kv=$(awk -v v1="$v_last" -v v2="$v_next" -v f1="$f_last" -v f2="$f_next" -v k="$kv" \
     'BEGIN { d = v2 - v1; s = (d != 0) ? (f2 - f1) / d : k; printf "%.6e", (s > 0) ? s : k }')
   v_last=$v_next; f_last=$f_next; pinned=pinned_$count
 done
 vctrl=$v_last
-# the pinned run starts from the same operating point as the closed-loop decks
-clear_pfd=$("$meas" mean "$pinned.txt" --col 'v(ckdiv)' --from 0 --to 2e-12 | awk -v v="$SIGNOFF_VDD" '{ print ($3 > v / 2) ? 1 : 0 }')
-echo "pfd_cleared = $clear_pfd"
+state=${pinned}_state.ic
 echo "preset_vctrl = $vctrl"
 echo "preset_counts = ${pinned#pinned_}"
 echo "preset_fring_hz = $f_last"
 echo "preset_residual_pct = $(awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f / t - 1) * 100 }')"
-run_cost "$pinned.log" pinned_
+
+# The reference is placed against the divider's first edge after the state was written. An
+# edge within 1.2 ns of that instant leaves no room for the leading reference, so the pinned
+# run is then made 3 ns longer, which moves the instant past that edge.
+div_first_ns=$(first_divider_edge "$state")
+[ -n "$div_first_ns" ] || { echo "the divider gave no edge in the probe run (see $SIGNOFF_DIR/probe.log)" >&2; exit 1; }
+run_cost probe.log probe_
+if awk -v d="$div_first_ns" 'BEGIN { exit !(d < 1.2) }'; then
+  echo "divider_early_edge_ns = $div_first_ns"
+  loop_deck pinned_later $((pinned_ns + 3)) 1000 "$vctrl" "$band" "$tank_code" pinned
+  run_cost pinned_later.log pinned_later_
+  state=pinned_later_state.ic
+  div_first_ns=$(first_divider_edge "$state")
+  [ -n "$div_first_ns" ] || { echo "the divider gave no edge in the probe run (see $SIGNOFF_DIR/probe.log)" >&2; exit 1; }
+  run_cost probe.log probe_later_
+fi
+echo "divider_first_edge_ns = $div_first_ns"
 
 if [ "$mode" = full ]; then
-  delay=$(reference_delay "$pinned.txt" 1.2)
+  delay=$(awk -v d="$div_first_ns" 'BEGIN { printf "%.4f", d - 1.2 }')
   echo "ref_delay_ns = $delay"
-  closed_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code"
+  loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code" "$state"
   "$meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
-  start_error lock_error.txt ""
+  start_error lock_error.txt "" 0
   window="--from $(( stop_ns - 500 ))e-9 --to ${stop_ns}e-9"
   "$meas" power loop.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' $window
   "$meas" freq loop.txt --col 'v(clkout)' $window --level 0.6 | sed 's/^freq_hz/clkout_hz/'
   run_cost loop.log ""
+  report_cpu bench_cpu_minutes
   exit 0
 fi
 
-# Whole transistor run started in lock with a reference step of LEAD_NS (negative: a lag),
-# at least 20 reference cycles after it: the divider's counts against the MASH's word,
-# the correction on the filter's zero node, and the supply power
-step_run() {
-  local name=$1 lead=$2 tag=$3 delay start v_start v_end
-  delay=$(reference_delay "$pinned.txt" "$lead")
-  echo "${tag}ref_delay_ns = $delay"
-  closed_deck "$name" $step_cycles_ns "$delay" "$vctrl" "$band" "$tank_code"
-  "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' \
-    --moduli "${name}_moduli.txt" | sed "s/^/${tag}/"
-  "$meas" lock "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 20 --mean 12 --out "${name}_lock.txt" > /dev/null
-  start_error "${name}_lock.txt" "$tag"
-  start=$(awk -v d="$delay" 'BEGIN { while (d < 15) d += 10; printf "%.4e", d * 1e-9 }')
-  v_start=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from "$start" --to "$(awk -v s="$start" 'BEGIN { print s + 1e-9 }')" | awk '{ print $3 }')
-  v_end=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from $(( step_cycles_ns - 1 ))e-9 --to ${step_cycles_ns}e-9 | awk '{ print $3 }')
-  echo "${tag}correction_mv = $(awk -v a="$v_start" -v b="$v_end" 'BEGIN { print (b - a) * 1e3 }')"
-  # the step run's power is the power row's figure
-  "$meas" power "$name.txt" --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 100e-9 --to ${step_cycles_ns}e-9 |
-    sed "s/^/${tag#step_}/"
-  run_cost "$name.log" "$tag"
+# Both step runs hold 14 reference edges from the step, so that the model, whose divider runs
+# two periods ahead of its reference, still compares a whole 12-cycle mean
+step_stop_ns=$(awk -v d="$div_first_ns" -v s=$step_ps -v n=$step_cycles 'BEGIN { printf "%d", d + s / 1000 + (n + 1) * 10 + 3.999 }')
+echo "step_stop_ns = $step_stop_ns"
+
+# Whole transistor run from the pinned state with the reference LEAD_PS ahead of the divider's
+# first edge (negative: behind it)
+step_deck() {
+  local name=$1 lead=$2 delay
+  delay=$(awk -v d="$div_first_ns" -v l="$lead" 'BEGIN { printf "%.4f", d - l / 1000 }')
+  loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state"
 }
-
-if [ "$mode" = lag ]; then
-  step_run lag -1.0 lag_
-  exit 0
-fi
-
-# The model's parameters at this corner, characterised in a folder of their own while
-# the settling and step runs go on
-mkdir -p characterise
-(cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/characterise" AMELOK_PARAMS_ONLY=1 bash benches/model.sh) \
-  > characterise.log 2>&1 &
-characterise_pid=$!
+# The characterisation's two runs end before the three below start. Its CPU is what the
+# bench's count gains by waiting for it.
+report_cpu cpu_minutes > cpu_before_characterise.txt
+wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
+report_cpu cpu_minutes > cpu_after_characterise.txt
+echo "characterise_cpu_minutes = $(awk -v a="$(value cpu_minutes cpu_before_characterise.txt)" \
+  -v b="$(value cpu_minutes cpu_after_characterise.txt)" 'BEGIN { printf "%.2f", b - a }')"
+(step_deck step $step_ps) > step_run.log 2>&1 &
+step_pid=$!
+(step_deck lag -$step_ps) > lag_run.log 2>&1 &
+lag_pid=$!
 
 # Settling run: the oscillator fitted at this corner, running at the whole deck's pinned count
 icopy=$(value icopy vc_c.log)
@@ -269,43 +299,85 @@ settle_deck() {
   } > "$name.sp"
   spice "$name"
 }
+# Its reference against a divider edge after 15 ns of a short run with the reference off
 settle_deck settle_first 30 1000 hold
-delay=$(reference_delay settle_first.txt 1.2)
+"$meas" edges settle_first.txt --col 'v(ckdiv)' --level 0.6 --list > settle_first_edges.txt
+delay=$(awk '$1 ~ /^edge_[0-9]+_s$/ && $3 > 15e-9 { d = $3 * 1e9 - 1.2; while (d > 12) d -= 10; while (d < 2) d += 10
+                                                     printf "%.4f", d; exit }' settle_first_edges.txt)
+[ -n "$delay" ] || { echo "the settling run's divider gave no edge after 15 ns" >&2; exit 1; }
 echo "settle_ref_delay_ns = $delay"
 settle_deck settle $stop_ns "$delay" > settle_run.log 2>&1 &
 settle_pid=$!
 
-step_run step 1.0 step_
-
-wait "$settle_pid" || { echo "the settling run failed (see $SIGNOFF_DIR/settle_run.log)" >&2; tail -5 settle_run.log >&2; exit 1; }
+# A background run's failure fails the bench, with its messages
+finish() {
+  local pid=$1 name=$2
+  wait "$pid" || { echo "the $name run failed (see $SIGNOFF_DIR/${name}_run.log)" >&2; tail -5 "${name}_run.log" >&2; exit 1; }
+}
+finish "$settle_pid" settle
 "$meas" lock settle.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
-start_error lock_error.txt settle_
+start_error lock_error.txt settle_ 15e-9
 run_cost settle.log settle_
 
-# The model from the same start: the step run's moduli from its first divider edge, the
-# reference's delay after that edge, and the ring at the whole deck's pinned count.
-# model_error_pct is the largest difference of the two 12-cycle means as a share of the 1 ns step.
-wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
-# Edges after 1.5 ns leave out the pulse that clears the PFD.
-first_edge() { "$meas" edges step.txt --col "$1" --level 0.6 --from 1.5e-9 | awk '$1 == "edges_first_s" { print $3 }'; }
-model_delay=$(awk -v r="$(first_edge 'v(ref)')" -v d="$(first_edge 'v(ckdiv)')" 'BEGIN { printf "%.6e", r - d }')
-# the model's divider runs ahead of its last reference edges, so it needs two periods more
-# than it compares
-cycles=$(( $(awk '!/^#/ && $1 > 1.5e-9' step_lock.txt | wc -l) - 2 ))
-# A model that cannot run leaves model_error_pct unprinted, so that row fails as not
-# measured while the transistor figures above still stand
-# The model starts at that divider edge from the filter's zero-node voltage there (the
-# pulse that clears the PFD has moved it), its ring moved from the pinned count by Kv.
-first_div=$(first_edge 'v(ckdiv)')
-model_vctrl=$("$meas" mean step.txt --col 'v(xdut.xlpf.zero)' --from "$first_div" --to "$(awk -v t="$first_div" 'BEGIN { print t + 1e-11 }')" | awk '{ printf "%.6f", $3 }')
-model_fring=$(awk -v f="$f_last" -v k="$kv" -v v="$model_vctrl" -v v0="$vctrl" 'BEGIN { printf "%.6e", f + k * (v - v0) }')
-echo "model_start_vctrl = $model_vctrl"
-if "$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$model_vctrl" \
-     --fring "$model_fring" --delay-s "$model_delay" --moduli step_moduli.txt --cycles "$cycles" \
-     --out model_lock.txt > model_step.log 2>&1; then
-  "$meas" compare step_lock.txt --from 1.5e-9 --with model_lock.txt --step-ps 1000 |
-    sed 's/^compare_error_pct/model_error_pct/; s/^compare_/model_compare_/'
-else
-  echo "the model's step run failed (see $SIGNOFF_DIR/model_step.log): model_error_pct is not measured" >&2
-  tail -3 model_step.log >&2
+# Step run figures: divider periods against the MASH's word, the errors with the zero node at
+# each reference edge, its change from the start to the 12th reference edge, and each cycle's
+# pump charge against its error
+step_figures() {
+  local name=$1 tag=$2 v_start
+  "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' \
+    --moduli "${name}_moduli.txt" | sed "s/^/${tag}/"
+  "$meas" lock "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last $step_cycles --mean 12 \
+    --zero 'v(xdut.xlpf.zero)' --out "${name}_lock.txt" > /dev/null
+  start_error "${name}_lock.txt" "$tag" 0
+  v_start=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from 0 --to 1e-12 | awk '{ print $3 }')
+  echo "$v_start" > "${name}_zero_start.txt"
+  awk -v v0="$v_start" -v n=$step_cycles -v tag="$tag" '!/^#/ && ++row == n { printf "%szero_change_mv = %.6f\n", tag, ($4 - v0) * 1e3; found = 1 }
+       END { if (!found) { print "fewer than " n " reference edges in " FILENAME > "/dev/stderr"; exit 1 } }' "${name}_lock.txt"
+  "$meas" charge "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --i 'i(v.xdut.vpump)' --min-error-ps 100 \
+    --out "${name}_charge.txt" | sed "s/^/${tag}/"
+  run_cost "$name.log" "$tag"
+}
+finish "$step_pid" step
+finish "$lag_pid" lag
+step_figures step step_ | tee step_figures.txt
+step_figures lag lag_ | tee lag_figures.txt
+# the lead run's power is the power row's figure
+"$meas" power step.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 100e-9 --to ${step_stop_ns}e-9
+lead_change=$(value step_zero_change_mv step_figures.txt)
+lag_change=$(value lag_zero_change_mv lag_figures.txt)
+echo "correction_mv = $(awk -v a="$lead_change" -v b="$lag_change" 'BEGIN { printf "%.6f", a - b }')"
+echo "charge_sign_misses = $(( $(value step_charge_sign_misses step_figures.txt) + $(value lag_charge_sign_misses lag_figures.txt) ))"
+
+# The model from each run's start: its first divider edge (or the leading reference edge
+# before it), the zero node's voltage there, the ring at the whole deck's pinned count moved
+# by Kv, the reference's delay after that edge and the run's own moduli. Its divider runs
+# ahead of its last reference edges, so it needs two periods more than it compares.
+model_step() {
+  local name=$1 tag=$2 ref_first div_first start zero fring cycles
+  ref_first=$("$meas" edges "$name.txt" --col 'v(ref)' --level 0.6 | awk '$1 == "edges_first_s" { print $3 }')
+  div_first=$("$meas" edges "$name.txt" --col 'v(ckdiv)' --level 0.6 | awk '$1 == "edges_first_s" { print $3 }')
+  start=$(awk -v r="$ref_first" -v d="$div_first" 'BEGIN { printf "%.6e", r < d ? r : d }')
+  zero=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from "$start" --to "$(awk -v t="$start" 'BEGIN { print t + 1e-11 }')" |
+    awk '{ printf "%.6f", $3 }')
+  fring=$(awk -v f="$f_last" -v k="$kv" -v v="$zero" -v v0="$vctrl" 'BEGIN { printf "%.6e", f + k * (v - v0) }')
+  cycles=$(( $(grep -vc '^#' "${name}_lock.txt") - 2 ))
+  echo "${tag}model_start_vctrl = $zero"
+  "$root/build/bin/amelok-model" step characterise/params.txt --band "$band" --icp "$icp_code" --vctrl "$zero" \
+    --fring "$fring" --delay-s "$(awk -v r="$ref_first" -v d="$div_first" 'BEGIN { printf "%.6e", r - d }')" \
+    --moduli "${name}_moduli.txt" --cycles "$cycles" --out "${name}_model.txt" > "${name}_model.log" 2>&1 ||
+    { echo "the model's $name run failed (see $SIGNOFF_DIR/${name}_model.log)" >&2; tail -3 "${name}_model.log" >&2; return 1; }
+  awk -v v0="$zero" -v n=$step_cycles -v tag="$tag" '!/^#/ && ++row == n { printf "%smodel_zero_change_mv = %.6f\n", tag, ($4 - v0) * 1e3; found = 1 }
+       END { if (!found) { print "fewer than " n " reference edges in " FILENAME > "/dev/stderr"; exit 1 } }' "${name}_model.txt"
+  "$meas" compare "${name}_lock.txt" --with "${name}_model.txt" --step-ps $step_ps --zero | sed "s/^compare_/${tag}compare_/"
+}
+# A model that cannot run leaves model_error_pct unprinted, so that row fails as not measured
+# while the transistor figures above still stand
+if model_step step step_ > step_model_figures.txt && model_step lag lag_ > lag_model_figures.txt; then
+  cat step_model_figures.txt lag_model_figures.txt
+  lead_model=$(value step_model_zero_change_mv step_model_figures.txt)
+  lag_model=$(value lag_model_zero_change_mv lag_model_figures.txt)
+  echo "model_correction_mv = $(awk -v a="$lead_model" -v b="$lag_model" 'BEGIN { printf "%.6f", a - b }')"
+  cat step_model_figures.txt lag_model_figures.txt | awk '$1 ~ /_compare_(mean|zero)_pct$/ { if ($3 > worst) worst = $3; n++ }
+    END { if (n != 4) { print "model scores missing" > "/dev/stderr"; exit 1 } printf "model_error_pct = %.4f\n", worst }'
 fi
+report_cpu bench_cpu_minutes
