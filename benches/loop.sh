@@ -8,9 +8,14 @@ mode=${1:-split}
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
+# The settling run keeps its whole 1.5 us, since its 12-cycle mean has not flattened earlier.
+# At tt it went from -115 ps at 470 ns to -63 ps at 1.03 us and -39 ps at 1.43 us.
 stop_ns=${AMELOK_STOP_NS:-1500}
+# The pinned count runs from 14 to 20 ns. At tt and the same vctrl it read 533.409 MHz against
+# 533.388 MHz from 20 to 50 ns of a 50 ns run (+0.004 %), where a count from 8 ns read
+# 533.791 MHz (+0.075 %), because the ring and its bias are still settling then.
 pinned_ns=20
-pinned_count_from_ns=8
+pinned_count_from_ns=14
 step_ps=1000
 # reference cycles after the step, so that a whole 12-cycle mean exists
 step_cycles=12
@@ -100,7 +105,7 @@ divider_ic() {
 # the PFD and its drivers cleared. The state is loaded without uic: the operating point holds
 # every listed node at its value and solves only the devices' internal nodes, which wrnodev
 # does not write. With uic the kit's OSDI transistors start from internal nodes at zero, and
-# the first 10 fs moved vctrl by 57 mV and drew 1.6 A from the supply (whole deck at tt).
+# the probe deck at tt moved vctrl by 57 mV and drew 1.6 A from the supply within 50 fs.
 # The coil is left free because an operating point with both ends of an inductor held apart
 # has no solution; the tank therefore starts from rest and regrows within a few nanoseconds.
 # The bridge outputs follow the MASH, which restarts from its reset in every deck.
@@ -169,16 +174,22 @@ icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(find_vctrl "$band")
 
 # The model's parameters at this corner, characterised in a folder of their own while the
-# tank search and the pinned counts run
+# tank search and the pinned counts run. Its subshell notes its own CPU, since the bench's
+# count takes in a background job whenever the shell reaps it.
 characterise_pid=
 if [ "$mode" != full ]; then
   mkdir -p characterise
-  (cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/characterise" AMELOK_PARAMS_ONLY=1 bash benches/model.sh) \
-    > characterise.log 2>&1 &
+  (
+    cd "$root"
+    SIGNOFF_DIR="$SIGNOFF_DIR/characterise" AMELOK_PARAMS_ONLY=1 bash benches/model.sh
+    cd "$SIGNOFF_DIR"
+    report_cpu characterise_cpu_minutes > characterise_cpu.txt
+  ) > characterise.log 2>&1 &
   characterise_pid=$!
 fi
 
-result=$(choose_tank tank "$band" "$vctrl")
+report_cpu band_search_cpu_minutes
+result=$(choose_tank tank "$band" "$vctrl"; report_cpu tank_search_cpu_minutes > tank_search_cpu.txt)
 read -r tank_code tank_swing tank_left tank_right <<< "$result"
 echo "preset_band = $band"
 echo "preset_icp = $icp_code"
@@ -186,9 +197,8 @@ echo "preset_tank = $tank_code"
 echo "tank_swing_mv = $tank_swing"
 echo "tank_codes_below = $tank_left"
 echo "tank_codes_above = $tank_right"
+cat tank_search_cpu.txt
 echo "ring_preset_vctrl = $vctrl"
-# the ring and tank runs of the preset search, the characterisation not yet waited for
-report_cpu preset_cpu_minutes
 
 # Preset from the whole deck's own pinned count. The ring runs' slope gives the
 # first correction; later ones are secant steps. Three counts at most.
@@ -257,13 +267,9 @@ step_deck() {
   delay=$(awk -v d="$div_first_ns" -v l="$lead" 'BEGIN { printf "%.4f", d - l / 1000 }')
   loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state"
 }
-# The characterisation's two runs end before the three below start. Its CPU is what the
-# bench's count gains by waiting for it.
-report_cpu cpu_minutes > cpu_before_characterise.txt
+# the characterisation's two runs end before the three below start
 wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
-report_cpu cpu_minutes > cpu_after_characterise.txt
-echo "characterise_cpu_minutes = $(awk -v a="$(value cpu_minutes cpu_before_characterise.txt)" \
-  -v b="$(value cpu_minutes cpu_after_characterise.txt)" 'BEGIN { printf "%.2f", b - a }')"
+cat characterise_cpu.txt
 (step_deck step $step_ps) > step_run.log 2>&1 &
 step_pid=$!
 (step_deck lag -$step_ps) > lag_run.log 2>&1 &

@@ -83,7 +83,15 @@ As an example, the plausible typical parameters of the logic bench (``tests/case
 Step comparison
 ---------------
 
-``amelok-model step`` starts the closed loop from the transistor run's own state: vctrl on both capacitors, the ring scaled to the whole deck's pinned count at that vctrl, the moduli the deck's divider loaded, and the reference's first edge at the given delay after the divider's first edge. It writes one line per reference edge, ``time_s error_ps mean_ps``, in the format of ``amelok-meas lock --out``, so that the loop bench can compare the two tables line by line. A leading reference starts the run at its own first edge, with the divider's first edge still due at time zero.
+The loop bench compares the model with the whole transistor deck on a phase step. Both transistor runs start from the same state, which the pinned run leaves behind. That run holds vctrl at the preset with a bench source for 20 ns while the reference is off, counts the ring from 8 ns, and writes every node voltage at its end (ngspice's ``wrnodev``). Each closed-loop deck loads that file by .ic on every node except the coil's and the MASH's bridge outputs, and has no source, switch or conductance on vctrl and no extra reference pulse. Because the divider's edges set dn while the reference was off, the PFD's flip-flops and the pump's drivers are set back to the cleared state by .ic. The deck is loaded without uic. Its operating point then holds every listed node at its stored value and solves only the transistors' internal nodes, which ``wrnodev`` does not write. With uic those internal nodes start at zero. In a copy of the bench's probe deck at tt loaded with uic, vctrl moved by 57 mV within the first 50 fs and the supply current reached 1.6 A, and a two-inverter deck loaded the same way lost 0.44 V on a node that should have held. The coil is left free, since no operating point exists with both ends of an inductor held apart, so the tank starts from rest and regrows within a few nanoseconds.
+
+A short probe run from the same state, with the reference still off, gives the divider's first edge after the state was written. The two step runs then place the reference 1 ns before that edge (the lead run) and 1 ns after it (the lag run). The MASH restarts from its reset in every deck, so both runs see the same modulus sequence. Each run lasts until 14 reference edges have passed, so that a whole 12-cycle mean exists after the step and the model's divider, which runs two periods ahead of its reference, still has every modulus it needs.
+
+``amelok-model step`` runs the loop from each run's own start: the earlier of its first reference and divider edges, the zero node's voltage there on both capacitors, the ring at the whole deck's pinned count moved by Kv to that voltage, the reference's delay after the divider's first edge, and the moduli that the deck's divider loaded. It writes one line per reference edge, ``time_s error_ps mean_ps zero_v``, as ``amelok-meas lock --out --zero`` does for the transistor run. A leading reference starts the model at its own first edge, with the divider's first edge still due at time zero.
+
+``amelok-meas compare --zero`` pairs the two tables row by row and gives two scores. The first is the largest difference of the 12-cycle mean errors as a share of the 1 ns step. The second is the largest difference of the zero node's trajectories, each taken from its own first row, as a share of the transistor run's own change over the rows both have. ``model_error_pct`` is the worst of the four scores from the two runs. The zero node is what sees C1. Within 12 cycles of the step the error is set by the pump and R, and C1 has barely begun to act on it, so a model with C1 halved scores 94 % on the trajectory and only 1 % on the means (test ``c1_on_zero_node``).
+
+The correction is read on the zero node 110 ns after the step (the 12th reference edge). ``correction_mv`` is the lead run's change less the lag run's, so that the start and the MASH's own phase cancel, and it must be positive. The model's changes and their difference are printed beside it. Each reference cycle's net pump charge is metered through a 0 V source in series with the pump's output (``vpump`` in the top level) from half-way after the previous reference edge to half-way before the next. A cycle with more than 100 ps of phase error whose charge has the wrong sign counts in ``charge_sign_misses``, which must be 0.
 
 Tests
 -----
@@ -102,6 +110,9 @@ frequency_ramp              a reference ramping at 1000 /s is tracked with the e
 pump_sign_swapped           a pump of the wrong sign does not settle to 200 ps
 gain_on_step                twice and half the loop gain score above 20 % against the nominal model
                             on the step comparison (24 cycles after a 1 ns step)
+c1_on_zero_node             half of C1 scores above 40 % on the zero node's trajectory over 13
+                            reference edges, after a leading and a lagging step, and the nominal
+                            model scores 0 against itself
 filter_exact                the filter's closed form against fine Runge-Kutta steps
 tables_interpolate          quadratic in temperature, monotone cubic in vctrl, band scaling
 params_*                    missing file, no '=', duplicate key, non-number, empty value, wrong count
