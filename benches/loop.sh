@@ -72,6 +72,8 @@ loop_deck() {
     else
       state_ic "$start"
     fi
+    # A 20 ps maximum step cut the step runs' time points by 36 % and their CPU by about 10 %,
+    # but moved the 12-cycle means by up to 12 ps (tt, both runs), so the step stays at 10 ps
     echo ".tran 5p ${stop}n 0 10p"
     echo ".control"
     echo "set wr_singlescale"
@@ -107,7 +109,7 @@ divider_ic() {
 # does not write. With uic the kit's OSDI transistors start from internal nodes at zero, and
 # the probe deck at tt moved vctrl by 57 mV and drew 1.6 A from the supply within 50 fs.
 # The coil is left free because an operating point with both ends of an inductor held apart
-# has no solution; the tank therefore starts from rest and regrows within a few nanoseconds.
+# has no solution. The tank therefore starts from rest (at tt the output toggles from 0.8 ns).
 # The bridge outputs follow the MASH, which restarts from its reset in every deck.
 state_ic() {
   cleared_ic > cleared.ic
