@@ -18,7 +18,7 @@ include model/jitter.mk
 include layout/layout.mk
 include flow/flow.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test flow-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test flow-test ci-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
@@ -29,6 +29,11 @@ build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
 .PHONY: characterise-test
 characterise-test: build/bin/amelok-meas
 	bash benches/model/test.sh
+
+# CI's reading of each bench run's CPU minutes from a recorded sign-off
+.PHONY: ci-test
+ci-test:
+	python3 tests/ci/test_bench_cpu.py
 
 # The preset scripts' tank drift measurement against known phase lists
 .PHONY: tank-drift-test
