@@ -4,12 +4,15 @@
 # plates drift on their junctions for several nanoseconds
 settle_ns() { if [ "$1" = "$2" ]; then echo "$ring_settle_ns"; else echo "$band_settle_ns"; fi; }
 
-# Hold of a segment, "band vctrl hold_ns": settling plus 31 edges at the floor frequency
+# Hold of a segment, "band vctrl hold_ns": settling plus ring_edges rising edges at the floor frequency.
+# After a vctrl step the ring still creeps up by about 0.1 % over the next 60 ns, so 16 edges read
+# the grid up to 0.07 % below 31 edges and the copy current up to 0.1 % lower, and the model's
+# bandwidth moved by +0.5, -0.4 and -0.4 % at tt, slow and fast. The ring decks take about a third less.
 ring_schedule() {
   local band v f previous=""
   while read -r band v f; do
-    awk -v b="$band" -v v="$v" -v f="$f" -v s="$(settle_ns "${previous:-$band}" "$band")" \
-      'BEGIN { printf "%d %s %.1f\n", b, v, s + 31.5 / f * 1e9 }'
+    awk -v b="$band" -v v="$v" -v f="$f" -v s="$(settle_ns "${previous:-$band}" "$band")" -v n="$ring_edges" \
+      'BEGIN { printf "%d %s %.1f\n", b, v, s + (n + 0.5) / f * 1e9 }'
     previous=$band
   done
 }
