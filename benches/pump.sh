@@ -254,13 +254,14 @@ result=$(awk -v a="$q_aligned" -v b="$q_late" -v s=$shift_ps -v copy="$ring_copy
 read -r lock_delay pump_gain <<< "$result"
 
 # Ripple at lock
-# Sixteen periods, the ripple taken over the last two. At the locked phase the fundamental over
-# any two periods from period 6 on agreed within 0.2 % at tt and fast and within 2.3 % at slow.
+# Eight periods, the ripple taken over the last two (periods 6 and 7). In sixteen-period runs at
+# the locked phase the fundamental over any two periods from period 6 on agreed within 0.2 % at
+# tt and fast and within 2.3 % at slow.
 # The charge is not quite linear in the phase, and the secant left 2.5 ps at tt. A second run
 # with the phase moved by that much left 1.1 ps the other way and the same fundamental within
 # 0.1 %, so one run is kept and a residual beyond 5 ps fails.
-from=$(( first_edge_ns + 137 ))
-pump_deck pump_lock 16 "$lock_delay"
+from=$(( first_edge_ns + 57 ))
+pump_deck pump_lock 8 "$lock_delay"
 q_residual=$(charge_fc pump_lock.txt $from)
 residual_ps=$(awk -v q="$q_residual" -v g="$pump_gain" 'BEGIN { printf "%.3f", q / g * 1e3 }')
 awk -v r="$residual_ps" 'BEGIN { exit !(r < 5 && r > -5) }' ||
@@ -283,4 +284,4 @@ awk '$1 == "ripple_fundamental" { printf "ripple_fundamental_mv = %.6f\n", $3 * 
      $1 == "ripple_drift_per_period" { printf "ripple_drift_uv = %.3f\n", $3 * 1e6 }
      $1 == "spur_dbc" { printf "ref_spur_dbc = %.2f\n", $3; found = 1 }
      END { if (!found) { print "no spur_dbc in ripple.txt" > "/dev/stderr"; exit 1 } }' ripple.txt
-report_cpu pump_cpu_minutes
+report_cpu bench_cpu_minutes

@@ -153,7 +153,7 @@ The first part finds the operating point on short ring runs of the same fixture 
 
 The pump deck holds the PFD, pump, filter, window comparator, bias block and V-to-I as in the top level, with the top level's wire loads. The V-to-I takes its input from vctrl, so the pump runs on the corner's own copy current, and a 600 ohm kit resistor stands in for the ring on its output, as in the block bench. The reference comes from a source through 50 ohm and a kit buffer (``sg13g2_buf_4``), and the divider edge through 50 ohm and the buffer that drives ckdiv in the divider (``sg13g2_buf_2``). Both filter nodes start at the lock vctrl, and both PFD flip-flops start low. A 0 V source between the pump and vctrl meters the pump's current.
 
-In lock the pump's net charge over a reference period is zero. The divider phase that gives zero is the static phase offset, which cancels the pump's up/down mismatch and switch charge. A search run keeps the divider edge on the reference edge for five periods and 40 ps late for five more, and the charge a period in the last two periods of each half gives a secant whose zero is the locked phase. The final run lasts 16 periods at that phase. Its net charge is divided by the secant's slope and must stay within 5 ps (``residual_offset_ps``), and its last two periods give the ripple. At the locked phase the fundamental over any two periods from period 6 on agreed within 0.2 % at tt and fast and within 2.3 % at slow.
+In lock the pump's net charge over a reference period is zero. The divider phase that gives zero is the static phase offset, which cancels the pump's up/down mismatch and switch charge. A search run keeps the divider edge on the reference edge for five periods and 40 ps late for five more, and the charge a period in the last two periods of each half gives a secant whose zero is the locked phase. The final run lasts eight periods at that phase. Its net charge is divided by the secant's slope and must stay within 5 ps (``residual_offset_ps``), and its last two periods (6 and 7) give the ripple. In sixteen-period runs at the locked phase the fundamental over any two periods from period 6 on agreed within 0.2 % at tt and fast and within 2.3 % at slow.
 
 ``amelok-meas ripple`` removes the drift (the least-squares slope of the period means) and prints the peak-to-peak and the fundamental at 100 MHz, from a DFT that is exact for the record taken as linear between its samples. For narrowband FM by a sinusoid of amplitude A at fref, each sideband at fout +- 100 MHz is
 
@@ -182,7 +182,7 @@ aligned_charge_fc            net charge a period with both edges aligned
 pump_gain_ua                 slope of the charge a period against the phase, from the search run
 residual_offset_ps           final run's net charge a period over that slope
 static_offset_ps             divider edge after the reference edge at the PFD's inputs, in lock
-pump_cpu_minutes             CPU time of the whole bench, ngspice included
+bench_cpu_minutes            CPU time of the whole bench, ngspice included
 ============================ =========================================================================
 
 Spur results
@@ -216,3 +216,15 @@ Slow has both the largest fundamental and the largest locked phase. There the pu
 With vctrl held by a source at the lock vctrl instead of the filter (tt, outside signoff), the charge with aligned edges was -0.170 fC against -0.174 fC on the filter, so the ripple itself hardly moves the static offset.
 
 The ring runs at slow found band 11 and 215 MHz/V at 0.612 V, and at fast band 24 and 362 MHz/V at 0.562 V, as in the loop-gain table above (213 and 361 MHz/V). The bench took 1.52 to 1.72 CPU minutes a corner, beside the other work on the machine.
+
+The final run now lasts eight periods instead of sixteen. At tt (``signoff sim signoff/amelok.toml pump --corner tt`` on commit 7ec2872 and on the commit that shortened it) the table's figures stayed as above except these.
+
+=============================== ============== ==============
+Figure                          16 periods     8 periods
+=============================== ============== ==============
+Ripple fundamental (uV)         13.105         13.125
+Reference spur (dBc)            -83.94         -83.92
+Residual of the final run (ps)  -2.500         -2.533
+Ripple drift a period (uV)      -0.50          -1.71
+CPU minutes                     1.25           1.03
+=============================== ============== ==============
