@@ -15,9 +15,9 @@ ring_f_hz, copy_i_a                One transient a temperature of the ring with 
                                    pump's input on the copy. The ring nodes carry the top level's 3 fF wire loads and the
                                    phases 70 fF, as in the range bench. vctrl and the band step through the grid (0.35,
                                    0.4625, 0.575, 0.6875 and 0.80 V at band 16), then bands 0 and 31 at 0.575 V. Each
-                                   step is counted over at least 31 ckring edges, 4 ns after a vctrl step or 10 ns
-                                   after a band change, and the first after 24 ns. The copy current is the mean over
-                                   the same window.
+                                   step is counted over at least 16 rising ckring edges (15 periods), 4 ns after a
+                                   vctrl step or 10 ns after a band change, and the first after 24 ns. The copy
+                                   current is the mean over the same window.
 bias_start_s                       bias_en steps up through a kit buffer at the corner's temperature, and the start ends
                                    when the V-to-I's copy into the pump stays within 1 % of its final value. The copy
                                    mirrors the ring's rail current, and the ring itself is left out of this 600 ns run
@@ -78,9 +78,10 @@ tank_free_fit_error_pct      scaled resonance against the far code's ring-down
 tank_swing_fit_error_pct     swing from the chirp against the code driven at 1.6 GHz
 peakdet_fit_error_mv         threshold line at code 8 against its own detectors
 characterise_cpu_s           CPU seconds of the characterisation, before the jitter part and the model
+bench_cpu_minutes            CPU minutes of the whole bench, the jitter part and the model included
 ============================ ========================================================================
 
-A measure that fails, a count window with fewer than 31 edges, a sweep that is missing or a value that is not a number stops the bench with a message. ``bash benches/model/test.sh`` checks the bench's own arithmetic (filter fit, tank cycles, chirp, thresholds, instances) on inputs with known answers and needs no simulator.
+A measure that fails, a count window with fewer than 16 rising edges, a sweep that is missing or a value that is not a number stops the bench with a message. ``bash benches/model/test.sh`` checks the bench's own arithmetic (filter fit, tank cycles, chirp, thresholds, instances) on inputs with known answers and needs no simulator.
 
 Figures at the corners
 ----------------------
@@ -103,3 +104,33 @@ Bias start                                       132 ns                         
 ================================================ ================================ ================================ ================================
 
 The tt column comes from a run before the last changes to the bench (three trial swings a detector code with straight-line interpolation, narrower window-comparator ramps). Recomputed from that run's own detector logs with the parabola, its thresholds are 244 mV and 745 mV.
+
+Run time
+--------
+
+The bench prints its own CPU time as ``bench_cpu_minutes``, the jitter part and the model included. Most of it goes to the ring decks and the tank's chirp, each about 30 % of the characterisation, then the peak detector's deck and, at tt, the jitter part's kick run.
+
+The ring decks count 16 rising edges a window, the tank's ring-downs last 12 ns and the jitter part kicks the ring 20 times. Before that they counted 31 edges, rang down for 14 ns and kicked 24 times. Both versions were run with ``signoff sim signoff/amelok.toml model --corner C`` on the schematic, in a copy whose characterisation ran its jobs one at a time, so that no other deck of the bench shared the machine. Other work did, and in the fast runs the decks that did not change took 18 % longer in the second run than in the first.
+
+================================ ================= ================= =================
+Figure                           tt                slow              fast
+================================ ================= ================= =================
+CPU minutes                      11.37 to 10.16    10.26 to 9.10     9.72 to 9.56
+loop_bandwidth (MHz)             2.006 to 2.016    1.735 to 1.728    2.332 to 2.323
+loop_peaking (dB)                0.796 to 0.793    0.759 to 0.761    0.838 to 0.841
+cold_start (us)                  25.65, unchanged  25.65, unchanged  25.65, unchanged
+ramp_lock, ramp_band             0 and 0           0 and 0           0 and 0
+spread_depth (%)                 0.5006, unchanged 0.5012, unchanged 0.5003, unchanged
+jitter (ps rms)                  11.02 to 10.97
+Loop-gain factor                 0.998 to 1.002    0.860 to 0.857    1.162 to 1.158
+Loop-gain factor cold, hot       1.079, 0.864 to   1.121, 0.860 to   1.162, 0.920 to
+                                 1.081, 0.865      1.139, 0.864      1.158, 0.919
+ring_band_fit_error_pct          0.106 to 0.059    0.191 to 0.155    0.075 to 0.044
+ring_settle_drift_pct            0.129 to 0.242    0.128 to 0.223    0.108 to 0.230
+tank_free_fit_error_pct          0.135 to 0.141    0.111 to 0.123    0.123 to 0.124
+tank_swing_fit_error_pct         1.16 to 1.15      5.79 to 5.62      1.78 to 2.62
+================================ ================= ================= =================
+
+The grid's counts moved by at most 0.07 % and the copy current by at most 0.1 %, because the ring still creeps up by about 0.1 % for some 60 ns after a vctrl step and the shorter window ends earlier on that creep. The settling drift doubles for the same reason, since it compares the two halves of a window half as long. The filter and peak detector fits did not change (0.001 % and 16.5, 14.4 and 15.0 mV). Counting the tank over 5 to 12 ns instead of 5 to 14 ns moved the free-running table by at most 0.1 %, the lock width by at most 0.7 % and a code's swing by at most 1.8 %.
+
+Shorter peak detector runs (30 ns) and a coarser grid for the tank's AC resonance (61 points) were tried at tt and dropped. The first lowered the thresholds by 3 %, and the second read the resonance of code 7 above that of code 6 at -40 C and put the swing fit error there at 6.7 %. Neither saved much, since the AC deck's time goes to its sixteen operating points.
