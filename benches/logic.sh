@@ -3,6 +3,7 @@
 set -euo pipefail
 
 root=$PWD
+source "$root/benches/cpu.sh"
 : "${SIGNOFF_DIR:?run from signoff: SIGNOFF_DIR is not set}"
 : "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
 # The cases take their parameters from tests/cases/logic, but signoff takes no figure from a bench that has not
@@ -19,3 +20,4 @@ grep -Ex 'cases = [0-9]+' logic_cases.txt || { echo "the logic bench printed no 
 
 make -s --no-print-directory -C "$root" logic-reset > reset.txt
 grep -Ex 'reset_unknowns = [0-9]+' reset.txt || { echo "the reset test printed no count" >&2; exit 1; }
+report_cpu bench_cpu_minutes
