@@ -45,6 +45,10 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES = 2
 
+# The final report's IR drop analysis feeds no figure, so it is skipped
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
 # ABC's delay target is the fastest clock, ckdiv
 export ABC_CLOCK_PERIOD_IN_PS = 2600
 

@@ -5,6 +5,7 @@ set -euo pipefail
 # `make lvs` of the stock flow fails as installed, so LVS is left out here.
 
 root=$(pwd)
+source "$root/benches/cpu.sh"
 if [[ ! -f $root/rtl/rtl.mk || ! -f $root/flow/config.mk ]]; then
   echo "flow: run from the project's root" >&2
   exit 1
@@ -20,9 +21,11 @@ export TMPDIR=/tmp
 rm -rf "$work"
 mkdir -p "$work" "$figures"
 
-# RTL to routed block
+# RTL to routed block, up to the final report that writes 6_final.odb. The stock target
+# 'finish' would also merge a GDS, which no figure reads.
 if ! (cd "$work" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
-      DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish) > "$work/flow.log" 2>&1; then
+      DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+      "$work/logs/ihp-sg13g2/amelok_logic/base/6_report.log") > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   echo "flow: the ORFS run failed (build/flow/flow.log)" >&2
   exit 1
@@ -50,3 +53,6 @@ python3 "$root/flow/figures.py" \
 if [[ -n ${SIGNOFF_DIR:-} ]]; then
   cp "$reports/5_route_drc.rpt" "$figures"/slow.rpt "$figures"/fast.rpt "$figures"/typ.rpt "$SIGNOFF_DIR"/
 fi
+
+cd "$work"
+report_cpu bench_cpu_minutes
