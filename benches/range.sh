@@ -271,4 +271,4 @@ awk 'FILENAME == "outer_end0.txt" { low[$1] = $4; next }
        l = ($1 in low) ? low[$1] : $2; h = ($1 in high) ? high[$1] : $3
        if (l != "none" && h != "none") print $1, l, h }' outer_end0.txt outer_end1.txt near_bands.txt ring_table.txt > output_table.txt
 "$meas" range output_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
-report_cpu range_cpu_minutes
+report_cpu bench_cpu_minutes

@@ -152,4 +152,4 @@ echo "fout_hz = $ftank"
 echo "band = $band"
 echo "vctrl_v = $vctrl"
 echo "tank_code = $tank_code"
-report_cpu spur_cpu_minutes
+report_cpu bench_cpu_minutes

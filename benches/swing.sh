@@ -269,7 +269,7 @@ main() {
   vdsat=$(value tail_vdsat tail_replica.log)
   echo "tail_vdsat_mv = $(awk -v d="$vdsat" 'BEGIN { printf "%.1f", d * 1000 }')"
   echo "tail_margin_mv = $(awk -v t="$drain" -v d="$vdsat" 'BEGIN { printf "%.1f", (t - d) * 1000 }')"
-  report_cpu swing_cpu_minutes
+  report_cpu bench_cpu_minutes
 }
 
 if [ "${1:-}" = test ]; then

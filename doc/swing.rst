@@ -34,7 +34,7 @@ headroom_mv            tank_low_mv less tail_mv
 tail_gate_mv           time average of the tail transistor's gate (ib_tail)
 tail_vdsat_mv          saturation voltage of a replica of the tail transistor at those mean voltages
 tail_margin_mv         tail_mv less tail_vdsat_mv
-swing_cpu_minutes      CPU minutes of the whole run, ngspice included
+bench_cpu_minutes      CPU minutes of the whole run, ngspice included
 ====================== ==============================================================================
 
 It also prints the band, vctrl, the output frequency (three times the ring's count), the largest phase drift in cycles and ``trim_swing_mv``, the swing that the search itself read in the same run's last 10 ns.
@@ -74,7 +74,7 @@ tail_gate_mv           512.4       485.9       473.3       451.2
 tail_vdsat_mv          121.3       206.8       130.9       219.9
 tail_margin_mv         67.1        -101.5      85.3        -89.0
 tank codes run         4           5           6           5
-swing_cpu_minutes      7.62        8.32        10.40       9.16
+bench_cpu_minutes      7.62        8.32        10.40       9.16
 ====================== =========== =========== =========== ===========
 
 The band, vctrl, kept code and codes of lock range agree with the CI run of commit fddc18d below, vctrl within 0.4 mV and the swing within 0.4 mV. The tank runs take most of a run. In the slow run at -40 C each 90 ns run of a code took 1.3 to 1.6 minutes of wall time, the free-running tank half a minute and the eight ring runs of the band and vctrl searches one minute together. The bench cannot keep to the plan's 2 CPU minutes a run: the trim's rule needs the codes at both edges of the lock range and the kept code, three to six 90 ns tank runs.
@@ -99,7 +99,7 @@ tank_cm_mv             588.6        611.3        697.3          576.0
 tank_low_mv            363.6        344.9        341.5          377.9
 tail_mv                109.8        191.2        131.0          105.3
 headroom_mv            253.8        153.8        210.6          272.5
-swing_cpu_minutes      22.2         22.3         16.7           28.9
+bench_cpu_minutes      22.2         22.3         16.7           28.9
 ====================== ============ ============ ============== ==============
 
 At the slow corner and 125 C every code of the bank follows, so the kept code sits in the bank's middle and codes_below and codes_above end at the bank. At -40 C codes 0 to 12 follow. The swing is highest at -40 C and lowest at 125 C, where the coil's Q falls, and the limit of 300 mV holds with 173 mV to spare on the schematic. The extracted core at the same corner gives 390.4 mV with the same band, vctrl and code, 83 mV below the schematic. Its ring-down puts code 0 at 1.647 GHz, where the schematic's tank_free read 1.671 GHz, so the layout lowers the tank's resonance by about 1.5 %. The cause of the lower swing has not been traced further. The extracted run at tt and 125 C has no schematic run beside it.
@@ -120,7 +120,7 @@ tank_cm_mv                  710.6     697.3     569.4     576.2     764.5     75
 tail_mv                     216.2     130.9     188.4     105.3     251.0     157.0
 headroom_mv                 79.6      211.1     178.1     272.5     23.7      171.2
 tank codes run              6         5         4         5         4         6
-swing_cpu_minutes           14.0      12.1      10.9      12.0      9.6       13.5
+bench_cpu_minutes           14.0      12.1      10.9      12.0      9.6       13.5
 =========================== ========= ========= ========= ========= ========= =========
 
 Every run holds the 300 mV limit, the least by 91 mV at the slow corner and 125 C. At -40 C the slow corner's swing on the drawn core is 438 mV against 602 mV on the schematic (swing-a40), so the layout costs more at the cold end than at the hot end. At the fast corner and -40 C the trough of the tank comes within 24 mV of the tail node, so there the two conducting switches are deep in triode and the swing is near its limit.
