@@ -142,10 +142,13 @@ Loop and divider
 ----------------
 
 A divider cell that the whole deck could not start
-  The divider cell reordered for the crossing at ff, 1.14 V and 125 C divided at every corner in its own bench, but in the CI rehearsal of commit 5c6a122 the loop bench's pinned run of the whole deck at tt found no operating point with it. The old cell is back, and the crossing's miss stands (doc/crossings.rst).
+  The divider cell reordered for the crossing at ff, 1.14 V and 125 C divided at every corner in its own bench, but in the CI rehearsal of commit 5c6a122 the loop bench's pinned run of the whole deck at tt found no operating point with it, and the old cell went back for a while. The operating point had to find the dynamic state of every TSPC flop on its own, which failed at tt with the new cell and at fast with either cell. The pinned run now sets every divider flop to one consistent state by .ic, and the cell is in the design (commit f2f8243). The pinned run finds its start at tt, slow and fast (``signoff sim`` of the loop bench on commits 6ccedd6 and 8e6d224).
 
 The step run's correction changed sign
-  With the pipelined MASH, the whole transistor step run's zero-node correction came out negative at every corner for the same 1 ns reference lead (-0.67, -0.84 and -0.71 mV at tt, slow and fast, ``signoff sim`` of the loop bench on commit ab57c0c, against +1.31, +1.45 and +1.51 mV in the CI run of commit 7234187). The MASH's start-up holds one more cycle at the integer modulus, so the run's mean phase lead is about 0.1 ns instead of 0.75 ns, and the step placed against the first divider edge is no longer the step intended. Open in signoff/pending until the bench places the step against the divider's mean phase.
+  With the pipelined MASH, the whole transistor step run's zero-node correction came out negative at every corner for the same 1 ns reference lead (-0.67, -0.84 and -0.71 mV at tt, slow and fast, ``signoff sim`` of the loop bench on commit ab57c0c, against +1.31, +1.45 and +1.51 mV in the CI run of commit 7234187). A single lead run against one divider edge carries a start effect of about -2.3 mV, which both runs now show, on top of the MASH's phase. The loop bench now makes a lead and a lag run from one loaded state with the same MASH sequence, and the correction is their difference (+2.47, +2.50 and +3.01 mV at tt, slow and fast, ``signoff sim`` of the loop bench on commits 6ccedd6 and 8e6d224).
 
 Divider stopped at slow ring clocks
   With the old cell at ff, 1.14 V, 125 C and best passives, the mmd bench's slow-clock case gave at most one output edge in 11 of its 15 cases (every modulus from 4 to 8 at ring periods of 3 and 4 ns, and modulus 8 at 1.875 ns). In flops A and M the clocked PMOS sat on the far side of the input pair, so charge sharing lifted the held-low node at each clock edge, and over a long high phase the next node bled away until the flop fell back and the cell divided by 1. The clocked PMOS of flops A and M now sits next to the latch node (the cell in the design), and the mmd bench keeps the slow-clock case at every corner and crossing (doc/crossings.rst).
+
+CI at 842 CPU minutes
+  ``.ci/run`` on a clean clone of commit 21a484a took 842 CPU minutes and 120 minutes on eight cores. Every bench ran longer than its figure needed: the range bench ran each of its 64 band ends as a deck of its own and counted the tank at every band near 1.6 GHz, the model bench counted 31 ring edges a window, the spur bench recorded 36 ring periods after 30 ns, the pump bench ran 16 locked periods, the loop bench counted its pinned run for 50 ns, and two circuit faults each reran the model bench at three corners. Each of these is now cut to what its figure needs, and every cut was measured once against the longer run (doc/characterisation.rst, doc/swing.rst, doc/spur.rst, doc/pump.rst, doc/model.rst). The bench total is still about 300 CPU minutes against 200 (signoff/pending, ci-time), most of it in the 90 ns tank verdict runs of the swing bench and the loop's preset.
