@@ -260,7 +260,7 @@ The pump bench runs the PFD, pump and filter with a locked divider edge and turn
 Power
 -----
 
-The IP's power is the analog part's plus the logic's. The analog part's is the power row under Results, which holds at tt and is printed at every corner. It is the mean supply power of the whole transistor deck in the loop bench's step run, with the 300 fF load on clkout, and it covers the top level's vdd alone. The kit's reference buffer is outside it.
+The IP's power is the analog part's plus the logic's. The analog part's is the power row under Results, which holds at tt and is printed at every corner. It is the mean supply power of the whole transistor deck in the loop bench's lead step run from 100 ns to its end, with the 300 fF load on clkout, and it covers the top level's vdd alone. The kit's reference buffer is outside it.
 
 The logic's power is the logic_power row, at most 3 mW at typical in LOCKED with the spread on and every clock at its locked rate, from a gate-level activity file of that state after clock-tree synthesis. That row is open and stands in the pending list, because the lean logic with its clock gates and the flow bench's activity-based power are not built yet (design review T1). What exists now is the flow's vectorless estimate of 21.1 mW at typical (``make flow`` on commit ab57c0c, every clock at 100 MHz and inputs toggling at 10 % of REF, see Logic flow above). It is more than the analog part, because the 977 flip-flops of that logic are clocked all the time. Until the row is met, the IP's power at typical is the power row plus 21.1 mW.
 
@@ -307,7 +307,7 @@ Plots
 
 .. figure:: lock_transient_transistors.png
 
-   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit eb53b77, every block as transistors with the combiner core extracted, before the changes to the MASH, the spread and the tank trim). It started 1067 ps from lock and its 12-cycle mean error ended at 54.6 ps, at 5.95 mW and 1.5998 GHz, in 81.6 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
+   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit aff0f21, every block as transistors with the combiner core extracted, the repaired divider cell and the pipelined MASH), started from the pinned run's own end state with the reference 1.2 ns ahead of the divider. It started 1088 ps from lock and its 12-cycle mean error ended at 34.8 ps, at 5.95 mW and 1.60009 GHz, in 59.6 CPU minutes for the deck. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
 
 .. figure:: combiner_layout.png
 
@@ -356,9 +356,6 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Loop gain at slow, powered up at 125 C (review L1)
      - pending, unmet
      - The gain is 0.788 of typical with the band fixed, against the plan's 0.8 to 1.2. No fixed band-to-code table does better, because Kv falls 29 to 38 % from -40 to 125 C while the copy current rises 10 to 12 %. This comes from ring and pump runs outside signoff. The model's bandwidth and peaking rows hold at every corner.
-   * - Divider at fast, 1.14 V and 125 C (crossing)
-     - pending, unmet
-     - Moduli 8 to 15 give no output, so the specification's range of 4 to 8 misses at 8. Moduli 4 to 7, which the loop uses, divide correctly. The cause is charge sharing in the third cell's TSPC flops. A reordered cell divides there and at the three corners, but with it the loop bench's whole deck at tt found no operating point, so it is not in the design (crossings document).
    * - Ring fine range at ss, best passives, 1.14 V, 125 C (crossing)
      - pending, unmet
      - 12.8 % against the plan's 14 %, because the V-to-I's ring mirror runs in triode (design review T9).
@@ -376,10 +373,10 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - With a 10 Gohm shunt in their benches the output buffer and tank divider pass there. The pump's preset leaves the filter 14.9 mV short of vpre after the bench's 8 us (budget 10 mV) and comes within 10 mV between 8 and 12 us, so that run is refused (design review T7).
    * - The other crossings
      - pending, partly run
-     - The crossings run outside CI, on the schematics and without mismatch. The combiner bench ran at one crossing only and signoff refused that run, the bias-fed tank and detector variants did not run, the peak detector and pump did not run at ff with worst passives, the divider's run at ss with best passives was refused (no operating point for moduli 8 and 15), and the range bench, the model and the whole loop ran at no crossing (the corner crossings document, Not run).
+     - The crossings run outside CI, on the schematics and without mismatch. The combiner bench ran at one crossing only and signoff refused that run, the bias-fed tank and detector variants did not run, the peak detector and pump did not run at ff with worst passives, and the range bench, the model and the whole loop ran at no crossing (the corner crossings document, Not run).
    * - Whole transistor loop
      - partly run
-     - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider fitted at the corner, and whole transistor step runs with the reference 1 ns early and 1 ns late, each at least 12 reference cycles after the step, with their counts, correction and pump charge signs. ``make loop-full`` is a recorded target, run at tt on the combiner's schematic and on the drawn core (commit eb53b77, see Plots). It has not run at slow or fast, nor on the pipelined MASH.
+     - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider fitted at the corner, and whole transistor step runs with the reference 1 ns early and 1 ns late, each at least 12 reference cycles after the step, with their counts, correction and pump charge signs. ``make loop-full`` is a recorded target, last run at tt on the drawn core with the repaired divider cell and the pipelined MASH (commit aff0f21, see Plots). It has not run at slow or fast.
    * - Logic in the transistor loop
      - not run
      - The loop decks hold the codes on kit tie cells at the preset's values, and only the MASH acts, through d_cosim. Calibration runs in the model with the Verilated logic.
