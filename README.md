@@ -31,20 +31,20 @@ The IP's power is the analog part's power row plus the logic's, as the datasheet
 
 ## Running it
 
-The project needs these tools on `PATH`, and `.ci/run` checks for every one of them. The IHP SG13G2 kit must be under `PDK_ROOT` (default `/opt/pdk`).
+The project needs these tools on `PATH`. They are listed once in `.ci/tools`, which `.ci/run` reads: it installs a missing Debian package after `apt-get update` and stops with a message when an EDA tool of the machine image is missing. The IHP SG13G2 kit must be under `PDK_ROOT` (default `/opt/pdk`).
 
 | Tool | Used for |
 |---|---|
 | `signoff` | the sign-off command: every row, the layout checks, the lock check and the planted faults |
 | `ngspice` | every bench, and the measurement tests' known-answer waveforms |
-| `iverilog` | the MASH in the loop decks (d_cosim), the logic's testbenches and its reset test |
+| `iverilog`, `vvp` | the MASH in the loop decks (d_cosim), the logic's testbenches and its reset test |
 | `verilator` | the logic inside the model and the logic bench, and lint |
 | `yosys` | the logic's synthesis check and the flow |
 | `openroad` | the logic through the kit's stock OpenROAD flow (`FLOW_HOME`) |
 | `klayout` | the kit's PCells for the combiner core, its DRC deck and LVS deck |
 | `magic`, `netgen` | extraction and LVS under `signoff` |
 | `python3` | plots, the flow's and the results' readers, and a venv under `build/venv` (gdstk and matplotlib from PyPI) |
-| `make`, `g++`, `rsync`, `patch` | the build, the C++17 tools, the locked copies and the planted faults |
+| `make`, `g++`, `git`, `rsync`, `patch` | the build, the C++17 tools, the locked copies and the planted faults |
 
 `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
@@ -70,7 +70,7 @@ Two commands do the set-up on a fresh machine:
 | `make signoff` | the chip's configuration, as CI runs it |
 | `make results COMMIT=<hash>` | the results table above and in the datasheet, from the sign-off reports under `build/signoff` |
 
-CI (`.ci/run`) builds from source, draws the combiner, prints the pending list, runs `make test` beside `signoff run signoff/combiner.toml` and `signoff run signoff/amelok.toml`, and prints its wall time and CPU minutes.
+CI (`.ci/run`) builds from source, draws the combiner, prints the pending list, runs `make test` beside `signoff run signoff/combiner.toml` and `signoff run signoff/amelok.toml`, and prints its wall time and CPU minutes. It chooses how many bench runs go at once from `nproc`, so that the simulations in flight stay near the number of cores (a bench run holds about two, since the loop, model and range benches run decks side by side), and on four cores or more the combiner's configuration runs beside the chip's. Every command bench ends by printing its own CPU minutes (`bench_cpu_minutes`), and `.ci/bench_cpu.py` lists them for every bench run and every fault's rerun.
 
 ## Layout
 
