@@ -162,8 +162,8 @@ Review of the first loop
      - The tank code was the first that followed, starting at code 7, near the lock range's edge at fast.
      - minor
      - Keep the centre of the codes that follow, judged by the phase drift against three times the ring over 65 ns (100 ns before the CI time was cut).
-     - range and loop benches print the code, its swing and the codes of lock range left on either side.
-     - Built. On the schematic core the lock band kept code 8 at tt (778 mV, 7 codes left below and 7 above, range bench) and code 7 at slow (474 mV, 7 and 8). With the drawn core the preset keeps code 7 at tt and slow and code 10 at fast (the combiner layout document, Effect on the chip's figures). The lock range is wider than the plan's 5 %, so the centre rule is bounded by the bank's ends.
+     - loop and swing benches print the code, its swing and the codes of lock range left on either side (the range bench no longer searches the lock band's code, since it counts the tank only at the range's ends).
+     - Built. On the schematic core the lock band kept code 8 at tt (778 mV, 7 codes left below and 7 above, range bench) and code 7 at slow (474 mV, 7 and 8). With the drawn core the preset keeps code 7 at tt and slow and code 10 at fast (the combiner layout document, Effect on the chip's figures). The lock range is wider than the plan's 5 %, so the centre rule is bounded by the bank's ends. In the CI run of commit aa17a2b the loop bench's preset kept code 7 at tt and slow and code 10 at fast, and the swing bench kept code 6 at slow and -40 C and code 7 at slow and 125 C.
 
 Review of the revised plan
 --------------------------
@@ -253,13 +253,13 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (the specification's ten-cycle run)
      - A +1 ns and a -1 ns step from the same start and MASH sequence, with correction(lead) - correction(lag) > 0. The pump's net charge each cycle, metered through a 0 V source, against that cycle's phase error, and the model's predicted zero-node change printed beside.
      - loop bench at every corner: correction_mv and charge_sign_misses.
-     - The loop bench makes the lead and the lag run from the same start and MASH sequence at tt, slow and fast. correction_mv is correction(lead) - correction(lag) and must be positive, and charge_sign_misses counts the cycles whose net pump charge has the other sign than their phase error. The model's predicted zero-node change is printed beside.
+     - Built. The loop bench makes the lead and the lag run from one loaded state with the same MASH sequence at tt, slow and fast. correction_mv is the lead run's zero-node change less the lag run's: +2.47, +2.50 and +3.01 mV at tt, slow and fast (the CI run of commit aa17a2b), where the model predicts +2.32, +2.35 and +2.91 mV. charge_sign_misses is 0 at every corner (14 lead and 12 to 13 lag cycles checked a corner), and every step run counts 0 of its 12 divider periods off the MASH's word.
    * - T6
      - The model agreement cannot see C1. The 22-cycle window ends before the error's zero crossing, so halving C1 scores 4.2 % and loop-gain factors from 0.64 to 1.6 stay under 20 %.
      - major (model_agreement)
      - Score the zero node's trajectory beside the 12-cycle mean error over the same run, whichever is worse.
      - loop bench: model_error_pct at every corner; the model test with C1 halved.
-     - model_error_pct (row model_agreement) is the larger of two scores over the lead and lag runs: the largest difference of the 12-cycle mean PFD errors as a share of the step, and the largest difference of the zero-node trajectories as a share of the transistor run's own change. A model test with C1 halved (``make test``) shows that the score sees it (review V3).
+     - Built. model_error_pct (row model_agreement) is the larger of two scores over the lead and lag runs: the largest difference of the 12-cycle mean PFD errors as a share of the step, and the largest difference of the zero-node trajectories as a share of the transistor run's own change. It is 5.22, 5.35 and 3.40 % at tt, slow and fast (the CI run of commit aa17a2b), set by the zero node of the lag run at every corner. The model test c1_on_zero_node in ``make test`` scores a model with C1 halved at 94 % on the zero node (1 % on the 12-cycle means) against the nominal model, which scores 0 % against itself.
    * - T7
      - The preset is the longest step of the cold start and the model does not simulate it. The pump takes 6.2 us at tt, 7.9 at slow and 8 to 12 at ss, 1.14 V, -40 C against a fixed 8 us wait, 31 % of the cold start with 14 % margin.
      - major (cold_start margin, crossings-op)
@@ -271,7 +271,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - major (lock on transistors, crossings-mmd)
      - Start the closed-loop decks from the pinned run's own end state (every node by .ic, uic), adopt the repaired divider cell, and add a slow-clock case at that crossing to the mmd bench.
      - loop bench at every corner with one start; mmd bench.
-     - Every closed-loop deck of the loop bench starts from the pinned run's own end state, every node by .ic with uic, with no behavioural hold on vctrl and no extra reference pulse, at tt, slow and fast (review V1 gives the PFD's state). The repaired divider cell and the slow-clock case at ff, 1.14 V and 125 C are judged by the mmd bench.
+     - Built. The pinned run (20 ns, vctrl on its bench source, every divider flop set to one state by .ic) writes its end state with ``wrnodev``, and every closed-loop deck loads it by .ic on every node but the coil's and the MASH's bridge outputs, with no hold on vctrl and no extra reference pulse, at tt, slow and fast (the CI run of commit aa17a2b). The state is loaded without uic, because with uic the kit's transistors start from internal nodes at zero (the probe deck at tt moved vctrl by 57 mV), so the operating point solves only the devices' internal nodes. The coil is left free, since no operating point has both ends of an inductor held apart, and the tank starts from rest. The repaired divider cell is in the design, and the mmd bench's slow-clock case divides moduli 4 to 8 at 1.875, 3 and 4 ns at tt, slow, fast and every crossing, where the old cell fails 11 of its 15 cases at ff, 1.14 V, 125 C (the crossings document).
    * - T9
      - The V-to-I's ring mirror is in triode at ss, 1.14 V, 125 C: fine range 12.8 % against 14 %, Kv 213 MHz/V, loop gain 0.788. The V-to-I is also the largest noise source (a figure of merit of -144.7 dBc/Hz against -151.7 for the ring's devices alone).
      - major (crossings-ring-fine, review L1, jitter)
@@ -283,7 +283,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - major (swing and spur margins)
      - A tail with a saturation voltage of at most 0.1 V, and the tail's saturation margin printed by the swing bench.
      - swing bench at every corner and temperature end; crossings.
-     - Open. The new tail and the swing bench's margin are later work.
+     - Open. The swing bench prints the tail's saturation margin (tail_margin_mv, from a replica of the tail transistor at the run's mean bias), and it shows the miss: -101.5 mV at slow and 125 C, -89.0 at tt and 125 C and -74.9 at fast and 125 C, against +67.1 to +112.5 mV at -40 C (the CI run of commit aa17a2b). The new tail is later work.
    * - T11
      - With the spread off the spur at fout +- 33.3 MHz is -23.8 dBc at tt and -20.7 dBc at fast while the MASH sits in its 6, 4, 6 cycle, against the record's average of -26.7 dBc. The dither changes nothing.
      - major (no row, spread-off mode)
@@ -301,7 +301,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (every landing)
      - CI at most 200 CPU minutes, so that two cores finish inside the limit, and about 30 minutes on eight: each row's bench only as long as its figure needs, faults aimed at short benches, no block characterised twice.
      - ``.ci/run`` prints its CPU minutes.
-     - ``.ci/run`` prints its wall time and CPU minutes, and every command bench prints its own CPU minutes (bench_cpu_minutes) from its own shell.
+     - Open. ``.ci/run`` prints its wall time and CPU minutes and every bench run's own CPU minutes (bench_cpu_minutes). The CI run of commit aa17a2b took 70 minutes and 319 CPU minutes on eight cores against 200: loop 101, combiner swing 56, model 32, range 29, flow 22, chip swing 16, spur 14, pump 3, faults 43 (signoff/pending, ci-time).
 
 Review of the revision
 ----------------------
@@ -323,19 +323,19 @@ The revision was reviewed against the specification, the revised plan and T1 to 
      - serious (the ten-cycle runs, lock rows)
      - After loading the end state, the PFD flip-flops' Q and latch nodes are set to the cleared state by .ic, and the reference is placed against the divider's first edge after the instant the state was written.
      - loop bench: correction_mv and charge_sign_misses at every corner.
-     - The loop bench sets the PFD's Q and latch nodes to the cleared state by .ic over the loaded end state and places the reference against the divider's first edge after the instant the state was written, at tt, slow and fast. correction_mv and charge_sign_misses show the result (T5).
+     - Built. The loop bench sets the PFD's Q and latch nodes and the pump's drivers to the cleared state by .ic over the loaded end state, and places the reference 1 ns either side of the divider's first edge after the instant the state was written, which a short probe run from the same state finds, at tt, slow and fast. correction_mv is positive and charge_sign_misses 0 at every corner (the CI run of commit aa17a2b, T5).
    * - V2
      - The loop bench cannot fit 25 CPU minutes a corner: a 50 ns pinned run and two ten-cycle step runs are 280 ns, 56 CPU minutes at 12 s/ns, and ten cycles give no 12-cycle mean after the step.
      - serious (CI)
      - A 20 ns pinned count, step runs of at least 12 cycles after the step (about 135 ns), 30 CPU minutes a corner at the loop bench's measured 5 s/ns, the other benches' shares cut to match.
      - ``.ci/run`` prints each bench's CPU minutes.
-     - The loop bench runs a 20 ns pinned count and two step runs of at least 12 reference cycles after the step, and prints its own CPU minutes at each corner.
+     - Built, and the loop bench keeps near its share. It runs a 20 ns pinned count (counted from 14 ns, 0.004 % from a 50 ns count at tt) and two step runs of 12 reference cycles after the step (138 to 139 ns), and prints its own CPU minutes: 35.3, 32.0 and 34.0 at tt, slow and fast (the CI run of commit aa17a2b).
    * - V3
      - The faults' 12 CPU minutes are short: two circuit faults on three-corner model rows cost 24 at the plan's rate and 88 at today's, and a second entry for model_agreement would rerun the loop bench at three corners.
      - major (CI)
      - Circuit faults on rows of one corner or on a short model bench, C1's effect on the agreement shown by a model test, faults budgeted at 25 CPU minutes.
      - ``.ci/run``
-     - The circuit faults stand on rows of one corner or on a short model bench, C1's effect on the agreement is a model test in ``make test`` (T6), and ``.ci/run`` prints the CPU minutes that the faults take.
+     - Partly built. The logic's and the layout's faults stand on short benches (0.3 and 0 CPU minutes), the coil's on the one-corner tank_swing row (15.8 for its two runs), and C1's effect on the agreement is a model test in ``make test`` (T6). The filter's fault still reruns the model bench at three corners (27.0), so the faults took 43.2 CPU minutes against 25 (the CI run of commit aa17a2b). The pump's sign fault now runs only in a release sign-off, because it would rerun the model bench at three corners more.
    * - V4
      - A change of spread mode at a turn steps the ratio by half the depth (4 MHz at the output in one ckdiv cycle), and a count check of N W at most fails correct centre-mode windows.
      - major (mode change)

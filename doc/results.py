@@ -18,6 +18,9 @@ VERDICTS = {"PASS", "OPEN", "FAIL"}
 # Benches that simulate no netlist
 NETLIST_FREE = {"logic": "RTL", "flow": "routed logic"}
 
+# Figures that a command bench takes from a run without its drawn cell
+RUN_SOURCES = {"loop.lock_error_ps": "settling run: behavioural oscillator and divider, schematic PFD, pump and filter"}
+
 MARKERS = {
     "md": ("<!-- results: begin -->", "<!-- results: end -->"),
     "rst": (".. results: begin", ".. results: end"),
@@ -245,16 +248,17 @@ def limit(row):
 def source(row, configuration):
     if row.bench in NETLIST_FREE:
         return NETLIST_FREE[row.bench]
+    if row.figure in RUN_SOURCES:
+        return RUN_SOURCES[row.figure]
     netlists = sorted({value[4] for value in row.values})
     if not netlists:
         return "not run"
 
-    # signoff names a run's netlist "configured" whenever the configuration draws any cell,
-    # so whether this bench holds a drawn cell is read from the configuration
+    # signoff's netlist label does not say whether a command bench held the drawn cell (it has
+    # read "configured", and "schematic" for runs that held the extracted combiner), so a bench
+    # that lists its cells is judged from the configuration
     cells = configuration.bench_cells.get(row.bench)
-    if netlists == ["schematic"]:
-        netlist = "schematic"
-    elif cells is not None:
+    if cells is not None:
         netlist = "extracted" if cells & configuration.layout_cells else "schematic"
     else:
         netlist = " and ".join(netlists)

@@ -285,11 +285,16 @@ class ProjectConfigurations(unittest.TestCase):
         core.rows[0].values = [("tt", ("temp=-40",), None, 1.0, "configured")]
         self.assertEqual(results.source(core.rows[0], core), "extracted")
 
-    def test_schematic_as_signoff_names_it(self):
+    def test_schematic_label_on_a_drawn_bench(self):
+        # the CI run of commit aa17a2b labelled the range bench's runs "schematic" while they held
+        # the extracted combiner; the configuration decides
         chip = self.configuration("amelok")
-        row = next(row for row in chip.rows if row.name == "range_low")
-        row.values = [("tt", (), None, 1.0, "schematic")]
-        self.assertEqual(results.source(row, chip), "schematic")
+        rows = {row.name: row for row in chip.rows}
+        for name in ("range_low", "ref_spur", "lock_typical"):
+            rows[name].values = [("tt", (), None, 1.0, "schematic")]
+        self.assertEqual(results.source(rows["range_low"], chip), "extracted")
+        self.assertEqual(results.source(rows["ref_spur"], chip), "schematic")
+        self.assertIn("settling run", results.source(rows["lock_typical"], chip))
 
 
 if __name__ == "__main__":
