@@ -517,7 +517,7 @@ Plots
 
 .. figure:: lock_transient_transistors.png
 
-   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit aff0f21, every block as transistors with the combiner core extracted, the repaired divider cell and the pipelined MASH), started from the pinned run's own end state with the reference 1.2 ns ahead of the divider. It started 1088 ps from lock and its 12-cycle mean error ended at 34.8 ps, at 5.95 mW and 1.60009 GHz, in 59.6 CPU minutes for the deck. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
+   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit aff0f21, every block as transistors with the combiner core extracted, the repaired divider cell and the pipelined MASH, the pinned count read from 8 ns where the bench now reads it from 14 ns), started from the pinned run's own end state with the reference 1.2 ns ahead of the divider. It started 1088 ps from lock and its 12-cycle mean error ended at 34.8 ps, at 5.95 mW and 1.60009 GHz, in 59.6 CPU minutes for the deck. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it.
 
 .. figure:: combiner_layout.png
 
