@@ -306,7 +306,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
 Review of the revision
 ----------------------
 
-The revision was reviewed against the specification, the revised plan and T1 to T13, with figures checked in the landed files and cases worked by hand. The centre spread's upper 0.25 %, the ckdiv constraint at band 0 and the preset's drive were found sound. The logic's 3 mW holds only if about 250 flip-flops or fewer are clocked in LOCKED (about 380 at the time of the review).
+The revision was reviewed against the specification, the revised plan and T1 to T13, with figures checked in the landed files and cases worked out in closed form. The centre spread's upper 0.25 %, the ckdiv constraint at band 0 and the preset's drive were found sound. The logic's 3 mW holds only if about 250 flip-flops or fewer are clocked in LOCKED (about 380 at the time of the review).
 
 .. list-table::
    :header-rows: 1

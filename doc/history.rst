@@ -93,7 +93,7 @@ In the same run the random jitter at tt was 11.02 ps rms: 9.66 from the V-to-I's
 The whole transistor loop
 -------------------------
 
-The whole transistor step run at tt in the CI run of commit 7234187 (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 36 ps at worst, 3.6 % of the 1 ns step (3.5 % on the schematic core in the schematic CI run). With the reference 1 ns late instead (the loop bench's lag run, then a make target of its own, at tt on the schematic core) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction had the right sign for both signs of phase error. That run's figures were taken by hand with the bench's commands, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for. Design review T5 makes a lead and a lag run part of the loop bench.
+The whole transistor step run at tt in the CI run of commit 7234187 (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 36 ps at worst, 3.6 % of the 1 ns step (3.5 % on the schematic core in the schematic CI run). With the reference 1 ns late instead (the loop bench's lag run, then a make target of its own, at tt on the schematic core) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction had the right sign for both signs of phase error. That run's figures were taken with the bench's commands run one at a time on its record, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for. Design review T5 makes a lead and a lag run part of the loop bench.
 
 The whole transistor loop's 1.5 us run at tt (``make loop-full`` on commit eb53b77, with the drawn combiner core extracted, before the changes to the divider bench, the MASH, the spread and the tank trim) locked. It started 1067 ps from lock after the preset, and its 12-cycle mean error ended at 54.6 ps against the 200 ps limit, with 5.95 mW and 1.5998 GHz out, in 81.6 CPU minutes and 155,548 time steps (the datasheet's plot of it). Each cycle's error sits up to 1.25 ns, two thirds of a ring period, either side of that mean, as the MASH's moduli 6, 4, 6 about 16/3 make it. The same run on the schematic core (commit e8babc5) ended at 54.7 ps, and the run before that, without the PFD's clearing pulse, at 385 ps (the design failures document, PFD started with dn on in the whole deck).
 

@@ -102,10 +102,10 @@ The bench reads ``ring_band_f_hz@T`` (to pick the lock band, the one nearest 533
 Results at tt
 -------------
 
-The model bench ran at tt under signoff (schematic, 1.2 V, 27 C). It characterised the blocks, ran the noise bench and wrote the parameter file, but stopped on a shell error of its own before the model's rows, so ``amelok-model rows`` was then run on that parameter file by hand. The model locked in band 16 with Icp 8.8 uA and Kv 322 MHz/V at the ring, for a 2.0 MHz bandwidth. A second column gives the noise bench run by hand at tt with a hand-written parameter file (band 17, the filter of the lpf bench) and the estimate at the plan's typical loop point (Icp 9 uA, Kv 317 MHz/V, N 16/3, R 17.7 kohm, C1 50 pF, C2 1.27 pF).
+The model bench ran at tt under signoff (schematic, 1.2 V, 27 C). It characterised the blocks, ran the noise bench and wrote the parameter file, but stopped on a shell error of its own before the model's rows, so ``amelok-model rows`` was then run on that parameter file outside the bench. The model locked in band 16 with Icp 8.8 uA and Kv 322 MHz/V at the ring, for a 2.0 MHz bandwidth. A second column gives the noise bench run outside signoff at tt with a parameter file written for it (band 17, the filter of the lpf bench) and the estimate at the plan's typical loop point (Icp 9 uA, Kv 317 MHz/V, N 16/3, R 17.7 kohm, C1 50 pF, C2 1.27 pF).
 
 ================================ ============ ============ ======================================================
-Source                           Model (ps)   By hand (ps) Noise at the source (model bench)
+Source                           Model (ps)   Direct (ps)  Noise at the source (model bench)
 ================================ ============ ============ ======================================================
 V-to-I (rail current)            9.65         9.64         55 pA/sqrt(Hz) white, flicker corner 4.2 MHz, sensitivity 425 per ampere
 ring devices                     4.91         4.81         free-running -100 dBc/Hz at 1 MHz from 538 MHz, flicker corner 4.6 MHz

@@ -106,7 +106,7 @@ The wiring lowers the free-running tank by 1.3 to 2.4 %, which the bank takes up
 Layout fault
 ------------
 
-``tests/faults/bank_cap_size.patch`` draws both MIM caps of bank bit 2 at bit 1's side (10.3 um for 14.6 um). The layout stays DRC-clean, but signoff's lvs reports ``XC2p is cap_cmim area=213.16 in the schematic and area=106.09 in the layout`` and the same for XC2n, so the fault entry in ``signoff/combiner.toml`` (``fails = "lvs"``) is caught. The kit's deck, run on the patched layout by hand, also reported a mismatch.
+``tests/faults/bank_cap_size.patch`` draws both MIM caps of bank bit 2 at bit 1's side (10.3 um for 14.6 um). The layout stays DRC-clean, but signoff's lvs reports ``XC2p is cap_cmim area=213.16 in the schematic and area=106.09 in the layout`` and the same for XC2n, so the fault entry in ``signoff/combiner.toml`` (``fails = "lvs"``) is caught. The kit's deck, run on the patched layout with ``make layout-lvs``'s wrapper, also reported a mismatch.
 
 Effect on the chip's figures
 ----------------------------
