@@ -489,7 +489,7 @@ Ring fine range at ss_bcs_hot (12.8 %)
   Band 16 is the lock band at this crossing (537 MHz at 0.575 V), and it tunes over only 12.8 % of the window. The V-to-I converter's ring mirror runs out of headroom. The ring's rail (vring) sits at 0.92 to 0.98 V across the window on a 1.14 V supply, so the 71-unit PMOS mirror is in triode at the top of the window, and the converter's transconductance falls to 0.70 mA/V against 1.13 to 1.35 at the other crossings. Two things push vring up together. The bcs resistor gives the beta multiplier 30 uA instead of 20 and lowers the converter's degeneration, which raises the standing current, and ss devices need a higher rail for that current. The same crossing halves the oscillator gain (153 MHz/V against 324 at tt). With the band's icp code and the bcs filter resistor, that puts Icp R Kv / N at about 0.50 of typical. This is an estimate from the block figures (copy current 25.0 uA, R 16.3 kohm), and the model should be run at this crossing to confirm it. The fix is a ring mirror that stays in saturation at vring 0.98 V and 1.14 V (a wider, shorter unit, or a ring that needs a lower rail), and a bias share in the converter that does not rise with the bcs resistor.
 
 Ring band step at ss_wcs_cold (5.57 %) and ff_wcs_cold (5.18 %)
-  Both misses are the step from band 0 to band 1. At the fast end the step goes as the LSB (12 fF of cap_cmim) over the node's own capacitance, and wcs raises the LSB by 10 % while the devices' capacitance stays. The locked slow corner already shows 5.2 % in the range bench. The step in mid-band stays at 2.9 to 3.0 %, and the lock band at these crossings lies far from band 0 (band 16 runs at 437 and 517 MHz at 0.575 V), so the fine range of the band that locks is not affected. An LSB about 12 % smaller (10.5 fF) would hold the step at 5 % at wcs, at the cost of some span at the slow end, which has plenty to spare (band 31 at 301 to 460 MHz).
+  Both misses are the step from band 0 to band 1. At the fast end the step goes as the LSB (12 fF of cap_cmim) over the node's own capacitance, and wcs raises the LSB by 10 % while the devices' capacitance stays. The locked slow corner already shows 5.11 % in the range bench (CI run of commit aa17a2b). The step in mid-band stays at 2.9 to 3.0 %, and the lock band at these crossings lies far from band 0 (band 16 runs at 437 and 517 MHz at 0.575 V), so the fine range of the band that locks is not affected. An LSB about 12 % smaller (10.5 fF) would hold the step at 5 % at wcs, at the cost of some span at the slow end, which has plenty to spare (band 31 at 301 to 460 MHz).
 
 Combiner bench refused at ss_wcs_cold
   The tank itself does well here. Codes 0 to 10 follow three times the ring, the best code (5) gives 890 mV with 5 codes of lock range on either side, and the common mode is 0.61 V. But codes 13 and 15 beat so strongly that the differential tank voltage has fewer than 15 zero crossings in the 10 ns window, the count's measure fails, and signoff voids the whole run. The table therefore shows an error. The figures above come from the run's log, which the script does not accept. Listing ``tb`` in the combiner bench's ``may_fail`` (or counting over a longer window) would let the run stand, since a code that does not lock is expected to give no count. The tail's drain sits at 94 mV at this crossing, so the tail transistor is in triode there.

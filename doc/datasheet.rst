@@ -574,7 +574,7 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - 5.57 % (ss) and 5.18 % (ff) from band 0 to band 1 against the plan's 5 %, at the fast end of the bank, which those corners do not lock in.
    * - Band step at the slow corner
      - pending, unmet
-     - 5.09 % from band 0 to band 1 against the plan's 5 %, at the same end of the bank (range bench in the CI run of commit 7234187, whose range figures the CI rehearsal of commit 5c6a122 repeated). The slow corner locks in band 10 or 11.
+     - 5.11 % from band 0 to band 1 against the plan's 5 %, at the same end of the bank (range bench in the CI run of commit aa17a2b; 5.09 % in the CI run of commit 7234187). The slow corner locks in band 10 or 11.
    * - Window comparator at low supply (crossing)
      - pending, unmet
      - Its thresholds follow the supply, so the high trip is 0.695 V at ff, 1.14 V and 125 C against 0.75 V.

@@ -21,7 +21,7 @@ First review
      - serious
      - 5-bit bank with steps of at most 5 %, nearest-band search at 0.575 V, drift at most 3 % at fixed vctrl, fine range at least 14 % over 0.35 to 0.80 V.
      - range bench prints every band's fine range and step; model ramp cases.
-     - Ring and range bench built. In the CI run of commit 7234187 the largest step is 4.58 % at tt and 4.00 % at fast, but 5.09 % at slow between bands 0 and 1, at the fast end of the bank, which the slow corner does not use (it locks in band 10 or 11). The lock band's fine range was 26.7, 18.5 and 29.9 % at tt, slow and fast on the first loop (range bench). The model's ramp cases run at every corner with no band change (model bench, ramp_band and the centre, fast and slow ramp cases).
+     - Ring and range bench built. In the CI run of commit 7234187 the largest step is 4.58 % at tt and 4.00 % at fast, but 5.09 % at slow between bands 0 and 1, at the fast end of the bank, which the slow corner does not use (it locks in band 10 or 11). The lock band's fine range was 26.7, 18.5 and 29.9 % at tt, slow and fast on the first loop (range bench). The model's ramp cases run at every corner with no band change (model bench, ramp_band and the centre, fast and slow ramp cases). In the CI run of commit aa17a2b the largest steps are 4.60 % at tt, 5.11 % at slow and 4.04 % at fast, each between bands 0 and 1.
    * - R2
      - Loop gain leaves its window over corners (a beta multiplier's Icp R goes as 1/(mu R) or T).
      - serious
