@@ -88,24 +88,25 @@ A measure that fails, a count window with fewer than 16 rising edges, a sweep th
 Figures at the corners
 ----------------------
 
-These come from the model bench on the schematic (``signoff sim signoff/amelok.toml model --corner C``), at each corner's own temperature (tt 27 C, slow 125 C, fast -40 C) unless a temperature is given.
+These come from the model bench in the CI run of commit aa17a2b (the combiner core extracted, every other block a schematic), at each corner's own temperature (tt 27 C, slow 125 C, fast -40 C) unless a temperature is given.
 
 ================================================ ================================ ================================ ================================
 Figure                                           tt                               slow                             fast
 ================================================ ================================ ================================ ================================
-Lock band and vctrl (the band table, 533.33 MHz) band 16 at 0.564 V               band 10 at 0.538 V               band 24 at 0.561 V
-Oscillator gain at the ring at lock              327 MHz/V                        248 MHz/V                        362 MHz/V
-Copy current at 0.575 V                          21.53 uA                         20.22 uA                         23.77 uA
+Lock band and vctrl (the band table, 533.33 MHz) band 16 at 0.565 V               band 10 at 0.539 V               band 24 at 0.561 V
+Oscillator gain, grid slope at that point        328 MHz/V                        247 MHz/V                        362 MHz/V
+Oscillator gain in the model's locked loop       324 MHz/V (band 16)              244 MHz/V (band 10)              345 MHz/V (band 25)
+Copy current at 0.575 V                          21.52 uA                         20.20 uA                         23.76 uA
 Pump ratio at code 4                             0.413                            0.388                            0.443
 R, C1, C2                                        17.72 kohm, 50.02 pF, 1.271 pF   19.88 kohm, 55.04 pF, 1.398 pF   15.81 kohm, 45.02 pF, 1.145 pF
 PFD overlap at zero phase error                  454 ps                           632 ps                           330 ps
-Window comparator thresholds                     0.745 V and 0.384 V              0.709 V and 0.363 V              0.781 V and 0.403 V
-Tank lock half-width (-40, 27, 125 C)            7.2 %, 9.9 %, at least 12.6 %    8.9 %, 10.6 %, at least 12.6 %   6.5 %, 8.9 %, at least 12.6 %
-Peak detector thresholds, codes 0 and 15         241 mV and 744 mV                278 mV and 886 mV                233 mV and 696 mV
+Window comparator thresholds                     0.745 V and 0.383 V              0.709 V and 0.363 V              0.781 V and 0.403 V
+Tank lock half-width (-40, 27, 125 C)            7.7 %, 9.8 %, at least 12.6 %    9.7 %, 13.3 %, 15.3 %            7.1 %, 9.8 %, at least 12.6 %
+Peak detector thresholds, codes 0 and 15         244 mV and 742 mV                278 mV and 886 mV                233 mV and 696 mV
 Bias start                                       132 ns                           166 ns                           106 ns
 ================================================ ================================ ================================ ================================
 
-The tt column comes from a run before the last changes to the bench (three trial swings a detector code with straight-line interpolation, narrower window-comparator ramps). Recomputed from that run's own detector logs with the parabola, its thresholds are 244 mV and 745 mV.
+The grid slope is the straight line between the two grid points around the lock point, scaled to the lock band. The loop's bandwidth follows the model's own gain at the vctrl where its cold start locked, in the band that the cold start chose, which at fast is band 25 rather than the table's band 24. A lock half-width marked "at least" is one where the tank followed to the end of the chirp.
 
 Run time
 --------
