@@ -152,3 +152,6 @@ Divider stopped at slow ring clocks
 
 CI at 842 CPU minutes
   ``.ci/run`` on a clean clone of commit 21a484a took 842 CPU minutes and 120 minutes on eight cores. Every bench ran longer than its figure needed: the range bench ran each of its 64 band ends as a deck of its own and counted the tank at every band near 1.6 GHz, the model bench counted 31 ring edges a window, the spur bench recorded 36 ring periods after 30 ns, the pump bench ran 16 locked periods, the loop bench counted its pinned run for 50 ns, and two circuit faults each reran the model bench at three corners. Each of these is now cut to what its figure needs, and every cut was measured once against the longer run (doc/characterisation.rst, doc/swing.rst, doc/spur.rst, doc/pump.rst, doc/model.rst). The bench total is still about 300 CPU minutes against 200 (signoff/pending, ci-time), most of it in the 90 ns tank verdict runs of the swing bench and the loop's preset.
+
+Loaded state moved by uic
+  The first closed-loop decks loaded the pinned run's end state with .ic and ``uic``. ``wrnodev`` writes only the circuit's nodes, so with ``uic`` the kit's transistors started from internal nodes at zero: in the probe deck at tt vctrl moved by 57 mV and the supply drew 1.6 A within 50 fs, and a two-inverter test lost 0.44 V on a node that should have held. The decks now load the state without ``uic``, so the operating point holds every written node and solves only the devices' internal nodes. The coil's nodes are left out, since no operating point has both ends of an inductor held apart, and the tank starts from rest.
