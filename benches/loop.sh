@@ -229,17 +229,18 @@ echo "preset_residual_pct = $(awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN {
 # The reference is placed against the divider's first edge after the state was written. An
 # edge within 1.2 ns of that instant leaves no room for the leading reference, so the pinned
 # run is then made 3 ns longer, which moves the instant past that edge.
-div_first_ns=$(first_divider_edge "$state")
-[ -n "$div_first_ns" ] || { echo "the divider gave no edge in the probe run (see $SIGNOFF_DIR/probe.log)" >&2; exit 1; }
-run_cost probe.log probe_
+probe_divider() {
+  div_first_ns=$(first_divider_edge "$state")
+  [ -n "$div_first_ns" ] || { echo "the divider gave no edge in the probe run (see $SIGNOFF_DIR/probe.log)" >&2; exit 1; }
+  run_cost probe.log "$1"
+}
+probe_divider probe_
 if awk -v d="$div_first_ns" 'BEGIN { exit !(d < 1.2) }'; then
   echo "divider_early_edge_ns = $div_first_ns"
   loop_deck pinned_later $((pinned_ns + 3)) 1000 "$vctrl" "$band" "$tank_code" pinned
   run_cost pinned_later.log pinned_later_
   state=pinned_later_state.ic
-  div_first_ns=$(first_divider_edge "$state")
-  [ -n "$div_first_ns" ] || { echo "the divider gave no edge in the probe run (see $SIGNOFF_DIR/probe.log)" >&2; exit 1; }
-  run_cost probe.log probe_later_
+  probe_divider probe_later_
 fi
 echo "divider_first_edge_ns = $div_first_ns"
 
@@ -327,6 +328,12 @@ finish "$settle_pid" settle
 start_error lock_error.txt settle_ 15e-9
 run_cost settle.log settle_
 
+# Zero-node change from V0 to the step_cycles-th reference edge of an error table: zero_change TABLE V0 NAME
+zero_change() {
+  awk -v v0="$2" -v n=$step_cycles -v name="$3" '!/^#/ && ++row == n { printf "%s = %.6f\n", name, ($4 - v0) * 1e3; found = 1 }
+       END { if (!found) { print "fewer than " n " reference edges in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
+}
+
 # Step run figures: divider periods against the MASH's word, the errors with the zero node at
 # each reference edge, its change from the start to the 12th reference edge, and each cycle's
 # pump charge against its error
@@ -338,9 +345,7 @@ step_figures() {
     --zero 'v(xdut.xlpf.zero)' --out "${name}_lock.txt" > /dev/null
   start_error "${name}_lock.txt" "$tag" 0
   v_start=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from 0 --to 1e-12 | awk '{ print $3 }')
-  echo "$v_start" > "${name}_zero_start.txt"
-  awk -v v0="$v_start" -v n=$step_cycles -v tag="$tag" '!/^#/ && ++row == n { printf "%szero_change_mv = %.6f\n", tag, ($4 - v0) * 1e3; found = 1 }
-       END { if (!found) { print "fewer than " n " reference edges in " FILENAME > "/dev/stderr"; exit 1 } }' "${name}_lock.txt"
+  zero_change "${name}_lock.txt" "$v_start" "${tag}zero_change_mv"
   "$meas" charge "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --i 'i(v.xdut.vpump)' --min-error-ps 100 \
     --out "${name}_charge.txt" | sed "s/^/${tag}/"
   run_cost "$name.log" "$tag"
@@ -374,8 +379,7 @@ model_step() {
     --fring "$fring" --delay-s "$(awk -v r="$ref_first" -v d="$div_first" 'BEGIN { printf "%.6e", r - d }')" \
     --moduli "${name}_moduli.txt" --cycles "$cycles" --out "${name}_model.txt" > "${name}_model.log" 2>&1 ||
     { echo "the model's $name run failed (see $SIGNOFF_DIR/${name}_model.log)" >&2; tail -3 "${name}_model.log" >&2; return 1; }
-  awk -v v0="$zero" -v n=$step_cycles -v tag="$tag" '!/^#/ && ++row == n { printf "%smodel_zero_change_mv = %.6f\n", tag, ($4 - v0) * 1e3; found = 1 }
-       END { if (!found) { print "fewer than " n " reference edges in " FILENAME > "/dev/stderr"; exit 1 } }' "${name}_model.txt"
+  zero_change "${name}_model.txt" "$zero" "${tag}model_zero_change_mv"
   "$meas" compare "${name}_lock.txt" --with "${name}_model.txt" --step-ps $step_ps --zero | sed "s/^compare_/${tag}compare_/"
 }
 # A model that cannot run leaves model_error_pct unprinted, so that row fails as not measured

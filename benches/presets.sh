@@ -8,14 +8,19 @@ ring_target_hz=533.333e6
 ring_run_from=20
 ring_run_to=80
 
+# The tail bias's diode and the combiner's switch gates on the six phases
+ring_loads() {
+  echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
+  for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
+}
+
 # Ring frequency at one vctrl and band, the ring loaded by the combiner's switch gates
 ring_run() {
   local name=$1 vctrl=$2 band=$3
   {
     deck_head "ring run at vctrl $vctrl, band $band"
     ring_fixture "$vctrl" "$band"
-    echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
-    for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
+    ring_loads
     echo ".tran 20p ${ring_run_to}n"
     echo ".meas tran icopy avg i(vcopy) from=${ring_run_from}n to=${ring_run_to}n"
     echo ".control"

@@ -29,8 +29,7 @@ ring_steps() {
     for bit in 0 1 2 3 4; do
       echo "vband$bit bandsrc$bit 0 $(step_pwl $(for s in "${settings[@]%%:*}"; do echo "{vdd*$(( (s >> bit) & 1 ))}"; done))"
     done
-    echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
-    for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
+    ring_loads
     echo ".tran 20p ${stop}n"
     echo ".control"
     echo "set wr_singlescale"

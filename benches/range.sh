@@ -122,8 +122,7 @@ sweep_segment() {
     deck_head "ring bands $first to $last at vctrl $vc"
     ring_fixture "$vc" "$first" | grep -v -E '^(vband|rband)'
     band_sources "$name.schedule"
-    echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
-    for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
+    ring_loads
     echo ".tran $(awk -v f="$step_hz" 'BEGIN { printf "%.4e", 1 / (50 * f) }') $stop"
     echo ".control"
     echo "set wr_singlescale"

@@ -13,8 +13,7 @@ spur_ring() {
   {
     deck_head "ring search run at vctrl $vctrl, band $band"
     ring_fixture "$vctrl" "$band"
-    echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
-    for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
+    ring_loads
     echo ".tran 25p 26n"
     echo ".control"
     echo "set wr_singlescale"

@@ -77,15 +77,18 @@ ErrorTable read_error_table(const std::string& path)
         if (line.empty() || line[0] == '#')
             continue;
         std::istringstream fields(line);
+        auto garbled = [&] {
+            return std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps [zero_v]'");
+        };
         double time, error, mean, zero;
         std::string rest;
         if (!(fields >> time >> error >> mean) || !std::isfinite(time) || !std::isfinite(error))
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps [zero_v]'");
+            throw garbled();
         bool has_zero = bool(fields >> zero);
         if (!has_zero && !fields.eof())
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps [zero_v]'");
+            throw garbled();
         if (has_zero && ((fields >> rest) || !std::isfinite(zero)))
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'time_s error_ps mean_ps [zero_v]'");
+            throw garbled();
         if (!table.time.empty() && has_zero != (table.zero.size() == table.time.size()))
             throw std::runtime_error(path + ":" + std::to_string(number) + ": the zero-node column comes and goes");
         if (!table.time.empty() && time <= table.time.back())
@@ -100,14 +103,17 @@ ErrorTable read_error_table(const std::string& path)
     return table;
 }
 
+// Index of a table's first row after FROM
+static size_t first_after(const ErrorTable& table, double from)
+{
+    return size_t(std::upper_bound(table.time.begin(), table.time.end(), from) - table.time.begin());
+}
+
 CompareResult compare_means(const ErrorTable& a, double from_a, const ErrorTable& b, double from_b,
                             size_t mean_length)
 {
     if (mean_length < 1)
         throw std::runtime_error("the mean length must be at least 1");
-    auto first_after = [](const ErrorTable& table, double from) {
-        return size_t(std::upper_bound(table.time.begin(), table.time.end(), from) - table.time.begin());
-    };
     size_t start_a = first_after(a, from_a), start_b = first_after(b, from_b);
     CompareResult result;
     result.cycles = std::min(a.time.size() - start_a, b.time.size() - start_b);
@@ -137,9 +143,6 @@ TrajectoryResult compare_trajectories(const ErrorTable& a, double from_a, const 
 {
     if (a.zero.size() != a.time.size() || b.zero.size() != b.time.size())
         throw std::runtime_error("a table has no zero-node column");
-    auto first_after = [](const ErrorTable& table, double from) {
-        return size_t(std::upper_bound(table.time.begin(), table.time.end(), from) - table.time.begin());
-    };
     size_t start_a = first_after(a, from_a), start_b = first_after(b, from_b);
     TrajectoryResult result;
     result.cycles = std::min(a.time.size() - start_a, b.time.size() - start_b);
