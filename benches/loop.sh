@@ -8,6 +8,11 @@ mode=${1:-split}
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
+# d_cosim's Icarus loses a sim_args path of about 50 characters or more (the settling run's
+# divider gave no edge from a clone under /tmp/tmp.XXXXXXXXXX), so the decks name the
+# compiled logic by a link in the run folder
+ln -sf "$root/build/rtl/mash_cosim.vvp" "$root/build/rtl/divider_model.vvp" .
+
 # The settling run keeps its whole 1.5 us, since its 12-cycle mean has not flattened earlier.
 # At tt it went from -115 ps at 470 ns to -63 ps at 1.03 us and -39 ps at 1.43 us.
 stop_ns=${AMELOK_STOP_NS:-1500}
@@ -45,7 +50,7 @@ loop_deck() {
     echo "amash [ckdiv_d rstn_d] [d3 d2 d1 d0] mash"
     echo "adac [d3 d2 d1 d0] [q3 q2 q1 q0] dac"
     echo ".model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
-    echo ".model mash d_cosim simulation=\"ivlng\" sim_args=[\"$root/build/rtl/mash_cosim.vvp\"] delay=10p"
+    echo ".model mash d_cosim simulation=\"ivlng\" sim_args=[\"mash_cosim.vvp\"] delay=10p"
     echo ".model dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p"
     for bit in 0 1 2 3; do echo "xpbuf$bit p$bit q$bit vddl 0 sg13g2_buf_1"; done
 
@@ -291,7 +296,7 @@ settle_deck() {
     echo ".include sg13g2_stdcell.spice"
     echo ".options method=trap"
     echo ".param fring=$f_last kv=$kv vlock=$vctrl icopy=$icopy vctrl0=$vctrl delay=${delay}n"
-    echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"$root/build/rtl/divider_model.vvp\"] delay=10p"
+    echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"divider_model.vvp\"] delay=10p"
     echo ".include $root/benches/behav/settle.spice"
     tie icp 3 "$icp_code"
     pfd_ic xpfd
