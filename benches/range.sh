@@ -61,8 +61,180 @@ test_band_counts() {
   echo "test_band_counts: pass"
 }
 
+# The points of one end of the run, outermost output first: end_grid END RING_TABLE BANDS.
+# Every band of BANDS at four vctrl steps of 0.075 V in from the window's end (0.35 V for END 0,
+# 0.80 V for END 1), with the output that the straight line between the band's ring ends in
+# RING_TABLE ('band f_low f_high') puts there. Prints 'band vctrl f_guess'.
+end_grid() {
+  local end=$1 table=$2 bands=$3 order=-g
+  (( end )) && order=-gr
+  awk -v end="$end" '
+    function number(x) { return x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
+    FILENAME == ARGV[1] && NF == 1 && $1 ~ /^[0-9]+$/ { want[$1] = 1; n++; next }
+    FILENAME == ARGV[2] && NF == 3 && $1 ~ /^[0-9]+$/ && number($2) && number($3) && $2 > 0 && $3 > $2 {
+      low[$1] = $2; high[$1] = $3; next }
+    { printf "end_grid: garbled line %d of %s: %s\n", FNR, FILENAME, $0 > "/dev/stderr"; bad = 1; exit 2 }
+    END {
+      if (bad) exit 2
+      if (!n) { print "end_grid: no bands" > "/dev/stderr"; exit 2 }
+      for (band in want) {
+        if (!(band in low)) { printf "end_grid: band %d is not in the ring table\n", band > "/dev/stderr"; exit 2 }
+        for (step = 0; step < 4; step++) {
+          v = end ? 0.80 - 0.075 * step : 0.35 + 0.075 * step
+          printf "%d %.3f %.6e\n", band, v, low[band] + (high[band] - low[band]) * (v - 0.35) / 0.45 } } }' \
+    "$bands" "$table" | sort -k3,3"${order#-}" -k1,1n
+}
+
+# Index of the first point of a grid to run: first_point GRID FREE FAST SLOW WIDE_FAST WIDE_SLOW.
+# A point is within reach of a lock range when some code's free-running tank (FREE, 'code f')
+# lies from SLOW below to FAST above it. The outermost point is run first when the wide range
+# reaches it, otherwise the outermost point that the assumed range reaches, or the innermost.
+first_point() {
+  awk -v fast="$3" -v slow="$4" -v wide_fast="$5" -v wide_slow="$6" '
+    function number(x) { return x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
+    function reach(f, up, down,   k, e) {
+      for (k = 0; k < codes; k++) { e = free[k] / f - 1; if (e <= up && e >= -down) return 1 }
+      return 0 }
+    FILENAME == ARGV[1] && NF == 3 && number($3) && $3 > 0 { f[n++] = $3; next }
+    FILENAME == ARGV[2] && NF == 2 && number($2) && $2 > 0 { free[codes++] = $2; next }
+    { printf "first_point: garbled line %d of %s: %s\n", FNR, FILENAME, $0 > "/dev/stderr"; bad = 1; exit 2 }
+    END {
+      if (bad) exit 2
+      if (!n || !codes) { print "first_point: an empty grid or tank table" > "/dev/stderr"; exit 2 }
+      if (reach(f[0], wide_fast, wide_slow)) { print 0; exit }
+      for (i = 0; i < n; i++) if (reach(f[i], fast, slow)) { print i; exit }
+      print n - 1 }' "$1" "$2"
+}
+
+# Outermost point that follows, into $found, for points 0 (outermost) to COUNT - 1 that follow
+# from some index inward: outermost_follow COUNT GUESS PROBE. PROBE INDEX sets $held to 1 or 0.
+# From GUESS the search steps out (where it follows) or in (where it does not) by 1, 2, 4
+# points, a step that would pass the grid's end trying the end point instead, and then bisects.
+# $found is COUNT when no point follows. PROBE is called as a plain command, never as a
+# condition, so that a failed run still stops the bench.
+outermost_follow() {
+  local count=$1 guess=$2 probe=$3 below=-1 above=$1 step=1 index middle
+  "$probe" "$guess"
+  if (( held )); then
+    above=$guess
+    while index=$((above - step)); (( index > below || (index = below + 1) < above )); do
+      "$probe" "$index"
+      if (( held )); then above=$index; step=$((step * 2)); else below=$index; break; fi
+    done
+  else
+    below=$guess
+    while index=$((below + step)); (( index < above || (index = above - 1) > below )); do
+      "$probe" "$index"
+      if (( held )); then above=$index; break; else below=$index; step=$((step * 2)); fi
+    done
+  fi
+  while (( above - below > 1 )); do
+    middle=$(( (above + below) / 2 ))
+    "$probe" "$middle"
+    if (( held )); then above=$middle; else below=$middle; fi
+  done
+  found=$above
+}
+
+# The output's table over the run: output_table RING_TABLE BANDS LOW_END HIGH_END, where each
+# end file holds 'band vctrl code tank_hz' of the point found at that end. A band takes an end's
+# tank count where its ring end lies beyond it or the end is its own, since the output covers
+# only what the tank follows. A band left with no range leaves the run.
+output_table() {
+  awk 'function number(x) { return x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
+       FILENAME == ARGV[1] && NF == 3 && $1 ~ /^[0-9]+$/ && number($2) && number($3) { low[$1] = $2; high[$1] = $3; next }
+       FILENAME == ARGV[2] && NF == 1 && $1 ~ /^[0-9]+$/ { near[n++] = $1; next }
+       (FILENAME == ARGV[3] || FILENAME == ARGV[4]) && FNR == 1 && NF == 4 && $1 ~ /^[0-9]+$/ && number($4) && $4 > 0 {
+         e = (FILENAME == ARGV[4]); end_band[e] = $1; end_hz[e] = $4; ends++; next }
+       { printf "output_table: garbled line %d of %s: %s\n", FNR, FILENAME, $0 > "/dev/stderr"; bad = 1; exit 2 }
+       END {
+         if (bad) exit 2
+         if (ends != 2 || !n) { print "output_table: needs a band list and one point at each end" > "/dev/stderr"; exit 2 }
+         for (i = 0; i < n; i++) {
+           b = near[i]
+           if (!(b in low)) { printf "output_table: band %d is not in the ring table\n", b > "/dev/stderr"; exit 2 }
+           l = (b == end_band[0] || low[b] < end_hz[0]) ? end_hz[0] : low[b]
+           h = (b == end_band[1] || high[b] > end_hz[1]) ? end_hz[1] : high[b]
+           if (l < h) printf "%d %.6e %.6e\n", b, l, h } }' "$@"
+}
+
+# Tests of the grid, the first point, the search and the output table with known answers
+test_range_search() {
+  local dir index guess expected probes calls
+  dir=$(mktemp -d)
+  trap 'rm -rf "$dir"' RETURN
+  fail() { echo "test_range_search: $*" >&2; exit 1; }
+
+  # bands 4 and 5 of three, 1.4 to 1.85 and 1.35 to 1.8 GHz: a vctrl step moves 75 MHz
+  printf '3 1.45e9 1.9e9\n4 1.4e9 1.85e9\n5 1.35e9 1.8e9\n' > "$dir/ring"
+  printf '5\n4\n' > "$dir/bands"
+  end_grid 0 "$dir/ring" "$dir/bands" > "$dir/grid0"
+  end_grid 1 "$dir/ring" "$dir/bands" > "$dir/grid1"
+  [ "$(wc -l < "$dir/grid0")" = 8 ] || fail "the low grid has $(wc -l < "$dir/grid0") points, expected 8"
+  [ "$(head -3 "$dir/grid0" | awk '{ printf "%s/%s ", $1, $2 }')" = "5/0.350 4/0.350 5/0.425 " ] ||
+    fail "the low grid starts $(head -3 "$dir/grid0" | tr '\n' ' '), expected band 5 and 4 at 0.35 V, then 5 at 0.425 V"
+  awk 'NR == 3 { exit !($3 > 1.42499e9 && $3 < 1.42501e9) }' "$dir/grid0" ||
+    fail "band 5 at 0.425 V guessed $(sed -n 3p "$dir/grid0"), expected 1.425 GHz"
+  [ "$(head -2 "$dir/grid1" | awk '{ printf "%s/%s ", $1, $2 }')" = "4/0.800 5/0.800 " ] ||
+    fail "the high grid starts $(head -2 "$dir/grid1" | tr '\n' ' '), expected band 4, then 5 at 0.80 V"
+  if end_grid 0 <(sed 's/^4 1.4e9/4 1.4e9x/' "$dir/ring") "$dir/bands" > /dev/null 2>&1; then fail "a garbled ring table passed"; fi
+  if end_grid 0 "$dir/ring" <(echo 6) > /dev/null 2>&1; then fail "a band missing from the ring table passed"; fi
+  if end_grid 0 "$dir/ring" /dev/null > /dev/null 2>&1; then fail "an empty band list passed"; fi
+
+  # the bank's lowest code at 1.5 GHz: 5 % fast reaches 1.4286 GHz, 8 % fast 1.3889 GHz
+  printf '0 1.7e9\n1 1.6e9\n2 1.5e9\n' > "$dir/free"
+  index=$(first_point "$dir/grid0" "$dir/free" 0.05 0.095 0.08 0.11)
+  [ "$index" = 3 ] || fail "first_point gave point $index at the low end, expected 3 (band 4 at 0.425 V, 1.475 GHz)"
+  index=$(first_point "$dir/grid0" "$dir/free" 0.05 0.095 0.12 0.11)
+  [ "$index" = 0 ] || fail "first_point with a 12 % range gave point $index, expected the outermost"
+  # the top code 8.1 % below band 4 at 0.80 V and 5.6 % below band 5
+  index=$(first_point "$dir/grid1" "$dir/free" 0.05 0.095 0.08 0.05)
+  [ "$index" = 0 ] || fail "first_point gave point $index at the high end, expected the outermost"
+  index=$(first_point "$dir/grid1" "$dir/free" 0.05 0.06 0.08 0.05)
+  [ "$index" = 1 ] || fail "first_point gave point $index at the high end, expected 1 (band 5 at 0.80 V, 1.80 GHz)"
+  if first_point "$dir/grid0" <(echo "2 1.5e9x") 0.05 0.095 0.08 0.11 > /dev/null 2>&1; then fail "a garbled tank table passed"; fi
+  if first_point "$dir/grid0" /dev/null 0.05 0.095 0.08 0.11 > /dev/null 2>&1; then fail "an empty tank table passed"; fi
+
+  # every outermost point from 0 to 12 (none follows) from three guesses
+  threshold_probe() { calls=$((calls + 1)); held=$(( $1 >= expected )); echo "$1" >> "$dir/probed"; }
+  for expected in 0 1 5 11 12; do
+    for guess in 0 5 11; do
+      calls=0; : > "$dir/probed"
+      outermost_follow 12 "$guess" threshold_probe
+      [ "$found" = "$expected" ] || fail "the search from point $guess found $found, expected $expected"
+      (( calls <= 8 )) || fail "the search from point $guess took $calls runs for point $expected"
+      awk '$1 < 0 || $1 > 11 { exit 1 }' "$dir/probed" || fail "the search ran a point outside the grid"
+    done
+  done
+  # a good guess takes two runs, an outermost one that follows takes one
+  expected=5 calls=0; outermost_follow 12 5 threshold_probe
+  [ "$calls" = 2 ] || fail "from the end point itself the search took $calls runs, expected 2"
+  expected=0 calls=0; outermost_follow 12 0 threshold_probe
+  [ "$calls" = 1 ] || fail "from the outermost point that follows the search took $calls runs, expected 1"
+  failing_probe() { exit 3; }
+  if ( outermost_follow 12 5 failing_probe ) 2> /dev/null; then fail "a failed run did not stop the search"; fi
+
+  # the low end at band 5 at 0.425 V: band 4 (ring end 1.40 GHz) takes the end's count too;
+  # the high end at band 4 at 0.80 V: band 5 keeps its ring end
+  echo "5 0.425 15 1.43e9" > "$dir/low"
+  echo "4 0.800 0 1.851e9" > "$dir/high"
+  output_table "$dir/ring" "$dir/bands" "$dir/low" "$dir/high" > "$dir/table"
+  [ "$(cat "$dir/table")" = "$(printf '5 1.430000e+09 1.800000e+09\n4 1.430000e+09 1.851000e+09')" ] ||
+    fail "output_table gave '$(cat "$dir/table")'"
+  # a low end above band 5's top takes the band out
+  echo "4 0.575 3 1.81e9" > "$dir/low"
+  [ "$(output_table "$dir/ring" "$dir/bands" "$dir/low" "$dir/high" | awk '{ print $1 }')" = 4 ] ||
+    fail "a band above the low end stayed in the run"
+  if output_table "$dir/ring" "$dir/bands" <(echo "4 0.575 3 none") "$dir/high" > /dev/null 2>&1; then
+    fail "an end with no tank count passed"
+  fi
+  if output_table "$dir/ring" "$dir/bands" /dev/null "$dir/high" > /dev/null 2>&1; then fail "a missing end passed"; fi
+  echo "test_range_search: pass"
+}
+
 if [ "${1:-}" = test ]; then
   test_band_counts
+  test_range_search
   exit 0
 fi
 
@@ -189,85 +361,78 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
      END { print band - 1; print band; print band + 1 }' ring_table.txt |
   awk '$1 >= 0 && $1 <= 31' > near_bands.txt
 
-# One end of a band counted at the tank, moved in by 0.075 V at a time (three times at most)
-# where the tank cannot follow, since the output covers only what the tank follows. A code
-# follows when the tank holds its phase against three times the ring over the follow window
-# (tank_end). Every step is run: the lock range varies too much to skip one from the
-# free-running prediction (at tt code 15 followed 7.6 % fast at 1.353 GHz, while at fast it
-# did not follow 5.5 % fast at 1.447 GHz). Prints 'vctrl code tank_hz' for BAND END
-# RING_LOW RING_HIGH, tank_hz 'none' when no step follows.
-tank_end_job() {
-  local band=$1 end=$2 ring_low=$3 ring_high=$4 f_out=none code=none step vc f_guess result f_tank
-  for step in 0 1 2 3; do
-    vc=$(awk -v e="$end" -v s="$step" 'BEGIN { printf "%.3f", e ? 0.80 - 0.075 * s : 0.35 + 0.075 * s }')
-    f_guess=$(awk -v v="$vc" -v l="$ring_low" -v h="$ring_high" 'BEGIN { printf "%.6e", 3 * (l + (h - l) * (v - 0.35) / 0.45) }')
-    result=$(tank_end "tank_b${band}_v${vc/./}" "$band" "$vc" "$f_guess")
-    read -r code f_tank <<< "$result"
-    if [ "$f_tank" != none ]; then f_out=$f_tank; break; fi
-  done
-  echo "$vc $code $f_out"
+# The run's two outer ends are counted at the tank, since the output covers only what the tank
+# follows. Each end is searched on a grid of the run's bands at four vctrl steps of 0.075 V in
+# from the window's end, taken in order of the output that the ring's straight line puts there
+# (end_grid). A point follows when the code that tank_end picks holds its phase against three
+# times the ring over the follow window, and the end is the outermost point that follows. The
+# search takes the tank's reach as the same at every band, so that whether a point follows
+# depends on its output alone. Where the ring sets the end, the outermost point follows and is
+# the only run. Where the bank sets it, the end is a point that follows next to one that does
+# not, two runs when the search starts at either. At fast the bank set the low end (band 23 at
+# 0.425 V followed at 1.4808 GHz, band 24 at 0.425 V did not at 1.447 GHz, 5.5 % below code
+# 15's free-running tank).
+#
+# The outermost point is run first when a lock range as wide as the widest that followed on the
+# drawn core reaches it (at tt code 15 followed band 17 at 0.35 V 7.6 % fast), and otherwise
+# the outermost point within tank_predict's assumed lock range. Only the number of runs
+# depends on these ranges.
+end_first_fast=0.08
+end_first_slow=0.11
+
+# Every band whose ring end lies beyond an end takes the end's tank count (output_table). This
+# moved band_overlap at fast from 1069 to about 1724 % of a step (CI of commit aa17a2b against
+# the search), because bands 24 and 25 no longer keep the higher ends at which the tank first
+# followed them, 0.075 V apart. Every other end of the run is the ring's own count, which the
+# tank follows exactly where it follows at all. At tt the ring under the running combiner
+# counted up to 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4 against
+# 845.1 with every end counted at the tank.
+
+# One grid point's verdict into $held, its record appended to points.txt
+point_follows() {
+  local index=$1 band vc f_guess result code f_tank
+  read -r band vc f_guess < <(sed -n "$((index + 1))p" grid.txt)
+  [ -n "${f_guess:-}" ] || { echo "point_follows: no point $index in $PWD/grid.txt" >&2; exit 1; }
+  result=$(tank_end "tank_b${band}_v${vc/./}" "$band" "$vc" "$f_guess")
+  read -r code f_tank <<< "$result"
+  [ -n "${f_tank:-}" ] || { echo "point_follows: tank_end gave no result at band $band, vctrl $vc" >&2; exit 1; }
+  echo "$index $band $vc $code $f_tank" >> points.txt
+  held=0
+  [ "$f_tank" = none ] || held=1
 }
 
-# The tank runs only at the run's outer ends. The slowest band's low end and the fastest band's
-# high end are counted at the tank first. Where the tank follows there only once moved in, the
-# range's end is set by the tank's bank rather than by the ring, so the next band inward is
-# counted at that end too, as long as its ring end lies beyond the end found so far (at fast,
-# bands 25, 24 and 23 at the low end). Every other end of the run is the ring's own count,
-# which the tank follows exactly where it follows at all. At tt the ring under the running
-# combiner counted up to 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4
-# against 845.1 with every end counted at the tank. A band whose end the tank follows at no
-# step leaves the run. The two ends run side by side, each band's end in a folder of its own.
-# Prints 'band vctrl code tank_hz' for each end counted to outer_endEND.txt.
-outer_end() {
-  local end=$1 band dir ring_low ring_high ring_end best=none vc code f_tank
-  local -a bands
-  if (( end == 0 )); then mapfile -t bands < <(sort -n -r near_bands.txt); else mapfile -t bands < <(sort -n near_bands.txt); fi
-  : > "outer_end$end.txt"
-  for band in "${bands[@]}"; do
-    ring_low=$(awk -v b="$band" '$1 == b { print $2 / 3 }' ring_table.txt)
-    ring_high=$(awk -v b="$band" '$1 == b { print $3 / 3 }' ring_table.txt)
-    ring_end=$(awk -v l="$ring_low" -v h="$ring_high" -v e="$end" 'BEGIN { printf "%.6e", 3 * (e ? h : l) }')
-    if [ "$best" != none ] && awk -v r="$ring_end" -v b="$best" -v e="$end" 'BEGIN { exit !(e ? r <= b : r >= b) }'; then
-      break
-    fi
-    dir="tank_b${band}_end$end"
-    mkdir -p "$dir"
-    cp .spiceinit tank_free.txt "$dir"/
-    ( cd "$dir"; tank_end_job "$band" "$end" "$ring_low" "$ring_high" ) > "$dir/result.txt" 2> "$dir/job.log" &
-    wait "$!" || { echo "tank job $dir failed (see $PWD/$dir/job.log)" >&2; tail -5 "$dir/job.log" >&2; exit 1; }
-    read -r vc code f_tank < "$dir/result.txt"
-    echo "$band $vc $code $f_tank" >> "outer_end$end.txt"
-    [ "$f_tank" != none ] || continue
-    if [ "$best" = none ] || awk -v f="$f_tank" -v b="$best" -v e="$end" 'BEGIN { exit !(e ? f > b : f < b) }'; then
-      best=$f_tank
-    fi
-    # followed at the window's own end: the ring sets the range here
-    if [ "$vc" = "$(awk -v e="$end" 'BEGIN { printf "%.3f", e ? 0.80 : 0.35 }')" ]; then break; fi
-  done
-  [ "$best" != none ] || { echo "no band of the run follows at end $end" >&2; exit 1; }
+# One end of the run in its own folder: prints 'band vctrl code tank_hz' of its end point to
+# end_pointEND.txt
+end_search() {
+  local end=$1 dir="tank_end$1" count first
+  mkdir -p "$dir"
+  cp .spiceinit tank_free.txt "$dir"/
+  cd "$dir"
+  end_grid "$end" ../ring_table.txt ../near_bands.txt > grid.txt
+  count=$(wc -l < grid.txt)
+  first=$(first_point grid.txt tank_free.txt $tank_lock_fast $tank_lock_slow $end_first_fast $end_first_slow)
+  : > points.txt
+  outermost_follow "$count" "$first" point_follows
+  (( found < count )) || { echo "no point of the run follows at end $end (see $PWD/points.txt)" >&2; exit 1; }
+  awk -v i="$found" '$1 == i { print $2, $3, $4, $5; exit }' points.txt > "../end_point$end.txt"
 }
+
+# Both ends side by side, as waited background jobs (errexit holds inside them)
 tank_free
-( outer_end 0 ) &
+( end_search 0 ) &
 low_pid=$!
-( outer_end 1 ) &
+( end_search 1 ) &
 high_pid=$!
-wait "$low_pid" || exit 1
-wait "$high_pid" || exit 1
+wait "$low_pid" || { echo "the low end's search failed (see $PWD/tank_end0)" >&2; exit 1; }
+wait "$high_pid" || { echo "the high end's search failed (see $PWD/tank_end1)" >&2; exit 1; }
 
-# The run's table: tank counts where the tank was run, the ring's elsewhere; a band that the
-# tank follows at no step at one end leaves the run
 for end in 0 1; do
-  while read -r band vc code f_tank; do
-    [ "$f_tank" != none ] || continue
-    echo "tank_b${band}_end${end}_vctrl = $vc"
-    echo "tank_b${band}_end${end}_code = $code"
-  done < "outer_end$end.txt"
+  read -r band vc code f_tank < "end_point$end.txt"
+  echo "tank_end${end}_band = $band"
+  echo "tank_end${end}_vctrl = $vc"
+  echo "tank_end${end}_code = $code"
+  echo "tank_end${end}_runs = $(wc -l < "tank_end$end/points.txt")"
 done
-awk 'FILENAME == "outer_end0.txt" { low[$1] = $4; next }
-     FILENAME == "outer_end1.txt" { high[$1] = $4; next }
-     FILENAME == "near_bands.txt" { near[$1] = 1; next }
-     $1 in near {
-       l = ($1 in low) ? low[$1] : $2; h = ($1 in high) ? high[$1] : $3
-       if (l != "none" && h != "none") print $1, l, h }' outer_end0.txt outer_end1.txt near_bands.txt ring_table.txt > output_table.txt
+output_table ring_table.txt near_bands.txt end_point0.txt end_point1.txt > output_table.txt
 "$meas" range output_table.txt --target 1.6e9 | grep -E "^(fmin_ghz|fmax_ghz|overlap_pct) "
 report_cpu bench_cpu_minutes
