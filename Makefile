@@ -46,7 +46,7 @@ tank-drift-test: build/bin/amelok-meas
 swing-test:
 	bash benches/swing.sh test
 
-# The range bench's band counts against known edge lists and broken inputs
+# The range bench's band counts and end search against known answers and broken inputs
 .PHONY: range-test
 range-test:
 	bash benches/range.sh test

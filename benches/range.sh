@@ -361,32 +361,28 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
      END { print band - 1; print band; print band + 1 }' ring_table.txt |
   awk '$1 >= 0 && $1 <= 31' > near_bands.txt
 
-# The run's two outer ends are counted at the tank, since the output covers only what the tank
-# follows. Each end is searched on a grid of the run's bands at four vctrl steps of 0.075 V in
-# from the window's end, taken in order of the output that the ring's straight line puts there
-# (end_grid). A point follows when the code that tank_end picks holds its phase against three
-# times the ring over the follow window, and the end is the outermost point that follows. The
-# search takes the tank's reach as the same at every band, so that whether a point follows
-# depends on its output alone. Where the ring sets the end, the outermost point follows and is
-# the only run. Where the bank sets it, the end is a point that follows next to one that does
-# not, two runs when the search starts at either. At fast the bank set the low end (band 23 at
-# 0.425 V followed at 1.4808 GHz, band 24 at 0.425 V did not at 1.447 GHz, 5.5 % below code
-# 15's free-running tank).
+# Outer ends at the tank
+# Each end is the outermost point of a grid that the tank follows: the run's bands at four
+# vctrl steps of 0.075 V in from the window's end, in order of the output that the ring table
+# puts there (end_grid). We take the tank's reach as the same at every band, so that following
+# depends on the output alone and the search may skip and bisect. An end that the ring sets
+# costs one verdict, and one that the bank sets costs two, the point and its outward neighbour
+# (at fast band 23 at 0.425 V followed at 1.4808 GHz, and band 24 at 0.425 V did not at
+# 1.4489 GHz, with code 15's free-running tank 5.4 % above it).
 #
-# The outermost point is run first when a lock range as wide as the widest that followed on the
-# drawn core reaches it (at tt code 15 followed band 17 at 0.35 V 7.6 % fast), and otherwise
-# the outermost point within tank_predict's assumed lock range. Only the number of runs
-# depends on these ranges.
+# The outermost point is tried first where a lock range as wide as the widest seen on the drawn
+# core reaches it (code 15 followed 7.6 % fast at tt), otherwise the search starts at the
+# outermost point within tank_predict's assumed range. These ranges set only the number of runs.
 end_first_fast=0.08
 end_first_slow=0.11
 
-# Every band whose ring end lies beyond an end takes the end's tank count (output_table). This
-# moved band_overlap at fast from 1069 to about 1724 % of a step (CI of commit aa17a2b against
-# the search), because bands 24 and 25 no longer keep the higher ends at which the tank first
-# followed them, 0.075 V apart. Every other end of the run is the ring's own count, which the
-# tank follows exactly where it follows at all. At tt the ring under the running combiner
-# counted up to 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4 against
-# 845.1 with every end counted at the tank.
+# A band whose ring end lies beyond an end takes the end's tank count (output_table). At fast
+# bands 24 and 25 therefore take 1.4808 GHz instead of their own first-following points (0.50 V,
+# 1.5323 and 1.5008 GHz in signoff sim at fast on commit cde72ae), and overlap_pct went from
+# 1069 (CI of commit aa17a2b) to 1724.2 (signoff sim at fast on commit 077f3d9), with fmin and
+# fmax unchanged. The other ends of the run are ring counts. At tt the ring under the running combiner counted up to 0.09 % faster
+# at 0.80 V than in the sweep, and overlap_pct read 833.4 against 845.1 with every end counted
+# at the tank.
 
 # One grid point's verdict into $held, its record appended to points.txt
 point_follows() {

@@ -137,3 +137,28 @@ tank_swing_fit_error_pct         1.16 to 1.15      5.79 to 5.62      1.78 to 2.6
 The grid's counts moved by at most 0.07 % and the copy current by at most 0.1 %, because the ring still creeps up by about 0.1 % for some 60 ns after a vctrl step and the shorter window ends earlier on that creep. The settling drift doubles for the same reason, since it compares the two halves of a window half as long. The filter and peak detector fits did not change (0.001 % and 16.5, 14.4 and 15.0 mV). Counting the tank over 5 to 12 ns instead of 5 to 14 ns moved the free-running table by at most 0.1 %, the lock width by at most 0.7 % and a code's swing by at most 1.8 %.
 
 Shorter peak detector runs (30 ns) and a coarser grid for the tank's AC resonance (61 points) were tried at tt and dropped. The first lowered the thresholds by 3 %, and the second read the resonance of code 7 above that of code 6 at -40 C and put the swing fit error there at 6.7 %. Neither saved much, since the AC deck's time goes to its sixteen operating points.
+
+Tuning range
+------------
+
+The range bench (``benches/range.sh``, bench ``range``) counts every band on the ring alone at both ends of the vctrl window, 0.35 and 0.80 V, in one sweep a window end. The run of bands that holds 1.60 GHz is the band whose centre lies nearest it and its two neighbours. The run's two outer ends are then counted at the tank, because the output covers only what the tank follows, and those tank runs of about 90 ns are most of the bench's time.
+
+Each outer end is searched on a grid of the run's three bands at four vctrl steps of 0.075 V in from the window's end, taken in order of the output that the ring table puts at each point. The end is the outermost point that the tank follows. We take the tank's reach to be the same at every band, so that whether a point follows depends on its output alone and the search can skip points and bisect. Where the ring sets the end, the outermost point follows and is the only run. Where the tank's bank sets it, the search needs the point that follows and its outward neighbour that does not. The search starts at the outermost point when a lock range as wide as the widest seen on the drawn core (8 % fast, 11 % slow) reaches it, and otherwise at the outermost point within the assumed lock range of the free-running prediction. A band whose ring end lies beyond an end takes that end's tank count.
+
+At tt and slow the ring sets both ends. At fast the bank sets the low end: band 23 at 0.425 V follows at 1.4808 GHz, and band 24 at 0.425 V does not at 1.4489 GHz, with code 15's free-running tank 5.4 % above it. Before, each band of the run was counted at the tank on its own and moved in by 0.075 V until the tank followed, which at fast took nine runs and counted bands 24 and 25 at 0.50 V (1.5323 and 1.5008 GHz). Those two bands now take the low end's count, so the smallest overlap, between bands 24 and 25, is 1724 % of a step, while the earlier figure was 1069 % between bands 23 and 25. The range's ends did not move.
+
+The search's figures come from ``signoff sim signoff/amelok.toml range --corner C`` on commit 077f3d9, one run a corner, and the earlier ones from the CI run of commit aa17a2b, whose CPU minutes were taken under CI's load.
+
+=========================== ======================== ======================== ========================
+Figure                      tt                       slow                     fast
+=========================== ======================== ======================== ========================
+range_low (GHz)             1.353 to 1.352619        1.41 to 1.409758         1.481 to 1.480753
+range_high (GHz)            1.869 to 1.869486        1.826 to 1.826388        1.887 to 1.886743
+band_overlap (% of a step)  833.5 to 833.45          406.8 to 406.83          1069 to 1724.18
+Low end (band, vctrl)       17 at 0.35 V             11 at 0.35 V             23 at 0.425 V
+High end (band, vctrl)      15 at 0.80 V             9 at 0.80 V              23 at 0.80 V
+Tank runs                   2, unchanged             2, unchanged             9 to 3
+CPU minutes                 6.2 to 5.35              5.8 to 5.08              17.2 to 6.09
+=========================== ======================== ======================== ========================
+
+The band sweep takes about 2 CPU minutes of these (2.15, 1.82 and 1.85) and the free-running tank about half a minute, so every tank run that the search saves is worth about 1.2 CPU minutes.
