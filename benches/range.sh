@@ -370,9 +370,11 @@ awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best)
 # (at fast band 23 at 0.425 V followed at 1.4808 GHz, and band 24 at 0.425 V did not at
 # 1.4489 GHz, with code 15's free-running tank 5.4 % above it).
 #
-# The outermost point is tried first where a lock range as wide as the widest seen on the drawn
-# core reaches it (code 15 followed 7.6 % fast at tt), otherwise the search starts at the
-# outermost point within tank_predict's assumed range. These ranges set only the number of runs.
+# The outermost point is tried first where a lock range a little wider than any that followed
+# on the drawn core reaches it, otherwise the search starts at the outermost point within
+# tank_predict's assumed range. Code 15 followed 7.6 % fast at tt (signoff sim on commit
+# 90982f5), and codes followed up to 10.0 % slow in the CI run of commit 6a2243f. These ranges
+# set only the number of runs.
 end_first_fast=0.08
 end_first_slow=0.11
 

@@ -143,7 +143,7 @@ Tuning range
 
 The range bench (``benches/range.sh``, bench ``range``) counts every band on the ring alone at both ends of the vctrl window, 0.35 and 0.80 V, in one sweep a window end. The run of bands that holds 1.60 GHz is the band whose centre lies nearest it and its two neighbours. The run's two outer ends are then counted at the tank, because the output covers only what the tank follows, and those tank runs of about 90 ns are most of the bench's time.
 
-Each outer end is searched on a grid of the run's three bands at four vctrl steps of 0.075 V in from the window's end, taken in order of the output that the ring table puts at each point. The end is the outermost point that the tank follows. We take the tank's reach to be the same at every band, so that whether a point follows depends on its output alone and the search can skip points and bisect. Where the ring sets the end, the outermost point follows and is the only run. Where the tank's bank sets it, the search needs the point that follows and its outward neighbour that does not. The search starts at the outermost point when a lock range as wide as the widest seen on the drawn core (8 % fast, 11 % slow) reaches it, and otherwise at the outermost point within the assumed lock range of the free-running prediction. A band whose ring end lies beyond an end takes that end's tank count.
+Each outer end is searched on a grid of the run's three bands at four vctrl steps of 0.075 V in from the window's end, taken in order of the output that the ring table puts at each point. The end is the outermost point that the tank follows. We take the tank's reach to be the same at every band, so that whether a point follows depends on its output alone and the search can skip points and bisect. Where the ring sets the end, the outermost point follows and is the only run. Where the tank's bank sets it, the search needs the point that follows and its outward neighbour that does not. The search starts at the outermost point when a lock range of 8 % fast and 11 % slow reaches it, a little wider than any that followed on the drawn core (7.6 % fast at tt, 10.0 % slow), and otherwise at the outermost point within the assumed lock range of the free-running prediction. A band whose ring end lies beyond an end takes that end's tank count.
 
 At tt and slow the ring sets both ends. At fast the bank sets the low end: band 23 at 0.425 V follows at 1.4808 GHz, and band 24 at 0.425 V does not at 1.4489 GHz, with code 15's free-running tank 5.4 % above it. Before, each band of the run was counted at the tank on its own and moved in by 0.075 V until the tank followed, which at fast took nine runs and counted bands 24 and 25 at 0.50 V (1.5323 and 1.5008 GHz). Those two bands now take the low end's count, so the smallest overlap, between bands 24 and 25, is 1724 % of a step, while the earlier figure was 1069 % between bands 23 and 25. The range's ends did not move.
 
