@@ -9,7 +9,7 @@ band_ref=16
 ring_start_ns=20
 ring_settle_ns=4
 band_settle_ns=10
-ring_edges=16
+ring_edges=8
 corner_temp=$SIGNOFF_TEMP
 middle=$corner_temp
 (( corner_temp == -40 || corner_temp == 125 )) && middle=27
@@ -91,7 +91,7 @@ characterise_ring() {
 
 # Every other block at one temperature, and the bias start at the corner's own
 characterise_blocks() {
-  local temp=$1 code state lead_charge r c1 c2 lpf_error thr0 thr8 thr15 fit centre far run
+  local temp=$1 code sweep lead_charge r c1 c2 lpf_error thr0 thr8 thr15 fit centre far run
   local f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing low_share chirp_stop
   if [ "$temp" = "$corner_temp" ]; then
     start_deck "start_$temp" "$temp"
@@ -102,10 +102,8 @@ characterise_blocks() {
   # pump at DC, filter and output buffer input at AC
   blocks_deck "blocks_$temp" "$temp"
   no_failed_measures "blocks_$temp.log"
-  for code in 0 1 2 3 4 5 6 7; do
-    for state in up dn; do
-      [ -s "pump_${temp}_${code}_$state.txt" ] || { echo "no pump sweep pump_${temp}_${code}_$state.txt" >&2; exit 1; }
-    done
+  for sweep in 0_up 1_up 2_up 3_up 4_up 4_dn 5_up 6_up 7_up; do
+    [ -s "pump_${temp}_$sweep.txt" ] || { echo "no pump sweep pump_${temp}_$sweep.txt" >&2; exit 1; }
   done
   entry[icp_ratio@$temp]=$(for code in 0 1 2 3 4 5 6 7; do
     awk '$1 + 0 == 0.575 { printf " %.6g", $2 / $3; found = 1 } END { if (!found) exit 1 }' "pump_${temp}_${code}_up.txt"

@@ -161,19 +161,21 @@ noise_main() {
   period=$(awk -v f="$f_band" 'BEGIN { printf "%.6e", 1 / f }')
   step=$(awk -v T="$period" 'BEGIN { printf "%.4e", T / 200 }')
 
-  # Ring kicks: 20 on node a, about three periods apart, after 12 ns of settling. Each
+  # Ring kicks: 16 on node a, about three periods apart, after 12 ns of settling. Each
   # kick is offset within its period by a van der Corput sequence, so the phases spread
   # over the cycle even when the ring runs a few percent off the table's frequency.
   # 1 fC moves an edge by at most a picosecond, well inside the linear range. Then a
   # 2 uA step into the rail, held for 13 periods, gives the rail's sensitivity. Against
-  # 24 kicks at tt the sensitivity's rms moved by -0.35 % and jitter_ps by -0.4 %.
+  # 20 kicks at tt (this deck alone, commit cde72ae) the sensitivity's rms moved by
+  # -0.35 %, the ring's flicker term by -0.7 % and jitter_ps by -0.07 %. Kicks 2.5
+  # periods apart moved the sensitivity's mean by a third, so the spacing stays.
   start=12e-9
   awk -v t0="$start" -v T="$period" 'BEGIN {
-      for (k = 0; k < 20; k++) {
+      for (k = 0; k < 16; k++) {
         x = 0; w = 0.5
         for (m = k; m > 0; m = int(m / 2)) { x += (m % 2) * w; w /= 2 }
         printf "node %.9e 1e-15\n", t0 + (3 * k + x) * T } }' > noise_kicks.txt
-  step_at=$(awk -v t0="$start" -v T="$period" 'BEGIN { printf "%.9e", t0 + 61 * T }')
+  step_at=$(awk -v t0="$start" -v T="$period" 'BEGIN { printf "%.9e", t0 + 49 * T }')
   stop=$(awk -v t="$step_at" -v T="$period" 'BEGIN { printf "%.4e", t + 13 * T }')
   {
     deck_head "ring impulse sensitivity: kicked ring against an unkicked copy, band $band"

@@ -1,9 +1,9 @@
 # Pump, filter and output-buffer input at DC and AC; PFD, window comparator and preset voltage on a clocked transient
 
-# Pump currents over the grid for every code, up and down in turn; the filter's impedance;
-# the output buffer's input admittance at 1.6 GHz
+# Pump currents over the grid: up for every code, down too at code 4 for the mismatch; the
+# filter's impedance; the output buffer's input admittance at 1.6 GHz
 blocks_deck() {
-  local name=$1 temp=$2 code state bit level
+  local name=$1 temp=$2 code state states bit level
   {
     deck_head "pump, filter and output buffer input at $temp C"
     deck_temperature "$temp"
@@ -43,7 +43,11 @@ blocks_deck() {
     echo "set wr_singlescale"
     for code in 0 1 2 3 4 5 6 7; do
       for bit in 0 1 2; do echo "alter vs_icp$bit dc = $(( (code >> bit) & 1 ))*1.2"; done
-      for state in up dn; do
+      # Every sweep starts with gmin stepping at about half a second, so the down sweeps
+      # that no entry reads are left out
+      states=up
+      (( code == 4 )) && states="up dn"
+      for state in $states; do
         for node in up upb dn dnb; do
           level=0
           [[ $state == up && ( $node == up || $node == dnb ) ]] && level=1.2
@@ -116,7 +120,7 @@ lpf_fit() {
     }' "$1"
 }
 
-# PFD at zero phase error for four reference cycles, loaded by the pump
+# PFD at zero phase error for three reference cycles, then three with a 2 ns lead, loaded by the pump
 pfd_deck() {
   local name=$1 temp=$2 clock k node
   {
@@ -133,13 +137,13 @@ pfd_deck() {
     echo "xmpk ib_pk ib_pk 0 0 sg13_lv_nmos w=2u l=1u"
     echo "xmvc ib_vc ib_vc 0 0 sg13_lv_nmos w=2u l=1u"
 
-    echo "* reference and divider edges together through 50 ohm and kit buffers, then four"
+    echo "* reference and divider edges together through 50 ohm and kit buffers, then three"
     echo "* cycles with the divider 2 ns late"
     for clock in ref div; do
       echo -n "v${clock}src ${clock}src 0 pwl(0 0"
-      for k in 0 1 2 3 4 5 6 7; do
+      for k in 0 1 2 3 4 5; do
         lag=0
-        [[ $clock == div && $k -ge 4 ]] && lag=2
+        [[ $clock == div && $k -ge 3 ]] && lag=2
         echo -n " $((2 + lag + 10 * k))n 0 $((2 + lag + 10 * k)).05n {vdd} $((7 + lag + 10 * k))n {vdd} $((7 + lag + 10 * k)).05n 0"
       done
       echo ")"
@@ -155,9 +159,9 @@ pfd_deck() {
     echo "cw_ckdiv ckdiv 0 5f"
 
     echo ".control"
-    # 84 ns: a stop at 85 or 90 ns ended in a time step too small at the last point
-    # (slow corner, -40 C), while 84 ns ran at every corner and temperature
-    echo "tran 20p 84n"
+    # 64 ns, 5 ns after the last divider edge as before. With eight cycles a stop at 85 or
+    # 90 ns ended in a time step too small at the last point (slow corner, -40 C).
+    echo "tran 20p 64n"
     echo "meas tran up_rise when v(up)=0.6 rise=1 td=21n"
     echo "meas tran dn_rise when v(dn)=0.6 rise=1 td=21n"
     echo "meas tran up_fall when v(up)=0.6 fall=1 td=21n"
@@ -166,9 +170,9 @@ pfd_deck() {
     echo "echo \"pfd_overlap_s = \$&overlap\""
     # charge into vctrl a cycle for the 2 ns lead, less that at zero error: its sign is the
     # polarity of the PFD and pump together
-    echo "meas tran q_zero integ i(vctrl) from=12n to=42n"
-    echo "meas tran q_lead integ i(vctrl) from=52n to=82n"
-    echo "let lead_charge = (q_lead - q_zero) / 3 * 1e15"
+    echo "meas tran q_zero integ i(vctrl) from=12n to=32n"
+    echo "meas tran q_lead integ i(vctrl) from=42n to=62n"
+    echo "let lead_charge = (q_lead - q_zero) / 2 * 1e15"
     echo "echo \"pfd_lead_charge_fc = \$&lead_charge\""
     echo "rusage all"
     echo ".endc"

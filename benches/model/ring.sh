@@ -5,9 +5,11 @@
 settle_ns() { if [ "$1" = "$2" ]; then echo "$ring_settle_ns"; else echo "$band_settle_ns"; fi; }
 
 # Hold of a segment, "band vctrl hold_ns": settling plus ring_edges rising edges at the floor frequency.
-# After a vctrl step the ring still creeps up by about 0.1 % over the next 60 ns, so 16 edges read
-# the grid up to 0.07 % below 31 edges and the copy current up to 0.1 % lower, and the model's
-# bandwidth moved by +0.5, -0.4 and -0.4 % at tt, slow and fast. The ring decks take about a third less.
+# After a vctrl step the ring still creeps up by about 0.1 % over the next 60 ns. From 31 edges to 16
+# the model's bandwidth moved by +0.5, -0.4 and -0.4 % at tt, slow and fast. From 16 edges to 8
+# (model bench at tt, commit cde72ae against the same with 8 edges) the grid read up to 0.11 % lower
+# and the copy current up to 0.2 % lower, bw_mhz moved by -0.8 %, peaking_db by +0.6 % and
+# kv_lock_mhz_per_v by -1.0 %, and the ring decks took 38 % fewer time points.
 ring_schedule() {
   local band v f previous=""
   while read -r band v f; do
