@@ -102,7 +102,7 @@ characterise_blocks() {
   # pump at DC, filter and output buffer input at AC
   blocks_deck "blocks_$temp" "$temp"
   no_failed_measures "blocks_$temp.log"
-  for sweep in 0_up 1_up 2_up 3_up 4_up 4_dn 5_up 6_up 7_up; do
+  for sweep in 0_up 1_up 2_up 3_up 4_up 4_dn 5_up 6_up 7_up 7_dn; do
     [ -s "pump_${temp}_$sweep.txt" ] || { echo "no pump sweep pump_${temp}_$sweep.txt" >&2; exit 1; }
   done
   entry[icp_ratio@$temp]=$(for code in 0 1 2 3 4 5 6 7; do

@@ -17,7 +17,7 @@ ring_f_hz, copy_i_a                One transient a temperature of the ring with 
                                    pump's input on the copy. The ring nodes carry the top level's 3 fF wire loads and the
                                    phases 70 fF, as in the range bench. vctrl and the band step through the grid (0.35,
                                    0.4625, 0.575, 0.6875 and 0.80 V at band 16), then bands 0 and 31 at 0.575 V. Each
-                                   step is counted over at least 16 rising ckring edges (15 periods), 4 ns after a
+                                   step is counted over at least 8 rising ckring edges (7 periods), 4 ns after a
                                    vctrl step or 10 ns after a band change, and the first after 24 ns. The copy
                                    current is the mean over the same window.
 bias_start_s                       bias_en steps up through a kit buffer at the corner's temperature, and the start ends
@@ -27,13 +27,13 @@ bias_start_s                       bias_en steps up through a kit buffer at the 
 ring_band_f_hz                     The ring's period is linear in the band code to within 0.1 %, because the bank is
                                    binary and each bit adds its own delay. The table comes from bands 0 and 31, and
                                    band 16 of the grid checks it.
-icp_ratio, pump_mismatch           DC sweeps of the pump on the real V-to-I and bias, held up and then down, for every
-                                   code. The ratio is the up current over the copy current at 0.575 V. Its sign is
-                                   that of the charge the PFD deck's four cycles with a 2 ns reference lead add to
-                                   vctrl (against four at zero error), so a PFD wired to the wrong switches gives the
-                                   model a pump that pulls the wrong way.
+icp_ratio, pump_mismatch           DC sweeps of the pump on the real V-to-I and bias, held up for every code and down
+                                   too at code 4. The ratio is the up current over the copy current at 0.575 V. Its
+                                   sign is that of the charge that two cycles with a 2 ns reference lead add to vctrl
+                                   in the PFD deck (against two at zero error), so a PFD wired to the wrong switches
+                                   gives the model a pump that pulls the wrong way.
 pfd_overlap_s                      The PFD behind the kit's reference buffer (50 ohm, buf_4) with both inputs rising
-                                   together, loaded by the pump. The overlap of up and dn on the third cycle. Four
+                                   together, loaded by the pump. The overlap of up and dn on the third cycle. Three
                                    more cycles follow with the divider 2 ns late (pfd_lead_charge_fc). The pump
                                    takes its input current from a bias output here, since only its switches load the
                                    PFD.
@@ -83,7 +83,7 @@ characterise_cpu_s           CPU seconds of the characterisation, before the jit
 bench_cpu_minutes            CPU minutes of the whole bench, the jitter part and the model included
 ============================ ========================================================================
 
-A measure that fails, a count window with fewer than 16 rising edges, a sweep that is missing or a value that is not a number stops the bench with a message. ``bash benches/model/test.sh`` checks the bench's own arithmetic (filter fit, tank cycles, chirp, thresholds, instances) on inputs with known answers and needs no simulator.
+A measure that fails, a count window with fewer than 8 rising edges, a sweep that is missing or a value that is not a number stops the bench with a message. ``bash benches/model/test.sh`` checks the bench's own arithmetic (filter fit, tank cycles, chirp, thresholds, instances) on inputs with known answers and needs no simulator.
 
 Figures at the corners
 ----------------------
@@ -111,9 +111,9 @@ The grid slope is the straight line between the two grid points around the lock 
 Run time
 --------
 
-The bench prints its own CPU time as ``bench_cpu_minutes``, the jitter part and the model included. Most of it goes to the ring decks and the tank's chirp, each about 30 % of the characterisation, then the peak detector's deck and, at tt, the jitter part's kick run.
+The bench prints its own CPU time as ``bench_cpu_minutes``, the jitter part and the model included. Most of it goes to the tank's chirp, about a third of the characterisation, then the ring decks, the peak detector's deck and, at tt, the jitter part's kick run.
 
-The ring decks count 16 rising edges a window, the tank's ring-downs last 12 ns and the jitter part kicks the ring 20 times. Before that they counted 31 edges, rang down for 14 ns and kicked 24 times. Both versions were run with ``signoff sim signoff/amelok.toml model --corner C`` on the schematic, in a copy whose characterisation ran its jobs one at a time, so that no other deck of the bench shared the machine. Other work did, and in the fast runs the decks that did not change took 18 % longer in the second run than in the first.
+The ring decks count 8 rising edges a window, the tank's ring-downs last 12 ns and the jitter part kicks the ring 16 times. In a first cut the ring windows went from 31 edges to 16, the ring-downs from 14 to 12 ns and the kicks from 24 to 20, which the table below compares. Both versions were run with ``signoff sim signoff/amelok.toml model --corner C`` on the schematic, in a copy whose characterisation ran its jobs one at a time, so that no other deck of the bench shared the machine. Other work did, and in the fast runs the decks that did not change took 18 % longer in the second run than in the first.
 
 ================================ ================= ================= =================
 Figure                           tt                slow              fast
@@ -137,3 +137,34 @@ tank_swing_fit_error_pct         1.16 to 1.15      5.79 to 5.62      1.78 to 2.6
 The grid's counts moved by at most 0.07 % and the copy current by at most 0.1 %, because the ring still creeps up by about 0.1 % for some 60 ns after a vctrl step and the shorter window ends earlier on that creep. The settling drift doubles for the same reason, since it compares the two halves of a window half as long. The filter and peak detector fits did not change (0.001 % and 16.5, 14.4 and 15.0 mV). Counting the tank over 5 to 12 ns instead of 5 to 14 ns moved the free-running table by at most 0.1 %, the lock width by at most 0.7 % and a code's swing by at most 1.8 %.
 
 Shorter peak detector runs (30 ns) and a coarser grid for the tank's AC resonance (61 points) were tried at tt and dropped. The first lowered the thresholds by 3 %, and the second read the resonance of code 7 above that of code 6 at -40 C and put the swing fit error there at 6.7 %. Neither saved much, since the AC deck's time goes to its sixteen operating points.
+
+A second cut halved the ring windows again (16 edges to 8), took the kicks from 20 to 16, ran the PFD deck for three cycles at zero error and three with the lead (64 ns instead of 84 ns), and dropped the pump's down sweeps at the codes whose down current no entry reads. Each sweep begins with about half a second of gmin stepping, and the pump deck now runs 10 sweeps instead of 16. Code 7's down sweep stays, last before the AC analysis, because the disabled output buffer's latch has two states and the AC operating point starts from that sweep's solution. Without it the buffer's admittance at fast and 125 C read 79.4 + j51.0 uS instead of 66.2 + j97.8 uS. We ran the model bench at tt on commit cde72ae and with the cut, then the cut alone at slow and fast. Both tt runs had other work on the machine, and the decks that did not change took 15 to 20 % longer in the second. So the changed decks were also run in pairs, the old and the new deck side by side at the same moment.
+
+================================ ======================================== ========================================
+Deck (tt, three temperatures)    Before                                   After
+================================ ======================================== ========================================
+Ring staircase                   30,498 time points, 70 s at 27 C paired  18,801 time points, 39 s at 27 C paired
+PFD                              13,033 time points, 10.5 to 13.4 s       9,936 time points, 8.5 to 11.8 s
+Pump, filter and buffer input    16 sweeps, 14 to 20 s                    10 sweeps, 9 to 15 s
+Jitter kick run (tt only)        150 ns, 79 s alone                       128 ns, 73 s alone
+characterise_cpu_s               561                                      521
+bench_cpu_minutes                11.05                                    10.54
+================================ ======================================== ========================================
+
+================================ ================= ================= =================
+Figure                           tt                slow              fast
+================================ ================= ================= =================
+loop_bandwidth (MHz)             2.016 to 2.000    1.728 to 1.743    2.323 to 2.335
+loop_peaking (dB)                0.793 to 0.798    0.761 to 0.757    0.841 to 0.838
+cold_start (us)                  25.65, unchanged  25.65, unchanged  25.65, unchanged
+ramp_lock, ramp_band             0 and 0           0 and 0           0 and 0
+spread_depth (%)                 0.5006 to 0.5005  0.5012 to 0.5010  0.5003 to 0.5002
+jitter (ps rms)                  10.97 to 11.02
+Loop-gain factor                 1.002 to 0.995    0.857 to 0.863    1.158 to 1.164
+ring_band_fit_error_pct          0.059 to 0.098    0.155 to 0.128    0.044 to 0.039
+ring_settle_drift_pct            0.242 to 0.468    0.223 to 0.548    0.230 to 0.480
+================================ ================= ================= =================
+
+The slow and fast columns start from the first cut's runs above. The grid's counts fell by up to 0.11 % and the copy current by up to 0.2 % at tt, for the same creep as before, and the oscillator gain at the lock point fell by 1.0 %. The PFD's overlap was the same at every corner and temperature, and its lead charge moved by at most 0.3 %. The filter fit, the peak detector, the tank and the output buffer's admittance did not change. Fewer kicks moved the jitter part's sensitivity by -0.35 % rms and jitter_ps by -0.07 % (that part alone on the same parameter file), so the rest of the jitter change at tt comes from the ring table. The cut's bench took 9.83 CPU minutes at slow and 9.01 at fast, against 9.9 and 11.1 in the CI run of commit aa17a2b, on a machine with other work. With the filter's resistor halved (the lpf_resistor_half fault) the bench at tt gives 1.114 MHz and 2.18 dB, so loop_bandwidth and loop_peaking both fail.
+
+Tried with the cut and dropped: a chirp at 45 % a 100 ns instead of 30 %, a chirp time step of 16.7 or 20.8 ps instead of 12.5 ps, and kicks 2.5 periods apart. The faster chirp cut the lock width at 27 C from 9.8 to 8.3 % and nearly doubled code 0's swing. The coarser steps moved the swings of the codes where the tank beats by up to 9 % (16.7 ps) and 15 % (20.8 ps) at -40 C. The closer kicks moved the sensitivity's mean by a third. A pump deck that sweeps the code as a DC source in one run saved nothing, since ngspice repeats the gmin stepping at each step of the outer source.

@@ -11,7 +11,7 @@ Ring
 
 The ring is characterised by its impulse sensitivity and the noise of its devices over the cycle, and the two are combined as in "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee).
 
-For the sensitivity, one transient runs two copies of the ring with its buffers, V-to-I and bias, each with the top level's ring-node wire loads and the combiner's and divider's gate loads. Node a of one copy takes 20 charge kicks of 1 fC (20 ps triangles), about three periods apart, and the other copy runs unkicked. Each kick is offset within its period by a van der Corput sequence, so the kicks land at well spread phases even when the ring runs a few percent off the frequency that the bench expects. Both copies see the same time steps, so the difference of their edge times at node a is the kicks' effect alone, free of the phase error that the integration leaves in a free-running ring. A kick's shift is the change of that difference across the kick, leaving out one period after it while the amplitude settles. Divided by the charge this gives the impulse sensitivity h(x) in seconds per coulomb at the kick's phase x (0 at node a's rising mid-swing crossing). The largest shift at tt is about 0.9 ps, and a run with 2 fC kicks at tt gave the same sensitivity within 1 % rms, so the kicks stay inside the linear range. The six main nodes are alike, and we use node a's h for all of them. After the kicks, a 2 uA step into the kicked copy's rail, held for 13 periods, gives the rail's sensitivity as a fractional frequency change per ampere.
+For the sensitivity, one transient runs two copies of the ring with its buffers, V-to-I and bias, each with the top level's ring-node wire loads and the combiner's and divider's gate loads. Node a of one copy takes 16 charge kicks of 1 fC (20 ps triangles), about three periods apart, and the other copy runs unkicked. Each kick is offset within its period by a van der Corput sequence, so the kicks land at well spread phases even when the ring runs a few percent off the frequency that the bench expects. Both copies see the same time steps, so the difference of their edge times at node a is the kicks' effect alone, free of the phase error that the integration leaves in a free-running ring. A kick's shift is the change of that difference across the kick, leaving out one period after it while the amplitude settles. Divided by the charge this gives the impulse sensitivity h(x) in seconds per coulomb at the kick's phase x (0 at node a's rising mid-swing crossing). The largest shift at tt is about 0.9 ps, and a run with 2 fC kicks at tt gave the same sensitivity within 1 % rms, so the kicks stay inside the linear range. The six main nodes are alike, and we use node a's h for all of them. After the kicks, a 2 uA step into the kicked copy's rail, held for 13 periods, gives the rail's sensitivity as a fractional frequency change per ampere.
 
 For the sources, the transient's waveforms at 24 phases of one cycle give the bias points. At each point the ring alone is frozen (every main node and the rail held by sources at their values at that phase) and ``.noise`` gives the current density into node a through a meter. Each density is fitted as white plus flicker, S(f) = W + K/f, from its values at 10 kHz and 100 MHz.
 

@@ -44,9 +44,13 @@ blocks_deck() {
     for code in 0 1 2 3 4 5 6 7; do
       for bit in 0 1 2; do echo "alter vs_icp$bit dc = $(( (code >> bit) & 1 ))*1.2"; done
       # Every sweep starts with gmin stepping at about half a second, so the down sweeps
-      # that no entry reads are left out
+      # that no entry reads are left out. Code 7's stays last, because the AC analysis
+      # starts from its solution: the disabled output buffer's latch has two states, and
+      # without that sweep its admittance at the fast corner and 125 C moved from
+      # 66.2 + j97.8 to 79.4 + j51.0 uS. With it, every corner and temperature gives the
+      # same admittance, filter impedance and pump tables as the full set of sweeps.
       states=up
-      (( code == 4 )) && states="up dn"
+      (( code == 4 || code == 7 )) && states="up dn"
       for state in $states; do
         for node in up upb dn dnb; do
           level=0
