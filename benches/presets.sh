@@ -73,6 +73,47 @@ find_vctrl() {
     'BEGIN { printf "%.4f", v3 + (t - f3) * (v2 - v3) / (f2 - f3) }'
 }
 
+# Band and vctrl for the target in four or five ring runs: bands 0 and 31 side by side, the
+# band that a straight line in the period between them predicts, its neighbour on the target's
+# side, and a secant from the kept band's run to a second vctrl 50 mV towards the target. The
+# neighbour is skipped when the line puts it farther from the target by more than a tenth of a
+# step, so the band is the one that find_band keeps. Prints 'band vctrl'.
+find_band_vctrl() {
+  local first f0 f31 band f_band f_next next side try v2 f2
+  ( ring_run band_0 0.575 0 > /dev/null ) &
+  first=$!
+  f31=$(ring_run band_31 0.575 31)
+  wait "$first" || { echo "find_band_vctrl: the ring run at band 0 failed (see $PWD/band_0.log)" >&2; exit 1; }
+  f0=$(cat band_0.fring)
+  band=$(awk -v a="$f0" -v b="$f31" -v t="$ring_target_hz" 'BEGIN {
+    if (!(a > b && b > 0)) exit 1
+    k = int((1 / t - 1 / a) / (1 / b - 1 / a) * 31 + 0.5); print (k < 0) ? 0 : (k > 31) ? 31 : k }') ||
+    { echo "find_band_vctrl: bands 0 and 31 count $f0 and $f31 Hz" >&2; exit 1; }
+  f_band=$(ring_again "band_$band" "$band")
+
+  # The neighbour on the target's side is run unless the line puts it farther from the target
+  # by more than 10 % of a step, and it is kept when its count is nearer
+  for try in 1 2 3 4; do
+    side=$(awk -v f="$f_band" -v t="$ring_target_hz" 'BEGIN { print (f > t) ? 1 : -1 }')
+    next=$((band + side))
+    (( next >= 0 && next <= 31 )) || break
+    awk -v f="$f_band" -v a="$f0" -v b="$f31" -v s="$side" -v t="$ring_target_hz" \
+      'function abs(x) { return x < 0 ? -x : x }
+       BEGIN { step = (1 / b - 1 / a) / 31; exit !(abs(1 / f + s * step - 1 / t) - abs(1 / f - 1 / t) > 0.1 * step) }' && break
+    f_next=$(ring_again "band_$next" "$next")
+    awk -v f="$f_band" -v g="$f_next" -v t="$ring_target_hz" 'function abs(x) { return x < 0 ? -x : x }
+      BEGIN { exit !(abs(g - t) < abs(f - t)) }' || break
+    band=$next
+    f_band=$f_next
+  done
+
+  v2=$(awk -v f="$f_band" -v t="$ring_target_hz" 'BEGIN { print (f > t) ? 0.525 : 0.625 }')
+  f2=$(ring_run "vc_$v2" "$v2" "$band")
+  awk -v v1=0.575 -v v2="$v2" -v f1="$f_band" -v f2="$f2" -v t="$ring_target_hz" -v band="$band" 'BEGIN {
+    if (!(f2 != f1)) { print "find_band_vctrl: vctrl does not move the ring" > "/dev/stderr"; exit 1 }
+    printf "%d %.4f\n", band, v1 + (t - f1) * (v2 - v1) / (f2 - f1) }'
+}
+
 # Ring, buffers, V-to-I and bias, with band and vctrl as parameters
 ring_fixture() {
   echo ".param vc=${1:-0.575} code=${2:-16}"
@@ -142,9 +183,10 @@ tank_run() {
 # Tank phase against three times the ring, from two edge lists as 'amelok-meas edges --list'
 # prints them. At every ring edge inside the tank's edges the tank's phase is read in cycles,
 # interpolated between its edges. Prints the drift at the last ring edge (positive when the
-# tank ran ahead), the largest drift and the ring periods spanned.
+# tank ran ahead), the largest drift and the ring periods spanned. A third argument lowers the
+# 31 ring edges that a window must hold.
 tank_drift() {
-  awk 'function abs(x) { return x < 0 ? -x : x }
+  awk -v least="${3:-31}" 'function abs(x) { return x < 0 ? -x : x }
        FNR == 1 { file++ }
        $1 ~ /^edge_[0-9]+_s$/ && $2 == "=" && $3 ~ /^[-+.0-9eE]+$/ {
          if (file == 1) ring[nr++] = $3 + 0; else tank[nt++] = $3 + 0
@@ -164,7 +206,7 @@ tank_drift() {
            if (abs(drift) > worst) worst = abs(drift)
            n++
          }
-         if (n < 31) { printf "tank_drift: %d ring edges inside the tank edges, 31 needed\n", n > "/dev/stderr"; exit 2 }
+         if (n < least) { printf "tank_drift: %d ring edges inside the tank edges, %d needed\n", n, least > "/dev/stderr"; exit 2 }
          printf "%.4f %.4f %d\n", drift, worst, n - 1
        }' "$1" "$2"
 }

@@ -140,6 +140,190 @@ test_swing_stats() {
   echo "test_swing_stats: pass"
 }
 
+# Ideal ring phases for the combiner configuration: one period of the ring's own node a
+# (slow, -40 C, band 10 at 0.5733 V, where the ring runs at 533.3 MHz), as the mean and the
+# cosine and sine terms of harmonics 1 to 7 in volts. Seven harmonics follow that period within
+# 8 mV, and the ring's period at tt, -40 C has the same shape 3 % smaller. B sources keep the
+# drive free of breakpoints: a PWL of 32 points a period took 178 CPU s for a 90 ns run where
+# the transistor ring takes about 80.
+ring_harmonics="0.3993 0.0754 0.5009 -0.0602 -0.0154 0.0517 0.0734 -0.0382 -0.0011 0.0145 0.0067 -0.0092 0.0055 0.0029 0.0039"
+
+# Bias and ring buffers driven by the six ring phases at exactly 533.33 MHz, each node a sixth of
+# a period after the one before it in the order a, bn, c, an, b, cn
+ideal_ring() {
+  local node slot=0
+  echo "vdd vdd 0 {vdd}"
+  echo "vddl vddl 0 {vdd}"
+  echo "xen en vddl 0 sg13g2_tiehi"
+  echo "xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd 0 bias"
+  for node in ib_vtoi ib_pk ib_vc; do echo "xm_$node $node $node 0 0 sg13_lv_nmos w=2u l=1u"; done
+  for node in a bn c an b cn; do
+    awk -v node="$node" -v slot=$slot -v f="$ring_target_hz" -v terms="$ring_harmonics" 'BEGIN {
+      n = split(terms, c, " ")
+      phase = sprintf("2 * pi * %s * (time - %.6e)", f, slot / (6 * f))
+      line = "b_" node " " node " 0 v = " c[1]
+      for (k = 1; 2 * k + 1 <= n; k++)
+        line = line sprintf(" + (%s) * cos(%d * %s) + (%s) * sin(%d * %s)", c[2 * k], k, phase, c[2 * k + 1], k, phase)
+      print line }'
+    slot=$((slot + 1))
+  done
+  echo "xringbuf a b c an bn cn ph0 ph1 ph2 ph3 ph4 ph5 ckring vdd 0 ringbuf"
+  echo "cck ckring 0 20f"
+}
+
+# The tank deck of tank_run with the ideal phases in place of the ring; band and vctrl are unused
+ideal_tank_run() {
+  local name=$1 code=$4 stop=$5
+  {
+    deck_head "tank driven by ideal ring phases, tank code $code"
+    ideal_ring
+    tie tank 4 "$code"
+    tank_side
+    echo ".tran 12.5p ${stop}n"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "let vd = v(n1) - v(n2)"
+    echo "wrdata $name.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail) v(ib_tail)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+}
+
+# One code's run of STOP_NS and its verdict over the window from verdict_from to verdict_to,
+# as tank_verdict prints it: 'verdict ring_hz drift swing_mv code'
+swing_verdict() {
+  local name=$1 code=$2 stop=$3 half drift f_ring swing f_free
+  tank_run "$name" "$band" "$vctrl" "$code" "$stop"
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+  "$meas" edges "$name.txt" --col 'v(ckring)' --level "$half" --list \
+    --from ${verdict_from}e-9 --to ${verdict_to}e-9 > "${name}_ring.txt"
+  "$meas" edges "$name.txt" --col vd --level 0 --list \
+    --from ${verdict_from}e-9 --to ${verdict_to}e-9 > "${name}_tank.txt"
+  drift=$(tank_drift "${name}_ring.txt" "${name}_tank.txt" "$verdict_edges")
+  f_ring=$("$meas" freq "$name.txt" --col 'v(ckring)' --level "$half" \
+    --from ${verdict_from}e-9 --to ${verdict_to}e-9 | awk '{ print $3 }')
+  swing=$(tank_swing "$name.txt" $((stop - 10)) "$stop")
+  f_free=$(awk -v c="$code" '$1 == c { print $2 }' tank_free.txt)
+  awk -v d="$drift" -v f="$f_ring" -v s="$swing" -v c="$code" -v free="$f_free" -v limit=$tank_follow_cycles \
+    'BEGIN { split(d, x, " "); v = (x[2] < limit) ? "follows" : (free > 3 * f) ? "fast" : "slow"
+             if (f == "" || free == "" || x[2] == "") exit 1
+             printf "%s %s %s %s %s\n", v, f, x[1], s, c }'
+}
+
+# The trim's rule as find_tank applies it, with both edge searches stepping side by side: each
+# round runs the next code of either search at once, two ngspice runs at most. Every code is run
+# once, for verdict_stop ns, and the kept code for keep_stop ns, so a kept code that a search
+# ran shorter is run again. Prints 'code swing_mv left right'.
+swing_find_tank() {
+  local f_out nearest low high prediction edge code held round pid centre swing
+  local -A verdicts=() test=() below=() above=() step=() mode=() found=() probe=() pids=()
+  f_out=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.6e", 3 * r }')
+  prediction=$(tank_predict "$f_out")
+  read -r nearest low high <<< "$prediction"
+
+  # The lowest following code is the first that is not fast, and the code past the highest the
+  # first that is slow. Each search probes its start, steps out by 1, 2, 4 codes and bisects.
+  test[low]=notfast; probe[low]=$low
+  test[high]=slow; probe[high]=$((high + 1))
+  for edge in low high; do below[$edge]=-1; above[$edge]=16; step[$edge]=1; mode[$edge]=start; done
+
+  # verdict of CODE into $held for EDGE's test; the virtual code 16 past the bank is slow
+  judge() {
+    local edge=$1 code=$2 verdict
+    held=1
+    (( code > 15 )) && return
+    verdict=${verdicts[$code]%% *}
+    case $verdict in
+      follows | fast | slow) ;;
+      *) echo "swing_find_tank: no verdict for code $code" >&2; exit 1 ;;
+    esac
+    if [ "${test[$edge]}" = slow ]; then [ "$verdict" = slow ] || held=0
+    else [ "$verdict" != fast ] || held=0; fi
+  }
+
+  # EDGE's next probe from its last verdict, or mode done with the edge in found
+  advance() {
+    local edge=$1 code=${probe[$1]}
+    judge "$edge" "$code"
+    case ${mode[$edge]} in
+      start)
+        if (( held )); then above[$edge]=$code; mode[$edge]=down; else below[$edge]=$code; mode[$edge]=up; fi ;;
+      down)
+        if (( held )); then above[$edge]=$code; step[$edge]=$(( step[$edge] * 2 )); else below[$edge]=$code; mode[$edge]=bisect; fi ;;
+      up)
+        if (( held )); then above[$edge]=$code; mode[$edge]=bisect; else below[$edge]=$code; step[$edge]=$(( step[$edge] * 2 )); fi ;;
+      bisect)
+        if (( held )); then above[$edge]=$code; else below[$edge]=$code; fi ;;
+    esac
+    # a step that would pass the bank's end or the other bound tries the code next to the bound
+    if [ "${mode[$edge]}" = down ]; then
+      code=$(( above[$edge] - step[$edge] ))
+      (( code > below[$edge] )) || code=$(( below[$edge] + 1 ))
+      if (( code < above[$edge] )); then probe[$edge]=$code; return; fi
+      mode[$edge]=bisect
+    elif [ "${mode[$edge]}" = up ]; then
+      code=$(( below[$edge] + step[$edge] ))
+      (( code < above[$edge] )) || code=$(( above[$edge] - 1 ))
+      if (( code > below[$edge] )); then probe[$edge]=$code; return; fi
+      mode[$edge]=bisect
+    fi
+    if (( above[$edge] - below[$edge] > 1 )); then
+      probe[$edge]=$(( (above[$edge] + below[$edge]) / 2 ))
+    else
+      found[$edge]=${above[$edge]}; mode[$edge]=done
+    fi
+  }
+
+  # codes in a folder of their own per round, run side by side
+  run_codes() {
+    local code
+    pids=()
+    for code in "$@"; do
+      ( swing_verdict "tank_code$code" "$code" "$verdict_stop" > "tank_code$code.verdict" ) &
+      pids[$code]=$!
+    done
+    for code in "$@"; do
+      wait "${pids[$code]}" || { echo "swing_find_tank: the run of code $code failed (see $PWD/tank_code$code.log)" >&2; exit 1; }
+      verdicts[$code]=$(cat "tank_code$code.verdict")
+      echo "tank_code$code ${verdicts[$code]}" >> tank_codes.txt
+    done
+  }
+
+  for round in $(seq 1 40); do
+    local -a wanted=()
+    for edge in low high; do
+      [ "${mode[$edge]}" != done ] || continue
+      code=${probe[$edge]}
+      if (( code <= 15 )) && [ -z "${verdicts[$code]:-}" ] && [[ " ${wanted[*]} " != *" $code "* ]]; then wanted+=("$code"); fi
+    done
+    (( ${#wanted[@]} == 0 )) || run_codes "${wanted[@]}"
+    for edge in low high; do [ "${mode[$edge]}" = done ] || advance "$edge"; done
+    [ "${mode[low]}" != done ] || [ "${mode[high]}" != done ] || break
+  done
+  [ "${mode[low]}" = done ] && [ "${mode[high]}" = done ] || { echo "swing_find_tank: the search did not end" >&2; exit 1; }
+
+  local lowest=${found[low]} highest=$(( found[high] - 1 ))
+  if (( lowest > 15 )) || [ "${verdicts[$lowest]%% *}" != follows ] || (( highest < lowest )); then
+    echo "swing_find_tank: no tank code follows" >&2; exit 1
+  fi
+
+  # centre, the nearer free-running code when the run has two middles
+  centre=$(( (lowest + highest) / 2 ))
+  if (( (lowest + highest) % 2 )); then
+    centre=$(awk -v a=$centre -v b=$((centre + 1)) -v f="$f_out" 'function abs(x) { return x < 0 ? -x : x }
+      $1 == a { ea = abs($2 - f) } $1 == b { eb = abs($2 - f) } END { print (eb < ea) ? b : a }' tank_free.txt)
+  fi
+  if [ -z "${verdicts[$centre]:-}" ] || (( keep_stop > verdict_stop )); then
+    verdicts[$centre]=$(swing_verdict "tank_code$centre" "$centre" "$keep_stop")
+    echo "tank_code$centre ${verdicts[$centre]}" >> tank_codes.txt
+  fi
+  swing=$(echo "${verdicts[$centre]}" | awk '{ print $4 }')
+  echo "$centre $swing $((centre - lowest)) $((highest - centre))"
+}
+
 # The whole run is one function, so that bash has read all of it before the first simulation
 main() {
   netlist=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
@@ -195,43 +379,71 @@ main() {
     for file in "${block_files[@]}"; do echo ".include $file"; done
   }
 
-  # Band and vctrl for the ring at 533.33 MHz, then the trim's tank code at three times that.
+  # Drive and verdict windows
+  # The chip's configuration drives the core from the transistor ring at the band and vctrl
+  # that put it on 533.33 MHz, with the verdicts of tank_verdict (90 ns runs, window from 25 ns).
   # The ring runs are the preset's, cut to 26 ns and counted from 14 ns (about 6 periods), by
-  # when the ring has come within about 0.02 % of its final count. That is 0.3 MHz at the
-  # tank, against lock ranges of +-5 to 10 % and codes 1.3 % apart, at a third of the CPU of
-  # the loop preset's 80 ns runs.
-  ring_run_from=14
-  ring_run_to=26
-  band=$(find_band)
-  vctrl=$(find_vctrl "$band")
+  # when the ring has come within about 0.02 % of its final count. That is 0.3 MHz at the tank,
+  # against lock ranges of +-5 to 10 % and codes 1.3 % apart.
+  if [[ " ${from_netlist[*]} " == *" ring "* ]]; then
+    ring_run_from=14
+    ring_run_to=26
+    setting=$(find_band_vctrl)
+    read -r band vctrl <<< "$setting"
+    [ -n "${vctrl:-}" ] || { echo "swing: no band and vctrl from the ring runs" >&2; exit 1; }
+    verdict_from=$tank_window_from
+    verdict_to=$tank_window_to
+    verdict_edges=31
+    verdict_stop=$tank_window_to
+    keep_stop=$tank_window_to
+  else
+    # The combiner's configuration drives the ring buffers from ideal phases, which run at
+    # 533.33 MHz from the start, so the window opens at 15 ns and closes at 50 ns (18 ring
+    # periods). At slow, -40 C and tt, -40 C this gave the verdicts of the 90 ns runs with the
+    # window from 25 ns on every code near both edges (slow: codes 12 and 13, largest drift
+    # 0.087 and 0.163 cycles against 0.093 and 0.150; tt: codes 1, 2, 13 and 14, 0.219, 0.048,
+    # 0.069 and 0.216 against 0.209, 0.025, 0.035 and 0.168; ideal phases both ways, branch
+    # ci-swing before commit). The kept code runs to 65 ns and its tank has settled by 25 ns
+    # (439.0 mV over 25 to 65 ns and over 50 to 90 ns at slow, -40 C).
+    band=none
+    vctrl=none
+    tank_run() { ideal_tank_run "$@"; }
+    verdict_from=15
+    verdict_to=50
+    verdict_edges=16
+    verdict_stop=50
+    keep_stop=65
+  fi
 
-  result=$(choose_tank tank "$band" "$vctrl")
+  result=$(swing_find_tank)
   read -r code trim_swing codes_below codes_above <<< "$result"
-  echo "band = $band"
-  echo "vctrl = $vctrl"
+  if [ "$band" != none ]; then
+    echo "band = $band"
+    echo "vctrl = $vctrl"
+  fi
   echo "tank_code = $code"
   echo "codes_below = $codes_below"
   echo "codes_above = $codes_above"
   echo "trim_swing_mv = $trim_swing"
 
-  # The kept code's own verdict run holds both tank nodes and the tail (tank_run), and its
-  # edge lists over the follow window (tank_verdict), so it is read here, not run again
+  # The kept code's own run holds both tank nodes and the tail, and its edge lists over the
+  # window, so it is read here, not run again
   record=tank_code$code
   for file in "$record.txt" "${record}_ring.txt" "${record}_tank.txt"; do
     [ -s "$file" ] || { echo "swing: the kept code's record $PWD/$file is missing" >&2; exit 1; }
   done
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  drift=$(tank_drift "${record}_ring.txt" "${record}_tank.txt")
+  drift=$(tank_drift "${record}_ring.txt" "${record}_tank.txt" "$verdict_edges")
   read -r _ drift_worst _ <<< "$drift"
   f_ring=$("$meas" freq "$record.txt" --col 'v(ckring)' --level "$half" \
-    --from ${tank_window_from}e-9 --to ${tank_window_to}e-9 | awk '$1 == "freq_hz" { print $3 }')
+    --from ${verdict_from}e-9 --to ${verdict_to}e-9 | awk '$1 == "freq_hz" { print $3 }')
   [ -n "$f_ring" ] || { echo "swing: no ring frequency in $record.txt" >&2; exit 1; }
   echo "fout_hz = $(awk -v f="$f_ring" 'BEGIN { printf "%.6e", 3 * f }')"
   echo "drift_cycles = $drift_worst"
   echo "follows = $(awk -v d="$drift_worst" -v limit=$tank_follow_cycles 'BEGIN { print (d < limit) ? 1 : 0 }')"
 
   # swing and headroom over the last 40 ns, well after the tank has pulled in
-  swing_stats "$record.txt" $((tank_window_to - 40))e-9 ${tank_window_to}e-9 'v(xcombiner.tail)' 'v(ib_tail)' |
+  swing_stats "$record.txt" $((keep_stop - 40))e-9 ${keep_stop}e-9 'v(xcombiner.tail)' 'v(ib_tail)' |
     tee swing_stats.txt
 
   # Tail saturation margin
