@@ -551,6 +551,15 @@ test_tank_drift() {
   if tank_drift "$dir/ring.txt" "$dir/tank.txt" > /dev/null 2>&1; then
     echo "test_tank_drift: 20 ring edges passed" >&2; rm -rf "$dir"; exit 1
   fi
+  # a shorter window with its own minimum: 20 edges pass a minimum of 16, 15 do not
+  drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 / 1.005 }')" 0.1e-9 200 > "$dir/tank.txt"
+  got=$(tank_drift "$dir/ring.txt" "$dir/tank.txt" 16 | awk '{ print $1 }')
+  awk -v g="$got" 'BEGIN { exit !(g >= 0.26 && g <= 0.28) }' ||
+    { echo "test_tank_drift: 0.5 % fast over 18 ring periods gave $got, expected 0.27" >&2; rm -rf "$dir"; exit 1; }
+  drift_edges 2e-9 0 15 > "$dir/ring.txt"
+  if tank_drift "$dir/ring.txt" "$dir/tank.txt" 16 > /dev/null 2>&1; then
+    echo "test_tank_drift: 15 ring edges passed a minimum of 16" >&2; rm -rf "$dir"; exit 1
+  fi
   rm -rf "$dir"
   echo "test_tank_drift: pass"
 }

@@ -244,6 +244,13 @@ swing_find_tank() {
     else [ "$verdict" != fast ] || held=0; fi
   }
 
+  # a verdict line of CODE must be 'verdict ring_hz drift swing_mv CODE'
+  verdict_line() {
+    local number='[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?'
+    [[ $2 =~ ^(follows|fast|slow)\ $number\ $number\ $number\ $1$ ]] ||
+      { echo "swing_find_tank: garbled verdict for code $1: '$2'" >&2; exit 1; }
+  }
+
   # EDGE's next probe from its last verdict, or mode done with the edge in found
   advance() {
     local edge=$1 code=${probe[$1]}
@@ -288,6 +295,7 @@ swing_find_tank() {
     for code in "$@"; do
       wait "${pids[$code]}" || { echo "swing_find_tank: the run of code $code failed (see $PWD/tank_code$code.log)" >&2; exit 1; }
       verdicts[$code]=$(cat "tank_code$code.verdict")
+      verdict_line "$code" "${verdicts[$code]}"
       echo "tank_code$code ${verdicts[$code]}" >> tank_codes.txt
     done
   }
@@ -318,10 +326,91 @@ swing_find_tank() {
   fi
   if [ -z "${verdicts[$centre]:-}" ] || (( keep_stop > verdict_stop )); then
     verdicts[$centre]=$(swing_verdict "tank_code$centre" "$centre" "$keep_stop")
+    verdict_line "$centre" "${verdicts[$centre]}"
     echo "tank_code$centre ${verdicts[$centre]}" >> tank_codes.txt
   fi
   swing=$(echo "${verdicts[$centre]}" | awk '{ print $4 }')
   echo "$centre $swing $((centre - lowest)) $((highest - centre))"
+}
+
+# Tests of find_band_vctrl and swing_find_tank against stand-ins for the ring and tank runs with
+# known answers; exits non-zero on a failure
+test_searches() {
+  local dir low high got expected lo hi
+  dir=$(mktemp -d)
+  trap "rm -rf '$dir'" EXIT
+  cd "$dir"
+
+  # Ring: period T0 + STEP * band + BOW * band * (31 - band), frequency up 60 % a volt of vctrl
+  ring_model() {
+    awk -v v="$1" -v b="$2" -v bow="$3" 'BEGIN { printf "%.0f\n", (1 + 0.6 * (v - 0.575)) / (1.19e-9 + 0.0688e-9 * b + bow * b * (31 - b)) }'
+  }
+  ring_run() {
+    [ -z "${ring_garbled:-}" ] || { echo "5.3e8x" | tee "$1.fring"; return; }
+    ring_model "$2" "$3" "$ring_bow" | tee "$1.fring"
+    echo "$1" >> ring_runs.txt
+  }
+  band_check() {
+    local label=$1 bow=$2 band vctrl nearest runs
+    rm -f ./*.fring ring_runs.txt
+    ring_bow=$bow
+    read -r band vctrl <<< "$(find_band_vctrl)"
+    nearest=$(for b in $(seq 0 31); do echo "$b $(ring_model 0.575 "$b" "$bow")"; done |
+      awk -v t="$ring_target_hz" 'function abs(x) { return x < 0 ? -x : x } { e = abs($2 - t); if (best == "" || e < best) { best = e; b = $1 } } END { print b }')
+    expected=$(awk -v n="$nearest" -v bow="$bow" -v t="$ring_target_hz" 'BEGIN {
+      f = 1 / (1.19e-9 + 0.0688e-9 * n + bow * n * (31 - n)); printf "%.4f", 0.575 + (t / f - 1) / 0.6 }')
+    runs=$(wc -l < ring_runs.txt)
+    [ "$band" = "$nearest" ] && awk -v a="$vctrl" -v b="$expected" 'BEGIN { exit !(a - b < 0.0002 && b - a < 0.0002) }' &&
+      (( runs <= 5 )) ||
+      { echo "test_searches: $label: band $band, vctrl $vctrl in $runs runs, expected $nearest, $expected" >&2; exit 1; }
+  }
+  band_check "a straight line" 0
+  band_check "a bowed line" 2e-13
+  band_check "a line bowed the other way" -2e-13
+  ring_bow=0
+  ring_garbled=1
+  if ( find_band_vctrl ) > /dev/null 2>&1; then echo "test_searches: a garbled ring count passed" >&2; exit 1; fi
+  ring_garbled=
+
+  # Tank: codes LO to HI follow, lower codes are fast and higher ones slow; every code's run is
+  # counted, and the free-running tank puts code 7 on 1.60 GHz
+  awk 'BEGIN { for (c = 0; c < 16; c++) printf "%d %.6e\n", c, 1.6e9 * (1 + 0.013 * (7 - c)) }' > tank_free.txt
+  tank_model() {
+    local code=$1
+    if (( code < lo )); then echo fast; elif (( code > hi )); then echo slow; else echo follows; fi
+  }
+  swing_verdict() {
+    echo "$2 $3" >> code_runs.txt
+    [ -z "${tank_garbled:-}" ] || { echo "follows 5.3e8 0.01 x$2 $2"; return; }
+    echo "$(tank_model "$2") 533333333 0.001 $((400 + $2)) $2"
+  }
+  tank_verdict() {
+    echo "$(tank_model "$4") 533333333 0.001 $((400 + $4)) $4"
+  }
+  verdict_stop=50
+  keep_stop=65
+  for lo in $(seq 0 15); do
+    for hi in $(seq "$lo" 15); do
+      rm -f code_runs.txt tank_codes.txt
+      got=$(swing_find_tank)
+      expected=$(find_tank tank none none)
+      [ "$got" = "$expected" ] ||
+        { echo "test_searches: codes $lo to $hi follow: kept '$got', find_tank keeps '$expected'" >&2; exit 1; }
+      # each code once, the kept code again for its longer run
+      awk -v keep="${got%% *}" '$2 == 50 { if (seen[$1]++) bad = 1 } $2 == 65 && $1 != keep { bad = 1 }
+        END { exit bad }' code_runs.txt ||
+        { echo "test_searches: codes $lo to $hi follow: a code ran twice" >&2; exit 1; }
+    done
+  done
+  # no code follows, a garbled verdict and a failed run must fail
+  lo=9; hi=8
+  if ( swing_find_tank ) > /dev/null 2>&1; then echo "test_searches: a bank with no following code passed" >&2; exit 1; fi
+  lo=3; hi=12; tank_garbled=1
+  if ( swing_find_tank ) > /dev/null 2>&1; then echo "test_searches: a garbled swing passed" >&2; exit 1; fi
+  tank_garbled=
+  swing_verdict() { return 1; }
+  if ( swing_find_tank ) > /dev/null 2>&1; then echo "test_searches: a failed run passed" >&2; exit 1; fi
+  echo "test_searches: pass"
 }
 
 # The whole run is one function, so that bash has read all of it before the first simulation
@@ -486,6 +575,9 @@ main() {
 
 if [ "${1:-}" = test ]; then
   test_swing_stats
+  trap - RETURN
+  source benches/presets.sh
+  ( test_searches )
   exit 0
 fi
 main "$@"; exit

@@ -1,20 +1,51 @@
 Tank swing bench
 ================
 
-The swing bench (``benches/swing.sh``) measures the tank's differential swing at 1.60 GHz with the tank code that the trim keeps, together with the lock range left around that code and the tank's common-mode headroom. It drives the combiner core from the transistor ring through the ring buffers, as in the top level, so the switches see the buffers' real edges and the ring sees the switches' gates. The bias block, the V-to-I, the coil's pi model, the peak detector with its clock and the output buffer are all there as well. The output buffer is disabled as during calibration, and a capacitor stands for the tank divider's input on ckfree.
+The swing bench (``benches/swing.sh``) measures the tank's differential swing at 1.60 GHz with the tank code that the trim keeps, together with the lock range left around that code and the tank's common-mode headroom. The combiner core's phases come through the ring buffers, so the switches always see the buffers' real edges. The bias block, the coil's pi model, the peak detector with its clock and the output buffer are all there as well. The output buffer is disabled as during calibration, and a capacitor stands for the tank divider's input on ckfree.
 
-The bench serves two configurations. In ``signoff/amelok.toml`` (row tank_swing, slow corner at -40 and 125 C) the netlist that signoff passes holds every block. In ``signoff/combiner.toml`` (row core_swing, every corner at -40 and 125 C) it holds only the combiner core, extracted once the layout exists. The bench looks for each block's ``.subckt`` in the netlist and in the files that the netlist includes, and takes any block that is missing from its schematic under ``analog/``. The combiner must come from the netlist, so the bench stops when the netlist does not define it, and it also stops when any other block can be found in neither place.
+The bench serves two configurations. In ``signoff/amelok.toml`` (row tank_swing, slow corner at -40 and 125 C) the netlist that signoff passes holds every block, and the buffers are driven by the transistor ring through its V-to-I and band bank, as in the top level. In ``signoff/combiner.toml`` (row core_swing, every corner at -40 and 125 C) the netlist holds only the combiner core, extracted once the layout exists, and the buffers are driven by ideal ring phases at exactly 533.33 MHz. The bench looks for each block's ``.subckt`` in the netlist and in the files that the netlist includes, and takes any block that is missing from its schematic under ``analog/``. A netlist that defines the ring is the chip's. The combiner must come from the netlist, so the bench stops when the netlist does not define it, and it also stops when any other block can be found in neither place.
 
 Operation
 ---------
 
-The run follows the calibration:
+1. The ring is set to 533.33 MHz.
 
-1. The band is found by a binary search at vctrl 0.575 V, and vctrl by two ring runs and a secant step, so that the ring runs at 533.33 MHz. These are the preset scripts' ``find_band`` and ``find_vctrl``, on ring runs cut to 26 ns and counted after 14 ns (about six periods). From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank. The loop bench's preset counts 80 ns runs after 20 ns, and until this cut the swing bench counted 40 ns runs after 12 ns.
-2. The tank codes are run at that band and vctrl by ``choose_tank``, the same search that the loop bench uses. Each code is one 90 ns run, and it follows when the tank's phase stays within 0.1 cycle of three times the ring from 25 to 90 ns (34 ring periods). A window from 20 ns judged code 12 at slow and -40 C as slow, because near the lock range's edge the tank is still pulling in at 20 ns. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess, so only a code whose free-running tank lies within about 0.9 MHz of the edge (codes lie about 20 MHz apart) beats too slowly to slip inside this window. The window was 25 to 125 ns until the CI time was cut, where that margin was 0.4 MHz. The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
+   In the chip's configuration the band and vctrl come from ``find_band_vctrl``, on ring runs of 26 ns counted after 14 ns. Bands 0 and 31 run side by side at vctrl 0.575 V, and a straight line in the period between them predicts the band. That band runs at 0.575 V, and so does its neighbour on the target's side unless the line puts the neighbour farther from the target by more than a tenth of a step. The nearer of the two is kept, as ``find_band`` keeps it. vctrl is the secant between the kept band's run and one more run 50 mV towards the target. That is four ring runs where the binary search and ``find_vctrl`` took eight. At slow and -40 C it gave band 10 and 0.5734 V, against band 10 and 0.5733 V from the binary search (CI run of commit aa17a2b), and the neighbour was not run. From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank.
 
-   The search starts from the free-running tank's frequency for each code (``tank_free``, with every phase held high). At the slow corner and 125 C that tank does not run on its own, even on the schematic, and tank_free counts a ring that is dying out. On the extracted core the ring has died out before the count starts at 8 ns, so there the preset takes that code's small-signal resonance, scaled by the other code's ratio of free-running frequency to resonance. Only the search's start and the choice between two middles depend on it, never the verdicts.
-3. Every code's run writes both tank nodes, the tail node and the tail transistor's gate, and the search always runs the kept code itself (where it skipped the centre, it runs it at the end). The bench reads the kept code's own run: its follow verdict over the window, and the swing and common mode from its whole tank cycles between 50 and 90 ns. Until the CI time was cut, the kept code was run a second time for 125 ns and read between 75 and 125 ns.
+   In the combiner's configuration the ring, the V-to-I and the band bank are left out, and six B sources drive the ring buffers' inputs. Each holds one period of the ring's node a at slow and -40 C (band 10 at 0.5733 V), as its mean and its first seven harmonics, which follow that period within 8 mV. The nodes follow one another by a sixth of a period in the order a, bn, c, an, b, cn, as in the ring. At tt and -40 C the ring's period has the same shape, 3 % smaller, so one shape serves every corner. The bias block stays, since it feeds the tail and the detector, and its V-to-I output goes into a diode. A piecewise-linear source with 32 points a period was tried first and took 178 CPU seconds for a 90 ns run, against about 80 with the transistor ring, because every point is a breakpoint. The sums of sines have none, and the same run took 69 CPU seconds.
+
+2. The free-running tank's frequency for each code (``tank_free``, with every phase held high) predicts the codes at both edges of the lock range (``tank_predict``). At the slow corner and 125 C that tank does not run on its own, even on the schematic, and on the extracted core the preset takes that code's small-signal resonance, scaled by the other code's ratio of free-running frequency to resonance. Only the search's start and the choice between two middles depend on it, never the verdicts.
+
+   A code follows when the tank's phase stays within 0.1 cycle of three times the ring over the verdict window. The lowest following code is the first code that is not fast, and the code past the highest is the first that is slow. Each of the two searches starts at its predicted code, steps out by 1, 2 and 4 codes and then bisects, and the two step side by side, so each round runs one code of each at once. A code that both searches want is run once.
+
+   ============================== ================= =================
+   Verdict                        chip              combiner
+   ============================== ================= =================
+   window                         25 to 90 ns       15 to 50 ns
+   ring periods in the window     34                18
+   each code's run                90 ns             50 ns
+   kept code's run                90 ns             65 ns
+   swing read over                50 to 90 ns       25 to 65 ns
+   ============================== ================= =================
+
+   With the transistor ring a window from 20 ns judged code 12 at slow and -40 C as slow, because the ring is still settling and the tank near the edge still pulling in, so the chip's window opens at 25 ns. The ideal phases run at 533.33 MHz from the start, so the combiner's window opens at 15 ns. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess. A 35 ns window therefore misses a slip only for a code whose free-running tank lies within about 3 MHz of the edge (0.9 MHz for the chip's 65 ns window), where codes lie about 20 MHz apart. Near the edge a code that follows can still wobble by several hundredths of a cycle, and one just past it by a tenth or more without slipping, so the window was checked against 90 ns runs from 25 ns on every code next to both edges:
+
+   ========== ====== ============ ============ ===========
+   Corner     Code   15 to 50 ns  25 to 90 ns  Verdict
+   ========== ====== ============ ============ ===========
+   slow -40   12     0.087        0.093        follows
+   slow -40   13     0.163        0.150        slow
+   tt -40     1      0.219        0.209        fast
+   tt -40     2      0.048        0.025        follows
+   tt -40     13     0.069        0.035        follows
+   tt -40     14     0.216        0.168        slow
+   ========== ====== ============ ============ ===========
+
+   The figures are the largest drift in cycles, all on ideal phases. The transistor ring's own 90 ns runs gave the same verdicts (0.069 and 0.140 for codes 12 and 13 at slow, 0.160, 0.031, 0.045 and 0.141 for codes 1, 2, 13 and 14 at tt).
+
+   The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
+
+3. The kept code gets a run of the kept code's length in the table above (in the combiner's configuration always a run of its own, since the search's runs are shorter), and the bench reads that run: its verdict over the window, and the swing and common mode from its whole tank cycles over the last 40 ns. On ideal phases the tank has settled by 25 ns. At slow and -40 C code 6 gave 439.0 mV over 25 to 65 ns and over 50 to 90 ns, and its smallest cycle 438.7 mV.
 
 The bench prints these figures:
 
@@ -37,7 +68,7 @@ tail_margin_mv         tail_mv less tail_vdsat_mv
 bench_cpu_minutes      CPU minutes of the whole run, ngspice included
 ====================== ==============================================================================
 
-It also prints the band, vctrl, the output frequency (three times the ring's count), the largest phase drift in cycles and ``trim_swing_mv``, the swing that the search itself read in the same run's last 10 ns.
+It also prints the band and vctrl (in the chip's configuration), the output frequency (three times the ring's count), the largest phase drift in cycles and ``trim_swing_mv``, the swing that the search itself read in the same run's last 10 ns.
 
 The lock range can reach past the bank. When code 0 or code 15 still follows, codes_below or codes_above counts only to the bank's end.
 
