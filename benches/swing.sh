@@ -192,6 +192,50 @@ ideal_tank_run() {
   spice "$name"
 }
 
+# The transistor ring alone at BAND and VCTRL for 26 ns, its node voltages at the end written
+# to ring_state.ic for the tank decks to start from
+ring_state() {
+  local band=$1 vc=$2
+  {
+    deck_head "ring state at band $band, vctrl $vc"
+    ring_fixture "$vc" "$band"
+    ring_loads
+    echo ".tran 20p 26n"
+    echo ".control"
+    echo "run"
+    echo "wrnodev ring_state.ic"
+    echo ".endc"
+    echo ".end"
+  } > ring_state.sp
+  spice ring_state
+  grep -q '^\.ic v(vring)' ring_state.ic || { echo "swing: no ring state in $PWD/ring_state.ic" >&2; exit 1; }
+}
+
+# The tank deck of tank_run with the ring, the V-to-I and the bias started from ring_state.ic.
+# The state is loaded without uic, so the operating point solves only the devices' internal
+# nodes, and the tank starts from rest. The buffers and phases are left to the operating point,
+# because with them held as well it failed (slow, -40 C, code 12).
+settled_tank_run() {
+  local name=$1 band=$2 vc=$3 code=$4 stop=$5
+  {
+    deck_head "tank from the settled ring at band $band, vctrl $vc, tank code $code"
+    ring_fixture "$vc" "$band" | grep -v '^\.ic'
+    awk '$1 == ".ic" && $2 !~ /^v\((vdd|vddl|vctrl|bandsrc[0-9]|ph[0-5]|ckring|xringbuf\.)/' ring_state.ic
+    tie tank 4 "$code"
+    tank_side
+    echo ".tran 12.5p ${stop}n"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "run"
+    echo "let vd = v(n1) - v(n2)"
+    echo "wrdata $name.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail) v(ib_tail)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  spice "$name"
+}
+
 # One code's run of STOP_NS and its verdict over the window from verdict_from to verdict_to,
 # as tank_verdict prints it: 'verdict ring_hz drift swing_mv code'
 swing_verdict() {
@@ -468,41 +512,46 @@ main() {
     for file in "${block_files[@]}"; do echo ".include $file"; done
   }
 
-  # Drive and verdict windows
+  # Drive
   # The chip's configuration drives the core from the transistor ring at the band and vctrl
-  # that put it on 533.33 MHz, with the verdicts of tank_verdict (90 ns runs, window from 25 ns).
+  # that put it on 533.33 MHz, and every tank deck starts from the ring's state after 26 ns.
   # The ring runs are the preset's, cut to 26 ns and counted from 14 ns (about 6 periods), by
   # when the ring has come within about 0.02 % of its final count. That is 0.3 MHz at the tank,
-  # against lock ranges of +-5 to 10 % and codes 1.3 % apart.
+  # against lock ranges of +-5 to 10 % and codes 1.3 % apart. The combiner's configuration
+  # drives the ring buffers from ideal phases, which run at 533.33 MHz from the start.
   if [[ " ${from_netlist[*]} " == *" ring "* ]]; then
     ring_run_from=14
     ring_run_to=26
     setting=$(find_band_vctrl)
     read -r band vctrl <<< "$setting"
     [ -n "${vctrl:-}" ] || { echo "swing: no band and vctrl from the ring runs" >&2; exit 1; }
-    verdict_from=$tank_window_from
-    verdict_to=$tank_window_to
-    verdict_edges=31
-    verdict_stop=$tank_window_to
-    keep_stop=$tank_window_to
+    ring_state "$band" "$vctrl"
+    tank_run() { settled_tank_run "$@"; }
   else
-    # The combiner's configuration drives the ring buffers from ideal phases, which run at
-    # 533.33 MHz from the start, so the window opens at 15 ns and closes at 50 ns (18 ring
-    # periods). At slow, -40 C and tt, -40 C this gave the verdicts of the 90 ns runs with the
-    # window from 25 ns on every code near both edges (slow: codes 12 and 13, largest drift
-    # 0.087 and 0.163 cycles against 0.093 and 0.150; tt: codes 1, 2, 13 and 14, 0.219, 0.048,
-    # 0.069 and 0.216 against 0.209, 0.025, 0.035 and 0.168; ideal phases both ways, branch
-    # ci-swing before commit). The kept code runs to 65 ns and its tank has settled by 25 ns
-    # (439.0 mV over 25 to 65 ns and over 50 to 90 ns at slow, -40 C).
     band=none
     vctrl=none
     tank_run() { ideal_tank_run "$@"; }
-    verdict_from=15
-    verdict_to=50
-    verdict_edges=16
-    verdict_stop=50
-    keep_stop=65
   fi
+
+  # Verdict window
+  # With the ring settled or ideal the window opens at 15 ns, where tank_verdict opens it at
+  # 25 ns for a ring that starts from its operating point, and it closes at 50 ns (18 ring
+  # periods). Each case gave the verdicts of 90 ns runs read from 25 ns on the codes next to
+  # both edges (largest drift in cycles, 15 to 50 ns against 25 to 90 ns; signoff sim and
+  # decks of its run folders, branch ci-swing before commit 81865ac for the ideal phases):
+  #   ideal, slow -40 C: code 12 0.087 against 0.093 (follows), code 13 0.163 against 0.150 (slow)
+  #   ideal, tt -40 C: codes 1, 2, 13, 14 0.219, 0.048, 0.069, 0.216 against 0.209, 0.025,
+  #     0.035, 0.168 (fast, follows, follows, slow)
+  #   settled ring, slow -40 C: code 12 0.070 against 0.053, code 13 0.172 against 0.107, and
+  #     0.069 and 0.140 on the ring started from its operating point
+  # The kept code runs to 65 ns and its swing is read over 25 to 65 ns: 439.0 mV there and over
+  # 50 to 90 ns on ideal phases, 435.8 and 436.2 mV from the settled ring, where the ring
+  # started from its operating point gave 437.0 mV over 50 to 90 ns (slow, -40 C, code 6).
+  verdict_from=15
+  verdict_to=50
+  verdict_edges=16
+  verdict_stop=50
+  keep_stop=65
 
   result=$(swing_find_tank)
   read -r code trim_swing codes_below codes_above <<< "$result"

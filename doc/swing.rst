@@ -10,7 +10,7 @@ Operation
 
 1. The ring is set to 533.33 MHz.
 
-   In the chip's configuration the band and vctrl come from ``find_band_vctrl``, on ring runs of 26 ns counted after 14 ns. Bands 0 and 31 run side by side at vctrl 0.575 V, and a straight line in the period between them predicts the band. That band runs at 0.575 V, and so does its neighbour on the target's side unless the line puts the neighbour farther from the target by more than a tenth of a step. The nearer of the two is kept, as ``find_band`` keeps it. vctrl is the secant between the kept band's run and one more run 50 mV towards the target. That is four ring runs where the binary search and ``find_vctrl`` took eight. At slow and -40 C it gave band 10 and 0.5734 V, against band 10 and 0.5733 V from the binary search (CI run of commit aa17a2b), and the neighbour was not run. From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank.
+   In the chip's configuration the band and vctrl come from ``find_band_vctrl``, on ring runs of 26 ns counted after 14 ns. Bands 0 and 31 run side by side at vctrl 0.575 V, and a straight line in the period between them predicts the band. That band runs at 0.575 V, and so does its neighbour on the target's side unless the line puts the neighbour farther from the target by more than a tenth of a step. The nearer of the two is kept, as ``find_band`` keeps it. vctrl is the secant between the kept band's run and one more run 50 mV towards the target. That is four ring runs where the binary search and ``find_vctrl`` took eight. At slow and -40 C it gave band 10 and 0.5734 V, against band 10 and 0.5733 V from the binary search (CI run of commit aa17a2b), and the neighbour was not run. From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank. One more run of the ring alone at that band and vctrl writes its node voltages at 26 ns (``wrnodev``), and every tank deck starts the ring, the V-to-I and the bias from them by ``.ic``, without uic, so that the operating point solves only the devices' internal nodes. The buffers and the phases are left to the operating point, since with them held as well it failed at slow and -40 C. The tank starts from rest.
 
    In the combiner's configuration the ring, the V-to-I and the band bank are left out, and six B sources drive the ring buffers' inputs. Each holds one period of the ring's node a at slow and -40 C (band 10 at 0.5733 V), as its mean and its first seven harmonics, which follow that period within 8 mV. The nodes follow one another by a sixth of a period in the order a, bn, c, an, b, cn, as in the ring. At tt and -40 C the ring's period has the same shape, 3 % smaller, so one shape serves every corner. The bias block stays, since it feeds the tail and the detector, and its V-to-I output goes into a diode. A piecewise-linear source with 32 points a period was tried first and took 178 CPU seconds for a 90 ns run, against about 80 with the transistor ring, because every point is a breakpoint. The sums of sines have none, and the same run took 69 CPU seconds.
 
@@ -18,34 +18,30 @@ Operation
 
    A code follows when the tank's phase stays within 0.1 cycle of three times the ring over the verdict window. The lowest following code is the first code that is not fast, and the code past the highest is the first that is slow. Each of the two searches starts at its predicted code, steps out by 1, 2 and 4 codes and then bisects, and the two step side by side, so each round runs one code of each at once. A code that both searches want is run once.
 
-   ============================== ================= =================
-   Verdict                        chip              combiner
-   ============================== ================= =================
-   window                         25 to 90 ns       15 to 50 ns
-   ring periods in the window     34                18
-   each code's run                90 ns             50 ns
-   kept code's run                90 ns             65 ns
-   swing read over                50 to 90 ns       25 to 65 ns
-   ============================== ================= =================
+   The window runs from 15 to 50 ns (18 ring periods), and each code's run ends there. The loop's preset and the range bench read 25 to 90 ns (``tank_verdict``), because their ring starts from its operating point and is still settling at 20 ns, and a window from 20 ns judged code 12 at slow and -40 C as slow there. The settled ring and the ideal phases run at 533.33 MHz from the start. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess. A 35 ns window therefore misses a slip only for a code whose free-running tank lies within about 3 MHz of the edge (0.9 MHz for a 65 ns window), where codes lie about 20 MHz apart.
 
-   With the transistor ring a window from 20 ns judged code 12 at slow and -40 C as slow, because the ring is still settling and the tank near the edge still pulling in, so the chip's window opens at 25 ns. The ideal phases run at 533.33 MHz from the start, so the combiner's window opens at 15 ns. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess. A 35 ns window therefore misses a slip only for a code whose free-running tank lies within about 3 MHz of the edge (0.9 MHz for the chip's 65 ns window), where codes lie about 20 MHz apart. Near the edge a code that follows can still wobble by several hundredths of a cycle, and one just past it by a tenth or more without slipping, so the window was checked against 90 ns runs from 25 ns on every code next to both edges:
+   Near the edge a code that follows can still ring by several hundredths of a cycle while it pulls in, and one just past it can wobble by a tenth or more for many beats, so the window was checked against 90 ns runs read from 25 ns on the codes next to both edges. The figures are the largest drift in cycles.
 
-   ========== ====== ============ ============ ===========
-   Corner     Code   15 to 50 ns  25 to 90 ns  Verdict
-   ========== ====== ============ ============ ===========
-   slow -40   12     0.087        0.093        follows
-   slow -40   13     0.163        0.150        slow
-   tt -40     1      0.219        0.209        fast
-   tt -40     2      0.048        0.025        follows
-   tt -40     13     0.069        0.035        follows
-   tt -40     14     0.216        0.168        slow
-   ========== ====== ============ ============ ===========
+   ============ ======= ====== ============ ============ ===========
+   Drive        Corner  Code   15 to 50 ns  25 to 90 ns  Verdict
+   ============ ======= ====== ============ ============ ===========
+   ideal        slow    12     0.087        0.093        follows
+   ideal        slow    13     0.163        0.150        slow
+   ideal        tt      1      0.219        0.209        fast
+   ideal        tt      2      0.048        0.025        follows
+   ideal        tt      13     0.069        0.035        follows
+   ideal        tt      14     0.216        0.168        slow
+   settled ring slow    12     0.070        0.053        follows
+   settled ring slow    13     0.172        0.107        slow
+   ============ ======= ====== ============ ============ ===========
 
-   The figures are the largest drift in cycles, all on ideal phases. The transistor ring's own 90 ns runs gave the same verdicts (0.069 and 0.140 for codes 12 and 13 at slow, 0.160, 0.031, 0.045 and 0.141 for codes 1, 2, 13 and 14 at tt).
+   All at -40 C. The transistor ring started from its operating point gave the same verdicts from 25 to 90 ns (0.069 and 0.140 for codes 12 and 13 at slow, 0.160, 0.031, 0.045 and 0.141 for codes 1, 2, 13 and 14 at tt).
+
+   At fast and -40 C, however, code 5 follows on ideal phases (0.044 from 25 to 90 ns, and 0.045 with the ring's own period at that corner in place of the slow one), while the transistor ring's 90 ns run from its operating point reads 0.102 and calls it fast. Its phase there rings down from 0.10 at 33 ns to a steady 0.06 cycle and never slips, so the tank follows, and the old verdict came from the ring still settling at 25 ns. The kept code stays 10 either way (the centre of 5 to 15, or the nearer of 10 and 11 for 6 to 15), and codes_below moves from 4 to 5.
 
    The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
 
-3. The kept code gets a run of the kept code's length in the table above (in the combiner's configuration always a run of its own, since the search's runs are shorter), and the bench reads that run: its verdict over the window, and the swing and common mode from its whole tank cycles over the last 40 ns. On ideal phases the tank has settled by 25 ns. At slow and -40 C code 6 gave 439.0 mV over 25 to 65 ns and over 50 to 90 ns, and its smallest cycle 438.7 mV.
+3. The kept code gets a run of its own to 65 ns, and the bench reads it: its verdict over the window, and the swing and common mode from its whole tank cycles over the last 40 ns (25 to 65 ns). The tank has settled by 25 ns. At slow and -40 C code 6 gave 439.0 mV over 25 to 65 ns and over 50 to 90 ns on ideal phases, and 435.8 and 436.2 mV from the settled ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns at the same band and vctrl.
 
 The bench prints these figures:
 
@@ -87,7 +83,32 @@ Running it
 Results
 -------
 
-The runs in this first table were made with the 26 ns ring runs and the tail's margin, by ``signoff sim -j 2 signoff/amelok.toml swing --corner slow`` (the drawn core extracted, every other block a schematic) and ``signoff sim -j 2 signoff/combiner.toml swing --corner tt`` (the core's own configuration). Two runs shared the cores with the other work on the machine.
+The runs in the first table were made with the bench as described above, by ``signoff sim signoff/combiner.toml swing`` at each corner and temperature end on commit 81865ac (slow and -40 C just before it, with the same decks), one run at a time beside the other work on the machine. The figures before are those of the CI run of commit aa17a2b, with the transistor ring and 90 ns verdicts.
+
+=========================== ========= ========= ========= ========= ========= =========
+Figure                      tt -40 C  tt 125 C  slow -40  slow 125  fast -40  fast 125
+=========================== ========= ========= ========= ========= ========= =========
+tank_code                   7         7         6         7         10        8
+codes_below, above          5, 6      7, 8      6, 6      7, 8      5, 5      8, 7
+before                      5, 6      7, 8      6, 6      7, 8      4, 5      8, 7
+vdiff_peak_mv               860.5     738.5     439.0     391.0     965.9     854.0
+before                      859.9     738.0     437.6     391.2     963.8     855.2
+tank_cm_mv                  710.9     694.9     569.6     571.6     764.6     757.1
+tail_mv                     214.0     135.1     188.6     111.2     246.7     160.6
+headroom_mv                 80.6      206.5     178.1     267.2     25.9      167.8
+tail_margin_mv              83.1      -84.8     67.3      -95.7     108.1     -71.3
+before                      85.3      -89.0     67.1      -101.5    112.5     -74.9
+tank codes run              6         5         4         5         6         6
+bench_cpu_minutes           5.99      4.71      4.17      5.07      5.55      5.58
+=========================== ========= ========= ========= ========= ========= =========
+
+Every kept code is the one it was, and the swing moved by 2.1 mV at most (fast, -40 C). The six runs took 31.1 CPU minutes, against 56 in the CI run of commit aa17a2b, and the same bench before this change took 9.58 minutes at tt and -40 C and 7.18 at slow and -40 C on this machine. codes_below at fast and -40 C is the code 5 of the Operation section. The tail's figures move more than the swing, by up to 5.8 mV of margin at 125 C, since the ideal phases keep the ring's slow shape while the ring itself swings from 0 to 0.91 V at tt and 125 C and to 0.84 V at fast and -40 C. The row reads only the swing.
+
+The runs still take more than the plan's 2 CPU minutes. The free-running tank takes about half a minute, and the trim's rule needs a run at each edge of the lock range and one outside it, where the bank's end does not come first, and the kept code's own run, so four to six tank runs of 50 to 65 ns. The CPU minutes also depend on the other work on the machine: the 90 ns runs on ideal phases of the Operation section took 69 to 80 CPU seconds each.
+
+CHIPTABLE
+
+The runs in the next table were made with the 26 ns ring runs and the tail's margin, before the ideal phases, the settled ring and the shorter window, by ``signoff sim -j 2 signoff/amelok.toml swing --corner slow`` (the drawn core extracted, every other block a schematic) and ``signoff sim -j 2 signoff/combiner.toml swing --corner tt`` (the core's own configuration). Two runs shared the cores with the other work on the machine.
 
 ====================== =========== =========== =========== ===========
 Figure                 slow -40 C  slow 125 C  tt -40 C    tt 125 C
