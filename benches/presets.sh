@@ -77,7 +77,7 @@ find_vctrl() {
 # band that a straight line in the period between them predicts, its neighbour on the target's
 # side, and a secant from the kept band's run to a second vctrl 50 mV towards the target. The
 # neighbour is skipped when the line puts it farther from the target by more than a tenth of a
-# step, so the band is the one that find_band keeps. Prints 'band vctrl'.
+# step, and otherwise the nearer count is kept, as in find_band. Prints 'band vctrl'.
 find_band_vctrl() {
   local first f0 f31 band f_band f_next next side try v2 f2
   ( ring_run band_0 0.575 0 > /dev/null ) &

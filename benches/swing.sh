@@ -145,7 +145,8 @@ test_swing_stats() {
 # cosine and sine terms of harmonics 1 to 7 in volts. Seven harmonics follow that period within
 # 8 mV, and the ring's period at tt, -40 C has the same shape 3 % smaller. B sources keep the
 # drive free of breakpoints: a PWL of 32 points a period took 178 CPU s for a 90 ns run where
-# the transistor ring takes about 80.
+# the transistor ring takes about 80 and these 69 (decks in signoff sim's slow, -40 C folder,
+# branch ci-swing before commit 81865ac).
 ring_harmonics="0.3993 0.0754 0.5009 -0.0602 -0.0154 0.0517 0.0734 -0.0382 -0.0011 0.0145 0.0067 -0.0092 0.0055 0.0029 0.0039"
 
 # Bias and ring buffers driven by the six ring phases at exactly 533.33 MHz, each node a sixth of
@@ -214,7 +215,7 @@ ring_state() {
 # The tank deck of tank_run with the ring, the V-to-I and the bias started from ring_state.ic.
 # The state is loaded without uic, so the operating point solves only the devices' internal
 # nodes, and the tank starts from rest. The buffers and phases are left to the operating point,
-# because with them held as well it failed (slow, -40 C, code 12).
+# because with them held as well it failed (slow, -40 C, code 12, before commit a71e0a0).
 settled_tank_run() {
   local name=$1 band=$2 vc=$3 code=$4 stop=$5
   {
@@ -262,7 +263,7 @@ swing_verdict() {
 # once, for verdict_stop ns, and the kept code for keep_stop ns, so a kept code that a search
 # ran shorter is run again. Prints 'code swing_mv left right'.
 swing_find_tank() {
-  local f_out nearest low high prediction edge code held round pid centre swing
+  local f_out nearest low high prediction edge code held round centre swing
   local -A verdicts=() test=() below=() above=() step=() mode=() found=() probe=() pids=()
   f_out=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.6e", 3 * r }')
   prediction=$(tank_predict "$f_out")
@@ -328,7 +329,7 @@ swing_find_tank() {
     fi
   }
 
-  # codes in a folder of their own per round, run side by side
+  # CODES side by side, each verdict into a file of its own
   run_codes() {
     local code
     pids=()
@@ -537,8 +538,9 @@ main() {
   # With the ring settled or ideal the window opens at 15 ns, where tank_verdict opens it at
   # 25 ns for a ring that starts from its operating point, and it closes at 50 ns (18 ring
   # periods). Each case gave the verdicts of 90 ns runs read from 25 ns on the codes next to
-  # both edges (largest drift in cycles, 15 to 50 ns against 25 to 90 ns; signoff sim and
-  # decks of its run folders, branch ci-swing before commit 81865ac for the ideal phases):
+  # both edges (largest drift in cycles, 15 to 50 ns against 25 to 90 ns; decks in signoff
+  # sim's run folders on branch ci-swing, before commit 81865ac for the ideal phases and before
+  # commit a71e0a0 for the settled ring):
   #   ideal, slow -40 C: code 12 0.087 against 0.093 (follows), code 13 0.163 against 0.150 (slow)
   #   ideal, tt -40 C: codes 1, 2, 13, 14 0.219, 0.048, 0.069, 0.216 against 0.209, 0.025,
   #     0.035, 0.168 (fast, follows, follows, slow)

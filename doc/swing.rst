@@ -78,7 +78,7 @@ The tail's saturation margin needs the tail transistor's saturation voltage, and
 Running it
 ----------
 
-``signoff sim signoff/amelok.toml swing --corner slow --at temp=125`` runs one temperature, and ``signoff sim signoff/combiner.toml swing --corner tt --at temp=125`` runs the core's own configuration. ``bash benches/swing.sh test`` checks the swing and common-mode measurement on a signal with a known answer and on broken inputs.
+``signoff sim signoff/amelok.toml swing --corner slow --at temp=125`` runs one temperature, and ``signoff sim signoff/combiner.toml swing --corner tt --at temp=125`` runs the core's own configuration. ``bash benches/swing.sh test`` checks the swing and common-mode measurement on a signal with a known answer and on broken inputs. It also runs ``find_band_vctrl`` on a stand-in ring whose band line is straight or bowed, and the side-by-side tank search against ``find_tank`` on every lock range that the bank can hold, with stand-ins for the runs, and checks that both stop on a garbled count or verdict and on a failed run.
 
 Results
 -------
@@ -102,11 +102,32 @@ tank codes run              6         5         4         5         6         6
 bench_cpu_minutes           5.99      4.71      4.17      5.07      5.55      5.58
 =========================== ========= ========= ========= ========= ========= =========
 
-Every kept code is the one it was, and the swing moved by 2.1 mV at most (fast, -40 C). The six runs took 31.1 CPU minutes, against 56 in the CI run of commit aa17a2b, and the same bench before this change took 9.58 minutes at tt and -40 C and 7.18 at slow and -40 C on this machine. codes_below at fast and -40 C is the code 5 of the Operation section. The tail's figures move more than the swing, by up to 5.8 mV of margin at 125 C, since the ideal phases keep the ring's slow shape while the ring itself swings from 0 to 0.91 V at tt and 125 C and to 0.84 V at fast and -40 C. The row reads only the swing.
+Every kept code is the one it was, and the swing moved by 2.1 mV at most (fast, -40 C). The six runs took 31.1 CPU minutes, against 56 in the CI run of commit aa17a2b, and the same bench before this change took 9.58 minutes at tt and -40 C and 7.18 at slow and -40 C on this machine. codes_below at fast and -40 C is the code 5 of the Operation section. The tail's figures move more than the swing, by up to 5.8 mV of margin at 125 C, since the ideal phases keep the ring's shape at slow and -40 C (up to 0.89 V), while the ring's own node a reaches 0.91 V at tt and 125 C and 0.84 V at fast and -40 C. The row reads only the swing.
 
-The runs still take more than the plan's 2 CPU minutes. The free-running tank takes about half a minute, and the trim's rule needs a run at each edge of the lock range and one outside it, where the bank's end does not come first, and the kept code's own run, so four to six tank runs of 50 to 65 ns. The CPU minutes also depend on the other work on the machine: the 90 ns runs on ideal phases of the Operation section took 69 to 80 CPU seconds each.
+The runs still take more than the plan's 2 CPU minutes. The free-running tank takes about half a minute. The trim's rule needs, at each edge of the lock range that lies inside the bank, the last code that follows and the first that does not, and then the kept code's own run, so four to six tank runs of 50 to 65 ns. The CPU minutes also depend on the other work on the machine: the 90 ns runs on ideal phases of the Operation section took 69 to 80 CPU seconds each.
 
-CHIPTABLE
+The chip's configuration was run the same way with the bench of commit a71e0a0 (``signoff sim signoff/amelok.toml swing --corner slow``, one temperature at a time). The third column is the same bench with the ring started from its operating point and 90 ns verdicts, as before, but with ``find_band_vctrl`` and the two searches side by side (commit 81865ac).
+
+=========================== ============ ============ ============ ============
+Figure                      slow -40 C   slow 125 C   slow -40 C   CI, -40 C
+                                                      ring from    and 125 C
+                                                      op, 90 ns    (aa17a2b)
+=========================== ============ ============ ============ ============
+band, vctrl (V)             10, 0.5734   11, 0.6123   10, 0.5734   10, 0.5733
+                                                                   11, 0.6113
+tank_code                   6            7            6            6, 7
+codes_below, above          6, 6         7, 8         6, 6         6, 6 and 7, 8
+fout_hz (GHz)               1.6007       1.6010       1.6003       1.6002 at -40 C
+vdiff_peak_mv               435.8        388.5        437.0        437.6, 391.2
+tail_margin_mv              67.0         -101.7       67.1         67.1, -101.5
+ring runs                   5            6            4            8 or 9
+tank codes run              4            5            4            4, 5
+bench_cpu_minutes           5.28         6.49         7.54         7.5, 8.3
+=========================== ============ ============ ============ ============
+
+The kept codes and the codes of lock range are those of the CI run. The swing is 1.8 and 2.7 mV lower. At -40 C 1.2 mV of it comes from the settled ring and the earlier reading (the runs of the Operation section, 435.8 mV against 437.0 at the same band and vctrl), and 0.6 mV from vctrl, which the secant puts 0.1 mV above ``find_vctrl`` (third column). At 125 C the secant puts vctrl 1.0 mV higher, and that share was not measured apart. Over the window the settled ring runs 0.04 and 0.06 % faster than 533.33 MHz, 0.7 and 1.0 MHz at the tank, against codes about 20 MHz apart. The planted fault coil_resistance_double reruns these two runs.
+
+With that fault applied to a copy of the tree (the coil's series resistance doubled), the bench of commit a71e0a0 at slow and -40 C followed every code, kept code 7 and read 248.9 mV, so the row fails there, in 5.46 CPU minutes.
 
 The runs in the next table were made with the 26 ns ring runs and the tail's margin, before the ideal phases, the settled ring and the shorter window, by ``signoff sim -j 2 signoff/amelok.toml swing --corner slow`` (the drawn core extracted, every other block a schematic) and ``signoff sim -j 2 signoff/combiner.toml swing --corner tt`` (the core's own configuration). Two runs shared the cores with the other work on the machine.
 
