@@ -127,7 +127,7 @@ bench_cpu_minutes           5.28         6.49         7.54         7.5, 8.3
 
 The kept codes and the codes of lock range are those of the CI run. The swing is 1.8 and 2.7 mV lower. At -40 C 1.2 mV of it comes from the settled ring and the earlier reading (the runs of the Operation section, 435.8 mV against 437.0 at the same band and vctrl), and 0.6 mV from vctrl, which the secant puts 0.1 mV above ``find_vctrl`` (third column). At 125 C the secant puts vctrl 1.0 mV higher, and that share was not measured apart. Over the window the settled ring runs 0.04 and 0.06 % faster than 533.33 MHz, 0.7 and 1.0 MHz at the tank, against codes about 20 MHz apart. The planted fault coil_resistance_double reruns these two runs.
 
-With that fault applied to a copy of the tree (the coil's series resistance doubled), the bench of commit a71e0a0 at slow and -40 C followed every code, kept code 7 and read 248.9 mV, so the row fails there, in 5.46 CPU minutes.
+With that fault applied to a copy of the tree (the coil's series resistance doubled), the bench of commit a71e0a0 followed every code and kept code 7 at both ends, and read 248.9 mV at -40 C and 209.6 mV at 125 C, so the row fails at both, in 5.46 and 5.47 CPU minutes.
 
 The runs in the next table were made with the 26 ns ring runs and the tail's margin, before the ideal phases, the settled ring and the shorter window, by ``signoff sim -j 2 signoff/amelok.toml swing --corner slow`` (the drawn core extracted, every other block a schematic) and ``signoff sim -j 2 signoff/combiner.toml swing --corner tt`` (the core's own configuration). Two runs shared the cores with the other work on the machine.
 
