@@ -19,7 +19,7 @@ include layout/layout.mk
 include flow/flow.mk
 include doc/doc.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test range-test flow-test results-test ci-test
+test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test range-test loop-test flow-test results-test ci-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
@@ -50,6 +50,11 @@ swing-test:
 .PHONY: range-test
 range-test:
 	bash benches/range.sh test
+
+# The loop preset's tank code from set verdicts, and broken verdicts
+.PHONY: loop-test
+loop-test:
+	bash benches/loop.sh test
 
 SIMDIR := build/signoff/amelok.sim
 

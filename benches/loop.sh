@@ -5,6 +5,90 @@
 # divider fitted at this corner around the transistor PFD, pump and filter, and two whole
 # transistor runs with the reference 1 ns early and 1 ns late, compared with the model.
 mode=${1:-split}
+
+# The preset's tank code. The loop needs a code that the tank follows near the middle of its
+# lock range, not the trim's whole search, so the code nearest the free-running prediction is
+# run and, if it does not follow, the bench steps one code at a time toward the side that the
+# verdict gives. Prints 'code swing_mv runs lowest highest', the last two being the predicted
+# lock range's end codes.
+# At tt this kept code 6 (820.3 mV) on one verdict run in 2.06 CPU minutes, where the trim's
+# search kept code 7 (819.4 mV) after five runs in 6.93 (signoff sim, on commit cde72ae and
+# on branch ci-loop before commit).
+tank_verdict_limit=3
+preset_tank_code() {
+  local band=$1 vc=$2 f_out prediction nearest lowest highest code runs result verdict swing side=
+  f_out=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.6e", 3 * r }')
+  prediction=$(tank_predict "$f_out")
+  read -r nearest lowest highest _ <<< "$prediction"
+  [[ "$nearest $lowest $highest" =~ ^[0-9]+\ [0-9]+\ [0-9]+$ ]] ||
+    { echo "preset_tank_code: garbled prediction '$prediction'" >&2; exit 1; }
+  code=$nearest
+  for ((runs = 1; runs <= tank_verdict_limit; runs++)); do
+    result=$(tank_verdict "tank_code$code" "$band" "$vc" "$code")
+    echo "tank_code$code $result" >> tank_codes.txt
+    read -r verdict _ _ swing _ <<< "$result"
+    [[ "$swing" =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "preset_tank_code: garbled verdict for code $code: '$result'" >&2; exit 1; }
+    case $verdict in
+      follows) echo "$code $swing $runs $lowest $highest"; return 0 ;;
+      fast | slow) ;;
+      *) echo "preset_tank_code: garbled verdict for code $code: '$result'" >&2; exit 1 ;;
+    esac
+    # a turn of side means that no code in between follows
+    [ -z "$side" ] || [ "$side" = "$verdict" ] || break
+    side=$verdict
+    # a fast tank needs more of the bank's capacitance
+    if [ "$verdict" = fast ]; then code=$((code + 1)); else code=$((code - 1)); fi
+    (( code >= 0 && code <= 15 )) || break
+  done
+  echo "preset_tank_code: no tank code follows at band $band, vctrl $vc (see $PWD/tank_codes.txt)" >&2
+  exit 1
+}
+
+# Test of preset_tank_code on set verdicts; exits non-zero on a failure
+test_preset_tank_code() {
+  local dir got
+  dir=$(mktemp -d)
+  trap 'rm -rf "$dir"' RETURN
+  ring_target_hz=533.333e6
+  # stand-ins: the prediction and each code's verdict come from the test's own lists
+  tank_predict() { echo "$predicted"; }
+  tank_verdict() { awk -v c="$4" '$1 == c { print $2, 533.33e6, 0.01, 700 + c, c; found = 1 }
+                                  END { if (!found) exit 1 }' "$dir/verdicts.txt"; }
+  expect() {
+    local label=$1 want=$2
+    got=$(cd "$dir" && preset_tank_code 16 0.5627 2> /dev/null) || got=failed
+    [ "$got" = "$want" ] || { echo "test_preset_tank_code: $label gave '$got', expected '$want'" >&2; exit 1; }
+  }
+  predicted="6 2 15"
+  printf '%s\n' "5 slow" "6 follows" "7 follows" > "$dir/verdicts.txt"
+  expect "a following prediction" "6 706 1 2 15"
+  printf '%s\n' "6 fast" "7 fast" "8 follows" > "$dir/verdicts.txt"
+  expect "a fast tank" "8 708 3 2 15"
+  printf '%s\n' "4 follows" "5 slow" "6 slow" > "$dir/verdicts.txt"
+  expect "a slow tank" "4 704 3 2 15"
+  printf '%s\n' "6 slow" "5 slow" "4 slow" "3 follows" > "$dir/verdicts.txt"
+  expect "three verdicts without a follower" failed
+  printf '%s\n' "6 fast" "7 slow" > "$dir/verdicts.txt"
+  expect "a turn of side" failed
+  predicted="15 10 15"
+  printf '%s\n' "15 fast" > "$dir/verdicts.txt"
+  expect "the bank's end" failed
+  predicted="6 2 15"
+  printf '%s\n' "6 follow" > "$dir/verdicts.txt"
+  expect "a garbled verdict" failed
+  predicted="6 2"
+  printf '%s\n' "6 follows" > "$dir/verdicts.txt"
+  expect "a garbled prediction" failed
+  echo "test_preset_tank_code: pass"
+}
+
+if [ "$mode" = test ]; then
+  set -euo pipefail
+  shopt -s inherit_errexit
+  test_preset_tank_code
+  exit 0
+fi
+
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
@@ -25,12 +109,12 @@ step_ps=1000
 # reference cycles after the step, so that a whole 12-cycle mean exists
 step_cycles=12
 
-# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START
+# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START [MAX_STEP_PS]
 # START "pinned" holds vctrl with a bench source from an operating point, and writes every
 # node voltage at the end to NAME_state.ic. Any other START is such a file, which the deck
 # loads on its nodes by .ic, the PFD and its drivers cleared (state_ic).
 loop_deck() {
-  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7
+  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7 max_step=${8:-10}
   {
     deck_head "Amelok closed loop"
     # reltol 5e-3 moved the 12-cycle means by 2.7 ps at most, the counts and the correction
@@ -77,9 +161,7 @@ loop_deck() {
     else
       state_ic "$start"
     fi
-    # A 20 ps maximum step cut the step runs' time points by 36 % and their CPU by about 10 %,
-    # but moved the 12-cycle means by up to 12 ps (tt, both runs), so the step stays at 10 ps
-    echo ".tran 5p ${stop}n 0 10p"
+    echo ".tran 5p ${stop}n 0 ${max_step}p"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -172,11 +254,14 @@ first_divider_edge() {
   "$meas" edges probe.txt --col 'v(ckdiv)' --level 0.6 | awk '$1 == "edges_first_s" { printf "%.5f", $3 * 1e9 }'
 }
 
-# The band search needs only the side of the target, so its runs are the short ones that the
-# swing bench uses (15 periods from 12 ns, within 0.05 % of the long runs there). In the CI run
-# of the long runs every band tried lay 0.7 % or more from the target, and the two nearest
-# bands' distances differed by 0.3 % or more.
-band=$(ring_run_from=12; ring_run_to=40; find_band)
+# Band and vctrl on the swing bench's short ring runs, 26 ns counted from 14 ns. Against the
+# 40 ns band runs counted from 12 ns and 80 ns vctrl runs counted from 20 ns (signoff sim at
+# tt, on commit cde72ae and on branch ci-loop before commit) the band stayed 16, the ring's
+# vctrl went from 0.5627 to 0.5626 V and preset_residual_pct from 0.0142 to 0.0071, and
+# both searches took 0.99 CPU minutes instead of 2.37.
+ring_run_from=14
+ring_run_to=26
+band=$(find_band)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(find_vctrl "$band")
 
@@ -196,15 +281,16 @@ if [ "$mode" != full ]; then
 fi
 
 report_cpu band_search_cpu_minutes
-result=$(choose_tank tank "$band" "$vctrl"; report_cpu tank_search_cpu_minutes > tank_search_cpu.txt)
-read -r tank_code tank_swing tank_left tank_right <<< "$result"
+result=$(preset_tank_code "$band" "$vctrl"; report_cpu tank_preset_cpu_minutes > tank_preset_cpu.txt)
+read -r tank_code tank_swing tank_runs tank_lowest tank_highest <<< "$result"
 echo "preset_band = $band"
 echo "preset_icp = $icp_code"
 echo "preset_tank = $tank_code"
 echo "tank_swing_mv = $tank_swing"
-echo "tank_codes_below = $tank_left"
-echo "tank_codes_above = $tank_right"
-cat tank_search_cpu.txt
+echo "tank_verdict_runs = $tank_runs"
+echo "tank_predicted_codes_below = $((tank_code - tank_lowest))"
+echo "tank_predicted_codes_above = $((tank_highest - tank_code))"
+cat tank_preset_cpu.txt
 echo "ring_preset_vctrl = $vctrl"
 
 # Preset from the whole deck's own pinned count. The ring runs' slope gives the
@@ -270,10 +356,16 @@ echo "step_stop_ns = $step_stop_ns"
 
 # Whole transistor run from the pinned state with the reference LEAD_PS ahead of the divider's
 # first edge (negative: behind it)
+# The step runs take a 12.5 ps maximum step. The lead and lag decks of a signoff sim at tt on
+# commit cde72ae, rerun with it, moved the 12-cycle means by 2.3 ps at most against 10 ps,
+# kept the counts and charge signs, moved the correction from 2.466304 to 2.466620 mV and
+# took 13 % fewer Newton iterations (53,511 to 46,266 in the lead run). Run side by side, the
+# lead deck took 345 CPU seconds against 397 at 10 ps. 20 ps moved the means by up to 12 ps.
+step_max_ps=12.5
 step_deck() {
   local name=$1 lead=$2 delay
   delay=$(awk -v d="$div_first_ns" -v l="$lead" 'BEGIN { printf "%.4f", d - l / 1000 }')
-  loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state"
+  loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state" "$step_max_ps"
 }
 # the characterisation's two runs end before the three below start
 wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
