@@ -12,8 +12,8 @@ mode=${1:-split}
 # verdict gives. Prints 'code swing_mv runs lowest highest', the last two being the predicted
 # lock range's end codes.
 # At tt this kept code 6 (820.3 mV) on one verdict run in 2.06 CPU minutes, where the trim's
-# search kept code 7 (819.4 mV) after five runs in 6.93 (signoff sim, on commit cde72ae and
-# on branch ci-loop before commit).
+# search kept code 7 (819.4 mV) after five runs in 6.93, and at slow code 2 (580.3 mV) in 2.32
+# against code 7 (390.7 mV) in 8.42 (signoff sim on commits 0123cc6 and cde72ae).
 tank_verdict_limit=3
 preset_tank_code() {
   local band=$1 vc=$2 f_out prediction nearest lowest highest code runs result verdict swing side=
@@ -254,16 +254,17 @@ first_divider_edge() {
   "$meas" edges probe.txt --col 'v(ckdiv)' --level 0.6 | awk '$1 == "edges_first_s" { printf "%.5f", $3 * 1e9 }'
 }
 
-# Band and vctrl on the swing bench's short ring runs, 26 ns counted from 14 ns. Against the
-# 40 ns band runs counted from 12 ns and 80 ns vctrl runs counted from 20 ns (signoff sim at
-# tt, on commit cde72ae and on branch ci-loop before commit) the band stayed 16, the ring's
-# vctrl went from 0.5627 to 0.5626 V and preset_residual_pct from 0.0142 to 0.0071, and
-# both searches took 0.99 CPU minutes instead of 2.37.
-ring_run_from=14
-ring_run_to=26
-band=$(find_band)
+# The band search needs only the side of the target, so it takes the swing bench's short ring
+# runs, 26 ns counted from 14 ns. It kept band 16 at tt and 11 at slow as the 40 ns runs
+# counted from 12 ns did, and 24 at fast as in the CI run of commit aa17a2b.
+# The vctrl search stays on 80 ns runs counted from 20 ns, since the settling run's lock
+# error follows the preset's residual. On the short runs the ring's vctrl moved by -0.1 mV at
+# tt and -0.4 mV at slow, preset_residual_pct from 0.0142 to 0.0071 and from 0.0513 to
+# 0.0337, and lock_error_ps from 29.37 to 26.44 and from 26.70 to 17.26 (signoff sim on
+# commits cde72ae and 0123cc6).
+band=$(ring_run_from=14; ring_run_to=26; find_band)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
-vctrl=$(find_vctrl "$band")
+vctrl=$(ring_run_from=20; ring_run_to=80; find_vctrl "$band")
 
 # The model's parameters at this corner, characterised in a folder of their own while the
 # tank search and the pinned counts run. Its subshell notes its own CPU, since the bench's

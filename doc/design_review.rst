@@ -163,7 +163,7 @@ Review of the first loop
      - minor
      - Keep the centre of the codes that follow, judged by the phase drift against three times the ring over 65 ns (100 ns before the CI time was cut).
      - swing bench prints the code, its swing and the codes of lock range left on either side, and the loop bench its preset's code, swing and the predicted lock range's codes on either side (the range bench no longer searches the lock band's code, since it counts the tank only at the range's ends).
-     - Built. On the schematic core the lock band kept code 8 at tt (778 mV, 7 codes left below and 7 above, range bench) and code 7 at slow (474 mV, 7 and 8). With the drawn core the preset kept code 7 at tt and slow and code 10 at fast (the combiner layout document, Effect on the chip's figures). The lock range is wider than the plan's 5 %, so the centre rule is bounded by the bank's ends. In the CI run of commit aa17a2b the loop bench's preset kept code 7 at tt and slow and code 10 at fast, and the swing bench kept code 6 at slow and -40 C and code 7 at slow and 125 C. The loop bench's preset needs only a code that follows well inside the lock range, not the trim's choice, so it now runs the code whose free-running tank lies nearest 1.60 GHz and, if that does not follow, steps one code at a time toward the side its verdict gives, three verdict runs at most. That code's free-running tank lies within about 0.7 % of 1.60 GHz, so against the drawn core's lock ranges in the CI run of commit 6a2243f (4.3 to 4.6 % on the fast side, 7.1 to 10.0 % on the slow) it lies at least 3.6 % inside either edge. At tt it kept code 6 (820 mV, 4 predicted codes below and 9 above) on its first verdict run, where the centre rule kept code 7 (819 mV), signoff sim of the loop bench at tt on commits 0123cc6 and cde72ae.
+     - Built. On the schematic core the lock band kept code 8 at tt (778 mV, 7 codes left below and 7 above, range bench) and code 7 at slow (474 mV, 7 and 8). With the drawn core the preset kept code 7 at tt and slow and code 10 at fast (the combiner layout document, Effect on the chip's figures). The lock range is wider than the plan's 5 %, so the centre rule is bounded by the bank's ends. In the CI run of commit aa17a2b the loop bench's preset kept code 7 at tt and slow and code 10 at fast, and the swing bench kept code 6 at slow and -40 C and code 7 at slow and 125 C. The loop bench's preset needs only a code that follows well inside the lock range, not the trim's choice, so it now runs the code whose free-running tank lies nearest 1.60 GHz and, if that does not follow, steps one code at a time toward the side its verdict gives, three verdict runs at most. That code's free-running tank lies within about 0.7 % of 1.60 GHz, so against the drawn core's lock ranges in the CI run of commit 6a2243f (4.3 to 4.6 % on the fast side, 7.1 to 10.0 % on the slow) it lies at least 3.6 % inside either edge. In signoff sim of the loop bench on commit 0123cc6 it kept code 6 at tt (820 mV, 4 predicted codes below and 9 above), code 2 at slow (580 mV, 2 and 9) and code 10 at fast (964 mV, 4 and 5), each on its first verdict run, where the centre rule kept 7, 7 and 10. At slow the centre rule is bounded by the bank's low end. Code 2's free-running tank lies 0.2 % above 1.60 GHz there and code 7's 5.5 % below it, and the model's cold start, which ranks the codes by the peak detector's level, keeps code 3 (CI run of commit aa17a2b).
 
 Review of the revised plan
 --------------------------

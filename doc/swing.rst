@@ -10,7 +10,7 @@ Operation
 
 The run follows the calibration:
 
-1. The band is found by a binary search at vctrl 0.575 V, and vctrl by two ring runs and a secant step, so that the ring runs at 533.33 MHz. These are the preset scripts' ``find_band`` and ``find_vctrl``, on ring runs cut to 26 ns and counted after 14 ns (about six periods). From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank. The loop bench's preset uses the same runs, and until this cut the swing bench counted 40 ns runs after 12 ns.
+1. The band is found by a binary search at vctrl 0.575 V, and vctrl by two ring runs and a secant step, so that the ring runs at 533.33 MHz. These are the preset scripts' ``find_band`` and ``find_vctrl``, on ring runs cut to 26 ns and counted after 14 ns (about six periods). From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank. The loop bench's preset uses the same runs for its band and counts 80 ns runs after 20 ns for its vctrl, and until this cut the swing bench counted 40 ns runs after 12 ns.
 2. The tank codes are run at that band and vctrl by ``choose_tank``, the preset scripts' search for the codes that follow. Each code is one 90 ns run, and it follows when the tank's phase stays within 0.1 cycle of three times the ring from 25 to 90 ns (34 ring periods). A window from 20 ns judged code 12 at slow and -40 C as slow, because near the lock range's edge the tank is still pulling in at 20 ns. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess, so only a code whose free-running tank lies within about 0.9 MHz of the edge (codes lie about 20 MHz apart) beats too slowly to slip inside this window. The window was 25 to 125 ns until the CI time was cut, where that margin was 0.4 MHz. The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
 
    The search starts from the free-running tank's frequency for each code (``tank_free``, with every phase held high). At the slow corner and 125 C that tank does not run on its own, even on the schematic, and tank_free counts a ring that is dying out. On the extracted core the ring has died out before the count starts at 8 ns, so there the preset takes that code's small-signal resonance, scaled by the other code's ratio of free-running frequency to resonance. Only the search's start and the choice between two middles depend on it, never the verdicts.
