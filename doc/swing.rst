@@ -10,7 +10,7 @@ Operation
 
 1. The ring is set to 533.33 MHz.
 
-   In the chip's configuration the band and vctrl come from ``find_band_vctrl``, on ring runs of 26 ns counted after 14 ns. Bands 0 and 31 run side by side at vctrl 0.575 V, and a straight line in the period between them predicts the band. That band runs at 0.575 V, and so does its neighbour on the target's side unless the line puts the neighbour farther from the target by more than a tenth of a step. The nearer of the two is kept, as ``find_band`` keeps it. vctrl is the secant between the kept band's run and one more run 50 mV towards the target. That is four ring runs where the binary search and ``find_vctrl`` took eight. At slow and -40 C it gave band 10 and 0.5734 V, against band 10 and 0.5733 V from the binary search (CI run of commit aa17a2b), and the neighbour was not run. From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank. One more run of the ring alone at that band and vctrl writes its node voltages at 26 ns (``wrnodev``), and every tank deck starts the ring, the V-to-I and the bias from them by ``.ic``, without uic, so that the operating point solves only the devices' internal nodes. The buffers and the phases are left to the operating point, since with them held as well it failed at slow and -40 C. The tank starts from rest.
+   In the chip's configuration the band and vctrl come from ``find_band_vctrl``, on ring runs of 26 ns counted after 14 ns. Bands 0 and 31 run side by side at vctrl 0.575 V, and a straight line in the period between them predicts the band. That band runs at 0.575 V, and so does its neighbour on the target's side unless the line puts the neighbour farther from the target by more than a tenth of a step. The nearer of the two is kept, as ``find_band`` keeps it. vctrl is the secant between the kept band's run and one more run 50 mV towards the target. That is four ring runs where the binary search and ``find_vctrl`` took eight. At slow and -40 C it gave band 10 and 0.5734 V, against band 10 and 0.5733 V from the binary search (CI run of commit aa17a2b), and the neighbour was not run. From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which is 0.3 MHz at the tank. One more run of the ring alone at that band and vctrl writes its node voltages at 26 ns (``wrnodev``), and every tank deck starts the ring, the V-to-I and the bias from them by ``.ic``, without uic, so that the operating point solves only the devices' internal nodes. The buffers and the phases are left to the operating point, since with them held as well it failed at slow and -40 C. The tank starts from rest. The loop bench's preset runs the preset scripts' own binary band search on the same 26 ns runs and its vctrl search on 80 ns runs counted after 20 ns, because its settling run's lock error follows the preset's residual.
 
    In the combiner's configuration the ring, the V-to-I and the band bank are left out, and six B sources drive the ring buffers' inputs. Each holds one period of the ring's node a at slow and -40 C (band 10 at 0.5733 V), as its mean and its first seven harmonics, which follow that period within 8 mV. The nodes follow one another by a sixth of a period in the order a, bn, c, an, b, cn, as in the ring. At tt and -40 C the ring's period has the same shape, 3 % smaller, so one shape serves every corner. The bias block stays, since it feeds the tail and the detector, and its V-to-I output goes into a diode. A piecewise-linear source with 32 points a period was tried first and took 178 CPU seconds for a 90 ns run, against about 80 with the transistor ring, because every point is a breakpoint. The sums of sines have none, and the same run took 69 CPU seconds.
 
