@@ -476,14 +476,6 @@ find_tank() {
   echo "$centre $swing $((centre - lowest)) $((highest - centre))"
 }
 
-# The loop bench's choice at its preset: prints 'code swing_mv left right'
-choose_tank() {
-  local result
-  result=$(find_tank "$1" "$2" "$3")
-  [ "$result" != none ] || { echo "choose_tank: no tank code follows at band $2, vctrl $3" >&2; exit 1; }
-  echo "$result"
-}
-
 # One end of the range counted at the tank. The code nearest F_OUT by the free-running tank
 # is tried, then at most one neighbour on the side its verdict gives. Prints 'code tank_hz'
 # with the tank at three times the ring's count, or 'code none' when neither follows.

@@ -68,7 +68,7 @@ awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
 # with every phase held high. 1/f^2 of the resonance is linear in the code (to 0.06 % at tt,
 # against 1.3 % between codes), so codes 0 and 15 predict the nearest code, and only it and
 # its two neighbours are swept besides. Both decks hold the same netlist in the same order
-# under the sample's seed. The preset's choose_tank would add several 100 ns tank runs to
+# under the sample's seed. A search of the codes that follow would add several tank runs to
 # each sample.
 tank_ac() {
   local name=$1
