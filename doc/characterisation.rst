@@ -138,19 +138,6 @@ The grid's counts moved by at most 0.07 % and the copy current by at most 0.1 %,
 
 Shorter peak detector runs (30 ns) and a coarser grid for the tank's AC resonance (61 points) were tried at tt and dropped. The first lowered the thresholds by 3 %, and the second read the resonance of code 7 above that of code 6 at -40 C and put the swing fit error there at 6.7 %. Neither saved much, since the AC deck's time goes to its sixteen operating points.
 
-Figure                      tt                       slow                     fast
-=========================== ======================== ======================== ========================
-range_low (GHz)             1.353 to 1.352619        1.41 to 1.409758         1.481 to 1.480753
-range_high (GHz)            1.869 to 1.869486        1.826 to 1.826388        1.887 to 1.886743
-band_overlap (% of a step)  833.5 to 833.45          406.8 to 406.83          1069 to 1724.18
-Low end (band, vctrl)       17 at 0.35 V             11 at 0.35 V             23 at 0.425 V
-High end (band, vctrl)      15 at 0.80 V             9 at 0.80 V              23 at 0.80 V
-Tank runs                   2, unchanged             2, unchanged             9 to 3
-CPU minutes                 6.2 to 5.35              5.8 to 5.08              17.2 to 6.09
-=========================== ======================== ======================== ========================
-
-The band sweep takes about 2 CPU minutes of these (2.15, 1.82 and 1.85) and the free-running tank about half a minute, so every tank run that the search saves is worth about 1.2 CPU minutes.
-=======
 A second cut halved the ring windows again (16 edges to 8), took the kicks from 20 to 16, ran the PFD deck for three cycles at zero error and three with the lead (64 ns instead of 84 ns), and dropped the pump's down sweeps at the codes whose down current no entry reads. Each sweep begins with about half a second of gmin stepping, and the pump deck now runs 10 sweeps instead of 16. Code 7's down sweep stays, last before the AC analysis, because the disabled output buffer's latch has two states and the AC operating point starts from that sweep's solution. Without it the buffer's admittance at fast and 125 C read 79.4 + j51.0 uS instead of 66.2 + j97.8 uS. We ran the model bench at tt on commit cde72ae and with the cut, then the cut alone at slow and fast. Both tt runs had other work on the machine, and the decks that did not change took 15 to 20 % longer in the second. So the changed decks were also run in pairs, the old and the new deck side by side at the same moment.
 
 ================================ ======================================== ========================================
@@ -193,4 +180,16 @@ At tt and slow the ring sets both ends. At fast the bank sets the low end: band 
 
 The search's figures come from ``signoff sim signoff/amelok.toml range --corner C`` on commit 077f3d9, one run a corner, and the earlier ones from the CI run of commit aa17a2b, whose CPU minutes were taken under CI's load.
 
-=========================== ======================== ======================== =================
+=========================== ======================== ======================== ========================
+Figure                      tt                       slow                     fast
+=========================== ======================== ======================== ========================
+range_low (GHz)             1.353 to 1.352619        1.41 to 1.409758         1.481 to 1.480753
+range_high (GHz)            1.869 to 1.869486        1.826 to 1.826388        1.887 to 1.886743
+band_overlap (% of a step)  833.5 to 833.45          406.8 to 406.83          1069 to 1724.18
+Low end (band, vctrl)       17 at 0.35 V             11 at 0.35 V             23 at 0.425 V
+High end (band, vctrl)      15 at 0.80 V             9 at 0.80 V              23 at 0.80 V
+Tank runs                   2, unchanged             2, unchanged             9 to 3
+CPU minutes                 6.2 to 5.35              5.8 to 5.08              17.2 to 6.09
+=========================== ======================== ======================== ========================
+
+The band sweep takes about 2 CPU minutes of these (2.15, 1.82 and 1.85) and the free-running tank about half a minute, so every tank run that the search saves is worth about 1.2 CPU minutes.
