@@ -10,6 +10,9 @@ ring_start_ns=20
 ring_settle_ns=4
 band_settle_ns=10
 ring_edges=8
+# The bank's line read code 8 within 0.045 % at tt and slow, every temperature, and 0.089 % at
+# fast, -40 C (signoff sim on the working tree of commit 413616f)
+tank_bank_limit_pct=0.3
 corner_temp=$SIGNOFF_TEMP
 middle=$corner_temp
 (( corner_temp == -40 || corner_temp == 125 )) && middle=27
@@ -92,7 +95,7 @@ characterise_ring() {
 # Every other block at one temperature, and the bias start at the corner's own
 characterise_blocks() {
   local temp=$1 code sweep lead_charge r c1 c2 lpf_error thr0 thr8 thr15 fit centre far run
-  local f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing low_share chirp_stop
+  local f0 f8 f15 f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing low_share chirp_stop
   if [ "$temp" = "$corner_temp" ]; then
     start_deck "start_$temp" "$temp"
     no_failed_measures "start_$temp.log"
@@ -146,7 +149,13 @@ characterise_blocks() {
   # tank: resonance shape by AC, scaled to a free-running transient near 1.6 GHz
   tank_ac_deck "tank_ac_$temp" "$temp"
   no_failed_measures "tank_ac_$temp.log"
-  for code in $(seq 0 15); do echo "$code $(number "tank_ac_hz_$code" "tank_ac_$temp.log")"; done > "tank_ac_$temp.txt"
+  f0=$(number tank_ac_hz_0 "tank_ac_$temp.log")
+  f8=$(number tank_ac_hz_8 "tank_ac_$temp.log")
+  f15=$(number tank_ac_hz_15 "tank_ac_$temp.log")
+  tank_bank_table "$f0" "$f15" > "tank_ac_$temp.txt"
+  fit=$(tank_bank_error "tank_ac_$temp.txt" "$f8" "$tank_bank_limit_pct")
+  echo "tank_bank_code8_fit_error_pct_$(tag "$temp") = $fit"
+  fit_error[bank@$temp]=$fit
   centre=$(awk '{ d = $2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $1 } } END { print c }' "tank_ac_$temp.txt")
   far=$(( centre < 8 ? 15 : 0 ))
   outbuf_load "blocks_$temp.log" > "tank_load_$temp.txt"
@@ -269,6 +278,7 @@ fi
 worst_drift=0
 worst_band_fit=0
 worst_tank_fit=0
+worst_bank_fit=0
 worst_swing_fit=0
 worst_thr_fit=0
 worst_lpf_fit=0
@@ -283,6 +293,7 @@ for temp in "${order[@]}"; do
   worst_thr_fit=$(awk -v w="$worst_thr_fit" -v e="${fit_error[thr@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
   worst_tank_fit=$(awk -v w="$worst_tank_fit" -v e="${fit_error[tank@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
   worst_swing_fit=$(awk -v w="$worst_swing_fit" -v e="${fit_error[swing@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
+  worst_bank_fit=$(awk -v w="$worst_bank_fit" -v e="${fit_error[bank@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
 done
 
 # parameter file
@@ -331,6 +342,7 @@ echo "tank_lock_frac = $(echo "${entry[tank_lock_frac@$corner_temp]}" | awk '{ p
 echo "ring_settle_drift_pct = $worst_drift"
 echo "ring_band_fit_error_pct = $worst_band_fit"
 echo "lpf_fit_error_pct = $worst_lpf_fit"
+echo "tank_bank_fit_error_pct = $worst_bank_fit"
 echo "tank_free_fit_error_pct = $worst_tank_fit"
 echo "tank_swing_fit_error_pct = $worst_swing_fit"
 echo "peakdet_fit_error_mv = $worst_thr_fit"

@@ -42,7 +42,12 @@ tank_common() {
   echo "$outbuf"
 }
 
-# Differential impedance of the tank for every code; its imaginary part crosses zero at resonance
+# Differential impedance of the tank at codes 0, 8 and 15; its imaginary part crosses zero at
+# resonance. Each code costs an operating point, so the other codes come from
+# tank_bank_table. Against all sixteen codes run on commit 0871bb2 (signoff sim at tt and slow,
+# three temperatures each) that table was off by at most 0.18 % (tt, -40 C, code 7) and
+# 0.09 % at slow, and code 8 by at most 0.045 %.
+tank_ac_codes=(0 8 15)
 tank_ac_deck() {
   local name=$1 temp=$2 code bit outbuf
   outbuf=$(place xob outbuf en=lo clkout=obout ckfree?=obfree)
@@ -52,7 +57,7 @@ tank_ac_deck() {
 cob obout 0 300f"
     echo "iac n1 n2 dc 0 ac 1"
     echo ".control"
-    for code in $(seq 0 15); do
+    for code in "${tank_ac_codes[@]}"; do
       for bit in 0 1 2 3; do echo "alter vt$bit dc = $(( (code >> bit) & 1 ))*1.2"; done
       echo "ac lin 181 1.1g 2.3g"
       echo "let zim = imag(v(n1) - v(n2))"
@@ -64,6 +69,26 @@ cob obout 0 300f"
     echo ".end"
   } > "$name.sp"
   spice "$name"
+}
+
+# Resonance of every code from codes 0 and 15, with 1/f^2 linear in the code (the bank's
+# capacitance is binary weighted): tank_bank_table F0 F15 prints "code hz"
+tank_bank_table() {
+  awk -v a="$1" -v b="$2" 'BEGIN {
+    if (!(a > 1e9 && b > 1e9 && a > b)) { print "tank_bank_table: no resonance, or the bank does not tune: " a ", " b > "/dev/stderr"; exit 1 }
+    for (code = 0; code < 16; code++) printf "%d %.6e\n", code, 1 / sqrt(1 / a ^ 2 + (1 / b ^ 2 - 1 / a ^ 2) * code / 15) }'
+}
+
+# The table's code 8 against its own resonance, in %. A missing figure or an error beyond
+# LIMIT fails. tank_bank_error TABLE F8 LIMIT
+tank_bank_error() {
+  awk -v f="$2" -v limit="$3" '$1 == 8 { t = $2 }
+    END {
+      if (!(t > 1e9) || f !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ || !(f > 1e9)) { print "tank_bank_error: no code 8 in the table or no resonance to check it" > "/dev/stderr"; exit 1 }
+      e = (t / f - 1) * 100
+      printf "%.4f\n", e
+      if (e > limit || -e > limit) { printf "tank_bank_error: code 8 is %.3f %% off its resonance, beyond %s %%\n", e, limit > "/dev/stderr"; exit 1 }
+    }' "$1"
 }
 
 # Output buffer's input as a series R and C on each tank node, from its admittance at 1.6 GHz.

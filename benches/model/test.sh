@@ -80,6 +80,22 @@ awk 'BEGIN { print "time vd rect"; for (i = 0; i <= 55000; i++) { t = i * 2e-12;
 tank_cycles deaf.txt > deaf.cycles
 must_fail "chirp that the tank never follows" chirp_lock deaf.cycles "$(awk 'BEGIN { print 1.36e9 / 3 }')" "$(awk 'BEGIN { print (1.84e9 - 1.36e9) / 3 / 100e-9 }')" 10e-9 swing.txt
 
+# bank table: 1/f^2 of 0.25e-18 at code 0 rising by 0.01e-18 a code, so code 8 resonates at
+# 1/sqrt(0.33e-18) = 1.740777 GHz; a code 8 resonance 0.2 % higher reads -0.1996 %
+tank_bank_table 2e9 1.58113883e9 > bank.txt
+check "bank table code 0" "$(awk '$1 == 0 { print $2 }' bank.txt)" 2e9 1e3
+check "bank table code 8" "$(awk '$1 == 8 { print $2 }' bank.txt)" 1.740777e9 2e3
+check "bank table code 15" "$(awk '$1 == 15 { print $2 }' bank.txt)" 1.581139e9 2e3
+check "bank table codes" "$(wc -l < bank.txt)" 16 0
+check "bank code 8 error" "$(tank_bank_error bank.txt 1.744259e9 0.3)" -0.1996 0.0005
+must_fail "bank code 8 beyond its limit" tank_bank_error bank.txt 1.744259e9 0.1
+must_fail "bank check without a code 8 resonance" tank_bank_error bank.txt "" 0.3
+must_fail "bank check on a garbled figure" tank_bank_error bank.txt "1.74e9x" 0.3
+sed '/^8 /d' bank.txt > nocode8.txt
+must_fail "bank check without code 8 in the table" tank_bank_error nocode8.txt 1.744259e9 0.3
+must_fail "bank that does not tune" tank_bank_table 1.5e9 1.6e9
+must_fail "bank without a code 15 resonance" tank_bank_table 2e9 ""
+
 # peak detector: decisions settle as d_final + (d0 - d_final) exp(-t / 50 ns), d_final
 # rising by 0.5 a volt of swing through zero at 0.3, 0.5 and 0.7 V for codes 0, 8 and 15
 printf '0 0.2\n0 0.35\n0 0.5\n8 0.4\n8 0.55\n8 0.7\n15 0.6\n15 0.75\n15 0.9\n' > detector.trials
