@@ -174,7 +174,7 @@ The slow and fast columns start from the first cut's runs above. The grid's coun
 
 Tried with the cut and dropped: a chirp at 45 % a 100 ns instead of 30 %, a chirp time step of 16.7 or 20.8 ps instead of 12.5 ps, and kicks 2.5 periods apart. The faster chirp cut the lock width at 27 C from 9.8 to 8.3 % and nearly doubled code 0's swing. The coarser steps moved the swings of the codes where the tank beats by up to 9 % (16.7 ps) and 15 % (20.8 ps) at -40 C. The closer kicks moved the sensitivity's mean by a third. A pump deck that sweeps the code as a DC source in one run saved nothing, since ngspice repeats the gmin stepping at each step of the outer source.
 
-A third cut runs the tank's AC resonance at codes 0, 8 and 15 only, since each code costs an operating point and the sixteen of them were nearly all of the deck. The other codes come from the line through codes 0 and 15 (1/f^2 linear in the code), and code 8 checks it: the bench prints ``tank_bank_fit_error_pct`` and fails when code 8 is more than 0.3 % off the line. Against all sixteen codes from commit 0871bb2 (``signoff sim`` at tt and slow, every temperature), the line was off by at most 0.18 % at tt (-40 C, code 7) and 0.09 % at slow, and code 8 by at most 0.045 % (0.089 % at fast and -40 C, the one fast temperature run). A rerun of five codes at tt on a 0.5 MHz grid instead of 6.7 MHz showed that about half of that is the coarse grid's own error at each code and the rest a bend of the bank of up to 0.1 % (code 3), which the table now leaves out.
+A third cut runs the tank's AC resonance at codes 0, 8 and 15 only, since each code costs an operating point and the sixteen of them were nearly all of the deck. The other codes come from the line through codes 0 and 15 (1/f^2 linear in the code), and code 8 checks it: the bench prints ``tank_bank_fit_error_pct`` and fails when code 8 is more than 0.3 % off the line. Against all sixteen codes from commit 0871bb2 (``signoff sim`` at tt and slow, every temperature), the line was off by at most 0.18 % at tt (-40 C, code 7) and 0.09 % at slow, and code 8 by at most 0.045 % (0.089 % at fast and -40 C). A rerun of five codes at tt on a 0.5 MHz grid instead of 6.7 MHz showed that about half of that is the coarse grid's own error at each code and the rest a bend of the bank of up to 0.1 % (code 3), which the table now leaves out.
 
 ================================ ======================================== ========================================
 Deck or figure (tt)              Before (commit 0871bb2)                  After
@@ -184,7 +184,7 @@ characterise_cpu_s               438                                      476
 bench_cpu_minutes                9.12                                     9.64
 ================================ ======================================== ========================================
 
-The paired figures come from the two decks run side by side at each temperature. Both bench runs had other work on the machine, and in the second one the decks that did not change took 4 to 38 % longer, so the bench's own figures at tt do not show the cut. At slow the bench took 8.25 CPU minutes before and 7.40 after.
+The paired figures come from the two decks run side by side at each temperature. Both bench runs had other work on the machine, and in the second one the decks that did not change took 4 to 38 % longer, so the bench's own figures at tt do not show the cut. At slow the bench took 8.25 CPU minutes before and 7.40 after. At fast it took 8.15 with the cut, against 9.01 on commit 9766dd5, and its rows read the same as there (bw_mhz 2.335, peaking_db 0.838, spread_depth_pct 0.5002).
 
 The model's rows did not change at tt or slow (bw_mhz 2.000 and 1.743, peaking_db 0.798 and 0.757, cold_lock_us 25.65, ramps 0 and 0, jitter_ps 11.02 at tt), except spread_depth_pct at tt, 0.50052 to 0.50053. The free-running table moved by at most 0.28 % at tt (-40 C) and 0.09 % at slow. Every code's swing is read from the chirp at that code's detuning, so a swing moves with the table where it changes steeply with detuning. At tt and -40 C, where the tank follows over the narrowest range, code 3 went from 468 to 509 mV (8.7 %) and code 12 from 470 to 438 mV (-6.8 %). Both lie at the edges of the lock range, where the swing falls steeply. Every other swing moved by at most 4.9 % at tt and 3.5 % at slow. The far code sets how far the chirp runs, so at slow the chirp started 0.05 % higher and ended 1 ns sooner, and the lock half-width read 9.60, 13.13 and 15.13 % instead of 9.74, 13.28 and 15.28 % (-40, 27 and 125 C). That is about one tank cycle of the chirp at each end, where the injection moves by 0.19 % a cycle. The lock widths at tt did not change. The fit checks moved as follows. At tt ``tank_free_fit_error_pct`` went from 0.141 to 0.098 and ``tank_swing_fit_error_pct`` from 1.15 to 0.99. At slow they went from 0.123 to 0.080 and from 5.62 to 5.31.
 
