@@ -301,7 +301,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (every landing)
      - CI at most 200 CPU minutes, so that two cores finish inside the limit, and about 30 minutes on eight: each row's bench only as long as its figure needs, faults aimed at short benches, no block characterised twice.
      - ``.ci/run`` prints its CPU minutes.
-     - Open. ``.ci/run`` prints its wall time and CPU minutes and every bench run's own CPU minutes (bench_cpu_minutes). The CI run of commit aa17a2b took 70 minutes and 319 CPU minutes on eight cores against 200: loop 101, combiner swing 56, model 32, range 29, flow 22, chip swing 16, spur 14, pump 3, faults 43 (signoff/pending, ci-time).
+     - Open. ``.ci/run`` prints its wall time and CPU minutes and every bench run's own CPU minutes (bench_cpu_minutes). The CI run of commit aa17a2b took 70 minutes and 319 CPU minutes on eight cores against 200: loop 101, combiner swing 56, model 32, range 29, flow 22, chip swing 16, spur 14, pump 3, faults 43. With the tank searches shortened (the loop's preset on the free-running prediction, the swing bench's verdicts side by side on 50 ns runs, the range's ends on a grid) and the model's characterisation cut again, the CI run of commit 4d49cfe took 69 minutes and 243 CPU minutes: loop 67, model 29, combiner swing 33, flow 22, range 19, spur 18, chip swing 12, pump 3, faults 37 (signoff/pending, ci-time).
 
 Review of the revision
 ----------------------
