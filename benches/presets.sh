@@ -162,9 +162,17 @@ tank_side() {
 # divider's clock input and route on ckfree, since the buffer in between keeps it off the tank.
 tank_run() {
   local name=$1 band=$2 vc=$3 code=$4 stop=$5
+  tank_deck "$name" "tank at band $band, vctrl $vc, tank code $code" "$code" "$stop" ring_fixture "$vc" "$band"
+}
+
+# The tank deck and its run: tank_deck NAME TITLE CODE STOP_NS DRIVE [ARGS...], where the command
+# DRIVE ARGS prints the lines that drive the six phases
+tank_deck() {
+  local name=$1 title=$2 code=$3 stop=$4
+  shift 4
   {
-    deck_head "tank at band $band, vctrl $vc, tank code $code"
-    ring_fixture "$vc" "$band"
+    deck_head "$title"
+    "$@"
     tie tank 4 "$code"
     tank_side
     echo ".tran 12.5p ${stop}n"
@@ -224,28 +232,31 @@ tank_window_from=25
 tank_window_to=90
 tank_follow_cycles=0.1
 
-# One code at one band and vctrl, its run ending at TO ns (default tank_window_to): prints the
+# One code at one band and vctrl, its run ending at STOP ns (default tank_window_to): prints the
 # verdict (follows, fast or slow), the ring frequency, the drift, the swing (mV, differential
-# peak over the last 10 ns) and the code.
+# peak over the last 10 ns) and the code. The follow window runs from FROM to TO ns (default
+# tank_window_from to STOP) and must hold LEAST ring edges (default 31).
 # Just outside the lock range the phase can wobble by a few tenths of a cycle without
 # slipping, so the drift's sign cannot tell the side: a code that does not follow is fast
 # when its free-running tank lies above three times the ring.
 tank_verdict() {
-  local name=$1 band=$2 vc=$3 code=$4 to=${5:-$tank_window_to} half drift f_ring swing f_free
+  local name=$1 band=$2 vc=$3 code=$4 stop=${5:-$tank_window_to}
+  local from=${6:-$tank_window_from} to=${7:-${5:-$tank_window_to}} least=${8:-31} half drift f_ring swing f_free
   tank_free
-  tank_run "$name" "$band" "$vc" "$code" "$to"
+  tank_run "$name" "$band" "$vc" "$code" "$stop"
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
   "$meas" edges "$name.txt" --col 'v(ckring)' --level "$half" --list \
-    --from ${tank_window_from}e-9 --to "${to}e-9" > "${name}_ring.txt"
+    --from "${from}e-9" --to "${to}e-9" > "${name}_ring.txt"
   "$meas" edges "$name.txt" --col vd --level 0 --list \
-    --from ${tank_window_from}e-9 --to "${to}e-9" > "${name}_tank.txt"
-  drift=$(tank_drift "${name}_ring.txt" "${name}_tank.txt")
+    --from "${from}e-9" --to "${to}e-9" > "${name}_tank.txt"
+  drift=$(tank_drift "${name}_ring.txt" "${name}_tank.txt" "$least")
   f_ring=$("$meas" freq "$name.txt" --col 'v(ckring)' --level "$half" \
-    --from ${tank_window_from}e-9 --to "${to}e-9" | awk '{ print $3 }')
-  swing=$(tank_swing "$name.txt" $((to - 10)) "$to")
+    --from "${from}e-9" --to "${to}e-9" | awk '{ print $3 }')
+  swing=$(tank_swing "$name.txt" $((stop - 10)) "$stop")
   f_free=$(awk -v c="$code" '$1 == c { print $2 }' tank_free.txt)
   awk -v d="$drift" -v f="$f_ring" -v s="$swing" -v c="$code" -v free="$f_free" -v limit=$tank_follow_cycles \
     'BEGIN { split(d, x, " "); v = (x[2] < limit) ? "follows" : (free > 3 * f) ? "fast" : "slow"
+             if (f == "" || free == "" || x[2] == "") exit 1
              printf "%s %s %s %s %s\n", v, f, x[1], s, c }'
 }
 

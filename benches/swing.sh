@@ -175,22 +175,7 @@ ideal_ring() {
 # The tank deck of tank_run with the ideal phases in place of the ring; band and vctrl are unused
 ideal_tank_run() {
   local name=$1 code=$4 stop=$5
-  {
-    deck_head "tank driven by ideal ring phases, tank code $code"
-    ideal_ring
-    tie tank 4 "$code"
-    tank_side
-    echo ".tran 12.5p ${stop}n"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "run"
-    echo "let vd = v(n1) - v(n2)"
-    echo "wrdata $name.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail) v(ib_tail)"
-    echo ".endc"
-    echo ".end"
-  } > "$name.sp"
-  spice "$name"
+  tank_deck "$name" "tank driven by ideal ring phases, tank code $code" "$code" "$stop" ideal_ring
 }
 
 # The transistor ring alone at BAND and VCTRL for 26 ns, its node voltages at the end written
@@ -218,44 +203,19 @@ ring_state() {
 # because with them held as well it failed (slow, -40 C, code 12, before commit a71e0a0).
 settled_tank_run() {
   local name=$1 band=$2 vc=$3 code=$4 stop=$5
-  {
-    deck_head "tank from the settled ring at band $band, vctrl $vc, tank code $code"
-    ring_fixture "$vc" "$band" | grep -v '^\.ic'
-    awk '$1 == ".ic" && $2 !~ /^v\((vdd|vddl|vctrl|bandsrc[0-9]|ph[0-5]|ckring|xringbuf\.)/' ring_state.ic
-    tie tank 4 "$code"
-    tank_side
-    echo ".tran 12.5p ${stop}n"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "run"
-    echo "let vd = v(n1) - v(n2)"
-    echo "wrdata $name.txt v(ckring) vd v(n1) v(n2) v(xcombiner.tail) v(ib_tail)"
-    echo ".endc"
-    echo ".end"
-  } > "$name.sp"
-  spice "$name"
+  tank_deck "$name" "tank from the settled ring at band $band, vctrl $vc, tank code $code" "$code" "$stop" settled_ring "$vc" "$band"
+}
+
+# The ring fixture at VCTRL and BAND with its node voltages from ring_state.ic
+settled_ring() {
+  ring_fixture "$1" "$2" | grep -v '^\.ic'
+  awk '$1 == ".ic" && $2 !~ /^v\((vdd|vddl|vctrl|bandsrc[0-9]|ph[0-5]|ckring|xringbuf\.)/' ring_state.ic
 }
 
 # One code's run of STOP_NS and its verdict over the window from verdict_from to verdict_to,
 # as tank_verdict prints it: 'verdict ring_hz drift swing_mv code'
 swing_verdict() {
-  local name=$1 code=$2 stop=$3 half drift f_ring swing f_free
-  tank_run "$name" "$band" "$vctrl" "$code" "$stop"
-  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  "$meas" edges "$name.txt" --col 'v(ckring)' --level "$half" --list \
-    --from ${verdict_from}e-9 --to ${verdict_to}e-9 > "${name}_ring.txt"
-  "$meas" edges "$name.txt" --col vd --level 0 --list \
-    --from ${verdict_from}e-9 --to ${verdict_to}e-9 > "${name}_tank.txt"
-  drift=$(tank_drift "${name}_ring.txt" "${name}_tank.txt" "$verdict_edges")
-  f_ring=$("$meas" freq "$name.txt" --col 'v(ckring)' --level "$half" \
-    --from ${verdict_from}e-9 --to ${verdict_to}e-9 | awk '{ print $3 }')
-  swing=$(tank_swing "$name.txt" $((stop - 10)) "$stop")
-  f_free=$(awk -v c="$code" '$1 == c { print $2 }' tank_free.txt)
-  awk -v d="$drift" -v f="$f_ring" -v s="$swing" -v c="$code" -v free="$f_free" -v limit=$tank_follow_cycles \
-    'BEGIN { split(d, x, " "); v = (x[2] < limit) ? "follows" : (free > 3 * f) ? "fast" : "slow"
-             if (f == "" || free == "" || x[2] == "") exit 1
-             printf "%s %s %s %s %s\n", v, f, x[1], s, c }'
+  tank_verdict "$1" "$band" "$vctrl" "$2" "$3" "$verdict_from" "$verdict_to" "$verdict_edges"
 }
 
 # The trim's rule as find_tank applies it, with both edge searches stepping side by side: each
