@@ -382,9 +382,9 @@ end_first_slow=0.11
 # bands 24 and 25 therefore take 1.4808 GHz instead of their own first-following points (0.50 V,
 # 1.5323 and 1.5008 GHz in signoff sim at fast on commit cde72ae), and overlap_pct went from
 # 1069 (CI of commit aa17a2b) to 1724.2 (signoff sim at fast on commit 077f3d9), with fmin and
-# fmax unchanged. The other ends of the run are ring counts. At tt the ring under the running combiner counted up to 0.09 % faster
-# at 0.80 V than in the sweep, and overlap_pct read 833.4 against 845.1 with every end counted
-# at the tank.
+# fmax unchanged. The other ends of the run are ring counts. At tt the ring under the running
+# combiner counted up to 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4
+# against 845.1 with every end counted at the tank.
 
 # One grid point's verdict into $held, its record appended to points.txt
 point_follows() {
