@@ -155,3 +155,9 @@ CI at 842 CPU minutes
 
 Loaded state moved by uic
   The first closed-loop decks loaded the pinned run's end state with .ic and ``uic``. ``wrnodev`` writes only the circuit's nodes, so with ``uic`` the kit's transistors started from internal nodes at zero: in the probe deck at tt vctrl moved by 57 mV and the supply drew 1.6 A within 50 fs, and a two-inverter test lost 0.44 V on a node that should have held. The decks now load the state without ``uic``, so the operating point holds every written node and solves only the devices' internal nodes. The coil's nodes are left out, since no operating point has both ends of an inductor held apart, and the tank starts from rest.
+
+Output buffer admittance set by the previous sweep
+  Dropping the pump deck's down sweeps that no table reads changed the disabled output buffer's input admittance at fast and 125 C from 66.2 + j97.8 uS to 79.4 + j51.0 uS. The buffer's latch has two DC states, and the AC analysis starts from the solution of whichever sweep ran last. Code 7's down sweep therefore stays, last before the AC analysis, and with it the deck gives the same admittance, filter impedance and pump tables as before at every corner and temperature (the characterisation document). A deterministic start for that analysis is still to be made.
+
+Tank decks held too far from a settled ring
+  Starting the swing bench's tank decks from the ring's settled state with every node held, the ring buffers and the phases included, made the operating point fail at slow and -40 C (code 12). The decks now hold only the ring, the V-to-I and the bias, without uic, and leave the buffers and phases to the operating point (the tank swing bench document).
