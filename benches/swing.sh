@@ -220,8 +220,8 @@ swing_verdict() {
 
 # The trim's rule as find_tank applies it, with both edge searches stepping side by side: each
 # round runs the next code of either search at once, two ngspice runs at most. Every code is run
-# once, for verdict_stop ns, and the kept code for keep_stop ns, so a kept code that a search
-# ran shorter is run again. Prints 'code swing_mv left right'.
+# once, for verdict_stop ns, and the kept code's swing is read from its own verdict run, so a
+# kept code that a search has run is not run again. Prints 'code swing_mv left right'.
 swing_find_tank() {
   local f_out nearest low high prediction edge code held round centre swing
   local -A verdicts=() test=() below=() above=() step=() mode=() found=() probe=() pids=()
@@ -329,8 +329,8 @@ swing_find_tank() {
     centre=$(awk -v a=$centre -v b=$((centre + 1)) -v f="$f_out" 'function abs(x) { return x < 0 ? -x : x }
       $1 == a { ea = abs($2 - f) } $1 == b { eb = abs($2 - f) } END { print (eb < ea) ? b : a }' tank_free.txt)
   fi
-  if [ -z "${verdicts[$centre]:-}" ] || (( keep_stop > verdict_stop )); then
-    verdicts[$centre]=$(swing_verdict "tank_code$centre" "$centre" "$keep_stop")
+  if [ -z "${verdicts[$centre]:-}" ]; then
+    verdicts[$centre]=$(swing_verdict "tank_code$centre" "$centre" "$verdict_stop")
     verdict_line "$centre" "${verdicts[$centre]}"
     echo "tank_code$centre ${verdicts[$centre]}" >> tank_codes.txt
   fi
@@ -393,20 +393,25 @@ test_searches() {
     echo "$(tank_model "$4") 533333333 0.001 $((400 + $4)) $4"
   }
   verdict_stop=50
-  keep_stop=65
-  for lo in $(seq 0 15); do
-    for hi in $(seq "$lo" 15); do
-      rm -f code_runs.txt tank_codes.txt
-      got=$(swing_find_tank)
-      expected=$(find_tank tank none none)
-      [ "$got" = "$expected" ] ||
-        { echo "test_searches: codes $lo to $hi follow: kept '$got', find_tank keeps '$expected'" >&2; exit 1; }
-      # each code once, the kept code again for its longer run
-      awk -v keep="${got%% *}" '$2 == 50 { if (seen[$1]++) bad = 1 } $2 == 65 && $1 != keep { bad = 1 }
-        END { exit bad }' code_runs.txt ||
-        { echo "test_searches: codes $lo to $hi follow: a code ran twice" >&2; exit 1; }
+  # both the shared lock range and the swing bench's at the hot end
+  for range in "0.05 0.095" "0.12 0.13"; do
+    read -r tank_lock_fast tank_lock_slow <<< "$range"
+    for lo in $(seq 0 15); do
+      for hi in $(seq "$lo" 15); do
+        rm -f code_runs.txt tank_codes.txt
+        got=$(swing_find_tank)
+        expected=$(find_tank tank none none)
+        [ "$got" = "$expected" ] ||
+          { echo "test_searches: codes $lo to $hi follow: kept '$got', find_tank keeps '$expected'" >&2; exit 1; }
+        # each code once, for 50 ns, the kept code among them
+        awk -v keep="${got%% *}" '$2 != 50 || seen[$1]++ { bad = 1 } $1 == keep { kept = 1 }
+          END { exit bad || !kept }' code_runs.txt ||
+          { echo "test_searches: codes $lo to $hi follow: a code ran twice, or not for 50 ns" >&2; exit 1; }
+      done
     done
   done
+  tank_lock_fast=0.05
+  tank_lock_slow=0.095
   # no code follows, a garbled verdict and a failed run must fail
   lo=9; hi=8
   if ( swing_find_tank ) > /dev/null 2>&1; then echo "test_searches: a bank with no following code passed" >&2; exit 1; fi
@@ -506,14 +511,30 @@ main() {
   #     0.035, 0.168 (fast, follows, follows, slow)
   #   settled ring, slow -40 C: code 12 0.070 against 0.053, code 13 0.172 against 0.107, and
   #     0.069 and 0.140 on the ring started from its operating point
-  # The kept code runs to 65 ns and its swing is read over 25 to 65 ns: 439.0 mV there and over
-  # 50 to 90 ns on ideal phases, 435.8 and 436.2 mV from the settled ring, where the ring
-  # started from its operating point gave 437.0 mV over 50 to 90 ns (slow, -40 C, code 6).
+  # The kept code's swing is read from its own verdict run over the same 15 to 50 ns. On the
+  # kept codes' 65 ns records of the CI run of commit 4d49cfe (eight runs, both configurations)
+  # that window read the swing within 1.2 mV, the lowest tank voltage within 0.1 mV and the
+  # headroom within 0.5 mV of the 25 to 65 ns window used before. Earlier, 25 to 65 ns read
+  # 439.0 mV, 50 to 90 ns on ideal phases the same, and 435.8 and 436.2 mV from the settled
+  # ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns
+  # (slow, -40 C, code 6).
   verdict_from=15
   verdict_to=50
   verdict_edges=16
   verdict_stop=50
-  keep_stop=65
+
+  # Search start
+  # The prediction's lock range only sets where the two edge searches start. At 125 C the
+  # drawn core followed over the whole bank at tt and slow, and from 11.3 % fast to 5.1 % slow
+  # (the bank's ends) at fast, in both configurations, so there both searches start at the
+  # bank's ends. At -40 C the last code that followed on the fast side lay 4.6 to 5.5 % fast
+  # and the first that did not 5.9 to 6.7 % (CI run of commit 4d49cfe).
+  if awk -v t="${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}" 'BEGIN { exit !(t + 0 >= 85) }'; then
+    tank_lock_fast=0.12
+    tank_lock_slow=0.13
+  else
+    tank_lock_fast=0.055
+  fi
 
   result=$(swing_find_tank)
   read -r code trim_swing codes_below codes_above <<< "$result"
@@ -542,8 +563,8 @@ main() {
   echo "drift_cycles = $drift_worst"
   echo "follows = $(awk -v d="$drift_worst" -v limit=$tank_follow_cycles 'BEGIN { print (d < limit) ? 1 : 0 }')"
 
-  # swing and headroom over the last 40 ns, well after the tank has pulled in
-  swing_stats "$record.txt" $((keep_stop - 40))e-9 ${keep_stop}e-9 'v(xcombiner.tail)' 'v(ib_tail)' |
+  # swing and headroom over the verdict's window, after the tank has pulled in
+  swing_stats "$record.txt" ${verdict_from}e-9 ${verdict_stop}e-9 'v(xcombiner.tail)' 'v(ib_tail)' |
     tee swing_stats.txt
 
   # Tail saturation margin

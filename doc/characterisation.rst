@@ -170,7 +170,7 @@ ring_band_fit_error_pct          0.059 to 0.098    0.155 to 0.128    0.044 to 0.
 ring_settle_drift_pct            0.242 to 0.468    0.223 to 0.548    0.230 to 0.480
 ================================ ================= ================= =================
 
-The slow and fast columns start from the first cut's runs above. The grid's counts fell by up to 0.11 % and the copy current by up to 0.2 % at tt, for the same creep as before, and the oscillator gain at the lock point fell by 1.0 %. The PFD's overlap was the same at every corner and temperature, and its lead charge moved by at most 0.3 %. The filter fit, the peak detector, the tank and the output buffer's admittance did not change. Fewer kicks moved the jitter part's sensitivity by -0.35 % rms and jitter_ps by -0.07 % (that part alone on the same parameter file), so the rest of the jitter change at tt comes from the ring table. The cut's bench took 9.83 CPU minutes at slow and 9.01 at fast, against 9.9 and 11.1 in the CI run of commit aa17a2b, on a machine with other work. With the filter's resistor halved (the lpf_resistor_half fault) the bench at tt gives 1.114 MHz and 2.18 dB, so loop_bandwidth and loop_peaking both fail.
+The slow and fast columns start from the first cut's runs above. The grid's counts fell by up to 0.11 % and the copy current by up to 0.2 % at tt, for the same creep as before, and the oscillator gain at the lock point fell by 1.0 %. The PFD's overlap was the same at every corner and temperature, and its lead charge moved by at most 0.3 %. The filter fit, the peak detector, the tank and the output buffer's admittance did not change. Fewer kicks moved the jitter part's sensitivity by -0.35 % rms and jitter_ps by -0.07 % (that part alone on the same parameter file), so the rest of the jitter change at tt comes from the ring table. The cut's bench took 9.83 CPU minutes at slow and 9.01 at fast, against 9.9 and 11.1 in the CI run of commit aa17a2b, on a machine with other work. With the filter's resistor halved (the planted fault of that time) the bench at tt gave 1.114 MHz and 2.18 dB, so loop_bandwidth and loop_peaking both failed. That fault reran the bench at all three corners. The planted filter fault is now the resistor's length typed a decade short (lpf_resistor_decade, 6.87 um for 68.7 um), which the jitter row sees at tt alone: with it the bench at tt (signoff sim on a patched copy of commit ca70ddc) fitted 1.835 kohm and gave 0.810 MHz, 11.27 dB of peaking and 39.65 ps of random jitter against the row's 30 ps (the V-to-I's part 35.3 ps, the ring's 17.9 ps), in 8.93 CPU minutes. Halving the fitted resistance in the parameter file of the CI run of commit 4d49cfe gave 16.5 ps, and a quarter 24.6 ps, so a smaller slip of the resistor is not seen by that row.
 
 Tried with the cut and dropped: a chirp at 45 % a 100 ns instead of 30 %, a chirp time step of 16.7 or 20.8 ps instead of 12.5 ps, and kicks 2.5 periods apart. The faster chirp cut the lock width at 27 C from 9.8 to 8.3 % and nearly doubled code 0's swing. The coarser steps moved the swings of the codes where the tank beats by up to 9 % (16.7 ps) and 15 % (20.8 ps) at -40 C. The closer kicks moved the sensitivity's mean by a third. A pump deck that sweeps the code as a DC source in one run saved nothing, since ngspice repeats the gmin stepping at each step of the outer source.
 

@@ -14,7 +14,7 @@ Operation
 
    In the combiner's configuration the ring, the V-to-I and the band bank are left out, and six B sources drive the ring buffers' inputs. Each holds one period of the ring's node a at slow and -40 C (band 10 at 0.5733 V), as its mean and its first seven harmonics, which follow that period within 8 mV. The nodes follow one another by a sixth of a period in the order a, bn, c, an, b, cn, as in the ring. At tt and -40 C the ring's period has the same shape, 3 % smaller, so one shape serves every corner. The bias block stays, since it feeds the tail and the detector, and its V-to-I output goes into a diode. A piecewise-linear source with 32 points a period was tried first and took 178 CPU seconds for a 90 ns run, against about 80 with the transistor ring, because every point is a breakpoint. The sums of sines have none, and the same run took 69 CPU seconds.
 
-2. The free-running tank's frequency for each code (``tank_free``, with every phase held high) predicts the codes at both edges of the lock range (``tank_predict``). At the slow corner and 125 C that tank does not run on its own, even on the schematic, and on the extracted core the preset takes that code's small-signal resonance, scaled by the other code's ratio of free-running frequency to resonance. Only the search's start and the choice between two middles depend on it, never the verdicts.
+2. The free-running tank's frequency for each code (``tank_free``, with every phase held high) predicts the codes at both edges of the lock range (``tank_predict``). At the slow corner and 125 C that tank does not run on its own, even on the schematic, and on the extracted core the preset takes that code's small-signal resonance, scaled by the other code's ratio of free-running frequency to resonance. Only the search's start and the choice between two middles depend on it, never the verdicts. The prediction takes the tank's lock range as 5.5 % on the fast side and 9.5 % on the slow side at -40 C and 27 C, and as 12 % and 13 % at 125 C. In the CI run of commit 4d49cfe every code of the bank followed at tt and slow at 125 C, and at fast every code from 11.3 % fast to 5.1 % slow, so at the hot end both searches start at the bank's ends and the search costs two runs.
 
    A code follows when the tank's phase stays within 0.1 cycle of three times the ring over the verdict window. The lowest following code is the first code that is not fast, and the code past the highest is the first that is slow. Each of the two searches starts at its predicted code, steps out by 1, 2 and 4 codes and then bisects, and the two step side by side, so each round runs one code of each at once. A code that both searches want is run once.
 
@@ -41,7 +41,7 @@ Operation
 
    The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
 
-3. The kept code gets a run of its own to 65 ns, and the bench reads it: its verdict over the window, and the swing and common mode from its whole tank cycles over the last 40 ns (25 to 65 ns). The tank has settled by 25 ns. At slow and -40 C code 6 gave 439.0 mV over 25 to 65 ns and over 50 to 90 ns on ideal phases, and 435.8 and 436.2 mV from the settled ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns at the same band and vctrl.
+3. The kept code's own 50 ns run gives its verdict, swing and common mode, all over the window from 15 to 50 ns. A kept code that an edge search has run is not run again. Before, the kept code got a run of its own to 65 ns, read over 25 to 65 ns. On the eight kept codes' records of the CI run of commit 4d49cfe, the window from 15 to 50 ns read the swing within 1.2 mV of that, the lowest tank voltage within 0.1 mV and the headroom within 0.5 mV. At slow and -40 C code 6 gave 439.0 mV over 25 to 65 ns and over 50 to 90 ns on ideal phases, and 435.8 and 436.2 mV from the settled ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns at the same band and vctrl.
 
 The bench prints these figures:
 
@@ -105,6 +105,22 @@ bench_cpu_minutes           5.99      4.71      4.17      5.07      5.55      5.
 Every kept code is the one it was, and the swing moved by 2.1 mV at most (fast, -40 C). The six runs took 31.1 CPU minutes, against 56 in the CI run of commit aa17a2b, and the same bench before this change took 9.58 minutes at tt and -40 C and 7.18 at slow and -40 C on this machine. codes_below at fast and -40 C is the code 5 of the Operation section. The tail's figures move more than the swing, by up to 5.8 mV of margin at 125 C, since the ideal phases keep the ring's shape at slow and -40 C (up to 0.89 V), while the ring's own node a reaches 0.91 V at tt and 125 C and 0.84 V at fast and -40 C. The row reads only the swing.
 
 The runs still take more than the plan's 2 CPU minutes. The free-running tank takes about half a minute. The trim's rule needs, at each edge of the lock range that lies inside the bank, the last code that follows and the first that does not, and then the kept code's own run, so four to six tank runs of 50 to 65 ns. The CPU minutes also depend on the other work on the machine: the 90 ns runs on ideal phases of the Operation section took 69 to 80 CPU seconds each.
+
+With the search started at the bank's ends at 125 C, the fast side's 5.5 % at -40 C and the kept code read from its 50 ns run, four ``signoff sim`` runs (before commit, beside two other benches) kept the codes of the CI run of commit 4d49cfe:
+
+=========================== ================ ================ ================ ================
+Figure                      combiner fast    combiner tt      chip slow        chip slow
+                            -40 C            125 C            -40 C            125 C
+=========================== ================ ================ ================ ================
+codes run                   5, 4, 15, 10     0, 15, 7         0, 12, 13, 6     0, 15, 7
+tank_code                   10               7                6                7
+vdiff_peak_mv               965.7            738.5            434.6            388.2
+in the CI run               965.9            738.5            435.8            388.5
+bench_cpu_minutes           3.48             2.87             4.23             3.42
+in the CI run               6.53 (6 codes)   4.76 (5 codes)   5.77 (4 codes)   6.63 (5 codes)
+=========================== ================ ================ ================ ================
+
+The swings differ from the CI run's by the window alone (15 to 50 ns against 25 to 65 ns), and the CI run's records read the same figures over 15 to 50 ns.
 
 The chip's configuration was run the same way with the bench of commit a71e0a0 (``signoff sim signoff/amelok.toml swing --corner slow``, one temperature at a time). The third column is the same bench with the ring started from its operating point and 90 ns verdicts, as before, but with ``find_band_vctrl`` and the two searches side by side (commit 81865ac).
 

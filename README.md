@@ -104,7 +104,7 @@ Two commands do the set-up on a fresh machine:
 | `make signoff` | the chip's configuration, as CI runs it |
 | `make results COMMIT=<hash>` | the results table above and in the datasheet, from the sign-off reports under `build/signoff` |
 
-CI (`.ci/run`) builds from source, draws the combiner, prints the pending list, runs `make test` beside `signoff run signoff/combiner.toml` and `signoff run signoff/amelok.toml`, and prints its wall time and CPU minutes. It chooses how many bench runs go at once from `nproc`, so that the simulations in flight stay below the number of cores (a bench run holds up to three, since the loop, model and range benches run decks side by side), and on four cores or more the combiner's configuration runs beside the chip's. Every command bench ends by printing its own CPU minutes (`bench_cpu_minutes`), and `.ci/bench_cpu.py` lists them for every bench run and every fault's rerun.
+CI (`.ci/run`) builds from source, draws the combiner, prints the pending list, runs `make test` beside `signoff run signoff/combiner.toml` and `signoff run signoff/amelok.toml`, and prints its wall time and CPU minutes. It chooses how many bench runs go at once from `nproc`, so that the simulations in flight stay below the number of cores (a bench run holds up to three, since the loop, model and range benches run decks side by side), and on twelve cores or more the combiner's configuration runs beside the chip's, on fewer after it. Every command bench ends by printing its own CPU minutes (`bench_cpu_minutes`), and `.ci/bench_cpu.py` lists them for every bench run and every fault's rerun.
 
 ## Layout
 
