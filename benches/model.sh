@@ -17,9 +17,13 @@ corner_temp=$SIGNOFF_TEMP
 middle=$corner_temp
 (( corner_temp == -40 || corner_temp == 125 )) && middle=27
 temps=(-40 "$middle" 125)
-# The loop bench's comparison runs at the corner's temperature alone, so its own
-# characterisation takes that temperature only
-[ -n "${AMELOK_PARAMS_ONLY:-}" ] && temps=("$corner_temp")
+parts=all
+# The loop bench's step comparison reads the ring, pump, filter and PFD alone, at the corner's
+# temperature, so its own characterisation runs those decks only
+if [ -n "${AMELOK_PARAMS_ONLY:-}" ]; then
+  temps=("$corner_temp")
+  parts=loop
+fi
 order=("$corner_temp")
 for temp in "${temps[@]}"; do [ "$temp" = "$corner_temp" ] || order+=("$temp"); done
 params=$SIGNOFF_DIR/params.txt
@@ -96,7 +100,7 @@ characterise_ring() {
 characterise_blocks() {
   local temp=$1 code sweep lead_charge r c1 c2 lpf_error thr0 thr8 thr15 fit centre far run
   local f0 f8 f15 f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing low_share chirp_stop
-  if [ "$temp" = "$corner_temp" ]; then
+  if [ "$temp" = "$corner_temp" ] && [ "$parts" = all ]; then
     start_deck "start_$temp" "$temp"
     no_failed_measures "start_$temp.log"
     entry[bias_start_s]=" $(bias_start "start_$temp")"
@@ -129,6 +133,7 @@ characterise_blocks() {
   echo "pfd_lead_charge_fc_$(tag "$temp") = $lead_charge"
   entry[icp_ratio@$temp]=$(echo "${entry[icp_ratio@$temp]}" |
     awk -v q="$lead_charge" '{ for (k = 1; k <= NF; k++) printf " %.6g", (q > 0 ? 1 : -1) * $k }')
+  [ "$parts" = loop ] && return
   vcmon_deck "vcmon_$temp" "$temp"
   no_failed_measures "vcmon_$temp.log"
   entry[vcmon_hi_v@$temp]=" $(number vcmon_hi_v "vcmon_$temp.log")"
@@ -287,6 +292,7 @@ for temp in "${order[@]}"; do
     cat "job_${part}_$temp.out"
     cat "job_${part}_$temp.err" >&2
   done
+  [ "$parts" = all ] || continue
   worst_drift=$(awk -v w="$worst_drift" '{ d = $5 < 0 ? -$5 : $5; if (d > w) w = d } END { print w }' "ring_$temp.counts")
   worst_band_fit=$(awk -v w="$worst_band_fit" -v e="${fit_error[band@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
   worst_lpf_fit=$(awk -v w="$worst_lpf_fit" -v e="${fit_error[lpf@$temp]}" 'BEGIN { print (e > w ? e : w) }')
@@ -297,16 +303,18 @@ for temp in "${order[@]}"; do
 done
 
 # parameter file
+keys=(ring_f_hz ring_band_f_hz copy_i_a icp_ratio pump_mismatch pfd_overlap_s lpf_r_ohm lpf_c1_f lpf_c2_f)
+[ "$parts" = all ] && keys+=(vpre_v vcmon_hi_v vcmon_lo_v tank_free_hz tank_lock_frac tank_swing_mv peakdet_beat_factor peakdet_thr_mv)
 {
   echo "# written by benches/model.sh at corner $SIGNOFF_CORNER"
+  [ "$parts" = loop ] && echo "parts = loop"
   echo "vdd_v = $SIGNOFF_VDD"
   echo "temps_c = ${temps[*]}"
   echo "vgrid_v = ${vgrid[*]}"
   echo "band_ref = $band_ref"
-  echo "bias_start_s =${entry[bias_start_s]}"
+  [ "$parts" = all ] && echo "bias_start_s =${entry[bias_start_s]}"
   for temp in "${temps[@]}"; do
-    for key in ring_f_hz ring_band_f_hz copy_i_a icp_ratio pump_mismatch pfd_overlap_s lpf_r_ohm lpf_c1_f lpf_c2_f \
-               vpre_v vcmon_hi_v vcmon_lo_v tank_free_hz tank_lock_frac tank_swing_mv peakdet_beat_factor peakdet_thr_mv; do
+    for key in "${keys[@]}"; do
       [ -n "${entry[$key@$temp]:-}" ] || { echo "no $key at $temp C" >&2; exit 1; }
       echo "$key@$temp =${entry[$key@$temp]}"
     done
@@ -314,9 +322,7 @@ done
 } > "$params"
 
 # The loop bench takes the parameter file alone, for its comparison with the transistors
-if [ -n "${AMELOK_PARAMS_ONLY:-}" ]; then
-  exit 0
-fi
+[ "$parts" = all ] || exit 0
 
 # figures for the datasheet, at the corner's temperature
 # lock point as the model sees it: the band nearest 533.33 MHz at 0.575 V, and the grid's

@@ -288,8 +288,10 @@ StepRecord step_run(const Params& params, const Setup& setup, double vctrl, doub
 {
     if (cycles < 1)
         throw std::runtime_error("step: the cycle count must be positive");
+    // The tank's edges would split the spans over which the ring and pump are taken as linear,
+    // which moved the step figures by picoseconds, so the tank is left out whatever the set holds
     ListLogic logic(setup.control, moduli);
-    Loop loop(params, logic, setup.temp_c);
+    Loop loop(params, logic, setup.temp_c, Parts::loop);
     loop.pump_sign = setup.pump_sign;
     double unscaled = loop.blocks().ring_hz(vctrl, setup.control.band);
     loop.ring_scale = setup.ring_scale * f_ring_hz / unscaled;

@@ -52,7 +52,7 @@ std::complex<double> measured_transfer(const Params& params, const Setup& setup,
 LoopValues loop_values(const Params& params, const Setup& setup);
 
 // Errors a reference edge, divider minus reference, their running means over 12 edges and
-// the filter's zero node at each edge
+// the filter's zero node at each edge, from the ring, pump, filter and PFD alone
 struct StepRecord {
     std::vector<double> ref_edges, errors, means, zero_v;
 };

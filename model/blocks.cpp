@@ -110,8 +110,11 @@ double one(const Params& params, const std::string& key, double temp_c)
 
 }
 
-Blocks::Blocks(const Params& params, double temp) : temp_c(temp)
+Blocks::Blocks(const Params& params, double temp, Parts read) : parts(read), temp_c(temp)
 {
+    if (parts == Parts::all && params.parts() == Parts::loop)
+        throw std::runtime_error(params.origin() + ": a loop-only parameter set (parts = loop) has no tank, peak "
+                                 "detector or window comparator tables");
     vdd_v = params.scalar("vdd_v");
     double band = params.scalar("band_ref");
     if (band < 0 || band > 31 || band != std::floor(band))
@@ -132,6 +135,14 @@ Blocks::Blocks(const Params& params, double temp) : temp_c(temp)
     r_ohm = one(params, "lpf_r_ohm", temp);
     c1_f = one(params, "lpf_c1_f", temp);
     c2_f = one(params, "lpf_c2_f", temp);
+    if (!(r_ohm > 0 && c1_f > 0 && c2_f > 0))
+        throw std::runtime_error(params.origin() + ": the loop filter needs positive R, C1 and C2");
+    for (double f : band_hz)
+        if (!(f > 0))
+            throw std::runtime_error(params.origin() + ": ring_band_f_hz must be positive");
+    if (parts == Parts::loop)
+        return;
+
     vpre_v = one(params, "vpre_v", temp);
     vcmon_hi_v = one(params, "vcmon_hi_v", temp);
     vcmon_lo_v = one(params, "vcmon_lo_v", temp);
@@ -141,12 +152,6 @@ Blocks::Blocks(const Params& params, double temp) : temp_c(temp)
     beat_factor = one(params, "peakdet_beat_factor", temp);
     thr_mv = fixed<16>(at_temperature(params, "peakdet_thr_mv", temp, 16));
     bias_start_s = params.scalar("bias_start_s");
-
-    if (!(r_ohm > 0 && c1_f > 0 && c2_f > 0))
-        throw std::runtime_error(params.origin() + ": the loop filter needs positive R, C1 and C2");
-    for (double f : band_hz)
-        if (!(f > 0))
-            throw std::runtime_error(params.origin() + ": ring_band_f_hz must be positive");
 }
 
 double Blocks::ring_hz(double v, int band) const

@@ -26,10 +26,13 @@ std::vector<double> at_temperature(const Params& params, const std::string& key,
 
 constexpr double band_search_v = 0.575;
 
+// Parts::loop reads the ring, pump, filter and PFD alone and leaves the rest zero, from either
+// kind of set. Parts::all needs a whole set.
 struct Blocks {
     Blocks() = default;
-    Blocks(const Params& params, double temp_c);
+    Blocks(const Params& params, double temp_c, Parts parts = Parts::all);
 
+    Parts parts = Parts::all;
     double temp_c = 0;
     double vdd_v = 0;
     int band_ref = 0;

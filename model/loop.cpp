@@ -27,13 +27,14 @@ void Filter::advance(double current, double s)
     look_ahead(current, s, v_ctrl, v_zero, integral);
 }
 
-Loop::Loop(const Params& params, Logic& logic, double temp_c)
-    : params_(&params), logic_(logic), blocks_(params, temp_c)
+Loop::Loop(const Params& params, Logic& logic, double temp_c, Parts parts)
+    : params_(&params), logic_(logic), blocks_(params, temp_c, parts)
 {
     filter_.r = blocks_.r_ohm;
     filter_.c1 = blocks_.c1_f;
     filter_.c2 = blocks_.c2_f;
-    set_vctrl(blocks_.vpre_v);
+    if (blocks_.parts == Parts::all)
+        set_vctrl(blocks_.vpre_v);
 }
 
 void Loop::set_vctrl(double v)
@@ -76,7 +77,7 @@ void Loop::set_params(const Params& params)
 {
     params_ = &params;
     double temp_c = blocks_.temp_c;
-    blocks_ = Blocks(params, temp_c);
+    blocks_ = Blocks(params, temp_c, blocks_.parts);
     blocks_.ring_scale = ring_scale;
 }
 
@@ -89,7 +90,7 @@ void Loop::set_temperature(std::function<double(double)> temperature, double ste
 
 void Loop::refresh_blocks()
 {
-    blocks_ = Blocks(*params_, temperature_(time_));
+    blocks_ = Blocks(*params_, temperature_(time_), blocks_.parts);
     blocks_.ring_scale = ring_scale;
     filter_.r = blocks_.r_ohm;
     filter_.c1 = blocks_.c1_f;
@@ -176,7 +177,7 @@ void Loop::advance(const Span& span, double s)
 // Adler: inside the lock range the tank follows three times the ring, outside it beats at a pulled mean frequency
 void Loop::update_tank()
 {
-    if (!ring_running_) {
+    if (!ring_running_ || blocks_.parts == Parts::loop) {
         tank_locked_ = false;
         tank_free_run_hz_ = 0;
         return;
@@ -194,7 +195,11 @@ void Loop::update_tank()
 
 Sense Loop::sense() const
 {
+    // Without the comparator and detector the lines stay low. Only the step run leaves them
+    // out, and its fixed-code logic never reads them.
     Sense result;
+    if (blocks_.parts == Parts::loop)
+        return result;
     result.vc_hi = filter_.v_ctrl > blocks_.vcmon_hi_v;
     result.vc_lo = filter_.v_ctrl < blocks_.vcmon_lo_v;
     result.amp_ok = detector_mv_ >= blocks_.thr_mv.at(control_.thr);
@@ -207,6 +212,9 @@ void Loop::read_control()
     if (control_.band < 0 || control_.band > 31 || control_.tank < 0 || control_.tank > 15 || control_.icp < 0
         || control_.icp > 7 || control_.thr < 0 || control_.thr > 15)
         throw std::runtime_error("the logic drives a code out of range");
+    if (blocks_.parts == Parts::loop && (control_.pre || !control_.bias_en || !ring_running_))
+        throw std::runtime_error("a loop of the loop-only blocks has no preset voltage or bias start, so it must run "
+                                 "with the ring started and the preset off");
     if (!control_.bias_en) {
         ring_running_ = false;
         bias_ready_ = never;
@@ -232,11 +240,13 @@ void Loop::ref_toggle()
         }
 
         // Peak detector averages over about 50 ns, read by a clocked comparator
-        double reading = 0;
-        if (ring_running_)
-            reading = blocks_.tank_swing_mv.at(control_.tank) * (tank_locked_ ? 1.0 : blocks_.beat_factor);
-        detector_mv_ += (reading - detector_mv_) * -std::expm1(-(time_ - detector_time_) / 50e-9);
-        detector_time_ = time_;
+        if (blocks_.parts == Parts::all) {
+            double reading = 0;
+            if (ring_running_)
+                reading = blocks_.tank_swing_mv.at(control_.tank) * (tank_locked_ ? 1.0 : blocks_.beat_factor);
+            detector_mv_ += (reading - detector_mv_) * -std::expm1(-(time_ - detector_time_) / 50e-9);
+            detector_time_ = time_;
+        }
 
         logic_.clock(Clock::ref, true, sense());
         read_control();

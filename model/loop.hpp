@@ -27,7 +27,8 @@ struct Filter {
 
 class Loop {
 public:
-    Loop(const Params& params, Logic& logic, double temp_c);
+    // Parts::loop leaves out the tank, detector, window comparator, preset and bias start
+    Loop(const Params& params, Logic& logic, double temp_c, Parts parts = Parts::all);
 
     // Set-up, before the first run
     double pump_sign = 1;

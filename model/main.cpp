@@ -38,7 +38,8 @@ lock and does not, or any other failure is an error (exit status 2).
       reference's first rising edge at D (positive: the reference lags), for
       K reference cycles. Writes 'time_s error_ps mean_ps zero_v' a reference
       edge as amelok-meas lock --out --zero does, and prints step_cycles,
-      step_first_ps and step_last_mean_ps.
+      step_first_ps and step_last_mean_ps. PARAMS may be a loop-only set
+      (parts = loop), which no other subcommand takes.
 )";
 
 struct Options {
@@ -175,7 +176,7 @@ int rows_command(const std::vector<std::string>& args)
 int step_command(const std::vector<std::string>& args)
 {
     Options options = parse(args, {"band", "icp", "vctrl", "fring", "delay-s", "moduli", "cycles", "out", "temp"}, {});
-    Params params = Params::load(options.file);
+    Params params = Params::load(options.file, Parts::loop);
     Setup setup;
     setup.control.band = options.integer("band", 0, 31);
     setup.control.icp = options.integer("icp", 0, 7);

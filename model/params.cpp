@@ -39,17 +39,17 @@ bool to_number(const std::string& word, double& value)
 
 }
 
-Params Params::load(const std::string& path)
+Params Params::load(const std::string& path, Parts accepted)
 {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error(path + ": cannot open parameter file");
     std::stringstream text;
     text << file.rdbuf();
-    return parse(text.str(), path);
+    return parse(text.str(), path, accepted);
 }
 
-Params Params::parse(const std::string& text, const std::string& origin)
+Params Params::parse(const std::string& text, const std::string& origin, Parts accepted)
 {
     Params params;
     params.origin_ = origin;
@@ -75,8 +75,16 @@ Params Params::parse(const std::string& text, const std::string& origin)
         for (char c : key)
             if (!key_character(c))
                 throw std::runtime_error(where + "bad character in key '" + key + "'");
-        if (params.entries_.count(key))
+        if (params.entries_.count(key) || (key == "parts" && params.parts_ != Parts::all))
             throw std::runtime_error(where + "duplicate key '" + key + "'");
+
+        // The one key whose value is a word
+        if (key == "parts") {
+            if (trim(line.substr(equals + 1)) != "loop")
+                throw std::runtime_error(where + "parts must be 'loop', or the line left out for a whole set");
+            params.parts_ = Parts::loop;
+            continue;
+        }
 
         std::vector<double> values;
         std::istringstream words(line.substr(equals + 1));
@@ -91,6 +99,9 @@ Params Params::parse(const std::string& text, const std::string& origin)
             throw std::runtime_error(where + key + " has no value");
         params.entries_[key] = std::move(values);
     }
+    if (params.parts_ == Parts::loop && accepted != Parts::loop)
+        throw std::runtime_error(origin + ": a loop-only parameter set (parts = loop) has no tank, peak detector or "
+                                 "window comparator tables, so only the step command takes it");
     return params;
 }
 

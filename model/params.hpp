@@ -8,10 +8,15 @@
 
 namespace amelok {
 
+// A whole characterisation, or the loop's blocks alone (the line 'parts = loop'): ring, pump,
+// filter and PFD, for the step run and nothing else
+enum class Parts { all, loop };
+
 class Params {
 public:
-    static Params load(const std::string& path);
-    static Params parse(const std::string& text, const std::string& origin);
+    // A loop-only file is refused unless accepted is Parts::loop
+    static Params load(const std::string& path, Parts accepted = Parts::all);
+    static Params parse(const std::string& text, const std::string& origin, Parts accepted = Parts::all);
 
     bool has(const std::string& key) const;
     double scalar(const std::string& key) const;
@@ -24,10 +29,12 @@ public:
     // Tests and the logic bench build variants of a loaded set
     void set(const std::string& key, std::vector<double> values);
     const std::string& origin() const { return origin_; }
+    Parts parts() const { return parts_; }
 
 private:
     std::map<std::string, std::vector<double>> entries_;
     std::string origin_;
+    Parts parts_ = Parts::all;
 };
 
 }

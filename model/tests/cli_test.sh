@@ -56,6 +56,18 @@ else
     echo "pass step_lead"
 fi
 
+# A loop-only set gives the step of its whole set, to the last printed digit
+loop_step=(--band 16 --icp 4 --vctrl 0.47 --fring 5e8 --moduli "$cases/moduli_5.txt" --delay-s 1e-9 --cycles 40 --temp 27)
+"$model" step "$cases/loop_only.txt" "${loop_step[@]}" --out "$work/loop_only.txt" > "$work/loop_only.out"
+"$model" step "$cases/nominal.txt" "${loop_step[@]}" --out "$work/whole.txt" > "$work/whole.out"
+if ! grep -q '^step_cycles = 40$' "$work/loop_only.out"; then
+    fail "step_loop_only: $(cat "$work/loop_only.out")"
+elif ! cmp -s "$work/loop_only.txt" "$work/whole.txt" || ! cmp -s "$work/loop_only.out" "$work/whole.out"; then
+    fail "step_loop_only: not the whole set's step"
+else
+    echo "pass step_loop_only"
+fi
+
 # Rows without the ramps on the logic bench's typical set: the sinusoidal bandwidth must match the closed form
 "$model" rows "$cases/../logic/tt.txt" --temp 27 --no-ramp > "$work/rows.out" 2> "$work/rows.err"
 figure() { awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' "$work/rows.out"; }
@@ -82,6 +94,10 @@ expect_error rows_duplicate_key "duplicate key" rows "$cases/duplicate_key.txt" 
 expect_error rows_garbled_number "not a number" rows "$cases/garbled_number.txt" --no-ramp
 expect_error rows_short_list "expected 16" rows "$cases/short_list.txt" --no-ramp
 expect_error rows_no_equals "no '='" rows "$cases/no_equals.txt" --no-ramp
+expect_error rows_loop_only "loop-only parameter set" rows "$cases/loop_only.txt" --no-ramp
+expect_error step_loop_only_missing "missing key 'lpf_c1_f@27'" step "$cases/loop_only_missing.txt" "${loop_step[@]}" \
+    --out "$work/x.txt"
+expect_error step_loop_only_garbled "not a number" step "$cases/loop_only_garbled.txt" "${loop_step[@]}" --out "$work/x.txt"
 expect_error rows_unknown_option "unknown option" rows "$cases/nominal.txt" --fast
 expect_error unknown_subcommand "unknown subcommand" lock "$cases/nominal.txt"
 

@@ -1,8 +1,10 @@
 // Known-answer tests of the model: amelok-model-test CASE_DIR WORK_DIR
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <iomanip>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -341,6 +343,114 @@ void pump_sign_swapped()
     expect(!settles(swapped), "a swapped pump is detected");
 }
 
+// Loop-only parameter sets
+
+// A whole set cut to the keys that the loop bench's own characterisation writes
+std::string loop_only_text(const Params& full)
+{
+    const std::vector<std::string> kept = {"vdd_v", "temps_c", "vgrid_v", "band_ref", "ring_f_hz", "ring_band_f_hz",
+                                           "copy_i_a", "icp_ratio", "pump_mismatch", "pfd_overlap_s", "lpf_r_ohm",
+                                           "lpf_c1_f", "lpf_c2_f"};
+    std::ostringstream text;
+    text << std::setprecision(17) << "parts = loop\n";
+    for (const auto& key : full.keys()) {
+        if (std::find(kept.begin(), kept.end(), key.substr(0, key.find('@'))) == kept.end())
+            continue;
+        text << key << " =";
+        for (double value : full.list(key))
+            text << ' ' << value;
+        text << '\n';
+    }
+    return text.str();
+}
+
+void params_loop_only()
+{
+    Params full = nominal();
+    std::string text = loop_only_text(full);
+    expect_throw([&] { Params::parse(text, "case"); }, "loop-only", "a loop-only set where a whole one is needed");
+
+    Params loop = Params::parse(text, "case", Parts::loop);
+    expect(loop.parts() == Parts::loop && !loop.has("vpre_v@27") && !loop.has("bias_start_s"), "loop keys only");
+    expect(Params::parse("alpha = 1\n", "case", Parts::loop).parts() == Parts::all, "a whole set is taken too");
+
+    Blocks blocks(loop, 27, Parts::loop);
+    expect_near(blocks.c1_f, 50e-12, 0, "filter read");
+    expect_near(blocks.ring_hz(0.575, 16), 16e8 / 3, 1, "ring read");
+    expect(blocks.tank_free_hz[7] == 0 && blocks.thr_mv[0] == 0 && blocks.vpre_v == 0, "tank and detector unread");
+    expect(Blocks(full, 27, Parts::loop).tank_free_hz[7] == 0, "a whole set read for the loop alone");
+    expect_throw([&] { Blocks(loop, 27); }, "loop-only", "the whole blocks from a loop-only set");
+
+    expect_throw([&] { Params::parse("parts = tank\n", "case", Parts::loop); }, "parts must be", "unknown parts");
+    expect_throw([&] { Params::parse("parts =\n", "case", Parts::loop); }, "parts must be", "empty parts");
+    expect_throw([&] { Params::parse("parts = loop\nparts = loop\n", "case", Parts::loop); }, "duplicate",
+                 "parts twice");
+    std::string no_c1 = text;
+    no_c1.erase(no_c1.find("lpf_c1_f@27"), no_c1.find('\n', no_c1.find("lpf_c1_f@27")) - no_c1.find("lpf_c1_f@27") + 1);
+    Params missing = Params::parse(no_c1, "case", Parts::loop);
+    expect_throw([&] { Blocks(missing, 27, Parts::loop); }, "missing key 'lpf_c1_f@27'", "a missing loop key");
+}
+
+// The step run on a whole set and on the same set cut to the loop's keys must print the same
+// table. The ring is bent so that any extra event would show, since every event starts a new
+// span over which the ring and pump are taken as linear.
+void step_loop_only_same()
+{
+    Params full = nominal();
+    for (const char* t : {"-40", "27", "125"}) {
+        std::string key = std::string("ring_f_hz@") + t;
+        auto ring = full.list(key);
+        const auto& grid = full.list("vgrid_v");
+        for (std::size_t i = 0; i < ring.size(); ++i)
+            ring[i] -= 400e6 * (grid[i] - 0.575) * (grid[i] - 0.575);
+        full.set(key, ring);
+    }
+    Params loop = Params::parse(loop_only_text(full), "case", Parts::loop);
+
+    Setup setup = integer_setup();
+    Mash mash(5, 0x555555, false);
+    std::vector<int> moduli;
+    for (int k = 0; k < 80; ++k) {
+        mash.step();
+        moduli.push_back(mash.p());
+    }
+    double v = 0.59, f_ring = Blocks(full, 27).ring_hz(v, 16) * 1.002;
+    for (double delay : {1e-9, -1e-9}) {
+        std::string tables[2];
+        double first[2], last[2];
+        int k = 0;
+        for (const Params* params : {&full, &loop}) {
+            StepRecord record = step_run(*params, setup, v, f_ring, delay, moduli, 60);
+            std::string path = work_dir + "/step_parts_" + std::to_string(k) + ".txt";
+            write_step_table(record, path);
+            std::ifstream file(path);
+            std::stringstream text;
+            text << file.rdbuf();
+            tables[k] = text.str();
+            first[k] = record.errors.front();
+            last[k] = record.means.back();
+            ++k;
+        }
+        char printed[2][64];
+        for (int j = 0; j < 2; ++j)
+            std::snprintf(printed[j], sizeof printed[j], "%.9g %.9g", first[j] * 1e12, last[j] * 1e12);
+        expect(std::count(tables[0].begin(), tables[0].end(), '\n') == 61, "a table of 60 edges");
+        expect(tables[0] == tables[1], "the same step table from the whole set and its loop keys");
+        expect(std::string(printed[0]) == printed[1], "the same printed step figures");
+    }
+
+    // A preset or a stopped ring needs the blocks that the loop alone lacks
+    Control preset = setup.control;
+    preset.pre = true;
+    FixedLogic preset_logic(preset, 5, 0, false);
+    Loop preset_loop(loop, preset_logic, 27, Parts::loop);
+    preset_loop.start_ring_now();
+    expect_throw([&] { preset_loop.run_until(100e-9); }, "loop-only", "a preset on the loop alone");
+    FixedLogic logic(setup.control, 5, 0, false);
+    Loop stopped(full, logic, 27, Parts::loop);
+    expect_throw([&] { stopped.run_until(100e-9); }, "loop-only", "a bias start on the loop alone");
+}
+
 // Review case P1: twice and half the loop gain must both score above 20 % against the nominal model
 void gain_on_step()
 {
@@ -485,6 +595,7 @@ const Test tests[] = {
     {"params_read", params_read},
     {"params_garbled", params_garbled},
     {"params_tables", params_tables},
+    {"params_loop_only", params_loop_only},
     {"tables_one_temperature", tables_one_temperature},
     {"tables_interpolate", tables_interpolate},
     {"filter_exact", filter_exact},
@@ -495,6 +606,7 @@ const Test tests[] = {
     {"pump_sign_swapped", pump_sign_swapped},
     {"gain_on_step", gain_on_step},
     {"c1_on_zero_node", c1_on_zero_node},
+    {"step_loop_only_same", step_loop_only_same},
     {"sideband_known", sideband_known},
     {"jitter_known", jitter_known},
     {"band_power_known", band_power_known},
