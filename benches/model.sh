@@ -19,7 +19,9 @@ middle=$corner_temp
 temps=(-40 "$middle" 125)
 parts=all
 # The loop bench's step comparison reads the ring, pump, filter and PFD alone, at the corner's
-# temperature, so its own characterisation runs those decks only
+# temperature, so its own characterisation runs those decks only. At tt that took it from 2.32
+# to 0.77 CPU minutes with the same entries (signoff sim of the loop bench on commits ca70ddc
+# and 514255d).
 if [ -n "${AMELOK_PARAMS_ONLY:-}" ]; then
   temps=("$corner_temp")
   parts=loop

@@ -5,7 +5,7 @@ The model bench (``benches/model.sh``, bench ``model``) measures every block tha
 
 At tt the bench then runs the jitter part (``benches/noise.sh``), which appends the ``noise_*`` entries, and at every corner it runs ``amelok-model rows`` on the file and passes its figures through.
 
-The loop bench runs the same script with ``AMELOK_PARAMS_ONLY=1``, at the corner's own temperature alone and with nothing after the parameter file. It starts once the preset's band and vctrl are known, runs beside the preset's tank verdict runs and the pinned counts, and is waited for before the two step runs start, so that the bench never runs more than three simulations at once. The model's step runs take its file.
+The loop bench runs the same script with ``AMELOK_PARAMS_ONLY=1``, at the corner's own temperature alone and with nothing after the parameter file. The model's step run reads only the ring, the pump, the filter and the PFD, so this characterisation runs the ring, pump and PFD decks and skips the bias start, window comparator, peak detector and tank decks. Its file begins with ``parts = loop`` and holds those entries alone, and every other command of the model refuses it. It starts once the preset's band and vctrl are known, runs beside the preset's tank verdict runs and the pinned counts, and is waited for before the two step runs start, so that the bench never runs more than three simulations at once. The model's step runs take its file.
 
 Measurements
 ------------

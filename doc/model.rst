@@ -87,7 +87,7 @@ The loop bench compares the model with the whole transistor deck on a phase step
 
 A short probe run from the same state, with the reference still off, gives the divider's first edge after the state was written. The two step runs then place the reference 1 ns before that edge (the lead run) and 1 ns after it (the lag run). The MASH restarts from its reset in every deck, so both runs see the same modulus sequence. Each run lasts until 14 reference edges have passed, so that a whole 12-cycle mean exists after the step and the model's divider, which runs two periods ahead of its reference, still has every modulus it needs.
 
-``amelok-model step`` runs the loop from each run's own start: the earlier of its first reference and divider edges, the zero node's voltage there on both capacitors, the ring at the whole deck's pinned count moved by Kv to that voltage, the reference's delay after the divider's first edge, and the moduli that the deck's divider loaded. It writes one line per reference edge, ``time_s error_ps mean_ps zero_v``, as ``amelok-meas lock --out --zero`` does for the transistor run. A leading reference starts the model at its own first edge, with the divider's first edge still due at time zero.
+``amelok-model step`` runs the loop from each run's own start: the earlier of its first reference and divider edges, the zero node's voltage there on both capacitors, the ring at the whole deck's pinned count moved by Kv to that voltage, the reference's delay after the divider's first edge, and the moduli that the deck's divider loaded. It writes one line per reference edge, ``time_s error_ps mean_ps zero_v``, as ``amelok-meas lock --out --zero`` does for the transistor run. A leading reference starts the model at its own first edge, with the divider's first edge still due at time zero. The step run reads the ring, pump, filter and PFD alone and leaves the tank, detector and window comparator out, whatever the parameter file holds. The tank's edges are events too, and each event starts a new span over which the ring and pump are taken as linear, so with the tank modelled the step figures depended on its tables. Leaving it out moved ``model_error_pct`` at tt from 5.094 to 4.974 and the model's correction from 2.328 to 2.332 mV (``signoff sim`` of the loop bench on commits ca70ddc and 514255d).
 
 ``amelok-meas compare --zero`` pairs the two tables row by row and gives two scores. The first is the largest difference of the 12-cycle mean errors as a share of the 1 ns step. The second is the largest difference of the zero node's trajectories, each taken from its own first row, as a share of the transistor run's own change over the rows both have. ``model_error_pct`` is the worst of the four scores from the two runs. The zero node is what sees C1. Within 12 cycles of the step the error is set by the pump and R, and C1 has barely begun to act on it, so a model with C1 halved scores 94 % on the trajectory and only 1 % on the means (test ``c1_on_zero_node``).
 
@@ -131,7 +131,10 @@ c1_on_zero_node             half of C1 scores above 40 % on the zero node's traj
                             model scores 0 against itself
 filter_exact                the filter's closed form against fine Runge-Kutta steps
 tables_interpolate          quadratic in temperature, monotone cubic in vctrl, band scaling
-params_*                    missing file, no '=', duplicate key, non-number, empty value, wrong count
+params_*                    missing file, no '=', duplicate key, non-number, empty value, wrong count,
+                            a loop-only set refused outside the step run
+step_loop_only_same         a whole set and its loop-only subset give the same step table to the
+                            last printed digit, on a bent ring curve
 sideband, jitter, spread,   tones and sweeps of known level, depth and rms
 band power
 =========================== ===================================================================

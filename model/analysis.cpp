@@ -288,8 +288,10 @@ StepRecord step_run(const Params& params, const Setup& setup, double vctrl, doub
 {
     if (cycles < 1)
         throw std::runtime_error("step: the cycle count must be positive");
-    // The tank's edges would split the spans over which the ring and pump are taken as linear,
-    // which moved the step figures by picoseconds, so the tank is left out whatever the set holds
+    // The tank is left out whatever the set holds, because its edges split the spans over which
+    // the ring and pump are taken as linear. Without them the loop bench at tt gave
+    // model_error_pct 4.974 against 5.094 and a model correction of 2.332 mV against 2.328
+    // (signoff sim on commits 514255d and ca70ddc).
     ListLogic logic(setup.control, moduli);
     Loop loop(params, logic, setup.temp_c, Parts::loop);
     loop.pump_sign = setup.pump_sign;
