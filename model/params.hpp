@@ -8,8 +8,8 @@
 
 namespace amelok {
 
-// A whole characterisation, or the loop's blocks alone (the line 'parts = loop'): ring, pump,
-// filter and PFD, for the step run and nothing else
+// A whole characterisation, or the ring, pump, filter and PFD alone for the step run (a file
+// with the line 'parts = loop')
 enum class Parts { all, loop };
 
 class Params {
