@@ -14,6 +14,13 @@ mode=${1:-split}
 # At tt this kept code 6 (820.3 mV) on one verdict run in 2.06 CPU minutes, where the trim's
 # search kept code 7 (819.4 mV) after five runs in 6.93, and at slow code 2 (580.3 mV) in 2.32
 # against code 7 (390.7 mV) in 8.42 (signoff sim on commits 0123cc6 and cde72ae).
+# The verdict runs start from the ring's settled state and read 15 to 50 ns, as in the swing
+# bench, in place of 90 ns runs from the ring's operating point read from 25 ns. The CI run of
+# commit 4d49cfe kept codes 6, 2 and 10 at tt, slow and fast on one 90 ns run each, every one
+# within 0.0004 cycle of the ring, far inside the 0.1 cycle that a verdict allows. From the
+# settled ring at that run's band 16 and 0.5627 V, code 6 at tt followed within 0.0019 cycle
+# (821.9 mV against 821.0) in 102 CPU seconds with the free-running tank and the ring state,
+# beside other work (a script of ring_state and tank_verdict, before commit).
 tank_verdict_limit=3
 preset_tank_code() {
   local band=$1 vc=$2 f_out prediction nearest lowest highest code runs result verdict swing side=
@@ -23,8 +30,9 @@ preset_tank_code() {
   [[ "$nearest $lowest $highest" =~ ^[0-9]+\ [0-9]+\ [0-9]+$ ]] ||
     { echo "preset_tank_code: garbled prediction '$prediction'" >&2; exit 1; }
   code=$nearest
+  ring_state "$band" "$vc"
   for ((runs = 1; runs <= tank_verdict_limit; runs++)); do
-    result=$(tank_verdict "tank_code$code" "$band" "$vc" "$code")
+    result=$(tank_verdict "tank_code$code" "$band" "$vc" "$code" 50 15 50 16)
     echo "tank_code$code $result" >> tank_codes.txt
     read -r verdict _ _ swing _ <<< "$result"
     [[ "$swing" =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "preset_tank_code: garbled verdict for code $code: '$result'" >&2; exit 1; }
@@ -52,6 +60,7 @@ test_preset_tank_code() {
   ring_target_hz=533.333e6
   # stand-ins: the prediction and each code's verdict come from the test's own lists
   tank_predict() { echo "$predicted"; }
+  ring_state() { :; }
   tank_verdict() { awk -v c="$4" '$1 == c { print $2, 533.33e6, 0.01, 700 + c, c; found = 1 }
                                   END { if (!found) exit 1 }' "$dir/verdicts.txt"; }
   expect() {
@@ -91,6 +100,9 @@ fi
 
 source benches/lib.sh
 source "$root/benches/presets.sh"
+tank_run() {
+  settled_tank_run "$@"
+}
 
 # d_cosim's Icarus loses a sim_args path of about 50 characters or more (the settling run's
 # divider gave no edge from a clone under /tmp/tmp.XXXXXXXXXX), so the decks name the

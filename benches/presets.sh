@@ -232,6 +232,40 @@ tank_window_from=25
 tank_window_to=90
 tank_follow_cycles=0.1
 
+# The transistor ring alone at BAND and VCTRL for 26 ns, its node voltages at the end written
+# to ring_state.ic for the tank decks to start from
+ring_state() {
+  local band=$1 vc=$2
+  {
+    deck_head "ring state at band $band, vctrl $vc"
+    ring_fixture "$vc" "$band"
+    ring_loads
+    echo ".tran 20p 26n"
+    echo ".control"
+    echo "run"
+    echo "wrnodev ring_state.ic"
+    echo ".endc"
+    echo ".end"
+  } > ring_state.sp
+  spice ring_state
+  grep -q '^\.ic v(vring)' ring_state.ic || { echo "ring_state: no ring state in $PWD/ring_state.ic" >&2; exit 1; }
+}
+
+# The tank deck of tank_run with the ring, the V-to-I and the bias started from ring_state.ic.
+# The state is loaded without uic, so the operating point solves only the devices' internal
+# nodes, and the tank starts from rest. The buffers and phases are left to the operating point,
+# because with them held as well it failed (slow, -40 C, code 12, before commit a71e0a0).
+settled_tank_run() {
+  local name=$1 band=$2 vc=$3 code=$4 stop=$5
+  tank_deck "$name" "tank from the settled ring at band $band, vctrl $vc, tank code $code" "$code" "$stop" settled_ring "$vc" "$band"
+}
+
+# The ring fixture at VCTRL and BAND with its node voltages from ring_state.ic
+settled_ring() {
+  ring_fixture "$1" "$2" | grep -v '^\.ic'
+  awk '$1 == ".ic" && $2 !~ /^v\((vdd|vddl|vctrl|bandsrc[0-9]|ph[0-5]|ckring|xringbuf\.)/' ring_state.ic
+}
+
 # One code at one band and vctrl, its run ending at STOP ns (default tank_window_to): prints the
 # verdict (follows, fast or slow), the ring frequency, the drift, the swing (mV, differential
 # peak over the last 10 ns) and the code. The follow window runs from FROM to TO ns (default
@@ -312,57 +346,73 @@ tank_resonance() {
 # The drawn core at the slow corner and 125 C does not start at code 0, so the same deck also
 # takes each code's small-signal resonance, and a code that does not start is given its
 # resonance, scaled by the other code's ratio of free-running to resonance where it started.
+# With tank_free_transient=0 the table is the small-signal resonance alone, which lay 0.08 to
+# 0.48 % from the free-running tank in the CI run of commit 4d49cfe (every corner and end,
+# against 1.3 % between codes), and the deck takes about a sixth of the time.
+tank_free_transient=1
 tank_free() {
   [ -s tank_free.txt ] && return 0
   {
     deck_head "free-running tank, every code"
     tank_held
     # unbalanced start, so the tank need not grow out of noise
-    echo ".ic v(n1)={vdd} v(n2)={vdd/2}"
+    (( tank_free_transient == 0 )) || echo ".ic v(n1)={vdd} v(n2)={vdd/2}"
     # the impedance probe carries no current in the transient
     echo "iprobe n2 n1 dc 0 ac 1"
     echo ".control"
     echo "foreach code 0 15"
     echo "  alterparam code = \$code"
     echo "  reset"
-    echo "  tran 12.5p 18n"
-    echo "  let vd = v(n1) - v(n2)"
-    # a tank that does not start would fail the count below, and a failed measure fails the run
-    echo "  let rises = 0"
-    echo "  let k = 1"
-    echo "  while k < length(vd)"
-    echo "    if time[k] > 8e-9"
-    echo "      if vd[k - 1] < 0"
-    echo "        if vd[k] >= 0"
-    echo "          let rises = rises + 1"
-    echo "        end"
-    echo "      end"
-    echo "    end"
-    echo "    let k = k + 1"
-    echo "  end"
-    echo "  let f = 0"
-    echo "  if rises >= 13"
-    echo "    let ta = 0"
-    echo "    let tb = 0"
-    echo "    meas tran ta when vd=0 rise=1 td=8n"
-    echo "    meas tran tb when vd=0 rise=13 td=8n"
-    echo "    if tb > ta"
-    echo "      let f = 12 / (tb - ta)"
-    echo "    end"
-    echo "  end"
-    echo "  echo \"free_hz_\$code = \$&f\""
-    echo "  reset"
-    tank_resonance
-    echo "end"
-    echo ".endc"
-    echo ".end"
+    if (( tank_free_transient == 0 )); then
+      tank_resonance
+      echo "end"
+      echo ".endc"
+      echo ".end"
+    else
+      echo "  tran 12.5p 18n"
+      echo "  let vd = v(n1) - v(n2)"
+      # a tank that does not start would fail the count below, and a failed measure fails the run
+      echo "  let rises = 0"
+      echo "  let k = 1"
+      echo "  while k < length(vd)"
+      echo "    if time[k] > 8e-9"
+      echo "      if vd[k - 1] < 0"
+      echo "        if vd[k] >= 0"
+      echo "          let rises = rises + 1"
+      echo "        end"
+      echo "      end"
+      echo "    end"
+      echo "    let k = k + 1"
+      echo "  end"
+      echo "  let f = 0"
+      echo "  if rises >= 13"
+      echo "    let ta = 0"
+      echo "    let tb = 0"
+      echo "    meas tran ta when vd=0 rise=1 td=8n"
+      echo "    meas tran tb when vd=0 rise=13 td=8n"
+      echo "    if tb > ta"
+      echo "      let f = 12 / (tb - ta)"
+      echo "    end"
+      echo "  end"
+      echo "  echo \"free_hz_\$code = \$&f\""
+      echo "  reset"
+      tank_resonance
+      echo "end"
+      echo ".endc"
+      echo ".end"
+    fi
   } > tank_free.sp
   spice tank_free
   local f0 f15 r0 r15
-  f0=$(value free_hz_0 tank_free.log)
-  f15=$(value free_hz_15 tank_free.log)
   r0=$(value resonance_hz_0 tank_free.log)
   r15=$(value resonance_hz_15 tank_free.log)
+  if (( tank_free_transient == 0 )); then
+    f0=$r0
+    f15=$r15
+  else
+    f0=$(value free_hz_0 tank_free.log)
+    f15=$(value free_hz_15 tank_free.log)
+  fi
   awk -v a="$f0" -v b="$f15" -v ra="$r0" -v rb="$r15" 'BEGIN {
     if (!(ra > 1e9 && rb > 1e9 && ra > rb)) { print "tank_free: no resonance in the sweep, or the bank does not tune" > "/dev/stderr"; exit 1 }
     if (!(a > 1e9)) { a = (b > 1e9) ? ra * b / rb : ra; print "tank_free: code 0 does not start, its resonance stands in" > "/dev/stderr" }

@@ -240,6 +240,10 @@ fi
 
 source benches/lib.sh
 source "$root/benches/presets.sh"
+# The end searches start from the bank's small-signal resonances alone. At tt, slow and fast
+# this gave the CI run of commit 4d49cfe's end points, codes, tank runs and figures to the
+# printed digit (signoff sim of the range bench at each corner, before commit).
+tank_free_transient=0
 
 # Band sweep
 # One transient steps the band word through a segment of bands, so the ring starts from its

@@ -178,40 +178,6 @@ ideal_tank_run() {
   tank_deck "$name" "tank driven by ideal ring phases, tank code $code" "$code" "$stop" ideal_ring
 }
 
-# The transistor ring alone at BAND and VCTRL for 26 ns, its node voltages at the end written
-# to ring_state.ic for the tank decks to start from
-ring_state() {
-  local band=$1 vc=$2
-  {
-    deck_head "ring state at band $band, vctrl $vc"
-    ring_fixture "$vc" "$band"
-    ring_loads
-    echo ".tran 20p 26n"
-    echo ".control"
-    echo "run"
-    echo "wrnodev ring_state.ic"
-    echo ".endc"
-    echo ".end"
-  } > ring_state.sp
-  spice ring_state
-  grep -q '^\.ic v(vring)' ring_state.ic || { echo "swing: no ring state in $PWD/ring_state.ic" >&2; exit 1; }
-}
-
-# The tank deck of tank_run with the ring, the V-to-I and the bias started from ring_state.ic.
-# The state is loaded without uic, so the operating point solves only the devices' internal
-# nodes, and the tank starts from rest. The buffers and phases are left to the operating point,
-# because with them held as well it failed (slow, -40 C, code 12, before commit a71e0a0).
-settled_tank_run() {
-  local name=$1 band=$2 vc=$3 code=$4 stop=$5
-  tank_deck "$name" "tank from the settled ring at band $band, vctrl $vc, tank code $code" "$code" "$stop" settled_ring "$vc" "$band"
-}
-
-# The ring fixture at VCTRL and BAND with its node voltages from ring_state.ic
-settled_ring() {
-  ring_fixture "$1" "$2" | grep -v '^\.ic'
-  awk '$1 == ".ic" && $2 !~ /^v\((vdd|vddl|vctrl|bandsrc[0-9]|ph[0-5]|ckring|xringbuf\.)/' ring_state.ic
-}
-
 # One code's run of STOP_NS and its verdict over the window from verdict_from to verdict_to,
 # as tank_verdict prints it: 'verdict ring_hz drift swing_mv code'
 swing_verdict() {
@@ -428,6 +394,8 @@ main() {
   netlist=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
   source benches/lib.sh
   source "$root/benches/presets.sh"
+  # the searches' start from the bank's small-signal resonances alone
+  tank_free_transient=0
 
   # Blocks from the netlist and the schematics.
   # The amelok configuration's netlist holds every leaf block that the decks instantiate, the

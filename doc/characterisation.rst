@@ -213,4 +213,6 @@ Tank runs                   2, unchanged             2, unchanged             9 
 CPU minutes                 6.2 to 5.35              5.8 to 5.08              17.2 to 6.09
 =========================== ======================== ======================== ========================
 
+Tried and dropped: the tank runs of the ends started from the ring's settled state and read from 15 to 50 ns, as the swing bench reads its codes. The ends and codes held at tt and slow (fmin 1.353243 and 1.410732 GHz, fmax 1.869995 and 1.826933 GHz, the settled ring counting up to 0.07 % faster), but at fast band 24 at 0.425 V then followed, code 15's free-running tank 5.4 % above it, and fmin moved to 1.449332 GHz in four tank runs (``signoff sim`` of the range bench at each corner, before commit). That point lies at the lock range's fast edge, where the shorter window sees fewer beats, so the 65 ns window from 25 ns stays.
+
 The band sweep takes about 2 CPU minutes of these (2.15, 1.82 and 1.85) and the free-running tank about half a minute, so every tank run that the search saves is worth about 1.2 CPU minutes.

@@ -18,7 +18,7 @@ Operation
 
    A code follows when the tank's phase stays within 0.1 cycle of three times the ring over the verdict window. The lowest following code is the first code that is not fast, and the code past the highest is the first that is slow. Each of the two searches starts at its predicted code, steps out by 1, 2 and 4 codes and then bisects, and the two step side by side, so each round runs one code of each at once. A code that both searches want is run once.
 
-   The window runs from 15 to 50 ns (18 ring periods), and each code's run ends there. The loop's preset and the range bench read 25 to 90 ns (``tank_verdict``), because their ring starts from its operating point and is still settling at 20 ns, and a window from 20 ns judged code 12 at slow and -40 C as slow there. The settled ring and the ideal phases run at 533.33 MHz from the start. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess. A 35 ns window therefore misses a slip only for a code whose free-running tank lies within about 3 MHz of the edge (0.9 MHz for a 65 ns window), where codes lie about 20 MHz apart.
+   The window runs from 15 to 50 ns (18 ring periods), and each code's run ends there. The loop's preset also starts from the settled ring and reads 15 to 50 ns. The range bench reads 25 to 90 ns (``tank_verdict``), because its ring starts from its operating point and is still settling at 20 ns, and a window from 20 ns judged code 12 at slow and -40 C as slow there. The settled ring and the ideal phases run at 533.33 MHz from the start. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess. A 35 ns window therefore misses a slip only for a code whose free-running tank lies within about 3 MHz of the edge (0.9 MHz for a 65 ns window), where codes lie about 20 MHz apart.
 
    Near the edge a code that follows can still ring by several hundredths of a cycle while it pulls in, and one just past it can wobble by a tenth or more for many beats, so the window was checked against 90 ns runs read from 25 ns on the codes next to both edges. The figures are the largest drift in cycles.
 
@@ -120,7 +120,7 @@ bench_cpu_minutes           3.48             2.87             4.23             3
 in the CI run               6.53 (6 codes)   4.76 (5 codes)   5.77 (4 codes)   6.63 (5 codes)
 =========================== ================ ================ ================ ================
 
-The swings differ from the CI run's by the window alone (15 to 50 ns against 25 to 65 ns), and the CI run's records read the same figures over 15 to 50 ns.
+The swings differ from the CI run's by the window alone (15 to 50 ns against 25 to 65 ns), and the CI run's records read the same figures over 15 to 50 ns. The free-running table that starts the searches then became the bank's small-signal resonances alone, without the two 18 ns transients (35 CPU seconds a run for that deck before). With it the chip's configuration at slow and -40 C ran the same four codes and kept code 6 at 434.6 mV in 3.43 CPU minutes, and the combiner's at tt and -40 C ran codes 2, 1, 15, 13 and 14, kept code 7 at 860.4 mV (860.5 mV in the CI run) in 3.86 CPU minutes against 6.63 (``signoff sim``, before commit).
 
 The chip's configuration was run the same way with the bench of commit a71e0a0 (``signoff sim signoff/amelok.toml swing --corner slow``, one temperature at a time). The third column is the same bench with the ring started from its operating point and 90 ns verdicts, as before, but with ``find_band_vctrl`` and the two searches side by side (commit 81865ac).
 
