@@ -462,6 +462,23 @@ Power (mW)                  21.1
 
 REF is constrained at 10 ns, ckdiv at 2.596 ns (four periods of band 0 at the window's centre at fast and -40 C, 1.0904 GHz, less 66 ps of jitter and the divider's 1.006 ns setup time on ``p[3:0]``, design review S4) and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). Design review T3 moves the divider's setup time to an output delay on ``p[3:0]``. Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules. In the run of commit ab57c0c setup was missed by 0.22 ns at slow (+1.47 ns at fast) in the spread's offset update, a 24-bit add or subtract with saturation in one period of the fastest ckdiv at the slow corner, and hold was met by 0.095 ns. The power assumes the typical Liberty, every clock at 100 MHz and inputs toggling at 10 % of REF, and about a quarter of it is the clock power of the 977 flip-flops, which run whether or not calibration is active. Clock gating of the idle parts has not been done. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
 
+Detailed routing takes about two thirds of the flow bench's CPU time. The router needs five passes to reach zero violations, and the second and third cost nearly as much as the first whatever their count. Pin access costs about 1.5 CPU minutes, and it runs twice, once before global routing and again in the detailed router. We tried the settings below for the bench's CPU time, each in one flow bench run on branch ci-flowcpu at commit ca70ddc with that one setting changed. The same settings on this machine gave 21.0 and 23.7 CPU minutes in two runs, so a difference under about 2 CPU minutes is within the load's spread. Every setting that moved a cell changed the repair's choices on the critical path at slow, by up to 0.2 ns. One thread gives the same routed block, cell for cell, but its detailed routing cost more CPU time than with two threads. So none of these settings is kept, and the flow runs as before.
+
+======================================================= ============ ============ ================== ================= ======================================================================
+Setting                                                 CPU minutes  Wall minutes Setup at slow (ns) Hold at fast (ns) Notes
+======================================================= ============ ============ ================== ================= ======================================================================
+stock settings, two threads                             21.0, 23.7   11.9, 13.3   -0.2242            +0.0953           2438 violations after the first pass
+one thread                                              23.1         23.0         -0.2242            +0.0953           same block, detailed routing 1037 CPU seconds against 853 and 1016
+layer adjustment 0.45 (Metal2), 0.3 (Metal3), 0.1 above 22.3         12.5         -0.2197            +0.0955           2193 violations, then an antenna repair and a second detailed route
+one site of padding in global and detailed placement    16.1         9.3          -0.3850            +0.0732           pin access 14 CPU seconds against 89
+one site of padding in detailed placement               17.8         10.0         -0.3892            +0.0921
+one site of padding, placement density 0.72             18.2         10.3         -0.4201            +0.0668
+placement density 0.50                                  stopped                                                        2380 violations after the first pass
+Metal4 as the top routing layer                         stopped                                                        938 violations after the second pass against 811
+======================================================= ============ ============ ================== ================= ======================================================================
+
+Every run that finished ended with no violations. The stopped runs were ended in detailed routing, once the router's count showed no gain.
+
 Reference spur
 ~~~~~~~~~~~~~~
 

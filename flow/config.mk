@@ -24,6 +24,10 @@ export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
 
 # floorplan and placement
+# Padding every cell by a site cut pin access from 89 to 14 CPU seconds, but the repair then
+# chose other paths and setup at slow fell to -0.385 ns (-0.389 with detailed placement's
+# padding alone, -0.420 with density 0.72), against -0.224 (flow bench, branch ci-flowcpu at
+# ca70ddc). Density 0.50 left 2380 router violations against 2438.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
@@ -43,6 +47,8 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # no decaps among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# One thread routed the same block in 23.1 CPU minutes and 23.0 wall minutes, against 21.0
+# and 23.7 CPU minutes with two (flow bench, branch ci-flowcpu at ca70ddc)
 export NUM_CORES = 2
 
 # The final report's IR drop analysis feeds no figure, so it is skipped
