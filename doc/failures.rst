@@ -163,4 +163,4 @@ Tank decks held too far from a settled ring
   Starting the swing bench's tank decks from the ring's settled state with every node held, the ring buffers and the phases included, made the operating point fail at slow and -40 C (code 12). The decks now hold only the ring, the V-to-I and the bias, without uic, and leave the buffers and phases to the operating point (the tank swing bench document).
 
 Hot-end search start never taken
-  The swing bench's wider lock range at 125 C was first tested with bash arithmetic on the run's temperature. signoff gives that temperature as a decimal (125.0), which bash arithmetic cannot read, and inside an ``if`` the error only took the other branch, so a run at tt and 125 C searched from the old start (codes 2, 1, 15 and 0 before the kept code 7, ``signoff sim`` before commit). The comparison is now made by awk, and the same run took codes 0 and 15 and kept code 7.
+  The swing bench's wider lock range at 125 C was first tested with bash arithmetic on the run's temperature. signoff gives that temperature as a decimal (125.0), which bash arithmetic cannot read, and inside an ``if`` the error only took the other branch, so a run at tt and 125 C searched from the old start (codes 2, 1, 15 and 0 before the kept code 7, ``signoff sim`` before commit fbff71d). The comparison is now made by awk, and the same run took codes 0 and 15 and kept code 7.
