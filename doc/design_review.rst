@@ -301,7 +301,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (every landing)
      - CI at most 200 CPU minutes, so that two cores finish inside the limit, and about 30 minutes on eight: each row's bench only as long as its figure needs, faults aimed at short benches, no block characterised twice.
      - ``.ci/run`` prints its CPU minutes.
-     - Open. ``.ci/run`` prints its wall time and CPU minutes and every bench run's own CPU minutes (bench_cpu_minutes). The CI run of commit aa17a2b took 70 minutes and 319 CPU minutes on eight cores against 200: loop 101, combiner swing 56, model 32, range 29, flow 22, chip swing 16, spur 14, pump 3, faults 43. With the tank searches shortened (the loop's preset on the free-running prediction, the swing bench's verdicts side by side on 50 ns runs, the range's ends on a grid) and the model's characterisation cut again, the CI run of commit 4d49cfe took 69 minutes and 243 CPU minutes: loop 67, model 29, combiner swing 33, flow 22, range 19, spur 18, chip swing 12, pump 3, faults 37 (signoff/pending, ci-time).
+     - Built. ``.ci/run`` prints its wall time and CPU minutes and every bench run's own CPU minutes (bench_cpu_minutes). The CI run of commit aa17a2b took 70 minutes and 319 CPU minutes on eight cores against 200: loop 101, combiner swing 56, model 32, range 29, flow 22, chip swing 16, spur 14, pump 3, faults 43. With the tank searches shortened (the loop's preset on the free-running prediction, the swing bench's verdicts side by side on 50 ns runs, the range's ends on a grid) and the model's characterisation cut again, the CI run of commit 4d49cfe took 69 minutes and 243 CPU minutes: loop 67, model 29, combiner swing 33, flow 22, range 19, spur 18, chip swing 12, pump 3, faults 37. For the third cut the filter's planted fault moved to the jitter row at tt, the swing bench reads the kept code from its own 50 ns run and starts its searches at the bank's ends at 125 C, the swing and range benches take the free-running table from the bank's small-signal resonances, the loop's preset starts from the settled ring, and the loop bench characterises only the ring, pump, filter and PFD for its model comparison. The CI run of commit a1175fc took 72 minutes and 186 CPU minutes on eight cores (benches 182.6): loop 59.6, model 24.3, flow 21.8, combiner swing 18.7, range 16.6, spur 14.3, chip swing 8.0, pump 3.0, logic 0.2, faults 16.2. The 30 minutes on eight cores is not reached: below twelve cores the combiner's configuration runs after the chip's, so that at most six simulations run at once, and the flow bench alone takes 12 minutes of wall time.
 
 Review of the revision
 ----------------------
@@ -335,7 +335,7 @@ The revision was reviewed against the specification, the revised plan and T1 to 
      - major (CI)
      - Circuit faults on rows of one corner or on a short model bench, C1's effect on the agreement shown by a model test, faults budgeted at 25 CPU minutes.
      - ``.ci/run``
-     - Partly built. The logic's and the layout's faults stand on short benches (0.3 and 0 CPU minutes), the coil's on the one-corner tank_swing row (15.8 for its two runs), and C1's effect on the agreement is a model test in ``make test`` (T6). The filter's fault still reruns the model bench at three corners (27.0), so the faults took 43.2 CPU minutes against 25 (the CI run of commit aa17a2b). The pump's sign fault now runs only in a release sign-off, because it would rerun the model bench at three corners more.
+     - Built. The logic's and the layout's faults stand on short benches (0.3 and 0 CPU minutes), the coil's on the one-corner tank_swing row (7.5 for its two runs), the filter's on the jitter row at tt alone (its resistor's length typed a decade short, 8.4), and C1's effect on the agreement is a model test in ``make test`` (T6). The faults took 16.2 CPU minutes against 25 in the CI run of commit a1175fc, where the filter's earlier fault (the resistor halved, seen by the bandwidth at three corners) had brought them to 43.2 in the CI run of commit aa17a2b. The pump's sign fault runs only in a release sign-off, because it would rerun the model bench at three corners.
    * - V4
      - A change of spread mode at a turn steps the ratio by half the depth (4 MHz at the output in one ckdiv cycle), and a count check of N W at most fails correct centre-mode windows.
      - major (mode change)

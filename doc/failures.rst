@@ -151,7 +151,7 @@ Divider stopped at slow ring clocks
   With the old cell at ff, 1.14 V, 125 C and best passives, the mmd bench's slow-clock case gave at most one output edge in 11 of its 15 cases (every modulus from 4 to 8 at ring periods of 3 and 4 ns, and modulus 8 at 1.875 ns). In flops A and M the clocked PMOS sat on the far side of the input pair, so charge sharing lifted the held-low node at each clock edge, and over a long high phase the next node bled away until the flop fell back and the cell divided by 1. The clocked PMOS of flops A and M now sits next to the latch node (the cell in the design), and the mmd bench keeps the slow-clock case at every corner and crossing (doc/crossings.rst).
 
 CI at 842 CPU minutes
-  ``.ci/run`` on a clean clone of commit 21a484a took 842 CPU minutes and 120 minutes on eight cores. Every bench ran longer than its figure needed: the range bench ran each of its 64 band ends as a deck of its own and counted the tank at every band near 1.6 GHz, the model bench counted 31 ring edges a window, the spur bench recorded 36 ring periods after 30 ns, the pump bench ran 16 locked periods, the loop bench counted its pinned run for 50 ns, and two circuit faults each reran the model bench at three corners. Each of these is now cut to what its figure needs, and every cut was measured once against the longer run (doc/characterisation.rst, doc/swing.rst, doc/spur.rst, doc/pump.rst, doc/model.rst). The bench total is still about 300 CPU minutes against 200 (signoff/pending, ci-time), most of it in the 90 ns tank verdict runs of the swing bench and the loop's preset.
+  ``.ci/run`` on a clean clone of commit 21a484a took 842 CPU minutes and 120 minutes on eight cores. Every bench ran longer than its figure needed: the range bench ran each of its 64 band ends as a deck of its own and counted the tank at every band near 1.6 GHz, the model bench counted 31 ring edges a window, the spur bench recorded 36 ring periods after 30 ns, the pump bench ran 16 locked periods, the loop bench counted its pinned run for 50 ns, and two circuit faults each reran the model bench at three corners. Each of these is now cut to what its figure needs, and every cut was measured once against the longer run (the characterisation, tank swing bench, spur, pump and model documents). After that cut CI still took 319 CPU minutes against 200 (the CI run of commit aa17a2b), most of it in the 90 ns tank verdict runs of the swing bench and the loop's preset. Two more cuts of the tank searches, the model's characterisation and the faults brought it to 243 (commit 4d49cfe) and then 186 CPU minutes (commit a1175fc).
 
 Loaded state moved by uic
   The first closed-loop decks loaded the pinned run's end state with .ic and ``uic``. ``wrnodev`` writes only the circuit's nodes, so with ``uic`` the kit's transistors started from internal nodes at zero: in the probe deck at tt vctrl moved by 57 mV and the supply drew 1.6 A within 50 fs, and a two-inverter test lost 0.44 V on a node that should have held. The decks now load the state without ``uic``, so the operating point holds every written node and solves only the devices' internal nodes. The coil's nodes are left out, since no operating point has both ends of an inductor held apart, and the tank starts from rest.

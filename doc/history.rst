@@ -13,9 +13,12 @@ CI run of commit 7234187    74 min     518          On the CI machine the same c
 CI rehearsal of 5c6a122     89 min     572          The chip's configuration ended SIGNOFF FAIL, the combiner's SIGNOFF PASS (below).
 CI run of commit 21a484a    120 min    842          At CI's 120-minute limit on eight cores, with other work on them for its first half hour.
 CI run of commit aa17a2b    70 min     319          The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS.
+CI run of commit 4d49cfe    69 min     243          The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS.
 =========================== ========== ============ ================================================================
 
 The CI run of commit aa17a2b gave the results table that the README carried until the CI run of commit 4d49cfe, with the same rows met and open. The figures that moved between the two come from the shorter tank searches and the model's second cut, described in the tank swing bench document and the characterisation document. In aa17a2b band_overlap at fast was 1069 % (bands 24 and 25 counted at the tank on their own), tank_swing at slow 437.6 mV at -40 C and 391.2 mV at 125 C, loop_bandwidth 2.016, 1.728 and 2.323 MHz and loop_peaking 0.794, 0.761 and 0.841 dB at tt, slow and fast, jitter 10.97 ps at tt, lock_corners 29.37, 26.70 and 34.94 ps, model_agreement 5.22, 5.35 and 3.40 %, and the loop bench's preset kept tank code 7 at tt and slow and 10 at fast by the centre of the codes that follow, where it now keeps 6, 2 and 10 by the free-running prediction. Its CPU minutes by bench stand in the design review's T13 row.
+
+The CI run of commit 4d49cfe gave the table until the CI run of commit a1175fc, with the same rows met and open. Between the two, model_agreement moved from 5.094, 5.426 and 3.716 % to 4.974, 5.285 and 3.694 % at tt, slow and fast, because the model's step run no longer carries the tank (the model document), and tank_swing and core_swing moved by at most 1.2 mV, because the kept code's swing is now read from 15 to 50 ns of its own verdict run (the tank swing bench document). Every other figure of the results table and of the datasheet's table of further figures was the same.
 
 The rehearsal ran on eight cores. It was ``.ci/run`` on a clean clone of commit 5c6a122 with an empty HOME and the shared lock beside it, started with ``env -i`` keeping PATH, PDK_ROOT, HOME and CI. It built everything, drew the combiner, passed ``make test`` and the lock check. The chip's rows took 63 minutes and its faults 25. From its 53rd minute three loop bench runs and a flow run of a later commit shared the cores with it, which about doubled the faults' 12 minutes of the run before. With the reordered divider cell of that commit, the loop bench's pinned run of the whole deck at tt found no operating point, so power, lock_typical, lock_corners and model_agreement had no tt figure. Every other row passed or was open as then listed (flow_setup at -0.33 ns), the loop bench passed at slow and fast, its three faults were caught, and the combiner's configuration ended SIGNOFF PASS.
 
