@@ -363,12 +363,7 @@ tank_free() {
     echo "foreach code 0 15"
     echo "  alterparam code = \$code"
     echo "  reset"
-    if (( tank_free_transient == 0 )); then
-      tank_resonance
-      echo "end"
-      echo ".endc"
-      echo ".end"
-    else
+    if (( tank_free_transient )); then
       echo "  tran 12.5p 18n"
       echo "  let vd = v(n1) - v(n2)"
       # a tank that does not start would fail the count below, and a failed measure fails the run
@@ -396,11 +391,11 @@ tank_free() {
       echo "  end"
       echo "  echo \"free_hz_\$code = \$&f\""
       echo "  reset"
-      tank_resonance
-      echo "end"
-      echo ".endc"
-      echo ".end"
     fi
+    tank_resonance
+    echo "end"
+    echo ".endc"
+    echo ".end"
   } > tank_free.sp
   spice tank_free
   local f0 f15 r0 r15
