@@ -31,10 +31,11 @@ build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
 characterise-test: build/bin/amelok-meas
 	bash benches/model/test.sh
 
-# CI's reading of each bench run's CPU minutes from a recorded sign-off
+# CI's reading of each bench run's CPU minutes from a recorded sign-off, and the simulation slots
 .PHONY: ci-test
 ci-test:
 	python3 tests/ci/test_bench_cpu.py
+	python3 tests/ci/test_slots.py
 
 # The preset scripts' tank drift measurement against known phase lists
 .PHONY: tank-drift-test

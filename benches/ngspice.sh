@@ -13,10 +13,15 @@ write_spiceinit() {
   } > .spiceinit
 }
 
-# ngspice in batch mode; any error, abort or missing output fails the bench
+source "$(dirname "${BASH_SOURCE[0]}")/slots.sh"
+
+# ngspice in batch mode, in one simulation slot; any error, abort or missing output fails the bench
 spice() {
-  local name=$1
-  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+  local name=$1 status=0
+  slot_take 1 || { echo "no simulation slot for $name" >&2; exit 1; }
+  ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
+  slot_give
+  if (( status != 0 )); then
     echo "ngspice failed on $name (see $PWD/$name.log)" >&2
     tail -5 "$name.log" >&2
     exit 1

@@ -6,6 +6,7 @@ set -euo pipefail
 
 root=$(pwd)
 source "$root/benches/cpu.sh"
+source "$root/benches/slots.sh"
 if [[ ! -f $root/rtl/rtl.mk || ! -f $root/flow/config.mk ]]; then
   echo "flow: run from the project's root" >&2
   exit 1
@@ -22,10 +23,15 @@ rm -rf "$work"
 mkdir -p "$work" "$figures"
 
 # RTL to routed block, up to the final report that writes 6_final.odb. The stock target
-# 'finish' would also merge a GDS, which no figure reads.
-if ! (cd "$work" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
-      DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-      "$work/logs/ihp-sg13g2/amelok_logic/base/6_report.log") > "$work/flow.log" 2>&1; then
+# 'finish' would also merge a GDS, which no figure reads. It takes a simulation slot for each of
+# its two threads (NUM_CORES in flow/config.mk).
+slot_take 2 || { echo "flow: no simulation slots" >&2; exit 1; }
+status=0
+(cd "$work" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
+  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  "$work/logs/ihp-sg13g2/amelok_logic/base/6_report.log") > "$work/flow.log" 2>&1 || status=$?
+slot_give
+if (( status != 0 )); then
   tail -n 40 "$work/flow.log" >&2
   echo "flow: the ORFS run failed (build/flow/flow.log)" >&2
   exit 1
@@ -33,10 +39,14 @@ fi
 
 # One openroad session a corner, as sign-off reads the layout
 for corner in slow fast typ; do
-  if ! AMELOK_CORNER=$corner AMELOK_RESULTS=$results AMELOK_OUT=$figures \
-       AMELOK_SDC=$root/flow/constraints.sdc PLATFORM_DIR=$flow_home/platforms/ihp-sg13g2 \
-       openroad -no_init -no_splash -threads 1 -exit "$root/flow/report.tcl" \
-       > "$figures/$corner.rpt" 2>&1; then
+  slot_take 1 || { echo "flow: no simulation slot" >&2; exit 1; }
+  status=0
+  AMELOK_CORNER=$corner AMELOK_RESULTS=$results AMELOK_OUT=$figures \
+    AMELOK_SDC=$root/flow/constraints.sdc PLATFORM_DIR=$flow_home/platforms/ihp-sg13g2 \
+    openroad -no_init -no_splash -threads 1 -exit "$root/flow/report.tcl" \
+    > "$figures/$corner.rpt" 2>&1 || status=$?
+  slot_give
+  if (( status != 0 )); then
     tail -n 40 "$figures/$corner.rpt" >&2
     echo "flow: the $corner report failed" >&2
     exit 1
