@@ -170,8 +170,8 @@ def accounts(cpu, folders):
     lines.append(f"{'faults':24} {faults:11.2f} {FAULT_SHARE:6d}{'  over' if faults > FAULT_SHARE else ''}")
     build = fixed["build"][0] + fixed["test"][0]
     lines.append(f"{'build and make test':24} {build:11.2f} {BUILD_SHARE:6d}{'  over' if build > BUILD_SHARE else ''}")
-    lines.append(f"benches with their faults: {bench_sum:.2f} CPU minutes against {BENCH_LIMIT}"
-                 f"{', over' if bench_sum > BENCH_LIMIT else ''}")
+    planned = bench_sum + build
+    lines.append(f"the shares together: {planned:.2f} CPU minutes against {BENCH_LIMIT}{', over' if planned > BENCH_LIMIT else ''}")
     return lines, total
 
 

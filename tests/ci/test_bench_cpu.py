@@ -134,7 +134,7 @@ class RecordedParts(unittest.TestCase):
                      "range                           0.00     14",
                      "faults                         11.10     16",
                      "build and make test             4.50      4  over",
-                     "benches with their faults: 27.30 CPU minutes against 172"):
+                     "the shares together: 31.80 CPU minutes against 172"):
             self.assertIn(line, lines)
 
     def test_bench_over_its_share_or_without_one(self):
