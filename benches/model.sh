@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Block characterisation at the run's corner and three temperatures, then the model's rows
+# Block characterisation at three temperatures, then the model's rows
 source benches/lib.sh
 for part in place ring blocks tank peakdet; do source "$root/benches/model/$part.sh"; done
 
@@ -10,18 +10,13 @@ ring_start_ns=20
 ring_settle_ns=4
 band_settle_ns=10
 ring_edges=8
-# The bank's line read code 8 within 0.045 % at tt and slow, every temperature, and 0.089 % at
-# fast, -40 C (signoff sim on the working tree of commit 413616f)
 tank_bank_limit_pct=0.3
 corner_temp=$SIGNOFF_TEMP
 middle=$corner_temp
 (( corner_temp == -40 || corner_temp == 125 )) && middle=27
 temps=(-40 "$middle" 125)
 parts=all
-# The loop bench's step comparison reads the ring, pump, filter and PFD alone, at the corner's
-# temperature, so its own characterisation runs those decks only. At tt that took it from 2.32
-# to 0.77 CPU minutes with the same entries (signoff sim of the loop bench on commits ca70ddc
-# and 514255d).
+# Loop bench's set: ring, pump, filter and PFD at the corner's temperature
 if [ -n "${AMELOK_PARAMS_ONLY:-}" ]; then
   temps=("$corner_temp")
   parts=loop
@@ -30,7 +25,7 @@ order=("$corner_temp")
 for temp in "${temps[@]}"; do [ "$temp" = "$corner_temp" ] || order+=("$temp"); done
 params=$SIGNOFF_DIR/params.txt
 
-# A number that a log printed as 'name = number'; a failed or missing measure fails the bench
+# Logged number, checked
 number() {
   local found
   found=$(value "$1" "$2")
@@ -46,11 +41,10 @@ no_failed_measures() {
   fi
 }
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
-# temperature in a printed name: m40c for -40 C, since a name takes no minus sign
+# Temperature tag for printed names
 tag() { if (( $1 < 0 )); then echo "m${1#-}c"; else echo "${1}c"; fi; }
 
-# Ring windows: the first temperature's from floor frequencies (the typical ring scaled down
-# by the process), the others from its counts. Too short a window fails on its edge count.
+# Ring windows from floor frequencies
 ring_floors() {
   local temp=$1 scale=0.9 v
   [ "$SIGNOFF_PROCESS" = ss ] && scale=0.72
@@ -64,7 +58,7 @@ ring_floors() {
   fi
 }
 
-# Frequency, edge count, settling drift (second half against first) and copy current a window
+# Counts of each window
 ring_counts() {
   local name=$1 band v from to mid f edges f1 f2 copy
   while read -r band v from to; do
@@ -79,8 +73,7 @@ ring_counts() {
   done < "$name.windows"
 }
 
-# Ring over the grid and at the band ends, then the band table: the period is linear in the
-# code (binary bank), from bands 0 and 31, checked at band 16
+# Ring grid and band table
 characterise_ring() {
   local temp=$1 t0 t31 f16 fit
   ring_floors "$temp" | ring_schedule > "ring_$temp.segments"
@@ -98,7 +91,7 @@ characterise_ring() {
   fit_error[band@$temp]=$fit
 }
 
-# Every other block at one temperature, and the bias start at the corner's own
+# Every other block at one temperature
 characterise_blocks() {
   local temp=$1 code sweep lead_charge r c1 c2 lpf_error thr0 thr8 thr15 fit centre far run
   local f0 f8 f15 f_centre f_far scale check f1 alpha f_low f_high whole f_locked a_locked model_swing low_share chirp_stop
@@ -108,7 +101,7 @@ characterise_blocks() {
     entry[bias_start_s]=" $(bias_start "start_$temp")"
   fi
 
-  # pump at DC, filter and output buffer input at AC
+  # Pump, filter and output buffer input
   blocks_deck "blocks_$temp" "$temp"
   no_failed_measures "blocks_$temp.log"
   for sweep in 0_up 1_up 2_up 3_up 4_up 4_dn 5_up 6_up 7_up 7_dn; do
@@ -129,8 +122,7 @@ characterise_blocks() {
   pfd_deck "pfd_$temp" "$temp"
   no_failed_measures "pfd_$temp.log"
   entry[pfd_overlap_s@$temp]=" $(number pfd_overlap_s "pfd_$temp.log")"
-  # The pump's sweeps drive its switches directly; the PFD's lead charge gives the sign with
-  # which the pump answers a reference lead, and the model's pump current carries it
+  # The pump's sweeps drive its switches directly, so the PFD's lead charge gives the sign.
   lead_charge=$(number pfd_lead_charge_fc "pfd_$temp.log")
   echo "pfd_lead_charge_fc_$(tag "$temp") = $lead_charge"
   entry[icp_ratio@$temp]=$(echo "${entry[icp_ratio@$temp]}" |
@@ -142,7 +134,7 @@ characterise_blocks() {
   entry[vcmon_lo_v@$temp]=" $(number vcmon_lo_v "vcmon_$temp.log")"
   entry[vpre_v@$temp]=" $(number vpre_v "vcmon_$temp.log")"
 
-  # peak detector thresholds, linear in the code: from codes 0 and 15, checked at 8
+  # Peak detector thresholds
   peakdet_deck "peakdet_$temp" "$temp"
   no_failed_measures "peakdet_$temp.log"
   peakdet_thresholds "peakdet_$temp" > "peakdet_$temp.thr"
@@ -153,7 +145,7 @@ characterise_blocks() {
   fit_error[thr@$temp]=$fit
   entry[peakdet_beat_factor@$temp]=" $(peakdet_beat "peakdet_$temp")"
 
-  # tank: resonance shape by AC, scaled to a free-running transient near 1.6 GHz
+  # Tank resonance and ring-downs
   tank_ac_deck "tank_ac_$temp" "$temp"
   no_failed_measures "tank_ac_$temp.log"
   f0=$(number tank_ac_hz_0 "tank_ac_$temp.log")
@@ -166,8 +158,6 @@ characterise_blocks() {
   centre=$(awk '{ d = $2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $1 } } END { print c }' "tank_ac_$temp.txt")
   far=$(( centre < 8 ? 15 : 0 ))
   outbuf_load "blocks_$temp.log" > "tank_load_$temp.txt"
-  # Ring-downs of 12 ns: against 14 ns the free-running table moved by at most 0.1 %, the lock
-  # width by 0.7 % and a code's swing by 1.8 % (tt, slow and fast, every temperature)
   printf 'centre %d 1 533.333e6 0 1 12\nfar %d 1 533.333e6 0 1 12\n' "$centre" "$far" > "tank_held_$temp.runs"
   tank_tran_deck "tank_held_$temp" "$temp" "$(cat "tank_load_$temp.txt")" "tank_held_$temp.runs"
   for run in centre far; do tank_cycles "tank_held_${temp}_$run.txt" > "tank_held_${temp}_$run.cycles"; done
@@ -179,10 +169,7 @@ characterise_blocks() {
   echo "tank_free_fit_error_pct_$(tag "$temp") = $fit"
   fit_error[tank@$temp]=$fit
 
-  # chirp of the injection at 30 % of the centre code's natural frequency per 100 ns, then
-  # the next code driven at exactly 1.6 GHz. The chirp spans +-15 %, or wider where a code's
-  # own resonance puts 1.6 GHz further out (the drawn core at the slow corner), with 3 % to
-  # spare, and runs longer at the same rate.
+  # Chirp and the check code at 1.6 GHz
   check=$(( centre < 15 ? centre + 1 : centre - 1 ))
   read -r low_share chirp_stop < <(awk -v list="${entry[tank_free_hz@$temp]}" 'BEGIN {
     n = split(list, f, " "); h = 0.15
@@ -197,8 +184,7 @@ characterise_blocks() {
   entry[tank_lock_frac@$temp]=" $(calc "($f_high - $f_low) / ($f_high + $f_low)")"
   echo "tank_follows_whole_chirp_$(tag "$temp") = $whole"
 
-  # swing at 1.6 GHz: the chirp's swing at the same detuning from each code's own resonance,
-  # the mean over nine cycles where the tank follows, the peak over 33 where it beats
+  # Swing of every code at 1.6 GHz
   entry[tank_swing_mv@$temp]=$(awk -v fc="$f_centre" -v list="${entry[tank_free_hz@$temp]}" '
     { n++; f[n] = $1; a[n] = $2; followed[n] = $3 }
     END {
@@ -224,8 +210,7 @@ characterise_blocks() {
   fit_error[swing@$temp]=$fit
 }
 
-# A part at a temperature as a background job. Its figures, messages and entries go to
-# job_PART_TEMP.out, .err and .entries, which are read back once every job has ended.
+# A part at a temperature as a background job
 launch() {
   local part=$1 temp=$2 name=job_$1_$2 key
   (
@@ -241,7 +226,7 @@ launch() {
   job_pids+=($!)
 }
 
-# Wait for the whole round. A failed job fails the bench, with its messages named.
+# Wait for the round
 finish_round() {
   local k failed=0
   for k in "${!job_pids[@]}"; do
@@ -264,8 +249,7 @@ declare -A entry fit_error
 job_names=()
 job_pids=()
 
-# Three temperatures on three cores in two rounds. The first temperature's ring counts set
-# the other rings' windows, so their rings wait for the second round.
+# Two rounds, since the first temperature's ring counts set the other rings' windows
 if (( ${#order[@]} == 1 )); then
   launch ring "${order[0]}"
   launch blocks "${order[0]}"
@@ -281,7 +265,7 @@ else
   finish_round
 fi
 
-# figures and worst fits in the order of a serial run
+# Figures and worst fits
 worst_drift=0
 worst_band_fit=0
 worst_tank_fit=0
@@ -304,7 +288,7 @@ for temp in "${order[@]}"; do
   worst_bank_fit=$(awk -v w="$worst_bank_fit" -v e="${fit_error[bank@$temp]}" 'BEGIN { e = e < 0 ? -e : e; print (e > w ? e : w) }')
 done
 
-# parameter file
+# Parameter file
 keys=(ring_f_hz ring_band_f_hz copy_i_a icp_ratio pump_mismatch pfd_overlap_s lpf_r_ohm lpf_c1_f lpf_c2_f)
 [ "$parts" = all ] && keys+=(vpre_v vcmon_hi_v vcmon_lo_v tank_free_hz tank_lock_frac tank_swing_mv peakdet_beat_factor peakdet_thr_mv)
 {
@@ -323,12 +307,10 @@ keys=(ring_f_hz ring_band_f_hz copy_i_a icp_ratio pump_mismatch pfd_overlap_s lp
   done
 } > "$params"
 
-# The loop bench takes the parameter file alone, for its comparison with the transistors
+# The loop bench takes the parameter file alone
 [ "$parts" = all ] || exit 0
 
-# figures for the datasheet, at the corner's temperature
-# lock point as the model sees it: the band nearest 533.33 MHz at 0.575 V, and the grid's
-# curve scaled to that band
+# Datasheet figures at the corner's temperature
 read -r lock_band lock_v kv < <(awk -v grid="${vgrid[*]}" -v ring="${entry[ring_f_hz@$corner_temp]}" \
     -v bands="${entry[ring_band_f_hz@$corner_temp]}" -v ref="$band_ref" -v target=533.333e6 'BEGIN {
   n = split(grid, v, " "); split(ring, f, " "); split(bands, b, " ")
@@ -354,14 +336,12 @@ echo "tank_bank_fit_error_pct = $worst_bank_fit"
 echo "tank_free_fit_error_pct = $worst_tank_fit"
 echo "tank_swing_fit_error_pct = $worst_swing_fit"
 echo "peakdet_fit_error_mv = $worst_thr_fit"
-# times must run in this shell: in a pipe it would count only its own subshell. Its second
-# line is the CPU of every child that the shell has waited for, so the characterisation
-# jobs and their ngspice runs are in it.
+# times must run in this shell, since in a pipe it would count only its own subshell.
 times > cpu_times.txt
 echo "characterise_cpu_s = $(awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); sum += part[1] * 60 + part[2] } }
                                    END { if (!(sum > 0)) exit 1; printf "%.0f", sum }' cpu_times.txt)"
 
-# jitter part at tt, then the model
+# Jitter part at tt, then the model
 if [ "$SIGNOFF_CORNER" = tt ]; then
   [ -f "$root/benches/noise.sh" ] || { echo "benches/noise.sh is missing: the jitter part cannot run" >&2; exit 1; }
   bash "$root/benches/noise.sh" "$params"

@@ -1,20 +1,18 @@
-# Open-loop preset search on short runs: ring band and vctrl, then the tank code
-# Sourced by the command benches after lib.sh.
+# Open-loop preset searches: ring band and vctrl, then the tank code
 
 ring_target_hz=533.333e6
 
-# Ring runs last ring_run_to ns and count from ring_run_from ns, once the ring and its bias
-# have settled (31 periods at the target). A bench may shorten them before its first search.
+# Ring run window (ns)
 ring_run_from=20
 ring_run_to=80
 
-# The tail bias's diode and the combiner's switch gates on the six phases
+# Tail diode and switch gate loads
 ring_loads() {
   echo "xmtail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u"
   for k in 0 1 2 3 4 5; do echo "cph$k ph$k 0 70f"; done
 }
 
-# Ring frequency at one vctrl and band, the ring loaded by the combiner's switch gates
+# Ring frequency at one vctrl and band
 ring_run() {
   local name=$1 vctrl=$2 band=$3
   {
@@ -36,12 +34,12 @@ ring_run() {
     awk '{ print $3 }' | tee "$name.fring"
 }
 
-# A band's count at 0.575 V from an earlier ring_run in this folder, or a new run
+# Earlier count at 0.575 V, or a new run
 ring_again() {
   if [ -s "$1.fring" ]; then cat "$1.fring"; else ring_run "$1" 0.575 "$2"; fi
 }
 
-# Nearest band at the window centre by binary search, as the calibration does
+# Nearest band by binary search
 find_band() {
   local low=0 high=31 mid f
   while (( high - low > 1 )); do
@@ -49,7 +47,6 @@ find_band() {
     f=$(ring_run "band_$mid" 0.575 "$mid")
     if awk -v f="$f" -v t="$ring_target_hz" 'BEGIN { exit !(f > t) }'; then low=$mid; else high=$mid; fi
   done
-  # the search has run at least one of the last two bands already
   local f_low f_high
   f_low=$(ring_again "band_$low" "$low")
   f_high=$(ring_again "band_$high" "$high")
@@ -57,7 +54,7 @@ find_band() {
     'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }'
 }
 
-# vctrl that puts the chosen band on target, by two runs side by side and a secant step
+# vctrl on target by secant
 find_vctrl() {
   local band=$1 v1=0.45 v2=0.70 f1 f2 v3 f3 first
   ( ring_run "vc_a" $v1 "$band" > /dev/null ) &
@@ -73,11 +70,7 @@ find_vctrl() {
     'BEGIN { printf "%.4f", v3 + (t - f3) * (v2 - v3) / (f2 - f3) }'
 }
 
-# Band and vctrl for the target in four or five ring runs: bands 0 and 31 side by side, the
-# band that a straight line in the period between them predicts, its neighbour on the target's
-# side, and a secant from the kept band's run to a second vctrl 50 mV towards the target. The
-# neighbour is skipped when the line puts it farther from the target by more than a tenth of a
-# step, and otherwise the nearer count is kept, as in find_band. Prints 'band vctrl'.
+# Band and vctrl from a line through bands 0 and 31: prints 'band vctrl'
 find_band_vctrl() {
   local first f0 f31 band f_band f_next next side try v2 f2
   ( ring_run band_0 0.575 0 > /dev/null ) &
@@ -91,8 +84,7 @@ find_band_vctrl() {
     { echo "find_band_vctrl: bands 0 and 31 count $f0 and $f31 Hz" >&2; exit 1; }
   f_band=$(ring_again "band_$band" "$band")
 
-  # The neighbour on the target's side is run unless the line puts it farther from the target
-  # by more than 10 % of a step, and it is kept when its count is nearer
+  # Neighbour on the target's side
   for try in 1 2 3 4; do
     side=$(awk -v f="$f_band" -v t="$ring_target_hz" 'BEGIN { print (f > t) ? 1 : -1 }')
     next=$((band + side))
@@ -114,7 +106,7 @@ find_band_vctrl() {
     printf "%d %.4f\n", band, v1 + (t - f1) * (v2 - v1) / (f2 - f1) }'
 }
 
-# Ring, buffers, V-to-I and bias, with band and vctrl as parameters
+# Ring fixture
 ring_fixture() {
   echo ".param vc=${1:-0.575} code=${2:-16}"
   echo ".param b0={code%2} b1={floor(code/2)%2} b2={floor(code/4)%2} b3={floor(code/8)%2} b4={floor(code/16)%2}"
@@ -135,14 +127,13 @@ ring_fixture() {
   echo "xmpk ib_pk ib_pk 0 0 sg13_lv_nmos w=2u l=1u"
   echo "xmvc ib_vc ib_vc 0 0 sg13_lv_nmos w=2u l=1u"
   echo "cck ckring 0 20f"
-  # the top level's wire loads on the ring nodes and rail
+  # Top level's wire loads
   for node in a b c an bn cn; do echo "cw_$node $node 0 3f"; done
   echo "cw_vring vring 0 10f"
   echo ".ic v(a)=0 v(an)={vdd}"
 }
 
-# The 1.6 GHz side of the tank decks: combiner, coil, peak detector with its clock, and the
-# output buffer disabled, as during calibration, with a capacitor for the tank divider
+# Tank side, output disabled as during calibration
 tank_side() {
   tie thr 4 8
   echo "xoen oen vddl 0 sg13g2_tielo"
@@ -156,17 +147,13 @@ tank_side() {
   echo "cw_ckfree ckfree 0 15f"
 }
 
-# Ring with the combiner, coil and the tank's loads at one band, vctrl and tank code, for STOP_NS,
-# written out with both tank nodes and the combiner's tail node and tail gate for the swing bench.
-# The output stays disabled as during the calibration. A capacitor stands for the tank
-# divider's clock input and route on ckfree, since the buffer in between keeps it off the tank.
+# Tank run from the ring's operating point
 tank_run() {
   local name=$1 band=$2 vc=$3 code=$4 stop=$5
   tank_deck "$name" "tank at band $band, vctrl $vc, tank code $code" "$code" "$stop" ring_fixture "$vc" "$band"
 }
 
-# The tank deck and its run: tank_deck NAME TITLE CODE STOP_NS DRIVE [ARGS...], where the command
-# DRIVE ARGS prints the lines that drive the six phases
+# Tank deck: tank_deck NAME TITLE CODE STOP_NS DRIVE [ARGS...]
 tank_deck() {
   local name=$1 title=$2 code=$3 stop=$4
   shift 4
@@ -188,11 +175,7 @@ tank_deck() {
   spice "$name"
 }
 
-# Tank phase against three times the ring, from two edge lists as 'amelok-meas edges --list'
-# prints them. At every ring edge inside the tank's edges the tank's phase is read in cycles,
-# interpolated between its edges. Prints the drift at the last ring edge (positive when the
-# tank ran ahead), the largest drift and the ring periods spanned. A third argument lowers the
-# 31 ring edges that a window must hold.
+# Tank phase drift against three times the ring: tank_drift RING TANK [LEAST]
 tank_drift() {
   awk -v least="${3:-31}" 'function abs(x) { return x < 0 ? -x : x }
        FNR == 1 { file++ }
@@ -219,21 +202,14 @@ tank_drift() {
        }' "$1" "$2"
 }
 
-# A tank follows when its phase stays within a tenth of a cycle of three times the ring over
-# the window. The window opens at 25 ns, once the ring's bias has settled and a code near the
-# lock range's edge has pulled in (opened at 20 ns, code 12 at slow and -40 C still moved by
-# 0.1 cycle), and holds 34 ring periods at 533 MHz, a few more than the 31 edges that
-# tank_drift needs; tank_end lengthens it for a slower ring. Past the lock range's edge the tank
-# slips a whole cycle once a beat, and the beat is sqrt(2 * half-range * excess): with a
-# half-range near 130 MHz, only a code whose free-running tank lies within about 0.9 MHz of the
-# edge beats slower than once in 65 ns and can read as following (0.4 MHz for a 100 ns window),
-# against about 20 MHz between codes.
+# Follow window
+# Past the lock range's edge the tank slips a cycle once a beat, so a shorter window lets more
+# codes near the edge read as following.
 tank_window_from=25
 tank_window_to=90
 tank_follow_cycles=0.1
 
-# The transistor ring alone at BAND and VCTRL for 26 ns, its node voltages at the end written
-# to ring_state.ic for the tank decks to start from
+# Settled ring state for the tank decks
 ring_state() {
   local band=$1 vc=$2
   {
@@ -251,28 +227,23 @@ ring_state() {
   grep -q '^\.ic v(vring)' ring_state.ic || { echo "ring_state: no ring state in $PWD/ring_state.ic" >&2; exit 1; }
 }
 
-# The tank deck of tank_run with the ring, the V-to-I and the bias started from ring_state.ic.
-# The state is loaded without uic, so the operating point solves only the devices' internal
-# nodes, and the tank starts from rest. The buffers and phases are left to the operating point,
-# because with them held as well it failed (slow, -40 C, code 12, before commit a71e0a0).
+# Tank run from the settled ring
+# The buffers and phases are left to the operating point, because with them held as well the
+# operating point failed.
 settled_tank_run() {
   local name=$1 band=$2 vc=$3 code=$4 stop=$5
   tank_deck "$name" "tank from the settled ring at band $band, vctrl $vc, tank code $code" "$code" "$stop" settled_ring "$vc" "$band"
 }
 
-# The ring fixture at VCTRL and BAND with its node voltages from ring_state.ic
+# Ring fixture with the settled state
 settled_ring() {
   ring_fixture "$1" "$2" | grep -v '^\.ic'
   awk '$1 == ".ic" && $2 !~ /^v\((vdd|vddl|vctrl|bandsrc[0-9]|ph[0-5]|ckring|xringbuf\.)/' ring_state.ic
 }
 
-# One code at one band and vctrl, its run ending at STOP ns (default tank_window_to): prints the
-# verdict (follows, fast or slow), the ring frequency, the drift, the swing (mV, differential
-# peak over the last 10 ns) and the code. The follow window runs from FROM to TO ns (default
-# tank_window_from to STOP) and must hold LEAST ring edges (default 31).
-# Just outside the lock range the phase can wobble by a few tenths of a cycle without
-# slipping, so the drift's sign cannot tell the side: a code that does not follow is fast
-# when its free-running tank lies above three times the ring.
+# Verdict of one code: tank_verdict NAME BAND VCTRL CODE [STOP FROM TO LEAST]
+# Just outside the lock range the phase can wobble without slipping, so the side comes from
+# the free-running tank, never from the drift's sign.
 tank_verdict() {
   local name=$1 band=$2 vc=$3 code=$4 stop=${5:-$tank_window_to}
   local from=${6:-$tank_window_from} to=${7:-${5:-$tank_window_to}} least=${8:-31} half drift f_ring swing f_free
@@ -294,7 +265,7 @@ tank_verdict() {
              printf "%s %s %s %s %s\n", v, f, x[1], s, c }'
 }
 
-# Differential peak of vd between FROM_NS and TO_NS, in mV
+# Differential peak (mV)
 tank_swing() {
   awk -v from="$2e-9" -v to="$3e-9" '
     NR == 1 { for (k = 1; k <= NF; k++) if ($k == "vd") col = k; next }
@@ -303,8 +274,7 @@ tank_swing() {
           printf "%.1f\n", (high - low) / 2 * 1000 }' "$1"
 }
 
-# The tank with every phase held high, so that all arms conduct and the tail splits evenly
-# between the sides, and its code as the parameter code
+# Tank with every phase held high
 tank_held() {
   echo ".param code=0"
   echo ".param t0={code%2} t1={floor(code/2)%2} t2={floor(code/4)%2} t3={floor(code/8)%2}"
@@ -321,8 +291,7 @@ tank_held() {
   tank_side
 }
 
-# Inside a loop over $code: the code's small-signal resonance, the peak of the tank's
-# impedance from 1.0 to 2.4 GHz, printed as resonance_hz_CODE
+# Small-signal resonance of $code
 tank_resonance() {
   echo "  ac lin 561 1.0e9 2.4e9"
   echo "  let z = vm(n1, n2)"
@@ -339,25 +308,17 @@ tank_resonance() {
   echo "  echo \"resonance_hz_\$code = \$&fres\""
 }
 
-# Free-running tank frequency for every code, written once a run folder to tank_free.txt
-# ('code frequency'). Every phase is held high, so all arms conduct, the tail splits evenly
-# between the sides and the tank runs on its own PMOS pair. Only codes 0 and 15 are run and
-# the others are interpolated, because 1/f^2 is linear in the code to 0.06 % at tt.
-# The drawn core at the slow corner and 125 C does not start at code 0, so the same deck also
-# takes each code's small-signal resonance, and a code that does not start is given its
-# resonance, scaled by the other code's ratio of free-running to resonance where it started.
-# With tank_free_transient=0 the table is the small-signal resonance alone, which lay 0.08 to
-# 0.48 % from the free-running tank in the CI run of commit 4d49cfe (every corner and end,
-# against 1.3 % between codes), and the deck takes about a sixth of the time.
+# Free-running table of every code, once a run folder
+# The drawn core at slow and 125 C does not start at code 0, so a code that does not start
+# takes its small-signal resonance, scaled.
 tank_free_transient=1
 tank_free() {
   [ -s tank_free.txt ] && return 0
   {
     deck_head "free-running tank, every code"
     tank_held
-    # unbalanced start, so the tank need not grow out of noise
+    # Unbalanced start
     (( tank_free_transient == 0 )) || echo ".ic v(n1)={vdd} v(n2)={vdd/2}"
-    # the impedance probe carries no current in the transient
     echo "iprobe n2 n1 dc 0 ac 1"
     echo ".control"
     echo "foreach code 0 15"
@@ -366,7 +327,7 @@ tank_free() {
     if (( tank_free_transient )); then
       echo "  tran 12.5p 18n"
       echo "  let vd = v(n1) - v(n2)"
-      # a tank that does not start would fail the count below, and a failed measure fails the run
+      # Rising crossings after 8 ns
       echo "  let rises = 0"
       echo "  let k = 1"
       echo "  while k < length(vd)"
@@ -417,17 +378,11 @@ tank_free() {
   mv tank_free.txt.new tank_free.txt
 }
 
-# The lock range that the prediction assumes, as the free-running tank's offset from the output
-# frequency on the fast and the slow side. Only the number of runs depends on it. On the drawn
-# core (CI run of commit 6a2243f, eleven searches at three corners and both temperature ends)
-# the last code that followed on the fast side lay 4.3 to 4.6 % fast and the first that did
-# not 5.5 to 5.9 %; on the slow side the last that followed lay 7.1 to 10.0 % slow and the
-# first that did not 8.0 to 10.9 %, where the bank's end did not come first.
+# Assumed lock range; it sets only the number of runs
 tank_lock_fast=0.05
 tank_lock_slow=0.095
 
-# Code whose free-running tank lies nearest F_OUT, and the lowest and highest codes within
-# the assumed lock range: prints 'nearest lowest highest'
+# Predicted codes: prints 'nearest lowest highest'
 tank_predict() {
   tank_free
   awk -v f="$1" -v up=$tank_lock_fast -v down=$tank_lock_slow 'function abs(x) { return x < 0 ? -x : x }
@@ -437,13 +392,8 @@ tank_predict() {
           print code, low, high }' tank_free.txt
 }
 
-# The codes that follow at one band and vctrl, the kept code at their centre, its swing and
-# the codes of lock range left below and above it. Codes below the following run are fast
-# and codes above it are slow, so each edge is the first code of a test that turns true
-# going up the bank: not fast for the lowest, slow for the one past the highest. Each search
-# starts at the free-running prediction, steps out by 1, 2, 4 codes and then bisects.
+# The trim's code search: find_tank NAME BAND VCTRL [START_CODE F_OUT]
 # Prints 'code swing_mv left right', or 'none' when no code follows.
-# START_CODE (optional) moves the prediction's centre, F_OUT (optional) replaces 1.60 GHz.
 find_tank() {
   local name=$1 band=$2 vc=$3 start=${4:-} f_out=${5:-}
   local -A verdicts=()
@@ -457,7 +407,7 @@ find_tank() {
     (( high > 15 )) && high=15
   fi
 
-  # verdict of one code into $verdict, each code run once
+  # Verdict of one code
   run_code() {
     local code=$1
     if [ -z "${verdicts[$code]:-}" ]; then
@@ -471,8 +421,8 @@ find_tank() {
     esac
   }
 
-  # TEST on CODE into $held (1 or 0); the virtual code 16 past the bank is slow.
-  # Called as a plain command, never as a condition, so that a failed run still stops the bench.
+  # TEST on CODE into $held. Called as a plain command, never as a condition, so that a failed
+  # run still stops the bench.
   holds() {
     local test=$1 code=$2
     held=1
@@ -485,8 +435,7 @@ find_tank() {
     fi
   }
 
-  # first code from 0 to 16 for which TEST holds, starting at GUESS, into $found. A step that
-  # would pass the bank's end tries the end code instead.
+  # First code for which TEST holds
   first_code() {
     local test=$1 guess=$2 below=-1 above=16 step=1 code middle
     holds "$test" "$guess"
@@ -519,28 +468,25 @@ find_tank() {
   first_code slow $((high + 1))
   highest=$((found - 1))
 
-  # centre, the nearer free-running code when the run has two middles
+  # Centre code
   centre=$(( (lowest + highest) / 2 ))
   if (( (lowest + highest) % 2 )); then
     centre=$(awk -v a=$centre -v b=$((centre + 1)) -v f="$f_out" 'function abs(x) { return x < 0 ? -x : x }
       $1 == a { ea = abs($2 - f) } $1 == b { eb = abs($2 - f) } END { print (eb < ea) ? b : a }' tank_free.txt)
   fi
-  # the centre gets a verdict run of its own where the search skipped it, so that its record
-  # (${name}_code$centre.txt) is always there for the swing bench
+  # The centre's record must exist for the swing bench.
   run_code "$centre"
   swing=$(echo "${verdicts[$centre]}" | awk '{ print $4 }')
   echo "$centre $swing $((centre - lowest)) $((highest - centre))"
 }
 
-# One end of the range counted at the tank. The code nearest F_OUT by the free-running tank
-# is tried, then at most one neighbour on the side its verdict gives. Prints 'code tank_hz'
-# with the tank at three times the ring's count, or 'code none' when neither follows.
+# Range end at the tank: prints 'code tank_hz', or 'code none'
 tank_end() {
   local name=$1 band=$2 vc=$3 f_out=$4 code nearest low high result verdict f_ring try prediction to
   prediction=$(tank_predict "$f_out")
   read -r nearest low high <<< "$prediction"
   code=$nearest
-  # a slower ring needs a longer run for the same 34 periods in the window
+  # Longer run for a slower ring
   to=$(awk -v f="$f_out" -v from=$tank_window_from -v least=$tank_window_to \
     'BEGIN { t = from + 34 * 3 / f * 1e9; if (t < least) t = least; printf "%d", t + 0.999 }')
   for try in 1 2; do
@@ -557,11 +503,11 @@ tank_end() {
   echo "$code none"
 }
 
-# Test of tank_drift on edge lists with known answers; exits non-zero on a failure
+# Known answers for tank_drift
 test_tank_drift() {
   local dir got
   dir=$(mktemp -d)
-  # ring at 500 MHz from 0 ns, tank edges from 0.1 ns
+  # Ring at 500 MHz
   drift_edges() {
     awk -v period="$1" -v offset="$2" -v count="$3" 'BEGIN {
       print "edges_count = " count
@@ -576,20 +522,20 @@ test_tank_drift() {
   drift_edges 2e-9 0 60 > "$dir/ring.txt"
   drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 }')" 0.1e-9 200 > "$dir/tank.txt"
   drift_check "a locked tank" -1e-6 1e-6
-  # 0.5 % fast over 58 ring periods: 3 * 58 * 0.005 = 0.87 cycles ahead
+  # 0.5 % fast over 58 periods
   drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 / 1.005 }')" 0.1e-9 200 > "$dir/tank.txt"
   drift_check "a fast tank" 0.85 0.89
   drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 / 0.995 }')" 0.1e-9 200 > "$dir/tank.txt"
   drift_check "a slow tank" -0.89 -0.85
-  # a tank at 1.5 times the ring loses 1.5 cycles a ring period, 58 periods
+  # Tank at 1.5 times the ring
   drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 1.5 }')" 0.1e-9 100 > "$dir/tank.txt"
   drift_check "a tank at half the rate" -87.01 -86.99
-  # the lists swapped read as far from following
+  # Swapped lists
   drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 }')" 0.1e-9 200 > "$dir/tank.txt"
   got=$(tank_drift "$dir/tank.txt" "$dir/ring.txt" | awk '{ print ($1 < 0 ? -$1 : $1) }')
   awk -v g="$got" 'BEGIN { exit !(g > 100) }' ||
     { echo "test_tank_drift: swapped lists gave a drift of $got cycles" >&2; rm -rf "$dir"; exit 1; }
-  # a garbled list and a short one must fail
+  # Garbled and short lists
   echo "edge_3_s = nan" >> "$dir/tank.txt"
   if tank_drift "$dir/ring.txt" "$dir/tank.txt" > /dev/null 2>&1; then
     echo "test_tank_drift: a garbled list passed" >&2; rm -rf "$dir"; exit 1
@@ -599,7 +545,7 @@ test_tank_drift() {
   if tank_drift "$dir/ring.txt" "$dir/tank.txt" > /dev/null 2>&1; then
     echo "test_tank_drift: 20 ring edges passed" >&2; rm -rf "$dir"; exit 1
   fi
-  # a shorter window with its own minimum: 20 edges pass a minimum of 16, 15 do not
+  # Own minimum of edges
   drift_edges "$(awk 'BEGIN { printf "%.12e", 2e-9 / 3 / 1.005 }')" 0.1e-9 200 > "$dir/tank.txt"
   got=$(tank_drift "$dir/ring.txt" "$dir/tank.txt" 16 | awk '{ print $1 }')
   awk -v g="$got" 'BEGIN { exit !(g >= 0.26 && g <= 0.28) }' ||

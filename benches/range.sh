@@ -1,10 +1,8 @@
 #!/usr/bin/env bash
-# Tuning range: every band at the window's ends on the ring, and the range's two ends counted at the tank
+# Tuning range: every band on the ring at the window's ends, the range's ends at the tank
 set -euo pipefail
 
-# Frequency of each band from the rising edges inside its count window: band_counts SCHEDULE EDGES,
-# where each line of SCHEDULE is 'band start_s count_from_s count_to_s'.
-# A band with fewer than 3 whole periods in its window fails.
+# Band frequencies from edge lists: band_counts SCHEDULE EDGES
 band_counts() {
   awk 'BEGIN { n = 0; m = 0 }
        FNR == 1 { file++ }
@@ -23,7 +21,7 @@ band_counts() {
          } }' "$1" "$2"
 }
 
-# Test of band_counts on edge lists with known answers; exits non-zero on a failure
+# Known answers for band_counts
 test_band_counts() {
   local dir got
   dir=$(mktemp -d)
@@ -61,10 +59,7 @@ test_band_counts() {
   echo "test_band_counts: pass"
 }
 
-# The points of one end of the run, outermost output first: end_grid END RING_TABLE BANDS.
-# Every band of BANDS at four vctrl steps of 0.075 V in from the window's end (0.35 V for END 0,
-# 0.80 V for END 1), with the output that the straight line between the band's ring ends in
-# RING_TABLE ('band f_low f_high') puts there. Prints 'band vctrl f_guess'.
+# Grid of one end, outermost first: end_grid END RING_TABLE BANDS
 end_grid() {
   local end=$1 table=$2 bands=$3 order=-g
   (( end )) && order=-gr
@@ -85,10 +80,7 @@ end_grid() {
     "$bands" "$table" | sort -k3,3"${order#-}" -k1,1n
 }
 
-# Index of the first point of a grid to run: first_point GRID FREE FAST SLOW WIDE_FAST WIDE_SLOW.
-# A point is within reach of a lock range when some code's free-running tank (FREE, 'code f')
-# lies from SLOW below to FAST above it. The outermost point is run first when the wide range
-# reaches it, otherwise the outermost point that the assumed range reaches, or the innermost.
+# First grid point to run: first_point GRID FREE FAST SLOW WIDE_FAST WIDE_SLOW
 first_point() {
   awk -v fast="$3" -v slow="$4" -v wide_fast="$5" -v wide_slow="$6" '
     function number(x) { return x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
@@ -106,12 +98,9 @@ first_point() {
       print n - 1 }' "$1" "$2"
 }
 
-# Outermost point that follows, into $found, for points 0 (outermost) to COUNT - 1 that follow
-# from some index inward: outermost_follow COUNT GUESS PROBE. PROBE INDEX sets $held to 1 or 0.
-# From GUESS the search steps out (where it follows) or in (where it does not) by 1, 2, 4
-# points, a step that would pass the grid's end trying the end point instead, and then bisects.
-# $found is COUNT when no point follows. PROBE is called as a plain command, never as a
-# condition, so that a failed run still stops the bench.
+# Outermost following point into $found: outermost_follow COUNT GUESS PROBE.
+# PROBE is called as a plain command, never as a condition, so that a failed run still stops
+# the bench.
 outermost_follow() {
   local count=$1 guess=$2 probe=$3 below=-1 above=$1 step=1 index middle
   "$probe" "$guess"
@@ -136,10 +125,7 @@ outermost_follow() {
   found=$above
 }
 
-# The output's table over the run: output_table RING_TABLE BANDS LOW_END HIGH_END, where each
-# end file holds 'band vctrl code tank_hz' of the point found at that end. A band takes an end's
-# tank count where its ring end lies beyond it or the end is its own, since the output covers
-# only what the tank follows. A band left with no range leaves the run.
+# Output table of the run: output_table RING_TABLE BANDS LOW_END HIGH_END
 output_table() {
   awk 'function number(x) { return x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ }
        FILENAME == ARGV[1] && NF == 3 && $1 ~ /^[0-9]+$/ && number($2) && number($3) { low[$1] = $2; high[$1] = $3; next }
@@ -158,7 +144,7 @@ output_table() {
            if (l < h) printf "%d %.6e %.6e\n", b, l, h } }' "$@"
 }
 
-# Tests of the grid, the first point, the search and the output table with known answers
+# Known answers for the grid, search and output table
 test_range_search() {
   local dir index guess expected probes calls
   dir=$(mktemp -d)
@@ -240,31 +226,18 @@ fi
 
 source benches/lib.sh
 source "$root/benches/presets.sh"
-# The end searches start from the bank's small-signal resonances alone. At tt, slow and fast
-# this gave the CI run of commit 4d49cfe's end points, codes, tank runs and figures to the
-# printed digit (signoff sim of the range bench at each corner, before commit).
+# Free-running table from the small-signal resonances
 tank_free_transient=0
 
 # Band sweep
-# One transient steps the band word through a segment of bands, so the ring starts from its
-# operating point once a segment. From there it takes 14 ns to come within 0.02 % of its final
-# count (vring falls from about 1.07 V), while after a band step it settles within two periods.
-# A segment's first band is counted over 6 periods from 14 ns, and every other band is held for
-# 6 periods of its expected frequency and counted from 1.5 periods after its step. The period
-# grows linearly with the band code (at tt by 0.059 to 0.061 ns a code from band 0 to 9), so
-# each band's period is extrapolated from the last two counted, and the first step from band 0
-# assumes 5 % of its period, the bank's LSB against the smallest node. A segment's time step is
-# 1/50 of the last counted band's period, since every band in it is slower. Band 0 runs alone,
-# counted over 12 ns with a step for 1.5 GHz. Segments start at 8, 16 and 24 because a step
-# that turns over four or five bits settles more slowly. At tt the sweep's counts lay within
-# 0.12 % of separate runs counting 20 periods from 21 ns, at a quarter of their CPU.
+# A step that turns over four or five bits settles slowly, so segments start at 8, 16 and 24.
 sweep_settle_ns=14
 sweep_skip_periods=1.5
 sweep_hold_periods=6
 sweep_first_periods=6
 sweep_segments=("0" "1 7" "8 15" "16 23" "24 31")
 
-# Band bits as PWL sources that follow a schedule of 'band start_s' lines
+# Band bits as PWL sources
 band_sources() {
   local schedule=$1 bit
   for bit in 0 1 2 3 4; do
@@ -278,9 +251,7 @@ band_sources() {
   done
 }
 
-# One segment of the sweep: sweep_segment NAME VCTRL FIRST LAST STEP_HZ PERIOD_S SLOPE_S.
-# PERIOD_S and SLOPE_S give the expected period of band FIRST and its growth a code.
-# Appends 'band frequency periods' for each band to NAME.counts.
+# One segment: sweep_segment NAME VCTRL FIRST LAST STEP_HZ PERIOD_S SLOPE_S
 sweep_segment() {
   local name=$1 vc=$2 first=$3 last=$4 step_hz=$5 period=$6 slope=$7 stop
   awk -v first="$first" -v last="$last" -v period="$period" -v slope="$slope" \
@@ -314,7 +285,7 @@ sweep_segment() {
   band_counts "$name.schedule" "${name}_edges.txt" >> "$name.counts"
 }
 
-# Every band at one vctrl, segment by segment: sweep_end VCTRL
+# Every band at one vctrl: sweep_end VCTRL
 sweep_end() {
   local vc=$1 name segment first last step_hz period slope f_last
   name="sweep_v${vc/./}"
@@ -336,8 +307,8 @@ sweep_end() {
   done
 }
 
-# Both ends side by side. Each runs as a background job and is waited for, since a function
-# called on the left of || runs with errexit off and would go on past a failed step.
+# Both ends side by side. Each is a waited background job, because a function called on the
+# left of || runs with errexit off and would go on past a failed step.
 ( sweep_end 0.35 ) &
 low_pid=$!
 ( sweep_end 0.80 ) &
@@ -346,51 +317,31 @@ wait "$low_pid" || { echo "the band sweep at 0.35 V failed (see $PWD/sweep_v035_
 wait "$high_pid" || { echo "the band sweep at 0.80 V failed (see $PWD/sweep_v080_*.log)" >&2; exit 1; }
 report_cpu bands_cpu_minutes
 
-# Output frequency is three times the ring's; the table rows are band, f at 0.35 V, f at 0.80 V
+# Ring table at the output
 for band in $(seq 0 31); do
   low=$(awk -v b="$band" '$1 == b { print $2 }' sweep_v035.counts)
   high=$(awk -v b="$band" '$1 == b { print $2 }' sweep_v080.counts)
   [ -n "$low" ] && [ -n "$high" ] || { echo "band $band has no count at one end" >&2; exit 1; }
   awk -v b="$band" -v l="$low" -v h="$high" 'BEGIN { printf "%d %.6e %.6e\n", b, 3 * l, 3 * h }'
 done > ring_table.txt
-# exit 1 only says that no band holds the target on the ring alone
+# Exit status 1 only says that no band holds the target on the ring alone.
 status=0
 "$meas" range ring_table.txt --target 1.6e9 > ring_range.txt || status=$?
 (( status <= 1 )) || exit 1
 sed -i 's/^/ring_/' ring_range.txt
 grep -E "_fine_pct|_step_pct" ring_range.txt
 
-# The band whose centre lies nearest 1.60 GHz and its two neighbours form the output's run
+# Run of bands around 1.60 GHz
 awk '{ d = ($2 + $3) / 2 - 1.6e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; band = $1 } }
      END { print band - 1; print band; print band + 1 }' ring_table.txt |
   awk '$1 >= 0 && $1 <= 31' > near_bands.txt
 
 # Outer ends at the tank
-# Each end is the outermost point of a grid that the tank follows: the run's bands at four
-# vctrl steps of 0.075 V in from the window's end, in order of the output that the ring table
-# puts there (end_grid). We take the tank's reach as the same at every band, so that following
-# depends on the output alone and the search may skip and bisect. An end that the ring sets
-# costs one verdict, and one that the bank sets costs two, the point and its outward neighbour
-# (at fast band 23 at 0.425 V followed at 1.4808 GHz, and band 24 at 0.425 V did not at
-# 1.4489 GHz, with code 15's free-running tank 5.4 % above it).
-#
-# The outermost point is tried first where a lock range a little wider than any that followed
-# on the drawn core reaches it, otherwise the search starts at the outermost point within
-# tank_predict's assumed range. Code 15 followed 7.6 % fast at tt (signoff sim on commit
-# 90982f5), and codes followed up to 10.0 % slow in the CI run of commit 6a2243f. These ranges
-# set only the number of runs.
+# Wide lock range for the first point
 end_first_fast=0.08
 end_first_slow=0.11
 
-# A band whose ring end lies beyond an end takes the end's tank count (output_table). At fast
-# bands 24 and 25 therefore take 1.4808 GHz instead of their own first-following points (0.50 V,
-# 1.5323 and 1.5008 GHz in signoff sim at fast on commit cde72ae), and overlap_pct went from
-# 1069 (CI of commit aa17a2b) to 1724.2 (signoff sim at fast on commit 077f3d9), with fmin and
-# fmax unchanged. The other ends of the run are ring counts. At tt the ring under the running
-# combiner counted up to 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4
-# against 845.1 with every end counted at the tank.
-
-# One grid point's verdict into $held, its record appended to points.txt
+# Verdict of one grid point
 point_follows() {
   local index=$1 band vc f_guess result code f_tank
   read -r band vc f_guess < <(sed -n "$((index + 1))p" grid.txt)
@@ -403,8 +354,7 @@ point_follows() {
   [ "$f_tank" = none ] || held=1
 }
 
-# One end of the run in its own folder: prints 'band vctrl code tank_hz' of its end point to
-# end_pointEND.txt
+# One end's search in its own folder
 end_search() {
   local end=$1 dir="tank_end$1" count first
   mkdir -p "$dir"
@@ -419,7 +369,7 @@ end_search() {
   awk -v i="$found" '$1 == i { print $2, $3, $4, $5; exit }' points.txt > "../end_point$end.txt"
 }
 
-# Both ends side by side, as waited background jobs (errexit holds inside them)
+# Both ends side by side
 tank_free
 ( end_search 0 ) &
 low_pid=$!

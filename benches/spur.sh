@@ -1,13 +1,11 @@
 #!/usr/bin/env bash
-# Ring spur at the tank: fout - fring and fout + fring against the carrier, one mismatch sample a run
+# Ring spur at the tank, one mismatch sample a run
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# Short ring run for the searches, counted from 14 ns to 26 ns (about 6 periods). From its
-# operating point the ring comes within 0.02 % of its final count by 14 ns (range bench), so
-# these read the band and vctrl as the preset's runs of 80 ns do, at a third of the CPU.
+# Short ring run for the searches
 spur_ring() {
   local name=$1 vctrl=$2 band=$3
   {
@@ -27,8 +25,7 @@ spur_ring() {
   "$meas" freq "$name.txt" --col 'v(ckring)' --from 14e-9 --to 26e-9 --level "$half" | awk '{ print $3 }'
 }
 
-# Band at 0.575 V by the preset's binary search. Each band is run once, so the last two
-# bands come from the search itself.
+# Band at 0.575 V by binary search
 declare -A band_hz=()
 band_freq() {
   local band=$1
@@ -48,7 +45,7 @@ band_freq "$high"
 band=$(awk -v a="${band_hz[$low]}" -v b="${band_hz[$high]}" -v t="$ring_target_hz" -v la="$low" -v lb="$high" \
   'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }')
 
-# vctrl by two secant steps from the band's run at 0.575 V, as the preset's find_vctrl
+# vctrl by two secant steps
 v1=0.575 f1=${band_hz[$band]}
 v2=$(awk -v f="$f1" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f > t) ? 0.475 : 0.675 }')
 f2=$(spur_ring vc_a "$v2" "$band")
@@ -64,12 +61,7 @@ echo "vctrl $v3 $f3" >> search.txt
 awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
   { echo "spur: vctrl search ended at $vctrl V" >&2; exit 1; }
 
-# Tank code: the code whose small-signal tank resonance lies nearest three times the target,
-# with every phase held high. 1/f^2 of the resonance is linear in the code (to 0.06 % at tt,
-# against 1.3 % between codes), so codes 0 and 15 predict the nearest code, and only it and
-# its two neighbours are swept besides. Both decks hold the same netlist in the same order
-# under the sample's seed. A search of the codes that follow would add several tank runs to
-# each sample.
+# Tank code nearest three times the target by its small-signal resonance
 tank_ac() {
   local name=$1
   shift
@@ -108,12 +100,8 @@ tank_code=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" \
    END { if (code == "") exit 1; print code }' tank_resonance.txt) ||
   { echo "spur: no tank resonance inside the AC sweep (tank_resonance.txt)" >&2; exit 1; }
 
-# The spur run. The window starts at 15 ns, once the ring's bias and the tank have settled,
-# and holds 16 ring periods, the fewest that the measure takes. On 160 ns records of samples 5
-# and 9 at slow, this window read both sidebands within 0.02 dB of 68 periods from 30 ns.
-# 50 steps a tank cycle with trap, and the record is put on the same fixed 12.5 ps grid for
-# the FFT. The six phases stay in the record, so that their edge timing can be read beside
-# the spur.
+# Spur run
+# The window holds 16 ring periods from 15 ns, the fewest that the sideband measure takes.
 window_from=15e-9
 stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 15 + 16.5 / r * 1e9 }')
 {
@@ -136,9 +124,8 @@ spice spur
 
 fring=$("$meas" freq spur.txt --col 'v(ckring)' --from $window_from --to "${stop_ns}e-9" --level "$half" | awk '{ print $3 }')
 ftank=$("$meas" freq spur.txt --col vd --from $window_from --to "${stop_ns}e-9" --level 0 | awk '{ print $3 }')
-# A tank that slips loses a whole cycle in the window's 48, 2 % of its frequency. The check
-# allows 5e-4 (0.024 cycle), because from 15 ns the tank's phase still settles by about 0.006
-# cycle over the window (1.3e-4 in samples 1 and 2), where 1e-4 served the window from 30 ns.
+# A slipping tank loses a cycle in the window's 48 (2 %). The check allows 5e-4, because
+# from 15 ns the tank's phase still settles by about 0.006 cycle over the window.
 awk -v r="$fring" -v t="$ftank" 'BEGIN { e = t / (3 * r) - 1; exit !(e < 5e-4 && e > -5e-4) }' ||
   { echo "spur: the tank runs at $ftank Hz, not three times the ring's $fring Hz" >&2; exit 1; }
 carrier=$(awk -v r="$fring" 'BEGIN { printf "%.9e", 3 * r }')

@@ -1,14 +1,10 @@
 #!/usr/bin/env bash
-# Tank swing and headroom at 1.60 GHz with the trim's tank code, on the transistor ring, buffers and combiner
+# Tank swing and headroom at 1.60 GHz with the trim's tank code
 set -euo pipefail
 shopt -s inherit_errexit
 
-# Swing and common mode over the whole tank cycles inside [FROM_S, TO_S] of a wrdata file
-# with columns vd, v(n1), v(n2), TAIL_COLUMN and GATE_COLUMN (the tail transistor's gate). A
-# cycle runs from one rising zero crossing of vd to the next. Prints the mean and the smallest
-# differential peak of a cycle, the mean tank common mode, the lowest single-ended tank
-# voltage, the mean tail voltage, the headroom (lowest tank voltage less the mean tail
-# voltage) and the mean tail gate voltage, all in mV.
+# Swing, common mode and headroom over whole tank cycles:
+# swing_stats FILE FROM_S TO_S TAIL_COLUMN GATE_COLUMN
 swing_stats() {
   local file=$1 from=$2 to=$3 tail_column=$4 gate_column=$5
   awk -v from="$from" -v to="$to" -v tcol="$tail_column" -v gcol="$gate_column" '
@@ -73,15 +69,13 @@ swing_stats() {
     }' "$file"
 }
 
-# Tests of swing_stats on signals with known answers; exits non-zero on a failure
+# Known answers for swing_stats
 test_swing_stats() {
   local dir
   dir=$(mktemp -d)
   trap 'rm -rf "$dir"' RETURN
 
-  # 1.6 GHz for 50 ns, 5 ps a sample, differential peak 400 mV and 300 mV on alternate
-  # cycles, common mode 675 mV with one side OFFSET lower, tail at 200 mV, tail gate at
-  # 450 mV with a 20 mV ripple at twice the tank frequency
+  # 1.6 GHz, peaks of 400 and 300 mV on alternate cycles, one side OFFSET lower
   signal() {
     awk -v offset="$1" -v tail="${2:-v(xcombiner.tail)}" -v gate="${3:-v(ib_tail)}" 'BEGIN {
       pi = atan2(0, -1); f = 1.6e9
@@ -107,7 +101,7 @@ test_swing_stats() {
     fi
   }
 
-  # n2 the lower side, then n1: the lowest single-ended voltage is 675 - 25 - 200 mV either way
+  # n2 the lower side, then n1
   for offset in 0.05 -0.05; do
     signal "$offset" > "$dir/in.txt"
     swing_stats "$dir/in.txt" 5e-9 45e-9 'v(xcombiner.tail)' 'v(ib_tail)' > "$dir/out.txt"
@@ -121,8 +115,7 @@ test_swing_stats() {
     check "offset $offset" tank_cycles 63 64
   done
 
-  # a missing tail or gate column, a garbled value, a NaN, a short line, too few cycles and an
-  # empty file must fail
+  # inputs that must fail
   signal 0 'v(tail)' > "$dir/in.txt"
   must_fail "a file without the tail column"
   signal 0 'v(xcombiner.tail)' 'v(ib)' > "$dir/in.txt"
@@ -140,17 +133,11 @@ test_swing_stats() {
   echo "test_swing_stats: pass"
 }
 
-# Ideal ring phases for the combiner configuration: one period of the ring's own node a
-# (slow, -40 C, band 10 at 0.5733 V, where the ring runs at 533.3 MHz), as the mean and the
-# cosine and sine terms of harmonics 1 to 7 in volts. Seven harmonics follow that period within
-# 8 mV, and the ring's period at tt, -40 C has the same shape 3 % smaller. B sources keep the
-# drive free of breakpoints: a PWL of 32 points a period took 178 CPU s for a 90 ns run where
-# the transistor ring takes about 80 and these 69 (decks in signoff sim's slow, -40 C folder,
-# branch ci-swing before commit 81865ac).
+# Ideal ring phases: one period of ring node a (slow, -40 C), mean and harmonics 1 to 7
+# B sources keep the drive free of breakpoints, which a PWL would add.
 ring_harmonics="0.3993 0.0754 0.5009 -0.0602 -0.0154 0.0517 0.0734 -0.0382 -0.0011 0.0145 0.0067 -0.0092 0.0055 0.0029 0.0039"
 
-# Bias and ring buffers driven by the six ring phases at exactly 533.33 MHz, each node a sixth of
-# a period after the one before it in the order a, bn, c, an, b, cn
+# Bias and ring buffers on ideal phases at 533.33 MHz
 ideal_ring() {
   local node slot=0
   echo "vdd vdd 0 {vdd}"
@@ -172,22 +159,19 @@ ideal_ring() {
   echo "cck ckring 0 20f"
 }
 
-# The tank deck of tank_run with the ideal phases in place of the ring; band and vctrl are unused
+# Tank run on ideal phases
 ideal_tank_run() {
   local name=$1 code=$4 stop=$5
   tank_deck "$name" "tank driven by ideal ring phases, tank code $code" "$code" "$stop" ideal_ring
 }
 
-# One code's run of STOP_NS and its verdict over the window from verdict_from to verdict_to,
-# as tank_verdict prints it: 'verdict ring_hz drift swing_mv code'
+# One code's run and verdict
 swing_verdict() {
   tank_verdict "$1" "$band" "$vctrl" "$2" "$3" "$verdict_from" "$verdict_to" "$verdict_edges"
 }
 
-# The trim's rule as find_tank applies it, with both edge searches stepping side by side: each
-# round runs the next code of either search at once, two ngspice runs at most. Every code is run
-# once, for verdict_stop ns, and the kept code's swing is read from its own verdict run, so a
-# kept code that a search has run is not run again. Prints 'code swing_mv left right'.
+# The trim's rule as find_tank applies it, both edge searches side by side.
+# Prints 'code swing_mv left right'.
 swing_find_tank() {
   local f_out nearest low high prediction edge code held round centre swing
   local -A verdicts=() test=() below=() above=() step=() mode=() found=() probe=() pids=()
@@ -195,13 +179,12 @@ swing_find_tank() {
   prediction=$(tank_predict "$f_out")
   read -r nearest low high <<< "$prediction"
 
-  # The lowest following code is the first that is not fast, and the code past the highest the
-  # first that is slow. Each search probes its start, steps out by 1, 2, 4 codes and bisects.
+  # Edge searches
   test[low]=notfast; probe[low]=$low
   test[high]=slow; probe[high]=$((high + 1))
   for edge in low high; do below[$edge]=-1; above[$edge]=16; step[$edge]=1; mode[$edge]=start; done
 
-  # verdict of CODE into $held for EDGE's test; the virtual code 16 past the bank is slow
+  # Verdict of CODE for EDGE's test
   judge() {
     local edge=$1 code=$2 verdict
     held=1
@@ -215,14 +198,14 @@ swing_find_tank() {
     else [ "$verdict" != fast ] || held=0; fi
   }
 
-  # a verdict line of CODE must be 'verdict ring_hz drift swing_mv CODE'
+  # Verdict line check
   verdict_line() {
     local number='[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?'
     [[ $2 =~ ^(follows|fast|slow)\ $number\ $number\ $number\ $1$ ]] ||
       { echo "swing_find_tank: garbled verdict for code $1: '$2'" >&2; exit 1; }
   }
 
-  # EDGE's next probe from its last verdict, or mode done with the edge in found
+  # Next probe of EDGE
   advance() {
     local edge=$1 code=${probe[$1]}
     judge "$edge" "$code"
@@ -236,7 +219,7 @@ swing_find_tank() {
       bisect)
         if (( held )); then above[$edge]=$code; else below[$edge]=$code; fi ;;
     esac
-    # a step that would pass the bank's end or the other bound tries the code next to the bound
+    # Step clipped at the bounds
     if [ "${mode[$edge]}" = down ]; then
       code=$(( above[$edge] - step[$edge] ))
       (( code > below[$edge] )) || code=$(( below[$edge] + 1 ))
@@ -255,7 +238,7 @@ swing_find_tank() {
     fi
   }
 
-  # CODES side by side, each verdict into a file of its own
+  # Codes side by side
   run_codes() {
     local code
     pids=()
@@ -289,7 +272,7 @@ swing_find_tank() {
     echo "swing_find_tank: no tank code follows" >&2; exit 1
   fi
 
-  # centre, the nearer free-running code when the run has two middles
+  # Centre code
   centre=$(( (lowest + highest) / 2 ))
   if (( (lowest + highest) % 2 )); then
     centre=$(awk -v a=$centre -v b=$((centre + 1)) -v f="$f_out" 'function abs(x) { return x < 0 ? -x : x }
@@ -304,15 +287,14 @@ swing_find_tank() {
   echo "$centre $swing $((centre - lowest)) $((highest - centre))"
 }
 
-# Tests of find_band_vctrl and swing_find_tank against stand-ins for the ring and tank runs with
-# known answers; exits non-zero on a failure
+# Known answers for find_band_vctrl and swing_find_tank
 test_searches() {
   local dir low high got expected lo hi
   dir=$(mktemp -d)
   trap "rm -rf '$dir'" EXIT
   cd "$dir"
 
-  # Ring: period T0 + STEP * band + BOW * band * (31 - band), frequency up 60 % a volt of vctrl
+  # Ring stand-in
   ring_model() {
     awk -v v="$1" -v b="$2" -v bow="$3" 'BEGIN { printf "%.0f\n", (1 + 0.6 * (v - 0.575)) / (1.19e-9 + 0.0688e-9 * b + bow * b * (31 - b)) }'
   }
@@ -343,8 +325,7 @@ test_searches() {
   if ( find_band_vctrl ) > /dev/null 2>&1; then echo "test_searches: a garbled ring count passed" >&2; exit 1; fi
   ring_garbled=
 
-  # Tank: codes LO to HI follow, lower codes are fast and higher ones slow; every code's run is
-  # counted, and the free-running tank puts code 7 on 1.60 GHz
+  # Tank stand-in, codes LO to HI follow
   awk 'BEGIN { for (c = 0; c < 16; c++) printf "%d %.6e\n", c, 1.6e9 * (1 + 0.013 * (7 - c)) }' > tank_free.txt
   tank_model() {
     local code=$1
@@ -359,7 +340,7 @@ test_searches() {
     echo "$(tank_model "$4") 533333333 0.001 $((400 + $4)) $4"
   }
   verdict_stop=50
-  # both the shared lock range and the swing bench's at the hot end
+  # Shared and hot-end lock ranges
   for range in "0.05 0.095" "0.12 0.13"; do
     read -r tank_lock_fast tank_lock_slow <<< "$range"
     for lo in $(seq 0 15); do
@@ -369,7 +350,7 @@ test_searches() {
         expected=$(find_tank tank none none)
         [ "$got" = "$expected" ] ||
           { echo "test_searches: codes $lo to $hi follow: kept '$got', find_tank keeps '$expected'" >&2; exit 1; }
-        # each code once, for 50 ns, the kept code among them
+        # Each code once, for 50 ns
         awk -v keep="${got%% *}" '$2 != 50 || seen[$1]++ { bad = 1 } $1 == keep { kept = 1 }
           END { exit bad || !kept }' code_runs.txt ||
           { echo "test_searches: codes $lo to $hi follow: a code ran twice, or not for 50 ns" >&2; exit 1; }
@@ -378,7 +359,7 @@ test_searches() {
   done
   tank_lock_fast=0.05
   tank_lock_slow=0.095
-  # no code follows, a garbled verdict and a failed run must fail
+  # Inputs that must fail
   lo=9; hi=8
   if ( swing_find_tank ) > /dev/null 2>&1; then echo "test_searches: a bank with no following code passed" >&2; exit 1; fi
   lo=3; hi=12; tank_garbled=1
@@ -389,19 +370,16 @@ test_searches() {
   echo "test_searches: pass"
 }
 
-# The whole run is one function, so that bash has read all of it before the first simulation
+# The whole run is one function, so that bash has read all of it before the first simulation.
 main() {
   netlist=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
   source benches/lib.sh
   source "$root/benches/presets.sh"
-  # the searches' start from the bank's small-signal resonances alone
+  # Free-running table from the small-signal resonances
   tank_free_transient=0
 
-  # Blocks from the netlist and the schematics.
-  # The amelok configuration's netlist holds every leaf block that the decks instantiate, the
-  # combiner configuration's only the drawn core. A block that the netlist (or a file it
-  # includes) does not define comes from its schematic, except the combiner, which must never
-  # get a second copy. The levels above that deck_head includes are never instantiated here.
+  # Blocks from the netlist and the schematics
+  # The combiner must never get a second copy from its schematic.
   netlist_files=("$netlist")
   while read -r file; do
     [ -n "$file" ] || continue
@@ -431,14 +409,14 @@ main() {
   echo "swing: from the netlist: ${from_netlist[*]}" >&2
   echo "swing: from the schematics: ${block_files[*]:-none}" >&2
 
-  # The tail net is probed for the headroom, so a drawn core must keep it as a labelled net
+  # Tail net for the headroom
   awk 'tolower($1) == ".subckt" && tolower($2) == "combiner" { inside = 1; next }
        inside && tolower($1) == ".ends" { exit }
        inside { for (k = 2; k <= NF; k++) if (tolower($k) == "tail") found = 1 }
        END { exit !found }' "${netlist_files[@]}" ||
     { echo "swing: the combiner in $netlist has no net named tail to probe" >&2; exit 1; }
 
-  # every deck takes the schematics that the netlist lacks
+  # Schematics that the netlist lacks
   eval "lib_$(declare -f deck_head)"
   deck_head() {
     lib_deck_head "$@"
@@ -447,12 +425,8 @@ main() {
   }
 
   # Drive
-  # The chip's configuration drives the core from the transistor ring at the band and vctrl
-  # that put it on 533.33 MHz, and every tank deck starts from the ring's state after 26 ns.
-  # The ring runs are the preset's, cut to 26 ns and counted from 14 ns (about 6 periods), by
-  # when the ring has come within about 0.02 % of its final count. That is 0.3 MHz at the tank,
-  # against lock ranges of +-5 to 10 % and codes 1.3 % apart. The combiner's configuration
-  # drives the ring buffers from ideal phases, which run at 533.33 MHz from the start.
+  # The chip's configuration starts every tank deck from the transistor ring's settled state,
+  # the combiner's drives ideal phases.
   if [[ " ${from_netlist[*]} " == *" ring "* ]]; then
     ring_run_from=14
     ring_run_to=26
@@ -468,35 +442,13 @@ main() {
   fi
 
   # Verdict window
-  # With the ring settled or ideal the window opens at 15 ns, where tank_verdict opens it at
-  # 25 ns for a ring that starts from its operating point, and it closes at 50 ns (18 ring
-  # periods). Each case gave the verdicts of 90 ns runs read from 25 ns on the codes next to
-  # both edges (largest drift in cycles, 15 to 50 ns against 25 to 90 ns; decks in signoff
-  # sim's run folders on branch ci-swing, before commit 81865ac for the ideal phases and before
-  # commit a71e0a0 for the settled ring):
-  #   ideal, slow -40 C: code 12 0.087 against 0.093 (follows), code 13 0.163 against 0.150 (slow)
-  #   ideal, tt -40 C: codes 1, 2, 13, 14 0.219, 0.048, 0.069, 0.216 against 0.209, 0.025,
-  #     0.035, 0.168 (fast, follows, follows, slow)
-  #   settled ring, slow -40 C: code 12 0.070 against 0.053, code 13 0.172 against 0.107, and
-  #     0.069 and 0.140 on the ring started from its operating point
-  # The kept code's swing is read from its own verdict run over the same 15 to 50 ns. On the
-  # kept codes' 65 ns records of the CI run of commit 4d49cfe (eight runs, both configurations)
-  # that window read the swing within 1.2 mV, the lowest tank voltage within 0.1 mV and the
-  # headroom within 0.5 mV of the 25 to 65 ns window used before. Earlier, 25 to 65 ns read
-  # 439.0 mV, 50 to 90 ns on ideal phases the same, and 435.8 and 436.2 mV from the settled
-  # ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns
-  # (slow, -40 C, code 6).
   verdict_from=15
   verdict_to=50
   verdict_edges=16
   verdict_stop=50
 
   # Search start
-  # The prediction's lock range only sets where the two edge searches start. At 125 C the
-  # drawn core followed over the whole bank at tt and slow, and from 11.3 % fast to 5.1 % slow
-  # (the bank's ends) at fast, in both configurations, so there both searches start at the
-  # bank's ends. At -40 C the last code that followed on the fast side lay 4.6 to 5.5 % fast
-  # and the first that did not 5.9 to 6.7 % (CI run of commit 4d49cfe).
+  # The whole bank followed at 125 C at tt and slow, so there both searches start at its ends.
   if awk -v t="${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}" 'BEGIN { exit !(t + 0 >= 85) }'; then
     tank_lock_fast=0.12
     tank_lock_slow=0.13
@@ -515,8 +467,7 @@ main() {
   echo "codes_above = $codes_above"
   echo "trim_swing_mv = $trim_swing"
 
-  # The kept code's own run holds both tank nodes and the tail, and its edge lists over the
-  # window, so it is read here, not run again
+  # Kept code's own record
   record=tank_code$code
   for file in "$record.txt" "${record}_ring.txt" "${record}_tank.txt"; do
     [ -s "$file" ] || { echo "swing: the kept code's record $PWD/$file is missing" >&2; exit 1; }
@@ -531,14 +482,13 @@ main() {
   echo "drift_cycles = $drift_worst"
   echo "follows = $(awk -v d="$drift_worst" -v limit=$tank_follow_cycles 'BEGIN { print (d < limit) ? 1 : 0 }')"
 
-  # swing and headroom over the verdict's window, after the tank has pulled in
+  # Swing and headroom
   swing_stats "$record.txt" ${verdict_from}e-9 ${verdict_stop}e-9 'v(xcombiner.tail)' 'v(ib_tail)' |
     tee swing_stats.txt
 
   # Tail saturation margin
-  # Extraction renames and splits the core's devices, so a replica of the tail transistor,
-  # with the geometry that the netlist gives it, takes the run's mean gate and drain voltages
-  # in an operating point of its own, and its saturation voltage is read there.
+  # Extraction renames and splits the core's devices, so a replica of the tail transistor
+  # takes the run's mean gate and drain voltages in an operating point of its own.
   geometry=$(awk 'tolower($1) == ".subckt" && tolower($2) == "combiner" { inside = 1; next }
                   inside && tolower($1) == ".ends" { exit }
                   inside && tolower($3) == "ib" && (tolower($2) == "tail" || tolower($4) == "tail") {

@@ -1,7 +1,6 @@
-# Pump, filter and output-buffer input at DC and AC; PFD, window comparator and preset voltage on a clocked transient
+# Pump, filter, output buffer input, PFD, window comparator and preset voltage
 
-# Pump currents over the grid: up for every code, down too at code 4 for the mismatch; the
-# filter's impedance; the output buffer's input admittance at 1.6 GHz
+# Pump sweeps, filter impedance and output buffer admittance
 blocks_deck() {
   local name=$1 temp=$2 code state states bit level
   {
@@ -43,12 +42,8 @@ blocks_deck() {
     echo "set wr_singlescale"
     for code in 0 1 2 3 4 5 6 7; do
       for bit in 0 1 2; do echo "alter vs_icp$bit dc = $(( (code >> bit) & 1 ))*1.2"; done
-      # Every sweep starts with gmin stepping at about half a second, so the down sweeps
-      # that no entry reads are left out. Code 7's stays last, because the AC analysis
-      # starts from its solution: the disabled output buffer's latch has two states, and
-      # without that sweep its admittance at the fast corner and 125 C moved from
-      # 66.2 + j97.8 to 79.4 + j51.0 uS. With it, every corner and temperature gives the
-      # same admittance, filter impedance and pump tables as the full set of sweeps.
+      # Code 7's down sweep must stay last. The disabled output buffer's latch has two
+      # states, and the AC analysis starts from that sweep's solution.
       states=up
       (( code == 4 || code == 7 )) && states="up dn"
       for state in $states; do
@@ -82,9 +77,7 @@ blocks_deck() {
   spice "$name"
 }
 
-# Filter elements from the impedance at 10 Hz (C1 + C2) and at 10 MHz (R and C2, with
-# C1 = total - C2, C2 by bisection); the other frequencies check the fit.
-# Prints "R C1 C2 worst_error_pct".
+# Filter fit: prints "R C1 C2 worst_error_pct"
 lpf_fit() {
   awk -v ffit=1e7 '
     function branch(c2) {
@@ -124,7 +117,7 @@ lpf_fit() {
     }' "$1"
 }
 
-# PFD at zero phase error for three reference cycles, then three with a 2 ns lead, loaded by the pump
+# PFD at zero error, then with a 2 ns lead
 pfd_deck() {
   local name=$1 temp=$2 clock k node
   {
@@ -163,8 +156,7 @@ pfd_deck() {
     echo "cw_ckdiv ckdiv 0 5f"
 
     echo ".control"
-    # 64 ns, 5 ns after the last divider edge as before. With eight cycles a stop at 85 or
-    # 90 ns ended in a time step too small at the last point (slow corner, -40 C).
+    # A stop at 85 or 90 ns ended in a time step too small at slow, -40 C.
     echo "tran 20p 64n"
     echo "meas tran up_rise when v(up)=0.6 rise=1 td=21n"
     echo "meas tran dn_rise when v(dn)=0.6 rise=1 td=21n"
@@ -172,8 +164,7 @@ pfd_deck() {
     echo "meas tran dn_fall when v(dn)=0.6 fall=1 td=21n"
     echo "let overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)"
     echo "echo \"pfd_overlap_s = \$&overlap\""
-    # charge into vctrl a cycle for the 2 ns lead, less that at zero error: its sign is the
-    # polarity of the PFD and pump together
+    # Lead charge
     echo "meas tran q_zero integ i(vctrl) from=12n to=32n"
     echo "meas tran q_lead integ i(vctrl) from=42n to=62n"
     echo "let lead_charge = (q_lead - q_zero) / 2 * 1e15"
@@ -185,8 +176,7 @@ pfd_deck() {
   spice "$name"
 }
 
-# Window comparator on two slow vctrl ramps (4 mV a reference cycle) wide enough for the
-# thresholds at every corner, since they follow the supply, and the preset voltage
+# Window comparator on slow vctrl ramps, and the preset voltage
 vcmon_deck() {
   local name=$1 temp=$2
   {

@@ -1,8 +1,7 @@
-# Peak detector thresholds at steady state: detectors at fixed swings, their filtered
-# decision (rectifier side less replica side) extrapolated from three windows
+# Peak detector thresholds at steady state
 
 peakdet_codes=(0 8 15)
-# trial swings a code, as multiples of a first estimate of its threshold
+# Trial swings, as multiples of a first estimate
 peakdet_trials=(0.4 0.7 1.1 1.7)
 peakdet_windows=("5n 10n" "20n 25n" "35n 40n")
 
@@ -69,10 +68,7 @@ peakdet_deck() {
   spice "$name"
 }
 
-# Threshold a code: each detector's decision extrapolated to steady state (the filter is
-# first order, so three equally spaced windows fix its final value), then the swing at
-# which it crosses zero, on a parabola through the two trials around it and the next
-# one. Prints "code mV".
+# Threshold of each code: prints "code mV"
 peakdet_thresholds() {
   local name=$1
   awk 'function lagrange(p, q, r, x,   y) {
@@ -115,8 +111,7 @@ peakdet_thresholds() {
        }' "$name.trials" "$name.log"
 }
 
-# Reading of the beating detector as a share of its peak swing: the swing at which the
-# code-8 detectors would read the same, linear between (or beyond) the two nearest trials
+# Beating detector as a share of its peak swing
 peakdet_beat() {
   local name=$1
   awk 'FILENAME ~ /trials$/ { code[FNR - 1] = $1; swing[FNR - 1] = $2; n = FNR; next }

@@ -1,4 +1,4 @@
-# Deck helpers: instances from the netlist's own subcircuit lines, the deck's temperature
+# Deck helpers
 
 # place NAME CELL [PORT=NODE ...]: a port not listed keeps its own name, vss goes to 0.
 # PORT?=NODE maps a port that the cell may not have yet.
@@ -23,9 +23,8 @@ place() {
     }' "$SIGNOFF_NETLIST"
 }
 
-# The deck's own temperature after the header's, and a 1e12 ohm shunt on every node.
-# Without the shunt the PFD deck found no operating point at the slow corner and -40 C.
-# It draws 1 pA at a volt, far below every current measured here.
+# The deck's own temperature and a 1e12 ohm shunt on every node. Without the shunt the PFD
+# deck finds no operating point at slow and -40 C.
 deck_temperature() {
   echo ".temp $1"
   echo ".options rshunt=1e12"

@@ -1,15 +1,10 @@
 # Ring, V-to-I and the pump's copy: one staircase transient a temperature
 
-# Settling after a step: a band change waits longer, because the bank's switched-off
-# plates drift on their junctions for several nanoseconds
+# Settling after a step
+# A band change waits longer, because the bank's switched-off plates drift for nanoseconds.
 settle_ns() { if [ "$1" = "$2" ]; then echo "$ring_settle_ns"; else echo "$band_settle_ns"; fi; }
 
-# Hold of a segment, "band vctrl hold_ns": settling plus ring_edges rising edges at the floor frequency.
-# After a vctrl step the ring still creeps up by about 0.1 % over the next 60 ns. From 31 edges to 16
-# the model's bandwidth moved by +0.5, -0.4 and -0.4 % at tt, slow and fast. From 16 edges to 8
-# (model bench at tt, commit cde72ae against the same with 8 edges) the grid read up to 0.11 % lower
-# and the copy current up to 0.2 % lower, bw_mhz moved by -0.8 %, peaking_db by +0.6 % and
-# kv_lock_mhz_per_v by -1.0 %, and the ring decks took 38 % fewer time points.
+# Segment holds: "band vctrl hold_ns"
 ring_schedule() {
   local band v f previous=""
   while read -r band v f; do
@@ -19,8 +14,7 @@ ring_schedule() {
   done
 }
 
-# Staircase of band and vctrl from segments "band vctrl floor_hz"; writes NAME.windows
-# ("band vctrl from_s to_s") for the counts
+# Staircase of band and vctrl
 ring_deck() {
   local name=$1 temp=$2 segments=$3 t=$ring_start_ns band v hold bit first=1 vlast="" blast=""
   local vpwl="" node k
@@ -91,9 +85,7 @@ ring_deck() {
   spice "$name"
 }
 
-# Bias start: bias_en rises at 2 ns through a kit buffer. The V-to-I's copy into the pump
-# is a mirror of the ring's rail current, so it shows when the ring can run at speed.
-# The ring itself is left out, since it would be simulated for the whole start.
+# Bias start, read on the V-to-I's copy
 start_deck() {
   local name=$1 temp=$2
   {
@@ -128,7 +120,7 @@ start_deck() {
   spice "$name"
 }
 
-# Last time the copy current lies more than 1 % from its mean over the final 50 ns, after bias_en
+# Start time to within 1 %
 bias_start() {
   local name=$1 t_en
   t_en=$(number t_en_s "$name.log")

@@ -1,9 +1,6 @@
-# Combiner, coil and the tank's loads: resonance by AC, free-running runs with the phases
-# held, and a slow chirp of the injection for the lock range and the locked swing
+# Tank: resonance, ring-downs and chirp
 
-# Phase drivers, bank code, bias and loads shared by the tank decks. The phases come from
-# kit inverters (the ring buffer's output stage is about an inv_4) so that the injection
-# frequency is exact: s_k lags s_0 by k/6 of a ring cycle, and hold=1 keeps every phase high.
+# Shared tank fixture
 tank_common() {
   local temp=$1 outbuf=$2 k bit
   deck_temperature "$temp"
@@ -42,11 +39,7 @@ tank_common() {
   echo "$outbuf"
 }
 
-# Differential impedance of the tank at codes 0, 8 and 15; its imaginary part crosses zero at
-# resonance. Each code costs an operating point, so the other codes come from
-# tank_bank_table. Against all sixteen codes run on commit 0871bb2 (signoff sim at tt and slow,
-# three temperatures each) that table was off by at most 0.18 % (tt, -40 C, code 7) and
-# 0.09 % at slow, and code 8 by at most 0.045 %.
+# AC resonance at codes 0, 8 and 15
 tank_ac_codes=(0 8 15)
 tank_ac_deck() {
   local name=$1 temp=$2 code bit outbuf
@@ -71,16 +64,14 @@ cob obout 0 300f"
   spice "$name"
 }
 
-# Resonance of every code from codes 0 and 15, with 1/f^2 linear in the code (the bank's
-# capacitance is binary weighted): tank_bank_table F0 F15 prints "code hz"
+# Bank table: tank_bank_table F0 F15
 tank_bank_table() {
   awk -v a="$1" -v b="$2" 'BEGIN {
     if (!(a > 1e9 && b > 1e9 && a > b)) { print "tank_bank_table: no resonance, or the bank does not tune: " a ", " b > "/dev/stderr"; exit 1 }
     for (code = 0; code < 16; code++) printf "%d %.6e\n", code, 1 / sqrt(1 / a ^ 2 + (1 / b ^ 2 - 1 / a ^ 2) * code / 15) }'
 }
 
-# The table's code 8 against its own resonance, in %. A missing figure or an error beyond
-# LIMIT fails. tank_bank_error TABLE F8 LIMIT
+# Bank table check: tank_bank_error TABLE F8 LIMIT
 tank_bank_error() {
   awk -v f="$2" -v limit="$3" '$1 == 8 { t = $2 }
     END {
@@ -91,8 +82,7 @@ tank_bank_error() {
     }' "$1"
 }
 
-# Output buffer's input as a series R and C on each tank node, from its admittance at 1.6 GHz.
-# The buffer is AC coupled, so the series form draws no DC current.
+# Output buffer load as series R and C
 outbuf_load() {
   awk '$1 == "outbuf_y" { g = $2; b = $3 }
        END {
@@ -102,7 +92,7 @@ outbuf_load() {
        }' "$1"
 }
 
-# Transient runs, each "label code hold fring_hz alpha tsweep stop_ns"
+# Transient runs: "label code hold fring_hz alpha tsweep stop_ns"
 tank_tran_deck() {
   local name=$1 temp=$2 load=$3 runs=$4 label code hold fring alpha tsweep stop
   {
@@ -131,7 +121,7 @@ tank_tran_deck() {
   spice "$name"
 }
 
-# Per tank cycle (rising zero crossings of vd): "t_start t_end amplitude mean_rect"
+# Tank cycles: "t_start t_end amplitude mean_rect"
 tank_cycles() {
   awk 'NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; if (!("vd" in col) || !("rect" in col)) { print "tank_cycles: no vd or rect column" > "/dev/stderr"; bad = 1; exit 1 }; next }
        {
@@ -149,19 +139,14 @@ tank_cycles() {
        END { if (bad) exit 1 }' "$1"
 }
 
-# Mean frequency, amplitude and rectifier level over the cycles inside [from, to]
+# Cycle means in a window
 cycles_mean() {
   awk -v from="$2" -v to="$3" '$1 >= from && $2 <= to { n++; if (n == 1) first = $1; last = $2; a += $3; r += $4 }
        END { if (n < 8) { print "cycles_mean: fewer than 8 tank cycles in the window" > "/dev/stderr"; exit 1 }
              printf "%.8e %.6e %.6e\n", n / (last - first), a / n, r / n }' "$1"
 }
 
-# Lock range from a chirp: e_k = 3 theta(t_k) - k stays within half a cycle while the tank
-# follows (its phase walks across the lock range) and slips whole cycles while it beats.
-# A window of 32 tank cycles whose e moves by less than 0.4 counts as followed, at its
-# middle. Prints "f_low f_high whole" (output frequencies at lock-in and pull-out, whole = 1
-# when the tank followed from the chirp's start to its end) and writes every cycle's
-# "f_out amplitude followed" to CYCLES. The first 5 ns are the tank's start.
+# Lock range from a chirp: prints "f_low f_high whole"
 chirp_lock() {
   awk -v f1="$2" -v alpha="$3" -v ts="$4" -v out="$5" -v width=32 '
     function theta(t) { return f1 * t + 0.5 * alpha * (t > ts ? (t - ts) ^ 2 : 0) }
