@@ -25,39 +25,12 @@ spur_ring() {
   "$meas" freq "$name.txt" --col 'v(ckring)' --from 14e-9 --to 26e-9 --level "$half" | awk '{ print $3 }'
 }
 
-# Band at 0.575 V by binary search
-declare -A band_hz=()
-band_freq() {
-  local band=$1
-  [ -n "${band_hz[$band]:-}" ] || band_hz[$band]=$(spur_ring "band_$band" 0.575 "$band")
-  echo "band $band ${band_hz[$band]}" >> search.txt
-}
-
-: > search.txt
-low=0 high=31
-while (( high - low > 1 )); do
-  mid=$(( (low + high) / 2 ))
-  band_freq "$mid"
-  if awk -v f="${band_hz[$mid]}" -v t="$ring_target_hz" 'BEGIN { exit !(f > t) }'; then low=$mid; else high=$mid; fi
-done
-band_freq "$low"
-band_freq "$high"
-band=$(awk -v a="${band_hz[$low]}" -v b="${band_hz[$high]}" -v t="$ring_target_hz" -v la="$low" -v lb="$high" \
-  'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }')
-
-# vctrl by two secant steps
-v1=0.575 f1=${band_hz[$band]}
-v2=$(awk -v f="$f1" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f > t) ? 0.475 : 0.675 }')
-f2=$(spur_ring vc_a "$v2" "$band")
-v3=$(awk -v v1=$v1 -v v2="$v2" -v f1="$f1" -v f2="$f2" -v t="$ring_target_hz" \
-  'BEGIN { if (f2 == f1) exit 1; printf "%.4f", v1 + (t - f1) * (v2 - v1) / (f2 - f1) }') ||
-  { echo "spur: the ring did not move between vctrl $v1 and $v2" >&2; exit 1; }
-f3=$(spur_ring vc_b "$v3" "$band")
-vctrl=$(awk -v v2="$v2" -v v3="$v3" -v f2="$f2" -v f3="$f3" -v t="$ring_target_hz" \
-  'BEGIN { if (f3 == f2) exit 1; printf "%.4f", v3 + (t - f3) * (v2 - v3) / (f2 - f3) }') ||
-  { echo "spur: the ring did not move between vctrl $v2 and $v3" >&2; exit 1; }
-echo "vctrl $v2 $f2" >> search.txt
-echo "vctrl $v3 $f3" >> search.txt
+# Band and vctrl by the preset's line search on the short ring runs
+ring_run() { spur_ring "$1" "$2" "$3" | tee "$1.fring"; }
+setting=$(find_band_vctrl)
+read -r band vctrl <<< "$setting"
+[ -n "${vctrl:-}" ] || { echo "spur: no band and vctrl from the ring runs" >&2; exit 1; }
+for run in band_*.fring vc_*.fring; do echo "${run%.fring} $(cat "$run")"; done > search.txt
 awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
   { echo "spur: vctrl search ended at $vctrl V" >&2; exit 1; }
 
