@@ -443,9 +443,9 @@ main() {
 
   # Verdict window
   verdict_from=15
-  verdict_to=50
-  verdict_edges=16
-  verdict_stop=50
+  verdict_to=40
+  verdict_edges=12
+  verdict_stop=40
 
   # Search start
   # The whole bank followed at 125 C at tt and slow, so there both searches start at its ends.

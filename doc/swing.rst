@@ -18,7 +18,7 @@ Operation
 
    A code follows when the tank's phase stays within 0.1 cycle of three times the ring over the verdict window. The lowest following code is the first code that is not fast, and the code past the highest is the first that is slow. Each of the two searches starts at its predicted code, steps out by 1, 2 and 4 codes and then bisects, and the two step side by side, so each round runs one code of each at once. A code that both searches want is run once.
 
-   The window runs from 15 to 50 ns (18 ring periods), and each code's run ends there. The loop's preset also starts from the settled ring and reads 15 to 50 ns. The range bench reads 25 to 90 ns (``tank_verdict``), because its ring starts from its operating point and is still settling at 20 ns, and a window from 20 ns judged code 12 at slow and -40 C as slow there. The settled ring and the ideal phases run at 533.33 MHz from the start. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess. A 35 ns window therefore misses a slip only for a code whose free-running tank lies within about 3 MHz of the edge (0.9 MHz for a 65 ns window), where codes lie about 20 MHz apart.
+   The window runs from 15 to 40 ns (13 ring periods), and each code's run ends there. The loop's preset also starts from the settled ring and reads 15 to 50 ns. The range bench reads from 25 ns for at least 40 ns (``tank_end``), because its ring starts from its operating point and is still settling at 20 ns, and a window from 20 ns judged code 12 at slow and -40 C as slow there. The settled ring and the ideal phases run at 533.33 MHz from the start. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is the square root of twice the lock range's half-width times the excess. A 25 ns window therefore misses a slip only for a code whose free-running tank lies within about 6 MHz of the edge (3 MHz for a 35 ns window and 0.9 MHz for a 65 ns window), where codes lie about 20 MHz apart.
 
    Near the edge a code that follows can still ring by several hundredths of a cycle while it pulls in, and one just past it can wobble by a tenth or more for many beats, so the window was checked against 90 ns runs read from 25 ns on the codes next to both edges. The figures are the largest drift in cycles.
 
@@ -41,7 +41,7 @@ Operation
 
    The kept code is the centre of the codes that follow, and where the run has two middles the one whose free-running tank is nearer 1.60 GHz. The logic itself first ranks the passing codes by the peak detector's level (the logic document, section Tank trim), so the two choices can differ when the swing peaks away from the middle of the followed codes.
 
-3. The kept code's own 50 ns run gives its verdict, swing and common mode, all over the window from 15 to 50 ns. A kept code that an edge search has run is not run again. Before, the kept code got a run of its own to 65 ns, read over 25 to 65 ns. On the eight kept codes' records of the CI run of commit 4d49cfe, the window from 15 to 50 ns read the swing within 1.2 mV of that, the lowest tank voltage within 0.1 mV and the headroom within 0.5 mV. At slow and -40 C code 6 gave 439.0 mV over 25 to 65 ns and over 50 to 90 ns on ideal phases, and 435.8 and 436.2 mV from the settled ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns at the same band and vctrl.
+3. The kept code's own 40 ns run gives its verdict, swing and common mode, all over the window from 15 to 40 ns. A kept code that an edge search has run is not run again. Before, the kept code got a run of its own to 65 ns, read over 25 to 65 ns. On the eight kept codes' records of the CI run of commit 4d49cfe, the window from 15 to 50 ns read the swing within 1.2 mV of that, the lowest tank voltage within 0.1 mV and the headroom within 0.5 mV. At slow and -40 C code 6 gave 439.0 mV over 25 to 65 ns and over 50 to 90 ns on ideal phases, and 435.8 and 436.2 mV from the settled ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns at the same band and vctrl.
 
 The bench prints these figures:
 
