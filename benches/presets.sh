@@ -208,6 +208,9 @@ tank_drift() {
 tank_window_from=25
 tank_window_to=90
 tank_follow_cycles=0.1
+# Ring periods and edges of a range end's window
+tank_end_periods=34
+tank_end_edges=31
 
 # Settled ring state for the tank decks
 ring_state() {
@@ -487,10 +490,10 @@ tank_end() {
   read -r nearest low high <<< "$prediction"
   code=$nearest
   # Longer run for a slower ring
-  to=$(awk -v f="$f_out" -v from=$tank_window_from -v least=$tank_window_to \
-    'BEGIN { t = from + 34 * 3 / f * 1e9; if (t < least) t = least; printf "%d", t + 0.999 }')
+  to=$(awk -v f="$f_out" -v from=$tank_window_from -v least=$tank_window_to -v periods=$tank_end_periods \
+    'BEGIN { t = from + periods * 3 / f * 1e9; if (t < least) t = least; printf "%d", t + 0.999 }')
   for try in 1 2; do
-    result=$(tank_verdict "${name}_code$code" "$band" "$vc" "$code" "$to")
+    result=$(tank_verdict "${name}_code$code" "$band" "$vc" "$code" "$to" "$tank_window_from" "$to" "$tank_end_edges")
     read -r verdict f_ring _ <<< "$result"
     if [ "$verdict" = follows ]; then
       echo "$code $(awk -v f="$f_ring" 'BEGIN { printf "%.6e", 3 * f }')"

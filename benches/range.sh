@@ -229,6 +229,13 @@ source "$root/benches/presets.sh"
 # Free-running table from the small-signal resonances
 tank_free_transient=0
 
+# End window from 25 ns, at least 40 ns and 20 ring periods
+# A code within about 2.4 MHz of the lock range's edge beats slower than once in 40 ns and can
+# read as following.
+tank_window_to=65
+tank_end_periods=20
+tank_end_edges=18
+
 # Band sweep
 # A step that turns over four or five bits settles slowly, so segments start at 8, 16 and 24.
 sweep_settle_ns=14
