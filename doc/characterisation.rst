@@ -193,7 +193,7 @@ The peak detector already runs its three codes and the beating detector in one t
 Tuning range
 ------------
 
-The range bench (``benches/range.sh``, bench ``range``) counts every band on the ring alone at both ends of the vctrl window, 0.35 and 0.80 V, in one sweep a window end. The run of bands that holds 1.60 GHz is the band whose centre lies nearest it and its two neighbours. The run's two outer ends are then counted at the tank, because the output covers only what the tank follows, and those tank runs of about 90 ns are most of the bench's time.
+The range bench (``benches/range.sh``, bench ``range``) counts every band on the ring alone at both ends of the vctrl window, 0.35 and 0.80 V, in one sweep a window end. The run of bands that holds 1.60 GHz is the band whose centre lies nearest it and its two neighbours. The run's two outer ends are then counted at the tank, because the output covers only what the tank follows, and those tank runs of 65 to 70 ns are most of the bench's time.
 
 Each outer end is searched on a grid of the run's three bands at four vctrl steps of 0.075 V in from the window's end, taken in order of the output that the ring table puts at each point. The end is the outermost point that the tank follows. We take the tank's reach to be the same at every band, so that whether a point follows depends on its output alone and the search can skip points and bisect. Where the ring sets the end, the outermost point follows and is the only run. Where the tank's bank sets it, the search needs the point that follows and its outward neighbour that does not. The search starts at the outermost point when a lock range of 8 % fast and 11 % slow reaches it, a little wider than any that followed on the drawn core (7.6 % fast at tt, 10.0 % slow), and otherwise at the outermost point within the assumed lock range of the free-running prediction. A band whose ring end lies beyond an end takes that end's tank count.
 
@@ -213,6 +213,83 @@ Tank runs                   2, unchanged             2, unchanged             9 
 CPU minutes                 6.2 to 5.35              5.8 to 5.08              17.2 to 6.09
 =========================== ======================== ======================== ========================
 
-Tried and dropped: the tank runs of the ends started from the ring's settled state and read from 15 to 50 ns, as the swing bench reads its codes. The ends and codes held at tt and slow (fmin 1.353243 and 1.410732 GHz, fmax 1.869995 and 1.826933 GHz, the settled ring counting up to 0.07 % faster), but at fast band 24 at 0.425 V then followed, code 15's free-running tank 5.4 % above it, and fmin moved to 1.449332 GHz in four tank runs (``signoff sim`` of the range bench at each corner, before commit). That point lies at the lock range's fast edge, where the shorter window sees fewer beats, so the 65 ns window from 25 ns stays.
+Tried and dropped: the tank runs of the ends started from the ring's settled state and read from 15 to 50 ns, as the swing bench reads its codes. The ends and codes held at tt and slow (fmin 1.353243 and 1.410732 GHz, fmax 1.869995 and 1.826933 GHz, the settled ring counting up to 0.07 % faster), but at fast band 24 at 0.425 V then followed, code 15's free-running tank 5.4 % above it, and fmin moved to 1.449332 GHz in four tank runs (``signoff sim`` of the range bench at each corner, before commit). That point lies at the lock range's fast edge. Its old verdict rests on the ring's start from its operating point rather than on a slip (CPU shares, below), so the window still opens at 25 ns.
 
 The band sweep takes about 2 CPU minutes of these (2.15, 1.82 and 1.85) and the free-running tank about half a minute, so every tank run that the search saves is worth about 1.2 CPU minutes.
+
+CPU shares
+----------
+
+The plan gives the range bench 14 CPU minutes, the spur bench 12, the swing bench 20 over both configurations and the model bench 21. In the CI run of commit a1175fc they took 16.6, 14.3, 26.7 (8.0 in the chip's configuration and 18.7 in the combiner's) and 24.3 (9.1, 7.6 and 7.6 at tt, slow and fast). We read where each bench spends its CPU from the logs of ``signoff sim`` runs of commit 4837ca3, kept the cuts below, and ran the same benches again with them. Each bench ran alone at one corner, on two cores, while the other six cores of the machine were busy. Under that load the same deck takes up to 30 % more CPU from one run to the next (the range bench's band sweep, which no cut touched, took 2.46 CPU minutes at fast in one run and 2.02 in the next), so each table also gives the simulated time, which does not depend on the load.
+
+Swing bench
+~~~~~~~~~~~
+
+Four to six tank runs of 50 ns take about 85 % of a run. The verdict window now closes at 40 ns instead of 50 ns, so every tank run is 20 % shorter, and the kept code's swing is read over 15 to 40 ns. Before the change, the records of all eight runs were read again over the shorter window: every code that the searches had run kept its verdict, because the largest drift of a code next to an edge is reached before 38 ns. Over 15 to 40 ns the codes that do not follow read 0.161 cycle or more and those that follow 0.087 at most, as over 15 to 50 ns, and the kept codes' swings moved by at most 0.4 mV. The runs with the cut gave the following.
+
+=========================== ================ ================ ================ ================
+Configuration, corner       codes run        tank_code        vdiff_peak_mv    bench_cpu_minutes
+and temperature                                               before, after    before, after
+=========================== ================ ================ ================ ================
+chip, slow, -40 C           0, 12, 13, 6     6                434.6, 434.2     5.02, 3.70
+chip, slow, 125 C           0, 15, 7         7                388.2, 387.9     4.04, 3.00
+combiner, tt, -40 C         2, 1, 15, 13,    7                860.4, 860.4     5.10, 3.96
+                            14, 7
+combiner, tt, 125 C         0, 15, 7         7                738.5, 738.5     2.78, 1.65
+combiner, slow, -40 C       0, 12, 13, 6     6                438.4, 438.1     3.81, 2.47
+combiner, slow, 125 C       0, 15, 7         7                391.0, 391.0     2.66, 1.95
+combiner, fast, -40 C       5, 4, 15, 10     10               965.7, 965.5     3.62, 2.46
+combiner, fast, 125 C       0, 15, 8         8                854.0, 854.0     2.75, 1.65
+=========================== ================ ================ ================ ================
+
+The codes run and kept are the same before and after in every run, and the swings before are those of the CI run of commit a1175fc in the README's table (core_swing 860.4, 738.5, 438.4, 391, 965.7 and 854 mV, tank_swing 434.6 and 388.2 mV). Before the change (commit 4837ca3) each run held both temperature ends side by side on the two cores, and after it (commit 910cd1f) they ran one at a time, so the CPU minutes, 29.8 before and 20.8 after over the eight runs, overstate the cut. A tank run's time points fell by exactly 20 % (4068 to 3256), and with the tank runs at about 85 % of a run the bench should take about 17 % less, about 22 CPU minutes against the CI run's 26.7 and the share's 20.
+
+Opening the window at 12 ns instead was tried on the same records and dropped: code 12 at slow and -40 C in the chip's configuration, which follows, read 0.125 cycle over 12 to 40 ns against 0.070 over 15 to 40 ns.
+
+Range bench
+~~~~~~~~~~~
+
+The tank runs at the range's ends take about 60 % of the bench (two at tt and slow, three at fast, of 90 to 101 ns each). They now run to 65 ns, or longer where 20 ring periods need more, and their follow window runs from 25 ns, at least 40 ns long, with 18 ring edges at least. On the records of the runs before the change the shorter window gave every end's verdict and count unchanged (the counts within 0.002 %), and at fast the point that does not follow (band 24 at 0.425 V) read the same largest drift, 0.1004 cycle, from 25 to 60 ns as from 25 to 96 ns. That drift is reached between 25 and 28 ns, while the ring still settles. Read from 28 ns the same record gives 0.090 and from 30 ns 0.051, and the tank never slips, so at fast the tank follows down to about 1.449 GHz where the bench reports 1.4808 GHz. The row holds either way, and the window's start is left as it is.
+
+=========================== ======================== ======================== ========================
+Figure                      tt                       slow                     fast
+=========================== ======================== ======================== ========================
+range_low (GHz)             1.352619 to 1.352598     1.409758 to 1.409712     1.480753 to 1.480741
+range_high (GHz)            1.869486 to 1.869454     1.826388 to 1.826315     1.886743 to 1.886735
+band_overlap (% of a step)  833.45 to 833.74         406.83 to 407.08         1724.18 to 1724.25
+Low end (band, vctrl, code) 17 at 0.35 V, 15         11 at 0.35 V, 14         23 at 0.425 V, 15
+High end                    15 at 0.80 V, 0          9 at 0.80 V, 0           23 at 0.80 V, 0
+Tank runs, their stops (ns) 2, 101 and 90 to 70      2, 98 and 90 to 68       3, 95, 96 and 90 to 66,
+                            and 65                   and 65                   67 and 65
+Tank time points            15,524 to 10,978         15,284 to 10,818         22,840 to 16,104
+bench_cpu_minutes           4.79 to 4.08             4.33 to 3.67             8.19 to 5.10
+=========================== ======================== ======================== ========================
+
+Each column is a ``signoff sim`` run of the range bench at that corner on commit 4837ca3 and one with the cut (commit e3ae40d). The end points and codes are those of the CI run of commit a1175fc, whose figures the README gives to four digits (1.353, 1.41 and 1.481 GHz, 1.869, 1.826 and 1.887 GHz, 833.5, 406.8 and 1724 %). Every count moved by less than 0.005 %, and the overlap by up to 0.06 %, since the ends are now read over a shorter window while the ring still creeps up. The three corners took 12.85 CPU minutes with the cut, against 17.31 before on the same machine and 16.6 in the CI run, so the bench keeps to its share of 14.
+
+A shorter hold of each band in the band sweep (5.5 periods instead of 6) was read on the tt sweep's records and dropped. It moved the counts by at most 0.043 %, but its count window of four expected periods holds exactly the four edges that ``band_counts`` requires, so a band whose period the extrapolation puts short would fail the bench.
+
+Spur bench
+~~~~~~~~~~
+
+The band and vctrl search took seven ring runs a sample, about a third of it. The bench now uses the preset's line search (``find_band_vctrl``) on its own short ring runs, which takes four or five. The spur run (45.9 ns) and the two AC decks are unchanged.
+
+================================ ============================== ==============================
+Sample at slow                   Before (commit 4837ca3)        After
+================================ ============================== ==============================
+1: band, vctrl, code             10, 0.5480 V, 3                10, 0.5483 V, 3
+1: sideband (dBc), fring (MHz)   -54.63, 533.439                -54.64, 533.515
+2: band, vctrl, code             10, 0.5374 V, 3                10, 0.5377 V, 3
+2: sideband (dBc), fring (MHz)   -59.41, 533.429                -59.43, 533.500
+3: band, vctrl, code             10, 0.5462 V, 3                10, 0.5465 V, 3
+3: sideband (dBc), fring (MHz)   -50.80, 533.438                -50.79, 533.507
+Ring runs a sample               7                              4, 5, 4
+bench_cpu_minutes                1.48, 1.61, 1.90               1.22, 1.77, 1.24
+================================ ============================== ==============================
+
+The three samples took 4.99 CPU minutes before and 4.23 after, 15 % less. Against the CI run's 14.3 minutes for ten samples that is about 12.2, still above the share.
+
+Model bench
+~~~~~~~~~~~
+
+At tt (``signoff sim`` on commit 4837ca3, 9.44 CPU minutes) the characterisation took 459 CPU seconds, the jitter part about 95 and the model 12. Of the characterisation, by each deck's share of the logs' elapsed times, the tank chirps took about 145 s over the three temperatures, the ring staircases 117, the peak detector 56, the pump, filter and buffer deck 46, the PFD 36, the window comparator 27, the ring-downs 26 and the AC resonances 7. Each of these has been cut before (above), and what is left is set by a figure. The chirp's length follows from its rate, which may not rise (45 % a 100 ns narrowed the lock width), and its span of +-15 % with 3 % to spare, which the codes' own detunings (-6.8 to +9.7 % at tt) and the lock range at 125 C need. The middle temperature at slow and fast cannot go either, since the model takes its entries at exactly one or three temperatures. No cut was made, and the bench stays above its share.

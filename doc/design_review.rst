@@ -45,7 +45,7 @@ First review
      - major
      - Keep the centre of the codes at the highest level; averaging detector (about 50 ns).
      - swing bench with the trim's rule; logic bench case with a flat-topped table.
-     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench keeps the centre of the codes that follow by their phase drift from 15 to 50 ns with the ring settled or driven by ideal phases (25 to 90 ns before the second cut of the CI time, and 25 to 125 ns before the first), which agreed with the level ranking in every run so far but can differ where the swing peaks away from the middle (the tank swing bench document).
+     - The trim keeps the centre of the codes at the highest level that also pass the tank count. Logic bench case tank_flat_top passes. The swing bench keeps the centre of the codes that follow by their phase drift from 15 to 40 ns with the ring settled or driven by ideal phases (15 to 50 ns before the CPU shares' cut, 25 to 90 ns before the second cut of the CI time, and 25 to 125 ns before the first), which agreed with the level ranking in every run so far but can differ where the swing peaks away from the middle (the tank swing bench document).
    * - R6
      - MASH quantisation jitter 21 to 32 ps rms, and a period-three spur at 16/3.
      - major
