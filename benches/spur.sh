@@ -56,14 +56,17 @@ tank_ac() {
 }
 : > tank_resonance.txt
 tank_ac tank_ac_ends 0 15
-predicted=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" '
+# The nearest code on the line and its neighbour on the target's side
+prediction=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" '
   $1 == 0 { a = $2 } $1 == 15 { b = $2 }
   END { if (!(a > b && b > 0)) exit 1
-        k = int(15 * (1 / f^2 - 1 / a^2) / (1 / b^2 - 1 / a^2) + 0.5)
-        print (k < 0) ? 0 : (k > 15) ? 15 : k }' tank_resonance.txt) ||
+        x = 15 * (1 / f^2 - 1 / a^2) / (1 / b^2 - 1 / a^2); k = int(x + 0.5)
+        k = (k < 0) ? 0 : (k > 15) ? 15 : k
+        print k, (x > k) ? 1 : -1 }' tank_resonance.txt) ||
   { echo "spur: the bank does not tune (tank_resonance.txt)" >&2; exit 1; }
+read -r predicted side <<< "$prediction"
 near=()
-for code in $((predicted - 1)) "$predicted" $((predicted + 1)); do
+for code in "$predicted" $((predicted + side)); do
   if (( code > 0 && code < 15 )); then near+=("$code"); fi
 done
 if (( ${#near[@]} > 0 )); then tank_ac tank_ac_near "${near[@]}"; fi

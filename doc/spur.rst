@@ -11,7 +11,7 @@ The bench
 Each sample runs these steps on its own devices:
 
 1. The band and vctrl for 533.33 MHz, by the preset's line search (``find_band_vctrl``, as in the swing bench). Bands 0 and 31 run at 0.575 V, a straight line in the period between them predicts the band, and its neighbour on the target's side runs too unless the line puts it farther from the target by more than a tenth of a step. The nearer count is kept, and vctrl comes from a secant between the kept band's run and a second run 50 mV towards the target. That is four or five ring runs, where the binary search over ``band[4:0]`` and two secant steps took seven. The ring runs are 26 ns long with a 25 ps step and counted from 14 ns (about six periods), a third of the preset's own runs. From its operating point the ring needs about 14 ns to come within 0.02 % of its final count, which moves neither the band nor the spur.
-2. The tank code, as the code whose small-signal tank resonance lies nearest 1.60 GHz. AC runs sweep the tank with every phase held high, so that the tail splits evenly over the arms as in the free-running tank. Since 1/f^2 of the resonance is linear in the code (to 0.06 % at tt, against 1.3 % between codes), codes 0 and 15 predict the nearest code, and only that code and its two neighbours are swept besides. Both AC decks hold the same netlist in the same order under the sample's seed. Sweeping all 16 codes took about a third of a sample's CPU. This stands in for a search of the codes that follow, which would add several tank runs to each sample. At the slow corner and 125 C the drawn core's free-running tank does not start at code 0 (its differential voltage decays to microvolts within 8 ns, with and without mismatch), which first stopped the preset's search there, and the preset scripts now take that code's small-signal resonance in its place. The calibration logic keeps the code of largest swing among those that follow, which lies near resonance. At slow the model's cold start keeps code 5, and this rule gives 4 on the schematic combiner and 3 on the extracted one. At tt it gives 7 on the schematic, where the centre of the codes that follow was 8 (range bench).
+2. The tank code, as the code whose small-signal tank resonance lies nearest 1.60 GHz. AC runs sweep the tank with every phase held high, so that the tail splits evenly over the arms as in the free-running tank. Since 1/f^2 of the resonance is linear in the code (to 0.06 % at tt, against 1.3 % between codes), codes 0 and 15 predict the nearest code, and only that code and its neighbour on the target's side are swept besides (its two neighbours until the CPU shares were cut, the characterisation document). Both AC decks hold the same netlist in the same order under the sample's seed. Sweeping all 16 codes took about a third of a sample's CPU. This stands in for a search of the codes that follow, which would add several tank runs to each sample. At the slow corner and 125 C the drawn core's free-running tank does not start at code 0 (its differential voltage decays to microvolts within 8 ns, with and without mismatch), which first stopped the preset's search there, and the preset scripts now take that code's small-signal resonance in its place. The calibration logic keeps the code of largest swing among those that follow, which lies near resonance. At slow the model's cold start keeps code 5, and this rule gives 4 on the schematic combiner and 3 on the extracted one. At tt it gives 7 on the schematic, where the centre of the codes that follow was 8 (range bench).
 3. The spur run, 45.9 ns of the ring (98.4 ns and before that 157.5 ns until the CI time was cut), V-to-I, bias and ring buffers with the combiner, coil, peak detector and disabled output buffer (``tank_side``), untrimmed. The run uses trap with its step held to 12.5 ps (50 steps a tank cycle), and the record is put on a fixed 12.5 ps grid (``linearize``) before it is written. The six phases are kept in the record beside the tank voltage.
 
 The tank must follow three times the ring over the window to within 5e-4, or the bench fails, because a tank that slips spreads its carrier over the sidebands. A slip costs a whole cycle of the window's 48, 2 % of the frequency. From 15 ns the tank's phase still settles by about 0.006 cycle over the window (1.3e-4 in the first two samples), so the 1e-4 that served the window from 30 ns would fail a tank that follows. The combiner comes from ``$SIGNOFF_NETLIST``, so it is the drawn cell extracted with capacitance once its layout is in the configuration, and the schematic before that.
