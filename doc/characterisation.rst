@@ -272,22 +272,23 @@ A shorter hold of each band in the band sweep (5.5 periods instead of 6) was rea
 Spur bench
 ~~~~~~~~~~
 
-The band and vctrl search took seven ring runs a sample, about a third of it. The bench now uses the preset's line search (``find_band_vctrl``) on its own short ring runs, which takes four or five. The spur run (45.9 ns) and the two AC decks are unchanged.
+The band and vctrl search took seven ring runs a sample, about a third of it. The bench now uses the preset's line search (``find_band_vctrl``) on its own short ring runs, which takes four or five (commit 4dc7690). The second AC deck then ran the code that the bank's line puts nearest 1.60 GHz and both its neighbours, and it now runs that code and its neighbour on the target's side (commit e25cde3), since the line lies within 0.2 % of every code's resonance and codes lie 1.3 % apart. The spur run (45.9 ns) is unchanged.
 
-================================ ============================== ==============================
-Sample at slow                   Before (commit 4837ca3)        After
-================================ ============================== ==============================
-1: band, vctrl, code             10, 0.5480 V, 3                10, 0.5483 V, 3
-1: sideband (dBc), fring (MHz)   -54.63, 533.439                -54.64, 533.515
-2: band, vctrl, code             10, 0.5374 V, 3                10, 0.5377 V, 3
-2: sideband (dBc), fring (MHz)   -59.41, 533.429                -59.43, 533.500
-3: band, vctrl, code             10, 0.5462 V, 3                10, 0.5465 V, 3
-3: sideband (dBc), fring (MHz)   -50.80, 533.438                -50.79, 533.507
-Ring runs a sample               7                              4, 5, 4
-bench_cpu_minutes                1.48, 1.61, 1.90               1.22, 1.77, 1.24
-================================ ============================== ==============================
+================================ ======================== ======================== ========================
+Sample at slow                   Before (commit 4837ca3)  Line search              Two AC codes
+================================ ======================== ======================== ========================
+1: band, vctrl, code             10, 0.5480 V, 3          10, 0.5483 V, 3          10, 0.5483 V, 3
+1: sideband (dBc), fring (MHz)   -54.63, 533.439          -54.64, 533.515          -54.64, 533.515
+2: band, vctrl, code             10, 0.5374 V, 3          10, 0.5377 V, 3          10, 0.5377 V, 3
+2: sideband (dBc), fring (MHz)   -59.41, 533.429          -59.43, 533.500          -59.43, 533.500
+3: band, vctrl, code             10, 0.5462 V, 3          10, 0.5465 V, 3          10, 0.5465 V, 3
+3: sideband (dBc), fring (MHz)   -50.80, 533.438          -50.79, 533.507          -50.79, 533.507
+Ring runs a sample               7                        4, 5, 4                  4, 5, 4
+AC codes a sample                5                        5                        4
+bench_cpu_minutes                1.48, 1.61, 1.90         1.22, 1.77, 1.24         1.09, 1.11, 1.04
+================================ ======================== ======================== ========================
 
-The three samples took 4.99 CPU minutes before and 4.23 after, 15 % less. Against the CI run's 14.3 minutes for ten samples that is about 12.2, still above the share.
+The three samples took 4.99, 4.23 and 3.24 CPU minutes, but the machine's load fell between the runs, so the last ratio overstates the cut. By the steps' times in the results table of the ring spur document (a ring run about 3.3 s, an AC code about 2.2 s, the spur run 37 s), a sample goes from about 71 to 61 CPU seconds, so ten samples would take about 12.2 CPU minutes against the CI run's 14.3, still a little above the share. The spur run itself is more than half of it.
 
 Model bench
 ~~~~~~~~~~~
