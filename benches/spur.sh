@@ -1,13 +1,11 @@
 #!/usr/bin/env bash
-# Ring spur at the tank: fout - fring and fout + fring against the carrier, one mismatch sample a run
+# Ring spur at the tank, one mismatch sample a run
 source benches/lib.sh
 source "$root/benches/presets.sh"
 
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# Short ring run for the searches, counted from 14 ns to 26 ns (about 6 periods). From its
-# operating point the ring comes within 0.02 % of its final count by 14 ns (range bench), so
-# these read the band and vctrl as the preset's runs of 80 ns do, at a third of the CPU.
+# Short ring run for the searches
 spur_ring() {
   local name=$1 vctrl=$2 band=$3
   {
@@ -27,49 +25,16 @@ spur_ring() {
   "$meas" freq "$name.txt" --col 'v(ckring)' --from 14e-9 --to 26e-9 --level "$half" | awk '{ print $3 }'
 }
 
-# Band at 0.575 V by the preset's binary search. Each band is run once, so the last two
-# bands come from the search itself.
-declare -A band_hz=()
-band_freq() {
-  local band=$1
-  [ -n "${band_hz[$band]:-}" ] || band_hz[$band]=$(spur_ring "band_$band" 0.575 "$band")
-  echo "band $band ${band_hz[$band]}" >> search.txt
-}
-
-: > search.txt
-low=0 high=31
-while (( high - low > 1 )); do
-  mid=$(( (low + high) / 2 ))
-  band_freq "$mid"
-  if awk -v f="${band_hz[$mid]}" -v t="$ring_target_hz" 'BEGIN { exit !(f > t) }'; then low=$mid; else high=$mid; fi
-done
-band_freq "$low"
-band_freq "$high"
-band=$(awk -v a="${band_hz[$low]}" -v b="${band_hz[$high]}" -v t="$ring_target_hz" -v la="$low" -v lb="$high" \
-  'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }')
-
-# vctrl by two secant steps from the band's run at 0.575 V, as the preset's find_vctrl
-v1=0.575 f1=${band_hz[$band]}
-v2=$(awk -v f="$f1" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f > t) ? 0.475 : 0.675 }')
-f2=$(spur_ring vc_a "$v2" "$band")
-v3=$(awk -v v1=$v1 -v v2="$v2" -v f1="$f1" -v f2="$f2" -v t="$ring_target_hz" \
-  'BEGIN { if (f2 == f1) exit 1; printf "%.4f", v1 + (t - f1) * (v2 - v1) / (f2 - f1) }') ||
-  { echo "spur: the ring did not move between vctrl $v1 and $v2" >&2; exit 1; }
-f3=$(spur_ring vc_b "$v3" "$band")
-vctrl=$(awk -v v2="$v2" -v v3="$v3" -v f2="$f2" -v f3="$f3" -v t="$ring_target_hz" \
-  'BEGIN { if (f3 == f2) exit 1; printf "%.4f", v3 + (t - f3) * (v2 - v3) / (f2 - f3) }') ||
-  { echo "spur: the ring did not move between vctrl $v2 and $v3" >&2; exit 1; }
-echo "vctrl $v2 $f2" >> search.txt
-echo "vctrl $v3 $f3" >> search.txt
+# Band and vctrl by the preset's line search on the short ring runs
+ring_run() { spur_ring "$1" "$2" "$3" | tee "$1.fring"; }
+setting=$(find_band_vctrl)
+read -r band vctrl <<< "$setting"
+[ -n "${vctrl:-}" ] || { echo "spur: no band and vctrl from the ring runs" >&2; exit 1; }
+for run in band_*.fring vc_*.fring; do echo "${run%.fring} $(cat "$run")"; done > search.txt
 awk -v v="$vctrl" 'BEGIN { exit !(v > 0.2 && v < 1.0) }' ||
   { echo "spur: vctrl search ended at $vctrl V" >&2; exit 1; }
 
-# Tank code: the code whose small-signal tank resonance lies nearest three times the target,
-# with every phase held high. 1/f^2 of the resonance is linear in the code (to 0.06 % at tt,
-# against 1.3 % between codes), so codes 0 and 15 predict the nearest code, and only it and
-# its two neighbours are swept besides. Both decks hold the same netlist in the same order
-# under the sample's seed. A search of the codes that follow would add several tank runs to
-# each sample.
+# Tank code nearest three times the target by its small-signal resonance
 tank_ac() {
   local name=$1
   shift
@@ -91,14 +56,17 @@ tank_ac() {
 }
 : > tank_resonance.txt
 tank_ac tank_ac_ends 0 15
-predicted=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" '
+# The nearest code on the line and its neighbour on the target's side
+prediction=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" '
   $1 == 0 { a = $2 } $1 == 15 { b = $2 }
   END { if (!(a > b && b > 0)) exit 1
-        k = int(15 * (1 / f^2 - 1 / a^2) / (1 / b^2 - 1 / a^2) + 0.5)
-        print (k < 0) ? 0 : (k > 15) ? 15 : k }' tank_resonance.txt) ||
+        x = 15 * (1 / f^2 - 1 / a^2) / (1 / b^2 - 1 / a^2); k = int(x + 0.5)
+        k = (k < 0) ? 0 : (k > 15) ? 15 : k
+        print k, (x > k) ? 1 : -1 }' tank_resonance.txt) ||
   { echo "spur: the bank does not tune (tank_resonance.txt)" >&2; exit 1; }
+read -r predicted side <<< "$prediction"
 near=()
-for code in $((predicted - 1)) "$predicted" $((predicted + 1)); do
+for code in "$predicted" $((predicted + side)); do
   if (( code > 0 && code < 15 )); then near+=("$code"); fi
 done
 if (( ${#near[@]} > 0 )); then tank_ac tank_ac_near "${near[@]}"; fi
@@ -108,12 +76,8 @@ tank_code=$(awk -v f="$(awk -v r="$ring_target_hz" 'BEGIN { print 3 * r }')" \
    END { if (code == "") exit 1; print code }' tank_resonance.txt) ||
   { echo "spur: no tank resonance inside the AC sweep (tank_resonance.txt)" >&2; exit 1; }
 
-# The spur run. The window starts at 15 ns, once the ring's bias and the tank have settled,
-# and holds 16 ring periods, the fewest that the measure takes. On 160 ns records of samples 5
-# and 9 at slow, this window read both sidebands within 0.02 dB of 68 periods from 30 ns.
-# 50 steps a tank cycle with trap, and the record is put on the same fixed 12.5 ps grid for
-# the FFT. The six phases stay in the record, so that their edge timing can be read beside
-# the spur.
+# Spur run
+# The window holds 16 ring periods from 15 ns, the fewest that the sideband measure takes.
 window_from=15e-9
 stop_ns=$(awk -v r="$ring_target_hz" 'BEGIN { printf "%.1f", 15 + 16.5 / r * 1e9 }')
 {
@@ -136,9 +100,8 @@ spice spur
 
 fring=$("$meas" freq spur.txt --col 'v(ckring)' --from $window_from --to "${stop_ns}e-9" --level "$half" | awk '{ print $3 }')
 ftank=$("$meas" freq spur.txt --col vd --from $window_from --to "${stop_ns}e-9" --level 0 | awk '{ print $3 }')
-# A tank that slips loses a whole cycle in the window's 48, 2 % of its frequency. The check
-# allows 5e-4 (0.024 cycle), because from 15 ns the tank's phase still settles by about 0.006
-# cycle over the window (1.3e-4 in samples 1 and 2), where 1e-4 served the window from 30 ns.
+# A slipping tank loses a cycle in the window's 48 (2 %). The check allows 5e-4, because
+# from 15 ns the tank's phase still settles by about 0.006 cycle over the window.
 awk -v r="$fring" -v t="$ftank" 'BEGIN { e = t / (3 * r) - 1; exit !(e < 5e-4 && e > -5e-4) }' ||
   { echo "spur: the tank runs at $ftank Hz, not three times the ring's $fring Hz" >&2; exit 1; }
 carrier=$(awk -v r="$fring" 'BEGIN { printf "%.9e", 3 * r }')
