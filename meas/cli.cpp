@@ -25,7 +25,7 @@ FILE is ngspice wrdata output written with 'set wr_singlescale' and
 in seconds. Results are printed as 'name = number' lines. Any missing,
 empty or garbled input, unknown column, too few edges or NaN is an error
 (message on stderr, exit status 2). 'range' exits with 1 when no band
-holds the target.
+holds the target, and 'rotation' when the words follow no rotation.
 
   edges FILE --col C --level L [--falling] [--from T0] [--to T1] [--list]
       Threshold crossings, linear between samples. Prints edges_count,
@@ -79,15 +79,28 @@ holds the target.
       becomes the larger of the two, and compare_zero_change_mv and
       compare_zero_change_with_mv give each run's change over the pairs.
 
-  charge FILE --ref C --div C --level L --i I [--min-error-ps 100] [--out F]
+  charge FILE --ref C --div C --level L (--i I | --node COL=FARADS [--node ...])
+         [--min-error-ps 100] [--out F]
       Net charge of the current I in each reference cycle, from half-way
       after the previous reference edge to half-way before the next (the
       first from the record's start, the last left out), beside the cycle's
-      error as lock pairs it. A cycle with an error larger than
-      --min-error-ps in size must carry charge of the error's sign (a
+      error as lock pairs it. With --node instead of --i the charge is the
+      sum over the nodes of FARADS times the change of COL over the same
+      window, e.g. --node 'v(vctrl)=1.27e-12'. A cycle with an error larger
+      than --min-error-ps in size must carry charge of the error's sign (a
       divider that lags needs positive charge). Prints charge_cycles,
       charge_checked and charge_sign_misses. --out writes 'time_s error_ps
       charge_fc' a cycle. No checked cycle is an error.
+
+  start-mean TABLE [--cycles 3] [--from T0]
+      TABLE as 'lock --out' writes it. Mean of error_ps over the first
+      --cycles rows later than T0 (default: from the first row). Prints
+      start_mean_ps.
+
+  zero-change TABLE --v0 V [--cycle 12] [--name N] [--fall]
+      zero_v of the --cycle-th row of TABLE (counted from 1) less V, in mV,
+      or with --fall V less zero_v. Prints N, by default zero_change_mv
+      (zero_fall_mv with --fall).
 
   range FILE [--target 1.6e9]
       FILE has one row a band, 'band f_low_hz f_high_hz' ('#' starts a
@@ -107,6 +120,22 @@ holds the target.
       largest peak amplitude within half a bin of its frequency. Prints
       carrier_dbv (dB re 1 V peak), sideband_low_dbc, sideband_high_dbc,
       sideband_dbc (the larger of the two) and sideband_periods.
+
+  worst FILE --key K [--key K ...] --name N
+  sum FILE --key K [--key K ...] --name N
+  difference FILE --key A --less B --name N
+      FILE holds 'name = value' lines, and lines of any other form or name
+      are passed over. Every key must appear exactly once with a finite
+      number. Prints N, the largest of the values (4 decimals), their sum
+      (an integer sum as an integer) or A - B (6 decimals).
+
+  rotation FILE --cycle 6,6,4 [--first N]
+      FILE holds one non-negative integer a line, as 'count --moduli'
+      writes it. Its first N words (default: the cycle's length) must
+      follow the cycle from some offset k, word i being element
+      (k + i) mod length of the cycle, so for 6,6,4 they start 6,6,4
+      (k = 0), 6,4,6 (k = 1) or 4,6,6 (k = 2). Prints rotation_offset, the
+      smallest such k. Words that follow no rotation give exit status 1.
 
   ripple FILE --col C --period P --from T0 --periods N [--kv K]
       Ripple of C over N whole periods after its drift is removed: its
@@ -183,9 +212,15 @@ const std::vector<std::pair<std::string, Syntax>> commands = {
     {"mean", {{"col", "from", "to"}, {}}},
     {"count", {{"clk", "div", "level", "word", "settle", "moduli"}, {}}},
     {"compare", {{"with", "step-ps", "from", "from-with", "mean"}, {"zero"}}},
-    {"charge", {{"ref", "div", "level", "i", "min-error-ps", "out"}, {}}},
+    {"charge", {{"ref", "div", "level", "i", "node", "min-error-ps", "out"}, {}}},
     {"range", {{"target"}, {}}},
     {"sideband", {{"col", "carrier", "offset", "from", "to"}, {}}},
+    {"worst", {{"key", "name"}, {}}},
+    {"sum", {{"key", "name"}, {}}},
+    {"difference", {{"key", "less", "name"}, {}}},
+    {"start-mean", {{"cycles", "from"}, {}}},
+    {"zero-change", {{"v0", "cycle", "name"}, {"fall"}}},
+    {"rotation", {{"cycle", "first"}, {}}},
 };
 
 Options parse(const std::vector<std::string>& args)
@@ -235,6 +270,15 @@ void print(std::ostream& out, const std::string& name, double value)
 }
 
 namespace {
+
+void print_fixed(std::ostream& out, const std::string& name, double value, int decimals)
+{
+    if (!std::isfinite(value))
+        throw std::runtime_error(name + " is not a finite number");
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    out << name << " = " << text << "\n";
+}
 
 std::vector<double> edges_in(const std::vector<double>& edges, double from, double to)
 {
@@ -489,7 +533,25 @@ int charge_command(const Options& options, std::ostream& out)
         throw std::runtime_error("charge: --min-error-ps must not be negative");
     auto ref = crossings(time, wave.column(options.text("ref")), level, Edge::rising);
     auto div = crossings(time, wave.column(options.text("div")), level, Edge::rising);
-    ChargeResult result = cycle_charges(time, wave.column(options.text("i")), ref, div, min_error);
+    bool by_current = options.has("i");
+    if (by_current == options.has("node"))
+        throw std::runtime_error("charge: give either --i or --node, not both or neither");
+
+    ChargeResult result;
+    if (by_current) {
+        result = cycle_charges(time, wave.column(options.text("i")), ref, div, min_error);
+    } else {
+        std::vector<Capacitor> nodes;
+        for (const auto& node : options.all("node")) {
+            size_t equals = node.rfind('=');
+            double farads;
+            if (equals == std::string::npos || equals == 0 || !parse_number(node.substr(equals + 1), farads)
+                || !(farads > 0))
+                throw std::runtime_error("charge: --node '" + node + "' is not COL=FARADS with FARADS above 0");
+            nodes.push_back({wave.column(node.substr(0, equals)), farads});
+        }
+        result = capacitor_charges(time, nodes, ref, div, min_error);
+    }
     if (result.checked == 0)
         throw std::runtime_error("charge: no cycle has an error above the threshold, so no sign was checked");
 
@@ -560,6 +622,112 @@ int sideband_command(const Options& options, std::ostream& out)
     return 0;
 }
 
+std::vector<std::string> distinct_keys(const Options& options)
+{
+    auto keys = options.all("key");
+    if (keys.empty())
+        throw std::runtime_error(options.command + ": --key is required");
+    for (size_t j = 0; j < keys.size(); ++j)
+        for (size_t i = 0; i < j; ++i)
+            if (keys[i] == keys[j])
+                throw std::runtime_error(options.command + ": --key " + keys[j] + " given twice");
+    return keys;
+}
+
+int worst_command(const Options& options, std::ostream& out)
+{
+    std::string name = options.text("name");
+    auto values = read_figures(options.file, distinct_keys(options));
+    print_fixed(out, name, *std::max_element(values.begin(), values.end()), 4);
+    return 0;
+}
+
+int sum_command(const Options& options, std::ostream& out)
+{
+    std::string name = options.text("name");
+    double total = 0;
+    for (double value : read_figures(options.file, distinct_keys(options)))
+        total += value;
+    if (total == std::floor(total) && std::fabs(total) < 1e15)
+        print_fixed(out, name, total + 0.0, 0);
+    else
+        print(out, name, total);
+    return 0;
+}
+
+int difference_command(const Options& options, std::ostream& out)
+{
+    std::string name = options.text("name");
+    auto values = read_figures(options.file, {options.text("key"), options.text("less")});
+    print_fixed(out, name, values[0] - values[1], 6);
+    return 0;
+}
+
+int start_mean_command(const Options& options, std::ostream& out)
+{
+    size_t cycles = options.count("cycles", 3);
+    double from = options.number("from", -HUGE_VAL);
+    print_fixed(out, "start_mean_ps", start_mean(read_error_table(options.file), from, cycles), 2);
+    return 0;
+}
+
+int zero_change_command(const Options& options, std::ostream& out)
+{
+    double v0 = options.number("v0");
+    size_t cycle = options.count("cycle", 12);
+    bool fall = options.flags.count("fall") > 0;
+    std::string name = options.text("name", fall ? "zero_fall_mv" : "zero_change_mv");
+    ErrorTable table = read_error_table(options.file);
+    if (table.zero.size() != table.time.size())
+        throw std::runtime_error("zero-change: " + options.file + " has no zero_v column");
+    if (table.zero.size() < cycle)
+        throw std::runtime_error("zero-change: " + options.file + " has " + std::to_string(table.zero.size())
+                                 + " rows, fewer than " + std::to_string(cycle));
+    double change = table.zero[cycle - 1] - v0;
+    print_fixed(out, name, (fall ? -change : change) * 1e3, 6);
+    return 0;
+}
+
+std::string joined(const std::vector<int>& words)
+{
+    std::string text;
+    for (size_t i = 0; i < words.size(); ++i)
+        text += (i ? "," : "") + std::to_string(words[i]);
+    return text;
+}
+
+int rotation_command(const Options& options, std::ostream& out, std::ostream& err)
+{
+    std::string list = options.text("cycle");
+    std::vector<int> cycle;
+    for (size_t start = 0; start <= list.size();) {
+        size_t comma = list.find(',', start);
+        if (comma == std::string::npos)
+            comma = list.size();
+        int word;
+        if (!parse_word(list.substr(start, comma - start), word))
+            throw std::runtime_error("rotation: --cycle '" + list + "' is not a list of integers");
+        cycle.push_back(word);
+        start = comma + 1;
+    }
+    size_t first = options.count("first", cycle.size());
+
+    std::vector<int> words = read_words(options.file);
+    if (words.size() < first)
+        throw std::runtime_error("rotation: " + options.file + " has " + std::to_string(words.size())
+                                 + " words, fewer than " + std::to_string(first));
+    words.resize(first);
+
+    int offset = rotation_offset(words, cycle);
+    if (offset < 0) {
+        err << "amelok-meas: rotation: the first " << first << " words " << joined(words)
+            << " are not a rotation of " << joined(cycle) << "\n";
+        return 1;
+    }
+    print(out, "rotation_offset", double(offset));
+    return 0;
+}
+
 }
 
 int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -590,6 +758,18 @@ int run_meas(const std::vector<std::string>& args, std::ostream& out, std::ostre
             return charge_command(options, out);
         if (options.command == "sideband")
             return sideband_command(options, out);
+        if (options.command == "worst")
+            return worst_command(options, out);
+        if (options.command == "sum")
+            return sum_command(options, out);
+        if (options.command == "difference")
+            return difference_command(options, out);
+        if (options.command == "start-mean")
+            return start_mean_command(options, out);
+        if (options.command == "zero-change")
+            return zero_change_command(options, out);
+        if (options.command == "rotation")
+            return rotation_command(options, out, err);
         return range_command(options, out, err);
     } catch (const std::exception& error) {
         err << "amelok-meas: " << error.what() << "\n";

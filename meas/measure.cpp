@@ -163,9 +163,10 @@ TrajectoryResult compare_trajectories(const ErrorTable& a, double from_a, const 
     return result;
 }
 
-ChargeResult cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
-                           const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
-                           double min_error)
+// Cycle windows and sign checks shared by the current and the capacitor forms
+template <typename Charge>
+static ChargeResult charges_by_cycle(const std::vector<double>& time, const std::vector<double>& ref_edges,
+                                     const std::vector<double>& div_edges, double min_error, Charge charge)
 {
     if (ref_edges.size() < 2)
         throw std::runtime_error("too few reference edges: " + std::to_string(ref_edges.size()));
@@ -180,7 +181,7 @@ ChargeResult cycle_charges(const std::vector<double>& time, const std::vector<do
         CycleCharge cycle;
         cycle.time = ref_edges[k];
         cycle.error = lock.errors[k];
-        cycle.charge = window_average(time, current, from, to) * (to - from);
+        cycle.charge = charge(from, to);
         if (std::fabs(cycle.error) > min_error) {
             ++result.checked;
             if (cycle.charge * cycle.error <= 0)
@@ -191,6 +192,127 @@ ChargeResult cycle_charges(const std::vector<double>& time, const std::vector<do
     if (result.cycles.empty())
         throw std::runtime_error("the record holds no whole reference cycle");
     return result;
+}
+
+ChargeResult cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
+                           const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                           double min_error)
+{
+    return charges_by_cycle(time, ref_edges, div_edges, min_error, [&](double from, double to) {
+        return window_average(time, current, from, to) * (to - from);
+    });
+}
+
+ChargeResult capacitor_charges(const std::vector<double>& time, const std::vector<Capacitor>& nodes,
+                               const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                               double min_error)
+{
+    if (nodes.empty())
+        throw std::runtime_error("no capacitor nodes");
+    return charges_by_cycle(time, ref_edges, div_edges, min_error, [&](double from, double to) {
+        check_window(time, from, to);
+        double charge = 0;
+        for (const auto& node : nodes)
+            charge += node.farads * (value_at(time, node.voltage, to) - value_at(time, node.voltage, from));
+        return charge;
+    });
+}
+
+double start_mean(const ErrorTable& table, double from, size_t cycles)
+{
+    if (cycles < 1)
+        throw std::runtime_error("the start mean needs at least one cycle");
+    size_t start = first_after(table, from);
+    if (table.time.size() - start < cycles)
+        throw std::runtime_error(std::to_string(table.time.size() - start) + " rows after the start, fewer than "
+                                 + std::to_string(cycles));
+    double sum = 0;
+    for (size_t k = start; k < start + cycles; ++k)
+        sum += table.error[k];
+    return sum / double(cycles);
+}
+
+static std::vector<std::string> fields_of(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> fields;
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+std::vector<double> read_figures(const std::string& path, const std::vector<std::string>& keys)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    std::vector<double> values(keys.size());
+    std::vector<size_t> found(keys.size(), 0);
+    std::string line;
+    size_t number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        auto fields = fields_of(line);
+        if (fields.size() < 2 || fields[1] != "=")
+            continue;
+        for (size_t j = 0; j < keys.size(); ++j) {
+            if (fields[0] != keys[j])
+                continue;
+            std::string where = path + ":" + std::to_string(number) + ": ";
+            if (found[j]++)
+                throw std::runtime_error(where + keys[j] + " appears twice");
+            if (fields.size() != 3 || !parse_number(fields[2], values[j]))
+                throw std::runtime_error(where + keys[j] + " is not a finite number: '" + line + "'");
+        }
+    }
+    for (size_t j = 0; j < keys.size(); ++j)
+        if (!found[j])
+            throw std::runtime_error(path + ": no " + keys[j]);
+    return values;
+}
+
+bool parse_word(const std::string& text, int& value)
+{
+    if (text.empty() || text.size() > 9 || text.find_first_not_of("0123456789") != std::string::npos)
+        return false;
+    value = std::stoi(text);
+    return true;
+}
+
+std::vector<int> read_words(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    std::vector<int> words;
+    std::string line;
+    size_t number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        auto fields = fields_of(line);
+        int word;
+        if (fields.size() != 1 || !parse_word(fields[0], word))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected one integer, got '" + line + "'");
+        words.push_back(word);
+    }
+    if (words.empty())
+        throw std::runtime_error(path + ": no words");
+    return words;
+}
+
+int rotation_offset(const std::vector<int>& words, const std::vector<int>& cycle)
+{
+    if (cycle.empty())
+        throw std::runtime_error("the cycle is empty");
+    for (size_t k = 0; k < cycle.size(); ++k) {
+        bool match = true;
+        for (size_t i = 0; i < words.size() && match; ++i)
+            match = words[i] == cycle[(k + i) % cycle.size()];
+        if (match)
+            return int(k);
+    }
+    return -1;
 }
 
 std::vector<int> divider_counts(const std::vector<double>& clock_edges, const std::vector<double>& div_edges)

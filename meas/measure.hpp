@@ -69,6 +69,31 @@ ChargeResult cycle_charges(const std::vector<double>& time, const std::vector<do
                            const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
                            double min_error);
 
+// The same cycles with the charge taken from capacitor voltages: the sum of C times each
+// node's change over the cycle's window
+struct Capacitor {
+    std::vector<double> voltage;
+    double farads = 0;
+};
+
+ChargeResult capacitor_charges(const std::vector<double>& time, const std::vector<Capacitor>& nodes,
+                               const std::vector<double>& ref_edges, const std::vector<double>& div_edges,
+                               double min_error);
+
+// Mean error of the first cycles rows after from
+double start_mean(const ErrorTable& table, double from, size_t cycles);
+
+// Values of 'name = value' lines for the keys, in their order. Every key must appear exactly
+// once with a finite number; lines of any other form or name are passed over.
+std::vector<double> read_figures(const std::string& path, const std::vector<std::string>& keys);
+
+// A non-negative integer of up to nine digits, and a file of them, one a line
+bool parse_word(const std::string& text, int& value);
+std::vector<int> read_words(const std::string& path);
+
+// Smallest k for which words[i] == cycle[(k + i) mod length] over all words, or -1
+int rotation_offset(const std::vector<int>& words, const std::vector<int>& cycle);
+
 // (count - 1) / (last - first) over the edges inside [from, to]
 double edge_frequency(const std::vector<double>& edges, double from, double to);
 
