@@ -9,7 +9,8 @@ CORNER ?= tt
 
 .PHONY: all test tables loop loop-full model range behav signoff pending setup clean
 
-all: build/bin/amelok-meas build/bin/amelok-model build/rtl/mash_cosim.vvp build/rtl/divider_model.vvp build/rtl/icp_for_band.vvp
+all: build/bin/amelok-meas build/bin/amelok-model build/rtl/mash_cosim.vvp build/rtl/mash_cosim_loaded.vvp \
+  build/rtl/mash_state.vvp build/rtl/divider_model.vvp build/rtl/icp_for_band.vvp
 
 include meas/meas.mk
 include rtl/rtl.mk
@@ -25,6 +26,15 @@ test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-tes
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ benches/icp_for_band.sv rtl/icp_table.sv
+
+# The loop decks' MASH, started inside its cycle from the state that the state program prints
+build/rtl/mash_cosim_loaded.vvp: benches/mash/mash_cosim_loaded.sv benches/mash/mash_loaded.sv rtl/mash.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/mash_state.vvp: benches/mash/mash_state.sv rtl/mash.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # The characterisation's own measurement steps on known inputs
 .PHONY: characterise-test
@@ -51,7 +61,8 @@ swing-test:
 range-test:
 	bash benches/range.sh test
 
-# The loop preset's tank code from set verdicts, and broken verdicts
+# The loop preset's tank code from set verdicts, the start placement and the loaded MASH on
+# known answers, and broken inputs
 .PHONY: loop-test
 loop-test:
 	bash benches/loop.sh test
@@ -63,6 +74,9 @@ loop: all setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop/spec/loop/$(CORNER) \
 	  "loop bench, settling run at $(CORNER) (behavioural oscillator and divider, transistor PFD, pump and filter)"
+	build/venv/bin/python doc/plots.py steps $(SIMDIR).loop/spec/loop/$(CORNER) \
+	  "loop bench at $(CORNER) on commit $$(git rev-parse --short HEAD), whole transistor step runs from the pinned state" \
+	  --out doc/step_runs_$(CORNER).png
 
 # The whole transistor loop for 1.5 us: over an hour of CPU at tt, so never in CI
 loop-full: all setup layout

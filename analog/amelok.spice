@@ -6,9 +6,7 @@
 * bias and control voltage
 xbias en vpre ib_vtoi ib_tail ib_pk ib_vc vdd vss bias
 xpfd ref ckdiv up upb dn dnb vdd vss pfd
-xcp up upb dn dnb iring_copy icp0 icp1 icp2 pre vpre pump_out vdd vss cp
-* pump charge meter, 0 V
-vpump pump_out vctrl 0
+xcp up upb dn dnb iring_copy icp0 icp1 icp2 pre vpre vctrl vdd vss cp
 xlpf vctrl vss lpf
 xvcmon vctrl ref ib_vc vc_hi vc_lo vdd vss vcmon
 

@@ -1,26 +1,9 @@
 #!/usr/bin/env bash
-# Closed loop from preset codes, started from the whole deck's pinned end state.
-# "full": the whole transistor loop for 1.5 us (two to three CPU hours at tt).
-# Otherwise the specification's runs: the settling run with the behavioural oscillator and
-# divider fitted at this corner around the transistor PFD, pump and filter, and two whole
-# transistor runs with the reference 1 ns early and 1 ns late, compared with the model.
+# Closed loop from preset codes, every deck started in lock from the whole deck's pinned end state
 mode=${1:-split}
 
-# The preset's tank code. The loop needs a code that the tank follows near the middle of its
-# lock range, not the trim's whole search, so the code nearest the free-running prediction is
-# run and, if it does not follow, the bench steps one code at a time toward the side that the
-# verdict gives. Prints 'code swing_mv runs lowest highest', the last two being the predicted
-# lock range's end codes.
-# At tt this kept code 6 (820.3 mV) on one verdict run in 2.06 CPU minutes, where the trim's
-# search kept code 7 (819.4 mV) after five runs in 6.93, and at slow code 2 (580.3 mV) in 2.32
-# against code 7 (390.7 mV) in 8.42 (signoff sim on commits 0123cc6 and cde72ae).
-# The verdict runs start from the ring's settled state and read 15 to 50 ns, as in the swing
-# bench, in place of 90 ns runs from the ring's operating point read from 25 ns. The CI run of
-# commit 4d49cfe kept codes 6, 2 and 10 at tt, slow and fast on one 90 ns run each, every one
-# within 0.0004 cycle of the ring, far inside the 0.1 cycle that a verdict allows. From the
-# settled ring at that run's band 16 and 0.5627 V, code 6 at tt followed within 0.0019 cycle
-# (821.9 mV against 821.0) in 102 CPU seconds with the free-running tank and the ring state,
-# beside other work (a script of ring_state and tank_verdict, before commit).
+# Preset tank code: the code nearest the free-running prediction, then one code at a time
+# toward the verdict's side. Prints 'code swing_mv runs lowest highest'.
 tank_verdict_limit=3
 preset_tank_code() {
   local band=$1 vc=$2 f_out prediction nearest lowest highest code runs result verdict swing side=
@@ -91,10 +74,259 @@ test_preset_tank_code() {
   echo "test_preset_tank_code: pass"
 }
 
+
+# MASH start
+# Every closed-loop deck loads the MASH's state after a number of ckdiv cycles from reset
+# (mash_state.vvp), so that its words continue the 6, 6, 4 cycle from the first edge.
+mash_start_cycles=12
+mash_cycle=6,6,4
+ref_period_ns=10
+
+# mash_state CYCLES: writes mash_CYCLES.txt with the state's plusargs and the words of the
+# periods after that many edges (the first is the word before the last edge)
+mash_state() {
+  local cycles=$1
+  vvp -n "${mash_state_vvp:-mash_state.vvp}" +cycles="$cycles" +words=8 > "mash_$cycles.txt" 2>&1 ||
+    { echo "mash_state: the state program failed for $cycles cycles" >&2; cat "mash_$cycles.txt" >&2; return 1; }
+  awk '$1 == "mash_plusargs" && $2 == "=" { for (k = 3; k <= NF; k++) if ($k !~ /^\+[a-z0-9_]+=[0-9]+$/) bad = 1; args = NF - 2 }
+       $1 == "mash_words" && $2 == "=" { for (k = 3; k <= NF; k++) if ($k !~ /^[4-7]$/) bad = 1; words = NF - 2 }
+       END { exit !(args == 10 && words == 8 && !bad) }' "mash_$cycles.txt" ||
+    { echo "mash_state: garbled state for $cycles cycles in $PWD/mash_$cycles.txt" >&2; return 1; }
+}
+
+# The sim_args entries after the program: mash_args CYCLES
+mash_args() {
+  awk '$1 == "mash_plusargs" { for (k = 3; k <= NF; k++) printf " \"%s\"", $k }' "mash_$1.txt"
+}
+
+# The words of the periods after the CYCLES-th edge, in order: mash_words CYCLES
+mash_words() {
+  awk '$1 == "mash_words" { for (k = 3; k <= NF; k++) printf "%s%s", $k, (k < NF) ? " " : "\n" }' "mash_$1.txt"
+}
+
+# Reference placement
+# Over one MASH cycle the divider's edges sit 0, +1.25 and +2.5 ns off the reference grid, so
+# a start is placed and judged by the divider's mean phase over three edges, never by one.
+
+# Mean phase on the reference grid, anchored at one divider edge:
+# mean_phase EDGE_NS PERIOD_NS W1 W2, with W1 and W2 the moduli of the two periods after it
+mean_phase() {
+  awk -v t="$1" -v p="$2" -v a="$3" -v b="$4" -v grid=$ref_period_ns 'BEGIN {
+    number = "^[-+]?([0-9]+\\.?[0-9]*|\\.[0-9]+)([eE][-+]?[0-9]+)?$"
+    if (t !~ number || p !~ number || !(p > 0) || a !~ /^[4-7]$/ || b !~ /^[4-7]$/) {
+      printf "mean_phase: garbled input \"%s %s %s %s\"\n", t, p, a, b > "/dev/stderr"; exit 1 }
+    printf "%.4f\n", t + (2 * p * a + p * b - 3 * grid) / 3 }'
+}
+
+# Delay of the reference's kit buffer: the first edge of an edge list less the source's delay,
+# in ns: ref_lag REF_EDGES DELAY_NS
+ref_lag() {
+  local first
+  first=$(edge_times "$1" | head -1)
+  [ -n "$first" ] || { echo "ref_lag: no reference edge in $1" >&2; return 1; }
+  awk -v t="$first" -v d="$2" 'BEGIN { l = t - d; if (!(l > 0 && l < 0.5)) { printf "ref_lag: a buffer delay of %.4f ns\n", l > "/dev/stderr"; exit 1 }
+                                       printf "%.4f\n", l }'
+}
+
+# Edge times in ns from an 'amelok-meas edges --list' file, one a line
+edge_times() {
+  awk '$1 ~ /^edge_[0-9]+_s$/ && $2 == "=" && $3 ~ /^[-+.0-9eE]+$/ { printf "%.5f\n", $3 * 1e9; n++; next }
+       $1 ~ /^edges_(count|first_s|last_s)$/ && $2 == "=" { next }
+       { printf "edge_times: garbled line %d of %s: %s\n", FNR, FILENAME, $0 > "/dev/stderr"; bad = 1; exit }
+       END { if (bad) exit 1 }' "$1"
+}
+
+# Reference delay and end for a pinned run, from an earlier pinned run's divider edges:
+# pinned_place DIV_EDGES PERIOD_NS LEAST_NS WORDS, with WORDS the moduli of the periods after
+# that run's first divider edge. The reference sits at the divider's mean phase, and the run
+# ends 6 ns after a reference edge, once that pair's pulses are over, the reference and ckdiv
+# are low and 2.75 ns before the next edge. Prints 'delay_ns stop_ns'.
+pinned_place() {
+  local edges=$1 period=$2 least=$3 words=$4 times count last phase
+  local -a word
+  times=$(edge_times "$edges") || return 1
+  count=$(grep -c . <<< "$times")
+  read -r -a word <<< "$words"
+  (( count >= 1 )) || { echo "pinned_place: no divider edge in $edges" >&2; return 1; }
+  (( ${#word[@]} > count )) || { echo "pinned_place: $count divider edges but only ${#word[@]} words" >&2; return 1; }
+  last=$(tail -1 <<< "$times")
+  phase=$(mean_phase "$last" "$period" "${word[count - 1]}" "${word[count]}") || return 1
+  awk -v f="$phase" -v least="$least" -v grid=$ref_period_ns 'function floor(x) { return x < int(x) ? int(x) - 1 : int(x) }
+    BEGIN { delay = f - grid * floor((f - 1) / grid); stop = f + 6
+            while (stop - grid >= least) stop -= grid; while (stop < least) stop += grid
+            printf "%.4f %.4f\n", delay, stop }'
+}
+
+# A pinned run's end state is fit to start from when its last reference edge lies within
+# 0.3 ns of the divider's mean phase and no edge falls near its end:
+# pinned_quiet DIV_EDGES REF_EDGES STOP_NS PERIOD_NS WORDS (words as for pinned_place)
+pinned_quiet() {
+  local div=$1 ref=$2 stop=$3 period=$4 words=$5 times count last ref_last phase
+  local -a word
+  times=$(edge_times "$div") || return 1
+  count=$(grep -c . <<< "$times")
+  read -r -a word <<< "$words"
+  (( count >= 1 && ${#word[@]} > count )) || { echo "pinned_quiet: $count divider edges, ${#word[@]} words" >&2; return 1; }
+  last=$(tail -1 <<< "$times")
+  ref_last=$(edge_times "$ref" | tail -1)
+  [ -n "$ref_last" ] || { echo "pinned_quiet: no reference edge in $ref" >&2; return 1; }
+  phase=$(mean_phase "$last" "$period" "${word[count - 1]}" "${word[count]}") || return 1
+  awk -v d="$last" -v r="$ref_last" -v f="$phase" -v s="$stop" -v p="$period" -v w="${word[count - 1]}" -v grid=$ref_period_ns '
+    function abs(x) { return x < 0 ? -x : x }
+    BEGIN {
+      if (abs(r - f) > 0.3) why = sprintf("the reference is %.3f ns off the divider'"'"'s mean phase", r - f)
+      else if (s - r < 5.3) why = sprintf("the end is %.3f ns after a reference edge", s - r)
+      else if (s - d < 4.2) why = sprintf("the end is %.3f ns after a divider edge", s - d)
+      else if (d + p * w - s < 1.5 || r + grid - s < 1.5) why = "the next edge comes within 1.5 ns of the end"
+      if (why != "") { print "pinned_quiet: " why > "/dev/stderr"; exit 1 } }'
+}
+
+# Mean phase of the divider in a run started from a pinned state, in that run's time:
+# step_phase DIV_EDGES STOP_NS PERIOD_NS WORDS, with WORDS the moduli of the periods after
+# the pinned run's last divider edge (mash_words of the state that the run loads)
+step_phase() {
+  local div=$1 stop=$2 period=$3 last first
+  local -a word
+  read -r -a word <<< "$4"
+  (( ${#word[@]} >= 3 )) || { echo "step_phase: three words needed, got '$4'" >&2; return 1; }
+  last=$(edge_times "$div" | tail -1)
+  [ -n "$last" ] || { echo "step_phase: no divider edge in $div" >&2; return 1; }
+  first=$(awk -v d="$last" -v s="$stop" -v p="$period" -v w="${word[0]}" 'BEGIN { printf "%.4f", d + p * w - s }')
+  awk -v t="$first" 'BEGIN { exit !(t > 1) }' ||
+    { echo "step_phase: the next divider edge comes $first ns after the state" >&2; return 1; }
+  mean_phase "$first" "$period" "${word[1]}" "${word[2]}"
+}
+
+# Mean phase of the first three divider edges after FROM_NS of a run, on the reference grid
+# anchored at the first: edge_phase EDGES FROM_NS
+edge_phase() {
+  edge_times "$1" | awk -v from="$2" -v grid=$ref_period_ns '$1 > from && n < 3 { t[n++] = $1 }
+    END { if (n < 3) { print "edge_phase: fewer than three edges after " from " ns" > "/dev/stderr"; exit 1 }
+          for (k = 1; k < 3; k++) if (t[k] - t[k - 1] < 0.5 * grid || t[k] - t[k - 1] > 1.5 * grid) {
+            print "edge_phase: a divider period of " t[k] - t[k - 1] " ns" > "/dev/stderr"; exit 1 }
+          printf "%.4f\n", (t[0] + t[1] - grid + t[2] - 2 * grid) / 3 }'
+}
+
+# The pinned state's bias, pump, filter, PFD and reference nodes on the settling deck's
+# instances: settle_state STATE
+settle_state() {
+  awk '$1 != ".ic" { next }
+       { line = $0; sub(/^\.ic +/, "", line); split(line, part, /=/); node = part[1]; gsub(/ /, "", node); value = part[2]; gsub(/ /, "", value) }
+       node ~ /^v\(xdut\.x(bias|cp|lpf|pfd)\./ || node ~ /^v\(xdut\.(up|upb|dn|dnb|vpre|ib_tail|ib_pk|ib_vc|ib_vtoi|iring_copy)\)$/ {
+         sub(/^v\(xdut\./, "v(", node); print ".ic " node "=" value; n++; next }
+       node ~ /^v\((vctrl|ref|refin|refsrc)\)$/ || node ~ /^v\(xrefbuf\./ { print ".ic " node "=" value; n++ }
+       END { if (n < 20) { print "settle_state: only " n " nodes mapped from " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
+}
+
+# Tests of the placement and MASH steps on known answers and broken inputs; exit non-zero on a failure
+test_start_steps() {
+  local dir failures=0
+  dir=$(mktemp -d)
+  trap 'rm -rf "$dir"' RETURN
+  check() {
+    [ "$2" = "$3" ] || { echo "test_start_steps: $1 gave '$2', expected '$3'" >&2; failures=$((failures + 1)); }
+  }
+  must_fail() {
+    local label=$1
+    shift
+    if "$@" > /dev/null 2>&1; then echo "test_start_steps: $label did not fail" >&2; failures=$((failures + 1)); fi
+  }
+  edges() {
+    local k=0 t
+    for t in "$@"; do awk -v k=$k -v t="$t" 'BEGIN { printf "edge_%d_s = %.8e\n", k, t * 1e-9 }'; k=$((k + 1)); done
+  }
+
+  # mean phase over 6, 6, 4 at 1.875 ns: edges at 0, +1.25 and +2.5 ns off the grid
+  check "mean phase, edge on the grid" "$(mean_phase 10 1.875 6 6)" 11.2500
+  check "mean phase, edge 1.25 ns late" "$(mean_phase 10 1.875 6 4)" 10.0000
+  check "mean phase, edge 2.5 ns late" "$(mean_phase 10 1.875 4 6)" 8.7500
+  check "mean phase, ring 1 % slow" "$(mean_phase 10 1.89375 6 6)" 11.3625
+  must_fail "mean phase, a modulus of 3" mean_phase 10 1.875 3 6
+  must_fail "mean phase, a garbled edge" mean_phase 1O 1.875 6 6
+  must_fail "mean phase, no period" mean_phase 10 0 6 6
+
+  # a pinned run with divider edges at 5.06 and 16.31 ns and words 6, 4, 6 after the first
+  edges 5.06 16.31 > "$dir/div.txt"
+  edges 5.06 15.06 > "$dir/ref.txt"
+  check "pinned placement" "$(pinned_place "$dir/div.txt" 1.875 20 "6 4 6 6 4 6 6 4")" "5.0600 21.0600"
+  check "pinned placement, a later end" "$(pinned_place "$dir/div.txt" 1.875 22 "6 4 6 6 4 6 6 4")" "5.0600 31.0600"
+  check "pinned placement, the other MASH phase" "$(pinned_place "$dir/div.txt" 1.875 20 "4 6 6 4 6 6 4 6")" "7.5600 23.5600"
+  must_fail "pinned placement, too few words" pinned_place "$dir/div.txt" 1.875 20 "6 4"
+  : > "$dir/none.txt"
+  must_fail "pinned placement, no edge" pinned_place "$dir/none.txt" 1.875 20 "6 4 6"
+  { edges 5.06; echo "edge_1_s = 1.6e-08x"; } > "$dir/garbled.txt"
+  must_fail "pinned placement, a garbled edge" pinned_place "$dir/garbled.txt" 1.875 20 "6 4 6 6"
+
+  pinned_quiet "$dir/div.txt" "$dir/ref.txt" 21.06 1.875 "6 4 6 6 4 6 6 4" ||
+    { echo "test_start_steps: a quiet end was refused" >&2; failures=$((failures + 1)); }
+  must_fail "pinned end, the reference 0.44 ns off" pinned_quiet "$dir/div.txt" <(edges 5.06 15.5) 21.06 1.875 "6 4 6 6"
+  must_fail "pinned end, 4.5 ns after a reference edge" pinned_quiet "$dir/div.txt" "$dir/ref.txt" 19.56 1.875 "6 4 6 6"
+  must_fail "pinned end, 1 ns before a divider edge" pinned_quiet "$dir/div.txt" "$dir/ref.txt" 22.81 1.875 "6 4 6 6"
+  must_fail "pinned end, no reference edge" pinned_quiet "$dir/div.txt" "$dir/none.txt" 21.06 1.875 "6 4 6 6"
+
+  check "reference buffer delay" "$(ref_lag "$dir/ref.txt" 4.95)" 0.1100
+  must_fail "reference buffer delay, an edge before its source" ref_lag "$dir/ref.txt" 5.2
+  must_fail "reference buffer delay, a missed edge" ref_lag "$dir/ref.txt" 0.06
+  must_fail "reference buffer delay, no edge" ref_lag "$dir/none.txt" 4.95
+
+  # the next edges 2.75, 14.0 and 25.25 ns after the state: the mean phase is 4.0 ns
+  check "step phase" "$(step_phase "$dir/div.txt" 21.06 1.875 "4 6 6 4")" 4.0000
+  check "step phase, the words turned" "$(step_phase "$dir/div.txt" 21.06 1.875 "4 6 4 6")" 2.7500
+  must_fail "step phase, the next edge at the state" step_phase "$dir/div.txt" 23.56 1.875 "4 6 6"
+  must_fail "step phase, two words" step_phase "$dir/div.txt" 21.06 1.875 "4 6"
+
+  edges 2 11.25 22.5 30 > "$dir/settle.txt"
+  check "settling run's phase" "$(edge_phase "$dir/settle.txt" 5)" 11.2500
+  check "settling run's phase from the first edge" "$(edge_phase "$dir/settle.txt" 0)" 1.9167
+  must_fail "settling run's phase, two edges" edge_phase "$dir/settle.txt" 15
+  edges 11.25 30 37.5 > "$dir/skipped.txt"
+  must_fail "settling run's phase, a missing edge" edge_phase "$dir/skipped.txt" 5
+
+  # state mapping onto the settling deck
+  {
+    echo "* Intermediate Transient Solution"
+    for k in $(seq 1 24); do echo ".ic v(xdut.xcp.n$k) = 0.$k"; done
+    echo ".ic v(xdut.xring.a) = 1.2"
+    echo ".ic v(xdut.up) = 0"
+    echo ".ic v(vctrl) = 0.5627"
+  } > "$dir/state.ic"
+  settle_state "$dir/state.ic" > "$dir/mapped.ic"
+  check "state mapping, a pump node" "$(grep -c '^\.ic v(xcp\.n7)=0\.7$' "$dir/mapped.ic")" 1
+  check "state mapping, the pump drivers and vctrl" "$(grep -c '^\.ic v(\(up\|vctrl\))=' "$dir/mapped.ic")" 2
+  check "state mapping, the ring left out" "$(grep -c xring "$dir/mapped.ic")" 0
+  head -5 "$dir/state.ic" > "$dir/short.ic"
+  must_fail "state mapping, a short state" settle_state "$dir/short.ic"
+
+  # the state program and the loaded MASH against the product MASH from reset
+  iverilog -g2012 -o "$dir/mash_state.vvp" "$root/benches/mash/mash_state.sv" "$root/rtl/mash.sv"
+  iverilog -g2012 -o "$dir/loaded_tb.vvp" "$root/tests/rtl/mash_loaded_tb.sv" "$root/benches/mash/mash_loaded.sv" "$root/rtl/mash.sv"
+  (
+    cd "$dir"
+    mash_state_vvp=$dir/mash_state.vvp
+    mash_state 12 && mash_state 13 && mash_state 3
+    check "words after 12 edges" "$(mash_words 12)" "6 6 4 6 6 4 6 6"
+    check "words after 3 edges, still from reset" "$(mash_words 3)" "5 5 5 6 6 4 6 6"
+    check "state entries" "$(mash_args 12 | wc -w)" 10
+    loaded() { eval "vvp -n loaded_tb.vvp +cycles=$1 $2" | awk '$1 == "mash_loaded_misses" { print $3 }'; }
+    check "loaded MASH, its own state" "$(loaded 12 "$(mash_args 12)")" 0
+    check "loaded MASH, later in the cycle" "$(loaded 13 "$(mash_args 13)")" 0
+    [ "$(loaded 12 "$(mash_args 13)")" != 0 ] || { echo "test_start_steps: a state one edge ahead passed" >&2; exit 1; }
+    [ "$(loaded 12 "")" != 0 ] || { echo "test_start_steps: a missing state passed" >&2; exit 1; }
+    mash_state_vvp=$dir/absent.vvp
+    ! mash_state 12 2> /dev/null || { echo "test_start_steps: a missing state program passed" >&2; exit 1; }
+    exit $failures
+  ) || failures=$((failures + 1))
+
+  (( failures == 0 )) || exit 1
+  echo "test_start_steps: pass"
+}
+
 if [ "$mode" = test ]; then
   set -euo pipefail
   shopt -s inherit_errexit
+  root=$PWD
   test_preset_tank_code
+  test_start_steps
   exit 0
 fi
 
@@ -104,33 +336,29 @@ tank_run() {
   settled_tank_run "$@"
 }
 
-# d_cosim's Icarus loses a sim_args path of about 50 characters or more (the settling run's
-# divider gave no edge from a clone under /tmp/tmp.XXXXXXXXXX), so the decks name the
-# compiled logic by a link in the run folder
-ln -sf "$root/build/rtl/mash_cosim.vvp" "$root/build/rtl/divider_model.vvp" .
+# d_cosim's Icarus loses a sim_args path of about 50 characters or more, so the decks name
+# the compiled logic by a link in the run folder
+ln -sf "$root/build/rtl/mash_cosim_loaded.vvp" "$root/build/rtl/divider_model.vvp" "$root/build/rtl/mash_state.vvp" .
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# The settling run keeps its whole 1.5 us, since its 12-cycle mean has not flattened earlier.
-# At tt it went from -115 ps at 470 ns to -63 ps at 1.03 us and -39 ps at 1.43 us.
 stop_ns=${AMELOK_STOP_NS:-1500}
-# The pinned count runs from 14 to 20 ns. At tt and the same vctrl it read 533.409 MHz against
-# 533.388 MHz from 20 to 50 ns of a 50 ns run (+0.004 %), where a count from 8 ns read
-# 533.791 MHz (+0.075 %), because the ring and its bias are still settling then.
 pinned_ns=20
 pinned_count_from_ns=14
+pinned_delay_ns=5.0
+pinned_first_stop_ns=21.05
 step_ps=1000
-# reference cycles after the step, so that a whole 12-cycle mean exists
 step_cycles=12
+settle_lead_ns=1.2
 
-# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START [MAX_STEP_PS]
-# START "pinned" holds vctrl with a bench source from an operating point, and writes every
-# node voltage at the end to NAME_state.ic. Any other START is such a file, which the deck
-# loads on its nodes by .ic, the PFD and its drivers cleared (state_ic).
+# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START MASH_CYCLES [MAX_STEP_PS]
+# START "pinned" holds vctrl from an operating point and writes every node voltage at the
+# end to NAME_state.ic; any other START is such a file, loaded by state_ic.
 loop_deck() {
-  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7 max_step=${8:-10}
+  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7 cycles=$8 max_step=${9:-10}
+  mash_state "$cycles"
   {
     deck_head "Amelok closed loop"
-    # reltol 5e-3 moved the 12-cycle means by 2.7 ps at most, the counts and the correction
-    # not at all, and cut the time points by 22 % (step run at tt against the default 1e-3)
+    # reltol 5e-3 moved the 12-cycle means by 2.7 ps at most and left the counts and the correction
     echo ".options reltol=5e-3"
     echo "vdd vdd 0 {vdd}"
     echo "vddl vddl 0 {vdd}"
@@ -140,13 +368,12 @@ loop_deck() {
     echo "rrefsrc refsrc refin 50"
     echo "xrefbuf ref refin vddl 0 sg13g2_buf_4"
 
-    echo "* MASH on ckdiv, its modulus to the divider through kit buffers"
-    echo "vrstn rstn 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})"
-    echo "aadc [ckdiv rstn] [ckdiv_d rstn_d] adc"
-    echo "amash [ckdiv_d rstn_d] [d3 d2 d1 d0] mash"
+    echo "* MASH on ckdiv, started inside its cycle, its modulus to the divider through kit buffers"
+    echo "aadc [ckdiv] [ckdiv_d] adc"
+    echo "amash [ckdiv_d] [d3 d2 d1 d0] mash"
     echo "adac [d3 d2 d1 d0] [q3 q2 q1 q0] dac"
     echo ".model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
-    echo ".model mash d_cosim simulation=\"ivlng\" sim_args=[\"mash_cosim.vvp\"] delay=10p"
+    echo ".model mash d_cosim simulation=\"ivlng\" sim_args=[\"mash_cosim_loaded.vvp\"$(mash_args "$cycles")] delay=10p"
     echo ".model dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p"
     for bit in 0 1 2 3; do echo "xpbuf$bit p$bit q$bit vddl 0 sg13g2_buf_1"; done
 
@@ -162,8 +389,13 @@ loop_deck() {
     echo "xdut ref ckdiv p0 p1 p2 p3 band0 band1 band2 band3 band4 tank0 tank1 tank2 tank3"
     echo "+ icp0 icp1 icp2 thr0 thr1 thr2 thr3 pre en oen amp_ok vc_hi vc_lo clkout cktank vctrl vdd 0 amelok"
     echo "cload clkout 0 300f"
-    echo "* the logic's tank counter input"
+
+    echo "* the logic's inputs"
     echo "xtankff qtank cktank vddl vddl vddl 0 sg13g2_dfrbpq_1"
+    echo "xckroot ckroot ckdiv vddl 0 sg13g2_buf_8"
+    echo "* route from the divider to the logic's clock root, about 300 um at the top level's 0.2 fF/um"
+    echo "cw_ckroute ckdiv 0 60f"
+    for input in amp_ok vc_hi vc_lo; do echo "xff_$input q_$input ckroot $input vddl vddl 0 sg13g2_dfrbpq_1"; done
 
     if [ "$start" = pinned ]; then
       echo "vhold vctrl 0 $vctrl"
@@ -179,7 +411,7 @@ loop_deck() {
     echo "set wr_vecnames"
     echo "run"
     echo "rusage all"
-    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) v(xdut.xlpf.zero) i(v.xdut.vpump) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
+    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) v(xdut.xlpf.zero) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
     [ "$start" != pinned ] || echo "wrnodev ${name}_state.ic"
     echo ".endc"
     echo ".end"
@@ -189,9 +421,8 @@ loop_deck() {
 }
 
 # Every divider cell's flops in one consistent state (A, B and M low, the second stages
-# precharged), so that the pinned run's operating point does not have to find one. Without
-# it the whole deck finds no operating point at tt with the divider cell whose clocked PMOS
-# sits next to the latch node, nor at fast with either cell.
+# precharged). Without it the whole deck finds no operating point at tt with the divider cell
+# whose clocked PMOS sits next to the latch node, nor at fast with either cell.
 divider_ic() {
   local cell prefix line=".ic"
   for cell in xcell0 xcell1 xcell2; do
@@ -202,44 +433,14 @@ divider_ic() {
   echo "$line"
 }
 
-# The pinned run's end state on every node but the coil's and the MASH's bridge outputs, with
-# the PFD and its drivers cleared. The state is loaded without uic: the operating point holds
-# every listed node at its value and solves only the devices' internal nodes, which wrnodev
-# does not write. With uic the kit's OSDI transistors start from internal nodes at zero, and
-# the probe deck at tt moved vctrl by 57 mV and drew 1.6 A from the supply within 50 fs.
-# The coil is left free because an operating point with both ends of an inductor held apart
-# has no solution. The tank therefore starts from rest (at tt the output toggles from 0.8 ns).
-# The bridge outputs follow the MASH, which restarts from its reset in every deck.
+# The pinned run's end state on every node but the coil's and the MASH's bridge outputs.
+# It is loaded without uic, so the operating point holds every listed node and solves only
+# the devices' internal nodes. With uic the kit's OSDI transistors start from internal nodes
+# at zero, which moved vctrl by 57 mV and drew 1.6 A within 50 fs at tt. The coil is left
+# free because an operating point with both ends of an inductor held apart has no solution.
 state_ic() {
-  cleared_ic > cleared.ic
-  echo "* the pinned run's end state, the PFD and its drivers cleared"
-  awk 'NR == FNR { if ($1 == ".ic") { sub(/=.*/, "", $2); cleared[$2] = 1 }; next }
-       $1 == ".ic" && !($2 in cleared) && $2 !~ /^v\(xdut\.(n1\)|n2\)|xcoil\.)/ && $2 !~ /^v\(q[0-3]\)$/' cleared.ic "$1"
-  cat cleared.ic
-}
-
-# One .ic line a node: the PFD's flip-flops cleared as pfd_ic sets them, and the pump's
-# drivers at rest to match
-cleared_ic() {
-  pfd_ic xdut.xpfd | tr -s ' ' '\n' | grep '^v(' | sed 's/^/.ic /'
-  echo ".ic v(xdut.up)=0"
-  echo ".ic v(xdut.dn)=0"
-  echo ".ic v(xdut.upb)={vdd}"
-  echo ".ic v(xdut.dnb)={vdd}"
-  echo ".ic v(xdut.xpfd.xbup.net1)={vdd}"
-  echo ".ic v(xdut.xpfd.xbdn.net1)={vdd}"
-  echo ".ic v(xdut.xpfd.xbupb.net1)=0"
-  echo ".ic v(xdut.xpfd.xbdnb.net1)=0"
-}
-
-# Phase error at the first reference edge after FROM_S, from the lock measurement's table,
-# and the worst whole 12-cycle mean of the first 200 ns (the table's first 11 means are shorter)
-start_error() {
-  awk -v tag="$2" -v from="$3" '!/^#/ { row++ }
-       !/^#/ && $1 > from && !found { print tag "start_error_ps = " $2; found = 1 }
-       !/^#/ && row >= 12 && $1 <= 215e-9 { m = $3 < 0 ? -$3 : $3; if (m > worst) worst = m }
-       END { if (!found) { print "no reference edge after " from " s in " FILENAME > "/dev/stderr"; exit 1 }
-             print tag "early_worst_mean_ps = " worst }' "$1"
+  echo "* the pinned run's end state"
+  awk '$1 == ".ic" && $2 !~ /^v\(xdut\.(n1\)|n2\)|xcoil\.)/ && $2 !~ /^v\(q[0-3]\)$/' "$1"
 }
 
 # Run cost of one deck
@@ -249,38 +450,26 @@ run_cost() {
        END { if (!found) { print "no analysis time in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
 }
 
-# Ring frequency of the whole deck with vctrl pinned, counted once the ring has started
+# Pinned run with its edge lists; prints the ring's frequency counted once the ring has
+# started: pinned_count NAME VCTRL DELAY_NS STOP_NS
 pinned_count() {
-  local name=$1 vc=$2
-  loop_deck "$name" $pinned_ns 1000 "$vc" "$band" "$tank_code" pinned
-  "$meas" freq "$name.txt" --col 'v(xdut.ckring)' --from ${pinned_count_from_ns}e-9 --to ${pinned_ns}e-9 --level 0.6 |
+  local name=$1 vc=$2 delay=$3 stop=$4
+  loop_deck "$name" "$stop" "$delay" "$vc" "$band" "$tank_code" pinned $mash_start_cycles
+  "$meas" edges "$name.txt" --col 'v(ckdiv)' --level "$half" --list > "${name}_div.txt"
+  "$meas" edges "$name.txt" --col 'v(ref)' --level "$half" --list > "${name}_ref.txt"
+  echo "$stop" > "$name.stop"
+  "$meas" freq "$name.txt" --col 'v(xdut.ckring)' --from ${pinned_count_from_ns}e-9 --to "${stop}e-9" --level 0.6 |
     awk '{ print $3 }'
 }
 
-# The divider's first rising edge after the pinned run's end, from a closed deck loaded with
-# that state and the reference held off for one divider period of the slowest modulus
-first_divider_edge() {
-  local state=$1 bound
-  bound=$(awk -v f="$f_last" 'BEGIN { printf "%.2f", 7.5 / f * 1e9 + 0.5 }')
-  loop_deck probe "$bound" 1000 "$vctrl" "$band" "$tank_code" "$state"
-  "$meas" edges probe.txt --col 'v(ckdiv)' --level 0.6 | awk '$1 == "edges_first_s" { printf "%.5f", $3 * 1e9 }'
-}
-
-# The band search needs only the side of the target, so it takes the swing bench's short ring
-# runs, 26 ns counted from 14 ns. It kept band 16 at tt and 11 at slow as the 40 ns runs
-# counted from 12 ns did, and 24 at fast as in the CI run of commit aa17a2b.
-# The vctrl search stays on 80 ns runs counted from 20 ns, since the settling run's lock
-# error follows the preset's residual. On the short runs the ring's vctrl moved by -0.1 mV at
-# tt and -0.4 mV at slow, preset_residual_pct from 0.0142 to 0.0071 and from 0.0513 to
-# 0.0337, and lock_error_ps from 29.37 to 26.44 and from 26.70 to 17.26 (signoff sim on
-# commits cde72ae and 0123cc6).
+# Band and vctrl from the swing bench's short ring runs for the band and 80 ns runs for vctrl
 band=$(ring_run_from=14; ring_run_to=26; find_band)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(ring_run_from=20; ring_run_to=80; find_vctrl "$band")
 
-# The model's parameters at this corner, characterised in a folder of their own while the
-# tank search and the pinned counts run. Its subshell notes its own CPU, since the bench's
-# count takes in a background job whenever the shell reaps it.
+# Model parameters at this corner, characterised in their own folder beside the presets.
+# The subshell notes its own CPU, since the bench's count takes in a background job only
+# when the shell reaps it.
 characterise_pid=
 if [ "$mode" != full ]; then
   mkdir -p characterise
@@ -306,54 +495,90 @@ echo "tank_predicted_codes_above = $((tank_highest - tank_code))"
 cat tank_preset_cpu.txt
 echo "ring_preset_vctrl = $vctrl"
 
-# Preset from the whole deck's own pinned count. The ring runs' slope gives the
-# first correction; later ones are secant steps. Three counts at most.
+# MASH words of the pinned runs, from their first divider edge on
+mash_state $((mash_start_cycles + 1))
+pinned_words=$(mash_words $((mash_start_cycles + 1)))
+mash_state $mash_start_cycles
+"$meas" rotation <(mash_words $mash_start_cycles | tr ' ' '\n') --cycle $mash_cycle --first 3 > /dev/null ||
+  { echo "the pinned runs' MASH does not start in its cycle: $(mash_words $mash_start_cycles)" >&2; exit 1; }
+
+# Preset from the whole deck's own pinned count: the ring runs' slope gives the first
+# correction, secant steps the later ones, three counts at most. Each later run takes its
+# reference and end from the run before.
 kv=$(awk -v f1="$(cat vc_a.fring)" -v f2="$(cat vc_b.fring)" 'BEGIN { printf "%.6e", (f2 - f1) / 0.25 }')
 echo "ring_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
+period_ns() { awk -v f="$1" 'BEGIN { printf "%.6f", 1e9 / f }'; }
 v_last=$vctrl
-f_last=$(pinned_count pinned_1 "$v_last")
+f_last=$(pinned_count pinned_1 "$v_last" $pinned_delay_ns $pinned_first_stop_ns)
 pinned=pinned_1
 run_cost pinned_1.log pinned_1_
+ref_buffer_ns=$(ref_lag pinned_1_ref.txt $pinned_delay_ns)
+echo "ref_buffer_delay_ns = $ref_buffer_ns"
+# pinned_place gives the reference's edge; its source leads it by the buffer's delay
+pinned_source() {
+  local edge stop
+  read -r edge stop <<< "$(pinned_place "$@")"
+  [ -n "$stop" ] || return 1
+  awk -v e="$edge" -v l="$ref_buffer_ns" -v s="$stop" 'BEGIN { printf "%.4f %s\n", e - l, s }'
+}
 for count in 2 3; do
   awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN { e = f / t - 1; exit !(e > 1e-3 || e < -1e-3) }' || break
   v_next=$(awk -v v="$v_last" -v f="$f_last" -v k="$kv" -v t="$ring_target_hz" 'BEGIN { printf "%.5f", v + (t - f) / k }')
-  f_next=$(pinned_count "pinned_$count" "$v_next")
+  read -r delay stop <<< "$(pinned_source "${pinned}_div.txt" "$(period_ns "$f_last")" $pinned_ns "$pinned_words")"
+  f_next=$(pinned_count "pinned_$count" "$v_next" "$delay" "$stop")
   run_cost "pinned_$count.log" "pinned_${count}_"
   kv=$(awk -v v1="$v_last" -v v2="$v_next" -v f1="$f_last" -v f2="$f_next" -v k="$kv" \
     'BEGIN { d = v2 - v1; s = (d != 0) ? (f2 - f1) / d : k; printf "%.6e", (s > 0) ? s : k }')
   v_last=$v_next; f_last=$f_next; pinned=pinned_$count
 done
 vctrl=$v_last
-state=${pinned}_state.ic
+period=$(period_ns "$f_last")
 echo "preset_vctrl = $vctrl"
 echo "preset_counts = ${pinned#pinned_}"
 echo "preset_fring_hz = $f_last"
 echo "preset_residual_pct = $(awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f / t - 1) * 100 }')"
 
-# The reference is placed against the divider's first edge after the state was written. An
-# edge within 1.2 ns of that instant leaves no room for the leading reference, so the pinned
-# run is then made 3 ns longer, which moves the instant past that edge.
-probe_divider() {
-  div_first_ns=$(first_divider_edge "$state")
-  [ -n "$div_first_ns" ] || { echo "the divider gave no edge in the probe run (see $SIGNOFF_DIR/probe.log)" >&2; exit 1; }
-  run_cost probe.log "$1"
-}
-probe_divider probe_
-if awk -v d="$div_first_ns" 'BEGIN { exit !(d < 1.2) }'; then
-  echo "divider_early_edge_ns = $div_first_ns"
-  loop_deck pinned_later $((pinned_ns + 3)) 1000 "$vctrl" "$band" "$tank_code" pinned
-  run_cost pinned_later.log pinned_later_
-  state=pinned_later_state.ic
-  probe_divider probe_later_
+# The state run: its reference at the divider's mean phase and its end between PFD events,
+# so that the pump starts in its lock condition. A run that misses either is run again at the
+# same vctrl, placed from its own edges.
+if ! pinned_quiet "${pinned}_div.txt" "${pinned}_ref.txt" "$(cat "$pinned.stop")" "$period" "$pinned_words"; then
+  read -r delay stop <<< "$(pinned_source "${pinned}_div.txt" "$period" $pinned_ns "$pinned_words")"
+  pinned_count pinned_lock "$vctrl" "$delay" "$stop" > /dev/null
+  run_cost pinned_lock.log pinned_lock_
+  pinned=pinned_lock
+  pinned_quiet "${pinned}_div.txt" "${pinned}_ref.txt" "$stop" "$period" "$pinned_words" ||
+    { echo "the pinned run's end is not between PFD events (see $SIGNOFF_DIR/pinned_lock.log)" >&2; exit 1; }
 fi
-echo "divider_first_edge_ns = $div_first_ns"
+state=${pinned}_state.ic
+pinned_stop=$(cat "$pinned.stop")
+pinned_edges=$(edge_times "${pinned}_div.txt" | grep -c .)
+step_cycles_mash=$((mash_start_cycles + pinned_edges))
+mash_state $step_cycles_mash
+echo "pinned_stop_ns = $pinned_stop"
+echo "pinned_ref_delay_ns = $(awk '/^vrefsrc/ { sub(/n$/, "", $6); print $6 }' "$pinned.sp")"
+echo "pinned_divider_edges = $pinned_edges"
+"$meas" rotation <(mash_words $step_cycles_mash | tr ' ' '\n') --cycle $mash_cycle --first 3 > /dev/null ||
+  { echo "the MASH state after the pinned run is not in its cycle: $(mash_words $step_cycles_mash)" >&2; exit 1; }
+
+# the divider's mean phase after the state, from the pinned run's last edge and the words
+phase=$(step_phase "${pinned}_div.txt" "$pinned_stop" "$period" "$(mash_words $step_cycles_mash)")
+echo "divider_mean_phase_ns = $phase"
+
+# A run's first three divider periods must be a rotation of the MASH's cycle: moduli_check NAME
+moduli_check() {
+  "$meas" rotation "$1_moduli.txt" --cycle $mash_cycle --first 3 > /dev/null ||
+    { echo "the $1 run's first divider periods are not a rotation of $mash_cycle: $(head -3 "$1_moduli.txt" | tr '\n' ' ')" >&2; exit 1; }
+}
 
 if [ "$mode" = full ]; then
-  delay=$(awk -v d="$div_first_ns" 'BEGIN { printf "%.4f", d - 1.2 }')
+  delay=$(awk -v f="$phase" -v l=$settle_lead_ns -v b="$ref_buffer_ns" 'BEGIN { printf "%.4f", f - l - b }')
   echo "ref_delay_ns = $delay"
-  loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code" "$state"
+  loop_deck loop $stop_ns "$delay" "$vctrl" "$band" "$tank_code" "$state" $step_cycles_mash
+  "$meas" count loop.txt --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' \
+    --moduli loop_moduli.txt
+  moduli_check loop
   "$meas" lock loop.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
-  start_error lock_error.txt "" 0
+  "$meas" start-mean lock_error.txt --cycles 3
   window="--from $(( stop_ns - 500 ))e-9 --to ${stop_ns}e-9"
   "$meas" power loop.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' $window
   "$meas" freq loop.txt --col 'v(clkout)' $window --level 0.6 | sed 's/^freq_hz/clkout_hz/'
@@ -362,24 +587,22 @@ if [ "$mode" = full ]; then
   exit 0
 fi
 
-# Both step runs hold 14 reference edges from the step, so that the model, whose divider runs
-# two periods ahead of its reference, still compares a whole 12-cycle mean
-step_stop_ns=$(awk -v d="$div_first_ns" -v s=$step_ps -v n=$step_cycles 'BEGIN { printf "%d", d + s / 1000 + (n + 1) * 10 + 3.999 }')
+# Both step runs hold 14 reference edges from the step, so that the model, whose divider
+# runs two periods ahead of its reference, still compares a whole 12-cycle mean
+step_stop_ns=$(awk -v f="$phase" -v s=$step_ps -v n=$step_cycles 'BEGIN { printf "%d", f + s / 1000 + (n + 1) * 10 + 3.999 }')
 echo "step_stop_ns = $step_stop_ns"
 
-# Whole transistor run from the pinned state with the reference LEAD_PS ahead of the divider's
-# first edge (negative: behind it)
-# The step runs take a 12.5 ps maximum step. The lead and lag decks of a signoff sim at tt on
-# commit cde72ae, rerun with it, moved the 12-cycle means by 2.3 ps at most against 10 ps,
-# kept the counts and charge signs, moved the correction from 2.466304 to 2.466620 mV and
-# took 13 % fewer Newton iterations (53,511 to 46,266 in the lead run). Run side by side, the
-# lead deck took 345 CPU seconds against 397 at 10 ps. 20 ps moved the means by up to 12 ps.
+# Whole transistor run from the pinned state with the reference LEAD_PS ahead of the
+# divider's mean phase (negative: behind it). A 12.5 ps maximum step moved the 12-cycle
+# means by 2.3 ps at most against 10 ps and kept the counts and charge signs; 20 ps moved
+# them by up to 12 ps.
 step_max_ps=12.5
 step_deck() {
   local name=$1 lead=$2 delay
-  delay=$(awk -v d="$div_first_ns" -v l="$lead" 'BEGIN { printf "%.4f", d - l / 1000 }')
-  loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state" "$step_max_ps"
+  delay=$(awk -v f="$phase" -v l="$lead" -v b="$ref_buffer_ns" 'BEGIN { printf "%.4f", f - l / 1000 - b }')
+  loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state" $step_cycles_mash "$step_max_ps"
 }
+
 # the characterisation's two runs end before the three below start
 wait "$characterise_pid" || { echo "the characterisation failed (see $SIGNOFF_DIR/characterise.log)" >&2; tail -5 characterise.log >&2; exit 1; }
 cat characterise_cpu.txt
@@ -392,6 +615,7 @@ lag_pid=$!
 icopy=$(value icopy vc_c.log)
 echo "settle_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
 echo "settle_icopy_ua = $(awk -v i="$icopy" 'BEGIN { print i * 1e6 }')"
+settle_state "$state" > settle_state.ic
 settle_deck() {
   local name=$1 stop=$2 delay=$3 hold=${4:-}
   {
@@ -400,11 +624,14 @@ settle_deck() {
     echo ".include $SIGNOFF_NETLIST"
     echo ".include sg13g2_stdcell.spice"
     echo ".options method=trap"
-    echo ".param fring=$f_last kv=$kv vlock=$vctrl icopy=$icopy vctrl0=$vctrl delay=${delay}n"
-    echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"divider_model.vvp\"] delay=10p"
+    echo ".param fring=$f_last kv=$kv vlock=$vctrl icopy=$icopy delay=${delay}n"
+    echo ".model divider d_cosim simulation=\"ivlng\" sim_args=[\"divider_model.vvp\"$(mash_args $mash_start_cycles)] delay=10p"
     echo ".include $root/benches/behav/settle.spice"
     tie icp 3 "$icp_code"
-    pfd_ic xpfd
+    echo "* the logic's inputs"
+    echo "xckroot ckroot ckdiv vddl 0 sg13g2_buf_8"
+    echo "cw_ckroute ckdiv 0 60f"
+    cat settle_state.ic
     [ -z "$hold" ] || echo "vhold vctrl 0 $vctrl"
     echo ".tran 10p ${stop}n 0 20p"
     echo ".control"
@@ -412,18 +639,21 @@ settle_deck() {
     echo "set wr_vecnames"
     echo "run"
     echo "rusage all"
-    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl)"
+    echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) v(ckring) v(m3) v(m2) v(m1) v(m0)"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
   spice "$name"
 }
-# Its reference against a divider edge after 15 ns of a short run with the reference off
-settle_deck settle_first 30 1000 hold
-"$meas" edges settle_first.txt --col 'v(ckdiv)' --level 0.6 --list > settle_first_edges.txt
-delay=$(awk '$1 ~ /^edge_[0-9]+_s$/ && $3 > 15e-9 { d = $3 * 1e9 - 1.2; while (d > 12) d -= 10; while (d < 2) d += 10
-                                                     printf "%.4f", d; exit }' settle_first_edges.txt)
-[ -n "$delay" ] || { echo "the settling run's divider gave no edge after 15 ns" >&2; exit 1; }
+
+# Its reference 1.2 ns ahead of the divider's mean phase over the first three edges, read
+# from a short run with vctrl held, whose one reference edge after them gives the buffer's delay
+settle_deck settle_first 40 36 hold
+"$meas" edges settle_first.txt --col 'v(ckdiv)' --level "$half" --list > settle_first_edges.txt
+"$meas" edges settle_first.txt --col 'v(ref)' --level "$half" --list > settle_first_ref.txt
+delay=$(awk -v f="$(edge_phase settle_first_edges.txt 0)" -v l=$settle_lead_ns -v b="$(ref_lag settle_first_ref.txt 36)" \
+  'BEGIN { printf "%.4f", f - l - b }')
+awk -v d="$delay" 'BEGIN { exit !(d > 0.5) }' || { echo "the settling run's reference would start at $delay ns" >&2; exit 1; }
 echo "settle_ref_delay_ns = $delay"
 settle_deck settle $stop_ns "$delay" > settle_run.log 2>&1 &
 settle_pid=$!
@@ -434,42 +664,55 @@ finish() {
   wait "$pid" || { echo "the $name run failed (see $SIGNOFF_DIR/${name}_run.log)" >&2; tail -5 "${name}_run.log" >&2; exit 1; }
 }
 finish "$settle_pid" settle
+"$meas" count settle.txt --clk 'v(ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(m3),v(m2),v(m1),v(m0)' \
+  --moduli settle_moduli.txt > /dev/null
+moduli_check settle
 "$meas" lock settle.txt --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last 48 --mean 12 --out lock_error.txt
-start_error lock_error.txt settle_ 15e-9
+"$meas" start-mean lock_error.txt --cycles 3 | sed 's/^/settle_/'
 run_cost settle.log settle_
 
-# Zero-node change from V0 to the step_cycles-th reference edge of an error table: zero_change TABLE V0 NAME
-zero_change() {
-  awk -v v0="$2" -v n=$step_cycles -v name="$3" '!/^#/ && ++row == n { printf "%s = %.6f\n", name, ($4 - v0) * 1e3; found = 1 }
-       END { if (!found) { print "fewer than " n " reference edges in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
-}
+# Filter capacitors at this corner's temperature, as the characterisation fitted them
+temp=$(awk -v t="$SIGNOFF_TEMP" 'BEGIN { printf "%g", t }')
+c1=$(value "lpf_c1_f@$temp" characterise/params.txt)
+c2=$(value "lpf_c2_f@$temp" characterise/params.txt)
+echo "charge_c1_pf = $(awk -v c="$c1" 'BEGIN { printf "%.4f", c * 1e12 }')"
+echo "charge_c2_pf = $(awk -v c="$c2" 'BEGIN { printf "%.4f", c * 1e12 }')"
 
-# Step run figures: divider periods against the MASH's word, the errors with the zero node at
-# each reference edge, its change from the start to the 12th reference edge, and each cycle's
-# pump charge against its error
+# Step run figures: divider periods against the MASH's word, the errors with the zero node
+# at each reference edge, its change over the 12 reference cycles after the step, and each
+# cycle's charge into the filter against its error
 step_figures() {
   local name=$1 tag=$2 v_start
   "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' \
     --moduli "${name}_moduli.txt" | sed "s/^/${tag}/"
+  moduli_check "$name"
   "$meas" lock "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last $step_cycles --mean 12 \
     --zero 'v(xdut.xlpf.zero)' --out "${name}_lock.txt" > /dev/null
-  start_error "${name}_lock.txt" "$tag" 0
+  "$meas" start-mean "${name}_lock.txt" --cycles 3 | sed "s/^/${tag}/"
   v_start=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from 0 --to 1e-12 | awk '{ print $3 }')
-  zero_change "${name}_lock.txt" "$v_start" "${tag}zero_change_mv"
-  "$meas" charge "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --i 'i(v.xdut.vpump)' --min-error-ps 100 \
-    --out "${name}_charge.txt" | sed "s/^/${tag}/"
+  echo "$v_start" > "$name.v0"
+  "$meas" zero-change "${name}_lock.txt" --v0 "$v_start" --cycle $step_cycles --name "${tag}zero_change_mv"
+  "$meas" charge "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --node "v(vctrl)=$c2" \
+    --node "v(xdut.xlpf.zero)=$c1" --min-error-ps 100 --out "${name}_charge.txt" | sed "s/^/${tag}/"
   run_cost "$name.log" "$tag"
 }
 finish "$step_pid" step
 finish "$lag_pid" lag
 step_figures step step_ | tee step_figures.txt
 step_figures lag lag_ | tee lag_figures.txt
+cat step_figures.txt lag_figures.txt > run_figures.txt
+
+
+# the rows' figures: each run held to its own sign, the correction and the sums over both runs
+"$meas" start-mean step_lock.txt --cycles 3 | sed 's/^/lead_/'
+"$meas" start-mean lag_lock.txt --cycles 3 | sed 's/^/lag_/'
+"$meas" zero-change step_lock.txt --v0 "$(cat step.v0)" --cycle $step_cycles --name lead_rise_mv
+"$meas" zero-change lag_lock.txt --v0 "$(cat lag.v0)" --cycle $step_cycles --fall --name lag_fall_mv
+"$meas" difference run_figures.txt --key step_zero_change_mv --less lag_zero_change_mv --name correction_mv
+"$meas" sum run_figures.txt --key step_count_mismatches --key lag_count_mismatches --name count_mismatches
+"$meas" sum run_figures.txt --key step_charge_sign_misses --key lag_charge_sign_misses --name charge_sign_misses
 # the lead run's power is the power row's figure
 "$meas" power step.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 100e-9 --to ${step_stop_ns}e-9
-lead_change=$(value step_zero_change_mv step_figures.txt)
-lag_change=$(value lag_zero_change_mv lag_figures.txt)
-echo "correction_mv = $(awk -v a="$lead_change" -v b="$lag_change" 'BEGIN { printf "%.6f", a - b }')"
-echo "charge_sign_misses = $(( $(value step_charge_sign_misses step_figures.txt) + $(value lag_charge_sign_misses lag_figures.txt) ))"
 
 # The model from each run's start: its first divider edge (or the leading reference edge
 # before it), the zero node's voltage there, the ring at the whole deck's pinned count moved
@@ -489,17 +732,16 @@ model_step() {
     --fring "$fring" --delay-s "$(awk -v r="$ref_first" -v d="$div_first" 'BEGIN { printf "%.6e", r - d }')" \
     --moduli "${name}_moduli.txt" --cycles "$cycles" --out "${name}_model.txt" > "${name}_model.log" 2>&1 ||
     { echo "the model's $name run failed (see $SIGNOFF_DIR/${name}_model.log)" >&2; tail -3 "${name}_model.log" >&2; return 1; }
-  zero_change "${name}_model.txt" "$zero" "${tag}model_zero_change_mv"
+  "$meas" zero-change "${name}_model.txt" --v0 "$zero" --cycle $step_cycles --name "${tag}model_zero_change_mv"
   "$meas" compare "${name}_lock.txt" --with "${name}_model.txt" --step-ps $step_ps --zero | sed "s/^compare_/${tag}compare_/"
 }
+
 # A model that cannot run leaves model_error_pct unprinted, so that row fails as not measured
 # while the transistor figures above still stand
 if model_step step step_ > step_model_figures.txt && model_step lag lag_ > lag_model_figures.txt; then
-  cat step_model_figures.txt lag_model_figures.txt
-  lead_model=$(value step_model_zero_change_mv step_model_figures.txt)
-  lag_model=$(value lag_model_zero_change_mv lag_model_figures.txt)
-  echo "model_correction_mv = $(awk -v a="$lead_model" -v b="$lag_model" 'BEGIN { printf "%.6f", a - b }')"
-  cat step_model_figures.txt lag_model_figures.txt | awk '$1 ~ /_compare_(mean|zero)_pct$/ { if ($3 > worst) worst = $3; n++ }
-    END { if (n != 4) { print "model scores missing" > "/dev/stderr"; exit 1 } printf "model_error_pct = %.4f\n", worst }'
+  cat step_model_figures.txt lag_model_figures.txt | tee model_figures.txt
+  "$meas" difference model_figures.txt --key step_model_zero_change_mv --less lag_model_zero_change_mv --name model_correction_mv
+  "$meas" worst model_figures.txt --key step_compare_mean_pct --key step_compare_zero_pct \
+    --key lag_compare_mean_pct --key lag_compare_zero_pct --name model_error_pct
 fi
 report_cpu bench_cpu_minutes

@@ -1,4 +1,4 @@
-"""Plots for the README: the lock transient and the tuning curves, from bench runs."""
+"""Plots for the README and docs: the lock transient, the step runs and the tuning curves, from bench runs."""
 
 import argparse
 import math
@@ -47,6 +47,39 @@ def lock_transient(run, label, out):
     figure.savefig(out, dpi=90)
 
 
+def read_table(path, columns):
+    rows = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or any(len(row) < columns for row in rows):
+        raise SystemExit(f"{path}: expected at least {columns} columns a row")
+    return [[float(field) for field in row] for row in rows]
+
+
+def step_runs(run, label, out):
+    run = pathlib.Path(run)
+    figure, (error_axes, vctrl_axes, charge_axes) = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
+    for name, title, colour in (("step", "reference 1 ns early", "tab:blue"), ("lag", "reference 1 ns late", "tab:red")):
+        waves = read_wrdata(run / f"{name}.txt")
+        errors = read_table(run / f"{name}_lock.txt", 3)
+        charges = read_table(run / f"{name}_charge.txt", 3)
+        error_axes.plot([row[0] * 1e9 for row in errors], [row[1] for row in errors], ".", color=colour, markersize=4, label=title)
+        error_axes.plot([row[0] * 1e9 for row in errors], [row[2] for row in errors], color=colour, linewidth=1.0)
+        vctrl_axes.plot([t * 1e9 for t in waves["time"]], [v * 1e3 for v in waves["v(vctrl)"]], color=colour, linewidth=0.6)
+        vctrl_axes.plot([t * 1e9 for t in waves["time"]], [v * 1e3 for v in waves["v(xdut.xlpf.zero)"]], color=colour,
+                        linewidth=1.2, linestyle="--")
+        charge_axes.bar([row[0] * 1e9 + (-1.2 if name == "step" else 1.2) for row in charges], [row[2] for row in charges],
+                        width=2.2, color=colour)
+    error_axes.axhline(0, color="grey", linewidth=0.5)
+    error_axes.set_ylabel("PFD error (ps)")
+    error_axes.legend(fontsize=7)
+    error_axes.set_title(textwrap.fill(label, 80), fontsize=8)
+    vctrl_axes.set_ylabel("vctrl, zero (mV)")
+    charge_axes.axhline(0, color="grey", linewidth=0.5)
+    charge_axes.set_ylabel("charge a cycle (fC)")
+    charge_axes.set_xlabel("time from the pinned state (ns)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def tuning_curves(run, label, out):
     rows = [line.split() for line in (pathlib.Path(run) / "ring_table.txt").read_text().splitlines() if line.strip()]
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
@@ -86,15 +119,17 @@ def phase_noise(spectra, label, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plot", choices=["lock", "tuning", "noise"])
+    parser.add_argument("plot", choices=["lock", "steps", "tuning", "noise"])
     parser.add_argument("run", help="the run folder of a loop or range bench")
     parser.add_argument("label", help="the run's name, printed as the title")
-    parser.add_argument("--out", help="the PNG to write (default: doc/lock_transient.png or doc/tuning_curves.png)")
+    parser.add_argument("--out", help="the PNG to write (default: doc/lock_transient.png, doc/step_runs.png or doc/tuning_curves.png)")
     args = parser.parse_args()
     if args.plot == "noise":
         phase_noise(args.run, args.label, args.out or "doc/phase_noise.png")
     elif args.plot == "lock":
         lock_transient(args.run, args.label, args.out or "doc/lock_transient.png")
+    elif args.plot == "steps":
+        step_runs(args.run, args.label, args.out or "doc/step_runs.png")
     else:
         tuning_curves(args.run, args.label, args.out or "doc/tuning_curves.png")
 

@@ -54,6 +54,6 @@ logic-synth:
 cosim: build/rtl/mash_cosim.vvp
 	signoff sim $(CONFIG) cosim --corner $(CORNER)
 
-build/rtl/divider_model.vvp: benches/behav/divider_model.sv rtl/mash.sv
+build/rtl/divider_model.vvp: benches/behav/divider_model.sv benches/mash/mash_loaded.sv rtl/mash.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ benches/behav/divider_model.sv rtl/mash.sv
+	iverilog -g2012 -o $@ benches/behav/divider_model.sv benches/mash/mash_loaded.sv rtl/mash.sv

@@ -6,8 +6,9 @@
 
 * oscillator gain, frequency and copy current at lock, from the ring bench at tt
 .param fring=533.333e6 kv=324e6 vlock=0.551 icopy=21.6u vctrl0=0.551 delay=18.5n
-.model divider d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/divider_model.vvp"] delay=10p
+.model divider d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/divider_model.vvp"@MASH@] delay=10p
 .include @ROOT@/benches/behav/settle.spice
+.ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0}
 
 * pump code 4, the typical corner's
 xticp0 icp0 vddl 0 sg13g2_tielo

@@ -17,7 +17,10 @@ cat > "$dir/header.spice" <<HEADER
 .param vdd=1.2
 HEADER
 cat "$root"/analog/{bias,pfd,cp,lpf}.spice > "$dir/cells.spice"
-sed "s#@ROOT@#$root#g" "$root/benches/behav/loop.sp" > "$dir/loop.sp"
+# the MASH starts inside its cycle, twelve edges after reset
+mash=$(vvp -n "$root/build/rtl/mash_state.vvp" +cycles=12 | awk '$1 == "mash_plusargs" { for (k = 3; k <= NF; k++) printf " \"%s\"", $k }')
+[ -n "$mash" ] || { echo "no MASH state from build/rtl/mash_state.vvp" >&2; exit 1; }
+sed "s#@ROOT@#$root#g; s#@MASH@#$mash#" "$root/benches/behav/loop.sp" > "$dir/loop.sp"
 
 source "$root/benches/ngspice.sh"
 cd "$dir"

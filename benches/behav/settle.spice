@@ -1,7 +1,6 @@
 * Behavioural oscillator and divider around the transistor PFD, pump and filter.
 * Parameters: fring and kv (oscillator at vlock), icopy (the V-to-I's copy at vlock),
-* icp0 to icp2 tied by the deck,
-* vctrl0 (start), delay (first reference edge). Included by the settling decks.
+* delay (first reference edge). The deck ties icp0 to icp2 and sets the start by .ic.
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -12,17 +11,16 @@ rrefsrc refsrc refin 50
 xrefbuf ref refin vddl 0 sg13g2_buf_4
 
 * oscillator, linear in vctrl through vlock
-vrstn rstn 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})
 aosc vctrl ckring_d osc
 .model osc d_osc cntl_array=[{vlock - 1} {vlock + 1}] freq_array=[{fring - kv} {fring + kv}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
 
-* counter divider with the product MASH, buffered like the transistor divider's output
-aadc [rstn] [rstn_d] adc
-adiv [ckring_d rstn_d] [ckdiv_d] divider
+* counter divider with the product MASH, buffered like the transistor divider's output;
+* the ring and the modulus are brought out for the count
+adiv [ckring_d] [ckdiv_d md3 md2 md1 md0] divider
 adac [ckdiv_d] [ckdiv_a] dac
 xdivbuf ckdiv ckdiv_a vddl 0 sg13g2_buf_4
-.model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+adacm [md3 md2 md1 md0 ckring_d] [m3 m2 m1 m0 ckring] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * V-to-I copy for the pump, proportional to the oscillator's frequency
@@ -39,4 +37,3 @@ xload_tail ib_tail ib_tail 0 0 sg13_lv_nmos w=2u l=1u
 xload_pk ib_pk ib_pk 0 0 sg13_lv_nmos w=2u l=1u
 xload_vc ib_vc ib_vc 0 0 sg13_lv_nmos w=2u l=1u
 xload_vtoi ib_vtoi ib_vtoi 0 0 sg13_lv_nmos w=2u l=1u
-.ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0}
