@@ -2,8 +2,7 @@
 # Closed loop from preset codes, every deck started in lock from the whole deck's pinned end state
 mode=${1:-split}
 
-# Preset tank code: the code nearest the free-running prediction, then one code at a time
-# toward the verdict's side. Prints 'code swing_mv runs lowest highest'.
+# Preset tank code, printed as 'code swing_mv runs lowest highest'
 tank_verdict_limit=3
 preset_tank_code() {
   local band=$1 vc=$2 f_out prediction nearest lowest highest code runs result verdict swing side=
@@ -35,13 +34,13 @@ preset_tank_code() {
   exit 1
 }
 
-# Test of preset_tank_code on set verdicts; exits non-zero on a failure
+# Preset tank code on set verdicts
 test_preset_tank_code() {
   local dir got
   dir=$(mktemp -d)
   trap 'rm -rf "$dir"' RETURN
   ring_target_hz=533.333e6
-  # stand-ins: the prediction and each code's verdict come from the test's own lists
+  # stand-ins from the test's own lists
   tank_predict() { echo "$predicted"; }
   ring_state() { :; }
   tank_verdict() { awk -v c="$4" '$1 == c { print $2, 533.33e6, 0.01, 700 + c, c; found = 1 }
@@ -75,15 +74,12 @@ test_preset_tank_code() {
 }
 
 
-# MASH start
-# Every closed-loop deck loads the MASH's state after a number of ckdiv cycles from reset
-# (mash_state.vvp), so that its words continue the 6, 6, 4 cycle from the first edge.
+# MASH start inside its cycle
 mash_start_cycles=12
 mash_cycle=6,6,4
 ref_period_ns=10
 
-# mash_state CYCLES: writes mash_CYCLES.txt with the state's plusargs and the words of the
-# periods after that many edges (the first is the word before the last edge)
+# State after CYCLES edges and the words of the periods that follow: mash_state CYCLES
 mash_state() {
   local cycles=$1
   vvp -n "${mash_state_vvp:-mash_state.vvp}" +cycles="$cycles" +words=8 > "mash_$cycles.txt" 2>&1 ||
@@ -94,22 +90,21 @@ mash_state() {
     { echo "mash_state: garbled state for $cycles cycles in $PWD/mash_$cycles.txt" >&2; return 1; }
 }
 
-# The sim_args entries after the program: mash_args CYCLES
+# sim_args entries of a state
 mash_args() {
   awk '$1 == "mash_plusargs" { for (k = 3; k <= NF; k++) printf " \"%s\"", $k }' "mash_$1.txt"
 }
 
-# The words of the periods after the CYCLES-th edge, in order: mash_words CYCLES
+# Words of the periods after a state's last edge
 mash_words() {
   awk '$1 == "mash_words" { for (k = 3; k <= NF; k++) printf "%s%s", $k, (k < NF) ? " " : "\n" }' "mash_$1.txt"
 }
 
 # Reference placement
-# Over one MASH cycle the divider's edges sit 0, +1.25 and +2.5 ns off the reference grid, so
-# a start is placed and judged by the divider's mean phase over three edges, never by one.
+# Each cycle's own error spans 2.5 ns over the MASH cycle, so a start is placed and judged by
+# the divider's mean phase over three edges.
 
-# Mean phase on the reference grid, anchored at one divider edge:
-# mean_phase EDGE_NS PERIOD_NS W1 W2, with W1 and W2 the moduli of the two periods after it
+# Mean phase from one edge and the moduli after it: mean_phase EDGE_NS PERIOD_NS W1 W2
 mean_phase() {
   awk -v t="$1" -v p="$2" -v a="$3" -v b="$4" -v grid=$ref_period_ns 'BEGIN {
     number = "^[-+]?([0-9]+\\.?[0-9]*|\\.[0-9]+)([eE][-+]?[0-9]+)?$"
@@ -118,8 +113,7 @@ mean_phase() {
     printf "%.4f\n", t + (2 * p * a + p * b - 3 * grid) / 3 }'
 }
 
-# Delay of the reference's kit buffer: the first edge of an edge list less the source's delay,
-# in ns: ref_lag REF_EDGES DELAY_NS
+# Reference buffer delay: ref_lag REF_EDGES SOURCE_DELAY_NS
 ref_lag() {
   local first
   first=$(edge_times "$1" | head -1)
@@ -128,7 +122,7 @@ ref_lag() {
                                        printf "%.4f\n", l }'
 }
 
-# Edge times in ns from an 'amelok-meas edges --list' file, one a line
+# Edge times in ns from an edge list
 edge_times() {
   awk '$1 ~ /^edge_[0-9]+_s$/ && $2 == "=" && $3 ~ /^[-+.0-9eE]+$/ { printf "%.5f\n", $3 * 1e9; n++; next }
        $1 ~ /^edges_(count|first_s|last_s)$/ && $2 == "=" { next }
@@ -136,11 +130,9 @@ edge_times() {
        END { if (bad) exit 1 }' "$1"
 }
 
-# Reference delay and end for a pinned run, from an earlier pinned run's divider edges:
-# pinned_place DIV_EDGES PERIOD_NS LEAST_NS WORDS, with WORDS the moduli of the periods after
-# that run's first divider edge. The reference sits at the divider's mean phase, and the run
-# ends 6 ns after a reference edge, once that pair's pulses are over, the reference and ckdiv
-# are low and 2.75 ns before the next edge. Prints 'delay_ns stop_ns'.
+# Pinned run's reference edge and end from an earlier run: pinned_place DIV_EDGES PERIOD_NS LEAST_NS WORDS
+# The run ends 6 ns after a reference edge at the divider's mean phase, when the pair's pulses
+# are over, the reference and ckdiv are low and the next edge is 2.75 ns away.
 pinned_place() {
   local edges=$1 period=$2 least=$3 words=$4 times count last phase
   local -a word
@@ -157,9 +149,7 @@ pinned_place() {
             printf "%.4f %.4f\n", delay, stop }'
 }
 
-# A pinned run's end state is fit to start from when its last reference edge lies within
-# 0.3 ns of the divider's mean phase and no edge falls near its end:
-# pinned_quiet DIV_EDGES REF_EDGES STOP_NS PERIOD_NS WORDS (words as for pinned_place)
+# Pinned end fit to start from: pinned_quiet DIV_EDGES REF_EDGES STOP_NS PERIOD_NS WORDS
 pinned_quiet() {
   local div=$1 ref=$2 stop=$3 period=$4 words=$5 times count last ref_last phase
   local -a word
@@ -181,9 +171,7 @@ pinned_quiet() {
       if (why != "") { print "pinned_quiet: " why > "/dev/stderr"; exit 1 } }'
 }
 
-# Mean phase of the divider in a run started from a pinned state, in that run's time:
-# step_phase DIV_EDGES STOP_NS PERIOD_NS WORDS, with WORDS the moduli of the periods after
-# the pinned run's last divider edge (mash_words of the state that the run loads)
+# Divider's mean phase after a pinned state: step_phase DIV_EDGES STOP_NS PERIOD_NS WORDS
 step_phase() {
   local div=$1 stop=$2 period=$3 last first
   local -a word
@@ -197,8 +185,7 @@ step_phase() {
   mean_phase "$first" "$period" "${word[1]}" "${word[2]}"
 }
 
-# Mean phase of the first three divider edges after FROM_NS of a run, on the reference grid
-# anchored at the first: edge_phase EDGES FROM_NS
+# Mean phase of the first three edges after FROM_NS: edge_phase EDGES FROM_NS
 edge_phase() {
   edge_times "$1" | awk -v from="$2" -v grid=$ref_period_ns '$1 > from && n < 3 { t[n++] = $1 }
     END { if (n < 3) { print "edge_phase: fewer than three edges after " from " ns" > "/dev/stderr"; exit 1 }
@@ -207,8 +194,7 @@ edge_phase() {
           printf "%.4f\n", (t[0] + t[1] - grid + t[2] - 2 * grid) / 3 }'
 }
 
-# The pinned state's bias, pump, filter, PFD and reference nodes on the settling deck's
-# instances: settle_state STATE
+# Pinned state on the settling deck's instances
 settle_state() {
   awk '$1 != ".ic" { next }
        { line = $0; sub(/^\.ic +/, "", line); split(line, part, /=/); node = part[1]; gsub(/ /, "", node); value = part[2]; gsub(/ /, "", value) }
@@ -218,7 +204,7 @@ settle_state() {
        END { if (n < 20) { print "settle_state: only " n " nodes mapped from " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
 }
 
-# Tests of the placement and MASH steps on known answers and broken inputs; exit non-zero on a failure
+# Start steps on known answers and broken inputs
 test_start_steps() {
   local dir failures=0
   dir=$(mktemp -d)
@@ -236,7 +222,7 @@ test_start_steps() {
     for t in "$@"; do awk -v k=$k -v t="$t" 'BEGIN { printf "edge_%d_s = %.8e\n", k, t * 1e-9 }'; k=$((k + 1)); done
   }
 
-  # mean phase over 6, 6, 4 at 1.875 ns: edges at 0, +1.25 and +2.5 ns off the grid
+  # edges 0, +1.25 and +2.5 ns off the grid
   check "mean phase, edge on the grid" "$(mean_phase 10 1.875 6 6)" 11.2500
   check "mean phase, edge 1.25 ns late" "$(mean_phase 10 1.875 6 4)" 10.0000
   check "mean phase, edge 2.5 ns late" "$(mean_phase 10 1.875 4 6)" 8.7500
@@ -245,7 +231,7 @@ test_start_steps() {
   must_fail "mean phase, a garbled edge" mean_phase 1O 1.875 6 6
   must_fail "mean phase, no period" mean_phase 10 0 6 6
 
-  # a pinned run with divider edges at 5.06 and 16.31 ns and words 6, 4, 6 after the first
+  # pinned run with divider edges at 5.06 and 16.31 ns
   edges 5.06 16.31 > "$dir/div.txt"
   edges 5.06 15.06 > "$dir/ref.txt"
   check "pinned placement" "$(pinned_place "$dir/div.txt" 1.875 20 "6 4 6 6 4 6 6 4")" "5.0600 21.0600"
@@ -269,7 +255,7 @@ test_start_steps() {
   must_fail "reference buffer delay, a missed edge" ref_lag "$dir/ref.txt" 0.06
   must_fail "reference buffer delay, no edge" ref_lag "$dir/none.txt" 4.95
 
-  # the next edges 2.75, 14.0 and 25.25 ns after the state: the mean phase is 4.0 ns
+  # next edges 2.75, 14.0 and 25.25 ns after the state
   check "step phase" "$(step_phase "$dir/div.txt" 21.06 1.875 "4 6 6 4")" 4.0000
   check "step phase, the words turned" "$(step_phase "$dir/div.txt" 21.06 1.875 "4 6 4 6")" 2.7500
   must_fail "step phase, the next edge at the state" step_phase "$dir/div.txt" 23.56 1.875 "4 6 6"
@@ -282,7 +268,7 @@ test_start_steps() {
   edges 11.25 30 37.5 > "$dir/skipped.txt"
   must_fail "settling run's phase, a missing edge" edge_phase "$dir/skipped.txt" 5
 
-  # state mapping onto the settling deck
+  # settling deck's state
   {
     echo "* Intermediate Transient Solution"
     for k in $(seq 1 24); do echo ".ic v(xdut.xcp.n$k) = 0.$k"; done
@@ -297,7 +283,7 @@ test_start_steps() {
   head -5 "$dir/state.ic" > "$dir/short.ic"
   must_fail "state mapping, a short state" settle_state "$dir/short.ic"
 
-  # the state program and the loaded MASH against the product MASH from reset
+  # loaded MASH against the product MASH from reset
   iverilog -g2012 -o "$dir/mash_state.vvp" "$root/benches/mash/mash_state.sv" "$root/rtl/mash.sv"
   iverilog -g2012 -o "$dir/loaded_tb.vvp" "$root/tests/rtl/mash_loaded_tb.sv" "$root/benches/mash/mash_loaded.sv" "$root/rtl/mash.sv"
   (
@@ -351,14 +337,13 @@ step_cycles=12
 settle_lead_ns=1.2
 
 # Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START MASH_CYCLES [MAX_STEP_PS]
-# START "pinned" holds vctrl from an operating point and writes every node voltage at the
-# end to NAME_state.ic; any other START is such a file, loaded by state_ic.
+# START is "pinned" (vctrl held, end state written to NAME_state.ic) or such a state.
 loop_deck() {
   local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7 cycles=$8 max_step=${9:-10}
   mash_state "$cycles"
   {
     deck_head "Amelok closed loop"
-    # reltol 5e-3 moved the 12-cycle means by 2.7 ps at most and left the counts and the correction
+    # reltol 5e-3 moves the 12-cycle means by under 3 ps
     echo ".options reltol=5e-3"
     echo "vdd vdd 0 {vdd}"
     echo "vddl vddl 0 {vdd}"
@@ -420,9 +405,8 @@ loop_deck() {
   [ "$start" != pinned ] || [ -s "${name}_state.ic" ] || { echo "$name wrote no end state" >&2; exit 1; }
 }
 
-# Every divider cell's flops in one consistent state (A, B and M low, the second stages
-# precharged). Without it the whole deck finds no operating point at tt with the divider cell
-# whose clocked PMOS sits next to the latch node, nor at fast with either cell.
+# Divider cells' flops in one consistent state. Without it the pinned run finds no operating
+# point at tt or fast.
 divider_ic() {
   local cell prefix line=".ic"
   for cell in xcell0 xcell1 xcell2; do
@@ -433,11 +417,10 @@ divider_ic() {
   echo "$line"
 }
 
-# The pinned run's end state on every node but the coil's and the MASH's bridge outputs.
-# It is loaded without uic, so the operating point holds every listed node and solves only
-# the devices' internal nodes. With uic the kit's OSDI transistors start from internal nodes
-# at zero, which moved vctrl by 57 mV and drew 1.6 A within 50 fs at tt. The coil is left
-# free because an operating point with both ends of an inductor held apart has no solution.
+# Pinned end state on every node but the coil's and the MASH's bridge outputs.
+# It is loaded without uic, because with uic the kit's OSDI transistors start from internal
+# nodes at zero and the deck jumps at once. The coil is left free, since no operating point
+# holds both ends of an inductor apart.
 state_ic() {
   echo "* the pinned run's end state"
   awk '$1 == ".ic" && $2 !~ /^v\(xdut\.(n1\)|n2\)|xcoil\.)/ && $2 !~ /^v\(q[0-3]\)$/' "$1"
@@ -450,8 +433,7 @@ run_cost() {
        END { if (!found) { print "no analysis time in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
 }
 
-# Pinned run with its edge lists; prints the ring's frequency counted once the ring has
-# started: pinned_count NAME VCTRL DELAY_NS STOP_NS
+# Pinned run and its edge lists, printing the ring's count: pinned_count NAME VCTRL DELAY_NS STOP_NS
 pinned_count() {
   local name=$1 vc=$2 delay=$3 stop=$4
   loop_deck "$name" "$stop" "$delay" "$vc" "$band" "$tank_code" pinned $mash_start_cycles
@@ -462,12 +444,12 @@ pinned_count() {
     awk '{ print $3 }'
 }
 
-# Band and vctrl from the swing bench's short ring runs for the band and 80 ns runs for vctrl
+# Band and vctrl
 band=$(ring_run_from=14; ring_run_to=26; find_band)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(ring_run_from=20; ring_run_to=80; find_vctrl "$band")
 
-# Model parameters at this corner, characterised in their own folder beside the presets.
+# Model parameters beside the presets
 # The subshell notes its own CPU, since the bench's count takes in a background job only
 # when the shell reaps it.
 characterise_pid=
@@ -495,16 +477,14 @@ echo "tank_predicted_codes_above = $((tank_highest - tank_code))"
 cat tank_preset_cpu.txt
 echo "ring_preset_vctrl = $vctrl"
 
-# MASH words of the pinned runs, from their first divider edge on
+# MASH words of the pinned runs
 mash_state $((mash_start_cycles + 1))
 pinned_words=$(mash_words $((mash_start_cycles + 1)))
 mash_state $mash_start_cycles
 "$meas" rotation <(mash_words $mash_start_cycles | tr ' ' '\n') --cycle $mash_cycle --first 3 > /dev/null ||
   { echo "the pinned runs' MASH does not start in its cycle: $(mash_words $mash_start_cycles)" >&2; exit 1; }
 
-# Preset from the whole deck's own pinned count: the ring runs' slope gives the first
-# correction, secant steps the later ones, three counts at most. Each later run takes its
-# reference and end from the run before.
+# Preset from the whole deck's pinned counts, three at most
 kv=$(awk -v f1="$(cat vc_a.fring)" -v f2="$(cat vc_b.fring)" 'BEGIN { printf "%.6e", (f2 - f1) / 0.25 }')
 echo "ring_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
 period_ns() { awk -v f="$1" 'BEGIN { printf "%.6f", 1e9 / f }'; }
@@ -514,7 +494,7 @@ pinned=pinned_1
 run_cost pinned_1.log pinned_1_
 ref_buffer_ns=$(ref_lag pinned_1_ref.txt $pinned_delay_ns)
 echo "ref_buffer_delay_ns = $ref_buffer_ns"
-# pinned_place gives the reference's edge; its source leads it by the buffer's delay
+# source delay of a placed reference edge
 pinned_source() {
   local edge stop
   read -r edge stop <<< "$(pinned_place "$@")"
@@ -538,9 +518,9 @@ echo "preset_counts = ${pinned#pinned_}"
 echo "preset_fring_hz = $f_last"
 echo "preset_residual_pct = $(awk -v f="$f_last" -v t="$ring_target_hz" 'BEGIN { printf "%.4f", (f / t - 1) * 100 }')"
 
-# The state run: its reference at the divider's mean phase and its end between PFD events,
-# so that the pump starts in its lock condition. A run that misses either is run again at the
-# same vctrl, placed from its own edges.
+# State run
+# A pinned run whose reference or end misses is run again at the same vctrl, placed from its
+# own edges, so that every deck starts with the pump in its lock condition.
 if ! pinned_quiet "${pinned}_div.txt" "${pinned}_ref.txt" "$(cat "$pinned.stop")" "$period" "$pinned_words"; then
   read -r delay stop <<< "$(pinned_source "${pinned}_div.txt" "$period" $pinned_ns "$pinned_words")"
   pinned_count pinned_lock "$vctrl" "$delay" "$stop" > /dev/null
@@ -560,11 +540,11 @@ echo "pinned_divider_edges = $pinned_edges"
 "$meas" rotation <(mash_words $step_cycles_mash | tr ' ' '\n') --cycle $mash_cycle --first 3 > /dev/null ||
   { echo "the MASH state after the pinned run is not in its cycle: $(mash_words $step_cycles_mash)" >&2; exit 1; }
 
-# the divider's mean phase after the state, from the pinned run's last edge and the words
+# divider's mean phase after the state
 phase=$(step_phase "${pinned}_div.txt" "$pinned_stop" "$period" "$(mash_words $step_cycles_mash)")
 echo "divider_mean_phase_ns = $phase"
 
-# A run's first three divider periods must be a rotation of the MASH's cycle: moduli_check NAME
+# First three periods against the MASH's cycle
 moduli_check() {
   "$meas" rotation "$1_moduli.txt" --cycle $mash_cycle --first 3 > /dev/null ||
     { echo "the $1 run's first divider periods are not a rotation of $mash_cycle: $(head -3 "$1_moduli.txt" | tr '\n' ' ')" >&2; exit 1; }
@@ -592,10 +572,8 @@ fi
 step_stop_ns=$(awk -v f="$phase" -v s=$step_ps -v n=$step_cycles 'BEGIN { printf "%d", f + s / 1000 + (n + 1) * 10 + 3.999 }')
 echo "step_stop_ns = $step_stop_ns"
 
-# Whole transistor run from the pinned state with the reference LEAD_PS ahead of the
-# divider's mean phase (negative: behind it). A 12.5 ps maximum step moved the 12-cycle
-# means by 2.3 ps at most against 10 ps and kept the counts and charge signs; 20 ps moved
-# them by up to 12 ps.
+# Step run, the reference LEAD_PS ahead of the divider's mean phase (negative: behind it)
+# A 12.5 ps maximum step keeps the 12-cycle means within 2.3 ps of 10 ps steps.
 step_max_ps=12.5
 step_deck() {
   local name=$1 lead=$2 delay
@@ -611,7 +589,7 @@ step_pid=$!
 (step_deck lag -$step_ps) > lag_run.log 2>&1 &
 lag_pid=$!
 
-# Settling run: the oscillator fitted at this corner, running at the whole deck's pinned count
+# Settling run
 icopy=$(value icopy vc_c.log)
 echo "settle_kv_mhz_per_v = $(awk -v k="$kv" 'BEGIN { print k / 1e6 }')"
 echo "settle_icopy_ua = $(awk -v i="$icopy" 'BEGIN { print i * 1e6 }')"
@@ -646,8 +624,7 @@ settle_deck() {
   spice "$name"
 }
 
-# Its reference 1.2 ns ahead of the divider's mean phase over the first three edges, read
-# from a short run with vctrl held, whose one reference edge after them gives the buffer's delay
+# its reference placement from a short run with vctrl held
 settle_deck settle_first 40 36 hold
 "$meas" edges settle_first.txt --col 'v(ckdiv)' --level "$half" --list > settle_first_edges.txt
 "$meas" edges settle_first.txt --col 'v(ref)' --level "$half" --list > settle_first_ref.txt
@@ -658,7 +635,7 @@ echo "settle_ref_delay_ns = $delay"
 settle_deck settle $stop_ns "$delay" > settle_run.log 2>&1 &
 settle_pid=$!
 
-# A background run's failure fails the bench, with its messages
+# background runs
 finish() {
   local pid=$1 name=$2
   wait "$pid" || { echo "the $name run failed (see $SIGNOFF_DIR/${name}_run.log)" >&2; tail -5 "${name}_run.log" >&2; exit 1; }
@@ -671,16 +648,14 @@ moduli_check settle
 "$meas" start-mean lock_error.txt --cycles 3 | sed 's/^/settle_/'
 run_cost settle.log settle_
 
-# Filter capacitors at this corner's temperature, as the characterisation fitted them
+# Filter capacitors at this corner
 temp=$(awk -v t="$SIGNOFF_TEMP" 'BEGIN { printf "%g", t }')
 c1=$(value "lpf_c1_f@$temp" characterise/params.txt)
 c2=$(value "lpf_c2_f@$temp" characterise/params.txt)
 echo "charge_c1_pf = $(awk -v c="$c1" 'BEGIN { printf "%.4f", c * 1e12 }')"
 echo "charge_c2_pf = $(awk -v c="$c2" 'BEGIN { printf "%.4f", c * 1e12 }')"
 
-# Step run figures: divider periods against the MASH's word, the errors with the zero node
-# at each reference edge, its change over the 12 reference cycles after the step, and each
-# cycle's charge into the filter against its error
+# Step run figures
 step_figures() {
   local name=$1 tag=$2 v_start
   "$meas" count "$name.txt" --clk 'v(xdut.ckring)' --div 'v(ckdiv)' --level 0.6 --word 'v(p3),v(p2),v(p1),v(p0)' \
@@ -703,7 +678,7 @@ step_figures lag lag_ | tee lag_figures.txt
 cat step_figures.txt lag_figures.txt > run_figures.txt
 
 
-# the rows' figures: each run held to its own sign, the correction and the sums over both runs
+# rows' figures
 "$meas" start-mean step_lock.txt --cycles 3 | sed 's/^/lead_/'
 "$meas" start-mean lag_lock.txt --cycles 3 | sed 's/^/lag_/'
 "$meas" zero-change step_lock.txt --v0 "$(cat step.v0)" --cycle $step_cycles --name lead_rise_mv
@@ -714,10 +689,9 @@ cat step_figures.txt lag_figures.txt > run_figures.txt
 # the lead run's power is the power row's figure
 "$meas" power step.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' --from 100e-9 --to ${step_stop_ns}e-9
 
-# The model from each run's start: its first divider edge (or the leading reference edge
-# before it), the zero node's voltage there, the ring at the whole deck's pinned count moved
-# by Kv, the reference's delay after that edge and the run's own moduli. Its divider runs
-# ahead of its last reference edges, so it needs two periods more than it compares.
+# Model step run from each transistor run's start
+# Its divider runs ahead of its last reference edges, so it needs two periods more than it
+# compares.
 model_step() {
   local name=$1 tag=$2 ref_first div_first start zero fring cycles
   ref_first=$("$meas" edges "$name.txt" --col 'v(ref)' --level 0.6 | awk '$1 == "edges_first_s" { print $3 }')
