@@ -69,14 +69,13 @@ loop-test:
 
 SIMDIR := build/signoff/amelok.sim
 
-# Closed loop at one corner (the main job), with the lock-transient plot
+# Closed loop at one corner (the main job), with the lock-transient plot and at tt the step runs' plot
 loop: all setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	build/venv/bin/python doc/plots.py lock $(SIMDIR).loop/spec/loop/$(CORNER) \
 	  "loop bench, settling run at $(CORNER) (behavioural oscillator and divider, transistor PFD, pump and filter)"
-	build/venv/bin/python doc/plots.py steps $(SIMDIR).loop/spec/loop/$(CORNER) \
-	  "loop bench at $(CORNER) on commit $$(git rev-parse --short HEAD), whole transistor step runs from the pinned state" \
-	  --out doc/step_runs_$(CORNER).png
+	if [ "$(CORNER)" = tt ]; then build/venv/bin/python doc/plots.py steps $(SIMDIR).loop/spec/loop/tt \
+	  "loop bench at tt on commit $$(git rev-parse --short HEAD): whole transistor step runs from the pinned state"; fi
 
 # The whole transistor loop for 1.5 us: over an hour of CPU at tt, so never in CI
 loop-full: all setup layout

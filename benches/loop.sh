@@ -340,7 +340,8 @@ settle_lead_ns=1.2
 # START is "pinned" (vctrl held, end state written to NAME_state.ic) or such a state.
 loop_deck() {
   local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7 cycles=$8 max_step=${9:-10}
-  mash_state "$cycles"
+  # decks run side by side share a state file, so it is written only once
+  [ -s "mash_$cycles.txt" ] || mash_state "$cycles"
   {
     deck_head "Amelok closed loop"
     # reltol 5e-3 moves the 12-cycle means by under 3 ps

@@ -83,31 +83,15 @@ As an example, the plausible typical parameters of the logic bench (``tests/case
 Step comparison
 ---------------
 
-The loop bench compares the model with the whole transistor deck on a phase step. Both transistor runs start from the same state, which the pinned run leaves behind. That run holds vctrl at the preset with a bench source for 20 ns while the reference is off, counts the ring from 14 ns, and writes every node voltage at its end (ngspice's ``wrnodev``). Each closed-loop deck loads that file by .ic on every node except the coil's and the MASH's bridge outputs, and has no source, switch or conductance on vctrl and no extra reference pulse. Because the divider's edges set dn while the reference was off, the PFD's flip-flops and the pump's drivers are set back to the cleared state by .ic. The deck is loaded without uic. Its operating point then holds every listed node at its stored value and solves only the transistors' internal nodes, which ``wrnodev`` does not write. With uic those internal nodes start at zero. In a copy of the bench's probe deck at tt loaded with uic, vctrl moved by 57 mV within the first 50 fs and the supply current reached 1.6 A, and a two-inverter deck loaded the same way lost 0.44 V on a node that should have held. The coil is left free, since no operating point exists with both ends of an inductor held apart, so the tank starts from rest. In the lead run at tt the output toggles from 0.8 ns and runs at 1.596 GHz from 4 to 8 ns.
-
-A short probe run from the same state, with the reference still off, gives the divider's first edge after the state was written. The two step runs then place the reference 1 ns before that edge (the lead run) and 1 ns after it (the lag run). The MASH restarts from its reset in every deck, so both runs see the same modulus sequence. Each run lasts until 14 reference edges have passed, so that a whole 12-cycle mean exists after the step and the model's divider, which runs two periods ahead of its reference, still has every modulus it needs.
+The loop bench compares the model with the whole transistor deck on a phase step. Both transistor runs start in lock from the state that the pinned run leaves behind, with the MASH inside its cycle and the reference 1 ns either side of the divider's mean phase. The closed loop document describes that start. Each run lasts until 14 reference edges have passed, so that a whole 12-cycle mean exists after the step and the model's divider, which runs two periods ahead of its reference, still has every modulus it needs.
 
 ``amelok-model step`` runs the loop from each run's own start: the earlier of its first reference and divider edges, the zero node's voltage there on both capacitors, the ring at the whole deck's pinned count moved by Kv to that voltage, the reference's delay after the divider's first edge, and the moduli that the deck's divider loaded. It writes one line per reference edge, ``time_s error_ps mean_ps zero_v``, as ``amelok-meas lock --out --zero`` does for the transistor run. A leading reference starts the model at its own first edge, with the divider's first edge still due at time zero. The step run reads the ring, pump, filter and PFD alone and leaves the tank, detector and window comparator out, whatever the parameter file holds. The tank's edges are events too, and each event starts a new span over which the ring and pump are taken as linear, so with the tank modelled the step figures depended on its tables. Leaving it out moved ``model_error_pct`` at tt from 5.094 to 4.974 and the model's correction from 2.328 to 2.332 mV (``signoff sim`` of the loop bench on commits ca70ddc and 514255d).
 
 ``amelok-meas compare --zero`` pairs the two tables row by row and gives two scores. The first is the largest difference of the 12-cycle mean errors as a share of the 1 ns step. The second is the largest difference of the zero node's trajectories, each taken from its own first row, as a share of the transistor run's own change over the rows both have. ``model_error_pct`` is the worst of the four scores from the two runs. The zero node is what sees C1. Within 12 cycles of the step the error is set by the pump and R, and C1 has barely begun to act on it, so a model with C1 halved scores 94 % on the trajectory and only 1 % on the means (test ``c1_on_zero_node``).
 
-The correction is read on the zero node 110 ns after the step (the 12th reference edge). ``correction_mv`` is the lead run's change less the lag run's, so that the start and the MASH's own phase cancel, and it must be positive. The model's changes and their difference are printed beside it. Each reference cycle's net pump charge is metered through a 0 V source in series with the pump's output (``vpump`` in the top level) from half-way after the previous reference edge to half-way before the next. A cycle with more than 100 ps of phase error whose charge has the wrong sign counts in ``charge_sign_misses``, which must be 0.
+The correction is read on the zero node 110 ns after the step (the 12th reference edge). ``correction_mv`` is the lead run's change less the lag run's, so that the start and the MASH's own phase cancel, and it must be positive. The model's changes and their difference are printed beside it. Each reference cycle's net charge into the filter comes from its capacitor voltages, as the closed loop document describes. A cycle with more than 100 ps of phase error whose charge has the wrong sign counts in ``charge_sign_misses``, which must be 0.
 
-The table gives the loop bench's step figures at the three corners (``signoff sim`` of the loop bench at each corner, with the bench as committed in 6ccedd6). Each run's zero-node change is read at its 12th reference edge. The reference path's own delay (about 110 ps) makes the first errors about +890 and -1110 ps rather than +-1000 ps, so the two runs still lie 2 ns apart.
-
-================================================ ============== ============== ==============
-Figure                                           tt             slow           fast
-================================================ ============== ============== ==============
-Zero-node change, lead and lag run (mV)          -1.03, -3.50   -1.05, -3.56   -1.29, -4.29
-``correction_mv``                                2.466          2.501          3.009
-Model's changes (mV)                             -0.99, -3.32   -1.02, -3.37   -1.25, -4.16
-Model's correction (mV)                          2.330          2.354          2.907
-``charge_sign_misses`` (cycles checked)          0 (26)         0 (27)         0 (27)
-12-cycle mean score, lead and lag run (%)        1.63, 3.45     2.33, 2.56     1.60, 3.37
-Zero-node score, lead and lag run (%)            3.73, 4.99     3.64, 5.16     2.74, 3.35
-``model_error_pct``                              4.99           5.16           3.37
-Divider periods off the MASH's word, each run    0 of 12        0 of 12        0 of 12
-================================================ ============== ============== ==============
+The closed loop document gives the step figures at the three corners.
 
 Tests
 -----
