@@ -388,6 +388,7 @@ loop_deck() {
       echo ".ic v(xdut.xlpf.zero)=$vctrl v(xdut.a)=0 v(xdut.an)={vdd}"
       divider_ic
       pfd_ic xdut.xpfd
+      logic_ic
     else
       state_ic "$start"
     fi
@@ -414,6 +415,16 @@ divider_ic() {
     prefix=xdut.xmmd.$cell
     line="$line v($prefix.ya)={vdd} v($prefix.yb)={vdd} v($prefix.ym)={vdd} v($prefix.ab)={vdd} v($prefix.bb)={vdd}"
     line="$line v($prefix.mb)={vdd} v($prefix.xa)=0 v($prefix.xa1)=0 v($prefix.xb)={vdd} v($prefix.xm)={vdd} v($prefix.xm1)={vdd}"
+  done
+  echo "$line"
+}
+
+# The logic's input flip-flops with Q low. Left free, they cost the pinned run its operating
+# point at fast.
+logic_ic() {
+  local flop line=".ic"
+  for flop in xff_amp_ok xff_vc_hi xff_vc_lo; do
+    line="$line v($flop.net5)=0 v($flop.net1)={vdd} v($flop.net2)={vdd} v($flop.net6)=0 v($flop.net4)={vdd}"
   done
   echo "$line"
 }

@@ -62,17 +62,20 @@ def step_runs(run, label, out):
         errors = read_table(run / f"{name}_lock.txt", 3)
         charges = read_table(run / f"{name}_charge.txt", 3)
         error_axes.plot([row[0] * 1e9 for row in errors], [row[1] for row in errors], ".", color=colour, markersize=4, label=title)
-        error_axes.plot([row[0] * 1e9 for row in errors], [row[2] for row in errors], color=colour, linewidth=1.0)
-        vctrl_axes.plot([t * 1e9 for t in waves["time"]], [v * 1e3 for v in waves["v(vctrl)"]], color=colour, linewidth=0.6)
+        error_axes.plot([row[0] * 1e9 for row in errors], [row[2] for row in errors], color=colour, linewidth=1.0,
+                        label="running 12-cycle mean" if name == "lag" else None)
+        vctrl_axes.plot([t * 1e9 for t in waves["time"]], [v * 1e3 for v in waves["v(vctrl)"]], color=colour, linewidth=0.6,
+                        label="vctrl" if name == "lag" else None)
         vctrl_axes.plot([t * 1e9 for t in waves["time"]], [v * 1e3 for v in waves["v(xdut.xlpf.zero)"]], color=colour,
-                        linewidth=1.2, linestyle="--")
+                        linewidth=1.2, linestyle="--", label="zero node" if name == "lag" else None)
         charge_axes.bar([row[0] * 1e9 + (-1.2 if name == "step" else 1.2) for row in charges], [row[2] for row in charges],
                         width=2.2, color=colour)
     error_axes.axhline(0, color="grey", linewidth=0.5)
     error_axes.set_ylabel("PFD error (ps)")
     error_axes.legend(fontsize=7)
     error_axes.set_title(textwrap.fill(label, 80), fontsize=8)
-    vctrl_axes.set_ylabel("vctrl, zero (mV)")
+    vctrl_axes.set_ylabel("voltage (mV)")
+    vctrl_axes.legend(fontsize=7)
     charge_axes.axhline(0, color="grey", linewidth=0.5)
     charge_axes.set_ylabel("charge a cycle (fC)")
     charge_axes.set_xlabel("time from the pinned state (ns)")
