@@ -27,7 +27,7 @@ Each start is read as the mean error over its first three reference cycles (``am
 Loads
 -----
 
-Every closed-loop deck loads ckdiv with the logic's clock root, a kit ``sg13g2_buf_8`` (the larger of the flow's CTS buffers), and 60 fF for about 300 um of route at the top level's 0.2 fF/um. Each of amp_ok, vc_hi and vc_lo drives the D input of a kit ``sg13g2_dfrbpq_1`` clocked from that buffer, and cktank drives one as before.
+Every closed-loop deck loads ckdiv with the logic's clock root, a kit ``sg13g2_buf_8`` (the larger of the flow's CTS buffers), and 60 fF for about 300 um of route at the top level's 0.2 fF/um. In the whole transistor decks each of amp_ok, vc_hi and vc_lo drives the D input of a kit ``sg13g2_dfrbpq_1`` clocked from that buffer, and cktank drives the clock of a fourth. The pinned deck starts the three with Q low by .ic, because at fast it finds no operating point with them left free.
 
 Charge
 ------
@@ -56,4 +56,30 @@ Figure                   Row              Meaning
 ``model_error_pct``      model_agreement  largest of the model's four agreement scores
 ======================== ================ ===================================================================
 
-@RESULTS@
+Results
+-------
+
+The table gives the loop bench's figures from ``signoff sim`` of the loop bench, at tt and fast on commit a9a826b and at slow on commit 39b3a15. The slow run's bench had neither the .ic on the logic's input flip-flops nor the single write of the MASH state file, which came later. Every row is met at every corner. The model's changes come from its own step runs on the same starts.
+
+================================================ ============== ============== ==============
+Figure                                           tt             slow           fast
+================================================ ============== ============== ==============
+``lock_error_ps``                                93.21          92.21          81.46
+``settle_start_mean_ps``                         1133.36        1155.76        1105.24
+``lead_start_mean_ps``                           996.68         1008.37        990.53
+``lag_start_mean_ps``                            -940.85        -953.33        -918.93
+``lead_rise_mv`` (model's)                       1.119 (1.075)  1.115 (1.085)  1.418 (1.350)
+``lag_fall_mv`` (model's)                        1.232 (1.272)  1.249 (1.284)  1.517 (1.577)
+``correction_mv`` (model's)                      2.351 (2.346)  2.364 (2.369)  2.935 (2.927)
+``count_mismatches``                             0              0              0
+``charge_sign_misses`` (cycles checked)          0 (27)         0 (27)         0 (27)
+``model_error_pct``                              3.98           3.28           4.78
+Reference buffer delay (ns)                      0.1116         0.1417         0.0925
+Bench CPU minutes                                21.17          21.04          23.32
+================================================ ============== ============== ==============
+
+The late run starts 55 to 72 ps closer to lock than the early run. Its first reference edge comes 2.25 ns after the divider's first edge in the MASH phase that these runs meet, so the pump pulls vctrl down for that whole time and the ring has slowed before the next edges.
+
+.. figure:: step_runs.png
+
+   The two step runs at tt (``signoff sim`` of the loop bench on commit a9a826b, drawn by ``doc/plots.py steps``). Top: each reference cycle's PFD error and its running 12-cycle mean. Middle: vctrl and the zero node. Bottom: each cycle's charge into the filter, from C1 and C2.
