@@ -49,8 +49,7 @@ tie() {
 source "$root/benches/cpu.sh"
 
 # Both PFD flip-flops start with Q and the slave latch low, since an operating point can
-# leave dn on. The loop bench also sets them so on the pinned run's end state, in which the
-# divider's edges have set dn while the reference was held off. pfd_ic PREFIX
+# leave dn on. pfd_ic PREFIX
 pfd_ic() {
   local prefix=$1 flop line=".ic"
   for flop in xfup xfdn; do
