@@ -59,7 +59,7 @@ Figure                   Row              Meaning
 Results
 -------
 
-The table gives the loop bench's figures from ``signoff sim`` of the loop bench, at tt and fast on commit a9a826b and at slow on commit 39b3a15. The slow run's bench had neither the .ic on the logic's input flip-flops nor the single write of the MASH state file, which came later. Every row is met at every corner. The model's changes come from its own step runs on the same starts.
+The table gives the loop bench's figures from ``signoff sim`` of the loop bench, at tt and fast on commit a9a826b and at slow on commit aa9a033, which holds the same bench. Every row is met at every corner. The model's changes come from its own step runs on the same starts.
 
 ================================================ ============== ============== ==============
 Figure                                           tt             slow           fast
@@ -75,7 +75,7 @@ Figure                                           tt             slow           f
 ``charge_sign_misses`` (cycles checked)          0 (27)         0 (27)         0 (27)
 ``model_error_pct``                              3.98           3.28           4.78
 Reference buffer delay (ns)                      0.1116         0.1417         0.0925
-Bench CPU minutes                                21.17          21.04          23.32
+Bench CPU minutes                                21.17          19.65          23.32
 ================================================ ============== ============== ==============
 
 The late run starts 55 to 72 ps closer to lock than the early run. Its first reference edge comes 2.25 ns after the divider's first edge in the MASH phase that these runs meet, so the pump pulls vctrl down for that whole time and the ring has slowed before the next edges.
