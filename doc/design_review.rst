@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification, its limits and the plan. Each finding below was checked against the plan's numbers and the plan was fixed. A second review of the plan followed (cases S1 to S5), then a review of the first loop (L1 to L5), one of the revised plan (P1 to P5), one of the landed design after the logic, the model and the drawn combiner (T1 to T13), and one of the revision that answered it (V1 to V5). This table keeps each failing case, the fix, the test or run that covers it, and where it stands. Status says what the current build covers and what it leaves open.
+The plan was reviewed before any design work by reviewers who had only the specification, its limits and the plan. Each finding below was checked against the plan's numbers and the plan was fixed. A second review of the plan followed (cases S1 to S5), then a review of the first loop (L1 to L5), one of the revised plan (P1 to P5), one of the landed design after the logic, the model and the drawn combiner (T1 to T13), one of the revision that answered it (V1 to V5), one after the CI and loop work (W1 to W11), and one of the revision that answered that (X1 to X5). This table keeps each failing case, the fix, the test or run that covers it, and where it stands. Status says what the current build covers and what it leaves open.
 
 First review
 ------------
@@ -113,7 +113,7 @@ Second review
      - major
      - Constrain ckdiv at four periods of the fastest selectable ring, less jitter and the divider's setup time on p[3:0].
      - flow_setup row.
-     - Constraint built (flow/constraints.sdc): ckdiv at 2.596 ns, four periods of band 0 at fast and -40 C (1.0904 GHz, model bench) less 66 ps of jitter and the divider's 1.006 ns setup on p[3:0], measured at fast. The routed logic misses it by 0.22 ns at slow, in the spread's offset update (make flow on commit ab57c0c; flow_setup pending).
+     - Open, under T3. The fix as first worded was wrong: the divider's setup binds only p[3:0], so it belongs in an output delay on p and must not come off the period. The flow's constraint follows that first wording, with ckdiv at 2.596 ns, four periods of band 0 at fast and -40 C (1.0904 GHz, model bench) less 66 ps of jitter and less the divider's 1.006 ns setup on p[3:0], so every register path on ckdiv is timed 1.006 ns too tight. The routed logic misses it by 0.22 ns at slow, in the spread's offset update (make flow on commit ab57c0c). review-T3 and flow_setup stand in the pending list.
    * - S5
      - A 5-bit linear bank cannot give both 5 % steps and a 4:1 span, and a 4:1 ring has a first step of 9.7 %.
      - major
@@ -235,25 +235,25 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (lock flag, reliability)
      - With a tank code held, relock checks the tank over LOCKED's own window. A loss of lock within a few windows of relock clears the tank's validity so that TANK runs. The attempts clear only after a full tracking period in LOCKED.
      - logic bench cases with the tank beating 1, 2 and 3 %: ``locked`` falls and stays low until TANK has run, ERROR after the attempts.
-     - Open. The relock rules and the three logic bench cases are later work.
+     - Open. The relock rules and the three logic bench cases are later work, and review-T2 stands in the pending list with the review's figures.
    * - T3
      - The ckdiv period is taken as four ring periods less jitter less the divider's 1.006 ns setup on p, so every register path on ckdiv is timed 1.006 ns too tight. The failing offset path at -0.22 ns has about +0.79 ns against the right constraint.
      - serious (flow_setup)
      - ckdiv at four ring periods less jitter, the divider's setup as an output delay on p, and the pipeline registers that served only the tight period dropped where the flow still meets.
      - flow bench: flow_setup, flow_hold, flow_drc.
-     - Open. The constraint as an output delay on p is later work, and flow_setup stands in the pending list.
+     - Open. The flow's constraint still takes the divider's setup off the ckdiv period (see S4). The period of four ring periods less jitter and the setup as an output delay on p are later work, and review-T3 and flow_setup stand in the pending list.
    * - T4
      - The logic's tests miss a factor and a sign. Every band given icp code 4 passes the Icarus test and the model's cold start. An up-spread is caught by one count of a window that depends on where the sweep falls, and the model's depth test is blind to the sign. The cause of ``tank_out_of_reach`` is computed and never checked.
      - major
      - icp checked against the table at every band and corner, every ring count in LOCKED at or below N times the window, the depth signed, and the cause checked.
      - the two mutations (every icp 4, up-spread) applied to a copy fail the tests.
-     - Open. The checks and the two mutations are later work.
+     - Open. The checks and the two mutations are later work, and review-T4 stands in the pending list.
    * - T5
      - The step run's correction cannot show the loop's sign. The step is placed against one divider edge while the MASH's phase spans +-1.25 ns, and the zero node is read once near the peak of the error's running integral, so the -0.67 to -0.84 mV read for a nominal lead follows from a start effect of about -1.2 mV.
      - serious (the specification's ten-cycle run)
      - A +1 ns and a -1 ns step from the same start and MASH sequence, with correction(lead) - correction(lag) > 0. The pump's net charge each cycle, metered through a 0 V source, against that cycle's phase error, and the model's predicted zero-node change printed beside.
      - loop bench at every corner: correction_mv and charge_sign_misses.
-     - Built. The loop bench makes the lead and the lag run from one loaded state with the same MASH sequence at tt, slow and fast. correction_mv is the lead run's zero-node change less the lag run's: +2.47, +2.50 and +3.01 mV at tt, slow and fast (the CI run of commit aa17a2b), where the model predicts +2.32, +2.35 and +2.91 mV. charge_sign_misses is 0 at every corner (14 lead and 12 to 13 lag cycles checked a corner), and every step run counts 0 of its 12 divider periods off the MASH's word.
+     - Built. The loop bench makes the lead and the lag run from one loaded state with the same MASH sequence at tt, slow and fast. correction_mv is the lead run's zero-node change less the lag run's: +2.47, +2.50 and +3.01 mV at tt, slow and fast (the CI run of commit aa17a2b), where the model predicts +2.32, +2.35 and +2.91 mV. charge_sign_misses is 0 at every corner (14 lead and 12 to 13 lag cycles checked a corner), and every step run counts 0 of its 12 divider periods off the MASH's word. W1 later showed that both runs start about 1.7 ns from lock, because the decks reset the MASH, so the correction is positive only as a difference. The rows step_lead and step_lag hold each run to its own sign (W1, W2).
    * - T6
      - The model agreement cannot see C1. The 22-cycle window ends before the error's zero crossing, so halving C1 scores 4.2 % and loop-gain factors from 0.64 to 1.6 stay under 20 %.
      - major (model_agreement)
@@ -283,13 +283,13 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - major (swing and spur margins)
      - A tail with a saturation voltage of at most 0.1 V, and the tail's saturation margin printed by the swing bench.
      - swing bench at every corner and temperature end; crossings.
-     - Open. The swing bench prints the tail's saturation margin (tail_margin_mv, from a replica of the tail transistor at the run's mean bias), and it shows the miss: -101.5 mV at slow and 125 C, -89.0 at tt and 125 C and -74.9 at fast and 125 C, against +67.1 to +112.5 mV at -40 C (the CI run of commit aa17a2b). The new tail is later work.
+     - Open. The swing bench prints the tail's saturation margin (tail_margin_mv, from a replica of the tail transistor at the run's mean bias), and it shows the miss: -101.5 mV at slow and 125 C, -89.0 at tt and 125 C and -74.9 at fast and 125 C, against +67.1 to +112.5 mV at -40 C (the CI run of commit aa17a2b). The new tail is later work, and review-T10 stands in the pending list.
    * - T11
      - With the spread off the spur at fout +- 33.3 MHz is -23.8 dBc at tt and -20.7 dBc at fast while the MASH sits in its 6, 4, 6 cycle, against the record's average of -26.7 dBc. The dither changes nothing.
      - major (no row, spread-off mode)
      - Quote the worst 5 us window, give the dither a real amplitude or remove the claim, and a divider that steps in sixths of a ring period as a later mode.
      - model bench prints the worst window.
-     - Open. The worst window, the dither and the sixth-step divider are later work.
+     - Open. The worst window, the dither and the sixth-step divider are later work. The model bench prints the record's average (-26.7, -29.8 and -23.5 dBc at tt, slow and fast in the CI run of commit a1175fc), and review-T11 stands in the pending list.
    * - T12
      - Documents quote figures from runs that could not have made them, model rows from before the spread's change, and a fast column whose Kv (362) does not give its own bandwidth (2.33 MHz needs 346). The pending list lacks the slow band step (5.09 %) and the crossings not run, and two ngspice waveform files are committed as test inputs without their generator.
      - major (traceability)
@@ -323,7 +323,7 @@ The revision was reviewed against the specification, the revised plan and T1 to 
      - serious (the ten-cycle runs, lock rows)
      - After loading the end state, the PFD flip-flops' Q and latch nodes are set to the cleared state by .ic, and the reference is placed against the divider's first edge after the instant the state was written.
      - loop bench: correction_mv and charge_sign_misses at every corner.
-     - Built. The loop bench sets the PFD's Q and latch nodes and the pump's drivers to the cleared state by .ic over the loaded end state, and places the reference 1 ns either side of the divider's first edge after the instant the state was written, which a short probe run from the same state finds, at tt, slow and fast. correction_mv is positive and charge_sign_misses 0 at every corner (the CI run of commit aa17a2b, T5).
+     - Built. The loop bench sets the PFD's Q and latch nodes and the pump's drivers to the cleared state by .ic over the loaded end state, and places the reference 1 ns either side of the divider's first edge after the instant the state was written, which a short probe run from the same state finds, at tt, slow and fast. correction_mv is positive and charge_sign_misses 0 at every corner (the CI run of commit aa17a2b, T5). W7 replaces the .ic clearing with a pinned run that runs the reference against the divider, which is not built yet.
    * - V2
      - The loop bench cannot fit 25 CPU minutes a corner: a 50 ns pinned run and two ten-cycle step runs are 280 ns, 56 CPU minutes at 12 s/ns, and ten cycles give no 12-cycle mean after the step.
      - serious (CI)
@@ -341,10 +341,138 @@ The revision was reviewed against the specification, the revised plan and T1 to 
      - major (mode change)
      - Switch where the profiles meet (down to centre at 16/3 less half the depth on the way down, centre to down at 16/3 on the way up), with count bounds by mode.
      - logic bench mode-change cases; the ring-count check in both modes.
-     - Open. The centre mode, its switch points and the count bounds by mode are later work, with their logic bench cases.
+     - Open. The centre mode, its switch points and the count bounds by mode are later work, with their logic bench cases. The centre-spread keys in the pending list name each part and row.
    * - V5
      - The second output runs from the ungated tank clock with only a register enable, so it carries BAND's runt pulses, TANK's off-frequency clock and ERROR's open loop.
      - major (second output)
      - Enable only in LOCKED (or MANUAL with its bit), under the main output's gating choice, retimed in the divider, low after reset.
      - Icarus reset test; outdiv bench with a BAND-like input.
-     - Open. The second output, its gated enable and the outdiv bench are later work.
+     - Open. The second output, its gated enable and the outdiv bench are later work. The outdiv and out2 keys in the pending list name each part and row.
+
+Review after the CI and loop work
+---------------------------------
+
+Two reviews read the design as landed at commit c46649f side by side. One took the closed-loop decks with the waveforms of a CI run on a fresh clone (the step, lag, probe and settling records at tt, slow and fast), and the other the documents, tests, pending list and CI. That CI run ended with the chip's configuration SIGNOFF OPEN (flow_setup and logic_power pending), the combiner's SIGNOFF PASS and three faults caught. An independent closed-loop calculation on the run's characterised values gave the model's bandwidth and peaking within 0.7 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - W1
+     - The step runs do not start in lock. Every closed-loop deck resets the MASH, so the divider runs moduli 5, 5, 5, 5, 5 before its 6, 6, 4 cycle, and each 5 brings the divider edge 625 ps early. At tt the early-reference run's error goes +889, +252, -394, -1028, -1638 and -2212 ps, its 12-cycle mean ends at -761 ps and its zero node falls 1.03 mV, while the late run's vctrl falls 51 mV. The common start of about -1.7 ns swamps the 1 ns step, and correction_mv is positive only as a difference. The model with the moduli already in their cycle and the reference at the divider's mean phase gives +1.07 and -1.26 mV for the two steps.
+     - serious (the specification's ten-cycle runs)
+     - The MASH starts inside its limit cycle from the pinned run's end state, loaded by its d_cosim wrapper, so that the first words continue 6, 6, 4. The reference is placed 1 ns either side of the divider's mean phase over that cycle, and each run is held to its own sign.
+     - rows step_lead and step_lag on the loop bench at tt, slow and fast.
+     - Open. Both rows are locked and stand in the pending list, because the loop bench does not print lead_rise_mv or lag_fall_mv. The decks still reset the MASH, and in the CI run of commit a1175fc the zero node fell in both runs (-1.03 and -3.50 mV at tt). No transistor run has started in the MASH's cycle yet.
+   * - W2
+     - Nothing holds the ten-cycle runs. The loop bench prints the count mismatches, correction_mv, charge_sign_misses and the settling run's start error, and exits 0 whatever they read. No row reads them, so a miscounting divider, a loop of the wrong sign, a dead pump or a start inside 1 ns all pass CI.
+     - serious (sign-off)
+     - Locked rows lock_start (three-cycle mean at least 1000 ps), step_count (0), step_correction (at least 0.5 mV), step_charge_sign (0), step_lead and step_lag (each at least 0.3 mV), step_lead_start and step_lag_start (three-cycle means of 0.8 to 1.2 ns with the right sign).
+     - the eight rows on the loop bench at tt, slow and fast.
+     - Partly built. The eight rows are locked, and CI holds each at every corner. step_correction and step_charge_sign read figures that the loop bench prints today (+2.47, +2.50 and +3.01 mV, and 0 misses, at tt, slow and fast in the CI run of commit a1175fc). The other six stand in the pending list until the loop bench prints settle_start_mean_ps, count_mismatches, lead_rise_mv, lag_fall_mv, lead_start_mean_ps and lag_start_mean_ps. None of those six has been measured.
+   * - W3
+     - The pending list is not complete. The centre-spread mode and the second output divider have no key, review cases T2, T4, T10 and T11 are open without a row, review-S4 calls the ckdiv constraint built when T3 shows that it is the fault, and flow_setup's next step names the wrong fix.
+     - serious (sign-off)
+     - A key for each unbuilt part, a row for each open review case with its figure, T3 in place of S4, and flow_setup's next step from T3.
+     - the pending list, which CI prints; read at review.
+     - Built. The pending list has keys for the centre-spread mode (the logic, the model's figures, the mode-change cases and its four rows) and for the second output divider (the cell, its bench, the logic's fields, its load on the tank and its two rows). It has rows review-T2, review-T4, review-T10 and review-T11 with the review's figures and the project's latest, review-T3 in place of review-S4, and flow_setup's next step is T3's constraint. The S4 row above now says that its first wording was the fault.
+   * - W4
+     - Measurement steps written in awk inside the loop bench have no tests. The worst of the four agreement scores gives 0.0000 when one score is nan, so the row passes, and the zero-node change and the correction are untested.
+     - serious (a passing row from a broken figure)
+     - The steps move into amelok-meas with tests: a known answer, unequal scores in both orders, a nan, and a missing or garbled score, each of which must fail or give the known figure.
+     - amelok-meas worst, sum, difference, start-mean, zero-change, rotation and charge --node, with their tests in ``make test`` (meas-test).
+     - Open. The subcommands and their tests are not in amelok-meas yet, and the loop bench still takes model_error_pct, the start error, the zero-node change and the correction in awk.
+   * - W5
+     - CI has no margin. The decks that took 72 minutes and 186 CPU minutes for commit a1175fc took 110 minutes and 287 CPU minutes for commit c46649f on another eight-core machine (benches 282: loop 83, model 41, flow 36, faults 28, range 27, combiner swing 25, spur 23, chip swing 14, pump 4). The cores averaged 2.6 busy, because the flow ran alone near the end and the combiner's configuration ran after the chip's.
+     - serious (every landing)
+     - The combiner's configuration beside the chip's from the start, the flow and the loop bench's corners queued first, and the runs at once set by the simulations that each holds. The benches take at most 165 CPU minutes as the developer's machine measures them, and CI at most 60 minutes on eight cores (as X3 to X5 revised it).
+     - ``.ci/run`` prints its wall time, its own CPU minutes and each bench's CPU minutes and share; the simulation-slot pool; the combiner's configuration beside the chip's.
+     - Partly built. The locked limits file lists the logic's, the flow's and the lock rows first, so signoff starts the flow and the loop bench's corners first. ``.ci/run`` prints its wall time, its own CPU minutes and every bench run's bench_cpu_minutes. Below twelve cores it still runs the combiner's configuration after the chip's with a fixed ``-j``, and there is no slot pool. No CI run has been made with the new row order, so neither bound is measured.
+   * - W6
+     - The pump-sign fault runs only with ``--release``, which the README and the datasheet's list of checks not run did not say, and its last catch was about 100 commits before the review.
+     - minor
+     - Say so where the checks not run are listed, run the release sign-off once and record it.
+     - the release sign-off, recorded.
+     - Partly built. The README's CI section and the datasheet's list of skipped checks say that pump_polarity runs only with ``signoff run --release``, and why. The release sign-off has not been run, and review-W6 stands in the pending list until its result is recorded.
+   * - W7
+     - The pinned run holds the reference off, so its end state leaves the pump stuck with dn on (the dump node 54 to 101 mV above vctrl). Every deck sinks 2.0 to 2.4 fC before any edge, and the early run's first cycle carries 6.1 uA of charge per unit of error against 8 to 9 uA later.
+     - minor (the ten-cycle runs)
+     - The pinned run runs the reference against the divider edges while vctrl is held, and its state is written between PFD events, so that the .ic clearing of the PFD goes.
+     - loop bench records at every corner (the dump node at the start, the first cycle's charge).
+     - Open. The pinned run still holds the reference off, and the loop bench still clears the PFD and the pump's drivers by .ic over the loaded state (V1).
+   * - W8
+     - The settling run starts from an operating point with .ic on vctrl and the zero node only, not from the pinned run's end state.
+     - minor
+     - Load the pinned state's bias, pump, filter and PFD nodes into the settling deck.
+     - loop bench at every corner: lock_start, lock_typical and lock_corners.
+     - Open.
+   * - W9
+     - In the step decks ckdiv drives the PFD and 5 fF only, and amp_ok, vc_hi and vc_lo are unloaded, while cktank gets a kit flip-flop.
+     - minor (loads)
+     - ckdiv loaded by a kit clock buffer and the logic's route, and the comparator outputs by kit flip-flops.
+     - loop bench decks at every corner.
+     - Open.
+   * - W10
+     - The IP's top-level netlist holds a 0 V source between the pump and the filter, a bench's meter inside the product.
+     - minor
+     - The meter moves into the bench.
+     - loop bench: each cycle's pump charge from the filter's capacitor voltages (amelok-meas charge --node), read by step_charge_sign at every corner; read at review.
+     - Open. ``analog/amelok.spice`` still holds the meter (vpump), and charge --node is not built.
+   * - W11
+     - Bench scripts and documents carry run histories with commit hashes (the loop bench has 100 comment lines in 505), and the README's lock and CI paragraphs and the datasheet's flow and skipped-checks sections read as a log of the work.
+     - minor (style)
+     - Histories go to the history document, comments become labels with a sentence where a hazard needs one, and the datasheet gives the status.
+     - read at review.
+     - Partly built. The README's lock and CI paragraphs and the datasheet's logic flow and skipped-checks sections give the status, and the history of the CI time and the flow settings tried for its CPU time are in the history document. The comments of the pump, noise, crossings and logic benches and of the block decks are labels, and the histories that they carried are in the history document. The loop, range, swing, spur and model benches and the preset script still carry theirs.
+
+Review of the second revision
+-----------------------------
+
+The revision that answered W1 to W11 was reviewed against the revised plan, the new locked rows and the landed decks and records. The review ran the project's model on each corner's characterised parameters with the moduli in their cycle, and re-implemented the MASH, which matched the recorded moduli. With the MASH in its cycle and the reference 1 ns about its mean phase, the early run's zero node rose 1.08 to 1.54 mV and the late run's fell 1.12 to 1.57 mV at every corner and MASH phase, at least 3.4 times the rows' 0.3 mV, while a dead or reversed pump and a wrong count failed the rows. The review also list-scheduled the CI run from its run folders, within 0.2 minutes of the real chip phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - X1
+     - lock_start as first drafted read one edge's error, which the MASH's own 2.5 ns span dominates. A settling reference 1.2 ns before a divider edge reads 1048 ps in every MASH phase, while the first three cycles' mean is 2224, 991 or -212 ps, so in one phase the run starts inside the 200 ps lock limit and the lock rows pass without settling. A correct step start reads -250, +998 or +2240 ps at its first edge.
+     - serious (lock rows)
+     - Every start is judged by its mean error over the first three reference cycles (one MASH cycle): lock_start at least 1000 ps, and the step runs' means 0.8 to 1.2 ns with the right sign (step_lead_start, step_lag_start).
+     - lock_start, step_lead_start and step_lag_start on the loop bench at tt, slow and fast; amelok-meas start-mean in ``make test``.
+     - Open. The three rows are locked with the three-cycle mean and stand in the pending list, because the loop bench prints only each run's first-edge error. No three-cycle mean has been measured.
+   * - X2
+     - A 20 ns pinned run sees only two divider edges after reset, so its MASH state is still in the reset's run of fives. Continuing from it gives 5, 5, 5 before 6, 6, 4, and the rows pass anyway (model at tt: lead +1.80 mV, lag -0.56 mV), since the count and the model use the same words. The decks also pulse the MASH's reset at 0.25 to 1.05 ns, which would wipe a loaded state.
+     - major (W1 again)
+     - The in-cycle state, computed by running the RTL past its start, is loaded in the pinned run too, with no reset pulse over it, and the bench fails unless each run's first three words are a rotation of the cycle (6, 6, 4 at N = 16/3).
+     - loop bench at every corner; amelok-meas rotation in ``make test``.
+     - Open. The decks still pulse the MASH's reset, and no state is loaded.
+   * - X3
+     - The loop bench cannot fit 45 CPU minutes. Its three required runs alone took 41 on the developer's machine (57 on the other), and the revision adds work to the pinned run.
+     - serious (CI budget)
+     - A loop budget of 60 CPU minutes from its measurement, and 165 for all benches.
+     - ``.ci/run`` prints each bench's CPU minutes and its share.
+     - Partly built. ``.ci/run`` prints every bench run's CPU minutes, and the loop bench took 59.6 for its three corners in the CI run of commit a1175fc. The shares are not printed, and the loop bench's CPU time with the in-cycle start is not measured.
+   * - X4
+     - 45 minutes on eight cores is out of reach at ``-j 2``. The chip's runs hold 139 slot-minutes on the other machine, the new row order alone saves 2 minutes, and the faults add an 11-minute serial tail.
+     - serious (CI)
+     - The combiner's configuration beside the chip's from the start (it ran 23 minutes after it), the flow and the loop's corners queued first, the runs at once set by the simulations that each holds, and faults of about two minutes. At most 60 minutes on eight cores, with 30 remaining the aim.
+     - ``.ci/run`` prints its wall time; the simulation-slot pool; the combiner's configuration beside the chip's.
+     - Partly built. The row order is in the locked limits file. The slot pool, the combiner's configuration beside the chip's below twelve cores and faults of about two minutes are not built (the two circuit faults rerun the model bench at tt and the swing bench's two slow runs, 8.4 and 7.5 CPU minutes). The wall time under the new schedule is not measured.
+   * - X5
+     - A CPU bound "as a machine measures it" cannot be compared across machines (per-bench ratios of 1.37 to 1.73), the draft's done-when held only the wall time, and CI's two printed totals disagree (287 CPU minutes in all against 282.3 for the benches, which leaves 4.7 for the build, the tests and a 12-minute DRC).
+     - major
+     - Both bounds in the done-when, measured on the developer's machine, and the printed totals reconciled.
+     - ``.ci/run`` prints its CPU minutes by part (build, ``make test``, each configuration's own checks, the bench runs and the faults), and the parts add up to its total.
+     - Open. ``.ci/run`` prints its total from the shell's ``times`` and the benches' sum from their bench_cpu_minutes, and nothing reconciles the two. In the CI run of commit a1175fc they were 186 and 182.6.
