@@ -460,24 +460,11 @@ Core area (um2)             297,591 (135,717 in cells)
 Power (mW)                  21.1
 =========================== ==================================
 
-REF is constrained at 10 ns, ckdiv at 2.596 ns (four periods of band 0 at the window's centre at fast and -40 C, 1.0904 GHz, less 66 ps of jitter and the divider's 1.006 ns setup time on ``p[3:0]``, design review S4) and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). Design review T3 moves the divider's setup time to an output delay on ``p[3:0]``. Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules. In the run of commit ab57c0c setup was missed by 0.22 ns at slow (+1.47 ns at fast) in the spread's offset update, a 24-bit add or subtract with saturation in one period of the fastest ckdiv at the slow corner, and hold was met by 0.095 ns. The power assumes the typical Liberty, every clock at 100 MHz and inputs toggling at 10 % of REF, and about a quarter of it is the clock power of the 977 flip-flops, which run whether or not calibration is active. Clock gating of the idle parts has not been done. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
+REF is constrained at 10 ns and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). ckdiv is constrained at 2.596 ns, four periods of band 0 at the window's centre at fast and -40 C (1.0904 GHz) less 66 ps of jitter and less the divider's 1.006 ns setup time on ``p[3:0]``. That last subtraction is wrong (design review T3). The setup binds only ``p[3:0]``, so it must be an output delay on ``p`` alone and the period 3.602 ns. As built, every register path on ckdiv is timed 1.006 ns too tight, and the fix stands in the pending list as review-T3. Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules.
 
-Detailed routing takes about two thirds of the flow bench's CPU time. The router needs five passes to reach zero violations, and the second and third cost nearly as much as the first whatever their count. Pin access costs about 1.5 CPU minutes, and it runs twice, once before global routing and again in the detailed router. We tried the settings below for the bench's CPU time, each in one flow bench run on branch ci-flowcpu at commit ca70ddc with that one setting changed. The same settings on this machine gave 21.0 and 23.7 CPU minutes in two runs, so a difference under about 2 CPU minutes is within the load's spread. Every setting that moved a cell changed the repair's choices on the critical path at slow, by up to 0.2 ns. One thread gives the same routed block, cell for cell, but its detailed routing cost more CPU time than with two threads. So none of these settings is kept, and the flow runs as before.
+In the run of commit ab57c0c setup was missed by 0.22 ns at slow (+1.47 ns at fast) in the spread's offset update, a 24-bit add or subtract with saturation in one period of the fastest ckdiv at the slow corner, and hold was met by 0.095 ns. By the design review's estimate the failing path has about +0.79 ns against the right constraint. The power assumes the typical Liberty, every clock at 100 MHz and inputs toggling at 10 % of REF, and about a quarter of it is the clock power of the 977 flip-flops, which run whether or not calibration is active. Clock gating of the idle parts has not been done. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
 
-======================================================= ============ ============ ================== ================= ======================================================================
-Setting                                                 CPU minutes  Wall minutes Setup at slow (ns) Hold at fast (ns) Notes
-======================================================= ============ ============ ================== ================= ======================================================================
-stock settings, two threads                             21.0, 23.7   11.9, 13.3   -0.2242            +0.0953           2438 violations after the first pass
-one thread                                              23.1         23.0         -0.2242            +0.0953           same block, detailed routing 1037 CPU seconds against 853 and 1016
-layer adjustment 0.45 (Metal2), 0.3 (Metal3), 0.1 above 22.3         12.5         -0.2197            +0.0955           2193 violations, then an antenna repair and a second detailed route
-one site of padding in global and detailed placement    16.1         9.3          -0.3850            +0.0732           pin access 14 CPU seconds against 89
-one site of padding in detailed placement               17.8         10.0         -0.3892            +0.0921
-one site of padding, placement density 0.72             18.2         10.3         -0.4201            +0.0668
-placement density 0.50                                  stopped                                                        2380 violations after the first pass
-Metal4 as the top routing layer                         stopped                                                        938 violations after the second pass against 811
-======================================================= ============ ============ ================== ================= ======================================================================
-
-Every run that finished ended with no violations. The stopped runs were ended in detailed routing, once the router's count showed no gain.
+With two threads and the stock settings the flow bench took 21.0 and 23.7 CPU minutes and 11.9 and 13.3 minutes of wall time in two runs at commit ca70ddc, and 21.8 CPU minutes in the CI run of commit a1175fc. About two thirds of it is detailed routing, which needs five passes to reach zero violations. The settings that were tried to shorten it, none of which is kept, are in the history document.
 
 Reference spur
 ~~~~~~~~~~~~~~
@@ -570,16 +557,19 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - Reason
    * - flow_setup
      - pending, unmet
-     - The routed logic missed setup at the slow corner by 0.22 ns in the spread's offset update (``make flow`` on commit ab57c0c, Logic flow). Four attempts are listed in ``signoff/pending``, and design review T3 gives the constraint's fix.
+     - The routed logic misses setup at the slow corner by 0.22 ns in the spread's offset update (``make flow`` on commit ab57c0c, Logic flow), against a ckdiv constraint that is itself 1.006 ns too tight. Four attempts on the logic are listed in ``signoff/pending``, and the next step is the constraint of design review T3.
    * - logic_power
      - pending, unmet
      - The specification's 3 mW at typical in LOCKED with the spread on needs the lean logic with clock gates and a gate-level activity file after clock-tree synthesis, neither of which is built (design review T1). The flow's vectorless estimate is 21.1 mW (``make flow`` on commit ab57c0c).
-   * - ckdiv timing constraint (review S4)
-     - pending
-     - The constraint is built into the flow, and its slack is flow_setup's.
+   * - ckdiv timing constraint (review T3)
+     - pending, wrong
+     - The constraint takes the divider's 1.006 ns setup on ``p[3:0]`` off the ckdiv period. The setup must be an output delay on ``p`` alone, with the period at four ring periods less jitter (Logic flow).
    * - CI time
-     - met
-     - CI must take at most 200 CPU minutes, so that a two-core machine finishes within CI's 120 minutes (design review T13). The CI run of commit 21a484a took 842, after each bench was cut to what its figure needs the CI run of commit aa17a2b took 319, after the tank searches were shortened and the model bench's characterisation cut again the CI run of commit 4d49cfe took 243, and after the third cut the CI run of commit a1175fc took 186 CPU minutes and 72 minutes on eight cores. ``.ci/run`` prints its own CPU minutes and every bench run's.
+     - unmet
+     - CI must take at most 60 minutes on eight cores and its benches at most 165 CPU minutes as the developers' machine measures them (design review X3 to X5). The CI run of commit a1175fc took 72 minutes and 186 CPU minutes on eight cores, 182.6 of them in the benches. Below twelve cores ``.ci/run`` still runs the combiner's configuration after the chip's. It prints its own CPU minutes and every bench run's, but not each bench's share or a total reconciled from its parts. The history document gives the earlier CI runs.
+   * - Pump-sign fault (pump_polarity)
+     - release only
+     - This planted fault runs only with ``signoff run --release``. Its row, cold_start, is on the model bench at three corners, so planting it in every CI run would rerun that bench three times. The release sign-off has not been run since the fault became release-only (review-W6 in ``signoff/pending``).
    * - Loop gain at slow, powered up at 125 C (review L1)
      - pending, unmet
      - The gain is 0.788 of typical with the band fixed, against the plan's 0.8 to 1.2. No fixed band-to-code table does better, because Kv falls 29 to 38 % from -40 to 125 C while the copy current rises 10 to 12 %. This comes from ring and pump runs outside signoff. The model's bandwidth and peaking rows hold at every corner.
@@ -601,6 +591,9 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - The other crossings
      - pending, partly run
      - The crossings run outside CI, on the schematics and without mismatch. The combiner bench ran at one crossing only and signoff refused that run, the bias-fed tank and detector variants did not run, the peak detector and pump did not run at ff with worst passives, and the range bench, the model and the whole loop ran at no crossing (the corner crossings document, Not run).
+   * - Step runs started in lock
+     - pending, not measured
+     - Every closed-loop deck resets the MASH, so both whole transistor step runs start about 1.7 ns from lock and their zero nodes both fall. The rows that hold each run to its own sign (step_lead, step_lag), judge each start by its three-cycle mean (lock_start, step_lead_start, step_lag_start) and sum the count mismatches (step_count) stand in ``signoff/pending``. step_correction and step_charge_sign are measured (Results).
    * - Whole transistor loop
      - partly run
      - A 1.5 us whole transistor run takes far longer than CI allows, so CI runs the specification's two runs at every corner: the settling run with a behavioural oscillator and divider fitted at the corner, and whole transistor step runs with the reference 1 ns early and 1 ns late, each at least 12 reference cycles after the step, with their counts, correction and pump charge signs. ``make loop-full`` is a recorded target, last run at tt on the drawn core with the repaired divider cell and the pipelined MASH (commit aff0f21, see Plots). It has not run at slow or fast.
@@ -637,6 +630,24 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Block powers
      - not in CI
      - The power by block comes from design runs of the block benches, and the logic's power from the flow at typical with an assumed activity (every clock at 100 MHz, inputs at 10 % of REF), until logic_power is built.
+   * - Relock with a held tank code (review T2)
+     - pending, not built
+     - A tank that beats 1 to 2 % off three times the ring after lock can hold ``locked`` and the output enable high about half the time, because relock checks the tank over shorter windows than LOCKED does. The relock rules and their logic bench cases are not built.
+   * - Tests of the pump-code table and the spread's sign (review T4)
+     - pending, not built
+     - The Icarus test and the model's cold start pass with every band given pump code 4, and the model's depth test cannot see an up-spread. The checks and the two mutations that must fail them are not built.
+   * - Combiner tail at 125 C (review T10)
+     - pending, unmet
+     - The tail's saturation margin is -101.5 mV at slow, -89.0 mV at tt and -74.9 mV at fast at 125 C (swing bench, CI run of commit aa17a2b), so the tail is not a current source there. The rows still hold.
+   * - Spur near fout +- 33.3 MHz, worst window (review T11)
+     - pending, not built
+     - The model bench prints the record's average, not the worst 5 us window, which the design review puts about 3 dB higher (-23.8 dBc at tt and -20.7 dBc at fast).
+   * - Pump mismatch
+     - pending, not run
+     - The pump's up/down mismatch and the reference spur are taken at nominal only.
+   * - Centre-spread mode and second output
+     - pending, not built
+     - The specification's later work, a centre spread and a second output divider, is not built in the logic, the model or the circuits, and their rows are not in the configuration. The pending list has a key for each part and row.
    * - Pump preset at slow
      - known
      - At slow the preset has not quite settled when the band search starts (Start-up). Design review T7 (open) gives the preset a drive of about 50 uA, a wait counted from reset and a slew-limited preset in the model.

@@ -14,7 +14,11 @@ CI rehearsal of 5c6a122     89 min     572          The chip's configuration end
 CI run of commit 21a484a    120 min    842          At CI's 120-minute limit on eight cores, with other work on them for its first half hour.
 CI run of commit aa17a2b    70 min     319          The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS.
 CI run of commit 4d49cfe    69 min     243          The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS.
+CI run of commit a1175fc    72 min     186          The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS, three faults caught.
+CI run of commit c46649f    110 min    287          On another eight-core machine, 2.6 cores busy on average. The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS, three faults caught.
 =========================== ========== ============ ================================================================
+
+CI's CPU time was cut three times against the 200 CPU minutes that design review T13 set. The CI run of commit 21a484a took 842. After each bench was cut to what its figure needs, the CI run of commit aa17a2b took 319. After the tank searches were shortened and the model bench's characterisation cut again, the CI run of commit 4d49cfe took 243. After the third cut, in which the filter's planted fault moved to the jitter row at tt and the loop bench stopped characterising blocks that its comparison does not use, the CI run of commit a1175fc took 186 CPU minutes and 72 minutes on eight cores (benches 182.6: loop 59.6, model 24.3, flow 21.8, combiner swing 18.7, range 16.6, spur 14.3, chip swing 8.0, pump 3.0, logic 0.2, faults 16.2). The same decks of commit c46649f then took 110 minutes and 287 CPU minutes on another eight-core machine (benches 282: loop 83, model 41, flow 36, faults 28, range 27, combiner swing 25, spur 23, chip swing 14, pump 4), with per-bench ratios of 1.37 to 1.73 between the machines. In that run the combiner's configuration ran 23 minutes after the chip's and the faults 11 minutes after every row, which led to the bounds of design review W5 and X3 to X5.
 
 The CI run of commit aa17a2b gave the results table that the README carried until the CI run of commit 4d49cfe, with the same rows met and open. The figures that moved between the two come from the shorter tank searches and the model's second cut, described in the tank swing bench document and the characterisation document. In aa17a2b band_overlap at fast was 1069 % (bands 24 and 25 counted at the tank on their own), tank_swing at slow 437.6 mV at -40 C and 391.2 mV at 125 C, loop_bandwidth 2.016, 1.728 and 2.323 MHz and loop_peaking 0.794, 0.761 and 0.841 dB at tt, slow and fast, jitter 10.97 ps at tt, lock_corners 29.37, 26.70 and 34.94 ps, model_agreement 5.22, 5.35 and 3.40 %, and the loop bench's preset kept tank code 7 at tt and slow and 10 at fast by the centre of the codes that follow, where it now keeps 6, 2 and 10 by the free-running prediction. Its CPU minutes by bench stand in the design review's T13 row.
 
@@ -25,6 +29,26 @@ The rehearsal ran on eight cores. It was ``.ci/run`` on a clean clone of commit 
 CPU minutes per run in the rehearsal, from the runs' own logs, were 32 to 43 for the range bench, about 4.4 a sample for the spur bench, 9 to 15 for the swing bench, about 14 for the model bench's characterisation, about 1.8 for the pump bench and about 40 for the flow bench (two threads). The loop bench's own characterisation, then at the corner's temperature alone, took about 6 minutes of ngspice time at slow.
 
 Commit ab57c0c put the old divider cell back (the crossings document, Divider at ff_bcs_hot_low) and changed the spread's offset update. With it the loop bench passed at tt, slow and fast, and the logic bench passed (``signoff sim`` of each bench), and ``make flow`` gave the flow's figures. The whole of CI did not run on that commit.
+
+Flow bench CPU time
+-------------------
+
+Detailed routing takes about two thirds of the flow bench's CPU time. The router needs five passes to reach zero violations, and the second and third cost nearly as much as the first whatever their count. Pin access costs about 1.5 CPU minutes, and it runs twice, once before global routing and again in the detailed router. We tried the settings below for the bench's CPU time, each in one flow bench run at commit ca70ddc with that one setting changed. The same settings on this machine gave 21.0 and 23.7 CPU minutes in two runs, so a difference under about 2 CPU minutes is within the load's spread. Every setting that moved a cell changed the repair's choices on the critical path at slow, by up to 0.2 ns. One thread gives the same routed block, cell for cell, but its detailed routing cost more CPU time than with two threads. So none of these settings is kept, and the flow runs as before.
+
+======================================================= ============ ============ ================== ================= ======================================================================
+Setting                                                 CPU minutes  Wall minutes Setup at slow (ns) Hold at fast (ns) Notes
+======================================================= ============ ============ ================== ================= ======================================================================
+stock settings, two threads                             21.0, 23.7   11.9, 13.3   -0.2242            +0.0953           2438 violations after the first pass
+one thread                                              23.1         23.0         -0.2242            +0.0953           same block, detailed routing 1037 CPU seconds against 853 and 1016
+layer adjustment 0.45 (Metal2), 0.3 (Metal3), 0.1 above 22.3         12.5         -0.2197            +0.0955           2193 violations, then an antenna repair and a second detailed route
+one site of padding in global and detailed placement    16.1         9.3          -0.3850            +0.0732           pin access 14 CPU seconds against 89
+one site of padding in detailed placement               17.8         10.0         -0.3892            +0.0921
+one site of padding, placement density 0.72             18.2         10.3         -0.4201            +0.0668
+placement density 0.50                                  stopped                                                        2380 violations after the first pass
+Metal4 as the top routing layer                         stopped                                                        938 violations after the second pass against 811
+======================================================= ============ ============ ================== ================= ======================================================================
+
+Every run that finished ended with no violations. The stopped runs were ended in detailed routing, once the router's count showed no gain.
 
 Results of the rehearsal and of commit ab57c0c
 -----------------------------------------------
