@@ -83,10 +83,9 @@ noise_vtoi_fixture() {
   echo "xmvc ib_vc ib_vc 0 0 sg13_lv_nmos w=2u l=1u"
 }
 
-# Edge noise at a clock output, referred to its input: a transient for the input's slope
-# and edge time where the output rises, then .noise with the input held at the switching
-# point. noise_edge NAME INPUT EDGE CIRCUIT, where EDGE (rise or fall) is the input's edge
-# that makes out rise and CIRCUIT holds the lines from node INPUT to node out with its load.
+# Edge noise at a clock output, referred to its input
+# noise_edge NAME INPUT EDGE CIRCUIT: EDGE (rise or fall) is the input edge that makes out
+# rise, and CIRCUIT runs from node INPUT to node out with its load
 noise_edge() {
   local name=$1 input=$2 edge=$3 circuit=$4
   {
@@ -161,14 +160,10 @@ noise_main() {
   period=$(awk -v f="$f_band" 'BEGIN { printf "%.6e", 1 / f }')
   step=$(awk -v T="$period" 'BEGIN { printf "%.4e", T / 200 }')
 
-  # Ring kicks: 16 on node a, about three periods apart, after 12 ns of settling. Each
-  # kick is offset within its period by a van der Corput sequence, so the phases spread
-  # over the cycle even when the ring runs a few percent off the table's frequency.
-  # 1 fC moves an edge by at most a picosecond, well inside the linear range. Then a
-  # 2 uA step into the rail, held for 13 periods, gives the rail's sensitivity. Against
-  # 20 kicks at tt (this deck alone, commit cde72ae) the sensitivity's rms moved by
-  # -0.35 %, the ring's flicker term by -0.7 % and jitter_ps by -0.07 %. Kicks 2.5
-  # periods apart moved the sensitivity's mean by a third, so the spacing stays.
+  # Ring kicks, then a rail step
+  # Each kick is offset within its period by a van der Corput sequence, so that the phases
+  # spread over the cycle even when the ring runs off the table's frequency. Kicks 2.5
+  # periods apart moved the sensitivity's mean by a third, so they stay three apart.
   start=12e-9
   awk -v t0="$start" -v T="$period" 'BEGIN {
       for (k = 0; k < 16; k++) {

@@ -6,10 +6,8 @@ source "$root/benches/presets.sh"
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
 # Stepped ring runs
-# One deck holds several settings of band and vctrl in a row, so that only the first pays
-# for the start-up. The first lasts 24 ns and is counted from 14 ns, which read 0.02 % above
-# the count from 20 to 80 ns (band 16, tt, 125 C); every later one lasts 10 ns and is counted
-# over its last 7 ns.
+# Only the first setting of a run pays for the ring's start-up, so it lasts 24 ns and is
+# counted from 14 ns, and every later one lasts 10 ns and is counted over its last 7 ns.
 # ring_steps NAME BAND:VCTRL... prints 'band vctrl freq_hz copy_a' a setting
 ring_steps() {
   local name=$1 settings=("${@:2}") count=$(( $# - 1 ))
@@ -57,12 +55,9 @@ step_pwl() {
     print line ")" }'
 }
 
-# Band
-# As the calibration's search would pick it: the band whose count at 0.575 V lies nearest the
-# target, of the two that bracket it. One stepped run of four anchor bands gives a guess,
-# since the period is nearly linear in the bank's code, and single runs of the guess and its
-# neighbours settle it. A band that follows another in a stepped run reads 0.08 % slow at tt,
-# so only single runs take part in the choice.
+# Band, as the calibration picks it
+# The four anchor bands only give a guess. A band that follows another in a stepped run reads
+# slow, so only single runs take part in the choice.
 ring_steps ring_anchors 0:0.575 10:0.575 21:0.575 31:0.575 > anchors.txt
 guess=$(awk -v t="$ring_target_hz" '
   { band[n] = $1; period[n] = 1 / $3; n++ }
@@ -131,9 +126,8 @@ icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 [[ $icp_code =~ ^[0-7]$ ]] || { echo "icp_for_band gave '$icp_code' for band $band" >&2; exit 1; }
 
 # Lock vctrl and gain
-# Two single runs 40 mV apart about the lock vctrl that a typical gain (320 MHz/V) predicts
-# from the band's count, then the secant through them for both. A vctrl step inside a run
-# settles too slowly: 6 to 10 ns after a 40 mV step at tt the count was still 0.1 % short.
+# The ring settles too slowly after a vctrl step within a run, so the secant's two points
+# (40 mV apart about the guess) get a run each.
 v_guess=$(awk -v f="${band_hz[$band]}" -v t="$ring_target_hz" 'BEGIN { v = 0.575 + (t - f) / 320e6
   if (v < 0.40) v = 0.40; if (v > 0.75) v = 0.75; printf "%.4f", v }')
 v_a=$(awk -v v="$v_guess" 'BEGIN { printf "%.4f", v - 0.02 }')
@@ -156,12 +150,8 @@ echo "kv_out_mhz_per_v = $(awk -v k="$kv" 'BEGIN { printf "%.2f", 3 * k / 1e6 }'
 echo "ring_copy_ua = $(awk -v c="$ring_copy" 'BEGIN { printf "%.3f", c * 1e6 }')"
 
 # Pump deck
-# Transistor PFD, pump, filter, window comparator, bias and V-to-I as in the top level, with
-# the top level's wire loads. Both clocks come from sources behind 50 ohm and kit buffers, the
-# divider's through the divider's own output buffer. A kit resistor of 600 ohm stands in for
-# the ring on the V-to-I's output (0.87 V at the ring's 1.45 mA, as on the ring's own rail),
-# since the copy does not depend on vring and a running ring would set the time step. vpump
-# meters the pump's current into vctrl.
+# A 600 ohm kit resistor stands in for the ring on the V-to-I's output (0.87 V at 1.45 mA).
+# The copy does not depend on vring, and a running ring would set the time step.
 # pump_deck NAME PERIODS DELAY_PS [FROM_PERIOD DELAY_PS]: the divider's delay after the
 # reference, changed from the given period on
 first_edge_ns=2
@@ -216,9 +206,8 @@ pump_deck() {
 
     echo ".ic v(vctrl)=$vctrl v(xlpf.zero)=$vctrl"
     pfd_ic xpfd
-    # reltol 1e-4: at the default, trap rang through the switching in 50 ps steps and read a
-    # quarter of the charge a period and a third of the fundamental. Against a 5 ps step limit
-    # (tt, 16 periods) this gives both within 2.5 %, at half the cost of a 10 ps limit.
+    # At the default reltol trap rings through the switching in 50 ps steps and reads a
+    # fraction of the charge and the ripple, so reltol is tightened to 1e-4.
     echo ".options reltol=1e-4"
     echo ".tran 10p ${stop}n 0 50p"
     echo ".control"
@@ -233,11 +222,8 @@ pump_deck() {
 }
 
 # Locked phase
-# In lock the pump's net charge over a reference period is zero, and the divider's phase that
-# gives it cancels the pump's mismatch and switch charge. The search run holds the divider on
-# the reference for five periods and 40 ps late for five more. The charge a period, averaged
-# over the last two of each half, is nearly linear in the phase, so the secant through the
-# two halves gives the locked phase, and the final run checks it.
+# The divider's phase with zero net charge a period, from the secant through five periods on
+# the reference and five at 40 ps late.
 shift_ps=40
 charge_fc() {
   "$meas" mean "$1" --col 'i(vpump)' --from "$2e-9" --to "$(( $2 + 20 ))e-9" | awk '{ printf "%.6f", $3 * 10e-9 * 1e15 }'
@@ -252,13 +238,7 @@ result=$(awk -v a="$q_aligned" -v b="$q_late" -v s=$shift_ps -v copy="$ring_copy
   printf "%.3f %.4f\n", -a / gain * 1e3, gain }')
 read -r lock_delay pump_gain <<< "$result"
 
-# Ripple at lock
-# Eight periods, the ripple taken over the last two (periods 6 and 7). In sixteen-period runs at
-# the locked phase the fundamental over any two periods from period 6 on agreed within 0.2 % at
-# tt and fast and within 2.3 % at slow.
-# The charge is not quite linear in the phase, and the secant left 2.5 ps at tt. A second run
-# with the phase moved by that much left 1.1 ps the other way and the same fundamental within
-# 0.1 %, so one run is kept and a residual beyond 5 ps fails.
+# Ripple at lock, periods 6 and 7
 from=$(( first_edge_ns + 57 ))
 pump_deck pump_lock 8 "$lock_delay"
 q_residual=$(charge_fc pump_lock.txt $from)
