@@ -34,8 +34,9 @@ xi3 ph3 s3 vddph 0 sg13g2_inv_4
 xi4 ph4 s4 vddph 0 sg13g2_inv_4
 xi5 ph5 s5 vddph 0 sg13g2_inv_4
 
-* free-running tank: with the arms open, two bench sinks of half the tail current feed the PMOS pair
-* ideal sinks add no loss, so the tank sees only its own devices, the open arms and the loads
+* free-running tank
+* With the arms open, two sinks of half the tail current feed the PMOS pair. They add no loss,
+* so the tank sees only its own devices, the open arms and the loads.
 isk1 n1 0 {0.6m*(1-drive)}
 isk2 n2 0 {0.6m*(1-drive)}
 ikick n1 0 pulse(0 200u 0.1n 20p 20p 0.3n 1)
@@ -53,14 +54,16 @@ xt3 tank3 t3in vddin 0 sg13g2_buf_1
 xdut ph0 ph1 ph2 ph3 ph4 ph5 tank0 tank1 tank2 tank3 ib n1 n2 vdd 0 combiner
 xcoil n1 n2 0 coil
 
-* loads: output buffer into 300 fF and the peak detector at threshold 7
-* the buffer is enabled only in the final run, because its input load is the same either way and the sweeps run faster
+* loads: output buffer into 300 fF, peak detector at threshold 7
+* The buffer is enabled in the final run only. Its input load is the same either way, and the
+* sweeps run faster with it off.
 ven enin 0 {vdd*enable}
 xen en enin vddin 0 sg13g2_buf_1
 xob n1 n2 en clkout ckfree vddob 0 outbuf
 cload clkout 0 300f
-* the route and the tank divider's clock input, as a capacitor because the divider's TSPC stages
-* leave ngspice without an operating point at ss and -40 C
+* route and tank divider input
+* A capacitor stands in for the tank divider, because its TSPC stages leave ngspice without an
+* operating point at ss and -40 C.
 cw_ckfree ckfree 0 15f
 vclk clkin 0 pulse(0 {vdd} 3n 50p 50p 4.95n 10n)
 xclk clk clkin vddin 0 sg13g2_buf_1

@@ -10,8 +10,7 @@ vdd vdd 0 {vdd}
 vddin vddin 0 {vdd}
 iib vddin ib 20u
 
-* tank stand-in: 0.7 V common mode, amplitude (differential peak) from the amp node, 100 ohm source
-* the amplitude holds at 0.1 V to settle, rises to 0.95 V at 650 ns, falls back by 1.15 us and holds
+* tank stand-in, differential peak amplitude from node amp, 100 ohm source
 vamp amp 0 pwl(0 0.1 150n 0.1 650n 0.95 1.15u 0.1 1.25u 0.1)
 bs1 s1 0 v = 0.7 + 0.5*v(amp)*sin(2*pi*1.6e9*time)
 bs2 s2 0 v = 0.7 - 0.5*v(amp)*sin(2*pi*1.6e9*time)
