@@ -135,6 +135,14 @@ In those runs the whole deck ran at about 4 CPU seconds a nanosecond at tt. By d
 Bench settings and the runs behind them
 ---------------------------------------
 
+The benches' windows, run lengths and tolerances rest on the runs below, which the scripts no longer repeat in their comments.
+
+Pump bench
+~~~~~~~~~~
+
 The pump bench's windows and tolerances come from its design runs, which landed with the bench in commit 418b187. The first setting of a stepped ring run, counted from 14 ns, read 0.02 % above a count from 20 to 80 ns (band 16, tt, 125 C). A band that follows another in a stepped run read 0.08 % slow at tt, and 6 to 10 ns after a 40 mV vctrl step at tt the count was still 0.1 % short, which is why the band choice and the two gain points each get a run of their own. At ngspice's default reltol, trap rang through the PFD's switching in 50 ps steps and read a quarter of the charge a period and a third of the ripple's fundamental. Against a 5 ps step limit (tt, 16 periods) reltol 1e-4 gave both within 2.5 %, at half the cost of a 10 ps limit. In sixteen-period runs at the locked phase the fundamental over any two periods from period 6 on agreed within 0.2 % at tt and fast and within 2.3 % at slow, so the bench reads periods 6 and 7 of an eight-period run. The secant left 2.5 ps of phase at tt. A second run with the phase moved by that much left 1.1 ps the other way and the same fundamental within 0.1 %, so the bench keeps one run and fails on a residual beyond 5 ps.
+
+Noise part of the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The noise part of the model bench kicks the ring 16 times. Against 20 kicks at tt (this deck alone, commit cde72ae) the impulse sensitivity's rms moved by -0.35 %, the ring's flicker term by -0.7 % and jitter_ps by -0.07 %, and the change to 16 landed in commit 7dbb4e0.
