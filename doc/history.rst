@@ -146,3 +146,85 @@ Noise part of the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The noise part of the model bench kicks the ring 16 times. Against 20 kicks at tt (this deck alone, commit cde72ae) the impulse sensitivity's rms moved by -0.35 %, the ring's flicker term by -0.7 % and jitter_ps by -0.07 %, and the change to 16 landed in commit 7dbb4e0.
+
+Range bench
+~~~~~~~~~~~
+
+The range bench's end searches start from the bank's small-signal resonances alone (tank_free_transient=0). At tt, slow and fast this gave the CI run of commit 4d49cfe's end points, codes, tank runs and figures to the printed digit (signoff sim of the range bench at each corner, before the commit that made the change).
+
+The band sweep steps the band word through a segment of bands in one transient. From its operating point the ring takes 14 ns to come within 0.02 % of its final count (vring falls from about 1.07 V), while after a band step it settles within two periods. The period grows linearly with the band code (at tt by 0.059 to 0.061 ns a code from band 0 to 9), so each band's period is extrapolated from the last two counted, and the first step from band 0 assumes 5 % of its period, the bank's LSB against the smallest node. At tt the sweep's counts lay within 0.12 % of separate runs counting 20 periods from 21 ns, at a quarter of their CPU.
+
+The outermost end point is tried first where a lock range a little wider than any that followed on the drawn core reaches it (8 % fast, 11 % slow). Code 15 followed 7.6 % fast at tt (signoff sim on commit 90982f5), and codes followed up to 10.0 % slow in the CI run of commit 6a2243f. At fast, band 23 at 0.425 V followed at 1.4808 GHz and band 24 at 0.425 V did not at 1.4489 GHz, with code 15's free-running tank 5.4 % above it.
+
+A band whose ring end lies beyond an end takes the end's tank count. At fast bands 24 and 25 therefore take 1.4808 GHz instead of their own first-following points (0.50 V, 1.5323 and 1.5008 GHz in signoff sim at fast on commit cde72ae), and overlap_pct went from 1069 (CI run of commit aa17a2b) to 1724.2 (signoff sim at fast on commit 077f3d9), with fmin and fmax unchanged. At tt the ring under the running combiner counted up to 0.09 % faster at 0.80 V than in the sweep, and overlap_pct read 833.4 against 845.1 with every end counted at the tank.
+
+Spur bench
+~~~~~~~~~~
+
+The spur bench's ring runs for the searches count from 14 ns to 26 ns (about 6 periods). From its operating point the ring comes within 0.02 % of its final count by 14 ns (range bench), so these read the band and vctrl as the preset's runs of 80 ns do, at a third of the CPU.
+
+The tank code is the code whose small-signal resonance lies nearest three times the target, with every phase held high. 1/f^2 of the resonance is linear in the code (to 0.06 % at tt, against 1.3 % between codes), so codes 0 and 15 predict the nearest code, and only it and its two neighbours are swept besides. A search of the codes that follow would add several tank runs to each sample.
+
+The spur run's window starts at 15 ns and holds 16 ring periods. On 160 ns records of samples 5 and 9 at slow, this window read both sidebands within 0.02 dB of 68 periods from 30 ns. The tank's frequency check allows 5e-4 (0.024 cycle), because from 15 ns the tank's phase still settles by about 0.006 cycle over the window (1.3e-4 in samples 1 and 2), where 1e-4 served the window from 30 ns.
+
+Swing bench
+~~~~~~~~~~~
+
+The ideal ring phases of the combiner's configuration are one period of the ring's own node a at slow, -40 C, band 10 at 0.5733 V, where the ring runs at 533.3 MHz, as the mean and the cosine and sine terms of harmonics 1 to 7. Seven harmonics follow that period within 8 mV, and the ring's period at tt, -40 C has the same shape 3 % smaller. B sources keep the drive free of breakpoints: a PWL of 32 points a period took 178 CPU s for a 90 ns run where the transistor ring takes about 80 and these 69 (decks in signoff sim's slow, -40 C folder, branch ci-swing before commit 81865ac).
+
+In the chip's configuration the ring runs are the preset's, cut to 26 ns and counted from 14 ns (about 6 periods), by when the ring has come within about 0.02 % of its final count. That is 0.3 MHz at the tank, against lock ranges of +-5 to 10 % and codes 1.3 % apart. The combiner's configuration drives the ring buffers from ideal phases, which run at 533.33 MHz from the start.
+
+Verdict window. With the ring settled or ideal the window opens at 15 ns, where tank_verdict opens it at 25 ns for a ring that starts from its operating point, and it closes at 50 ns (18 ring periods). Each case gave the verdicts of 90 ns runs read from 25 ns on the codes next to both edges (largest drift in cycles, 15 to 50 ns against 25 to 90 ns; decks in signoff sim's run folders on branch ci-swing, before commit 81865ac for the ideal phases and before commit a71e0a0 for the settled ring): ideal, slow -40 C: code 12 0.087 against 0.093 (follows), code 13 0.163 against 0.150 (slow); ideal, tt -40 C: codes 1, 2, 13, 14 0.219, 0.048, 0.069, 0.216 against 0.209, 0.025, 0.035, 0.168 (fast, follows, follows, slow); settled ring, slow -40 C: code 12 0.070 against 0.053, code 13 0.172 against 0.107, and 0.069 and 0.140 on the ring started from its operating point. The kept code's swing is read from its own verdict run over the same 15 to 50 ns. On the kept codes' 65 ns records of the CI run of commit 4d49cfe (eight runs, both configurations) that window read the swing within 1.2 mV, the lowest tank voltage within 0.1 mV and the headroom within 0.5 mV of the 25 to 65 ns window used before. Earlier, 25 to 65 ns read 439.0 mV, 50 to 90 ns on ideal phases the same, and 435.8 and 436.2 mV from the settled ring, where the ring started from its operating point gave 437.0 mV over 50 to 90 ns (slow, -40 C, code 6).
+
+Search start. The prediction's lock range only sets where the two edge searches start. At 125 C the drawn core followed over the whole bank at tt and slow, and from 11.3 % fast to 5.1 % slow (the bank's ends) at fast, in both configurations, so there both searches start at the bank's ends. At -40 C the last code that followed on the fast side lay 4.6 to 5.5 % fast and the first that did not 5.9 to 6.7 % (CI run of commit 4d49cfe).
+
+Model bench
+~~~~~~~~~~~
+
+The tank bank's straight line read code 8 within 0.045 % of its own resonance at tt and slow, every temperature, and 0.089 % at fast, -40 C (signoff sim on the working tree of commit 413616f). The bench fails beyond 0.3 %.
+
+The loop bench's step comparison reads the ring, pump, filter and PFD alone, at the corner's temperature, so its own characterisation (AMELOK_PARAMS_ONLY=1) runs those decks only. At tt that took it from 2.32 to 0.77 CPU minutes with the same entries (signoff sim of the loop bench on commits ca70ddc and 514255d).
+
+The tank's ring-downs last 12 ns: against 14 ns the free-running table moved by at most 0.1 %, the lock width by 0.7 % and a code's swing by 1.8 % (tt, slow and fast, every temperature).
+
+The ring staircase holds each segment for its settling plus ring_edges rising edges at the floor frequency. After a vctrl step the ring still creeps up by about 0.1 % over the next 60 ns. From 31 edges to 16 the model's bandwidth moved by +0.5, -0.4 and -0.4 % at tt, slow and fast. From 16 edges to 8 (model bench at tt, commit cde72ae against the same with 8 edges) the grid read up to 0.11 % lower and the copy current up to 0.2 % lower, bw_mhz moved by -0.8 %, peaking_db by +0.6 % and kv_lock_mhz_per_v by -1.0 %, and the ring decks took 38 % fewer time points.
+
+The pump deck's sweeps each start with about half a second of gmin stepping, so the down sweeps that no entry reads are left out. Code 7's down sweep stays last, because the AC analysis starts from its solution: the disabled output buffer's latch has two states, and without that sweep its admittance at the fast corner and 125 C moved from 66.2 + j97.8 to 79.4 + j51.0 uS. With it, every corner and temperature gave the same admittance, filter impedance and pump tables as the full set of sweeps.
+
+The PFD deck stops at 64 ns, 5 ns after the last divider edge. With eight cycles a stop at 85 or 90 ns ended in a time step too small at the last point (slow corner, -40 C). The bias start deck leaves the ring out, since it would be simulated for the whole 600 ns start. The V-to-I's copy mirrors the ring's rail current. Every model deck shunts each node with 1e12 ohm, which draws 1 pA at a volt, far below every current measured there.
+
+The tank's AC resonance runs codes 0, 8 and 15. Against all sixteen codes run on commit 0871bb2 (signoff sim at tt and slow, three temperatures each) the line through codes 0 and 15 was off by at most 0.18 % (tt, -40 C, code 7) and 0.09 % at slow, and code 8 by at most 0.045 %.
+
+Preset scripts
+~~~~~~~~~~~~~~
+
+The preset's ring runs last 80 ns and count from 20 ns, once the ring and its bias have settled (31 periods at the target). A bench may shorten them before its first search.
+
+The follow window opens at 25 ns, once the ring's bias has settled and a code near the lock range's edge has pulled in (opened at 20 ns, code 12 at slow and -40 C still moved by 0.1 cycle), and holds 34 ring periods at 533 MHz, a few more than the 31 edges that tank_drift needs, and tank_end lengthens it for a slower ring. Past the lock range's edge the tank slips a whole cycle once a beat, and the beat is sqrt(2 * half-range * excess): with a half-range near 130 MHz, only a code whose free-running tank lies within about 0.9 MHz of the edge beats slower than once in 65 ns and can read as following (0.4 MHz for a 100 ns window), against about 20 MHz between codes.
+
+The settled-ring tank decks load the ring, V-to-I and bias from ring_state.ic without uic, so the operating point solves only the devices' internal nodes and the tank starts from rest. The buffers and phases are left to the operating point, because with them held as well it failed (slow, -40 C, code 12, before commit a71e0a0).
+
+The free-running table: only codes 0 and 15 are run and the others interpolated, because 1/f^2 is linear in the code to 0.06 % at tt. With tank_free_transient=0 the table is the small-signal resonance alone, which lay 0.08 to 0.48 % from the free-running tank in the CI run of commit 4d49cfe (every corner and end, against 1.3 % between codes), and the deck takes about a sixth of the time.
+
+The lock range that the prediction assumes (5 % fast, 9.5 % slow) sets only the number of runs. On the drawn core (CI run of commit 6a2243f, eleven searches at three corners and both temperature ends) the last code that followed on the fast side lay 4.3 to 4.6 % fast and the first that did not 5.5 to 5.9 %. On the slow side the last that followed lay 7.1 to 10.0 % slow and the first that did not 8.0 to 10.9 %, where the bank's end did not come first.
+
+Loop bench
+~~~~~~~~~~
+
+Preset tank code. The loop needs a code that the tank follows near the middle of its lock range, not the trim's whole search, so the code nearest the free-running prediction is run and, if it does not follow, the bench steps one code at a time toward the side that the verdict gives. At tt this kept code 6 (820.3 mV) on one verdict run in 2.06 CPU minutes, where the trim's search kept code 7 (819.4 mV) after five runs in 6.93, and at slow code 2 (580.3 mV) in 2.32 against code 7 (390.7 mV) in 8.42 (signoff sim on commits 0123cc6 and cde72ae).
+
+Tank verdict window. The verdict runs start from the ring's settled state and read 15 to 50 ns, as in the swing bench, in place of 90 ns runs from the ring's operating point read from 25 ns. The CI run of commit 4d49cfe kept codes 6, 2 and 10 at tt, slow and fast on one 90 ns run each, every one within 0.0004 cycle of the ring, far inside the 0.1 cycle that a verdict allows. From the settled ring at that run's band 16 and 0.5627 V, code 6 at tt followed within 0.0019 cycle (821.9 mV against 821.0) in 102 CPU seconds with the free-running tank and the ring state, beside other work (a script of ring_state and tank_verdict, before commit).
+
+Run-folder link for d_cosim. d_cosim's Icarus loses a sim_args path of about 50 characters or more: the settling run's divider gave no edge from a clone under /tmp/tmp.XXXXXXXXXX, so the decks name the compiled logic by a link in the run folder.
+
+Settling run length. The settling run keeps its whole 1.5 us, since its 12-cycle mean has not flattened earlier. At tt it went from -115 ps at 470 ns to -63 ps at 1.03 us and -39 ps at 1.43 us.
+
+Pinned count window. The pinned count runs from 14 ns to the pinned run's end. At tt and the same vctrl a count from 14 to 20 ns read 533.409 MHz against 533.388 MHz from 20 to 50 ns of a 50 ns run (+0.004 %), where a count from 8 ns read 533.791 MHz (+0.075 %), because the ring and its bias are still settling then.
+
+Loaded state without uic. With uic the kit's OSDI transistors start from internal nodes at zero, and the probe deck at tt moved vctrl by 57 mV and drew 1.6 A from the supply within 50 fs. The coil is left free, so the tank starts from rest (at tt the output toggled from 0.8 ns).
+
+Band and vctrl search runs. The band search needs only the side of the target, so it takes the swing bench's short ring runs, 26 ns counted from 14 ns. It kept band 16 at tt and 11 at slow as the 40 ns runs counted from 12 ns did, and 24 at fast as in the CI run of commit aa17a2b. The vctrl search stays on 80 ns runs counted from 20 ns, since the settling run's lock error follows the preset's residual. On the short runs the ring's vctrl moved by -0.1 mV at tt and -0.4 mV at slow, preset_residual_pct from 0.0142 to 0.0071 and from 0.0513 to 0.0337, and lock_error_ps from 29.37 to 26.44 and from 26.70 to 17.26 (signoff sim on commits cde72ae and 0123cc6).
+
+Step-run time step. The step runs take a 12.5 ps maximum step. The lead and lag decks of a signoff sim at tt on commit cde72ae, rerun with it, moved the 12-cycle means by 2.3 ps at most against 10 ps, kept the counts and charge signs, moved the correction from 2.466304 to 2.466620 mV and took 13 % fewer Newton iterations (53,511 to 46,266 in the lead run). Run side by side, the lead deck took 345 CPU seconds against 397 at 10 ps. 20 ps moved the means by up to 12 ps.
+
+Probe run and reference placement until commit 4837ca3. The step runs placed the reference against the divider's first edge after the pinned state, found by a probe run (a closed deck loaded with the state and the reference held off for one period of the slowest modulus). An edge within 1.2 ns of the state's instant left no room for the leading reference, so the pinned run was then made 3 ns longer. The pinned run held the reference off, so its end state had dn set, and every loaded deck cleared the PFD and its drivers by .ic. The settling run placed its reference 1.2 ns before a divider edge after 15 ns of a short run with the reference off. These gave way to the MASH loaded inside its cycle, the reference at the divider's mean phase and a pinned run whose reference runs against the divider (design review W1, W7, W8, X1 and X2).
