@@ -562,7 +562,7 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - pending, unmet
      - The specification's 3 mW at typical in LOCKED with the spread on needs the lean logic with clock gates and a gate-level activity file after clock-tree synthesis, neither of which is built (design review T1). The flow's vectorless estimate is 21.1 mW (``make flow`` on commit ab57c0c).
    * - ckdiv timing constraint (review T3)
-     - pending, wrong
+     - pending, too tight
      - The constraint takes the divider's 1.006 ns setup on ``p[3:0]`` off the ckdiv period. The setup must be an output delay on ``p`` alone, with the period at four ring periods less jitter (Logic flow).
    * - CI time
      - unmet
@@ -638,7 +638,7 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - The Icarus test and the model's cold start pass with every band given pump code 4, and the model's depth test cannot see an up-spread. The checks and the two mutations that must fail them are not built.
    * - Combiner tail at 125 C (review T10)
      - pending, unmet
-     - The tail's saturation margin is -101.5 mV at slow, -89.0 mV at tt and -74.9 mV at fast at 125 C (swing bench, CI run of commit aa17a2b), so the tail is not a current source there. The rows still hold.
+     - The tail's saturation margin is -101.5 mV at slow, -89.0 mV at tt and -74.9 mV at fast at 125 C (swing bench, CI run of commit aa17a2b), so the tail is not a current source there. The swing rows still hold.
    * - Spur near fout +- 33.3 MHz, worst window (review T11)
      - pending, not built
      - The model bench prints the record's average, not the worst 5 us window, which the design review puts about 3 dB higher (-23.8 dBc at tt and -20.7 dBc at fast).
