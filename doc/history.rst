@@ -228,3 +228,28 @@ Band and vctrl search runs. The band search needs only the side of the target, s
 Step-run time step. The step runs take a 12.5 ps maximum step. The lead and lag decks of a signoff sim at tt on commit cde72ae, rerun with it, moved the 12-cycle means by 2.3 ps at most against 10 ps, kept the counts and charge signs, moved the correction from 2.466304 to 2.466620 mV and took 13 % fewer Newton iterations (53,511 to 46,266 in the lead run). Run side by side, the lead deck took 345 CPU seconds against 397 at 10 ps. 20 ps moved the means by up to 12 ps.
 
 Probe run and reference placement until commit 4837ca3. The step runs placed the reference against the divider's first edge after the pinned state, found by a probe run (a closed deck loaded with the state and the reference held off for one period of the slowest modulus). An edge within 1.2 ns of the state's instant left no room for the leading reference, so the pinned run was then made 3 ns longer. The pinned run held the reference off, so its end state had dn set, and every loaded deck cleared the PFD and its drivers by .ic. The settling run placed its reference 1.2 ns before a divider edge after 15 ns of a short run with the reference off. These gave way to the MASH loaded inside its cycle, the reference at the divider's mean phase and a pinned run whose reference runs against the divider (design review W1, W7, W8, X1 and X2).
+
+The step comparison before the in-cycle start
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The model document described the step comparison as follows until the MASH was loaded inside its cycle.
+
+The loop bench compares the model with the whole transistor deck on a phase step. Both transistor runs start from the same state, which the pinned run leaves behind. That run holds vctrl at the preset with a bench source for 20 ns while the reference is off, counts the ring from 14 ns, and writes every node voltage at its end (ngspice's ``wrnodev``). Each closed-loop deck loads that file by .ic on every node except the coil's and the MASH's bridge outputs, and has no source, switch or conductance on vctrl and no extra reference pulse. Because the divider's edges set dn while the reference was off, the PFD's flip-flops and the pump's drivers are set back to the cleared state by .ic. The deck is loaded without uic. Its operating point then holds every listed node at its stored value and solves only the transistors' internal nodes, which ``wrnodev`` does not write. With uic those internal nodes start at zero. In a copy of the bench's probe deck at tt loaded with uic, vctrl moved by 57 mV within the first 50 fs and the supply current reached 1.6 A, and a two-inverter deck loaded the same way lost 0.44 V on a node that should have held. The coil is left free, since no operating point exists with both ends of an inductor held apart, so the tank starts from rest. In the lead run at tt the output toggles from 0.8 ns and runs at 1.596 GHz from 4 to 8 ns.
+
+A short probe run from the same state, with the reference still off, gives the divider's first edge after the state was written. The two step runs then place the reference 1 ns before that edge (the lead run) and 1 ns after it (the lag run). The MASH restarts from its reset in every deck, so both runs see the same modulus sequence. Each run lasts until 14 reference edges have passed, so that a whole 12-cycle mean exists after the step and the model's divider, which runs two periods ahead of its reference, still has every modulus it needs.
+
+The table gives the loop bench's step figures at the three corners (``signoff sim`` of the loop bench at each corner, with the bench as committed in 6ccedd6). Each run's zero-node change is read at its 12th reference edge. The reference path's own delay (about 110 ps) makes the first errors about +890 and -1110 ps rather than +-1000 ps, so the two runs still lie 2 ns apart.
+
+================================================ ============== ============== ==============
+Figure                                           tt             slow           fast
+================================================ ============== ============== ==============
+Zero-node change, lead and lag run (mV)          -1.03, -3.50   -1.05, -3.56   -1.29, -4.29
+``correction_mv``                                2.466          2.501          3.009
+Model's changes (mV)                             -0.99, -3.32   -1.02, -3.37   -1.25, -4.16
+Model's correction (mV)                          2.330          2.354          2.907
+``charge_sign_misses`` (cycles checked)          0 (26)         0 (27)         0 (27)
+12-cycle mean score, lead and lag run (%)        1.63, 3.45     2.33, 2.56     1.60, 3.37
+Zero-node score, lead and lag run (%)            3.73, 4.99     3.64, 5.16     2.74, 3.35
+``model_error_pct``                              4.99           5.16           3.37
+Divider periods off the MASH's word, each run    0 of 12        0 of 12        0 of 12
+================================================ ============== ============== ==============
