@@ -208,6 +208,17 @@ The free-running table: only codes 0 and 15 are run and the others interpolated,
 
 The lock range that the prediction assumes (5 % fast, 9.5 % slow) sets only the number of runs. On the drawn core (CI run of commit 6a2243f, eleven searches at three corners and both temperature ends) the last code that followed on the fast side lay 4.3 to 4.6 % fast and the first that did not 5.5 to 5.9 %. On the slow side the last that followed lay 7.1 to 10.0 % slow and the first that did not 8.0 to 10.9 %, where the bank's end did not come first.
 
+Trims against commit 4837ca3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below are signoff sim on a loaded eight-core machine, with commit 4837ca3 as the reference.
+
+The spur bench found the band at 0.575 V by the preset's binary search over band[4:0] and the nearer of the last two bands, and vctrl by two secant steps from the band's run at 0.575 V, seven ring runs a sample. It now uses find_band_vctrl on its own 26 ns ring runs (commit 4dc7690): samples 1 to 3 at slow kept band 10 and code 3, vctrl moved by +0.3 mV and the sidebands by at most 0.025 dB, in 4.23 CPU minutes against 4.99.
+
+The swing bench's verdict runs ended at 50 ns and read 15 to 50 ns with 16 ring edges at least. They now end at 40 ns and read 15 to 40 ns with 12 (commit 910cd1f). All eight runs (chip at slow, combiner at tt, slow and fast, both temperature ends) ran and kept the same codes, the swings within 0.4 mV, in 20.8 CPU minutes against 29.8.
+
+The range bench's end runs lasted at least 90 ns (34 ring periods from 25 ns, 31 edges at least). They now last at least 65 ns (20 periods, 18 edges) (commit e3ae40d). The end points and codes were the same at tt, slow and fast, the counts within 0.005 %, in 12.85 CPU minutes over the three corners against 17.31.
+
 Loop bench
 ~~~~~~~~~~
 
