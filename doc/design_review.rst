@@ -253,7 +253,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (the specification's ten-cycle run)
      - A +1 ns and a -1 ns step from the same start and MASH sequence, with correction(lead) - correction(lag) > 0. The pump's net charge each cycle, metered through a 0 V source, against that cycle's phase error, and the model's predicted zero-node change printed beside.
      - loop bench at every corner: correction_mv and charge_sign_misses.
-     - Built. The loop bench makes the lead and the lag run from one loaded state with the same MASH sequence at tt, slow and fast. correction_mv is the lead run's zero-node change less the lag run's: +2.47, +2.50 and +3.01 mV at tt, slow and fast (the CI run of commit aa17a2b), where the model predicts +2.32, +2.35 and +2.91 mV. charge_sign_misses is 0 at every corner (14 lead and 12 to 13 lag cycles checked a corner), and every step run counts 0 of its 12 divider periods off the MASH's word. W1 later showed that both runs start about 1.7 ns from lock, because the decks reset the MASH, so the correction is positive only as a difference. The rows step_lead and step_lag hold each run to its own sign (W1, W2).
+     - Built. The loop bench makes the lead and the lag run from one loaded state with the same MASH sequence at tt, slow and fast. correction_mv is the lead run's zero-node change less the lag run's: +2.47, +2.50 and +3.01 mV at tt, slow and fast (the CI run of commit aa17a2b), where the model predicts +2.32, +2.35 and +2.91 mV. charge_sign_misses is 0 at every corner (14 lead and 12 to 13 lag cycles checked a corner), and every step run counts 0 of its 12 divider periods off the MASH's word. W1 later showed that both runs started about 1.7 ns from lock, because the decks reset the MASH, so the correction was positive only as a difference. The runs now start in lock, and the rows step_lead and step_lag hold each run to its own sign (W1, W2).
    * - T6
      - The model agreement cannot see C1. The 22-cycle window ends before the error's zero crossing, so halving C1 scores 4.2 % and loop-gain factors from 0.64 to 1.6 stay under 20 %.
      - major (model_agreement)
@@ -301,7 +301,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (every landing)
      - CI at most 200 CPU minutes, so that two cores finish inside the limit, and about 30 minutes on eight: each row's bench only as long as its figure needs, faults aimed at short benches, no block characterised twice.
      - ``.ci/run`` prints its CPU minutes.
-     - Built. ``.ci/run`` prints its wall time and CPU minutes and every bench run's own CPU minutes (bench_cpu_minutes). The CI run of commit aa17a2b took 70 minutes and 319 CPU minutes on eight cores against 200: loop 101, combiner swing 56, model 32, range 29, flow 22, chip swing 16, spur 14, pump 3, faults 43. With the tank searches shortened (the loop's preset on the free-running prediction, the swing bench's verdicts side by side on 50 ns runs, the range's ends on a grid) and the model's characterisation cut again, the CI run of commit 4d49cfe took 69 minutes and 243 CPU minutes: loop 67, model 29, combiner swing 33, flow 22, range 19, spur 18, chip swing 12, pump 3, faults 37. For the third cut the filter's planted fault moved to the jitter row at tt, the swing bench reads the kept code from its own 50 ns run and starts its searches at the bank's ends at 125 C, the swing and range benches take the free-running table from the bank's small-signal resonances, the loop's preset starts from the settled ring, and the loop bench characterises only the ring, pump, filter and PFD for its model comparison. The CI run of commit a1175fc took 72 minutes and 186 CPU minutes on eight cores (benches 182.6): loop 59.6, model 24.3, flow 21.8, combiner swing 18.7, range 16.6, spur 14.3, chip swing 8.0, pump 3.0, logic 0.2, faults 16.2. The 30 minutes on eight cores is not reached: below twelve cores the combiner's configuration runs after the chip's, so that at most six simulations run at once, and the flow bench alone takes 12 minutes of wall time.
+     - Built. ``.ci/run`` prints its wall time and CPU minutes and every bench run's own CPU minutes (bench_cpu_minutes). The CI run of commit aa17a2b took 70 minutes and 319 CPU minutes on eight cores against 200: loop 101, combiner swing 56, model 32, range 29, flow 22, chip swing 16, spur 14, pump 3, faults 43. With the tank searches shortened (the loop's preset on the free-running prediction, the swing bench's verdicts side by side on 50 ns runs, the range's ends on a grid) and the model's characterisation cut again, the CI run of commit 4d49cfe took 69 minutes and 243 CPU minutes: loop 67, model 29, combiner swing 33, flow 22, range 19, spur 18, chip swing 12, pump 3, faults 37. For the third cut the filter's planted fault moved to the jitter row at tt, the swing bench reads the kept code from its own 50 ns run and starts its searches at the bank's ends at 125 C, the swing and range benches take the free-running table from the bank's small-signal resonances, the loop's preset starts from the settled ring, and the loop bench characterises only the ring, pump, filter and PFD for its model comparison. The CI run of commit a1175fc took 72 minutes and 186 CPU minutes on eight cores (benches 182.6): loop 59.6, model 24.3, flow 21.8, combiner swing 18.7, range 16.6, spur 14.3, chip swing 8.0, pump 3.0, logic 0.2, faults 16.2. The 30 minutes on eight cores was not reached, because below twelve cores the combiner's configuration ran after the chip's, so that at most six simulations ran at once, and the flow bench alone takes 12 minutes of wall time. W5 and X3 to X5 set the bounds that now hold.
 
 Review of the revision
 ----------------------
@@ -323,7 +323,7 @@ The revision was reviewed against the specification, the revised plan and T1 to 
      - serious (the ten-cycle runs, lock rows)
      - After loading the end state, the PFD flip-flops' Q and latch nodes are set to the cleared state by .ic, and the reference is placed against the divider's first edge after the instant the state was written.
      - loop bench: correction_mv and charge_sign_misses at every corner.
-     - Built. The loop bench sets the PFD's Q and latch nodes and the pump's drivers to the cleared state by .ic over the loaded end state, and places the reference 1 ns either side of the divider's first edge after the instant the state was written, which a short probe run from the same state finds, at tt, slow and fast. correction_mv is positive and charge_sign_misses 0 at every corner (the CI run of commit aa17a2b, T5). W7 replaces the .ic clearing with a pinned run that runs the reference against the divider, which is not built yet.
+     - Built. The loop bench sets the PFD's Q and latch nodes and the pump's drivers to the cleared state by .ic over the loaded end state, and places the reference 1 ns either side of the divider's first edge after the instant the state was written, which a short probe run from the same state finds, at tt, slow and fast. correction_mv is positive and charge_sign_misses 0 at every corner (the CI run of commit aa17a2b, T5). W7 has since replaced the .ic clearing with a pinned run that runs the reference against the divider, and the step runs are placed against the divider's mean phase (X1).
    * - V2
      - The loop bench cannot fit 25 CPU minutes a corner: a 50 ns pinned run and two ten-cycle step runs are 280 ns, 56 CPU minutes at 12 s/ns, and ten cycles give no 12-cycle mean after the step.
      - serious (CI)
@@ -369,67 +369,67 @@ Two reviews read the design as landed at commit c46649f side by side. One took t
      - serious (the specification's ten-cycle runs)
      - The MASH starts inside its limit cycle from the pinned run's end state, loaded by its d_cosim wrapper, so that the first words continue 6, 6, 4. The reference is placed 1 ns either side of the divider's mean phase over that cycle, and each run is held to its own sign.
      - rows step_lead and step_lag on the loop bench at tt, slow and fast.
-     - Open. Both rows are locked and stand in the pending list, because the loop bench does not print lead_rise_mv or lag_fall_mv. The decks still reset the MASH, and in the CI run of commit a1175fc the zero node fell in both runs (-1.03 and -3.50 mV at tt). No transistor run has started in the MASH's cycle yet.
+     - Built. Every closed-loop deck loads the MASH inside its 6, 6, 4 cycle through a d_cosim wrapper of the bench's own (``benches/mash/``), with no reset pulse, and the step runs place the reference 1 ns either side of the divider's mean phase over that cycle (the closed loop document). In the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033 the lead run's zero node rose 1.119, 1.115 and 1.418 mV and the lag run's fell 1.232, 1.249 and 1.517 mV at tt, slow and fast, against the model's 1.075, 1.085 and 1.350 mV and 1.272, 1.284 and 1.577 mV and the rows' 0.3 mV. correction_mv was 2.351, 2.364 and 2.935 mV.
    * - W2
      - Nothing holds the ten-cycle runs. The loop bench prints the count mismatches, correction_mv, charge_sign_misses and the settling run's start error, and exits 0 whatever they read. No row reads them, so a miscounting divider, a loop of the wrong sign, a dead pump or a start inside 1 ns all pass CI.
      - serious (sign-off)
      - Locked rows lock_start (three-cycle mean at least 1000 ps), step_count (0), step_correction (at least 0.5 mV), step_charge_sign (0), step_lead and step_lag (each at least 0.3 mV), step_lead_start and step_lag_start (three-cycle means of 0.8 to 1.2 ns with the right sign).
      - the eight rows on the loop bench at tt, slow and fast.
-     - Partly built. The eight rows are locked, and CI holds each at every corner. step_correction and step_charge_sign read figures that the loop bench prints today (+2.47, +2.50 and +3.01 mV, and 0 misses, at tt, slow and fast in the CI run of commit a1175fc). The other six stand in the pending list until the loop bench prints settle_start_mean_ps, count_mismatches, lead_rise_mv, lag_fall_mv, lead_start_mean_ps and lag_start_mean_ps. None of those six has been measured.
+     - Built. The loop bench prints every figure that the eight rows read, and CI holds each row at every corner. In the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033 every row was met at tt, slow and fast: settle_start_mean_ps 1133.36, 1155.76 and 1105.24, lead_start_mean_ps 996.68, 1008.37 and 990.53, lag_start_mean_ps -940.85, -953.33 and -918.93, lead_rise_mv and lag_fall_mv as in W1, correction_mv 2.351, 2.364 and 2.935, count_mismatches 0 and charge_sign_misses 0 of 27 checked cycles at each corner. The six rows that stood in the pending list have left it.
    * - W3
      - The pending list is not complete. The centre-spread mode and the second output divider have no key, review cases T2, T4, T10 and T11 are open without a row, review-S4 calls the ckdiv constraint built when T3 shows that it is the fault, and flow_setup's next step names the wrong fix.
      - serious (sign-off)
      - A key for each unbuilt part, a row for each open review case with its figure, T3 in place of S4, and flow_setup's next step from T3.
      - the pending list, which CI prints; read at review.
-     - Built. The pending list has keys for the centre-spread mode (the logic, the model's figures, the mode-change cases and its four rows) and for the second output divider (the cell, its bench, the logic's fields, its load on the tank and its two rows). It has rows review-T2, review-T4, review-T10 and review-T11 with the review's figures and the project's latest, review-T3 in place of review-S4, and flow_setup's next step is T3's constraint. The S4 row above now says that its first wording was the fault.
+     - Built. The pending list has keys for the centre-spread mode (the logic, the model's figures, the mode-change cases and its four rows) and for the second output divider (the cell, its bench, the logic's fields, its load on the tank and its two rows). It has rows review-T2, review-T4, review-T10 and review-T11 with the review's figures and the project's latest, review-T3 in place of review-S4, and flow_setup's next step is T3's constraint. The S4 row above now says that its first wording was the fault. The six step-run rows left the list once the loop bench met them at every corner, and review-W6 once the release sign-off had run (W6). The list now also has a ci-time row for the model, swing and spur benches, which stay above their CPU shares (the characterisation document, CPU shares).
    * - W4
      - Measurement steps written in awk inside the loop bench have no tests. The worst of the four agreement scores gives 0.0000 when one score is nan, so the row passes, and the zero-node change and the correction are untested.
      - serious (a passing row from a broken figure)
      - The steps move into amelok-meas with tests: a known answer, unequal scores in both orders, a nan, and a missing or garbled score, each of which must fail or give the known figure.
      - amelok-meas worst, sum, difference, start-mean, zero-change, rotation and charge --node, with their tests in ``make test`` (meas-test).
-     - Open. The subcommands and their tests are not in amelok-meas yet, and the loop bench still takes model_error_pct, the start error, the zero-node change and the correction in awk.
+     - Built. amelok-meas has worst, sum, difference, start-mean, zero-change, rotation and charge --node, each with tests of a known answer, unequal values in both orders where it picks a worst, a nan and a missing or garbled input (``make meas-test``, 122 of 122 on commit cb051db). The loop bench takes model_error_pct, the start means, the zero-node changes, the correction and the sums of the counts and sign misses through them, and no row's figure comes from awk.
    * - W5
      - CI has no margin. The decks that took 72 minutes and 186 CPU minutes for commit a1175fc took 110 minutes and 287 CPU minutes for commit c46649f on another eight-core machine (benches 282: loop 83, model 41, flow 36, faults 28, range 27, combiner swing 25, spur 23, chip swing 14, pump 4). The cores averaged 2.6 busy, because the flow ran alone near the end and the combiner's configuration ran after the chip's.
      - serious (every landing)
      - The combiner's configuration beside the chip's from the start, the flow and the loop bench's corners queued first, and the runs at once set by the simulations that each holds. The benches take at most 165 CPU minutes as the developer's machine measures them, and CI at most 60 minutes on eight cores (as X3 to X5 revised it).
      - ``.ci/run`` prints its wall time, its own CPU minutes and each bench's CPU minutes and share; the simulation-slot pool; the combiner's configuration beside the chip's.
-     - Partly built. The locked limits file lists the logic's, the flow's and the lock rows first, so signoff starts the flow and the loop bench's corners first. ``.ci/run`` prints its wall time, its own CPU minutes and every bench run's bench_cpu_minutes. Below twelve cores it still runs the combiner's configuration after the chip's with a fixed ``-j``, and there is no slot pool. No CI run has been made with the new row order, so neither bound is measured.
+     - Built, not yet measured. ``.ci/run`` starts the combiner's configuration (``-j 3``) beside the chip's from the start on any core count, with ``make test`` beside both. A pool of simulation slots (``benches/slots.sh``, nproc - 1 slots from four cores up) sets the simulations in flight: every ngspice run of a command bench holds one slot, the flow's routing two and each OpenROAD report one, and the chip's sign-off runs at ``-j`` of the slots plus one. The locked limits file lists the logic's, the flow's and the lock rows first, so signoff starts the flow and the loop bench's corners first. ``.ci/run`` prints the wall time and CPU minutes of every part and each bench's share (X3, X5). The CI run of the final commit gives the wall time and CPU minutes against the two bounds, and they will be added after that run.
    * - W6
      - The pump-sign fault runs only with ``--release``, which the README and the datasheet's list of checks not run did not say, and its last catch was about 100 commits before the review.
      - minor
      - Say so where the checks not run are listed, run the release sign-off once and record it.
      - the release sign-off, recorded.
-     - Partly built. The README's CI section and the datasheet's list of skipped checks say that pump_polarity runs only with ``signoff run --release``, and why. The release sign-off has not been run, and review-W6 stands in the pending list until its result is recorded.
+     - Built. The README's CI section and the datasheet's list of skipped checks say that pump_polarity runs only with ``signoff run --release``, and why. The release sign-off (``signoff run --release -j 1 signoff/amelok.toml`` on commit 4837ca3, with the step-run rows' limits copied and the loop bench as it was before the in-cycle start) ended SIGNOFF FAIL. The lock check passed. 22 of the 30 spec items passed, flow_setup (-0.2242 ns) and logic_power (21.1 mW) failed as pending, and lock_start, step_count, step_lead, step_lag, step_lead_start and step_lag_start gave no value, because that commit's loop bench did not print them yet. All four faults were caught: coil_resistance_double by tank_swing (209.6 mV at slow and 125 C), lpf_resistor_decade by jitter (39.65 ps at tt), pump_polarity by cold_start (200 us at tt, slow and fast) and tank_tolerance_units by logic_bench (3 cases). A release sign-off also fails on any pending row, so it cannot pass while the pending list has rows. review-W6 has left the pending list.
    * - W7
      - The pinned run holds the reference off, so its end state leaves the pump stuck with dn on (the dump node 54 to 101 mV above vctrl). Every deck sinks 2.0 to 2.4 fC before any edge, and the early run's first cycle carries 6.1 uA of charge per unit of error against 8 to 9 uA later.
      - minor (the ten-cycle runs)
      - The pinned run runs the reference against the divider edges while vctrl is held, and its state is written between PFD events, so that the .ic clearing of the PFD goes.
      - loop bench records at every corner (the dump node at the start, the first cycle's charge).
-     - Open. The pinned run still holds the reference off, and the loop bench still clears the PFD and the pump's drivers by .ic over the loaded state (V1).
+     - Built. The pinned run holds vctrl and runs its reference at the divider's mean phase, and it ends 6 ns after a reference edge, between PFD events, so no deck clears the PFD or the pump's drivers by .ic (the closed loop document). In the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033 charge_sign_misses was 0 of 27 cycles at every corner and the lead runs started at 996.68, 1008.37 and 990.53 ps. The dump node at the start and the first cycle's charge per unit of error were not read on these records.
    * - W8
      - The settling run starts from an operating point with .ic on vctrl and the zero node only, not from the pinned run's end state.
      - minor
      - Load the pinned state's bias, pump, filter and PFD nodes into the settling deck.
      - loop bench at every corner: lock_start, lock_typical and lock_corners.
-     - Open.
+     - Built. The settling deck loads the pinned state's bias, pump, filter, PFD and reference nodes, mapped onto its own instances, and places its reference 1.2 ns ahead of the mean phase of its first three divider edges. In the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033 settle_start_mean_ps was 1133.36, 1155.76 and 1105.24 and lock_error_ps 93.21, 92.21 and 81.46 at tt, slow and fast, within lock_start, lock_typical and lock_corners. The CI run of commit a1175fc, whose settling run started 1.05 ns from lock at its first edge, gave 28.9, 26.52 and 34.94 ps.
    * - W9
      - In the step decks ckdiv drives the PFD and 5 fF only, and amp_ok, vc_hi and vc_lo are unloaded, while cktank gets a kit flip-flop.
      - minor (loads)
      - ckdiv loaded by a kit clock buffer and the logic's route, and the comparator outputs by kit flip-flops.
      - loop bench decks at every corner.
-     - Open.
+     - Built. Every closed-loop deck loads ckdiv with a kit ``sg13g2_buf_8`` and 60 fF of route, and in the whole transistor decks amp_ok, vc_hi and vc_lo each drive the D input of a kit ``sg13g2_dfrbpq_1`` clocked from that buffer. The pinned deck starts the three with Q low by .ic, because at fast it found no operating point with them free (the design failures document). Every loop bench row was met with these loads in the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033.
    * - W10
      - The IP's top-level netlist holds a 0 V source between the pump and the filter, a bench's meter inside the product.
      - minor
      - The meter moves into the bench.
      - loop bench: each cycle's pump charge from the filter's capacitor voltages (amelok-meas charge --node), read by step_charge_sign at every corner; read at review.
-     - Open. ``analog/amelok.spice`` still holds the meter (vpump), and charge --node is not built.
+     - Built. ``analog/amelok.spice`` has no meter, and the pump drives vctrl. The loop bench takes each reference cycle's charge from C1 and C2 (``amelok-meas charge --node``), and step_charge_sign reads it: 0 misses of 27 cycles at every corner in the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033. Against the old 0 V meter on the lead run of a ``signoff sim`` at tt of commit 4837ca3 it gave the same sign in all 14 cycles, each cycle within -16 to +5 %, and -67.20 fC in all against -67.38 fC.
    * - W11
      - Bench scripts and documents carry run histories with commit hashes (the loop bench has 100 comment lines in 505), and the README's lock and CI paragraphs and the datasheet's flow and skipped-checks sections read as a log of the work.
      - minor (style)
      - Histories go to the history document, comments become labels with a sentence where a hazard needs one, and the datasheet gives the status.
      - read at review.
-     - Partly built. The README's lock and CI paragraphs and the datasheet's logic flow and skipped-checks sections give the status, and the history of the CI time and the flow settings tried for its CPU time are in the history document. The comments of the pump, noise, crossings and logic benches and of the block decks are labels, and the histories that they carried are in the history document. The loop, range, swing, spur and model benches and the preset script still carry theirs.
+     - Built. The loop, range, swing, spur and model benches and the preset script now carry labels with a sentence at a hazard, as the pump, noise, crossings and logic benches and the block decks do, and their run histories are in the history document (Bench settings and the runs behind them). The README's lock and CI paragraphs and the datasheet's logic flow and skipped-checks sections give the status.
 
 Review of the second revision
 -----------------------------
@@ -451,28 +451,28 @@ The revision that answered W1 to W11 was reviewed against the revised plan, the 
      - serious (lock rows)
      - Every start is judged by its mean error over the first three reference cycles (one MASH cycle): lock_start at least 1000 ps, and the step runs' means 0.8 to 1.2 ns with the right sign (step_lead_start, step_lag_start).
      - lock_start, step_lead_start and step_lag_start on the loop bench at tt, slow and fast; amelok-meas start-mean in ``make test``.
-     - Open. The three rows are locked with the three-cycle mean and stand in the pending list, because the loop bench prints only each run's first-edge error. No three-cycle mean has been measured.
+     - Built. lock_start, step_lead_start and step_lag_start read the mean error over the first three reference cycles (``amelok-meas start-mean``). In the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033 they were 1133.36, 1155.76 and 1105.24 ps, 996.68, 1008.37 and 990.53 ps, and -940.85, -953.33 and -918.93 ps at tt, slow and fast, each within its row.
    * - X2
      - A 20 ns pinned run sees only two divider edges after reset, so its MASH state is still in the reset's run of fives. Continuing from it gives 5, 5, 5 before 6, 6, 4, and the rows pass anyway (model at tt: lead +1.80 mV, lag -0.56 mV), since the count and the model use the same words. The decks also pulse the MASH's reset at 0.25 to 1.05 ns, which would wipe a loaded state.
      - major (W1 again)
      - The in-cycle state, computed by running the RTL past its start, is loaded in the pinned run too, with no reset pulse over it, and the bench fails unless each run's first three words are a rotation of the cycle (6, 6, 4 at N = 16/3).
      - loop bench at every corner; amelok-meas rotation in ``make test``.
-     - Open. The decks still pulse the MASH's reset, and no state is loaded.
+     - Built. Every deck, the pinned run included, loads the state that the RTL reaches after 12 ckdiv edges, with no reset pulse, and the step runs continue from the pinned run's end. The bench fails unless the pinned and step states' words and every run's first three divider periods are a rotation of 6, 6, 4 (``amelok-meas rotation``). count_mismatches was 0 at every corner in the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033. In ``make loop-test`` a state one edge ahead and a missing state fail the Icarus test of the loaded MASH.
    * - X3
      - The loop bench cannot fit 45 CPU minutes. Its three required runs alone took 41 on the developer's machine (57 on the other), and the revision adds work to the pinned run.
      - serious (CI budget)
      - A loop budget of 60 CPU minutes from its measurement, and 165 for all benches.
      - ``.ci/run`` prints each bench's CPU minutes and its share.
-     - Partly built. ``.ci/run`` prints every bench run's CPU minutes, and the loop bench took 59.6 for its three corners in the CI run of commit a1175fc. The shares are not printed, and the loop bench's CPU time with the in-cycle start is not measured.
+     - Built, not yet measured in CI. ``.ci/run`` prints every bench run's CPU minutes and each bench's share against the plan's (loop 60), with the shares' sum. With the in-cycle start the loop bench took 21.17, 19.65 and 23.32 CPU minutes at tt, slow and fast in the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033, 64.14 in all against its 60, each corner run alone on a loaded machine. The CI run of the final commit gives its figure under CI's load, and it will be added after that run.
    * - X4
      - 45 minutes on eight cores is out of reach at ``-j 2``. The chip's runs hold 139 slot-minutes on the other machine, the new row order alone saves 2 minutes, and the faults add an 11-minute serial tail.
      - serious (CI)
      - The combiner's configuration beside the chip's from the start (it ran 23 minutes after it), the flow and the loop's corners queued first, the runs at once set by the simulations that each holds, and faults of about two minutes. At most 60 minutes on eight cores, with 30 remaining the aim.
      - ``.ci/run`` prints its wall time; the simulation-slot pool; the combiner's configuration beside the chip's.
-     - Partly built. The row order is in the locked limits file. The slot pool, the combiner's configuration beside the chip's below twelve cores and faults of about two minutes are not built (the two circuit faults rerun the model bench at tt and the swing bench's two slow runs, 8.4 and 7.5 CPU minutes). The wall time under the new schedule is not measured.
+     - Partly built, not yet measured. The row order is in the locked limits file, the combiner's configuration runs beside the chip's from the start on any core count, and the slot pool sets the runs in flight (W5). With seven slots each fault's rerun goes at ``-j 2``, but faults of about two minutes are not built: the two circuit faults still rerun the model bench at tt and the swing bench's two slow runs (8.4 and 7.5 CPU minutes in the CI run of commit a1175fc). The CI run of the final commit gives the wall time, and it will be added after that run.
    * - X5
      - A CPU bound "as a machine measures it" cannot be compared across machines (per-bench ratios of 1.37 to 1.73), the draft's done-when held only the wall time, and CI's two printed totals disagree (287 CPU minutes in all against 282.3 for the benches, which leaves 4.7 for the build, the tests and a 12-minute DRC).
      - major
      - Both bounds in the done-when, measured on the developer's machine, and the printed totals reconciled.
      - ``.ci/run`` prints its CPU minutes by part (build, ``make test``, each configuration's own checks, the bench runs and the faults), and the parts add up to its total.
-     - Open. ``.ci/run`` prints its total from the shell's ``times`` and the benches' sum from their bench_cpu_minutes, and nothing reconciles the two. In the CI run of commit a1175fc they were 186 and 182.6.
+     - Built, not yet measured. Each part of ``.ci/run`` (tools, build, ``make test`` and each configuration's sign-off) writes its own times, and ``.ci/bench_cpu.py`` prints every part, each sign-off's time outside its bench runs, the bench runs of its rows and of its faults and the CI script's own time. It fails when a part is missing or garbled, when the parts and CI's total differ by more than 0.1 CPU minute, or when the bench runs report more than their sign-off took (``make ci-test``). The CI run of the final commit gives both bounds, and they will be added after that run.
