@@ -89,7 +89,7 @@ The loop bench compares the model with the whole transistor deck on a phase step
 
 ``amelok-meas compare --zero`` pairs the two tables row by row and gives two scores. The first is the largest difference of the 12-cycle mean errors as a share of the 1 ns step. The second is the largest difference of the zero node's trajectories, each taken from its own first row, as a share of the transistor run's own change over the rows both have. ``model_error_pct`` is the worst of the four scores from the two runs. The zero node is what sees C1. Within 12 cycles of the step the error is set by the pump and R, and C1 has barely begun to act on it, so a model with C1 halved scores 94 % on the trajectory and only 1 % on the means (test ``c1_on_zero_node``).
 
-The correction is read on the zero node 110 ns after the step (the 12th reference edge). ``correction_mv`` is the lead run's change less the lag run's, so that the start and the MASH's own phase cancel, and it must be positive. The model's changes and their difference are printed beside it. Each reference cycle's net charge into the filter comes from its capacitor voltages, as the closed loop document describes. A cycle with more than 100 ps of phase error whose charge has the wrong sign counts in ``charge_sign_misses``, which must be 0.
+The correction is read on the zero node 110 ns after the step (the 12th reference edge). ``correction_mv`` is the lead run's change less the lag run's, and it must be positive. Since both runs start in lock, each must also move the right way on its own: the lead run's zero node rises (``lead_rise_mv``) and the lag run's falls (``lag_fall_mv``). The model's changes and their difference are printed beside them. Each reference cycle's net charge into the filter comes from its capacitor voltages, as the closed loop document describes. A cycle with more than 100 ps of phase error whose charge has the wrong sign counts in ``charge_sign_misses``, which must be 0.
 
 The closed loop document gives the step figures at the three corners.
 
