@@ -30,6 +30,20 @@ CPU minutes per run in the rehearsal, from the runs' own logs, were 32 to 43 for
 
 Commit ab57c0c put the old divider cell back (the crossings document, Divider at ff_bcs_hot_low) and changed the spread's offset update. With it the loop bench passed at tt, slow and fast, and the logic bench passed (``signoff sim`` of each bench), and ``make flow`` gave the flow's figures. The whole of CI did not run on that commit.
 
+Release sign-off
+----------------
+
+The release sign-off ran once, as ``signoff run --release -j 1 signoff/amelok.toml`` on commit 4837ca3, with the step-run rows' limits copied and the loop bench as it was before the in-cycle start. It ended SIGNOFF FAIL. The lock check passed, and 22 of the 30 spec items passed. flow_setup (-0.2242 ns) and logic_power (21.1 mW) failed as pending, and lock_start, step_count, step_lead, step_lag, step_lead_start and step_lag_start gave no value, because that commit's loop bench did not print them yet. A release sign-off also fails on any pending row, so it cannot pass while the pending list has rows. Every planted fault was caught, pump_polarity included, which runs only in a release sign-off.
+
+====================== ============ ==================================
+Fault                  Row          Figure with the fault
+====================== ============ ==================================
+coil_resistance_double tank_swing   209.6 mV at slow and 125 C
+lpf_resistor_decade    jitter       39.65 ps at tt
+pump_polarity          cold_start   200 us at tt, slow and fast
+tank_tolerance_units   logic_bench  3 cases
+====================== ============ ==================================
+
 Flow bench CPU time
 -------------------
 
@@ -126,6 +140,8 @@ The whole transistor loop
 The whole transistor step run at tt in the CI run of commit 7234187 (22 reference cycles after the step, every block as transistors, the MASH through d_cosim) counted 0 of 22 divider periods off the MASH's word. The model, started from the same divider edge with the same moduli, the zero-node voltage there and the ring at the whole deck's pinned count, followed its 12-cycle mean error to 36 ps at worst, 3.6 % of the 1 ns step (3.5 % on the schematic core in the schematic CI run). With the reference 1 ns late instead (the loop bench's lag run, then a make target of its own, at tt on the schematic core) the start error was -1085 ps and the zero node fell by 1.80 mV, so the correction had the right sign for both signs of phase error. That run's figures were taken with the bench's commands run one at a time on its record, because its divider-count step stopped on a record that ended between a clock edge and the divider edge it makes, which the measurement tool now allows for. Design review T5 makes a lead and a lag run part of the loop bench.
 
 The whole transistor loop's 1.5 us run at tt (``make loop-full`` on commit eb53b77, with the drawn combiner core extracted, before the changes to the divider bench, the MASH, the spread and the tank trim) locked. It started 1067 ps from lock after the preset, and its 12-cycle mean error ended at 54.6 ps against the 200 ps limit, with 5.95 mW and 1.5998 GHz out, in 81.6 CPU minutes and 155,548 time steps (the datasheet's plot of it). Each cycle's error sits up to 1.25 ns, two thirds of a ring period, either side of that mean, as the MASH's moduli 6, 4, 6 about 16/3 make it. The same run on the schematic core (commit e8babc5) ended at 54.7 ps, and the run before that, without the PFD's clearing pulse, at 385 ps (the design failures document, PFD started with dn on in the whole deck).
+
+The same target on commit 4837ca3 (the circuits as they are now, but with the MASH started from reset and the pinned run's reference held off) started 1088.6 ps from lock at its first edge, and its 12-cycle mean error ended at 34.817 ps against 200, at 5.9466 mW and 1.6001 GHz out. It took 155,534 time steps, 71.74 CPU minutes for the deck and 77.10 for the bench. The run of commit aff0f21 that the datasheet's plot shows, with the pinned count read from 8 ns, had given 1088 ps, 34.8 ps, 5.95 mW and 1.60009 GHz in 59.6 CPU minutes for the deck.
 
 Whole-deck speed
 ----------------
