@@ -323,7 +323,7 @@ The revision was reviewed against the specification, the revised plan and T1 to 
      - serious (the ten-cycle runs, lock rows)
      - After loading the end state, the PFD flip-flops' Q and latch nodes are set to the cleared state by .ic, and the reference is placed against the divider's first edge after the instant the state was written.
      - loop bench: correction_mv and charge_sign_misses at every corner.
-     - Built. The loop bench sets the PFD's Q and latch nodes and the pump's drivers to the cleared state by .ic over the loaded end state, and places the reference 1 ns either side of the divider's first edge after the instant the state was written, which a short probe run from the same state finds, at tt, slow and fast. correction_mv is positive and charge_sign_misses 0 at every corner (the CI run of commit aa17a2b, T5). W7 has since replaced the .ic clearing with a pinned run that runs the reference against the divider, and the step runs are placed against the divider's mean phase (X1).
+     - Built, and since replaced. The loop bench set the PFD's Q and latch nodes and the pump's drivers to the cleared state by .ic over the loaded end state, and placed the reference 1 ns either side of the divider's first edge after the instant the state was written, which a short probe run from the same state found, at tt, slow and fast. correction_mv was positive and charge_sign_misses 0 at every corner (the CI run of commit aa17a2b, T5). W7 has since replaced the .ic clearing with a pinned run that runs the reference against the divider, and the step runs are placed against the divider's mean phase (X1).
    * - V2
      - The loop bench cannot fit 25 CPU minutes a corner: a 50 ns pinned run and two ten-cycle step runs are 280 ns, 56 CPU minutes at 12 s/ns, and ten cycles give no 12-cycle mean after the step.
      - serious (CI)
