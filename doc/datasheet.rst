@@ -521,7 +521,7 @@ Plots
 
 .. figure:: lock_transient_transistors.png
 
-   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit a9a826b, every block as transistors with the combiner core extracted), started in lock as the loop bench's runs are: the MASH loaded inside its 6, 6, 4 cycle and the reference placed against the divider's mean phase. Its mean error over the first three reference cycles was 1189.2 ps, and its 12-cycle mean error over the last 48 reference cycles was at most 117.2 ps against the 200 ps limit, at 5.956 mW and 1.59984 GHz, with no divider period off the MASH's word in 148. The deck took 78.3 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it. The same target on commit 4837ca3, with the MASH started from reset and the reference 1.2 ns ahead of one divider edge, started 1088.6 ps from lock at that edge and ended at 34.817 ps. Its three-cycle mean start was not measured, and the settling runs of that commit started with three-cycle means of 336 to 374 ps, about a third of today's, which is why their end errors were about a third as large.
+   The whole transistor loop for 1.5 us at tt (``make loop-full`` on commit a9a826b, every block as transistors with the combiner core extracted), started in lock as the loop bench's runs are: the MASH loaded inside its 6, 6, 4 cycle and the reference placed against the divider's mean phase. Its mean error over the first three reference cycles was 1189.2 ps, and its 12-cycle mean error over the last 48 reference cycles was at most 117.2 ps against the 200 ps limit, at 5.956 mW and 1.59984 GHz, with no divider period off the MASH's word in 148. The deck took 78.3 CPU minutes. Each cycle's error sits up to 1.25 ns either side of the mean, as the moduli 6, 4, 6 make it. The same target on commit 4837ca3, with the MASH started from reset and the reference 1.2 ns ahead of one divider edge, started 1088.6 ps from lock at that edge and ended at 34.817 ps. Its three-cycle mean start was not measured, and the settling runs of that commit started with three-cycle means of 336 to 374 ps, about a third of today's, and their end errors were about a third of today's too, as a linear settling tail gives.
 
 .. figure:: combiner_layout.png
 
