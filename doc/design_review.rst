@@ -393,7 +393,7 @@ Two reviews read the design as landed at commit c46649f side by side. One took t
      - serious (every landing)
      - The combiner's configuration beside the chip's from the start, the flow and the loop bench's corners queued first, and the runs at once set by the simulations that each holds. The benches take at most 165 CPU minutes as the developer's machine measures them, and CI at most 60 minutes on eight cores (as X3 to X5 revised it).
      - ``.ci/run`` prints its wall time, its own CPU minutes and each bench's CPU minutes and share; the simulation-slot pool; the combiner's configuration beside the chip's.
-     - Built, not yet measured. ``.ci/run`` starts the combiner's configuration (``-j 3``) beside the chip's from the start on any core count, with ``make test`` beside both. A pool of simulation slots (``benches/slots.sh``, nproc - 1 slots from four cores up) sets the simulations in flight: every ngspice run of a command bench holds one slot, the flow's routing two and each OpenROAD report one, and the chip's sign-off runs at ``-j`` of the slots plus one. The locked limits file lists the logic's, the flow's and the lock rows first, so signoff starts the flow and the loop bench's corners first. ``.ci/run`` prints the wall time and CPU minutes of every part and each bench's share (X3, X5). The CI run of the final commit gives the wall time and CPU minutes against the two bounds, and they will be added after that run.
+     - Built and measured. ``.ci/run`` starts the combiner's configuration (``-j 3``) beside the chip's from the start on any core count, with ``make test`` beside both. A pool of simulation slots (``benches/slots.sh``, nproc - 1 slots from four cores up) sets the simulations in flight: every ngspice run of a command bench holds one slot, the flow's routing two and each OpenROAD report one, and the chip's sign-off runs at ``-j`` of the slots plus one. The locked limits file lists the logic's, the flow's and the lock rows first, so signoff starts the flow and the loop bench's corners first. ``.ci/run`` prints the wall time and CPU minutes of every part and each bench's share (X3, X5). In the CI run of commit 928dec2 CI was green in 38.2 minutes on eight cores (met) and its benches took 209.5 CPU minutes against 172 (not met, ci-time in ``signoff/pending``).
    * - W6
      - The pump-sign fault runs only with ``--release``, which the README and the datasheet's list of checks not run did not say, and its last catch was about 100 commits before the review.
      - minor
@@ -463,16 +463,16 @@ The revision that answered W1 to W11 was reviewed against the revised plan, the 
      - serious (CI budget)
      - A loop budget of 60 CPU minutes from its measurement, and 165 for all benches.
      - ``.ci/run`` prints each bench's CPU minutes and its share.
-     - Built, not yet measured in CI. ``.ci/run`` prints every bench run's CPU minutes and each bench's share against the plan's (loop 60), with the shares' sum. With the in-cycle start the loop bench took 21.17, 19.65 and 23.32 CPU minutes at tt, slow and fast in the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033, 64.14 in all against its 60, each corner run alone on a loaded machine. The CI run of the final commit gives its figure under CI's load, and it will be added after that run.
+     - Built and measured. ``.ci/run`` prints every bench run's CPU minutes and each bench's share against the plan's (loop 60), with the shares' sum. With the in-cycle start the loop bench took 21.17, 19.65 and 23.32 CPU minutes at tt, slow and fast in the loop bench runs of ``signoff sim`` at tt and fast on commit a9a826b and at slow on commit aa9a033, 64.14 in all against its 60, each corner run alone on a loaded machine. In the CI run of commit 928dec2 the loop bench took 74.8 CPU minutes (24.9, 22.2 and 27.7) against its 60, so it stands in the ci-time row.
    * - X4
      - 45 minutes on eight cores is out of reach at ``-j 2``. The chip's runs hold 139 slot-minutes on the other machine, the new row order alone saves 2 minutes, and the faults add an 11-minute serial tail.
      - serious (CI)
      - The combiner's configuration beside the chip's from the start (it ran 23 minutes after it), the flow and the loop's corners queued first, the runs at once set by the simulations that each holds, and faults of about two minutes. At most 60 minutes on eight cores, with 30 remaining the aim.
      - ``.ci/run`` prints its wall time; the simulation-slot pool; the combiner's configuration beside the chip's.
-     - Partly built, not yet measured. The row order is in the locked limits file, the combiner's configuration runs beside the chip's from the start on any core count, and the slot pool sets the runs in flight (W5). With seven slots each fault's rerun goes at ``-j 2``, but faults of about two minutes are not built: the two circuit faults still rerun the model bench at tt and the swing bench's two slow runs (8.4 and 7.5 CPU minutes in the CI run of commit a1175fc). The CI run of the final commit gives the wall time, and it will be added after that run.
+     - Partly built, measured. The row order is in the locked limits file, the combiner's configuration runs beside the chip's from the start on any core count, and the slot pool sets the runs in flight (W5). With seven slots each fault's rerun goes at ``-j 2``, but faults of about two minutes are not built: the two circuit faults still rerun the model bench at tt and the swing bench's two slow runs (8.4 and 7.5 CPU minutes in the CI run of commit a1175fc). The CI run of commit 928dec2 took 38.2 minutes on eight cores, inside the 60 and above the 30 of the aim. Its faults ran 21.1 CPU minutes, and the filter's fault reran the model bench at tt for 11.6 of them.
    * - X5
      - A CPU bound "as a machine measures it" cannot be compared across machines (per-bench ratios of 1.37 to 1.73), the draft's done-when held only the wall time, and CI's two printed totals disagree (287 CPU minutes in all against 282.3 for the benches, which leaves 4.7 for the build, the tests and a 12-minute DRC).
      - major
      - Both bounds in the done-when, measured on the developer's machine, and the printed totals reconciled.
      - ``.ci/run`` prints its CPU minutes by part (build, ``make test``, each configuration's own checks, the bench runs and the faults), and the parts add up to its total.
-     - Built, not yet measured. Each part of ``.ci/run`` (tools, build, ``make test`` and each configuration's sign-off) writes its own times, and ``.ci/bench_cpu.py`` prints every part, each sign-off's time outside its bench runs, the bench runs of its rows and of its faults and the CI script's own time. It fails when a part is missing or garbled, when the parts and CI's total differ by more than 0.1 CPU minute, or when the bench runs report more than their sign-off took (``make ci-test``). The CI run of the final commit gives both bounds, and they will be added after that run.
+     - Built and measured. Each part of ``.ci/run`` (tools, build, ``make test`` and each configuration's sign-off) writes its own times, and ``.ci/bench_cpu.py`` prints every part, each sign-off's time outside its bench runs, the bench runs of its rows and of its faults and the CI script's own time. It fails when a part is missing or garbled, when the parts and CI's total differ by more than 0.1 CPU minute, or when the bench runs report more than their sign-off took (``make ci-test``). In the CI run of commit 928dec2 the printed parts added to the total of 213.3 CPU minutes: build 0.96, make test 1.85, the chip's sign-off outside its benches 0.45, its rows 172.24 and faults 21.09, the combiner's sign-off outside its bench 0.52 and its rows 16.15.

@@ -16,6 +16,8 @@ CI run of commit aa17a2b    70 min     319          The chip's configuration end
 CI run of commit 4d49cfe    69 min     243          The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS.
 CI run of commit a1175fc    72 min     186          The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS, three faults caught.
 CI run of commit c46649f    110 min    287          On another eight-core machine, 2.6 cores busy on average. The chip's configuration ended SIGNOFF OPEN, the combiner's SIGNOFF PASS, three faults caught.
+CI run of commit 928dec2    38 min     213          Seven simulation slots, the combiner beside the chip. SIGNOFF OPEN and PASS, four faults caught, benches 209.5, the make loop-full run beside it for most of its time.
+CI run of commit e532517    52 min     234          Five slots. SIGNOFF OPEN and PASS, four faults caught, benches 229.6 with every loop deck 20 to 30 % slower than in 928dec2.
 =========================== ========== ============ ================================================================
 
 CI's CPU time was cut three times against the 200 CPU minutes that design review T13 set. The CI run of commit 21a484a took 842. After each bench was cut to what its figure needs, the CI run of commit aa17a2b took 319. After the tank searches were shortened and the model bench's characterisation cut again, the CI run of commit 4d49cfe took 243. After the third cut, in which the filter's planted fault moved to the jitter row at tt and the loop bench stopped characterising blocks that its comparison does not use, the CI run of commit a1175fc took 186 CPU minutes and 72 minutes on eight cores (benches 182.6: loop 59.6, model 24.3, flow 21.8, combiner swing 18.7, range 16.6, spur 14.3, chip swing 8.0, pump 3.0, logic 0.2, faults 16.2). The same decks of commit c46649f then took 110 minutes and 287 CPU minutes on another eight-core machine (benches 282: loop 83, model 41, flow 36, faults 28, range 27, combiner swing 25, spur 23, chip swing 14, pump 4), with per-bench ratios of 1.37 to 1.73 between the machines. In that run the combiner's configuration ran 23 minutes after the chip's and the faults 11 minutes after every row, which led to the bounds of design review W5 and X3 to X5.
