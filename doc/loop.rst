@@ -78,6 +78,8 @@ Reference buffer delay (ns)                      0.1116         0.1417         0
 Bench CPU minutes                                21.17          19.65          23.32
 ================================================ ============== ============== ==============
 
+The settling run's end error is about three times what it was before the in-cycle start (28.9, 26.5 and 34.9 ps at tt, slow and fast in the settling runs of the release sign-off on commit 4837ca3). Those runs placed the reference 1.2 ns ahead of one divider edge, and their first edge read 1043 to 1053 ps, but their mean error over the first three reference cycles was only 364, 374 and 336 ps. Today's runs start from 1105 to 1156 ps, about three times as far, and the tail of a linear loop scales with its start.
+
 The late run starts 55 to 72 ps closer to lock than the early run. Its first reference edge comes 2.25 ns after the divider's first edge in the MASH phase that these runs meet, so the pump pulls vctrl down for that whole time and the ring has slowed before the next edges.
 
 .. figure:: step_runs.png
