@@ -232,16 +232,6 @@ double start_mean(const ErrorTable& table, double from, size_t cycles)
     return sum / double(cycles);
 }
 
-static std::vector<std::string> fields_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
 std::vector<double> read_figures(const std::string& path, const std::vector<std::string>& keys)
 {
     std::ifstream file(path);
@@ -253,7 +243,7 @@ std::vector<double> read_figures(const std::string& path, const std::vector<std:
     size_t number = 0;
     while (std::getline(file, line)) {
         ++number;
-        auto fields = fields_of(line);
+        auto fields = split_fields(line);
         if (fields.size() < 2 || fields[1] != "=")
             continue;
         for (size_t j = 0; j < keys.size(); ++j) {
@@ -290,7 +280,7 @@ std::vector<int> read_words(const std::string& path)
     size_t number = 0;
     while (std::getline(file, line)) {
         ++number;
-        auto fields = fields_of(line);
+        auto fields = split_fields(line);
         int word;
         if (fields.size() != 1 || !parse_word(fields[0], word))
             throw std::runtime_error(path + ":" + std::to_string(number) + ": expected one integer, got '" + line + "'");

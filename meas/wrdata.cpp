@@ -37,7 +37,7 @@ const std::vector<double>& Waveform::column(const std::string& name) const
     throw std::runtime_error(path + ": no column '" + name + "' (columns:" + known + ")");
 }
 
-static std::vector<std::string> split(const std::string& line)
+std::vector<std::string> split_fields(const std::string& line)
 {
     std::istringstream stream(line);
     std::vector<std::string> fields;
@@ -61,7 +61,7 @@ Waveform read_wrdata(const std::string& path)
     // header
     while (std::getline(file, line)) {
         ++line_number;
-        auto fields = split(line);
+        auto fields = split_fields(line);
         if (fields.empty())
             continue;
         double dummy;
@@ -87,7 +87,7 @@ Waveform read_wrdata(const std::string& path)
     // rows
     while (std::getline(file, line)) {
         ++line_number;
-        auto fields = split(line);
+        auto fields = split_fields(line);
         if (fields.empty())
             continue;
         std::string where = path + ":" + std::to_string(line_number) + ": ";

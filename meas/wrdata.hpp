@@ -24,4 +24,7 @@ Waveform read_wrdata(const std::string& path);
 // Strict number parsing: the whole text, finite
 bool parse_number(const std::string& text, double& value);
 
+// Whitespace-separated fields of one line
+std::vector<std::string> split_fields(const std::string& line);
+
 }
