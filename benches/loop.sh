@@ -675,7 +675,6 @@ step_figures() {
   moduli_check "$name"
   "$meas" lock "$name.txt" --ref 'v(ref)' --div 'v(ckdiv)' --level 0.6 --last $step_cycles --mean 12 \
     --zero 'v(xdut.xlpf.zero)' --out "${name}_lock.txt" > /dev/null
-  "$meas" start-mean "${name}_lock.txt" --cycles 3 | sed "s/^/${tag}/"
   v_start=$("$meas" mean "$name.txt" --col 'v(xdut.xlpf.zero)' --from 0 --to 1e-12 | awk '{ print $3 }')
   echo "$v_start" > "$name.v0"
   "$meas" zero-change "${name}_lock.txt" --v0 "$v_start" --cycle $step_cycles --name "${tag}zero_change_mv"
