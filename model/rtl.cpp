@@ -43,16 +43,22 @@ void RtlLogic::clock(Clock clock, bool level, const Sense& sense)
     top_->vc_lo = sense.vc_lo;
     switch (clock) {
     case Clock::ref:
-        if (level && !writes_.empty()) {
-            top_->reg_addr = writes_.front().first;
-            top_->reg_wdata = writes_.front().second;
-            top_->reg_we = 1;
-            writes_.pop_front();
-        }
-        top_->ref_clk = level;
-        top_->eval();
-        if (level)
+        // A write is presented at the falling edge and taken at the next rising one, because the register block's
+        // clock gate latches its enable while REF is low
+        if (level) {
+            top_->ref_clk = 1;
+            top_->eval();
             top_->reg_we = 0;
+        } else {
+            if (!writes_.empty()) {
+                top_->reg_addr = writes_.front().first;
+                top_->reg_wdata = writes_.front().second;
+                top_->reg_we = 1;
+                writes_.pop_front();
+            }
+            top_->ref_clk = 0;
+            top_->eval();
+        }
         break;
     case Clock::div:
         if (level && record_moduli)

@@ -1,7 +1,9 @@
 // Amelok calibration and control logic. REF runs the registers, the sequencer,
 // the band search, the tank trim and the lock windows. ckdiv runs the MASH and
 // the spread that set p[3:0], and cktank only clocks a Gray counter. Every
-// output on REF comes from a flop that reset sets.
+// output on REF comes from a flop that reset sets. Groups that only calibration,
+// the bus or a rare event use sit behind clock gates, so in LOCKED the clock
+// reaches little more than the MASH, the spread and the window counters.
 
 module amelok_logic (
     input  logic        ref_clk,
@@ -66,9 +68,9 @@ module amelok_logic (
     logic        lock_lost;
     logic        trim_move;
     logic        band_changed;
-    logic [11:0] tank_delta;
-    logic [11:0] div_delta;
-    logic [15:0] ring_delta;
+    logic [8:0]  tank_delta;
+    logic [8:0]  div_delta;
+    logic [11:0] ring_delta;
 
     registers register_block (
         .clk(ref_clk),
@@ -109,7 +111,8 @@ module amelok_logic (
     );
 
     // REF to ckdiv: the ratio and the spread as one held word, the mode bits
-    // from flops so that no decoding glitch reaches a synchroniser
+    // from flops (with the outputs below) so that no decoding glitch reaches a
+    // synchroniser
     logic [59:0] div_word;
     logic        hold_ref;
     logic        spread_ref;
@@ -129,22 +132,10 @@ module amelok_logic (
         .word_dst(div_word)
     );
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            hold_ref   <= 1'b1;
-            spread_ref <= 1'b0;
-            dither_ref <= 1'b0;
-        end else begin
-            hold_ref   <= seq_hold;
-            spread_ref <= spread_allowed & spread_on;
-            dither_ref <= dither;
-        end
-    end
-
     // ckdiv domain
     logic        sample_request;
     logic        sample_acknowledge;
-    logic [15:0] sample_sum;
+    logic [11:0] sample_sum;
 
     modulus divider_modulus (
         .ckdiv(ckdiv),
@@ -162,19 +153,23 @@ module amelok_logic (
         .p(p)
     );
 
-    // counters read on REF
-    logic [11:0] div_count;
-    logic [11:0] tank_count;
+    // counters read on REF, synchronised only around the window boundaries
+    logic [8:0] div_count;
+    logic [8:0] tank_count;
+    logic       count_enable;
+    logic       count_clk;
+
+    clock_gate count_gate (.clk(ref_clk), .enable(count_enable), .gated_clk(count_clk));
 
     gray_count div_counter (
         .src_clk(ckdiv), .src_rst_n(div_rst_n),
-        .dst_clk(ref_clk), .dst_rst_n(ref_rst_n),
+        .dst_clk(count_clk), .dst_rst_n(ref_rst_n),
         .count(div_count)
     );
 
     gray_count tank_counter (
         .src_clk(cktank), .src_rst_n(tank_rst_n),
-        .dst_clk(ref_clk), .dst_rst_n(ref_rst_n),
+        .dst_clk(count_clk), .dst_rst_n(ref_rst_n),
         .count(tank_count)
     );
 
@@ -191,6 +186,7 @@ module amelok_logic (
 
     window counting_window (
         .clk(ref_clk),
+        .count_clk(count_clk),
         .rst_n(ref_rst_n),
         .restart(seq_restart | band_restart),
         .length(window_length),
@@ -198,6 +194,7 @@ module amelok_logic (
         .div_count(div_count),
         .sample_sum(sample_sum),
         .sample_acknowledge(sample_acknowledge),
+        .count_enable(count_enable),
         .sample_request(sample_request),
         .mark(mark),
         .done(window_done),
@@ -227,6 +224,7 @@ module amelok_logic (
     logic       sweep_start;
     logic       sweep_done;
     logic       sweep_fail;
+    logic       period_done;
     logic       track_enable;
     logic [3:0] trim_tank;
     logic [3:0] trim_thr;
@@ -261,7 +259,8 @@ module amelok_logic (
         .level(level),
         .sweep_done(sweep_done),
         .sweep_fail(sweep_fail),
-        .move(trim_move)
+        .move(trim_move),
+        .period_done(period_done)
     );
 
     logic seq_pre;
@@ -281,6 +280,7 @@ module amelok_logic (
         .band_found(band_found),
         .sweep_done(sweep_done),
         .sweep_fail(sweep_fail),
+        .period_done(period_done),
         .window_done(window_done),
         .div_ok(div_ok),
         .div_error(div_error),
@@ -305,28 +305,39 @@ module amelok_logic (
         .band_changed(band_changed)
     );
 
-    // outputs on REF, overrides in manual mode
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    // Outputs on REF and the mode bits for ckdiv, overrides in manual mode. The
+    // group is clocked only when one of them is about to change.
+    logic [23:0] outputs_next;
+    logic [23:0] outputs_now;
+    logic        output_clk;
+
+    assign outputs_next = {manual ? band_override : band_found,
+                           manual ? tank_override : trim_tank,
+                           manual ? icp_override : table_icp,
+                           trim_thr, seq_pre & ~manual, 1'b1, seq_out_en, seq_locked, seq_error,
+                           seq_hold, spread_allowed & spread_on, dither};
+    assign outputs_now  = {band, tank, icp, thr, pre, bias_en, out_en, locked, error,
+                           hold_ref, spread_ref, dither_ref};
+
+    clock_gate output_gate (.clk(ref_clk), .enable(outputs_next != outputs_now), .gated_clk(output_clk));
+
+    always_ff @(posedge output_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            band    <= 5'd16;
-            tank    <= 4'd8;
-            icp     <= 3'd4;
-            thr     <= '0;
-            pre     <= 1'b1;
-            bias_en <= 1'b0;
-            out_en  <= 1'b0;
-            locked  <= 1'b0;
-            error   <= 1'b0;
+            band       <= 5'd16;
+            tank       <= 4'd8;
+            icp        <= 3'd4;
+            thr        <= '0;
+            pre        <= 1'b1;
+            bias_en    <= 1'b0;
+            out_en     <= 1'b0;
+            locked     <= 1'b0;
+            error      <= 1'b0;
+            hold_ref   <= 1'b1;
+            spread_ref <= 1'b0;
+            dither_ref <= 1'b0;
         end else begin
-            band    <= manual ? band_override : band_found;
-            tank    <= manual ? tank_override : trim_tank;
-            icp     <= manual ? icp_override : table_icp;
-            thr     <= trim_thr;
-            pre     <= seq_pre & ~manual;
-            bias_en <= 1'b1;
-            out_en  <= seq_out_en;
-            locked  <= seq_locked;
-            error   <= seq_error;
+            {band, tank, icp, thr, pre, bias_en, out_en, locked, error,
+             hold_ref, spread_ref, dither_ref} <= outputs_next;
         end
     end
 

@@ -16,7 +16,7 @@ module band_search #(
     input  logic        start,
     input  logic [27:0] ratio,          // N in units of 2^-24
     input  logic        window_done,
-    input  logic [11:0] div_delta,
+    input  logic [8:0]  div_delta,
     output logic        window_restart,
     output logic [4:0]  band,
     output logic        done,
@@ -37,26 +37,34 @@ module band_search #(
     logic [9:0]  wait_count;
     logic [2:0]  trial;             // 4..0 binary search bits, 5 lower band, 6 upper band
     logic [4:0]  code;
-    logic [12:0] lower_count;
-    logic [12:0] first_count;
-    logic [12:0] count_sum;
+    logic [9:0]  lower_count;
+    logic [9:0]  first_count;
+    logic [9:0]  count_sum;
     logic        second_window;
     logic [23:0] target;
     logic [23:0] measured;
     logic [23:0] lower_measured;
     logic [23:0] lower_distance;
     logic [23:0] upper_distance;
+    logic        search_clk;
 
     // Ring cycles in a window, both in units of 2^-8 of a cycle (4 a ckdiv edge)
     // the last two bands are counted over two windows, so their target doubles
     assign count_sum      = {1'b0, div_delta} + first_count;
     assign target         = trial >= 3'd5 ? 24'(ratio >> (SHIFT - 1)) : 24'(ratio >> SHIFT);
-    assign measured       = trial >= 3'd5 ? {1'd0, count_sum, 10'd0} : {2'd0, div_delta, 10'd0};
-    assign lower_measured = {1'd0, lower_count, 10'd0};
+    assign measured       = trial >= 3'd5 ? {4'd0, count_sum, 10'd0} : {5'd0, div_delta, 10'd0};
+    assign lower_measured = {4'd0, lower_count, 10'd0};
     assign lower_distance = lower_measured >= target ? lower_measured - target : target - lower_measured;
     assign upper_distance = measured >= target ? measured - target : target - measured;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // clocked only while a search runs
+    clock_gate search_gate (
+        .clk(clk),
+        .enable(start | step != IDLE | done | window_restart),
+        .gated_clk(search_clk)
+    );
+
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             step           <= IDLE;
             wait_count     <= '0;
@@ -126,7 +134,7 @@ module band_search #(
                             if (code == 5'd31) begin
                                 step <= IDLE;
                                 done <= 1'b1;
-                                fail <= count_sum == 13'd0;
+                                fail <= count_sum == 10'd0;
                             end else begin
                                 trial <= 3'd6;
                                 band  <= code + 5'd1;
@@ -138,10 +146,10 @@ module band_search #(
                             step <= IDLE;
                             done <= 1'b1;
                             if (upper_distance < lower_distance) begin
-                                fail <= count_sum == 13'd0;
+                                fail <= count_sum == 10'd0;
                             end else begin
                                 band <= code;
-                                fail <= lower_count == 13'd0;
+                                fail <= lower_count == 10'd0;
                             end
                         end
                     end

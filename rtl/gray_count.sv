@@ -1,7 +1,7 @@
 // Edge counter on a source clock, read in the destination domain through Gray code
 
 module gray_count #(
-    parameter int WIDTH = 12
+    parameter int WIDTH = 9
 ) (
     input  logic             src_clk,
     input  logic             src_rst_n,
@@ -10,22 +10,25 @@ module gray_count #(
     output logic [WIDTH-1:0] count
 );
 
+    logic [WIDTH-1:0] gray;
     logic [WIDTH-1:0] binary;
     logic [WIDTH-1:0] next;
-    logic [WIDTH-1:0] gray;
     logic [WIDTH-1:0] gray_dst;
 
-    // source side: only the Gray register leaves the domain
+    // The count is kept in Gray code alone, so the register that leaves the
+    // domain is also the counter
+    always_comb begin
+        binary[WIDTH-1] = gray[WIDTH-1];
+        for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--) begin
+            binary[bit_index] = binary[bit_index+1] ^ gray[bit_index];
+        end
+    end
+
     assign next = binary + 1'b1;
 
     always_ff @(posedge src_clk or negedge src_rst_n) begin
-        if (!src_rst_n) begin
-            binary <= '0;
-            gray   <= '0;
-        end else begin
-            binary <= next;
-            gray   <= next ^ (next >> 1);
-        end
+        if (!src_rst_n) gray <= '0;
+        else            gray <= next ^ (next >> 1);
     end
 
     // destination side

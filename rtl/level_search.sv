@@ -19,8 +19,12 @@ module level_search #(
     logic [3:0] trial_bit;
     logic [3:0] result;
     logic [4:0] wait_count;
+    logic       search_clk;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // clocked only while a search runs
+    clock_gate search_gate (.clk(clk), .enable(start | busy | done), .gated_clk(search_clk));
+
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             thr        <= '0;
             busy       <= 1'b0;

@@ -16,7 +16,7 @@ module modulus #(
     input  logic        dither,
     input  logic        sample_request,
     output logic        sample_acknowledge,
-    output logic [15:0] sample_sum,
+    output logic [11:0] sample_sum,
     output logic [3:0]  p
 );
 
@@ -25,12 +25,14 @@ module modulus #(
     logic        dither_sync;
     logic        request_sync;
     logic        request_seen;
+    logic        sample;
+    logic        sample_clk;
     logic [23:0] offset;
     logic [27:0] ratio;
     logic [3:0]  mash_p;
     logic [3:0]  p_previous;
-    logic [15:0] sum;
-    logic [15:0] sum_previous;
+    logic [3:0]  p_before;
+    logic [11:0] sum;
 
     // single bits from REF
     sync2 #(.RESET_VALUE(1'b1)) hold_synchroniser (
@@ -74,33 +76,37 @@ module modulus #(
 
     // Moduli as the divider loaded them: a word is loaded one output cycle
     // after it is presented, so the period ending at this edge used the word
-    // before the one now on p.
+    // before the one now on p. The sum restarts at every sample, so each
+    // sample is the ring count since the one before.
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
-            p_previous   <= HOLD_MODULUS;
-            sum          <= '0;
-            sum_previous <= '0;
+            p_previous <= HOLD_MODULUS;
+            p_before   <= HOLD_MODULUS;
+            sum        <= '0;
         end else begin
-            p_previous   <= p;
-            sum          <= sum + {12'd0, p_previous};
-            sum_previous <= sum;
+            p_previous <= p;
+            p_before   <= p_previous;
+            sum        <= (sample ? '0 : sum) + {8'd0, p_before};
         end
     end
 
     // Answer a sample request with the sum as it stood at the edge that first
-    // saw the request, two edges back. REF launches the request on its falling
-    // edge, so in lock that is the ckdiv edge beside the next REF rising edge.
-    always_ff @(posedge ckdiv or negedge rst_n) begin
+    // saw the request, two edges back, which is why the sum adds p_before.
+    // REF launches the request on its falling edge, so in lock that is the
+    // ckdiv edge beside the next REF rising edge.
+    assign sample = request_sync != request_seen;
+
+    clock_gate sample_gate (.clk(ckdiv), .enable(sample), .gated_clk(sample_clk));
+
+    always_ff @(posedge sample_clk or negedge rst_n) begin
         if (!rst_n) begin
             request_seen       <= 1'b0;
             sample_acknowledge <= 1'b0;
             sample_sum         <= '0;
         end else begin
-            request_seen <= request_sync;
-            if (request_sync != request_seen) begin
-                sample_sum         <= sum_previous;
-                sample_acknowledge <= request_sync;
-            end
+            request_seen       <= request_sync;
+            sample_acknowledge <= request_sync;
+            sample_sum         <= sum;
         end
     end
 

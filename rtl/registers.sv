@@ -1,5 +1,6 @@
 // Register block on REF. Writes take effect at the clock edge, and read data is
 // combinational from the address. Writing any value to a counter clears it.
+// The block is clocked only for a write or a counted event.
 
 module registers (
     input  logic        clk,
@@ -38,9 +39,9 @@ module registers (
     input  logic        lock_lost,
     input  logic        trim_move,
     input  logic        band_changed,
-    input  logic [11:0] tank_delta,
-    input  logic [15:0] ring_delta,
-    input  logic [11:0] div_delta
+    input  logic [8:0]  tank_delta,
+    input  logic [11:0] ring_delta,
+    input  logic [8:0]  div_delta
 );
 
     localparam logic [4:0] CONTROL         = 5'h00;
@@ -60,11 +61,18 @@ module registers (
     localparam logic [4:0] RING_WINDOW     = 5'h0e;
     localparam logic [4:0] DIV_WINDOW      = 5'h0f;
 
-    logic [15:0] losses;
-    logic [15:0] moves;
-    logic [15:0] band_changes;
+    logic [7:0] losses;
+    logic [7:0] moves;
+    logic [7:0] band_changes;
+    logic       register_clk;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate register_gate (
+        .clk(clk),
+        .enable(reg_we | restart | lock_lost | trim_move | band_changed),
+        .gated_clk(register_clk)
+    );
+
+    always_ff @(posedge register_clk or negedge rst_n) begin
         if (!rst_n) begin
             manual        <= 1'b0;
             spread_on     <= 1'b1;
@@ -110,20 +118,20 @@ module registers (
     end
 
     // saturating event counters
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge register_clk or negedge rst_n) begin
         if (!rst_n) begin
             losses       <= '0;
             moves        <= '0;
             band_changes <= '0;
         end else begin
             if (reg_we && reg_addr == LOSS_COUNT) losses <= '0;
-            else if (lock_lost && losses != '1) losses <= losses + 16'd1;
+            else if (lock_lost && losses != '1) losses <= losses + 8'd1;
 
             if (reg_we && reg_addr == MOVE_COUNT) moves <= '0;
-            else if (trim_move && moves != '1) moves <= moves + 16'd1;
+            else if (trim_move && moves != '1) moves <= moves + 8'd1;
 
             if (reg_we && reg_addr == BAND_COUNT) band_changes <= '0;
-            else if (band_changed && band_changes != '1) band_changes <= band_changes + 16'd1;
+            else if (band_changed && band_changes != '1) band_changes <= band_changes + 8'd1;
         end
     end
 
@@ -139,12 +147,12 @@ module registers (
             TOLERANCE:       reg_rdata = {12'd0, tolerance};
             STATUS:          reg_rdata = {6'd0, attempts, cause, error, locked, state};
             RESULT:          reg_rdata = {level, icp, tank, band};
-            LOSS_COUNT:      reg_rdata = losses;
-            MOVE_COUNT:      reg_rdata = moves;
-            BAND_COUNT:      reg_rdata = band_changes;
-            TANK_WINDOW:     reg_rdata = {4'd0, tank_delta};
-            RING_WINDOW:     reg_rdata = ring_delta;
-            DIV_WINDOW:      reg_rdata = {4'd0, div_delta};
+            LOSS_COUNT:      reg_rdata = {8'd0, losses};
+            MOVE_COUNT:      reg_rdata = {8'd0, moves};
+            BAND_COUNT:      reg_rdata = {8'd0, band_changes};
+            TANK_WINDOW:     reg_rdata = {7'd0, tank_delta};
+            RING_WINDOW:     reg_rdata = {4'd0, ring_delta};
+            DIV_WINDOW:      reg_rdata = {7'd0, div_delta};
             default:         reg_rdata = '0;
         endcase
     end

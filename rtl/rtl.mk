@@ -1,7 +1,7 @@
 # Logic: the MASH for the loop decks, the calibration logic, their tests, lint and synthesis
 
 # calibration logic, leaves first
-LOGIC_SRC := rtl/sync2.sv rtl/reset_sync.sv rtl/gray_count.sv rtl/word_cross.sv \
+LOGIC_SRC := rtl/clock_gate.sv rtl/sync2.sv rtl/reset_sync.sv rtl/gray_count.sv rtl/word_cross.sv \
   rtl/spread.sv rtl/mash.sv rtl/modulus.sv rtl/window.sv rtl/count_check.sv \
   rtl/level_search.sv rtl/band_search.sv rtl/icp_table.sv rtl/tank_trim.sv \
   rtl/sequencer.sv rtl/registers.sv rtl/amelok_logic.sv
@@ -48,8 +48,11 @@ logic-reset: build/rtl/reset_tb.vvp
 logic-lint:
 	verilator --lint-only -Wall --top-module amelok_logic $(LOGIC_SRC)
 
+# read_slang defines SYNTHESIS, so the clock gates are the kit's cell, read from its Liberty as a black box
+KIT_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 logic-synth:
-	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_SRC); synth -top amelok_logic; check -assert"
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(KIT_LIBERTY); read_slang $(LOGIC_SRC); synth -top amelok_logic; check -assert"
 
 cosim: build/rtl/mash_cosim.vvp
 	signoff sim $(CONFIG) cosim --corner $(CORNER)

@@ -2,6 +2,9 @@
 // band with vctrl preset, closes the loop, waits for lock, trims the tank with
 // the loop closed and then holds LOCKED, where the tank is tracked and every
 // window is checked. Failures end in ERROR with the output off and the loop open.
+// A relock with the tank code held checks the tank over LOCKED's own window,
+// and a loss of lock soon after entering LOCKED drops the code and counts as a
+// failed attempt, so a tank that beats just outside its range ends in ERROR.
 
 module sequencer #(
     parameter int BIAS_CYCLES = 100,        // 1 us
@@ -9,7 +12,9 @@ module sequencer #(
     parameter int LOCKWAIT_CYCLES = 1000,   // 10 us
     parameter int RAIL_CYCLES = 1000,       // 10 us
     parameter int ATTEMPTS = 3,
-    parameter int LOCK_WINDOWS = 3
+    parameter int LOCK_WINDOWS = 3,
+    parameter int RELOCK_WINDOWS = 2,
+    parameter int FRESH_WINDOWS = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,6 +31,7 @@ module sequencer #(
     input  logic [4:0] band_found,
     input  logic       sweep_done,
     input  logic       sweep_fail,
+    input  logic       period_done,
 
     // window checks and vctrl window
     input  logic       window_done,
@@ -81,11 +87,19 @@ module sequencer #(
     logic       band_known;
     logic [4:0] band_last;
     logic       lockwait_failed;
+    logic [1:0] locked_windows;
+    logic       fresh;
+    logic       interrupted;
+    logic       enable;
+    logic       sequencer_clk;
 
     assign rail      = vc_hi | vc_lo;
     assign rail_held = rail_timer == 10'(RAIL_CYCLES - 1);
 
     assign lockwait_failed = rail_held || timer == '0;
+
+    // the first windows after entering LOCKED
+    assign fresh = 32'(locked_windows) < FRESH_WINDOWS;
 
     // A locked loop never slips a cycle, so the ckdiv count over the whole run of
     // windows must stay within one edge of REF's. Per window, a ring 2 % off would pass.
@@ -95,9 +109,10 @@ module sequencer #(
 
     always_comb begin
         case (state)
-            TANK:    window_length = 9'd39;
-            LOCKED:  window_length = 9'd256;
-            default: window_length = 9'd64;
+            TANK:     window_length = 9'd39;
+            LOCKED:   window_length = 9'd256;
+            LOCKWAIT: window_length = tank_valid ? 9'd256 : 9'd64;
+            default:  window_length = 9'd64;
         endcase
     end
 
@@ -111,8 +126,15 @@ module sequencer #(
                          || (state == MANUAL && manual_out_en)
                          || ((state == CLOSE || state == LOCKWAIT) && was_locked && !gate);
 
+    // LOCKED and ERROR wait for events, so the sequencer is clocked only on them
+    assign enable = !(state == LOCKED || state == ERROR) || window_done || rail || rail_timer != '0
+                 || restart || manual || period_done
+                 || band_start || sweep_start || window_restart || lock_lost || band_changed;
+
+    clock_gate sequencer_gate (.clk(clk), .enable(enable), .gated_clk(sequencer_clk));
+
     // vctrl at a rail, held
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequencer_clk or negedge rst_n) begin
         if (!rst_n) begin
             rail_timer <= '0;
         end else if (rail && (state == LOCKWAIT || state == LOCKED) && !rail_held) begin
@@ -122,7 +144,7 @@ module sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequencer_clk or negedge rst_n) begin
         if (!rst_n) begin
             state          <= BIAS;
             cause          <= CAUSE_NONE;
@@ -140,12 +162,17 @@ module sequencer #(
             was_locked     <= 1'b0;
             band_known     <= 1'b0;
             band_last      <= '0;
+            locked_windows <= '0;
+            interrupted    <= 1'b1;
         end else begin
             band_start     <= 1'b0;
             sweep_start    <= 1'b0;
             window_restart <= 1'b0;
             lock_lost      <= 1'b0;
             band_changed   <= 1'b0;
+
+            // a tracking period counts only when LOCKED held for all of it
+            if (state != LOCKED) interrupted <= 1'b1;
 
             if (manual) begin
                 state      <= MANUAL;
@@ -198,7 +225,8 @@ module sequencer #(
                     end
 
                     // Windows in a row with counts and vctrl in order declare lock. A
-                    // relock keeps the tank code, so it needs the tank count as well.
+                    // relock keeps the tank code, so it needs the tank count as well,
+                    // over windows as long as LOCKED's.
                     LOCKWAIT: begin
                         if (lockwait_failed) begin
                             was_locked <= 1'b0;
@@ -218,12 +246,12 @@ module sequencer #(
                                 if (window_good) begin
                                     slip         <= slip_next;
                                     good_windows <= good_windows + 2'd1;
-                                    if (32'(good_windows) + 1 >= LOCK_WINDOWS) begin
+                                    if (32'(good_windows) + 1 >= (tank_valid ? RELOCK_WINDOWS : LOCK_WINDOWS)) begin
                                         window_restart <= 1'b1;
                                         if (tank_valid) begin
-                                            state      <= LOCKED;
-                                            attempts   <= '0;
-                                            was_locked <= 1'b1;
+                                            state          <= LOCKED;
+                                            was_locked     <= 1'b1;
+                                            locked_windows <= '0;
                                         end else begin
                                             state       <= TANK;
                                             sweep_start <= 1'b1;
@@ -247,15 +275,24 @@ module sequencer #(
                             end else begin
                                 state          <= LOCKED;
                                 tank_valid     <= 1'b1;
-                                attempts       <= '0;
                                 was_locked     <= 1'b1;
                                 window_restart <= 1'b1;
+                                locked_windows <= '0;
+                                interrupted    <= 1'b0;
                             end
                         end
                     end
 
-                    // a ring out of pump range goes back to the band search
+                    // A ring out of pump range goes back to the band search. A failed
+                    // window relocks with the code held, unless LOCKED has only just
+                    // been entered: then the code is suspect, TANK must run again and
+                    // the loss counts as an attempt. Only a whole tracking period in
+                    // LOCKED clears the attempts.
                     LOCKED: begin
+                        if (period_done) begin
+                            if (!interrupted) attempts <= '0;
+                            interrupted <= 1'b0;
+                        end
                         if (rail_held) begin
                             state      <= BAND;
                             band_start <= 1'b1;
@@ -263,9 +300,21 @@ module sequencer #(
                             was_locked <= 1'b0;
                             tank_valid <= 1'b0;
                         end else if (window_done && !(div_ok && tank_ok)) begin
-                            state     <= CLOSE;
-                            timer     <= 10'(CLOSE_CYCLES - 1);
                             lock_lost <= 1'b1;
+                            if (fresh && 32'(attempts) + 1 >= ATTEMPTS) begin
+                                state      <= ERROR;
+                                cause      <= CAUSE_LOCK;
+                                tank_valid <= 1'b0;
+                            end else begin
+                                state <= CLOSE;
+                                timer <= 10'(CLOSE_CYCLES - 1);
+                                if (fresh) begin
+                                    attempts   <= attempts + 2'd1;
+                                    tank_valid <= 1'b0;
+                                end
+                            end
+                        end else if (window_done && fresh) begin
+                            locked_windows <= locked_windows + 2'd1;
                         end
                     end
 

@@ -13,27 +13,13 @@ module spread (
     logic [15:0] remaining;
     logic [15:0] reload;
     logic        falling;
-    logic        falling_next;
     logic [24:0] delta;
     logic [24:0] moved;
 
-    // The step's sign is registered a cycle ahead, so each update is one adder.
-    // Bit 24 of the sum flags both a rise past the top and a fall below zero.
-    assign falling_next = enable & ((remaining == '0) ? ~falling : falling);
-    assign moved        = {1'b0, offset} + delta;
-
-    always_ff @(posedge ckdiv or negedge rst_n) begin
-        if (!rst_n) delta <= '0;
-        else        delta <= falling_next ? -{9'd0, step} : {9'd0, step};
-    end
-
-    // Half periods are counted down to zero, since a zero test and a decrement in
-    // parallel fit the fastest ckdiv where an increment and a comparison do not.
-    // A new half takes effect at the next turn.
-    always_ff @(posedge ckdiv or negedge rst_n) begin
-        if (!rst_n) reload <= '0;
-        else        reload <= (half == '0) ? '0 : half - 16'd1;
-    end
+    // Bit 24 of the sum flags both a rise past the top and a fall below zero
+    assign delta  = falling ? -{9'd0, step} : {9'd0, step};
+    assign moved  = {1'b0, offset} + delta;
+    assign reload = (half == '0) ? '0 : half - 16'd1;
 
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin

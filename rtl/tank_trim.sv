@@ -1,9 +1,10 @@
 // Tank trim. In TANK every code gets one counting window, during which the
-// threshold search reads its level. The centre of the codes at the highest
-// level that also pass the tank count is kept. In LOCKED the current code is
-// measured again every TRACK_PERIOD cycles, and after a drop of one threshold
-// step the code moves one step at a time in one direction only, back at once
-// when the level does not improve, and at most MAX_MOVES away.
+// threshold search reads its level, and the choice is made as the codes come
+// in: the centre of the first run of passing codes at the highest level is
+// kept. In LOCKED the current code is measured again every TRACK_PERIOD cycles
+// spent in LOCKED, and after a drop of one threshold step the code moves one
+// step at a time in one direction only, back at once when the level does not
+// improve, and at most MAX_MOVES away.
 
 module tank_trim #(
     parameter int TRACK_PERIOD = 10000,
@@ -22,25 +23,28 @@ module tank_trim #(
     output logic [3:0] level,
     output logic       sweep_done,
     output logic       sweep_fail,
-    output logic       move
+    output logic       move,
+    output logic       period_done
 );
 
     typedef enum logic [2:0] {
         IDLE,
         SWEEP,
-        SCAN_BEST,
-        SCAN_ENDS,
         CHOOSE,
         TRACK_MEASURE,
         TRACK_STEP
     } trim_t;
 
     trim_t       trim;
+    logic [13:0] timer;
     logic [4:0]  mark_count;
     logic [4:0]  done_count;
-    logic [3:0]  levels [16];
-    logic [15:0] passed;
-    logic [13:0] timer;
+    logic [3:0]  code_level;
+    logic [3:0]  best;
+    logic [3:0]  first;
+    logic [3:0]  last;
+    logic        any_pass;
+    logic        run_open;
     logic [3:0]  reference;
     logic [3:0]  current;
     logic        retried;
@@ -49,17 +53,9 @@ module tank_trim #(
     logic        search_start;
     logic        search_done;
     logic [3:0]  search_level;
-
-    logic        any_pass;
-    logic        found;
-    logic [3:0]  scan;
-    logic [3:0]  best;
-    logic [3:0]  first;
-    logic [3:0]  last;
-    logic [3:0]  centre;
-    logic [3:0]  chosen;
     logic [3:0]  next_code;
     logic        next_in_range;
+    logic        trim_clk;
 
     level_search threshold (
         .clk(clk),
@@ -71,29 +67,47 @@ module tank_trim #(
         .level(search_level)
     );
 
-    // Choice over the sweep: highest level among passing codes, then the centre
-    // of the codes at that level. The centre is checked, so a split set falls
-    // back to its lowest code. Two scans of one code a cycle find the level and
-    // the ends, since a 16-way comparison in one REF cycle is too slow at the
-    // slow corner.
-    assign centre = 4'(({1'b0, first} + {1'b0, last}) >> 1);
-    assign chosen = (passed[centre] && levels[centre] == best) ? centre : first;
-
     assign next_code     = upward ? tank + 4'd1 : tank - 4'd1;
     assign next_in_range = upward ? tank != 4'd15 : tank != 4'd0;
 
-    // a search on every new code, and on the current one when the timer runs out
+    // A period ends only with the trim idle in LOCKED
+    assign period_done = trim == IDLE && track_enable && timer == '0;
+
+    // a search on every new code, and on the current one when the period ends
     assign search_start = (trim == SWEEP && mark && mark_count < 5'd16)
-                        || (trim == IDLE && track_enable && timer == '0)
+                        || period_done
                         || (trim == TRACK_STEP && move);
 
+    // The timer counts only in LOCKED and holds through a loss of lock. It
+    // stands at a full period while a sweep or a search runs.
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            timer <= 14'(TRACK_PERIOD - 1);
+        end else if (trim != IDLE) begin
+            timer <= 14'(TRACK_PERIOD - 1);
+        end else if (track_enable && timer != '0) begin
+            timer <= timer - 14'd1;
+        end
+    end
+
+    // the rest is clocked only while it has work
+    clock_gate trim_gate (
+        .clk(clk),
+        .enable(sweep_start | trim != IDLE | period_done | sweep_done | move),
+        .gated_clk(trim_clk)
+    );
+
+    always_ff @(posedge trim_clk or negedge rst_n) begin
         if (!rst_n) begin
             trim       <= IDLE;
             mark_count <= '0;
             done_count <= '0;
-            passed     <= '0;
-            timer      <= '0;
+            code_level <= '0;
+            best       <= '0;
+            first      <= '0;
+            last       <= '0;
+            any_pass   <= 1'b0;
+            run_open   <= 1'b0;
             reference  <= '0;
             current    <= '0;
             retried    <= 1'b0;
@@ -104,13 +118,6 @@ module tank_trim #(
             sweep_done <= 1'b0;
             sweep_fail <= 1'b0;
             move       <= 1'b0;
-            any_pass   <= 1'b0;
-            found      <= 1'b0;
-            scan       <= '0;
-            best       <= '0;
-            first      <= '0;
-            last       <= '0;
-            for (int code = 0; code < 16; code++) levels[code] <= '0;
         end else begin
             sweep_done <= 1'b0;
             move       <= 1'b0;
@@ -119,72 +126,50 @@ module tank_trim #(
                 trim       <= SWEEP;
                 mark_count <= '0;
                 done_count <= '0;
-                passed     <= '0;
+                any_pass   <= 1'b0;
+                run_open   <= 1'b0;
                 sweep_fail <= 1'b0;
             end else begin
                 case (trim)
-                    // one code a window, whose level is complete at the next mark
+                    // One code a window. Its level is complete at the next mark
+                    // and its counts a few cycles later.
                     SWEEP: begin
                         if (mark) begin
-                            if (mark_count != 0) levels[4'(mark_count - 5'd1)] <= search_level;
+                            if (mark_count != 0) code_level <= search_level;
                             if (mark_count < 5'd16) begin
                                 tank       <= 4'(mark_count);
                                 mark_count <= mark_count + 5'd1;
                             end
                         end
                         if (window_done && done_count < 5'd16) begin
-                            passed[4'(done_count)] <= window_pass;
-                            done_count             <= done_count + 5'd1;
-                            if (done_count == 5'd15) begin
-                                trim     <= SCAN_BEST;
-                                scan     <= '0;
-                                any_pass <= 1'b0;
-                                best     <= '0;
+                            if (window_pass && (!any_pass || code_level > best)) begin
+                                best     <= code_level;
+                                first    <= 4'(done_count);
+                                last     <= 4'(done_count);
+                                any_pass <= 1'b1;
+                                run_open <= 1'b1;
+                            end else if (window_pass && run_open && code_level == best) begin
+                                last <= 4'(done_count);
+                            end else begin
+                                run_open <= 1'b0;
                             end
+                            done_count <= done_count + 5'd1;
+                            if (done_count == 5'd15) trim <= CHOOSE;
                         end
-                    end
-
-                    SCAN_BEST: begin
-                        if (passed[scan] && (!any_pass || levels[scan] > best)) best <= levels[scan];
-                        if (passed[scan]) any_pass <= 1'b1;
-                        scan <= scan + 4'd1;
-                        if (scan == 4'd15) begin
-                            trim  <= SCAN_ENDS;
-                            found <= 1'b0;
-                            first <= '0;
-                            last  <= '0;
-                        end
-                    end
-
-                    SCAN_ENDS: begin
-                        if (passed[scan] && levels[scan] == best) begin
-                            if (!found) first <= scan;
-                            found <= 1'b1;
-                            last  <= scan;
-                        end
-                        scan <= scan + 4'd1;
-                        if (scan == 4'd15) trim <= CHOOSE;
                     end
 
                     CHOOSE: begin
                         trim       <= IDLE;
                         sweep_done <= 1'b1;
                         sweep_fail <= ~any_pass;
-                        tank       <= chosen;
-                        level      <= levels[chosen];
-                        reference  <= levels[chosen];
+                        tank       <= 4'(({1'b0, first} + {1'b0, last}) >> 1);
+                        level      <= best;
+                        reference  <= best;
                         retried    <= 1'b0;
-                        timer      <= 14'(TRACK_PERIOD - 1);
                     end
 
                     IDLE: begin
-                        if (!track_enable) begin
-                            timer <= 14'(TRACK_PERIOD - 1);
-                        end else if (timer != '0) begin
-                            timer <= timer - 14'd1;
-                        end else begin
-                            trim <= TRACK_MEASURE;
-                        end
+                        if (period_done) trim <= TRACK_MEASURE;
                     end
 
                     // the current code again, and a level one step down starts a search
@@ -199,14 +184,12 @@ module tank_trim #(
                                 reference <= search_level;
                                 retried   <= 1'b0;
                                 trim      <= IDLE;
-                                timer     <= 14'(TRACK_PERIOD - 1);
                             end else if (!next_in_range) begin
                                 // nowhere to go this way: as a failed first step
-                                upward    <= ~upward;
-                                retried   <= ~retried;
+                                upward  <= ~upward;
+                                retried <= ~retried;
                                 if (retried) reference <= search_level;
-                                trim      <= IDLE;
-                                timer     <= 14'(TRACK_PERIOD - 1);
+                                trim    <= IDLE;
                             end else begin
                                 tank <= next_code;
                                 move <= 1'b1;
@@ -233,13 +216,11 @@ module tank_trim #(
                                     reference <= search_level;
                                     retried   <= 1'b0;
                                     trim      <= IDLE;
-                                    timer     <= 14'(TRACK_PERIOD - 1);
                                 end
                             end else begin
-                                tank  <= upward ? tank - 4'd1 : tank + 4'd1;
-                                move  <= 1'b1;
-                                trim  <= IDLE;
-                                timer <= 14'(TRACK_PERIOD - 1);
+                                tank <= upward ? tank - 4'd1 : tank + 4'd1;
+                                move <= 1'b1;
+                                trim <= IDLE;
                                 if (moves_out == '0) begin
                                     upward  <= ~upward;
                                     retried <= ~retried;

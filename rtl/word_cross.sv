@@ -18,14 +18,24 @@ module word_cross #(
     logic             request_seen;
     logic             acknowledge;
     logic             acknowledge_src;
+    logic             load;
+    logic             capture;
+    logic             src_gated_clk;
+    logic             dst_gated_clk;
 
     // The held word changes only while no request is open, so the destination
     // never captures it in motion. A stopped ckdiv simply leaves it pending.
-    always_ff @(posedge src_clk or negedge src_rst_n) begin
+    // The bus may write the source word at any time, which is why REF keeps
+    // this second copy.
+    assign load = request == acknowledge_src && word != held;
+
+    clock_gate source_gate (.clk(src_clk), .enable(load), .gated_clk(src_gated_clk));
+
+    always_ff @(posedge src_gated_clk or negedge src_rst_n) begin
         if (!src_rst_n) begin
             held    <= RESET_VALUE;
             request <= 1'b0;
-        end else if (request == acknowledge_src && word != held) begin
+        end else begin
             held    <= word;
             request <= ~request;
         end
@@ -38,7 +48,12 @@ module word_cross #(
         .q(request_dst)
     );
 
-    always_ff @(posedge dst_clk or negedge dst_rst_n) begin
+    // destination copy, clocked only when a new word arrives
+    assign capture = request_dst != request_seen;
+
+    clock_gate destination_gate (.clk(dst_clk), .enable(capture), .gated_clk(dst_gated_clk));
+
+    always_ff @(posedge dst_gated_clk or negedge dst_rst_n) begin
         if (!dst_rst_n) begin
             request_seen <= 1'b0;
             acknowledge  <= 1'b0;
@@ -46,7 +61,7 @@ module word_cross #(
         end else begin
             request_seen <= request_dst;
             acknowledge  <= request_dst;
-            if (request_dst != request_seen) word_dst <= held;
+            word_dst     <= held;
         end
     end
 

@@ -6,9 +6,9 @@ module count_check_tb;
 
     logic [8:0]  length = 9'd256;
     logic [3:0]  tolerance = 4'd2;
-    logic [11:0] div_delta;
-    logic [11:0] tank_delta;
-    logic [15:0] ring_delta;
+    logic [8:0]  div_delta;
+    logic [8:0]  tank_delta;
+    logic [11:0] ring_delta;
     logic        ring_valid;
     logic        div_ok;
     logic signed [3:0] div_error;
@@ -20,8 +20,8 @@ module count_check_tb;
     count_check dut (.*);
 
     task automatic expect_tank(input int tank, input int ring, input bit valid, input bit ok);
-        tank_delta = 12'(tank);
-        ring_delta = 16'(ring);
+        tank_delta = 9'(tank);
+        ring_delta = 12'(ring);
         ring_valid = valid;
         #1;
         if (tank_ok === ok) begin
@@ -34,7 +34,7 @@ module count_check_tb;
     endtask
 
     task automatic expect_div(input int count, input bit ok, input int error);
-        div_delta = 12'(count);
+        div_delta = 9'(count);
         #1;
         if (div_ok === ok && int'(div_error) == error) begin
             passed++;
@@ -46,7 +46,7 @@ module count_check_tb;
     endtask
 
     initial begin
-        div_delta = 12'd256;
+        div_delta = 9'd256;
 
         // 1360 ring cycles are 4080 output cycles, 255 cktank counts exactly
         expect_tank(255, 1360, 1'b1, 1'b1);

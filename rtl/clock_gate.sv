@@ -1,0 +1,21 @@
+// Clock gate: the kit's latch-and-AND cell in synthesis, an equivalent model in simulation
+
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) enable_latched = enable;
+    end
+
+    assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
