@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <functional>
 #include <iostream>
+#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -383,6 +384,96 @@ std::string tank_out_of_reach()
     return text("ERROR at %.1f us, cause %d", (chip.error_s - chip.release_s) * 1e6, cause);
 }
 
+// After 20 us in LOCKED every tank code beats the given share off three times the ring. A relock with the code held
+// must not succeed, every rise of the lock flag must follow a TANK run, attempts must run out into ERROR, and the output
+// enable must follow the gating bit throughout.
+std::string tank_beats(double share, bool gated)
+{
+    Params params = corner("tt");
+    Chip chip(params, 27);
+    chip.trace = tracing;
+    chip.power_up();
+    expect(chip.run_to_lock(30e-6), "no lock within 30 us: " + lock_note(chip));
+    if (!gated) {
+        chip.logic.write(reg::control, chip.logic.read(reg::control) & ~reg::gate_bit);
+        chip.run_for(0.1e-6);
+    }
+    chip.run_for(20e-6);
+    expect(chip.logic.state() == state_locked, "not LOCKED 20 us after the first lock: " + lock_note(chip));
+
+    Params beating = params;
+    change_table(beating, "tank_free_hz", 16, [=](std::size_t, double) { return 3 * target_hz * (1 + share); });
+    change_table(beating, "tank_lock_frac", 1, [](std::size_t, double) { return 0.0; });
+    chip.start_counting();
+    chip.loop.set_params(beating);
+
+    struct Watch {
+        int previous = state_locked;
+        bool was_locked = true;
+        bool tank_ran = false;
+        bool since_locked = true;
+        int rises_without_tank = 0;
+        int tank_runs = 0;
+        int enable_faults = 0;
+        double first_fault_us = -1;
+    };
+    auto watch = std::make_shared<Watch>();
+    chip.loop.on_ref = [&chip, watch, gated, previous = chip.loop.on_ref](Loop& loop) {
+        previous(loop);
+        const Control& control = loop.control();
+        int state = chip.logic.state();
+        Watch& w = *watch;
+        if (state == state_tank && w.previous != state_tank)
+            ++w.tank_runs;
+        if (state == state_tank)
+            w.tank_ran = true;
+        if (control.locked && !w.was_locked && !w.tank_ran)
+            ++w.rises_without_tank;
+        if (!control.locked && w.was_locked)
+            w.tank_ran = false;
+        w.was_locked = control.locked;
+
+        // The output flops follow the state of the cycle before
+        bool expected;
+        if (gated)
+            expected = w.previous == state_locked;
+        else if (w.previous == state_close || w.previous == state_lockwait)
+            expected = w.since_locked;
+        else
+            expected = w.previous == state_locked;
+        if (control.out_en != expected) {
+            if (w.enable_faults == 0)
+                w.first_fault_us = (loop.time() - chip.release_s) * 1e6;
+            ++w.enable_faults;
+        }
+        if (w.previous == state_locked)
+            w.since_locked = true;
+        else if (w.previous != state_close && w.previous != state_lockwait && w.previous != state_tank)
+            w.since_locked = false;
+        w.previous = state;
+    };
+
+    double change_s = chip.loop.time();
+    while (chip.loop.time() < change_s + 300e-6 && chip.logic.state() != state_error)
+        chip.run_for(1e-6);
+    chip.run_for(1e-6);
+
+    const Control& control = chip.loop.control();
+    int status = chip.logic.read(reg::status);
+    expect(chip.lock_falls >= 1, "the lock flag never fell");
+    expect(watch->rises_without_tank == 0,
+           text("the lock flag rose %d times without a TANK run before it", watch->rises_without_tank));
+    expect(watch->tank_runs >= 1, "TANK never ran again");
+    expect(control.error && chip.logic.state() == state_error,
+           "no ERROR within 300 us of the change: " + lock_note(chip));
+    expect(((status >> 5) & 7) == 2, text("cause %d in ERROR, expected 2", (status >> 5) & 7));
+    expect(!control.out_en && !control.locked, "ERROR with the output or the lock flag on");
+    expect(watch->enable_faults == 0, text("out_en wrong in %d REF cycles, first at %.2f us", watch->enable_faults,
+                                           watch->first_fault_us));
+    return text("%d losses of lock, %d TANK runs, ERROR %.1f us after the change, gating %s", chip.lock_falls,
+                watch->tank_runs, (chip.error_s - change_s) * 1e6, gated ? "on" : "off");
+}
+
 // Manual mode at 16/3, spread off: the RTL's moduli are the model's MASH, bit for bit
 std::string mash_matches_rtl()
 {
@@ -444,6 +535,9 @@ int main(int argc, char** argv)
         {"spread_on_off", spread_on_off},
         {"tank_out_of_reach", tank_out_of_reach},
         {"mash_matches_rtl", mash_matches_rtl},
+        {"tank_beats_1pct", [] { return tank_beats(0.01, true); }},
+        {"tank_beats_2pct_ungated", [] { return tank_beats(0.02, false); }},
+        {"tank_beats_3pct", [] { return tank_beats(0.03, true); }},
     };
 
     const char* trace = std::getenv("AMELOK_TRACE");
