@@ -111,13 +111,10 @@ module amelok_logic (
     );
 
     // REF to ckdiv: the ratio and the spread as one held word, the mode bits
-    // from flops (with the outputs below) so that no decoding glitch reaches a
-    // synchroniser
+    // from flops with the outputs below
     logic [59:0] div_word;
-    logic        hold_ref;
     logic        spread_ref;
     logic        dither_ref;
-    logic        seq_hold;
     logic        spread_allowed;
 
     word_cross #(
@@ -144,7 +141,7 @@ module amelok_logic (
         .ratio_frac(div_word[55:32]),
         .spread_step(div_word[31:16]),
         .spread_half(div_word[15:0]),
-        .hold(hold_ref),
+        .hold(pre),
         .spread_on(spread_ref),
         .dither(dither_ref),
         .sample_request(sample_request),
@@ -154,23 +151,25 @@ module amelok_logic (
     );
 
     // counters read on REF, synchronised only around the window boundaries
-    logic [8:0] div_count;
-    logic [8:0] tank_count;
     logic       count_enable;
     logic       count_clk;
+    logic       sample_first;
+    logic       sample_second;
 
     clock_gate count_gate (.clk(ref_clk), .enable(count_enable), .gated_clk(count_clk));
 
     gray_count div_counter (
         .src_clk(ckdiv), .src_rst_n(div_rst_n),
         .dst_clk(count_clk), .dst_rst_n(ref_rst_n),
-        .count(div_count)
+        .sample_first(sample_first), .sample_second(sample_second),
+        .delta(div_delta)
     );
 
     gray_count tank_counter (
         .src_clk(cktank), .src_rst_n(tank_rst_n),
         .dst_clk(count_clk), .dst_rst_n(ref_rst_n),
-        .count(tank_count)
+        .sample_first(sample_first), .sample_second(sample_second),
+        .delta(tank_delta)
     );
 
     // windows and their checks
@@ -190,16 +189,14 @@ module amelok_logic (
         .rst_n(ref_rst_n),
         .restart(seq_restart | band_restart),
         .length(window_length),
-        .tank_count(tank_count),
-        .div_count(div_count),
         .sample_sum(sample_sum),
         .sample_acknowledge(sample_acknowledge),
         .count_enable(count_enable),
+        .sample_first(sample_first),
+        .sample_second(sample_second),
         .sample_request(sample_request),
         .mark(mark),
         .done(window_done),
-        .tank_delta(tank_delta),
-        .div_delta(div_delta),
         .ring_delta(ring_delta),
         .ring_valid(ring_valid)
     );
@@ -234,6 +231,8 @@ module amelok_logic (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .start(band_start),
+        .manual(manual),
+        .band_override(band_override),
         .ratio({ratio_int, ratio_frac}),
         .window_done(window_done),
         .div_delta(div_delta),
@@ -249,6 +248,8 @@ module amelok_logic (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .sweep_start(sweep_start),
+        .manual(manual),
+        .tank_override(tank_override),
         .track_enable(track_enable),
         .mark(mark),
         .window_done(window_done),
@@ -296,7 +297,6 @@ module amelok_logic (
         .window_restart(seq_restart),
         .window_length(window_length),
         .pre(seq_pre),
-        .hold(seq_hold),
         .spread_allowed(spread_allowed),
         .out_en(seq_out_en),
         .locked(seq_locked),
@@ -305,39 +305,37 @@ module amelok_logic (
         .band_changed(band_changed)
     );
 
-    // Outputs on REF and the mode bits for ckdiv, overrides in manual mode. The
-    // group is clocked only when one of them is about to change.
-    logic [23:0] outputs_next;
-    logic [23:0] outputs_now;
-    logic        output_clk;
+    // Band, tank and thr come straight from their own flops, which take the
+    // overrides in manual mode, and the bias starts as REF leaves reset. The
+    // other outputs and the mode bits for ckdiv are clocked only when one of
+    // them is about to change. pre also holds p, so no decoding glitch reaches
+    // a synchroniser.
+    logic [8:0] outputs_next;
+    logic [8:0] outputs_now;
+    logic       output_clk;
 
-    assign outputs_next = {manual ? band_override : band_found,
-                           manual ? tank_override : trim_tank,
-                           manual ? icp_override : table_icp,
-                           trim_thr, seq_pre & ~manual, 1'b1, seq_out_en, seq_locked, seq_error,
-                           seq_hold, spread_allowed & spread_on, dither};
-    assign outputs_now  = {band, tank, icp, thr, pre, bias_en, out_en, locked, error,
-                           hold_ref, spread_ref, dither_ref};
+    assign band    = band_found;
+    assign tank    = trim_tank;
+    assign thr     = trim_thr;
+    assign bias_en = ref_rst_n;
+
+    assign outputs_next = {manual ? icp_override : table_icp, seq_pre & ~manual, seq_out_en, seq_locked,
+                           seq_error, spread_allowed & spread_on, dither};
+    assign outputs_now  = {icp, pre, out_en, locked, error, spread_ref, dither_ref};
 
     clock_gate output_gate (.clk(ref_clk), .enable(outputs_next != outputs_now), .gated_clk(output_clk));
 
     always_ff @(posedge output_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            band       <= 5'd16;
-            tank       <= 4'd8;
             icp        <= 3'd4;
-            thr        <= '0;
             pre        <= 1'b1;
-            bias_en    <= 1'b0;
             out_en     <= 1'b0;
             locked     <= 1'b0;
             error      <= 1'b0;
-            hold_ref   <= 1'b1;
             spread_ref <= 1'b0;
             dither_ref <= 1'b0;
         end else begin
-            {band, tank, icp, thr, pre, bias_en, out_en, locked, error,
-             hold_ref, spread_ref, dither_ref} <= outputs_next;
+            {icp, pre, out_en, locked, error, spread_ref, dither_ref} <= outputs_next;
         end
     end
 

@@ -14,6 +14,8 @@ module band_search #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        manual,
+    input  logic [4:0]  band_override,
     input  logic [27:0] ratio,          // N in units of 2^-24
     input  logic        window_done,
     input  logic [8:0]  div_delta,
@@ -60,7 +62,7 @@ module band_search #(
     // clocked only while a search runs
     clock_gate search_gate (
         .clk(clk),
-        .enable(start | step != IDLE | done | window_restart),
+        .enable(start | manual | step != IDLE | done | window_restart),
         .gated_clk(search_clk)
     );
 
@@ -81,8 +83,12 @@ module band_search #(
             done           <= 1'b0;
             window_restart <= 1'b0;
 
-            // a start during a search (restart, manual mode left) begins afresh
-            if (start) begin
+            // a start during a search (restart, manual mode left) begins afresh,
+            // and manual mode drives the band from its override
+            if (manual) begin
+                step <= IDLE;
+                band <= band_override;
+            end else if (start) begin
                 step       <= PRESET;
                 code       <= '0;
                 trial      <= 3'd4;

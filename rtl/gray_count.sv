@@ -1,4 +1,5 @@
-// Edge counter on a source clock, read in the destination domain through Gray code
+// Edge counter on a source clock, read in the destination domain through Gray
+// code as the count between two samples
 
 module gray_count #(
     parameter int WIDTH = 9
@@ -7,13 +8,17 @@ module gray_count #(
     input  logic             src_rst_n,
     input  logic             dst_clk,
     input  logic             dst_rst_n,
-    output logic [WIDTH-1:0] count
+    input  logic             sample_first,
+    input  logic             sample_second,
+    output logic [WIDTH-1:0] delta
 );
 
     logic [WIDTH-1:0] gray;
     logic [WIDTH-1:0] binary;
     logic [WIDTH-1:0] next;
     logic [WIDTH-1:0] gray_dst;
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] last;
 
     // The count is kept in Gray code alone, so the register that leaves the
     // domain is also the counter
@@ -32,9 +37,11 @@ module gray_count #(
     end
 
     // destination side
-    sync2 #(.WIDTH(WIDTH)) gray_sync (
+    sample_sync #(.WIDTH(WIDTH)) gray_sync (
         .clk(dst_clk),
         .rst_n(dst_rst_n),
+        .first(sample_first),
+        .second(sample_second),
         .d(gray),
         .q(gray_dst)
     );
@@ -45,5 +52,13 @@ module gray_count #(
             count[bit_index] = count[bit_index+1] ^ gray_dst[bit_index];
         end
     end
+
+    // the last sample moves on as the new one arrives
+    always_ff @(posedge dst_clk or negedge dst_rst_n) begin
+        if (!dst_rst_n)         last <= '0;
+        else if (sample_second) last <= count;
+    end
+
+    assign delta = count - last;
 
 endmodule

@@ -17,9 +17,14 @@ module level_search #(
 
     logic       busy;
     logic [3:0] trial_bit;
-    logic [3:0] result;
+    logic [3:0] kept;
     logic [4:0] wait_count;
     logic       search_clk;
+
+    // The bits found so far are thr without the one on trial, and the level is
+    // thr itself once the search is done
+    assign kept  = amp_ok ? thr : thr & ~trial_bit;
+    assign level = thr;
 
     // clocked only while a search runs
     clock_gate search_gate (.clk(clk), .enable(start | busy | done), .gated_clk(search_clk));
@@ -29,16 +34,13 @@ module level_search #(
             thr        <= '0;
             busy       <= 1'b0;
             done       <= 1'b0;
-            level      <= '0;
             trial_bit  <= '0;
-            result     <= '0;
             wait_count <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
                 busy       <= 1'b1;
                 trial_bit  <= 4'b1000;
-                result     <= '0;
                 thr        <= 4'b1000;
                 wait_count <= 5'(FIRST_WAIT - 1);
             end else if (busy) begin
@@ -47,13 +49,11 @@ module level_search #(
                 end else begin
                     // amp_ok high: the swing is above this threshold, keep the bit
                     if (trial_bit == 4'b0001) begin
-                        busy  <= 1'b0;
-                        done  <= 1'b1;
-                        level <= amp_ok ? thr : result;
-                        thr   <= amp_ok ? thr : result;
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                        thr  <= kept;
                     end else begin
-                        result     <= amp_ok ? thr : result;
-                        thr        <= (amp_ok ? thr : result) | (trial_bit >> 1);
+                        thr        <= kept | (trial_bit >> 1);
                         trial_bit  <= trial_bit >> 1;
                         wait_count <= 5'(STEP_WAIT - 1);
                     end

@@ -24,7 +24,6 @@ module modulus #(
     logic        spread_sync;
     logic        dither_sync;
     logic        request_sync;
-    logic        request_seen;
     logic        sample;
     logic        sample_clk;
     logic [23:0] offset;
@@ -94,17 +93,15 @@ module modulus #(
     // saw the request, two edges back, which is why the sum adds p_before.
     // REF launches the request on its falling edge, so in lock that is the
     // ckdiv edge beside the next REF rising edge.
-    assign sample = request_sync != request_seen;
+    assign sample = request_sync != sample_acknowledge;
 
     clock_gate sample_gate (.clk(ckdiv), .enable(sample), .gated_clk(sample_clk));
 
     always_ff @(posedge sample_clk or negedge rst_n) begin
         if (!rst_n) begin
-            request_seen       <= 1'b0;
             sample_acknowledge <= 1'b0;
             sample_sum         <= '0;
         end else begin
-            request_seen       <= request_sync;
             sample_acknowledge <= request_sync;
             sample_sum         <= sum;
         end

@@ -1,7 +1,7 @@
 # Logic: the MASH for the loop decks, the calibration logic, their tests, lint and synthesis
 
 # calibration logic, leaves first
-LOGIC_SRC := rtl/clock_gate.sv rtl/sync2.sv rtl/reset_sync.sv rtl/gray_count.sv rtl/word_cross.sv \
+LOGIC_SRC := rtl/clock_gate.sv rtl/sync2.sv rtl/sample_sync.sv rtl/reset_sync.sv rtl/gray_count.sv rtl/word_cross.sv \
   rtl/spread.sv rtl/mash.sv rtl/modulus.sv rtl/window.sv rtl/count_check.sv \
   rtl/level_search.sv rtl/band_search.sv rtl/icp_table.sv rtl/tank_trim.sv \
   rtl/sequencer.sv rtl/registers.sv rtl/amelok_logic.sv

@@ -50,7 +50,6 @@ module sequencer #(
     output logic       window_restart,
     output logic [8:0] window_length,
     output logic       pre,
-    output logic       hold,
     output logic       spread_allowed,
     output logic       out_en,
     output logic       locked,
@@ -74,7 +73,6 @@ module sequencer #(
     localparam logic [2:0] CAUSE_TANK = 3'd3;
 
     logic [9:0] timer;
-    logic [9:0] rail_timer;
     logic       rail;
     logic       rail_seen;
     logic       rail_held;
@@ -94,9 +92,11 @@ module sequencer #(
     logic       sequencer_clk;
 
     assign rail      = vc_hi | vc_lo;
-    assign rail_held = rail_timer == 10'(RAIL_CYCLES - 1);
+    // In LOCKED the timer counts the cycles with vctrl at a rail. LOCKWAIT
+    // needs no count of its own, because its timeout is no longer.
+    assign rail_held = rail && timer == '0;
 
-    assign lockwait_failed = rail_held || timer == '0;
+    assign lockwait_failed = timer == '0;
 
     // the first windows after entering LOCKED
     assign fresh = 32'(locked_windows) < FRESH_WINDOWS;
@@ -117,7 +117,6 @@ module sequencer #(
     end
 
     assign pre            = state == BIAS || state == BAND || state == ERROR;
-    assign hold           = pre;
     assign spread_allowed = state == LOCKED || state == MANUAL;
     assign track_enable   = state == LOCKED;
     assign locked         = state == LOCKED;
@@ -127,22 +126,12 @@ module sequencer #(
                          || ((state == CLOSE || state == LOCKWAIT) && was_locked && !gate);
 
     // LOCKED and ERROR wait for events, so the sequencer is clocked only on them
-    assign enable = !(state == LOCKED || state == ERROR) || window_done || rail || rail_timer != '0
+    assign enable = !(state == LOCKED || state == ERROR) || window_done || rail
+                 || (state == LOCKED && timer != 10'(RAIL_CYCLES - 1))
                  || restart || manual || period_done
                  || band_start || sweep_start || window_restart || lock_lost || band_changed;
 
     clock_gate sequencer_gate (.clk(clk), .enable(enable), .gated_clk(sequencer_clk));
-
-    // vctrl at a rail, held
-    always_ff @(posedge sequencer_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            rail_timer <= '0;
-        end else if (rail && (state == LOCKWAIT || state == LOCKED) && !rail_held) begin
-            rail_timer <= rail_timer + 10'd1;
-        end else if (!rail || !(state == LOCKWAIT || state == LOCKED)) begin
-            rail_timer <= '0;
-        end
-    end
 
     always_ff @(posedge sequencer_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -250,6 +239,7 @@ module sequencer #(
                                         window_restart <= 1'b1;
                                         if (tank_valid) begin
                                             state          <= LOCKED;
+                                            timer          <= 10'(RAIL_CYCLES - 1);
                                             was_locked     <= 1'b1;
                                             locked_windows <= '0;
                                         end else begin
@@ -274,6 +264,7 @@ module sequencer #(
                                 cause <= CAUSE_TANK;
                             end else begin
                                 state          <= LOCKED;
+                                timer          <= 10'(RAIL_CYCLES - 1);
                                 tank_valid     <= 1'b1;
                                 was_locked     <= 1'b1;
                                 window_restart <= 1'b1;
@@ -293,6 +284,7 @@ module sequencer #(
                             if (!interrupted) attempts <= '0;
                             interrupted <= 1'b0;
                         end
+                        timer <= rail ? timer - 10'd1 : 10'(RAIL_CYCLES - 1);
                         if (rail_held) begin
                             state      <= BAND;
                             band_start <= 1'b1;

@@ -13,6 +13,8 @@ module tank_trim #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sweep_start,
+    input  logic       manual,
+    input  logic [3:0] tank_override,
     input  logic       track_enable,
     input  logic       mark,
     input  logic       window_done,
@@ -37,10 +39,9 @@ module tank_trim #(
 
     trim_t       trim;
     logic [13:0] timer;
-    logic [4:0]  mark_count;
-    logic [4:0]  done_count;
-    logic [3:0]  code_level;
-    logic [3:0]  best;
+    logic        started;
+    logic        swept;
+    logic [3:0]  reported;
     logic [3:0]  first;
     logic [3:0]  last;
     logic        any_pass;
@@ -67,6 +68,10 @@ module tank_trim #(
         .level(search_level)
     );
 
+    // During the sweep, current holds the level of the code last measured and
+    // reference the highest level among passing codes. A window is reported
+    // after the next code has been set, except for the last one.
+    assign reported      = swept ? tank : tank - 4'd1;
     assign next_code     = upward ? tank + 4'd1 : tank - 4'd1;
     assign next_in_range = upward ? tank != 4'd15 : tank != 4'd0;
 
@@ -74,7 +79,7 @@ module tank_trim #(
     assign period_done = trim == IDLE && track_enable && timer == '0;
 
     // a search on every new code, and on the current one when the period ends
-    assign search_start = (trim == SWEEP && mark && mark_count < 5'd16)
+    assign search_start = (trim == SWEEP && mark && !swept && !(started && tank == 4'd15))
                         || period_done
                         || (trim == TRACK_STEP && move);
 
@@ -93,17 +98,15 @@ module tank_trim #(
     // the rest is clocked only while it has work
     clock_gate trim_gate (
         .clk(clk),
-        .enable(sweep_start | trim != IDLE | period_done | sweep_done | move),
+        .enable(sweep_start | manual | trim != IDLE | period_done | sweep_done | move),
         .gated_clk(trim_clk)
     );
 
     always_ff @(posedge trim_clk or negedge rst_n) begin
         if (!rst_n) begin
             trim       <= IDLE;
-            mark_count <= '0;
-            done_count <= '0;
-            code_level <= '0;
-            best       <= '0;
+            started    <= 1'b0;
+            swept      <= 1'b0;
             first      <= '0;
             last       <= '0;
             any_pass   <= 1'b0;
@@ -122,10 +125,13 @@ module tank_trim #(
             sweep_done <= 1'b0;
             move       <= 1'b0;
 
-            if (sweep_start) begin
+            if (manual) begin
+                trim <= IDLE;
+                tank <= tank_override;
+            end else if (sweep_start) begin
                 trim       <= SWEEP;
-                mark_count <= '0;
-                done_count <= '0;
+                started    <= 1'b0;
+                swept      <= 1'b0;
                 any_pass   <= 1'b0;
                 run_open   <= 1'b0;
                 sweep_fail <= 1'b0;
@@ -134,27 +140,27 @@ module tank_trim #(
                     // One code a window. Its level is complete at the next mark
                     // and its counts a few cycles later.
                     SWEEP: begin
-                        if (mark) begin
-                            if (mark_count != 0) code_level <= search_level;
-                            if (mark_count < 5'd16) begin
-                                tank       <= 4'(mark_count);
-                                mark_count <= mark_count + 5'd1;
-                            end
+                        if (mark && !started) begin
+                            tank    <= '0;
+                            started <= 1'b1;
+                        end else if (mark && !swept) begin
+                            current <= search_level;
+                            if (tank == 4'd15) swept <= 1'b1;
+                            else               tank  <= tank + 4'd1;
                         end
-                        if (window_done && done_count < 5'd16) begin
-                            if (window_pass && (!any_pass || code_level > best)) begin
-                                best     <= code_level;
-                                first    <= 4'(done_count);
-                                last     <= 4'(done_count);
-                                any_pass <= 1'b1;
-                                run_open <= 1'b1;
-                            end else if (window_pass && run_open && code_level == best) begin
-                                last <= 4'(done_count);
+                        if (window_done && started) begin
+                            if (window_pass && (!any_pass || current > reference)) begin
+                                reference <= current;
+                                first     <= reported;
+                                last      <= reported;
+                                any_pass  <= 1'b1;
+                                run_open  <= 1'b1;
+                            end else if (window_pass && run_open && current == reference) begin
+                                last <= reported;
                             end else begin
                                 run_open <= 1'b0;
                             end
-                            done_count <= done_count + 5'd1;
-                            if (done_count == 5'd15) trim <= CHOOSE;
+                            if (swept) trim <= CHOOSE;
                         end
                     end
 
@@ -163,8 +169,7 @@ module tank_trim #(
                         sweep_done <= 1'b1;
                         sweep_fail <= ~any_pass;
                         tank       <= 4'(({1'b0, first} + {1'b0, last}) >> 1);
-                        level      <= best;
-                        reference  <= best;
+                        level      <= reference;
                         retried    <= 1'b0;
                     end
 

@@ -1,7 +1,7 @@
 // Counting windows on REF. Each window boundary (mark) samples the cktank and
 // ckdiv Gray counters and asks the ckdiv domain for its ring count since the
-// last boundary. LATENCY cycles later the window's three counts are reported
-// with done. Between boundaries only the phase counter and the handshake run.
+// last boundary. LATENCY cycles later the window's counts are reported with
+// done. Between boundaries only the phase counter and the handshake run.
 
 module window #(
     parameter int LATENCY = 12
@@ -11,16 +11,14 @@ module window #(
     input  logic        rst_n,
     input  logic        restart,
     input  logic [8:0]  length,
-    input  logic [8:0]  tank_count,
-    input  logic [8:0]  div_count,
     input  logic [11:0] sample_sum,
     input  logic        sample_acknowledge,
     output logic        count_enable,
+    output logic        sample_first,
+    output logic        sample_second,
     output logic        sample_request,
     output logic        mark,
     output logic        done,
-    output logic [8:0]  tank_delta,
-    output logic [8:0]  div_delta,
     output logic [11:0] ring_delta,
     output logic        ring_valid
 );
@@ -33,10 +31,7 @@ module window #(
     logic       acknowledge_sync;
     logic       sum_valid;
     logic       sum_last_valid;
-    logic       sample;
     logic       report;
-    logic [8:0] tank_last;
-    logic [8:0] div_last;
 
     sync2 acknowledge_synchroniser (
         .clk(clk), .rst_n(rst_n), .d(sample_acknowledge), .q(acknowledge_sync)
@@ -44,9 +39,10 @@ module window #(
 
     // Cycles since the last mark. Every window is longer than LATENCY, so
     // each step after a mark falls inside its own window.
-    assign elapsed = length - 9'd1 - {1'b0, phase};
-    assign sample  = elapsed == 9'd2;
-    assign report  = elapsed == 9'(LATENCY);
+    assign elapsed       = length - 9'd1 - {1'b0, phase};
+    assign sample_first  = elapsed == 9'd0;
+    assign sample_second = elapsed == 9'd1;
+    assign report        = elapsed == 9'(LATENCY);
 
     // boundaries
     always_ff @(posedge clk or negedge rst_n) begin
@@ -94,33 +90,21 @@ module window #(
         else        sample_request <= request;
     end
 
-    // Counts, on a clock that runs only in the cycles after a mark. The Gray
-    // synchronisers take their two edges in the first two of them.
-    assign count_enable = elapsed <= 9'd2 || report;
+    // Counts, on a clock that runs only for the two samples after a mark and
+    // for the report
+    assign count_enable = elapsed <= 9'd1 || report;
 
     assign sum_valid = requested && request == acknowledge_sync;
 
     always_ff @(posedge count_clk or negedge rst_n) begin
         if (!rst_n) begin
-            tank_last      <= '0;
-            div_last       <= '0;
-            tank_delta     <= '0;
-            div_delta      <= '0;
             ring_delta     <= '0;
             ring_valid     <= 1'b0;
             sum_last_valid <= 1'b0;
-        end else begin
-            if (sample) begin
-                tank_delta <= tank_count - tank_last;
-                div_delta  <= div_count - div_last;
-                tank_last  <= tank_count;
-                div_last   <= div_count;
-            end
-            if (report) begin
-                ring_delta     <= sample_sum;
-                ring_valid     <= sum_valid & sum_last_valid;
-                sum_last_valid <= sum_valid;
-            end
+        end else if (report) begin
+            ring_delta     <= sample_sum;
+            ring_valid     <= sum_valid & sum_last_valid;
+            sum_last_valid <= sum_valid;
         end
     end
 

@@ -16,7 +16,6 @@ module word_cross #(
     logic             request;
     logic             request_dst;
     logic             request_seen;
-    logic             acknowledge;
     logic             acknowledge_src;
     logic             load;
     logic             capture;
@@ -48,7 +47,8 @@ module word_cross #(
         .q(request_dst)
     );
 
-    // destination copy, clocked only when a new word arrives
+    // destination copy, clocked only when a new word arrives, and the request
+    // seen is also the acknowledge
     assign capture = request_dst != request_seen;
 
     clock_gate destination_gate (.clk(dst_clk), .enable(capture), .gated_clk(dst_gated_clk));
@@ -56,11 +56,9 @@ module word_cross #(
     always_ff @(posedge dst_gated_clk or negedge dst_rst_n) begin
         if (!dst_rst_n) begin
             request_seen <= 1'b0;
-            acknowledge  <= 1'b0;
             word_dst     <= RESET_VALUE;
         end else begin
             request_seen <= request_dst;
-            acknowledge  <= request_dst;
             word_dst     <= held;
         end
     end
@@ -68,7 +66,7 @@ module word_cross #(
     sync2 acknowledge_sync (
         .clk(src_clk),
         .rst_n(src_rst_n),
-        .d(acknowledge),
+        .d(request_seen),
         .q(acknowledge_src)
     );
 
