@@ -218,6 +218,7 @@ module amelok_logic (
     logic       band_done;
     logic       band_fail;
     logic [4:0] band_found;
+    logic       band_long_window;
     logic       sweep_start;
     logic       sweep_done;
     logic       sweep_fail;
@@ -237,6 +238,7 @@ module amelok_logic (
         .window_done(window_done),
         .div_delta(div_delta),
         .window_restart(band_restart),
+        .long_window(band_long_window),
         .band(band_found),
         .done(band_done),
         .fail(band_fail)
@@ -279,6 +281,7 @@ module amelok_logic (
         .band_done(band_done),
         .band_fail(band_fail),
         .band_found(band_found),
+        .band_long_window(band_long_window),
         .sweep_done(sweep_done),
         .sweep_fail(sweep_fail),
         .period_done(period_done),

@@ -1,8 +1,8 @@
 // Band search with vctrl preset and p held at 4. A binary search over band[4:0]
 // finds the highest band whose ring still runs at or above N times REF (a higher
 // code is more capacitance, so a slower ring). That band and the next one are
-// then counted again, each over two windows so that the nearer of the two is kept to
-// half a count, and the nearer is kept.
+// then counted again, each over a window twice as long so that the nearer of the
+// two is kept to half a count.
 
 module band_search #(
     parameter int WINDOW = 64,
@@ -20,6 +20,7 @@ module band_search #(
     input  logic        window_done,
     input  logic [8:0]  div_delta,
     output logic        window_restart,
+    output logic        long_window,
     output logic [4:0]  band,
     output logic        done,
     output logic        fail
@@ -39,10 +40,7 @@ module band_search #(
     logic [9:0]  wait_count;
     logic [2:0]  trial;             // 4..0 binary search bits, 5 lower band, 6 upper band
     logic [4:0]  code;
-    logic [9:0]  lower_count;
-    logic [9:0]  first_count;
-    logic [9:0]  count_sum;
-    logic        second_window;
+    logic [8:0]  lower_count;
     logic [23:0] target;
     logic [23:0] measured;
     logic [23:0] lower_measured;
@@ -50,12 +48,12 @@ module band_search #(
     logic [23:0] upper_distance;
     logic        search_clk;
 
-    // Ring cycles in a window, both in units of 2^-8 of a cycle (4 a ckdiv edge)
-    // the last two bands are counted over two windows, so their target doubles
-    assign count_sum      = {1'b0, div_delta} + first_count;
-    assign target         = trial >= 3'd5 ? 24'(ratio >> (SHIFT - 1)) : 24'(ratio >> SHIFT);
-    assign measured       = trial >= 3'd5 ? {4'd0, count_sum, 10'd0} : {5'd0, div_delta, 10'd0};
-    assign lower_measured = {4'd0, lower_count, 10'd0};
+    // Ring cycles in a window, both in units of 2^-8 of a cycle (4 a ckdiv edge).
+    // The last two bands are counted over a window twice as long, so their target doubles.
+    assign long_window    = trial >= 3'd5;
+    assign target         = long_window ? 24'(ratio >> (SHIFT - 1)) : 24'(ratio >> SHIFT);
+    assign measured       = {5'd0, div_delta, 10'd0};
+    assign lower_measured = {5'd0, lower_count, 10'd0};
     assign lower_distance = lower_measured >= target ? lower_measured - target : target - lower_measured;
     assign upper_distance = measured >= target ? measured - target : target - measured;
 
@@ -73,8 +71,6 @@ module band_search #(
             trial          <= '0;
             code           <= '0;
             lower_count    <= '0;
-            first_count    <= '0;
-            second_window  <= 1'b0;
             band           <= 5'd16;
             done           <= 1'b0;
             fail           <= 1'b0;
@@ -93,8 +89,6 @@ module band_search #(
                 code       <= '0;
                 trial      <= 3'd4;
                 band       <= 5'b10000;
-                second_window <= 1'b0;
-                first_count   <= '0;
                 fail       <= 1'b0;
                 wait_count <= 10'(PRESET_WAIT);
             end else begin
@@ -128,34 +122,25 @@ module band_search #(
                                 trial <= trial - 3'd1;
                                 band  <= ((measured >= target) ? band : code) | (5'd1 << (trial - 3'd1));
                             end
-                        end else if (!second_window) begin
-                            // same band, one more window straight away
-                            second_window <= 1'b1;
-                            first_count   <= {1'b0, div_delta};
-                            wait_count    <= '0;
                         end else if (trial == 3'd5) begin
-                            second_window <= 1'b0;
-                            first_count   <= '0;
-                            lower_count   <= count_sum;
+                            lower_count <= div_delta;
                             if (code == 5'd31) begin
                                 step <= IDLE;
                                 done <= 1'b1;
-                                fail <= count_sum == 10'd0;
+                                fail <= div_delta == 9'd0;
                             end else begin
                                 trial <= 3'd6;
                                 band  <= code + 5'd1;
                             end
                         end else begin
-                            second_window <= 1'b0;
-                            first_count   <= '0;
                             // nearer of the two, and a ring that does not run is a failure
                             step <= IDLE;
                             done <= 1'b1;
                             if (upper_distance < lower_distance) begin
-                                fail <= count_sum == 10'd0;
+                                fail <= div_delta == 9'd0;
                             end else begin
                                 band <= code;
-                                fail <= lower_count == 10'd0;
+                                fail <= lower_count == 9'd0;
                             end
                         end
                     end

@@ -29,6 +29,7 @@ module sequencer #(
     input  logic       band_done,
     input  logic       band_fail,
     input  logic [4:0] band_found,
+    input  logic       band_long_window,
     input  logic       sweep_done,
     input  logic       sweep_fail,
     input  logic       period_done,
@@ -112,6 +113,7 @@ module sequencer #(
             TANK:     window_length = 9'd39;
             LOCKED:   window_length = 9'd256;
             LOCKWAIT: window_length = tank_valid ? 9'd256 : 9'd64;
+            BAND:     window_length = band_long_window ? 9'd128 : 9'd64;
             default:  window_length = 9'd64;
         endcase
     end
