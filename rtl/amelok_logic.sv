@@ -60,6 +60,9 @@ module amelok_logic (
     logic [3:0]  tank_override;
     logic [2:0]  icp_override;
     logic [3:0]  tolerance;
+    logic        cross_busy;
+    logic        cross_launch;
+    logic [2:0]  cross_field;
 
     logic [2:0]  state;
     logic [2:0]  cause;
@@ -93,6 +96,9 @@ module amelok_logic (
         .tank_override(tank_override),
         .icp_override(icp_override),
         .tolerance(tolerance),
+        .cross_busy(cross_busy),
+        .cross_launch(cross_launch),
+        .cross_field(cross_field),
         .state(state),
         .locked(locked),
         .error(error),
@@ -110,20 +116,28 @@ module amelok_logic (
         .div_delta(div_delta)
     );
 
-    // REF to ckdiv: the ratio and the spread as one held word, the mode bits
-    // from flops with the outputs below
+    // REF to ckdiv: the ratio and the spread a register at a time, the mode
+    // bits from flops with the outputs below
     logic [59:0] div_word;
     logic        spread_ref;
     logic        dither_ref;
     logic        spread_allowed;
 
+    // fields in the order of their registers: RATIO_INT, RATIO_FRAC_LOW,
+    // RATIO_FRAC_HIGH, SPREAD_STEP, SPREAD_HALF
     word_cross #(
         .WIDTH(60),
+        .FIELDS(5),
+        .FIELD_MASKS({60'h000_0000_0000_ffff, 60'h000_0000_ffff_0000, 60'h0ff_0000_0000_0000,
+                      60'h000_ffff_0000_0000, 60'hf00_0000_0000_0000}),
         .RESET_VALUE({4'd5, 24'h555555, 16'd282, 16'd1587})
     ) ratio_cross (
         .src_clk(ref_clk),
         .src_rst_n(ref_rst_n),
         .word({ratio_int, ratio_frac, spread_step, spread_half}),
+        .field(cross_field),
+        .launch(cross_launch),
+        .busy(cross_busy),
         .dst_clk(ckdiv),
         .dst_rst_n(div_rst_n),
         .word_dst(div_word)

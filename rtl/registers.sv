@@ -1,6 +1,9 @@
 // Register block on REF. Writes take effect at the clock edge, and read data is
 // combinational from the address. Writing any value to a counter clears it.
-// The block is clocked only for a write or a counted event.
+// The block is clocked only for a write, a counted event or the crossing.
+// The ratio and spread registers are also the source of the crossing to ckdiv,
+// which takes one register at a time. A write to the register in flight waits
+// in a slot until ckdiv has it, and a later write to it replaces the slot.
 
 module registers (
     input  logic        clk,
@@ -25,6 +28,11 @@ module registers (
     output logic [3:0]  tank_override,
     output logic [2:0]  icp_override,
     output logic [3:0]  tolerance,
+
+    // crossing of the ratio and spread registers
+    input  logic        cross_busy,
+    output logic        cross_launch,
+    output logic [2:0]  cross_field,
 
     // status
     input  logic [2:0]  state,
@@ -65,12 +73,59 @@ module registers (
     logic [7:0] moves;
     logic [7:0] band_changes;
     logic       register_clk;
+    logic [4:0] dirty;
+    logic [15:0] slot;
+    logic       slot_valid;
+    logic       crossing_write;
+    logic [2:0] write_field;
+    logic       held_back;
+    logic       slot_apply;
+    logic [2:0] next_field;
+
+    // Fields 0 to 4 are the registers at 1 to 5 (RATIO_INT to SPREAD_HALF)
+    assign crossing_write = reg_we && reg_addr >= RATIO_INT && reg_addr <= SPREAD_HALF;
+    assign write_field    = 3'(reg_addr - RATIO_INT);
+    assign held_back      = crossing_write && cross_busy && write_field == cross_field;
+    assign slot_apply     = !cross_busy && slot_valid;
+    assign cross_launch   = !cross_busy && !slot_valid && dirty != '0;
+
+    always_comb begin
+        next_field = '0;
+        for (int field = 4; field >= 0; field--) begin
+            if (dirty[field]) next_field = 3'(field);
+        end
+    end
+
 
     clock_gate register_gate (
         .clk(clk),
-        .enable(reg_we | restart | lock_lost | trim_move | band_changed),
+        .enable(reg_we | restart | lock_lost | trim_move | band_changed | slot_apply | cross_launch),
         .gated_clk(register_clk)
     );
+
+    always_ff @(posedge register_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dirty       <= '0;
+            slot        <= '0;
+            slot_valid  <= 1'b0;
+            cross_field <= '0;
+        end else begin
+            if (cross_launch) begin
+                cross_field       <= next_field;
+                dirty[next_field] <= 1'b0;
+            end
+            if (slot_apply) begin
+                slot_valid         <= 1'b0;
+                dirty[cross_field] <= 1'b1;
+            end
+            if (held_back) begin
+                slot       <= reg_wdata;
+                slot_valid <= 1'b1;
+            end else if (crossing_write) begin
+                dirty[write_field] <= 1'b1;
+            end
+        end
+    end
 
     always_ff @(posedge register_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -90,7 +145,7 @@ module registers (
             tolerance     <= 4'd2;
         end else begin
             restart <= 1'b0;
-            if (reg_we) begin
+            if (reg_we && !held_back) begin
                 case (reg_addr)
                     CONTROL: begin
                         manual        <= reg_wdata[0];
@@ -114,6 +169,18 @@ module registers (
                     default: ;
                 endcase
             end
+
+            // A held-back write goes into its register once ckdiv has the old
+            // value, unless the bus writes that register in the same cycle
+            if (slot_apply && !(crossing_write && write_field == cross_field)) begin
+                case (cross_field)
+                    3'd0:    ratio_int         <= slot[3:0];
+                    3'd1:    ratio_frac[15:0]  <= slot;
+                    3'd2:    ratio_frac[23:16] <= slot[7:0];
+                    3'd3:    spread_step       <= slot;
+                    default: spread_half       <= slot;
+                endcase
+            end
         end
     end
 
@@ -135,26 +202,42 @@ module registers (
         end
     end
 
+    // a write still waiting in the slot reads back as written
+    logic [15:0] register_data;
+    logic        slot_read;
+
+    assign slot_read = slot_valid && reg_addr == 5'(cross_field + 3'(RATIO_INT));
+
     always_comb begin
         case (reg_addr)
-            CONTROL:         reg_rdata = {11'd0, manual_out_en, gate, dither, spread_on, manual};
-            RATIO_INT:       reg_rdata = {12'd0, ratio_int};
-            RATIO_FRAC_LOW:  reg_rdata = ratio_frac[15:0];
-            RATIO_FRAC_HIGH: reg_rdata = {8'd0, ratio_frac[23:16]};
-            SPREAD_STEP:     reg_rdata = spread_step;
-            SPREAD_HALF:     reg_rdata = spread_half;
-            OVERRIDE:        reg_rdata = {4'd0, icp_override, tank_override, band_override};
-            TOLERANCE:       reg_rdata = {12'd0, tolerance};
-            STATUS:          reg_rdata = {6'd0, attempts, cause, error, locked, state};
-            RESULT:          reg_rdata = {level, icp, tank, band};
-            LOSS_COUNT:      reg_rdata = {8'd0, losses};
-            MOVE_COUNT:      reg_rdata = {8'd0, moves};
-            BAND_COUNT:      reg_rdata = {8'd0, band_changes};
-            TANK_WINDOW:     reg_rdata = {7'd0, tank_delta};
-            RING_WINDOW:     reg_rdata = {4'd0, ring_delta};
-            DIV_WINDOW:      reg_rdata = {7'd0, div_delta};
-            default:         reg_rdata = '0;
+            CONTROL:         register_data = {11'd0, manual_out_en, gate, dither, spread_on, manual};
+            RATIO_INT:       register_data = {12'd0, ratio_int};
+            RATIO_FRAC_LOW:  register_data = ratio_frac[15:0];
+            RATIO_FRAC_HIGH: register_data = {8'd0, ratio_frac[23:16]};
+            SPREAD_STEP:     register_data = spread_step;
+            SPREAD_HALF:     register_data = spread_half;
+            OVERRIDE:        register_data = {4'd0, icp_override, tank_override, band_override};
+            TOLERANCE:       register_data = {12'd0, tolerance};
+            STATUS:          register_data = {6'd0, attempts, cause, error, locked, state};
+            RESULT:          register_data = {level, icp, tank, band};
+            LOSS_COUNT:      register_data = {8'd0, losses};
+            MOVE_COUNT:      register_data = {8'd0, moves};
+            BAND_COUNT:      register_data = {8'd0, band_changes};
+            TANK_WINDOW:     register_data = {7'd0, tank_delta};
+            RING_WINDOW:     register_data = {4'd0, ring_delta};
+            DIV_WINDOW:      register_data = {7'd0, div_delta};
+            default:         register_data = '0;
         endcase
+
+        if (slot_read) begin
+            case (reg_addr)
+                RATIO_INT:       reg_rdata = {12'd0, slot[3:0]};
+                RATIO_FRAC_HIGH: reg_rdata = {8'd0, slot[7:0]};
+                default:         reg_rdata = slot;
+            endcase
+        end else begin
+            reg_rdata = register_data;
+        end
     end
 
 endmodule

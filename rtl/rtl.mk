@@ -24,16 +24,22 @@ build/rtl/count_check_tb.vvp: tests/rtl/count_check_tb.sv rtl/count_check.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ tests/rtl/count_check_tb.sv rtl/count_check.sv
 
+build/rtl/crossing_tb.vvp: tests/rtl/crossing_tb.sv $(LOGIC_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ tests/rtl/crossing_tb.sv $(LOGIC_SRC) 2> build/rtl/crossing_tb.log || { cat build/rtl/crossing_tb.log >&2; exit 1; }
+
 build/rtl/reset_tb.vvp: tests/rtl/reset_tb.sv $(LOGIC_SRC)
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o $@ tests/rtl/reset_tb.sv $(LOGIC_SRC) 2> build/rtl/reset_tb.log || { cat build/rtl/reset_tb.log >&2; exit 1; }
 
 .PHONY: rtl-test cosim logic-reset logic-lint logic-synth
 
-rtl-test: build/rtl/mash_tb.vvp build/rtl/count_check_tb.vvp build/rtl/logic_tb.vvp logic-lint logic-synth
+rtl-test: build/rtl/mash_tb.vvp build/rtl/count_check_tb.vvp build/rtl/logic_tb.vvp build/rtl/crossing_tb.vvp \
+  logic-lint logic-synth
 	vvp -n build/rtl/mash_tb.vvp
 	vvp -n build/rtl/count_check_tb.vvp
 	vvp -n build/rtl/logic_tb.vvp
+	vvp -n build/rtl/crossing_tb.vvp
 	verilator --lint-only -Wall rtl/mash.sv
 	verilator --lint-only -Wall rtl/mash_cosim.sv rtl/mash.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/mash.sv; synth -top mash"

@@ -1,44 +1,37 @@
-// Held word from REF to ckdiv with a toggle request and a toggle acknowledge
+// Word from REF to ckdiv, one field at a time, with a toggle request and a
+// toggle acknowledge. REF keeps the field in flight still until it is taken.
 
 module word_cross #(
     parameter int WIDTH = 8,
+    parameter int FIELDS = 1,
+    parameter logic [FIELDS*WIDTH-1:0] FIELD_MASKS = '1,
     parameter logic [WIDTH-1:0] RESET_VALUE = '0
 ) (
     input  logic             src_clk,
     input  logic             src_rst_n,
     input  logic [WIDTH-1:0] word,
+    input  logic [2:0]       field,
+    input  logic             launch,
+    output logic             busy,
     input  logic             dst_clk,
     input  logic             dst_rst_n,
     output logic [WIDTH-1:0] word_dst
 );
 
-    logic [WIDTH-1:0] held;
     logic             request;
     logic             request_dst;
     logic             request_seen;
     logic             acknowledge_src;
-    logic             load;
     logic             capture;
-    logic             src_gated_clk;
     logic             dst_gated_clk;
+    logic [WIDTH-1:0] mask;
 
-    // The held word changes only while no request is open, so the destination
-    // never captures it in motion. A stopped ckdiv simply leaves it pending.
-    // The bus may write the source word at any time, which is why REF keeps
-    // this second copy.
-    assign load = request == acknowledge_src && word != held;
-
-    clock_gate source_gate (.clk(src_clk), .enable(load), .gated_clk(src_gated_clk));
-
-    always_ff @(posedge src_gated_clk or negedge src_rst_n) begin
-        if (!src_rst_n) begin
-            held    <= RESET_VALUE;
-            request <= 1'b0;
-        end else begin
-            held    <= word;
-            request <= ~request;
-        end
+    always_ff @(posedge src_clk or negedge src_rst_n) begin
+        if (!src_rst_n)  request <= 1'b0;
+        else if (launch) request <= ~request;
     end
+
+    assign busy = request != acknowledge_src;
 
     sync2 request_sync (
         .clk(dst_clk),
@@ -47,9 +40,10 @@ module word_cross #(
         .q(request_dst)
     );
 
-    // destination copy, clocked only when a new word arrives, and the request
-    // seen is also the acknowledge
+    // Destination copy, clocked only when a field arrives. The request seen is
+    // also the acknowledge.
     assign capture = request_dst != request_seen;
+    assign mask    = FIELD_MASKS[32'(field) * WIDTH +: WIDTH];
 
     clock_gate destination_gate (.clk(dst_clk), .enable(capture), .gated_clk(dst_gated_clk));
 
@@ -59,7 +53,7 @@ module word_cross #(
             word_dst     <= RESET_VALUE;
         end else begin
             request_seen <= request_dst;
-            word_dst     <= held;
+            word_dst     <= (word_dst & ~mask) | (word & mask);
         end
     end
 
