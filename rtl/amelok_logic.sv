@@ -119,6 +119,7 @@ module amelok_logic (
     // REF to ckdiv: the ratio and the spread a register at a time, the mode
     // bits from flops with the outputs below
     logic [59:0] div_word;
+    logic        word_loaded;
     logic        spread_ref;
     logic        dither_ref;
     logic        spread_allowed;
@@ -140,7 +141,8 @@ module amelok_logic (
         .busy(cross_busy),
         .dst_clk(ckdiv),
         .dst_rst_n(div_rst_n),
-        .word_dst(div_word)
+        .word_dst(div_word),
+        .loaded(word_loaded)
     );
 
     // ckdiv domain
@@ -155,6 +157,7 @@ module amelok_logic (
         .ratio_frac(div_word[55:32]),
         .spread_step(div_word[31:16]),
         .spread_half(div_word[15:0]),
+        .word_loaded(word_loaded),
         .hold(pre),
         .spread_on(spread_ref),
         .dither(dither_ref),

@@ -11,6 +11,7 @@ module modulus #(
     input  logic [23:0] ratio_frac,
     input  logic [15:0] spread_step,
     input  logic [15:0] spread_half,
+    input  logic        word_loaded,
     input  logic        hold,
     input  logic        spread_on,
     input  logic        dither,
@@ -26,7 +27,9 @@ module modulus #(
     logic        request_sync;
     logic        sample;
     logic        sample_clk;
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [23:0] offset;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [27:0] ratio;
     logic [3:0]  mash_p;
     logic [3:0]  p_previous;
@@ -52,15 +55,15 @@ module modulus #(
         .ckdiv(ckdiv),
         .rst_n(rst_n),
         .enable(spread_sync & ~hold_sync),
+        .restart(word_loaded),
+        .base({ratio_int, ratio_frac}),
         .step(spread_step),
         .half(spread_half),
-        .offset(offset)
+        .ratio(ratio)
     );
 
-    always_ff @(posedge ckdiv or negedge rst_n) begin
-        if (!rst_n) ratio <= {4'd5, 24'h555555};
-        else        ratio <= {ratio_int, ratio_frac} - {4'd0, offset};
-    end
+    // the spread's depth, for tests to read
+    assign offset = 24'({ratio_int, ratio_frac} - ratio);
 
     mash modulator (
         .ckdiv(ckdiv),

@@ -15,7 +15,8 @@ module word_cross #(
     output logic             busy,
     input  logic             dst_clk,
     input  logic             dst_rst_n,
-    output logic [WIDTH-1:0] word_dst
+    output logic [WIDTH-1:0] word_dst,
+    output logic             loaded
 );
 
     logic             request;
@@ -55,6 +56,12 @@ module word_cross #(
             request_seen <= request_dst;
             word_dst     <= (word_dst & ~mask) | (word & mask);
         end
+    end
+
+    // a pulse after each field arrives
+    always_ff @(posedge dst_clk or negedge dst_rst_n) begin
+        if (!dst_rst_n) loaded <= 1'b0;
+        else            loaded <= capture;
     end
 
     sync2 acknowledge_sync (
