@@ -6,9 +6,6 @@
 
 module band_search #(
     parameter int WINDOW = 64,
-    // The pump presets vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench),
-    // so the first count waits 8 us whenever the search starts
-    parameter int PRESET_WAIT = 800,
     parameter int SETTLE = 4
 ) (
     input  logic        clk,
@@ -26,9 +23,8 @@ module band_search #(
     output logic        fail
 );
 
-    typedef enum logic [2:0] {
+    typedef enum logic [1:0] {
         IDLE,
-        PRESET,
         SETTLING,
         COUNTING,
         DECIDE
@@ -37,7 +33,7 @@ module band_search #(
     localparam int SHIFT = 16 - $clog2(WINDOW);
 
     step_t       step;
-    logic [9:0]  wait_count;
+    logic [2:0]  wait_count;
     logic [2:0]  trial;             // 4..0 binary search bits, 5 lower band, 6 upper band
     logic [4:0]  code;
     logic [8:0]  lower_count;
@@ -85,20 +81,20 @@ module band_search #(
                 step <= IDLE;
                 band <= band_override;
             end else if (start) begin
-                step       <= PRESET;
+                step       <= SETTLING;
                 code       <= '0;
                 trial      <= 3'd4;
                 band       <= 5'b10000;
                 fail       <= 1'b0;
-                wait_count <= 10'(PRESET_WAIT);
+                wait_count <= 3'(SETTLE);
             end else begin
                 case (step)
                     IDLE: ;
 
-                    // vctrl settles to the preset, then each new band settles briefly
-                    PRESET, SETTLING: begin
+                    // each new band settles briefly
+                    SETTLING: begin
                         if (wait_count != 0) begin
-                            wait_count <= wait_count - 10'd1;
+                            wait_count <= wait_count - 3'd1;
                         end else begin
                             window_restart <= 1'b1;
                             step           <= COUNTING;
@@ -111,7 +107,7 @@ module band_search #(
 
                     DECIDE: begin
                         step       <= SETTLING;
-                        wait_count <= 10'(SETTLE);
+                        wait_count <= 3'(SETTLE);
                         if (trial <= 3'd4) begin
                             // ring at or above target: this bit stays and the ring gets slower
                             if (measured >= target) code <= band;

@@ -8,6 +8,9 @@
 
 module sequencer #(
     parameter int BIAS_CYCLES = 100,        // 1 us
+    // The pump presets vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench),
+    // so the band search waits 8 us whenever it starts
+    parameter int PRESET_CYCLES = 800,
     parameter int CLOSE_CYCLES = 16,
     parameter int LOCKWAIT_CYCLES = 1000,   // 10 us
     parameter int RAIL_CYCLES = 1000,       // 10 us
@@ -180,13 +183,18 @@ module sequencer #(
                     BIAS: begin
                         if (timer == '0) begin
                             state      <= BAND;
-                            band_start <= 1'b1;
+                            timer      <= 10'(PRESET_CYCLES);
                         end else begin
                             timer <= timer - 10'd1;
                         end
                     end
 
+                    // vctrl settles to the preset, then the search starts
                     BAND: begin
+                        if (timer != '0) begin
+                            timer      <= timer - 10'd1;
+                            band_start <= timer == 10'd1;
+                        end
                         if (band_done) begin
                             if (band_fail) begin
                                 state <= ERROR;
@@ -228,7 +236,7 @@ module sequencer #(
                             end else begin
                                 state      <= BAND;
                                 attempts   <= attempts + 2'd1;
-                                band_start <= 1'b1;
+                                timer      <= 10'(PRESET_CYCLES);
                             end
                         end else begin
                             timer <= timer - 10'd1;
@@ -289,7 +297,7 @@ module sequencer #(
                         timer <= rail ? timer - 10'd1 : 10'(RAIL_CYCLES - 1);
                         if (rail_held) begin
                             state      <= BAND;
-                            band_start <= 1'b1;
+                            timer      <= 10'(PRESET_CYCLES);
                             lock_lost  <= 1'b1;
                             was_locked <= 1'b0;
                             tank_valid <= 1'b0;

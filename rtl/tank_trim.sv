@@ -69,8 +69,10 @@ module tank_trim #(
     );
 
     // During the sweep, current holds the level of the code last measured and
-    // reference the highest level among passing codes. A window is reported
-    // after the next code has been set, except for the last one.
+    // reference the highest level among passing codes. From then on current is
+    // the level of the code in use. A window is reported after the next code
+    // has been set, except for the last one.
+    assign level         = current;
     assign reported      = swept ? tank : tank - 4'd1;
     assign next_code     = upward ? tank + 4'd1 : tank - 4'd1;
     assign next_in_range = upward ? tank != 4'd15 : tank != 4'd0;
@@ -117,7 +119,6 @@ module tank_trim #(
             moves_out  <= '0;
             upward     <= 1'b1;
             tank       <= 4'd8;
-            level      <= '0;
             sweep_done <= 1'b0;
             sweep_fail <= 1'b0;
             move       <= 1'b0;
@@ -169,7 +170,7 @@ module tank_trim #(
                         sweep_done <= 1'b1;
                         sweep_fail <= ~any_pass;
                         tank       <= 4'(({1'b0, first} + {1'b0, last}) >> 1);
-                        level      <= reference;
+                        current    <= reference;
                         retried    <= 1'b0;
                     end
 
@@ -182,7 +183,6 @@ module tank_trim #(
                         if (!track_enable) begin
                             trim <= IDLE;
                         end else if (search_done) begin
-                            level     <= search_level;
                             current   <= search_level;
                             moves_out <= '0;
                             if (search_level >= reference) begin
@@ -212,7 +212,6 @@ module tank_trim #(
                         end else if (search_done) begin
                             if (search_level > current) begin
                                 current   <= search_level;
-                                level     <= search_level;
                                 moves_out <= moves_out + 2'd1;
                                 if (32'(moves_out) + 1 < MAX_MOVES && next_in_range) begin
                                     tank <= next_code;
