@@ -1,13 +1,13 @@
 // Tank trim. In TANK every code gets one counting window, during which the
 // threshold search reads its level, and the choice is made as the codes come
 // in: the centre of the first run of passing codes at the highest level is
-// kept. In LOCKED the current code is measured again every TRACK_PERIOD cycles
+// kept. In LOCKED the current code is measured again every TRACK_WINDOWS windows
 // spent in LOCKED, and after a drop of one threshold step the code moves one
 // step at a time in one direction only, back at once when the level does not
 // improve, and at most MAX_MOVES away.
 
 module tank_trim #(
-    parameter int TRACK_PERIOD = 10000,
+    parameter int TRACK_WINDOWS = 39,      // 99.8 us of LOCKED's 256-cycle windows
     parameter int MAX_MOVES = 3
 ) (
     input  logic       clk,
@@ -38,7 +38,7 @@ module tank_trim #(
     } trim_t;
 
     trim_t       trim;
-    logic [13:0] timer;
+    logic [5:0]  timer;
     logic        started;
     logic        swept;
     logic [3:0]  reported;
@@ -85,15 +85,15 @@ module tank_trim #(
                         || period_done
                         || (trim == TRACK_STEP && move);
 
-    // The timer counts only in LOCKED and holds through a loss of lock. It
-    // stands at a full period while a sweep or a search runs.
+    // The timer counts the window marks in LOCKED only and holds through a loss
+    // of lock. It stands at a full period while a sweep or a search runs.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            timer <= 14'(TRACK_PERIOD - 1);
+            timer <= 6'(TRACK_WINDOWS);
         end else if (trim != IDLE) begin
-            timer <= 14'(TRACK_PERIOD - 1);
-        end else if (track_enable && timer != '0) begin
-            timer <= timer - 14'd1;
+            timer <= 6'(TRACK_WINDOWS);
+        end else if (track_enable && mark && timer != '0) begin
+            timer <= timer - 6'd1;
         end
     end
 

@@ -41,6 +41,7 @@ module window #(
     // each step after a mark falls inside its own window.
     assign elapsed       = length - 9'd1 - {1'b0, phase};
     assign sample_first  = elapsed == 9'd0;
+    assign mark          = sample_first;
     assign sample_second = elapsed == 9'd1;
     assign report        = elapsed == 9'(LATENCY);
 
@@ -48,7 +49,6 @@ module window #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= '0;
-            mark      <= 1'b0;
             first     <= 1'b1;
             request   <= 1'b0;
             requested <= 1'b0;
@@ -57,16 +57,10 @@ module window #(
             done <= 1'b0;
             if (restart) begin
                 phase <= '0;
-                mark  <= 1'b0;
                 first <= 1'b1;
             end else begin
-                if (phase == '0) begin
-                    phase <= 8'(length - 9'd1);
-                    mark  <= 1'b1;
-                end else begin
-                    phase <= phase - 8'd1;
-                    mark  <= 1'b0;
-                end
+                if (phase == '0) phase <= 8'(length - 9'd1);
+                else             phase <= phase - 8'd1;
 
                 // a request still open from the last boundary makes this one invalid
                 if (phase == '0) begin
