@@ -35,7 +35,7 @@ module band_search #(
     step_t       step;
     logic [2:0]  wait_count;
     logic [2:0]  trial;             // 4..0 binary search bits, 5 lower band, 6 upper band
-    logic [4:0]  code;
+    logic [4:0]  kept;
     logic [8:0]  lower_count;
     logic [23:0] target;
     logic [23:0] measured;
@@ -47,6 +47,7 @@ module band_search #(
     // Ring cycles in a window, both in units of 2^-8 of a cycle (4 a ckdiv edge).
     // The last two bands are counted over a window twice as long, so their target doubles.
     assign long_window    = trial >= 3'd5;
+    assign kept           = measured >= target ? band : band & ~(5'd1 << trial);
     assign target         = long_window ? 24'(ratio >> (SHIFT - 1)) : 24'(ratio >> SHIFT);
     assign measured       = {5'd0, div_delta, 10'd0};
     assign lower_measured = {5'd0, lower_count, 10'd0};
@@ -65,7 +66,6 @@ module band_search #(
             step           <= IDLE;
             wait_count     <= '0;
             trial          <= '0;
-            code           <= '0;
             lower_count    <= '0;
             band           <= 5'd16;
             done           <= 1'b0;
@@ -82,7 +82,6 @@ module band_search #(
                 band <= band_override;
             end else if (start) begin
                 step       <= SETTLING;
-                code       <= '0;
                 trial      <= 3'd4;
                 band       <= 5'b10000;
                 fail       <= 1'b0;
@@ -110,23 +109,22 @@ module band_search #(
                         wait_count <= 3'(SETTLE);
                         if (trial <= 3'd4) begin
                             // ring at or above target: this bit stays and the ring gets slower
-                            if (measured >= target) code <= band;
                             if (trial == 3'd0) begin
                                 trial <= 3'd5;
-                                band  <= (measured >= target) ? band : code;
+                                band  <= kept;
                             end else begin
                                 trial <= trial - 3'd1;
-                                band  <= ((measured >= target) ? band : code) | (5'd1 << (trial - 3'd1));
+                                band  <= kept | (5'd1 << (trial - 3'd1));
                             end
                         end else if (trial == 3'd5) begin
                             lower_count <= div_delta;
-                            if (code == 5'd31) begin
+                            if (band == 5'd31) begin
                                 step <= IDLE;
                                 done <= 1'b1;
                                 fail <= div_delta == 9'd0;
                             end else begin
                                 trial <= 3'd6;
-                                band  <= code + 5'd1;
+                                band  <= band + 5'd1;
                             end
                         end else begin
                             // nearer of the two, and a ring that does not run is a failure
@@ -135,7 +133,7 @@ module band_search #(
                             if (upper_distance < lower_distance) begin
                                 fail <= div_delta == 9'd0;
                             end else begin
-                                band <= code;
+                                band <= band - 5'd1;
                                 fail <= lower_count == 9'd0;
                             end
                         end

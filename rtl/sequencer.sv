@@ -89,7 +89,6 @@ module sequencer #(
     logic       band_known;
     logic [4:0] band_last;
     logic       lockwait_failed;
-    logic [1:0] locked_windows;
     logic       fresh;
     logic       interrupted;
     logic       enable;
@@ -102,8 +101,8 @@ module sequencer #(
 
     assign lockwait_failed = timer == '0;
 
-    // the first windows after entering LOCKED
-    assign fresh = 32'(locked_windows) < FRESH_WINDOWS;
+    // the first windows after entering LOCKED, counted as LOCKWAIT's are
+    assign fresh = 32'(good_windows) < FRESH_WINDOWS;
 
     // A locked loop never slips a cycle, so the ckdiv count over the whole run of
     // windows must stay within one edge of REF's. Per window, a ring 2 % off would pass.
@@ -156,7 +155,6 @@ module sequencer #(
             was_locked     <= 1'b0;
             band_known     <= 1'b0;
             band_last      <= '0;
-            locked_windows <= '0;
             interrupted    <= 1'b1;
         end else begin
             band_start     <= 1'b0;
@@ -251,7 +249,7 @@ module sequencer #(
                                             state          <= LOCKED;
                                             timer          <= 10'(RAIL_CYCLES - 1);
                                             was_locked     <= 1'b1;
-                                            locked_windows <= '0;
+                                            good_windows <= '0;
                                         end else begin
                                             state       <= TANK;
                                             sweep_start <= 1'b1;
@@ -278,7 +276,7 @@ module sequencer #(
                                 tank_valid     <= 1'b1;
                                 was_locked     <= 1'b1;
                                 window_restart <= 1'b1;
-                                locked_windows <= '0;
+                                good_windows <= '0;
                                 interrupted    <= 1'b0;
                             end
                         end
@@ -316,7 +314,7 @@ module sequencer #(
                                 end
                             end
                         end else if (window_done && fresh) begin
-                            locked_windows <= locked_windows + 2'd1;
+                            good_windows <= good_windows + 2'd1;
                         end
                     end
 
