@@ -21,10 +21,12 @@ module level_search #(
     logic [4:0] wait_count;
     logic       search_clk;
 
-    // The bits found so far are thr without the one on trial, and the level is
-    // thr itself once the search is done
-    assign kept  = amp_ok ? thr : thr & ~trial_bit;
-    assign level = thr;
+    // While the search runs, the bit on trial is the lowest one set in thr and
+    // the bits found so far are those above it. The level is thr itself once
+    // the search is done.
+    assign trial_bit = thr & -thr;
+    assign kept      = amp_ok ? thr : thr & ~trial_bit;
+    assign level     = thr;
 
     // clocked only while a search runs
     clock_gate search_gate (.clk(clk), .enable(start | busy | done), .gated_clk(search_clk));
@@ -34,13 +36,11 @@ module level_search #(
             thr        <= '0;
             busy       <= 1'b0;
             done       <= 1'b0;
-            trial_bit  <= '0;
             wait_count <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
                 busy       <= 1'b1;
-                trial_bit  <= 4'b1000;
                 thr        <= 4'b1000;
                 wait_count <= 5'(FIRST_WAIT - 1);
             end else if (busy) begin
@@ -54,7 +54,6 @@ module level_search #(
                         thr  <= kept;
                     end else begin
                         thr        <= kept | (trial_bit >> 1);
-                        trial_bit  <= trial_bit >> 1;
                         wait_count <= 5'(STEP_WAIT - 1);
                     end
                 end

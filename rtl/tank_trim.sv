@@ -73,6 +73,7 @@ module tank_trim #(
     // the level of the code in use. A window is reported after the next code
     // has been set, except for the last one.
     assign level         = current;
+    assign sweep_fail    = ~any_pass;
     assign reported      = swept ? tank : tank - 4'd1;
     assign next_code     = upward ? tank + 4'd1 : tank - 4'd1;
     assign next_in_range = upward ? tank != 4'd15 : tank != 4'd0;
@@ -120,7 +121,6 @@ module tank_trim #(
             upward     <= 1'b1;
             tank       <= 4'd8;
             sweep_done <= 1'b0;
-            sweep_fail <= 1'b0;
             move       <= 1'b0;
         end else begin
             sweep_done <= 1'b0;
@@ -135,7 +135,6 @@ module tank_trim #(
                 swept      <= 1'b0;
                 any_pass   <= 1'b0;
                 run_open   <= 1'b0;
-                sweep_fail <= 1'b0;
             end else begin
                 case (trim)
                     // One code a window. Its level is complete at the next mark
@@ -168,7 +167,6 @@ module tank_trim #(
                     CHOOSE: begin
                         trim       <= IDLE;
                         sweep_done <= 1'b1;
-                        sweep_fail <= ~any_pass;
                         tank       <= 4'(({1'b0, first} + {1'b0, last}) >> 1);
                         current    <= reference;
                         retried    <= 1'b0;
