@@ -13,10 +13,10 @@ module count_check (
     output logic        tank_ok
 );
 
-    logic signed [15:0] tank_cycles;
-    logic signed [15:0] expected;
-    logic signed [15:0] difference;
-    logic signed [15:0] magnitude;
+    logic signed [19:0] tank_cycles;
+    logic signed [19:0] expected;
+    logic signed [19:0] difference;
+    logic signed [19:0] magnitude;
     logic        [9:0]  div_extended;
     logic        [9:0]  length_extended;
     logic signed [10:0] div_difference;
@@ -30,10 +30,10 @@ module count_check (
                      : div_difference < -11'sd8 ? -4'sd8
                      : 4'(div_difference);
 
-    assign tank_cycles = 16'(tank_delta) <<< 4;
-    assign expected    = 16'(ring_delta) * 16'sd3;
+    assign tank_cycles = 20'(tank_delta) <<< 4;
+    assign expected    = 20'(ring_delta) * 20'sd3;
     assign difference  = tank_cycles - expected;
     assign magnitude   = difference < 0 ? -difference : difference;
-    assign tank_ok     = ring_valid && magnitude <= (16'(tolerance) <<< 4);
+    assign tank_ok     = ring_valid && magnitude <= (20'(tolerance) <<< 4);
 
 endmodule
