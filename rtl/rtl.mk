@@ -32,7 +32,7 @@ build/rtl/reset_tb.vvp: tests/rtl/reset_tb.sv $(LOGIC_SRC)
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o $@ tests/rtl/reset_tb.sv $(LOGIC_SRC) 2> build/rtl/reset_tb.log || { cat build/rtl/reset_tb.log >&2; exit 1; }
 
-.PHONY: rtl-test cosim logic-reset logic-lint logic-synth
+.PHONY: rtl-test cosim logic-reset logic-lint logic-synth logic-flops
 
 rtl-test: build/rtl/mash_tb.vvp build/rtl/count_check_tb.vvp build/rtl/logic_tb.vvp build/rtl/crossing_tb.vvp \
   logic-lint logic-synth
@@ -59,6 +59,17 @@ KIT_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 
 logic-synth:
 	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(KIT_LIBERTY); read_slang $(LOGIC_SRC); synth -top amelok_logic; check -assert"
+
+# Flip-flops after a generic synthesis: all of them, and those whose clock comes straight from a clock port, so that
+# they run in LOCKED. Prints two lines and fails when a count cannot be read.
+logic-flops:
+	@mkdir -p build/rtl
+	@TMPDIR=/tmp yosys -p "read_liberty -lib $(KIT_LIBERTY); read_slang $(LOGIC_SRC); synth -flatten -top amelok_logic; \
+	  select -count t:*DFF*; select -count w:ref_clk w:ckdiv w:cktank %u %u %co:+[C] t:*DFF* %i" \
+	  > build/rtl/flops.log 2>&1 || { tail -20 build/rtl/flops.log >&2; exit 1; }
+	@counts=$$(grep -E '^[0-9]+ objects\.$$' build/rtl/flops.log | cut -d' ' -f1); \
+	  set -- $$counts; [ $$# -eq 2 ] || { echo "logic-flops: expected two counts in build/rtl/flops.log" >&2; exit 1; }; \
+	  echo "flops = $$1"; echo "flops_ungated = $$2"
 
 cosim: build/rtl/mash_cosim.vvp
 	signoff sim $(CONFIG) cosim --corner $(CORNER)
