@@ -1,17 +1,50 @@
 Calibration and control logic
 =============================
 
-The logic runs on three clocks. The reference (REF, 100 MHz) clocks the registers, the sequencer, the band search, the tank trim and the counting windows that check lock. The divider output (ckdiv) clocks the MASH and its spread profile, which set the modulus ``p[3:0]``, and keeps a running sum of the moduli. The tank clock divided by 16 (cktank) only clocks a counter. The top is ``rtl/amelok_logic.sv`` with one module a file beside it, and every output on REF comes from a flop that reset sets.
+The logic runs on three clocks. The reference (REF, 100 MHz) clocks the registers, the sequencer, the band search, the tank trim and the counting windows that check lock. The divider output (ckdiv) clocks the MASH and its spread profile, which set the modulus ``p[3:0]``, and keeps a running sum of the moduli. The tank clock divided by 16 (cktank) only clocks a counter. The top is ``rtl/amelok_logic.sv`` with one module a file beside it, and every output on REF comes from a flop that reset sets. Most of the logic is only needed during calibration or when the bus writes, so it sits behind the kit's clock gates and in LOCKED the clock reaches little more than the MASH, the spread and the window counters (see Lean structure below).
 
 ================== =================================================================== ================================
 Clock              Contents                                                            Constraint for the flow
 ================== =================================================================== ================================
 REF, 100 MHz       registers, sequencer, band search, tank trim, counting windows      10 ns
 ckdiv              MASH 1-1, spread profile, modulus hold, sum of moduli, answer to    four periods of the fastest ring
-                   the windows' sample requests                                        that BAND can select, less jitter
-                                                                                       and the divider's setup on p[3:0]
+                   the windows' sample requests, copy of the ratio and spread          that BAND can select, less jitter,
+                   registers                                                           and the divider's setup on p[3:0]
+                                                                                       as an output delay on p
 cktank             Gray-coded edge counter                                             its own period less jitter
 ================== =================================================================== ================================
+
+Lean structure
+--------------
+
+The logic holds one copy of each word in each clock domain. The ratio and spread registers are the only REF copy of what ckdiv needs (see Clock crossings), and ckdiv keeps one copy beside the spread's running ratio. The trim chooses its code as the codes come in, each window keeps one count of each kind, every counter is as wide as its window, and the threshold search takes its trial bit from ``thr`` itself. The spread's step sign and reload are combinational again, since they were registered only to meet a ckdiv period that also held the divider's setup.
+
+Every group that only calibration, the bus or a rare event uses is clocked through the kit's clock gate ``sg13g2_lgcp_1``. ``rtl/clock_gate.sv`` instantiates the cell when ``SYNTHESIS`` is defined (read_slang defines it, and so does the flow) and a latch-and-AND model of it otherwise, for Verilator and Icarus. Each gate opens only when some flop behind it can change, so a gated group behaves exactly as it would on the free clock. The table gives the flip-flops of ``make logic-flops`` on commit f526219 (Yosys, generic synthesis with the kit's typical Liberty for the gate cells) by group.
+
+============================================= ======= ========= =========================================
+Group                                         Clock   Flops     Clock in LOCKED
+============================================= ======= ========= =========================================
+MASH                                          ckdiv   80        free
+spread profile (running ratio, half count)    ckdiv   45        free
+sum of moduli and the two moduli before p     ckdiv   20        free
+ckdiv Gray counter                            ckdiv   9         free
+cktank Gray counter                           cktank  9         free
+window phase, sample handshake, report        REF     13        free
+trim's tracking timer                         REF     6         free
+synchronisers and reset synchronisers         all     26        free
+crossing request and arrival flops            both    2         free
+copy of the ratio and spread registers        ckdiv   61        gated, opens when a register arrives
+sample of the sum of moduli                   ckdiv   13        gated, opens at each sample request
+Gray samples and window counts                REF     68        gated, opens for 3 cycles a window
+registers, event counters, crossing slot      REF     131       gated, opens on a write or counted event
+sequencer                                     REF     36        gated, opens on a window report or rail
+band search                                   REF     25        gated, idle in LOCKED
+tank trim and threshold search                REF     44        gated, opens for a tracking search
+outputs and mode bits                         REF     9         gated, opens when one of them changes
+total                                                 597       210 on a free clock
+============================================= ======= ========= =========================================
+
+So in LOCKED the clock runs all the time only into the MASH, the spread, the lock windows' counters and handshake, the trim's timer and the synchronisers: 210 flip-flops (32 on REF, 167 on ckdiv, 11 on cktank). The gated groups in the table take a few clock edges in every 256-cycle window. The logic's power in LOCKED with the spread on is the flow bench's figure from a gate-level activity file after clock-tree synthesis (row logic_power), not a count of flip-flops.
 
 Ports
 -----
@@ -45,32 +78,33 @@ error        out   1      state ERROR
 Sequencer
 ---------
 
-Reset leaves the logic in BIAS with ``pre`` high, the output off and ``p`` held at 4. The sequencer then walks through the states below. The times in the last column are from the behavioural test (``tests/rtl/logic_tb.sv``), whose ideal loop locks as soon as ``pre`` falls, so LOCKWAIT's figure there is the logic's own minimum and the real loop adds its settling time.
+Reset leaves the logic in BIAS with ``pre`` high, the output off and ``p`` held at 4. The sequencer then walks through the states below. The times in the last column are from the behavioural test (``tests/rtl/logic_tb.sv`` on commit f526219), whose ideal loop locks as soon as ``pre`` falls, so LOCKWAIT's figure there is the logic's own minimum and the real loop adds its settling time.
 
 ========= ==== ============================================================= ============================================ ==========
 State     Code Action                                                        Exit                                         Time
 ========= ==== ============================================================= ============================================ ==========
 BIAS      0    bias and ring start, vctrl preset                             after 100 REF cycles                         1.0 us
-BAND      1    vctrl preset, p = 4, band search                              CLOSE, or ERROR when the ring does not run   15.7 us
+BAND      1    vctrl preset, p = 4, band search                              CLOSE, or ERROR when the ring does not run   15.3 us
 CLOSE     2    vctrl released, MASH at the ratio, spread off                 LOCKWAIT after 16 cycles                     0.16 us
-LOCKWAIT  3    64-cycle windows                                              TANK (first lock) or LOCKED (relock),        2.1 us
+LOCKWAIT  3    64-cycle windows, 256-cycle windows with a tank code held     TANK (first lock) or LOCKED (relock),        2.1 us
                                                                              BAND, or ERROR on the third failure
 TANK      4    one 39-cycle window a code, threshold search on each          LOCKED, or ERROR when no code passes         6.4 us
-LOCKED    5    output on, spread on, 256-cycle windows, tank tracking        CLOSE on a failed window, BAND on a rail
+LOCKED    5    output on, spread on, 256-cycle windows, tank tracking        CLOSE on a failed window, BAND on a rail,
+                                                                             ERROR on the third failed attempt
 ERROR     6    output off, vctrl preset, p = 4, cause in STATUS              restart bit or manual mode
 MANUAL    7    overrides drive band, tank and icp, loop closed, MASH on      manual bit cleared (then BIAS)
 ========= ==== ============================================================= ============================================ ==========
 
-A cold start therefore takes about 25.3 us plus the loop's settling in LOCKWAIT, against the specification's 30 us. The logic bench around the model locks at 25.3 us at all three corners, and so does the model bench at tt.
+A cold start therefore takes about 25.0 us plus the loop's settling in LOCKWAIT, against the specification's 30 us. The logic bench around the model locks at 25.01 us at all three corners, and so does the model's cold start on the logic bench's tt parameters (``amelok-model rows tests/cases/logic/tt.txt --no-ramp``, both on commit f526219).
 
 The outputs follow the state. ``pre`` is high in BIAS, BAND and ERROR, and ``p`` is held at 4 in the same states. ``locked`` is high in LOCKED only. ``out_en`` is high in LOCKED, in MANUAL when the manual enable bit is set, and in CLOSE and LOCKWAIT after a loss of lock when gating is off. The spread runs in LOCKED and MANUAL when its control bit is set.
 
 Band search
 -----------
 
-With vctrl preset to 0.575 V and ``p`` held at 4, the search counts ckdiv edges in 64-cycle windows of REF. It first waits 800 cycles (8 us) whenever it starts, because the pump takes vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench), then runs a binary search over ``band[4:0]`` from the top bit down. A trial band whose ring runs at or above N times REF keeps its bit, because a higher code adds capacitance and slows the ring. The result is the highest band that is still fast enough. That band and the next one up are counted again, each over two windows, and the nearer of the two to the target is kept (the lower one on a tie). One ckdiv count in a window is 1.2 % of the ring frequency, and two windows halve that, so the choice holds where the two bands lie 2 to 4 % from the target on either side. A ring that gives no ckdiv edges at the band kept ends in ERROR with cause 1.
+With vctrl preset to 0.575 V and ``p`` held at 4, the search counts ckdiv edges in 64-cycle windows of REF. The sequencer first waits 800 cycles (8 us) in BAND on its own timer, because the pump takes vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench), and then starts the search. It runs a binary search over ``band[4:0]`` from the top bit down. A trial band whose ring runs at or above N times REF keeps its bit, because a higher code adds capacitance and slows the ring. The result is the highest band that is still fast enough. That band and the next one up are counted again, each over one 128-cycle window, and the nearer of the two to the target is kept (the lower one on a tie). One ckdiv count in a 64-cycle window is 1.2 % of the ring frequency, and the longer window halves that, so the choice holds where the two bands lie 2 to 4 % from the target on either side. A ring that gives no ckdiv edges at the band kept ends in ERROR with cause 1.
 
-Counts and target are compared in 1/256 of a ring cycle. A window of 64 cycles holds 64 N ring cycles, so at 16/3 the target is 85.3 ckdiv edges. Each count is good to one edge (1.2 %), well inside the band step of at most 5 %. The search makes seven counts of about 86 cycles each.
+Counts and target are compared in 1/256 of a ring cycle. A window of 64 cycles holds 64 N ring cycles, so at 16/3 the target is 85.3 ckdiv edges. Each count is good to one edge (1.2 %), well inside the band step of at most 5 %. The search makes five counts of about 80 cycles and two of about 144.
 
 The pump current code follows the band through a table in ``rtl/icp_table.sv``, since the loop gain is calibrated by band (see the architecture's Loop section). Bands 0 to 13 take code 5 and the rest code 4. From ring and pump runs at every corner and at -40, 27 and 125 C, this holds Icp R Kv / N within 0.79 to 1.18 of typical with the band fixed at power-up (doc/pump.rst).
 
@@ -84,13 +118,14 @@ Band      icp
 Lock detection
 --------------
 
-Lock is checked over counting windows on REF. At each window boundary the logic samples the cktank and ckdiv Gray counters and asks the ckdiv domain for its sum of moduli. The three differences from the previous boundary are reported 12 cycles later.
+Lock is checked over counting windows on REF. At each window boundary the logic samples the cktank and ckdiv Gray counters and asks the ckdiv domain for its sum of moduli since the last boundary. The three counts are reported 12 cycles later.
 
 ================ ============ ==========================================================
 State            Window       Pass
 ================ ============ ==========================================================
-BAND             64 cycles    (counts only, for the search)
-LOCKWAIT         64 cycles    ckdiv count without a slip, vctrl inside the window, and the tank count when a code is already held; three passing windows in a row declare lock
+BAND             64, 128      (counts only, for the search)
+LOCKWAIT         64 cycles    ckdiv count without a slip and vctrl inside the window; three passing windows in a row declare lock
+LOCKWAIT, relock 256 cycles   the same and the tank count, with a tank code held; two passing windows in a row declare lock
 TANK             39 cycles    ckdiv count and tank count, for the code under test
 LOCKED           256 cycles   ckdiv count and tank count, and one failure is a loss of lock
 ================ ============ ==========================================================
@@ -102,16 +137,18 @@ The output frequency check rests on the tank count alone. A tank that is off by 
 Tank trim
 ---------
 
-TANK runs with the loop closed at 1.6 GHz and the spread off. Each of the 16 codes gets one 39-cycle window. During the window the threshold search sets ``thr[3:0]`` bit by bit and keeps a bit when ``amp_ok`` is high, so the level is the highest threshold the swing reaches. The first step waits 13 cycles for the new code to settle through the detector's 50 ns average, and the other three wait 8 cycles each. The codes that pass the tank count are ranked by level, and the centre of the codes at the highest level is kept. When the centre itself is not one of them (a split set), the lowest of them is kept. The choice takes two scans of one code a REF cycle after the last window (32 cycles), one for the highest level and one for the codes at it, because the comparison over all 16 codes at once does not fit one REF cycle at the slow corner. For example, with codes 3 to 9 passing and levels 9, 10, 11, 11, 11, 10, 9, the kept code is 6. No passing code ends in ERROR with cause 3.
+TANK runs with the loop closed at 1.6 GHz and the spread off. Each of the 16 codes gets one 39-cycle window. During the window the threshold search sets ``thr[3:0]`` bit by bit and keeps a bit when ``amp_ok`` is high, so the level is the highest threshold the swing reaches. The first step waits 13 cycles for the new code to settle through the detector's 50 ns average, and the other three wait 8 cycles each. The choice is made as the codes come in, so no table of levels is kept. The trim holds the highest level among codes that pass the tank count and the first and last code of the first run of passing codes at that level. A passing code at a higher level starts a new run, and any code that fails or lies lower ends the run. The centre of the run (the lower of the two middle codes for an even run) is kept. For example, with codes 3 to 9 passing and levels 9, 10, 11, 11, 11, 10, 9, the run is 5 to 7 and the kept code is 6. When the codes at the highest level are split, the centre of the first run is kept. No passing code ends in ERROR with cause 3.
 
-In LOCKED the trim measures the current code again every 10,000 cycles (100 us). If the level has dropped below the reference (the level kept at the last search), the code moves one step at a time in one direction. The trim keeps going while the level improves, at most three codes out. When a step does not improve the level, the code returns at once and the search ends, so a search never visits codes on both sides of its start. When the very first step fails, the next search starts on the other side, and only a second failure makes the lower level the new reference. A search that improved goes the same way next time, since drift tends to continue. Every move is counted in MOVE_COUNT. Each move steps the output phase, so moves are made only after a drop.
+In LOCKED the trim measures the current code again every 39 of LOCKED's windows (9,984 cycles, 99.8 us). Its timer counts window marks in LOCKED only and holds its count through a loss of lock, so a loop that loses lock now and then is still tracked. If the level has dropped below the reference (the level kept at the last search), the code moves one step at a time in one direction. The trim keeps going while the level improves, at most three codes out. When a step does not improve the level, the code returns at once and the search ends, so a search never visits codes on both sides of its start. When the very first step fails, the next search starts on the other side, and only a second failure makes the lower level the new reference. A search that improved goes the same way next time, since drift tends to continue. Every move is counted in MOVE_COUNT. Each move steps the output phase, so moves are made only after a drop.
 
 Leaving LOCKWAIT and LOCKED
 ---------------------------
 
-LOCKWAIT returns to BAND when ``vc_hi`` or ``vc_lo`` has been high for 1,000 cycles in a row (10 us), or when 1,000 cycles pass without lock. The third such failure ends in ERROR with cause 2. Reaching LOCKED clears the count of attempts.
+LOCKWAIT returns to BAND when 1,000 cycles (10 us) pass without lock. A vctrl held at a rail keeps every window from passing, so it ends the same way, and LOCKWAIT needs no rail count of its own. Each such return is a failed attempt.
 
-In LOCKED a failed window is a loss of lock and returns to CLOSE, keeping band and tank code. The relock in LOCKWAIT then needs the tank count too and goes straight back to LOCKED. A vctrl held at a rail for 10 us in LOCKED means that the ring has run out of pump range, which a relock cannot mend, so it returns to BAND and TANK runs again. Both exits count as losses of lock. Whether a loss of lock turns the output off is the gate bit in CONTROL. The output is always off in BAND, TANK and ERROR.
+In LOCKED a failed window is a loss of lock and returns to CLOSE, keeping band and tank code. The relock in LOCKWAIT then checks the tank over LOCKED's own 256-cycle window, because a tank just outside its lock range beats as slowly as 1 % and passes a 64-cycle window up to about 3 %. Two passing windows in a row return to LOCKED. A loss of lock in the first three windows after entering LOCKED means that the code itself is suspect, so it clears the tank's validity, the next lock runs TANK again, and the loss counts as a failed attempt. The attempts clear only after a whole tracking period in LOCKED with no loss of lock, never on entering LOCKED. The third failed attempt ends in ERROR with cause 2. For example, when every code beats 1 % off three times the ring, LOCKED fails its next window, the relock fails for 10 us, BAND and TANK run, the new code fails in its first window twice more, and the logic is in ERROR about 50 us after the tank moved (logic bench, case tank_beats_1pct).
+
+A vctrl held at a rail for 1,000 cycles in LOCKED means that the ring has run out of pump range, which a relock cannot mend, so it returns to BAND and TANK runs again. The sequencer's timer counts those cycles, since LOCKED has no other use for it. Every exit counts as a loss of lock. Whether a loss of lock turns the output off is the gate bit in CONTROL. The output is always off in BAND, TANK and ERROR.
 
 Manual mode
 -----------
@@ -121,12 +158,12 @@ The manual bit skips calibration. ``band``, ``tank`` and ``icp`` come from OVERR
 Spread profile
 --------------
 
-The spread subtracts a triangular offset from N on ckdiv. The offset rises by SPREAD_STEP (in units of 2^-24) every ckdiv cycle for SPREAD_HALF cycles, then falls back to zero, so the depth is SPREAD_STEP times SPREAD_HALF and the rate is the ckdiv rate over twice SPREAD_HALF. After reset, 282 times 1587 gives 447,534 / 2^24 = 0.02668 off N = 16/3 (0.500 %) at 100 MHz / 3174 = 31.5 kHz, so the mean ratio runs from 5.307 to 5.333. The offset saturates at both ends, so a step written during a sweep cannot wrap it.
+The spread subtracts a triangular offset from N on ckdiv. The ratio that the MASH takes falls by SPREAD_STEP (in units of 2^-24) every ckdiv cycle for SPREAD_HALF cycles, then rises back to N, so the depth is SPREAD_STEP times SPREAD_HALF and the rate is the ckdiv rate over twice SPREAD_HALF. After reset, 282 times 1587 gives 447,534 / 2^24 = 0.02668 off N = 16/3 (0.500 %) at 100 MHz / 3174 = 31.5 kHz, so the mean ratio runs from 5.307 to 5.333. The profile keeps only the ratio itself, not the offset, so every sweep must end exactly at N. For this reason any ratio or spread register that arrives in ckdiv restarts the profile from N, and the depth must stay below 2^24 (one unit of N), which the reset values do by far.
 
 MASH
 ----
 
-The MASH 1-1 (``rtl/mash.sv``) has two 24-bit accumulators. The second adds the first one's registered residue, a cycle late, so c1 is delayed once to line up with c2, and the modulus ``p = int + c1 + c2 - c2(n-1)`` is registered from the carries two cycles after them. It stays within ``int - 1`` to ``int + 2``. Every adder in it has two operands (the dither enters as a carry in), so that each one maps to a fast adder within one period of the fastest ckdiv. At 16/3 the moduli run from 4 to 7. An optional dither adds the LSB of a 16-bit LFSR to the first accumulator to break the period-three pattern at 16/3. The MASH's output is a register that changes only just after the rising edge of ckdiv. In the logic its ratio is registered after the spread's subtraction, and a multiplexer after it holds ``p`` at 4 during calibration.
+The MASH 1-1 (``rtl/mash.sv``) has two 24-bit accumulators. The second adds the first one's registered residue, a cycle late, so c1 is delayed once to line up with c2, and the modulus ``p = int + c1 + c2 - c2(n-1)`` is registered from the carries two cycles after them. It stays within ``int - 1`` to ``int + 2``. Every adder in it has two operands (the dither enters as a carry in), so that each one maps to a fast adder within one period of the fastest ckdiv. At 16/3 the moduli run from 4 to 7. An optional dither adds the LSB of a 16-bit LFSR to the first accumulator to break the period-three pattern at 16/3. The MASH's output is a register that changes only just after the rising edge of ckdiv. In the logic its ratio is the spread profile's own register, and a multiplexer after the MASH holds ``p`` at 4 during calibration.
 
 =========== ========= ===================================================
 Port        Width     Function
@@ -148,18 +185,18 @@ Signal                            Direction     Crossing
 rst_n                             into each     asserted at once, released through two flops on the domain's clock
 amp_ok, vc_hi, vc_lo              into REF      two-flop synchronisers
 hold, spread on, dither           REF to ckdiv  REF flops, then two-flop synchronisers
-ratio and spread settings         REF to ckdiv  held 60-bit word with a toggle request and a toggle acknowledge
-cktank edge count                 to REF        12-bit Gray counter, two flops, decoded on REF
-ckdiv edge count                  to REF        12-bit Gray counter, two flops, decoded on REF
-sum of moduli                     ckdiv to REF  toggle request from REF, held 16-bit word and toggle acknowledge
+ratio and spread settings         REF to ckdiv  one register at a time, with a toggle request and a toggle acknowledge
+cktank edge count                 to REF        9-bit Gray counter, two flops sampled at the boundary, decoded on REF
+ckdiv edge count                  to REF        9-bit Gray counter, two flops sampled at the boundary, decoded on REF
+sum of moduli                     ckdiv to REF  toggle request from REF, held 12-bit word and toggle acknowledge
 ================================= ============= =====================================================================
 
-The held word for the ratio changes only while no request is open, so ckdiv never captures it in motion, and a ckdiv that has stopped just leaves the request pending. The sum's request leaves REF on the falling edge, half a period ahead of the ckdiv edge that takes it. In lock that is the ckdiv edge beside the next REF rising edge, the same edge at which the Gray counters are sampled, so the ring count and the tank count cover the same window. The ckdiv domain answers with the sum as it stood at that edge. If the answer has not arrived when the window is reported (a stopped or very slow ckdiv), the window has no ring count and fails.
+The ratio and spread registers have one copy on REF, the bus registers, and one on ckdiv. Because the bus cannot be made to wait, the register block keeps the register in flight still instead. A write marks its register for the crossing, and when no request is open the lowest marked register is sent. A write to the register in flight goes into a 16-bit slot, and a later write to it replaces the slot, since the last write is the one that counts. The slot reads back as written and goes into its register once ckdiv has acknowledged, which marks that register again. So ckdiv never captures a register in motion, and a ckdiv that has stopped just leaves the request pending while the bus goes on writing. The Gray synchronisers take their two samples only in the two cycles after a window boundary, one cycle apart, and hold them until the next boundary. The sum's request leaves REF on the falling edge, half a period ahead of the ckdiv edge that takes it. In lock that is the ckdiv edge beside the next REF rising edge, the same edge at which the Gray counters are sampled, so the ring count and the tank count cover the same window. The ckdiv domain answers with the sum as it stood at that edge. If the answer has not arrived when the window is reported (a stopped or very slow ckdiv), the window has no ring count and fails.
 
 Registers
 ---------
 
-The bus is synchronous on REF. A write takes effect at the REF edge with ``reg_we`` high, and ``reg_rdata`` is combinational from ``reg_addr``. Writing any value to a counter clears it. The counters saturate at 65,535. Unused addresses read 0.
+The bus is synchronous on REF. A write takes effect at the REF edge with ``reg_we`` high, and ``reg_rdata`` is combinational from ``reg_addr``. ``reg_we`` must be set up before that edge like any synchronous input, because it also opens the register block's clock gate. Writing any value to a counter clears it. The counters saturate at 255. Unused addresses read 0.
 
 ======= ================ ==== ======================================================================= ==========
 Address Register         Type Fields                                                                  Reset
@@ -175,25 +212,31 @@ Address Register         Type Fields                                            
 0x07    TOLERANCE        rw   [3:0] tank-count tolerance in cktank counts                             2
 0x08    STATUS           ro   [2:0] state, [3] locked, [4] error, [7:5] cause, [9:8] attempts
 0x09    RESULT           ro   [4:0] band, [8:5] tank, [11:9] icp, [15:12] tank level
-0x0a    LOSS_COUNT       rc   losses of lock
-0x0b    MOVE_COUNT       rc   tank code moves in LOCKED
-0x0c    BAND_COUNT       rc   band searches that changed the band
-0x0d    TANK_WINDOW      ro   [11:0] cktank count of the last window
-0x0e    RING_WINDOW      ro   [15:0] sum of moduli of the last window
-0x0f    DIV_WINDOW       ro   [11:0] ckdiv count of the last window
+0x0a    LOSS_COUNT       rc   [7:0] losses of lock
+0x0b    MOVE_COUNT       rc   [7:0] tank code moves in LOCKED
+0x0c    BAND_COUNT       rc   [7:0] band searches that changed the band
+0x0d    TANK_WINDOW      ro   [8:0] cktank count of the last window
+0x0e    RING_WINDOW      ro   [11:0] sum of moduli of the last window
+0x0f    DIV_WINDOW       ro   [8:0] ckdiv count of the last window
 ======= ================ ==== ======================================================================= ==========
 
-Error causes in STATUS are 0 for none, 1 for a ring that does not run in BAND, 2 for three failed attempts to lock and 3 for no tank code that passes. The ratio and spread settings reach ckdiv a few ckdiv cycles after a write. The fraction takes two writes, and the MASH runs at the value in between until the second one has crossed.
+Error causes in STATUS are 0 for none, 1 for a ring that does not run in BAND, 2 for three failed attempts to lock and 3 for no tank code that passes. The ratio and spread settings reach ckdiv a few ckdiv cycles after a write, one register after the other. The fraction takes two writes, and the MASH runs at the value in between until the second one has crossed. Each register that arrives restarts the spread profile.
+
+The window counts are as wide as a 256-cycle window needs: 9 bits for the cktank and ckdiv counts (at most about 350, ckdiv at band 0 of the fast corner in BAND's 128-cycle window) and 12 bits for the ring count (at most about 2,790 at band 0 of the fast corner at -40 C), read with zeros above. The event counters are 8 bits.
 
 Tests
 -----
 
-The tests run under ``make rtl-test``, which ``make test`` runs, together with the lint (``verilator --lint-only -Wall``) of the MASH, its wrapper and the whole logic, and the synthesis of ``mash`` and ``amelok_logic`` in Yosys with ``check -assert``.
+The tests run under ``make rtl-test``, which ``make test`` runs, together with the lint (``verilator --lint-only -Wall``) of the MASH, its wrapper and the whole logic, and the synthesis of ``mash`` and ``amelok_logic`` in Yosys with ``check -assert``. The logic's synthesis reads the kit's typical Liberty, so its clock gates are the kit's cell.
 
 ``tests/rtl/mash_tb.sv`` runs the MASH for 3 x 2^16 cycles at 16/3, at the spread's low end (N = 5.307) and with dither. The sum of the moduli must stay within 2 of the ratio times the cycle count, and every modulus within 4 to 7.
 
 ``tests/rtl/count_check_tb.sv`` checks the window tests on both sides of their limits. A tank count 2 counts off either way passes and 3 fails, and so does a ring count just inside and just outside the tolerance. A window without a ring count fails, and the ckdiv count passes at one edge off and fails at two.
 
 ``tests/rtl/logic_tb.sv`` runs the whole logic in a behavioural environment. Its ideal loop holds ckdiv on REF as soon as ``pre`` falls, its ring's period follows the band, and its tank follows three times the ring only within a lock range of codes, with a flat-topped level. It checks the cold start (band, icp, tank and outputs), the spread's depth and rate and no loss of lock with it on, tracking in both directions, a railed vctrl, the relock, manual mode, a tank out of reach, a loop that never locks, the band choice in both orders, the output gating on a loss of lock and a restart during the band search. This environment has no loop dynamics. The closed-loop logic bench around the model is the test of the logic with the loop.
+
+``tests/rtl/crossing_tb.sv`` writes the ratio and spread registers 3,000 times at random, in back-to-back bursts and after gaps, with ckdiv stopped for up to 40 REF cycles now and then. Every hundredth write is followed by three writes in a row to one register, so that the last waits in the slot, and by a quiet spell after which ckdiv's copy must equal the registers. Every register must read back its last write at once, and every value that ckdiv's copy takes must be made of values written to each register.
+
+The logic bench (``benches/logic.sh``, ``model/logic_bench.cpp``) closes the Verilated logic around the model. Besides the cold start, band search, trim, tracking, lock exits, spread and MASH cases, three cases move every tank code to beat 1, 2 and 3 % off three times the ring 20 us after lock (tank_beats_1pct, tank_beats_2pct_ungated with the gate bit cleared, and tank_beats_3pct). In each one ``locked`` must fall, every rise of ``locked`` must follow a TANK run, the logic must end in ERROR with cause 2, and ``out_en`` must follow the gate bit at every REF edge. All three pass on commit f526219 (ERROR about 50 us after the change, two TANK runs), and with the RTL of commit 4c62356 they fail with 60, 53 and 4 rises of ``locked`` without TANK.
 
 The reset test (``tests/rtl/reset_tb.sv``, ``make logic-reset``) runs REF, ckdiv and cktank at unrelated periods with random inputs, applies reset and counts the output bits that are x or z at every REF cycle for 8,000 cycles. In the second half the register bus writes random data at random addresses. It prints one line, ``reset_unknowns = N``, and exits non-zero only when it could not run. ``make rtl-test`` requires N = 0.
