@@ -33,7 +33,6 @@ module modulus #(
     logic [27:0] ratio;
     logic [3:0]  mash_p;
     logic [3:0]  p_previous;
-    logic [3:0]  p_before;
     logic [11:0] sum;
 
     // single bits from REF
@@ -83,19 +82,17 @@ module modulus #(
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
             p_previous <= HOLD_MODULUS;
-            p_before   <= HOLD_MODULUS;
             sum        <= '0;
         end else begin
             p_previous <= p;
-            p_before   <= p_previous;
-            sum        <= (sample ? '0 : sum) + {8'd0, p_before};
+            sum        <= (sample ? '0 : sum) + {8'd0, p_previous};
         end
     end
 
-    // Answer a sample request with the sum as it stood at the edge that first
-    // saw the request, two edges back, which is why the sum adds p_before.
-    // REF launches the request on its falling edge, so in lock that is the
-    // ckdiv edge beside the next REF rising edge.
+    // Answer a sample request with the sum as it stood at the edge before.
+    // REF launches the request on its falling edge a cycle ahead of the window
+    // boundary, so in lock that is the ckdiv edge beside the REF rising edge
+    // after the boundary, where the Gray counters are sampled.
     assign sample = request_sync != sample_acknowledge;
 
     clock_gate sample_gate (.clk(ckdiv), .enable(sample), .gated_clk(sample_clk));

@@ -16,11 +16,17 @@ module spread (
     logic [15:0] remaining;
     logic [15:0] reload;
     logic        falling;
-    logic [27:0] delta;
+    logic [27:0] operand;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [28:0] moved;     // bit 0 only passes the carry in on
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    // delta is the offset's step, which the ratio subtracts
-    assign delta  = falling ? -{12'd0, step} : {12'd0, step};
-    assign reload = (half == '0) ? '0 : half - 16'd1;
+    // The ratio falls by step while the offset rises and climbs back while it
+    // falls. Subtracting is adding the complement with a carry in, which enters
+    // as bit 0 so that one adder does either.
+    assign operand = falling ? {12'd0, step} : ~{12'd0, step};
+    assign moved   = {ratio, 1'b1} + {operand, ~falling};
+    assign reload  = (half == '0) ? '0 : half - 16'd1;
 
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
@@ -40,7 +46,7 @@ module spread (
                 remaining <= remaining - 16'd1;
             end
 
-            ratio <= ratio - delta;
+            ratio <= moved[28:1];
         end
     end
 

@@ -56,14 +56,15 @@ module window #(
         end else begin
             done <= 1'b0;
             if (restart) begin
-                phase <= '0;
+                phase <= 8'd1;
                 first <= 1'b1;
             end else begin
                 if (phase == '0) phase <= 8'(length - 9'd1);
                 else             phase <= phase - 8'd1;
 
-                // a request still open from the last boundary makes this one invalid
-                if (phase == '0) begin
+                // The request leaves a cycle ahead of the mark. One still open from
+                // the last boundary makes this one invalid.
+                if (phase == 8'd1) begin
                     requested <= (request == acknowledge_sync);
                     if (request == acknowledge_sync) request <= ~request;
                 end
