@@ -195,10 +195,14 @@ module amelok_logic (
     logic [8:0] window_length;
     logic       mark;
     logic       window_done;
+    logic       window_report;
     logic       ring_valid;
     logic       div_ok;
     logic signed [3:0] div_error;
     logic       tank_ok;
+    logic       div_ok_now;
+    logic signed [3:0] div_error_now;
+    logic       tank_ok_now;
 
     window counting_window (
         .clk(ref_clk),
@@ -214,21 +218,36 @@ module amelok_logic (
         .sample_request(sample_request),
         .mark(mark),
         .done(window_done),
-        .ring_delta(ring_delta),
-        .ring_valid(ring_valid)
+        .report(window_report),
+        .ring_valid(ring_valid),
+        .ring_delta(ring_delta)
     );
 
+    // The checks are registered with the report, so that the decoding and
+    // the arithmetic have a cycle of their own ahead of the sequencer
     count_check checks (
         .length(window_length),
         .tolerance(tolerance),
         .div_delta(div_delta),
         .tank_delta(tank_delta),
-        .ring_delta(ring_delta),
+        .ring_delta(sample_sum),
         .ring_valid(ring_valid),
-        .div_ok(div_ok),
-        .div_error(div_error),
-        .tank_ok(tank_ok)
+        .div_ok(div_ok_now),
+        .div_error(div_error_now),
+        .tank_ok(tank_ok_now)
     );
+
+    always_ff @(posedge count_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            div_ok    <= 1'b0;
+            div_error <= '0;
+            tank_ok   <= 1'b0;
+        end else if (window_report) begin
+            div_ok    <= div_ok_now;
+            div_error <= div_error_now;
+            tank_ok   <= tank_ok_now;
+        end
+    end
 
     // calibration
     logic       band_start;

@@ -14,7 +14,7 @@ module spread (
 );
 
     logic [15:0] remaining;
-    logic [15:0] reload;
+    logic        turn;
     logic        falling;
     logic [27:0] operand;
     /* verilator lint_off UNUSEDSIGNAL */
@@ -26,7 +26,10 @@ module spread (
     // as bit 0 so that one adder does either.
     assign operand = falling ? {12'd0, step} : ~{12'd0, step};
     assign moved   = {ratio, 1'b1} + {operand, ~falling};
-    assign reload  = (half == '0) ? '0 : half - 16'd1;
+
+    // Half periods are counted down from half to one, so the reload needs no
+    // decrement, and a half of 0 or 1 turns every cycle
+    assign turn    = remaining[15:1] == '0;
 
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
@@ -34,13 +37,13 @@ module spread (
             falling   <= 1'b0;
             ratio     <= {4'd5, 24'h555555};
         end else if (!enable || restart) begin
-            remaining <= reload;
+            remaining <= half;
             falling   <= 1'b0;
             ratio     <= base;
         end else begin
             // turn at the end of each half period
-            if (remaining == '0) begin
-                remaining <= reload;
+            if (turn) begin
+                remaining <= half;
                 falling   <= ~falling;
             end else begin
                 remaining <= remaining - 16'd1;

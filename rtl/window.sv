@@ -19,8 +19,9 @@ module window #(
     output logic        sample_request,
     output logic        mark,
     output logic        done,
-    output logic [11:0] ring_delta,
-    output logic        ring_valid
+    output logic        report,
+    output logic        ring_valid,
+    output logic [11:0] ring_delta
 );
 
     logic [7:0] phase;
@@ -31,7 +32,6 @@ module window #(
     logic       acknowledge_sync;
     logic       sum_valid;
     logic       sum_last_valid;
-    logic       report;
 
     sync2 acknowledge_synchroniser (
         .clk(clk), .rst_n(rst_n), .d(sample_acknowledge), .q(acknowledge_sync)
@@ -89,16 +89,18 @@ module window #(
     // for the report
     assign count_enable = elapsed <= 9'd1 || report;
 
-    assign sum_valid = requested && request == acknowledge_sync;
+    // The ring count is valid at the report when this sample and the one
+    // before it both came back. The checks take it straight from the ckdiv
+    // sample, and the copy here is for the bus.
+    assign sum_valid  = requested && request == acknowledge_sync;
+    assign ring_valid = sum_valid & sum_last_valid;
 
     always_ff @(posedge count_clk or negedge rst_n) begin
         if (!rst_n) begin
             ring_delta     <= '0;
-            ring_valid     <= 1'b0;
             sum_last_valid <= 1'b0;
         end else if (report) begin
             ring_delta     <= sample_sum;
-            ring_valid     <= sum_valid & sum_last_valid;
             sum_last_valid <= sum_valid;
         end
     end
