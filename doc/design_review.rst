@@ -229,13 +229,13 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (power)
      - Lean logic with one copy of each word per domain, an online choice in the trim and counters sized to their windows. The kit's clock gate (sg13g2_lgcp) on every group that only calibration or the bus uses. At most 3 mW in LOCKED with the spread on, from simulated activity after clock-tree synthesis.
      - flow bench prints the logic's power from a gate-level activity file of LOCKED with the spread on; row logic_power.
-     - Partly built. The lean logic is built (doc/logic.rst, Lean structure): one copy of each word per domain (the ratio and spread registers cross to ckdiv a register at a time, with a slot for a write to the one in flight), the trim's choice made as the codes come in, counters sized to their windows, the spread's two pipeline registers of T3 removed, and the kit's ``sg13g2_lgcp_1`` on every calibration, bus and event group through ``rtl/clock_gate.sv``. ``make logic-flops`` on commit f526219 gives 597 flip-flops, 210 of them on a free clock in LOCKED (32 REF, 167 ckdiv, 11 cktank), against 600 and about 250. ``make rtl-test``, the new crossing test and the logic bench (18 of 18) pass on that commit. logic_power is met only when the flow bench's gate-level figure of LOCKED with the spread on shows it, and until then it stands in the pending list.
+     - Partly built. The lean logic is built (doc/logic.rst, Lean structure): one copy of each word per domain (the ratio and spread registers cross to ckdiv a register at a time, with a slot for a write to the one in flight), the trim's choice made as the codes come in, counters sized to their windows, the spread's two pipeline registers of T3 removed, and the kit's ``sg13g2_lgcp_1`` on every calibration, bus and event group through ``rtl/clock_gate.sv``. ``make logic-flops`` on commit c7cea9e gives 598 flip-flops, 206 of them on a free clock in LOCKED (32 REF, 163 ckdiv, 11 cktank), against 600 and about 250. ``make rtl-test``, the new crossing test and the logic bench (18 of 18) pass on that commit. logic_power is met only when the flow bench's gate-level figure of LOCKED with the spread on shows it, and until then it stands in the pending list.
    * - T2
      - A tank that beats 1 to 2 % off three times the ring after lock makes the logic re-enter LOCKED 92 to 98 times in 500 us without running TANK or reaching ERROR, and holds ``locked`` and the output enable high about half the time while the output is off frequency. Relock checks the tank over 64-cycle windows, LOCKED over 256, the attempts clear on every entry to LOCKED, and the trim's timer restarts on every loss of lock.
      - serious (lock flag, reliability)
      - With a tank code held, relock checks the tank over LOCKED's own window. A loss of lock within a few windows of relock clears the tank's validity so that TANK runs. The attempts clear only after a full tracking period in LOCKED.
      - logic bench cases with the tank beating 1, 2 and 3 %: ``locked`` falls and stays low until TANK has run, ERROR after the attempts.
-     - Built. With a code held, LOCKWAIT uses LOCKED's 256-cycle windows with the tank count and needs two in a row. A loss of lock in the first three windows after entering LOCKED clears the tank's validity and counts as a failed attempt, the attempts clear only after a whole tracking period in LOCKED with no loss, and the trim's timer counts LOCKED's window marks and holds through a loss of lock. The logic bench cases tank_beats_1pct, tank_beats_2pct_ungated (gate bit cleared) and tank_beats_3pct move every code 1, 2 and 3 % off three times the ring 20 us after lock. On commit f526219 all three pass, with ``locked`` falling, rising only after TANK, ``out_en`` following the gate bit at every REF edge and ERROR with cause 2 about 50 us after the change. With the RTL of commit 4c62356 they fail with 60, 53 and 4 rises of ``locked`` without TANK.
+     - Built. With a code held, LOCKWAIT uses LOCKED's 256-cycle windows with the tank count and needs two in a row. A loss of lock in the first three windows after entering LOCKED clears the tank's validity and counts as a failed attempt, the attempts clear only after a whole tracking period in LOCKED with no loss, and the trim's timer counts LOCKED's window marks and holds through a loss of lock. The logic bench cases tank_beats_1pct, tank_beats_2pct_ungated (gate bit cleared) and tank_beats_3pct move every code 1, 2 and 3 % off three times the ring 20 us after lock. On commit c7cea9e all three pass, with ``locked`` falling, rising only after TANK, ``out_en`` following the gate bit at every REF edge and ERROR with cause 2 about 50 us after the change. With the RTL of commit 4c62356 they fail with 60, 53 and 4 rises of ``locked`` without TANK.
    * - T3
      - The ckdiv period is taken as four ring periods less jitter less the divider's 1.006 ns setup on p, so every register path on ckdiv is timed 1.006 ns too tight. The failing offset path at -0.22 ns has about +0.79 ns against the right constraint.
      - serious (flow_setup)

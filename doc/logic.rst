@@ -19,14 +19,14 @@ Lean structure
 
 The logic holds one copy of each word in each clock domain. The ratio and spread registers are the only REF copy of what ckdiv needs (see Clock crossings), and ckdiv keeps one copy beside the spread's running ratio. The trim chooses its code as the codes come in, each window keeps one count of each kind, every counter is as wide as its window, and the threshold search takes its trial bit from ``thr`` itself. The spread's step sign and reload are combinational again, since they were registered only to meet a ckdiv period that also held the divider's setup.
 
-Every group that only calibration, the bus or a rare event uses is clocked through the kit's clock gate ``sg13g2_lgcp_1``. ``rtl/clock_gate.sv`` instantiates the cell when ``SYNTHESIS`` is defined (read_slang defines it, and so does the flow) and a latch-and-AND model of it otherwise, for Verilator and Icarus. Each gate opens only when some flop behind it can change, so a gated group behaves exactly as it would on the free clock. The table gives the flip-flops of ``make logic-flops`` on commit f526219 (Yosys, generic synthesis with the kit's typical Liberty for the gate cells) by group.
+Every group that only calibration, the bus or a rare event uses is clocked through the kit's clock gate ``sg13g2_lgcp_1``. ``rtl/clock_gate.sv`` instantiates the cell when ``SYNTHESIS`` is defined (read_slang defines it, and so does the flow) and a latch-and-AND model of it otherwise, for Verilator and Icarus. Each gate opens only when some flop behind it can change, so a gated group behaves exactly as it would on the free clock. The table gives the flip-flops of ``make logic-flops`` on commit c7cea9e (Yosys, generic synthesis with the kit's typical Liberty for the gate cells) by group.
 
 ============================================= ======= ========= =========================================
 Group                                         Clock   Flops     Clock in LOCKED
 ============================================= ======= ========= =========================================
 MASH                                          ckdiv   80        free
 spread profile (running ratio, half count)    ckdiv   45        free
-sum of moduli and the two moduli before p     ckdiv   20        free
+sum of moduli and the modulus before p        ckdiv   16        free
 ckdiv Gray counter                            ckdiv   9         free
 cktank Gray counter                           cktank  9         free
 window phase, sample handshake, report        REF     13        free
@@ -35,16 +35,16 @@ synchronisers and reset synchronisers         all     26        free
 crossing request and arrival flops            both    2         free
 copy of the ratio and spread registers        ckdiv   61        gated, opens when a register arrives
 sample of the sum of moduli                   ckdiv   13        gated, opens at each sample request
-Gray samples and window counts                REF     68        gated, opens for 3 cycles a window
+Gray samples, window counts and checks        REF     73        gated, opens for 3 cycles a window
 registers, event counters, crossing slot      REF     131       gated, opens on a write or counted event
 sequencer                                     REF     36        gated, opens on a window report or rail
 band search                                   REF     25        gated, idle in LOCKED
 tank trim and threshold search                REF     44        gated, opens for a tracking search
 outputs and mode bits                         REF     9         gated, opens when one of them changes
-total                                                 597       210 on a free clock
+total                                                 598       206 on a free clock
 ============================================= ======= ========= =========================================
 
-So in LOCKED the clock runs all the time only into the MASH, the spread, the lock windows' counters and handshake, the trim's timer and the synchronisers: 210 flip-flops (32 on REF, 167 on ckdiv, 11 on cktank). The gated groups in the table take a few clock edges in every 256-cycle window. The logic's power in LOCKED with the spread on is the flow bench's figure from a gate-level activity file after clock-tree synthesis (row logic_power), not a count of flip-flops.
+So in LOCKED the clock runs all the time only into the MASH, the spread, the lock windows' counters and handshake, the trim's timer and the synchronisers: 206 flip-flops (32 on REF, 163 on ckdiv, 11 on cktank). The gated groups in the table take a few clock edges in every 256-cycle window. The logic's power in LOCKED with the spread on is the flow bench's figure from a gate-level activity file after clock-tree synthesis (row logic_power), not a count of flip-flops.
 
 Ports
 -----
@@ -78,13 +78,13 @@ error        out   1      state ERROR
 Sequencer
 ---------
 
-Reset leaves the logic in BIAS with ``pre`` high, the output off and ``p`` held at 4. The sequencer then walks through the states below. The times in the last column are from the behavioural test (``tests/rtl/logic_tb.sv`` on commit f526219), whose ideal loop locks as soon as ``pre`` falls, so LOCKWAIT's figure there is the logic's own minimum and the real loop adds its settling time.
+Reset leaves the logic in BIAS with ``pre`` high, the output off and ``p`` held at 4. The sequencer then walks through the states below. The times in the last column are from the behavioural test (``tests/rtl/logic_tb.sv`` on commit c7cea9e), whose ideal loop locks as soon as ``pre`` falls, so LOCKWAIT's figure there is the logic's own minimum and the real loop adds its settling time.
 
 ========= ==== ============================================================= ============================================ ==========
 State     Code Action                                                        Exit                                         Time
 ========= ==== ============================================================= ============================================ ==========
 BIAS      0    bias and ring start, vctrl preset                             after 100 REF cycles                         1.0 us
-BAND      1    vctrl preset, p = 4, band search                              CLOSE, or ERROR when the ring does not run   15.3 us
+BAND      1    vctrl preset, p = 4, band search                              CLOSE, or ERROR when the ring does not run   15.4 us
 CLOSE     2    vctrl released, MASH at the ratio, spread off                 LOCKWAIT after 16 cycles                     0.16 us
 LOCKWAIT  3    64-cycle windows, 256-cycle windows with a tank code held     TANK (first lock) or LOCKED (relock),        2.1 us
                                                                              BAND, or ERROR on the third failure
@@ -95,7 +95,7 @@ ERROR     6    output off, vctrl preset, p = 4, cause in STATUS              res
 MANUAL    7    overrides drive band, tank and icp, loop closed, MASH on      manual bit cleared (then BIAS)
 ========= ==== ============================================================= ============================================ ==========
 
-A cold start therefore takes about 25.0 us plus the loop's settling in LOCKWAIT, against the specification's 30 us. The logic bench around the model locks at 25.01 us at all three corners, and so does the model's cold start on the logic bench's tt parameters (``amelok-model rows tests/cases/logic/tt.txt --no-ramp``, both on commit f526219).
+A cold start therefore takes about 25.1 us plus the loop's settling in LOCKWAIT, against the specification's 30 us. The logic bench around the model locks at 25.10 us at all three corners, and so does the model's cold start on the logic bench's tt parameters (``amelok-model rows tests/cases/logic/tt.txt --no-ramp``, both on commit c7cea9e).
 
 The outputs follow the state. ``pre`` is high in BIAS, BAND and ERROR, and ``p`` is held at 4 in the same states. ``locked`` is high in LOCKED only. ``out_en`` is high in LOCKED, in MANUAL when the manual enable bit is set, and in CLOSE and LOCKWAIT after a loss of lock when gating is off. The spread runs in LOCKED and MANUAL when its control bit is set.
 
@@ -191,7 +191,7 @@ ckdiv edge count                  to REF        9-bit Gray counter, two flops sa
 sum of moduli                     ckdiv to REF  toggle request from REF, held 12-bit word and toggle acknowledge
 ================================= ============= =====================================================================
 
-The ratio and spread registers have one copy on REF, the bus registers, and one on ckdiv. Because the bus cannot be made to wait, the register block keeps the register in flight still instead. A write marks its register for the crossing, and when no request is open the lowest marked register is sent. A write to the register in flight goes into a 16-bit slot, and a later write to it replaces the slot, since the last write is the one that counts. The slot reads back as written and goes into its register once ckdiv has acknowledged, which marks that register again. So ckdiv never captures a register in motion, and a ckdiv that has stopped just leaves the request pending while the bus goes on writing. The Gray synchronisers take their two samples only in the two cycles after a window boundary, one cycle apart, and hold them until the next boundary. The sum's request leaves REF on the falling edge, half a period ahead of the ckdiv edge that takes it. In lock that is the ckdiv edge beside the next REF rising edge, the same edge at which the Gray counters are sampled, so the ring count and the tank count cover the same window. The ckdiv domain answers with the sum as it stood at that edge. If the answer has not arrived when the window is reported (a stopped or very slow ckdiv), the window has no ring count and fails.
+The ratio and spread registers have one copy on REF, the bus registers, and one on ckdiv. Because the bus cannot be made to wait, the register block keeps the register in flight still instead. A write marks its register for the crossing, and when no request is open the lowest marked register is sent. A write to the register in flight goes into a 16-bit slot, and a later write to it replaces the slot, since the last write is the one that counts. The slot reads back as written and goes into its register once ckdiv has acknowledged, which marks that register again. So ckdiv never captures a register in motion, and a ckdiv that has stopped just leaves the request pending while the bus goes on writing. The Gray synchronisers take their two samples only in the two cycles after a window boundary, one cycle apart, and hold them until the next boundary. The sum's request leaves REF on a falling edge a cycle ahead of the boundary, and ckdiv answers with the sum as it stood at the edge before the one that took the request. In lock that is the ckdiv edge beside the REF rising edge after the boundary, where the Gray counters are sampled, so the ring count and the tank count cover the same window. In the behavioural test, 16 T - 3 R in the locked windows spreads over -15 to +13 output cycles, as it did with the sum sampled a cycle later and delayed in ckdiv. The sum restarts at each sample, so the sample is the window's ring count. If the answer has not arrived when the window is reported (a stopped or very slow ckdiv), the window has no ring count and fails. The checks are registered with the report from the Gray counts and the ckdiv sample, which have been still for several cycles by then.
 
 Registers
 ---------
@@ -237,6 +237,6 @@ The tests run under ``make rtl-test``, which ``make test`` runs, together with t
 
 ``tests/rtl/crossing_tb.sv`` writes the ratio and spread registers 3,000 times at random, in back-to-back bursts and after gaps, with ckdiv stopped for up to 40 REF cycles now and then. Every hundredth write is followed by three writes in a row to one register, so that the last waits in the slot, and by a quiet spell after which ckdiv's copy must equal the registers. Every register must read back its last write at once, and every value that ckdiv's copy takes must be made of values written to each register.
 
-The logic bench (``benches/logic.sh``, ``model/logic_bench.cpp``) closes the Verilated logic around the model. Besides the cold start, band search, trim, tracking, lock exits, spread and MASH cases, three cases move every tank code to beat 1, 2 and 3 % off three times the ring 20 us after lock (tank_beats_1pct, tank_beats_2pct_ungated with the gate bit cleared, and tank_beats_3pct). In each one ``locked`` must fall, every rise of ``locked`` must follow a TANK run, the logic must end in ERROR with cause 2, and ``out_en`` must follow the gate bit at every REF edge. All three pass on commit f526219 (ERROR about 50 us after the change, two TANK runs), and with the RTL of commit 4c62356 they fail with 60, 53 and 4 rises of ``locked`` without TANK.
+The logic bench (``benches/logic.sh``, ``model/logic_bench.cpp``) closes the Verilated logic around the model. Besides the cold start, band search, trim, tracking, lock exits, spread and MASH cases, three cases move every tank code to beat 1, 2 and 3 % off three times the ring 20 us after lock (tank_beats_1pct, tank_beats_2pct_ungated with the gate bit cleared, and tank_beats_3pct). In each one ``locked`` must fall, every rise of ``locked`` must follow a TANK run, the logic must end in ERROR with cause 2, and ``out_en`` must follow the gate bit at every REF edge. All three pass on commit c7cea9e (ERROR about 50 us after the change, two TANK runs), and with the RTL of commit 4c62356 they fail with 60, 53 and 4 rises of ``locked`` without TANK.
 
 The reset test (``tests/rtl/reset_tb.sv``, ``make logic-reset``) runs REF, ckdiv and cktank at unrelated periods with random inputs, applies reset and counts the output bits that are x or z at every REF cycle for 8,000 cycles. In the second half the register bus writes random data at random addresses. It prints one line, ``reset_unknowns = N``, and exits non-zero only when it could not run. ``make rtl-test`` requires N = 0.
