@@ -191,7 +191,7 @@ ckdiv edge count                  to REF        9-bit Gray counter, two flops sa
 sum of moduli                     ckdiv to REF  toggle request from REF, held 12-bit word and toggle acknowledge
 ================================= ============= =====================================================================
 
-The ratio and spread registers have one copy on REF, the bus registers, and one on ckdiv. Because the bus cannot be made to wait, the register block keeps the register in flight still instead. A write marks its register for the crossing, and when no request is open the lowest marked register is sent. A write to the register in flight goes into a 16-bit slot, and a later write to it replaces the slot, since the last write is the one that counts. The slot reads back as written and goes into its register once ckdiv has acknowledged, which marks that register again. So ckdiv never captures a register in motion, and a ckdiv that has stopped just leaves the request pending while the bus goes on writing. The Gray synchronisers take their two samples only in the two cycles after a window boundary, one cycle apart, and hold them until the next boundary. The sum's request leaves REF on a falling edge a cycle ahead of the boundary, and ckdiv answers with the sum as it stood at the edge before the one that took the request. In lock that is the ckdiv edge beside the REF rising edge after the boundary, where the Gray counters are sampled, so the ring count and the tank count cover the same window. In the behavioural test, 16 T - 3 R in the locked windows spreads over -15 to +13 output cycles, as it did with the sum sampled a cycle later and delayed in ckdiv. The sum restarts at each sample, so the sample is the window's ring count. If the answer has not arrived when the window is reported (a stopped or very slow ckdiv), the window has no ring count and fails. The checks are registered with the report from the Gray counts and the ckdiv sample, which have been still for several cycles by then.
+The ratio and spread registers have one copy on REF, the bus registers, and one on ckdiv. Because the bus cannot be made to wait, the register block keeps the register in flight still instead. A write marks its register for the crossing, and when no request is open the lowest marked register is sent. A write to the register in flight goes into a 16-bit slot, and a later write to it replaces the slot, since the last write is the one that counts. The slot reads back as written and goes into its register once ckdiv has acknowledged, which marks that register again. So ckdiv never captures a register in motion, and a ckdiv that has stopped just leaves the request pending while the bus goes on writing. The Gray synchronisers take their two samples only in the two cycles after a window boundary, one cycle apart, and hold them until the next boundary. The sum's request leaves REF on a falling edge a cycle ahead of the boundary, and ckdiv answers with the sum as it stood at the edge before the one that took the request. In lock that is the ckdiv edge beside the REF rising edge after the boundary, where the Gray counters are sampled, so the ring count and the tank count cover the same window. The sum restarts at each sample, so the sample is the window's ring count. If the answer has not arrived when the window is reported (a stopped or very slow ckdiv), the window has no ring count and fails. The checks are registered with the report from the Gray counts and the ckdiv sample, which have been still for several cycles by then.
 
 Registers
 ---------
