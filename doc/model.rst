@@ -18,7 +18,7 @@ The divider loads the word that ``p`` shows just before its rising edge and coun
 
 The tank follows three times the ring when their difference is within ``tank_lock_frac`` of it. Outside that range it beats, and runs on average at the pulled frequency f_inj + sign(df) sqrt(df^2 - df_lock^2) (Adler). The tank divider toggles every eight tank cycles. The peak detector reads ``tank_swing_mv`` of the tank code when the tank follows and ``peakdet_beat_factor`` of it when it beats, through a 50 ns first-order average, and ``amp_ok`` is high when that reading is at least ``peakdet_thr_mv`` of the threshold code. The window comparator compares vctrl with its two thresholds at every reference edge.
 
-The logic starts with every domain clocked once out of reset, because Verilator sets every flop to 0 and a reset synchroniser that is already low never gives the flops behind it their reset edge.
+The logic starts with every domain clocked once out of reset, because Verilator sets every flop to 0 and a reset synchroniser that is already low never gives the flops behind it their reset edge. A register write is presented at a falling REF edge and taken at the next rising one, because the register block's clock gate latches its enable while REF is low.
 
 What the model takes from the benches
 -------------------------------------
@@ -132,30 +132,34 @@ The logic bench (``benches/logic.sh``, bench ``logic``) closes the Verilated log
 
 Its parameter sets (``tests/cases/logic/tt.txt``, ``slow.txt``, ``fast.txt``) are written by ``plausible.py`` from the first loop's figures and the plan's budgets. They are not characterised, and are to be replaced by the model bench's files at each corner once those exist.
 
-=================== ==========================================================================
-Case                Expected result
-=================== ==========================================================================
-cold_start_tt,      lock within 30 us at the corner's temperature, the band nearest the target
-cold_start_slow,    at 0.575 V, the tank code at the centre of the following codes at the
-cold_start_fast     highest level, output on and the tank following
-band_search_fast,   the ring scaled so that the nearest band is 0.35 of a step fast (or slow):
-band_search_slow    that band is kept
-tank_flat_top       codes 5 to 9 at the same swing: code 7 is kept
-tracking            in LOCKED the tank moves by two codes' worth: the trim moves up, its
-                    counter equals the moves seen, no loss of lock, and no output cycle slips
-                    against three times the ring
-lockwait_vc_hi,     fine range cut to about 1 % and the nearest band 2 % slow (or fast): vctrl
-lockwait_vc_lo      rails high (or low), the lock flag never rises, and ERROR follows three band
-                    searches with the output off and the loop open
-lockwait_timeout    no band within 8 % and almost no pump: vctrl stays inside the window, the
-                    lock flag never rises, and ERROR follows three band searches
-locked_ring_slow,   the ring slows (or speeds up) by 16 % in LOCKED: vctrl rails, the lock flag
-locked_ring_fast    falls, a slower (or faster) band is found and the loop locks again
-spread_on_off       spread depth 0.47 to 0.53 % by default in LOCKED, and a frequency swing below
-                    0.05 % over 0.48 us windows after its bit is cleared, lock held throughout
-tank_out_of_reach   every tank code 20 % high: ERROR with the output off, never locked
-mash_matches_rtl    in manual mode at 16/3 the divider's moduli equal the model's C++ MASH
-=================== ==========================================================================
+======================== ==========================================================================
+Case                     Expected result
+======================== ==========================================================================
+cold_start_tt,           lock within 30 us at the corner's temperature, the band nearest the target
+cold_start_slow,         at 0.575 V, the tank code at the centre of the following codes at the
+cold_start_fast          highest level, output on and the tank following
+band_search_fast,        the ring scaled so that the nearest band is 0.35 of a step fast (or slow):
+band_search_slow         that band is kept
+tank_flat_top            codes 5 to 9 at the same swing: code 7 is kept
+tracking                 in LOCKED the tank moves by two codes' worth: the trim moves up, its
+                         counter equals the moves seen, no loss of lock, and no output cycle slips
+                         against three times the ring
+lockwait_vc_hi,          fine range cut to about 1 % and the nearest band 2 % slow (or fast): vctrl
+lockwait_vc_lo           rails high (or low), the lock flag never rises, and ERROR follows three band
+                         searches with the output off and the loop open
+lockwait_timeout         no band within 8 % and almost no pump: vctrl stays inside the window, the
+                         lock flag never rises, and ERROR follows three band searches
+locked_ring_slow,        the ring slows (or speeds up) by 16 % in LOCKED: vctrl rails, the lock flag
+locked_ring_fast         falls, a slower (or faster) band is found and the loop locks again
+spread_on_off            spread depth 0.47 to 0.53 % by default in LOCKED, and a frequency swing below
+                         0.05 % over 0.48 us windows after its bit is cleared, lock held throughout
+tank_out_of_reach        every tank code 20 % high: ERROR with the output off, never locked
+mash_matches_rtl         in manual mode at 16/3 the divider's moduli equal the model's C++ MASH
+tank_beats_1pct,         20 us after lock every tank code beats 1 % (2 %, 3 %) off three times the
+tank_beats_2pct_ungated, ring: the lock flag falls and rises only after a TANK run, ERROR with cause
+tank_beats_3pct          2 follows, and out_en follows the gate bit at every REF edge (cleared in the
+                         2 % case)
+======================== ==========================================================================
 
 What it leaves out
 ------------------
