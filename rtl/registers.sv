@@ -1,6 +1,5 @@
-// Register block on REF. Writes take effect at the clock edge, and read data is
-// combinational from the address. Writing any value to a counter clears it.
-// The block is clocked only for a write, a counted event or the crossing.
+// Register block on REF. Writes take effect at the clock edge, read data is
+// combinational from the address, and writing any value to a counter clears it.
 // The ratio and spread registers are also the source of the crossing to ckdiv,
 // which takes one register at a time. A write to the register in flight waits
 // in a slot until ckdiv has it, and a later write to it replaces the slot.
@@ -95,7 +94,6 @@ module registers (
             if (dirty[field]) next_field = 3'(field);
         end
     end
-
 
     clock_gate register_gate (
         .clk(clk),
