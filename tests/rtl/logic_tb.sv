@@ -9,6 +9,7 @@ module logic_tb;
     localparam real RING_PERIOD = 1875.0;       // 533.3 MHz
     localparam real BAND_STEP = 0.045;
     localparam int  TANK_CENTRE = 6;
+    localparam int  LOCKED_WINDOW = 256;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -41,7 +42,16 @@ module logic_tb;
     int passed = 0;
     int failed = 0;
 
+    // N and the spread depth D, both as ratios, read from the registers after reset
+    real ratio_n = 0.0;
+    real depth_d = 0.0;
+
     amelok_logic dut (.*);
+
+    // pump code by band, as the charge pump document gives it
+    function automatic int table_icp(input int band_code);
+        return band_code <= 13 ? 5 : 4;
+    endfunction
 
     always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
 
@@ -66,12 +76,14 @@ module logic_tb;
     always @(thr, tank, tank_shift, lock_range) amp_ok = int'(thr) <= tank_level(int'(tank));
 
     // ring, divider and tank, one ring cycle at a time
-    real tank_phase = 0.0;
-    real next_toggle = 8.0;
+    real    tank_phase = 0.0;
+    real    next_toggle = 8.0;
+    longint ring_cycles = 0;
 
     task automatic ring_cycle(input real period);
         real tank_cycles;
         #(period);
+        ring_cycles++;
         if (bias_en === 1'b1) begin
             // a tank with no lock range at all runs 10 % off
             if (lock_range < 0) tank_cycles = 3.3;
@@ -135,6 +147,39 @@ module logic_tb;
         offset_last = offset;
     end
 
+    // Ring cycles in every window of LOCKED_WINDOW REF cycles while locked is high.
+    // A down-spread keeps each count within (N - D) W to N W, and the MASH 1-1
+    // moves a window's count by less than two cycles either way.
+    int     locked_windows = 0;
+    int     windows_outside = 0;
+    longint fewest_cycles = 0;
+    longint most_cycles = 0;
+    int     window_phase = -1;
+    longint window_start = 0;
+
+    function automatic bit ring_count_inside(input longint count);
+        return real'(count) > (ratio_n - depth_d) * LOCKED_WINDOW - 2.0
+            && real'(count) < ratio_n * LOCKED_WINDOW + 2.0;
+    endfunction
+
+    always @(posedge ref_clk) begin
+        longint count;
+        if (locked !== 1'b1) begin
+            window_phase = -1;
+        end else if (window_phase < 0) begin
+            window_phase = 0;
+            window_start = ring_cycles;
+        end else if (++window_phase == LOCKED_WINDOW) begin
+            count = ring_cycles - window_start;
+            if (!ring_count_inside(count)) windows_outside++;
+            if (locked_windows == 0 || count < fewest_cycles) fewest_cycles = count;
+            if (locked_windows == 0 || count > most_cycles) most_cycles = count;
+            locked_windows++;
+            window_phase = 0;
+            window_start = ring_cycles;
+        end
+    end
+
     task automatic check(input string name, input bit ok, input string detail);
         if (ok) begin
             passed++;
@@ -181,12 +226,29 @@ module logic_tb;
 
     initial begin
         logic [15:0] value;
+        logic [15:0] fraction_low;
+        logic [15:0] step;
         int cycles;
+        int fewest_reported;
+        int most_reported;
+        int reports_outside;
+        int band_misses;
+        int icp_misses;
+        string band_detail;
+        string icp_detail;
 
         // cold start
         restart(0, 3, 1'b0);
         check("reset outputs", out_en === 1'b0 && locked === 1'b0 && pre === 1'b1,
               $sformatf("out_en %b locked %b pre %b", out_en, locked, pre));
+        read_register(5'h01, value);
+        ratio_n = real'(value);
+        read_register(5'h02, fraction_low);
+        read_register(5'h03, value);
+        ratio_n += (real'(value) * 65536.0 + real'(fraction_low)) / 2.0 ** 24;
+        read_register(5'h04, step);
+        read_register(5'h05, value);
+        depth_d = real'(step) * real'(value) / 2.0 ** 24;
         wait_state(3'd5, 3000, cycles);
         check("cold start", dut.state === 3'd5 && cycles < 2700,
               $sformatf("LOCKED after %0d REF cycles", cycles));
@@ -199,8 +261,19 @@ module logic_tb;
         check("locked outputs", out_en === 1'b1 && locked === 1'b1 && pre === 1'b0 && error === 1'b0,
               $sformatf("out_en %b locked %b pre %b error %b", out_en, locked, pre, error));
 
-        // spread on, no loss of lock over 4000 REF cycles
-        repeat (4000) @(posedge ref_clk);
+        // Spread on, no loss of lock over 4000 REF cycles. RING_WINDOW is read every
+        // cycle once LOCKED's second window has been reported.
+        fewest_reported = 65535;
+        most_reported = 0;
+        reports_outside = 0;
+        for (int cycle = 0; cycle < 4000; cycle++) begin
+            read_register(5'h0e, value);
+            if (cycle >= 2 * LOCKED_WINDOW) begin
+                if (!ring_count_inside(longint'(value))) reports_outside++;
+                if (int'(value) < fewest_reported) fewest_reported = int'(value);
+                if (int'(value) > most_reported) most_reported = int'(value);
+            end
+        end
         read_register(5'h0a, value);
         check("spread lock", value === 16'd0 && dut.state === 3'd5,
               $sformatf("%0d losses of lock, state %0d", value, dut.state));
@@ -210,9 +283,13 @@ module logic_tb;
         check("spread rate", sweep_cycles == 2 * 1587,
               $sformatf("%0d ckdiv cycles a sweep, %.2f kHz at 100 MHz", sweep_cycles,
                         1.0e5 / sweep_cycles));
-        read_register(5'h0e, value);
-        check("ring count", value >= 16'd1358 && value <= 16'd1366,
-              $sformatf("%0d ring cycles in 256 REF cycles with the spread on", value));
+        check("ring count", reports_outside == 0,
+              $sformatf("RING_WINDOW %0d to %0d with the spread on, %0d reads outside %.1f to %.1f",
+                        fewest_reported, most_reported, reports_outside,
+                        (ratio_n - depth_d) * LOCKED_WINDOW - 2.0, ratio_n * LOCKED_WINDOW + 2.0));
+        check("ring count low", real'(fewest_reported) < (ratio_n - depth_d / 2.0) * LOCKED_WINDOW,
+              $sformatf("lowest RING_WINDOW %0d against %.1f at half the depth", fewest_reported,
+                        (ratio_n - depth_d / 2.0) * LOCKED_WINDOW));
 
         // tank drifts two codes up: the trim follows one code at a time
         tank_shift = 2;
@@ -299,6 +376,36 @@ module logic_tb;
         wait_state(3'd5, 3000, cycles);
         check("restart in BAND", dut.state === 3'd5 && cycles > 1550 && band === 5'd17,
               $sformatf("LOCKED %0d REF cycles after the restart, band %0d", cycles, band));
+
+        // the band search at every band, and the pump code that the table gives it
+        band_misses = 0;
+        icp_misses = 0;
+        band_detail = "";
+        icp_detail = "";
+        for (int wanted = 0; wanted < 32; wanted++) begin
+            band_centre = real'(wanted) + 0.3;
+            restart(0, 3, 1'b0);
+            wait_state(3'd2, 3000, cycles);
+            repeat (2) @(posedge ref_clk);
+            if (band !== 5'(wanted)) begin
+                band_misses++;
+                band_detail = {band_detail, $sformatf(" %0d (found %0d)", wanted, band)};
+            end
+            if (icp !== 3'(table_icp(int'(band)))) begin
+                icp_misses++;
+                icp_detail = {icp_detail, $sformatf(" band %0d (icp %0d, table %0d)", band, icp,
+                                                    table_icp(int'(band)))};
+            end
+        end
+        if (band_misses == 0) band_detail = " none";
+        if (icp_misses == 0) icp_detail = " none";
+        check("band at every band", band_misses == 0, {"bands 0 to 31, missed:", band_detail});
+        check("icp at every band", icp_misses == 0, {"bands 0 to 31, off the table:", icp_detail});
+
+        check("ring in LOCKED", locked_windows > 0 && windows_outside == 0,
+              $sformatf("%0d windows of %0d REF cycles while locked, %0d to %0d ring cycles, %0d outside %.1f to %.1f",
+                        locked_windows, LOCKED_WINDOW, fewest_cycles, most_cycles, windows_outside,
+                        (ratio_n - depth_d) * LOCKED_WINDOW - 2.0, ratio_n * LOCKED_WINDOW + 2.0));
 
         if (failed > 0) $fatal(1, "%0d case(s) failed", failed);
         $finish(0);
