@@ -554,7 +554,9 @@ double spread_depth_pct(const std::vector<double>& ring_phase, double sample_per
     }
     if (top_count == 0 || bottom_count == 0)
         throw std::runtime_error("spread: the record holds no full spread period");
-    return 100 * (top_sum / top_count - bottom_sum / bottom_count) / f_nominal_hz;
+    double top = top_sum / top_count, bottom = bottom_sum / bottom_count;
+    double sign = (top + bottom) / 2 < f_nominal_hz ? 1 : -1;
+    return sign * 100 * (top - bottom) / f_nominal_hz;
 }
 
 double peak_band_power(const std::vector<double>& phase, double sample_period_s, double band_hz, double span_low,

@@ -81,8 +81,8 @@ constexpr double spread_window_s = 48 * 10e-9;
 std::vector<double> window_frequency(const std::vector<double>& ring_phase, double sample_period_s);
 // Peak-to-peak of that frequency as a share of f_nominal
 double frequency_swing_pct(const std::vector<double>& ring_phase, double sample_period_s, double f_nominal_hz);
-// Peak-to-peak depth of a triangular spread as a share of f_nominal, from lines fitted to its ramps; the record must
-// hold at least one full spread period
+// Peak-to-peak depth of a triangular spread as a share of f_nominal, from lines fitted to its ramps, negative when
+// the sweep's middle lies above f_nominal (an up-spread); the record must hold at least one full spread period
 double spread_depth_pct(const std::vector<double>& ring_phase, double sample_period_s, double f_nominal_hz);
 // Largest power in a band of width band_hz, relative to the total power, from an output phase record
 double peak_band_power(const std::vector<double>& phase, double sample_period_s, double band_hz, double span_low,

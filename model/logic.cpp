@@ -1,8 +1,16 @@
 #include "logic.hpp"
 
 #include <stdexcept>
+#include <string>
 
 namespace amelok {
+
+int table_icp(int band)
+{
+    if (band < 0 || band > 31)
+        throw std::out_of_range("pump table: no band " + std::to_string(band));
+    return band <= 13 ? 5 : 4;
+}
 
 Mash::Mash(int integer, std::uint32_t fraction, bool dither)
     : integer_(integer), fraction_(fraction & 0xffffffu), dither_(dither)

@@ -53,6 +53,9 @@ private:
     int p_ = 5;
 };
 
+// Pump code by band from the charge pump document's table, which the logic's own table must match
+int table_icp(int band);
+
 // Fixed codes, loop closed, MASH on the divider
 class FixedLogic : public Logic {
 public:

@@ -133,6 +133,50 @@ std::string lock_note(Chip& chip)
                 chip.loop.control().tank, int(chip.loop.control().error));
 }
 
+// STATUS[7:5]
+int error_cause(Chip& chip)
+{
+    return (chip.logic.read(reg::status) >> 5) & 7;
+}
+
+// LOCKED's window in REF cycles
+constexpr int locked_window = 256;
+
+struct RingCounts {
+    double low_bound = 0, high_bound = 0, half_depth = 0;
+    int fewest = 1 << 30, most = -1, outside = 0, reads = 0;
+};
+
+// RING_WINDOW at every reference edge in LOCKED, from two windows after each entry, since the first report after
+// the window's restart is not a whole window. A down-spread keeps each count within (N - D) W to N W, and the
+// MASH 1-1 moves a count by less than two cycles either way.
+void watch_ring_counts(Chip& chip, RingCounts& counts)
+{
+    RtlLogic& logic = chip.logic;
+    double n = logic.read(reg::ratio_int)
+               + (logic.read(reg::ratio_frac_high) * 65536.0 + logic.read(reg::ratio_frac_low)) / 16777216.0;
+    double d = double(logic.read(reg::spread_step)) * logic.read(reg::spread_half) / 16777216.0;
+    counts.low_bound = (n - d) * locked_window - 2;
+    counts.high_bound = n * locked_window + 2;
+    counts.half_depth = (n - d / 2) * locked_window;
+    chip.loop.on_ref = [&chip, &counts, entered = never, previous = chip.loop.on_ref](Loop& loop) mutable {
+        previous(loop);
+        if (!loop.control().locked) {
+            entered = never;
+            return;
+        }
+        if (entered == never)
+            entered = loop.time();
+        if (loop.time() - entered < 2 * locked_window * ref_period_s)
+            return;
+        int count = chip.logic.read(reg::ring_window);
+        counts.outside += count <= counts.low_bound || count >= counts.high_bound;
+        counts.fewest = std::min(counts.fewest, count);
+        counts.most = std::max(counts.most, count);
+        ++counts.reads;
+    };
+}
+
 // Cases
 
 std::string cold_start(const std::string& name)
@@ -150,6 +194,8 @@ std::string cold_start(const std::string& name)
     expect(control.band == band, text("band %d, nearest at 0.575 V is %d", control.band, band));
     expect(contains(tanks, control.tank), text("tank %d, expected %s", control.tank, list(tanks).c_str()));
     expect(control.out_en && !control.error && !control.pre, "output off, error or loop open in LOCKED");
+    expect(control.icp == table_icp(control.band),
+           text("icp %d at band %d, the table gives %d", control.icp, control.band, table_icp(control.band)));
     expect(chip.loop.tank_following(), "the tank does not follow three times the ring");
     return text("locked at %.2f us, band %d, tank %d, icp %d", (chip.first_lock_s - chip.release_s) * 1e6,
                 control.band, control.tank, control.icp);
@@ -280,6 +326,7 @@ std::string out_of_pump_range(bool slow)
     expect(slow ? rails.high && !rails.low : rails.low && !rails.high,
            text("rails reached: high %d, low %d", int(rails.high), int(rails.low)));
     expect(control.error && chip.logic.state() == state_error, "no ERROR after 200 us: " + lock_note(chip));
+    expect(error_cause(chip) == cause_lock, text("cause %d, expected %d", error_cause(chip), cause_lock));
     expect(!control.out_en && control.pre, "ERROR with the output on or the loop closed");
     expect(attempts == 3, text("%d band searches before ERROR", attempts));
     return text("ERROR at %.1f us after %d band searches", (chip.error_s - chip.release_s) * 1e6, attempts);
@@ -306,6 +353,7 @@ std::string lockwait_timeout()
     expect(chip.first_lock_s == never, "locked with no band in reach");
     expect(!rails.high && !rails.low, "vctrl left the window");
     expect(control.error && chip.logic.state() == state_error, "no ERROR after 200 us: " + lock_note(chip));
+    expect(error_cause(chip) == cause_lock, text("cause %d, expected %d", error_cause(chip), cause_lock));
     expect(!control.out_en, "ERROR with the output on");
     expect(attempts == 3, text("%d band searches before ERROR", attempts));
     return text("ERROR at %.1f us after %d band searches", (chip.error_s - chip.release_s) * 1e6, attempts);
@@ -346,6 +394,8 @@ std::string spread_on_off()
     chip.power_up();
     expect(chip.run_to_lock(30e-6), "no lock within 30 us: " + lock_note(chip));
     chip.start_counting();
+    RingCounts counts;
+    watch_ring_counts(chip, counts);
     const double dt = 2.5e-9;
 
     chip.run_for(10e-6);
@@ -363,7 +413,12 @@ std::string spread_on_off()
     expect(on > 0.47 && on < 0.53, text("spread depth %.3f %% with the spread on", on));
     expect(off < 0.05, text("spread depth %.3f %% with the spread off", off));
     expect(chip.lock_falls == 0, text("%d losses of lock", chip.lock_falls));
-    return text("depth %.3f %% on, %.4f %% off", on, off);
+    expect(counts.reads > 0 && counts.outside == 0,
+           text("RING_WINDOW %d to %d, %d of %d reads outside %.1f to %.1f", counts.fewest, counts.most,
+                counts.outside, counts.reads, counts.low_bound, counts.high_bound));
+    expect(counts.fewest < counts.half_depth,
+           text("lowest RING_WINDOW %d, not below %.1f at half the depth", counts.fewest, counts.half_depth));
+    return text("depth %.3f %% on, %.4f %% off, RING_WINDOW %d to %d", on, off, counts.fewest, counts.most);
 }
 
 // No code can follow 1.6 GHz, so calibration must end in ERROR with the output off
@@ -379,7 +434,8 @@ std::string tank_out_of_reach()
     expect(chip.first_lock_s == never, "locked with a tank out of reach");
     expect(control.error && chip.logic.state() == state_error, "no ERROR after 100 us: " + lock_note(chip));
     expect(!control.out_en, "ERROR with the output on");
-    int cause = (chip.logic.read(reg::status) >> 5) & 3;
+    int cause = error_cause(chip);
+    expect(cause == cause_tank, text("cause %d, expected %d", cause, cause_tank));
     return text("ERROR at %.1f us, cause %d", (chip.error_s - chip.release_s) * 1e6, cause);
 }
 

@@ -42,7 +42,7 @@ struct Calibration {
 // Every cold start runs this long at most
 constexpr double cold_start_limit_s = 200e-6;
 
-// The codes and lock time of a chip that has just locked
+// The codes and lock time of a chip that has just locked; a pump code off the table is an error
 Calibration calibration_of(Chip& chip)
 {
     Calibration result;
@@ -50,6 +50,12 @@ Calibration calibration_of(Chip& chip)
     result.tank = chip.loop.control().tank;
     result.icp = chip.loop.control().icp;
     result.lock_s = chip.first_lock_s - chip.release_s;
+    if (result.icp != table_icp(result.band)) {
+        char text[120];
+        std::snprintf(text, sizeof text, "cold start: icp %d at band %d, where the table gives %d", result.icp,
+                      result.band, table_icp(result.band));
+        throw std::runtime_error(text);
+    }
     return result;
 }
 

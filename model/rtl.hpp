@@ -16,12 +16,18 @@ namespace amelok {
 // Register map of rtl/registers.sv
 namespace reg {
 constexpr int control = 0x00;
+constexpr int ratio_int = 0x01;
+constexpr int ratio_frac_low = 0x02;
+constexpr int ratio_frac_high = 0x03;
+constexpr int spread_step = 0x04;
+constexpr int spread_half = 0x05;
 constexpr int overrides = 0x06;
 constexpr int status = 0x08;
 constexpr int result = 0x09;
 constexpr int loss_count = 0x0a;
 constexpr int move_count = 0x0b;
 constexpr int band_count = 0x0c;
+constexpr int ring_window = 0x0e;
 constexpr int manual_bit = 1 << 0;
 constexpr int spread_bit = 1 << 1;
 constexpr int dither_bit = 1 << 2;
@@ -30,6 +36,7 @@ constexpr int out_en_bit = 1 << 4;
 }
 
 enum State { state_bias, state_band, state_close, state_lockwait, state_tank, state_locked, state_error, state_manual };
+enum Cause { cause_none, cause_ring, cause_lock, cause_tank };
 
 class RtlLogic : public Logic {
 public:

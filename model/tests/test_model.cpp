@@ -576,7 +576,8 @@ void spread_known()
             phase[j] = cycles + ripple;
             cycles += f_ring * (1 + sign * depth * triangle) * dt;
         }
-        expect_near(spread_depth_pct(phase, dt, f_ring), 100 * depth, 0.002, "triangular spread of 0.5 %");
+        expect_near(spread_depth_pct(phase, dt, f_ring), -sign * 100 * depth, 0.002,
+                    sign < 0 ? "down-spread of 0.5 %" : "up-spread of 0.5 %, negative");
         double window_loss = 100 * depth * 0.75 * spread_window_s / period;
         expect_near(frequency_swing_pct(phase, dt, f_ring), 100 * depth - window_loss, 0.002, "swing of the same");
     }
