@@ -20,7 +20,7 @@ include layout/layout.mk
 include flow/flow.mk
 include doc/doc.mk
 
-test: meas-test rtl-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test range-test loop-test flow-test results-test ci-test
+test: meas-test rtl-test mutation-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test range-test loop-test flow-test results-test ci-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
@@ -35,6 +35,12 @@ build/rtl/mash_cosim_loaded.vvp: benches/mash/mash_cosim_loaded.sv benches/mash/
 build/rtl/mash_state.vvp: benches/mash/mash_state.sv rtl/mash.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Planted logic bugs (tests/mutations), each applied to a copy of the tree in a temporary folder, must fail
+# both the Icarus test and the logic bench
+.PHONY: mutation-test
+mutation-test:
+	bash tests/mutations/run.sh
 
 # The characterisation's own measurement steps on known inputs
 .PHONY: characterise-test
