@@ -194,6 +194,20 @@ The tests run under ``make rtl-test``, which ``make test`` runs, together with t
 
 ``tests/rtl/count_check_tb.sv`` checks the window tests on both sides of their limits. A tank count 2 counts off either way passes and 3 fails, and so does a ring count just inside and just outside the tolerance. A window without a ring count fails, and the ckdiv count passes at one edge off and fails at two.
 
-``tests/rtl/logic_tb.sv`` runs the whole logic in a behavioural environment. Its ideal loop holds ckdiv on REF as soon as ``pre`` falls, its ring's period follows the band, and its tank follows three times the ring only within a lock range of codes, with a flat-topped level. It checks the cold start (band, icp, tank and outputs), the spread's depth and rate and no loss of lock with it on, tracking in both directions, a railed vctrl, the relock, manual mode, a tank out of reach, a loop that never locks, the band choice in both orders, the output gating on a loss of lock and a restart during the band search. This environment has no loop dynamics. The closed-loop logic bench around the model is the test of the logic with the loop.
+``tests/rtl/logic_tb.sv`` runs the whole logic in a behavioural environment. Its ideal loop holds ckdiv on REF as soon as ``pre`` falls, its ring's period follows the band, and its tank follows three times the ring only within a lock range of codes, with a flat-topped level. It checks the cold start (band, icp, tank and outputs), the spread's depth and rate and no loss of lock with it on, tracking in both directions, a railed vctrl, the relock, manual mode, a tank out of reach, a loop that never locks, the band choice in both orders, the output gating on a loss of lock and a restart during the band search. It then runs the band search once for each band from 0 to 31, with the ring placed so that band is the nearer, and requires that band and the pump code that the table above gives it. This environment has no loop dynamics. The closed-loop logic bench around the model is the test of the logic with the loop.
+
+The ring count in LOCKED must show a down-spread of the programmed depth. With N and the depth D read from the registers (both as ratios) and the window W = 256, every count must lie above (N - D) W - 2 and below N W + 2, because the MASH 1-1 moves a window's sum of moduli by less than two cycles either way. At the reset values that is 1356.5 to 1367.3, and an up-spread of the same depth reaches 1373. The Icarus test reads RING_WINDOW at every REF cycle of its 4,000-cycle spread run, from LOCKED's second window on, since the first report after a window restart covers only part of a window. The lowest count read must also fall below (N - D/2) W. Its environment also counts the ring's own cycles in every 256-cycle window while ``locked`` is high (145 windows over the whole test). The logic bench's ``spread_on_off`` case reads RING_WINDOW at every reference edge against the same bounds, and its spread depth is signed, so an up-spread reads negative.
+
+``make mutation-test``, part of ``make test``, plants bugs that these checks must see. It applies each patch in ``tests/mutations`` to a copy of the tree in a temporary folder, builds the copy, and runs the Icarus test and the logic bench there. Each mutation must fail both. The target also fails when a patch does not apply with its exact context, when the copy does not build, or when a test prints no result. It takes about one CPU minute. On commit b7b96a3 it gave:
+
+=============== ================================================== ==================================================
+Mutation        Change                                             Failed checks
+=============== ================================================== ==================================================
+icp_all_four    every band takes pump code 4 (``icp_table.sv``)    icp at every band (Icarus), cold_start_slow
+spread_upward   the offset is added to N (``modulus.sv``)          ring count, ring count low, ring in LOCKED
+                                                                   (Icarus), spread_on_off (depth -0.501 %)
+=============== ================================================== ==================================================
+
+The up-spread is planted where the ratio is formed, because the spread's offset is unsigned and no change inside ``spread.sv`` alone can raise the ratio above N.
 
 The reset test (``tests/rtl/reset_tb.sv``, ``make logic-reset``) runs REF, ckdiv and cktank at unrelated periods with random inputs, applies reset and counts the output bits that are x or z at every REF cycle for 8,000 cycles. In the second half the register bus writes random data at random addresses. It prints one line, ``reset_unknowns = N``, and exits non-zero only when it could not run. ``make rtl-test`` requires N = 0.

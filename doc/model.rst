@@ -64,7 +64,8 @@ ramp_trim_moves          (ring as characterised, and scaled so that the band fou
 spread_depth_pct         peak-to-peak depth over 327 us (ten spread periods): the output frequency
                          comes from lines fitted to the ring's phase over 0.48 us windows, straight
                          lines are fitted to each ramp away from its turns, and each turn is taken
-                         where its two lines meet
+                         where its two lines meet. It is negative when the sweep's middle lies
+                         above the carrier, as an up-spread's does
 emi_reduction_db         largest power in 100 kHz with the spread on against the unspread carrier,
                          from the spectrum of the output phase over 327 us
 jitter_mash_ps           rms output jitter from 10 kHz to 40 MHz, spread off, no device noise, from
@@ -76,7 +77,7 @@ jitter_ps,               from the jitter part's estimate at the lock point, and 
 jitter_total_ps          squares with jitter_mash_ps; only when the file has noise_* entries
 ======================== ===========================================================================
 
-Bandwidth, jitter and the spurs use the C++ copy of the MASH (bit-exact with ``rtl/mash.sv``, which the logic bench checks) so that a case can start from lock without the sequencer. The cold start, the ramps and the spread use the Verilated logic.
+Bandwidth, jitter and the spurs use the C++ copy of the MASH (bit-exact with ``rtl/mash.sv``, which the logic bench checks) so that a case can start from lock without the sequencer. The cold start, the ramps and the spread use the Verilated logic. Every cold start checks the pump code that the logic chose against the charge pump document's table (bands 0 to 13 take code 5, the rest code 4) and stops the run with an error when they differ, so the model bench checks the table at the band that each corner finds.
 
 As an example, the plausible typical parameters of the logic bench (``tests/cases/logic/tt.txt``) give a cold start of 16.2 us, 1.84 MHz of bandwidth against 1.82 MHz from the closed form at the same Icp and Kv, and a 0.500 % spread. The whole set of rows takes about 20 CPU seconds, of which each 10 ms ramp (5.3 million ring cycles) takes about 5 s.
 
@@ -119,8 +120,8 @@ params_*                    missing file, no '=', duplicate key, non-number, emp
                             a loop-only set refused outside the step run
 step_loop_only_same         a whole set and its loop-only subset give the same step table to the
                             last printed digit, on a bent ring curve
-sideband, jitter, spread,   tones and sweeps of known level, depth and rms
-band power
+sideband, jitter, spread,   tones and sweeps of known level, depth and rms. A down-spread of
+band power                  0.5 % reads +0.5 % and the same sweep upwards -0.5 %
 =========================== ===================================================================
 
 With the test file ``tests/cases/model/nominal.txt`` (Icp 9 uA, Kv 317 MHz/V, N 5) the closed form gives 2.151 MHz and 0.755 dB, and the model 2.165 MHz and 0.756 dB.
@@ -136,8 +137,9 @@ Its parameter sets (``tests/cases/logic/tt.txt``, ``slow.txt``, ``fast.txt``) ar
 Case                Expected result
 =================== ==========================================================================
 cold_start_tt,      lock within 30 us at the corner's temperature, the band nearest the target
-cold_start_slow,    at 0.575 V, the tank code at the centre of the following codes at the
-cold_start_fast     highest level, output on and the tank following
+cold_start_slow,    at 0.575 V, the pump code that the table gives that band, the tank code at
+cold_start_fast     the centre of the following codes at the highest level, output on and the
+                    tank following
 band_search_fast,   the ring scaled so that the nearest band is 0.35 of a step fast (or slow):
 band_search_slow    that band is kept
 tank_flat_top       codes 5 to 9 at the same swing: code 7 is kept
@@ -145,15 +147,19 @@ tracking            in LOCKED the tank moves by two codes' worth: the trim moves
                     counter equals the moves seen, no loss of lock, and no output cycle slips
                     against three times the ring
 lockwait_vc_hi,     fine range cut to about 1 % and the nearest band 2 % slow (or fast): vctrl
-lockwait_vc_lo      rails high (or low), the lock flag never rises, and ERROR follows three band
-                    searches with the output off and the loop open
+lockwait_vc_lo      rails high (or low), the lock flag never rises, and ERROR with cause 2
+                    follows three band searches with the output off and the loop open
 lockwait_timeout    no band within 8 % and almost no pump: vctrl stays inside the window, the
-                    lock flag never rises, and ERROR follows three band searches
+                    lock flag never rises, and ERROR with cause 2 follows three band searches
 locked_ring_slow,   the ring slows (or speeds up) by 16 % in LOCKED: vctrl rails, the lock flag
 locked_ring_fast    falls, a slower (or faster) band is found and the loop locks again
-spread_on_off       spread depth 0.47 to 0.53 % by default in LOCKED, and a frequency swing below
-                    0.05 % over 0.48 us windows after its bit is cleared, lock held throughout
-tank_out_of_reach   every tank code 20 % high: ERROR with the output off, never locked
+spread_on_off       spread depth 0.47 to 0.53 % by default in LOCKED (an up-spread reads
+                    negative), and a frequency swing below 0.05 % over 0.48 us windows after
+                    its bit is cleared, lock held throughout. RING_WINDOW at every reference
+                    edge from LOCKED's second window on within (N - D) W - 2 to N W + 2, and its
+                    lowest below (N - D/2) W (the logic document, Tests)
+tank_out_of_reach   every tank code 20 % high: ERROR with cause 3 in all three bits of the
+                    field, output off, never locked
 mash_matches_rtl    in manual mode at 16/3 the divider's moduli equal the model's C++ MASH
 =================== ==========================================================================
 
