@@ -10,7 +10,7 @@ work=$(mktemp -d "${TMPDIR:-/tmp}/amelok-mutation.XXXXXX")
 trap 'rm -rf "$work"' EXIT
 
 # Names of the failed checks, comma separated, or nothing when the test passed. A run whose exit status and
-# printed results disagree, or that printed no result, is an error: it could not have judged the mutation.
+# printed results disagree, or that printed no result, is an error, since it cannot have judged the mutation.
 icarus_failures() {
   local log=$1 exit_status=$2 failed
   failed=$(sed -n 's/^FAIL \([^:]*\):.*/\1/p' "$log" | paste -sd, - | sed 's/,/, /g')
