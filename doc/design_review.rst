@@ -247,7 +247,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - major
      - icp checked against the table at every band and corner, every ring count in LOCKED at or below N times the window, the depth signed, and the cause checked.
      - the two mutations (every icp 4, up-spread) applied to a copy fail the tests.
-     - Built. The Icarus test runs the band search once for each band from 0 to 31 and requires that band and the table's pump code (bands 0 to 13 code 5, the rest code 4). The logic bench's three cold starts and every cold start of the model check the pump code against the same table, and the model stops with an error on a mismatch, so the model bench checks it at tt, slow and fast. Every ring count in LOCKED must lie above (N - D) W - 2 and below N W + 2, with W = 256 and the two cycles that the MASH 1-1 can move a window's sum (1356.5 to 1367.3 at the reset values). The Icarus test reads RING_WINDOW at every cycle of its spread run and counts its environment's ring in all 145 locked windows, and the logic bench's spread_on_off reads RING_WINDOW at every reference edge. spread_depth_pct is signed, so an up-spread reads negative in spread_on_off and in the spread_depth row, and spread_known checks both signs. tank_out_of_reach checks cause 3 in all three bits, and the lockwait cases check cause 2. ``make mutation-test`` in ``make test`` applies both mutations to a copy of the tree. Every icp at 4 fails the Icarus test's icp at every band and the logic bench's cold_start_slow. The up-spread, planted in ``rtl/modulus.sv`` because the spread's offset is unsigned, fails the Icarus test's three ring-count checks and spread_on_off at -0.501 % (commit b7b96a3).
+     - Built. The Icarus test runs the band search once for each band from 0 to 31 and requires that band and the table's pump code (bands 0 to 13 code 5, the rest code 4). The logic bench's three cold starts and every cold start of the model check the pump code against the same table, and the model stops with an error on a mismatch, so the model bench checks it at tt, slow and fast. In signoff sim of the model bench at tt on commit b7b96a3 and at slow and fast on ad6b466, which have the same model, the cold starts locked in band 16 with code 4, band 10 with code 5 and band 25 with code 4, and spread_depth_pct read +0.5005, +0.5010 and +0.5002 %. Every ring count in LOCKED must lie above (N - D) W - 2 and below N W + 2, with W = 256 and the two cycles that the MASH 1-1 can move a window's sum (1356.5 to 1367.3 at the reset values). The Icarus test reads RING_WINDOW at every cycle of its spread run and counts its environment's ring in all 145 locked windows, and the logic bench's spread_on_off reads RING_WINDOW at every reference edge. spread_depth_pct is signed, so an up-spread reads negative in spread_on_off and in the spread_depth row, and spread_known checks both signs. tank_out_of_reach checks cause 3 in all three bits, and the lockwait cases check cause 2. ``make mutation-test`` in ``make test`` applies both mutations to a copy of the tree. Every icp at 4 fails the Icarus test's icp at every band and the logic bench's cold_start_slow. The up-spread, planted in ``rtl/modulus.sv`` because the spread's offset is unsigned, fails the Icarus test's three ring-count checks and spread_on_off at -0.501 % (commit b7b96a3).
    * - T5
      - The step run's correction cannot show the loop's sign. The step is placed against one divider edge while the MASH's phase spans +-1.25 ns, and the zero node is read once near the peak of the error's running integral, so the -0.67 to -0.84 mV read for a nominal lead follows from a start effect of about -1.2 mV.
      - serious (the specification's ten-cycle run)
