@@ -237,7 +237,7 @@ The tests run under ``make rtl-test``, which ``make test`` runs, together with t
 
 The ring count in LOCKED must show a down-spread of the programmed depth. With N and the depth D read from the registers (both as ratios) and the window W = 256, every count must lie above (N - D) W - 2 and below N W + 2, because the MASH 1-1 moves a window's sum of moduli by less than two cycles either way. At the reset values that is 1356.5 to 1367.3, and an up-spread of the same depth reaches 1373. The Icarus test reads RING_WINDOW at every REF cycle of its 4,000-cycle spread run, from LOCKED's second window on, since the first report after a window restart covers only part of a window. The lowest count read must also fall below (N - D/2) W. Its environment also counts the ring's own cycles in every 256-cycle window while ``locked`` is high (145 windows over the whole test). The logic bench's ``spread_on_off`` case reads RING_WINDOW at every reference edge against the same bounds, and its spread depth is signed, so an up-spread reads negative.
 
-``make mutation-test``, part of ``make test``, plants bugs that these checks must see. It applies each patch in ``tests/mutations`` to a copy of the tree in a temporary folder, builds the copy, and runs the Icarus test and the logic bench there. Each mutation must fail both. The target also fails when a patch does not apply with its exact context, when the copy does not build, or when a test prints no result. It takes about one CPU minute. On the merge of the lean logic with the mutation test (the commit that brought this table) it gave:
+``make mutation-test``, part of ``make test``, plants bugs that these checks must see. It applies each patch in ``tests/mutations`` to a copy of the tree in a temporary folder, builds the copy, and runs the Icarus test and the logic bench there. Each mutation must fail both. The target also fails when a patch does not apply with its exact context, when the copy does not build, or when a test prints no result. It takes about one CPU minute. On commit f3c180b it gave:
 
 =============== ================================================== ==================================================
 Mutation        Change                                             Failed checks
