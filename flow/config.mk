@@ -56,7 +56,7 @@ export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
 # ABC's delay target is the fastest clock, ckdiv
-export ABC_CLOCK_PERIOD_IN_PS = 2600
+export ABC_CLOCK_PERIOD_IN_PS = 3600
 
 # The adders are kept as Kogge-Stone modules: flattened into ABC's speed script
 # they came out ripple-like, about 20 levels for 24 bits and twice the slow

@@ -8,20 +8,13 @@ create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
 # ring_band_f_hz = 1.0904 GHz). During BAND the divider runs at modulus 4.
 #   four ring periods         4 x 0.9171 ns                 = 3.6683 ns
 #   ring jitter               6 x 11.0 ps rms, bound        = 0.0660 ns
-#   divider setup on p[3:0]   p1 falling, at modulus 4      = 1.0060 ns
-#   period                    3.6683 - 0.0660 - 1.0060      = 2.5963 ns
+#   period                    3.6683 - 0.0660               = 3.6023 ns
 # The 11.0 ps is the whole output's random jitter at tt (10 kHz to 40 MHz),
 # far above the free ring's own wander over four periods, so six times it is a
-# safe peak bound. No bench measures the divider's setup on p, so it was taken
-# from a hand transient of analog/mmd.spice at fast with the ring at 1.0904 GHz
-# and each bit driven by a kit buffer. At the divider's pin p0 must settle
-# 0.12 ns and p1 1.01 ns ahead of the next ckdiv edge. With p3 low the
-# divider ignores p2, and moduli 8 to 15 give periods of eight ring periods or
-# more, where p2's 2.75 ns still leaves more room than modulus 4.
+# safe peak bound.
 set ring_period 0.9171
 set jitter 0.066
-set divider_setup 1.006
-set ckdiv_period [expr {4.0 * $ring_period - $jitter - $divider_setup}]
+set ckdiv_period [expr {4.0 * $ring_period - $jitter}]
 create_clock -name ckdiv -period $ckdiv_period [get_ports ckdiv]
 
 # cktank is the tank over 16. The fastest tank is code 0 at the fast corner,
@@ -60,9 +53,16 @@ set ref_outputs [get_ports {reg_rdata[*] band[*] tank[*] icp[*] thr[*] pre bias_
 set_output_delay {*}$at_ref -max 3.0 $ref_outputs
 set_output_delay {*}$at_ref -min 0.0 $ref_outputs
 
-# The divider's setup is inside the ckdiv period, and p counts from the ckdiv
-# port itself because the divider makes that edge.
-set_output_delay -clock ckdiv -max 0.0 [get_ports {p[*]}]
+# The divider's setup on p binds p alone, so it is an output delay and never
+# comes off the ckdiv period, which would tighten every register path on ckdiv.
+# No bench measures it. It was taken from a hand transient of analog/mmd.spice
+# at fast with the ring at 1.0904 GHz and each bit driven by a kit buffer: p0
+# must settle 0.12 ns and p1 1.006 ns ahead of the next ckdiv edge at modulus 4,
+# and with p3 low the divider ignores p2. Moduli 8 to 15 give periods of eight
+# ring periods or more, where p2's 2.75 ns still leaves more room. p counts
+# from the ckdiv port itself because the divider makes that edge.
+set divider_setup 1.006
+set_output_delay -clock ckdiv -max $divider_setup [get_ports {p[*]}]
 set_output_delay -clock ckdiv -min 0.0 [get_ports {p[*]}]
 
 # Clock crossings, bounded without clock latency. A synchroniser or a held word
