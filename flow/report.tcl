@@ -31,7 +31,7 @@ set_propagated_clock [all_clocks]
 puts "corner $corner"
 
 if {$corner eq "typ"} {
-  # Power at lock: every clock at 100 MHz, inputs at 10 % of REF
+  # Vectorless power at lock: every clock at 100 MHz, inputs at 10 % of REF
   create_clock -name ckdiv -period 10.0 [get_ports ckdiv]
   create_clock -name cktank -period 10.0 [get_ports cktank]
   set_propagated_clock [all_clocks]
@@ -51,7 +51,8 @@ if {$corner eq "typ"} {
   }
   set core [$block getCoreArea]
   set die [$block getDieArea]
-  puts [format "cell_count %d" $cells]
+  puts [format "cells %d" $cells]
+  puts [format "flip_flops %d" [llength [all_registers -edge_triggered]]]
   puts [format "cell_area_um2 %.1f" $cell_area]
   puts [format "core_area_um2 %.1f" [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]]
   puts [format "die_area_um2 %.1f" [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]]

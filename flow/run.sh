@@ -53,15 +53,52 @@ for corner in slow fast typ; do
   fi
 done
 
+# Gate-level run of the routed netlist from reset into LOCKED. It runs without delays, because
+# Icarus 13 splits the SDF's escaped instance names at their dots and places almost none of them.
+cell_models=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+slot_take 1 || { echo "flow: no simulation slot" >&2; exit 1; }
+status=0
+iverilog -g2012 -o "$figures/locked_tb.vvp" "$root/flow/locked_tb.sv" "$results/6_final.v" \
+  "$cell_models/sg13g2_stdcell.v" "$cell_models/sg13g2_udp.v" > "$figures/locked_tb.log" 2>&1 || status=$?
+if (( status == 0 )); then
+  vvp -n "$figures/locked_tb.vvp" +vcd="$figures/locked.vcd" > "$figures/locked.txt" 2>&1 || status=$?
+fi
+slot_give
+if (( status != 0 )); then
+  tail -n 20 "$figures/locked_tb.log" "$figures/locked.txt" >&2 || true
+  echo "flow: the gate-level run failed" >&2
+  exit 1
+fi
+
+# Icarus writes an adder's instance name (\checks.difference[18:0]\ALU_...) with its inner
+# backslash bare, while OpenSTA looks for it doubled. Without this its cells get no activity.
+sed -i '/^\$enddefinitions/,$!{/^\$scope/s/\\/\\\\/g}' "$figures/locked.vcd"
+
+# power from that run's activity
+slot_take 1 || { echo "flow: no simulation slot" >&2; exit 1; }
+status=0
+AMELOK_RESULTS=$results AMELOK_OUT=$figures AMELOK_SDC=$root/flow/constraints.sdc \
+  PLATFORM_DIR=$flow_home/platforms/ihp-sg13g2 \
+  openroad -no_init -no_splash -threads 1 -exit "$root/flow/power.tcl" > "$figures/power.rpt" 2>&1 || status=$?
+slot_give
+if (( status != 0 )); then
+  tail -n 40 "$figures/power.rpt" >&2
+  echo "flow: the power report failed" >&2
+  exit 1
+fi
+
 python3 "$root/flow/figures.py" \
   --drc "$reports/5_route_drc.rpt" \
   --slow "$figures/slow.rpt" \
   --fast "$figures/fast.rpt" \
-  --typical "$figures/typ.rpt"
+  --typical "$figures/typ.rpt" \
+  --locked "$figures/locked.txt" \
+  --vcd "$figures/locked.vcd" \
+  --power "$figures/power.rpt"
 
 # keep the reports beside the bench's record
 if [[ -n ${SIGNOFF_DIR:-} ]]; then
-  cp "$reports/5_route_drc.rpt" "$figures"/slow.rpt "$figures"/fast.rpt "$figures"/typ.rpt "$SIGNOFF_DIR"/
+  cp "$reports/5_route_drc.rpt" "$figures"/{slow,fast,typ,power}.rpt "$figures/locked.txt" "$SIGNOFF_DIR"/
 fi
 
 cd "$work"
