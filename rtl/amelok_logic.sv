@@ -1,7 +1,9 @@
 // Amelok calibration and control logic. REF runs the registers, the sequencer,
 // the band search, the tank trim and the lock windows. ckdiv runs the MASH and
 // the spread that set p[3:0], and cktank only clocks a Gray counter. Every
-// output on REF comes from a flop that reset sets.
+// output on REF comes from a flop that reset sets. Groups that only calibration,
+// the bus or a rare event use sit behind clock gates, so in LOCKED the clock
+// reaches little more than the MASH, the spread and the window counters.
 
 module amelok_logic (
     input  logic        ref_clk,
@@ -58,6 +60,9 @@ module amelok_logic (
     logic [3:0]  tank_override;
     logic [2:0]  icp_override;
     logic [3:0]  tolerance;
+    logic        cross_busy;
+    logic        cross_launch;
+    logic [2:0]  cross_field;
 
     logic [2:0]  state;
     logic [2:0]  cause;
@@ -66,9 +71,9 @@ module amelok_logic (
     logic        lock_lost;
     logic        trim_move;
     logic        band_changed;
-    logic [11:0] tank_delta;
-    logic [11:0] div_delta;
-    logic [15:0] ring_delta;
+    logic [8:0]  tank_delta;
+    logic [8:0]  div_delta;
+    logic [11:0] ring_delta;
 
     registers register_block (
         .clk(ref_clk),
@@ -91,6 +96,9 @@ module amelok_logic (
         .tank_override(tank_override),
         .icp_override(icp_override),
         .tolerance(tolerance),
+        .cross_busy(cross_busy),
+        .cross_launch(cross_launch),
+        .cross_field(cross_field),
         .state(state),
         .locked(locked),
         .error(error),
@@ -108,43 +116,39 @@ module amelok_logic (
         .div_delta(div_delta)
     );
 
-    // REF to ckdiv: the ratio and the spread as one held word, the mode bits
-    // from flops so that no decoding glitch reaches a synchroniser
+    // REF to ckdiv: the ratio and the spread a register at a time, the mode
+    // bits from flops with the outputs below
     logic [59:0] div_word;
-    logic        hold_ref;
+    logic        word_loaded;
     logic        spread_ref;
     logic        dither_ref;
-    logic        seq_hold;
     logic        spread_allowed;
 
+    // fields in the order of their registers: RATIO_INT, RATIO_FRAC_LOW,
+    // RATIO_FRAC_HIGH, SPREAD_STEP, SPREAD_HALF
     word_cross #(
         .WIDTH(60),
+        .FIELDS(5),
+        .FIELD_MASKS({60'h000_0000_0000_ffff, 60'h000_0000_ffff_0000, 60'h0ff_0000_0000_0000,
+                      60'h000_ffff_0000_0000, 60'hf00_0000_0000_0000}),
         .RESET_VALUE({4'd5, 24'h555555, 16'd282, 16'd1587})
     ) ratio_cross (
         .src_clk(ref_clk),
         .src_rst_n(ref_rst_n),
         .word({ratio_int, ratio_frac, spread_step, spread_half}),
+        .field(cross_field),
+        .launch(cross_launch),
+        .busy(cross_busy),
         .dst_clk(ckdiv),
         .dst_rst_n(div_rst_n),
-        .word_dst(div_word)
+        .word_dst(div_word),
+        .loaded(word_loaded)
     );
-
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            hold_ref   <= 1'b1;
-            spread_ref <= 1'b0;
-            dither_ref <= 1'b0;
-        end else begin
-            hold_ref   <= seq_hold;
-            spread_ref <= spread_allowed & spread_on;
-            dither_ref <= dither;
-        end
-    end
 
     // ckdiv domain
     logic        sample_request;
     logic        sample_acknowledge;
-    logic [15:0] sample_sum;
+    logic [11:0] sample_sum;
 
     modulus divider_modulus (
         .ckdiv(ckdiv),
@@ -153,7 +157,8 @@ module amelok_logic (
         .ratio_frac(div_word[55:32]),
         .spread_step(div_word[31:16]),
         .spread_half(div_word[15:0]),
-        .hold(hold_ref),
+        .word_loaded(word_loaded),
+        .hold(pre),
         .spread_on(spread_ref),
         .dither(dither_ref),
         .sample_request(sample_request),
@@ -162,20 +167,26 @@ module amelok_logic (
         .p(p)
     );
 
-    // counters read on REF
-    logic [11:0] div_count;
-    logic [11:0] tank_count;
+    // counters read on REF, synchronised only around the window boundaries
+    logic       count_enable;
+    logic       count_clk;
+    logic       sample_first;
+    logic       sample_second;
+
+    clock_gate count_gate (.clk(ref_clk), .enable(count_enable), .gated_clk(count_clk));
 
     gray_count div_counter (
         .src_clk(ckdiv), .src_rst_n(div_rst_n),
-        .dst_clk(ref_clk), .dst_rst_n(ref_rst_n),
-        .count(div_count)
+        .dst_clk(count_clk), .dst_rst_n(ref_rst_n),
+        .sample_first(sample_first), .sample_second(sample_second),
+        .delta(div_delta)
     );
 
     gray_count tank_counter (
         .src_clk(cktank), .src_rst_n(tank_rst_n),
-        .dst_clk(ref_clk), .dst_rst_n(ref_rst_n),
-        .count(tank_count)
+        .dst_clk(count_clk), .dst_rst_n(ref_rst_n),
+        .sample_first(sample_first), .sample_second(sample_second),
+        .delta(tank_delta)
     );
 
     // windows and their checks
@@ -191,18 +202,18 @@ module amelok_logic (
 
     window counting_window (
         .clk(ref_clk),
+        .count_clk(count_clk),
         .rst_n(ref_rst_n),
         .restart(seq_restart | band_restart),
         .length(window_length),
-        .tank_count(tank_count),
-        .div_count(div_count),
         .sample_sum(sample_sum),
         .sample_acknowledge(sample_acknowledge),
+        .count_enable(count_enable),
+        .sample_first(sample_first),
+        .sample_second(sample_second),
         .sample_request(sample_request),
         .mark(mark),
         .done(window_done),
-        .tank_delta(tank_delta),
-        .div_delta(div_delta),
         .ring_delta(ring_delta),
         .ring_valid(ring_valid)
     );
@@ -224,9 +235,11 @@ module amelok_logic (
     logic       band_done;
     logic       band_fail;
     logic [4:0] band_found;
+    logic       band_long_window;
     logic       sweep_start;
     logic       sweep_done;
     logic       sweep_fail;
+    logic       period_done;
     logic       track_enable;
     logic [3:0] trim_tank;
     logic [3:0] trim_thr;
@@ -236,10 +249,13 @@ module amelok_logic (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .start(band_start),
+        .manual(manual),
+        .band_override(band_override),
         .ratio({ratio_int, ratio_frac}),
         .window_done(window_done),
         .div_delta(div_delta),
         .window_restart(band_restart),
+        .long_window(band_long_window),
         .band(band_found),
         .done(band_done),
         .fail(band_fail)
@@ -251,6 +267,8 @@ module amelok_logic (
         .clk(ref_clk),
         .rst_n(ref_rst_n),
         .sweep_start(sweep_start),
+        .manual(manual),
+        .tank_override(tank_override),
         .track_enable(track_enable),
         .mark(mark),
         .window_done(window_done),
@@ -261,7 +279,8 @@ module amelok_logic (
         .level(level),
         .sweep_done(sweep_done),
         .sweep_fail(sweep_fail),
-        .move(trim_move)
+        .move(trim_move),
+        .period_done(period_done)
     );
 
     logic seq_pre;
@@ -279,8 +298,10 @@ module amelok_logic (
         .band_done(band_done),
         .band_fail(band_fail),
         .band_found(band_found),
+        .band_long_window(band_long_window),
         .sweep_done(sweep_done),
         .sweep_fail(sweep_fail),
+        .period_done(period_done),
         .window_done(window_done),
         .div_ok(div_ok),
         .div_error(div_error),
@@ -296,7 +317,6 @@ module amelok_logic (
         .window_restart(seq_restart),
         .window_length(window_length),
         .pre(seq_pre),
-        .hold(seq_hold),
         .spread_allowed(spread_allowed),
         .out_en(seq_out_en),
         .locked(seq_locked),
@@ -305,28 +325,37 @@ module amelok_logic (
         .band_changed(band_changed)
     );
 
-    // outputs on REF, overrides in manual mode
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    // Band, tank and thr come straight from their own flops, which take the
+    // overrides in manual mode, and the bias starts as REF leaves reset. The
+    // other outputs and the mode bits for ckdiv are clocked only when one of
+    // them is about to change. pre also holds p, so no decoding glitch reaches
+    // a synchroniser.
+    logic [8:0] outputs_next;
+    logic [8:0] outputs_now;
+    logic       output_clk;
+
+    assign band    = band_found;
+    assign tank    = trim_tank;
+    assign thr     = trim_thr;
+    assign bias_en = ref_rst_n;
+
+    assign outputs_next = {manual ? icp_override : table_icp, seq_pre & ~manual, seq_out_en, seq_locked,
+                           seq_error, spread_allowed & spread_on, dither};
+    assign outputs_now  = {icp, pre, out_en, locked, error, spread_ref, dither_ref};
+
+    clock_gate output_gate (.clk(ref_clk), .enable(outputs_next != outputs_now), .gated_clk(output_clk));
+
+    always_ff @(posedge output_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            band    <= 5'd16;
-            tank    <= 4'd8;
-            icp     <= 3'd4;
-            thr     <= '0;
-            pre     <= 1'b1;
-            bias_en <= 1'b0;
-            out_en  <= 1'b0;
-            locked  <= 1'b0;
-            error   <= 1'b0;
+            icp        <= 3'd4;
+            pre        <= 1'b1;
+            out_en     <= 1'b0;
+            locked     <= 1'b0;
+            error      <= 1'b0;
+            spread_ref <= 1'b0;
+            dither_ref <= 1'b0;
         end else begin
-            band    <= manual ? band_override : band_found;
-            tank    <= manual ? tank_override : trim_tank;
-            icp     <= manual ? icp_override : table_icp;
-            thr     <= trim_thr;
-            pre     <= seq_pre & ~manual;
-            bias_en <= 1'b1;
-            out_en  <= seq_out_en;
-            locked  <= seq_locked;
-            error   <= seq_error;
+            {icp, pre, out_en, locked, error, spread_ref, dither_ref} <= outputs_next;
         end
     end
 
