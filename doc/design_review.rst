@@ -113,7 +113,7 @@ Second review
      - major
      - Constrain ckdiv at four periods of the fastest selectable ring, less jitter and the divider's setup time on p[3:0].
      - flow_setup row.
-     - Open, under T3. The fix as first worded was wrong: the divider's setup binds only p[3:0], so it belongs in an output delay on p and must not come off the period. The flow's constraint follows that first wording, with ckdiv at 2.596 ns, four periods of band 0 at fast and -40 C (1.0904 GHz, model bench) less 66 ps of jitter and less the divider's 1.006 ns setup on p[3:0], so every register path on ckdiv is timed 1.006 ns too tight. The routed logic misses it by 0.22 ns at slow, in the spread's offset update (make flow on commit ab57c0c). review-T3 and flow_setup stand in the pending list.
+     - Built under T3. The fix as first worded here was wrong, because the divider's setup binds only p[3:0] and must not come off the period. ckdiv is now constrained at 3.602 ns, four periods of band 0 at fast and -40 C (1.0904 GHz, model bench) less 66 ps of jitter, and the setup is an output delay of 1.006 ns on p. See T3 for the runs.
    * - S5
      - A 5-bit linear bank cannot give both 5 % steps and a 4:1 span, and a 4:1 ring has a first step of 9.7 %.
      - major
@@ -229,7 +229,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (power)
      - Lean logic with one copy of each word per domain, an online choice in the trim and counters sized to their windows. The kit's clock gate (sg13g2_lgcp) on every group that only calibration or the bus uses. At most 3 mW in LOCKED with the spread on, from simulated activity after clock-tree synthesis.
      - flow bench prints the logic's power from a gate-level activity file of LOCKED with the spread on; row logic_power.
-     - Partly built. The lean logic is built (doc/logic.rst, Lean structure): one copy of each word per domain (the ratio and spread registers cross to ckdiv a register at a time, with a slot for a write to the one in flight), the trim's choice made as the codes come in, counters sized to their windows, the spread's two pipeline registers of T3 removed, and the kit's ``sg13g2_lgcp_1`` on every calibration, bus and event group through ``rtl/clock_gate.sv``. ``make logic-flops`` on commit f526219 gives 597 flip-flops, 210 of them on a free clock in LOCKED (32 REF, 167 ckdiv, 11 cktank), against 600 and about 250. ``make rtl-test``, the new crossing test and the logic bench (18 of 18) pass on that commit. logic_power is met only when the flow bench's gate-level figure of LOCKED with the spread on shows it, and until then it stands in the pending list.
+     - Built. The lean logic is built (doc/logic.rst, Lean structure): one copy of each word per domain (the ratio and spread registers cross to ckdiv a register at a time, with a slot for a write to the one in flight), the trim's choice made as the codes come in, counters sized to their windows, the spread's two pipeline registers of T3 removed, and the kit's ``sg13g2_lgcp_1`` on every calibration, bus and event group through ``rtl/clock_gate.sv``. ``make logic-flops`` on commit f526219 gives 597 flip-flops, 210 of them on a free clock in LOCKED (32 REF, 167 ckdiv, 11 cktank), against 600 and about 250. ``make rtl-test``, the new crossing test and the logic bench (18 of 18) pass on that commit. The flow bench prints power_mw from a gate-level run of the routed netlist from reset into LOCKED, with 20 us of LOCKED and the spread on dumped and read by OpenSTA at typical, and the flow's vectorless estimate beside it as power_vectorless_mw (doc/logic.rst, Flow). The lean logic gives 2.71 mW with 599 flip-flops (vectorless 10.7 mW), which meets logic_power, against 9.54 mW with 1,046 flip-flops for the logic before it (signoff sim of the flow bench on commits d1f103e and 739e337). The run has no cell delays, so glitches are not counted.
    * - T2
      - A tank that beats 1 to 2 % off three times the ring after lock makes the logic re-enter LOCKED 92 to 98 times in 500 us without running TANK or reaching ERROR, and holds ``locked`` and the output enable high about half the time while the output is off frequency. Relock checks the tank over 64-cycle windows, LOCKED over 256, the attempts clear on every entry to LOCKED, and the trim's timer restarts on every loss of lock.
      - serious (lock flag, reliability)
@@ -241,7 +241,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (flow_setup)
      - ckdiv at four ring periods less jitter, the divider's setup as an output delay on p, and the pipeline registers that served only the tight period dropped where the flow still meets.
      - flow bench: flow_setup, flow_hold, flow_drc.
-     - Open. The flow's constraint still takes the divider's setup off the ckdiv period (see S4). The period of four ring periods less jitter and the setup as an output delay on p are later work, and review-T3 and flow_setup stand in the pending list.
+     - Partly built. The plan's first wording of the constraint (S4) took the divider's setup off the period, which was wrong. ckdiv is now constrained at 3.602 ns, four ring periods of band 0 at fast and -40 C less 66 ps of jitter, the divider's 1.006 ns setup is an output delay on p alone, and ABC's delay target is 3600 ps. With the logic before the lean rework the flow bench meets flow_setup (+0.394 ns at slow, +1.862 ns at fast), flow_hold (+0.065 ns) and flow_drc (0) on commit 739e337. The lean logic, which drops the spread's two pipeline registers, misses setup at slow by 1.136 ns in the spread profile's ratio update (commit d1f103e, hold +0.083 ns, no violations), so flow_setup stands in the pending list with that figure.
    * - T4
      - The logic's tests miss a factor and a sign. Every band given icp code 4 passes the Icarus test and the model's cold start. An up-spread is caught by one count of a window that depends on where the sweep falls, and the model's depth test is blind to the sign. The cause of ``tank_out_of_reach`` is computed and never checked.
      - major

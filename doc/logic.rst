@@ -224,6 +224,46 @@ Error causes in STATUS are 0 for none, 1 for a ring that does not run in BAND, 2
 
 The window counts are as wide as a 256-cycle window needs: 9 bits for the cktank and ckdiv counts (at most about 350, ckdiv at band 0 of the fast corner in BAND's 128-cycle window) and 12 bits for the ring count (at most about 2,790 at band 0 of the fast corner at -40 C), read with zeros above. The event counters are 8 bits.
 
+Flow
+----
+
+The flow bench (``flow/run.sh``) takes the logic through the kit's stock OpenROAD flow once and reads the routed block at the slow and fast corners with a fresh extraction and a 5 % derate. REF is constrained at 10 ns and cktank at 8.265 ns, the fastest tank code pulled to the top of its lock range, divided by 16, less jitter.
+
+ckdiv is constrained at 3.602 ns. That is four periods of the fastest ring that BAND can select, band 0 at vctrl = 0.575 V at the fast corner and -40 C (1.0904 GHz, 0.9171 ns), less a jitter bound of 66 ps. The divider must see ``p[3:0]`` 1.006 ns before the ckdiv edge that loads it (p1 at modulus 4, from a hand transient of ``analog/mmd.spice`` at fast), so ``p`` has an output delay of 1.006 ns against ckdiv. The plan first worded this rule with the setup taken off the period, and the flow used 2.596 ns until the design review's T3. That was wrong, because only ``p`` goes to the divider: every register path on ckdiv was timed 1.006 ns too tight, and setup at slow was missed by 0.22 ns in the spread's offset update, a path that never reaches ``p``. ABC's delay target follows the period (3600 ps).
+
+Power
+~~~~~
+
+The logic's power (row logic_power) comes from a gate-level run of the routed netlist. ``flow/locked_tb.sv`` wraps the flow's final netlist, with the kit's Icarus models of the cells, in the behavioural environment of ``tests/rtl/logic_tb.sv``: an ideal loop that holds ckdiv on REF once ``pre`` falls, a ring whose period follows the band, and a tank that follows three times the ring within a lock range of codes. Every clock runs at its locked rate. REF is 100 MHz, ckdiv gives one edge a REF cycle with ``p`` ring cycles in it, and cktank is the tank over 16. The run goes from reset through calibration to LOCKED, waits 100 REF cycles so that the spread's enable has crossed into ckdiv, and then dumps every net of the logic for 2,000 REF cycles (20 us). OpenSTA reads the dump (``read_vcd``) on the routed block with the typical Liberty and extraction, and its ``report_power`` total is ``power_mw``. The flow's vectorless estimate, with every clock at 100 MHz and inputs toggling at 10 % of REF, is printed beside it as ``power_vectorless_mw``.
+
+The bench fails when the netlist does not reach LOCKED within 4,000 REF cycles, when ``locked`` falls in the window, when the window's mean modulus is not at least 0.1 % below 16/3 (no down-spread), when the dump is missing, empty or shorter than 20 us, when any cell pin of the netlist gets no activity from the dump, or when the power report has no total.
+
+The cells run without delays. Icarus 13 splits the escaped instance names of the flow's SDF at their dots and places almost none of its delays, so glitches are not counted. On the netlist of commit 735c2ee we compared the run with the same testbench on the RTL: both locked at 25.695 us, and ``p`` made the same 1,437 changes at the same times over the window.
+
+Results
+~~~~~~~
+
+The two runs below are ``signoff sim signoff/amelok.toml flow --corner tt``, on the logic before the lean rework (commit 739e337) and on the lean logic (commit d1f103e).
+
+=============================== ============= ============= =========================================
+Figure                          739e337       d1f103e       Limit
+=============================== ============= ============= =========================================
+violations after routing        0             0             0 (flow_drc)
+setup slack, slow (ns)          +0.394        -1.136        at least 0 (flow_setup)
+setup slack, fast (ns)          +1.862        +1.681        at least 0 (flow_setup)
+hold slack, slow (ns)           +0.154        +0.125        at least 0 (flow_hold)
+hold slack, fast (ns)           +0.065        +0.083        at least 0 (flow_hold)
+cells (fillers left out)        8,366         6,947
+flip-flops                      1,046         599
+core area (um2)                 297,591       206,842
+power in LOCKED (mW)            9.54          2.71          at most 3 (logic_power)
+vectorless power (mW)           20.5          10.7
+LOCKED after reset (us)         25.695        25.055
+bench CPU (minutes)             22.26         19.56
+=============================== ============= ============= =========================================
+
+The lean logic misses setup at slow in the spread profile's ratio update. The path runs from ckdiv's copy of the ratio (``ratio_cross.word_dst``) through about 14 levels of selection logic and the profile's adder into ``divider_modulus.profile.ratio``, 5.35 ns against 4.22 ns. Synthesis prints an ABC failure (return code 134) for the top module with either logic. ABC writes its mapped result and then stops on an assertion in the ``&verify`` step that follows, so the top module's mapping is used but not checked by ABC.
+
 Tests
 -----
 
