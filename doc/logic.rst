@@ -238,7 +238,7 @@ The logic's power (row logic_power) comes from a gate-level run of the routed ne
 
 The bench fails when the netlist does not reach LOCKED within 4,000 REF cycles, when ``locked`` falls in the window, when the window's mean modulus is not at least 0.1 % below 16/3 (no down-spread), when the dump is missing, empty or shorter than 20 us, when any cell pin of the netlist gets no activity from the dump, or when the power report has no total.
 
-The cells run without delays. Icarus 13 splits the escaped instance names of the flow's SDF at their dots and places almost none of its delays, so glitches are not counted. On the netlist of commit 735c2ee we compared the run with the same testbench on the RTL: both locked at 25.695 us, and ``p`` made the same 1,437 changes at the same times over the window.
+The cells run without delays. Icarus 13 splits the escaped instance names of the flow's SDF at their dots and places almost none of its delays, so glitches are not counted. We compared the netlists of commits 735c2ee and d1f103e with the same testbench run on their RTL. Each pair locked at the same time (25.695 and 25.055 us), and ``p`` made the same changes at the same times over the window (1,437 and 1,417 changes).
 
 Results
 ~~~~~~~
