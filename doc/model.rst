@@ -1,7 +1,7 @@
 Event-driven model
 ==================
 
-The model (``build/bin/amelok-model``, sources in ``model/``) runs the loop at the level of edges. Its events are the reference edges, the divider's and the tank divider's edges, the pump switching and the end of the PFD's reset pulse. Between two events the pump current is constant, so the filter and the ring's phase have exact solutions, and nothing is stepped numerically. The calibration logic is the Verilated RTL (``amelok_logic``), clocked by the same events: ``ref_clk``, ``ckdiv`` and ``cktank`` toggle at their edge times and the logic is evaluated only then. Every block comes from the parameter file that the model bench writes at the run's corner, at -40 C, the corner's own temperature and 125 C.
+The model (``build/bin/amelok-model``, sources in ``model/``) runs the loop at the level of edges. Its events are the reference edges, the divider's and the tank divider's edges, the pump switching and the end of the PFD's reset pulse. Between two events the pump current is constant, so the filter and the ring's phase have exact solutions, and nothing is stepped numerically. The calibration logic is the Verilated RTL (``amelok_logic``), clocked by the same events: ``ref_clk``, ``ckdiv`` and ``cktank`` toggle at their edge times and the logic is evaluated only then. Every block comes from the parameter file that the model bench writes at the run's corner, at -40 C, the corner's own temperature and 125 C. At slow (125 C) and fast (-40 C) the corner's temperature is one of the ends, so those files hold two temperatures.
 
 Equations
 ---------
@@ -12,7 +12,7 @@ The filter is R in series with C1, and C2, both from vctrl to ground, with the p
 
 so that vctrl = (Q + C1 d) / (C1 + C2). Its time integral has a closed form too.
 
-The ring runs at f(v, b, T) = ring_f_hz(v, T) ring_band_f_hz(b, T) / ring_band_f_hz(band_ref, T). The table is a monotone cubic in v (straight lines beyond the grid) and a quadratic in T through the three temperatures, so the drift keeps its curvature. Over each span between events we take f as linear in vctrl around the span's start, f0 + Kv (v - v0), and the phase is then exact: f0 t + Kv (integral of vctrl - v0 t). Spans are at most a few nanoseconds long, a fraction of a millivolt of vctrl. The divider's next edge is the time at which the ring's phase reaches the count it loaded, found by Newton's method on that expression.
+The ring runs at f(v, b, T) = ring_f_hz(v, T) ring_band_f_hz(b, T) / ring_band_f_hz(band_ref, T). The table is a monotone cubic in v (straight lines beyond the grid) and a quadratic in T through the three temperatures at tt, so the drift keeps its curvature. With two temperatures it is a straight line between them. Over each span between events we take f as linear in vctrl around the span's start, f0 + Kv (v - v0), and the phase is then exact: f0 t + Kv (integral of vctrl - v0 t). Spans are at most a few nanoseconds long, a fraction of a millivolt of vctrl. The divider's next edge is the time at which the ring's phase reaches the count it loaded, found by Newton's method on that expression.
 
 The divider loads the word that ``p`` shows just before its rising edge and counts that many ring cycles, so a word takes effect one output cycle after the MASH presents it. The PFD is tri-state: the first rising edge of either input sets its output, and both are cleared ``pfd_overlap_s`` after the second. The up current is copy_i_a(vctrl) icp_ratio(code), and the down current is larger by pump_mismatch(vctrl). The pump never takes vctrl outside 0 to vdd.
 
@@ -115,6 +115,8 @@ c1_on_zero_node             half of C1 scores above 40 % on the zero node's traj
                             model scores 0 against itself
 filter_exact                the filter's closed form against fine Runge-Kutta steps
 tables_interpolate          quadratic in temperature, monotone cubic in vctrl, band scaling
+tables_two_temperatures     a file of -40 and 125 C gives each end's own value and a straight line
+                            between them. Descending or four temperatures are refused.
 params_*                    missing file, no '=', duplicate key, non-number, empty value, wrong count,
                             a loop-only set refused outside the step run
 step_loop_only_same         a whole set and its loop-only subset give the same step table to the

@@ -70,22 +70,27 @@ std::vector<double> at_temperature(const Params& params, const std::string& key,
 {
     // one temperature: that temperature only
     const auto& temps = params.list("temps_c");
-    if (temps.size() == 1)
+    std::size_t count = temps.size();
+    if (count == 1)
         return params.list(params.at_temp(key, temp_c), size);
-    if (temps.size() != 3 || !(temps[0] < temps[1] && temps[1] < temps[2]))
-        throw std::runtime_error(params.origin() + ": temps_c must be one temperature or three distinct ascending ones");
+    bool ascending = count == 2 || count == 3;
+    for (std::size_t i = 1; ascending && i < count; ++i)
+        ascending = temps[i - 1] < temps[i];
+    if (!ascending)
+        throw std::runtime_error(params.origin()
+                                 + ": temps_c must be one temperature or two or three distinct ascending ones");
 
-    // Lagrange weights
+    // Lagrange weights: a line through two temperatures, a parabola through three
     double weight[3];
-    for (int i = 0; i < 3; ++i) {
+    for (std::size_t i = 0; i < count; ++i) {
         weight[i] = 1;
-        for (int j = 0; j < 3; ++j)
+        for (std::size_t j = 0; j < count; ++j)
             if (j != i)
                 weight[i] *= (temp_c - temps[j]) / (temps[i] - temps[j]);
     }
 
     std::vector<double> result(size, 0.0);
-    for (int i = 0; i < 3; ++i) {
+    for (std::size_t i = 0; i < count; ++i) {
         const auto& values = params.list(params.at_temp(key, temps[i]), size);
         for (std::size_t k = 0; k < size; ++k)
             result[k] += weight[i] * values[k];

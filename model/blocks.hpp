@@ -21,7 +21,7 @@ private:
     std::vector<double> x_, y_, d_;
 };
 
-// Quadratic in temperature through the three characterised temperatures, element by element
+// Element by element through the characterised temperatures: a line through two, a parabola through three
 std::vector<double> at_temperature(const Params& params, const std::string& key, double temp_c, std::size_t size);
 
 constexpr double band_search_v = 0.575;

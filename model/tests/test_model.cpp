@@ -119,9 +119,25 @@ void params_tables()
     Params no_filter = Params::parse("vdd_v = 1.2\n", "case");
     expect_throw([&] { Blocks(no_filter, 27); }, "missing key", "missing keys");
 
-    Params two_temps = params;
-    two_temps.set("temps_c", {-40, 27});
-    expect_throw([&] { Blocks(two_temps, 27); }, "one temperature or three", "two temperatures");
+    Params descending = params;
+    descending.set("temps_c", {125, -40});
+    expect_throw([&] { Blocks(descending, 27); }, "distinct ascending", "descending temperatures");
+    Params four_temps = params;
+    four_temps.set("temps_c", {-40, 0, 27, 125});
+    expect_throw([&] { Blocks(four_temps, 27); }, "distinct ascending", "four temperatures");
+}
+
+// A corner at an end of the range is characterised at -40 and 125 C: a line between them
+void tables_two_temperatures()
+{
+    Params params = nominal();
+    params.set("temps_c", {-40, 125});
+    params.set("vpre_v@-40", {0.5});
+    params.set("vpre_v@125", {0.6});
+    expect_near(Blocks(params, -40).vpre_v, 0.5, 1e-12, "the cold end's own value");
+    expect_near(Blocks(params, 125).vpre_v, 0.6, 1e-12, "the hot end's own value");
+    expect_near(Blocks(params, 80).vpre_v, 0.5 + 0.1 * 120 / 165, 1e-12, "linear in temperature");
+    expect_throw([&] { params.at_temp("vpre_v", 27); }, "not one of temps_c", "27 C is not characterised");
 }
 
 // A file characterised at one temperature serves that temperature alone
@@ -597,6 +613,7 @@ const Test tests[] = {
     {"params_tables", params_tables},
     {"params_loop_only", params_loop_only},
     {"tables_one_temperature", tables_one_temperature},
+    {"tables_two_temperatures", tables_two_temperatures},
     {"tables_interpolate", tables_interpolate},
     {"filter_exact", filter_exact},
     {"mash_pattern", mash_pattern},
