@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Block characterisation at three temperatures, then the model's rows
+# Block characterisation at -40 C, the corner's temperature and 125 C, then the model's rows
 source benches/lib.sh
 for part in place ring blocks tank peakdet; do source "$root/benches/model/$part.sh"; done
 
@@ -12,9 +12,9 @@ band_settle_ns=10
 ring_edges=8
 tank_bank_limit_pct=0.3
 corner_temp=$SIGNOFF_TEMP
-middle=$corner_temp
-(( corner_temp == -40 || corner_temp == 125 )) && middle=27
-temps=(-40 "$middle" 125)
+temps=(-40 "$corner_temp" 125)
+# A corner at an end of the range needs the two ends alone, and the model takes a line between them.
+(( corner_temp == -40 || corner_temp == 125 )) && temps=(-40 125)
 parts=all
 # Loop bench's set: ring, pump, filter and PFD at the corner's temperature
 if [ -n "${AMELOK_PARAMS_ONLY:-}" ]; then
@@ -256,12 +256,10 @@ if (( ${#order[@]} == 1 )); then
   finish_round
 else
   launch ring "${order[0]}"
-  launch blocks "${order[1]}"
-  launch blocks "${order[2]}"
+  for temp in "${order[@]:1}"; do launch blocks "$temp"; done
   finish_round
   launch blocks "${order[0]}"
-  launch ring "${order[1]}"
-  launch ring "${order[2]}"
+  for temp in "${order[@]:1}"; do launch ring "$temp"; done
   finish_round
 fi
 

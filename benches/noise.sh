@@ -94,7 +94,7 @@ noise_edge() {
     echo "vsrc src 0 pulse(0 {vdd} 0.5n 50p 50p 1n 10n)"
     echo "rsrc src $input 50"
     echo "$circuit"
-    echo ".tran 2p 3n"
+    echo ".tran 5p 3n"
     echo ".control"
     echo "run"
     echo "meas tran t50 when v(out)={0.5*vdd} rise=1"
