@@ -1,7 +1,7 @@
 Block characterisation for the model
 ====================================
 
-The model bench (``benches/model.sh``, bench ``model``) measures every block that the model needs at the run's corner and writes the model's parameter file, ``params.txt``, in its run folder. Each block is simulated through the corner's header and netlist at -40 C, at the corner's own temperature and at 125 C, in the same run. Every deck sets its own ``.temp`` after the header, and the logs' "Doing analysis at TEMP" lines show which temperature held. At a corner whose own temperature is one of the ends (slow at 125 C, fast at -40 C) the middle temperature is 27 C. The decks are written by the functions in ``benches/model/``, and their instances take their port lists from the netlist's own subcircuit lines, so a block that gains a port still fits. Every deck shunts each node with 1e12 ohm (``.options rshunt``), because the PFD deck found no operating point at the slow corner and -40 C without it.
+The model bench (``benches/model.sh``, bench ``model``) measures every block that the model needs at the run's corner and writes the model's parameter file, ``params.txt``, in its run folder. Each block is simulated through the corner's header and netlist at -40 C, at the corner's own temperature and at 125 C, in the same run. Every deck sets its own ``.temp`` after the header, and the logs' "Doing analysis at TEMP" lines show which temperature held. At a corner whose own temperature is one of the ends (slow at 125 C, fast at -40 C) the blocks are simulated at -40 and 125 C alone, and the model takes a straight line between them. The decks are written by the functions in ``benches/model/``, and their instances take their port lists from the netlist's own subcircuit lines, so a block that gains a port still fits. Every deck shunts each node with 1e12 ohm (``.options rshunt``), because the PFD deck found no operating point at the slow corner and -40 C without it.
 
 At tt the bench then runs the jitter part (``benches/noise.sh``), which appends the ``noise_*`` entries, and at every corner it runs ``amelok-model rows`` on the file and passes its figures through.
 
@@ -71,7 +71,7 @@ The output buffer is replaced in the tank's transients by a series R and C on ea
 Checks
 ------
 
-The bench prints these figures next to the parameter file, each as the worst case over the three temperatures.
+The bench prints these figures next to the parameter file, each as the worst case over its temperatures.
 
 ============================ ========================================================================
 Figure                       Meaning
@@ -117,6 +117,25 @@ Run time
 --------
 
 The bench prints its own CPU time as ``bench_cpu_minutes``, the jitter part and the model included. Most of it goes to the tank's chirp, about a third of the characterisation, then the ring decks, the peak detector's deck and, at tt, the jitter part's kick run.
+
+The table gives each deck's CPU seconds and time points in ``signoff sim signoff/amelok.toml model --corner tt`` on commit 4c62356. Each ngspice run was timed by ``/usr/bin/time``, at most two of the bench's simulations ran at once, and other work shared the machine. The bench took 7.97 CPU minutes: 384 s of characterisation (``characterise_cpu_s``), about 84 s of the jitter part and 10 s of the model.
+
+========================================== ======================= ============================================
+Deck                                       CPU s at -40, 27, 125 C Time points of each run
+========================================== ======================= ============================================
+Tank chirp, then the check code at 1.6 GHz 47.5, 45.5, 45.7        8,940 (110 ns) and 1,306 (16 ns)
+Ring staircase                             29.7, 29.2, 24.3        5,509, 5,459 and 5,134 (183 to 186 ns)
+Peak detector                              16.8, 16.7, 17.6        1,352 (40 ns, 13 detectors)
+Tank ring-downs, centre and far code       10.2, 8.9, 8.6          980 and 980 (12 ns each)
+Pump sweeps, filter and buffer AC          10.5, 8.5, 8.0          10 DC sweeps of 5 points, 142 AC points
+PFD                                        7.5, 7.8, 8.2           3,304 to 3,316 (64 ns)
+Window comparator                          7.3, 6.4, 7.4           3,095 to 3,102 (750 ns)
+Tank AC resonance                          3.0, 2.1, 2.2           3 codes of 181 points
+Bias start                                 1.2 at 27 C             625 (600 ns)
+Jitter part, ring kicks                    67.2 at 27 C            13,847 (128 ns, two ring copies)
+Jitter part, reference and divider edges   14.1 at 27 C            1,501 a transient (2 ps steps), then .noise
+Jitter part, other .noise decks            1.4 at 27 C             ring at 24 bias points, V-to-I, pump, filter
+========================================== ======================= ============================================
 
 The ring decks count 8 rising edges a window, the tank's ring-downs last 12 ns and the jitter part kicks the ring 16 times. In a first cut the ring windows went from 31 edges to 16, the ring-downs from 14 to 12 ns and the kicks from 24 to 20, which the table below compares. Both versions were run with ``signoff sim signoff/amelok.toml model --corner C`` on the schematic, in a copy whose characterisation ran its jobs one at a time, so that no other deck of the bench shared the machine. Other work did, and in the fast runs the decks that did not change took 18 % longer in the second run than in the first.
 
@@ -293,4 +312,32 @@ The three samples took 4.99, 4.23 and 3.24 CPU minutes, but the machine's load f
 Model bench
 ~~~~~~~~~~~
 
-At tt (``signoff sim`` on commit 4837ca3, 9.44 CPU minutes) the characterisation took 459 CPU seconds, the jitter part about 95 and the model 12. Of the characterisation, by each deck's share of the logs' elapsed times, the tank chirps took about 145 s over the three temperatures, the ring staircases 117, the peak detector 56, the pump, filter and buffer deck 46, the PFD 36, the window comparator 27, the ring-downs 26 and the AC resonances 7. Each of these has been cut before (above), and what is left is set by a figure. The chirp's length follows from its rate, which may not rise (45 % a 100 ns narrowed the lock width), and its span of +-15 % with 3 % to spare, which the codes' own detunings (-6.8 to +9.7 % at tt) and the lock range at 125 C need. The middle temperature at slow and fast cannot go either, since the model takes its entries at exactly one or three temperatures. No cut was made, and the bench stays above its share.
+At tt (``signoff sim`` on commit 4837ca3, 9.44 CPU minutes) the characterisation took 459 CPU seconds, the jitter part about 95 and the model 12. Of the characterisation, by each deck's share of the logs' elapsed times, the tank chirps took about 145 s over the three temperatures, the ring staircases 117, the peak detector 56, the pump, filter and buffer deck 46, the PFD 36, the window comparator 27, the ring-downs 26 and the AC resonances 7. Each of these has been cut before (above), and what is left is set by a figure. The chirp's length follows from its rate, which may not rise (45 % a 100 ns narrowed the lock width), and its span of +-15 % with 3 % to spare, which the codes' own detunings (-6.8 to +9.7 % at tt) and the lock range at 125 C need. The middle temperature at slow and fast was kept then, since the model took its entries at exactly one or three temperatures, and no cut was made.
+
+In the CI run of commit 928dec2 the bench took 11.90, 9.74 and 9.41 CPU minutes at tt, slow and fast, 31.1 in all against its share of 21. Slow and fast now characterise at -40 and 125 C alone. Their own temperature is one of the ends, so these are the plan's temperatures there, and 27 C was only there to give the model a parabola. The model now takes a straight line between two temperatures (the model document). At those corners every row is taken at the corner's own temperature, except the ramps, which start cold at -40 C and pass through 27 C on the line. Dropping the 27 C entries from the slow and fast runs' files left every row figure unchanged to the last printed digit, and the cut bench wrote the same -40 and 125 C entries as the full one. At tt all three temperatures stay, since 27 C is the corner's own. The jitter part's edge decks now step by 5 ps instead of 2 ps, which gave the same slope and edge time to five digits.
+
+The runs are ``signoff sim signoff/amelok.toml model --corner C`` on commit 4c62356 and on commit 35c4800, with at most two simulations of the bench at once and other work on the machine.
+
+=============================== ======================= ======================= =======================
+Figure                          tt                      slow                    fast
+=============================== ======================= ======================= =======================
+bench_cpu_minutes               7.97 to 8.55            7.27 to 4.74            6.90 to 4.65
+characterise_cpu_s              384 to 425              426 to 274              402 to 268
+Temperatures (C)                -40, 27, 125            -40, 27, 125 to         -40, 27, 125 to
+                                                        -40, 125                -40, 125
+loop_bandwidth (MHz)            2.000022, unchanged     1.742691, unchanged     2.334828, unchanged
+loop_peaking (dB)               0.797982, unchanged     0.756629, unchanged     0.837526, unchanged
+cold_start (us)                 25.65, unchanged        25.65, unchanged        25.65, unchanged
+ramp_lock, ramp_band            0 and 0                 0 and 0                 0 and 0
+spread_depth (%)                0.500526, unchanged     0.501049, unchanged     0.500239, unchanged
+jitter (ps rms)                 11.0207, unchanged
+ramp_trim_moves (not a row)     31, unchanged           34, unchanged           30 to 33
+=============================== ======================= ======================= =======================
+
+Of the slow bench's CPU the chirps took 165.5 s before and 108.2 s after, the ring staircases 87.8 and 52.9 s and the peak detector 55.0 and 34.1 s, about two thirds each, as expected for two temperatures out of three. The trim moves of the fast ramp changed because the tank's free-running frequency is now a line in temperature.
+
+The CI run of commit 928dec2 took 1.49, 1.34 and 1.36 times the CPU of the first runs here at tt, slow and fast. At those ratios the cut bench would take about 6.4 CPU minutes at slow and 6.3 at fast in CI, and about 11.9 at tt, whose decks did not change, so about 24.6 in all against the share of 21. This is an estimate, and no CI run has been made with the cut.
+
+At tt the decks are the same as before, and the bench's CPU rose from 7.97 to 8.55 minutes because the run shared the machine with the fault run below. Its characterisation decks took 10 % longer than in the first run, and the edge decks took 3.9 CPU s instead of 6.0. The reference edge's entries moved by 4e-5 of their value, and the jitter figures did not move at the printed digits.
+
+With the filter's resistor a decade short (the planted fault lpf_resistor_decade, applied to a copy of commit 35c4800) the bench at tt fitted 1.835 kohm and gave 39.65 ps of random jitter against the row's 30 ps, so the jitter row still fails. loop_bandwidth (0.810 MHz) and loop_peaking (11.27 dB) failed too, in 8.06 CPU minutes.

@@ -213,6 +213,19 @@ The PFD deck stops at 64 ns, 5 ns after the last divider edge. With eight cycles
 
 The tank's AC resonance runs codes 0, 8 and 15. Against all sixteen codes run on commit 0871bb2 (signoff sim at tt and slow, three temperatures each) the line through codes 0 and 15 was off by at most 0.18 % (tt, -40 C, code 7) and 0.09 % at slow, and code 8 by at most 0.045 %.
 
+Slow and fast take -40 and 125 C alone. The model bench was first run on commit 4c62356 at each corner, with every ngspice run timed by ``/usr/bin/time`` and two simulations at most (``signoff sim``, other work on the machine). The first slow run stopped with a syntax error in ``benches/model.sh``, because the script was edited while it ran, and it was repeated from a copy of the commit. Dropping the 27 C entries from those runs' parameter files and running ``amelok-model rows`` on what was left gave every row figure of slow and fast to the last printed digit, and the loop gains at both ends too. Only ``ramp_trim_moves`` moved, from 30 to 33 at fast, and not at slow (34), since the tank's free-running frequency is now a line in temperature. The cut bench then wrote the -40 and 125 C entries of the first runs to the last digit.
+
+Tried on the tt run's decks and dropped, each deck run beside its original:
+
+- A fit to the kicked ring alone, with a cubic drift and a step at each kick, instead of the unkicked copy. On the kick run's record it read the kicks 1 to 15 up to 40 s/C (0.04 ps) away from the paired reading, mostly on the positive side, against an rms sensitivity of 417 s/C, and on the unkicked copy, which has no kicks, it read steps of up to 24 s/C. The copy cancels the edge-timing noise of the common time grid, so it stays, and with it half of the jitter part's CPU.
+- A 100 ps largest step in the PFD deck. It ran in 4.5 CPU s instead of 7.9 s, but the overlap read 514 ps instead of 454 ps.
+- trtol 14 in the ring staircase. It rejected no time points (951 before) and took 24.1 CPU s instead of 28.4 s, but band 0 read 0.19 % slower and the grid moved by up to 0.03 %.
+- reltol 2e-3 in the tank chirp deck (48.0 CPU s against 47.8 s) and a 3 ns largest step in the window comparator deck (2,873 time points against 3,102, 6.2 CPU s against 6.4 s, the same thresholds), which saved nothing.
+- The pump's sweeps held at 0.575 V for the codes whose other points no entry reads, with the failing first Newton attempt skipped (``noopiter``). The ratios agreed to 1e-7, but 7.9 CPU s against 8.5 s lies within the spread that the load gives a deck.
+- The edge decks' switching point found in three steps (10 mV, 0.2 mV, 5 uV) instead of two. It gave the same switching points and spectra and saved nothing, since the .noise sweep takes the time.
+
+Kept: the edge decks' transient at 5 ps instead of 2 ps, which gave the same slope and edge time to five digits (the reference's 2.39844e10 V/s and 30.008 ps against 2.39846e10 V/s and 30.009 ps, the divider's unchanged) in 1.0 and 3.3 CPU s instead of 1.9 and 5.1 s.
+
 Preset scripts
 ~~~~~~~~~~~~~~
 
