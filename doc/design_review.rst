@@ -241,7 +241,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - serious (flow_setup)
      - ckdiv at four ring periods less jitter, the divider's setup as an output delay on p, and the pipeline registers that served only the tight period dropped where the flow still meets.
      - flow bench: flow_setup, flow_hold, flow_drc.
-     - Partly built. The plan's first wording of the constraint (S4) took the divider's setup off the period, which was wrong. ckdiv is now constrained at 3.602 ns, four ring periods of band 0 at fast and -40 C less 66 ps of jitter, the divider's 1.006 ns setup is an output delay on p alone, and ABC's delay target is 3600 ps. With the logic before the lean rework the flow bench meets flow_setup (+0.394 ns at slow, +1.862 ns at fast), flow_hold (+0.065 ns) and flow_drc (0) on commit 739e337. The lean logic, which drops the spread's two pipeline registers, misses setup at slow by 1.136 ns in the spread profile's ratio update (commit d1f103e, hold +0.083 ns, no violations), so flow_setup stands in the pending list with that figure.
+     - Built. The plan's first wording of the constraint (S4) took the divider's setup off the period, which was wrong. ckdiv is now constrained at 3.602 ns, four ring periods of band 0 at fast and -40 C less 66 ps of jitter, the divider's 1.006 ns setup is an output delay on p alone, and ABC's delay target is 3600 ps. The spread's two pipeline registers that served only the old period are gone. The lean logic as merged meets flow_setup (+0.145 ns at slow, +1.761 ns at fast), flow_hold (+0.075 ns) and flow_drc (0) in the flow bench on commit a2c6fbf (doc/logic.rst, Flow). An early lean state missed setup at slow by 1.136 ns at a negated step ahead of the spread's adder (commit d1f103e), and the adder now takes the step's sign as a carry in.
    * - T4
      - The logic's tests miss a factor and a sign. Every band given icp code 4 passes the Icarus test and the model's cold start. An up-spread is caught by one count of a window that depends on where the sweep falls, and the model's depth test is blind to the sign. The cause of ``tank_out_of_reach`` is computed and never checked.
      - major

@@ -243,26 +243,26 @@ The cells run without delays. Icarus 13 splits the escaped instance names of the
 Results
 ~~~~~~~
 
-The two runs below are ``signoff sim signoff/amelok.toml flow --corner tt``, on the logic before the lean rework (commit 739e337) and on the lean logic (commit d1f103e).
+The runs below are ``signoff sim signoff/amelok.toml flow --corner tt``, on the logic before the lean rework (commit 739e337), on an early state of the lean logic (commit d1f103e) and on the lean logic as merged (commit a2c6fbf). The bench's CPU minutes were taken beside other work on the machine.
 
-=============================== ============= ============= =========================================
-Figure                          739e337       d1f103e       Limit
-=============================== ============= ============= =========================================
-violations after routing        0             0             0 (flow_drc)
-setup slack, slow (ns)          +0.394        -1.136        at least 0 (flow_setup)
-setup slack, fast (ns)          +1.862        +1.681        at least 0 (flow_setup)
-hold slack, slow (ns)           +0.154        +0.125        at least 0 (flow_hold)
-hold slack, fast (ns)           +0.065        +0.083        at least 0 (flow_hold)
-cells (fillers left out)        8,366         6,947
-flip-flops                      1,046         599
-core area (um2)                 297,591       206,842
-power in LOCKED (mW)            9.54          2.71          at most 3 (logic_power)
-vectorless power (mW)           20.5          10.7
-LOCKED after reset (us)         25.695        25.055
-bench CPU (minutes)             22.26         19.56
-=============================== ============= ============= =========================================
+=============================== ============= ============= ============= =========================================
+Figure                          739e337       d1f103e       a2c6fbf       Limit
+=============================== ============= ============= ============= =========================================
+violations after routing        0             0             0             0 (flow_drc)
+setup slack, slow (ns)          +0.394        -1.136        +0.145        at least 0 (flow_setup)
+setup slack, fast (ns)          +1.862        +1.681        +1.761        at least 0 (flow_setup)
+hold slack, slow (ns)           +0.154        +0.125        +0.138        at least 0 (flow_hold)
+hold slack, fast (ns)           +0.065        +0.083        +0.075        at least 0 (flow_hold)
+cells (fillers left out)        8,366         6,947         6,461
+flip-flops                      1,046         599           600
+core area (um2)                 297,591       206,842       202,740
+power in LOCKED (mW)            9.54          2.71          2.72          at most 3 (logic_power)
+vectorless power (mW)           20.5          10.7          11.0
+LOCKED after reset (us)         25.695        25.055        25.145
+bench CPU (minutes)             22.26         19.56         24.45
+=============================== ============= ============= ============= =========================================
 
-The lean logic misses setup at slow in the spread profile's ratio update. The path runs from ckdiv's copy of the ratio (``ratio_cross.word_dst``) through about 14 levels of selection logic and the profile's adder into ``divider_modulus.profile.ratio``, 5.35 ns against 4.22 ns. Synthesis prints an ABC failure (return code 134) for the top module with either logic. ABC writes its mapped result and then stops on an assertion in the ``&verify`` step that follows, so the top module's mapping is used but not checked by ABC.
+The early lean state missed setup at slow by 1.136 ns in the spread profile's ratio update, where the step was negated ahead of the adder. The merged logic forms the update in one adder with a carry in (``rtl/spread.sv``) and meets setup at both corners. Synthesis prints an ABC failure (return code 134) for the top module with either logic. ABC writes its mapped result and then stops on an assertion in the ``&verify`` step that follows, so the top module's mapping is used but not checked by ABC.
 
 Tests
 -----
