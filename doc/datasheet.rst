@@ -92,7 +92,7 @@ The logic is RTL for the kit's standard cells. It goes through the kit's stock O
 Registers
 ---------
 
-The bus is synchronous on REF. A write takes effect at the REF edge with ``reg_we`` high, and ``reg_rdata`` follows ``reg_addr`` without a clock. Writing any value to a counter clears it, and the counters saturate at 65,535. Unused addresses read 0.
+The bus is synchronous on REF. A write takes effect at the REF edge with ``reg_we`` high, and ``reg_rdata`` follows ``reg_addr`` without a clock. Writing any value to a counter clears it, and the counters are 8 bits wide and saturate at 255. Unused addresses read 0.
 
 .. list-table::
    :header-rows: 1
@@ -506,21 +506,26 @@ The output buffer's duty cycle at 1.6 GHz is 48.3 % at tt, 47.0 % at slow and 48
 Logic flow
 ~~~~~~~~~~
 
-The flow bench takes the logic through the kit's stock OpenROAD flow by one script and reports the violations after detailed routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate. These are the flow_drc, flow_setup and flow_hold rows under Results. The bench also prints the cell count, the core area and the power, which ``make flow`` on commit ab57c0c gave as follows.
+The flow bench takes the logic through the kit's stock OpenROAD flow by one script and reports the violations after detailed routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate. These are the flow_drc, flow_setup and flow_hold rows under Results. The bench also prints the logic's power in LOCKED with the spread on (the logic_power row), the flow's vectorless estimate, the cell and flip-flop counts and the core area. ``signoff sim`` of the flow bench at tt on commit a2c6fbf gave the following.
 
-=========================== ==================================
-Figure                      Value
-=========================== ==================================
-Cells (fillers left out)    8,844
-Core area (um2)             297,591 (135,717 in cells)
-Power (mW)                  21.1
-=========================== ==================================
+=============================== ==================================
+Figure                          Value
+=============================== ==================================
+Setup slack, slow / fast (ns)   +0.145 / +1.761
+Hold slack, slow / fast (ns)    +0.138 / +0.075
+Violations after routing        0
+Cells (fillers left out)        6,461
+Flip-flops                      600, 206 of them clocked in LOCKED
+Core area (um2)                 202,740 (91,598 in cells)
+Power in LOCKED (mW)            2.72
+Vectorless estimate (mW)        11.0
+=============================== ==================================
 
-REF is constrained at 10 ns and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). ckdiv is constrained at 2.596 ns, four periods of band 0 at the window's centre at fast and -40 C (1.0904 GHz) less 66 ps of jitter and less the divider's 1.006 ns setup time on ``p[3:0]``. That last subtraction is wrong (design review T3). The setup binds only ``p[3:0]``, so it must be an output delay on ``p`` alone and the period 3.602 ns. As built, every register path on ckdiv is timed 1.006 ns too tight, and the fix stands in the pending list as review-T3. Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules.
+REF is constrained at 10 ns and cktank at 8.265 ns (the fastest tank code pulled to the top of its lock range, divided by 16, less jitter). ckdiv is constrained at 3.602 ns, four periods of band 0 at the window's centre at fast and -40 C (1.0904 GHz) less 66 ps of jitter. The divider's 1.006 ns setup on ``p[3:0]`` is an output delay on ``p`` alone, since only ``p`` goes to the divider. Each crossing is bounded by a maximum delay on exactly its own paths. Slack is read on the routed block with one corner's Liberty loaded at a time, with a fresh extraction and a 5 % derate. The adders are synthesised as Kogge-Stone modules.
 
-In the run of commit ab57c0c setup was missed by 0.22 ns at slow (+1.47 ns at fast) in the spread's offset update, a 24-bit add or subtract with saturation in one period of the fastest ckdiv at the slow corner, and hold was met by 0.095 ns. By the design review's estimate the failing path has about +0.79 ns against the right constraint. The power assumes the typical Liberty, every clock at 100 MHz and inputs toggling at 10 % of REF, and about a quarter of it is the clock power of the 977 flip-flops, which run whether or not calibration is active. Clock gating of the idle parts has not been done. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
+The power in LOCKED comes from a gate-level Icarus run of the routed netlist with the kit's cell models, from reset through calibration and 20 us of LOCKED with the spread on, every clock at its locked rate, read by OpenSTA at typical (the logic document, Flow). The cells run without delays, so glitches are not counted. Every group that only calibration or the bus uses sits behind the kit's clock gate, so 206 of the 600 flip-flops are clocked in LOCKED. The vectorless estimate assumes every clock at 100 MHz and inputs toggling at 10 % of REF. The flow's own ``make lvs`` fails as installed and is left out, and no DRC of the GDS beyond the router's was run.
 
-With two threads and the stock settings the flow bench took 21.0 and 23.7 CPU minutes and 11.9 and 13.3 minutes of wall time in two runs at commit ca70ddc, and 21.8 CPU minutes in the CI run of commit a1175fc. About two thirds of it is detailed routing, which needs five passes to reach zero violations. The settings that were tried to shorten it, none of which is kept, are in the history document.
+About two thirds of the flow bench's CPU is detailed routing, which needs several passes to reach zero violations. The settings that were tried to shorten it, none of which is kept, are in the history document.
 
 Reference spur
 ~~~~~~~~~~~~~~
@@ -532,7 +537,7 @@ Power
 
 The IP's power is the analog part's plus the logic's. The analog part's is the power row under Results, which holds at tt and is printed at every corner. It is the mean supply power of the whole transistor deck in the loop bench's lead step run from 100 ns to its end, with the 300 fF load on clkout, and it covers the top level's vdd alone. The kit's reference buffer is outside it.
 
-The logic's power is the logic_power row, at most 3 mW at typical in LOCKED with the spread on and every clock at its locked rate, from a gate-level activity file of that state after clock-tree synthesis. That row is open and stands in the pending list, because the lean logic with its clock gates and the flow bench's activity-based power are not built yet (design review T1). What exists now is the flow's vectorless estimate of 21.1 mW at typical (``make flow`` on commit ab57c0c, every clock at 100 MHz and inputs toggling at 10 % of REF, see Logic flow above). It is more than the analog part, because the 977 flip-flops of that logic are clocked all the time. Until the row is met, the IP's power at typical is the power row plus 21.1 mW.
+The logic's power is the logic_power row, at most 3 mW at typical in LOCKED with the spread on and every clock at its locked rate, from a gate-level activity file of that state after clock-tree synthesis (Logic flow above). It is 2.72 mW in the flow bench's run on commit a2c6fbf. With the analog part's power row, 5.98 mW at tt in the CI run of commit 928dec2, the IP draws about 8.7 mW at typical against the specification's 18 mW.
 
 By block at tt:
 
@@ -549,6 +554,7 @@ peak detector                  0.04       combiner bench at tt, schematic
 window comparator              0.04       vcmon bench at tt, schematic
 divider                        0.04       divider bench (mmd) at tt, schematic
 PFD, pump and filter           about 0.15 the loop bench's total less the blocks above
+logic, LOCKED with the spread  2.72       flow bench at tt on commit a2c6fbf, routed netlist, gate level
 ============================== ========== ============================================================
 
 The block figures are ``signoff sim`` runs of each block's own bench, made while designing and not repeated in CI. The ring, V-to-I, ring buffer, bias, window comparator and divider figures date from the first version of those blocks, which has not changed since. The combiner bench's run is ``build/signoff/layout-combiner``, described in the layout document.
