@@ -617,15 +617,6 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Check
      - Status
      - Reason
-   * - flow_setup
-     - pending, unmet
-     - The routed logic misses setup at the slow corner by 0.22 ns in the spread's offset update (``make flow`` on commit ab57c0c, Logic flow), against a ckdiv constraint that is itself 1.006 ns too tight. Four attempts on the logic are listed in ``signoff/pending``, and the next step is the constraint of design review T3.
-   * - logic_power
-     - pending, unmet
-     - The specification's 3 mW at typical in LOCKED with the spread on needs the lean logic with clock gates and a gate-level activity file after clock-tree synthesis, neither of which is built (design review T1). The flow's vectorless estimate is 21.1 mW (``make flow`` on commit ab57c0c).
-   * - ckdiv timing constraint (review T3)
-     - pending, too tight
-     - The constraint takes the divider's 1.006 ns setup on ``p[3:0]`` off the ckdiv period. The setup must be an output delay on ``p`` alone, with the period at four ring periods less jitter (Logic flow).
    * - CI time
      - pending (ci-time), not yet measured
      - CI must take at most 60 minutes on eight cores and its benches at most 165 CPU minutes as the developers' machine measures them (design review X3 to X5). The CI run of commit a1175fc took 72 minutes and 186 CPU minutes on eight cores, 182.6 of them in the benches, with the combiner's configuration after the chip's. ``.ci/run`` now runs the combiner's configuration beside the chip's from the start on any number of cores, sets the simulations in flight by a pool of slots, and prints the CPU minutes of every part, reconciled with its total, and each bench against its share. In the CI run of commit 928dec2 CI was green in 38.2 minutes and 213.3 CPU minutes on eight cores, and the benches took 209.5 CPU minutes against 172 (165 once the lean logic brings the flow to its share), so the CPU bound is not met. Every bench was above its share there: loop 74.8 against 60, model 31.1 against 21, flow with logic 25.7 against 22, faults 21.1 against 16, swing 23.7 against 20, range 15.6 against 14, spur 13.6 against 12 and pump 4.0 against 3. The same benches took 12 to 21 % less in ``signoff sim``. A run with five simulation slots instead of seven (commit e532517) took 51.9 minutes and 229.6 bench CPU minutes with every deck slower, so the pool stays at seven. The ``ci-time`` row of ``signoff/pending`` holds these figures. The history document gives the earlier CI runs.
@@ -691,13 +682,7 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - The spread runs only in the model. The 33.3 MHz spur is taken with the spread off, and the dither does not lower it.
    * - Block powers
      - not in CI
-     - The power by block comes from design runs of the block benches, and the logic's power from the flow at typical with an assumed activity (every clock at 100 MHz, inputs at 10 % of REF), until logic_power is built.
-   * - Relock with a held tank code (review T2)
-     - pending, not built
-     - A tank that beats 1 to 2 % off three times the ring after lock can hold ``locked`` and the output enable high about half the time, because relock checks the tank over shorter windows than LOCKED does. The relock rules and their logic bench cases are not built.
-   * - Tests of the pump-code table and the spread's sign (review T4)
-     - pending, not built
-     - The Icarus test and the model's cold start pass with every band given pump code 4, and the model's depth test cannot see an up-spread. The checks and the two mutations that must fail them are not built.
+     - The power by block comes from design runs of the block benches. The logic's comes from the flow bench, which CI runs.
    * - Combiner tail at 125 C (review T10)
      - pending, unmet
      - The tail's saturation margin is -101.5 mV at slow, -89.0 mV at tt and -74.9 mV at fast at 125 C (swing bench, CI run of commit aa17a2b), so the tail is not a current source there. The swing rows still hold.
