@@ -381,7 +381,7 @@ Two reviews read the design as landed at commit c46649f side by side. One took t
      - serious (sign-off)
      - A key for each unbuilt part, a row for each open review case with its figure, T3 in place of S4, and flow_setup's next step from T3.
      - the pending list, which CI prints; read at review.
-     - Built. The pending list has keys for the centre-spread mode (the logic, the model's figures, the mode-change cases and its four rows) and for the second output divider (the cell, its bench, the logic's fields, its load on the tank and its two rows). It has rows review-T2, review-T4, review-T10 and review-T11 with the review's figures and the project's latest, review-T3 in place of review-S4, and flow_setup's next step is T3's constraint. The S4 row above now says that its first wording was the fault. The six step-run rows left the list once the loop bench met them at every corner, and review-W6 once the release sign-off had run (W6). The list now also has a ci-time row for the model, swing and spur benches, which stay above their CPU shares (the characterisation document, CPU shares).
+     - Built. The pending list has keys for the centre-spread mode (the logic, the model's figures, the mode-change cases and its four rows) and for the second output divider (the cell, its bench, the logic's fields, its load on the tank and its two rows). It had rows review-T2, review-T4, review-T10 and review-T11 with the review's figures and the project's latest, and review-T3 in place of review-S4, with flow_setup's next step from T3's constraint. review-T2, review-T3, review-T4, flow_setup and logic_power have since left it, as built and met (rows T1 to T4 above); review-T10 and review-T11 stay. The S4 row above now says that its first wording was the fault. The six step-run rows left the list once the loop bench met them at every corner, and review-W6 once the release sign-off had run (W6). The list now also has a ci-time row for the model, swing and spur benches, which stay above their CPU shares (the characterisation document, CPU shares).
    * - W4
      - Measurement steps written in awk inside the loop bench have no tests. The worst of the four agreement scores gives 0.0000 when one score is nan, so the row passes, and the zero-node change and the correction are untested.
      - serious (a passing row from a broken figure)

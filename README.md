@@ -97,7 +97,7 @@ Two commands do the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make loop` | builds the tools, the logic, the model and the combiner core's layout, runs the loop bench at tt (the closed loop) and writes `doc/lock_transient.png` and `doc/step_runs.png` |
-| `make test` | builds everything from source and runs the tests that CI calls: the measurement, model, jitter and characterisation tests, the logic's testbenches, its reset test, lint and synthesis, the layout's LVS wrapper, the flow's and the results' readers |
+| `make test` | builds everything from source and runs the tests that CI calls: the measurement, model, jitter and characterisation tests, the logic's testbenches, its reset test, lint and synthesis, the two mutations of the logic that its tests must catch (`make mutation-test`), the layout's LVS wrapper, the flow's and the results' readers |
 
 `CORNER=slow` or `CORNER=fast` runs a bench target at another corner.
 
