@@ -3,6 +3,8 @@
 mode=${1:-split}
 
 # Preset tank code, printed as 'code swing_mv runs lowest highest'
+# The verdict reads 15 to 40 ns. Its drift over a window is never larger than over a longer one
+# from the same start, so a code that followed over 15 to 50 ns still follows.
 tank_verdict_limit=3
 preset_tank_code() {
   local band=$1 vc=$2 f_out prediction nearest lowest highest code runs result verdict swing side=
@@ -14,7 +16,7 @@ preset_tank_code() {
   code=$nearest
   ring_state "$band" "$vc"
   for ((runs = 1; runs <= tank_verdict_limit; runs++)); do
-    result=$(tank_verdict "tank_code$code" "$band" "$vc" "$code" 50 15 50 16)
+    result=$(tank_verdict "tank_code$code" "$band" "$vc" "$code" 40 15 40 12)
     echo "tank_code$code $result" >> tank_codes.txt
     read -r verdict _ _ swing _ <<< "$result"
     [[ "$swing" =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "preset_tank_code: garbled verdict for code $code: '$result'" >&2; exit 1; }
@@ -73,6 +75,75 @@ test_preset_tank_code() {
   echo "test_preset_tank_code: pass"
 }
 
+
+# Nearest band at 0.575 V from band 16 and a line through the counts
+# The ring's period is close to linear in the band code (about 2.7 % of it a band at tt), so each
+# run is placed where the line through the last two counts meets the target. The pair of
+# neighbouring bands around the target, and so the band, are those of the binary search whenever
+# the frequency falls with the code.
+band_period_step=0.027
+find_band_near() {
+  local below=-1 above=32 band=16 last= low high f f_last next
+  while (( above - below > 1 )); do
+    f=$(ring_again "band_$band" "$band")
+    awk -v f="$f" 'BEGIN { exit !(f ~ /^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/ && f > 0) }' ||
+      { echo "find_band_near: band $band counts '$f'" >&2; return 1; }
+    if awk -v f="$f" -v t="$ring_target_hz" 'BEGIN { exit !(f > t) }'; then below=$band; else above=$band; fi
+    (( above - below > 1 )) || break
+    next=$(awk -v b="$band" -v f="$f" -v a="$last" -v g="${f_last:-}" -v t="$ring_target_hz" -v s=$band_period_step \
+      -v low="$below" -v high="$above" 'BEGIN {
+        step = (a != "" && a != b) ? (1 / f - 1 / g) / (b - a) : s / f
+        if (!(step > 0)) step = s / f
+        k = b + (1 / t - 1 / f) / step
+        k = (k < 0) ? int(k - 0.5) : int(k + 0.5)
+        if (k <= low) k = low + 1
+        if (k >= high) k = high - 1
+        print k }')
+    last=$band; f_last=$f; band=$next
+  done
+  if (( below < 0 )); then low=0; elif (( above > 31 )); then low=30; else low=$below; fi
+  high=$((low + 1))
+  awk -v a="$(ring_again "band_$low" "$low")" -v b="$(ring_again "band_$high" "$high")" -v t="$ring_target_hz" \
+    -v la="$low" -v lb="$high" 'function abs(x) { return x < 0 ? -x : x } BEGIN { print (abs(a - t) <= abs(b - t)) ? la : lb }'
+}
+
+# Band search on set counts, against the binary search
+test_find_band_near() {
+  local dir target got want runs check_runs failures=0
+  dir=$(mktemp -d)
+  trap 'rm -rf "$dir"' RETURN
+  # ring with a period of 1.40 ns + 0.051 ns a band, and a bent one
+  ring_run() {
+    local band=$3
+    awk -v b="$band" -v bend="$bend" 'BEGIN { p = 1.40e-9 + 0.051e-9 * b + bend * 0.004e-9 * b * b; printf "%.0f\n", 1 / p }' |
+      tee "$1.fring"
+    echo "$band" >> runs.txt
+  }
+  for bend in 0 1; do
+    for target in 720e6 700e6 533.333e6 533.9e6 450e6 370e6 300e6 800e6; do
+      ring_target_hz=$target
+      want=$(cd "$dir" && rm -f band_*.fring runs.txt && find_band)
+      got=$(cd "$dir" && rm -f band_*.fring runs.txt && find_band_near)
+      runs=$(sort -u "$dir/runs.txt" | wc -l)
+      [ "$got" = "$want" ] || { echo "test_find_band_near: target $target (bend $bend) gave band '$got', the binary search $want" >&2; failures=$((failures + 1)); }
+      (( runs <= 5 )) || { echo "test_find_band_near: target $target (bend $bend) took $runs runs" >&2; failures=$((failures + 1)); }
+    done
+  done
+
+  # a target that lies between bands 16 and 17 needs only those two
+  bend=0
+  ring_target_hz=$(awk 'BEGIN { printf "%.6e", 1 / (1.40e-9 + 0.051e-9 * 16.4) }')
+  got=$(cd "$dir" && rm -f band_*.fring runs.txt && find_band_near)
+  check_runs=$(sort -u "$dir/runs.txt" | tr '\n' ' ')
+  [ "$got $check_runs" = "16 16 17 " ] || { echo "test_find_band_near: a target at band 16.4 gave '$got' after runs $check_runs" >&2; failures=$((failures + 1)); }
+
+  ring_run() { echo "garbled" | tee "$1.fring"; }
+  if (cd "$dir" && rm -f band_*.fring && find_band_near) > /dev/null 2>&1; then
+    echo "test_find_band_near: a garbled count passed" >&2; failures=$((failures + 1))
+  fi
+  (( failures == 0 )) || exit 1
+  echo "test_find_band_near: pass"
+}
 
 # MASH start inside its cycle
 mash_start_cycles=12
@@ -204,6 +275,183 @@ settle_state() {
        END { if (n < 20) { print "settle_state: only " n " nodes mapped from " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
 }
 
+# ngspice in a subshell of its own, whose children's times are then that run's CPU: timed_spice NAME
+# ngspice's own analysis time follows the wall clock on a loaded machine (the lead deck took 310 s
+# by it and 258 s of CPU), and the bench's shell also reaps background jobs at any time.
+timed_spice() {
+  ( spice "$1"; times > "$1.times" ) || exit 1
+}
+
+# Run cost of one deck from its rusage and its times: run_cost LOG TAG
+# Time points and Newton iterations do not move with the machine's load, so each deck's line
+# also goes into run_costs.txt for the bench's totals.
+run_cost() {
+  local log=$1 tag=$2 cost minutes points iterations
+  cost=$(awk '
+    function note(key, text) {
+      if (key in found || text !~ /^[0-9]+$/) bad = bad " " key
+      found[key] = text
+    }
+    function seconds(text, part) {
+      if (text !~ /^[0-9]+m[0-9]+(\.[0-9]+)?s$/) { bad = bad " times"; return 0 }
+      split(text, part, "m"); sub(/s$/, "", part[2]); return part[1] * 60 + part[2]
+    }
+    FILENAME == ARGV[2] { if (FNR == 2) { cpu = seconds($1) + seconds($2); timed = (NF == 2) }; next }
+    /^Transient timepoints =/ { note("points", $NF) }
+    /^Total iterations =/ { note("iterations", $NF) }
+    END {
+      if (!("points" in found) || !("iterations" in found) || !timed || bad != "") {
+        print "run_cost: no single readable time point and iteration count in " ARGV[1] ", or no times in " ARGV[2] > "/dev/stderr"; exit 1 }
+      printf "%.4f %d %d\n", cpu / 60, found["points"], found["iterations"] }' "$log" "${log%.log}.times") || return 1
+  read -r minutes points iterations <<< "$cost"
+  echo "${tag:-loop} $cost" >> run_costs.txt
+  printf "%scpu_minutes = %.2f\n%stime_steps = %d\n%snewton_iterations = %d\n" "$tag" "$minutes" "$tag" "$points" "$tag" "$iterations"
+}
+
+# Totals of the decks that run_cost has read
+cost_totals() {
+  awk 'NF != 4 || $2 !~ /^[0-9]+(\.[0-9]+)?$/ || $3 !~ /^[0-9]+$/ || $4 !~ /^[0-9]+$/ {
+         print "cost_totals: garbled line " FNR " of " FILENAME > "/dev/stderr"; bad = 1; exit }
+       { minutes += $2; points += $3; iterations += $4; decks++ }
+       END { if (bad) exit 1
+             if (decks == 0) { print "cost_totals: no deck in " FILENAME > "/dev/stderr"; exit 1 }
+             printf "deck_cpu_minutes = %.2f\nbench_time_steps = %d\nbench_newton_iterations = %d\n", minutes, points, iterations }' run_costs.txt
+}
+
+# Devices by block of a flattened deck: deck_devices DECK [INSTANCE]
+# Prints 'block transistors kit_devices passives' for each block of INSTANCE (xdut), one line for
+# its own devices and one 'bench' line for the rest of the deck. Kit devices are leaves, since
+# .lib sections are not read, and a second definition of a subcircuit is ignored as in ngspice.
+deck_devices() {
+  local deck=$1 top=${2:-xdut}
+  awk -v top="$top" -v kitdir="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice" '
+    function resolve(file, base) {
+      if (file ~ /^\//) return file
+      if ((getline probe < (base "/" file)) >= 0) { close(base "/" file); return base "/" file }
+      if ((getline probe < (kitdir "/" file)) >= 0) { close(kitdir "/" file); return kitdir "/" file }
+      return ""
+    }
+    function dir_of(path) { if (path !~ /\//) return "."; sub(/\/[^\/]*$/, "", path); return path }
+    function take(line, base,   word, n, k, name, path) {
+      line = tolower(line)
+      n = split(line, word, /[ \t]+/)
+      if (word[1] == ".include" || word[1] == ".inc") {
+        name = word[2]; gsub(/["\047]/, "", name)
+        path = resolve(name, base)
+        if (path == "") { printf "deck_devices: cannot find %s\n", name > "/dev/stderr"; failed = 1; return }
+        read(path)
+        return
+      }
+      if (word[1] == ".control") { incontrol = 1; return }
+      if (word[1] == ".endc") { incontrol = 0; return }
+      if (incontrol) return
+      if (word[1] == ".subckt") {
+        if (word[2] in defined) skipping = 1
+        else { defined[word[2]] = 1; current = word[2] }
+        return
+      }
+      if (word[1] == ".ends") { if (skipping) skipping = 0; else current = ""; return }
+      if (skipping || word[1] ~ /^\./) return
+      if (word[1] ~ /^x/) {
+        for (k = 2; k <= n && word[k] !~ /=/; k++) name = word[k]
+        children[current] = children[current] " " word[1] ":" name
+        return
+      }
+      if (word[1] ~ /^[rcl]/) passive[current]++
+      else if (word[1] ~ /^[mn]/) mos[current]++
+    }
+    function read(path,   raw, line, base, status) {
+      base = dir_of(path)
+      line = ""
+      while ((status = getline raw < path) > 0) {
+        sub(/\r$/, "", raw)
+        if (raw ~ /^\+/) { line = line " " substr(raw, 2); continue }
+        if (line != "") take(line, base)
+        line = (raw ~ /^[ \t]*\*/ || raw ~ /^[ \t]*$/) ? "" : raw
+        sub(/^[ \t]+/, "", line)
+      }
+      if (line != "") take(line, base)
+      if (status < 0) { printf "deck_devices: cannot read %s\n", path > "/dev/stderr"; failed = 1 }
+      close(path)
+    }
+    # transistors, other kit devices and passives under a subcircuit
+    function tally(sub_name,   list, count, k, pair, child) {
+      if (sub_name in done_t) return
+      if (!(sub_name in defined)) {
+        done_t[sub_name] = (sub_name ~ /^sg13_(lv|hv)_(nmos|pmos)$/) ? 1 : 0
+        done_k[sub_name] = 1 - done_t[sub_name]; done_p[sub_name] = 0
+        return
+      }
+      done_t[sub_name] = mos[sub_name] + 0; done_k[sub_name] = 0; done_p[sub_name] = passive[sub_name] + 0
+      count = split(children[sub_name], list, " ")
+      for (k = 1; k <= count; k++) {
+        split(list[k], pair, ":"); child = pair[2]
+        tally(child)
+        done_t[sub_name] += done_t[child]; done_k[sub_name] += done_k[child]; done_p[sub_name] += done_p[child]
+      }
+    }
+    BEGIN {
+      read(ARGV[1]); ARGV[1] = ""
+      if (failed) exit 1
+      count = split(children[""], list, " ")
+      for (k = 1; k <= count; k++) {
+        split(list[k], pair, ":")
+        if (pair[1] == top) { dut = pair[2]; continue }
+        tally(pair[2]); bench_t += done_t[pair[2]]; bench_k += done_k[pair[2]]; bench_p += done_p[pair[2]]
+      }
+      bench_t += mos[""]; bench_p += passive[""]
+      if (dut == "") { printf "deck_devices: no instance %s in the deck\n", top > "/dev/stderr"; exit 1 }
+      count = split(children[dut], list, " ")
+      for (k = 1; k <= count; k++) {
+        split(list[k], pair, ":"); tally(pair[2])
+        printf "%s %d %d %d\n", pair[1], done_t[pair[2]], done_k[pair[2]], done_p[pair[2]]
+      }
+      printf "%s %d %d %d\n", top, mos[dut], 0, passive[dut]
+      printf "bench %d %d %d\n", bench_t, bench_k, bench_p
+    }' "$deck"
+}
+
+# Run costs and device counts on known answers and broken inputs
+test_run_cost() {
+  local dir cases=$root/tests/cases/loop failures=0 got
+  dir=$(mktemp -d)
+  trap 'rm -rf "$dir"' RETURN
+  check() {
+    [ "$2" = "$3" ] || { echo "test_run_cost: $1 gave '$2', expected '$3'" >&2; failures=$((failures + 1)); }
+  }
+  must_fail() {
+    local label=$1
+    shift
+    if (cd "$dir" && "$@") > /dev/null 2>&1; then echo "test_run_cost: $label did not fail" >&2; failures=$((failures + 1)); fi
+  }
+
+  got=$(cd "$dir" && run_cost "$cases/rusage_pinned.log" pinned_1_ | tr '\n' ' ')
+  check "pinned run's cost" "$got" "pinned_1_cpu_minutes = 1.50 pinned_1_time_steps = 2000 pinned_1_newton_iterations = 12000 "
+  got=$(cd "$dir" && run_cost "$cases/rusage_step.log" step_ | tr '\n' ' ')
+  check "step run's cost" "$got" "step_cpu_minutes = 5.00 step_time_steps = 12000 step_newton_iterations = 48000 "
+  got=$(cd "$dir" && cost_totals | tr '\n' ' ')
+  check "bench totals" "$got" "deck_cpu_minutes = 6.50 bench_time_steps = 14000 bench_newton_iterations = 60000 "
+  must_fail "a garbled time point count" run_cost "$cases/rusage_garbled.log" lag_
+  must_fail "a log without iterations" run_cost "$cases/rusage_no_iterations.log" lag_
+  must_fail "a log with two reports" run_cost "$cases/rusage_twice.log" lag_
+  must_fail "a missing log" run_cost "$cases/absent.log" lag_
+  must_fail "a log without times" run_cost "$cases/rusage_untimed.log" lag_
+  must_fail "garbled times" run_cost "$cases/rusage_bad_times.log" lag_
+  check "costs noted, failed logs left out" "$(wc -l < "$dir/run_costs.txt")" 2
+  echo "lag_ 4.9 12O00 48000" >> "$dir/run_costs.txt"
+  must_fail "a garbled cost line" cost_totals
+  : > "$dir/run_costs.txt"
+  must_fail "no deck" cost_totals
+
+  got=$(deck_devices "$cases/devices.sp" | tr '\n' ' ')
+  check "devices by block" "$got" "xchain 4 0 1 xbias 0 1 0 x3 2 0 0 xdut 0 0 1 bench 2 0 1 "
+  must_fail "a missing include" deck_devices "$cases/devices_missing.sp"
+  must_fail "no such instance" deck_devices "$cases/devices.sp" xnone
+
+  (( failures == 0 )) || exit 1
+  echo "test_run_cost: pass"
+}
+
 # Start steps on known answers and broken inputs
 test_start_steps() {
   local dir failures=0
@@ -311,8 +559,17 @@ if [ "$mode" = test ]; then
   set -euo pipefail
   shopt -s inherit_errexit
   root=$PWD
+  source benches/presets.sh
   test_preset_tank_code
   test_start_steps
+  test_run_cost
+  test_find_band_near
+  exit 0
+fi
+
+# Devices by block of a deck that a run left, as a profile of the device evaluation
+if [ "$mode" = devices ]; then
+  deck_devices "${2:?usage: loop.sh devices DECK}" || exit 1
   exit 0
 fi
 
@@ -326,6 +583,7 @@ tank_run() {
 # the compiled logic by a link in the run folder
 ln -sf "$root/build/rtl/mash_cosim_loaded.vvp" "$root/build/rtl/divider_model.vvp" "$root/build/rtl/mash_state.vvp" .
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+: > run_costs.txt
 
 stop_ns=${AMELOK_STOP_NS:-1500}
 pinned_ns=20
@@ -336,16 +594,20 @@ step_ps=1000
 step_cycles=12
 settle_lead_ns=1.2
 
-# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START MASH_CYCLES [MAX_STEP_PS]
-# START is "pinned" (vctrl held, end state written to NAME_state.ic) or such a state.
+# Loop deck: loop_deck NAME STOP_NS REF_DELAY_NS VCTRL BAND TANK START MASH_CYCLES [MAX_STEP_PS [TRTOL]]
+# START is "pinned" (vctrl held, end state written to NAME_state.ic) or such a state. TRTOL
+# overrides the trtol of 1 that ngspice sets for a deck with XSPICE devices.
 loop_deck() {
-  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7 cycles=$8 max_step=${9:-10}
+  local name=$1 stop=$2 delay=$3 vctrl=$4 band=$5 tank=$6 start=$7 cycles=$8 max_step=${9:-10} trtol=${10:-}
   # decks run side by side share a state file, so it is written only once
   [ -s "mash_$cycles.txt" ] || mash_state "$cycles"
   {
     deck_head "Amelok closed loop"
     # reltol 5e-3 moves the 12-cycle means by under 3 ps
     echo ".options reltol=5e-3"
+    # Gmin stepping fails on the pinned deck and took a third of its iterations before source
+    # stepping found the same operating point, so the decks go straight to source stepping.
+    echo ".options gminsteps=0"
     echo "vdd vdd 0 {vdd}"
     echo "vddl vddl 0 {vdd}"
 
@@ -396,6 +658,7 @@ loop_deck() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
+    [ -z "$trtol" ] || echo "set xtrtol=$trtol"
     echo "run"
     echo "rusage all"
     echo "wrdata $name.txt v(ref) v(ckdiv) v(vctrl) v(xdut.xlpf.zero) i(vdd) v(clkout) v(xdut.ckring) v(p3) v(p2) v(p1) v(p0)"
@@ -403,7 +666,7 @@ loop_deck() {
     echo ".endc"
     echo ".end"
   } > "$name.sp"
-  spice "$name"
+  timed_spice "$name"
   [ "$start" != pinned ] || [ -s "${name}_state.ic" ] || { echo "$name wrote no end state" >&2; exit 1; }
 }
 
@@ -438,13 +701,6 @@ state_ic() {
   awk '$1 == ".ic" && $2 !~ /^v\(xdut\.(n1\)|n2\)|xcoil\.)/ && $2 !~ /^v\(q[0-3]\)$/' "$1"
 }
 
-# Run cost of one deck
-run_cost() {
-  awk -v tag="$2" '/Total analysis time/ { printf "%scpu_minutes = %.2f\n", tag, $NF / 60; found = 1 }
-       /Transient timepoints/ { print tag "time_steps = " $NF }
-       END { if (!found) { print "no analysis time in " FILENAME > "/dev/stderr"; exit 1 } }' "$1"
-}
-
 # Pinned run and its edge lists, printing the ring's count: pinned_count NAME VCTRL DELAY_NS STOP_NS
 pinned_count() {
   local name=$1 vc=$2 delay=$3 stop=$4
@@ -457,7 +713,7 @@ pinned_count() {
 }
 
 # Band and vctrl
-band=$(ring_run_from=14; ring_run_to=26; find_band)
+band=$(ring_run_from=14; ring_run_to=26; find_band_near)
 icp_code=$(vvp -n "$root/build/rtl/icp_for_band.vvp" +band="$band")
 vctrl=$(ring_run_from=20; ring_run_to=80; find_vctrl "$band")
 
@@ -575,6 +831,7 @@ if [ "$mode" = full ]; then
   "$meas" power loop.txt --v "$SIGNOFF_VDD" --i 'i(vdd)' $window
   "$meas" freq loop.txt --col 'v(clkout)' $window --level 0.6 | sed 's/^freq_hz/clkout_hz/'
   run_cost loop.log ""
+  cost_totals
   report_cpu bench_cpu_minutes
   exit 0
 fi
@@ -585,12 +842,14 @@ step_stop_ns=$(awk -v f="$phase" -v s=$step_ps -v n=$step_cycles 'BEGIN { printf
 echo "step_stop_ns = $step_stop_ns"
 
 # Step run, the reference LEAD_PS ahead of the divider's mean phase (negative: behind it)
-# A 12.5 ps maximum step keeps the 12-cycle means within 2.3 ps of 10 ps steps.
-step_max_ps=12.5
+# A 15 ps maximum step with trtol 7 keeps every 12-cycle mean within 4.2 ps of 12.5 ps steps
+# with trtol 1, for 17 % fewer Newton iterations.
+step_max_ps=15
+step_trtol=7
 step_deck() {
   local name=$1 lead=$2 delay
   delay=$(awk -v f="$phase" -v l="$lead" -v b="$ref_buffer_ns" 'BEGIN { printf "%.4f", f - l / 1000 - b }')
-  loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state" $step_cycles_mash "$step_max_ps"
+  loop_deck "$name" "$step_stop_ns" "$delay" "$vctrl" "$band" "$tank_code" "$state" $step_cycles_mash "$step_max_ps" "$step_trtol"
 }
 
 # the characterisation's two runs end before the three below start
@@ -633,11 +892,12 @@ settle_deck() {
     echo ".endc"
     echo ".end"
   } > "$name.sp"
-  spice "$name"
+  timed_spice "$name"
 }
 
 # its reference placement from a short run with vctrl held
 settle_deck settle_first 40 36 hold
+run_cost settle_first.log settle_first_
 "$meas" edges settle_first.txt --col 'v(ckdiv)' --level "$half" --list > settle_first_edges.txt
 "$meas" edges settle_first.txt --col 'v(ref)' --level "$half" --list > settle_first_ref.txt
 delay=$(awk -v f="$(edge_phase settle_first_edges.txt 0)" -v l=$settle_lead_ns -v b="$(ref_lag settle_first_ref.txt 36)" \
@@ -729,4 +989,5 @@ if model_step step step_ > step_model_figures.txt && model_step lag lag_ > lag_m
   "$meas" worst model_figures.txt --key step_compare_mean_pct --key step_compare_zero_pct \
     --key lag_compare_mean_pct --key lag_compare_zero_pct --name model_error_pct
 fi
+cost_totals
 report_cpu bench_cpu_minutes
