@@ -605,9 +605,6 @@ loop_deck() {
     deck_head "Amelok closed loop"
     # reltol 5e-3 moves the 12-cycle means by under 3 ps
     echo ".options reltol=5e-3"
-    # Gmin stepping fails on the pinned deck and took a third of its iterations before source
-    # stepping found the same operating point, so the decks go straight to source stepping.
-    echo ".options gminsteps=0"
     echo "vdd vdd 0 {vdd}"
     echo "vddl vddl 0 {vdd}"
 
