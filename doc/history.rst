@@ -242,7 +242,7 @@ Loop bench
 
 Preset tank code. The loop needs a code that the tank follows near the middle of its lock range, not the trim's whole search, so the code nearest the free-running prediction is run and, if it does not follow, the bench steps one code at a time toward the side that the verdict gives. At tt this kept code 6 (820.3 mV) on one verdict run in 2.06 CPU minutes, where the trim's search kept code 7 (819.4 mV) after five runs in 6.93, and at slow code 2 (580.3 mV) in 2.32 against code 7 (390.7 mV) in 8.42 (signoff sim on commits 0123cc6 and cde72ae).
 
-Tank verdict window. The verdict runs start from the ring's settled state and read 15 to 50 ns, as in the swing bench, in place of 90 ns runs from the ring's operating point read from 25 ns. The CI run of commit 4d49cfe kept codes 6, 2 and 10 at tt, slow and fast on one 90 ns run each, every one within 0.0004 cycle of the ring, far inside the 0.1 cycle that a verdict allows. From the settled ring at that run's band 16 and 0.5627 V, code 6 at tt followed within 0.0019 cycle (821.9 mV against 821.0) in 102 CPU seconds with the free-running tank and the ring state, beside other work (a script of ring_state and tank_verdict, before commit).
+Tank verdict window. The verdict runs start from the ring's settled state and read 15 to 50 ns (15 to 40 ns from commit 5c8fb0e), in place of 90 ns runs from the ring's operating point read from 25 ns. The CI run of commit 4d49cfe kept codes 6, 2 and 10 at tt, slow and fast on one 90 ns run each, every one within 0.0004 cycle of the ring, far inside the 0.1 cycle that a verdict allows. From the settled ring at that run's band 16 and 0.5627 V, code 6 at tt followed within 0.0019 cycle (821.9 mV against 821.0) in 102 CPU seconds with the free-running tank and the ring state, beside other work (a script of ring_state and tank_verdict, before commit).
 
 Run-folder link for d_cosim. d_cosim's Icarus loses a sim_args path of about 50 characters or more: the settling run's divider gave no edge from a clone under /tmp/tmp.XXXXXXXXXX, so the decks name the compiled logic by a link in the run folder.
 
@@ -254,7 +254,11 @@ Loaded state without uic. With uic the kit's OSDI transistors start from interna
 
 Band and vctrl search runs. The band search needs only the side of the target, so it takes the swing bench's short ring runs, 26 ns counted from 14 ns. It kept band 16 at tt and 11 at slow as the 40 ns runs counted from 12 ns did, and 24 at fast as in the CI run of commit aa17a2b. The vctrl search stays on 80 ns runs counted from 20 ns, since the settling run's lock error follows the preset's residual. On the short runs the ring's vctrl moved by -0.1 mV at tt and -0.4 mV at slow, preset_residual_pct from 0.0142 to 0.0071 and from 0.0513 to 0.0337, and lock_error_ps from 29.37 to 26.44 and from 26.70 to 17.26 (signoff sim on commits cde72ae and 0123cc6).
 
-Step-run time step. The step runs take a 12.5 ps maximum step. The lead and lag decks of a signoff sim at tt on commit cde72ae, rerun with it, moved the 12-cycle means by 2.3 ps at most against 10 ps, kept the counts and charge signs, moved the correction from 2.466304 to 2.466620 mV and took 13 % fewer Newton iterations (53,511 to 46,266 in the lead run). Run side by side, the lead deck took 345 CPU seconds against 397 at 10 ps. 20 ps moved the means by up to 12 ps.
+Step-run time step. From commit 0123cc6 until commit 5c8fb0e the step runs took a 12.5 ps maximum step. The lead and lag decks of a signoff sim at tt on commit cde72ae, rerun with it, moved the 12-cycle means by 2.3 ps at most against 10 ps, kept the counts and charge signs, moved the correction from 2.466304 to 2.466620 mV and took 13 % fewer Newton iterations (53,511 to 46,266 in the lead run). Run side by side, the lead deck took 345 CPU seconds against 397 at 10 ps. 20 ps moved the means by up to 12 ps.
+
+Deck settings and run cost. The reference was signoff sim of the loop bench at tt on commit 4c62356: bench_cpu_minutes 18.90, the lead and lag runs 12,009 time points each with 46,671 and 46,943 Newton iterations, the settling run 91,256 and 231,317, the pinned run 2,194 and 11,559. Its decks were copied and rerun by hand with one setting changed, at most three at a time beside other work (14 runs, one of them stopped early, 49 CPU minutes), and the closed loop document lists what each moved and saved. The kept step-run setting (15 ps, trtol 7), the band search from band 16, the 15 to 40 ns tank verdict and gminsteps=0 in every loop deck then ran as signoff sim on commit 5c8fb0e. At tt the band, tank code, vctrl, pinned end state (byte for byte) and settling run were those of the reference and the step figures those of the hand reruns to the printed digit, in 16.96 CPU minutes and 322,541 Newton iterations against 341,591 for the same decks of the reference. At slow every row was met in 15.40 CPU minutes (band 11 after three ring runs, code 2). At fast the pinned run found no operating point, because source stepping alone failed. ngspice's default order, dynamic and true gmin stepping (both fail there too) and then source stepping, finds it in 15,046 iterations, 6,471 of them for the operating point (a copy of that deck without the option, 2.4 CPU minutes), so gminsteps=0 went again in commit f97cd0e. On that commit, signoff sim at tt gave every figure of commit 5c8fb0e, with the reference's pinned run (325,657 Newton iterations, 19.13 CPU minutes on a busier machine). At slow every row was met in 16.47 CPU minutes, where the slow run of commit 5c8fb0e, whose pinned operating point came from source stepping alone, had read lock_error_ps 92.09 against 92.21 and both step starts 0.10 ps apart. On that commit at fast every row was met in 18.28 CPU minutes with 344,381 Newton iterations (band 24 after three ring runs, code 10), and the settling run gave lock_error_ps 81.46 as on commit a9a826b.
+
+ngspice's "Total analysis time", which the bench printed as each deck's cpu_minutes until commit 5c8fb0e, follows the wall clock. In the hand reruns it read 262 to 315 s against 245 to 300 s of process CPU (/usr/bin/time) while the cores were shared, and 268.2 against 269.2 s when they were not. So the per-deck minutes of earlier runs, the CI runs' among them, can include time that a deck spent waiting for a core.
 
 Probe run and reference placement until commit 4837ca3. The step runs placed the reference against the divider's first edge after the pinned state, found by a probe run (a closed deck loaded with the state and the reference held off for one period of the slowest modulus). An edge within 1.2 ns of the state's instant left no room for the leading reference, so the pinned run was then made 3 ns longer. The pinned run held the reference off, so its end state had dn set, and every loaded deck cleared the PFD and its drivers by .ic. The settling run placed its reference 1.2 ns before a divider edge after 15 ns of a short run with the reference off. These gave way to the MASH loaded inside its cycle, the reference at the divider's mean phase and a pinned run whose reference runs against the divider (design review W1, W7, W8, X1 and X2).
 

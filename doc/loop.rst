@@ -59,29 +59,100 @@ Figure                   Row              Meaning
 Results
 -------
 
-The table gives the loop bench's figures from ``signoff sim`` of the loop bench, at tt and fast on commit a9a826b and at slow on commit aa9a033, which holds the same bench. Every row is met at every corner. The model's changes come from its own step runs on the same starts.
+The table gives the loop bench's figures from ``signoff sim`` of the loop bench at each corner on commit f97cd0e. Every row is met at every corner. The model's changes come from its own step runs on the same starts.
 
 ================================================ ============== ============== ==============
 Figure                                           tt             slow           fast
 ================================================ ============== ============== ==============
 ``lock_error_ps``                                93.21          92.21          81.46
 ``settle_start_mean_ps``                         1133.36        1155.76        1105.24
-``lead_start_mean_ps``                           996.68         1008.37        990.53
-``lag_start_mean_ps``                            -940.85        -953.33        -918.93
-``lead_rise_mv`` (model's)                       1.119 (1.075)  1.115 (1.085)  1.418 (1.350)
-``lag_fall_mv`` (model's)                        1.232 (1.272)  1.249 (1.284)  1.517 (1.577)
-``correction_mv`` (model's)                      2.351 (2.346)  2.364 (2.369)  2.935 (2.927)
+``lead_start_mean_ps``                           997.99         1009.52        991.66
+``lag_start_mean_ps``                            -939.54        -952.21        -917.94
+``lead_rise_mv`` (model's)                       1.122 (1.075)  1.118 (1.086)  1.420 (1.351)
+``lag_fall_mv`` (model's)                        1.230 (1.271)  1.246 (1.283)  1.516 (1.576)
+``correction_mv`` (model's)                      2.352 (2.346)  2.364 (2.369)  2.935 (2.927)
 ``count_mismatches``                             0              0              0
 ``charge_sign_misses`` (cycles checked)          0 (27)         0 (27)         0 (27)
-``model_error_pct``                              3.98           3.28           4.78
+``model_error_pct``                              4.15           3.54           4.79
 Reference buffer delay (ns)                      0.1116         0.1417         0.0925
-Bench CPU minutes                                21.17          19.65          23.32
+``bench_newton_iterations``                      325,657        310,330        344,381
+``bench_cpu_minutes``                            19.13          16.47          18.28
 ================================================ ============== ============== ==============
 
 The settling run's end error is about three times what it was before the in-cycle start (28.9, 26.5 and 34.9 ps at tt, slow and fast in the settling runs of the release sign-off on commit 4837ca3). Those runs placed the reference 1.2 ns ahead of one divider edge, and their first edge read 1043 to 1053 ps, but their mean error over the first three reference cycles was only 364, 374 and 336 ps. Today's runs start from 1105 to 1156 ps, about three times as far, and the tail of a linear loop scales with its start.
 
-The late run starts 55 to 72 ps closer to lock than the early run. Its first reference edge comes 2.25 ns after the divider's first edge in the MASH phase that these runs meet, so the pump pulls vctrl down for that whole time and the ring has slowed before the next edges.
+The late run starts 57 to 74 ps closer to lock than the early run. Its first reference edge comes 2.25 ns after the divider's first edge in the MASH phase that these runs meet, so the pump pulls vctrl down for that whole time and the ring has slowed before the next edges.
 
 .. figure:: step_runs.png
 
    The two step runs at tt (``signoff sim`` of the loop bench on commit a9a826b, drawn by ``doc/plots.py steps``). Top: each reference cycle's PFD error and its running 12-cycle mean. Middle: vctrl and the zero node. Bottom: each cycle's charge into the filter, from C1 and C2.
+
+Speed
+-----
+
+Nearly all of the bench's time goes into device evaluation in its transistor decks. Each deck that the bench runs prints three cost figures: its CPU minutes, taken from the process times of its own ngspice run, and its time points and Newton iterations from ngspice's ``rusage``. The bench adds them up over its decks as ``deck_cpu_minutes``, ``bench_time_steps`` and ``bench_newton_iterations``. The ring and tank presets and the characterisation appear only in ``bench_cpu_minutes``. We compare settings by time points and iterations, because the CPU minutes of the same deck moved by 20 to 30 % between CI runs on one machine. ngspice's own "Total analysis time" is no CPU figure here, since it follows the wall clock when the cores are shared (310 s against 258 s of process CPU for one lead deck), so the bench does not read it.
+
+An iteration of a whole transistor deck (1194 transistors) costs about seven times one of the settling deck (213), 6.8 against 1.0 ms of CPU in ``signoff sim`` at tt on commit 5c8fb0e.
+
+Settings
+~~~~~~~~
+
+We tried each setting on its own, on the decks of ``signoff sim`` of the loop bench at tt on commit 4c62356, rerun by hand with one change. A setting was kept only if the counts, the charge signs and the step rows stayed the same, no 12-cycle mean moved by more than 5 ps and the correction by more than 0.25 % (5 ps of the 2 ns between the two steps). The settling run was held to 5 ps on every 12-cycle mean of its last 48 cycles.
+
+ngspice lowers trtol to 1 in any deck with XSPICE devices. The step decks put ``set xtrtol=7`` in their control block, which restores the default. At tt the pinned deck's operating point fails dynamic and true gmin stepping before source stepping finds it, and those attempts take 3,116 of its 11,559 iterations. With ``gminsteps=0`` the same end state came out in 8,443 iterations at tt, but at fast source stepping alone found no operating point, while after the two failed gmin attempts it does. So the decks keep ngspice's default.
+
+============================== ======= ============ =============== ================== ============
+Setting                        Deck    Time points  Iterations      Largest mean move  Kept
+============================== ======= ============ =============== ================== ============
+12.5 ps maximum step, trtol 1  lead    12,009       46,671                             reference
+12.5 ps maximum step, trtol 1  lag     12,009       46,943                             reference
+15 ps                          lead    10,385       41,599          2.33 ps            with trtol 7
+15 ps                          lag     10,306       41,436          2.52 ps            with trtol 7
+20 ps                          lead    9,357        38,627          9.44 ps            no
+15 ps, abstol 1e-10            lead    10,395       41,533          2.46 ps            no
+15 ps, vntol 1e-5              lead    10,394       40,719          2.44 ps            no
+15 ps, trtol 7                 lead    9,484        38,784          3.63 ps            yes
+15 ps, trtol 7                 lag     9,478        38,896          4.13 ps            yes
+tie cells as ideal sources     lead    12,038       46,996          0.08 ps            no
+no gmin stepping               pinned  2,194        8,443 (11,559)  same end state     no
+20 ps, trtol 1                 settle  91,256       231,317                            reference
+25 ps                          settle  79,627       212,286         7.76 ps            no
+30 ps                          settle  71,993       199,102         6.67 ps            no
+40 ps                          settle  61,721       179,624         12.88 ps           no
+20 ps, trtol 7                 settle  82,886       204,155         6.23 ps            no
+============================== ======= ============ =============== ================== ============
+
+With 15 ps and trtol 7 the correction came out 2.351998 mV against 2.350784. abstol and vntol saved at most 2 % of the iterations. The settling deck's lock_error_ps moved by only 3.4 to 4.7 ps at 25 ps, 30 ps and trtol 7, but some of its 12-cycle means in the last 48 cycles moved by 6 to 8 ps, so it keeps 20 ps and trtol 1. The tie cells that set the static codes hold 76 of the step deck's transistors (6.4 %), but with ideal sources in their place the CPU of an iteration (6.39 ms) stayed within the 6.3 to 6.5 ms that the other reruns spread over, so they stay.
+
+With the band search below, the kept settings cut the Newton iterations of the bench's decks at tt from 341,591 to 325,657 (``signoff sim`` at tt on commit f97cd0e against commit 4c62356). Nearly all of the cut is in the two step runs (93,614 to 77,680), whose iterations cost about seven times those of the settling run, so by that ratio the decks' CPU falls by about a tenth. The two runs' ``bench_cpu_minutes`` (18.90 and 19.13) do not show it, because the machine was busier during the second.
+
+Presets
+~~~~~~~
+
+The band search starts at band 16 and places each next ring run where the line through the last two counts meets the target (for the first step, a period step of 2.7 % a band). The ring's period is close to linear in the band code, and the search ends on the same pair of neighbouring bands as a binary search whenever the frequency falls with the code, so it keeps the same band. At tt it ran bands 16 and 17 only, and three bands at slow and fast, where the binary search ran five. The tank verdict reads 15 to 40 ns instead of 15 to 50 ns. Its drift over a window is never larger than over a longer one from the same start, so a code that followed before still follows, and only the printed swing moves (821.6 against 821.9 mV at tt). The vctrl search keeps its three 80 ns ring runs, because the preset's vctrl must stay the same to 0.1 mV, and they now take most of the presets' time.
+
+Devices by block
+~~~~~~~~~~~~~~~~
+
+``bash benches/loop.sh devices DECK`` counts the devices of a deck by block of the top level. On the step deck every transistor is evaluated at every iteration, so the count shows where the device evaluation goes. The table is from the step deck of the tt run of commit 4c62356. The kit devices are its resistors and MIM capacitors.
+
+============================== =========== ============ ===========
+Block                          Transistors Share        Kit devices
+============================== =========== ============ ===========
+combiner                       194         16 %         10
+outbuf                         144         12 %         4
+mmd (divider)                  131         11 %         5
+pfd                            100         8 %          0
+vcmon                          93          8 %          24
+ringbuf                        72          6 %          0
+cp                             61          5 %          1
+ring                           54          5 %          30
+peakdet                        46          4 %          9
+tankdiv                        46          4 %          0
+bias and vtoi                  25          2 %          6
+lpf                            0           0 %          6
+bench's kit cells              228         19 %         0
+All                            1194                     95
+============================== =========== ============ ===========
+
+The bench's own cells are the logic's four input flip-flops (128 transistors), the 19 tie cells (76) and the reference, clock root and modulus buffers (24). The tank side (combiner, outbuf, peakdet and tankdiv) carries 36 % of the evaluation, against 13 % for the PFD and pump that the loop is about.
