@@ -409,12 +409,22 @@ double integrated_jitter(const std::vector<double>& phase, double sample_period_
     return std::sqrt(variance) / (2 * pi * f_out_hz);
 }
 
-double sideband_dbc(const std::vector<double>& phase, double sample_period_s, double f_offset, double half_width_hz)
+namespace {
+
+// Sideband against carrier over n samples from first, each band summed over +-half_width
+double sideband_in(const double* first, std::size_t n, double sample_period_s, double f_offset, double half_width_hz)
 {
-    auto x = detrended(phase);
-    std::size_t n = x.size();
     if (n == 0 || (n & (n - 1)))
         throw std::runtime_error("sideband: the record length must be a power of two");
+    if (!(sample_period_s > 0) || !(half_width_hz > 0) || !(f_offset > 2 * half_width_hz)
+        || !(f_offset + half_width_hz < 0.5 / sample_period_s))
+        throw std::runtime_error("sideband: the offset and band must lie between the carrier's band and half the "
+                                 "sample rate");
+    std::vector<double> x(first, first + n);
+    for (double v : x)
+        if (!std::isfinite(v))
+            throw std::runtime_error("sideband: the phase record holds a value that is not a finite number");
+    x = detrended(x);
     auto w = hann(n);
     std::vector<complex> data(n);
     for (std::size_t i = 0; i < n; ++i)
@@ -423,16 +433,50 @@ double sideband_dbc(const std::vector<double>& phase, double sample_period_s, do
 
     double resolution = 1 / (double(n) * sample_period_s);
     auto power = [&](double centre) {
-        long first = std::lround((centre - half_width_hz) / resolution);
-        long last = std::lround((centre + half_width_hz) / resolution);
+        long low = std::lround((centre - half_width_hz) / resolution);
+        long high = std::lround((centre + half_width_hz) / resolution);
         double sum = 0;
-        for (long k = first; k <= last; ++k)
+        for (long k = low; k <= high; ++k)
             sum += std::norm(data[std::size_t((k % long(n) + long(n)) % long(n))]);
         return sum;
     };
     double carrier = power(0);
     double worst = std::max(power(f_offset), power(-f_offset));
     return 10 * std::log10(worst / carrier);
+}
+
+}
+
+double sideband_dbc(const std::vector<double>& phase, double sample_period_s, double f_offset, double half_width_hz)
+{
+    return sideband_in(phase.data(), phase.size(), sample_period_s, f_offset, half_width_hz);
+}
+
+WindowSideband worst_window_sideband(const std::vector<double>& phase, double sample_period_s, double f_offset,
+                                     double half_width_hz, std::size_t window, std::size_t step)
+{
+    if (window == 0 || step == 0 || step > window)
+        throw std::runtime_error("window sideband: the step must be 1 to the window's length");
+    if (phase.size() < window)
+        throw std::runtime_error("window sideband: the record is shorter than one window");
+
+    // The last window ends at the record's end, so no sample is left out
+    std::vector<std::size_t> starts;
+    for (std::size_t start = 0; start + window <= phase.size(); start += step)
+        starts.push_back(start);
+    if (starts.back() + window < phase.size())
+        starts.push_back(phase.size() - window);
+
+    WindowSideband result;
+    for (std::size_t start : starts) {
+        double level = sideband_in(phase.data() + start, window, sample_period_s, f_offset, half_width_hz);
+        if (result.windows == 0 || level > result.worst_dbc) {
+            result.worst_dbc = level;
+            result.worst_start_s = double(start) * sample_period_s;
+        }
+        ++result.windows;
+    }
+    return result;
 }
 
 // Frequency is the slope of a straight line fitted to the phase over each window. The window spans 48 reference

@@ -76,6 +76,15 @@ double integrated_jitter(const std::vector<double>& phase, double sample_period_
 // Larger of the two sideband powers within +-half_width of +-f_offset, against the carrier's power within +-half_width
 // of itself, dBc. A MASH spur is a cluster of lines, so its power is summed.
 double sideband_dbc(const std::vector<double>& phase, double sample_period_s, double f_offset, double half_width_hz);
+// The same in windows of window samples (a power of two) stepped by step samples, with one more window at the
+// record's end where the steps do not reach it; the worst window and where it starts
+struct WindowSideband {
+    double worst_dbc = 0;
+    double worst_start_s = 0;
+    std::size_t windows = 0;
+};
+WindowSideband worst_window_sideband(const std::vector<double>& phase, double sample_period_s, double f_offset,
+                                     double half_width_hz, std::size_t window, std::size_t step);
 // Frequency from straight lines fitted to the ring's phase (cycles) over sliding windows
 constexpr double spread_window_s = 48 * 10e-9;
 std::vector<double> window_frequency(const std::vector<double>& ring_phase, double sample_period_s);

@@ -39,6 +39,10 @@ struct Calibration {
     double lock_s = 0;
 };
 
+// The 33.3 MHz spur's windows: 2048 samples of 2.5 ns (5.12 us), stepped by a quarter window
+constexpr std::size_t spur_window = 2048;
+constexpr std::size_t spur_step = 512;
+
 // Every cold start runs this long at most
 constexpr double cold_start_limit_s = 200e-6;
 
@@ -234,11 +238,14 @@ void rows(const Params& params, const RowsOptions& options, std::ostream& out, s
     // MASH quantisation alone, spread off, and the 33.3 MHz spur with and without dither
     double jitter_mash = integrated_jitter(plain, period, carrier, 10e3, 40e6);
     figures.add("jitter_mash_ps", jitter_mash * 1e12);
-    figures.add("spur_33mhz_dbc", sideband_dbc(plain, period, ref_hz / 3, 500e3));
+    figures.add("spur_33mhz_dbc", worst_window_sideband(plain, period, ref_hz / 3, 500e3, spur_window, spur_step).worst_dbc);
+    figures.add("spur_33mhz_average_dbc", sideband_dbc(plain, period, ref_hz / 3, 500e3));
     Setup dithered = setup;
     dithered.dither = true;
     auto dither_phase = output_phase(params, dithered, 20e-6, record, period);
-    figures.add("spur_33mhz_dither_dbc", sideband_dbc(dither_phase, period, ref_hz / 3, 500e3));
+    figures.add("spur_33mhz_dither_dbc",
+                worst_window_sideband(dither_phase, period, ref_hz / 3, 500e3, spur_window, spur_step).worst_dbc);
+    figures.add("spur_33mhz_dither_average_dbc", sideband_dbc(dither_phase, period, ref_hz / 3, 500e3));
     figures.add("jitter_mash_dither_ps", integrated_jitter(dither_phase, period, carrier, 10e3, 40e6) * 1e12);
     note("MASH jitter and spurs");
 

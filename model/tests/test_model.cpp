@@ -543,6 +543,78 @@ void sideband_known()
                  "odd record length");
 }
 
+// A 33.3 MHz tone of amplitude beta over samples [start, start + count) of a record
+void add_burst(std::vector<double>& phase, double dt, std::size_t start, std::size_t count, double beta)
+{
+    for (std::size_t j = start; j < start + count; ++j)
+        phase[j] += beta * std::sin(2 * pi * ref_hz / 3 * double(j) * dt);
+}
+
+double burst_dbc(double beta)
+{
+    return 20 * std::log10(std::cyl_bessel_j(1.0, beta) / std::cyl_bessel_j(0.0, beta));
+}
+
+void window_sideband_known()
+{
+    double dt = 2.5e-9;
+    std::size_t window = 2048, step = 512, n = std::size_t(1) << 15;
+
+    // one window of sideband in a clean record
+    std::vector<double> one(n, 0.0);
+    add_burst(one, dt, 30 * step, window, 0.1);
+    WindowSideband found = worst_window_sideband(one, dt, ref_hz / 3, 500e3, window, step);
+    expect_near(found.worst_dbc, burst_dbc(0.1), 0.2, "a sideband in one window");
+    expect_near(found.worst_start_s, 30 * step * dt, 0.5 * dt, "the window that holds it");
+
+    // Over the whole record the Hann window's power is 3/8 of its length, and the burst sits where it is near 1
+    expect_near(sideband_dbc(one, dt, ref_hz / 3, 500e3),
+                burst_dbc(0.1) - 10 * std::log10(3.0 / 8 * double(n) / double(window)), 0.3,
+                "the record's average of the same");
+    expect_near(found.windows, double((n - window) / step + 1), 0.1, "window count");
+
+    // twice the amplitude reads 6 dB higher
+    std::vector<double> doubled(n, 0.0);
+    add_burst(doubled, dt, 10 * step, window, 0.2);
+    expect_near(worst_window_sideband(doubled, dt, ref_hz / 3, 500e3, window, step).worst_dbc, burst_dbc(0.2), 0.2,
+                "twice the sideband");
+
+    // unequal windows, the larger first and then last
+    for (bool larger_first : {true, false}) {
+        std::vector<double> both(n, 0.0);
+        std::size_t early = 4 * step, late = 40 * step;
+        add_burst(both, dt, larger_first ? early : late, window, 0.1);
+        add_burst(both, dt, larger_first ? late : early, window, 0.05);
+        WindowSideband worst = worst_window_sideband(both, dt, ref_hz / 3, 500e3, window, step);
+        std::string order = larger_first ? "larger first" : "larger last";
+        expect_near(worst.worst_dbc, burst_dbc(0.1), 0.2, order);
+        expect_near(worst.worst_start_s, double(larger_first ? early : late) * dt, 0.5 * dt, order + ", where");
+    }
+
+    // a sideband in the record's last samples, which the steps do not reach
+    std::vector<double> tail(n + 300, 0.0);
+    add_burst(tail, dt, n + 300 - window, window, 0.1);
+    WindowSideband end = worst_window_sideband(tail, dt, ref_hz / 3, 500e3, window, step);
+    expect_near(end.worst_dbc, burst_dbc(0.1), 0.2, "a sideband at the record's end");
+    expect_near(end.worst_start_s, double(n + 300 - window) * dt, 0.5 * dt, "the end window");
+
+    // short, garbled or badly sized input
+    std::vector<double> short_record(window - 1, 0.0);
+    expect_throw([&] { worst_window_sideband(short_record, dt, ref_hz / 3, 500e3, window, step); },
+                 "shorter than one window", "a record shorter than one window");
+    std::vector<double> garbled = one;
+    garbled[n / 2] = std::nan("");
+    expect_throw([&] { worst_window_sideband(garbled, dt, ref_hz / 3, 500e3, window, step); }, "finite",
+                 "a record with a nan");
+    expect_throw([&] { worst_window_sideband(one, dt, ref_hz / 3, 500e3, 2000, step); }, "power of two",
+                 "a window of 2000 samples");
+    expect_throw([&] { worst_window_sideband(one, dt, ref_hz / 3, 500e3, window, 0); }, "step", "a step of zero");
+    expect_throw([&] { worst_window_sideband(one, dt, 300e6, 500e3, window, step); }, "half the sample rate",
+                 "an offset above half the sample rate");
+    expect_throw([&] { worst_window_sideband(one, -dt, ref_hz / 3, 500e3, window, step); }, "half the sample rate",
+                 "a negative sample period");
+}
+
 void jitter_known()
 {
     double dt = 2.5e-9, f_out = 1.6e9;
@@ -626,6 +698,7 @@ const Test tests[] = {
     {"c1_on_zero_node", c1_on_zero_node},
     {"step_loop_only_same", step_loop_only_same},
     {"sideband_known", sideband_known},
+    {"window_sideband_known", window_sideband_known},
     {"jitter_known", jitter_known},
     {"band_power_known", band_power_known},
     {"spread_known", spread_known},
