@@ -22,9 +22,9 @@ void Mash::step()
     // as rtl/mash.sv: stage two adds stage one's register, p follows the carries
     // by two cycles
     const std::uint32_t mask = 0xffffffu;
-    std::uint32_t lsb = (dither_ && (lfsr_ & 1u)) ? 1u : 0u;
-    std::uint32_t sum1 = acc1_ + fraction_ + lsb;
-    std::uint32_t sum2 = acc2_ + acc1_;
+    std::uint32_t residue = dither_ ? acc1_ ^ ((std::uint32_t(lfsr_) & 0xfu) << 16) : acc1_;
+    std::uint32_t sum1 = acc1_ + fraction_;
+    std::uint32_t sum2 = acc2_ + residue;
 
     p_ = integer_delayed_[1] + int(carry1_last_) + int(carry2_) - int(carry2_last_);
     integer_delayed_[1] = integer_delayed_[0];

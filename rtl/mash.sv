@@ -3,8 +3,9 @@
 // second adds the first one's residue. The modulus is
 // p = ratio_int + c1 + c2 - c2(n-1), which averages ratio_int + ratio_frac / 2^24
 // and stays within ratio_int - 1 to ratio_int + 2, so ratio_int must be 1 to 13.
-// With dither on, a 16-bit LFSR adds a random LSB to the first accumulator to
-// break up the limit cycles of simple fractions such as 1/3.
+// With dither on, four LFSR bits are XORed into bits 19:16 of the residue that
+// stage two adds. That moves stage two off the period-three pattern of 16/3
+// without touching the mean ratio, since stage two only adds c2 - c2(n-1).
 
 module mash #(
     parameter logic [3:0] RESET_MODULUS = 4'd5
@@ -21,9 +22,7 @@ module mash #(
 
     logic [23:0] acc1;
     logic [23:0] acc2;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [25:0] sum1;  // bit 0 only passes the dither on as a carry
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [24:0] sum1;
     logic [24:0] sum2;
     logic        carry1;
     logic        carry1_last;
@@ -31,16 +30,15 @@ module mash #(
     logic        carry2_last;
     logic [3:0]  int_delayed [2];
     logic [15:0] lfsr;
-    logic        lsb;
+    logic [23:0] residue;
 
     // Every adder has two operands and one register stage, so that each maps to
-    // a prefix adder that fits the fastest ckdiv. The dither enters as the carry
-    // in: bits 25:1 of {acc1, 1} + {frac, lsb} are acc1 + frac + lsb. Stage two
-    // adds stage one's register, one cycle late, so c1 is delayed once to line up
-    // with c2, and p follows the carries by two cycles, as does the integer part.
-    assign lsb  = dither & lfsr[0];
-    assign sum1 = {1'b0, acc1, 1'b1} + {1'b0, ratio_frac, lsb};
-    assign sum2 = {1'b0, acc2} + {1'b0, acc1};
+    // a prefix adder that fits the fastest ckdiv. Stage two adds stage one's
+    // register, one cycle late, so c1 is delayed once to line up with c2, and p
+    // follows the carries by two cycles, as does the integer part.
+    assign residue = dither ? acc1 ^ {4'd0, lfsr[3:0], 16'd0} : acc1;
+    assign sum1    = {1'b0, acc1} + {1'b0, ratio_frac};
+    assign sum2    = {1'b0, acc2} + {1'b0, residue};
 
     always_ff @(posedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
@@ -55,8 +53,8 @@ module mash #(
             lfsr           <= LFSR_SEED;
             p              <= RESET_MODULUS;
         end else begin
-            acc1           <= sum1[24:1];
-            carry1         <= sum1[25];
+            acc1           <= sum1[23:0];
+            carry1         <= sum1[24];
             acc2           <= sum2[23:0];
             carry2         <= sum2[24];
             carry1_last    <= carry1;
