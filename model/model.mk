@@ -36,7 +36,10 @@ build/bin/amelok-logic-bench: model/logic_bench.cpp model/chip.cpp model/rtl.cpp
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_VERILATED_FLAGS) -o $@ model/logic_bench.cpp model/chip.cpp \
 	  model/rtl.cpp $(MODEL_CORE) $(MODEL_MEAS) $(MODEL_OBJ)/Vamelok_logic__ALL.a $(MODEL_OBJ)/libverilated.a -pthread
 
-model-test: build/bin/amelok-model-test build/bin/amelok-model
+# The product MASH's words with the dither off and on, which the model's copy must match
+model-test: build/bin/amelok-model-test build/bin/amelok-model build/rtl/mash_words.vvp
 	@rm -rf build/model-test && mkdir -p build/model-test
+	vvp -n build/rtl/mash_words.vvp +count=20000 +dither=0 > build/model-test/mash_words_plain.txt
+	vvp -n build/rtl/mash_words.vvp +count=20000 +dither=1 > build/model-test/mash_words_dither.txt
 	build/bin/amelok-model-test tests/cases/model build/model-test
 	bash model/tests/cli_test.sh build/bin/amelok-model tests/cases/model build/model-test

@@ -15,6 +15,10 @@ build/rtl/mash_tb.vvp: tests/rtl/mash_tb.sv rtl/mash.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ tests/rtl/mash_tb.sv rtl/mash.sv
 
+build/rtl/mash_words.vvp: tests/rtl/mash_words.sv rtl/mash.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ tests/rtl/mash_words.sv rtl/mash.sv
+
 # Icarus says "sorry" about constant selects in always_comb; the log keeps that out of the way
 build/rtl/logic_tb.vvp: tests/rtl/logic_tb.sv $(LOGIC_SRC)
 	@mkdir -p build/rtl

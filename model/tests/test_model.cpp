@@ -221,20 +221,55 @@ void mash_pattern()
     expect_near(double(sum), cycles * (5 + 0x555555 / 16777216.0), 2, "sum of moduli");
     expect(first[0] == first[3] && first[1] == first[4] && first[2] == first[5], "period three at 16/3");
 
-    // The dither adds one LSB of 2^-24, so it breaks the pattern only now and then
+    // The dither moves stage two off the pattern in most cycles and keeps the mean
     Mash dithered(5, 0x555555, true);
-    long breaks = 0;
+    long breaks = 0, dithered_sum = 0;
     int history[4] = {0, 0, 0, 0};
     for (long k = 0; k < cycles; ++k) {
         dithered.step();
+        dithered_sum += dithered.p();
         for (int i = 3; i > 0; --i)
             history[i] = history[i - 1];
         history[0] = dithered.p();
         if (k > 10 && history[0] != history[3])
             ++breaks;
     }
-    bool broken = breaks > 0;
-    expect(broken, "dither breaks the period");
+    expect(breaks > cycles / 50, "dither breaks the period in more than one cycle in fifty");
+    expect_near(double(dithered_sum), cycles * (5 + 0x555555 / 16777216.0), 2, "sum of dithered moduli");
+}
+
+// Words of rtl/mash.sv from reset, written by tests/rtl/mash_words.sv, one a line
+std::vector<int> rtl_words(const std::string& name)
+{
+    std::ifstream file(work_dir + "/" + name);
+    if (!file)
+        throw Failure("cannot open " + name + ", which make model-test writes from the RTL");
+    std::vector<int> words;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.size() != 1 || line[0] < '4' || line[0] > '7')
+            throw Failure(name + ": line " + std::to_string(words.size() + 1) + " is not a modulus 4 to 7: '" + line
+                          + "'");
+        words.push_back(line[0] - '0');
+    }
+    if (words.size() < 10000)
+        throw Failure(name + ": only " + std::to_string(words.size()) + " words");
+    return words;
+}
+
+void mash_matches_rtl()
+{
+    for (bool dither : {false, true}) {
+        auto words = rtl_words(dither ? "mash_words_dither.txt" : "mash_words_plain.txt");
+        Mash mash(5, 0x555555, dither);
+        for (std::size_t k = 0; k < words.size(); ++k) {
+            mash.step();
+            if (mash.p() != words[k])
+                throw Failure(std::string(dither ? "dither on" : "dither off") + ": word " + std::to_string(k + 1)
+                              + " is " + std::to_string(mash.p()) + " in the model and " + std::to_string(words[k])
+                              + " in the RTL");
+        }
+    }
 }
 
 // Closed-loop transfer against the closed form, and a factor of 2 in Icp must show
@@ -690,6 +725,7 @@ const Test tests[] = {
     {"tables_interpolate", tables_interpolate},
     {"filter_exact", filter_exact},
     {"mash_pattern", mash_pattern},
+    {"mash_matches_rtl", mash_matches_rtl},
     {"transfer_closed_form", transfer_closed_form},
     {"step_closed_form", step_closed_form},
     {"frequency_ramp", frequency_ramp},
