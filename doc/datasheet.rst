@@ -220,7 +220,18 @@ The spread is a triangular down-spread. Every ckdiv cycle the offset rises by SP
 
 The model bench also prints the spread's EMI reduction, the peak power in 100 kHz against the unspread carrier (emi_reduction_db).
 
-With the spread off at 16/3 the MASH repeats with a period of three divider cycles (moduli 6, 4, 6), which puts a cluster of lines near fout +- 33.3 MHz. The model bench prints this spur with the dither in CONTROL[2] off and on (spur_33mhz_dbc, spur_33mhz_dither_dbc), averaged over its record and with the loop's filtering. In the CI run of commit 7234187 it stood at -23.5 dBc at fast, and the dither lowered it by only 0.1 dB, so as built the dither does not break the pattern. While the MASH sits in its 6, 4, 6 cycle the spur is about 3 dB above the record's average (design review T11), and quoting the worst 5 us window is open. The specification has no row for this spur, and it has only been taken with the spread off.
+With the spread off at 16/3 the MASH repeats with a period of three divider cycles, which puts a cluster of lines near fout +- 33.3 MHz. The pattern changes slowly, so the model bench takes the spur in the worst 5.12 us window of a 327 us record (spur_33mhz_dbc, spur_33mhz_dither_dbc) and prints the record's average beside it. CONTROL[2] turns on a dither that moves the MASH's second stage off its pattern without moving the mean ratio. It lowers the spur by about 9 dB and raises the MASH's quantisation jitter 2.6 to 2.9 times:
+
+================================================ ================= =================
+Spread off, worst 5.12 us window                 tt                fast
+================================================ ================= =================
+Spur near fout +- 33.3 MHz, dither off (dBc)     -23.92            -20.62
+Spur near fout +- 33.3 MHz, dither on (dBc)      -32.88            -29.65
+MASH quantisation jitter, dither off (ps rms)    9.13              11.71
+MASH quantisation jitter, dither on (ps rms)     26.79             30.71
+================================================ ================= =================
+
+The figures come from ``signoff sim`` of the model bench at tt on commit 840e68b and at fast on commit d7c3863, and the spur document gives the record's averages. The specification has no row for this spur, and it has only been taken with the spread off.
 
 Results
 -------
@@ -486,8 +497,7 @@ Band, pump code and tank code of the cold start                  16, 4, 7       
 Loop-gain factor at the corner, at -40 C, at 125 C               0.99, 1.08, 0.87  0.86, 1.14, 0.86  1.16, 1.16, 0.93  model
 Oscillator gain at lock (MHz/V), pump current (uA)               322, 8.79         246, 8.89         346, 10.71        model
 Filter R (kohm), C1 (pF), C2 (pF) as fitted                      17.72, 50.0, 1.27 19.88, 55.0, 1.40 15.81, 45.0, 1.15 model
-MASH quantisation jitter, spread off, dither off / on (ps rms)   9.13 / 7.95       7.49 / 6.22       11.78 / 10.70     model
-Spur near fout +- 33.3 MHz, dither off / on (dBc)                -26.7 / -26.7     -29.8 / -29.7     -23.5 / -23.4     model
+MASH quantisation jitter, spread off, dither off (ps rms)        9.13              7.49              11.78             model
 EMI reduction of the spread, peak power in 100 kHz (dB)          15.9              15.8              15.9              model
 Background trim moves in the 10 ms ramp                          31                34                30                model
 Control ripple fundamental / peak to peak (mV)                   0.0131 / 0.956    0.0333 / 0.986    0.0060 / 0.963    pump
@@ -682,7 +692,7 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - Each move of the tank code steps the output phase, which the loop never corrects. From atan(2 Q x 1.07 %), with the bank's mean step in the characterisation of the CI run of commit 7234187 at tt, that is about 12 degrees (21 ps) a code at Q 10. The background trim moves the code in the model's ramp (ramp_trim_moves, model bench).
    * - Spread on transistors
      - not run
-     - The spread runs only in the model. The 33.3 MHz spur is taken with the spread off, and the dither does not lower it.
+     - The spread runs only in the model. The 33.3 MHz spur is taken with the spread off.
    * - Block powers
      - not in CI
      - The power by block comes from design runs of the block benches, and the logic's power from the flow at typical with an assumed activity (every clock at 100 MHz, inputs at 10 % of REF), until logic_power is built.
@@ -695,9 +705,6 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Combiner tail at 125 C (review T10)
      - pending, unmet
      - The tail's saturation margin is -101.5 mV at slow, -89.0 mV at tt and -74.9 mV at fast at 125 C (swing bench, CI run of commit aa17a2b), so the tail is not a current source there. The swing rows still hold.
-   * - Spur near fout +- 33.3 MHz, worst window (review T11)
-     - pending, not built
-     - The model bench prints the record's average, not the worst 5 us window, which the design review puts about 3 dB higher (-23.8 dBc at tt and -20.7 dBc at fast).
    * - Pump mismatch
      - pending, not run
      - The pump's up/down mismatch and the reference spur are taken at nominal only.

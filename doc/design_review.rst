@@ -289,7 +289,7 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - major (no row, spread-off mode)
      - Quote the worst 5 us window, give the dither a real amplitude or remove the claim, and a divider that steps in sixths of a ring period as a later mode.
      - model bench prints the worst window.
-     - Open. The worst window, the dither and the sixth-step divider are later work. The model bench prints the record's average (-26.7, -29.8 and -23.5 dBc at tt, slow and fast in the CI run of commit a1175fc), and review-T11 stands in the pending list.
+     - Built, except the sixth-step divider, which stays a later mode. The model bench prints the worst 5.12 us window (spur_33mhz_dbc, 2048-sample Hann windows stepped by 512) beside the record's average, and the model test window_sideband_known holds the window measurement. The dither now XORs four LFSR bits into bits 19:16 of the second stage's input, with no flip-flop added and the words unchanged with it off (``mash_tb``, and the model test mash_matches_rtl against the RTL with the dither off and on). In ``signoff sim`` of the model bench at tt on commit 840e68b and at fast on commit d7c3863 the worst window was -23.92 and -20.62 dBc without the dither and -32.88 and -29.65 dBc with it, and the MASH's jitter 9.13 and 11.71 ps without it and 26.79 and 30.71 ps with it. The flow bench on commit 840e68b met flow_setup (+0.1894 ns at slow), flow_hold (+0.0602 ns at fast), flow_drc (0 violations) and logic_power (2.67 mW) with 600 flip-flops. review-T11 has left the pending list.
    * - T12
      - Documents quote figures from runs that could not have made them, model rows from before the spread's change, and a fast column whose Kv (362) does not give its own bandwidth (2.33 MHz needs 346). The pending list lacks the slow band step (5.09 %) and the crossings not run, and two ngspice waveform files are committed as test inputs without their generator.
      - major (traceability)

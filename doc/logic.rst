@@ -163,7 +163,9 @@ The spread subtracts a triangular offset from N on ckdiv. The ratio that the MAS
 MASH
 ----
 
-The MASH 1-1 (``rtl/mash.sv``) has two 24-bit accumulators. The second adds the first one's registered residue, a cycle late, so c1 is delayed once to line up with c2, and the modulus ``p = int + c1 + c2 - c2(n-1)`` is registered from the carries two cycles after them. It stays within ``int - 1`` to ``int + 2``. Every adder in it has two operands (the dither enters as a carry in), so that each one maps to a fast adder within one period of the fastest ckdiv. At 16/3 the moduli run from 4 to 7. An optional dither adds the LSB of a 16-bit LFSR to the first accumulator to break the period-three pattern at 16/3. The MASH's output is a register that changes only just after the rising edge of ckdiv. In the logic its ratio is the spread profile's own register, and a multiplexer after the MASH holds ``p`` at 4 during calibration.
+The MASH 1-1 (``rtl/mash.sv``) has two 24-bit accumulators. The second adds the first one's registered residue, a cycle late, so c1 is delayed once to line up with c2, and the modulus ``p = int + c1 + c2 - c2(n-1)`` is registered from the carries two cycles after them. It stays within ``int - 1`` to ``int + 2``. Every adder in it has two operands, so that each one maps to a fast adder within one period of the fastest ckdiv. At 16/3 the moduli run from 4 to 7. The MASH's output is a register that changes only just after the rising edge of ckdiv. In the logic its ratio is the spread profile's own register, and a multiplexer after the MASH holds ``p`` at 4 during calibration.
+
+At 16/3 the first stage repeats every three cycles, and the second stage's residue drifts so slowly that it holds one of three period-three patterns for microseconds at a time. The optional dither breaks that up. We XOR bits 3:0 of a 16-bit LFSR into bits 19:16 of the residue that the second stage adds, a change of up to 15 x 2^16 / 2^24, nearly a sixteenth of a modulus. The second stage adds only c2 - c2(n-1) to ``p``, so the dither moves no mean, and over any stretch the moduli still sum to within one of the first stage's carries. What it costs is jitter, because the MASH's noise is no longer a tone near 33.3 MHz but spreads into the loop's band. The spur document gives both figures. The LFSR runs whether or not the dither is on, and the XOR adds one gate ahead of the second adder.
 
 =========== ========= ===================================================
 Port        Width     Function
@@ -172,7 +174,7 @@ ckdiv       1         divider output, rising edge
 rst_n       1         asynchronous reset, active low (p holds 5)
 ratio_int   4         integer part of N, 1 to 13
 ratio_frac  24        fractional part of N, in units of 2^-24
-dither      1         adds a pseudo-random LSB to the first accumulator
+dither      1         XORs four LFSR bits into the second stage's input
 p           4         modulus for the divider
 =========== ========= ===================================================
 
@@ -243,24 +245,24 @@ The cells run without delays. Icarus 13 splits the escaped instance names of the
 Results
 ~~~~~~~
 
-The runs below are ``signoff sim signoff/amelok.toml flow --corner tt``, on the logic before the lean rework (commit 739e337), on an early state of the lean logic (commit d1f103e) and on the lean logic as merged (commit a2c6fbf). The bench's CPU minutes were taken beside other work on the machine.
+The runs below are ``signoff sim signoff/amelok.toml flow --corner tt``, on the logic before the lean rework (commit 739e337), on an early state of the lean logic (commit d1f103e), on the lean logic as merged (commit a2c6fbf) and with the MASH's dither moved to the second stage (commit 840e68b). The bench's CPU minutes were taken beside other work on the machine.
 
-=============================== ============= ============= ============= =========================================
-Figure                          739e337       d1f103e       a2c6fbf       Limit
-=============================== ============= ============= ============= =========================================
-violations after routing        0             0             0             0 (flow_drc)
-setup slack, slow (ns)          +0.394        -1.136        +0.145        at least 0 (flow_setup)
-setup slack, fast (ns)          +1.862        +1.681        +1.761        at least 0 (flow_setup)
-hold slack, slow (ns)           +0.154        +0.125        +0.138        at least 0 (flow_hold)
-hold slack, fast (ns)           +0.065        +0.083        +0.075        at least 0 (flow_hold)
-cells (fillers left out)        8,366         6,947         6,461
-flip-flops                      1,046         599           600
-core area (um2)                 297,591       206,842       202,740
-power in LOCKED (mW)            9.54          2.71          2.72          at most 3 (logic_power)
-vectorless power (mW)           20.5          10.7          11.0
-LOCKED after reset (us)         25.695        25.055        25.145
-bench CPU (minutes)             22.26         19.56         24.45
-=============================== ============= ============= ============= =========================================
+=============================== ============= ============= ============= ============= =========================================
+Figure                          739e337       d1f103e       a2c6fbf       840e68b       Limit
+=============================== ============= ============= ============= ============= =========================================
+violations after routing        0             0             0             0             0 (flow_drc)
+setup slack, slow (ns)          +0.394        -1.136        +0.145        +0.189        at least 0 (flow_setup)
+setup slack, fast (ns)          +1.862        +1.681        +1.761        +1.817        at least 0 (flow_setup)
+hold slack, slow (ns)           +0.154        +0.125        +0.138        +0.118        at least 0 (flow_hold)
+hold slack, fast (ns)           +0.065        +0.083        +0.075        +0.060        at least 0 (flow_hold)
+cells (fillers left out)        8,366         6,947         6,461         6,469
+flip-flops                      1,046         599           600           600
+core area (um2)                 297,591       206,842       202,740       202,740
+power in LOCKED (mW)            9.54          2.71          2.72          2.67          at most 3 (logic_power)
+vectorless power (mW)           20.5          10.7          11.0          9.78
+LOCKED after reset (us)         25.695        25.055        25.145        25.145
+bench CPU (minutes)             22.26         19.56         24.45         19.98
+=============================== ============= ============= ============= ============= =========================================
 
 The early lean state missed setup at slow by 1.136 ns in the spread profile's ratio update, where the step was negated ahead of the adder. The merged logic forms the update in one adder with a carry in (``rtl/spread.sv``) and meets setup at both corners. Synthesis prints an ABC failure (return code 134) for the top module with either logic. ABC writes its mapped result and then stops on an assertion in the ``&verify`` step that follows, so the top module's mapping is used but not checked by ABC.
 
@@ -269,7 +271,7 @@ Tests
 
 The tests run under ``make rtl-test``, which ``make test`` runs, together with the lint (``verilator --lint-only -Wall``) of the MASH, its wrapper and the whole logic, and the synthesis of ``mash`` and ``amelok_logic`` in Yosys with ``check -assert``. The logic's synthesis reads the kit's typical Liberty, so its clock gates are the kit's cell.
 
-``tests/rtl/mash_tb.sv`` runs the MASH for 3 x 2^16 cycles at 16/3, at the spread's low end (N = 5.307) and with dither. The sum of the moduli must stay within 2 of the ratio times the cycle count, and every modulus within 4 to 7.
+``tests/rtl/mash_tb.sv`` runs the MASH for 3 x 2^16 cycles at 16/3, at the spread's low end (N = 5.307) and with dither. The sum of the moduli must stay within 2 of the ratio times the cycle count, and every modulus within 4 to 7. ``tests/rtl/mash_words.sv`` writes the first 20,000 moduli from reset with the dither off and on, and the model's tests (``make model-test``) require its C++ copy of the MASH to give the same words.
 
 ``tests/rtl/count_check_tb.sv`` checks the window tests on both sides of their limits. A tank count 2 counts off either way passes and 3 fails, and so does a ring count just inside and just outside the tolerance. A window without a ring count fails, and the ckdiv count passes at one edge off and fails at two.
 

@@ -71,13 +71,17 @@ emi_reduction_db         largest power in 100 kHz with the spread on against the
 jitter_mash_ps           rms output jitter from 10 kHz to 40 MHz, spread off, no device noise, from
                          the output phase sampled at 400 MHz
 spur_33mhz_dbc,          power within 500 kHz of fout +- 33.3 MHz against the carrier's within
-spur_33mhz_dither_dbc    500 kHz, dither off and on; the second MASH stage drifts, so the spur is a
+spur_33mhz_dither_dbc    500 kHz in the worst 5.12 us window of the 327 us record, dither off and
+                         on. The windows hold 2048 samples (Hann) and step by 512, and one more
+                         ends at the record's end. The second MASH stage drifts, so the spur is a
                          cluster of lines and its power is summed
 jitter_ps,               from the jitter part's estimate at the lock point, and its root sum of
 jitter_total_ps          squares with jitter_mash_ps; only when the file has noise_* entries
 ======================== ===========================================================================
 
-Bandwidth, jitter and the spurs use the C++ copy of the MASH (bit-exact with ``rtl/mash.sv``, which the logic bench checks) so that a case can start from lock without the sequencer. The cold start, the ramps and the spread use the Verilated logic. Every cold start checks the pump code that the logic chose against the charge pump document's table (bands 0 to 13 take code 5, the rest code 4) and stops the run with an error when they differ, so the model bench checks the table at the band that each corner finds.
+Each spur is also printed over the whole record (spur_33mhz_average_dbc, spur_33mhz_dither_average_dbc). That is the figure the model gave before it took windows, and without the dither it reads about 3 dB below the worst window because the MASH holds its worst pattern for only part of the record.
+
+Bandwidth, jitter and the spurs use the C++ copy of the MASH (bit-exact with ``rtl/mash.sv``, which the logic bench checks with the dither off and the model's tests with it off and on) so that a case can start from lock without the sequencer. The cold start, the ramps and the spread use the Verilated logic. Every cold start checks the pump code that the logic chose against the charge pump document's table (bands 0 to 13 take code 5, the rest code 4) and stops the run with an error when they differ, so the model bench checks the table at the band that each corner finds.
 
 As an example, the plausible typical parameters of the logic bench (``tests/cases/logic/tt.txt``) give a cold start of 16.2 us, 1.84 MHz of bandwidth against 1.82 MHz from the closed form at the same Icp and Kv, and a 0.500 % spread. The whole set of rows takes about 20 CPU seconds, of which each 10 ms ramp (5.3 million ring cycles) takes about 5 s.
 

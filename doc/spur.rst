@@ -78,3 +78,41 @@ Against the budget
 The architecture's section on the tank and combiner budgets 6 ps (3 sigma at slow) of pulse timing error for the ring, buffers and switches together, on the rule that -35 dBc corresponds to about 10 ps on one of the three pulses. Since a sideband grows with the timing error, 20 dB a decade, 6 ps corresponds to about -39 dBc on that rule. The worst sample (-47.2 dBc) would then stand for about 2.5 ps, well inside the budget.
 
 Read at the switch gates, the pulses are less even than that. Over the ten samples the 60 pulse centres scatter by 2.7 ps rms about their even grids (3 sigma about 8 ps), and samples 5, 7 and 9 have one pulse 6.9 to 7.8 ps off. Those three samples give -47 to -49 dBc, where the rule expects about -37 dBc. The difference is about what the tank's selectivity takes off at twice and four times the ring (12 to 15 dB at a Q of 7), so the rule overstates this tank's spur by about 10 dB. The row holds with 12 dB of margin, while the 6 ps budget read as timing at the gates is exceeded by the ring and buffers alone.
+
+MASH spur near fout +- 33.3 MHz
+===============================
+
+With the spread off the ratio is 5 + 0x555555 / 2^24, a hair below 16/3. The first stage of the MASH then repeats every three ckdiv cycles, and the second stage's residue moves so slowly that it holds one period-three pattern of moduli (6, 4, 6 or one of its neighbours) for 1.5 to 58 us at a time before it slips to the next (design review T11). Each pattern is a ripple of about a ring period at 33.3 MHz on the divider's phase, and the loop passes a little of it to the output as a cluster of lines at fout +- 33.3 MHz. The specification has no row for this spur, and the spread moves the ratio away from 16/3 in normal operation, so it matters only when the spread is turned off.
+
+How the model takes it
+----------------------
+
+The model bench runs the loop from lock with the spread off at the cold start's codes and records the output phase every 2.5 ns for 327 us (2^17 samples). The spur is the power within 500 kHz of fout +- 33.3 MHz against the carrier's within 500 kHz, the larger side. Because the pattern changes over the record, we take it in windows of 2048 samples (5.12 us, Hann), stepped by 512 samples, with one more window ending at the record's end, and ``spur_33mhz_dbc`` is the worst window. The same figure over the whole record is printed as ``spur_33mhz_average_dbc``. It reads about 3 dB lower, because the worst pattern fills only part of the record.
+
+The model's tests (``window_sideband_known``) put a 33.3 MHz phase tone into one window of a clean record and require the worst window to find it within 0.2 dB of its Bessel level, and at the right place. They do the same for two tones of different size in both orders, for a tone that only the last window at the record's end reaches, and for twice the amplitude (6 dB higher). A record shorter than one window, a record with a NaN, a window that is not a power of two and an offset above half the sample rate must all fail.
+
+The dither
+----------
+
+CONTROL[2] turns on the MASH's dither. Bits 3:0 of the MASH's LFSR are XORed into bits 19:16 of the residue that the second stage adds, so the second stage no longer holds one pattern for long. The second stage only adds c2 - c2(n-1) to the modulus, so the dither moves no mean. It adds no flip-flop, and with the dither off the MASH gives the same words as before (the loop decks still load their in-cycle state from ``benches/mash/``). The logic document describes the RTL.
+
+The cost is jitter. Without the dither the MASH's error is a tone at 33.3 MHz, well outside the loop's 2 MHz band. With it the error is spread over all frequencies and the part inside the loop's band reaches the output, so the MASH's jitter (10 kHz to 40 MHz, spread off) rises 2.6 to 2.9 times. We chose the four bits at 19:16 on the plausible typical parameters of the logic bench (``tests/cases/logic/tt.txt``), with the model's copy of the MASH changed by hand for each trial. An LSB at the first stage, as the dither was first built, left the worst window where it was. One bit at 16 or 17 took off less than 0.3 dB, two bits at 17:16 took off 1.0 dB, two bits at 19:18 took off 5.3 dB with 24 ps of MASH jitter, and four bits at 19:16 took off 8.9 dB with 26 ps. Four bits at 20:17 or 21:18 took off at most 0.6 dB more, at 32 to 34 ps.
+
+Results
+-------
+
+The runs are ``signoff sim signoff/amelok.toml model --corner tt`` on commit 840e68b and ``signoff sim signoff/amelok.toml model --corner fast`` on commit d7c3863. The two commits have the same model and RTL.
+
+============================================ ============ ============
+Figure                                       tt           fast
+============================================ ============ ============
+Worst 5.12 us window, dither off (dBc)       -23.92       -20.62
+Worst 5.12 us window, dither on (dBc)        -32.88       -29.65
+Record's average, dither off (dBc)           -26.74       -23.49
+Record's average, dither on (dBc)            -38.10       -34.65
+MASH jitter, dither off (ps rms)             9.13         11.71
+MASH jitter, dither on (ps rms)              26.79        30.71
+Random jitter, jitter_ps (ps rms)            11.02        not run
+============================================ ============ ============
+
+Design review T11 found -23.8 dBc at tt and -20.7 dBc at fast in the worst window, and the windowed figure agrees with that. The dither takes 9.0 dB off the worst window at both corners, and the MASH's jitter goes from 9.13 to 26.79 ps at tt and from 11.71 to 30.71 ps at fast. The bench took 9.08 CPU minutes at tt and 5.41 at fast, the noise part running at tt only. Every model row was met at tt. At fast every row was met except jitter, which holds at tt alone and which ``signoff sim`` with ``--corner fast`` reports as not measured.
