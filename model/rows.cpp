@@ -238,7 +238,8 @@ void rows(const Params& params, const RowsOptions& options, std::ostream& out, s
     // MASH quantisation alone, spread off, and the 33.3 MHz spur with and without dither
     double jitter_mash = integrated_jitter(plain, period, carrier, 10e3, 40e6);
     figures.add("jitter_mash_ps", jitter_mash * 1e12);
-    figures.add("spur_33mhz_dbc", worst_window_sideband(plain, period, ref_hz / 3, 500e3, spur_window, spur_step).worst_dbc);
+    figures.add("spur_33mhz_dbc",
+                worst_window_sideband(plain, period, ref_hz / 3, 500e3, spur_window, spur_step).worst_dbc);
     figures.add("spur_33mhz_average_dbc", sideband_dbc(plain, period, ref_hz / 3, 500e3));
     Setup dithered = setup;
     dithered.dither = true;
