@@ -221,20 +221,55 @@ void mash_pattern()
     expect_near(double(sum), cycles * (5 + 0x555555 / 16777216.0), 2, "sum of moduli");
     expect(first[0] == first[3] && first[1] == first[4] && first[2] == first[5], "period three at 16/3");
 
-    // The dither adds one LSB of 2^-24, so it breaks the pattern only now and then
+    // The dither moves stage two off the pattern in most cycles and keeps the mean
     Mash dithered(5, 0x555555, true);
-    long breaks = 0;
+    long breaks = 0, dithered_sum = 0;
     int history[4] = {0, 0, 0, 0};
     for (long k = 0; k < cycles; ++k) {
         dithered.step();
+        dithered_sum += dithered.p();
         for (int i = 3; i > 0; --i)
             history[i] = history[i - 1];
         history[0] = dithered.p();
         if (k > 10 && history[0] != history[3])
             ++breaks;
     }
-    bool broken = breaks > 0;
-    expect(broken, "dither breaks the period");
+    expect(breaks > cycles / 50, "dither breaks the period in more than one cycle in fifty");
+    expect_near(double(dithered_sum), cycles * (5 + 0x555555 / 16777216.0), 2, "sum of dithered moduli");
+}
+
+// Words of rtl/mash.sv from reset, written by tests/rtl/mash_words.sv, one a line
+std::vector<int> rtl_words(const std::string& name)
+{
+    std::ifstream file(work_dir + "/" + name);
+    if (!file)
+        throw Failure("cannot open " + name + ", which make model-test writes from the RTL");
+    std::vector<int> words;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.size() != 1 || line[0] < '4' || line[0] > '7')
+            throw Failure(name + ": line " + std::to_string(words.size() + 1) + " is not a modulus 4 to 7: '" + line
+                          + "'");
+        words.push_back(line[0] - '0');
+    }
+    if (words.size() < 10000)
+        throw Failure(name + ": only " + std::to_string(words.size()) + " words");
+    return words;
+}
+
+void mash_matches_rtl()
+{
+    for (bool dither : {false, true}) {
+        auto words = rtl_words(dither ? "mash_words_dither.txt" : "mash_words_plain.txt");
+        Mash mash(5, 0x555555, dither);
+        for (std::size_t k = 0; k < words.size(); ++k) {
+            mash.step();
+            if (mash.p() != words[k])
+                throw Failure(std::string(dither ? "dither on" : "dither off") + ": word " + std::to_string(k + 1)
+                              + " is " + std::to_string(mash.p()) + " in the model and " + std::to_string(words[k])
+                              + " in the RTL");
+        }
+    }
 }
 
 // Closed-loop transfer against the closed form, and a factor of 2 in Icp must show
@@ -543,6 +578,78 @@ void sideband_known()
                  "odd record length");
 }
 
+// A 33.3 MHz tone of amplitude beta over samples [start, start + count) of a record
+void add_burst(std::vector<double>& phase, double dt, std::size_t start, std::size_t count, double beta)
+{
+    for (std::size_t j = start; j < start + count; ++j)
+        phase[j] += beta * std::sin(2 * pi * ref_hz / 3 * double(j) * dt);
+}
+
+double burst_dbc(double beta)
+{
+    return 20 * std::log10(std::cyl_bessel_j(1.0, beta) / std::cyl_bessel_j(0.0, beta));
+}
+
+void window_sideband_known()
+{
+    double dt = 2.5e-9;
+    std::size_t window = 2048, step = 512, n = std::size_t(1) << 15;
+
+    // one window of sideband in a clean record
+    std::vector<double> one(n, 0.0);
+    add_burst(one, dt, 30 * step, window, 0.1);
+    WindowSideband found = worst_window_sideband(one, dt, ref_hz / 3, 500e3, window, step);
+    expect_near(found.worst_dbc, burst_dbc(0.1), 0.2, "a sideband in one window");
+    expect_near(found.worst_start_s, 30 * step * dt, 0.5 * dt, "the window that holds it");
+
+    // Over the whole record the Hann window's power is 3/8 of its length, and the burst sits where it is near 1
+    expect_near(sideband_dbc(one, dt, ref_hz / 3, 500e3),
+                burst_dbc(0.1) - 10 * std::log10(3.0 / 8 * double(n) / double(window)), 0.3,
+                "the record's average of the same");
+    expect_near(found.windows, double((n - window) / step + 1), 0.1, "window count");
+
+    // twice the amplitude reads 6 dB higher
+    std::vector<double> doubled(n, 0.0);
+    add_burst(doubled, dt, 10 * step, window, 0.2);
+    expect_near(worst_window_sideband(doubled, dt, ref_hz / 3, 500e3, window, step).worst_dbc, burst_dbc(0.2), 0.2,
+                "twice the sideband");
+
+    // unequal windows, the larger first and then last
+    for (bool larger_first : {true, false}) {
+        std::vector<double> both(n, 0.0);
+        std::size_t early = 4 * step, late = 40 * step;
+        add_burst(both, dt, larger_first ? early : late, window, 0.1);
+        add_burst(both, dt, larger_first ? late : early, window, 0.05);
+        WindowSideband worst = worst_window_sideband(both, dt, ref_hz / 3, 500e3, window, step);
+        std::string order = larger_first ? "larger first" : "larger last";
+        expect_near(worst.worst_dbc, burst_dbc(0.1), 0.2, order);
+        expect_near(worst.worst_start_s, double(larger_first ? early : late) * dt, 0.5 * dt, order + ", where");
+    }
+
+    // a sideband in the record's last samples, which the steps do not reach
+    std::vector<double> tail(n + 300, 0.0);
+    add_burst(tail, dt, n + 300 - window, window, 0.1);
+    WindowSideband end = worst_window_sideband(tail, dt, ref_hz / 3, 500e3, window, step);
+    expect_near(end.worst_dbc, burst_dbc(0.1), 0.2, "a sideband at the record's end");
+    expect_near(end.worst_start_s, double(n + 300 - window) * dt, 0.5 * dt, "the end window");
+
+    // short, garbled or badly sized input
+    std::vector<double> short_record(window - 1, 0.0);
+    expect_throw([&] { worst_window_sideband(short_record, dt, ref_hz / 3, 500e3, window, step); },
+                 "shorter than one window", "a record shorter than one window");
+    std::vector<double> garbled = one;
+    garbled[n / 2] = std::nan("");
+    expect_throw([&] { worst_window_sideband(garbled, dt, ref_hz / 3, 500e3, window, step); }, "finite",
+                 "a record with a nan");
+    expect_throw([&] { worst_window_sideband(one, dt, ref_hz / 3, 500e3, 2000, step); }, "power of two",
+                 "a window of 2000 samples");
+    expect_throw([&] { worst_window_sideband(one, dt, ref_hz / 3, 500e3, window, 0); }, "step", "a step of zero");
+    expect_throw([&] { worst_window_sideband(one, dt, 300e6, 500e3, window, step); }, "half the sample rate",
+                 "an offset above half the sample rate");
+    expect_throw([&] { worst_window_sideband(one, -dt, ref_hz / 3, 500e3, window, step); }, "half the sample rate",
+                 "a negative sample period");
+}
+
 void jitter_known()
 {
     double dt = 2.5e-9, f_out = 1.6e9;
@@ -618,6 +725,7 @@ const Test tests[] = {
     {"tables_interpolate", tables_interpolate},
     {"filter_exact", filter_exact},
     {"mash_pattern", mash_pattern},
+    {"mash_matches_rtl", mash_matches_rtl},
     {"transfer_closed_form", transfer_closed_form},
     {"step_closed_form", step_closed_form},
     {"frequency_ramp", frequency_ramp},
@@ -626,6 +734,7 @@ const Test tests[] = {
     {"c1_on_zero_node", c1_on_zero_node},
     {"step_loop_only_same", step_loop_only_same},
     {"sideband_known", sideband_known},
+    {"window_sideband_known", window_sideband_known},
     {"jitter_known", jitter_known},
     {"band_power_known", band_power_known},
     {"spread_known", spread_known},
