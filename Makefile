@@ -20,7 +20,7 @@ include layout/layout.mk
 include flow/flow.mk
 include doc/doc.mk
 
-test: meas-test rtl-test mutation-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test range-test loop-test flow-test results-test ci-test
+test: meas-test rtl-test mutation-test model-test jitter-test tank-drift-test characterise-test layout-test swing-test range-test loop-test flow-test results-test ci-test mismatch-test
 
 # The loop benches take the pump code for a band from the logic's own table
 build/rtl/icp_for_band.vvp: benches/icp_for_band.sv rtl/icp_table.sv
@@ -121,6 +121,21 @@ build/venv/bin/python:
 
 clean:
 	rm -rf build spec
+
+# The pump's up/down mismatch (cp bench) and the reference spur (pump bench) under fixed-seed
+# mismatch samples at the slow corner, for the datasheet. A recorded target, never run by CI.
+# signoff draws seeds 1 to N for N samples, and the reader fails unless every run carries the
+# seed listed here.
+MISMATCH_SEEDS := 1 2 3 4 5 6 7 8 9 10
+MISMATCH_JOBS ?= 2
+.PHONY: mismatch mismatch-test
+mismatch: all
+	status=0; signoff sim $(CONFIG) cp pump --corner slow --samples $(words $(MISMATCH_SEEDS)) \
+	  -j $(MISMATCH_JOBS) --out build/signoff/mismatch || status=$$?; \
+	python3 benches/mismatch.py build/signoff/mismatch --corner slow --seeds "$(MISMATCH_SEEDS)" && exit $$status
+
+mismatch-test:
+	python3 -m unittest discover -s tests/mismatch -v
 
 # Every block's own bench at the crossings of the specification's ranges, about four CPU hours; never in CI
 .PHONY: crossings

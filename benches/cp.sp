@@ -70,9 +70,13 @@ xpfd ref ckdiv up upb dn dnb vdd 0 pfd
 xcp1 up upb dn dnb iring1 icp0 icp1 icp2 pre vpre1 vc1 vdd 0 cp
 vvc1 vc1 0 {vc}
 
-* pumps 2 and 3 held in up and in down
-xcp2 hi lo lo hi iring2 icp0 icp1 icp2 pre vpre2 vc2 vdd 0 cp
-xcp3 lo hi hi lo iring3 icp0 icp1 icp2 pre vpre3 vc3 vdd 0 cp
+* pumps 2 and 3 held in opposite states, swapped between the two sweeps of each code
+vsel sels 0 {vdd}
+vselb selbs 0 0
+xsel sel sels vdd 0 sg13g2_buf_1
+xselb selb selbs vdd 0 sg13g2_buf_1
+xcp2 sel selb selb sel iring2 icp0 icp1 icp2 pre vpre2 vc2 vdd 0 cp
+xcp3 selb sel sel selb iring3 icp0 icp1 icp2 pre vpre3 vc3 vdd 0 cp
 vam2 vc2 vcs 0
 vam3 vc3 vcs 0
 vvc vcs 0 {vc}
@@ -93,7 +97,9 @@ echo "copy_ua = $&icopy"
 set keep = $curplot
 
 * Icp up and down over the window for every code
-* mismatch is (I_dn - I_up) / I_up at each vctrl, the largest magnitude kept with its sign
+* Each pump's up and down currents come from the same instance, because under mismatch every
+* pump has its own bias and V-to-I. The mismatch is (I_dn - I_up) / I_up at each vctrl, and the
+* largest magnitude of either pump is kept with its sign.
 let worst_all = 0
 let icp4 = vector(19)
 let mis4 = vector(19)
@@ -106,25 +112,41 @@ foreach code 0 1 2 3 4 5 6 7
   alter vc0 dc = $&v0
   alter vc1 dc = $&v1
   alter vc2 dc = $&v2
+  alter vsel dc = $&vs
+  alter vselb dc = 0
+  dc vvc 0.35 0.8 0.025
+  set sweep_up = $curplot
+  let iup = i(vam2)
+  let idn3 = -i(vam3)
+  let copy_mid = i(vcopy2)[9]
+  setplot $keep
+  alter vsel dc = 0
+  alter vselb dc = $&vs
   dc vvc 0.35 0.8 0.025
   set sweep = $curplot
-  let iup = i(vam2)
-  let idn = -i(vam3)
+  let idn = -i(vam2)
+  let iup3 = i(vam3)
+  let iup = {$sweep_up}.iup
+  let idn3 = {$sweep_up}.idn3
   let mis = 100*(idn - iup)/iup
-  let worst = vecmax(abs(mis))
-  let signed = mis[0]
+  let mis3 = 100*(idn3 - iup3)/iup3
+  let signed = 0
   let j = 0
   while j lt length(mis)
-    if abs(mis[j]) ge worst
+    if abs(mis[j]) gt abs(signed)
       let signed = mis[j]
+    end
+    if abs(mis3[j]) gt abs(signed)
+      let signed = mis3[j]
     end
     let j = j + 1
   end
+  let worst = abs(signed)
   let iup_ua = iup[9]*1e6
   let idn_ua = idn[9]*1e6
   let up_lo = iup[0]*1e6
   let up_hi = iup[18]*1e6
-  let ratio = iup[9]/i(vcopy2)[9]
+  let ratio = iup[9]/{$sweep_up}.copy_mid
   echo "icp_up_ua_code$code = $&iup_ua"
   echo "icp_dn_ua_code$code = $&idn_ua"
   echo "icp_ratio_code$code = $&ratio"
