@@ -501,7 +501,7 @@ charge_sign_misses                                               0              
 
 At tt the random jitter of 11.02 ps rms splits into the V-to-I's 9.68 ps, the ring's 4.88 ps, the filter's 1.69 ps and the pump's 1.07 ps, and with the MASH's 9.13 ps the total is 14.3 ps rms (model bench, the same run). The random part is an estimate from the ring's impulse sensitivity and .noise of each block, since ngspice has no periodic noise analysis.
 
-The output buffer's duty cycle at 1.6 GHz is 48.3 % at tt, 47.0 % at slow and 48.5 % at fast against the plan's 50 +- 5 % (output buffer bench, signoff sim at each corner, schematic). The pump's up/down mismatch is at most 0.43 % over 0.35 to 0.80 V at every corner and code (pump block bench, signoff sim at each corner, schematic, see the pump document).
+The output buffer's duty cycle at 1.6 GHz is 48.3 % at tt, 47.0 % at slow and 48.5 % at fast against the plan's 50 +- 5 % (output buffer bench, signoff sim at each corner, schematic). The pump's up/down mismatch is at most 0.43 % over 0.35 to 0.80 V at every corner and code (pump block bench, signoff sim at each corner, schematic, see the pump document). Under ten fixed-seed mismatch samples at slow it reaches 7.68 % in the worst sample, and nine samples miss the plan's 3 % (``make mismatch`` on commit 3f11d1f, the pump document).
 
 Logic flow
 ~~~~~~~~~~
@@ -525,7 +525,7 @@ With two threads and the stock settings the flow bench took 21.0 and 23.7 CPU mi
 Reference spur
 ~~~~~~~~~~~~~~
 
-The pump bench runs the PFD, pump and filter with a locked divider edge and turns the control ripple over a reference period into the output spur at fout +- 100 MHz through the ring's measured gain. Its figure is the ref_spur row (stretch) under Results, and the bench also prints the ripple's fundamental and peak to peak and the output gain (ripple_fundamental_mv, ripple_pp_mv, kv_out_mhz_per_v). The ripple is a spike of about 1 mV that lasts about 0.6 ns after each reference edge, so its fundamental is 30 to 160 times smaller than its peak to peak (CI rehearsal of commit 5c6a122, the history document). The pump document describes the bench: the locked divider phase is found from the pump's net charge a period, and the output gain is three times the ring's, measured at the lock band and vctrl.
+The pump bench runs the PFD, pump and filter with a locked divider edge and turns the control ripple over a reference period into the output spur at fout +- 100 MHz through the ring's measured gain. Its figure is the ref_spur row (stretch) under Results, and the bench also prints the ripple's fundamental and peak to peak and the output gain (ripple_fundamental_mv, ripple_pp_mv, kv_out_mhz_per_v). The ripple is a spike of about 1 mV that lasts about 0.6 ns after each reference edge, so its fundamental is 30 to 160 times smaller than its peak to peak (CI rehearsal of commit 5c6a122, the history document). The pump document describes the bench: the locked divider phase is found from the pump's net charge a period, and the output gain is three times the ring's, measured at the lock band and vctrl. Under ten fixed-seed mismatch samples at slow the worst sample gives -76.39 dBc against -79.38 dBc without mismatch, and one sample did not run, because its locked phase left 5.87 ps of net charge a period against the bench's 5 ps (``make mismatch`` on commit 3f11d1f, the pump document).
 
 Power
 -----
@@ -664,7 +664,7 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - No periodic noise analysis exists in ngspice. The figure is taken at tt only and leaves out the tank, the output buffer, the peak detector, supply noise, the reference source, the ring's noise into its rail, the ring buffers and most of the divider and PFD. The ring's flicker term is an upper estimate.
    * - Mismatch
      - spur bench only
-     - Only the spur bench runs mismatch samples (ten, at slow). Every other figure is nominal, and the combiner's configuration prints that mismatch was not simulated.
+     - In CI only the spur bench runs mismatch samples (ten, at slow). ``make mismatch``, a recorded target outside CI, runs the pump's mismatch and the reference spur under the same ten seeds at slow. Every other figure is nominal, and the combiner's configuration prints that mismatch was not simulated.
    * - Wire resistance
      - not extracted
      - The core is extracted with capacitance only, and the routing outside it is estimated capacitors.
@@ -698,9 +698,9 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Spur near fout +- 33.3 MHz, worst window (review T11)
      - pending, not built
      - The model bench prints the record's average, not the worst 5 us window, which the design review puts about 3 dB higher (-23.8 dBc at tt and -20.7 dBc at fast).
-   * - Pump mismatch
-     - pending, not run
-     - The pump's up/down mismatch and the reference spur are taken at nominal only.
+   * - Pump mismatch under mismatch samples
+     - pending, unmet
+     - Under ten fixed-seed mismatch samples at slow (``make mismatch`` on commit 3f11d1f) the up/down mismatch reaches 7.68 % (sample 1), and nine samples miss the plan's 3 %. The reference spur holds in the nine samples that ran (worst -76.39 dBc). The pump bench failed in sample 7 (5.87 ps of residual charge against its 5 ps bound), and signoff refused seven of the cp bench's runs because the preset ended 10.3 to 11.6 mV short of vpre after 8 us. Samples were not run at tt or fast.
    * - Centre-spread mode and second output
      - pending, not built
      - The specification's later work, a centre spread and a second output divider, is not built in the logic, the model or the circuits, and their rows are not in the configuration. The pending list has a key for each part and row.

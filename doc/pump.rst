@@ -34,7 +34,7 @@ The preset path is also unchanged. With pre high the buffer takes vpre instead o
 Block bench
 -----------
 
-The bench (``benches/cp.sp``) feeds each of its four pumps from its own bias block and V-to-I, as in the top level, with the V-to-I's input at 0.575 V. A kit resistor of 600 ohm stands in for the ring on the V-to-I's output, because the copy does not depend on vring and a running ring would dominate the preset run's time. Two pumps are held in up and in down and swept together from 0.35 to 0.80 V in 25 mV steps at every code. The mismatch is (I_dn - I_up) / I_up at each step, and the largest magnitude is printed with its sign, per code (``mismatch_pct_codeK``) and overall (``mismatch_worst_pct``). A third pump is driven by the PFD with aligned reference and divider edges, and its net charge over one reference cycle is divided by the measured code-4 Icp at the same vctrl to give the static offset (``offset_ps``, the largest magnitude of five vctrl points). The fourth pump presets the loop filter from 0 V towards its own bias block's vpre.
+The bench (``benches/cp.sp``) feeds each of its four pumps from its own bias block and V-to-I, as in the top level, with the V-to-I's input at 0.575 V. A kit resistor of 600 ohm stands in for the ring on the V-to-I's output, because the copy does not depend on vring and a running ring would dominate the preset run's time. Two pumps are held in opposite states and swept together from 0.35 to 0.80 V in 25 mV steps at every code, and then swept again with their states swapped, so that each pump's up and down currents come from the same instance. Under mismatch samples every pump has its own bias block and V-to-I, and the up current of one pump against the down current of the other would count the difference of their copy currents as pump mismatch. The mismatch is (I_dn - I_up) / I_up of each pump at each step, and the largest magnitude of the two pumps is printed with its sign, per code (``mismatch_pct_codeK``) and overall (``mismatch_worst_pct``). At nominal both pumps give the same figure. At slow the deck's first form (up from one pump, down from the other) and this one gave the same currents and mismatch within 0.0011 points of a percent (``signoff sim`` of the cp bench with each deck, compared on the DC sweeps because both runs were stopped during the preset). A third pump is driven by the PFD with aligned reference and divider edges, and its net charge over one reference cycle is divided by the measured code-4 Icp at the same vctrl to give the static offset (``offset_ps``, the largest magnitude of five vctrl points). The fourth pump presets the loop filter from 0 V towards its own bias block's vpre.
 
 Results
 -------
@@ -228,3 +228,31 @@ Residual of the final run (ps)  -2.500         -2.533
 Ripple drift a period (uV)      -0.50          -1.71
 CPU minutes                     1.25           1.03
 =============================== ============== ==============
+
+Mismatch samples
+----------------
+
+``make mismatch`` runs the cp and pump benches at the slow corner under ten fixed-seed mismatch samples through ``signoff sim`` with ``--samples 10``, and ``benches/mismatch.py`` prints each sample's worst up/down mismatch and reference spur and the worst of each. The seeds are signoff's first draw, 1 to 10, the same seeds as the ring_spur row's, and they are listed once in the Makefile. The reader fails unless every run carries its listed seed and the kit's mismatch models and prints its figure exactly once. The target fails whenever signoff refuses a run or the reader misses a figure. It is a recorded target and is not part of CI.
+
+The table comes from ``make mismatch`` on commit 3f11d1f at slow, on the schematics. It took 37.6 minutes and 74.0 CPU minutes with two runs at once. The mismatch is the largest magnitude over 0.35 to 0.80 V and every code, of either of the cp bench's two measuring pumps. The same run's plain pump run gave -79.38 dBc, and the cp bench at slow gives 0.44 % without mismatch.
+
+====== ====== ============== ============== ==========================================
+Sample Seed   Mismatch (%)   ref_spur (dBc) Run
+====== ====== ============== ============== ==========================================
+1      1      7.684          -78.69         cp refused (preset -10.9 mV)
+2      2      3.856          -77.86
+3      3      -6.195         -83.25         cp refused (preset -11.0 mV)
+4      4      4.832          -76.39
+5      5      -4.799         -82.67         cp refused (preset -10.4 mV)
+6      6      3.567          -81.59         cp refused (preset -11.6 mV)
+7      7      5.139          none           cp refused (preset -10.3 mV), pump failed
+8      8      -5.413         -82.21
+9      9      6.322          -77.84         cp refused (preset -10.6 mV)
+10     10     -1.717         -77.49         cp refused (preset -10.6 mV)
+====== ====== ============== ============== ==========================================
+
+The worst mismatch is 7.68 % (sample 1) and the worst spur -76.39 dBc (sample 4). Nine of the ten samples miss the plan's 3 % limit on the up/down mismatch, so the pump does not meet it under mismatch. The mismatch in a sample hardly moves over the window (sample 1 at code 4: 5.4 to 6.2 %), and it falls from code 0 to code 7 as the current rises (sample 1: 7.68 to 5.08 %), which points at the mirrors that set the up and down currents rather than at the window's ends. The pairs that carry it have not been separated.
+
+The reference spur stays at least 31 dB below the specification's -45 dBc in all nine samples that ran. The mismatch shows up as static offset instead (6 to 71 ps at the PFD against 46 ps nominal), which the spur tolerates.
+
+Two other results are failures of the run and are listed as such. In seven samples signoff refused the cp bench's run because its preset from 0 V came within 10 mV of vpre nowhere in 8 us (it ended 10.3 to 11.6 mV short, against 9.3 mV without mismatch), so the settling measure found nothing. The mismatch figures of those runs come from the same run's DC sweeps, which completed without error. In sample 7 the pump bench stopped because its locked phase left 5.87 ps of net charge a period against the bench's 5 ps bound, so that sample has no spur.

@@ -107,6 +107,7 @@ Two commands do the set-up on a fresh machine:
 | `make range` | the tuning range over every band, and `doc/tuning_curves.png` |
 | `make loop-full` | the whole transistor loop for 1.5 us, over an hour of CPU at tt, never in CI |
 | `make crossings` | every block's own bench at the crossings of the specification's ranges, never in CI |
+| `make mismatch` | the pump's up/down mismatch and the reference spur under ten fixed-seed mismatch samples at slow, never in CI |
 | `make flow` | the logic through the kit's stock OpenROAD flow under `build/flow` |
 | `make layout` | the combiner core's GDS under `build/gds` and `doc/combiner_layout.png` |
 | `make layout-lvs` | the kit's KLayout LVS deck on the drawn core |
