@@ -83,10 +83,10 @@ def table(folders):
 
 # The plan's CPU share of each bench, both configurations together
 SHARES = [("range", ("range",), 14), ("spur", ("spur",), 12), ("swing", ("swing",), 20), ("pump", ("pump",), 3),
-          ("model", ("model",), 21), ("loop", ("loop",), 60), ("logic and flow", ("logic", "flow"), 22)]
+          ("model", ("model",), 21), ("loop", ("loop",), 60), ("logic and flow", ("logic", "flow"), 15)]
 FAULT_SHARE = 16
 BUILD_SHARE = 4
-BENCH_LIMIT = 172
+BENCH_LIMIT = 165
 TIMES = re.compile(r"^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$")
 
 

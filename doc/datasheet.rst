@@ -547,7 +547,7 @@ Power
 
 The IP's power is the analog part's plus the logic's. The analog part's is the power row under Results, which holds at tt and is printed at every corner. It is the mean supply power of the whole transistor deck in the loop bench's lead step run from 100 ns to its end, with the 300 fF load on clkout, and it covers the top level's vdd alone. The kit's reference buffer is outside it.
 
-The logic's power is the logic_power row, at most 3 mW at typical in LOCKED with the spread on and every clock at its locked rate, from a gate-level activity file of that state after clock-tree synthesis (Logic flow above). It is 2.72 mW in the flow bench's run on commit a2c6fbf. With the analog part's power row, 5.98 mW at tt in the CI run of commit 928dec2, the IP draws about 8.7 mW at typical against the specification's 18 mW.
+The logic's power is the logic_power row, at most 3 mW at typical in LOCKED with the spread on and every clock at its locked rate, from a gate-level activity file of that state after clock-tree synthesis (Logic flow above). It is 2.67 mW in the CI run of commit 9a8de6e. With the analog part's power row, 5.98 mW at tt in the same run, the IP draws about 8.65 mW at typical against the specification's 18 mW.
 
 By block at tt:
 
@@ -628,8 +628,8 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - Status
      - Reason
    * - CI time
-     - pending (ci-time), not yet measured
-     - CI must take at most 60 minutes on eight cores and its benches at most 165 CPU minutes as the developers' machine measures them (design review X3 to X5). The CI run of commit a1175fc took 72 minutes and 186 CPU minutes on eight cores, 182.6 of them in the benches, with the combiner's configuration after the chip's. ``.ci/run`` now runs the combiner's configuration beside the chip's from the start on any number of cores, sets the simulations in flight by a pool of slots, and prints the CPU minutes of every part, reconciled with its total, and each bench against its share. In the CI run of commit 928dec2 CI was green in 38.2 minutes and 213.3 CPU minutes on eight cores, and the benches took 209.5 CPU minutes against 172 (165 once the lean logic brings the flow to its share), so the CPU bound is not met. Every bench was above its share there: loop 74.8 against 60, model 31.1 against 21, flow with logic 25.7 against 22, faults 21.1 against 16, swing 23.7 against 20, range 15.6 against 14, spur 13.6 against 12 and pump 4.0 against 3. The same benches took 12 to 21 % less in ``signoff sim``. A run with five simulation slots instead of seven (commit e532517) took 51.9 minutes and 229.6 bench CPU minutes with every deck slower, so the pool stays at seven. The ``ci-time`` row of ``signoff/pending`` holds these figures. The history document gives the earlier CI runs.
+     - met in total, flow over its share
+     - CI must take at most 60 minutes on eight cores and its benches at most 165 CPU minutes as the developers' machine measures them (design review X3 to X5). In the CI run of commit 9a8de6e CI was green in 25.7 minutes and 143.75 CPU minutes on eight cores, and the benches took 139.95: loop 50.42 against 60, model 16.81 against 21, swing 17.14 against 20, faults 13.92 against 16, range 11.35 against 14, spur 10.21 against 12 and pump 2.78 against 3. The logic and flow took 17.32 against 15, most of it detailed routing, and that stands in the pending list as ci-time. Earlier CI runs with other work on the machine took 209.5 and 229.6 bench CPU minutes (history document).
    * - Pump-sign fault (pump_polarity)
      - release only
      - This planted fault runs only with ``signoff run --release``. Its row, cold_start, is on the model bench at three corners, so planting it in every CI run would rerun that bench three times. The release sign-off has run once, as ``signoff run --release -j 1 signoff/amelok.toml`` on commit 4837ca3, before the loop bench's in-cycle start. It caught all four faults (coil_resistance_double by tank_swing, 209.6 mV at slow and 125 C, lpf_resistor_decade by jitter, 39.65 ps at tt, pump_polarity by cold_start, 200 us at tt, slow and fast, and tank_tolerance_units by logic_bench, 3 cases) and ended SIGNOFF FAIL. The lock check passed and 22 of the 30 spec items passed. flow_setup (-0.2242 ns) and logic_power (21.1 mW) failed as pending, and lock_start, step_count, step_lead, step_lag, step_lead_start and step_lag_start had no value, because that commit's loop bench did not print them yet. A release sign-off fails on any pending row, so it cannot pass while the pending list has rows.

@@ -130,11 +130,11 @@ class RecordedParts(unittest.TestCase):
         lines, _ = self.accounts()
         for line in ("model                          11.75     21",
                      "swing                           2.20     20",
-                     "logic and flow                  0.85     22",
+                     "logic and flow                  0.85     15",
                      "range                           0.00     14",
                      "faults                         11.10     16",
                      "build and make test             4.50      4  over",
-                     "the shares together: 31.80 CPU minutes against 172"):
+                     "the shares together: 31.80 CPU minutes against 165"):
             self.assertIn(line, lines)
 
     def test_bench_over_its_share_or_without_one(self):
