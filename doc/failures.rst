@@ -138,6 +138,12 @@ Logic flow
 The adders came out ripple-like
   The first routed logic missed setup by 7.4 ns at the slow corner. The MASH's two accumulators were chained three-operand sums, and ABC's speed script turned every adder, Kogge-Stone after Yosys, into about 20 levels of ripple carry, because it met its delay target at the typical Liberty it maps with, while the slow corner runs about 1.7 times slower. The MASH now has two-operand adders on registered stages, the flow keeps the adders as wrapped Kogge-Stone modules, the spread counts its half periods down and registers its step's sign, and the tank trim chooses its code in two scans. The miss is down to 0.22 ns, in the spread's offset update (signoff/pending).
 
+A negated step ahead of the spread's adder
+  An early state of the lean logic missed setup at slow by 1.136 ns in the spread profile's ratio update (``signoff sim`` of the flow bench on commit d1f103e), and a synthesis before repair timed the same path at -1.54 ns. The step was negated before the adder, which put a carry chain in front of the adder's own. The spread now adds or subtracts the step with one adder and a carry in (commit 732b0ac), and the merged logic meets setup at +0.145 ns (commit a2c6fbf).
+
+Relock that did not see a beating tank
+  With the relock rules of the first logic, the logic bench's three cases of a tank beating 1, 2 and 3 % off three times the ring raised ``locked`` 60, 53 and 4 times without a TANK run. Relock checked the tank over windows shorter than LOCKED's, and the attempts cleared on every entry to LOCKED. Relock now checks over LOCKED's own window, a loss of lock in the first LOCKED windows drops the tank code, and the attempts clear only after a full tracking period. All three cases pass.
+
 Loop and divider
 ----------------
 
@@ -179,6 +185,9 @@ Bench script edited while it ran
 
 No operating point for the pinned run at fast with the logic's input cells
   Once ckdiv's clock root and the kit flip-flops on amp_ok, vc_hi and vc_lo were added, the pinned run at fast found no operating point: dynamic and true gmin stepping and source stepping all failed, in 71 s. A copy of that deck without the new cells, and one with .ic on the new flip-flops' Q and latch nodes (Q low, as pfd_ic sets the PFD's), both converged by source stepping. The pinned deck now sets the three flip-flops' nodes by .ic (logic_ic), and the loaded decks take them from the pinned state.
+
+Pinned run without gmin stepping at fast
+  With gmin stepping turned off in the loop decks (``gminsteps=0``), the pinned run at tt reached the same end state in 8,443 Newton iterations against 11,559, but at fast it found no operating point, since source stepping alone failed (``signoff sim`` of the loop bench at fast on commit 5c8fb0e). Source stepping succeeds there only after the two failed gmin attempts, so the order of ngspice's operating-point methods matters for this deck. The decks keep gmin stepping (commit f97cd0e).
 
 Range and swing benches
 -----------------------
