@@ -495,7 +495,7 @@ Combiner bench refused at ss_wcs_cold
   The tank itself does well here. Codes 0 to 10 follow three times the ring, the best code (5) gives 890 mV with 5 codes of lock range on either side, and the common mode is 0.61 V. But codes 13 and 15 beat so strongly that the differential tank voltage has fewer than 15 zero crossings in the 10 ns window, the count's measure fails, and signoff voids the whole run. The table therefore shows an error. The figures above come from the run's log, which the script does not accept. Listing ``tb`` in the combiner bench's ``may_fail`` (or counting over a longer window) would let the run stand, since a code that does not lock is expected to give no count. The tail's drain sits at 94 mV at this crossing, so the tail transistor is in triode there.
 
 Pump preset at ss_wcs_cold
-  With the shunt the pump bench runs at this crossing. Its worst up/down mismatch over the window and every code is 0.35 %, well inside 3 %, but the preset does not settle in the bench's 8 us. After 8 us the filter sits at 0.5316 V against the bias block's vpre of 0.5465 V, so the preset error is -14.9 mV against its budget of 0 +- 10 mV, a miss. The settling measure then finds no crossing, signoff refuses the run, and the table shows an error. The copy current here is 17.7 uA against 21.5 uA at tt. The preset is slow here, not wrong. A copy of the bench's preset run carried on to 16 us (outside the bench) gives 0.4677 V at 4 us, 0.5427 V at 12 us and 0.5447 V at 16 us, so the filter comes within 10 mV of vpre between 8 and 12 us and ends 1.8 mV short. Whether this matters depends on how long the logic holds the preset, which should be compared with about 12 us at this crossing.
+  With the shunt the pump bench runs at this crossing. Its worst up/down mismatch over the window and every code is 0.35 %, well inside 3 %, but the preset does not settle in the bench's 8 us. After 8 us the filter sits at 0.5316 V against the bias block's vpre of 0.5465 V, so the preset error is -14.9 mV against its budget of 0 +- 10 mV, a miss. The settling measure then finds no crossing, signoff refuses the run, and the table shows an error. The copy current here is 17.7 uA against 21.5 uA at tt. The preset is slow here, not wrong. A copy of the bench's preset run carried on to 16 us (outside the bench) gives 0.4677 V at 4 us, 0.5427 V at 12 us and 0.5447 V at 16 us, so the filter comes within 10 mV of vpre between 8 and 12 us and ends 1.8 mV short. These are the bench's times, with the V-to-I's input held at 0.575 V. In the top level the V-to-I follows vctrl and the preset is slower (the datasheet, Start-up), so the logic's wait should be compared with more than 12 us at this crossing.
 
 Window comparator's high trip at ff_bcs_hot_low and ss_bcs_hot
   The high trip falls to 0.695 V at ff_bcs_hot_low (release 0.690 V), and the release to 0.700 V at ss_bcs_hot. The ladder follows vdd by design, so at 1.14 V its high tap sits at 0.7125 V, and the comparator adds about -17 mV of offset at ff and 125 C. The logic then sees vc_hi 55 mV before 0.75 V. Between the trips (0.36 to 0.69 V) band 16 still tunes over 14.6 % at ff_bcs_hot_low, interpolated from the ring figures, but only 10.3 % at ss_bcs_hot (0.36 to 0.71 V), where the fine range is short already. Either the taps come from a reference that does not follow the supply, or the plan states the thresholds as 0.333 and 0.625 of vdd, which would leave only the comparator's offset to budget.

@@ -207,7 +207,7 @@ Step  State     Action                                                          
 7     LOCKED    out_en high, spread on, locked high, background tank trim every 100 us
 ===== ========= =================================================================================== ========
 
-The 8 us wait in BAND covers the pump's preset of vctrl from 0 V, which takes 6.2 us at tt, 7.9 us at slow and 4.8 us at fast (pump bench, signoff sim at each corner, schematic). At slow the preset is still 9 mV short after 8 us.
+At tt and slow the preset of vctrl from 0 V is still short of vpre when the 8 us wait in BAND ends. Its buffer's tails take the V-to-I's copy current, which is small while vctrl is low, and the pump bench's preset times (6.2 us at tt, 7.9 us at slow, 4.8 us at fast; signoff sim at each corner, schematic) hold the V-to-I's input at 0.575 V, so they are shorter than in the top level. No bench runs the preset as the top level wires it, so its time there is not given.
 
 The model, with the Verilated logic, gives the time from reset to the lock flag as the cold_start row under Results. In the CI run of commit a1175fc it was 25.65 us at tt, slow and fast, the sum of the steps above, so the loop settled within LOCKWAIT's three windows. The bias starts in 132 ns at tt, 166 ns at slow and 106 ns at fast (same run, model bench characterisation, schematic), well inside BIAS.
 
@@ -705,6 +705,6 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
    * - Range bench's low end at fast
      - known, open
      - At fast the range bench judges band 24 at 0.425 V not to follow on a drift reached while the ring still settles from its operating point, so it reports range_low as 1.4808 GHz where the tank follows down to about 1.449 GHz. The row holds either way. Opening the end runs' follow window at 30 ns, or starting them from the settled ring, would fix it, and that change is not made (the design failures document).
-   * - Pump preset at slow
+   * - Pump preset at tt and slow
      - known
-     - At slow the preset has not quite settled when the band search starts (Start-up). Design review T7 (open) gives the preset a drive of about 50 uA, a wait counted from reset and a slew-limited preset in the model.
+     - At tt and slow the preset has not settled when the band search starts, because in the top level the V-to-I's input is vctrl itself and the preset buffer's tails take its copy current, which is small while vctrl is low. The pump bench's preset times hold that input at 0.575 V (Start-up). Design review T7 (open) gives the preset a drive of about 50 uA, a wait counted from reset and a slew-limited preset in the model.

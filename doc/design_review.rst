@@ -145,7 +145,7 @@ Review of the first loop
      - major
      - Down source copied from a replica of the output path whose drain an amplifier holds at vctrl; the bench takes the copy from the V-to-I.
      - pump block bench (cp) at tt, slow and fast, every code over 0.35 to 0.80 V.
-     - Built: 0.43 % worst at every corner and code (signoff sim of the cp bench at tt, slow and fast). The preset from 0 V got slower (6.2 us at tt, 7.9 us at slow), which the band search now waits for.
+     - Built: 0.43 % worst at every corner and code (signoff sim of the cp bench at tt, slow and fast). In the pump bench, with the V-to-I's input held at 0.575 V, the preset from 0 V got slower (6.2 us at tt, 7.9 us at slow). The band search now waits 8 us for it, which the slower preset of the top level overruns at tt and slow (T7).
    * - L3
      - The preset's ring runs read 1.1 % fast (no ring-node wire loads, counts while the ring settles).
      - serious
@@ -261,11 +261,11 @@ The design as landed at commit 21a484a was reviewed four times side by side, onc
      - loop bench: model_error_pct at every corner; the model test with C1 halved.
      - Built. model_error_pct (row model_agreement) is the larger of two scores over the lead and lag runs: the largest difference of the 12-cycle mean PFD errors as a share of the step, and the largest difference of the zero-node trajectories as a share of the transistor run's own change. It is 5.22, 5.35 and 3.40 % at tt, slow and fast (the CI run of commit aa17a2b), set by the zero node of the lag run at every corner. The model test c1_on_zero_node in ``make test`` scores a model with C1 halved at 94 % on the zero node (1 % on the 12-cycle means) against the nominal model, which scores 0 % against itself.
    * - T7
-     - The preset is the longest step of the cold start and the model does not simulate it. The pump takes 6.2 us at tt, 7.9 at slow and 8 to 12 at ss, 1.14 V, -40 C against a fixed 8 us wait, 31 % of the cold start with 14 % margin.
+     - The preset is the longest step of the cold start and the model does not simulate it. The pump bench, with the V-to-I's input held at 0.575 V, takes 6.2 us at tt, 7.9 at slow and 8 to 12 at ss, 1.14 V, -40 C against a fixed 8 us wait, 31 % of the cold start.
      - major (cold_start margin, crossings-op)
      - A preset drive of about 50 uA, the wait counted from reset and the model's preset slew-limited as the pump bench measures it.
      - cp bench preset time at every corner and crossing; cold_start.
-     - Open. The stronger preset drive, the wait from reset and the model's slew-limited preset are later work, and the crossing at ss, 1.14 V, -40 C stands in the pending list (crossings-op).
+     - Open. The stronger preset drive, the wait from reset and the model's slew-limited preset are later work, and the crossing at ss, 1.14 V, -40 C stands in the pending list (crossings-op). In the top level the V-to-I follows vctrl, so the preset is slower than the bench's and overruns the 8 us wait at tt and slow; no bench runs it so.
    * - T8
      - The whole-deck start rests on bench helpers (.ic, then an ideal switch, then a 1 S behavioural conductance on vctrl, and an extra reference pulse). The repaired divider cell is held out because the start fails with it, and the kept cell fails at ff, 1.14 V, 125 C for moduli 5 and 6 once the ring period passes 3 ns.
      - major (lock on transistors, crossings-mmd)

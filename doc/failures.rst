@@ -91,7 +91,7 @@ PFD started with dn on in the whole deck
   Setting both PFD flip-flops' Q low at t = 0 was not enough. The divider's output sits high at the operating point of the whole deck, so the down flip-flop's slave latch is open and passes its master, which holds D (high). The PFD then paired each divider edge with the next reference edge, the pump pulled vctrl down by 110 mV in the first 35 ns, and the 1.5 us run at tt ended at 385 ps. Found by metering the current into vctrl in a pinned run. Forcing the master to hold 0 as well left the step run with no operating point (at tt, with either reltol), so the master kept its natural state, and where the pinned run showed the divider's output high at t = 0 the bench's reference gave one pulse at 0.3 ns that cleared the PFD before its regular edges. The pinned run now runs its reference against the divider, and every other deck loads a state written between PFD events (the closed loop document).
 
 Band search before the preset had settled
-  The pump's preset takes vctrl from 0 V to vpre in 4.8 to 7.9 us at the corners (pump bench), and 6.2 us at tt once the down source got its replica amplifier. The band search waited 0.5 us before its first count, so in silicon it would have counted the ring with vctrl far below 0.575 V. The search now waits 8 us whenever it starts, which moves the cold start from 16.2 to 25.3 us in the model.
+  In the pump bench, with the V-to-I's input held at 0.575 V, the preset takes vctrl from 0 V to vpre in 4.8 to 7.9 us at the corners, and 6.2 us at tt once the down source got its replica amplifier. The band search waited 0.5 us before its first count, so in silicon it would have counted the ring with vctrl far below 0.575 V. The search now waits 8 us whenever it starts, which moves the cold start from 16.2 to 25.3 us in the model. In the top level the V-to-I follows vctrl, so the preset is slower than in the bench, and at tt and slow the wait still ends before vctrl reaches vpre (design review T7, open).
 
 Band search could not tell the nearer band
   One ckdiv count over 64 reference cycles is 1.2 % of the ring frequency, and the two bands left at the end of the search differ by 2 to 4 % in their distance from the target. Near a tie the search kept the farther band, and the model's half-step ramp cases at the slow corner could not be set up at all. The last two bands are now counted over two windows each (0.6 %). The model's half-step cases also placed the band at 0.575 V, while the search runs at vpre, which follows the supply (0.55 V at 1.14 V).

@@ -102,7 +102,7 @@ The outputs follow the state. ``pre`` is high in BIAS, BAND and ERROR, and ``p``
 Band search
 -----------
 
-With vctrl preset to 0.575 V and ``p`` held at 4, the search counts ckdiv edges in 64-cycle windows of REF. The sequencer first waits 800 cycles (8 us) in BAND on its own timer, because the pump takes vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench), and then starts the search. It runs a binary search over ``band[4:0]`` from the top bit down. A trial band whose ring runs at or above N times REF keeps its bit, because a higher code adds capacitance and slows the ring. The result is the highest band that is still fast enough. That band and the next one up are counted again, each over one 128-cycle window, and the nearer of the two to the target is kept (the lower one on a tie). One ckdiv count in a 64-cycle window is 1.2 % of the ring frequency, and the longer window halves that, so the choice holds where the two bands lie 2 to 4 % from the target on either side. A ring that gives no ckdiv edges at the band kept ends in ERROR with cause 1.
+With vctrl preset to 0.575 V and ``p`` held at 4, the search counts ckdiv edges in 64-cycle windows of REF. The sequencer first waits 800 cycles (8 us) in BAND on its own timer for the pump's preset, and then starts the search. The pump bench, which holds the V-to-I's input at 0.575 V, takes vctrl from 0 V to vpre in 4.8 to 7.9 us at the corners. In the top level the V-to-I follows vctrl, so the preset is slower and at tt and slow the wait ends before vctrl reaches vpre (the datasheet, Start-up). It runs a binary search over ``band[4:0]`` from the top bit down. A trial band whose ring runs at or above N times REF keeps its bit, because a higher code adds capacitance and slows the ring. The result is the highest band that is still fast enough. That band and the next one up are counted again, each over one 128-cycle window, and the nearer of the two to the target is kept (the lower one on a tie). One ckdiv count in a 64-cycle window is 1.2 % of the ring frequency, and the longer window halves that, so the choice holds where the two bands lie 2 to 4 % from the target on either side. A ring that gives no ckdiv edges at the band kept ends in ERROR with cause 1.
 
 Counts and target are compared in 1/256 of a ring cycle. A window of 64 cycles holds 64 N ring cycles, so at 16/3 the target is 85.3 ckdiv edges. Each count is good to one edge (1.2 %), well inside the band step of at most 5 %. The search makes five counts of about 80 cycles and two of about 144.
 

@@ -74,11 +74,15 @@ Preset error after 8 us (mV)           -3.6     -9.3     -1.2
 Preset time to 10 mV below target (us) 6.24     7.85     4.83
 ====================================== ======== ======== ========
 
+The preset rows, like the rest of the bench, hold the V-to-I's input at 0.575 V.
+
 The limit is 3 % at every corner and code over 0.35 to 0.80 V. The first design, on its own bench with an ideal 20 uA copy, reached 5.8 % at code 0 at tt.
 
 The static offset is largest at the window ends, where the dump node's error is largest. At tt it falls from 50 ps at 0.35 V to 7 ps at the centre. The first design gave 0.80 fC at 0.35 V on that bench at tt, which is about 96 ps on its measured 8.3 uA.
 
-The preset from 0 V is slower than in the first design (6.2 us against 4.4 us at tt), and at slow it is still 9 mV short after 8 us. While vctrl is below the window, the replica amplifier drives ngate to the rail, and the down source then sinks most of the buffer's current from the dump node. With 1 uA tails into 1 pF, ngate needs about 2 us to come back, and a run outside signoff at slow shows vctrl held near 50 mV until then. A clamp on ngate while pre is high, or larger tails with a nulling resistor in series with the Miller capacitor, should remove the stall. Neither has been tried.
+In this bench, with the V-to-I's input held at 0.575 V, the preset from 0 V is slower than in the first design (6.2 us against 4.4 us at tt), and at slow it is still 9 mV short after 8 us. While vctrl is below the window, the replica amplifier drives ngate to the rail, and the down source then sinks most of the buffer's current from the dump node. With 1 uA tails into 1 pF, ngate needs about 2 us to come back, and a run outside signoff at slow shows vctrl held near 50 mV until then. A clamp on ngate while pre is high, or larger tails with a nulling resistor in series with the Miller capacitor, should remove the stall. Neither has been tried.
+
+In the top level the preset is slower still. There the V-to-I's input is vctrl itself, so the copy current that feeds the preset buffer's tails starts near zero and grows only as vctrl rises, and at tt and slow vctrl is still short of vpre when the sequencer's 8 us wait ends (the datasheet, Start-up). No bench runs the preset wired that way.
 
 Loop-gain calibration
 ---------------------

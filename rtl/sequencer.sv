@@ -8,8 +8,10 @@
 
 module sequencer #(
     parameter int BIAS_CYCLES = 100,        // 1 us
-    // The pump presets vctrl from a rail to vpre in 4.8 to 7.9 us at the corners (pump bench),
-    // so the band search waits 8 us whenever it starts
+    // The band search waits 8 us for the pump's preset whenever it starts. The pump bench, with
+    // the V-to-I's input held at 0.575 V, presets vctrl from 0 V in 4.8 to 7.9 us at the corners;
+    // in the top level the V-to-I follows vctrl, so the preset is slower and at tt and slow vctrl
+    // is still short of vpre when the wait ends
     parameter int PRESET_CYCLES = 800,
     parameter int CLOSE_CYCLES = 16,
     parameter int LOCKWAIT_CYCLES = 1000,   // 10 us
