@@ -707,4 +707,4 @@ Every check that did not run in full, or that misses a limit or a budget, is lis
      - At fast the range bench judges band 24 at 0.425 V not to follow on a drift reached while the ring still settles from its operating point, so it reports range_low as 1.4808 GHz where the tank follows down to about 1.449 GHz. The row holds either way. Opening the end runs' follow window at 30 ns, or starting them from the settled ring, would fix it, and that change is not made (the design failures document).
    * - Pump preset at tt and slow
      - known
-     - At tt and slow the preset has not settled when the band search starts, because in the top level the V-to-I's input is vctrl itself and the preset buffer's tails take its copy current, which is small while vctrl is low. The pump bench's preset times hold that input at 0.575 V (Start-up). Design review T7 (open) gives the preset a drive of about 50 uA, a wait counted from reset and a slew-limited preset in the model.
+     - At tt and slow the preset has not settled when the band search starts (Start-up). Design review T7 (open) gives the preset a drive of about 50 uA, a wait counted from reset and a slew-limited preset in the model.

@@ -145,7 +145,7 @@ Review of the first loop
      - major
      - Down source copied from a replica of the output path whose drain an amplifier holds at vctrl; the bench takes the copy from the V-to-I.
      - pump block bench (cp) at tt, slow and fast, every code over 0.35 to 0.80 V.
-     - Built: 0.43 % worst at every corner and code (signoff sim of the cp bench at tt, slow and fast). In the pump bench, with the V-to-I's input held at 0.575 V, the preset from 0 V got slower (6.2 us at tt, 7.9 us at slow). The band search now waits 8 us for it, which the slower preset of the top level overruns at tt and slow (T7).
+     - Built: 0.43 % worst at every corner and code (signoff sim of the cp bench at tt, slow and fast). In the pump bench, with the V-to-I's input held at 0.575 V, the preset from 0 V got slower (6.2 us at tt, 7.9 us at slow). The band search now waits 8 us for it, which is not enough in the top level at tt and slow (T7).
    * - L3
      - The preset's ring runs read 1.1 % fast (no ring-node wire loads, counts while the ring settles).
      - serious
